@@ -21,7 +21,8 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 N_DIV = 25
 REF_DELAY = 0.5e-9          # first reference rising edge
-RESET_RELEASE = 1.0e-9
+RESET_START = 0.1e-9
+RESET_RELEASE = 3.0e-9       # after the first reference falling edge, which loads the presets
 REF_OFFSET = 20e-12         # reference later than the wake timing that m and pol were set for
 LOCK_CYCLES = 20
 PRESET_BAND_DEFAULT = 12
@@ -68,15 +69,15 @@ def dco_deck(env, band, fine, length):
     return f"""* dco preset point band {band} fine {fine}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-vsupply vdd 0 {{vdd}}
-ven en 0 pulse(0 {{vdd}} 50p 15p 15p 1 2)
+vsupply vdda 0 {vdd}
+ven en 0 pulse(0 {vdd} 50p 15p 15p 1 2)
 vpol pol 0 0
 {sources}
 xdco en pol {' '.join(BAND)}
 + {' '.join(FINE)}
-+ {' '.join(PROP)} dco_out vdd 0 dco
-xprescaler dco_out 0 vdd pre vdd 0 prescaler
-xoutbuf dco_out clk_out vdd 0 outbuf
++ {' '.join(PROP)} dco_out vdda 0 dco
+xprescaler dco_out 0 vdda pre vdda 0 prescaler
+xoutbuf dco_out clk_out vdda 0 outbuf
 cload clk_out 0 30f
 .option method=trap
 .tran 1p {length:.4g} 0 2p
@@ -117,10 +118,30 @@ def find_codes(env, folder, target):
 
 # whole loop
 
+def wake_edge():
+    """R0: the reference rise after the second falling edge that follows reset."""
+    first_fall = int(np.ceil((RESET_RELEASE - REF_DELAY - T_REF / 2) / T_REF))
+    return REF_DELAY + (first_fall + 2) * T_REF
+
+
+def reference_source(vdd, length, ref_shift, rise=20e-12):
+    """The reference as a PWL, with every edge after R0 moved by ref_shift.
+
+    Moving the whole reference would move the wake with it, so the offset is a phase
+    step of the reference just after the wake edge.
+    """
+    points, level, time = [(0.0, 0.0)], 0.0, REF_DELAY
+    while time < length:
+        shift = ref_shift if time > wake_edge() + T_REF / 4 else 0.0
+        points += [(time + shift, level), (time + shift + rise, vdd - level)]
+        level, time = vdd - level, time + T_REF / 2
+    words = [f"{t:.6g} {v:.4g}" for t, v in points]
+    lines = [" ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
+    return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")"
+
+
 def loop_deck(env, band, fine, pol, wake_m, ref_shift, length, save_codes):
     vdd = float(env["SIGNOFF_VDD"])
-    rise = 20e-12
-    ref_start = REF_DELAY + ref_shift
     din = (["lo" if (wake_m >> bit & 1) == 0 else "hi" for bit in range(3, -1, -1)]
            + ["hi" if pol else "lo"]
            + ["hi" if fine >> bit & 1 else "lo" for bit in range(6, -1, -1)]
@@ -137,24 +158,24 @@ def loop_deck(env, band, fine, pol, wake_m, ref_shift, length, save_codes):
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {TOP}
-vsupply vdd 0 {{vdd}}
+vsupply vdda 0 {vdd}
 
 * reference through its source impedance
-vref ref_source 0 pulse(0 {{vdd}} {ref_start:.6g} {rise:.3g} {rise:.3g} {T_REF / 2 - rise:.6g} {T_REF:.6g})
+{reference_source(vdd, length, ref_shift)}
 rref ref_source ref_in {{500*rfac}}
 cpin ref_in 0 {{20f*cfac}}
-vreset reset 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {{vdd}})
+vreset reset 0 pwl(0 {vdd} {RESET_START:.4g} {vdd} {RESET_START + 20e-12:.4g} 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {vdd})
 
 * the IP
 xtop ref_in clk_out ref_clk fb early tcr run
 + {' '.join(BAND)}
 + {' '.join(FINE)}
-+ {' '.join(PROP)} pol p0 p1 p2 p3 s0 s1 run_req vdd 0 havrik
++ {' '.join(PROP)} pol p0 p1 p2 p3 s0 s1 run_req vdda 0 havrik
 cserializer clk_out 0 30f
 
 * logic in co-simulation
 ainputs [ref_clk reset early tcr] [d_ref_clk d_rst_n d_early d_tcr] input_bridge
-.model input_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 atie_hi hi tie_hi
 .model tie_hi d_pullup
 atie_lo lo tie_lo
@@ -164,11 +185,15 @@ alogic [{' '.join(din)}]
 .model logic d_cosim simulation="{COSIM}" delay=1p
 adrivers [{' '.join(digital)}]
 + [{' '.join(outputs)}] code_drivers
-.model code_drivers dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=15p t_fall=15p
+.model code_drivers dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=15p t_fall=15p
 
-.option method=trap
+* rshunt: 10 Gohm from every node to ground. Without it a node of the detector floats
+* at the first reference edge after the uic start and the step collapses.
+.option method=trap rshunt=1e10
 .save {saved}
-.tran 1p {length:.6g} 0 3p
+* uic: the dynamic nodes of the divider leave the operating point without a solution,
+* so the run starts from zero and settles for several ns before the wake.
+.tran 1p {length:.6g} 0 3p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -187,19 +212,26 @@ def reference_edges(wave, vdd):
 
 def first_residual(env, folder, band, fine, pol, wake_m, dco_period):
     """fb's first edge after the wake against the reference edge one period after run rose."""
-    length = REF_DELAY + 4 * T_REF
+    length = REF_DELAY + 5.25 * T_REF
     ngspice(folder, f"wake_pol{pol}", loop_deck(env, band, fine, pol, wake_m, 0.0, length, False))
     wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(run)"])
     vdd = float(env["SIGNOFF_VDD"])
-    run = measure.crossings(wave["time"], wave["v(run)"], vdd / 2, "rise")
-    if len(run) != 1:
-        raise BenchError(f"run rose {len(run)} times in the wake run")
+    run = wake(wave, vdd)
     edges = reference_edges(wave, vdd)
-    after = edges[edges > run[0] + T_REF / 2]
+    after = edges[edges > run + T_REF / 2]
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     if not len(after) or not len(fb):
         raise BenchError("no feedback edge after the wake")
-    return fb[0] - after[0]
+    return measure.phase_errors(after[:1], fb, T_REF)[0]
+
+
+def wake(wave, vdd):
+    """The rising edge of run after reset; the flop may start high in the first picoseconds."""
+    run = measure.crossings(wave["time"], wave["v(run)"], vdd / 2, "rise")
+    run = run[run > RESET_RELEASE]
+    if len(run) != 1:
+        raise BenchError(f"run rose {len(run)} times after reset")
+    return run[0]
 
 
 def main():
@@ -222,11 +254,9 @@ def main():
     wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)",
                                                      "propcode", "finecode"])
     time = wave["time"]
-    run = measure.crossings(time, wave["v(run)"], vdd / 2, "rise")
-    if len(run) != 1:
-        raise BenchError(f"run rose {len(run)} times")
+    run = wake(wave, vdd)
     edges = reference_edges(wave, vdd)
-    edges = edges[(edges > run[0] + T_REF / 2) & (edges < time[-1] - T_REF / 4)]
+    edges = edges[(edges > run + T_REF / 2) & (edges < time[-1] - T_REF / 4)]
     feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
     errors = measure.phase_errors(edges, feedback, T_REF)
     locked, largest, drift = measure.lock_test(errors, LOCK_CYCLES)

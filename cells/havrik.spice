@@ -1,4 +1,6 @@
 * Havrik top level: the analog blocks and the nets between them
+* The supply is vdda, not vdd: ngspice substitutes the parameter vdd for a node of that
+* name when it stands late in a long instance line (past about 96 nodes).
 .subckt havrik
 + ref_in clk_out ref_clk fb early tcr run band0 band1 band2 band3 band4 fine0 fine1
 + fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14
@@ -12,10 +14,10 @@
 + fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106 fine107 fine108 fine109
 + fine110 fine111 fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120
 + fine121 fine122 fine123 fine124 fine125 fine126 prop0 prop1 prop2 pol p0 p1 p2 p3
-+ s0 s1 run_req vdd vss
++ s0 s1 run_req vdda vss
 
 * reference path
-xrefbuf ref_in ref_clk vdd vss refbuf
+xrefbuf ref_in ref_clk vdda vss refbuf
 
 * oscillator and output
 xdco run pol
@@ -31,16 +33,16 @@ xdco run pol
 + fine105 fine106 fine107 fine108 fine109 fine110 fine111 fine112 fine113 fine114 fine115
 + fine116 fine117 fine118 fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126
 + prop0 prop1 prop2
-+ dco_out vdd vss dco
-xoutbuf dco_out clk_out vdd vss outbuf
++ dco_out vdda vss dco
+xoutbuf dco_out clk_out vdda vss outbuf
 
 * divider
-xprescaler dco_out mc run pre vdd vss prescaler
-xcounters pre p0 p1 p2 p3 s0 s1 run mc tc vdd vss counters
-xretime pre tc ref_clk run_req fb tcr run vdd vss retime
+xprescaler dco_out mc run pre vdda vss prescaler
+xcounters pre p0 p1 p2 p3 s0 s1 run mc tc vdda vss counters
+xretime pre tc ref_clk run_req fb tcr run vdda vss retime
 
 * phase detector
-xbbpd ref_clk fb early vdd vss bbpd
+xbbpd ref_clk fb early vdda vss bbpd
 
 * wire loads between blocks
 cw_ref_clk ref_clk vss {0.45f*wlf*cfac} $ three loads: detector, retime, logic

@@ -1,0 +1,175 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import div  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 0.7
+PERIOD = 1 / div.FIN_HZ
+
+
+def square(period, stop, delay=0.0, duty=0.5, step=1e-12):
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) / period) % 1.0
+    return time, np.where((phase < duty) & (time >= delay), VDD, 0.0)
+
+
+def pulses(time, starts, width):
+    value = np.zeros_like(time)
+    for start in starts:
+        value[(time >= start) & (time < start + width)] = VDD
+    return value
+
+
+# input cycles between tc edges
+
+def test_cycles_counts_clock_rises_between_edges():
+    clock = np.arange(100) * PERIOD + 10e-12
+    edges = np.array([3, 28, 53, 78]) * PERIOD
+    assert list(div.cycles_between(edges, clock)) == [25, 25, 25]
+
+
+def test_cycles_sees_a_short_period():
+    clock = np.arange(100) * PERIOD + 10e-12
+    edges = np.array([3, 23, 44]) * PERIOD
+    assert list(div.cycles_between(edges, clock)) == [20, 21]
+
+
+@pytest.mark.parametrize("edges", [[], [5 * PERIOD]])
+def test_cycles_needs_two_edges(edges):
+    with pytest.raises(measure.WaveError):
+        div.cycles_between(edges, np.arange(10) * PERIOD)
+
+
+def test_cycles_needs_the_clock_to_cover_the_edges():
+    with pytest.raises(measure.WaveError):
+        div.cycles_between([1e-9, 5e-9], np.arange(10) * PERIOD)
+
+
+# full-swing levels
+
+@pytest.mark.parametrize("low, high, expected", [(0.0, VDD, True), (0.0, 0.6, False),
+                                                 (0.1, VDD, False), (0.0, 0.3, True)])
+def test_full_swing(low, high, expected):
+    assert div.full_swing(np.array([low, high, low]), VDD) is expected
+
+
+def test_full_swing_of_a_signal_held_high():
+    assert div.full_swing(np.full(5, VDD), VDD)
+    assert not div.full_swing(np.full(5, 0.5), VDD)
+
+
+def test_full_swing_needs_samples():
+    with pytest.raises(measure.WaveError):
+        div.full_swing(np.array([]), VDD)
+
+
+# modulus check
+
+def wave_for(modulus, periods=4, tc_cycles=None):
+    """Clock at FIN_HZ and a tc pulse every modulus clock cycles (or the cycles listed)."""
+    cycles = tc_cycles or [modulus] * periods
+    starts = 3 * PERIOD + np.concatenate([[0], np.cumsum(cycles)]) * PERIOD
+    stop = starts[-1] + 5 * PERIOD
+    time, clock = square(PERIOD, stop)
+    tc = pulses(time, starts + 5e-12, 3 * PERIOD)
+    mode = np.zeros_like(time)
+    return {"time": time, "v(src)": clock, "v(tc)": tc, "v(pre)": clock, "v(mc)": mode}
+
+
+def test_check_modulus_passes_a_right_divider():
+    ok, counts, notes = div.check_modulus(wave_for(23), 23, VDD, release_s=0.0)
+    assert ok and counts == [23, 23, 23] and notes == []
+
+
+def test_check_modulus_fails_one_long_period():
+    ok, counts, _ = div.check_modulus(wave_for(23, tc_cycles=[23, 24, 23]), 23, VDD, release_s=0.0)
+    assert not ok and counts == [23, 24, 23]
+
+
+def test_check_modulus_fails_the_neighbour_modulus():
+    assert not div.check_modulus(wave_for(22), 23, VDD, release_s=0.0)[0]
+    assert not div.check_modulus(wave_for(24), 23, VDD, release_s=0.0)[0]
+
+
+def test_check_modulus_fails_too_few_edges():
+    ok, counts, notes = div.check_modulus(wave_for(23, periods=2), 23, VDD, release_s=0.0)
+    assert not ok and counts == [] and "tc edges" in notes[0]
+
+
+def test_check_modulus_ignores_edges_before_the_release():
+    wave = wave_for(23, tc_cycles=[5, 23, 23, 23])
+    assert not div.check_modulus(wave, 23, VDD, release_s=0.0)[0]
+    assert div.check_modulus(wave, 23, VDD, release_s=4 * PERIOD)[0]
+
+
+def test_check_modulus_fails_a_weak_tc():
+    wave = wave_for(23)
+    wave["v(tc)"] = wave["v(tc)"] * 0.8
+    ok, _, notes = div.check_modulus(wave, 23, VDD, release_s=0.0)
+    assert not ok and "v(tc) is not full swing" in notes
+
+
+# mc timing
+
+def prescaler_wave(mc_switch_s):
+    """Gated clock with state a, b stepping 10, 11, 01, 10 and mc switching once."""
+    stop = 12 * PERIOD
+    time, clock = square(PERIOD, stop, delay=PERIOD / 2)
+    rises = PERIOD / 2 + np.arange(12) * PERIOD
+    sequence = [(1, 0), (1, 1), (0, 1)]
+    state_a, state_b = np.zeros_like(time), np.zeros_like(time)
+    for index, rise in enumerate(rises):
+        a, b = sequence[index % 3]
+        span = (time >= rise + 15e-12) & (time < rise + PERIOD + 15e-12)
+        state_a[span], state_b[span] = a * VDD, b * VDD
+    mode = np.where(time >= mc_switch_s, VDD, 0.0)
+    return time, clock, state_a, state_b, mode
+
+
+def test_decision_margin_is_time_from_mc_to_the_edge():
+    # state 01 holds after the rises at indices 2, 5, 8, so decisions are at 3, 6, 9
+    switch = PERIOD / 2 + 4.3 * PERIOD
+    time, clock, state_a, state_b, mode = prescaler_wave(switch)
+    margins = div.decision_margins(time, clock, state_a, state_b, mode, VDD)
+    decision = PERIOD / 2 + 6 * PERIOD
+    assert margins[0] == pytest.approx(decision - switch, abs=2e-12)
+    assert len(margins) == 2
+
+
+def test_decision_margin_needs_an_mc_switch():
+    time, clock, state_a, state_b, mode = prescaler_wave(1.0)
+    with pytest.raises(measure.WaveError):
+        div.decision_margins(time, clock, state_a, state_b, mode, VDD)
+
+
+def test_decision_margin_needs_decisions():
+    time, clock, state_a, state_b, mode = prescaler_wave(4 * PERIOD)
+    with pytest.raises(measure.WaveError):
+        div.decision_margins(time, clock, np.full_like(time, VDD), state_b, mode, VDD)
+
+
+def test_lookahead_delay_follows_the_fall_of_pre():
+    time, pre = square(4 * PERIOD, 20 * PERIOD)
+    fall = 2 * PERIOD
+    mode = np.where(time >= fall + 60e-12, VDD, 0.0)
+    delays = div.lookahead_delays(time, pre, mode, VDD)
+    assert len(delays) == 1 and delays[0] == pytest.approx(60e-12, abs=2e-12)
+
+
+# decks
+
+def test_code_sources_are_binary_p_and_s():
+    lines = div.code_sources(25)
+    assert lines[:4] == ["vp0 p0 0 {0}", "vp1 p1 0 {0}", "vp2 p2 0 {0}", "vp3 p3 0 {vdd}"]
+    assert lines[4:] == ["vs0 s0 0 {vdd}", "vs1 s1 0 {0}"]
+
+
+@pytest.mark.parametrize("modulus", [17, 27])
+def test_code_sources_refuse_moduli_out_of_range(modulus):
+    with pytest.raises(ValueError):
+        div.code_sources(modulus)

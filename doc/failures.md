@@ -1,0 +1,95 @@
+# Design failures
+
+Each entry is a failure met while building Havrik, with its cause and the fix.
+
+## Oscillator
+
+**Ring too fast with twice the minimum length.** The first ring ran at 18 GHz at band 0,
+its fixed load being mostly its own small devices. Ideal capacitors added to slow it
+would follow cfac and push band 0 at ss below 6.5 GHz. The ring devices are now 70 nm
+long and 240 fins wide, so the fixed load stays in device capacitance.
+
+**Band 8 faster than band 7.** Only stage 0 was gated by the enable, so the three ring
+nodes responded unequally to load (5.8 to 8.8 ps per band step) and the binary bank was
+not monotonic. Every stage now has the same header and footer, band bits 3 and 4 are
+split over the three nodes, and bits 0 to 2 are trimmed.
+
+**Overlap of 22 % at typical.** With single-node band bits the least overlap missed 25 %.
+The bit trims and a fine unit 8 % larger give 30.8 % at typical.
+
+**Start phases 0.75 cycle apart.** With 6-fin enable inverters the footer switched one
+inverter later than the header, so the two pol settings started 0.75 of a cycle apart.
+The enable inverters are now 24 and 96 fins, which gives 0.546 of a cycle.
+
+## Divider
+
+**Dead counters.** The counters' transmission gates had gate and source pins swapped,
+so mc and tc never moved. The pin order is fixed.
+
+**False first edge.** tc parks high while run is low, so the power-up gave a false first
+edge and a period of N + 1 in the divider bench. The bench counts only edges after the
+release. In the loop the same parked tc gives one extra fb edge just after run rises,
+which the reference's next falling edge clears before the detector samples.
+
+**Restart bench too slow.** A 2.5 ps step through 1 us of standby takes hours, and a
+larger step fails to converge. The restart bench places dense breakpoints only around
+the active spans.
+
+## Simulation
+
+**Blocks left unpowered.** ngspice substitutes the parameter vdd for a node of the same
+name when that node stands past about the 96th node of an instance line. The oscillator's
+line has 137, so the top level and the benches name their supply vdda.
+
+**No operating point.** The divider's dynamic nodes and the retime cell leave ngspice
+without an operating point. The loop and divider decks start from zero with uic and let
+the circuit settle for several nanoseconds before the wake.
+
+**Step collapse at the first reference edge.** The loop deck aborted with a 4e-24 s step
+70 ps after the first reference edge, and the divider bench once at a reference edge at
+N = 24. A 10 Gohm shunt from every node (`.option rshunt`, 70 pA at 0.7 V) cures it,
+so a node floats there.
+
+**Reset never fired in co-simulation.** The logic's asynchronous reset needs a falling
+edge of rst_n, and the loop deck started it low, so the registers started from zero
+and the filter ran in low gear from the first update. The deck now drives a reset pulse
+that is held across one reference falling edge.
+
+**Reference offset cancelled itself.** Delaying the whole reference by 20 ps also delayed
+the wake, which follows the reference, so the first phase error was the wake residual
+alone. The offset is now a phase step of the reference just after the wake edge.
+
+## Logic and co-simulation
+
+**Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
+not compile. The vlnggen glue reads ports with 32-bit masks and can't take Verilator's
+type for ports over 64 bits. The outputs now leave in slices of at most 31 bits,
+declared highest first, so the instance line still reads as one vector.
+
+**Failed library build passed silently.** vlnggen names the library `.so` when given
+`.sv` sources, and ngspice exits 0 when the build fails. The build now runs in a
+cleared folder, renames the library, and fails when it is missing.
+
+**Codes one nanosecond late.** d_cosim delays its outputs by 1 ns by default, so
+run_req and every code moved 1 ns after the reference edge. The loop deck sets the
+model's `delay` to 1 ps.
+
+**Reset test saw unknown outputs.** The reset testbench declared rst_n with an initial
+0, so Icarus saw no falling edge and the asynchronous reset never fired. The benches
+now drive rst_n from x to 0. The RTL was right.
+
+**Slow lock after the gear shift.** With KI at 1/4 unit in high gear and 1/64 in low
+gear, the model at typical never locked at N = 22 within 1 us (the phase swung +/-60 ps)
+and needed 124 cycles at N = 23. The integral code was still 1 to 2 units off when low
+gear took over after 32 updates, and low gear's proportional swing can't hold that
+error. KI is now 1/8 unit in high gear and 1/32 in low gear, and every N from 20 to 26
+locks in the model (`make model-sweep`, worst 67 cycles).
+
+## Model
+
+**Every assertion failed at first.** `$isunknown` over a wide concatenation of the
+outputs reported x with every output known, an Icarus 13 fault. The model checks each
+port on its own.
+
+**The model DCO never toggled.** Its output was set from pol at time 0, while pol was
+still x. The output is now clamped from `pol === 1` when run rises.
