@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""Detector bench: retime and BBPD decisions over the fb phase, with refbuf on the reference."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+T_REF = 4e-9
+EDGE_S = 20e-12
+LEAST_PS = 2.0
+WARMUP_CYCLES = 2
+TYPICAL_N = 21
+MODULI = range(20, 27)
+STEP = "0.5p"
+MAX_STEP = "1p"
+
+# fb phase against the reference rise, positive when fb leads
+R8_PHASES = [-0.45 * T_REF, -0.25 * T_REF, -0.05 * T_REF, -2e-12,
+             2e-12, 0.05 * T_REF, 0.25 * T_REF, 0.45 * T_REF]
+FULL_PHASES = [f * T_REF for f in (-0.49, -0.45, -0.4, -0.3, -0.2, -0.1, -0.05)] + [-2e-12, 2e-12] \
+    + [f * T_REF for f in (0.05, 0.1, 0.2, 0.3, 0.4, 0.45, 0.49)]
+WRAP_PHASE = -0.25 * T_REF
+
+# first guesses of the bench delays, until calibrate() has measured them
+REF_DELAY_S = 25e-12
+FB_DELAY_S = 55e-12
+TC_DELAY_S = 30e-12
+
+ERROR_PATTERN = re.compile(
+    r"^\s*(error|fatal)|\berror:|timestep too small|singular matrix|simulation\(s\) aborted"
+    r"|no such vector|unknown (model|parameter|subckt)|could not find",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+SIGNALS = ["v(refpin)", "v(ref_clk)", "v(pre)", "v(tc)", "v(tcr)", "v(fb)", "v(early)", "v(run)", "v(run_req)"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# stimulus
+
+def divider_edges(targets, n, first_period=T_REF):
+    """Rising pre edges, and tc's (rise, fall) pairs, that make tcr fire at each target time.
+
+    Each divider period is N DCO cycles, S of them in pre cycles of 4 and P - S in cycles
+    of 3, with the DCO period set so the period ends exactly at the next target.
+    """
+    p, s = divmod(n, 3)
+    lengths = [4] * s + [3] * (p - s)
+    pre, pulses = [], []
+    starts = [targets[0] - first_period] + list(targets[:-1])
+    for start, stop in zip(starts, targets):
+        dco = (stop - start) / n
+        edges = start + dco * np.cumsum([0] + lengths[:-1])
+        pre.extend(edges[edges > EDGE_S])
+        pulses.append((edges[-1] + TC_DELAY_S, stop + TC_DELAY_S))
+    pre.append(targets[-1])
+    return np.array(pre), pulses
+
+
+def pwl(transitions, vdd, start_level=0):
+    """PWL points for a list of (time, level) transitions with EDGE_S edges."""
+    points = [(0.0, start_level * vdd)]
+    level = start_level
+    for time, new in transitions:
+        if new == level:
+            continue
+        if time - EDGE_S / 2 <= points[-1][0]:
+            raise BenchError(f"transitions too close together at {time:.4g} s")
+        points += [(time - EDGE_S / 2, level * vdd), (time + EDGE_S / 2, new * vdd)]
+        level = new
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def clock_transitions(rises):
+    """A pre-like clock: high for half of each cycle."""
+    rises = np.asarray(rises, float)
+    widths = np.diff(rises) / 2
+    transitions = []
+    for rise, width in zip(rises, np.append(widths, widths[-1] if len(widths) else T_REF / 40)):
+        transitions += [(rise, 1), (rise + width, 0)]
+    return transitions
+
+
+# analysis
+
+def cycle_phases(ref_rises, fb_rises, period=T_REF):
+    """fb phase at each reference rise (positive: fb leads), NaN where no fb edge is in that
+    cycle's window of +/- half a period; and the number of cycles with more than one."""
+    ref_rises, fb_rises = np.asarray(ref_rises, float), np.asarray(fb_rises, float)
+    phases, doubled = [], 0
+    for edge in ref_rises:
+        inside = fb_rises[(fb_rises > edge - period / 2) & (fb_rises <= edge + period / 2)]
+        if len(inside) > 1:
+            doubled += 1
+        phases.append(edge - inside[0] if len(inside) else np.nan)
+    return np.array(phases), doubled
+
+
+def decisions(time, early, sample_times, vdd):
+    """early at each sample time: 1, 0, or -1 when it sits between 20 % and 80 % of vdd."""
+    levels = np.interp(sample_times, time, early)
+    if np.any(np.asarray(sample_times) > time[-1]) or np.any(np.asarray(sample_times) < time[0]):
+        raise measure.WaveError("a sample time lies outside the waveform")
+    return np.where(levels > 0.8 * vdd, 1, np.where(levels < 0.2 * vdd, 0, -1))
+
+
+def wrong_signs(phases, decided, least=LEAST_PS * 1e-12):
+    """Decisions that miss the sign of the phase, counting phases at least `least` from zero."""
+    phases, decided = np.asarray(phases, float), np.asarray(decided)
+    if phases.shape != decided.shape:
+        raise ValueError("one decision per phase")
+    judged = np.abs(phases) >= least
+    right = np.where(phases > 0, 1, 0)
+    return int(np.sum(judged & (decided != right)))
+
+
+def flip_phase(phases, decided):
+    """Phase at which the decision flips from late to early: midway between the latest phase
+    read as late and the earliest read as early, and the width of that bracket."""
+    phases, decided = np.asarray(phases, float), np.asarray(decided)
+    late, early = phases[decided == 0], phases[decided == 1]
+    if len(late) == 0 or len(early) == 0:
+        raise measure.WaveError("the sweep does not cross the decision flip")
+    low, high = np.max(late), np.min(early)
+    return (low + high) / 2, high - low
+
+
+def edge_delays(causes, effects, limit):
+    """Delay from each effect to the latest cause before it, for those within limit."""
+    causes, effects = np.sort(np.asarray(causes, float)), np.asarray(effects, float)
+    delays = []
+    for effect in effects:
+        before = causes[causes < effect]
+        if len(before) and effect - before[-1] <= limit:
+            delays.append(effect - before[-1])
+    return np.array(delays)
+
+
+def check_log(text):
+    """Raise on any error ngspice reported, whatever its exit code was."""
+    found = ERROR_PATTERN.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise BenchError(f"ngspice: {line.strip()}")
+
+
+# deck
+
+def plan(phases, n, ref_delay, fb_delay):
+    """Source timing for one run: reference start, tcr targets and the run_req steps."""
+    phases = [phases[0]] * WARMUP_CYCLES + list(phases)
+    longest = 4 * T_REF / n
+    start = T_REF / 2 + 0.5e-9
+    while start + ref_delay - phases[0] - fb_delay - T_REF - longest < 0.1e-9:
+        start += T_REF
+    rises = start + EDGE_S / 2 + T_REF * np.arange(len(phases))
+    targets = rises + ref_delay - np.array(phases) - fb_delay
+    if np.any(np.diff(targets) < 0.6 * T_REF):
+        raise BenchError("a phase step shortens a divider period below 0.6 T_ref: sweep upward in small steps")
+    run_steps = [(rises[0] + T_REF / 2, 1), (rises[1] + T_REF / 2, 0)]
+    return {"phases": phases, "ref_start": start, "ref_rises": rises, "targets": targets,
+            "run_steps": run_steps, "stop": rises[-1] + T_REF / 2 + 0.3e-9}
+
+
+def deck(timing, n, header, netlist, vdd):
+    pre, pulses = divider_edges(timing["targets"], n)
+    tc = [edge for rise, fall in pulses for edge in ((rise, 1), (fall, 0))]
+    lines = [
+        f"* bbpd bench, N = {n}",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        "",
+        "vsupply vdd 0 dc {vdd}",
+        "",
+        "* reference through the pin's source impedance",
+        f"vref refsrc 0 pulse(0 {{vdd}} {timing['ref_start']:.6e} {EDGE_S:g} {EDGE_S:g} "
+        f"{T_REF / 2 - EDGE_S:g} {T_REF:g})",
+        "rref refsrc refpin {500*rfac}",
+        "cref refpin 0 {20f*cfac}",
+        "xrefbuf refpin ref_clk vdd 0 refbuf",
+        "",
+        "* divider and logic stand-ins: prescaler output, counters tc, run_req",
+        f"vpre presrc 0 pwl({pwl(clock_transitions(pre), vdd)})",
+        "rpre presrc pre {300*rfac} $ prescaler output stage",
+        f"vtc tcsrc 0 pwl({pwl(tc, vdd)})",
+        "rtc tcsrc tc {1k*rfac} $ counters flip-flop output",
+        f"vrunreq runreqsrc 0 pwl({pwl(timing['run_steps'], vdd)})",
+        "rrunreq runreqsrc run_req {1k*rfac} $ logic output cell",
+        "",
+        "xretime pre tc ref_clk run_req fb tcr run vdd 0 retime",
+        "xbbpd ref_clk fb early vdd 0 bbpd",
+        "",
+        "* wire loads between blocks, and the run gates of DCO, prescaler and counters",
+        "cw_ref_clk ref_clk 0 {0.45f*wlf*cfac}",
+        "cw_pre pre 0 {0.3f*wlf*cfac}",
+        "cw_tc tc 0 {0.15f*wlf*cfac}",
+        "cw_fb fb 0 {0.15f*wlf*cfac}",
+        "cw_tcr tcr 0 {0.3f*wlf*cfac}",
+        "cw_early early 0 {0.3f*wlf*cfac}",
+        "cw_run run 0 {0.45f*wlf*cfac}",
+        "cw_run_req run_req 0 {0.3f*wlf*cfac}",
+        "crun_gates run 0 {3f*cfac}",
+        "",
+        "* Start from zero (uic) because the operating point does not converge at ff.",
+        "* The warm-up cycles settle every latch.",
+        f".tran {STEP} {timing['stop']:.6e} 0 {MAX_STEP} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata wave.txt " + " ".join(SIGNALS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(name, phases, n, env, ref_delay=REF_DELAY_S, fb_delay=FB_DELAY_S):
+    """Run one sweep and return its waveforms, timing plan and per-cycle results."""
+    folder, vdd = env["dir"], env["vdd"]
+    timing = plan(phases, n, ref_delay, fb_delay)
+    with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
+        stream.write(deck(timing, n, env["header"], env["netlist"], vdd))
+    wave_path = os.path.join(folder, "wave.txt")
+    if os.path.exists(wave_path):
+        os.remove(wave_path)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
+        stream.write(log)
+    check_log(log)
+    if run.returncode != 0:
+        raise BenchError(f"ngspice exited with {run.returncode} on {name}.sp")
+    wave = measure.read_wrdata(wave_path, SIGNALS)
+    os.replace(wave_path, os.path.join(folder, f"{name}.txt"))
+
+    time, half = wave["time"], vdd / 2
+    edges = {signal: {edge: measure.crossings(time, wave[f"v({signal})"], half, edge) for edge in ("rise", "fall")}
+             for signal in ("refpin", "ref_clk", "pre", "tc", "tcr", "fb", "early", "run", "run_req")}
+    ref_rises, ref_falls = edges["ref_clk"]["rise"], edges["ref_clk"]["fall"]
+    expected = len(timing["ref_rises"])
+    if len(ref_rises) != expected:
+        raise BenchError(f"{name}: {len(ref_rises)} reference edges, {expected} expected")
+    samples = np.array([ref_falls[ref_falls > rise][0] for rise in ref_rises])
+    phases, doubled = cycle_phases(ref_rises, edges["fb"]["rise"])
+    intended = np.array(timing["phases"])
+    missing = np.isnan(phases)
+    decided = decisions(time, wave["v(early)"], samples, vdd)
+    keep = slice(WARMUP_CYCLES, None)
+    return {
+        "wave": wave,
+        "edges": edges,
+        "phases": np.where(missing, intended, phases)[keep],
+        "decided": decided[keep],
+        "missing": int(np.sum(missing[keep])),
+        "doubled": doubled,
+        "ref_delay": float(np.mean(ref_rises - timing["ref_rises"])),
+        "fb_delay": float(np.nanmedian(ref_rises - phases - timing["targets"])),
+    }
+
+
+def info_figures(result, vdd):
+    """Median delays and edges: refbuf, retime clock to output, detector clock to early."""
+    edges, wave = result["edges"], result["wave"]
+    pin, ref, pre, tcr, fb = edges["refpin"], edges["ref_clk"], edges["pre"], edges["tcr"], edges["fb"]
+    run, early = edges["run"], edges["early"]
+    window = 0.5e-9
+    low = {edge: measure.crossings(wave["time"], wave["v(ref_clk)"], 0.2 * vdd, edge) for edge in ("rise", "fall")}
+    high = {edge: measure.crossings(wave["time"], wave["v(ref_clk)"], 0.8 * vdd, edge) for edge in ("rise", "fall")}
+    figures = {
+        "refbuf_rise_ps": edge_delays(pin["rise"], ref["rise"], window),
+        "refbuf_fall_ps": edge_delays(pin["fall"], ref["fall"], window),
+        "ref_clk_rise_20_80_ps": edge_delays(low["rise"], high["rise"], 0.1e-9),
+        "ref_clk_fall_80_20_ps": edge_delays(high["fall"], low["fall"], 0.1e-9),
+        "pre_to_tcr_rise_ps": edge_delays(pre["rise"], tcr["rise"], window),
+        "pre_to_tcr_fall_ps": edge_delays(pre["rise"], tcr["fall"], window),
+        "tcr_to_fb_ps": edge_delays(tcr["rise"], fb["rise"], window),
+        "reffall_to_fb_ps": edge_delays(ref["fall"], fb["fall"], window),
+        "refrise_to_run_rise_ps": edge_delays(ref["rise"], run["rise"], window),
+        "refrise_to_run_fall_ps": edge_delays(ref["rise"], run["fall"], window),
+        "clk_to_early_rise_ps": edge_delays(ref["rise"], early["rise"], window),
+        "clk_to_early_fall_ps": edge_delays(ref["rise"], early["fall"], window),
+    }
+    return {name: float(np.median(values)) * 1e12 for name, values in figures.items() if len(values)}
+
+
+def calibrate(env):
+    """Reference and fb delays of the bench, so the later runs put fb where they mean to."""
+    result = simulate("calibrate", [WRAP_PHASE], TYPICAL_N, env)
+    return result["ref_delay"], result["fb_delay"]
+
+
+def sweep(env, moduli, phases, ref_delay, fb_delay):
+    """Every modulus over the phase list, ascending and then one wrap cycle back to a lag."""
+    total = {"decisions": 0, "wrong": 0, "missing": 0, "doubled": 0}
+    first = None
+    for n in moduli:
+        result = simulate(f"sweep_n{n}", list(phases) + [WRAP_PHASE], n, env, ref_delay, fb_delay)
+        wrong = wrong_signs(result["phases"], result["decided"])
+        print(f"N = {n}: phases_ps = {' '.join(f'{p * 1e12:.1f}' for p in result['phases'])}; "
+              f"early = {' '.join(str(d) for d in result['decided'])}; wrong {wrong}")
+        total["decisions"] += len(result["decided"])
+        total["wrong"] += wrong
+        total["missing"] += result["missing"]
+        total["doubled"] += result["doubled"]
+        if n == TYPICAL_N or first is None:
+            first = result
+    return total, first
+
+
+def offset(env, ref_delay, fb_delay):
+    """Decision flip at the typical modulus: a 2 ps sweep near zero, then 0.25 ps steps across
+    its bracket. The coarse answer stands if the fine run lands beside the flip."""
+    found = None
+    for name, steps in (("offset_coarse", 2e-12 * np.arange(-4, 5)), ("offset_fine", 0.25e-12 * np.arange(-5, 6))):
+        centre = found[0] if found else 0.0
+        result = simulate(name, list(centre + steps), TYPICAL_N, env, ref_delay, fb_delay)
+        print(f"{name}: phases_ps = {' '.join(f'{p * 1e12:.2f}' for p in result['phases'])}; "
+              f"early = {' '.join(str(d) for d in result['decided'])}")
+        try:
+            found = flip_phase(result["phases"], result["decided"])
+        except measure.WaveError:
+            if found is None:
+                raise
+    return found
+
+
+def main():
+    try:
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": os.environ["SIGNOFF_DIR"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        }
+    except (KeyError, ValueError) as error:
+        print(f"bbpd bench: environment: {error}", file=sys.stderr)
+        return 2
+    full = os.environ.get("BBPD_SWEEP", "r8").lower() == "full"
+    moduli, phases = (MODULI, FULL_PHASES) if full else ([TYPICAL_N], R8_PHASES)
+    print(f"bbpd bench: corner {env['corner']}, {'full sweep' if full else 'R8 sweep'}, "
+          f"N = {', '.join(str(n) for n in moduli)}")
+
+    try:
+        ref_delay, fb_delay = calibrate(env)
+        total, typical = sweep(env, moduli, phases, ref_delay, fb_delay)
+        for name, value in info_figures(typical, env["vdd"]).items():
+            print(f"{name} = {value:.2f}")
+        centre, width = offset(env, ref_delay, fb_delay)
+    except (BenchError, measure.WaveError) as error:
+        print(f"bbpd bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"decisions = {total['decisions']}")
+    print(f"missing_fb_edges = {total['missing']}")
+    print(f"doubled_fb_edges = {total['doubled']}")
+    print(f"offset_bracket_ps = {width * 1e12:.3f}")
+    print(f"offset_ps = {centre * 1e12:.3f}")
+    print(f"wrong_signs = {total['wrong'] + total['doubled']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

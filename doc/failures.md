@@ -35,6 +35,31 @@ which the reference's next falling edge clears before the detector samples.
 larger step fails to converge. The restart bench places dense breakpoints only around
 the active spans.
 
+## Retime and detector
+
+**fb never set.** The retime's reset pulse, from a minimum inverter chain into the NOR,
+was too narrow and reached only 0.47 V. The delay inverters are now twice the minimum
+length and the NOR pull-up is stronger.
+
+**A set lost near +T/2.** The first arming latch of the retime would have been disarmed
+by a reset while tcr was high, losing a tcr rise during the pulse. The latch is now
+cleared by the set itself, so such a rise sets fb once the pulse ends. This was found by
+analysis before simulation.
+
+**Slow flip-flop falling edges.** Minimum keepers fought the master inverter through the
+slave gate, so tcr fell 90 ps and run 153 ps after the clock. Keepers twice the minimum
+length and a 3-fin master inverter bring these to 35 and 49 ps.
+
+**Detector offset of about -5 ps, and a stalled output.** When d moved during evaluation
+it cut off an input device, and one output stuck at 0.25 V. A cross pair from the outputs
+to the tail now finishes the decision. The offset came from kickback on the weaker driven
+input and from the late decision. A minimum inverter delay on d, a 4-fin true driver and
+a long-gate complement bring it within 0.4 ps at all three corners.
+
+**Detector bench steps too large.** Jumping from -0.45 to +0.45 T_ref in one step gave one
+divider period of 0.1 T_ref. The sweep now moves in small steps and refuses a period
+under 0.6 T_ref, and a calibration run places the +/-2 ps points.
+
 ## Simulation
 
 **Blocks left unpowered.** ngspice substitutes the parameter vdd for a node of the same
