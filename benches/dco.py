@@ -25,6 +25,7 @@ STEPS_PER_CYCLE = 50
 LONGEST_STEP_S = 5e-12
 PROBE_STOP_S = 6e-9
 PROBE_STEP_S = 4e-12
+MAX_STEP_S = 2e-12
 
 ERROR_PATTERN = re.compile(
     r"^\s*(error|fatal)|\berror:|singular matrix|(?<!tran )simulation\(s\) aborted"
@@ -148,9 +149,10 @@ def deck(points, header, netlist, load, vdd, timing):
         f".include {header}",
         f".include {netlist}",
         ".option method=trap",
-        "* The prescaler's dynamic nodes have no DC path, and at ss the operating point fails",
-        "* without a shunt. 1 TOhm to ground draws under a picoampere.",
-        ".option rshunt=1e12",
+        "* run is high while the DCO is stopped, so the prescaler's dynamic nodes float at the",
+        "* operating point and sit at leakage ratios that defeat Newton at ss and ff. 1 GOhm a",
+        "* node outweighs the off leakage at tt and ff and draws under 1 nA.",
+        ".option rshunt=1e9",
         "",
         "vdco vdco 0 dc {vdd}",
         "vload vload 0 dc {vdd}",
@@ -168,7 +170,9 @@ def deck(points, header, netlist, load, vdd, timing):
                 lines.append(f"alter v{name} dc={vdd * level:g}")
                 state[name] = level
         step, stop = timing[index]
-        lines.append(f"tran {step:.4g} {stop:.4g}")
+        # At ff, steps of 4 ps or more across a DCO edge stall Newton at the prescaler's
+        # clock gate (timestep too small on ckb), so no step is allowed past 2 ps.
+        lines.append(f"tran {step:.4g} {stop:.4g} 0 {min(step, MAX_STEP_S):.4g}")
         lines.append(f"wrdata point{index:03d}.txt v(out) i(vdco)")
         lines.append("destroy all")
     lines += [".endc", ".end", ""]

@@ -20,7 +20,9 @@ EDGE_S = 20e-12
 RUN_RISE_S = 0.3e-9
 REF_HZ = 250e6
 PERIODS = 3
-MAX_STEP = "2.5p"
+# At ff with wlf = 2, steps of 2 ps and more stall Newton on a clock edge (timestep too
+# small on clk at N = 25), so the step is held to 1.5 ps.
+MAX_STEP = "1.5p"
 SWING = 0.1
 
 # The DCO's tap isolation inverter is about 16 fins, and a fin is 6-8.5 kohm in the linear

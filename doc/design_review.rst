@@ -51,15 +51,16 @@ First review
      - Wake trim of (m, pol), a 32-cycle wake boost, and a lock window that starts at
        the first sign change and refuses runs longer than 6.
      - Wake boost is built. Wake trim and lock detector not built yet. The loop bench
-       sets m and pol from two short wake runs.
+       sets m and pol from one wake run and the oscillator's two start phases.
    * - R6
      - The prescaler restarts from whatever state it stopped in, so the first divided
        edge moves by up to 4 DCO cycles.
      - serious
      - ``run`` parks the prescaler in a static state, and the first cycle's delay is
        part of m.
-     - ``tests/test_restart.py`` (two stop states at typical). The full restart row
-       over every state and both standby times: not built yet.
+     - ``tests/test_restart.py`` at typical: the first terminal-count edge after
+       restarts from states 11, 01 and 10, each after 12 ns and 1 us of standby.
+       State 00 is not stopped in yet, so the restart row stays open.
    * - R7
      - At the end bands the band step wraps, and the search never ends.
      - serious

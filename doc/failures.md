@@ -31,6 +31,16 @@ edge and a period of N + 1 in the divider bench. The bench counts only edges aft
 release. In the loop the same parked tc gives one extra fb edge just after run rises,
 which the reference's next falling edge clears before the detector samples.
 
+**DCO bench without an operating point at ss and ff.** The bench held the prescaler's
+run high while the ring was stopped, which never happens in the loop, so the E-TSPC's
+dynamic nodes floated at leakage ratios and Newton failed on the clock gate. A 1 Gohm
+node shunt in that bench outweighs the off leakage.
+
+**Step collapse at ff.** The DCO bench aborted on fast oscillator edges with 4 ps steps,
+and the divider bench at N = 25 with doubled wire loads at 2.5 ps. The maximum steps
+are now 2 ps and 1.5 ps. Extra capacitance on the prescaler's nodes did not help, so no
+circuit fault was found.
+
 **Restart bench too slow.** A 2.5 ps step through 1 us of standby takes hours, and a
 larger step fails to converge. The restart bench places dense breakpoints only around
 the active spans.
