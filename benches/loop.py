@@ -25,7 +25,7 @@ RESET_START = 0.1e-9
 RESET_RELEASE = 3.0e-9       # after the first reference falling edge, which loads the presets
 REF_OFFSET = 20e-12         # reference later than the wake timing that m and pol were set for
 LOCK_CYCLES = 20
-PRESET_BAND_DEFAULT = 12
+PRESET_BAND_DEFAULT = 7
 
 FINE = [f"fine{k}" for k in range(127)]
 BAND = [f"band{k}" for k in range(5)]
@@ -62,7 +62,7 @@ def ngspice(folder, name, text):
 
 # DCO presets
 
-def dco_deck(env, band, fine, length):
+def dco_deck(env, band, fine, length, pol=0):
     vdd = float(env["SIGNOFF_VDD"])
     codes = [band >> bit & 1 for bit in range(5)] + [1 if k < fine else 0 for k in range(127)] + [0, 0, 0]
     sources = "\n".join(f"v{name} {name} 0 {vdd if level else 0}" for name, level in zip(BAND + FINE + PROP, codes))
@@ -71,15 +71,17 @@ def dco_deck(env, band, fine, length):
 .include {env['SIGNOFF_NETLIST']}
 vsupply vdda 0 {vdd}
 ven en 0 pulse(0 {vdd} 50p 15p 15p 1 2)
-vpol pol 0 0
+vpol pol 0 {vdd if pol else 0}
 {sources}
 xdco en pol {' '.join(BAND)}
 + {' '.join(FINE)}
 + {' '.join(PROP)} dco_out vdda 0 dco
-xprescaler dco_out 0 vdda pre vdda 0 prescaler
+xprescaler dco_out 0 en pre vdda 0 prescaler
 xoutbuf dco_out clk_out vdda 0 outbuf
 cload clk_out 0 30f
-.option method=trap
+* The prescaler's run follows en, as in the loop, so it is parked while the ring is
+* stopped. rshunt: 1 Gohm a node outweighs the off leakage of its dynamic nodes.
+.option method=trap rshunt=1e9
 .tran 1p {length:.4g} 0 2p
 .control
 set wr_singlescale
@@ -97,22 +99,39 @@ def dco_frequency(env, folder, band, fine, length=2.5e-9):
     return measure.frequency(wave["time"], wave["v(dco_out)"], float(env["SIGNOFF_VDD"]) / 2, skip_s=0.8e-9)
 
 
+def dco_start(env, folder, band, fine, pol):
+    """First rising edge of the oscillator's output after en rises, for this clamp polarity."""
+    ngspice(folder, "dco", dco_deck(env, band, fine, 0.8e-9, pol))
+    wave = measure.read_wrdata(folder / "dco.txt", ["v(dco_out)"])
+    edges = measure.crossings(wave["time"], wave["v(dco_out)"], float(env["SIGNOFF_VDD"]) / 2, "rise")
+    edges = edges[edges > 50e-12]
+    if not len(edges):
+        raise BenchError(f"the oscillator did not start with pol = {pol}")
+    return edges[0]
+
+
+def band_fine(env, folder, band, target):
+    """(fine code, f at fine 0, f at fine 127) for the target in this band, the period taken as linear in the code."""
+    fast, slow = dco_frequency(env, folder, band, 0), dco_frequency(env, folder, band, 127)
+    return 127 * (1 / target - 1 / fast) / (1 / slow - 1 / fast), fast, slow
+
+
 def find_codes(env, folder, target):
-    """Band and fine code nearest the target, taking the period as linear in the fine code."""
+    """The first band, searched from LOOP_BAND, that holds the target, and the fine code there."""
     band = int(os.environ.get("LOOP_BAND", PRESET_BAND_DEFAULT))
-    for _ in range(6):
-        fast, slow = dco_frequency(env, folder, band, 0), dco_frequency(env, folder, band, 127)
-        if 1 / fast <= 1 / target <= 1 / slow:
+    for _ in range(32):
+        fine, fast, slow = band_fine(env, folder, band, target)
+        if 0 <= fine <= 127:
             break
-        band += 1 if fast > target and slow > target else -1
+        band += -1 if fine < 0 else 1
         if not 0 <= band <= 31:
             raise BenchError(f"no band reaches {target / 1e9:.3f} GHz")
     else:
         raise BenchError(f"the band search for {target / 1e9:.3f} GHz did not settle")
-    fine = int(round(127 * (1 / target - 1 / fast) / (1 / slow - 1 / fast)))
-    middle = dco_frequency(env, folder, band, fine)
+
+    middle = dco_frequency(env, folder, band, int(round(fine)))
     step = (1 / slow - 1 / fast) / 127
-    fine = int(np.clip(round(fine + (1 / target - 1 / middle) / step), 0, 127))
+    fine = int(np.clip(round(round(fine) + (1 / target - 1 / middle) / step), 0, 127))
     return band, fine, fast, slow
 
 
@@ -210,11 +229,15 @@ def reference_edges(wave, vdd):
     return measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
 
 
-def first_residual(env, folder, band, fine, pol, wake_m, dco_period):
-    """fb's first edge after the wake against the reference edge one period after run rose."""
-    length = REF_DELAY + 5.25 * T_REF
-    ngspice(folder, f"wake_pol{pol}", loop_deck(env, band, fine, pol, wake_m, 0.0, length, False))
-    wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(run)"])
+def first_wake(env, folder, band, fine):
+    """(fb's first edge against R1, DCO period) from one wake with m = 0 and pol = 0.
+
+    The period is measured in the loop deck itself, with its loads and time step, between
+    the wake and R1, where the codes are still the presets.
+    """
+    length = wake_edge() + 1.25 * T_REF
+    ngspice(folder, "wake", loop_deck(env, band, fine, 0, 0, 0.0, length, False))
+    wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(run)", "v(clk_out)"])
     vdd = float(env["SIGNOFF_VDD"])
     run = wake(wave, vdd)
     edges = reference_edges(wave, vdd)
@@ -222,7 +245,9 @@ def first_residual(env, folder, band, fine, pol, wake_m, dco_period):
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     if not len(after) or not len(fb):
         raise BenchError("no feedback edge after the wake")
-    return measure.phase_errors(after[:1], fb, T_REF)[0]
+    running = (wave["time"] > run + 0.6e-9) & (wave["time"] < after[0] - 0.1e-9)
+    period = 1 / measure.frequency(wave["time"][running], wave["v(clk_out)"][running], vdd / 2)
+    return measure.phase_errors(after[:1], fb, T_REF)[0], period
 
 
 def wake(wave, vdd):
@@ -241,15 +266,20 @@ def main():
     target = N_DIV * F_REF
 
     band, fine, fast, slow = find_codes(env, folder, target)
-    dco_period = 1 / target
+    step = (1 / slow - 1 / fast) / 127
 
-    # wake timing: the first period is m DCO cycles short, and pol starts the ring half a cycle apart
-    residuals = {pol: first_residual(env, folder, band, fine, pol, 0, dco_period) for pol in (0, 1)}
-    choices = [(abs(residual - m * dco_period), m, pol, residual - m * dco_period)
-               for pol, residual in residuals.items() for m in range(0, 16)]
+    # presets corrected by the period seen in the loop deck, then the wake timing
+    residual, period = first_wake(env, folder, band, fine)
+    moved = int(np.clip(round(fine - (period - 1 / target) / step), 0, 127)) - fine
+    fine += moved
+    period += moved * step
+    residual += N_DIV * moved * step
+    half_cycle = dco_start(env, folder, band, fine, 1) - dco_start(env, folder, band, fine, 0)
+    choices = [(abs(residual + pol * half_cycle - m * period), m, pol, residual + pol * half_cycle - m * period)
+               for pol in (0, 1) for m in range(0, 16)]
     _, wake_m, pol, left = min(choices)
 
-    length = float(os.environ.get("LOOP_NS", 300)) * 1e-9
+    length = float(os.environ.get("LOOP_NS", 220)) * 1e-9
     ngspice(folder, "loop", loop_deck(env, band, fine, pol, wake_m, REF_OFFSET, length, True))
     wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)",
                                                      "propcode", "finecode"])
@@ -264,7 +294,6 @@ def main():
     start, stop = edges[-LOCK_CYCLES], edges[-1]
     output = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
     output = output[(output >= start) & (output <= stop)]
-    jitter = measure.tie_peak_to_peak(output, T_REF / N_DIV)
     window = (time >= start) & (time <= stop)
     power = -vdd * np.trapezoid(wave["i(vsupply)"][window], time[window]) / (stop - start)
 
@@ -285,13 +314,27 @@ def main():
     print(f"wake_m = {wake_m}")
     print(f"wake_pol = {pol}")
     print(f"wake_residual_ps = {left * 1e12:.2f}")
+    print(f"fine_moved = {moved}")
+    print(f"pol_shift_ps = {half_cycle * 1e12:.2f}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"cycles = {len(errors)}")
+    inside = np.abs(errors) <= 7.5e-12
+    settled = next((k for k in range(len(errors)) if inside[k:].all()), len(errors))
+    print(f"settled_cycle = {settled + 1}")
     print(f"lock_error_max_ps = {largest * 1e12:.3f}")
     print(f"lock_drift_ps = {drift * 1e12:.4f}")
     print(f"locked = {int(locked)}")
-    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
     print(f"power_analog_mw = {power * 1e3:.4f}")
+
+    # time interval error is defined in lock only: an unlocked clock slips whole cycles
+    try:
+        jitter = measure.tie_peak_to_peak(output, T_REF / N_DIV)
+    except measure.WaveError as error:
+        if locked:
+            raise
+        print(f"loop bench: no jitter figure, the loop is not locked ({error})", file=sys.stderr)
+        return
+    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
 
 
 if __name__ == "__main__":
