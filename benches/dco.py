@@ -179,7 +179,7 @@ def deck(points, header, netlist, load, vdd, timing):
     return "\n".join(lines)
 
 
-def simulate(name, points, env, load, timing, periods, retry=False):
+def simulate(name, points, env, load, timing, periods):
     """(frequency, power) at each point, None where the run stopped early or edges ran short."""
     folder = env["dir"]
     path = os.path.join(folder, f"{name}.sp")
@@ -192,16 +192,14 @@ def simulate(name, points, env, load, timing, periods, retry=False):
     log = run.stdout + run.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as stream:
         stream.write(log)
-    aborts = check_log(log, aborts_allowed=not retry)
+    aborts = check_log(log)
     if run.returncode != 0:
         raise BenchError(f"ngspice exited with {run.returncode} on {name}.sp")
     results, stopped = [], 0
     for index in range(len(points)):
         wave = measure.read_wrdata(os.path.join(folder, f"point{index:03d}.txt"), ["v(out)", "i(vdco)"])
-        if wave["time"][-1] < 0.999 * timing[index][1]:
-            stopped += 1
-            results.append(None)
-            continue
+        # An aborted run still measures when every counted edge came before the abort.
+        stopped += wave["time"][-1] < (1 - 1e-7) * timing[index][1]
         edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2, "rise")
         try:
             edges = cycle_edges(edges, SKIP_EDGES, periods)
@@ -230,7 +228,7 @@ def measure_points(name, points, env, load, periods, count):
     if failed:
         print(f"dco bench: {len(failed)} {name} points run again", file=sys.stderr)
         again = simulate(name + "_again", [points[i] for i in failed], env, load,
-                         [timing_for(periods[i], count, 2.0, 2.0) for i in failed], count, retry=True)
+                         [timing_for(periods[i], count, 2.0, 2.0) for i in failed], count)
         for index, result in zip(failed, again):
             if result is None:
                 raise BenchError(f"no clean run at band/fine {points[index]}")

@@ -41,6 +41,12 @@ and the divider bench at N = 25 with doubled wire loads at 2.5 ps. The maximum s
 are now 2 ps and 1.5 ps. Extra capacitance on the prescaler's nodes did not help, so no
 circuit fault was found.
 
+**DCO bench failed at ss on aborts at the stop time.** With the 2 ps step cap, six
+transients at ss aborted within picoseconds of their stop time. The bench counted a
+run as stopped only below 99.9 % of its stop time, found six aborts and no short
+waveform, and failed. A point now measures whenever every counted edge came before
+an abort, and any other point is run again with a finer step.
+
 **Restart bench too slow.** A 2.5 ps step through 1 us of standby takes hours, and a
 larger step fails to converge. The restart bench places dense breakpoints only around
 the active spans.
@@ -93,6 +99,18 @@ that is held across one reference falling edge.
 **Reference offset cancelled itself.** Delaying the whole reference by 20 ps also delayed
 the wake, which follows the reference, so the first phase error was the wake residual
 alone. The offset is now a phase step of the reference just after the wake edge.
+
+**Loop did not settle in 160 ns.** At typical the first phase error after the wake was
+-34 ps, and the bang-bang loop overshot to +12 ps before settling from cycle 27, so a
+160 ns run left the tail in the 20-cycle lock window. The run is now 220 ns (50 cycles)
+and locks. At ss the wake timing chosen from the calibration run was about 128 ps off
+(first error +108 ps), and at ff the wake run aborts on a collapsed step. Both are open.
+
+**Presets two units off.** The fine code taken from the DCO bench, or from a DCO-only
+run, left the oscillator in the loop deck about two fine units slow, so the loop
+drifted 5 ps a cycle and overshot to +41 ps. The loop bench now measures the period
+between the wake and R1 in the loop deck itself and moves the fine code by the error
+before choosing m and pol.
 
 ## Logic and co-simulation
 
