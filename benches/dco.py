@@ -199,7 +199,7 @@ def simulate(name, points, env, load, timing, periods):
     for index in range(len(points)):
         wave = measure.read_wrdata(os.path.join(folder, f"point{index:03d}.txt"), ["v(out)", "i(vdco)"])
         # An aborted run still measures when every counted edge came before the abort.
-        stopped += wave["time"][-1] < (1 - 1e-7) * timing[index][1]
+        stopped += wave["time"][-1] < (1 - 1e-7) * float(f"{timing[index][1]:.4g}")
         edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2, "rise")
         try:
             edges = cycle_edges(edges, SKIP_EDGES, periods)
