@@ -43,7 +43,46 @@ phase slewing.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic transistors with estimated wire loads (no layout
+exists on this kit), except the model rows. The transistor figures come from one CI run
+of commit c5237ff (`.ci/run` on a clean clone, `signoff run signoff/havrik.toml`), whose
+bench logs give each value. Limits are the specification's.
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| closed loop locked at N = 25 (every edge of the last 20 within 7.5 ps, drift under 0.2 ps a cycle) | yes: largest error 2.05 ps, drift 0.085 ps a cycle, settled from cycle 27 | no (see below) | no (see below) | locked | loop bench |
+| first phase error after the wake (20 ps reference step included) | -33.6 ps | | | | loop bench |
+| deterministic jitter in lock, TIE pk-pk of clk_out over the last 20 cycles | 5.16 ps | | | at most 15 ps | loop bench |
+| analog supply power in lock at 6.25 GHz | 1.17 mW | | | 20 mW with the logic | loop bench |
+| highest frequency, band 0 at fine 0 | 9.39 GHz | 6.98 GHz* | 11.81 GHz | at least 6.5 GHz | dco bench |
+| lowest frequency, band 31 at fine 127 | 2.73 GHz | 1.59 GHz* | 4.60 GHz | at most 5.0 GHz | dco bench |
+| least overlap of adjacent bands | 30.7 % | 27.3 %* | 32.0 % | at least 25 % | dco bench |
+| fine step near 6.25 GHz | 3.98 MHz | 6.70 MHz* | 2.11 MHz | | dco bench |
+| DCO supply power at 6.25 GHz | 1.01 mW | 0.59 mW* | 1.71 mW | | dco bench |
+| divider moduli wrong at 7.2 GHz, N = 20..26 | 0 | 0 | 0 | 0 | div bench |
+| the same with doubled wire loads | 0 | 0 | 0 | 0 | div bench |
+| mode-control margin before the prescaler's decision edge | 358 ps | 330 ps | 375 ps | | div bench |
+| wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench |
+| detector offset | -0.32 ps | -0.15 ps | -0.04 ps | | bbpd bench |
+
+The dco bench failed at ss in that CI run (ngspice aborted six transients at their stop
+time, and the bench refused the count), so the ss figures marked * come from an earlier
+`signoff sim signoff/havrik.toml dco --corner ss`, run with a 1 Gohm node shunt and
+before the 2 ps step cap. The bench fix is described in `doc/failures.md`.
+
+The loop at ss and ff does not lock yet. At ss the wake timing chosen from the
+calibration run left the first phase error at +108 ps, so the 220 ns run ended with
+the error still at 49 ps. At ff ngspice aborts the wake run with a collapsed step.
+Both stand in `signoff/pending`, with every row and part not built yet.
+
+The model (`model/havrik_model.sv`, real numbers around the same RTL) locks at every N
+from 20 to 26 at typical with a 20 ps start error (`make model-sweep`, at most 67
+reference cycles to lock with the model's default DCO gains). Its figures are the
+model's, not the transistors'.
+
+The lock transient of the CI run at tt is in `doc/lock_transient.png` (transistors), and
+the tuning curves in `doc/tuning_curves.png` (dco bench at tt, transistors).
+
 
 ## Commands
 

@@ -45,7 +45,10 @@ circuit fault was found.
 transients at ss aborted within picoseconds of their stop time. The bench counted a
 run as stopped only below 99.9 % of its stop time, found six aborts and no short
 waveform, and failed. A point now measures whenever every counted edge came before
-an abort, and any other point is run again with a finer step.
+an abort, and any other point is run again with a finer step. The first version of
+this fix compared a waveform's end with the unrounded stop time, while the deck writes
+it to four digits, so half of the complete runs looked short. The comparison now uses
+the stop time as written.
 
 **Restart bench too slow.** A 2.5 ps step through 1 us of standby takes hours, and a
 larger step fails to converge. The restart bench places dense breakpoints only around
