@@ -47,8 +47,10 @@ run as stopped only below 99.9 % of its stop time, found six aborts and no short
 waveform, and failed. A point now measures whenever every counted edge came before
 an abort, and any other point is run again with a finer step. The first version of
 this fix compared a waveform's end with the unrounded stop time, while the deck writes
-it to four digits, so half of the complete runs looked short. The comparison now uses
-the stop time as written.
+it to four digits, so half of the complete runs looked short. The comparison then used
+the stop time as written, but at ss ngspice aborts on the very last step and leaves a
+whole waveform, so the count of aborts still disagreed with the count of short runs.
+The bench now judges each point by its counted edges alone and reports the aborts.
 
 **Restart bench too slow.** A 2.5 ps step through 1 us of standby takes hours, and a
 larger step fails to converge. The restart bench places dense breakpoints only around
