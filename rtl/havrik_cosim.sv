@@ -1,43 +1,96 @@
-// d_cosim wrapper of havrik_logic for ngspice, built by vlnggen.
-// The stock vlnggen shim reads each port with a 32-bit int mask, so the 143 outputs
-// leave in slices of at most 31 bits. Verilator keeps ports of one C type in declaration
-// order, so the slices are declared highest first and the instance still reads as one
-// vector, each listed from its most significant bit down:
-//   adut [din25 din24 ... din1 din0] [dout142 dout141 ... dout1 dout0] logic_model
-// (ref_clk is the last input listed and fine[0] the last output).
+// d_cosim wrapper of havrik_logic with a register sequencer, built by vlnggen
+//
+// The stock vlnggen shim reads each port through a 32-bit int mask, and Verilator keeps
+// ports of one C type in declaration order. So every slice is 17 to 31 bits wide (one
+// C type), declared highest first, and the instance still reads as one vector each way:
+//   adut [scale7 ... ref_clk] [lock run_req s1 s0 p3 ... fine1 fine0] logic_model
 
 `timescale 1ps/1ps
 
 module havrik_cosim (
-    input  logic [25:0] din,
-    output logic [18:0] dout_142_124,
+    input  logic [16:0] din_33_17,
+    input  logic [16:0] din_16_0,
+    output logic [19:0] dout_143_124,
     output logic [30:0] dout_123_93,
     output logic [30:0] dout_92_62,
     output logic [30:0] dout_61_31,
     output logic [30:0] dout_30_0
 );
 
-    logic [142:0] dout;
+    // run_req rises on this falling edge of ref_clk after rst_n rises
+    localparam int WAKE_FALL = 8;
 
-    assign {dout_142_124, dout_123_93, dout_92_62, dout_61_31, dout_30_0} = dout;
+    logic [33:0]  din;
+    logic [143:0] dout;
 
-    havrik_logic u_logic (
-        .ref_clk     (din[0]),
-        .rst_n       (din[1]),
-        .early       (din[2]),
-        .tcr         (din[3]),
-        .n_div       (din[8:4]),
-        .preset_band (din[13:9]),
-        .preset_fine (din[20:14]),
-        .preset_pol  (din[21]),
-        .wake_m      (din[25:22]),
-        .fine        (dout[126:0]),
-        .prop        (dout[129:127]),
-        .band        (dout[134:130]),
-        .pol         (dout[135]),
-        .p           (dout[139:136]),
-        .s           (dout[141:140]),
-        .run_req     (dout[142])
-    );
+    assign din = {din_33_17, din_16_0};
+    assign {dout_143_124, dout_123_93, dout_92_62, dout_61_31, dout_30_0} = dout;
+
+    logic         ref_clk;
+    logic         rst_n;
+    logic         early;
+    logic         tcr;
+    logic [4:0]   n_div;
+    logic [4:0]   preset_band;
+    logic [6:0]   preset_fine;
+    logic         preset_pol;
+    logic [3:0]   wake_m;
+    logic [7:0]   scale;
+
+    assign {scale, wake_m, preset_pol, preset_fine, preset_band, n_div, tcr, early, rst_n, ref_clk} = din;
+
+    logic         reg_we;
+    logic [3:0]   reg_addr;
+    logic [15:0]  reg_wdata;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0]  reg_rdata;
+    logic         lol;
+    logic         cal_fail;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [4:0]   band;
+    logic [126:0] fine;
+    logic [2:0]   prop;
+    logic         pol;
+    logic [3:0]   p;
+    logic [1:0]   s;
+    logic         run_req;
+    logic         lock;
+
+    assign dout = {lock, run_req, s, p, pol, band, prop, fine};
+
+    havrik_logic u_logic (.*);
+
+    // Register sequencer
+    // Write k is held on the port until falling edge k + 1 after the release. The logic
+    // leaves STANDBY one edge after the last write and raises run_req one edge later.
+    localparam int WRITES = 6;
+
+    logic [2:0] step;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            step <= '0;
+        else if (int'(step) < WRITES)
+            step <= step + 3'd1;
+    end
+
+    always_comb begin
+        reg_we    = int'(step) < WRITES;
+        reg_addr  = 4'd0;
+        reg_wdata = 16'd0;
+        case (step)
+            3'd0: begin reg_addr = 4'd9;  reg_wdata = {scale, scale}; end
+            3'd1: begin reg_addr = 4'd10; reg_wdata = {scale, scale}; end
+            3'd2: begin reg_addr = 4'd5;  reg_wdata = {11'd0, preset_pol, wake_m}; end
+            3'd3: begin reg_addr = 4'd8;  reg_wdata = {4'd0, preset_fine, preset_band}; end
+            3'd4: begin reg_addr = 4'd0;  reg_wdata = {7'd0, 1'b1, 1'b1, 1'b1, 1'b1, n_div}; end
+            3'd5: begin reg_addr = 4'd0;  reg_wdata = {7'd0, 1'b1, 1'b1, 1'b0, 1'b1, n_div}; end
+            default: ;
+        endcase
+    end
+
+    if (WRITES + 2 != WAKE_FALL) begin : gen_wake_check
+        $error("the sequencer no longer wakes the loop on falling edge WAKE_FALL");
+    end
 
 endmodule

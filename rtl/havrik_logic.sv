@@ -1,36 +1,30 @@
-// Loop logic of the Havrik PLL, with the wake sequence and the PI bang-bang filter.
-// Every register acts on the falling edge of ref_clk, half a period after the BBPD
-// decision, so the codes and divider counts only move on a reference edge. Reset loads the
-// preset codes and a short first count (N - m), and after release we request run, return
-// the divider to N and start the filter on the first valid decision. The filter steps the
-// integral code by KI, drives the proportional loads from the decision, shifts to low gear
-// after BOOST updates and dithers the integral fraction onto the last fine unit.
+// Loop logic of the Havrik PLL: start-up sequencer, band and fine search, wake trim,
+// PI bang-bang filter, lock detector, standby and the register block.
+// Everything runs on the falling edge of ref_clk, half a period after each BBPD decision,
+// so the codes and divider counts only move on a reference edge. After reset we search
+// the band and the fine code by counting tcr edges over W reference cycles from a
+// restart, trim the wake offset (m, pol), then track in high gear for one window of
+// decisions, shift to low gear and flag lock after a quiet window there.
 
-module havrik_logic #(
-    parameter int KP_HI = 2,    // half fine units
-    parameter int KP_LO = 1,
-    parameter int KI_HI = 32,   // 1/256 fine units
-    parameter int KI_LO = 8,
-    parameter int BOOST = 32    // updates in high gear
-) (
+module havrik_logic (
     input  logic         ref_clk,
     input  logic         rst_n,
     input  logic         early,
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic         tcr,
-    /* verilator lint_on UNUSEDSIGNAL */
-    input  logic [4:0]   n_div,
-    input  logic [4:0]   preset_band,
-    input  logic [6:0]   preset_fine,
-    input  logic         preset_pol,
-    input  logic [3:0]   wake_m,
+    input  logic         reg_we,
+    input  logic [3:0]   reg_addr,
+    input  logic [15:0]  reg_wdata,
+    output logic [15:0]  reg_rdata,
     output logic [4:0]   band,
     output logic [126:0] fine,
     output logic [2:0]   prop,
     output logic         pol,
     output logic [3:0]   p,
     output logic [1:0]   s,
-    output logic         run_req
+    output logic         run_req,
+    output logic         lock,
+    output logic         lol,
+    output logic         cal_fail
 );
 
     localparam int FRACTION_BITS = 8;
@@ -38,26 +32,72 @@ module havrik_logic #(
     localparam int INTEGRAL_MAX  = (1 << INTEGRAL_BITS) - 1;
     localparam int FINE_UNITS    = 127;
 
-    // One half unit of KP is a quarter unit of mean load
-    localparam int KP_TO_INTEGRAL = 1 << (FRACTION_BITS - 2);
+    // prop counts eighths of a fine unit and acts half the time, so one prop step moves
+    // the mean load by 1/16 unit, 16 LSBs of I.
+    localparam int KP_TO_INTEGRAL = 16;
+    localparam int KP_FULL        = 7;
 
-    localparam int BOOST_BITS = $clog2(BOOST + 1);
+    // KP * dT <= 1.57 ps with dT = N * SCALE * 2 fs, in eighths: code * N * SCALE <= 6280
+    localparam int KP_CAP = 6280;
+    localparam int KI_STEP_MAX = 4095;
 
-    typedef enum logic [1:0] {
-        LOAD,       // reset held or being released
-        START,      // run requested, waiting for R0
-        FIRST,      // first period after the restart
-        TRACK
+    localparam int WINDOW       = 32;
+    localparam int BOOST_CYCLES = 32;
+    localparam int CLAMP_CYCLES = 32;
+    localparam int RESET_HOLD   = 8;
+    localparam int TRIM_LIMIT   = 12;
+    localparam int TRIM_TRIALS  = 8;
+
+    // Register reset values
+    localparam logic [4:0] N_RESET         = 5'd25;
+    localparam logic [7:0] KP_HI_RESET     = 8'd24;    // 1.5 ps
+    localparam logic [7:0] KI_HI_RESET     = 8'd160;   // 0.625 ps
+    localparam logic [7:0] KP_LO_RESET     = 8'd16;    // 1 ps
+    localparam logic [7:0] KI_LO_RESET     = 8'd10;    // 0.039 ps
+    localparam logic [4:0] W_RESET         = 5'd16;
+    localparam logic [4:0] LOCK_SUM_RESET  = 5'd8;
+    localparam logic [4:0] LOL_SUM_RESET   = 5'd20;
+    localparam logic [4:0] RUN_LIMIT_RESET = 5'd6;
+    localparam logic [3:0] M_RESET         = 4'd4;
+    localparam logic       POL_RESET       = 1'b0;
+    localparam logic [4:0] CAL_BAND_RESET  = 5'd16;
+    localparam logic [6:0] CAL_FINE_RESET  = 7'd64;
+    // 102 fs of period per fine unit, 2.55 ps a reference cycle at N = 25 (typical)
+    localparam logic [7:0] SCALE_RESET     = 8'd51;
+
+    localparam logic [3:0] ADDR_CTRL    = 4'd0;
+    localparam logic [3:0] ADDR_GEAR_HI = 4'd1;
+    localparam logic [3:0] ADDR_GEAR_LO = 4'd2;
+    localparam logic [3:0] ADDR_SEARCH  = 4'd3;
+    localparam logic [3:0] ADDR_LOCK    = 4'd4;
+    localparam logic [3:0] ADDR_WAKE    = 4'd5;
+    localparam logic [3:0] ADDR_STATUS  = 4'd6;
+    localparam logic [3:0] ADDR_COUNT   = 4'd7;
+    localparam logic [3:0] ADDR_CAL     = 4'd8;
+    localparam logic [3:0] ADDR_SCALE_A = 4'd9;
+    localparam logic [3:0] ADDR_SCALE_B = 4'd10;
+
+    typedef enum logic [3:0] {
+        RESET    = 4'd0,
+        START    = 4'd1,
+        BAND     = 4'd2,
+        FINE     = 4'd3,
+        WAKETRIM = 4'd4,
+        TRACK_HI = 4'd5,
+        TRACK_LO = 4'd6,
+        STANDBY  = 4'd7,
+        CAL_FAIL = 4'd8
     } state_t;
 
-    state_t state;
+    typedef enum logic [1:0] {
+        BOOST_FULL,     // whole prop load until the first sign change
+        BOOST_HIGH,     // high gear's KP for BOOST_CYCLES
+        BOOST_OFF
+    } boost_t;
 
-    logic [INTEGRAL_BITS-1:0]   integral;
-    logic [FRACTION_BITS-1:0]   dither;
-    logic                       high_gear;
-    logic [BOOST_BITS-1:0]      boost_count;
+    // Helpers
 
-    // Divider split, N = 3P + S
+    // N = 3P + S
     function automatic logic [5:0] split(input logic [4:0] n);
         return {4'(n / 5'd3), 2'(n % 5'd3)};
     endfunction
@@ -67,102 +107,842 @@ module havrik_logic #(
             thermometer[k] = (k < int'(code));
     endfunction
 
-    // Reset release
-    logic release_sync;
+    function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
+        for (int k = 5; k >= 0; k--)
+            gray_to_binary[k] = ^(gray >> k);
+    endfunction
 
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            release_sync <= 1'b0;
-        else
-            release_sync <= 1'b1;
-    end
+    // KP in 1/16 ps to eighths of a fine unit, rounded, then capped at 1.57 ps.
+    // product = N * SCALE, the phase step of one unit in 2 fs.
+    function automatic logic [2:0] kp_code(input logic [7:0] kp, input logic [12:0] product);
+        logic [2:0] code = '0;
+        for (int k = 1; k <= KP_FULL; k++)
+            if (500 * int'(kp) >= (2 * k - 1) * int'(product) && k * int'(product) <= KP_CAP)
+                code = 3'(k);
+        return code;
+    endfunction
 
-    // Filter step
-    logic                       filter_on;
-    logic                       shift;
-    logic                       next_gear;
-    int                         kp_old;
-    int                         kp_new;
-    int                         ki;
-    int                         integral_sum;
-    logic [INTEGRAL_BITS-1:0]   integral_next;
-    logic [FRACTION_BITS:0]     dither_sum;
-    logic [7:0]                 code_sum;
-    logic [6:0]                 code_next;
+    // KI in 1/256 ps to LSBs of I (1/256 unit), rounded
+    function automatic logic [11:0] ki_step(input logic [7:0] ki, input logic [12:0] product);
+        logic [12:0] divisor = (product == '0) ? 13'd1 : product;
+        logic [18:0] quotient = (19'(ki) * 19'd1000 + 19'(divisor)) / (19'(divisor) << 1);
+        return (quotient > 19'(KI_STEP_MAX)) ? 12'(KI_STEP_MAX) : quotient[11:0];
+    endfunction
 
-    always_comb begin
-        filter_on = (state == FIRST) || (state == TRACK);
-        shift     = (state == TRACK) && high_gear && (int'(boost_count) == BOOST);
-        next_gear = high_gear && !shift;
+    // Registers
 
-        kp_old = (state == TRACK) ? (high_gear ? KP_HI : KP_LO) : 0;
-        kp_new = next_gear ? KP_HI : KP_LO;
-        ki     = next_gear ? KI_HI : KI_LO;
+    logic [4:0] n_div;
+    logic       enable;
+    logic       standby;
+    logic       skip_search;
+    logic       skip_trim;
+    logic [7:0] kp_hi;
+    logic [7:0] ki_hi;
+    logic [7:0] kp_lo;
+    logic [7:0] ki_lo;
+    logic [4:0] window_w;
+    logic [4:0] lock_sum;
+    logic [4:0] lol_sum;
+    logic [4:0] run_limit;
+    logic [3:0] wake_m;
+    logic       wake_pol;
+    logic [4:0] cal_band;
+    logic [6:0] cal_fine;
+    logic [7:0] scale [4];
+    logic [5:0] last_count;
+    logic       restart;
 
-        // Move I by (KP_old - KP_new)/2 on every KP change, so the mean load I + KP/2
-        // and with it the mean frequency does not step at activation or gear shift.
-        integral_sum = int'(integral) + (early ? ki : -ki) + (kp_old - kp_new) * KP_TO_INTEGRAL;
-        if (integral_sum < 0)
-            integral_next = '0;
-        else if (integral_sum > INTEGRAL_MAX)
-            integral_next = INTEGRAL_BITS'(INTEGRAL_MAX);
-        else
-            integral_next = INTEGRAL_BITS'(integral_sum);
-    end
+    // Sequencer state, driven from the next-state logic below
+    state_t                   state;
+    logic [5:0]               timer;
+    logic [INTEGRAL_BITS-1:0] integral;
+    logic [FRACTION_BITS-1:0] dither;
+    logic [2:0]               kp_applied;
+    logic                     cal_pending;
+    logic                     held_high;
+    boost_t                   boost;
+    logic [5:0]               boost_count;
+    logic                     have_decision;
+    logic                     last_decision;
+    logic                     window_on;
+    logic [4:0]               window_count;
+    logic signed [6:0]        window_sum;
+    logic [5:0]               run_length;
+    logic                     run_fail;
+    logic [5:0]               window_tcr;
+    logic [19:0]              integral_sum;
+    logic [5:0]               clamp_count;
+    logic [2:0]               search_bit;
+    logic [6:0]               search_code;
+    logic                     tie_sign;
+    logic [3:0]               trim_m;
+    logic                     trim_pol;
+    logic                     trim_sign;
+    logic [4:0]               trim_cycles;
+    logic                     trim_first;
+    logic                     trim_prev_sign;
+    logic [4:0]               trim_prev_cycles;
+    logic [3:0]               trim_prev_m;
+    logic                     trim_prev_pol;
+    logic [3:0]               trim_trials;
+    logic                     trim_done;
+    logic [3:0]               trim_done_m;
+    logic                     trim_done_pol;
 
-    // Dither carry onto the last unit
-    assign dither_sum = {1'b0, dither} + {1'b0, integral_next[FRACTION_BITS-1:0]};
-    assign code_sum   = {1'b0, integral_next[INTEGRAL_BITS-1:FRACTION_BITS]} + {7'd0, dither_sum[FRACTION_BITS]};
-    assign code_next  = code_sum[7] ? 7'(FINE_UNITS) : code_sum[6:0];
+    // Register port
 
-    // Sequencer and gear
+    logic write_ctrl;
+    logic ctrl_restart;
+
+    assign write_ctrl = reg_we && reg_addr == ADDR_CTRL;
+
+    // A new N or a rising enable restarts calibration on the next edge
+    assign ctrl_restart = write_ctrl && (reg_wdata[4:0] != n_div || (reg_wdata[5] && !enable));
+
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= LOAD;
-            run_req     <= 1'b0;
-            prop        <= '0;
-            high_gear   <= 1'b1;
-            boost_count <= '0;
+            n_div       <= N_RESET;
+            enable      <= 1'b1;
+            standby     <= 1'b0;
+            skip_search <= 1'b0;
+            skip_trim   <= 1'b0;
+            kp_hi       <= KP_HI_RESET;
+            ki_hi       <= KI_HI_RESET;
+            kp_lo       <= KP_LO_RESET;
+            ki_lo       <= KI_LO_RESET;
+            window_w    <= W_RESET;
+            lock_sum    <= LOCK_SUM_RESET;
+            lol_sum     <= LOL_SUM_RESET;
+            run_limit   <= RUN_LIMIT_RESET;
+            wake_m      <= M_RESET;
+            wake_pol    <= POL_RESET;
+            cal_band    <= CAL_BAND_RESET;
+            cal_fine    <= CAL_FINE_RESET;
+            for (int g = 0; g < 4; g++)
+                scale[g] <= SCALE_RESET;
+            restart     <= 1'b0;
         end else begin
-            case (state)
-                LOAD: begin
-                    if (release_sync) begin
-                        run_req <= 1'b1;
-                        state   <= START;
-                    end
-                end
-                START:   state <= FIRST;
-                default: state <= TRACK;
-            endcase
+            restart <= ctrl_restart;
 
-            if (filter_on) begin
-                prop      <= early ? 3'(kp_new) : 3'd0;
-                high_gear <= next_gear;
-                if (next_gear)
-                    boost_count <= boost_count + 1'b1;
+            // The trim's result lands unless the port writes WAKE on the same edge
+            if (trim_done) begin
+                wake_m   <= trim_done_m;
+                wake_pol <= trim_done_pol;
+            end
+
+            if (reg_we) begin
+                case (reg_addr)
+                    ADDR_CTRL: begin
+                        n_div       <= reg_wdata[4:0];
+                        enable      <= reg_wdata[5];
+                        standby     <= reg_wdata[6];
+                        skip_search <= reg_wdata[7];
+                        skip_trim   <= reg_wdata[8];
+                    end
+                    ADDR_GEAR_HI: {ki_hi, kp_hi} <= reg_wdata;
+                    ADDR_GEAR_LO: {ki_lo, kp_lo} <= reg_wdata;
+                    ADDR_SEARCH:  window_w <= reg_wdata[4:0];
+                    ADDR_LOCK:    {run_limit, lol_sum, lock_sum} <= reg_wdata[14:0];
+                    ADDR_WAKE:    {wake_pol, wake_m} <= reg_wdata[4:0];
+                    ADDR_CAL:     {cal_fine, cal_band} <= reg_wdata[11:0];
+                    ADDR_SCALE_A: {scale[1], scale[0]} <= reg_wdata;
+                    ADDR_SCALE_B: {scale[3], scale[2]} <= reg_wdata;
+                    default: ;
+                endcase
             end
         end
     end
 
-    // Codes and divider counts
-    // No reset here. The presets are loaded on every edge in LOAD, so rst_n must stay
-    // low across one falling edge before the codes are valid.
-    always_ff @(negedge ref_clk) begin
-        if (state == LOAD) begin
-            band     <= preset_band;
-            pol      <= preset_pol;
-            {p, s}   <= split(n_div - 5'(wake_m));
-            integral <= {preset_fine, FRACTION_BITS'(0)};
-            dither   <= '0;
-            fine     <= thermometer(preset_fine);
+    logic high_gear;
+
+    assign high_gear = (state == TRACK_LO) ? 1'b0 : (state == TRACK_HI) ? 1'b1 : held_high;
+
+    always_comb begin
+        reg_rdata = '0;
+        case (reg_addr)
+            ADDR_CTRL:    reg_rdata = {7'd0, skip_trim, skip_search, standby, enable, n_div};
+            ADDR_GEAR_HI: reg_rdata = {ki_hi, kp_hi};
+            ADDR_GEAR_LO: reg_rdata = {ki_lo, kp_lo};
+            ADDR_SEARCH:  reg_rdata = {11'd0, window_w};
+            ADDR_LOCK:    reg_rdata = {1'b0, run_limit, lol_sum, lock_sum};
+            ADDR_WAKE:    reg_rdata = {11'd0, wake_pol, wake_m};
+            ADDR_STATUS:  reg_rdata = {3'd0, band, high_gear, cal_fail, lol, lock, state};
+            ADDR_COUNT:   reg_rdata = {10'd0, last_count};
+            ADDR_CAL:     reg_rdata = {4'd0, integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
+            ADDR_SCALE_A: reg_rdata = {scale[1], scale[0]};
+            ADDR_SCALE_B: reg_rdata = {scale[3], scale[2]};
+            default: ;
+        endcase
+    end
+
+    // Gains in codes
+    // Registered, so a new band group, N or gear register reaches prop and I one edge
+    // later, where the KP rule takes it up like any other KP change.
+    logic [12:0] product;
+    logic [2:0]  kp_hi_code;
+    logic [2:0]  kp_lo_code;
+    logic [11:0] ki_hi_step;
+    logic [11:0] ki_lo_step;
+
+    assign product = 13'(n_div) * 13'(scale[band[4:3]]);
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kp_hi_code <= kp_code(KP_HI_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
+            kp_lo_code <= kp_code(KP_LO_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
+            ki_hi_step <= ki_step(KI_HI_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
+            ki_lo_step <= ki_step(KI_LO_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
         end else begin
-            // The counters take N at the end of the short first period.
-            {p, s} <= split(n_div);
-            if (filter_on) begin
-                integral <= integral_next;
-                dither   <= dither_sum[FRACTION_BITS-1:0];
-                fine     <= thermometer(code_next);
+            kp_hi_code <= kp_code(kp_hi, product);
+            kp_lo_code <= kp_code(kp_lo, product);
+            ki_hi_step <= ki_step(ki_hi, product);
+            ki_lo_step <= ki_step(ki_lo, product);
+        end
+    end
+
+    // tcr count
+    // The counter runs on tcr and is cleared while run_req is low, when the divider is
+    // parked and tcr can't move. It crosses to ref_clk Gray-coded through two flops.
+    logic [5:0] tcr_count;
+    logic [5:0] tcr_gray;
+    logic [5:0] gray_meta;
+    logic [5:0] gray_sync;
+    logic [5:0] count_now;
+
+    always_ff @(posedge tcr or negedge run_req) begin
+        if (!run_req) begin
+            tcr_count <= '0;
+            tcr_gray  <= '0;
+        end else begin
+            tcr_count <= tcr_count + 6'd1;
+            tcr_gray  <= (tcr_count + 6'd1) ^ ((tcr_count + 6'd1) >> 1);
+        end
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= tcr_gray;
+            gray_sync <= gray_meta;
+        end
+    end
+
+    assign count_now = gray_to_binary(gray_sync);
+
+    // Count one edge back, so a window's tcr edges cover exactly its 32 decisions
+    logic [5:0] count_before;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            count_before <= '0;
+        else
+            count_before <= count_now;
+    end
+
+    // Next state
+    state_t                   state_next;
+    logic [5:0]               timer_next;
+    logic                     run_next;
+    logic [4:0]               band_next;
+    logic [INTEGRAL_BITS-1:0] integral_next;
+    logic                     dither_on;
+    logic [2:0]               kp_next;
+    logic [2:0]               prop_next;
+    logic                     pol_next;
+    logic [5:0]               divider_next;
+    logic                     lock_next;
+    logic                     lol_next;
+    logic                     cal_fail_next;
+    logic                     cal_pending_next;
+    logic                     held_high_next;
+    boost_t                   boost_next;
+    logic [5:0]               boost_count_next;
+    logic                     have_decision_next;
+    logic                     last_decision_next;
+    logic                     window_on_next;
+    logic [4:0]               window_count_next;
+    logic signed [6:0]        window_sum_next;
+    logic [5:0]               run_length_next;
+    logic                     run_fail_next;
+    logic [5:0]               window_tcr_next;
+    logic [19:0]              integral_sum_next;
+    logic [5:0]               clamp_count_next;
+    logic [2:0]               search_bit_next;
+    logic [6:0]               search_code_next;
+    logic                     tie_sign_next;
+    logic [5:0]               last_count_next;
+    logic [3:0]               trim_m_next;
+    logic                     trim_pol_next;
+    logic                     trim_sign_next;
+    logic [4:0]               trim_cycles_next;
+    logic                     trim_first_next;
+    logic                     trim_prev_sign_next;
+    logic [4:0]               trim_prev_cycles_next;
+    logic [3:0]               trim_prev_m_next;
+    logic                     trim_prev_pol_next;
+    logic [3:0]               trim_trials_next;
+
+    // Filter step, shared by tracking and the trim trials
+    logic        tracking;
+    logic [2:0]  kp_target;
+    logic [11:0] ki_now;
+    int          filter_sum;
+    logic [INTEGRAL_BITS-1:0] filter_integral;
+
+    assign tracking = state == TRACK_HI || state == TRACK_LO;
+
+    always_comb begin
+        if (state == WAKETRIM || boost == BOOST_FULL)
+            kp_target = 3'(KP_FULL);
+        else if (boost == BOOST_HIGH || state == TRACK_HI)
+            kp_target = kp_hi_code;
+        else
+            kp_target = kp_lo_code;
+
+        // The trim trials hold I and act with the proportional path alone
+        if (state == WAKETRIM)
+            ki_now = '0;
+        else
+            ki_now = (state == TRACK_HI) ? ki_hi_step : ki_lo_step;
+
+        // Move I by (KP_old - KP_new)/2 on every KP change, so the mean load I + KP/2
+        // and with it the mean frequency does not step.
+        filter_sum = int'(integral) + (early ? int'(ki_now) : -int'(ki_now))
+                   + (int'(kp_applied) - int'(kp_target)) * KP_TO_INTEGRAL;
+        if (filter_sum < 0)
+            filter_integral = '0;
+        else if (filter_sum > INTEGRAL_MAX)
+            filter_integral = INTEGRAL_BITS'(INTEGRAL_MAX);
+        else
+            filter_integral = INTEGRAL_BITS'(filter_sum);
+    end
+
+    // Trial steps: 0 raises run_req, 1 is F0 where the divider takes N, from 2 on decisions
+    logic        decision_edge;
+    logic        window_close;
+    logic        trial_fast;
+    logic        sign_change;
+
+    assign decision_edge = timer >= 6'd2;
+    assign window_close  = timer == 6'(window_w) + 6'd1;
+    assign trial_fast    = count_now > 6'(window_w) || (count_now == 6'(window_w) && tie_sign);
+    assign sign_change   = have_decision && early != last_decision;
+
+    always_comb begin
+        int  released_sum;
+        int  window_total;
+        logic window_pass;
+        logic window_lol;
+        logic window_end;
+        int   shift_sum;
+        logic [INTEGRAL_BITS-1:0] shift_integral;
+        logic at_top;
+        logic at_bottom;
+        logic trial_over;
+        logic keep_current;
+        logic step_down;
+        logic can_step;
+
+        state_next            = state;
+        timer_next            = (timer == '1) ? timer : timer + 6'd1;
+        run_next              = run_req;
+        band_next             = band;
+        integral_next         = integral;
+        dither_on             = 1'b0;
+        kp_next               = kp_applied;
+        prop_next             = prop;
+        pol_next              = pol;
+        divider_next          = {p, s};
+        lock_next             = lock;
+        lol_next              = lol;
+        cal_fail_next         = cal_fail;
+        cal_pending_next      = cal_pending;
+        held_high_next        = held_high;
+        boost_next            = boost;
+        boost_count_next      = boost_count;
+        have_decision_next    = have_decision;
+        last_decision_next    = last_decision;
+        window_on_next        = window_on;
+        window_count_next     = window_count;
+        window_sum_next       = window_sum;
+        run_length_next       = run_length;
+        run_fail_next         = run_fail;
+        window_tcr_next       = window_tcr;
+        clamp_count_next      = clamp_count;
+        search_bit_next       = search_bit;
+        search_code_next      = search_code;
+        tie_sign_next         = tie_sign;
+        last_count_next       = last_count;
+        trim_m_next           = trim_m;
+        trim_pol_next         = trim_pol;
+        trim_sign_next        = trim_sign;
+        trim_cycles_next      = trim_cycles;
+        trim_first_next       = trim_first;
+        trim_prev_sign_next   = trim_prev_sign;
+        trim_prev_cycles_next = trim_prev_cycles;
+        trim_prev_m_next      = trim_prev_m;
+        trim_prev_pol_next    = trim_prev_pol;
+        trim_trials_next      = trim_trials;
+        trim_done             = 1'b0;
+        trim_done_m           = trim_m;
+        trim_done_pol         = trim_pol;
+
+        window_total = int'(window_sum) + (early ? 1 : -1);
+        released_sum = int'(integral) + int'(kp_applied) * KP_TO_INTEGRAL;
+        window_pass  = 1'b0;
+        window_lol   = 1'b0;
+        window_end   = 1'b0;
+        shift_sum    = 0;
+        shift_integral = integral;
+        integral_sum_next = integral_sum;
+        at_top       = 1'b0;
+        at_bottom    = 1'b0;
+        trial_over   = 1'b0;
+        keep_current = 1'b0;
+        step_down    = 1'b0;
+        can_step     = 1'b0;
+
+        // Count of a search window, two edges after it closes
+        if ((state == BAND || state == FINE) && timer == 6'(window_w) + 6'd3)
+            last_count_next = count_now;
+
+        case (state)
+            RESET: begin
+                if (enable && int'(timer) >= RESET_HOLD - 1)
+                    state_next = START;
             end
+
+            START: begin
+                cal_fail_next = 1'b0;
+                if (skip_search) begin
+                    band_next     = cal_band;
+                    integral_next = {cal_fine, FRACTION_BITS'(0)};
+                    if (skip_trim) begin
+                        state_next       = TRACK_HI;
+                        run_next         = 1'b1;
+                        timer_next       = 6'd1;
+                        boost_next       = BOOST_FULL;
+                        cal_pending_next = 1'b0;
+                    end else begin
+                        state_next  = WAKETRIM;
+                        timer_next  = '0;
+                        trim_first_next  = 1'b1;
+                        trim_trials_next = '0;
+                        trim_m_next      = wake_m;
+                        trim_pol_next    = wake_pol;
+                    end
+                end else begin
+                    state_next       = BAND;
+                    timer_next       = '0;
+                    search_bit_next  = 3'd4;
+                    search_code_next = '0;
+                    band_next        = 5'b10000;
+                    integral_next    = {7'd64, FRACTION_BITS'(0)};
+                end
+            end
+
+            BAND, FINE: begin
+                if (timer == '0)
+                    run_next = 1'b1;
+                if (timer == 6'd1)
+                    divider_next = split(n_div);
+                if (window_close)
+                    tie_sign_next = early;
+
+                if (timer == 6'(window_w) + 6'd3) begin
+                    // Trial decided: keep the bit when the DCO is still fast
+                    run_next   = 1'b0;
+                    timer_next = '0;
+                    divider_next = split(n_div - 5'(wake_m));
+                    if (trial_fast)
+                        search_code_next = search_code | (7'd1 << search_bit);
+
+                    if (search_bit != '0) begin
+                        search_bit_next = search_bit - 3'd1;
+                        if (state == BAND)
+                            band_next = 5'(search_code_next) | (5'd1 << (search_bit - 3'd1));
+                        else
+                            integral_next = {search_code_next | (7'd1 << (search_bit - 3'd1)), FRACTION_BITS'(0)};
+                    end else if (state == BAND) begin
+                        state_next       = FINE;
+                        band_next        = 5'(search_code_next);
+                        search_bit_next  = 3'd6;
+                        search_code_next = '0;
+                        integral_next    = {7'd64, FRACTION_BITS'(0)};
+                    end else if (search_code_next == '1 || search_code_next == '0) begin
+                        // Every trial fast or every one slow: the fine range misses, so we
+                        // step the band toward that end, as I at a clamp would in tracking
+                        at_top = search_code_next == '1;
+                        if ((at_top && band == 5'd31) || (!at_top && band == 5'd0)) begin
+                            state_next    = CAL_FAIL;
+                            cal_fail_next = 1'b1;
+                        end else begin
+                            band_next        = at_top ? band + 5'd1 : band - 5'd1;
+                            search_bit_next  = 3'd6;
+                            search_code_next = '0;
+                            integral_next    = {7'd64, FRACTION_BITS'(0)};
+                        end
+                    end else begin
+                        // Target lies between the code and the next one up
+                        integral_next = {search_code_next, 8'h80};
+                        if (skip_trim) begin
+                            state_next       = TRACK_HI;
+                            boost_next       = BOOST_FULL;
+                            cal_pending_next = 1'b0;
+                        end else begin
+                            state_next       = WAKETRIM;
+                            trim_first_next  = 1'b1;
+                            trim_trials_next = '0;
+                            trim_m_next      = wake_m;
+                            trim_pol_next    = wake_pol;
+                        end
+                    end
+                end
+            end
+
+            WAKETRIM: begin
+                if (timer == '0) begin
+                    run_next     = 1'b1;
+                end
+                if (timer == 6'd1)
+                    divider_next = split(n_div);
+
+                if (decision_edge) begin
+                    integral_next = filter_integral;
+                    kp_next       = kp_target;
+                    prop_next     = early ? kp_target : 3'd0;
+                    have_decision_next = 1'b1;
+                    last_decision_next = early;
+                    if (!have_decision) begin
+                        trim_sign_next   = early;
+                        trim_cycles_next = '0;
+                    end else if (sign_change || int'(trim_cycles) >= TRIM_LIMIT - 1) begin
+                        trial_over = 1'b1;
+                    end else begin
+                        trim_cycles_next = trim_cycles + 5'd1;
+                    end
+                end
+
+                if (trial_over) begin
+                    // Undo the proportional load's offset on I, stop and pick the next setting
+                    integral_next = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
+                                                                  : INTEGRAL_BITS'(released_sum);
+                    kp_next       = '0;
+                    prop_next     = '0;
+                    run_next      = 1'b0;
+                    timer_next    = '0;
+                    have_decision_next = 1'b0;
+                    trim_trials_next   = trim_trials + 4'd1;
+
+                    // early: fb came first, so the next setting wakes fb half a DCO cycle later
+                    step_down = trim_sign;
+                    can_step  = step_down ? (trim_m != '0 || !trim_pol) : (trim_m != '1 || trim_pol);
+
+                    if (!trim_first && trim_sign != trim_prev_sign) begin
+                        // The zero lies between this setting and the last: keep the one
+                        // whose decisions changed sign sooner.
+                        keep_current = trim_cycles <= trim_prev_cycles;
+                        trim_done     = 1'b1;
+                        trim_done_m   = keep_current ? trim_m : trim_prev_m;
+                        trim_done_pol = keep_current ? trim_pol : trim_prev_pol;
+                    end else if (!can_step || int'(trim_trials) >= TRIM_TRIALS - 1) begin
+                        trim_done = 1'b1;
+                    end else begin
+                        trim_first_next       = 1'b0;
+                        trim_prev_sign_next   = trim_sign;
+                        trim_prev_cycles_next = trim_cycles;
+                        trim_prev_m_next      = trim_m;
+                        trim_prev_pol_next    = trim_pol;
+                        if (step_down) begin
+                            trim_pol_next = !trim_pol;
+                            trim_m_next   = trim_pol ? trim_m - 4'd1 : trim_m;
+                        end else begin
+                            trim_pol_next = !trim_pol;
+                            trim_m_next   = trim_pol ? trim_m : trim_m + 4'd1;
+                        end
+                    end
+
+                    if (trim_done) begin
+                        state_next       = TRACK_HI;
+                        boost_next       = BOOST_FULL;
+                        cal_pending_next = 1'b0;
+                        divider_next     = split(n_div - 5'(trim_done_m));
+                        pol_next         = trim_done_pol;
+                    end else begin
+                        divider_next = split(n_div - 5'(trim_m_next));
+                        pol_next     = trim_pol_next;
+                    end
+                end
+            end
+
+            TRACK_HI, TRACK_LO: begin
+                if (timer == '0)
+                    run_next = 1'b1;
+                if (timer == 6'd1)
+                    divider_next = split(n_div);
+
+                if (decision_edge) begin
+                    integral_next = filter_integral;
+                    dither_on     = 1'b1;
+                    kp_next       = kp_target;
+                    prop_next     = early ? kp_target : 3'd0;
+                    have_decision_next = 1'b1;
+                    last_decision_next = early;
+
+                    // Wake boost
+                    if (boost == BOOST_FULL && sign_change) begin
+                        boost_next       = BOOST_HIGH;
+                        boost_count_next = '0;
+                    end else if (boost == BOOST_HIGH) begin
+                        boost_count_next = boost_count + 6'd1;
+                        if (int'(boost_count) >= BOOST_CYCLES - 1)
+                            boost_next = BOOST_OFF;
+                    end
+
+                    // Lock window, from the first sign change on
+                    if (window_on || sign_change) begin
+                        window_on_next = 1'b1;
+                        if (!window_on || window_count == '0) begin
+                            window_sum_next = early ? 7'sd1 : -7'sd1;
+                            run_length_next = 6'd1;
+                            run_fail_next   = 1'b0;
+                            window_tcr_next = count_before;
+                            integral_sum_next = 20'(filter_integral);
+                        end else begin
+                            window_sum_next = 7'(window_total);
+                            integral_sum_next = integral_sum + 20'(filter_integral);
+                            run_length_next = (early == last_decision) ? run_length + 6'd1 : 6'd1;
+                            if (run_length_next > 6'(run_limit))
+                                run_fail_next = 1'b1;
+                        end
+                        window_count_next = window_on ? window_count + 5'd1 : 5'd1;
+
+                        if (window_on && int'(window_count) == WINDOW - 1) begin
+                            window_pass = (window_total <= int'(lock_sum) && -window_total <= int'(lock_sum))
+                                          && !run_fail_next && count_now - window_tcr == 6'(WINDOW);
+                            window_lol  = window_total > int'(lol_sum) || -window_total > int'(lol_sum);
+                            window_count_next = '0;
+                            window_end        = 1'b1;
+                            shift_sum         = int'(integral_sum) + int'(filter_integral)
+                                              + (int'(kp_target) - int'(kp_lo_code)) * KP_TO_INTEGRAL;
+                            shift_integral    = INTEGRAL_BITS'(shift_sum / WINDOW);
+                        end
+                    end
+
+                    // High gear lasts one window from the first sign change. Its limit cycle
+                    // swings I by several units, far more than low gear can pull in, so at
+                    // the shift I takes its mean over the window (with the KP rule's offset
+                    // for low gear's KP). This is the one step of I + KP/2 beyond KI.
+                    if (window_end && state == TRACK_HI) begin
+                        state_next    = TRACK_LO;
+                        integral_next = shift_integral;
+                    end
+                    if (window_pass && state == TRACK_LO) begin
+                        lock_next = 1'b1;
+                        lol_next  = 1'b0;
+                    end
+                    if (window_lol && state == TRACK_LO) begin
+                        // Keep band and I; a few noisy windows are no reason to search again
+                        state_next = TRACK_HI;
+                        lock_next  = 1'b0;
+                        lol_next   = 1'b1;
+                    end
+
+                    // Band step after CLAMP_CYCLES at one clamp
+                    at_top    = filter_integral == INTEGRAL_BITS'(INTEGRAL_MAX);
+                    at_bottom = filter_integral == '0;
+                    if (at_top || at_bottom)
+                        clamp_count_next = clamp_count + 6'd1;
+                    else
+                        clamp_count_next = '0;
+
+                    if (int'(clamp_count_next) >= CLAMP_CYCLES) begin
+                        clamp_count_next = '0;
+                        lock_next        = 1'b0;
+                        if ((at_top && band == 5'd31) || (at_bottom && band == 5'd0)) begin
+                            state_next    = CAL_FAIL;
+                            cal_fail_next = 1'b1;
+                        end else begin
+                            band_next        = at_top ? band + 5'd1 : band - 5'd1;
+                            state_next       = FINE;
+                            timer_next       = '0;
+                            run_next         = 1'b0;
+                            search_bit_next  = 3'd6;
+                            search_code_next = '0;
+                            integral_next    = {7'd64, FRACTION_BITS'(0)};
+                            kp_next          = '0;
+                            prop_next        = '0;
+                            dither_on        = 1'b0;
+                            divider_next     = split(n_div - 5'(wake_m));
+                            pol_next         = wake_pol;
+                        end
+                    end
+                end
+            end
+
+            STANDBY: begin
+                if (!standby) begin
+                    if (cal_pending)
+                        state_next = START;
+                    else begin
+                        // Wake with the held gear behind the boost
+                        if (held_high)
+                            state_next = TRACK_HI;
+                        else
+                            state_next = TRACK_LO;
+                        run_next   = 1'b1;
+                        timer_next = 6'd1;
+                        boost_next = BOOST_FULL;
+                    end
+                end
+            end
+
+            default: ;   // CAL_FAIL holds until a restart
+        endcase
+
+        // Standby, restart and enable, in rising priority
+        if (standby && state != STANDBY && state != CAL_FAIL) begin
+            state_next = STANDBY;
+            if (tracking)
+                held_high_next = state == TRACK_HI;
+        end
+        if (restart) begin
+            cal_pending_next = 1'b1;
+            cal_fail_next    = 1'b0;
+            if (standby)
+                state_next = STANDBY;
+            else
+                state_next = START;
+        end
+        if (!enable) begin
+            cal_pending_next = 1'b1;
+            state_next       = RESET;
+        end
+
+        // Stopped states park the divider with the wake offset and release KP through the rule
+        if (state_next == RESET || state_next == START || state_next == STANDBY || state_next == CAL_FAIL) begin
+            run_next     = 1'b0;
+            timer_next   = (state_next == state) ? timer_next : '0;
+            divider_next = split(n_div - 5'(wake_m));
+            pol_next     = wake_pol;
+            lock_next    = 1'b0;
+            prop_next    = '0;
+            dither_on    = 1'b0;
+            if (kp_applied != '0 && state_next != state) begin
+                integral_next = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
+                                                              : INTEGRAL_BITS'(released_sum);
+            end
+            kp_next = '0;
+        end
+
+        if (state_next != state) begin
+            have_decision_next = 1'b0;
+            if (!(tracking && (state_next == TRACK_HI || state_next == TRACK_LO)))
+                window_on_next = 1'b0;
+            if (state_next == TRACK_HI && !tracking)
+                held_high_next = 1'b1;
+        end
+    end
+
+    // Dither carry onto the last unit
+    logic [FRACTION_BITS:0] dither_sum;
+    logic [7:0]             code_sum;
+    logic [6:0]             code_next;
+
+    assign dither_sum = {1'b0, dither} + {1'b0, integral_next[FRACTION_BITS-1:0]};
+    assign code_sum   = {1'b0, integral_next[INTEGRAL_BITS-1:FRACTION_BITS]} + {7'd0, dither_sum[FRACTION_BITS]};
+    assign code_next  = !dither_on ? integral_next[INTEGRAL_BITS-1:FRACTION_BITS]
+                      : code_sum[7] ? 7'(FINE_UNITS) : code_sum[6:0];
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state            <= RESET;
+            timer            <= '0;
+            run_req          <= 1'b0;
+            band             <= CAL_BAND_RESET;
+            integral         <= {CAL_FINE_RESET, FRACTION_BITS'(0)};
+            dither           <= '0;
+            fine             <= thermometer(CAL_FINE_RESET);
+            kp_applied       <= '0;
+            prop             <= '0;
+            pol              <= POL_RESET;
+            {p, s}           <= split(N_RESET - 5'(M_RESET));
+            lock             <= 1'b0;
+            lol              <= 1'b0;
+            cal_fail         <= 1'b0;
+            cal_pending      <= 1'b1;
+            held_high        <= 1'b1;
+            boost            <= BOOST_OFF;
+            boost_count      <= '0;
+            have_decision    <= 1'b0;
+            last_decision    <= 1'b0;
+            window_on        <= 1'b0;
+            window_count     <= '0;
+            window_sum       <= '0;
+            run_length       <= '0;
+            run_fail         <= 1'b0;
+            window_tcr       <= '0;
+            integral_sum     <= '0;
+            clamp_count      <= '0;
+            search_bit       <= '0;
+            search_code      <= '0;
+            tie_sign         <= 1'b0;
+            last_count       <= '0;
+            trim_m           <= M_RESET;
+            trim_pol         <= POL_RESET;
+            trim_sign        <= 1'b0;
+            trim_cycles      <= '0;
+            trim_first       <= 1'b1;
+            trim_prev_sign   <= 1'b0;
+            trim_prev_cycles <= '0;
+            trim_prev_m      <= M_RESET;
+            trim_prev_pol    <= POL_RESET;
+            trim_trials      <= '0;
+        end else begin
+            state            <= state_next;
+            timer            <= timer_next;
+            run_req          <= run_next;
+            band             <= band_next;
+            integral         <= integral_next;
+            dither           <= dither_on ? dither_sum[FRACTION_BITS-1:0] : '0;
+            fine             <= thermometer(code_next);
+            kp_applied       <= kp_next;
+            prop             <= prop_next;
+            pol              <= pol_next;
+            {p, s}           <= divider_next;
+            lock             <= lock_next;
+            lol              <= lol_next;
+            cal_fail         <= cal_fail_next;
+            cal_pending      <= cal_pending_next;
+            held_high        <= held_high_next;
+            boost            <= boost_next;
+            boost_count      <= boost_count_next;
+            have_decision    <= have_decision_next;
+            last_decision    <= last_decision_next;
+            window_on        <= window_on_next;
+            window_count     <= window_count_next;
+            window_sum       <= window_sum_next;
+            run_length       <= run_length_next;
+            run_fail         <= run_fail_next;
+            window_tcr       <= window_tcr_next;
+            integral_sum     <= integral_sum_next;
+            clamp_count      <= clamp_count_next;
+            search_bit       <= search_bit_next;
+            search_code      <= search_code_next;
+            tie_sign         <= tie_sign_next;
+            last_count       <= last_count_next;
+            trim_m           <= trim_m_next;
+            trim_pol         <= trim_pol_next;
+            trim_sign        <= trim_sign_next;
+            trim_cycles      <= trim_cycles_next;
+            trim_first       <= trim_first_next;
+            trim_prev_sign   <= trim_prev_sign_next;
+            trim_prev_cycles <= trim_prev_cycles_next;
+            trim_prev_m      <= trim_prev_m_next;
+            trim_prev_pol    <= trim_prev_pol_next;
+            trim_trials      <= trim_trials_next;
         end
     end
 

@@ -1,33 +1,28 @@
-// Self-checking testbench of havrik_logic around a behavioural DCO phase model
+// Self-checking testbench of havrik_logic around a behavioural DCO and divider
 
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 module havrik_logic_tb;
 
-    localparam int  PERIOD = 4000;          // 250 MHz reference
-    localparam real UNIT_STEP_PS = 1.7;     // phase step per fine unit per reference cycle
+    localparam real PERIOD = 4000.0;
+    localparam int  INTEGRAL_MAX = 32767;
 
-    localparam int KP_HI = 2;
-    localparam int KP_LO = 1;
-    localparam int KI_HI = 32;
-    localparam int KI_LO = 8;
-    localparam int BOOST = 32;
-    localparam int INTEGRAL_MAX = 32767;
-    localparam int KP_LSB = 64;             // I LSBs per half unit of KP
-
-    // Lock is judged after this many updates, against this bound
-    localparam int  SETTLE_UPDATES = 150;
-    localparam real LOCK_BOUND_PS = 5.0;
+    // Behavioural DCO: period in ps = BASE + offset + BAND_STEP * band + UNIT_STEP * load,
+    // with load = fine + prop/8. At N = 25 the target (160 ps) sits at band 13, load 73.5.
+    localparam real BASE_PS      = 120.0;
+    localparam real BAND_STEP_PS = 2.5;
+    localparam real UNIT_STEP_PS = 0.102;
+    localparam real START_PS     = 280.0;
+    localparam real DIV_DELAY_PS = 330.0;
 
     logic         ref_clk = 1'b0;
-    logic         rst_n;
+    logic         rst_n = 1'b0;
     logic         early = 1'b0;
     logic         tcr = 1'b0;
-    logic [4:0]   n_div = 5'd25;
-    logic [4:0]   preset_band = 5'd16;
-    logic [6:0]   preset_fine = 7'd64;
-    logic         preset_pol = 1'b0;
-    logic [3:0]   wake_m = 4'd3;
+    logic         reg_we = 1'b0;
+    logic [3:0]   reg_addr = '0;
+    logic [15:0]  reg_wdata = '0;
+    logic [15:0]  reg_rdata;
     logic [4:0]   band;
     logic [126:0] fine;
     logic [2:0]   prop;
@@ -35,41 +30,134 @@ module havrik_logic_tb;
     logic [3:0]   p;
     logic [1:0]   s;
     logic         run_req;
+    logic         lock;
+    logic         lol;
+    logic         cal_fail;
 
-    havrik_logic #(
-        .KP_HI (KP_HI),
-        .KP_LO (KP_LO),
-        .KI_HI (KI_HI),
-        .KI_LO (KI_LO),
-        .BOOST (BOOST)
-    ) dut (.*);
+    havrik_logic dut (.*);
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
 
     int failures = 0;
-    int r3_failures = 0;
-    int r3_changes = 0;
-    int clamp_high_edges = 0;
-    int clamp_low_edges = 0;
 
     task automatic fail(input string message);
         failures++;
-        if (failures <= 20)
+        if (failures <= 30)
             $display("FAIL at %0t ps: %s", $time, message);
     endtask
 
-    function automatic int fine_code();
-        return $countones(fine);
+    // DCO, prescaler and counters
+    real offset_ps = 0.0;
+    logic run = 1'b0;
+    real last_tcr = -1.0e9;
+    int  tcr_edges = 0;
+
+    function automatic real dco_period();
+        return BASE_PS + offset_ps + BAND_STEP_PS * band + UNIT_STEP_PS * ($countones(fine) + prop / 8.0);
     endfunction
 
-    function automatic bit is_thermometer();
-        for (int k = 0; k < 127; k++)
-            if (fine[k] !== (k < fine_code()))
-                return 1'b0;
-        return 1'b1;
-    endfunction
+    always @(posedge ref_clk)
+        run <= run_req;
 
-    // Output edges
+    initial begin : dco
+        real t;
+        int  count;
+        forever begin
+            wait (run === 1'b1);
+            t = $realtime + START_PS + (pol ? dco_period() / 2.0 : 0.0);
+            count = 3 * p + s;
+            while (run === 1'b1) begin
+                #(t - $realtime);
+                if (run !== 1'b1)
+                    break;
+                count--;
+                if (count == 0) begin
+                    tcr <= #(DIV_DELAY_PS) 1'b1;
+                    tcr <= #(DIV_DELAY_PS + 100.0) 1'b0;
+                    count = 3 * p + s;
+                end
+                t += dco_period();
+            end
+        end
+    end
+
+    always @(posedge tcr) begin
+        last_tcr = $realtime;
+        if (run_req)
+            tcr_edges++;
+    end
+
+    // BBPD: fb is set by tcr and cleared by the reference's falling edge
+    real phase_ps = 0.0;
+
+    always @(posedge ref_clk) begin
+        phase_ps = (last_tcr > $realtime - PERIOD / 2) ? last_tcr - $realtime : 0.0;
+        early <= #20 (last_tcr > $realtime - PERIOD / 2);
+    end
+
+    // KP rule: every update moves I + KP/2 by exactly one KI step, also where KP changes
+    int rule_checks = 0;
+    int rule_kp_changes = 0;
+
+    always @(negedge ref_clk) begin : kp_rule
+        int  before_integral, before_kp, after_integral, after_kp, ki, step;
+        logic [3:0] before_state;
+        logic [5:0] before_timer;
+        logic decision;
+
+        before_integral = dut.integral;
+        before_kp = dut.kp_applied;
+        before_state = dut.state;
+        before_timer = dut.timer;
+        decision = early;
+        ki = (before_state == 4'd5) ? dut.ki_hi_step : (before_state == 4'd6) ? dut.ki_lo_step : 0;
+        #1;
+        after_integral = dut.integral;
+        after_kp = dut.kp_applied;
+        if ((before_state == 4'd4 || before_state == 4'd5 || before_state == 4'd6) && dut.state == before_state && before_timer >= 2
+            && rst_n && after_integral > 0 && after_integral < INTEGRAL_MAX && !dut.restart) begin
+            rule_checks++;
+            if (after_kp != before_kp)
+                rule_kp_changes++;
+            step = (after_integral + 16 * after_kp) - (before_integral + 16 * before_kp);
+            if (step != (decision ? ki : -ki))
+                fail($sformatf("I + KP/2 moved by %0d, expected %0d (KP %0d -> %0d)",
+                               step, decision ? ki : -ki, before_kp, after_kp));
+        end
+    end
+
+    // Gray synchroniser: the count seen after a falling edge is tcr's count at the edge before
+    int  sync_checks = 0;
+    int  count_at_fall = 0;
+    int  quiet_edges = 0;
+    int  expected_before = 0;
+    logic [5:0] gray_before = '0;
+
+    always @(negedge ref_clk) begin : gray_check
+        int expected;
+        expected = count_at_fall;
+        count_at_fall = tcr_edges;
+        gray_before = dut.gray_sync;
+        #1;
+        if (!run_req || !rst_n) begin
+            quiet_edges = 0;
+            tcr_edges = 0;
+            count_at_fall = 0;
+        end else if (quiet_edges < 2) begin
+            quiet_edges++;
+        end else begin
+            sync_checks++;
+            if (int'(dut.count_now) != expected % 64)
+                fail($sformatf("synchronised count %0d, tcr count %0d", dut.count_now, expected % 64));
+            // One tcr edge a cycle moves one bit, more only under a fast trial
+            if (expected - expected_before <= 1
+                && ((dut.gray_sync ^ gray_before) & ((dut.gray_sync ^ gray_before) - 6'd1)) != '0)
+                fail("Gray count changed in more than one bit");
+        end
+        expected_before = expected;
+    end
+
+    // No code moves away from a falling edge
     time last_fall = 0;
 
     always @(negedge ref_clk)
@@ -77,233 +165,203 @@ module havrik_logic_tb;
 
     always @(band or fine or prop or pol or p or s or run_req)
         if (rst_n === 1'b1 && $time != last_fall)
-            fail("an output changed away from a falling edge");
+            fail("a code changed away from a falling edge");
 
-    // Retime and phase model
-    // The model DCO starts at R0 and its first divided edge lands start_error_ps after
-    // R1. Each later period adds UNIT_STEP_PS per unit of load away from load_lock,
-    // using the mean load of the two half periods. Decisions before R1 are held early,
-    // so a filter that starts too soon shows up in the checks.
-    logic run = 1'b0;
-    bit   model_on = 1'b0;
-    bit   forced = 1'b0;
-    bit   forced_early = 1'b0;
-    real  start_error_ps;
-    real  load_lock;
-    real  phase_error_ps = 0.0;
-    real  load_at_rise = 0.0;
-    int   running_rises = 0;
+    // Register port
+    task automatic write(input logic [3:0] addr, input logic [15:0] data);
+        @(posedge ref_clk) #100;
+        reg_we = 1'b1;
+        reg_addr = addr;
+        reg_wdata = data;
+        @(negedge ref_clk) #100;
+        reg_we = 1'b0;
+    endtask
 
-    function automatic real load_now();
-        return fine_code() + 0.5 * prop;
-    endfunction
+    task automatic read(input logic [3:0] addr, output logic [15:0] data);
+        reg_addr = addr;
+        #1 data = reg_rdata;
+    endtask
 
-    always @(posedge ref_clk) begin
-        if (run) begin
-            running_rises++;
-            if (running_rises == 1)
-                phase_error_ps = start_error_ps;
-            else
-                phase_error_ps += UNIT_STEP_PS * (0.5 * (load_at_rise + load_now()) - load_lock);
-        end
-        load_at_rise = load_now();
+    task automatic expect_read(input logic [3:0] addr, input logic [15:0] value, input string name);
+        logic [15:0] data;
+        read(addr, data);
+        if (data !== value)
+            fail($sformatf("%s reads %h, expected %h", name, data, value));
+    endtask
 
-        if (forced)
-            early <= forced_early;
-        else if (model_on && running_rises >= 1)
-            early <= (phase_error_ps < 0.0);
-        else
-            early <= 1'b1;
-
-        run <= run_req;
-    end
-
-    // Filter checks
-    // Every update must match the PI rule with the gear in force, and the mean
-    // load I + KP/2 may move by exactly one KI step, also where KP changes.
-    int  integral_before = 0;
-    int  kp_before = 0;
-    real dither_error = 0.0;
-    int  updates = 0;
-    bit  track_checks = 1'b0;
-
-    function automatic int gear_kp(input int update);
-        if (update == 0)
-            return 0;
-        return (update <= BOOST) ? KP_HI : KP_LO;
-    endfunction
-
-    function automatic int gear_ki(input int update);
-        return (update <= BOOST) ? KI_HI : KI_LO;
-    endfunction
-
-    always @(negedge ref_clk) begin : filter_check
-        int  integral_after;
-        int  kp_after;
-        int  ki;
-        int  expected;
-        int  mean_step;
-        bit  decision;
-
-        decision = early;
-        integral_before = dut.integral;
-        #1;
-
-        if (track_checks && running_rises >= 1) begin
-            updates++;
-            integral_after = dut.integral;
-            kp_after = gear_kp(updates);
-            ki = gear_ki(updates);
-
-            expected = integral_before + (decision ? ki : -ki) + (kp_before - kp_after) * KP_LSB;
-            if (expected > INTEGRAL_MAX)
-                expected = INTEGRAL_MAX;
-            if (expected < 0)
-                expected = 0;
-            if (integral_after != expected)
-                fail($sformatf("update %0d: I = %0d, expected %0d", updates, integral_after, expected));
-
-            if (prop != (decision ? kp_after : 0))
-                fail($sformatf("update %0d: prop = %0d with early = %0d", updates, prop, decision));
-
-            if (kp_after != kp_before && integral_after > 0 && integral_after < INTEGRAL_MAX) begin
-                r3_changes++;
-                mean_step = (integral_after + KP_LSB * kp_after) - (integral_before + KP_LSB * kp_before);
-                if (mean_step != (decision ? ki : -ki)) begin
-                    r3_failures++;
-                    fail($sformatf("R3: I + KP/2 stepped by %0d/256 at KP %0d -> %0d",
-                                   mean_step, kp_before, kp_after));
-                end
-            end
-            kp_before = kp_after;
-
-            if (!is_thermometer())
-                fail("fine is not a thermometer code");
-            if (!(fine_code() == integral_after / 256 ||
-                  fine_code() == integral_after / 256 + 1 && integral_after / 256 < 127))
-                fail($sformatf("fine code %0d does not follow I = %0d", fine_code(), integral_after));
-
-            // A first-order modulator keeps the summed code within one unit of the summed I.
-            // The top unit clamps the carry, so the sum starts afresh there.
-            if (integral_after / 256 == 127)
-                dither_error = 0.0;
-            else
-                dither_error += fine_code() - integral_after / 256.0;
-            if (dither_error >= 1.0 || dither_error <= -1.0)
-                fail($sformatf("dither sum is %0.3f units off I", dither_error));
-
-            if (integral_after == INTEGRAL_MAX)
-                clamp_high_edges++;
-            if (integral_after == 0)
-                clamp_low_edges++;
-        end
-    end
-
-    // Wake from reset with the sequence checks
-    task automatic wake(input int n, input int m, input int preset);
-        automatic int short_count = n - m;
-
+    task automatic restart(input real offset);
+        offset_ps = offset;
         rst_n = 1'b0;
-        track_checks = 1'b0;
-        n_div = 5'(n);
-        wake_m = 4'(m);
-        preset_fine = 7'(preset);
-        preset_band = 5'(n);
-        preset_pol = ~preset_pol;
-        repeat (3) @(posedge ref_clk);
-        run = 1'b0;
-        running_rises = 0;
-        updates = 0;
-        kp_before = 0;
-        dither_error = 0.0;
-
-        if (band !== preset_band || pol !== preset_pol || prop !== 3'd0 || run_req !== 1'b0)
-            fail("codes in reset are not the presets");
-        if (fine !== ((127'd1 << preset) - 127'd1))
-            fail("fine in reset is not the preset code");
-        if (p !== 4'(short_count / 3) || s !== 2'(short_count % 3))
-            fail($sformatf("P/S in reset are %0d/%0d, expected those of N - m = %0d", p, s, short_count));
-
-        // Release just after a rising edge
-        #100 rst_n = 1'b1;
-        track_checks = 1'b1;
-
-        @(negedge ref_clk) #1;
-        if (run_req !== 1'b0)
-            fail("run_req rose on the first falling edge after release");
-        @(negedge ref_clk) #1;
-        if (run_req !== 1'b1)
-            fail("run_req did not rise on the second falling edge after release");
-        if (p !== 4'(short_count / 3) || s !== 2'(short_count % 3))
-            fail("P/S left N - m before R0");
-
-        // R0 and F0
-        @(posedge ref_clk) #1;
-        if (run !== 1'b1)
-            fail("retime did not pass run_req at R0");
-        @(negedge ref_clk) #1;
-        if (p !== 4'(n / 3) || s !== 2'(n % 3))
-            fail($sformatf("P/S at F0 are %0d/%0d, expected those of N = %0d", p, s, n));
-        if (prop !== 3'd0 || dut.integral !== preset * 256)
-            fail("the filter acted on a decision before R1");
+        repeat (2) @(posedge ref_clk);
+        #300 rst_n = 1'b1;
     endtask
 
-    // Lock from a start error
-    task automatic lock_case(input string name, input int n, input int m, input int preset,
-                             input real error_ps, input real lock_load, input int cycles);
-        automatic real worst_ps = 0.0;
-
-        start_error_ps = error_ps;
-        load_lock = lock_load;
-        model_on = 1'b1;
-        forced = 1'b0;
-        wake(n, m, preset);
-
-        repeat (cycles) begin
-            @(posedge ref_clk) #1;
-            if (updates >= SETTLE_UPDATES && (phase_error_ps > worst_ps || -phase_error_ps > worst_ps))
-                worst_ps = (phase_error_ps > 0.0) ? phase_error_ps : -phase_error_ps;
+    // Runs until lock or the cycle limit, returns the cycles taken
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (!lock && cycles < limit) begin
+            @(negedge ref_clk);
+            cycles++;
         end
-
-        $display("%s_error_ps = %0.2f", name, worst_ps);
-        if (worst_ps > LOCK_BOUND_PS)
-            fail($sformatf("%s: phase error %0.2f ps after settling", name, worst_ps));
-        model_on = 1'b0;
-    endtask
-
-    // Integral clamp under a constant decision
-    task automatic clamp_case(input bit decision, input int preset, input int cycles);
-        forced = 1'b1;
-        forced_early = decision;
-        clamp_high_edges = 0;
-        clamp_low_edges = 0;
-        wake(22, 2, preset);
-
-        repeat (cycles) @(posedge ref_clk);
         #1;
+    endtask
 
-        if (decision) begin
-            if (dut.integral !== INTEGRAL_MAX || fine !== {127{1'b1}} || clamp_high_edges < 50)
-                fail($sformatf("I did not hold the top clamp (I = %0d)", dut.integral));
-        end else begin
-            if (dut.integral !== 0 || fine !== '0 || clamp_low_edges < 50)
-                fail($sformatf("I did not hold the bottom clamp (I = %0d)", dut.integral));
+    task automatic register_case();
+        logic [15:0] data;
+
+        restart(0.0);
+        #1;
+        expect_read(4'd0, 16'h0039, "CTRL");
+        expect_read(4'd1, 16'hA018, "GEAR_HI");
+        expect_read(4'd2, 16'h0A10, "GEAR_LO");
+        expect_read(4'd3, 16'h0010, "SEARCH");
+        expect_read(4'd4, 16'h1A88, "LOCK");
+        expect_read(4'd5, 16'h0004, "WAKE");
+        expect_read(4'd6, 16'h1080, "STATUS");
+        expect_read(4'd7, 16'h0000, "COUNT");
+        expect_read(4'd8, 16'h0810, "CAL");
+        expect_read(4'd9, 16'h3333, "SCALE_A");
+        expect_read(4'd10, 16'h3333, "SCALE_B");
+
+        // Disabled, every writable field reads back and the read-only ones ignore writes
+        write(4'd0, 16'h0019);
+        expect_read(4'd0, 16'h0019, "CTRL after enable = 0");
+        if (run_req !== 1'b0)
+            fail("run_req high with enable = 0");
+        write(4'd1, 16'h5A3C);
+        expect_read(4'd1, 16'h5A3C, "GEAR_HI");
+        write(4'd2, 16'hC3A5);
+        expect_read(4'd2, 16'hC3A5, "GEAR_LO");
+        write(4'd3, 16'hFFF5);
+        expect_read(4'd3, 16'h0015, "SEARCH");
+        write(4'd4, 16'hFFFF);
+        expect_read(4'd4, 16'h7FFF, "LOCK");
+        write(4'd5, 16'hFFEB);
+        expect_read(4'd5, 16'h000B, "WAKE");
+        read(4'd6, data);
+        write(4'd6, 16'hFFFF);
+        expect_read(4'd6, data, "STATUS after a write");
+        write(4'd7, 16'hFFFF);
+        expect_read(4'd7, 16'h0000, "COUNT after a write");
+        // CAL reads the codes in use, not the ones written
+        write(4'd8, 16'hFFFF);
+        expect_read(4'd8, 16'h0810, "CAL");
+        write(4'd9, 16'h1234);
+        expect_read(4'd9, 16'h1234, "SCALE_A");
+        write(4'd10, 16'h5678);
+        expect_read(4'd10, 16'h5678, "SCALE_B");
+        if (run_req !== 1'b0 || dut.state !== 4'd0)
+            fail("register writes moved a disabled loop");
+    endtask
+
+    task automatic cold_start_case();
+        int cycles;
+        logic [15:0] data;
+
+        restart(0.0);
+        wait_lock(1500, cycles);
+        $display("cold_start_cycles = %0d", cycles);
+        if (!lock)
+            fail("no lock within 1500 cycles from reset");
+        if (band !== 5'd13)
+            fail($sformatf("search found band %0d, expected 13", band));
+        if (dut.integral < 72 * 256 || dut.integral > 75 * 256)
+            fail($sformatf("I = %0.2f in lock, expected about 73.5", dut.integral / 256.0));
+        if (dut.state !== 4'd6 || cal_fail || lol)
+            fail("lock flagged outside TRACK_LO or with a fault flag");
+        read(4'd6, data);
+        if (data !== {3'd0, 5'd13, 1'b0, 1'b0, 1'b0, 1'b1, 4'd6})
+            fail($sformatf("STATUS reads %h in lock", data));
+        read(4'd7, data);
+        if (data < 16'd15 || data > 16'd17)
+            fail($sformatf("COUNT reads %0d after the search, expected 15 to 17", data));
+        if (phase_ps < -30.0 || phase_ps > 30.0)
+            fail($sformatf("phase %0.1f ps when lock rose", phase_ps));
+    endtask
+
+    task automatic gear_write_case();
+        int lost = 0;
+        write(4'd2, {8'd5, 8'd8});
+        repeat (300) begin
+            @(negedge ref_clk) #1;
+            if (lol || !lock)
+                lost++;
         end
-        forced = 1'b0;
+        if (lost != 0)
+            fail($sformatf("lock lost for %0d cycles after a GEAR_LO write", lost));
+        if (dut.kp_lo_code !== 3'd2)
+            fail($sformatf("low gear KP code %0d after writing 0.5 ps, expected 2", dut.kp_lo_code));
+        write(4'd2, 16'h0A10);
+    endtask
+
+    task automatic standby_case();
+        int  cycles;
+        int  held_integral;
+        logic [4:0] held_band;
+        logic [15:0] data;
+
+        write(4'd0, 16'h0079);
+        @(negedge ref_clk) #1;
+        held_band = band;
+        held_integral = dut.integral;
+        if (run_req || dut.state !== 4'd7 || lock)
+            fail("standby did not stop the loop");
+        repeat (50) begin
+            @(negedge ref_clk) #1;
+            if (band !== held_band || dut.integral !== held_integral || run_req)
+                fail("band, I or run_req moved in standby");
+        end
+        read(4'd6, data);
+        if (data[7] !== 1'b0)
+            fail("standby lost the low gear");
+
+        write(4'd0, 16'h0039);
+        @(negedge ref_clk) #1;
+        if (run_req !== 1'b1 || dut.state !== 4'd6 || band !== held_band)
+            fail("wake did not return to TRACK_LO with the held band");
+        wait_lock(200, cycles);
+        $display("relock_cycles = %0d", cycles);
+        if (!lock)
+            fail("no relock within 200 cycles of the wake");
+    endtask
+
+    task automatic cal_fail_case(input real offset, input logic [4:0] end_band, input string name);
+        int cycles = 0;
+        int locks = 0;
+        restart(offset);
+        while (!cal_fail && cycles < 3000) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+            if (lock)
+                locks++;
+        end
+        $display("%s_cycles = %0d", name, cycles);
+        if (!cal_fail || band !== end_band || locks != 0 || run_req)
+            fail($sformatf("%s: cal_fail %b at band %0d after %0d cycles, %0d locked", name,
+                           cal_fail, band, cycles, locks));
+        repeat (100) begin
+            @(negedge ref_clk) #1;
+            if (lock || !cal_fail || band !== end_band)
+                fail($sformatf("%s: CAL_FAIL did not hold", name));
+        end
     endtask
 
     initial begin
-        lock_case("lock_late", 25, 3, 64, 20.0, 64.70, 600);
-        lock_case("lock_early", 20, 5, 64, -20.0, 63.35, 600);
-        lock_case("lock_low_end", 26, 7, 3, 20.0, 2.20, 600);
-        clamp_case(1'b1, 124, 200);
-        clamp_case(1'b0, 3, 200);
+        register_case();
+        cold_start_case();
+        gear_write_case();
+        standby_case();
+        cal_fail_case(45.0, 5'd0, "cal_fail_slow");
+        cal_fail_case(-55.0, 5'd31, "cal_fail_fast");
 
-        if (r3_changes < 6)
-            fail($sformatf("only %0d KP changes were checked for R3", r3_changes));
+        if (rule_kp_changes < 4)
+            fail($sformatf("only %0d KP changes were checked", rule_kp_changes));
+        if (sync_checks < 500)
+            fail($sformatf("only %0d synchroniser checks", sync_checks));
 
-        $display("r3_kp_changes = %0d", r3_changes);
-        $display("r3_failures = %0d", r3_failures);
+        $display("rule_checks = %0d", rule_checks);
+        $display("rule_kp_changes = %0d", rule_kp_changes);
+        $display("sync_checks = %0d", sync_checks);
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "logic_tb: FAIL");
