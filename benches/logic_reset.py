@@ -44,7 +44,7 @@ def main():
     (Path(folder) / "logic_reset.log").write_text(run.stdout + run.stderr)
     unknown = reset_unknown(run.stdout)
     print("simulated: Icarus reset test of rtl/havrik_logic.sv (RTL, no corner)")
-    print(f"logic.reset_unknown = {unknown}")
+    print(f"reset_unknown = {unknown}")
     if run.returncode != 0 and unknown == 0:
         raise spice.BenchError("vvp failed:\n" + run.stdout + run.stderr)
     return 0

@@ -91,7 +91,7 @@ def test_reset_bench_command():
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "logic_reset.py")],
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert "logic.reset_unknown = 0" in run.stdout
+    assert re.search(r"^reset_unknown = 0$", run.stdout, re.MULTILINE)
 
 
 def test_cosim_builds():
