@@ -2,15 +2,16 @@
 """Detector bench: retime and BBPD decisions over the fb phase, with refbuf on the reference."""
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 
+CELLS = ["refbuf", "retime", "bbpd"]
 T_REF = 4e-9
 EDGE_S = 20e-12
 LEAST_PS = 2.0
@@ -32,17 +33,7 @@ REF_DELAY_S = 25e-12
 FB_DELAY_S = 55e-12
 TC_DELAY_S = 30e-12
 
-ERROR_PATTERN = re.compile(
-    r"^\s*(error|fatal)|\berror:|timestep too small|singular matrix|simulation\(s\) aborted"
-    r"|no such vector|unknown (model|parameter|subckt)|could not find",
-    re.IGNORECASE | re.MULTILINE,
-)
-
 SIGNALS = ["v(refpin)", "v(ref_clk)", "v(pre)", "v(tc)", "v(tcr)", "v(fb)", "v(early)", "v(run)", "v(run_req)"]
-
-
-class BenchError(Exception):
-    pass
 
 
 # stimulus
@@ -93,16 +84,15 @@ def clock_transitions(rises):
 # analysis
 
 def cycle_phases(ref_rises, fb_rises, period=T_REF):
-    """fb phase at each reference rise (positive: fb leads), NaN where no fb edge is in that
-    cycle's window of +/- half a period; and the number of cycles with more than one."""
+    """fb phase at each reference rise (positive: fb leads) and the number of fb rises in that
+    cycle's window of +/- half a period. The phase is NaN where the window holds none."""
     ref_rises, fb_rises = np.asarray(ref_rises, float), np.asarray(fb_rises, float)
-    phases, doubled = [], 0
+    phases, counts = [], []
     for edge in ref_rises:
         inside = fb_rises[(fb_rises > edge - period / 2) & (fb_rises <= edge + period / 2)]
-        if len(inside) > 1:
-            doubled += 1
+        counts.append(len(inside))
         phases.append(edge - inside[0] if len(inside) else np.nan)
-    return np.array(phases), doubled
+    return np.array(phases), np.array(counts, int)
 
 
 def decisions(time, early, sample_times, vdd):
@@ -113,20 +103,53 @@ def decisions(time, early, sample_times, vdd):
     return np.where(levels > 0.8 * vdd, 1, np.where(levels < 0.2 * vdd, 0, -1))
 
 
-def wrong_signs(phases, decided, least=LEAST_PS * 1e-12):
-    """Decisions that miss the sign of the phase, counting phases at least `least` from zero."""
-    phases, decided = np.asarray(phases, float), np.asarray(decided)
-    if phases.shape != decided.shape:
-        raise ValueError("one decision per phase")
-    judged = np.abs(phases) >= least
+def wrong_signs(phases, decided, counts, least=LEAST_PS * 1e-12):
+    """Failed cycles: a decision against the sign of a phase at least `least` from zero, or a
+    cycle without exactly one fb edge, whatever its decision."""
+    phases, decided, counts = np.asarray(phases, float), np.asarray(decided), np.asarray(counts)
+    if not phases.shape == decided.shape == counts.shape or phases.ndim != 1:
+        raise ValueError("one decision and one fb edge count per phase")
+    if not np.all(np.isin(decided, (-1, 0, 1))):
+        raise ValueError("a decision is not 1, 0 or -1")
+    if np.any(counts < 0) or np.any(np.isnan(phases) != (counts == 0)):
+        raise ValueError("the phases and the fb edge counts disagree")
+    judged = ~(np.abs(phases) < least)
     right = np.where(phases > 0, 1, 0)
-    return int(np.sum(judged & (decided != right)))
+    return int(np.sum((judged & (decided != right)) | (counts != 1)))
+
+
+def figures(sweeps, flip):
+    """Bench figures from the sweeps ({N: (phases, decided, counts)}) and the offset flip
+    (centre, width in s). The worst N is the one with the most failed cycles, the lowest on a tie."""
+    if not sweeps:
+        raise ValueError("no sweep")
+    failed = {n: wrong_signs(*sweeps[n]) for n in sorted(sweeps)}
+    worst = max(failed, key=failed.get)
+    try:
+        centre, width = (float(value) for value in flip)
+    except (TypeError, ValueError):
+        raise ValueError(f"offset flip {flip!r} is not a centre and a width") from None
+    if not (np.isfinite(centre) and np.isfinite(width) and width >= 0):
+        raise ValueError(f"offset flip {centre!r} with bracket {width!r}")
+    counts = np.concatenate([np.asarray(sweep[2]) for sweep in sweeps.values()])
+    return {
+        "decisions": int(counts.size),
+        "missing_fb_edges": int(np.sum(counts == 0)),
+        "doubled_fb_edges": int(np.sum(counts > 1)),
+        "worst_n": worst,
+        "worst_n_wrong": failed[worst],
+        "offset_bracket_ps": width * 1e12,
+        "offset_ps": centre * 1e12,
+        "wrong_signs": sum(failed.values()),
+    }
 
 
 def flip_phase(phases, decided):
     """Phase at which the decision flips from late to early: midway between the latest phase
     read as late and the earliest read as early, and the width of that bracket."""
     phases, decided = np.asarray(phases, float), np.asarray(decided)
+    if np.any(np.isnan(phases)):
+        raise measure.WaveError("a cycle of the offset sweep has no fb edge")
     late, early = phases[decided == 0], phases[decided == 1]
     if len(late) == 0 or len(early) == 0:
         raise measure.WaveError("the sweep does not cross the decision flip")
@@ -143,14 +166,6 @@ def edge_delays(causes, effects, limit):
         if len(before) and effect - before[-1] <= limit:
             delays.append(effect - before[-1])
     return np.array(delays)
-
-
-def check_log(text):
-    """Raise on any error ngspice reported, whatever its exit code was."""
-    found = ERROR_PATTERN.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
-        raise BenchError(f"ngspice: {line.strip()}")
 
 
 # deck
@@ -171,7 +186,7 @@ def plan(phases, n, ref_delay, fb_delay):
             "run_steps": run_steps, "stop": rises[-1] + T_REF / 2 + 0.3e-9}
 
 
-def deck(timing, n, header, netlist, vdd):
+def deck(timing, n, header, netlist, vdd, wave_file="wave.txt"):
     pre, pulses = divider_edges(timing["targets"], n)
     tc = [edge for rise, fall in pulses for edge in ((rise, 1), (fall, 0))]
     lines = [
@@ -218,7 +233,7 @@ def deck(timing, n, header, netlist, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata wave.txt " + " ".join(SIGNALS),
+        f"wrdata {wave_file} " + " ".join(SIGNALS),
         ".endc",
         ".end",
         "",
@@ -227,24 +242,18 @@ def deck(timing, n, header, netlist, vdd):
 
 
 def simulate(name, phases, n, env, ref_delay=REF_DELAY_S, fb_delay=FB_DELAY_S):
-    """Run one sweep and return its waveforms, timing plan and per-cycle results."""
+    """Run one sweep and return its waveforms and per-cycle results."""
     folder, vdd = env["dir"], env["vdd"]
     timing = plan(phases, n, ref_delay, fb_delay)
-    with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
-        stream.write(deck(timing, n, env["header"], env["netlist"], vdd))
-    wave_path = os.path.join(folder, "wave.txt")
+    wave_path = os.path.join(folder, f"{name}.txt")
     if os.path.exists(wave_path):
         os.remove(wave_path)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(log)
-    check_log(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode} on {name}.sp")
-    wave = measure.read_wrdata(wave_path, SIGNALS)
-    os.replace(wave_path, os.path.join(folder, f"{name}.txt"))
+    spice.run(folder, name, deck(timing, n, env["header"], env["netlist"], vdd, f"{name}.txt"))
+    return analyse(measure.read_wrdata(wave_path, SIGNALS), timing, vdd, name)
 
+
+def analyse(wave, timing, vdd, name):
+    """Edges, fb phase, fb edge count and decision of every cycle after the warm-up."""
     time, half = wave["time"], vdd / 2
     edges = {signal: {edge: measure.crossings(time, wave[f"v({signal})"], half, edge) for edge in ("rise", "fall")}
              for signal in ("refpin", "ref_clk", "pre", "tc", "tcr", "fb", "early", "run", "run_req")}
@@ -252,19 +261,18 @@ def simulate(name, phases, n, env, ref_delay=REF_DELAY_S, fb_delay=FB_DELAY_S):
     expected = len(timing["ref_rises"])
     if len(ref_rises) != expected:
         raise BenchError(f"{name}: {len(ref_rises)} reference edges, {expected} expected")
+    if len(ref_falls) == 0 or ref_falls[-1] <= ref_rises[-1]:
+        raise measure.WaveError(f"{name}: the last reference rise has no fall after it")
     samples = np.array([ref_falls[ref_falls > rise][0] for rise in ref_rises])
-    phases, doubled = cycle_phases(ref_rises, edges["fb"]["rise"])
-    intended = np.array(timing["phases"])
-    missing = np.isnan(phases)
+    phases, counts = cycle_phases(ref_rises, edges["fb"]["rise"])
     decided = decisions(time, wave["v(early)"], samples, vdd)
     keep = slice(WARMUP_CYCLES, None)
     return {
         "wave": wave,
         "edges": edges,
-        "phases": np.where(missing, intended, phases)[keep],
+        "phases": phases[keep],
         "decided": decided[keep],
-        "missing": int(np.sum(missing[keep])),
-        "doubled": doubled,
+        "counts": counts[keep],
         "ref_delay": float(np.mean(ref_rises - timing["ref_rises"])),
         "fb_delay": float(np.nanmedian(ref_rises - phases - timing["targets"])),
     }
@@ -278,7 +286,7 @@ def info_figures(result, vdd):
     window = 0.5e-9
     low = {edge: measure.crossings(wave["time"], wave["v(ref_clk)"], 0.2 * vdd, edge) for edge in ("rise", "fall")}
     high = {edge: measure.crossings(wave["time"], wave["v(ref_clk)"], 0.8 * vdd, edge) for edge in ("rise", "fall")}
-    figures = {
+    delays = {
         "refbuf_rise_ps": edge_delays(pin["rise"], ref["rise"], window),
         "refbuf_fall_ps": edge_delays(pin["fall"], ref["fall"], window),
         "ref_clk_rise_20_80_ps": edge_delays(low["rise"], high["rise"], 0.1e-9),
@@ -292,31 +300,33 @@ def info_figures(result, vdd):
         "clk_to_early_rise_ps": edge_delays(ref["rise"], early["rise"], window),
         "clk_to_early_fall_ps": edge_delays(ref["rise"], early["fall"], window),
     }
-    return {name: float(np.median(values)) * 1e12 for name, values in figures.items() if len(values)}
+    return {name: float(np.median(values)) * 1e12 for name, values in delays.items() if len(values)}
 
 
 def calibrate(env):
     """Reference and fb delays of the bench, so the later runs put fb where they mean to."""
     result = simulate("calibrate", [WRAP_PHASE], TYPICAL_N, env)
+    if not np.isfinite(result["fb_delay"]):
+        raise BenchError("calibrate: no fb edge in any cycle")
     return result["ref_delay"], result["fb_delay"]
+
+
+def listed(values, digits):
+    return " ".join(f"{value:.{digits}f}" for value in values)
 
 
 def sweep(env, moduli, phases, ref_delay, fb_delay):
     """Every modulus over the phase list, ascending and then one wrap cycle back to a lag."""
-    total = {"decisions": 0, "wrong": 0, "missing": 0, "doubled": 0}
-    first = None
+    sweeps, typical = {}, None
     for n in moduli:
         result = simulate(f"sweep_n{n}", list(phases) + [WRAP_PHASE], n, env, ref_delay, fb_delay)
-        wrong = wrong_signs(result["phases"], result["decided"])
-        print(f"N = {n}: phases_ps = {' '.join(f'{p * 1e12:.1f}' for p in result['phases'])}; "
-              f"early = {' '.join(str(d) for d in result['decided'])}; wrong {wrong}")
-        total["decisions"] += len(result["decided"])
-        total["wrong"] += wrong
-        total["missing"] += result["missing"]
-        total["doubled"] += result["doubled"]
-        if n == TYPICAL_N or first is None:
-            first = result
-    return total, first
+        sweeps[n] = (result["phases"], result["decided"], result["counts"])
+        print(f"N = {n}: phases_ps = {listed(result['phases'] * 1e12, 1)}; "
+              f"early = {listed(result['decided'], 0)}; fb_edges = {listed(result['counts'], 0)}; "
+              f"failed {wrong_signs(*sweeps[n])}")
+        if n == TYPICAL_N or typical is None:
+            typical = result
+    return sweeps, typical
 
 
 def offset(env, ref_delay, fb_delay):
@@ -326,8 +336,10 @@ def offset(env, ref_delay, fb_delay):
     for name, steps in (("offset_coarse", 2e-12 * np.arange(-4, 5)), ("offset_fine", 0.25e-12 * np.arange(-5, 6))):
         centre = found[0] if found else 0.0
         result = simulate(name, list(centre + steps), TYPICAL_N, env, ref_delay, fb_delay)
-        print(f"{name}: phases_ps = {' '.join(f'{p * 1e12:.2f}' for p in result['phases'])}; "
-              f"early = {' '.join(str(d) for d in result['decided'])}")
+        print(f"{name}: phases_ps = {listed(result['phases'] * 1e12, 2)}; "
+              f"early = {listed(result['decided'], 0)}; fb_edges = {listed(result['counts'], 0)}")
+        if np.any(result["counts"] != 1):
+            raise BenchError(f"{name}: a cycle without exactly one fb edge")
         try:
             found = flip_phase(result["phases"], result["decided"])
         except measure.WaveError:
@@ -338,14 +350,8 @@ def offset(env, ref_delay, fb_delay):
 
 def main():
     try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        }
-    except (KeyError, ValueError) as error:
+        env = spice.environment(CELLS)
+    except (KeyError, ValueError, BenchError, OSError) as error:
         print(f"bbpd bench: environment: {error}", file=sys.stderr)
         return 2
     full = os.environ.get("BBPD_SWEEP", "r8").lower() == "full"
@@ -355,20 +361,16 @@ def main():
 
     try:
         ref_delay, fb_delay = calibrate(env)
-        total, typical = sweep(env, moduli, phases, ref_delay, fb_delay)
+        sweeps, typical = sweep(env, moduli, phases, ref_delay, fb_delay)
         for name, value in info_figures(typical, env["vdd"]).items():
             print(f"{name} = {value:.2f}")
-        centre, width = offset(env, ref_delay, fb_delay)
-    except (BenchError, measure.WaveError) as error:
+        result = figures(sweeps, offset(env, ref_delay, fb_delay))
+    except (BenchError, measure.WaveError, ValueError) as error:
         print(f"bbpd bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"decisions = {total['decisions']}")
-    print(f"missing_fb_edges = {total['missing']}")
-    print(f"doubled_fb_edges = {total['doubled']}")
-    print(f"offset_bracket_ps = {width * 1e12:.3f}")
-    print(f"offset_ps = {centre * 1e12:.3f}")
-    print(f"wrong_signs = {total['wrong'] + total['doubled']}")
+    for name, value in result.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -24,6 +24,15 @@ ERROR_PATTERN = re.compile(
 )
 STEP_PATTERN = re.compile(r"timestep too small", re.IGNORECASE)
 
+# After an abort of the deck's last analysis, ngspice 45 reports that no simulation ran
+# and exits 1. That block is part of the abort, not a second error.
+ABORT_TAIL = re.compile(
+    r"^(tran|run) simulation\(s\) aborted\s*\n"
+    r"Error: incomplete or empty netlist\s*\n\s*or no \"\.plot\", \"\.print\", or \"\.fourier\" lines in batch mode;\s*\n"
+    r"no simulations run!\s*$",
+    re.IGNORECASE | re.MULTILINE,
+)
+
 
 class BenchError(Exception):
     pass
@@ -70,16 +79,20 @@ def error_line(text, found):
 def check_log(text, aborts_allowed=False):
     """Number of transients ngspice gave up on; raise on any other error, whatever the exit code.
 
-    ngspice ends a transient on "timestep too small" and still exits 0, so an abort fails
-    the run unless the caller judges each waveform's end itself (aborts_allowed).
+    ngspice ends a transient on "timestep too small" and exits 0 when another analysis
+    follows (1 after the deck's last one), so an abort fails the run unless the caller
+    judges each waveform's end itself (aborts_allowed).
     """
-    found = ERROR_PATTERN.search(text)
+    if aborts_allowed:
+        text = ABORT_TAIL.sub("", text)
+    found = [ERROR_PATTERN.search(text)]
+    if not aborts_allowed:
+        found.append(STEP_PATTERN.search(text))
+    found = [match for match in found if match]
     if found:
-        raise BenchError(f"ngspice: {error_line(text, found)}")
-    aborts = len(STEP_PATTERN.findall(text))
-    if aborts and not aborts_allowed:
-        raise BenchError(f"ngspice: {error_line(text, STEP_PATTERN.search(text))}")
-    return aborts
+        first = min(found, key=lambda match: match.start())
+        raise BenchError(f"ngspice: {error_line(text, first)}")
+    return len(STEP_PATTERN.findall(text))
 
 
 def run(folder, name, text, aborts_allowed=False):
@@ -90,10 +103,11 @@ def run(folder, name, text, aborts_allowed=False):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     try:
-        check_log(log, aborts_allowed)
+        aborts = check_log(log, aborts_allowed)
     except BenchError as error:
         raise BenchError(f"{name}: {error}; see {folder / name}.log") from None
-    if done.returncode != 0:
+    last_aborted = aborts and done.returncode == 1 and ABORT_TAIL.search(log)
+    if done.returncode != 0 and not last_aborted:
         raise BenchError(f"ngspice exited with {done.returncode} on {name}.sp; see {folder / name}.log")
     return log
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import bbpd  # noqa: E402
 import measure  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 NS = 1e-9
 
@@ -17,11 +18,11 @@ NS = 1e-9
 def test_phase_sign_and_size():
     ref = [4 * NS, 8 * NS, 12 * NS]
     fb = [4 * NS - 100 * PS, 8 * NS + 300 * PS]
-    phases, doubled = bbpd.cycle_phases(ref, fb)
+    phases, counts = bbpd.cycle_phases(ref, fb)
     assert phases[0] == pytest.approx(100 * PS)
     assert phases[1] == pytest.approx(-300 * PS)
     assert np.isnan(phases[2])
-    assert doubled == 0
+    assert list(counts) == [1, 1, 0]
 
 
 def test_phase_window_is_half_a_period():
@@ -30,8 +31,9 @@ def test_phase_window_is_half_a_period():
 
 
 def test_doubled_fb_edge_is_counted():
-    phases, doubled = bbpd.cycle_phases([4 * NS, 8 * NS], [3.9 * NS, 4.1 * NS, 7.9 * NS])
-    assert doubled == 1
+    phases, counts = bbpd.cycle_phases([4 * NS, 8 * NS], [3.9 * NS, 4.1 * NS, 7.9 * NS])
+    assert list(counts) == [2, 1]
+    assert phases[0] == pytest.approx(100 * PS)
     assert phases[1] == pytest.approx(100 * PS)
 
 
@@ -49,17 +51,145 @@ def test_sample_outside_the_wave_fails():
         bbpd.decisions(time, np.zeros(2), np.array([2.0]) * NS, 0.7)
 
 
+ONE_EACH = np.ones(4, int)
+
+
 def test_wrong_signs_skip_phases_near_zero():
     phases = np.array([-5, -1, 1, 5]) * PS
-    assert bbpd.wrong_signs(phases, np.array([0, 1, 0, 1])) == 0
-    assert bbpd.wrong_signs(phases, np.array([1, 0, 1, 0])) == 2
-    assert bbpd.wrong_signs(phases, np.array([0, 0, 0, 0])) == 1
-    assert bbpd.wrong_signs(phases, np.array([-1, 0, 1, -1])) == 2
+    assert bbpd.wrong_signs(phases, np.array([0, 1, 0, 1]), ONE_EACH) == 0
+    assert bbpd.wrong_signs(phases, np.array([1, 0, 1, 0]), ONE_EACH) == 2
+    assert bbpd.wrong_signs(phases, np.array([0, 0, 0, 0]), ONE_EACH) == 1
+    assert bbpd.wrong_signs(phases, np.array([-1, 0, 1, -1]), ONE_EACH) == 2
 
 
-def test_wrong_signs_need_one_decision_a_phase():
+def test_wrong_signs_at_the_judging_limit():
+    phases = np.array([-2.01, -1.99, 1.99, 2.01]) * PS
+    assert bbpd.wrong_signs(phases, np.array([1, 1, 0, 0]), ONE_EACH) == 2
+
+
+def test_cycle_without_an_fb_edge_is_wrong():
+    # the decision 0 would be right for the lag that was meant
+    phases = np.array([300 * PS, np.nan, -300 * PS])
+    assert bbpd.wrong_signs(phases, np.array([1, 0, 0]), np.array([1, 0, 1])) == 1
+    assert bbpd.wrong_signs(phases, np.array([1, 1, 0]), np.array([1, 0, 1])) == 1
+
+
+def test_cycle_with_two_fb_edges_is_wrong():
+    phases = np.array([300 * PS, 300 * PS, -300 * PS])
+    assert bbpd.wrong_signs(phases, np.array([1, 1, 0]), np.array([1, 2, 1])) == 1
+    assert bbpd.wrong_signs(phases, np.array([1, 0, 0]), np.array([1, 2, 1])) == 1
+
+
+@pytest.mark.parametrize("phases, decided, counts", [
+    ([1.0, 2.0], [1], [1, 1]),
+    ([1.0, 2.0], [1, 1], [1]),
+    ([1.0, 2.0], [1, 2], [1, 1]),
+    ([1.0, np.nan], [1, 1], [1, 1]),
+    ([1.0, 2.0], [1, 1], [1, 0]),
+    ([1.0, 2.0], [1, 1], [1, -1]),
+])
+def test_wrong_signs_refuse_garbled_cycles(phases, decided, counts):
     with pytest.raises(ValueError):
-        bbpd.wrong_signs(np.array([1.0, 2.0]), np.array([1]))
+        bbpd.wrong_signs(np.array(phases) * NS, np.array(decided), np.array(counts))
+
+
+# figures
+
+LEAD, LAG = 300 * PS, -300 * PS
+
+
+def clean(cycles=4):
+    phases = np.array([LEAD, LAG] * (cycles // 2))
+    return phases, (phases > 0).astype(int), np.ones(cycles, int)
+
+
+def with_failures(wrong=0, missing=0, doubled=0):
+    phases, decided, counts = clean(8)
+    decided[:wrong] = 1 - decided[:wrong]
+    phases[wrong:wrong + missing] = np.nan
+    counts[wrong:wrong + missing] = 0
+    counts[wrong + missing:wrong + missing + doubled] = 2
+    return phases, decided, counts
+
+
+def test_figures_of_a_clean_sweep():
+    result = bbpd.figures({20: clean(), 21: clean()}, (-0.32 * PS, 0.25 * PS))
+    assert result["decisions"] == 8
+    assert result["wrong_signs"] == 0
+    assert result["missing_fb_edges"] == 0 and result["doubled_fb_edges"] == 0
+    assert result["offset_ps"] == pytest.approx(-0.32)
+    assert result["offset_bracket_ps"] == pytest.approx(0.25)
+
+
+def test_figures_add_every_kind_of_failure_over_n():
+    sweeps = {20: with_failures(wrong=1), 21: with_failures(missing=2), 22: with_failures(doubled=1),
+              23: with_failures(wrong=1, missing=1, doubled=1)}
+    result = bbpd.figures(sweeps, (0.0, 0.25 * PS))
+    assert result["decisions"] == 32
+    assert result["wrong_signs"] == 7
+    assert result["missing_fb_edges"] == 3
+    assert result["doubled_fb_edges"] == 2
+
+
+@pytest.mark.parametrize("order", [(20, 21), (21, 20)])
+def test_worst_n_is_the_one_with_most_failures(order):
+    counts = dict(zip(order, (1, 3)))
+    result = bbpd.figures({n: with_failures(wrong=counts[n]) for n in order}, (0.0, 0.25 * PS))
+    assert result["worst_n"] == order[1]
+    assert result["worst_n_wrong"] == 3
+    assert result["wrong_signs"] == 4
+
+
+def test_worst_n_on_a_tie_is_the_lowest():
+    result = bbpd.figures({24: with_failures(missing=1), 22: with_failures(wrong=1)}, (0.0, 0.25 * PS))
+    assert result["worst_n"] == 22
+
+
+@pytest.mark.parametrize("flip", [None, (1.0,), (np.nan, 0.25 * PS), (0.0, -0.25 * PS), ("x", 0.0)])
+def test_figures_refuse_a_garbled_offset(flip):
+    with pytest.raises(ValueError):
+        bbpd.figures({21: clean()}, flip)
+
+
+def test_figures_refuse_no_sweep_or_a_garbled_one():
+    with pytest.raises(ValueError):
+        bbpd.figures({}, (0.0, 0.25 * PS))
+    phases, decided, counts = clean()
+    with pytest.raises(ValueError):
+        bbpd.figures({21: (phases, decided[:-1], counts)}, (0.0, 0.25 * PS))
+
+
+# a waveform with a good lead, a missing fb edge, a doubled one and a good lag
+
+def gaps_timing(cycles=6):
+    rises = 2.5 * NS + 4 * NS * np.arange(cycles)
+    return {"ref_rises": rises - 10 * PS, "targets": rises - 1 * NS - 50 * PS}
+
+
+def test_wave_with_fb_gaps_counts_them_wrong():
+    wave = measure.read_wrdata(CASES / "bbpd_fb_gaps.txt", bbpd.SIGNALS)
+    result = bbpd.analyse(wave, gaps_timing(), 0.7, "case")
+    assert list(result["counts"]) == [1, 0, 2, 1]
+    assert list(result["decided"]) == [1, 0, 1, 0]
+    assert result["phases"][0] == pytest.approx(1 * NS)
+    assert np.isnan(result["phases"][1])
+    assert result["phases"][3] == pytest.approx(-1 * NS)
+    assert result["ref_delay"] == pytest.approx(10 * PS)
+    assert result["fb_delay"] == pytest.approx(50 * PS)
+    assert bbpd.wrong_signs(result["phases"], result["decided"], result["counts"]) == 2
+
+
+def test_wave_with_a_reference_edge_too_few_fails():
+    wave = measure.read_wrdata(CASES / "bbpd_fb_gaps.txt", bbpd.SIGNALS)
+    with pytest.raises(bbpd.BenchError):
+        bbpd.analyse(wave, gaps_timing(7), 0.7, "case")
+
+
+def test_wave_cut_before_the_last_sample_fails():
+    wave = measure.read_wrdata(CASES / "bbpd_fb_gaps.txt", bbpd.SIGNALS)
+    short = {name: values[wave["time"] < 24 * NS] for name, values in wave.items()}
+    with pytest.raises(measure.WaveError):
+        bbpd.analyse(short, gaps_timing(), 0.7, "case")
 
 
 # offset
@@ -78,6 +208,11 @@ def test_flip_phase_between_the_last_late_and_first_early():
 def test_flip_phase_needs_both_decisions():
     with pytest.raises(measure.WaveError):
         bbpd.flip_phase(np.array([-1, 1]) * PS, np.array([1, 1]))
+
+
+def test_flip_phase_refuses_a_cycle_without_fb():
+    with pytest.raises(measure.WaveError):
+        bbpd.flip_phase(np.array([-1, np.nan, 1]) * PS, np.array([0, 0, 1]))
 
 
 # delays
@@ -115,8 +250,3 @@ def test_plan_rejects_a_large_upward_phase_step():
     with pytest.raises(bbpd.BenchError):
         bbpd.plan([-0.45 * bbpd.T_REF, 0.45 * bbpd.T_REF], 21, 25 * PS, 55 * PS)
 
-
-def test_log_error_fails():
-    with pytest.raises(bbpd.BenchError):
-        bbpd.check_log("Circuit: bbpd bench\nError: no such vector v(fb)\n")
-    bbpd.check_log("Circuit: bbpd bench\nNo. of Data Rows : 100\n")
