@@ -81,6 +81,11 @@ a long-gate complement bring it within 0.4 ps at all three corners.
 divider period of 0.1 T_ref. The sweep now moves in small steps and refuses a period
 under 0.6 T_ref, and a calibration run places the +/-2 ps points.
 
+**Detector bench hid a missing fb edge.** The bench replaced a cycle without an fb edge
+by the phase it meant to set, so a lost edge could pass as a right decision. Every judged
+cycle now needs exactly one fb edge, and any other count adds to the wrong signs whatever
+the decision.
+
 ## Simulation
 
 **Blocks left unpowered.** ngspice substitutes the parameter vdd for a node of the same
@@ -117,6 +122,11 @@ drifted 5 ps a cycle and overshot to +41 ps. The loop bench now measures the per
 between the wake and R1 in the loop deck itself and moves the fine code by the error
 before choosing m and pol.
 
+**Abort of a deck's last analysis failed the bench.** After a "timestep too small" in the
+last transient of a deck, ngspice 45 adds "no simulations run" and exits 1, so a bench that
+judges each waveform's end itself still failed. The shared runner now takes that block as
+part of the abort where aborts are allowed, and fails on any other error or exit code.
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
@@ -142,6 +152,17 @@ and needed 124 cycles at N = 23. The integral code was still 1 to 2 units off wh
 gear took over after 32 updates, and low gear's proportional swing can't hold that
 error. KI is now 1/8 unit in high gear and 1/32 in low gear, and every N from 20 to 26
 locks in the model (`make model-sweep`, worst 67 cycles).
+
+**High gear oscillated after the search.** With high gear's KI at 16 times low gear's and
+KP capped at 1.57 ps, I swung about 5 units and the phase about 120 ps. A shift to low gear
+at an arbitrary point of that swing left I about 3 units off, so low gear slipped cycles
+and lost lock over and over. High gear now lasts one 32-decision window, and at the shift
+I takes its mean over that window.
+
+**CAL_FAIL could not be reached.** With the DCO 3 % out of range, tracking wraps the
+detector, so I never rested at a clamp and the band never stepped. A fine search whose
+trials all read fast (or all slow) now steps the band toward that end, or sets CAL_FAIL
+at band 0 or 31.
 
 ## Model
 
