@@ -4,39 +4,34 @@
 import csv
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 BANDS = 32
 FINE_UNITS = 127
+PROP_BITS = 3
 TARGET_HZ = 6.25e9
 REFINE_SPAN = 16
 
 EN_RISE_S = 50e-12
 SKIP_EDGES = 3
 SCAN_PERIODS = 6
-PRESET_PERIODS = 14
+# The prop0 step is 1/8 of a fine unit, about 7 fs of period at ff. A line fitted to 64
+# edges gives a period with a standard error of 1-3 fs, but the points near 6.25 GHz start
+# alike and differ in one load, so their time-step error and start-up drift cancel in the
+# steps. At ff the prop steps came out equal to 0.15 fs with 1 ps and 2 ps time steps.
+PRESET_PERIODS = 64
 STEPS_PER_CYCLE = 50
 LONGEST_STEP_S = 5e-12
 PROBE_STOP_S = 6e-9
 PROBE_STEP_S = 4e-12
 MAX_STEP_S = 2e-12
-
-ERROR_PATTERN = re.compile(
-    r"^\s*(error|fatal)|\berror:|singular matrix|(?<!tran )simulation\(s\) aborted"
-    r"|no such vector|unknown (model|parameter|subckt)|could not find",
-    re.IGNORECASE | re.MULTILINE,
-)
-STEP_PATTERN = re.compile(r"timestep too small", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
 
 
 # code lines
@@ -47,23 +42,11 @@ def code_levels(band, fine, prop=(0, 0, 0)):
         raise ValueError(f"no code band {band} fine {fine}")
     levels = {f"band{i}": (band >> i) & 1 for i in range(5)}
     levels.update({f"fine{k}": int(k < fine) for k in range(FINE_UNITS)})
-    levels.update({f"prop{i}": int(bool(prop[i])) for i in range(3)})
+    levels.update({f"prop{i}": int(bool(prop[i])) for i in range(PROP_BITS)})
     return levels
 
 
-# analysis of the results
-
-def check_log(text, aborts_allowed=True):
-    """Number of transients ngspice gave up on; raise on any other error, whatever the exit code."""
-    aborts = len(STEP_PATTERN.findall(text))
-    found = ERROR_PATTERN.search(text)
-    if found is None and aborts and not aborts_allowed:
-        found = STEP_PATTERN.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
-        raise BenchError(f"ngspice: {line.strip()}")
-    return aborts
-
+# edges and power
 
 def cycle_edges(edges, skip, count):
     """The count + 1 rising edges that follow the first skip ones."""
@@ -71,6 +54,20 @@ def cycle_edges(edges, skip, count):
     if len(edges) < skip + count + 1:
         raise measure.WaveError(f"{len(edges)} rising edges; {skip + count + 1} are needed")
     return edges[skip:skip + count + 1]
+
+
+def period_fit(edges):
+    """(period, standard error) of a line fitted to the edge times against their index."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 3:
+        raise measure.WaveError(f"{len(edges)} edges; a period fit needs 3 or more")
+    index = np.arange(len(edges))
+    (period, offset), residuals = np.polyfit(index, edges, 1, full=True)[:2]
+    if not period > 0:
+        raise measure.WaveError("edge times do not increase")
+    scatter = edges - (period * index + offset)
+    error = np.sqrt(np.sum(scatter ** 2) / (len(edges) - 2) / np.sum((index - index.mean()) ** 2))
+    return float(period), float(error)
 
 
 def ring_power(time, supply_current, vdd, edges):
@@ -85,6 +82,8 @@ def ring_power(time, supply_current, vdd, edges):
     charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
     return -vdd * charge / (stop - start)
 
+
+# tuning table
 
 def period_guess(probe_low, probe_high, band, fine):
     """Rough period at a code, between the periods at (0, 0) and (31, 127)."""
@@ -121,6 +120,48 @@ def fine_slope(codes, freqs):
     if len(codes) < 2 or np.ptp(codes) == 0:
         raise BenchError("the fine step needs two different codes")
     return -np.polyfit(codes, freqs, 1)[0]
+
+
+def checked(values, count, what):
+    values = np.asarray(values, float)
+    if values.shape != (count,):
+        raise BenchError(f"{what}: {values.size} values, {count} expected")
+    if not np.all(np.isfinite(values) & (values > 0)):
+        raise BenchError(f"{what}: a value that is not a positive number")
+    return values
+
+
+def figures(f_fine0, f_fine127, fine_codes, fine_periods, prop_periods):
+    """Sign-off figures from the band scan and the points near 6.25 GHz.
+
+    fine_periods are the periods (s) at fine_codes with every prop bit off, the middle code
+    being the one at which prop_periods (bit 0, 1, 2 alone on) were taken.
+    """
+    f_fine0 = checked(f_fine0, BANDS, "band scan at fine 0")
+    f_fine127 = checked(f_fine127, BANDS, "band scan at fine 127")
+    fine_periods = checked(fine_periods, len(fine_codes), "fine points")
+    prop_periods = checked(prop_periods, PROP_BITS, "prop points")
+    if len(fine_codes) != 3:
+        raise BenchError(f"{len(fine_codes)} fine points, 3 expected")
+    overlaps = measure.band_overlaps(f_fine0, f_fine127)
+
+    step_s = np.polyfit(np.asarray(fine_codes, float), fine_periods, 1)[0]
+    if not step_s > 0:
+        raise BenchError("the fine code does not slow the DCO down")
+    reference = fine_periods[1]
+    found = {
+        "fmin_ghz": f_fine127[-1] / 1e9,
+        "fmax_ghz": f_fine0[0] / 1e9,
+        "overlap_min_pct": float(np.min(overlaps)),
+        "overlap_min_band": int(np.argmin(overlaps)),
+        "fine_step_ps": step_s / 1e-12,
+        "fine_step_mhz": fine_slope(fine_codes, 1 / fine_periods) / 1e6,
+    }
+    for bit, period in enumerate(prop_periods):
+        found[f"prop{bit}_step_ps"] = (period - reference) / 1e-12
+        found[f"prop{bit}_step_mhz"] = (1 / reference - 1 / period) / 1e6
+        found[f"prop{bit}_units"] = (period - reference) / step_s
+    return found
 
 
 # deck
@@ -179,40 +220,46 @@ def deck(points, header, netlist, load, vdd, timing):
     return "\n".join(lines)
 
 
-def simulate(name, points, env, load, timing, periods):
-    """(frequency, power) at each point, None where the run stopped early or edges ran short."""
+def simulate(name, points, env, load, timing, periods, final=False):
+    """(period, standard error, power) at each point.
+
+    A point whose transient ended before its stop time, or lacks its counted edges, gives
+    None, and on the final run it fails the bench instead.
+    """
     folder = env["dir"]
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as stream:
-        stream.write(deck(points, env["header"], env["netlist"], load, env["vdd"], timing))
     for old in os.listdir(folder):
         if re.fullmatch(r"point\d{3}\.txt", old):
             os.remove(os.path.join(folder, old))
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(log)
-    aborts = check_log(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode} on {name}.sp")
-    results, stopped = [], 0
-    for index in range(len(points)):
+    log = spice.run(folder, name, deck(points, env["header"], env["netlist"], load, env["vdd"], timing),
+                    aborts_allowed=True)
+    aborts = spice.check_log(log, aborts_allowed=True)
+
+    results, short = [], 0
+    for index, point in enumerate(points):
         wave = measure.read_wrdata(os.path.join(folder, f"point{index:03d}.txt"), ["v(out)", "i(vdco)"])
-        # An aborted run still measures when every counted edge came before the abort.
-        stopped += wave["time"][-1] < (1 - 1e-7) * float(f"{timing[index][1]:.4g}")
+        stop = timing[index][1]
+        if not spice.reached(wave["time"], stop):
+            short += 1
+            if final:
+                raise BenchError(f"{name}: point {point} aborted at {wave['time'][-1]:.4g} s, "
+                                 f"before its stop time of {stop:.4g} s")
+            results.append(None)
+            continue
         edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2, "rise")
         try:
             edges = cycle_edges(edges, SKIP_EDGES, periods)
-        except measure.WaveError:
+        except measure.WaveError as error:
+            if final:
+                raise BenchError(f"{name}: point {point}: {error}") from None
             results.append(None)
             continue
-        frequency = periods / (edges[-1] - edges[0])
+        period, error = period_fit(edges)
         power = ring_power(wave["time"], wave["i(vdco)"], env["vdd"], edges)
-        results.append((frequency, power))
-    # ngspice can abort on the very last step, leaving a whole waveform, so the points are
-    # judged by their counted edges alone.
+        results.append((period, error, power))
+
+    # ngspice can abort on the last step and still leave a whole waveform
     if aborts:
-        print(f"dco bench: {name}: {aborts} transients aborted, {stopped} of them before their stop time",
+        print(f"dco bench: {name}: {aborts} transients aborted, {short} of them before their stop time",
               file=sys.stderr)
     return results
 
@@ -225,57 +272,35 @@ def timing_for(period, periods, stretch=1.0, finer=1.0):
 
 
 def measure_points(name, points, env, load, periods, count):
-    """(frequency, power) at each point; a point that failed runs once more, longer and finer."""
+    """(period, standard error, power) at each point; a failed point runs once more, longer and finer."""
     results = simulate(name, points, env, load, [timing_for(period, count) for period in periods], count)
     failed = [index for index, result in enumerate(results) if result is None]
     if failed:
         print(f"dco bench: {len(failed)} {name} points run again", file=sys.stderr)
         again = simulate(name + "_again", [points[i] for i in failed], env, load,
-                         [timing_for(periods[i], count, 2.0, 2.0) for i in failed], count)
+                         [timing_for(periods[i], count, 2.0, 2.0) for i in failed], count, final=True)
         for index, result in zip(failed, again):
-            if result is None:
-                raise BenchError(f"no clean run at band/fine {points[index]}")
             results[index] = result
     return results
 
 
-def main():
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        }
-    except (KeyError, ValueError) as error:
-        print(f"dco bench: environment: {error}", file=sys.stderr)
-        return 2
+def main(env=None):
+    env = env or spice.environment(["dco", "prescaler", "outbuf"])
     with open(env["netlist"]) as stream:
         load, load_name = load_lines(stream.read())
     print(f"dco bench: corner {env['corner']}, out loaded by the {load_name}")
 
     # ends of the range, for the time steps of the scan
     probe = simulate("probe", [(0, 0), (BANDS - 1, FINE_UNITS)], env, load,
-                     [(PROBE_STEP_S, PROBE_STOP_S)] * 2, 4)
-    if None in probe:
-        raise BenchError("the DCO does not run at one end of its range")
-    fastest, slowest = 1 / probe[0][0], 1 / probe[1][0]
+                     [(PROBE_STEP_S, PROBE_STOP_S)] * 2, 4, final=True)
+    fastest, slowest = probe[0][0], probe[1][0]
 
     # band scan
     scan = [(band, fine) for band in range(BANDS) for fine in (0, FINE_UNITS)]
     periods = [period_guess(fastest, slowest, band, fine) for band, fine in scan]
     results = measure_points("scan", scan, env, load, periods, SCAN_PERIODS)
-    f0 = np.array([results[2 * band][0] for band in range(BANDS)])
-    f127 = np.array([results[2 * band + 1][0] for band in range(BANDS)])
-    overlaps = measure.band_overlaps(f0, f127)
-
-    with open(os.path.join(env["dir"], "dco_tuning.csv"), "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["corner", "band", "f_fine0_ghz", "f_fine127_ghz", "overlap_pct"])
-        for band in range(BANDS):
-            overlap = f"{overlaps[band]:.2f}" if band < BANDS - 1 else ""
-            writer.writerow([env["corner"], band, f"{f0[band] / 1e9:.5f}", f"{f127[band] / 1e9:.5f}", overlap])
+    f0 = np.array([1 / results[2 * band][0] for band in range(BANDS)])
+    f127 = np.array([1 / results[2 * band + 1][0] for band in range(BANDS)])
 
     # 6.25 GHz preset, fine step and proportional loads
     band = pick_band(f0, f127, TARGET_HZ)
@@ -283,30 +308,40 @@ def main():
                         REFINE_SPAN, FINE_UNITS - REFINE_SPAN))
     codes = [guess - REFINE_SPAN, guess, guess + REFINE_SPAN]
     points = [(band, code) for code in codes] + [
-        (band, guess, tuple(int(i == bit) for i in range(3))) for bit in range(3)
+        (band, guess, tuple(int(i == bit) for i in range(PROP_BITS))) for bit in range(PROP_BITS)
     ]
     results = measure_points("preset", points, env, load, [1 / TARGET_HZ] * len(points), PRESET_PERIODS)
-    freqs = [frequency for frequency, _ in results[:3]]
-    step = fine_slope(codes, freqs)
-    fine = fine_for(codes, freqs, TARGET_HZ)
-    props = [freqs[1] - frequency for frequency, _ in results[3:]]
+    preset_periods = np.array([period for period, _, _ in results])
+    found = figures(f0, f127, codes, preset_periods[:3], preset_periods[3:])
+    overlaps = measure.band_overlaps(f0, f127)
 
-    print(f"fmin_ghz = {f127[-1] / 1e9:.4f}")
-    print(f"fmax_ghz = {f0[0] / 1e9:.4f}")
-    print(f"overlap_min_pct = {np.min(overlaps):.2f}")
+    with open(os.path.join(env["dir"], "dco_tuning.csv"), "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner", "band", "f_fine0_ghz", "f_fine127_ghz", "overlap_pct"])
+        for row in range(BANDS):
+            overlap = f"{overlaps[row]:.2f}" if row < BANDS - 1 else ""
+            writer.writerow([env["corner"], row, f"{f0[row] / 1e9:.5f}", f"{f127[row] / 1e9:.5f}", overlap])
+
+    print(f"fmin_ghz = {found['fmin_ghz']:.4f}")
+    print(f"fmax_ghz = {found['fmax_ghz']:.4f}")
+    print(f"overlap_min_pct = {found['overlap_min_pct']:.2f}")
+    print(f"overlap_min_band = {found['overlap_min_band']}")
     print(f"band_625 = {band}")
-    print(f"fine_625 = {fine}")
-    print(f"fine_step_mhz = {step / 1e6:.4f}")
-    for bit, gain in enumerate(props):
-        print(f"prop{bit}_mhz = {gain / 1e6:.4f}")
-        print(f"prop{bit}_units = {gain / step:.3f}")
-    print(f"power_mw = {results[1][1] * 1e3:.4f}")
+    print(f"fine_625 = {fine_for(codes, 1 / preset_periods[:3], TARGET_HZ)}")
+    print(f"fine_step_ps = {found['fine_step_ps']:.5f}")
+    print(f"fine_step_mhz = {found['fine_step_mhz']:.4f}")
+    for bit in range(PROP_BITS):
+        print(f"prop{bit}_step_ps = {found[f'prop{bit}_step_ps']:.5f}")
+        print(f"prop{bit}_step_mhz = {found[f'prop{bit}_step_mhz']:.4f}")
+        print(f"prop{bit}_units = {found[f'prop{bit}_units']:.3f}")
+    print(f"period_error_fs = {max(error for _, error, _ in results) / 1e-15:.3f}")
+    print(f"power_mw = {results[1][2] * 1e3:.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.WaveError, OSError, ValueError) as error:
+    except (BenchError, measure.WaveError, OSError, ValueError, KeyError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

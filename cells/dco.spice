@@ -327,13 +327,18 @@ Nfine125 xfine125 fine125 vss vss nmos_rvt l=20n nfin=1 $ unit switch
 Cfine126 r0 xfine126 {0.3296f*cfac}
 Nfine126 xfine126 fine126 vss vss nmos_rvt l=20n nfin=1 $ unit switch
 
-* proportional loads, 1/2, 1 and 2 fine units of step (trimmed to the gains measured on r1)
-Cprop0 r1 xprop0 {0.2366f*cfac}
-Nprop0 xprop0 prop0 vss vss nmos_rvt l=20n nfin=1 $ unit switch
-Cprop1 r1 xprop1 {0.364f*cfac}
-Nprop1 xprop1 prop1 vss vss nmos_rvt l=20n nfin=1 $ unit switch
-Cprop2 r1 xprop2 {0.6265f*cfac}
-Nprop2 xprop2 prop2 vss vss nmos_rvt l=20n nfin=2 $ unit switch
+* proportional loads, 1/8, 1/4 and 1/2 of a fine unit's step
+* An off switch leaves about 0.14 fF (its wire load and junction) in series with the
+* capacitor, so the step grows as C^2/(C + 0.14 fF) and these small capacitors are sized
+* from the dco bench at tt, ss and ff (steps 0.15-0.19 and 0.29-0.35 unit for 0.10 and
+* 0.15 fF). A shunt on the bottom plate instead gave steps that moved by a factor of 2
+* between tt and ff.
+Cprop0 r1 xprop0 {0.0829f*cfac}
+Nprop0 xprop0 prop0 vss vss nmos_rvt l=20n nfin=1 $ unit switch, keeps the off load of a fine unit
+Cprop1 r1 xprop1 {0.1287f*cfac}
+Nprop1 xprop1 prop1 vss vss nmos_rvt l=20n nfin=1 $ unit switch, keeps the off load of a fine unit
+Cprop2 r1 xprop2 {0.2069f*cfac}
+Nprop2 xprop2 prop2 vss vss nmos_rvt l=20n nfin=1 $ unit switch, keeps the off load of a fine unit
 
 * wire loads
 cw_r0 r0 vss {0.6f*wlf*cfac} $ runs along a third of the cap array

@@ -35,35 +35,74 @@ def test_prop_bits_and_bad_codes():
         dco.code_levels(0, 128)
 
 
-# ngspice log
+# ngspice log, through the shared runner
 
 def test_clean_log_with_model_warnings_passes():
-    dco.check_log((CASES / "dco_ngspice_clean.log").read_text())
+    assert dco.spice.check_log((CASES / "dco_ngspice_clean.log").read_text(), aborts_allowed=True) == 0
 
 
 def test_error_log_fails():
     with pytest.raises(dco.BenchError, match="no such vector"):
-        dco.check_log((CASES / "dco_ngspice_error.log").read_text())
+        dco.spice.check_log((CASES / "dco_ngspice_error.log").read_text(), aborts_allowed=True)
 
 
 def test_aborted_transients_are_counted_or_fail():
     log = ("No. of Data Rows : 240\ndoAnalyses: TRAN:  Timestep too small; time = 1.55e-09\n"
            "tran simulation(s) aborted\n") * 2
-    assert dco.check_log(log) == 2
-    assert dco.check_log("No. of Data Rows : 1507\n") == 0
+    assert dco.spice.check_log(log, aborts_allowed=True) == 2
     with pytest.raises(dco.BenchError, match="Timestep too small"):
-        dco.check_log(log, aborts_allowed=False)
+        dco.spice.check_log(log)
 
 
-@pytest.mark.parametrize("line", [
-    "Error: unknown subckt: xdco en pol dco",
-    "ngspice.c: Error: singular matrix",
-    "Error: no such vector v(outx)",
-    "run simulation(s) aborted",
-])
-def test_other_errors_fail(line):
-    with pytest.raises(dco.BenchError):
-        dco.check_log("Circuit: * dco\n" + line + "\nNo. of Data Rows : 12\n")
+# aborted points and their rerun
+
+def fake_run(files, log="No. of Data Rows : 60\n"):
+    def run(folder, name, text, aborts_allowed=False):
+        assert aborts_allowed
+        for index, case in enumerate(files):
+            (Path(folder) / f"point{index:03d}.txt").write_text((CASES / case).read_text())
+        return log
+    return run
+
+
+def point_env(tmp_path):
+    return {"dir": tmp_path, "header": "h.sp", "netlist": "n.sp", "vdd": 0.7}
+
+
+def test_whole_points_are_measured(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_whole.txt"] * 2))
+    results = dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], [(4e-12, 2.4e-9)] * 2, 4)
+    assert results[0][0] == pytest.approx(160 * PS)
+    assert results[1][2] == pytest.approx(0.7e-3)
+
+
+def test_point_aborted_before_its_stop_is_not_measured(tmp_path, monkeypatch):
+    # every counted edge is there, but the transient ended 0.4 ns early
+    log = "doAnalyses: TRAN:  Timestep too small; time = 2e-09\ntran simulation(s) aborted\n"
+    monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_whole.txt", "dco_point_aborted.txt"], log))
+    timing = [(4e-12, 2.4e-9)] * 2
+    results = dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], timing, 4)
+    assert results[0] is not None and results[1] is None
+    with pytest.raises(dco.BenchError, match="before its stop time"):
+        dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], timing, 4, final=True)
+
+
+def test_rerun_fails_on_a_second_abort(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_aborted.txt"]))
+    with pytest.raises(dco.BenchError, match="before its stop time"):
+        dco.measure_points("t", [(0, 0)], point_env(tmp_path), [], [160 * PS], 8)
+
+
+def test_rerun_fails_on_missing_edges(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_whole.txt"]))
+    with pytest.raises(dco.BenchError, match="rising edges"):
+        dco.simulate("t", [(0, 0)], point_env(tmp_path), [], [(4e-12, 2.4e-9)], 40, final=True)
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco.spice, "run", fake_run([]))
+    with pytest.raises(measure.WaveError):
+        dco.simulate("t", [(0, 0)], point_env(tmp_path), [], [(4e-12, 2.4e-9)], 4)
 
 
 # edges and power
@@ -79,6 +118,25 @@ def test_cycle_edges_skips_then_counts():
 def test_cycle_edges_too_few_fails():
     with pytest.raises(measure.WaveError):
         dco.cycle_edges(np.arange(16) * 100 * PS, 6, 10)
+
+
+def test_period_fit_known_answer():
+    edges = 100 * PS + 160 * PS * np.arange(65)
+    period, error = dco.period_fit(edges)
+    assert period == pytest.approx(160 * PS, rel=1e-9)
+    assert error < 1e-6 * PS
+    # alternating 20 fs scatter: the fit keeps the period and reports a small error
+    noisy = edges + 20e-15 * (-1) ** np.arange(65)
+    period, error = dco.period_fit(noisy)
+    assert abs(period - 160 * PS) < 1e-15
+    assert 0 < error < 2e-15
+
+
+def test_period_fit_bad_edges_fail():
+    with pytest.raises(measure.WaveError):
+        dco.period_fit([1e-12, 2e-12])
+    with pytest.raises(measure.WaveError):
+        dco.period_fit(np.arange(10)[::-1] * 160 * PS)
 
 
 def test_power_of_a_known_current():
@@ -162,3 +220,76 @@ def test_real_cells_when_present(tmp_path, monkeypatch):
     assert any(line.startswith("xprescaler out mc run") for line in lines)
     with pytest.raises(dco.BenchError):
         dco.load_lines(".subckt outbuf in out vdd vss\n.ends\n")
+
+
+# figures
+
+def scan_table(span_scale=None):
+    """32 bands of 40 % fine span, each 4 % slower than the one before: 86.5 % overlap."""
+    high = 9e9 / 1.04 ** np.arange(32)
+    low = high / 1.4
+    if span_scale:
+        band, scale = span_scale
+        low[band] = high[band] - scale * (high[band] - low[band])
+    return high, low
+
+
+def preset(step=0.1 * PS, props=(1 / 8, 1 / 4, 1 / 2)):
+    reference = 160 * PS
+    fine = reference + step * np.array([-16, 0, 16])
+    return [48, 64, 80], fine, reference + step * np.array(props)
+
+
+def test_figures_known_answers():
+    high, low = scan_table()
+    found = dco.figures(high, low, *preset())
+    assert found["fmax_ghz"] == pytest.approx(9.0)
+    assert found["fmin_ghz"] == pytest.approx(9 / 1.04 ** 31 / 1.4)
+    overlap = 100 * (high[1] - low[0]) / (high[0] - low[0])
+    assert found["overlap_min_pct"] == pytest.approx(overlap)
+    assert found["fine_step_ps"] == pytest.approx(0.1)
+    # 0.1 ps at 160 ps is 3.906 MHz at 6.25 GHz
+    assert found["fine_step_mhz"] == pytest.approx(1e-13 / (160 * PS) ** 2 / 1e6, rel=1e-3)
+    for bit, units in enumerate((1 / 8, 1 / 4, 1 / 2)):
+        assert found[f"prop{bit}_units"] == pytest.approx(units)
+        assert found[f"prop{bit}_step_ps"] == pytest.approx(0.1 * units)
+        assert found[f"prop{bit}_step_mhz"] > 0
+
+
+def test_figures_pick_the_least_overlap_either_way():
+    for band in (3, 27):
+        high, low = scan_table((band, 0.8))
+        found = dco.figures(high, low, *preset())
+        # the narrow band overlaps less with its slower neighbour
+        assert found["overlap_min_band"] == band
+        assert found["overlap_min_pct"] == pytest.approx(69.2, abs=0.1)
+
+
+def test_figures_signs_of_the_steps():
+    high, low = scan_table()
+    found = dco.figures(high, low, *preset(props=(-1 / 8, 1 / 4, 1 / 2)))
+    assert found["prop0_units"] == pytest.approx(-1 / 8)
+    assert found["prop0_step_mhz"] < 0
+    with pytest.raises(dco.BenchError, match="does not slow"):
+        dco.figures(high, low, *preset(step=-0.1 * PS))
+
+
+@pytest.mark.parametrize("garble", ["short scan", "nan", "zero", "prop missing", "two fine points"])
+def test_figures_garbled_input_fails(garble):
+    high, low = scan_table()
+    codes, fine, props = preset()
+    if garble == "short scan":
+        high = high[:31]
+    elif garble == "nan":
+        low = low.copy()
+        low[5] = np.nan
+    elif garble == "zero":
+        fine = fine.copy()
+        fine[1] = 0
+    elif garble == "prop missing":
+        props = props[:2]
+    else:
+        codes, fine = codes[:2], fine[:2]
+    with pytest.raises((dco.BenchError, measure.WaveError)):
+        dco.figures(high, low, codes, fine, props)
+
