@@ -21,6 +21,12 @@ The bit trims and a fine unit 8 % larger give 30.8 % at typical.
 inverter later than the header, so the two pol settings started 0.75 of a cycle apart.
 The enable inverters are now 24 and 96 fins, which gives 0.546 of a cycle.
 
+**Proportional loads did not track corners.** The first cut of the 1/8, 1/4 and 1/2 unit
+loads was a fine unit with a shunt capacitor on its bottom plate (3.43, 1.47 and 0.49 fF).
+It gave 0.03, 0.14 and 0.38 unit at tt but 0.08, 0.22 and 0.49 at ff, and a 50 fF shunt
+gave no step at any corner. Small top capacitors on unit switches track within about 20 %
+over the corners and replaced the shunts.
+
 ## Divider
 
 **Dead counters.** The counters' transmission gates had gate and source pins swapped,
