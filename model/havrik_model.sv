@@ -1,163 +1,93 @@
 // Real-number model of the Havrik loop around rtl/havrik_logic.sv
 `timescale 1ps/1fs
 
-// Integral code of the logic, as a 7.8 fixed-point vector
+// Integral code (7.8 fixed point) and proportional code inside the logic
 `ifndef HAVRIK_INTEGRAL
 `define HAVRIK_INTEGRAL logic_core.integral
 `endif
-
-module havrik_dco_model (
-  input  logic         run,
-  input  logic         pol,
-  input  logic [4:0]   band,
-  input  logic [126:0] fine,
-  input  logic [2:0]   prop,
-  input  real          t0_ps,
-  input  real          band_gain,
-  input  real          fine_gain,
-  input  real          prop_gain,
-  input  real          start_ps,
-  output logic         out
-);
-  function automatic real period_ps();
-    return t0_ps * (1.0 + band_gain * band + fine_gain * $countones(fine)
-                    + prop_gain * 0.5 * prop);
-  endfunction
-
-  initial out = 1'b0;
-
-  always @(negedge run) out = (pol === 1'b1);
-
-  // Codes are read at every half-cycle edge. A change lands up to half a cycle
-  // late, which costs about 0.03 ps of phase for one fine unit.
-  always begin
-    wait (run === 1'b1);
-    out = (pol === 1'b1);
-    #(start_ps);
-    while (run === 1'b1) begin
-      #(0.5 * period_ps());
-      if (run === 1'b1) out = ~out;
-    end
-  end
-endmodule
-
-
-module havrik_div_model (
-  input  logic       dco,
-  input  logic       run,
-  input  logic       ref_clk,
-  input  logic [3:0] p,
-  input  logic [1:0] s,
-  input  real        delay_ps,
-  /* verilator lint_off MULTIDRIVEN */
-  output logic       fb,
-  /* verilator lint_on MULTIDRIVEN */
-  output logic       tcr
-);
-  int count;
-  int modulus;
-  int since_tc;
-
-  initial begin
-    fb = 1'b0;
-    tcr = 1'b0;
-    count = 0;
-    since_tc = 0;
-  end
-
-  // Counters load N' at the run edge
-  always @(posedge run) begin
-    count = 0;
-    modulus = 3 * int'(p) + int'(s);
-  end
-
-  always @(posedge dco) if (run === 1'b1) begin
-    count++;
-    since_tc++;
-    if (since_tc == 3) tcr <= #(delay_ps) 1'b0;  // one prescaler cycle wide
-    if (count >= modulus) begin
-      count = 0;
-      modulus = 3 * int'(p) + int'(s);
-      since_tc = 0;
-      fb <= #(delay_ps) 1'b1;
-      tcr <= #(delay_ps) 1'b1;
-    end
-  end
-
-  always @(negedge ref_clk) fb <= 1'b0;
-endmodule
-
-
-module havrik_bbpd_model (
-  input  logic ref_clk,
-  input  logic fb,
-  input  real  offset_ps,
-  input  real  tcq_ps,
-  output logic early
-);
-  realtime fb_rise = -1.0e12;
-
-  initial early = 1'b0;
-
-  always @(posedge fb) fb_rise = $realtime;
-
-  always @(posedge ref_clk) begin
-    realtime sample;
-    logic decision;
-    real waited;
-    sample = $realtime + offset_ps;
-    waited = (offset_ps > 0.0) ? offset_ps : 0.0;
-    #(waited);
-    decision = (fb === 1'b1) && (fb_rise < sample);
-    early <= #((tcq_ps > waited) ? tcq_ps - waited : 0.0) decision;
-  end
-endmodule
-
+`ifndef HAVRIK_KP
+`define HAVRIK_KP logic_core.kp_applied
+`endif
+`ifndef HAVRIK_STATE
+`define HAVRIK_STATE logic_core.state
+`endif
 
 module havrik_model;
-  localparam int MAX_CYCLES = 20000;
-  localparam int LOCK_CYCLES = 20;
+  localparam real REF_PERIOD_PS = 4000.0;
   localparam real LOCK_BOUND_PS = 7.5;
-  localparam real LOCK_DRIFT_PS = 0.2;
+  localparam int  TONE_CYCLES = 2048;
+  localparam int  TONE_SETTLE = 256;
+  localparam int  MAX_TONES = 16;
+  localparam int  AFTER_LOCK = 64;
+
+  // Invariants, for the failure count of each
+  localparam int CODES = 0, UNKNOWN = 1, LOCK_CAL = 2, LOCK_PHASE = 3, KP_RULE = 4, HOLD = 5;
+  localparam int KINDS = 6;
+
+  // Register addresses
+  localparam int CTRL = 0, GEAR_HI = 1, GEAR_LO = 2, SEARCH = 3, LOCK = 4, WAKE = 5;
+  localparam int STATUS = 6, COUNT = 7, CAL = 8, SCALE_A = 9, SCALE_B = 10;
 
   // Run settings
+  string params_path = "";
+  string mode = "cold";
   int  n_div = 25;
-  int  band_code = -1;
-  int  cycles = 75;
-  int  expect_lock = 1;
-  real ref_mhz = 250.0;
-  real ref_offset_ps = 20.0;
-  int  ref_align = 1;
-  string log_path = "";
-  string edge_path = "";
-  string phase_path = "";
+  int  seed = 1;
+  real noise_ps = 2.5;
+  int  wakes = 100;
+  int  gear_high = 1;
+  int  lock_cycles = 2000;
+  int  relock_cycles = 500;
+  real tone_ps = 2.0;
+  int  tone_bins [0:MAX_TONES-1];
+  int  tone_count = 0;
+  int  preset = 0;
+  int  preset_band = 0, preset_fine = 0, preset_m = 0, preset_pol = 0;
+  real ref_offset_ps = 0.0;
+  real step_ps = 0.0;
+  int  step_cycle = 0;
+  int  cycles = 100;
+  real kp_hi_ps = -1.0, ki_hi_ps = -1.0, kp_lo_ps = -1.0, ki_lo_ps = -1.0;
+  int  lock_sum = -1, lol_sum = 20, run_limit = 6;
 
-  // DCO, divider and BBPD parameters
-  real dco_t0_ps = 78.80;
-  real dco_band_gain = 0.0812;
-  real dco_fine_gain = 8.73e-4;
-  real dco_prop_gain = -1.0;
-  real dco_start_ps = 0.0;
-  real div_delay_ps = 60.0;
-  real bbpd_offset_ps = 0.0;
-  real bbpd_tcq_ps = 30.0;
-
-  // Presets, computed unless given
-  int preset_fine = -1;
-  int wake_m = -1;
-  int preset_pol = -1;
-
-  real ref_period_ps;
-  real wake_residual_ps;
-
+  // Reference
   logic ref_clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic run = 1'b0;
-  logic early;
-  logic tcr;
-  logic fb;
-  logic clk_out;
+  real  ref_shift_ps = 0.0;
+  real  wake_offset_ps = 0.0;
+  real  tone_amplitude_ps = 0.0;
+  int   tone_bin = 0;
+  int   tone_start = 0;
+  int   ref_count = 0;
+  realtime ref_rise = 0.0;
+  realtime ref_grid = 0.0;
+  real  modulation_ps = 0.0;
 
+  initial begin : reference
+    realtime next;
+    #1000.0;
+    forever begin
+      modulation_ps = tone_amplitude_ps * $sin(2.0 * 3.14159265358979 * tone_bin
+                                               * (ref_count - tone_start) / TONE_CYCLES);
+      next = 1000.0 + ref_count * REF_PERIOD_PS + ref_shift_ps + modulation_ps;
+      if (next < $realtime) $fatal(1, "reference moved backwards at edge %0d", ref_count);
+      #(next - $realtime);
+      ref_grid = next - modulation_ps;
+      ref_rise = $realtime;
+      ref_clk = 1'b1;
+      ref_count++;
+      #(0.5 * REF_PERIOD_PS);
+      ref_clk = 1'b0;
+      // Let every falling-edge process move the reference before the next rise is placed
+      #1.0;
+    end
+  end
+
+  // Logic and plant
+  logic         rst_n;
+  logic         reg_we = 1'b0;
+  logic [3:0]   reg_addr = '0;
+  logic [15:0]  reg_wdata = '0;
+  logic [15:0]  reg_rdata;
   logic [4:0]   band;
   logic [126:0] fine;
   logic [2:0]   prop;
@@ -165,384 +95,528 @@ module havrik_model;
   logic [3:0]   p;
   logic [1:0]   s;
   logic         run_req;
-
-  logic [4:0] n_port;
-  logic [4:0] band_port;
-  logic [6:0] fine_port;
-  logic       pol_port;
-  logic [3:0] m_port;
+  logic         lock, lol, cal_fail;
+  logic         run, tcr, fb, early;
 
   havrik_logic logic_core (
-    .ref_clk     (ref_clk),
-    .rst_n       (rst_n),
-    .early       (early),
-    .tcr         (tcr),
-    .n_div       (n_port),
-    .preset_band (band_port),
-    .preset_fine (fine_port),
-    .preset_pol  (pol_port),
-    .wake_m      (m_port),
-    .band        (band),
-    .fine        (fine),
-    .prop        (prop),
-    .pol         (pol),
-    .p           (p),
-    .s           (s),
-    .run_req     (run_req)
+    .ref_clk, .rst_n, .early, .tcr, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .band, .fine, .prop, .pol, .p, .s, .run_req, .lock, .lol, .cal_fail
   );
 
-  havrik_dco_model dco (
-    .run (run), .pol (pol), .band (band), .fine (fine), .prop (prop),
-    .t0_ps (dco_t0_ps), .band_gain (dco_band_gain), .fine_gain (dco_fine_gain),
-    .prop_gain (dco_prop_gain), .start_ps (dco_start_ps), .out (clk_out)
+  wire [3:0] logic_state = `HAVRIK_STATE;
+
+  havrik_plant plant (
+    .ref_clk, .run_req, .band, .fine, .prop, .pol, .p, .s, .run, .tcr, .fb, .early
   );
 
-  havrik_div_model divider (
-    .dco (clk_out), .run (run), .ref_clk (ref_clk), .p (p), .s (s),
-    .delay_ps (div_delay_ps), .fb (fb), .tcr (tcr)
-  );
+  // Reference offset at the wake, applied from R1 on
+  int wake_cycle = -1;
 
-  havrik_bbpd_model bbpd (
-    .ref_clk (ref_clk), .fb (fb), .offset_ps (bbpd_offset_ps), .tcq_ps (bbpd_tcq_ps),
-    .early (early)
-  );
-
-  function automatic real dco_period_ps(int band_value, real fine_units, real prop_units);
-    return dco_t0_ps * (1.0 + dco_band_gain * band_value + dco_fine_gain * fine_units
-                        + dco_prop_gain * prop_units);
-  endfunction
-
-  // Fine code, not rounded, that puts the DCO at N times the reference
-  function automatic real exact_fine(int band_value, real target_ps);
-    return (target_ps / dco_t0_ps - 1.0 - dco_band_gain * band_value) / dco_fine_gain;
-  endfunction
-
-  function automatic int fine_for_target(int band_value, real target_ps);
-    real exact;
-    exact = exact_fine(band_value, target_ps);
-    if (exact < 0.0) return 0;
-    if (exact > 127.0) return 127;
-    return int'(exact);
-  endfunction
-
-  // Band whose fine code for the target lies nearest mid-array
-  function automatic int band_for_target(real target_ps);
-    int best;
-    real distance, best_distance;
-    best = 0;
-    best_distance = 1.0e9;
-    for (int b = 0; b < 32; b++) begin
-      distance = exact_fine(b, target_ps) - 63.5;
-      if (distance < 0.0) distance = -distance;
-      if (distance < best_distance) begin
-        best = b;
-        best_distance = distance;
-      end
-    end
-    return best;
-  endfunction
-
-  // Time from the run edge to the first fb edge, for a first period of N - m
-  function automatic real first_fb_ps(int m, int polarity, real period);
-    return dco_start_ps + div_delay_ps + (n_div - m - 0.5 + 0.5 * polarity) * period;
-  endfunction
-
-  // Reference and retime
-  int cycle = -1;
-  realtime ref_shift = 0.0;
-  realtime last_ref_edge = 0.0;
-  realtime rise_time [0:MAX_CYCLES];
-  realtime release_time = -1.0;
-
-  task automatic reference_edge(input logic level);
-    last_ref_edge = $realtime;
-    ref_clk = level;
-  endtask
-
-  // The loop starts from run: edge R0 is cycle 0, and the reference moves by
-  // ref_shift from F0 on so that R1 lands ref_offset_ps after the first fb edge.
-  initial begin : reference
-    realtime base;
-    int half;
-    wait (ref_period_ps > 0.0);
-    base = 1000.0;
-    half = 0;
-
-    forever begin
-      #(base + half * 0.5 * ref_period_ps + ref_shift - $realtime);
-      if (half % 2 == 0) begin
-        reference_edge(1'b1);
-        if (!run && run_req === 1'b1 && cycle < 0) begin
-          run = 1'b1;
-          cycle = 0;
-          rise_time[0] = $realtime;
-          wake_residual_ps = first_fb_ps(int'(m_port), int'(pol),
-                                         dco_period_ps(int'(band), $countones(fine), 0.5 * prop))
-                             - ref_period_ps;
-          ref_shift = ref_offset_ps + (ref_align != 0 ? wake_residual_ps : 0.0);
-        end else if (cycle >= 0) begin
-          run = run_req;
-          cycle++;
-          if (cycle <= MAX_CYCLES) rise_time[cycle] = $realtime;
-        end
-      end else begin
-        reference_edge(1'b0);
-      end
-      half++;
-    end
+  always @(posedge run) begin
+    ref_shift_ps += wake_offset_ps;
+    wake_offset_ps = 0.0;
+    wake_cycle = 0;
   end
 
-  initial begin : reset
-    wait (ref_period_ps > 0.0);
-    #(1000.0 + 1.25 * ref_period_ps);
-    rst_n = 1'b1;
-    release_time = $realtime;
+  always @(posedge ref_clk) if (wake_cycle >= 0) wake_cycle++;
+
+  // First fb and tcr after a wake, from run's rise
+  realtime run_rise = -1.0;
+  real first_fb_ps = -1.0, first_tcr_ps = -1.0;
+
+  always @(posedge run) begin
+    run_rise = $realtime;
+    first_fb_ps = -1.0;
+    first_tcr_ps = -1.0;
   end
+  always @(posedge fb) if (run_rise >= 0.0 && first_fb_ps < 0.0) first_fb_ps = $realtime - run_rise;
+  always @(posedge tcr) if (run_rise >= 0.0 && first_tcr_ps < 0.0) first_tcr_ps = $realtime - run_rise;
 
-  // Phase error per cycle
-  real phase_ps [0:MAX_CYCLES];
-  bit  phase_valid [0:MAX_CYCLES];
-  realtime fb_time = -1.0e12;
-  realtime last_fall = 0.0;
-  int assert_failures = 0;
-  int log_file = 0;
-  int edge_file = 0;
+  // Phase error of each cycle, fb minus the reference rise, taken at the falling edge
+  realtime fb_rise = -1.0e15;
+  realtime last_fall = -1.0e15;
+  real phase_ps = 0.0;
+  real output_ps = 0.0;
+  real wake_phase_ps = 0.0;
+  bit  phase_valid = 1'b0;
+  event measured;
+  int  trace_file = 0;
+  int  window_file = 0;
 
-  always @(posedge fb) fb_time = $realtime;
+  always @(posedge fb) fb_rise = $realtime;
 
-  always @(posedge clk_out) if (edge_file != 0) $fwrite(edge_file, "%.3f\n", $realtime);
-
-  function automatic real integral_code();
-    return real'(`HAVRIK_INTEGRAL) / 256.0;
-  endfunction
-
-  always @(negedge ref_clk) if (cycle >= 1 && cycle <= MAX_CYCLES) begin
-    int k;
-    k = cycle;
-    phase_valid[k] = (fb_time > last_fall);
-    phase_ps[k] = phase_valid[k] ? fb_time - rise_time[k] : 0.0;
+  always @(negedge ref_clk) begin
+    phase_valid = (fb_rise > last_fall);
+    phase_ps = phase_valid ? fb_rise - ref_rise : 0.0;
+    output_ps = phase_valid ? fb_rise - ref_grid : 0.0;
     last_fall = $realtime;
-    #1.0;
-    if (log_file != 0) begin
-      if (phase_valid[k])
-        $fwrite(log_file, "%0d %.4f %.3f %0d %0d %0d %.4f %0d\n", k, rise_time[k] / 1000.0,
-                phase_ps[k], early, $countones(fine), prop, integral_code(), band);
-      else
-        $fwrite(log_file, "%0d %.4f nan %0d %0d %0d %.4f %0d\n", k, rise_time[k] / 1000.0,
-                early, $countones(fine), prop, integral_code(), band);
-    end
-    if (k == cycles) finish_run();
+    if (step_cycle > 0 && wake_cycle == step_cycle - 1) ref_shift_ps += step_ps;
+    if (wake_cycle == 1) wake_phase_ps = phase_valid ? phase_ps : 1.0e6;
+    ->measured;
+    if (trace_file != 0)
+      $fwrite(trace_file, "%0d %.3f %.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", ref_count,
+              $realtime / 1000.0, phase_valid ? phase_ps : 99999.0, early,
+              $countones(fine), prop, band, run, `HAVRIK_INTEGRAL, lock, lol, cal_fail,
+              `HAVRIK_STATE);
   end
-  always @(negedge ref_clk) if (cycle < 1) last_fall = $realtime;
 
-  // Invariant checks
-  task automatic fail(input string message);
-    assert_failures++;
-    if (assert_failures <= 10) $display("ASSERT %0t: %s", $realtime, message);
+  // Register master
+  task automatic write(input int address, input int data);
+    @(posedge ref_clk);
+    reg_we <= 1'b1;
+    reg_addr <= 4'(address);
+    reg_wdata <= 16'(data);
+    @(negedge ref_clk);
+    #1.0;
+    reg_we <= 1'b0;
   endtask
+
+  task automatic read(input int address, output int data);
+    @(posedge ref_clk);
+    reg_addr <= 4'(address);
+    @(negedge ref_clk);
+    #100.0;
+    if ($isunknown(reg_rdata)) fail(UNKNOWN, $sformatf("register %0d reads unknown", address));
+    data = int'(reg_rdata);
+  endtask
+
+  // Runs started from presets keep skip_search and skip_trim in every later CTRL write
+  int skip_flags = 0;
+
+  function automatic int ctrl(int enable, int standby, int skip_search, int skip_trim);
+    return n_div | (enable << 5) | (standby << 6) | ((skip_search | skip_flags) << 7)
+           | ((skip_trim | skip_flags) << 8);
+  endfunction
+
+  // SCALE field of a band group, in 2 fs, from the fine span of its bands
+  function automatic int scale_code(int group);
+    real sum;
+    int code;
+    sum = 0.0;
+    for (int b = 8 * group; b < 8 * group + 8; b++)
+      sum += (plant.slow_ps[b] - plant.fast_ps[b]) / 127.0;
+    code = $rtoi(sum / 8.0 / 0.002 + 0.5);
+    return code < 1 ? 1 : (code > 255 ? 255 : code);
+  endfunction
+
+  function automatic int gear_code(real kp_ps, real ki_ps);
+    return ($rtoi(ki_ps * 256.0 + 0.5) << 8) | $rtoi(kp_ps * 16.0 + 0.5);
+  endfunction
+
+  // Checks
+  int assert_failures = 0;
+  bit checks_on = 1'b0;
+  realtime last_ref_edge = -1.0;
+
+  // Failures by invariant
+  int failures_by_kind [0:KINDS-1];
+
+  function automatic string kind_name(int kind);
+    case (kind)
+      CODES: return "codes";
+      UNKNOWN: return "unknown";
+      LOCK_CAL: return "lock_cal";
+      LOCK_PHASE: return "lock_phase";
+      KP_RULE: return "kp_rule";
+      default: return "standby";
+    endcase
+  endfunction
+
+  task automatic fail(input int kind, input string message);
+    assert_failures++;
+    failures_by_kind[kind]++;
+    if (assert_failures <= 20) $display("ASSERT %0.3f ns: %s", $realtime / 1000.0, message);
+  endtask
+
+  function automatic bit outputs_unknown();
+    // Icarus 13 misreads $isunknown on some wide concatenations, so each port is checked alone
+    return $isunknown(band) || $isunknown(fine) || $isunknown(prop) || $isunknown(pol)
+           || $isunknown(p) || $isunknown(s) || $isunknown(run_req) || $isunknown(lock)
+           || $isunknown(lol) || $isunknown(cal_fail) || $isunknown(reg_rdata);
+  endfunction
+
+  always @(ref_clk) last_ref_edge = $realtime;
 
   always @(band or fine or prop or pol or p or s or run_req)
-    if (release_time >= 0.0 && $realtime != last_ref_edge)
-      fail($sformatf("code changed %.3f ps after a reference edge", $realtime - last_ref_edge));
+    if (checks_on && $realtime != last_ref_edge)
+      fail(CODES, $sformatf("code changed %.3f ps after a reference edge", $realtime - last_ref_edge));
 
-  always @(ref_clk) if (release_time >= 0.0) begin
-    #0.001;
-    // Icarus 13 misreads $isunknown on some wide concatenations, so each port is checked alone
-    if ($isunknown(band) || $isunknown(fine) || $isunknown(prop) || $isunknown(pol)
-        || $isunknown(p) || $isunknown(s) || $isunknown(run_req))
-      fail("unknown value on a logic output");
-    if (fine !== (127'(1) << $countones(fine)) - 127'(1))
-      fail("fine code is not a thermometer");
+  always @(ref_clk) if (checks_on) begin
+    #1.0;
+    if (outputs_unknown()) fail(UNKNOWN, "unknown value on a logic output");
+    if (fine !== (127'(1) << $countones(fine)) - 127'(1)) fail(CODES, "fine code is not a thermometer");
+    if (lock === 1'b1 && cal_fail === 1'b1) fail(LOCK_CAL, "lock while calibration failed");
   end
 
-  // Lock figures over phase_ps[1:last]
-  int  cycles_to_within;
-  int  cycles_to_settle;
-  int  locked;
-  real drift_ps;
-  real last_min_ps;
-  real last_max_ps;
+  always @(posedge lock) if (checks_on) begin
+    @measured;
+    if (!phase_valid || phase_ps >= LOCK_BOUND_PS || phase_ps <= -LOCK_BOUND_PS)
+      fail(LOCK_PHASE, $sformatf("lock rose with the phase at %.2f ps", phase_ps));
+  end
 
-  task automatic lock_figures(input int last);
-    real sum_x, sum_y, sum_xy, sum_xx, x;
-    int first;
-    cycles_to_within = -1;
-    cycles_to_settle = -1;
-    for (int k = 1; k <= last; k++) begin
-      bit in_bound;
-      in_bound = phase_valid[k] && (phase_ps[k] <= LOCK_BOUND_PS) && (phase_ps[k] >= -LOCK_BOUND_PS);
-      if (in_bound && cycles_to_within < 0) cycles_to_within = k;
-      if (in_bound && cycles_to_settle < 0) cycles_to_settle = k;
-      if (!in_bound) cycles_to_settle = -1;
+  // KP rule: on any change of KP and at every gear shift (states 5 and 6), I moves by
+  // (KP_old - KP_new)/2 on the same edge, give or take one KI step. KP counts eighths of
+  // a unit and I has 8 fraction bits. A search restarts I on purpose, so only the wake
+  // trim, tracking and standby (states 4 to 7) are held to it.
+  int  kp_before = -1;
+  int  integral_before = 0;
+  int  state_before = 0;
+  int  ki_largest = 0;
+  int  kp_changes = 0;
+
+  always @(negedge ref_clk) if (checks_on) begin
+    int kp_now, integral_now, state_now, expected, moved, slack;
+    bit shift;
+    #2.0;
+    kp_now = int'(`HAVRIK_KP);
+    integral_now = int'(`HAVRIK_INTEGRAL);
+    state_now = int'(`HAVRIK_STATE);
+    shift = (state_now == 5 && state_before == 6) || (state_now == 6 && state_before == 5);
+    if (kp_before >= 0 && (kp_now != kp_before || shift) && state_now >= 4 && state_now <= 7
+        && state_before >= 4 && state_before <= 7) begin
+      kp_changes++;
+      expected = (kp_before - kp_now) * 16;
+      moved = integral_now - integral_before;
+      slack = ki_largest + 2;
+      if ((moved - expected > slack || expected - moved > slack)
+          && integral_now != 0 && integral_now != 32767)
+        fail(KP_RULE, $sformatf("KP %0d -> %0d (state %0d -> %0d) moved I by %0d/256, expected %0d/256",
+                       kp_before, kp_now, state_before, state_now, moved, expected));
     end
+    kp_before = kp_now;
+    integral_before = integral_now;
+    state_before = state_now;
+  end
 
-    locked = 0;
-    drift_ps = 0.0;
-    last_min_ps = 0.0;
-    last_max_ps = 0.0;
-    if (last < LOCK_CYCLES) return;
-    first = last - LOCK_CYCLES + 1;
-    sum_x = 0.0; sum_y = 0.0; sum_xy = 0.0; sum_xx = 0.0;
-    last_min_ps = phase_ps[first];
-    last_max_ps = phase_ps[first];
-    for (int k = first; k <= last; k++) begin
-      x = k - first;
-      sum_x += x;
-      sum_y += phase_ps[k];
-      sum_xy += x * phase_ps[k];
-      sum_xx += x * x;
-      if (phase_ps[k] < last_min_ps) last_min_ps = phase_ps[k];
-      if (phase_ps[k] > last_max_ps) last_max_ps = phase_ps[k];
-    end
-    drift_ps = (LOCK_CYCLES * sum_xy - sum_x * sum_y) / (LOCK_CYCLES * sum_xx - sum_x * sum_x);
-    locked = (cycles_to_settle >= 1 && cycles_to_settle <= first
-              && drift_ps < LOCK_DRIFT_PS && drift_ps > -LOCK_DRIFT_PS) ? 1 : 0;
+  // Sequences
+  realtime release_time;
+  int data;
+
+  task automatic reset_logic();
+    checks_on = 1'b0;
+    kp_before = -1;
+    skip_flags = 0;
+    rst_n = 1'bx;
+    @(posedge ref_clk);
+    #500.0;
+    rst_n = 1'b0;
+    #1.0;
+    if (outputs_unknown()) fail(UNKNOWN, "unknown value on a logic output 1 ps after reset");
+    checks_on = 1'b1;
+    @(negedge ref_clk);
+    @(posedge ref_clk);
+    #500.0;
+    rst_n = 1'b1;
+    release_time = $realtime;
   endtask
 
-  task automatic print_lock_figures();
-    $display("locked = %0d", locked);
-    $display("cycles_to_within = %0d", cycles_to_within);
-    $display("cycles_to_lock = %0d", cycles_to_settle);
-    $display("last20_min_ps = %.3f", last_min_ps);
-    $display("last20_max_ps = %.3f", last_max_ps);
-    $display("last20_drift_ps = %.4f", drift_ps);
+  task automatic setup_registers();
+    write(SCALE_A, scale_code(0) | (scale_code(1) << 8));
+    write(SCALE_B, scale_code(2) | (scale_code(3) << 8));
+    if (kp_hi_ps >= 0.0) write(GEAR_HI, gear_code(kp_hi_ps, ki_hi_ps));
+    if (kp_lo_ps >= 0.0) write(GEAR_LO, gear_code(kp_lo_ps, ki_lo_ps));
+    if (lock_sum >= 0) write(LOCK, lock_sum | (lol_sum << 5) | (run_limit << 10));
+    read(GEAR_HI, data);
+    ki_largest = data >> 8;
+    read(GEAR_LO, data);
+    if ((data >> 8) > ki_largest) ki_largest = data >> 8;
+    // KI is in 1/256 ps and I in 1/256 unit, and one unit moves the phase N * scale * 2 fs.
+    // We take N = 20, the largest step, so a later change of N keeps the bound.
+    ki_largest = ki_largest * 500 / (20 * smallest_scale()) + 1;
   endtask
 
-  task automatic finish_run();
-    lock_figures(cycles);
-    if (expect_lock != 0)
-      for (int k = cycles - LOCK_CYCLES + 1; k <= cycles; k++)
-        if (k >= 1 && !(phase_valid[k] && phase_ps[k] < LOCK_BOUND_PS && phase_ps[k] > -LOCK_BOUND_PS))
-          fail($sformatf("cycle %0d phase outside 7.5 ps in a locked run", k));
-    if (expect_lock != 0 && locked == 0) fail("the loop did not lock");
-    print_lock_figures();
-    $display("lock_time_ns = %.1f", locked != 0 ? cycles_to_settle * ref_period_ps / 1000.0 : -1.0);
-    $display("first_phase_ps = %.3f", phase_ps[1]);
-    $display("final_integral = %.4f", integral_code());
-    $display("final_fine = %0d", $countones(fine));
-    $display("final_band = %0d", band);
-    $display("assert_failures = %0d", assert_failures);
-    if (log_file != 0) $fclose(log_file);
-    if (edge_file != 0) $fclose(edge_file);
-    if (assert_failures > 0) $fatal(1, "%0d checks failed", assert_failures);
-    $finish;
-  endtask
+  function automatic int smallest_scale();
+    int least;
+    least = 255;
+    for (int g = 0; g < 4; g++) if (scale_code(g) < least) least = scale_code(g);
+    return least;
+  endfunction
 
-  // Judge a list of phase errors instead of running the loop
-  task automatic judge_phase_file();
-    int file, count, got;
-    real value;
-    file = $fopen(phase_path, "r");
-    if (file == 0) $fatal(1, "can't open %s", phase_path);
-    count = 0;
-    while (!$feof(file)) begin
-      got = $fscanf(file, " %f", value);
-      if (got == 1) begin
-        if (count == MAX_CYCLES) $fatal(1, "%s: more than %0d values", phase_path, MAX_CYCLES);
-        count++;
-        phase_ps[count] = value;
-        phase_valid[count] = 1'b1;
-      end else if (!$feof(file)) begin
-        $fatal(1, "%s: value %0d is not a number", phase_path, count + 1);
+  // Waits for lock, at most limit falling edges; returns the time or -1
+  task automatic wait_lock(input int limit, output realtime when);
+    when = -1.0;
+    for (int k = 0; k < limit; k++) begin
+      @(negedge ref_clk);
+      #3.0;
+      if (lock === 1'b1) begin
+        when = $realtime - 3.0;
+        return;
       end
     end
-    $fclose(file);
-    if (count < LOCK_CYCLES) $fatal(1, "%s: %0d values, the lock test needs %0d", phase_path, count, LOCK_CYCLES);
-    lock_figures(count);
-    print_lock_figures();
-    $finish;
   endtask
+
+  // Cold start: reset, enable, lock
+  realtime cold_lock_time;
+
+  task automatic cold_start();
+    reset_logic();
+    setup_registers();
+    write(CTRL, ctrl(0, 0, 0, 0));
+    write(CTRL, ctrl(1, 0, 0, 0));
+    wait_lock(lock_cycles, cold_lock_time);
+    if (cold_lock_time < 0.0) begin
+      $display("coldstart_ns = -1");
+    end else begin
+      $display("coldstart_ns = %.1f", (cold_lock_time - release_time) / 1000.0);
+    end
+  endtask
+
+  task automatic report_presets();
+    read(CAL, data);
+    $display("preset_band = %0d", data & 31);
+    $display("preset_fine = %0d", (data >> 5) & 127);
+    read(WAKE, data);
+    $display("wake_m = %0d", data & 15);
+    $display("wake_pol = %0d", (data >> 4) & 1);
+    read(STATUS, data);
+    $display("status = %0d", data);
+  endtask
+
+  // Holds lock for a number of cycles and keeps the decision statistics of each
+  // 32-cycle window, for the lock detector's limits
+  task automatic hold(input int length, inout int longest, inout int largest_sum, inout int lost);
+    int run_length, window_run, sum;
+    logic previous;
+    run_length = 0;
+    window_run = 0;
+    sum = 0;
+    previous = 1'bx;
+    for (int k = 0; k < length; k++) begin
+      @(negedge ref_clk);
+      #3.0;
+      if (lock !== 1'b1) lost++;
+      run_length = (early === previous && k % 32 != 0) ? run_length + 1 : 1;
+      previous = early;
+      if (run_length > window_run) window_run = run_length;
+      sum += early ? 1 : -1;
+      if (k % 32 == 31) begin
+        if (window_run > longest) longest = window_run;
+        if (sum > largest_sum || -sum > largest_sum) largest_sum = sum < 0 ? -sum : sum;
+        if (window_file != 0) $fwrite(window_file, "%0d %0d\n", sum < 0 ? -sum : sum, window_run);
+        sum = 0;
+        window_run = 0;
+      end
+    end
+  endtask
+
+  // Standby, a held check, and a wake with a reference offset; returns the relock time
+  task automatic standby_wake(input int length, input real offset_ps, output real relock_ns);
+    int band_held, cal_held, status_held, integral_held, band_now, cal_now, status_now;
+    realtime woke, locked;
+    write(CTRL, ctrl(1, 1, 0, 0));
+    read(CAL, cal_held);
+    read(STATUS, status_held);
+    band_held = band;
+    integral_held = int'(`HAVRIK_INTEGRAL);
+    for (int k = 0; k < length; k++) @(negedge ref_clk);
+    read(CAL, cal_now);
+    read(STATUS, status_now);
+    band_now = band;
+    if (cal_now != cal_held || band_now != band_held || int'(`HAVRIK_INTEGRAL) != integral_held
+        || ((status_now ^ status_held) & 8'h80) != 0)
+      fail(HOLD, $sformatf("standby did not hold: CAL %h -> %h, STATUS %h -> %h", cal_held, cal_now,
+                     status_held, status_now));
+    if (run !== 1'b0) fail(HOLD, "run high in standby");
+    wake_offset_ps = offset_ps;
+    write(CTRL, ctrl(1, 0, 0, 0));
+    woke = $realtime - 1.0;
+    if (lock === 1'b1) fail(HOLD, "lock still asserted at the wake");
+    wait_lock(relock_cycles, locked);
+    relock_ns = locked < 0.0 ? -1.0 : (locked - woke) / 1000.0;
+  endtask
+
+  // The first wake has no offset and measures the residual that the wake codes leave.
+  // Each later wake then moves the reference so that the residual steps evenly over
+  // -T_dco/2 .. +T_dco/2, the range a wake can see before the trim.
+  task automatic relock_runs();
+    real relock_ns, worst_ns, sum_ns, period, residual_ps, target_ps;
+    int longest, largest_sum, lost, failed;
+    worst_ns = 0.0; sum_ns = 0.0; longest = 0; largest_sum = 0; lost = 0; failed = 0;
+    hold(AFTER_LOCK, longest, largest_sum, lost);
+    standby_wake(8, 0.0, relock_ns);
+    residual_ps = wake_phase_ps;
+    $display("wake_residual_ps = %.3f", residual_ps);
+    if (relock_ns >= 0.0) hold(AFTER_LOCK, longest, largest_sum, lost);
+    for (int k = 0; k < wakes; k++) begin
+      period = plant.period_ps;
+      target_ps = period * ((k + 0.5) / wakes - 0.5);
+      standby_wake(4 + k % 29, residual_ps - target_ps, relock_ns);
+      $display("relock = %0d %.3f %.1f", k, target_ps, relock_ns);
+      if (relock_ns < 0.0) begin
+        failed++;
+      end else begin
+        sum_ns += relock_ns;
+        if (relock_ns > worst_ns) worst_ns = relock_ns;
+        hold(AFTER_LOCK, longest, largest_sum, lost);
+      end
+    end
+    $display("relock_failed = %0d", failed);
+    $display("relock_worst_ns = %.1f", failed > 0 ? -1.0 : worst_ns);
+    $display("relock_mean_ns = %.1f", wakes > failed ? sum_ns / (wakes - failed) : -1.0);
+    $display("locked_longest_run = %0d", longest);
+    $display("locked_largest_sum = %0d", largest_sum);
+    $display("locked_cycles_lost = %0d", lost);
+  endtask
+
+  // Jitter transfer at each tone: reference modulated, fb measured against the bare grid
+  task automatic tone_runs();
+    int hi_code, lo_code;
+    read(GEAR_HI, hi_code);
+    read(GEAR_LO, lo_code);
+    if (gear_high != 0) write(GEAR_LO, hi_code);
+    else write(GEAR_HI, lo_code);
+    for (int k = 0; k < TONE_SETTLE; k++) @(negedge ref_clk);
+
+    for (int t = 0; t < tone_count; t++) begin
+      real in_cos, in_sin, out_cos, out_sin, angle, gain;
+      int slips;
+      @(posedge ref_clk);
+      tone_bin = tone_bins[t];
+      tone_start = ref_count;
+      tone_amplitude_ps = tone_ps;
+      for (int k = 0; k < TONE_SETTLE; k++) @(negedge ref_clk);
+      in_cos = 0.0; in_sin = 0.0; out_cos = 0.0; out_sin = 0.0; slips = 0;
+      for (int k = 0; k < TONE_CYCLES; k++) begin
+        @measured;
+        angle = 2.0 * 3.14159265358979 * tone_bin * (ref_count - 1 - tone_start) / TONE_CYCLES;
+        if (!phase_valid) slips++;
+        in_cos += modulation_ps * $cos(angle);
+        in_sin += modulation_ps * $sin(angle);
+        out_cos += output_ps * $cos(angle);
+        out_sin += output_ps * $sin(angle);
+      end
+      gain = $sqrt(out_cos * out_cos + out_sin * out_sin) / $sqrt(in_cos * in_cos + in_sin * in_sin);
+      $display("tone = %.4f %.4f %0d", tone_bin * 1.0e6 / REF_PERIOD_PS / TONE_CYCLES, gain, slips);
+    end
+    tone_amplitude_ps = 0.0;
+  endtask
+
+  // Wake from given codes, as the loop deck does
+  task automatic preset_start();
+    reset_logic();
+    setup_registers();
+    skip_flags = 1;
+    write(WAKE, preset_m | (preset_pol << 4));
+    write(CAL, preset_band | (preset_fine << 5));
+    write(CTRL, ctrl(1, 1, 1, 1));
+    write(CTRL, ctrl(1, 0, 1, 1));
+  endtask
+
+  task automatic preset_lock();
+    preset_start();
+    wait_lock(lock_cycles, cold_lock_time);
+    $display("preset_lock_ns = %.1f", cold_lock_time < 0.0 ? -1.0 : (cold_lock_time - release_time) / 1000.0);
+  endtask
+
+  // Wake from given codes, then a reference step
+  task automatic step_run();
+    preset_start();
+    wake_offset_ps = ref_offset_ps;
+    @(posedge run);
+    $display("wake_pol = %0d", pol);
+    $display("wake_modulus = %0d", 3 * p + s);
+    wait (wake_cycle == 1);
+    for (int k = 1; k <= cycles; k++) begin
+      @measured;
+      if (phase_valid) $display("phase = %0d %.4f", wake_cycle, phase_ps);
+      else $display("phase = %0d nan", wake_cycle);
+      if (k == 1) begin
+        $display("first_fb_ps = %.3f", first_fb_ps);
+        $display("first_tcr_ps = %.3f", first_tcr_ps);
+      end
+    end
+  endtask
+
+  bit mode_done = 1'b0;
 
   // Settings
   initial begin
-    real target_ps, period;
-    int half_cycles;
-
-    void'($value$plusargs("n_div=%d", n_div));
-    void'($value$plusargs("band=%d", band_code));
-    void'($value$plusargs("cycles=%d", cycles));
-    void'($value$plusargs("expect_lock=%d", expect_lock));
-    void'($value$plusargs("ref_mhz=%f", ref_mhz));
-    void'($value$plusargs("ref_offset_ps=%f", ref_offset_ps));
-    void'($value$plusargs("ref_align=%d", ref_align));
-    void'($value$plusargs("dco_t0_ps=%f", dco_t0_ps));
-    void'($value$plusargs("dco_band_gain=%f", dco_band_gain));
-    void'($value$plusargs("dco_fine_gain=%f", dco_fine_gain));
-    void'($value$plusargs("dco_prop_gain=%f", dco_prop_gain));
-    void'($value$plusargs("dco_start_ps=%f", dco_start_ps));
-    void'($value$plusargs("div_delay_ps=%f", div_delay_ps));
-    void'($value$plusargs("bbpd_offset_ps=%f", bbpd_offset_ps));
-    void'($value$plusargs("bbpd_tcq_ps=%f", bbpd_tcq_ps));
-    void'($value$plusargs("preset_fine=%d", preset_fine));
-    void'($value$plusargs("wake_m=%d", wake_m));
+    string key;
+    for (int kind = 0; kind < KINDS; kind++) failures_by_kind[kind] = 0;
+    void'($value$plusargs("params=%s", params_path));
+    void'($value$plusargs("mode=%s", mode));
+    void'($value$plusargs("n=%d", n_div));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("noise_ps=%f", noise_ps));
+    void'($value$plusargs("wakes=%d", wakes));
+    void'($value$plusargs("gear_high=%d", gear_high));
+    void'($value$plusargs("lock_cycles=%d", lock_cycles));
+    void'($value$plusargs("relock_cycles=%d", relock_cycles));
+    void'($value$plusargs("tone_ps=%f", tone_ps));
+    void'($value$plusargs("preset=%d", preset));
+    void'($value$plusargs("band=%d", preset_band));
+    void'($value$plusargs("fine=%d", preset_fine));
+    void'($value$plusargs("m=%d", preset_m));
     void'($value$plusargs("pol=%d", preset_pol));
-    void'($value$plusargs("log=%s", log_path));
-    void'($value$plusargs("edges=%s", edge_path));
-    void'($value$plusargs("phases=%s", phase_path));
-
-    if (phase_path != "") judge_phase_file();
-
-    if (dco_prop_gain < 0.0) dco_prop_gain = dco_fine_gain;
-    if (cycles < LOCK_CYCLES || cycles > MAX_CYCLES) $fatal(1, "cycles must be %0d..%0d", LOCK_CYCLES, MAX_CYCLES);
-    if (n_div < 20 || n_div > 26) $fatal(1, "n_div must be 20..26");
-    ref_period_ps = 1.0e6 / ref_mhz;
-    target_ps = ref_period_ps / n_div;
-
-    if (band_code < 0) band_code = band_for_target(target_ps);
-    if (preset_fine < 0) begin
-      preset_fine = fine_for_target(band_code, target_ps);
-      if (preset_fine - exact_fine(band_code, target_ps) > 1.0
-          || exact_fine(band_code, target_ps) - preset_fine > 1.0)
-        fail($sformatf("band %0d can't reach the target within a fine unit", band_code));
-    end
-    period = dco_period_ps(band_code, preset_fine, 0.0);
-
-    // Half DCO cycles by which the first period must be short: h = 2m + 1 - pol
-    if (wake_m < 0 || preset_pol < 0) begin
-      half_cycles = int'(2.0 * (dco_start_ps + div_delay_ps + n_div * period - ref_period_ps) / period);
-      if (half_cycles < 0) half_cycles = 0;
-      if (half_cycles > 31) half_cycles = 31;
-      preset_pol = (half_cycles % 2 == 0) ? 1 : 0;
-      wake_m = (half_cycles + preset_pol - 1) / 2;
+    void'($value$plusargs("ref_offset_ps=%f", ref_offset_ps));
+    void'($value$plusargs("step_ps=%f", step_ps));
+    void'($value$plusargs("step_cycle=%d", step_cycle));
+    void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("kp_hi_ps=%f", kp_hi_ps));
+    void'($value$plusargs("ki_hi_ps=%f", ki_hi_ps));
+    void'($value$plusargs("kp_lo_ps=%f", kp_lo_ps));
+    void'($value$plusargs("ki_lo_ps=%f", ki_lo_ps));
+    void'($value$plusargs("lock_sum=%d", lock_sum));
+    void'($value$plusargs("lol_sum=%d", lol_sum));
+    void'($value$plusargs("run_limit=%d", run_limit));
+    for (int t = 0; t < MAX_TONES; t++) begin
+      int bin;
+      if ($value$plusargs($sformatf("tone%0d=%%d", t), bin)) begin
+        tone_bins[t] = bin;
+        tone_count = t + 1;
+      end
     end
 
-    n_port = 5'(n_div);
-    band_port = 5'(band_code);
-    fine_port = 7'(preset_fine);
-    pol_port = preset_pol[0];
-    m_port = 4'(wake_m);
-
-    $display("n_div = %0d", n_div);
-    $display("preset_band = %0d", band_code);
-    $display("preset_fine = %0d", preset_fine);
-    $display("preset_freq_ghz = %.6f", 1000.0 / period);
-    $display("target_freq_ghz = %.6f", 1000.0 / target_ps);
-    $display("wake_m = %0d", wake_m);
-    $display("preset_pol = %0d", preset_pol);
-
-    if (log_path != "") begin
-      log_file = $fopen(log_path, "w");
-      if (log_file == 0) $fatal(1, "can't write %s", log_path);
-      $fwrite(log_file, "cycle time_ns phase_ps early fine prop integral band\n");
+    if ($value$plusargs("trace=%s", key)) begin
+      trace_file = $fopen(key, "w");
+      if (trace_file == 0) $fatal(1, "can't write %s", key);
+      $fwrite(trace_file, "edge time_ns phase_ps early fine prop band run integral lock lol cal_fail state\n");
     end
-    if (edge_path != "") begin
-      edge_file = $fopen(edge_path, "w");
-      if (edge_file == 0) $fatal(1, "can't write %s", edge_path);
+    if ($value$plusargs("windows=%s", key)) begin
+      window_file = $fopen(key, "w");
+      if (window_file == 0) $fatal(1, "can't write %s", key);
     end
-  end
+    if (params_path == "") $fatal(1, "no characterisation file (+params=FILE)");
+    if (n_div < 20 || n_div > 26) $fatal(1, "n must be 20..26");
+    if ((kp_hi_ps >= 0.0) != (ki_hi_ps >= 0.0) || (kp_lo_ps >= 0.0) != (ki_lo_ps >= 0.0))
+      $fatal(1, "a gear needs both KP and KI");
+    plant.noise_ps = noise_ps;
+    plant.seed = seed;
+    plant.load(params_path);
+    $display("n = %0d", n_div);
+    $display("seed = %0d", seed);
+    $display("noise_ps = %.3f", noise_ps);
 
-  // Wake residual once the loop has started
-  initial begin
-    wait (cycle == 1);
-    $display("wake_residual_ps = %.3f", wake_residual_ps);
-  end
-
-  // A run that never reaches its last cycle
-  initial begin
-    wait (ref_period_ps > 0.0);
-    #(1000.0 + (cycles + 10) * ref_period_ps);
-    fail("the loop never started or stalled");
+    if (mode == "cold") begin
+      cold_start();
+      if (cold_lock_time >= 0.0) begin
+        int longest, largest_sum, lost;
+        longest = 0; largest_sum = 0; lost = 0;
+        hold(AFTER_LOCK, longest, largest_sum, lost);
+        $display("locked_cycles_lost = %0d", lost);
+        report_presets();
+      end
+    end else if (mode == "relock") begin
+      if (preset) preset_lock();
+      else cold_start();
+      if (cold_lock_time >= 0.0) relock_runs();
+    end else if (mode == "bandwidth") begin
+      if (preset) preset_lock();
+      else cold_start();
+      if (cold_lock_time >= 0.0) tone_runs();
+    end else if (mode == "step") begin
+      step_run();
+    end else if (mode == "bench") begin
+      // A testbench above drives the tasks and finishes the run
+      mode_done = 1'b1;
+      wait (0);
+    end else begin
+      $fatal(1, "unknown mode %s", mode);
+    end
+    $display("kp_changes_checked = %0d", kp_changes);
+    for (int kind = 0; kind < KINDS; kind++)
+      $display("assert_%0s = %0d", kind_name(kind), failures_by_kind[kind]);
     $display("assert_failures = %0d", assert_failures);
-    $fatal(1, "run did not finish");
+    $finish;
   end
 endmodule

@@ -1,0 +1,179 @@
+// DCO, divider, retime and detector of the Havrik loop, fitted to the characterisation file
+`timescale 1ps/1fs
+
+module havrik_plant (
+  input  logic         ref_clk,
+  input  logic         run_req,
+  input  logic [4:0]   band,
+  input  logic [126:0] fine,
+  input  logic [2:0]   prop,
+  input  logic         pol,
+  input  logic [3:0]   p,
+  input  logic [1:0]   s,
+  output logic         run,
+  output logic         tcr,
+  output logic         fb,
+  output logic         early
+);
+  // Characterisation
+  real fast_ps [0:31];
+  real slow_ps [0:31];
+  real prop_step_ps [0:2];
+  real start_ps [0:1];
+  real first_fb_ps [0:1];
+  real first_tcr_ps [0:1];
+  real fine_step_ps;
+  real first_modulus;
+  real first_period_ps;
+  real div_delay_ps;
+  real tcr_delay_ps;
+  real bbpd_offset_ps;
+  real bbpd_tcq_ps;
+  int  extra_edges [0:1];
+  bit  loaded = 1'b0;
+
+  // Set by the testbench before it calls load
+  real period_scale = 1.0;
+  real noise_ps = 0.0;
+  int  seed = 1;
+
+  task automatic load(input string path);
+    int file, index, got;
+    string line, key;
+    real value;
+    bit [31:0] seen_fast, seen_slow;
+    bit [2:0] seen_prop;
+    bit [1:0] seen_start, seen_fb, seen_tcr;
+    bit [7:0] seen;
+
+    seen_fast = '0; seen_slow = '0; seen_prop = '0;
+    seen_start = '0; seen_fb = '0; seen_tcr = '0; seen = '0;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "can't open the characterisation file %s", path);
+
+    while ($fgets(line, file)) begin
+      for (int k = 0; k < line.len(); k++)
+        if (line[k] == "#") begin
+          if (k == 0) line = "";
+          else line = line.substr(0, k - 1);
+          break;
+        end
+      key = "";
+      got = $sscanf(line, "%s = %f", key, value);
+      if (key == "" || key == "corner") continue;
+      if (got != 2) $fatal(1, "%s: garbled line '%s'", path, line);
+
+      if ($sscanf(key, "dco_fast_ps.%d", index) == 1 && index >= 0 && index < 32) begin
+        fast_ps[index] = value; seen_fast[index] = 1'b1;
+      end else if ($sscanf(key, "dco_slow_ps.%d", index) == 1 && index >= 0 && index < 32) begin
+        slow_ps[index] = value; seen_slow[index] = 1'b1;
+      end else if ($sscanf(key, "prop_step_ps.%d", index) == 1 && index >= 0 && index < 3) begin
+        prop_step_ps[index] = value; seen_prop[index] = 1'b1;
+      end else if ($sscanf(key, "start_ps.%d", index) == 1 && index >= 0 && index < 2) begin
+        start_ps[index] = value; seen_start[index] = 1'b1;
+      end else if ($sscanf(key, "first_fb_ps.%d", index) == 1 && index >= 0 && index < 2) begin
+        first_fb_ps[index] = value; seen_fb[index] = 1'b1;
+      end else if ($sscanf(key, "first_tcr_ps.%d", index) == 1 && index >= 0 && index < 2) begin
+        first_tcr_ps[index] = value; seen_tcr[index] = 1'b1;
+      end else begin
+        if (key == "vdd") seen[0] = 1'b1;
+        else if (key == "fine_step_ps")    begin fine_step_ps = value;    seen[1] = 1'b1; end
+        else if (key == "first_modulus")   begin first_modulus = value;   seen[2] = 1'b1; end
+        else if (key == "first_period_ps") begin first_period_ps = value; seen[3] = 1'b1; end
+        else if (key == "div_delay_ps")    begin div_delay_ps = value;    seen[4] = 1'b1; end
+        else if (key == "tcr_delay_ps")    begin tcr_delay_ps = value;    seen[5] = 1'b1; end
+        else if (key == "bbpd_offset_ps")  begin bbpd_offset_ps = value;  seen[6] = 1'b1; end
+        else if (key == "bbpd_tcq_ps")     begin bbpd_tcq_ps = value;     seen[7] = 1'b1; end
+      end
+    end
+    $fclose(file);
+
+    if (!(&seen_fast) || !(&seen_slow) || !(&seen_prop) || !(&seen_start) || !(&seen_fb)
+        || !(&seen_tcr) || !(&seen))
+      $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b)",
+             path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen);
+
+    // First count after a restart, in DCO edges beyond its modulus. We take it from
+    // the measured first fb, so a run edge that clocks the prescaler (or one that
+    // doesn't) shows here as it does in the transistors.
+    for (int polarity = 0; polarity < 2; polarity++) begin
+      int from_fb, from_tcr;
+      from_fb = $rtoi((first_fb_ps[polarity] - start_ps[polarity] - div_delay_ps) / first_period_ps + 0.5);
+      from_tcr = $rtoi((first_tcr_ps[polarity] - start_ps[polarity] - tcr_delay_ps) / first_period_ps + 0.5);
+      if (from_fb != from_tcr)
+        $fatal(1, "%s: first fb and first tcr disagree on the edge count for pol %0d", path, polarity);
+      extra_edges[polarity] = from_fb - ($rtoi(first_modulus) - 1);
+      $display("first_count_extra_edges.%0d = %0d", polarity, extra_edges[polarity]);
+    end
+    loaded = 1'b1;
+  endtask
+
+  // Period for the present codes
+  real period_ps;
+
+  always @(band or fine or prop or period_scale or loaded) if (loaded && !$isunknown(band)) begin
+    real t;
+    t = fast_ps[band] + (slow_ps[band] - fast_ps[band]) * $countones(fine) / 127.0;
+    for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
+    period_ps = t * period_scale;
+  end
+
+  // Retime passes run_req on a reference rise. The characterisation has no delay for
+  // it, so run rises with the reference edge itself.
+  initial begin
+    run = 1'b0;
+    tcr = 1'b0;
+    fb = 1'b0;
+    early = 1'b0;
+  end
+
+  always @(posedge ref_clk) run <= (run_req === 1'b1);
+
+  // Ring and counters. The counters load N - m at run's rise and count DCO tap rises
+  // from the first one, start_ps after run. A code change reaches the ring at its next
+  // tap rise, up to a period late, which costs under 0.1 ps of phase for a fine unit.
+  int count;
+  int modulus;
+
+  always begin : oscillator
+    wait (run === 1'b1 && loaded);
+    count = 0;
+    modulus = 3 * int'(p) + int'(s) + extra_edges[pol];
+    #(start_ps[pol === 1'b1]);
+    while (run === 1'b1) begin
+      count++;
+      if (count >= modulus) begin
+        count = 0;
+        modulus = 3 * int'(p) + int'(s);
+        tcr <= #(tcr_delay_ps) 1'b1;
+        tcr <= #(tcr_delay_ps + 3.0 * period_ps) 1'b0;
+        fb <= #(div_delay_ps) 1'b1;
+      end
+      #(period_ps);
+    end
+    wait (run !== 1'b1);
+  end
+
+  // fb is reset by the reference's falling edge
+  always @(negedge ref_clk) fb <= 1'b0;
+
+  // Detector. Each decision waits a little past the reference edge, so an fb edge that
+  // the noise moves ahead of the reference is seen, then settles tcq after the edge.
+  realtime fb_rise = -1.0e15;
+  realtime ref_fall = -1.0e15;
+
+  always @(posedge fb) fb_rise = $realtime;
+  always @(negedge ref_clk) ref_fall = $realtime;
+
+  always @(posedge ref_clk) if (loaded) begin
+    realtime edge_time;
+    real noise, lookahead;
+    logic decision;
+    edge_time = $realtime;
+    noise = noise_ps * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    lookahead = 6.0 * noise_ps + (bbpd_offset_ps < 0.0 ? -bbpd_offset_ps : bbpd_offset_ps) + 2.0;
+    #(lookahead);
+    decision = (fb_rise > ref_fall) && (fb_rise - edge_time < noise - bbpd_offset_ps);
+    early <= #((bbpd_tcq_ps > lookahead) ? bbpd_tcq_ps - lookahead : 0.0) decision;
+  end
+endmodule

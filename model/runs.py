@@ -1,0 +1,349 @@
+"""Runs of the real-number model: presets, step response and the sign-off figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "havrik_model.vvp"
+
+N_VALUES = range(20, 27)
+REF_MHZ = 250.0
+TONE_CYCLES = 2048
+TONE_MHZ = (2.0, 4.0, 6.0, 8.0, 11.0, 15.0, 20.0, 27.0, 36.0, 50.0)
+RELOCK_WAKES = 100
+RELOCK_SEED = 101
+COLD_SEED = 11
+TONE_SEED = 211
+# Gaussian timing noise at the detector, a placeholder until the random-jitter budget
+# gives its own figure
+NOISE_PS = 2.5
+
+KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
+        + [f"dco_slow_ps.{band}" for band in range(32)]
+        + ["fine_step_ps"]
+        + [f"prop_step_ps.{bit}" for bit in range(3)]
+        + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
+        + ["first_modulus", "first_period_ps", "div_delay_ps", "tcr_delay_ps",
+           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd"])
+
+
+class ModelError(Exception):
+    pass
+
+
+# Characterisation file
+
+def load(path):
+    """Characterisation as {key: float}, with corner as a string."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        key, sep, value = (part.strip() for part in text.partition("="))
+        if not sep or not key or not value or " " in key:
+            raise ModelError(f"{path}:{number}: garbled line {line!r}")
+        if key in params:
+            raise ModelError(f"{path}:{number}: {key} given twice")
+        if key == "corner":
+            params[key] = value
+            continue
+        try:
+            params[key] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {key} is not a number: {value!r}") from None
+        if not math.isfinite(params[key]):
+            raise ModelError(f"{path}:{number}: {key} is not finite")
+    missing = [key for key in KEYS + ["corner"] if key not in params]
+    if missing:
+        raise ModelError(f"{path}: missing {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
+    return params
+
+
+def write_params(params, folder):
+    path = Path(folder) / "params.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"corner = {params['corner']}"] + [f"{key} = {params[key]!r}" for key in KEYS]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# One model run
+
+def parse_output(text):
+    """{name: [values, ...]} from 'name = v1 v2 ...' lines; ASSERT lines kept under 'assert'."""
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("ASSERT"):
+            figures.setdefault("assert", []).append(line)
+            continue
+        match = re.fullmatch(r"([A-Za-z_][\w.]*) = (.+)", line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2).split())
+    return figures
+
+
+def scalar(figures, name, kind=float):
+    if name not in figures:
+        raise ModelError(f"the model printed no {name}")
+    if len(figures[name]) != 1 or len(figures[name][0]) != 1:
+        raise ModelError(f"the model printed {name} {len(figures[name])} times")
+    try:
+        return kind(figures[name][0][0])
+    except ValueError:
+        raise ModelError(f"{name} = {figures[name][0][0]!r} is not a number") from None
+
+
+def run_model(params, workdir, name, arguments, timeout=3600):
+    if not MODEL.is_file():
+        raise ModelError(f"{MODEL} is missing: run make model")
+    folder = Path(workdir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = write_params(params, folder)
+    command = ["vvp", "-n", str(MODEL), f"+params={path}", *arguments]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    text = done.stdout + done.stderr
+    (folder / "model.log").write_text(" ".join(command) + "\n" + text)
+    if done.returncode != 0 or "FATAL" in text or "$finish called" not in text:
+        raise ModelError(f"model run {name} failed (exit {done.returncode}), see {folder / 'model.log'}")
+    figures = parse_output(done.stdout)
+    scalar(figures, "assert_failures", int)
+    return figures
+
+
+SETTINGS = ("kp_hi_ps", "ki_hi_ps", "kp_lo_ps", "ki_lo_ps", "lock_sum", "lol_sum", "run_limit")
+
+
+def gain_arguments(gains):
+    """Register values written over the logic's reset values; None keeps them all."""
+    if gains is None:
+        return []
+    unknown = set(gains) - set(SETTINGS)
+    if unknown:
+        raise ModelError(f"unknown settings {sorted(unknown)}")
+    return [f"+{key}={gains[key]}" for key in SETTINGS if key in gains]
+
+
+# Figure assembly
+
+def worst(values, expected=None):
+    """Largest of {key: value}; every expected key must be there with a finite value."""
+    if not values:
+        raise ModelError("no values to pick the worst from")
+    if expected is not None:
+        missing = [key for key in expected if key not in values]
+        if missing:
+            raise ModelError(f"no value for {missing}")
+    for key, value in values.items():
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"value {value!r} for {key} is not a time")
+    return max(values.values())
+
+
+def lock_time_ns(figures, name):
+    """Lock time printed by the model; -1 means no lock, which fails."""
+    value = scalar(figures, name)
+    if value < 0:
+        raise ModelError(f"{name}: the loop did not lock")
+    return value
+
+
+def relock_times(figures):
+    """Relock times of every wake, in ns; a wake without lock fails."""
+    rows = figures.get("relock", [])
+    if not rows:
+        raise ModelError("the model printed no relock rows")
+    times = []
+    for index, row in enumerate(rows):
+        if len(row) != 3 or int(row[0]) != index:
+            raise ModelError(f"relock row {row} out of order")
+        value = float(row[2])
+        if value < 0:
+            raise ModelError(f"wake {index} (offset {row[1]} ps) did not lock")
+        times.append(value)
+    return times
+
+
+def corner_3db(tones):
+    """-3 dB point (MHz) of the jitter transfer from [(f_mhz, gain), ...].
+
+    The gain must start above 1/sqrt(2); the point is where it first falls below,
+    interpolated on log frequency. A curve that never falls, or a slipped cycle,
+    gives no point and fails.
+    """
+    level = 1.0 / math.sqrt(2.0)
+    points = sorted(tones)
+    if len(points) < 2:
+        raise ModelError("the jitter transfer needs two tones or more")
+    if len({f for f, _ in points}) != len(points):
+        raise ModelError("two tones at one frequency")
+    for f, gain in points:
+        if not (math.isfinite(f) and math.isfinite(gain)) or f <= 0 or gain < 0:
+            raise ModelError(f"tone ({f}, {gain}) is not a frequency and a gain")
+    if points[0][1] < level:
+        raise ModelError(f"gain {points[0][1]:.3f} at the lowest tone {points[0][0]} MHz is already below -3 dB")
+    for (f0, g0), (f1, g1) in zip(points, points[1:]):
+        if g1 < level:
+            x = (g0 - level) / (g0 - g1)
+            return math.exp(math.log(f0) + x * (math.log(f1) - math.log(f0)))
+    raise ModelError(f"the gain never falls below -3 dB up to {points[-1][0]} MHz")
+
+
+def tone_gains(figures):
+    rows = figures.get("tone", [])
+    if not rows:
+        raise ModelError("the model printed no tones")
+    tones = []
+    for row in rows:
+        if len(row) != 3:
+            raise ModelError(f"tone row {row} is not frequency, gain and slips")
+        if int(row[2]) != 0:
+            raise ModelError(f"the loop slipped {row[2]} cycles at {row[0]} MHz")
+        tones.append((float(row[0]), float(row[1])))
+    return tones
+
+
+def failure_count(counts):
+    """Sum of assertion failures over runs; every run must have reported a count."""
+    if not counts:
+        raise ModelError("no runs to count failures over")
+    total = 0
+    for name, count in counts.items():
+        if count is None or not isinstance(count, int) or count < 0:
+            raise ModelError(f"run {name} reported no failure count")
+        total += count
+    return total
+
+
+def tone_bins(frequencies_mhz=TONE_MHZ):
+    """Tones placed on the DFT grid of one measurement window."""
+    return [max(1, round(f / REF_MHZ * TONE_CYCLES)) for f in frequencies_mhz]
+
+
+# Codes that put the model on target, for runs that skip the search
+
+def ideal_presets(params, n):
+    """Band whose fine code for N * 250 MHz lies nearest mid-array, that code, and the
+    (m, pol) whose first fb lands nearest the first reference edge after the wake."""
+    target = 1e6 / REF_MHZ / n
+    choices = []
+    for band in range(32):
+        fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
+        if slow <= fast:
+            raise ModelError(f"band {band} does not slow down with its fine code")
+        fine = (target - fast) / (slow - fast) * 127.0
+        if 0.0 <= fine <= 127.0:
+            choices.append((abs(fine - 63.5), band, int(round(fine))))
+    if not choices:
+        raise ModelError(f"no band reaches {target:.2f} ps")
+    _, band, fine = min(choices)
+    period = params[f"dco_fast_ps.{band}"] + (params[f"dco_slow_ps.{band}"] - params[f"dco_fast_ps.{band}"]) * fine / 127
+    residuals = []
+    for pol in (0, 1):
+        extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
+                      / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
+        for m in range(16):
+            first = params[f"start_ps.{pol}"] + (n - m - 1 + extra) * period + params["div_delay_ps"]
+            residuals.append((abs(first - 1e6 / REF_MHZ), m, pol))
+    _, m, pol = min(residuals)
+    return {"band": band, "fine": fine, "m": m, "pol": pol}
+
+
+def preset_arguments(params, n):
+    codes = ideal_presets(params, n)
+    return ["+preset=1"] + [f"+{key}={value}" for key, value in codes.items()]
+
+
+# Driver interface
+
+def presets(params, n, workdir, gains=None):
+    figures = run_model(params, workdir, f"presets_n{n}",
+                        ["+mode=cold", f"+n={n}", f"+seed={COLD_SEED}", f"+noise_ps={NOISE_PS}",
+                         *gain_arguments(gains)])
+    lock_time_ns(figures, "coldstart_ns")
+    return {"band": scalar(figures, "preset_band", int), "fine": scalar(figures, "preset_fine", int),
+            "m": scalar(figures, "wake_m", int), "pol": scalar(figures, "wake_pol", int)}
+
+
+def step_response(params, n, band, fine, m, pol, ref_offset_ps, step_ps, step_cycle, cycles, workdir,
+                  gains=None, noise_ps=0.0):
+    figures = run_model(params, workdir, f"step_n{n}",
+                        ["+mode=step", f"+n={n}", f"+band={band}", f"+fine={fine}", f"+m={m}",
+                         f"+pol={pol}", f"+ref_offset_ps={ref_offset_ps}", f"+step_ps={step_ps}",
+                         f"+step_cycle={step_cycle}", f"+cycles={cycles}", f"+noise_ps={noise_ps}",
+                         *gain_arguments(gains)])
+    rows = figures.get("phase", [])
+    if [int(row[0]) for row in rows] != list(range(1, cycles + 1)):
+        raise ModelError("step response rows are not cycles 1..cycles")
+    return [float(row[1]) for row in rows]
+
+
+def one_run(params, workdir, kind, n, gains):
+    if kind == "cold":
+        arguments = ["+mode=cold", f"+seed={COLD_SEED + n}"]
+    elif kind == "relock":
+        arguments = ["+mode=relock", f"+seed={RELOCK_SEED + n}", f"+wakes={RELOCK_WAKES}",
+                     *preset_arguments(params, n)]
+    else:
+        arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", f"+gear_high={int(kind == 'high')}",
+                     *preset_arguments(params, n)]
+        arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins())]
+    arguments += [f"+n={n}", f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
+    return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
+
+
+def run_all(params, workdir, jobs=1, gains=None):
+    jobs_list = [(kind, n) for kind in ("cold", "relock", "high", "low") for n in N_VALUES]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(lambda job: one_run(params, workdir, job[0], job[1], gains), jobs_list))
+    figures = {(kind, n): result for kind, n, result in results}
+
+    # Every row is assembled before any failure is raised, so the log shows them all
+    rows = {"coldstart_us": lambda n: lock_time_ns(figures["cold", n], "coldstart_ns") / 1000.0,
+            "relock_ns": lambda n: max(relock_times(figures["relock", n])),
+            "bw_high_mhz": lambda n: corner_3db(tone_gains(figures["high", n])),
+            "bw_low_mhz": lambda n: corner_3db(tone_gains(figures["low", n]))}
+    per_n, problems = {}, []
+    for row, figure in rows.items():
+        per_n[row] = {}
+        for n in N_VALUES:
+            try:
+                per_n[row][n] = figure(n)
+            except ModelError as error:
+                problems.append(f"{row} at N = {n}: {error}")
+    counts = {f"{kind}_n{n}": scalar(result, "assert_failures", int) for (kind, n), result in figures.items()}
+    if problems:
+        raise ModelError("; ".join(problems) + f"; rows found: {per_n}")
+
+    result = {row: worst(per_n[row], N_VALUES) for row in rows}
+    result["assert_failures"] = failure_count(counts)
+    result["per_n"] = per_n
+    result["relock_rows"] = {n: figures["relock", n]["relock"] for n in N_VALUES}
+    result["lock_windows"] = {n: {name: figures["relock", n][name][0][0] for name in
+                                  ("locked_longest_run", "locked_largest_sum", "locked_cycles_lost")}
+                              for n in N_VALUES}
+    return result
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: runs.py PARAMS [WORKDIR] [JOBS]")
+        return 2
+    params = load(argv[1])
+    workdir = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "model" / "runs"
+    jobs = int(argv[3]) if len(argv) > 3 else int(os.environ.get("MODEL_JOBS", "1"))
+    result = run_all(params, workdir, jobs)
+    for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures"):
+        print(f"model.{key} = {result[key]}")
+    for key, values in result["per_n"].items():
+        print(key, " ".join(f"{n}:{value:.3f}" for n, value in values.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

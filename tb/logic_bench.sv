@@ -1,0 +1,257 @@
+// Closed-loop testbench of the logic around the real-number model
+`timescale 1ps/1fs
+
+module havrik_logic_bench;
+  localparam int CTRL = 0, GEAR_LO = 2, SEARCH = 3, COUNT = 7;
+  localparam int RESET = 0, BAND = 2, FINE = 3, TRACK_LO = 6, STANDBY = 7;
+  localparam real REF_PERIOD_PS = 4000.0;
+  localparam int LOCK_LIMIT = 2000;
+  localparam int HELD = 64;
+
+  havrik_model model ();
+
+  string group = "all";
+  int cases = 0;
+  int failures = 0;
+  int failures_before = 0;
+
+  // Case bookkeeping
+  task automatic begin_case();
+    failures_before = model.assert_failures;
+  endtask
+
+  task automatic verdict(input string name, input bit passed, input string detail);
+    bit clean;
+    clean = (model.assert_failures == failures_before);
+    cases++;
+    if (!(passed && clean)) failures++;
+    $display("case = %s %s %s%s", name, (passed && clean) ? "pass" : "fail", detail,
+             clean ? "" : " (assertions fired)");
+  endtask
+
+  // Target period, and the scale that puts band/fine exactly on it
+  function automatic real target_ps(int n);
+    return REF_PERIOD_PS / n;
+  endfunction
+
+  function automatic real nominal_ps(int band, int fine);
+    return model.plant.fast_ps[band] + (model.plant.slow_ps[band] - model.plant.fast_ps[band]) * fine / 127.0;
+  endfunction
+
+  // Cold start with the DCO scaled; returns the lock time in ns or -1
+  task automatic start(input int n, input real scale, output real lock_ns);
+    model.n_div = n;
+    model.plant.period_scale = scale;
+    model.lock_cycles = LOCK_LIMIT;
+    model.cold_start();
+    lock_ns = model.cold_lock_time < 0.0 ? -1.0 : (model.cold_lock_time - model.release_time) / 1000.0;
+  endtask
+
+  // Wake from the codes given to the model (+band, +fine, +m, +pol) at N = 25
+  task automatic start_preset(output real lock_ns);
+    model.n_div = 25;
+    model.plant.period_scale = 1.0;
+    model.lock_cycles = LOCK_LIMIT;
+    model.preset_lock();
+    lock_ns = model.cold_lock_time < 0.0 ? -1.0 : (model.cold_lock_time - model.release_time) / 1000.0;
+  endtask
+
+  // Locked cycles after lock: phase valid, within bound, lock held
+  task automatic held_lock(input int length, input real bound_ps, output bit held, output real worst_ps);
+    held = 1'b1;
+    worst_ps = 0.0;
+    for (int k = 0; k < length; k++) begin
+      @(model.measured);
+      #3.0;
+      if (!model.phase_valid || model.lock !== 1'b1) held = 1'b0;
+      if (model.phase_valid && (model.phase_ps > worst_ps || -model.phase_ps > worst_ps))
+        worst_ps = model.phase_ps < 0.0 ? -model.phase_ps : model.phase_ps;
+    end
+    if (worst_ps > bound_ps) held = 1'b0;
+  endtask
+
+  task automatic wait_state(input int state, input int limit, output bit reached);
+    reached = 1'b0;
+    for (int k = 0; k < limit && !reached; k++) begin
+      @(negedge model.ref_clk);
+      #3.0;
+      reached = (int'(model.logic_state) == state);
+    end
+  endtask
+
+  // Cases
+
+  task automatic cold_every_n();
+    real lock_ns, worst;
+    bit held;
+    for (int n = 20; n <= 26; n++) begin
+      begin_case();
+      start(n, 1.0, lock_ns);
+      held = 1'b0;
+      if (lock_ns >= 0.0) held_lock(HELD, 30.0, held, worst);
+      verdict($sformatf("cold_n%0d", n), lock_ns >= 0.0 && held && model.cal_fail === 1'b0,
+              $sformatf("lock %.1f ns", lock_ns));
+    end
+  endtask
+
+  // The DCO 2 % out of range: too fast at its slowest for N = 20, too slow at its fastest for N = 26
+  task automatic range_ends();
+    real lock_ns, scale;
+    bit failed, locked;
+    for (int side = 0; side < 2; side++) begin
+      int n;
+      n = side == 0 ? 20 : 26;
+      scale = side == 0 ? target_ps(20) / 1.02 / nominal_ps(31, 127) : target_ps(26) * 1.02 / nominal_ps(0, 0);
+      begin_case();
+      start(n, scale, lock_ns);
+      failed = (model.cal_fail === 1'b1);
+      locked = (lock_ns >= 0.0);
+      for (int k = 0; k < 200; k++) begin
+        @(negedge model.ref_clk);
+        #3.0;
+        if (model.lock === 1'b1) locked = 1'b1;
+      end
+      failed = failed && (model.cal_fail === 1'b1);
+      verdict(side == 0 ? "cal_fail_fast_end" : "cal_fail_slow_end", failed && !locked,
+              $sformatf("cal_fail %0d lock %0d band %0d", model.cal_fail, locked, model.band));
+    end
+  endtask
+
+  // Whole DCO off by -8 % to +8 %: the search must still land on the right codes
+  task automatic trial_errors(input int first_n, input int last_n);
+    real lock_ns, worst;
+    bit held;
+    for (int n = first_n; n <= last_n; n++)
+      for (int error = -8; error <= 8; error += 2) begin
+        begin_case();
+        start(n, 1.0 + error / 100.0, lock_ns);
+        held = 1'b0;
+        if (lock_ns >= 0.0) held_lock(HELD, 30.0, held, worst);
+        verdict($sformatf("trial_n%0d_%0dpct", n, error), lock_ns >= 0.0 && held,
+                $sformatf("lock %.1f ns band %0d", lock_ns, model.band));
+      end
+  endtask
+
+  // DCO exactly on target at the first band trial: the window must count W
+  task automatic count_on_target();
+    int count, window;
+    bit reached;
+    begin_case();
+    model.n_div = 25;
+    model.plant.period_scale = target_ps(25) / nominal_ps(16, 64);
+    model.reset_logic();
+    model.setup_registers();
+    model.read(SEARCH, window);
+    model.write(CTRL, model.ctrl(0, 0, 0, 0));
+    model.write(CTRL, model.ctrl(1, 0, 0, 0));
+    wait_state(BAND, 50, reached);
+    while (reached && model.band == 5'd16 && int'(model.logic_state) == BAND) @(negedge model.ref_clk);
+    model.read(COUNT, count);
+    verdict("count_on_target", reached && count == (window & 31),
+            $sformatf("count %0d window %0d", count, window & 31));
+  endtask
+
+  // A small frequency step in lock: loss of lock may follow, a new search must not
+  task automatic frequency_step();
+    real lock_ns, worst;
+    int band_before;
+    bit searched, held;
+    begin_case();
+    start_preset(lock_ns);
+    band_before = model.band;
+    searched = 1'b0;
+    if (lock_ns >= 0.0) begin
+      model.plant.period_scale = 1.002;
+      for (int k = 0; k < 400; k++) begin
+        @(negedge model.ref_clk);
+        #3.0;
+        if (model.logic_state >= 4'd1 && model.logic_state <= 4'd3) searched = 1'b1;
+      end
+      held_lock(HELD, 30.0, held, worst);
+    end
+    verdict("frequency_step", lock_ns >= 0.0 && !searched && held && model.band == band_before,
+            $sformatf("band %0d -> %0d searched %0d", band_before, model.band, searched));
+  endtask
+
+  // GEAR_LO written while locked: no loss of lock
+  task automatic gear_write();
+    real lock_ns, worst;
+    int gear;
+    bit held;
+    begin_case();
+    start_preset(lock_ns);
+    held = 1'b0;
+    if (lock_ns >= 0.0) begin
+      wait_state(TRACK_LO, 10, held);
+      model.read(GEAR_LO, gear);
+      model.write(GEAR_LO, (gear & 16'hff00) | ((gear & 8'hff) < 8 ? 16 : (gear & 8'hff) / 2));
+      held_lock(200, 30.0, held, worst);
+    end
+    verdict("gear_lo_write", lock_ns >= 0.0 && held && model.lol === 1'b0, $sformatf("worst %.1f ps", worst));
+  endtask
+
+  task automatic standby_wake();
+    real lock_ns, relock_ns, worst;
+    bit held;
+    begin_case();
+    start_preset(lock_ns);
+    relock_ns = -1.0;
+    held = 1'b0;
+    if (lock_ns >= 0.0) begin
+      model.standby_wake(20, 0.0, relock_ns);
+      if (relock_ns >= 0.0) held_lock(HELD, 30.0, held, worst);
+    end
+    verdict("standby_wake", relock_ns >= 0.0 && held, $sformatf("relock %.1f ns", relock_ns));
+  endtask
+
+  // CTRL written with a new N in each state: the logic must restart and lock at it
+  task automatic writes_at_states();
+    real lock_ns, worst;
+    bit reached, held;
+    for (int state = RESET; state <= STANDBY; state++) begin
+      begin_case();
+      model.n_div = 25;
+      model.plant.period_scale = 1.0;
+      model.reset_logic();
+      model.setup_registers();
+      model.write(CTRL, model.ctrl(0, 0, 0, 0));
+      wait_state(RESET, 4, reached);
+      if (state != RESET) begin
+        model.write(CTRL, model.ctrl(1, 0, 0, 0));
+        if (state == STANDBY) begin
+          wait_state(TRACK_LO, LOCK_LIMIT, reached);
+          if (reached) model.write(CTRL, model.ctrl(1, 1, 0, 0));
+        end
+        wait_state(state, LOCK_LIMIT, reached);
+      end
+      model.n_div = 22;
+      model.write(CTRL, model.ctrl(1, 0, 0, 0));
+      model.wait_lock(LOCK_LIMIT, model.cold_lock_time);
+      held = 1'b0;
+      if (model.cold_lock_time >= 0.0) held_lock(HELD, 30.0, held, worst);
+      verdict($sformatf("write_in_state_%0d", state), reached && held,
+              $sformatf("reached %0d locked %0d", reached, model.cold_lock_time >= 0.0));
+    end
+  endtask
+
+  initial begin
+    void'($value$plusargs("group=%s", group));
+    wait (model.mode_done);
+    if (group == "all" || group == "cold") cold_every_n();
+    if (group == "all" || group == "misc") begin
+      range_ends();
+      count_on_target();
+      frequency_step();
+      gear_write();
+      standby_wake();
+      writes_at_states();
+    end
+    if (group == "all" || group == "trial_low") trial_errors(20, 22);
+    if (group == "all" || group == "trial_high") trial_errors(23, 26);
+    if (cases == 0) $fatal(1, "no cases in group %s", group);
+    $display("cases = %0d", cases);
+    $display("case_failures = %0d", failures);
+    $display("assert_failures = %0d", model.assert_failures);
+    $finish;
+  end
+endmodule

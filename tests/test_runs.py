@@ -1,0 +1,218 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import runs  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "model_params_example.txt"
+
+
+# Characterisation file
+
+def test_example_loads():
+    params = runs.load(EXAMPLE)
+    assert params["corner"] == "tt"
+    assert params["dco_fast_ps.0"] == pytest.approx(106.5)
+    assert params["first_modulus"] == 23
+    assert all(key in params for key in runs.KEYS)
+
+
+def edited(tmp_path, change):
+    lines = EXAMPLE.read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("dco_slow_ps.31 ")], "missing"),
+    (lambda lines: [line for line in lines if not line.startswith("bbpd_tcq_ps")], "missing"),
+    (lambda lines: [line for line in lines if not line.startswith("corner")], "missing"),
+    (lambda lines: lines + ["div_delay_ps = 12.0"], "twice"),
+    (lambda lines: lines + ["div_delay_ps 12.0"], "garbled"),
+    (lambda lines: [line.replace("tcr_delay_ps = 250.0", "tcr_delay_ps = 250 ps") for line in lines], "number"),
+    (lambda lines: [line.replace("start_ps.1 = 250.0", "start_ps.1 = nan") for line in lines], "finite"),
+    (lambda lines: [], "missing"),
+])
+def test_bad_files_fail(tmp_path, change, message):
+    with pytest.raises(runs.ModelError, match=message):
+        runs.load(edited(tmp_path, change))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        runs.load(tmp_path / "none.txt")
+
+
+def test_written_file_reads_back(tmp_path):
+    params = runs.load(EXAMPLE)
+    assert runs.load(runs.write_params(params, tmp_path)) == params
+
+
+# Model output
+
+def test_parse_output():
+    figures = runs.parse_output("n = 25\nASSERT 1.0 ns: code changed\ntone = 2.0 0.98 0\ntone = 4.0 0.9 0\n"
+                                "noise\nassert_failures = 1\n")
+    assert figures["n"] == [["25"]]
+    assert figures["tone"] == [["2.0", "0.98", "0"], ["4.0", "0.9", "0"]]
+    assert len(figures["assert"]) == 1
+    assert runs.scalar(figures, "assert_failures", int) == 1
+    with pytest.raises(runs.ModelError):
+        runs.scalar(figures, "tone")
+    with pytest.raises(runs.ModelError):
+        runs.scalar(figures, "coldstart_ns")
+
+
+def test_garbled_scalar_fails():
+    with pytest.raises(runs.ModelError):
+        runs.scalar(runs.parse_output("coldstart_ns = fast\n"), "coldstart_ns")
+
+
+def test_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "MODEL", tmp_path / "none.vvp")
+    with pytest.raises(runs.ModelError, match="make model"):
+        runs.run_model(runs.load(EXAMPLE), tmp_path, "cold", [])
+
+
+# Worst pick
+
+def test_worst_known_answer():
+    assert runs.worst({20: 1.2, 21: 2.4, 22: 0.6}) == 2.4
+
+
+@pytest.mark.parametrize("values", [{20: 1.0, 21: 3.0}, {20: 3.0, 21: 1.0}])
+def test_worst_either_order(values):
+    assert runs.worst(values, [20, 21]) == 3.0
+
+
+@pytest.mark.parametrize("values", [{}, {20: 1.0}, {20: 1.0, 21: float("nan")}, {20: 1.0, 21: None},
+                                    {20: 1.0, 21: -1.0}])
+def test_worst_refuses_gaps(values):
+    with pytest.raises(runs.ModelError):
+        runs.worst(values, [20, 21])
+
+
+# Lock times
+
+def test_lock_time():
+    assert runs.lock_time_ns(runs.parse_output("coldstart_ns = 1234.5\n"), "coldstart_ns") == 1234.5
+    with pytest.raises(runs.ModelError, match="did not lock"):
+        runs.lock_time_ns(runs.parse_output("coldstart_ns = -1\n"), "coldstart_ns")
+
+
+def test_relock_times():
+    text = "relock = 0 -80.0 150.0\nrelock = 1 0.0 212.5\nrelock = 2 80.0 98.0\n"
+    assert runs.relock_times(runs.parse_output(text)) == [150.0, 212.5, 98.0]
+    assert max(runs.relock_times(runs.parse_output(text))) == 212.5
+
+
+@pytest.mark.parametrize("text", ["", "relock = 0 -80.0 150.0\nrelock = 1 0.0 -1.0\n",
+                                  "relock = 1 0.0 150.0\n", "relock = 0 150.0\n"])
+def test_relock_refuses_bad_rows(text):
+    with pytest.raises(runs.ModelError):
+        runs.relock_times(runs.parse_output(text))
+
+
+# -3 dB point
+
+def first_order(corner_mhz, frequencies=runs.TONE_MHZ):
+    return [(f, 1.0 / math.sqrt(1.0 + (f / corner_mhz) ** 2)) for f in frequencies]
+
+
+@pytest.mark.parametrize("corner", [5.0, 10.0, 20.0])
+def test_corner_of_a_first_order_response(corner):
+    assert runs.corner_3db(first_order(corner)) == pytest.approx(corner, rel=0.06)
+
+
+def test_corner_ignores_order_and_finds_first_crossing():
+    tones = [(2.0, 1.0), (4.0, 1.2), (8.0, 1.1), (16.0, 0.5), (32.0, 0.8), (64.0, 0.2)]
+    expected = math.exp(math.log(8.0) + (1.1 - 1 / math.sqrt(2)) / 0.6 * math.log(2.0))
+    assert runs.corner_3db(tones) == pytest.approx(expected)
+    assert runs.corner_3db(list(reversed(tones))) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("tones", [
+    [(2.0, 1.0), (50.0, 0.9)],                      # never falls
+    [(2.0, 0.5), (50.0, 0.1)],                      # already below
+    [(2.0, 1.0)],
+    [(2.0, 1.0), (2.0, 0.5)],
+    [(2.0, 1.0), (4.0, float("nan"))],
+])
+def test_corner_refuses(tones):
+    with pytest.raises(runs.ModelError):
+        runs.corner_3db(tones)
+
+
+def test_tone_rows():
+    figures = runs.parse_output("tone = 2.0 0.99 0\ntone = 4.0 0.95 0\n")
+    assert runs.tone_gains(figures) == [(2.0, 0.99), (4.0, 0.95)]
+    with pytest.raises(runs.ModelError, match="slipped"):
+        runs.tone_gains(runs.parse_output("tone = 2.0 0.99 3\n"))
+    with pytest.raises(runs.ModelError):
+        runs.tone_gains(runs.parse_output("tone = 2.0 0.99\n"))
+    with pytest.raises(runs.ModelError):
+        runs.tone_gains(runs.parse_output(""))
+
+
+def test_tone_bins_sit_on_the_window_grid():
+    assert runs.tone_bins([2.0, 50.0]) == [16, 410]
+
+
+# Failure count
+
+def test_failure_count():
+    assert runs.failure_count({"cold_n20": 0, "relock_n20": 2, "high_n20": 1}) == 3
+
+
+@pytest.mark.parametrize("counts", [{}, {"cold_n20": None}, {"cold_n20": 0, "relock_n20": -1},
+                                    {"cold_n20": 1.5}])
+def test_failure_count_refuses(counts):
+    with pytest.raises(runs.ModelError):
+        runs.failure_count(counts)
+
+
+# Logic bench verdicts
+
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+import spice  # noqa: E402
+
+TWO_CASES = ["cold_n20", "cold_n21"]
+
+
+def bench_log(rows, cases=None, failures=None):
+    lines = [f"case = {name} {verdict} lock 812.0 ns" for name, verdict in rows]
+    cases = len(rows) if cases is None else cases
+    failures = sum(verdict == "fail" for _, verdict in rows) if failures is None else failures
+    return "\n".join(lines + [f"cases = {cases}", f"case_failures = {failures}", "assert_failures = 0"]) + "\n"
+
+
+def test_bench_counts_failed_cases():
+    text = bench_log([("cold_n20", "pass"), ("cold_n21", "fail")])
+    assert logic.case_failures(text, TWO_CASES) == ["cold_n21"]
+    text = bench_log([("cold_n20", "fail"), ("cold_n21", "pass")])
+    assert logic.case_failures(text, TWO_CASES) == ["cold_n20"]
+    assert logic.case_failures(bench_log([("cold_n20", "pass"), ("cold_n21", "pass")]), TWO_CASES) == []
+
+
+@pytest.mark.parametrize("text", [
+    bench_log([("cold_n20", "pass")]),                                    # a case missing
+    bench_log([("cold_n21", "pass"), ("cold_n20", "pass")]),              # out of order
+    bench_log([("cold_n20", "pass"), ("cold_n21", "maybe")]),             # garbled verdict
+    bench_log([("cold_n20", "pass"), ("cold_n21", "fail")], failures=0),  # totals disagree
+    bench_log([("cold_n20", "pass"), ("cold_n21", "pass")]).replace("cases = 2\n", ""),
+    "",
+])
+def test_bench_refuses_bad_logs(text):
+    with pytest.raises(spice.BenchError):
+        logic.case_failures(text, TWO_CASES)
+
+
+def test_bench_groups_cover_every_case_once():
+    names = [name for cases in logic.GROUPS.values() for name in cases]
+    assert len(names) == len(set(names)) == 7 + 14 + 7 * 9
