@@ -178,3 +178,13 @@ port on its own.
 
 **The model DCO never toggled.** Its output was set from pol at time 0, while pol was
 still x. The output is now clamped from `pol === 1` when run rises.
+
+**First count one tap edge short.** After a restart the transistor divider ends the first
+count after N - 1 rising edges of the tap (24 for a modulus of 25, at both pol), because
+the prescaler's first state already holds one count. The old model counted N and woke a
+period late. The plant now takes the first count from the characterised first fb, and its
+first fb and tcr match the transistors within 1.7 ps.
+
+**Relock residual read after lock.** The first relock sweep took the wake residual from a
+run that had already locked (about 0 ps), so every wake was judged at the wrong residual
+(-129 ps at N = 20). The residual is now the first cycle's phase error of a plain wake.
