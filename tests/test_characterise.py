@@ -1,0 +1,270 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import characterise as char  # noqa: E402
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+VDD = 0.7
+
+
+# codes
+
+def test_codes_band_binary_fine_thermometer_prop_eighths():
+    levels = char.code_levels(6, 3, 5)
+    assert [levels[f"band{k}"] for k in range(5)] == [0, 1, 1, 0, 0]
+    assert [levels[f"fine{k}"] for k in range(5)] == [1, 1, 1, 0, 0]
+    assert [levels[f"prop{k}"] for k in range(3)] == [1, 0, 1]
+    assert sum(char.code_levels(0, 127)[f"fine{k}"] for k in range(127)) == 127
+
+
+@pytest.mark.parametrize("band, fine, prop", [(32, 0, 0), (0, 128, 0), (0, 0, 8), (-1, 0, 0)])
+def test_codes_out_of_range_fail(band, fine, prop):
+    with pytest.raises(ValueError):
+        char.code_levels(band, fine, prop)
+
+
+def test_pick_code_takes_the_band_with_the_target_nearest_its_middle():
+    fast = np.array([100, 110, 120, 130]) * PS
+    slow = np.array([130, 140, 150, 160]) * PS
+    # 138 ps lies in bands 1, 2 and 3, at 0.93, 0.6 and 0.27 of their spans
+    assert char.pick_code(fast, slow, 138 * PS) == (2, round(127 * 0.6))
+    assert char.pick_code(fast, slow, 100 * PS) == (0, 0)
+
+
+def test_pick_code_fails_outside_the_range_or_on_swapped_ends():
+    fast = np.array([100, 110]) * PS
+    slow = np.array([130, 140]) * PS
+    with pytest.raises(char.BenchError, match="no band"):
+        char.pick_code(fast, slow, 150 * PS)
+    with pytest.raises(char.BenchError, match="slow down"):
+        char.pick_code(slow, fast, 120 * PS)
+
+
+# periods
+
+def test_mean_period_skips_the_start():
+    edges = np.concatenate(([0.0, 50 * PS], 50 * PS + 160 * PS * np.arange(1, 8)))
+    assert char.mean_period(edges, 2, 4) == pytest.approx(160 * PS)
+    assert char.mean_period(edges, 0, 4) != pytest.approx(160 * PS)
+    with pytest.raises(measure.WaveError, match="rising edges"):
+        char.mean_period(edges, 2, 8)
+
+
+def test_period_change_has_the_right_size_and_sign():
+    cycles = np.arange(40)
+    base = 10 * PS + 160 * PS * cycles
+    slower = 10.4 * PS + (160 + 0.0125) * PS * cycles
+    faster = 9.7 * PS + (160 - 0.1) * PS * cycles
+    assert char.period_change(base, slower, 4, 30) == pytest.approx(0.0125 * PS, rel=1e-6)
+    assert char.period_change(base, faster, 4, 30) == pytest.approx(-0.1 * PS, rel=1e-6)
+    assert char.period_change(slower, base, 4, 30) == pytest.approx(-0.0125 * PS, rel=1e-6)
+
+
+def test_period_change_fails_on_short_or_slipped_edges():
+    base = 160 * PS * np.arange(40)
+    with pytest.raises(measure.WaveError, match="rising edges"):
+        char.period_change(base, base[:20], 4, 30)
+    with pytest.raises(measure.WaveError, match="half a period"):
+        char.period_change(base, base + 90 * PS, 4, 30)
+
+
+# restart
+
+def restart_edges(run=2.0e-9, start=0.1e-9, period=160 * PS, count=25, pre_delay=40 * PS,
+                  tcr_delay=60 * PS, fb_delay=90 * PS, spurious=False):
+    tap = run + start + period * np.arange(40)
+    cause = tap[count - 1]
+    tcr = [cause + tcr_delay]
+    fb = [cause + fb_delay]
+    if spurious:
+        tcr.insert(0, run + 0.09e-9)
+        fb.insert(0, run + 0.12e-9)
+    pre = tap[::3] + pre_delay
+    return {"run": np.array([0.05e-9, run]), "tap": tap, "pre": pre, "tcr": np.array(tcr), "fb": np.array(fb)}
+
+
+def test_restart_figures_known_answer():
+    result = char.restart_figures(restart_edges(), 25, 0.6e-9)
+    assert result["start"] == pytest.approx(0.1e-9)
+    assert result["period"] == pytest.approx(160 * PS)
+    assert result["tcr_delay"] == pytest.approx(60 * PS)
+    assert result["div_delay"] == pytest.approx(90 * PS)
+    assert result["first_tcr"] == pytest.approx(0.1e-9 + 24 * 160 * PS + 60 * PS)
+    assert result["first_fb"] == pytest.approx(0.1e-9 + 24 * 160 * PS + 90 * PS)
+    assert result["count_edges"] == 25
+
+
+def test_restart_figures_report_a_spurious_first_edge_and_keep_the_running_delays():
+    result = char.restart_figures(restart_edges(spurious=True), 25, 0.6e-9)
+    assert result["first_tcr"] == pytest.approx(0.09e-9)
+    assert result["first_fb"] == pytest.approx(0.12e-9)
+    assert result["tcr_delay"] == pytest.approx(60 * PS)
+    assert result["div_delay"] == pytest.approx(90 * PS)
+
+
+def test_restart_figures_fail_on_a_second_run_edge_a_missing_fb_or_a_short_run():
+    edges = restart_edges()
+    edges["run"] = np.append(edges["run"], 3e-9)
+    with pytest.raises(measure.WaveError, match="run rose 2 times"):
+        char.restart_figures(edges, 25, 0.6e-9)
+    edges = restart_edges()
+    edges["fb"] = np.array([])
+    with pytest.raises(measure.WaveError, match="no fb edge"):
+        char.restart_figures(edges, 25, 0.6e-9)
+    edges = restart_edges(count=10)
+    with pytest.raises(measure.WaveError, match="no whole count"):
+        char.restart_figures(edges, 25, 0.6e-9)
+
+
+def test_restart_figures_fail_when_tcr_comes_before_its_pre_edge():
+    edges = restart_edges()
+    edges["pre"] = edges["pre"][edges["pre"] < edges["tcr"][-1] - 2e-9]
+    with pytest.raises(measure.WaveError, match="no pre edge"):
+        char.restart_figures(edges, 25, 0.6e-9)
+
+
+# detector
+
+def detector_case():
+    wave = measure.read_wrdata(CASES / "char_detector.txt", ["v(ref_clk)", "v(fb)", "v(early)"])
+    refs = measure.crossings(wave["time"], wave["v(ref_clk)"], VDD / 2, "rise")
+    fbs = measure.crossings(wave["time"], wave["v(fb)"], VDD / 2, "rise")
+    return wave, refs, fbs
+
+
+def test_detector_case_phases_and_decisions():
+    # fb leads by 3 ps, lags by 2 ps, leads by 1 ps; early follows the sign
+    wave, refs, fbs = detector_case()
+    phases, decided = char.cycle_decisions(refs, fbs, wave["time"], wave["v(early)"], VDD)
+    assert phases / PS == pytest.approx([3.0, -2.0, 1.0], abs=1e-6)
+    assert list(decided) == [1, 0, 1]
+
+
+def test_detector_undecided_or_missing_fb_fails():
+    wave, refs, fbs = detector_case()
+    half = np.full_like(wave["v(early)"], VDD / 2)
+    with pytest.raises(measure.WaveError, match="undecided"):
+        char.cycle_decisions(refs, fbs, wave["time"], half, VDD)
+    with pytest.raises(measure.WaveError, match="0 fb edges"):
+        char.cycle_decisions(refs, fbs[:1], wave["time"], wave["v(early)"], VDD)
+    with pytest.raises(measure.WaveError):
+        measure.read_wrdata(CASES / "wrdata_garbled.txt", ["v(ref_clk)"])
+
+
+def test_decision_flip_known_offset_and_sign():
+    phases = np.array([-3, 3, -2, 2, -1, 1, 0.0]) * PS
+    assert char.decision_flip(phases, phases > 0.5 * PS)[0] == pytest.approx(0.5 * PS)
+    offset, bracket = char.decision_flip(phases, phases > -0.5 * PS)
+    assert offset == pytest.approx(-0.5 * PS)
+    assert bracket == pytest.approx(1 * PS)
+
+
+def test_decision_flip_fails_on_a_swapped_sign_or_one_sided_sweep():
+    phases = np.array([-3, 3, -2, 2, -1, 1]) * PS
+    with pytest.raises(measure.WaveError, match="monotonic"):
+        char.decision_flip(phases, phases < 0)
+    with pytest.raises(measure.WaveError, match="cross"):
+        char.decision_flip(phases, np.ones(6, int))
+    with pytest.raises(measure.WaveError):
+        char.decision_flip(phases, np.ones(5, int))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clock_to_early_takes_the_largest_away_from_the_flip(order):
+    refs = np.array([4, 8, 12]) * 1e-9
+    delays = np.array([40, 55, 90])[::order] * PS
+    phases = np.array([3, -3, 3])[::order] * PS
+    changes = refs + delays
+    assert char.clock_to_early(refs, changes[::2], changes[1::2], phases, 0.0) == pytest.approx(90 * PS)
+    # the 90 ps decision lies next to the flip and is left out
+    near = np.where(delays == 90 * PS, 0.5 * PS, phases)
+    assert char.clock_to_early(refs, changes[::2], changes[1::2], near, 0.0) == pytest.approx(55 * PS)
+
+
+def test_clock_to_early_fails_without_a_change():
+    with pytest.raises(measure.WaveError):
+        char.clock_to_early([4e-9], [], [], [3 * PS], 0.0)
+
+
+# characterisation file and model figures
+
+def full_values():
+    values = {key: 1.0 for key in char.KEYS}
+    values.update(corner="tt", vdd=0.7, first_modulus=25)
+    return values
+
+
+def test_params_text_has_every_key_once_and_the_command_first():
+    text = char.params_text(full_values(), "`python3 benches/characterise.py --corner tt`")
+    lines = text.splitlines()
+    assert lines[0].startswith("# Generated by `python3 benches/characterise.py --corner tt`")
+    keys = [line.split("=")[0].strip() for line in lines if not line.startswith("#")]
+    assert keys == char.KEYS
+    assert "first_modulus = 25" in lines and "corner = tt" in lines
+
+
+def test_params_text_fails_on_a_missing_or_garbled_value():
+    values = full_values()
+    del values["bbpd_tcq_ps"]
+    with pytest.raises(char.BenchError, match="bbpd_tcq_ps"):
+        char.params_text(values, "x")
+    values = full_values()
+    values["fine_step_ps"] = math.nan
+    with pytest.raises(char.BenchError, match="fine_step_ps"):
+        char.params_text(values, "x")
+    values["fine_step_ps"] = "fast"
+    with pytest.raises(ValueError):
+        char.params_text(values, "x")
+
+
+def test_model_figures_in_order_and_complete():
+    result = {"relock_ns": 180.5, "coldstart_us": 1.4, "bw_high_mhz": 19.0, "bw_low_mhz": 4.0,
+              "assert_failures": 0}
+    assert char.model_figures(result) == [("coldstart_us", 1.4), ("relock_ns", 180.5), ("bw_high_mhz", 19.0),
+                                          ("bw_low_mhz", 4.0), ("assert_failures", 0.0)]
+    for broken in ({k: v for k, v in result.items() if k != "relock_ns"}, dict(result, bw_low_mhz="n/a"),
+                   dict(result, coldstart_us=math.inf), dict(result, assert_failures=None)):
+        with pytest.raises(char.BenchError):
+            char.model_figures(broken)
+
+
+def test_typical_file_holds_every_key():
+    lines = (CASES / "params_tt.txt").read_text().splitlines()
+    assert lines[0].startswith("# Generated by `python3 benches/characterise.py")
+    values = dict(line.split(" = ") for line in lines if line and not line.startswith("#"))
+    assert list(values) == char.KEYS
+    assert values["corner"] == "tt"
+    fast = [float(values[f"dco_fast_ps.{band}"]) for band in range(32)]
+    assert all(b > a for a, b in zip(fast, fast[1:]))
+
+
+# stimulus
+
+def test_detector_plan_puts_a_leading_fb_earlier():
+    rises, pre, tc = char.detector_plan([3 * PS, -3 * PS], 25 * PS, 55 * PS)
+    sets = [time for time, level in pre if level == 1][::2]
+    assert sets[0] == pytest.approx(rises[0] + 25 * PS - 3 * PS - 55 * PS)
+    assert sets[1] - rises[1] - (sets[0] - rises[0]) == pytest.approx(6 * PS)
+    assert all(start < edge for (start, level), edge in zip(tc[::2], sets))
+
+
+def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
+    env = {"header": "h.sp", "netlist": "n.sp", "vdd": VDD}
+    text, saved = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt")
+    ports = Path(char.TOP).read_text().split(".subckt havrik", 1)[1].split("\n*", 1)[0].replace("+", " ").split()
+    instance = text.split("xtop ", 1)[1].split("havrik\n", 1)[0].replace("+", " ").split()
+    nets = dict(zip(ports, instance))
+    program, swallow = divmod(25, 3)
+    assert [nets[f"p{bit}"] for bit in range(4)] == ["hi" if program >> bit & 1 else "lo" for bit in range(4)]
+    assert [nets[f"s{bit}"] for bit in range(2)] == ["hi" if swallow >> bit & 1 else "lo" for bit in range(2)]
+    assert nets["pol"] == "hi" and nets["run_req"] == "run_req" and nets["vdda"] == "vdda"
+    assert [nets[f"band{bit}"] for bit in range(5)] == ["lo", "hi", "hi", "lo", "lo"]
+    assert sum(nets[f"fine{k}"] == "hi" for k in range(127)) == 92 and nets["fine91"] == "hi"
+    assert saved[0] == "v(run)"
