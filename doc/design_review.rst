@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification.
+The plan was reviewed before design work by reading it against the specification, and the
+first loop was reviewed again once it locked at typical.
 Each finding below was worked through a concrete case. The fix went into the plan,
 and the last column names the test or run that now covers it. Where the part is not
 built yet the row says so, and the item stands in ``signoff/pending``.
@@ -25,7 +26,8 @@ First review
      - Typical range widened to about 3.2-9.1 GHz. Band and fine loads are the same
        ideal capacitors, so the overlap follows cfac.
      - ``dco`` bench at every corner (rows range_low, range_high, band_overlap).
-       Model cold start at N = 20, ff: not built yet.
+       Model cold start at every N from the ``model`` bench at each corner (row
+       cold_start).
    * - R2
      - The range row reads fine code 127 while the plan had a 63-unit array.
      - serious
@@ -36,44 +38,48 @@ First review
        unit fast, and the phase walks far enough to trip loss of lock.
      - serious
      - On every KP change I moves by (KP_old - KP_new)/2 on the same edge.
-     - Logic test of I + KP/2 across the activation step and the gear shift
-       (``tests/test_logic.py``). Model runs through the shift at every corner: not
-       built yet.
+     - Logic testbench check of I + KP/2 on every update (``tb/havrik_logic_tb.sv``),
+       the model's KP-rule assertion over cold start, relock, standby and a gear shift
+       (row invariants), and the logic bench case that writes GEAR_LO in lock (row
+       logic_bench).
    * - R4
      - High gear with KP x dT = 5 ps gives about 32 MHz of bandwidth at typical.
      - serious
      - KP is set in picoseconds through a band-selected scale, at most 2 ps a cycle.
-     - Not built yet (band-selected scale, bandwidth rows).
+     - KP and KI in picoseconds through the band group's SCALE (``doc/logic.md``). Rows
+       bandwidth_high_gear and bandwidth_low_gear from the ``model`` bench, worst over
+       N = 20..26 at every corner.
    * - R5
      - A wake with 80 ps of residual in low gear waits for a second lock window, and
        lock could rise 28 ps off after an overshoot.
      - serious
      - Wake trim of (m, pol), a 32-cycle wake boost, and a lock window that starts at
        the first sign change and refuses runs longer than 6.
-     - Wake boost is built. Wake trim and lock detector not built yet. The loop bench
-       sets m and pol from one wake run and the oscillator's two start phases.
+     - Row relock from the ``model`` bench (at least 100 noisy wakes at each N, residual
+       swept over +/-T_dco/2), and the model's assertion that |phase| < 7.5 ps when lock
+       rises (row invariants).
    * - R6
      - The prescaler restarts from whatever state it stopped in, so the first divided
        edge moves by up to 4 DCO cycles.
      - serious
      - ``run`` parks the prescaler in a static state, and the first cycle's delay is
        part of m.
-     - ``tests/test_restart.py`` at typical: the first terminal-count edge after
-       restarts from states 11, 01 and 10, each after 12 ns and 1 us of standby.
-       State 00 is not stopped in yet, so the restart row stays open.
+     - ``restart`` bench at every corner: the real DCO parked at both pol, all four
+       prescaler states, 12 ns and 1 us of standby (row restart_spread).
    * - R7
      - At the end bands the band step wraps, and the search never ends.
      - serious
      - The band saturates, and a step that would leave 0..31 sets CAL_FAIL.
-     - Not built yet (band search).
+     - Logic bench cases with the DCO 2 % out of range at each end (row logic_bench),
+       the logic testbench's CAL_FAIL cases, and the planted band-wrap fault.
    * - R8
      - At N = 21 a divided clock split by prescaler cycles reads a lead of 0.43 to 0.5
        reference periods as late.
      - minor
      - fb is set by the retimed terminal count and reset by the reference's falling
        edge.
-     - ``tests/test_bbpd_sign.py`` (N = 21, fb leading and lagging by 0.45 T_ref).
-       Full sweep row detector_sign: not built yet.
+     - ``bbpd`` bench at every corner, fb phases of -0.49..+0.49 T_ref at every N, a
+       cycle without exactly one fb edge counted wrong (row detector_sign).
    * - R9
      - A lock test of 50 ppm over 20 cycles refuses a locked loop with a normal limit
        cycle.
@@ -87,7 +93,9 @@ First review
      - serious
      - The count closes half a cycle after the W-th reference edge, and lock needs as
        many divider edges as reference edges.
-     - Not built yet (band search and lock detector).
+     - Logic bench sweep of trial errors from -8 % to +8 % at each N and the case with
+       the DCO exactly on target counting W (row logic_bench); model cold start at
+       every N (row cold_start).
 
 Second review
 -------------
@@ -108,7 +116,8 @@ Second review
      - serious
      - A band step needs I at a clamp. A window sum over 20 alone flags loss of lock
        and returns to high gear with band and I kept.
-     - Not built yet (lock detector). Listed as review_band_step.
+     - Logic bench case of a small frequency step in lock that keeps band and I (row
+       logic_bench).
    * - S2
      - A wake trim that stops at the first sign change can keep a residual of nearly
        T_dco/2 (98 ps at 5 GHz), and the proportional loads remove only KP/2 x dT a
@@ -117,11 +126,59 @@ Second review
      - Compare both neighbouring trim settings and keep the one with the earlier sign
        change. Switch the whole proportional load until the first sign change, then
        restore KP.
-     - Not built yet (wake trim). Listed as review_wake_residual.
+     - Wake trim in the logic (``doc/logic.md``); row relock with the residual swept
+       over +/-T_dco/2.
    * - S3
      - With 2.5 ps rms of timing noise the decisions in lock are nearly independent, so
        a run longer than 6 among 32 decisions refuses about one window in five.
      - serious
      - Relock is judged over at least 100 noisy wakes at each N, slowest reported, and
        the run limit is set from those runs.
-     - Not built yet (relock runs with noise). Listed as review_lock_window_noise.
+     - The ``model`` bench's relock runs (at least 100 noisy wakes at each N, 2.5 ps
+       rms at the detector until the random-jitter budget exists); the lock window's
+       thresholds were set from the locked windows of those runs.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss with pol = 0 the tap rests high, so run's own rising edge clocked the
+       prescaler once and the wake model was one DCO period off.
+     - serious
+     - The prescaler's clock gate passes run only while the tap is low, so only a DCO
+       edge can clock it.
+     - ``restart`` bench with both park levels and all four prescaler states at every
+       corner (row restart_spread); model test of the first fb and tcr after a wake
+       against the characterised transistor edges, both pol (``tests/test_model.py``).
+   * - R12
+     - Every counter flop parked at 1, so tc was high at release and the first pre rise
+       made a spurious tcr edge, and a restart-aligned count read one edge high.
+     - serious
+     - The counters park with tc low, so the first tcr edge is the loaded terminal
+       count.
+     - ``restart`` bench (first tcr edge after each release); logic bench case with
+       the DCO exactly on target counting W (row logic_bench).
+   * - R13
+     - The half-unit proportional load alone gave 2.1 ps a cycle at ss, over the
+       1.57 ps that a 20 MHz bandwidth allows.
+     - serious
+     - Proportional loads of 1/8, 1/4 and 1/2 unit, and KP and KI in picoseconds
+       through a band-selected scale from the DCO bench.
+     - ``dco`` bench prints each prop step at every corner; rows bandwidth_high_gear
+       and bandwidth_low_gear.
+   * - R14
+     - The transistor loop took about 30 min a corner, twice the cost per device of
+       the same blocks without the logic.
+     - serious
+     - The overhead of the co-simulation was found and removed in the loop deck (see
+       the failure notes).
+     - The CI log's bench times (each bench prints its wall and CPU time).

@@ -39,7 +39,25 @@ phase slewing.
 | bbpd | `cells/bbpd.spice` | StrongARM sense-amplifier flip-flop with an SR latch |
 | outbuf | `cells/outbuf.spice` | tapered inverter chain into the serializer load |
 | top | `cells/havrik.spice` | the blocks and the wire loads between them |
-| logic | `rtl/havrik_logic.sv` | wake sequence and PI bang-bang filter (see `doc/logic.md`) |
+| logic | `rtl/havrik_logic.sv` | sequencer, band and fine search, wake trim, PI bang-bang filter, lock detector and register port (see `doc/logic.md`) |
+| model | `model/havrik_model.sv`, `model/havrik_plant.sv` | real-number loop around the same RTL, every parameter from the characterisation at its corner |
+
+## Terms
+
+| name | meaning |
+|---|---|
+| N | division ratio, 20 to 26; N = 3P + S |
+| P | program counter load, N div 3 (6, 7 or 8) |
+| S | swallow count, N mod 3: the prescaler divides by 4 for S of its cycles and by 3 for the other P - S |
+| mc | modulus control from the swallow counter to the prescaler (1 = divide by 4), registered one prescaler cycle early by the look-ahead decode |
+| tc | terminal count of the program counter, one prescaler cycle wide |
+| tcr | tc retimed by the prescaler output, counted by the logic; it sets fb, and the reference's falling edge clears fb |
+| run | DCO enable and divider release, passed from the logic's run_req on a reference rising edge |
+| pol | the DCO's stop clamp: the ring stops with its first node high (1) or low (0), which moves its first edge by half a DCO period |
+| m | wake trim: the first divided period after a restart is shortened by m DCO cycles, so the first fb edge lands on a reference edge (see `doc/logic.md` for the exact count) |
+| W | length of a search count window, in reference cycles (16) |
+
+The design review's findings and what covers each of them are in `doc/design_review.rst`.
 
 ## Results
 

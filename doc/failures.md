@@ -27,6 +27,14 @@ It gave 0.03, 0.14 and 0.38 unit at tt but 0.08, 0.22 and 0.49 at ff, and a 50 f
 gave no step at any corner. Small top capacitors on unit switches track within about 20 %
 over the corners and replaced the shunts.
 
+**Period creeps after enable.** After en rises the DCO period lengthens over about 20
+cycles while the floating bottom plates of the off fine and band switches settle: 2.5 %
+at band 0 with fine 0 at tt, 0.3 % at the 6.25 GHz preset and none at fine 127. The
+characterisation's band table reads cycles 3 and 4, so it reads short at fine 0, and each
+characterisation file records the settled preset period beside it (160.38 ps against
+159.94 ps at tt). Not mended in the circuit yet: a search count taken right after a
+restart sees the same creep.
+
 ## Divider
 
 **Dead counters.** The counters' transmission gates had gate and source pins swapped,
@@ -132,6 +140,11 @@ before choosing m and pol.
 last transient of a deck, ngspice 45 adds "no simulations run" and exits 1, so a bench that
 judges each waveform's end itself still failed. The shared runner now takes that block as
 part of the abort where aborts are allowed, and fails on any other error or exit code.
+
+**Detector deck aborted at ff from a uic start.** With the supply stepped straight to vdd
+the characterisation's detector deck stopped 9 ps in ("timestep too small" on ref_in).
+The supply now ramps over 50 ps. A 4 ps step also lost Newton at ff on the slowest band,
+so the band scan's step is a 70th of the period and at most 4 ps.
 
 ## Logic and co-simulation
 
