@@ -3,17 +3,16 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["prescaler", "counters", "retime"]
 MODULI = range(20, 27)
 FIN_HZ = 7.2e9
 EDGE_S = 20e-12
@@ -30,57 +29,7 @@ SWING = 0.1
 # the slow corner sees a weaker tap.
 SOURCE_OHM = 400
 
-CORNERS = {
-    "tt": ("TT", 25, 0.70, 1.0),
-    "ss": ("SS", 105, 0.665, 1.2),
-    "ff": ("FF", -20, 0.735, 0.8),
-}
-
-ERROR_PATTERN = re.compile(
-    r"^\s*(error|fatal)|\berror:|timestep too small|singular matrix|simulation\(s\) aborted"
-    r"|no such vector|unknown (model|parameter|subckt)|could not find",
-    re.IGNORECASE | re.MULTILINE,
-)
-
-SIGNALS = ["v(src)", "v(pre)", "v(tc)", "v(mc)", "v(xpre.ck)", "v(xpre.a)", "v(xpre.b)"]
-
-
-class BenchError(Exception):
-    pass
-
-
-# environment
-
-def environment(corner="tt", wlf=1.0, run_dir=None):
-    """Header, netlist, run folder and supply: signoff's, or made here for a standalone run."""
-    if "SIGNOFF_HEADER" in os.environ:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        }
-    process, temp, vdd, spread = CORNERS[corner]
-    run_dir = Path(run_dir or f"/tmp/havrik-div/{corner}")
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = run_dir / "header.sp"
-    header.write_text(
-        f".include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n"
-        f".temp {temp}\n"
-        f".param vdd={vdd} rfac={spread} cfac={spread} wlf={wlf}\n")
-    netlist = run_dir / "netlist.sp"
-    cells = [ROOT / "cells" / f"{name}.spice" for name in ("prescaler", "counters", "retime")]
-    netlist.write_text("\n".join(cell.read_text() for cell in cells if cell.exists()))
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-    return {"header": str(header), "netlist": str(netlist), "dir": run_dir, "vdd": vdd,
-            "corner": corner}
-
-
-def has_retime(netlist):
-    text = Path(netlist).read_text()
-    return re.search(r"^\s*\.subckt\s+retime\b", text, re.IGNORECASE | re.MULTILINE) is not None
+SIGNALS = ["v(src)", "v(pre)", "v(tc)", "v(tcr)", "v(mc)", "v(xpre.ck)", "v(xpre.a)", "v(xpre.b)"]
 
 
 # decks
@@ -96,8 +45,8 @@ def code_sources(modulus):
 
 
 def divider_deck(env, clock_lines, run_line, modulus, stop_s, wave_file, signals, max_step=MAX_STEP,
-                 first_step="1p", reference=True):
-    """Prescaler and counters with the retime (or its stand-in load) behind the tap's resistance."""
+                 first_step="1p"):
+    """Prescaler, counters and retime behind the tap's resistance."""
     lines = [
         f"* divider, N = {modulus}",
         f".include {env['header']}",
@@ -110,15 +59,11 @@ def divider_deck(env, clock_lines, run_line, modulus, stop_s, wave_file, signals
         "xpre clk mc run pre vdd 0 prescaler",
         "xcnt pre p0 p1 p2 p3 s0 s1 run mc tc vdd 0 counters",
     ]
-    if has_retime(env["netlist"]):
-        period = 1 / REF_HZ
-        lines += [
-            f"vref ref 0 pulse(0 {{vdd}} 1n {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:g} {period:g})"
-            if reference else "vref ref 0 0",
-            "xret pre tc ref vdd fb tcr retime_run vdd 0 retime",
-        ]
-    else:
-        lines += ["cpre pre 0 0.5f", "ctc tc 0 0.5f"]
+    period = 1 / REF_HZ
+    lines += [
+        f"vref ref 0 pulse(0 {{vdd}} 1n {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:g} {period:g})",
+        "xret pre tc ref vdd fb tcr retime_run vdd 0 retime",
+    ]
     # The operating point does not converge with the retime in, so we power up from zero
     # with run low, which parks the divider before the release. rshunt (1 Tohm a node) cures
     # a timestep-too-small abort at a reference edge with the retime in.
@@ -140,18 +85,6 @@ def divider_deck(env, clock_lines, run_line, modulus, stop_s, wave_file, signals
 def pulse_clock():
     period = 1 / FIN_HZ
     return [f"vsrc src 0 pulse(0 {{vdd}} 0 {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:g} {period:g})"]
-
-
-def run_ngspice(deck_text, name, run_dir):
-    deck = Path(run_dir) / f"{name}.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(run_dir) / f"{name}.log").write_text(log)
-    found = ERROR_PATTERN.search(log)
-    if found or result.returncode != 0:
-        where = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.end())] if found else ""
-        raise BenchError(f"ngspice on {name}: exit {result.returncode} {where.strip()}")
 
 
 # analysis
@@ -235,6 +168,37 @@ def check_modulus(wave, modulus, vdd, release_s=RUN_RISE_S):
     return ok, [int(count) for count in counts], notes
 
 
+def first_period_edges(time, clock, pre, tc, tcr, vdd, release_s):
+    """Gated clock rises after the release up to the one that sets tcr, and up to the load edge.
+
+    Each edge is traced back through its cause: tcr rises on a pre rise, the load (tc's
+    fall) comes on a pre fall, and each pre edge follows the last ck rise before it.
+    """
+    level = vdd / 2
+    ck_rises = measure.crossings(time, clock, level, "rise")
+    ck_rises = ck_rises[ck_rises > release_s]
+
+    def first_after(value, edge):
+        found = measure.crossings(time, value, level, edge)
+        found = found[found > release_s]
+        if len(found) == 0:
+            raise measure.WaveError(f"no {edge} after the release")
+        return found[0]
+
+    def cause(value, edge, before):
+        found = measure.crossings(time, value, level, edge)
+        found = found[(found > release_s) & (found < before)]
+        if len(found) == 0:
+            raise measure.WaveError(f"no pre {edge} before the edge it should cause")
+        return found[-1]
+
+    to_tcr = np.count_nonzero(ck_rises < cause(pre, "rise", first_after(tcr, "rise")))
+    to_load = np.count_nonzero(ck_rises < cause(pre, "fall", first_after(tc, "fall")))
+    if to_tcr == 0 or to_load == 0:
+        raise measure.WaveError("no clock edge before the first divided edges")
+    return int(to_tcr), int(to_load)
+
+
 # bench
 
 def stop_time(modulus):
@@ -243,32 +207,37 @@ def stop_time(modulus):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--wlf", type=float, default=1.0)
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS))
+    parser.add_argument("--wlf", type=float)
+    parser.add_argument("--dir")
     args = parser.parse_args()
     try:
-        env = environment(args.corner, args.wlf)
-    except (KeyError, ValueError, OSError) as error:
+        env = spice.environment(CELLS, corner=args.corner, wlf=args.wlf, run_dir=args.dir)
+    except (KeyError, ValueError, OSError, BenchError) as error:
         print(f"div bench: environment: {error}", file=sys.stderr)
         return 2
     vdd = env["vdd"]
     run_line = (f"vrun run 0 pwl(0 0 {RUN_RISE_S:g} 0 {RUN_RISE_S + EDGE_S:g} {{vdd}})")
-    print(f"div bench: corner {env['corner']}, retime "
-          f"{'cell' if has_retime(env['netlist']) else 'stand-in 0.5 fF'}", file=sys.stderr)
+    print(f"div bench: corner {env['corner']}, wlf {env['wlf']:g}", file=sys.stderr)
 
     failed, fins, margins, delays = 0, [], [], []
     for modulus in MODULI:
         name = f"div_n{modulus}"
         wave_file = f"{name}.txt"
         try:
-            run_ngspice(divider_deck(env, pulse_clock(), run_line, modulus, stop_time(modulus),
-                                     wave_file, SIGNALS), name, env["dir"])
+            spice.run(env["dir"], name, divider_deck(env, pulse_clock(), run_line, modulus,
+                                                     stop_time(modulus), wave_file, SIGNALS))
             wave = measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
             fins.append(measure.frequency(wave["time"], wave["v(src)"], vdd / 2))
+            first = first_period_edges(wave["time"], wave["v(xpre.ck)"], wave["v(pre)"],
+                                       wave["v(tc)"], wave["v(tcr)"], vdd, RUN_RISE_S)
         except (BenchError, measure.WaveError, OSError) as error:
             print(f"div bench: {error}", file=sys.stderr)
             return 1
         ok, counts, notes = check_modulus(wave, modulus, vdd)
+        if first != (modulus - 1, modulus):
+            ok = False
+            notes.append("first period wrong")
         failed += not ok
         try:
             margins.append(decision_margins(wave["time"], wave["v(xpre.ck)"], wave["v(xpre.a)"],
@@ -277,7 +246,8 @@ def main():
             delays.append(lookahead_delays(wave["time"], wave["v(pre)"], wave["v(mc)"], vdd).max())
         except (measure.WaveError, ValueError) as error:
             notes.append(f"no mc timing: {error}")
-        print(f"N = {modulus}: {'ok' if ok else 'WRONG'}, input cycles a period {counts} "
+        print(f"N = {modulus}: {'ok' if ok else 'WRONG'}, input cycles a period {counts}, "
+              f"tcr set by clock edge {first[0]} and first load on edge {first[1]} after run "
               f"{' '.join(notes)}", file=sys.stderr)
 
     print(f"failed_moduli = {failed}")

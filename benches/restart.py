@@ -1,143 +1,334 @@
 #!/usr/bin/env python3
-"""Restart bench: the first tc edge after run rises, over prescaler stop states and standby times."""
+"""Restart bench: the first divided edge after a standby, over prescaler stop states and standby times."""
 
 import argparse
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import div  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
 
-MODULUS = 25
-STOP_OFFSETS = (0, 1, 2, 3)
+CELLS = ["dco", "prescaler", "counters", "retime", "outbuf"]
+MODULUS = 20
+STATES = ("00", "01", "10", "11")
 STANDBY_S = (12e-9, 1e-6)
-FIRST_RELEASE_S = 0.3e-9
-ACTIVE_STEP_S = 2.5e-12
+POLS = (0, 1)
+
+# band and fine for roughly 6 GHz at each corner; the bench prints the period it got
+CODES = {"tt": (7, 64), "ss": (1, 64), "ff": (11, 64)}
+
+EDGE_S = 20e-12
+REF_HIGH_S = 200e-12
+REQUEST_AFTER_S = 250e-12
+POWER_UP_CLEAR_S = 0.2e-9
+FIRST_RELEASE_S = 1.0e-9
+CALIBRATION_EDGES = MODULUS + 8
+ACTIVE_STEP_S = 5e-12
 STANDBY_STEP = "1n"
-SIGNALS = ["v(src)", "v(run)", "v(tc)", "v(xpre.a)", "v(xpre.b)"]
+# A ring stopped in the half cycle opposite to its clamp flips its tap about 0.85 ns
+# after run falls (typical), so the marks run on well past each stop. Long steps over
+# that flip ended in timestep too small.
+SETTLE_S = 2.5e-9
+# Where run's fall lands between two gated clock rises, as a fraction of the period. The
+# prescaler state has settled by then and ck is already low, so the stop never cuts a pulse.
+STOP_PHASE = 0.55
+
+SIGNALS = ["v(run)", "v(dco_out)", "v(xpre.ck)", "v(pre)", "v(tc)", "v(tcr)", "v(xpre.a)",
+           "v(xpre.b)"]
 
 
-def schedule(modulus, offsets=STOP_OFFSETS, standbys=STANDBY_S):
-    """(release, stop) times of every trial: each offset at each standby time."""
-    period = 1 / div.FIN_HZ
-    trials, release = [], FIRST_RELEASE_S
-    for standby in standbys:
-        for offset in offsets:
-            stop = release + (modulus + 2 + offset) * period
-            trials.append((release, stop))
-            release = stop + standby
-    return trials
-
-
-def sources(trials, vdd):
-    """PWL clock and run: the clock starts half a period after each release and stops at run's fall.
-
-    The DCO is enabled together with run, so the clock is held low through every standby.
-    """
-    period, edge = 1 / div.FIN_HZ, div.EDGE_S
-    clock, run = [(0.0, 0.0)], [(0.0, 0.0)]
-    for release, stop in trials:
-        run += [(release, 0.0), (release + edge, vdd), (stop, vdd), (stop + edge, 0.0)]
-        rise = release + period / 2
-        while rise + period <= stop:
-            clock += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
-                      (rise + period / 2 + edge, 0.0)]
-            rise += period
-    return pwl("vsrc", "src", clock), pwl("vrun", "run", run)
-
-
-def step_marks(trials, step=ACTIVE_STEP_S):
-    """A source on its own node with a breakpoint every step while the divider runs.
-
-    BSIM-CMG fails to converge on steps much over a few ps when nodes move, and ngspice has
-    one maximum step for the whole run. The breakpoints hold the step down from power-up to
-    the first release and around every trial, so the standby spans can take long steps.
-    """
-    spans = [(0.0, trials[0][0])] + [(release - 50e-12, stop + 200e-12) for release, stop in trials]
-    points = []
-    for start, stop in spans:
-        for index, time in enumerate(np.arange(start, stop, step)):
-            points.append((time, 1e-3 * (index % 2)))
-    return pwl("vmarks", "marks", points)
-
+# stimulus
 
 def pwl(name, node, points):
     body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
     return f"{name} {node} 0 pwl({body})"
 
 
-def first_edge_delays(time, tc, run, vdd, trials):
-    """Time from each release (run crossing vdd/2) to the first tc rise before that trial's stop."""
+def reference_points(events, vdd):
+    """A short reference pulse at each event: a power-up clear, then the releases and stops."""
+    points = [(0.0, 0.0)]
+    for event in events:
+        points += [(event, 0.0), (event + EDGE_S, vdd), (event + EDGE_S + REF_HIGH_S, vdd),
+                   (event + 2 * EDGE_S + REF_HIGH_S, 0.0)]
+    return points
+
+
+def request_points(releases, stops, vdd):
+    """run_req, changed a little after each reference pulse the way the logic would."""
+    points = [(0.0, 0.0)]
+    for release, stop in zip(releases, [POWER_UP_CLEAR_S] + list(stops)):
+        rise = stop + REQUEST_AFTER_S
+        points += [(rise, 0.0), (rise + EDGE_S, vdd)]
+        fall = release + REQUEST_AFTER_S
+        points += [(fall, vdd), (fall + EDGE_S, 0.0)]
+    return points
+
+
+def step_marks(spans, step=ACTIVE_STEP_S):
+    """Breakpoints every step inside the spans where the circuit moves.
+
+    ngspice has one maximum step for the whole run, and BSIM-CMG needs a few ps while the
+    ring runs. The marks hold the step down only there, so a standby takes long steps.
+    ngspice starts again at a tenth of the spacing after every breakpoint, so 5 ps marks
+    give steps of 0.5 to 2 ps. Marks 10 ps apart let the step reach 4 ps, and Newton
+    then failed on the ring (timestep too small at typical).
+    """
+    points = []
+    for start, stop in spans:
+        start = max(start, points[-1][0] + step) if points else start
+        count = int(np.ceil((stop - start) / step - 1e-6))
+        points += [(start + index * step, 1e-3 * (index % 2)) for index in range(count)]
+    return pwl("vmarks", "marks", points)
+
+
+def schedule(release_to_stops, standbys, first=FIRST_RELEASE_S):
+    """(release, stop) reference events: after each stop comes its standby, then the next release."""
+    events, release = [], first
+    for index, run_length in enumerate(release_to_stops):
+        stop = release + run_length
+        events.append((release, stop))
+        if index < len(standbys):
+            release = stop + standbys[index]
+    return events
+
+
+def restart_deck(env, pol, band, fine, events, wave_file):
+    vdd = env["vdd"]
+    releases = [release for release, _ in events]
+    stops = [stop for _, stop in events]
+    codes = ([("vdda" if band >> bit & 1 else "0") for bit in range(5)]
+             + [("vdda" if unit < fine else "0") for unit in range(127)] + ["0"] * 3)
+    program, swallow = divmod(MODULUS, 3)
+    divider_codes = ([("vdda" if program >> bit & 1 else "0") for bit in range(4)]
+                     + [("vdda" if swallow >> bit & 1 else "0") for bit in range(2)])
+    spans = [(0.0, releases[0])] + [(release - 50e-12, stop + SETTLE_S) for release, stop in events]
+    stop_s = stops[-1] + SETTLE_S
+    lines = [
+        f"* restart bench, N = {MODULUS}, pol = {pol}, band {band}, fine {fine}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        "vdd vdda 0 pwl(0 0 50p {vdd})",
+        pwl("vref", "ref", reference_points([POWER_UP_CLEAR_S] + sorted(releases + stops), vdd)),
+        pwl("vreq", "run_req", request_points(releases, stops, vdd)),
+        step_marks(spans),
+        f"xdco run {'vdda' if pol else '0'} {' '.join(codes)} dco_out vdda 0 dco",
+        "xbuf dco_out clk_out vdda 0 outbuf",
+        "cload clk_out 0 30f",
+        "xpre dco_out mc run pre vdda 0 prescaler",
+        f"xcnt pre {' '.join(divider_codes[:4])} {' '.join(divider_codes[4:])} run mc tc vdda 0 counters",
+        "xret pre tc ref run_req fb tcr run vdda 0 retime",
+        "cw_dco_out dco_out 0 {0.3f*wlf*cfac}",
+        "cw_pre pre 0 {0.3f*wlf*cfac}",
+        "cw_mc mc 0 {0.15f*wlf*cfac}",
+        "cw_tc tc 0 {0.15f*wlf*cfac}",
+        "cw_fb fb 0 {0.15f*wlf*cfac}",
+        "cw_tcr tcr 0 {0.3f*wlf*cfac}",
+        "cw_run run 0 {0.45f*wlf*cfac}",
+        "cw_ref ref 0 {0.45f*wlf*cfac}",
+        "cw_run_req run_req 0 {0.3f*wlf*cfac}",
+        # Power-up from zero with run low, as the divider bench does; rshunt as there.
+        ".option method=trap rshunt=1e12",
+        f".tran 1p {stop_s:.6e} 0 {STANDBY_STEP} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {wave_file} {' '.join(SIGNALS)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# measurements
+
+def window(wave, start, stop):
+    keep = (wave["time"] >= start) & (wave["time"] <= stop)
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def release_edges(wave, vdd, events):
+    """run's rise and fall crossings, one of each for every event pair."""
     level = vdd / 2
-    releases = measure.crossings(time, run, level, "rise")
-    tc_rises = measure.crossings(time, tc, level, "rise")
-    if len(releases) != len(trials):
-        raise measure.WaveError(f"{len(releases)} releases of run, {len(trials)} trials")
-    delays = []
-    for release, (_, stop) in zip(releases, trials):
-        inside = tc_rises[(tc_rises > release) & (tc_rises < stop)]
-        if len(inside) == 0:
-            raise measure.WaveError(f"no tc edge after the release at {release:.4g} s")
-        delays.append(inside[0] - release)
-    return np.array(delays)
+    rises = measure.crossings(wave["time"], wave["v(run)"], level, "rise")
+    falls = measure.crossings(wave["time"], wave["v(run)"], level, "fall")
+    rises = rises[rises > events[0][0]]
+    falls = falls[falls > events[0][0]]
+    if len(rises) != len(events) or len(falls) != len(events):
+        raise measure.WaveError(f"run rose {len(rises)} and fell {len(falls)} times "
+                                f"for {len(events)} releases")
+    return rises, falls
 
 
-def spread(delays):
-    delays = np.asarray(delays, float)
-    if len(delays) < 2:
-        raise measure.WaveError("a spread needs two or more restarts")
-    return float(delays.max() - delays.min())
-
-
-def stop_states(time, state_a, state_b, vdd, trials):
-    """Prescaler state (a, b) just before each stop."""
+def prescaler_state(wave, vdd, when):
     level = vdd / 2
-    states = []
-    for _, stop in trials:
-        before = stop - 5e-12
-        states.append((int(np.interp(before, time, state_a) > level),
-                       int(np.interp(before, time, state_b) > level)))
-    return states
+    return (f"{int(np.interp(when, wave['time'], wave['v(xpre.a)']) > level)}"
+            f"{int(np.interp(when, wave['time'], wave['v(xpre.b)']) > level)}")
+
+
+def trial(wave, vdd, run_rise, stop):
+    """First tcr edge after run's rise, and the tap and gated clock edges that lead to it."""
+    span = window(wave, run_rise - 10e-12, stop)
+    level = vdd / 2
+    tcr = measure.crossings(span["time"], span["v(tcr)"], level, "rise")
+    tcr = tcr[tcr > run_rise]
+    if len(tcr) == 0:
+        return None
+    by_tap = div.first_period_edges(span["time"], span["v(dco_out)"], span["v(pre)"], span["v(tc)"],
+                                    span["v(tcr)"], vdd, run_rise)
+    by_ck = div.first_period_edges(span["time"], span["v(xpre.ck)"], span["v(pre)"], span["v(tc)"],
+                                   span["v(tcr)"], vdd, run_rise)
+    return {"delay": tcr[0] - run_rise, "tap": by_tap, "ck": by_ck}
+
+
+def stop_offsets(wave, vdd, run_rise, tcr_load_edges, ref_to_fall):
+    """Reference stop time after run's rise for each state, from a calibration run.
+
+    The stop falls after the first load edge, so every trial holds its first tcr edge.
+    """
+    level = vdd / 2
+    rises = measure.crossings(wave["time"], wave["v(xpre.ck)"], level, "rise")
+    rises = rises[rises > run_rise]
+    offsets = {}
+    for index in range(tcr_load_edges, len(rises) - 1):
+        fall = rises[index] + STOP_PHASE * (rises[index + 1] - rises[index])
+        state = prescaler_state(wave, vdd, fall)
+        offsets.setdefault(state, fall - ref_to_fall - run_rise)
+    missing = [state for state in STATES if state not in offsets]
+    if missing:
+        raise measure.WaveError(f"the calibration run never reached state {', '.join(missing)}")
+    return offsets
+
+
+def figures(records):
+    """Spread of the first tcr delay per pol and its worst, from (pol, state, standby, delay).
+
+    Every pol needs every state at every standby time, each with an edge (a delay that is
+    not None), or no figure can be given.
+    """
+    by_pol = {}
+    for pol, state, standby, delay in records:
+        if delay is None:
+            raise measure.WaveError(f"no tcr edge after a stop in state {state} with pol = {pol}")
+        by_pol.setdefault(pol, {})[(state, standby)] = delay
+    if set(by_pol) != set(POLS):
+        raise measure.WaveError(f"runs for pol {sorted(by_pol)} only")
+    result = {}
+    for pol, delays in sorted(by_pol.items()):
+        missing = [(state, standby) for state in STATES for standby in STANDBY_S
+                   if (state, standby) not in delays]
+        if missing:
+            raise measure.WaveError(f"pol = {pol} has no run for (state, standby) {missing}")
+        values = np.array(list(delays.values()))
+        result[f"spread_pol{pol}_ps"] = (values.max() - values.min()) * 1e12
+        result[f"delay_pol{pol}_ps"] = values.mean() * 1e12
+    result["spread_ps"] = max(result[f"spread_pol{pol}_ps"] for pol in POLS)
+    return result
+
+
+# runs
+
+def simulate(env, name, pol, band, fine, events):
+    wave_file = f"{name}.txt"
+    spice.run(env["dir"], name, restart_deck(env, pol, band, fine, events, wave_file))
+    return measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
+
+
+def calibrate(env, pol, band, fine):
+    """One release from power-up: delays, edge counts and the stop time for each state."""
+    vdd = env["vdd"]
+    period_guess = 190e-12
+    events = schedule([CALIBRATION_EDGES * period_guess], [])
+    wave = simulate(env, f"calibrate_pol{pol}", pol, band, fine, events)
+    (run_rise,), (run_fall,) = release_edges(wave, vdd, events)
+    found = trial(wave, vdd, run_rise, run_fall)
+    if found is None:
+        raise measure.WaveError(f"no tcr edge in the calibration run with pol = {pol}")
+    ref_to_fall = run_fall - (events[0][1] + EDGE_S / 2)
+    offsets = stop_offsets(wave, vdd, run_rise, found["ck"][1] + 1, ref_to_fall)
+    ref_to_rise = run_rise - (events[0][0] + EDGE_S / 2)
+    taps = measure.crossings(wave["time"], wave["v(dco_out)"], vdd / 2, "rise")
+    taps = taps[(taps > run_rise) & (taps < run_fall)]
+    return {"offsets": {state: offset + ref_to_rise for state, offset in offsets.items()},
+            "trial": found, "period": float(np.median(np.diff(taps)))}
+
+
+def restart_runs(env, pol, band, fine, calibration):
+    """Stop in each state, stand by, release; the last release only needs its first edge."""
+    vdd = env["vdd"]
+    plan = [(state, standby) for standby in STANDBY_S for state in STATES]
+    offsets = calibration["offsets"]
+    lengths = [offsets[state] for state, _ in plan] + [max(offsets.values())]
+    events = schedule(lengths, [standby for _, standby in plan])
+    wave = simulate(env, f"restart_pol{pol}", pol, band, fine, events)
+    rises, falls = release_edges(wave, vdd, events)
+    records, notes = [], []
+    for index, (state, standby) in enumerate(plan):
+        seen = prescaler_state(wave, vdd, falls[index])
+        found = trial(wave, vdd, rises[index + 1], falls[index + 1])
+        delay = None if found is None else found["delay"]
+        records.append((pol, seen, standby, delay))
+        if found is None:
+            notes.append(f"pol {pol}: stop in {seen}, {standby * 1e9:g} ns standby: no tcr edge")
+            continue
+        notes.append(f"pol {pol}: stop in {seen} (aimed at {state}), {standby * 1e9:g} ns standby: "
+                     f"first tcr {delay * 1e12:.2f} ps after run, set by tap edge {found['tap'][0]} "
+                     f"(ck edge {found['ck'][0]}), first load on tap edge {found['tap'][1]}")
+    return records, notes
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(div.CORNERS))
-    parser.add_argument("--dir", default="/tmp/havrik-div/restart")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS))
+    parser.add_argument("--dir")
+    parser.add_argument("--jobs", type=int, default=len(POLS), help="ngspice runs at once")
     args = parser.parse_args()
     try:
-        env = div.environment(args.corner, run_dir=args.dir)
-    except (KeyError, ValueError, OSError) as error:
-        print(f"restart bench: environment: {error}", file=sys.stderr)
+        env = spice.environment(CELLS, corner=args.corner, run_dir=args.dir)
+        band, fine = CODES[env["corner"]]
+    except (KeyError, ValueError, OSError, BenchError) as error:
+        print(f"restart bench: environment: {error!r}", file=sys.stderr)
         return 2
-    vdd = env["vdd"]
-    trials = schedule(MODULUS)
-    clock, run = sources(trials, vdd)
-    stop_s = trials[-1][1] + 0.2e-9
+    print(f"restart bench: corner {env['corner']}, N = {MODULUS}, band {band}, fine {fine}",
+          file=sys.stderr)
 
-    # The reference is held low: its edges would need short steps all through the standby,
-    # and the retime only loads pre and tc here.
-    deck = div.divider_deck(env, [clock, step_marks(trials)], run, MODULUS, stop_s, "restart.txt",
-                            SIGNALS, max_step=STANDBY_STEP, reference=False)
+    def one_pol(pol):
+        calibration = calibrate(env, pol, band, fine)
+        return calibration, restart_runs(env, pol, band, fine, calibration)
+
     try:
-        div.run_ngspice(deck, "restart", env["dir"])
-        wave = measure.read_wrdata(env["dir"] / "restart.txt", SIGNALS)
-        delays = first_edge_delays(wave["time"], wave["v(tc)"], wave["v(run)"], vdd, trials)
-        result = spread(delays)
-    except (div.BenchError, measure.WaveError, OSError) as error:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(one_pol, POLS))
+        records = [record for _, (found, _) in results for record in found]
+        result = figures(records)
+    except (BenchError, measure.WaveError, OSError) as error:
         print(f"restart bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"restart bench: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
 
-    states = stop_states(wave["time"], wave["v(xpre.a)"], wave["v(xpre.b)"], vdd, trials)
-    for (release, stop), state, delay in zip(trials, states, delays):
-        print(f"stopped in state a,b = {state[0]}{state[1]}, released at {release * 1e9:.3f} ns: "
-              f"first tc after {delay * 1e12:.1f} ps ({delay * div.FIN_HZ:.2f} input cycles)",
+    for pol, (calibration, (_, notes)) in zip(POLS, results):
+        found = calibration["trial"]
+        print(f"pol {pol}: DCO period {calibration['period'] * 1e12:.2f} ps; from power-up the "
+              f"first tcr came {found['delay'] * 1e12:.2f} ps after run, on tap edge {found['tap'][0]}",
               file=sys.stderr)
-    print(f"states = {len(set(states))}")
-    print(f"spread_ps = {result * 1e12:.2f}")
+        for note in notes:
+            print(note, file=sys.stderr)
+    for pol in POLS:
+        states = {record[1] for record in records if record[0] == pol}
+        print(f"states_pol{pol} = {len(states)}")
+        print(f"delay_pol{pol}_ps = {result[f'delay_pol{pol}_ps']:.2f}")
+        print(f"spread_pol{pol}_ps = {result[f'spread_pol{pol}_ps']:.2f}")
+        print(f"tcr_edge_pol{pol} = {results[pol][0]['trial']['tap'][0]}")
+    print(f"spread_ps = {result['spread_ps']:.2f}")
     return 0
 
 

@@ -1,8 +1,8 @@
 * counters: program and swallow counters with look-ahead mc, clocked on the falling edge of pre
 
-* Master-slave flip-flop of transmission gates, capturing on the fall of ck. The park device
-* pulls the master node high while run=0 (pre is then low and the master is shut), so q=1.
-.subckt counters_dff d q ck ckb run vdd vss
+* Master-slave flip-flop of transmission gates, capturing on the fall of ck. While run=0
+* pre is low and the master is shut, and the park gate copies the park input to q.
+.subckt counters_dff d q ck ckb run runb park vdd vss
 Nm_n   d ck m vss nmos_rvt l=21n nfin=1 $ master gate
 Nm_p   d ckb m vdd pmos_rvt l=21n nfin=1 $ master gate
 Nmi_p  mb m vdd vdd pmos_rvt l=21n nfin=1 $ minimum
@@ -11,7 +11,8 @@ Ns_n   mb ckb s vss nmos_rvt l=21n nfin=1 $ slave gate
 Ns_p   mb ck s vdd pmos_rvt l=21n nfin=1 $ slave gate
 Nsi_p  q s vdd vdd pmos_rvt l=21n nfin=2 $ drives next-state logic
 Nsi_n  q s vss vss nmos_rvt l=21n nfin=2 $ drives next-state logic
-Npark  m run vdd vdd pmos_rvt l=21n nfin=1 $ static hold only
+Npk_n  park runb m vss nmos_rvt l=21n nfin=1 $ static hold only
+Npk_p  park run m vdd pmos_rvt l=21n nfin=1 $ static hold only
 cw_m   m   vss {0.15f*wlf*cfac}
 cw_mb  mb  vss {0.15f*wlf*cfac}
 cw_s   s   vss {0.15f*wlf*cfac}
@@ -54,16 +55,21 @@ Nckb_n ckb pt vss vss nmos_rvt l=21n nfin=3 $ 14 gates
 * load select
 Xloadb tc loadb vdd vss counters_inv
 
+* park
+* run=0 holds every flop in the state that follows a load edge: the count at P, tc low,
+* mc and two as the load sets them. Release then starts a divided period of exactly N.
+Xrunb  run runb vdd vss counters_inv
+
 * program counter bit 0
 Xc0b  q0 c0b vdd vss counters_inv
 Xd0   tc loadb p0 c0b d0 vdd vss counters_mux
-Xf0   d0 q0 ck ckb run vdd vss counters_dff
+Xf0   d0 q0 ck ckb run runb p0 vdd vss counters_dff
 
 * program counter bit 1, toggles when q0=0
 Xc1b  q1 c1b vdd vss counters_inv
 Xt1   q0 c0b q1 c1b n1 vdd vss counters_mux
 Xd1   tc loadb p1 n1 d1 vdd vss counters_mux
-Xf1   d1 q1 ck ckb run vdd vss counters_dff
+Xf1   d1 q1 ck ckb run runb p1 vdd vss counters_dff
 
 * program counter bit 2, toggles when q1=q0=0
 Xb2   q0 q1 b2 vdd vss counters_nor2
@@ -71,7 +77,7 @@ Xb2b  b2 b2b vdd vss counters_inv
 Xc2b  q2 c2b vdd vss counters_inv
 Xt2   b2 b2b c2b q2 n2 vdd vss counters_mux
 Xd2   tc loadb p2 n2 d2 vdd vss counters_mux
-Xf2   d2 q2 ck ckb run vdd vss counters_dff
+Xf2   d2 q2 ck ckb run runb p2 vdd vss counters_dff
 
 * program counter bit 3, toggles when q2=q1=q0=0
 Xb3   b2b q2 b3 vdd vss counters_nor2
@@ -79,7 +85,7 @@ Xb3b  b3 b3b vdd vss counters_inv
 Xc3b  q3 c3b vdd vss counters_inv
 Xt3   b3 b3b c3b q3 n3 vdd vss counters_mux
 Xd3   tc loadb p3 n3 d3 vdd vss counters_mux
-Xf3   d3 q3 ck ckb run vdd vss counters_dff
+Xf3   d3 q3 ck ckb run runb p3 vdd vss counters_dff
 
 * terminal count, registered: tc rises once the count is 1
 Ntd_p3 v1 q3 vdd vdd pmos_rvt l=21n nfin=2 $ four-stack, 400 ps to settle
@@ -90,17 +96,17 @@ Ntd_n3 dtc q3 vss vss nmos_rvt l=21n nfin=1 $ minimum
 Ntd_n2 dtc q2 vss vss nmos_rvt l=21n nfin=1 $ minimum
 Ntd_n1 dtc c1b vss vss nmos_rvt l=21n nfin=1 $ minimum
 Ntd_n0 dtc q0 vss vss nmos_rvt l=21n nfin=1 $ minimum
-Xftc  dtc tc ck ckb run vdd vss counters_dff
+Xftc  dtc tc ck ckb run runb vss vdd vss counters_dff
 
 * swallow counter: mc = S >= 1 at load, then the S >= 2 flag shifts in
 Xsn   s0 s1 snor vdd vss counters_nor2
 Xsor  snor sany vdd vss counters_inv
 Xdmc  tc loadb sany two dmc vdd vss counters_mux
-Xfmc  dmc mc ck ckb run vdd vss counters_dff
+Xfmc  dmc mc ck ckb run runb sany vdd vss counters_dff
 Ntw_n s1 tc dtwo vss nmos_rvt l=21n nfin=1 $ minimum
 Ntw_p s1 loadb dtwo vdd pmos_rvt l=21n nfin=1 $ minimum
 Ntw_z dtwo loadb vss vss nmos_rvt l=21n nfin=1 $ clears the flag after load
-Xftwo dtwo two ck ckb run vdd vss counters_dff
+Xftwo dtwo two ck ckb run runb s1 vdd vss counters_dff
 
 * wire loads
 cw_pre   pre   vss {0.15f*wlf*cfac}
@@ -111,6 +117,7 @@ cw_p3    p3    vss {0.15f*wlf*cfac}
 cw_s0    s0    vss {0.15f*wlf*cfac}
 cw_s1    s1    vss {0.15f*wlf*cfac}
 cw_run   run   vss {0.45f*wlf*cfac} $ reaches all seven flip-flops
+cw_runb  runb  vss {0.45f*wlf*cfac} $ reaches all seven flip-flops
 cw_mc    mc    vss {0.3f*wlf*cfac} $ runs to the prescaler
 cw_tc    tc    vss {0.45f*wlf*cfac} $ six mux selects and the retime
 cw_preb  preb  vss {0.15f*wlf*cfac}

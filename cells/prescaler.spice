@@ -3,14 +3,28 @@
 .subckt prescaler clk mc run out vdd vss
 
 * clock gate
-* run=0 holds ck low and the park devices below pull a and b high. Every node is then
-* driven, and the first ck edge after run rises always leaves state 11.
+* gate may only rise while clk is low, and run low clears it at once. With pol = 0 the
+* tap rests high, so a plain clk AND run would let run's own rise clock the flip-flops.
+* Here the first ck rise after run rises is always a DCO rising edge.
+Ncl_p   clkn clk vdd vdd pmos_rvt l=21n nfin=1 $ light extra load on the tap
+Ncl_n   clkn clk vss vss nmos_rvt l=21n nfin=1 $ light extra load on the tap
+Ngt_pr  gaten run vdd vdd pmos_rvt l=21n nfin=2 $ clears the gate within one stage
+Ngt_pc  gu clkn vdd vdd pmos_rvt l=21n nfin=2 $ two-stack, holds gaten while clk is high
+Ngt_pg  gaten gate gu vdd pmos_rvt l=21n nfin=2 $ two-stack, holds gaten while clk is high
+Ngt_nr  gaten run gd vss nmos_rvt l=21n nfin=2 $ series with the clkn or gate pair
+Ngt_nc  gd clkn vss vss nmos_rvt l=21n nfin=1 $ opens the gate in the clock's low half
+Ngt_ng  gd gate vss vss nmos_rvt l=21n nfin=1 $ holds the gate open while clk is high
+Ngi_p   gate gaten vdd vdd pmos_rvt l=21n nfin=2 $ NAND input, two park devices, feedback
+Ngi_n   gate gaten vss vss nmos_rvt l=21n nfin=2 $ NAND input, two park devices, feedback
 Nng_pc  ckb clk vdd vdd pmos_rvt l=21n nfin=3 $ drives the ck inverter
-Nng_pr  ckb run vdd vdd pmos_rvt l=21n nfin=3 $ matches the clk device
+Nng_pr  ckb gate vdd vdd pmos_rvt l=21n nfin=3 $ matches the clk device
 Nng_nc  ckb clk ng1 vss nmos_rvt l=21n nfin=3 $ two-stack, sized up
-Nng_nr  ng1 run vss vss nmos_rvt l=21n nfin=3 $ two-stack, sized up
+Nng_nr  ng1 gate vss vss nmos_rvt l=21n nfin=3 $ two-stack, sized up
 Nck_p   ck ckb vdd vdd pmos_rvt l=21n nfin=4 $ eight clocked gates, longer net
 Nck_n   ck ckb vss vss nmos_rvt l=21n nfin=4 $ eight clocked gates, longer net
+
+* While the gate is shut, ck is low and the park devices hold a high and b low, the
+* state that follows a load edge of the counters. Every node is then driven.
 
 * flip-flop a, stage 1 with the mode gate: x1 = not(b and (a or mc))
 * State (a, b) runs 10, 11, 01 and then 10 (mc=0) or 00, 10 (mc=1). mc only matters in 01.
@@ -31,7 +45,7 @@ Na2_nk  e1 ck vss vss nmos_rvt l=21n nfin=3 $ evaluate path is critical
 Na3_p   a y1 vdd vdd pmos_rvt l=21n nfin=3 $ drives stage 1 gates and out inverter
 Na3_nk  a ck f1 vss nmos_rvt l=21n nfin=3 $ two-stack
 Na3_ny  f1 y1 vss vss nmos_rvt l=21n nfin=3 $ two-stack
-Na_park a run vdd vdd pmos_rvt l=21n nfin=1 $ static hold only
+Na_park a gate vdd vdd pmos_rvt l=21n nfin=1 $ static hold only
 
 * output inverter, also the b flip-flop's input
 Nout_p  out a vdd vdd pmos_rvt l=21n nfin=4 $ counters, retime and stage 1 of b
@@ -47,13 +61,18 @@ Nb2_nk  e2 ck vss vss nmos_rvt l=21n nfin=3 $ evaluate path
 Nb3_p   b y2 vdd vdd pmos_rvt l=21n nfin=3 $ drives stage 1 of a
 Nb3_nk  b ck f2 vss nmos_rvt l=21n nfin=3 $ two-stack
 Nb3_ny  f2 y2 vss vss nmos_rvt l=21n nfin=3 $ two-stack
-Nb_park b run vdd vdd pmos_rvt l=21n nfin=1 $ static hold only
+Nb_park b gaten vss vss nmos_rvt l=21n nfin=1 $ static hold only
 
 * wire loads
 cw_clk  clk  vss {0.15f*wlf*cfac}
 cw_mc   mc   vss {0.15f*wlf*cfac}
 cw_run  run  vss {0.15f*wlf*cfac}
 cw_out  out  vss {0.3f*wlf*cfac} $ runs to the counters and retime
+cw_clkn clkn vss {0.15f*wlf*cfac}
+cw_gaten gaten vss {0.15f*wlf*cfac}
+cw_gu   gu   vss {0.15f*wlf*cfac}
+cw_gd   gd   vss {0.15f*wlf*cfac}
+cw_gate gate vss {0.15f*wlf*cfac}
 cw_ckb  ckb  vss {0.15f*wlf*cfac}
 cw_ng1  ng1  vss {0.15f*wlf*cfac}
 cw_ck   ck   vss {0.3f*wlf*cfac} $ spans both flip-flops

@@ -173,3 +173,56 @@ def test_code_sources_are_binary_p_and_s():
 def test_code_sources_refuse_moduli_out_of_range(modulus):
     with pytest.raises(ValueError):
         div.code_sources(modulus)
+
+
+# first divided period after the release
+
+def first_period_wave(tcr_edge, load_edge, spurious_tcr=False, release=1e-9):
+    """Gated clock from half a period after the release, pre high around the named edges."""
+    time = np.arange(0, release + 40 * PERIOD, 0.5e-12)
+    rises = release + PERIOD / 2 + np.arange(38) * PERIOD
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock[(time >= rise) & (time < rise + PERIOD / 2)] = VDD
+    pre = np.zeros_like(time)
+    pre[(time >= rises[1] + 30e-12) & (time < rises[3] + 30e-12)] = VDD
+    pre[(time >= rises[tcr_edge - 1] + 30e-12) & (time < rises[load_edge - 1] + 30e-12)] = VDD
+    tcr = np.where(time >= rises[tcr_edge - 1] + 80e-12, VDD, 0.0)
+    if spurious_tcr:
+        tcr[(time >= rises[1] + 80e-12) & (time < rises[5])] = VDD
+    tc = np.where(time < rises[load_edge - 1] + 110e-12, VDD, 0.0)
+    tc[time < rises[tcr_edge - 3]] = 0.0
+    return time, clock, pre, tc, tcr
+
+
+def test_first_period_known_answer():
+    time, clock, pre, tc, tcr = first_period_wave(24, 25)
+    assert div.first_period_edges(time, clock, pre, tc, tcr, VDD, 1e-9) == (24, 25)
+
+
+def test_first_period_counts_an_edge_more_and_less():
+    assert div.first_period_edges(*first_period_wave(25, 26), VDD, 1e-9) == (25, 26)
+    assert div.first_period_edges(*first_period_wave(23, 24), VDD, 1e-9) == (23, 24)
+
+
+def test_first_period_sees_a_spurious_tcr_edge_at_release():
+    time, clock, pre, tc, tcr = first_period_wave(24, 25, spurious_tcr=True)
+    assert div.first_period_edges(time, clock, pre, tc, tcr, VDD, 1e-9)[0] == 2
+
+
+def test_first_period_sees_a_load_left_from_a_parked_high_tc():
+    time, clock, pre, tc, tcr = first_period_wave(24, 25)
+    tc[time < 1e-9 + 3.5 * PERIOD + 110e-12] = VDD
+    assert div.first_period_edges(time, clock, pre, tc, tcr, VDD, 1e-9)[1] == 4
+
+
+def test_first_period_fails_without_tcr():
+    time, clock, pre, tc, tcr = first_period_wave(24, 25)
+    with pytest.raises(measure.WaveError):
+        div.first_period_edges(time, clock, pre, tc, np.zeros_like(tcr), VDD, 1e-9)
+
+
+def test_first_period_fails_without_a_pre_edge():
+    time, clock, pre, tc, tcr = first_period_wave(24, 25)
+    with pytest.raises(measure.WaveError):
+        div.first_period_edges(time, clock, np.zeros_like(pre), tc, tcr, VDD, 1e-9)

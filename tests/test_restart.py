@@ -1,6 +1,4 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,97 +6,224 @@ import numpy as np
 import pytest
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(BENCHES))
-import div  # noqa: E402
 import measure  # noqa: E402
 import restart  # noqa: E402
+import spice  # noqa: E402
 
 VDD = 0.7
-PERIOD = 1 / div.FIN_HZ
+PERIOD = 160e-12
 
 
-# schedule and sources
+# figure assembly
 
-def test_schedule_covers_every_offset_at_every_standby():
-    trials = restart.schedule(25, offsets=(0, 1), standbys=(12e-9, 1e-6))
-    assert len(trials) == 4
-    runs = [stop - release for release, stop in trials]
-    assert runs[1] - runs[0] == pytest.approx(PERIOD)
-    assert trials[1][0] - trials[0][1] == pytest.approx(12e-9)
-    assert trials[3][0] - trials[2][1] == pytest.approx(1e-6)
+def records(delays_pol0, delays_pol1):
+    """One record per pol, state and standby, the delays taken in that order."""
+    rows = []
+    for pol, delays in ((0, delays_pol0), (1, delays_pol1)):
+        plan = [(state, standby) for standby in restart.STANDBY_S for state in restart.STATES]
+        rows += [(pol, state, standby, delay) for (state, standby), delay in zip(plan, delays)]
+    return rows
 
 
-def test_clock_starts_half_a_period_after_release_and_stops_before_run_falls():
-    trials = [(1e-9, 1e-9 + 10 * PERIOD)]
-    clock, run = restart.sources(trials, VDD)
-    points = np.array([float(x) for x in re.search(r"pwl\((.*)\)", clock).group(1).split()])
-    times, values = points[0::2], points[1::2]
+def test_figures_known_answer():
+    pol0 = [4.0e-9] * 7 + [4.003e-9]
+    pol1 = [4.08e-9] * 8
+    result = restart.figures(records(pol0, pol1))
+    assert result["spread_pol0_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert result["spread_pol1_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert result["spread_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert result["delay_pol1_ps"] == pytest.approx(4080.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_figures_take_the_worse_pol_in_either_order(order):
+    wide = [4.0e-9, 4.007e-9] + [4.002e-9] * 6
+    narrow = [4.1e-9, 4.102e-9] + [4.101e-9] * 6
+    pols = {order[0]: wide, order[1]: narrow}
+    result = restart.figures(records(pols[0], pols[1]))
+    assert result["spread_ps"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_pol_shift_is_not_a_spread():
+    # pol moves the first edge by half a period on purpose, so spreads are taken per pol
+    result = restart.figures(records([4.0e-9] * 8, [4.08e-9] * 8))
+    assert result["spread_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_figures_fail_on_a_missing_state():
+    rows = [row for row in records([4e-9] * 8, [4e-9] * 8) if not (row[0] == 1 and row[1] == "00")]
+    with pytest.raises(measure.WaveError):
+        restart.figures(rows)
+
+
+def test_figures_fail_on_a_state_seen_twice_instead_of_another():
+    rows = records([4e-9] * 8, [4e-9] * 8)
+    rows = [(pol, "01" if (pol, state) == (0, "00") else state, standby, delay)
+            for pol, state, standby, delay in rows]
+    with pytest.raises(measure.WaveError):
+        restart.figures(rows)
+
+
+def test_figures_fail_on_a_missing_edge():
+    rows = records([4e-9] * 8, [4e-9] * 7 + [None])
+    with pytest.raises(measure.WaveError):
+        restart.figures(rows)
+
+
+def test_figures_need_both_pols():
+    rows = [row for row in records([4e-9] * 8, [4e-9] * 8) if row[0] == 0]
+    with pytest.raises(measure.WaveError):
+        restart.figures(rows)
+
+
+# stimulus
+
+def points_of(source):
+    body = source[source.index("pwl(") + 4:-1].split()
+    values = np.array([float(x) for x in body])
+    return values[0::2], values[1::2]
+
+
+def test_schedule_puts_each_standby_after_its_stop():
+    events = restart.schedule([5e-9, 6e-9, 5e-9], [12e-9, 1e-6])
+    assert events[0] == pytest.approx((restart.FIRST_RELEASE_S, restart.FIRST_RELEASE_S + 5e-9))
+    assert events[1][0] - events[0][1] == pytest.approx(12e-9)
+    assert events[1][1] - events[1][0] == pytest.approx(6e-9)
+    assert events[2][0] - events[1][1] == pytest.approx(1e-6)
+
+
+def test_run_request_is_high_at_every_release_and_low_at_every_stop():
+    events = restart.schedule([5e-9, 6e-9, 5e-9], [12e-9, 1e-6])
+    releases = [release for release, _ in events]
+    stops = [stop for _, stop in events]
+    times, values = points_of(restart.pwl("vreq", "run_req", restart.request_points(releases, stops, VDD)))
     assert np.all(np.diff(times) >= 0)
+    level = lambda when: np.interp(when, times, values)  # noqa: E731
+    assert all(level(release + restart.EDGE_S) == VDD for release in releases)
+    assert all(level(stop + restart.EDGE_S) == 0.0 for stop in stops)
+    assert level(restart.POWER_UP_CLEAR_S + restart.EDGE_S) == 0.0
+
+
+def test_reference_pulses_rise_at_each_event():
+    times, values = points_of(restart.pwl("vref", "ref", restart.reference_points([1e-9, 3e-9], VDD)))
     rises = measure.crossings(times, values, VDD / 2, "rise")
-    assert rises[0] == pytest.approx(1e-9 + PERIOD / 2 + div.EDGE_S / 2)
-    assert len(rises) == 9
-    falls = measure.crossings(times, values, VDD / 2, "fall")
-    assert falls[-1] < trials[0][1]
-    assert run.startswith("vrun run 0 pwl(")
+    assert rises == pytest.approx([1e-9 + restart.EDGE_S / 2, 3e-9 + restart.EDGE_S / 2])
 
 
-# first edge after each release
-
-def restart_wave(delays, trials):
-    time = np.arange(0, trials[-1][1] + 1e-9, 1e-12)
-    run = np.zeros_like(time)
-    tc = np.zeros_like(time)
-    for (release, stop), delay in zip(trials, delays):
-        run[(time >= release) & (time < stop)] = VDD
-        for start in (release + delay, release + delay + 25 * PERIOD):
-            tc[(time >= start) & (time < min(start + 3 * PERIOD, stop))] = VDD
-    return time, tc, run
+def test_step_marks_cover_only_the_spans():
+    times, _ = points_of(restart.step_marks([(0.0, 95e-12), (1e-6, 1e-6 + 45e-12)], step=10e-12))
+    assert len(times) == 15
+    assert np.diff(times[:10]) == pytest.approx([10e-12] * 9)
+    assert times[10] == pytest.approx(1e-6)
 
 
-TRIALS = [(1e-9, 1e-9 + 60 * PERIOD), (20e-9, 20e-9 + 61 * PERIOD)]
+def test_step_marks_stay_increasing_where_spans_overlap():
+    times, _ = points_of(restart.step_marks([(0.0, 100e-12), (95e-12, 200e-12)], step=10e-12))
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] == pytest.approx(190e-12)
 
 
-def test_first_edge_delays_known_answer():
-    time, tc, run = restart_wave([3.50e-9, 3.52e-9], TRIALS)
-    delays = restart.first_edge_delays(time, tc, run, VDD, TRIALS)
-    assert delays == pytest.approx([3.50e-9, 3.52e-9], abs=2e-12)
+# measurements on a synthetic restart
+
+def synthetic(run_rise, stop, tcr_edge, load_edge, first_tap=None, extra_tcr=None):
+    """run, tap, ck and the divided signals of one restart, edges counted from run's rise."""
+    time = np.arange(0, stop + 1e-9, 0.5e-12)
+    first_tap = run_rise + 0.6 * PERIOD if first_tap is None else first_tap
+    tap_rises = first_tap + np.arange(60) * PERIOD
+    tap = np.zeros_like(time)
+    for rise in tap_rises:
+        tap[(time >= rise) & (time < rise + PERIOD / 2)] = VDD
+    ck = np.zeros_like(time)
+    for rise in tap_rises + 20e-12:
+        ck[(time >= rise) & (time < rise + PERIOD / 2)] = VDD
+    run = np.where((time >= run_rise) & (time < stop), VDD, 0.0)
+    pre = np.zeros_like(time)
+    pre_rise = tap_rises[tcr_edge - 1] + 50e-12
+    pre[(time >= pre_rise) & (time < tap_rises[load_edge - 1] + 50e-12)] = VDD
+    early = tap_rises[2] + 50e-12
+    pre[(time >= early) & (time < early + PERIOD)] = VDD
+    tcr = np.where(time >= pre_rise + 40e-12, VDD, 0.0)
+    if extra_tcr is not None:
+        tcr[(time >= extra_tcr) & (time < extra_tcr + PERIOD)] = VDD
+    tc = np.where((time >= tap_rises[tcr_edge - 3]) & (time < tap_rises[load_edge - 1] + 120e-12), VDD, 0.0)
+    state_a = np.full_like(time, VDD)
+    state_b = np.zeros_like(time)
+    return {"time": time, "v(run)": run, "v(dco_out)": tap, "v(xpre.ck)": ck, "v(pre)": pre,
+            "v(tc)": tc, "v(tcr)": tcr, "v(xpre.a)": state_a, "v(xpre.b)": state_b}
 
 
-@pytest.mark.parametrize("order", [(3.50e-9, 3.52e-9), (3.52e-9, 3.50e-9)])
-def test_spread_is_max_minus_min_in_either_order(order):
-    time, tc, run = restart_wave(order, TRIALS)
-    delays = restart.first_edge_delays(time, tc, run, VDD, TRIALS)
-    assert restart.spread(delays) == pytest.approx(20e-12, abs=2e-12)
+def test_trial_known_answer():
+    wave = synthetic(1e-9, 7e-9, 24, 25)
+    found = restart.trial(wave, VDD, 1e-9 + 10e-12, 7e-9)
+    expected = 0.6 * PERIOD + 23 * PERIOD + 50e-12 + 40e-12 - 10e-12
+    assert found["delay"] == pytest.approx(expected, abs=1e-12)
+    assert found["tap"] == (24, 25) and found["ck"] == (24, 25)
 
 
-def test_a_trial_without_tc_fails():
-    time, tc, run = restart_wave([3.5e-9, 3.5e-9], TRIALS)
-    tc[time > 15e-9] = 0.0
+def test_trial_sees_an_early_tcr_edge():
+    early_pre = 1e-9 + 0.6 * PERIOD + 2 * PERIOD + 50e-12
+    wave = synthetic(1e-9, 7e-9, 24, 25, extra_tcr=early_pre + 40e-12)
+    found = restart.trial(wave, VDD, 1e-9 + 10e-12, 7e-9)
+    assert found["delay"] < 0.6e-9 and found["tap"][0] == 3
+
+
+def test_trial_without_tcr_gives_none():
+    wave = synthetic(1e-9, 7e-9, 24, 25)
+    wave["v(tcr)"][:] = 0.0
+    assert restart.trial(wave, VDD, 1e-9 + 10e-12, 7e-9) is None
+
+
+def test_release_edges_need_one_rise_and_fall_per_event():
+    wave = synthetic(1e-9, 7e-9, 24, 25)
+    rises, falls = restart.release_edges(wave, VDD, [(0.9e-9, 6.9e-9)])
+    assert rises[0] == pytest.approx(1e-9, abs=1e-12) and falls[0] == pytest.approx(7e-9, abs=1e-12)
     with pytest.raises(measure.WaveError):
-        restart.first_edge_delays(time, tc, run, VDD, TRIALS)
+        restart.release_edges(wave, VDD, [(0.9e-9, 6.9e-9), (20e-9, 25e-9)])
 
 
-def test_a_missing_release_fails():
-    time, tc, run = restart_wave([3.5e-9, 3.5e-9], TRIALS)
+def test_prescaler_state_reads_a_then_b():
+    wave = synthetic(1e-9, 7e-9, 24, 25)
+    assert restart.prescaler_state(wave, VDD, 3e-9) == "10"
+
+
+def test_stop_offsets_find_each_state_after_the_load():
+    wave = synthetic(1e-9, 9e-9, 24, 25)
+    time = wave["time"]
+    rises = measure.crossings(time, wave["v(xpre.ck)"], VDD / 2, "rise")
+    sequence = ["11", "01", "00", "10"]
+    for index, rise in enumerate(rises):
+        state = sequence[index % 4]
+        span = (time >= rise + 10e-12) & (time < rise + PERIOD + 10e-12)
+        wave["v(xpre.a)"][span] = VDD * int(state[0])
+        wave["v(xpre.b)"][span] = VDD * int(state[1])
+    offsets = restart.stop_offsets(wave, VDD, 1e-9, 26, ref_to_fall=50e-12)
+    assert sorted(offsets) == sorted(restart.STATES)
+    first = rises[26] + restart.STOP_PHASE * PERIOD - 50e-12 - 1e-9
+    assert offsets[sequence[26 % 4]] == pytest.approx(first, abs=1e-12)
+
+
+def test_stop_offsets_fail_when_a_state_never_shows():
+    wave = synthetic(1e-9, 9e-9, 24, 25)
     with pytest.raises(measure.WaveError):
-        restart.first_edge_delays(time, tc, run, VDD, TRIALS + [(50e-9, 60e-9)])
+        restart.stop_offsets(wave, VDD, 1e-9, 26, ref_to_fall=50e-12)
 
 
-def test_spread_needs_two_restarts():
+def test_a_wave_file_without_tcr_fails():
     with pytest.raises(measure.WaveError):
-        restart.spread([3.5e-9])
+        measure.read_wrdata(CASES / "restart_no_tcr.txt", restart.SIGNALS)
 
 
 # transistors, typical
 
 @pytest.mark.slow
-def test_restart_spread_at_typical(tmp_path):
-    # a standalone run: signoff's header and netlist would name another corner
-    env = {key: value for key, value in os.environ.items()
-           if not key.startswith("SIGNOFF_") and key != "SPICE_USERINIT_DIR"}
-    result = subprocess.run([sys.executable, str(BENCHES / "restart.py"), "--corner", "tt",
-                             "--dir", str(tmp_path)], capture_output=True, text=True, env=env)
-    assert result.returncode == 0, result.stderr
-    figures = dict(re.findall(r"^(\w+) = ([-\d.eE+]+)$", result.stdout, re.MULTILINE))
-    assert int(figures["states"]) >= 2
-    assert float(figures["spread_ps"]) < 10.0
+def test_first_tcr_edge_after_a_wake_with_the_tap_parked_high(tmp_path, monkeypatch):
+    # pol = 0 parks the tap high, the case where run's own rise once clocked the prescaler
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    env = spice.environment(restart.CELLS, corner="tt", run_dir=tmp_path)
+    band, fine = restart.CODES["tt"]
+    found = restart.calibrate(env, 0, band, fine)["trial"]
+    assert found["tap"] == (restart.MODULUS - 1, restart.MODULUS)
+    assert found["ck"] == found["tap"]
