@@ -67,7 +67,9 @@ def environment(cells, corner=None, wlf=None, run_dir=None):
         f".param vdd={vdd} rfac={spread} cfac={spread} wlf={wlf}\n")
     netlist = folder / "netlist.sp"
     netlist.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in cells))
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    # the same start-up lines as signoff writes for this kit, so both runs agree
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {OSDI}\n")
     return {"header": str(header), "netlist": str(netlist), "dir": folder, "vdd": vdd,
             "corner": corner, "wlf": wlf}
 
