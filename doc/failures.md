@@ -70,6 +70,22 @@ The bench now judges each point by its counted edges alone and reports the abort
 larger step fails to converge. The restart bench places dense breakpoints only around
 the active spans.
 
+**Run edge clocked the prescaler (R11).** With ck = clk AND run, a tap parked high made
+run's own rise a clock edge, so one park level started a DCO period early. The gate is now
+gate = run AND (clkn OR gate), then ck = clk AND gate: it can open only while clk is low,
+so the first ck rise after run rises is a DCO edge at either park level.
+
+**Spurious tcr and a long first cycle (R12).** Every counter flop parked at 1, so tc was
+high at release and the parked mc = 1 stretched the first prescaler cycle. The flops and
+the prescaler now park in the state right after a load, so release acts as a load edge,
+the first tcr comes on DCO edge N - 1 and the first period is exactly N.
+
+**DCO fast after a long standby at ss.** After 1 us of standby at 105 C the first periods
+run 160.9, 162.4 ... 167.2 ps against 167.65 ps after 12 ns, so the first tcr comes about
+27 ps early and the restart spread at ss is 27.7 ps (limit 10). The divider's own part is
+under 0.1 ps. The charge on the floating bottom plates of the off switches leaks in
+standby, as in the creep after enable above.
+
 ## Retime and detector
 
 **fb never set.** The retime's reset pulse, from a minimum inverter chain into the NOR,
@@ -145,6 +161,11 @@ part of the abort where aborts are allowed, and fails on any other error or exit
 the characterisation's detector deck stopped 9 ps in ("timestep too small" on ref_in).
 The supply now ramps over 50 ps. A 4 ps step also lost Newton at ff on the slowest band,
 so the band scan's step is a 70th of the period and at most 4 ps.
+
+**Restart bench step control.** Breakpoints every 2 ps gave 0.45 ps average steps, because
+ngspice restarts at a tenth of the spacing after each breakpoint, and marks 10 ps apart
+failed with "timestep too small". The marks are now 5 ps apart, run 2.5 ns past each stop,
+and overlapping spans are merged.
 
 ## Logic and co-simulation
 
