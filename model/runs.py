@@ -16,6 +16,9 @@ REF_MHZ = 250.0
 TONE_CYCLES = 2048
 TONE_MHZ = (2.0, 4.0, 6.0, 8.0, 11.0, 15.0, 20.0, 27.0, 36.0, 50.0)
 RELOCK_WAKES = 100
+# Waits for lock, in reference cycles; a run that does not lock reports the wait as its figure
+COLD_CYCLES = 2000
+RELOCK_CYCLES = 500
 RELOCK_SEED = 101
 COLD_SEED = 11
 TONE_SEED = 211
@@ -145,16 +148,18 @@ def worst(values, expected=None):
     return max(values.values())
 
 
-def lock_time_ns(figures, name):
-    """Lock time printed by the model; -1 means no lock, which fails."""
+def lock_time_ns(figures, name, wait_ns):
+    """Lock time printed by the model, or the whole wait (a bound) when -1 says no lock."""
     value = scalar(figures, name)
-    if value < 0:
-        raise ModelError(f"{name}: the loop did not lock")
+    if value == -1:
+        return wait_ns
+    if not math.isfinite(value) or value <= 0 or value > wait_ns:
+        raise ModelError(f"{name} = {value} is not a lock time within {wait_ns} ns")
     return value
 
 
-def relock_times(figures):
-    """Relock times of every wake, in ns; a wake without lock fails."""
+def relock_times(figures, wait_ns):
+    """Relock times of every wake, in ns; a wake without lock counts as the whole wait."""
     rows = figures.get("relock", [])
     if not rows:
         raise ModelError("the model printed no relock rows")
@@ -162,9 +167,14 @@ def relock_times(figures):
     for index, row in enumerate(rows):
         if len(row) != 3 or int(row[0]) != index:
             raise ModelError(f"relock row {row} out of order")
-        value = float(row[2])
-        if value < 0:
-            raise ModelError(f"wake {index} (offset {row[1]} ps) did not lock")
+        try:
+            value = float(row[2])
+        except ValueError:
+            raise ModelError(f"relock row {row} has no time") from None
+        if value == -1:
+            value = wait_ns
+        elif not math.isfinite(value) or value <= 0 or value > wait_ns:
+            raise ModelError(f"relock row {row} is not a lock time within {wait_ns} ns")
         times.append(value)
     return times
 
@@ -248,7 +258,8 @@ def ideal_presets(params, n):
         extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
                       / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
         for m in range(16):
-            first = params[f"start_ps.{pol}"] + (n - m - 1 + extra) * period + params["div_delay_ps"]
+            # the logic loads N + 1 - m for the first count after a wake
+            first = params[f"start_ps.{pol}"] + (n - m + extra) * period + params["div_delay_ps"]
             residuals.append((abs(first - 1e6 / REF_MHZ), m, pol))
     _, m, pol = min(residuals)
     return {"band": band, "fine": fine, "m": m, "pol": pol}
@@ -285,10 +296,10 @@ def step_response(params, n, band, fine, m, pol, ref_offset_ps, step_ps, step_cy
 
 def one_run(params, workdir, kind, n, gains):
     if kind == "cold":
-        arguments = ["+mode=cold", f"+seed={COLD_SEED + n}"]
+        arguments = ["+mode=cold", f"+seed={COLD_SEED + n}", f"+lock_cycles={COLD_CYCLES}"]
     elif kind == "relock":
         arguments = ["+mode=relock", f"+seed={RELOCK_SEED + n}", f"+wakes={RELOCK_WAKES}",
-                     *preset_arguments(params, n)]
+                     f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}", *preset_arguments(params, n)]
     else:
         arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", f"+gear_high={int(kind == 'high')}",
                      *preset_arguments(params, n)]
@@ -303,9 +314,19 @@ def run_all(params, workdir, jobs=1, gains=None):
         results = list(pool.map(lambda job: one_run(params, workdir, job[0], job[1], gains), jobs_list))
     figures = {(kind, n): result for kind, n, result in results}
 
-    # Every row is assembled before any failure is raised, so the log shows them all
-    rows = {"coldstart_us": lambda n: lock_time_ns(figures["cold", n], "coldstart_ns") / 1000.0,
-            "relock_ns": lambda n: max(relock_times(figures["relock", n])),
+    return assemble(figures)
+
+
+def assemble(figures):
+    """Sign-off figures from the runs' outputs, {(kind, n): parsed output}.
+
+    A run that did not lock gives its whole wait, so an unmet row still has a figure.
+    Only a missing or garbled output raises, after every row has been tried.
+    """
+    cold_ns = COLD_CYCLES * 1e3 / REF_MHZ
+    relock_ns = RELOCK_CYCLES * 1e3 / REF_MHZ
+    rows = {"coldstart_us": lambda n: lock_time_ns(figures["cold", n], "coldstart_ns", cold_ns) / 1000.0,
+            "relock_ns": lambda n: max(relock_times(figures["relock", n], relock_ns)),
             "bw_high_mhz": lambda n: corner_3db(tone_gains(figures["high", n])),
             "bw_low_mhz": lambda n: corner_3db(tone_gains(figures["low", n]))}
     per_n, problems = {}, []
@@ -314,19 +335,26 @@ def run_all(params, workdir, jobs=1, gains=None):
         for n in N_VALUES:
             try:
                 per_n[row][n] = figure(n)
-            except ModelError as error:
+            except (ModelError, KeyError) as error:
                 problems.append(f"{row} at N = {n}: {error}")
-    counts = {f"{kind}_n{n}": scalar(result, "assert_failures", int) for (kind, n), result in figures.items()}
+    counts = {}
+    for (kind, n), output in figures.items():
+        try:
+            counts[f"{kind}_n{n}"] = scalar(output, "assert_failures", int)
+        except ModelError as error:
+            problems.append(f"{kind} at N = {n}: {error}")
     if problems:
         raise ModelError("; ".join(problems) + f"; rows found: {per_n}")
 
     result = {row: worst(per_n[row], N_VALUES) for row in rows}
     result["assert_failures"] = failure_count(counts)
+    result["cold_unlocked"] = sum(scalar(figures["cold", n], "coldstart_ns") == -1 for n in N_VALUES)
+    result["relock_unlocked"] = sum(float(row[2]) == -1 for n in N_VALUES for row in figures["relock", n]["relock"])
     result["per_n"] = per_n
     result["relock_rows"] = {n: figures["relock", n]["relock"] for n in N_VALUES}
-    result["lock_windows"] = {n: {name: figures["relock", n][name][0][0] for name in
+    result["lock_windows"] = {n: {name: scalar(figures["relock", n], name, int) for name in
                                   ("locked_longest_run", "locked_largest_sum", "locked_cycles_lost")}
-                              for n in N_VALUES}
+                              for n in N_VALUES if "locked_longest_run" in figures["relock", n]}
     return result
 
 
@@ -338,10 +366,13 @@ def main(argv):
     workdir = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "model" / "runs"
     jobs = int(argv[3]) if len(argv) > 3 else int(os.environ.get("MODEL_JOBS", "1"))
     result = run_all(params, workdir, jobs)
-    for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures"):
+    for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "cold_unlocked",
+                "relock_unlocked"):
         print(f"model.{key} = {result[key]}")
     for key, values in result["per_n"].items():
         print(key, " ".join(f"{n}:{value:.3f}" for n, value in values.items()))
+    for n, window in result["lock_windows"].items():
+        print(f"locked windows N = {n}: " + ", ".join(f"{name} {value}" for name, value in window.items()))
     return 0
 
 

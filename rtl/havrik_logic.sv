@@ -3,8 +3,9 @@
 // Everything runs on the falling edge of ref_clk, half a period after each BBPD decision,
 // so the codes and divider counts only move on a reference edge. After reset we search
 // the band and the fine code by counting tcr edges over W reference cycles from a
-// restart, trim the wake offset (m, pol), then track in high gear for one window of
-// decisions, shift to low gear and flag lock after a quiet window there.
+// restart and trim the wake offset (m, pol). Tracking starts with a slew of the fine
+// code that halves at each sign change, runs in high gear until a quiet window, and
+// flags lock after a quiet window in low gear.
 
 module havrik_logic (
     input  logic         ref_clk,
@@ -41,25 +42,31 @@ module havrik_logic (
     localparam int KP_CAP = 6280;
     localparam int KI_STEP_MAX = 4095;
 
+    // Wake slew of about 6 ps of phase a reference cycle, in 2 fs: 6 ps / 2 fs = 3000
+    localparam int SLEW_PHASE = 3000;
+    localparam int SLEW_MAX   = 15;
+
     localparam int WINDOW       = 32;
     localparam int BOOST_CYCLES = 32;
     localparam int CLAMP_CYCLES = 32;
     localparam int RESET_HOLD   = 8;
-    localparam int TRIM_LIMIT   = 12;
+    localparam int TRIM_LIMIT   = 24;
     localparam int TRIM_TRIALS  = 8;
 
     // Register reset values
     localparam logic [4:0] N_RESET         = 5'd25;
     localparam logic [7:0] KP_HI_RESET     = 8'd24;    // 1.5 ps
-    localparam logic [7:0] KI_HI_RESET     = 8'd160;   // 0.625 ps
-    localparam logic [7:0] KP_LO_RESET     = 8'd16;    // 1 ps
-    localparam logic [7:0] KI_LO_RESET     = 8'd10;    // 0.039 ps
+    localparam logic [7:0] KI_HI_RESET     = 8'd26;    // 0.102 ps
+    localparam logic [7:0] KP_LO_RESET     = 8'd24;    // 1.5 ps
+    localparam logic [7:0] KI_LO_RESET     = 8'd13;    // 0.051 ps
     localparam logic [4:0] W_RESET         = 5'd16;
-    localparam logic [4:0] LOCK_SUM_RESET  = 5'd8;
-    localparam logic [4:0] LOL_SUM_RESET   = 5'd20;
-    localparam logic [4:0] RUN_LIMIT_RESET = 5'd6;
-    localparam logic [3:0] M_RESET         = 4'd4;
-    localparam logic       POL_RESET       = 1'b0;
+    localparam logic [4:0] LOCK_SUM_RESET  = 5'd12;
+    localparam logic [4:0] LOL_SUM_RESET   = 5'd24;
+    localparam logic [4:0] RUN_LIMIT_RESET = 5'd16;
+    // The first count after a restart runs N + 1 - m, so m = 0 with pol = 1 lands the
+    // first fb within 40 ps of the reference at typical for every N.
+    localparam logic [3:0] M_RESET         = 4'd0;
+    localparam logic       POL_RESET       = 1'b1;
     localparam logic [4:0] CAL_BAND_RESET  = 5'd16;
     localparam logic [6:0] CAL_FINE_RESET  = 7'd64;
     // 102 fs of period per fine unit, 2.55 ps a reference cycle at N = 25 (typical)
@@ -102,6 +109,12 @@ module havrik_logic (
         return {4'(n / 5'd3), 2'(n % 5'd3)};
     endfunction
 
+    // First modulus after a restart. The divider ends its first count one DCO edge
+    // early, so one cycle is added back and m can move fb either way.
+    function automatic logic [5:0] first_split(input logic [4:0] n, input logic [3:0] m);
+        return split(5'(6'(n) + 6'd1 - 6'(m)));
+    endfunction
+
     function automatic logic [FINE_UNITS-1:0] thermometer(input logic [6:0] code);
         for (int k = 0; k < FINE_UNITS; k++)
             thermometer[k] = (k < int'(code));
@@ -127,6 +140,13 @@ module havrik_logic (
         logic [12:0] divisor = (product == '0) ? 13'd1 : product;
         logic [18:0] quotient = (19'(ki) * 19'd1000 + 19'(divisor)) / (19'(divisor) << 1);
         return (quotient > 19'(KI_STEP_MAX)) ? 12'(KI_STEP_MAX) : quotient[11:0];
+    endfunction
+
+    // Fine units of the wake slew, rounded, at least one
+    function automatic logic [3:0] slew_units(input logic [12:0] product);
+        logic [12:0] divisor = (product == '0) ? 13'd1 : product;
+        logic [13:0] quotient = 14'((SLEW_PHASE + int'(divisor) / 2) / int'(divisor));
+        return (quotient == '0) ? 4'd1 : (quotient > 14'(SLEW_MAX)) ? 4'(SLEW_MAX) : quotient[3:0];
     endfunction
 
     // Registers
@@ -162,6 +182,9 @@ module havrik_logic (
     logic                     held_high;
     boost_t                   boost;
     logic [5:0]               boost_count;
+    logic [2:0]               slew_shift;
+    logic                     acquire;
+    logic                     retry_left;
     logic                     have_decision;
     logic                     last_decision;
     logic                     window_on;
@@ -170,7 +193,6 @@ module havrik_logic (
     logic [5:0]               run_length;
     logic                     run_fail;
     logic [5:0]               window_tcr;
-    logic [19:0]              integral_sum;
     logic [5:0]               clamp_count;
     logic [2:0]               search_bit;
     logic [6:0]               search_code;
@@ -283,6 +305,7 @@ module havrik_logic (
     logic [2:0]  kp_lo_code;
     logic [11:0] ki_hi_step;
     logic [11:0] ki_lo_step;
+    logic [3:0]  slew;
 
     assign product = 13'(n_div) * 13'(scale[band[4:3]]);
 
@@ -292,11 +315,13 @@ module havrik_logic (
             kp_lo_code <= kp_code(KP_LO_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
             ki_hi_step <= ki_step(KI_HI_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
             ki_lo_step <= ki_step(KI_LO_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
+            slew       <= slew_units(13'(N_RESET) * 13'(SCALE_RESET));
         end else begin
             kp_hi_code <= kp_code(kp_hi, product);
             kp_lo_code <= kp_code(kp_lo, product);
             ki_hi_step <= ki_step(ki_hi, product);
             ki_lo_step <= ki_step(ki_lo, product);
+            slew       <= slew_units(product);
         end
     end
 
@@ -348,6 +373,7 @@ module havrik_logic (
     logic [4:0]               band_next;
     logic [INTEGRAL_BITS-1:0] integral_next;
     logic                     dither_on;
+    logic                     slew_on;
     logic [2:0]               kp_next;
     logic [2:0]               prop_next;
     logic                     pol_next;
@@ -359,6 +385,9 @@ module havrik_logic (
     logic                     held_high_next;
     boost_t                   boost_next;
     logic [5:0]               boost_count_next;
+    logic [2:0]               slew_shift_next;
+    logic                     acquire_next;
+    logic                     retry_left_next;
     logic                     have_decision_next;
     logic                     last_decision_next;
     logic                     window_on_next;
@@ -367,7 +396,6 @@ module havrik_logic (
     logic [5:0]               run_length_next;
     logic                     run_fail_next;
     logic [5:0]               window_tcr_next;
-    logic [19:0]              integral_sum_next;
     logic [5:0]               clamp_count_next;
     logic [2:0]               search_bit_next;
     logic [6:0]               search_code_next;
@@ -394,18 +422,19 @@ module havrik_logic (
     assign tracking = state == TRACK_HI || state == TRACK_LO;
 
     always_comb begin
-        if (state == WAKETRIM || boost == BOOST_FULL)
+        if (state == WAKETRIM || (boost == BOOST_FULL && slew_shift == '0))
             kp_target = 3'(KP_FULL);
         else if (boost == BOOST_HIGH || state == TRACK_HI)
             kp_target = kp_hi_code;
         else
             kp_target = kp_lo_code;
 
-        // The trim trials hold I and act with the proportional path alone
-        if (state == WAKETRIM)
+        // The trim trials and the boost up to the first sign change hold I, because the
+        // slew would otherwise wind I up and overshoot after the sign change.
+        if (state == WAKETRIM || (boost == BOOST_FULL && slew_shift == '0))
             ki_now = '0;
         else
-            ki_now = (state == TRACK_HI) ? ki_hi_step : ki_lo_step;
+            ki_now = (state == TRACK_HI || boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
 
         // Move I by (KP_old - KP_new)/2 on every KP change, so the mean load I + KP/2
         // and with it the mean frequency does not step.
@@ -436,8 +465,6 @@ module havrik_logic (
         logic window_pass;
         logic window_lol;
         logic window_end;
-        int   shift_sum;
-        logic [INTEGRAL_BITS-1:0] shift_integral;
         logic at_top;
         logic at_bottom;
         logic trial_over;
@@ -451,6 +478,7 @@ module havrik_logic (
         band_next             = band;
         integral_next         = integral;
         dither_on             = 1'b0;
+        slew_on               = 1'b0;
         kp_next               = kp_applied;
         prop_next             = prop;
         pol_next              = pol;
@@ -462,6 +490,9 @@ module havrik_logic (
         held_high_next        = held_high;
         boost_next            = boost;
         boost_count_next      = boost_count;
+        slew_shift_next       = slew_shift;
+        acquire_next          = acquire;
+        retry_left_next       = retry_left;
         have_decision_next    = have_decision;
         last_decision_next    = last_decision;
         window_on_next        = window_on;
@@ -494,9 +525,6 @@ module havrik_logic (
         window_pass  = 1'b0;
         window_lol   = 1'b0;
         window_end   = 1'b0;
-        shift_sum    = 0;
-        shift_integral = integral;
-        integral_sum_next = integral_sum;
         at_top       = 1'b0;
         at_bottom    = 1'b0;
         trial_over   = 1'b0;
@@ -555,7 +583,7 @@ module havrik_logic (
                     // Trial decided: keep the bit when the DCO is still fast
                     run_next   = 1'b0;
                     timer_next = '0;
-                    divider_next = split(n_div - 5'(wake_m));
+                    divider_next = first_split(n_div, wake_m);
                     if (trial_fast)
                         search_code_next = search_code | (7'd1 << search_bit);
 
@@ -611,6 +639,8 @@ module havrik_logic (
 
                 if (decision_edge) begin
                     integral_next = filter_integral;
+                    dither_on     = 1'b1;
+                    slew_on       = 1'b1;
                     kp_next       = kp_target;
                     prop_next     = early ? kp_target : 3'd0;
                     have_decision_next = 1'b1;
@@ -629,6 +659,8 @@ module havrik_logic (
                     // Undo the proportional load's offset on I, stop and pick the next setting
                     integral_next = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
                                                                   : INTEGRAL_BITS'(released_sum);
+                    dither_on     = 1'b0;
+                    slew_on       = 1'b0;
                     kp_next       = '0;
                     prop_next     = '0;
                     run_next      = 1'b0;
@@ -668,10 +700,10 @@ module havrik_logic (
                         state_next       = TRACK_HI;
                         boost_next       = BOOST_FULL;
                         cal_pending_next = 1'b0;
-                        divider_next     = split(n_div - 5'(trim_done_m));
+                        divider_next     = first_split(n_div, trim_done_m);
                         pol_next         = trim_done_pol;
                     end else begin
-                        divider_next = split(n_div - 5'(trim_m_next));
+                        divider_next = first_split(n_div, trim_m_next);
                         pol_next     = trim_pol_next;
                     end
                 end
@@ -692,27 +724,38 @@ module havrik_logic (
                     last_decision_next = early;
 
                     // Wake boost
-                    if (boost == BOOST_FULL && sign_change) begin
+                    // The slew halves at every sign change and ends below half a unit, so
+                    // the overshoot of a large residual is pulled in at a few ps a cycle
+                    // instead of by KP alone. A frequency error beyond the slew would never
+                    // change the sign, so the boost also ends after BOOST_CYCLES.
+                    if (boost == BOOST_FULL && ((sign_change && (slew >> slew_shift) == '0)
+                                                || int'(boost_count) >= BOOST_CYCLES - 1)) begin
                         boost_next       = BOOST_HIGH;
                         boost_count_next = '0;
+                    end else if (boost == BOOST_FULL) begin
+                        slew_on          = 1'b1;
+                        boost_count_next = boost_count + 6'd1;
+                        if (sign_change)
+                            slew_shift_next = slew_shift + 3'd1;
                     end else if (boost == BOOST_HIGH) begin
                         boost_count_next = boost_count + 6'd1;
                         if (int'(boost_count) >= BOOST_CYCLES - 1)
                             boost_next = BOOST_OFF;
                     end
 
-                    // Lock window, from the first sign change on
-                    if (window_on || sign_change) begin
+                    // Lock window, from the first sign change on. The synchronised tcr count
+                    // reads zero for the first three edges after run, so a window opened on
+                    // the second decision would count one edge short and fail, and we
+                    // open it from the third decision on.
+                    if (window_on || (sign_change && timer >= 6'd4)) begin
                         window_on_next = 1'b1;
                         if (!window_on || window_count == '0) begin
                             window_sum_next = early ? 7'sd1 : -7'sd1;
                             run_length_next = 6'd1;
                             run_fail_next   = 1'b0;
                             window_tcr_next = count_before;
-                            integral_sum_next = 20'(filter_integral);
                         end else begin
                             window_sum_next = 7'(window_total);
-                            integral_sum_next = integral_sum + 20'(filter_integral);
                             run_length_next = (early == last_decision) ? run_length + 6'd1 : 6'd1;
                             if (run_length_next > 6'(run_limit))
                                 run_fail_next = 1'b1;
@@ -725,20 +768,44 @@ module havrik_logic (
                             window_lol  = window_total > int'(lol_sum) || -window_total > int'(lol_sum);
                             window_count_next = '0;
                             window_end        = 1'b1;
-                            shift_sum         = int'(integral_sum) + int'(filter_integral)
-                                              + (int'(kp_target) - int'(kp_lo_code)) * KP_TO_INTEGRAL;
-                            shift_integral    = INTEGRAL_BITS'(shift_sum / WINDOW);
                         end
                     end
 
-                    // High gear lasts one window from the first sign change. Its limit cycle
-                    // swings I by several units, far more than low gear can pull in, so at
-                    // the shift I takes its mean over the window (with the KP rule's offset
-                    // for low gear's KP). This is the one step of I + KP/2 beyond KI.
-                    if (window_end && state == TRACK_HI) begin
-                        state_next    = TRACK_LO;
-                        integral_next = shift_integral;
+                    // The first window after a start or wake closes early on an overlong run
+                    // and reopens at the next sign change. A wake that overshoots by a few
+                    // noisy decisions then costs the rest of the run, not a whole window.
+                    if (window_on && run_length_next > 6'(run_limit) && retry_left && !lock) begin
+                        window_on_next    = 1'b0;
+                        window_count_next = '0;
+                        retry_left_next   = 1'b0;
+                        window_pass       = 1'b0;
+                        window_lol        = 1'b0;
+                        window_end        = 1'b0;
                     end
+
+                    // Acquisition after a noisy window: the slew acts as a large proportional
+                    // path while I integrates at high gear's KI, and halves after each quiet
+                    // window. KP alone is a fraction of a unit, so a frequency error of a few
+                    // units would otherwise ring for a thousand cycles.
+                    if (acquire)
+                        slew_on = 1'b1;
+                    if (window_end && acquire && window_total <= int'(lock_sum) && -window_total <= int'(lock_sum)) begin
+                        if ((slew >> slew_shift) == '0)
+                            acquire_next = 1'b0;
+                        else
+                            slew_shift_next = slew_shift + 3'd1;
+                    end
+                    if (window_lol && !acquire) begin
+                        acquire_next    = 1'b1;
+                        slew_shift_next = '0;
+                        boost_next      = BOOST_OFF;
+                    end
+
+                    // High gear lasts until a window passes, one window after a clean
+                    // capture. Shifting after any single window let a large frequency
+                    // error ring between the gears, with low gear's KI too slow to pull it.
+                    if (window_end && window_pass && !acquire && state == TRACK_HI)
+                        state_next = TRACK_LO;
                     if (window_pass && state == TRACK_LO) begin
                         lock_next = 1'b1;
                         lol_next  = 1'b0;
@@ -750,13 +817,16 @@ module havrik_logic (
                         lol_next   = 1'b1;
                     end
 
-                    // Band step after CLAMP_CYCLES at one clamp
+                    // Band step after CLAMP_CYCLES at one clamp, net of the cycles away
                     at_top    = filter_integral == INTEGRAL_BITS'(INTEGRAL_MAX);
                     at_bottom = filter_integral == '0;
+                    // Counted down rather than cleared off the clamp. A target just past the
+                    // end of the fine range is held by the prop path with I leaving the clamp
+                    // for one KI step now and then, and that must still step the band.
                     if (at_top || at_bottom)
                         clamp_count_next = clamp_count + 6'd1;
-                    else
-                        clamp_count_next = '0;
+                    else if (clamp_count != '0)
+                        clamp_count_next = clamp_count - 6'd1;
 
                     if (int'(clamp_count_next) >= CLAMP_CYCLES) begin
                         clamp_count_next = '0;
@@ -775,7 +845,8 @@ module havrik_logic (
                             kp_next          = '0;
                             prop_next        = '0;
                             dither_on        = 1'b0;
-                            divider_next     = split(n_div - 5'(wake_m));
+                            slew_on          = 1'b0;
+                            divider_next     = first_split(n_div, wake_m);
                             pol_next         = wake_pol;
                         end
                     end
@@ -825,11 +896,12 @@ module havrik_logic (
         if (state_next == RESET || state_next == START || state_next == STANDBY || state_next == CAL_FAIL) begin
             run_next     = 1'b0;
             timer_next   = (state_next == state) ? timer_next : '0;
-            divider_next = split(n_div - 5'(wake_m));
+            divider_next = first_split(n_div, wake_m);
             pol_next     = wake_pol;
             lock_next    = 1'b0;
             prop_next    = '0;
             dither_on    = 1'b0;
+            slew_on      = 1'b0;
             if (kp_applied != '0 && state_next != state) begin
                 integral_next = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
                                                               : INTEGRAL_BITS'(released_sum);
@@ -839,21 +911,40 @@ module havrik_logic (
 
         if (state_next != state) begin
             have_decision_next = 1'b0;
-            if (!(tracking && (state_next == TRACK_HI || state_next == TRACK_LO)))
-                window_on_next = 1'b0;
+            if (!(tracking && (state_next == TRACK_HI || state_next == TRACK_LO))) begin
+                slew_shift_next  = '0;
+                boost_count_next = '0;
+                acquire_next     = 1'b0;
+            end
+            if (!(tracking && (state_next == TRACK_HI || state_next == TRACK_LO))) begin
+                window_on_next  = 1'b0;
+                retry_left_next = 1'b1;
+            end
             if (state_next == TRACK_HI && !tracking)
                 held_high_next = 1'b1;
         end
     end
+
+    // Wake slew about I, up when early (DCO fast), down when late
+    logic [INTEGRAL_BITS-1:0] slew_now;
+    logic [INTEGRAL_BITS+1:0] level_sum;
+    logic [INTEGRAL_BITS-1:0] level;
+
+    assign slew_now  = INTEGRAL_BITS'({slew, FRACTION_BITS'(0)} >> slew_shift_next);
+    assign level_sum = !slew_on ? {2'b00, integral_next}
+                     : early ? {2'b00, integral_next} + {2'b00, slew_now}
+                     : {2'b00, integral_next} - {2'b00, slew_now};
+    assign level     = level_sum[INTEGRAL_BITS+1] ? '0
+                     : level_sum[INTEGRAL_BITS] ? INTEGRAL_BITS'(INTEGRAL_MAX) : level_sum[INTEGRAL_BITS-1:0];
 
     // Dither carry onto the last unit
     logic [FRACTION_BITS:0] dither_sum;
     logic [7:0]             code_sum;
     logic [6:0]             code_next;
 
-    assign dither_sum = {1'b0, dither} + {1'b0, integral_next[FRACTION_BITS-1:0]};
-    assign code_sum   = {1'b0, integral_next[INTEGRAL_BITS-1:FRACTION_BITS]} + {7'd0, dither_sum[FRACTION_BITS]};
-    assign code_next  = !dither_on ? integral_next[INTEGRAL_BITS-1:FRACTION_BITS]
+    assign dither_sum = {1'b0, dither} + {1'b0, level[FRACTION_BITS-1:0]};
+    assign code_sum   = {1'b0, level[INTEGRAL_BITS-1:FRACTION_BITS]} + {7'd0, dither_sum[FRACTION_BITS]};
+    assign code_next  = !dither_on ? level[INTEGRAL_BITS-1:FRACTION_BITS]
                       : code_sum[7] ? 7'(FINE_UNITS) : code_sum[6:0];
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -868,7 +959,7 @@ module havrik_logic (
             kp_applied       <= '0;
             prop             <= '0;
             pol              <= POL_RESET;
-            {p, s}           <= split(N_RESET - 5'(M_RESET));
+            {p, s}           <= first_split(N_RESET, M_RESET);
             lock             <= 1'b0;
             lol              <= 1'b0;
             cal_fail         <= 1'b0;
@@ -876,6 +967,9 @@ module havrik_logic (
             held_high        <= 1'b1;
             boost            <= BOOST_OFF;
             boost_count      <= '0;
+            slew_shift       <= '0;
+            acquire          <= 1'b0;
+            retry_left       <= 1'b1;
             have_decision    <= 1'b0;
             last_decision    <= 1'b0;
             window_on        <= 1'b0;
@@ -884,7 +978,6 @@ module havrik_logic (
             run_length       <= '0;
             run_fail         <= 1'b0;
             window_tcr       <= '0;
-            integral_sum     <= '0;
             clamp_count      <= '0;
             search_bit       <= '0;
             search_code      <= '0;
@@ -919,6 +1012,9 @@ module havrik_logic (
             held_high        <= held_high_next;
             boost            <= boost_next;
             boost_count      <= boost_count_next;
+            slew_shift       <= slew_shift_next;
+            acquire          <= acquire_next;
+            retry_left       <= retry_left_next;
             have_decision    <= have_decision_next;
             last_decision    <= last_decision_next;
             window_on        <= window_on_next;
@@ -927,7 +1023,6 @@ module havrik_logic (
             run_length       <= run_length_next;
             run_fail         <= run_fail_next;
             window_tcr       <= window_tcr_next;
-            integral_sum     <= integral_sum_next;
             clamp_count      <= clamp_count_next;
             search_bit       <= search_bit_next;
             search_code      <= search_code_next;

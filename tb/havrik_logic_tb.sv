@@ -12,8 +12,8 @@ module havrik_logic_tb;
     localparam real BASE_PS      = 120.0;
     localparam real BAND_STEP_PS = 2.5;
     localparam real UNIT_STEP_PS = 0.102;
-    localparam real START_PS     = 280.0;
-    localparam real DIV_DELAY_PS = 330.0;
+    localparam real START_PS     = 20.0;
+    localparam real DIV_DELAY_PS = 60.0;
 
     logic         ref_clk = 1'b0;
     logic         rst_n = 1'b0;
@@ -65,7 +65,8 @@ module havrik_logic_tb;
         forever begin
             wait (run === 1'b1);
             t = $realtime + START_PS + (pol ? dco_period() / 2.0 : 0.0);
-            count = 3 * p + s;
+            // The first count ends one DCO edge early, as the transistor divider's does
+            count = 3 * p + s - 1;
             while (run === 1'b1) begin
                 #(t - $realtime);
                 if (run !== 1'b1)
@@ -110,7 +111,11 @@ module havrik_logic_tb;
         before_state = dut.state;
         before_timer = dut.timer;
         decision = early;
-        ki = (before_state == 4'd5) ? dut.ki_hi_step : (before_state == 4'd6) ? dut.ki_lo_step : 0;
+        // I is held during the wake boost up to the first sign change (boost code 0)
+        // and at high gear's KI for the rest of the boost (codes 0 and 1)
+        ki = (int'(dut.boost) == 0 && dut.slew_shift == 0) ? 0
+           : (before_state == 4'd5 || (before_state == 4'd6 && int'(dut.boost) != 2)) ? dut.ki_hi_step
+           : (before_state == 4'd6) ? dut.ki_lo_step : 0;
         #1;
         after_integral = dut.integral;
         after_kp = dut.kp_applied;
@@ -212,11 +217,11 @@ module havrik_logic_tb;
         restart(0.0);
         #1;
         expect_read(4'd0, 16'h0039, "CTRL");
-        expect_read(4'd1, 16'hA018, "GEAR_HI");
-        expect_read(4'd2, 16'h0A10, "GEAR_LO");
+        expect_read(4'd1, 16'h1A18, "GEAR_HI");
+        expect_read(4'd2, 16'h0D18, "GEAR_LO");
         expect_read(4'd3, 16'h0010, "SEARCH");
-        expect_read(4'd4, 16'h1A88, "LOCK");
-        expect_read(4'd5, 16'h0004, "WAKE");
+        expect_read(4'd4, 16'h430C, "LOCK");
+        expect_read(4'd5, 16'h0010, "WAKE");
         expect_read(4'd6, 16'h1080, "STATUS");
         expect_read(4'd7, 16'h0000, "COUNT");
         expect_read(4'd8, 16'h0810, "CAL");
@@ -291,7 +296,7 @@ module havrik_logic_tb;
             fail($sformatf("lock lost for %0d cycles after a GEAR_LO write", lost));
         if (dut.kp_lo_code !== 3'd2)
             fail($sformatf("low gear KP code %0d after writing 0.5 ps, expected 2", dut.kp_lo_code));
-        write(4'd2, 16'h0A10);
+        write(4'd2, 16'h0D18);
     endtask
 
     task automatic standby_case();

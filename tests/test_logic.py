@@ -100,3 +100,24 @@ def test_cosim_builds():
                            cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert build.returncode == 0, build.stdout + build.stderr
     assert (ROOT / "build" / "logic" / "havrik_cosim.so").is_file()
+
+
+# Register reset values: the gains and lock limits the model runs at typical were made with
+def reset_values():
+    pattern = re.compile(r"localparam logic (?:\[\d+:0\] )?(\w+_RESET)\s*=\s*\d+'d(\d+);")
+    return {name: int(value) for name, value in pattern.findall(RTL.read_text())}
+
+
+def test_reset_gains():
+    values = reset_values()
+    assert values["KP_HI_RESET"] / 16 == 1.5
+    assert values["KI_HI_RESET"] / 256 == pytest.approx(0.102, abs=0.002)
+    assert values["KP_LO_RESET"] / 16 == 1.5
+    assert values["KI_LO_RESET"] / 256 == pytest.approx(0.051, abs=0.002)
+    assert (values["LOCK_SUM_RESET"], values["LOL_SUM_RESET"], values["RUN_LIMIT_RESET"]) == (12, 24, 16)
+
+
+def test_reset_wake_and_search():
+    values = reset_values()
+    assert (values["N_RESET"], values["W_RESET"], values["M_RESET"]) == (25, 16, 0)
+    assert re.search(r"localparam logic\s+POL_RESET\s*=\s*1'b1;", RTL.read_text())

@@ -59,7 +59,7 @@ def flat_band(params, folder):
 def test_first_edges_match_characterisation(model, params, tmp_path, pol):
     modulus = int(params["first_modulus"])
     status, figures, output = run(model, flat_band(params, tmp_path), "+mode=step", "+n=25", "+band=5", "+fine=64",
-                                  f"+m={25 - modulus}", f"+pol={pol}", "+cycles=3", "+noise_ps=0")
+                                  f"+m={26 - modulus}", f"+pol={pol}", "+cycles=3", "+noise_ps=0")
     assert status == 0, output
     assert value(figures, "wake_modulus") == modulus
     assert value(figures, "wake_pol") == pol

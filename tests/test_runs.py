@@ -100,22 +100,88 @@ def test_worst_refuses_gaps(values):
 # Lock times
 
 def test_lock_time():
-    assert runs.lock_time_ns(runs.parse_output("coldstart_ns = 1234.5\n"), "coldstart_ns") == 1234.5
-    with pytest.raises(runs.ModelError, match="did not lock"):
-        runs.lock_time_ns(runs.parse_output("coldstart_ns = -1\n"), "coldstart_ns")
+    assert runs.lock_time_ns(runs.parse_output("coldstart_ns = 1234.5\n"), "coldstart_ns", 8000.0) == 1234.5
+    # no lock: the whole wait stands as the figure, so the row still fails on its limit
+    assert runs.lock_time_ns(runs.parse_output("coldstart_ns = -1\n"), "coldstart_ns", 8000.0) == 8000.0
+
+
+@pytest.mark.parametrize("text", ["coldstart_ns = 9000.0\n", "coldstart_ns = -2\n", "coldstart_ns = 0\n",
+                                  "coldstart_ns = nan\n", "coldstart_ns = soon\n", ""])
+def test_lock_time_refuses_bad_values(text):
+    with pytest.raises(runs.ModelError):
+        runs.lock_time_ns(runs.parse_output(text), "coldstart_ns", 8000.0)
 
 
 def test_relock_times():
     text = "relock = 0 -80.0 150.0\nrelock = 1 0.0 212.5\nrelock = 2 80.0 98.0\n"
-    assert runs.relock_times(runs.parse_output(text)) == [150.0, 212.5, 98.0]
-    assert max(runs.relock_times(runs.parse_output(text))) == 212.5
+    assert runs.relock_times(runs.parse_output(text), 2000.0) == [150.0, 212.5, 98.0]
+    assert max(runs.relock_times(runs.parse_output(text), 2000.0)) == 212.5
 
 
-@pytest.mark.parametrize("text", ["", "relock = 0 -80.0 150.0\nrelock = 1 0.0 -1.0\n",
-                                  "relock = 1 0.0 150.0\n", "relock = 0 150.0\n"])
+def test_relock_without_lock_counts_the_wait():
+    text = "relock = 0 -80.0 150.0\nrelock = 1 0.0 -1.0\n"
+    assert runs.relock_times(runs.parse_output(text), 2000.0) == [150.0, 2000.0]
+
+
+@pytest.mark.parametrize("text", ["", "relock = 1 0.0 150.0\n", "relock = 0 150.0\n",
+                                  "relock = 0 0.0 2500.0\n", "relock = 0 0.0 -3.0\n", "relock = 0 0.0 late\n"])
 def test_relock_refuses_bad_rows(text):
     with pytest.raises(runs.ModelError):
-        runs.relock_times(runs.parse_output(text))
+        runs.relock_times(runs.parse_output(text), 2000.0)
+
+
+# Figures of a whole set of runs
+
+def run_outputs(cold=None, relock=None):
+    """Parsed outputs of every run; cold and relock override the lock times at one N."""
+    cold, relock = cold or {}, relock or {}
+    tones = "".join(f"tone = {f} {1.0 / math.sqrt(1.0 + (f / 12.0) ** 2):.4f} 0\n" for f in runs.TONE_MHZ)
+    figures = {}
+    for n in runs.N_VALUES:
+        figures["cold", n] = runs.parse_output(f"coldstart_ns = {cold.get(n, 1200.0)}\nassert_failures = 0\n")
+        rows = "".join(f"relock = {k} 0.0 {relock.get(n, 180.0) if k == 1 else 150.0}\n" for k in range(3))
+        figures["relock", n] = runs.parse_output(rows + "locked_longest_run = 9\nlocked_largest_sum = 8\n"
+                                                 "locked_cycles_lost = 0\nassert_failures = 1\n")
+        for kind in ("high", "low"):
+            figures[kind, n] = runs.parse_output(tones + "assert_failures = 0\n")
+    return figures
+
+
+def test_assemble_known_answer():
+    result = runs.assemble(run_outputs(cold={22: 2500.0}, relock={25: 240.0}))
+    assert result["coldstart_us"] == pytest.approx(2.5)
+    assert result["relock_ns"] == 240.0
+    assert result["bw_high_mhz"] == pytest.approx(12.0, rel=0.08)
+    assert result["assert_failures"] == 7
+    assert result["cold_unlocked"] == result["relock_unlocked"] == 0
+
+
+def test_assemble_reports_an_unlocked_run_as_its_wait():
+    result = runs.assemble(run_outputs(cold={20: -1}, relock={26: -1}))
+    assert result["coldstart_us"] == pytest.approx(runs.COLD_CYCLES / runs.REF_MHZ)
+    assert result["relock_ns"] == pytest.approx(runs.RELOCK_CYCLES * 1e3 / runs.REF_MHZ)
+    assert result["cold_unlocked"] == 1
+    assert result["relock_unlocked"] == 1
+
+
+@pytest.mark.parametrize("late, early", [(20, 26), (26, 20)])
+def test_assemble_picks_the_worst_either_way(late, early):
+    result = runs.assemble(run_outputs(cold={late: 2900.0, early: 900.0}, relock={late: 300.0, early: 100.0}))
+    assert result["coldstart_us"] == pytest.approx(2.9)
+    assert result["relock_ns"] == 300.0
+
+
+@pytest.mark.parametrize("damage", [
+    lambda figures: figures.pop(("cold", 23)),
+    lambda figures: figures["relock", 21].pop("relock"),
+    lambda figures: figures["high", 24].pop("assert_failures"),
+    lambda figures: figures["cold", 20].update(coldstart_ns=[["quick"]]),
+])
+def test_assemble_refuses_missing_output(damage):
+    figures = run_outputs()
+    damage(figures)
+    with pytest.raises(runs.ModelError):
+        runs.assemble(figures)
 
 
 # -3 dB point
@@ -216,3 +282,22 @@ def test_bench_refuses_bad_logs(text):
 def test_bench_groups_cover_every_case_once():
     names = [name for cases in logic.GROUPS.values() for name in cases]
     assert len(names) == len(set(names)) == 7 + 14 + 7 * 9
+
+
+# Wake presets: the first count after a wake is N + 1 - m
+
+def first_fb_error(params, n, codes):
+    band, fine, m, pol = codes["band"], codes["fine"], codes["m"], codes["pol"]
+    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
+    period = fast + (slow - fast) * fine / 127
+    extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
+                  / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
+    return params[f"start_ps.{pol}"] + (n + 1 - m - 1 + extra) * period + params["div_delay_ps"] - 4000.0, period
+
+
+def test_presets_at_typical():
+    params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
+    assert runs.ideal_presets(params, 25) == {"band": 6, "fine": 95, "m": 0, "pol": 1}
+    for n in runs.N_VALUES:
+        error, period = first_fb_error(params, n, runs.ideal_presets(params, n))
+        assert abs(error) <= period / 4

@@ -16,27 +16,38 @@ wrapper `rtl/havrik_cosim.sv`.
 | BAND | 2 | 5 trials, binary search from the top bit with fine at 64 |
 | FINE | 3 | 7 trials on I's integer part. I ends at the code plus one half |
 | WAKETRIM | 4 | (m, pol) stepped by half DCO cycles until the first decision changes sign |
-| TRACK_HI | 5 | high gear for one window of 32 decisions from the first sign change |
+| TRACK_HI | 5 | high gear until a window of 32 decisions passes, one window after a clean capture |
 | TRACK_LO | 6 | low gear. Lock is judged here |
 | STANDBY | 7 | run_req low, band, I and gear held |
 | CAL_FAIL | 8 | run_req low, cal_fail set, until a restart |
 
 Each search trial applies its codes with run_req low, raises run_req on the next edge and
-loads the divider with N - m, so the first fb edge lines up with a reference edge. The
-divider takes N on the first falling edge after run (F0). The tcr count closes on the
-falling edge half a cycle after the W-th reference edge and is read two edges later,
-through the Gray synchroniser. A count above W means the DCO is fast and the trial bit is
-kept, below W it is cleared, and a tie is decided by the detector's sign at the W-th edge.
-For example, at N = 25 and W = 16 a DCO 1 % slow but started 30 ps early counts 16 edges,
+loads the divider with N + 1 - m for the first count, so the first fb edge lines up with a
+reference edge. The divider takes N on the first falling edge after run (F0).
+
+The extra cycle is there because the divider ends its first count after a restart one
+DCO edge early (N - 1 tap rises). With N - m alone, even m = 0 left the first fb 36 ps
+(N = 26) to 128 ps (N = 20) early at typical, and m can't go negative. With N + 1 - m,
+m counts whole DCO cycles that the first fb is moved earlier, and pol moves it by about
+half a cycle (pol = 1 starts the ring 80 ps sooner). The reset value m = 0, pol = 1 puts
+the first fb between 8 ps early and 38 ps late over N = 20..26 at typical, so the search
+trials start near zero offset. This matters because a tie is decided by the detector's
+sign after W cycles, and the start offset adds straight to that phase. At N = 25 the old
+m = 4 started about 680 ps off, which moved the fine result by 16 codes.
+
+The tcr count closes on the falling edge half a cycle after the W-th reference edge and
+is read two edges later, through the Gray synchroniser. A count above W means the DCO is
+fast and the trial bit is kept, below W it is cleared, and a tie is decided by the
+detector's sign at the W-th edge. For example, at N = 25 and W = 16 a DCO 1 % slow but started 30 ps early counts 16 edges,
 and the late decision at the 16th edge clears the bit. If every fine trial reads fast (or
 every one slow), the band steps one toward that end and the fine search runs again. A step
 that would leave 0..31 sets CAL_FAIL.
 
-The wake trim runs short trials with the whole proportional load (7/8 unit) and I held.
-Each trial records the first decision and the cycles until it changes sign (up to 12).
-While the first decision keeps its sign, (m, pol) moves half a DCO cycle the way that
-sign asks (early moves fb later). Once it flips, we keep whichever of the last two
-settings changed sign sooner and write it to WAKE. At most 8 trials are run.
+The wake trim runs short trials with the wake slew (below) and I held. Each trial records
+the first decision and the cycles until it changes sign (up to 24). While the first
+decision keeps its sign, (m, pol) moves half a DCO cycle the way that sign asks (early
+moves fb later). Once it flips, we keep whichever of the last two settings changed sign
+sooner and write it to WAKE. At most 8 trials are run.
 
 ## Filter and lock
 
@@ -50,23 +61,66 @@ KP and KI are given in picoseconds and turned into codes with the band group's S
 N. One fine unit moves the phase by N x SCALE x 2 fs a reference cycle. The prop code is
 KP in eighths of a unit, rounded and then capped so that KP x dT <= 1.57 ps. KI becomes
 LSBs of I (1/256 unit), rounded. At the reset values (N = 25, SCALE = 51) the codes are
-KP 4/8 and KI 63 LSB in high gear, KP 3/8 and KI 4 LSB in low gear.
+KP 4/8 in both gears, KI 10 LSB in high gear and 5 LSB in low gear, and the wake slew S is
+2 units. With SCALE = 48, as the model measures band group 0 at typical, KP is 5/8 and
+S is 3.
 
-High gear's limit cycle swings I by several units, more than low gear can pull in. At the
-shift to low gear I therefore takes its mean over the high-gear window, plus the KP rule's
-offset. This is the one edge where I + KP/2 moves by more than KI.
+The shift to low gear is an ordinary KP change. With high gear's KI only twice low gear's,
+the high-gear limit cycle moves I by a fraction of a unit, so I is not reset to a window
+mean and I + KP/2 never moves by more than one KI step.
 
 Lock windows run back to back from the first sign change after a start or wake. A window
 of 32 decisions passes when |sum| <= lock_sum, no run of equal decisions is longer than
-run_limit, and the synchronised tcr count moved by exactly 32. A passing window in low
-gear sets lock. A window with |sum| > lol_sum in low gear clears lock, sets lol and
-returns to high gear with band and I kept. I held at a clamp for 32 updates steps the
-band one toward that clamp and reruns the fine search, or sets CAL_FAIL at band 0 or 31.
-CAL_FAIL never sets lock.
+run_limit, and the synchronised tcr count moved by exactly 32. High gear shifts to low
+gear at the end of a passing window, and a passing window in low gear sets lock. A window
+with |sum| > lol_sum clears lock, sets lol (in low gear) and starts an acquisition in
+high gear with band and I kept.
+
+During an acquisition the wake slew (below) acts as a proportional path of S units on
+top of KP, while I integrates at high gear's KI. The slew halves after every window with
+|sum| <= lock_sum, and the acquisition ends once it would drop below half a unit. We added
+this because KP is a fraction of a unit, so a frequency error of a few units (a 0.2 %
+step of the DCO is 3 units at N = 25) made I ring through a thousand cycles, with phase
+swings of 300 ps. With the slew the phase stays within a few ps while I walks to its new
+value, and lock returns about 200 cycles after such a step.
+
+I held at a clamp steps the band one toward that clamp and reruns the fine search, or
+sets CAL_FAIL at band 0 or 31. The clamp counter counts up on every update at the clamp
+and down on every update away from it, and the step is taken at 32. A target just past
+the end of the fine range is held by the prop path with I leaving the clamp for one KI
+step now and then, and a counter that cleared there never stepped the band. CAL_FAIL
+never sets lock.
+
+## Wake boost
 
 A wake from standby raises run_req on the edge after standby is cleared, with (m, pol)
-from WAKE. The whole proportional load is used until the first sign change, then high
-gear's KP for 32 cycles, then the held gear.
+from WAKE. Until the first sign change the whole proportional load is switched, I is
+held, and the fine code slews by S units about I, up when early and down when late. S is
+set from SCALE and N for about 6 ps of phase a cycle (S = 3 at typical, N = 25), since
+the whole prop load alone moves the phase only 2 ps a cycle at typical and a residual
+near T_dco/2 (80 to 100 ps) then takes 40 to 60 cycles. I is held because it would
+otherwise integrate the whole slew time in one direction and leave the loop with a
+frequency error at the sign change.
+
+After the first sign change KP drops to high gear's, I integrates at high gear's KI, and
+the slew halves at every further sign change (3, 1.5 and 0.75 units at S = 3, dithered
+like I). Once it would drop below half a unit the boost ends, and high gear's KP and KI
+stay for 32 more cycles before the held gear returns. The boost also ends 32 cycles after
+the wake without a sign change, because a frequency error beyond the slew would never
+change the sign. For example, a wake 65 ps late at N = 25 slews down about 6.6 ps a
+cycle, overshoots by about 12 ps, comes back at half that rate and then at a quarter, and
+settles within 20 cycles of the wake.
+
+The lock window starts at the first sign change, from the third decision after run rises
+on. The synchronised tcr count reads zero for the first three edges, so an earlier window
+would count 31 tcr edges and fail. The first window after a start or wake closes early on
+a run longer than run_limit and reopens at the next sign change, once. Noise at the
+detector can hold the decisions of the last slew stage for two or three cycles past
+zero, and the overshoot then comes back at KP/2 in a run of 13 or 14. Without the early
+close such a wake waited a whole extra window (288 ns instead of 196 ns at N = 20).
+
+After a cold start the loop enters tracking through the same boost, straight from the
+wake trim.
 
 ## Registers
 
@@ -76,20 +130,23 @@ reg_addr.
 | addr | name | fields (reset value) | a write |
 |---|---|---|---|
 | 0 | CTRL | [4:0] n (25), [5] enable (1), [6] standby (0), [7] skip_search (0), [8] skip_trim (0) | a new n or enable rising restarts calibration. enable = 0 holds RESET. standby = 1 stops the DCO, standby = 0 wakes it |
-| 1 | GEAR_HI | [7:0] kp in 1/16 ps (24), [15:8] ki in 1/256 ps (160) | new codes one edge later, through the KP rule |
-| 2 | GEAR_LO | [7:0] kp (16), [15:8] ki (10) | as GEAR_HI |
+| 1 | GEAR_HI | [7:0] kp in 1/16 ps (24), [15:8] ki in 1/256 ps (26) | new codes one edge later, through the KP rule |
+| 2 | GEAR_LO | [7:0] kp (24), [15:8] ki (13) | as GEAR_HI |
 | 3 | SEARCH | [4:0] w, window in reference cycles (16) | used by the next trial |
-| 4 | LOCK | [4:0] lock_sum (8), [9:5] lol_sum (20), [14:10] run_limit (6) | used from the next decision |
-| 5 | WAKE | [3:0] m (4), [4] pol (0) | used by the next wake. The wake trim writes it too, and a port write on the same edge wins |
+| 4 | LOCK | [4:0] lock_sum (12), [9:5] lol_sum (24), [14:10] run_limit (16) | used from the next decision |
+| 5 | WAKE | [3:0] m (0), [4] pol (1) | used by the next wake, first count N + 1 - m. The wake trim writes it too, and a port write on the same edge wins |
 | 6 | STATUS | [3:0] state, [4] lock, [5] lol, [6] cal_fail, [7] high gear, [12:8] band | read only |
 | 7 | COUNT | [5:0] tcr count of the last search window (0) | read only |
 | 8 | CAL | [4:0] band (16), [11:5] integer part of I (64) | sets the codes used with skip_search. Reads return the current band and I |
 | 9 | SCALE_A | [7:0] group 0 (51), [15:8] group 1 (51) | period step of one fine unit in 2 fs, band group = band[4:3] |
 | 10 | SCALE_B | [7:0] group 2 (51), [15:8] group 3 (51) | as SCALE_A |
 
-The gain reset values follow the plan's defaults (low gear KP about 1 ps and KI about
-1/64 unit at typical, high gear KI 16 times higher and KP 1.5 times). They are to be
-replaced by the values the model tunes.
+The gain and lock reset values are the ones the model runs at typical support: KP 1.5 ps
+in both gears, KI 0.102 ps in high gear and 0.051 ps in low gear, lock_sum 12, lol_sum 24
+and run_limit 16. In the relock runs (101 wakes at each N, each followed by two locked
+windows) the longest run in a locked window was 9 to 14 and the largest |sum| 8 to 10.
+A run limit of 12 therefore failed the first window after some wakes for no fault of the
+loop, which cost a whole extra window (304 ns at N = 26), so it was raised to 16.
 
 ## Co-simulation wrapper
 
@@ -101,12 +158,29 @@ prop2..prop0 and fine126..fine0, in slices of 20 and 4 x 31 bits. Every slice is
 bits so that Verilator gives them one C type and keeps their order. After rst_n rises the
 sequencer writes SCALE_A, SCALE_B, WAKE, CAL, CTRL (standby = 1, both skips) and CTRL
 (standby = 0) on falling edges 1 to 6, so run_req rises on falling edge 8 (localparam
-WAKE_FALL).
+WAKE_FALL). wake_m goes to WAKE unchanged, so the first count after the wake is
+N + 1 - wake_m.
+
+## Results in the model
+
+These come from `make model-runs` at typical (the transistor characterisation in
+tests/cases/params_tt.txt), with 2.5 ps rms at the detector and the register reset
+values. Each row is the worst over N = 20..26. The logic bench (84 cases around the same
+model) passes every case.
+
+| row | figure | limit |
+|---|---|---|
+| cold start | 1.83 us (N = 26), 1.29 to 1.83 us over N | 3 us (stretch 1.5 us) |
+| relock, 101 wakes per N, residual over +/-T_dco/2 | 196 ns, mean 161 to 169 ns | 250 ns |
+| bandwidth, high gear held | 14.7 MHz | 25 MHz |
+| bandwidth, low gear held | 13.0 MHz | 25 MHz |
+| assertion failures | 0 | 0 |
 
 ## Rules from the design reviews
 
 - A band step needs I at a clamp (or a fine search that ends at either end). A noisy
   window with I away from the clamps only flags loss of lock (S1).
 - The wake trim keeps the residual within a quarter of a DCO period (S2).
-- The run limit and window are to be set from at least 100 relock runs with noise at each
-  N, and the relock row reports the slowest of them (S3). This has not been run yet.
+- The run limit and window are set from at least 100 relock runs with noise at each N,
+  and the relock row reports the slowest of them (S3). The model's relock runs make 101
+  wakes per N with 2.5 ps rms at the detector.
