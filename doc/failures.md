@@ -204,6 +204,39 @@ detector, so I never rested at a clamp and the band never stepped. A fine search
 trials all read fast (or all slow) now steps the band toward that end, or sets CAL_FAIL
 at band 0 or 31.
 
+**Search carried the restart offset.** With WAKE m reset to 4 the first fb came about
+680 ps off at N = 25, so the tie sign of every fine trial read that offset and the search
+settled 16 codes off. The first count is now N + 1 - m with m reset to 0 and pol to 1,
+because the divider ends its first count one edge early, and the first fb lands between
+8 ps early and 38 ps late over N = 20..26.
+
+**Gear shift broke the KP rule.** Setting I to its window mean at the shift to low gear
+moved I + KP/2 on every shift (445 assertion failures in the model). With the retuned
+gains high gear's KI is only twice low gear's, so the shift is now a plain KP change.
+
+**Wake boost hung or overshot.** With I integrating through the boost the phase
+overshot after the first sign change, and with I held for the whole boost a search two
+codes off never changed sign. I is now held only until the first sign change, the fine
+code slews by about 6 ps a cycle after a wake and halves the slew at each sign change,
+and the boost ends after 32 cycles.
+
+**First lock window failed after a wake.** A window opened on the second decision after
+run counted 31 tcr edges, because the synchroniser still read zero. Windows now open from
+the third decision on.
+
+**Frequency step rang for a thousand cycles.** A 0.2 % DCO step (3 units) swung the phase
+by 300 ps with the gear flipping every window. After a window at the loss-of-lock level
+the slew now acts as a large proportional path while I integrates, and high gear holds
+until a window passes.
+
+**Band never stepped from a held clamp.** A target just past fine 127 was held by the
+proportional path, and single KI steps off the clamp kept clearing the clamp counter. The
+counter now counts down instead of clearing.
+
+**Run limit below the locked runs.** A run limit of 12 refused locked windows after noisy
+wakes, whose longest runs reached 13 and 14, so relock took up to 304 ns. The limit is 16
+(lock_sum 12, lol_sum 24), set from about 1,400 locked windows of the model's relock runs.
+
 ## Model
 
 **Every assertion failed at first.** `$isunknown` over a wide concatenation of the
