@@ -19,14 +19,20 @@ include rtl/rtl.mk
 include model/model.mk
 
 # unit tests, logic tests and the short transistor tests
-test: venv cosim
+test: venv cosim model
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the closed loop at one corner, with its lock transient plot
-loop: venv cosim
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/havrik.sim.loop/spec/loop/$(CORNER)/lock_transient.csv \
-		doc/lock_transient.png "signoff sim loop --corner $(CORNER), transistors"
+# Rows left unmet must not stop the plot, so the bench's record decides: it is written only
+# when every simulation of the run succeeded.
+LOOP_PLOT = doc/lock_transient$(if $(filter tt,$(CORNER)),,_$(CORNER)).png
+
+loop: venv cosim model
+	rm -rf build/loop/$(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/havrik.sim.loop.$(CORNER) \
+		|| test -f build/loop/$(CORNER)/lock_transient.csv
+	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER)/lock_transient.csv $(LOOP_PLOT) \
+		"make loop CORNER=$(CORNER)"
 
 signoff: venv cosim
 	signoff run $(CONFIG)

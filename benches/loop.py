@@ -1,189 +1,145 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors with the logic in co-simulation: wake, lock, jitter, power."""
+"""Closed loop on transistors with the logic in co-simulation, against the model's step response."""
 
 import csv
+import math
 import os
 import re
-import subprocess
+import resource
+import shutil
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import characterise  # noqa: E402
+import measure  # noqa: E402
+import runs  # noqa: E402
+import spice  # noqa: E402
+
 COSIM = ROOT / "build" / "logic" / "havrik_cosim.so"
+WRAPPER = ROOT / "rtl" / "havrik_cosim.sv"
 TOP = ROOT / "cells" / "havrik.spice"
+RECORDS = ROOT / "build" / "loop"
+CELLS = ["refbuf", "dco", "prescaler", "counters", "retime", "bbpd", "outbuf"]
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 N_DIV = 25
-REF_DELAY = 0.5e-9          # first reference rising edge
-RESET_START = 0.1e-9
-RESET_RELEASE = 3.0e-9       # after the first reference falling edge, which loads the presets
-REF_OFFSET = 20e-12         # reference later than the wake timing that m and pol were set for
+REF_DELAY = 0.5e-9
+REF_RISE = 20e-12
+RESET_FALL = 0.1e-9
+RESET_RISE = 1.0e-9
+REF_OFFSET_PS = 20.0
+STEP_PS = 20.0
+STEP_CYCLE = 40
+CYCLES = 60
 LOCK_CYCLES = 20
-PRESET_BAND_DEFAULT = 7
+LOCK_BOUND_PS = 7.5
+STEP_MAX = 3e-12
+FIRST_MODULUS_MIN = 18
+TARGET_PERIOD_PS = 160.0
+
+# At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
+# a decision, and the step collapses. No change of the detector cured it and kept its
+# decisions right, so that corner runs at 2 ps, which costs half as much again.
+STEP_MAX_CORNER = {"ff": 2e-12}
 
 FINE = [f"fine{k}" for k in range(127)]
 BAND = [f"band{k}" for k in range(5)]
 PROP = [f"prop{k}" for k in range(3)]
-FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                     r"no such command|unable to open|undefined parameter|too (few|many) parameters")
+OUTPUTS = ["lock_flag", "run_req", "s1", "s0", "p3", "p2", "p1", "p0", "pol",
+           *reversed(BAND), *reversed(PROP), *reversed(FINE)]
 
 
 class BenchError(Exception):
     pass
 
 
-def environment():
-    wanted = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in wanted if name not in os.environ]
-    if missing:
-        raise BenchError(f"run through 'signoff sim signoff/havrik.toml loop' ({', '.join(missing)} unset)")
-    if not COSIM.is_file():
-        raise BenchError(f"{COSIM} is missing: run 'make cosim' first")
-    return {name: os.environ[name] for name in wanted}
+# wake timing
+
+def wake_fall(path=WRAPPER):
+    """The falling edge of ref_clk, counted from the release, on which the wrapper raises run_req."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    found = re.findall(r"localparam\s+int\s+WAKE_FALL\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchError(f"{path}: no single localparam WAKE_FALL")
+    return int(found[0])
 
 
-def ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
-        line = FAILURE.search(log)
-        raise BenchError(f"ngspice failed on {name}: {line.group(0) if line else 'exit ' + str(done.returncode)}; see {folder / name}.log")
-    return log
+def wake_edge(fall):
+    """R0, the reference rise after falling edge number fall following the reset release."""
+    first = REF_DELAY + T_REF / 2 + math.ceil((RESET_RISE - REF_DELAY - T_REF / 2) / T_REF) * T_REF
+    return first + (fall - 1) * T_REF + T_REF / 2
 
 
-# DCO presets
+def reference_shifts(r0, step_cycle):
+    """(from, shift) pairs: the wake offset from R1 on, then the step from the rise of step_cycle on.
 
-def dco_deck(env, band, fine, length, pol=0):
-    vdd = float(env["SIGNOFF_VDD"])
-    codes = [band >> bit & 1 for bit in range(5)] + [1 if k < fine else 0 for k in range(127)] + [0, 0, 0]
-    sources = "\n".join(f"v{name} {name} 0 {vdd if level else 0}" for name, level in zip(BAND + FINE + PROP, codes))
-    return f"""* dco preset point band {band} fine {fine}
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-vsupply vdda 0 {vdd}
-ven en 0 pulse(0 {vdd} 50p 15p 15p 1 2)
-vpol pol 0 {vdd if pol else 0}
-{sources}
-xdco en pol {' '.join(BAND)}
-+ {' '.join(FINE)}
-+ {' '.join(PROP)} dco_out vdda 0 dco
-xprescaler dco_out 0 en pre vdda 0 prescaler
-xoutbuf dco_out clk_out vdda 0 outbuf
-cload clk_out 0 30f
-* The prescaler's run follows en, as in the loop, so it is parked while the ring is
-* stopped. rshunt: 1 Gohm a node outweighs the off leakage of its dynamic nodes.
-.option method=trap rshunt=1e9
-.tran 1p {length:.4g} 0 2p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata dco.txt v(dco_out)
-.endc
-.end
-"""
-
-
-def dco_frequency(env, folder, band, fine, length=2.5e-9):
-    ngspice(folder, "dco", dco_deck(env, band, fine, length))
-    wave = measure.read_wrdata(folder / "dco.txt", ["v(dco_out)"])
-    return measure.frequency(wave["time"], wave["v(dco_out)"], float(env["SIGNOFF_VDD"]) / 2, skip_s=0.8e-9)
-
-
-def dco_start(env, folder, band, fine, pol):
-    """First rising edge of the oscillator's output after en rises, for this clamp polarity."""
-    ngspice(folder, "dco", dco_deck(env, band, fine, 0.8e-9, pol))
-    wave = measure.read_wrdata(folder / "dco.txt", ["v(dco_out)"])
-    edges = measure.crossings(wave["time"], wave["v(dco_out)"], float(env["SIGNOFF_VDD"]) / 2, "rise")
-    edges = edges[edges > 50e-12]
-    if not len(edges):
-        raise BenchError(f"the oscillator did not start with pol = {pol}")
-    return edges[0]
-
-
-def band_fine(env, folder, band, target):
-    """(fine code, f at fine 0, f at fine 127) for the target in this band, the period taken as linear in the code."""
-    fast, slow = dco_frequency(env, folder, band, 0), dco_frequency(env, folder, band, 127)
-    return 127 * (1 / target - 1 / fast) / (1 / slow - 1 / fast), fast, slow
-
-
-def find_codes(env, folder, target):
-    """The first band, searched from LOOP_BAND, that holds the target, and the fine code there."""
-    band = int(os.environ.get("LOOP_BAND", PRESET_BAND_DEFAULT))
-    for _ in range(32):
-        fine, fast, slow = band_fine(env, folder, band, target)
-        if 0 <= fine <= 127:
-            break
-        band += -1 if fine < 0 else 1
-        if not 0 <= band <= 31:
-            raise BenchError(f"no band reaches {target / 1e9:.3f} GHz")
-    else:
-        raise BenchError(f"the band search for {target / 1e9:.3f} GHz did not settle")
-
-    middle = dco_frequency(env, folder, band, int(round(fine)))
-    step = (1 / slow - 1 / fast) / 127
-    fine = int(np.clip(round(round(fine) + (1 / target - 1 / middle) / step), 0, 127))
-    return band, fine, fast, slow
-
-
-# whole loop
-
-def wake_edge():
-    """R0: the reference rise after the second falling edge that follows reset."""
-    first_fall = int(np.ceil((RESET_RELEASE - REF_DELAY - T_REF / 2) / T_REF))
-    return REF_DELAY + (first_fall + 2) * T_REF
-
-
-def reference_source(vdd, length, ref_shift, rise=20e-12):
-    """The reference as a PWL, with every edge after R0 moved by ref_shift.
-
-    Moving the whole reference would move the wake with it, so the offset is a phase
-    step of the reference just after the wake edge.
+    Each shift starts a quarter period before the first edge it moves, so the edge ahead of
+    it keeps its time. This matches the model, which adds each shift on the falling edge
+    before its first rise.
     """
-    points, level, time = [(0.0, 0.0)], 0.0, REF_DELAY
-    while time < length:
-        shift = ref_shift if time > wake_edge() + T_REF / 4 else 0.0
-        points += [(time + shift, level), (time + shift + rise, vdd - level)]
-        level, time = vdd - level, time + T_REF / 2
-    words = [f"{t:.6g} {v:.4g}" for t, v in points]
+    return [(r0 + T_REF / 4, REF_OFFSET_PS * 1e-12),
+            (r0 + (step_cycle - 0.25) * T_REF, STEP_PS * 1e-12)]
+
+
+def reference_points(vdd, length, shifts):
+    points, level, nominal = [(0.0, 0.0)], 0.0, REF_DELAY
+    while nominal < length:
+        moved = nominal + sum(shift for start, shift in shifts if nominal > start)
+        points += [(moved, level), (moved + REF_RISE, vdd - level)]
+        level, nominal = vdd - level, nominal + T_REF / 2
+    return points
+
+
+def pwl(name, nodes, points):
+    words = [f"{t:.7g} {v:.4g}" for t, v in points]
     lines = [" ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
-    return "vref ref_source 0 pwl(" + "\n+ ".join(lines) + ")"
+    return f"{name} {nodes} pwl(" + "\n+ ".join(lines) + ")"
 
 
-def loop_deck(env, band, fine, pol, wake_m, ref_shift, length, save_codes):
-    vdd = float(env["SIGNOFF_VDD"])
-    din = (["lo" if (wake_m >> bit & 1) == 0 else "hi" for bit in range(3, -1, -1)]
-           + ["hi" if pol else "lo"]
-           + ["hi" if fine >> bit & 1 else "lo" for bit in range(6, -1, -1)]
-           + ["hi" if band >> bit & 1 else "lo" for bit in range(4, -1, -1)]
-           + ["hi" if N_DIV >> bit & 1 else "lo" for bit in range(4, -1, -1)]
-           + ["d_tcr", "d_early", "d_rst_n", "d_ref_clk"])
-    outputs = ["run_req", "s1", "s0", "p3", "p2", "p1", "p0", "pol", *reversed(BAND), *reversed(PROP), *reversed(FINE)]
-    digital = [f"d_{name}" for name in outputs]
-    saved = "v(ref_clk) v(fb) v(clk_out) v(early) v(run) i(vsupply) " + " ".join(f"v({name})" for name in PROP)
-    if save_codes:
-        saved += " " + " ".join(f"v({name})" for name in FINE)
+# deck
+
+def logic_inputs(scale, wake_m, pol, fine, band):
+    """The wrapper's input vector, most significant bit first."""
+    fields = [(scale, 8), (wake_m, 4), (pol, 1), (fine, 7), (band, 5), (N_DIV, 5)]
+    bits = []
+    for value, width in fields:
+        if not 0 <= value < 1 << width:
+            raise BenchError(f"preset {value} does not fit {width} bits")
+        bits += ["hi" if value >> bit & 1 else "lo" for bit in range(width - 1, -1, -1)]
+    return bits + ["d_tcr", "d_early", "d_rst_n", "d_ref_clk"]
+
+
+def loop_deck(env, presets, scale, length, shifts):
+    vdd = env["vdd"]
+    step = STEP_MAX_CORNER.get(env["corner"], STEP_MAX)
+    inputs = logic_inputs(scale, presets["m"], presets["pol"], presets["fine"], presets["band"])
+    digital = [f"d_{name}" for name in OUTPUTS]
+    drivers = "\n".join(f"adrive_{name} [d_{name}] [{name}] code_driver" for name in OUTPUTS)
+    saved = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)", "v(lock_flag)",
+             *(f"v({name})" for name in PROP + FINE)]
     fine_sum = " + ".join(f"v({name})" for name in FINE)
+    reset = [(0, vdd), (RESET_FALL, vdd), (RESET_FALL + 20e-12, 0), (RESET_RISE, 0), (RESET_RISE + 20e-12, vdd)]
     return f"""* havrik closed loop, N = {N_DIV}
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
+.include {env['header']}
+.include {env['netlist']}
 .include {TOP}
 vsupply vdda 0 {vdd}
 
 * reference through its source impedance
-{reference_source(vdd, length, ref_shift)}
+{pwl("vref", "ref_source 0", reference_points(vdd, length, shifts))}
 rref ref_source ref_in {{500*rfac}}
 cpin ref_in 0 {{20f*cfac}}
-vreset reset 0 pwl(0 {vdd} {RESET_START:.4g} {vdd} {RESET_START + 20e-12:.4g} 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 20e-12:.4g} {vdd})
+{pwl("vreset", "reset 0", reset)}
 
 * the IP
 xtop ref_in clk_out ref_clk fb early tcr run
@@ -191,6 +147,7 @@ xtop ref_in clk_out ref_clk fb early tcr run
 + {' '.join(FINE)}
 + {' '.join(PROP)} pol p0 p1 p2 p3 s0 s1 run_req vdda 0 havrik
 cserializer clk_out 0 30f
+cflag lock_flag 0 1f
 
 * logic in co-simulation
 ainputs [ref_clk reset early tcr] [d_ref_clk d_rst_n d_early d_tcr] input_bridge
@@ -199,147 +156,272 @@ atie_hi hi tie_hi
 .model tie_hi d_pullup
 atie_lo lo tie_lo
 .model tie_lo d_pulldown
-alogic [{' '.join(din)}]
+alogic [{' '.join(inputs)}]
 + [{' '.join(digital)}] logic
 .model logic d_cosim simulation="{COSIM}" delay=1p
-adrivers [{' '.join(digital)}]
-+ [{' '.join(outputs)}] code_drivers
-.model code_drivers dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=15p t_fall=15p
+
+* One bridge a line: a bridge computes all of its lines whenever one changes, and the
+* dither and proportional lines change every cycle.
+{drivers}
+.model code_driver dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=15p t_fall=15p
 
 * rshunt: 10 Gohm from every node to ground. Without it a node of the detector floats
 * at the first reference edge after the uic start and the step collapses.
 .option method=trap rshunt=1e10
-.save {saved}
+.save {' '.join(saved)}
 * uic: the dynamic nodes of the divider leave the operating point without a solution,
 * so the run starts from zero and settles for several ns before the wake.
-.tran 1p {length:.6g} 0 3p uic
+.tran 1p {length:.7g} 0 {step:g} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-{"let finecode = (" + fine_sum + ") / " + str(vdd) if save_codes else ""}
-let propcode = (v(prop0) / 2 + v(prop1) + 2 * v(prop2)) / {vdd}
-wrdata loop.txt v(ref_clk) v(fb) v(clk_out) v(early) v(run) i(vsupply) propcode {"finecode" if save_codes else ""}
+let finecode = ({fine_sum}) / {vdd}
+let propcode = (v(prop0) + 2 * v(prop1) + 4 * v(prop2)) / {vdd}
+wrdata loop.txt v(ref_clk) v(fb) v(clk_out) v(run) i(vsupply) v(lock_flag) propcode finecode
 .endc
 .end
 """
 
 
-def reference_edges(wave, vdd):
-    return measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
+# figures
+
+def average_power(time, current, vdd, start, stop):
+    """Mean supply power from start to stop, with i(vsupply) flowing into the source's + node."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    window = (time >= start) & (time <= stop)
+    if stop <= start or np.count_nonzero(window) < 2:
+        raise measure.WaveError("no samples in the power window")
+    return float(-vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def first_wake(env, folder, band, fine):
-    """(fb's first edge against R1, DCO period) from one wake with m = 0 and pol = 0.
+def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, power_w):
+    """Lock flag, jitter, model agreement and power from one run.
 
-    The period is measured in the loop deck itself, with its loads and time step, between
-    the wake and R1, where the codes are still the presets.
+    errors_ps and model_ps are fb minus reference at cycles 1, 2, ... after the wake, from
+    the transistors and the model. The lock window is the LOCK_CYCLES cycles before the step,
+    and clock_edges are clk_out's rises inside it. The model error is the largest difference
+    from the step on, in % of the step.
     """
-    length = wake_edge() + 1.25 * T_REF
-    ngspice(folder, "wake", loop_deck(env, band, fine, 0, 0, 0.0, length, False))
-    wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(run)", "v(clk_out)"])
-    vdd = float(env["SIGNOFF_VDD"])
-    run = wake(wave, vdd)
-    edges = reference_edges(wave, vdd)
-    after = edges[edges > run + T_REF / 2]
-    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    if not len(after) or not len(fb):
-        raise BenchError("no feedback edge after the wake")
-    running = (wave["time"] > run + 0.6e-9) & (wave["time"] < after[0] - 0.1e-9)
-    period = 1 / measure.frequency(wave["time"][running], wave["v(clk_out)"][running], vdd / 2)
-    return measure.phase_errors(after[:1], fb, T_REF)[0], period
+    errors = np.asarray(errors_ps, float)
+    model = np.asarray(model_ps, float)
+    if errors.ndim != 1 or model.ndim != 1 or not len(errors):
+        raise measure.WaveError("the phase records must be lists of numbers")
+    if len(model) != len(errors):
+        raise measure.WaveError(f"{len(errors)} transistor cycles against {len(model)} model cycles")
+    if not LOCK_CYCLES < step_cycle <= len(errors):
+        raise measure.WaveError(f"step cycle {step_cycle} leaves no lock window or no response")
+    if not np.all(np.isfinite(errors)):
+        raise measure.WaveError("a transistor cycle has no phase error")
+    after = slice(step_cycle - 1, len(errors))
+    if not np.all(np.isfinite(model[after])):
+        raise measure.WaveError("a model cycle after the step has no phase error")
+    if not (math.isfinite(power_w) and power_w > 0):
+        raise measure.WaveError(f"supply power {power_w!r} is not a power")
+
+    before = errors[:step_cycle - 1]
+    locked, largest, drift = measure.lock_test(before * 1e-12, LOCK_CYCLES, bound=LOCK_BOUND_PS * 1e-12)
+    difference = np.abs(errors[after] - model[after])
+    worst = int(np.argmax(difference))
+    figures = {
+        "locked": int(locked),
+        "lock_error_max_ps": largest * 1e12,
+        "lock_drift_ps": drift * 1e12,
+        "model_error_pct": float(100 * difference[worst] / STEP_PS),
+        "model_error_cycle": step_cycle + worst,
+        "power_analog_mw": power_w * 1e3,
+        "dj_pp_ps": None,
+    }
+    try:
+        figures["dj_pp_ps"] = measure.tie_peak_to_peak(clock_edges, clock_period) * 1e12
+    except measure.WaveError:
+        # an unlocked clock slips whole cycles, so its interval error means nothing
+        if locked:
+            raise
+    return figures
 
 
-def wake(wave, vdd):
-    """The rising edge of run after reset; the flop may start high in the first picoseconds."""
-    run = measure.crossings(wave["time"], wave["v(run)"], vdd / 2, "rise")
-    run = run[run > RESET_RELEASE]
-    if len(run) != 1:
-        raise BenchError(f"run rose {len(run)} times after reset")
-    return run[0]
+def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
+    """First cycle from which every error stays within bound (len + 1 if none)."""
+    inside = np.abs(np.asarray(errors_ps, float)) <= bound
+    return next((k + 1 for k in range(len(inside)) if inside[k:].all()), len(inside) + 1)
+
+
+# presets
+
+def wake_trim(first_errors):
+    """(m, pol) whose first phase error after the wake is smallest, from {(m, pol): ps}."""
+    if not first_errors:
+        raise BenchError("no wake trial to choose from")
+    for key, value in first_errors.items():
+        if not math.isfinite(value):
+            raise BenchError(f"wake trial m {key[0]}, pol {key[1]} has no first phase error")
+    return min(first_errors, key=lambda key: (abs(first_errors[key]), key))
+
+
+def period_error_ps(params, band, fine):
+    """Measured DCO period at the characterised code less the straight line between the band's ends."""
+    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
+    return params["first_period_ps"] - (fast + (slow - fast) * fine / 127)
+
+
+def find_presets(params, values, workdir):
+    """(presets, where they came from) for the transistor run.
+
+    The model's cold start gives the codes the logic's search and wake trim reach in the
+    model. The model takes the fine array as a straight line between the band's ends, and
+    the real curve bows away from it by up to 2 ps at ss (1 %), which the loop can't pull in
+    before the lock window. So the fine code is moved until the measured period at the
+    characterised code is 160 ps, and (m, pol) are tried again in the model's first cycle with
+    the first count's share of that bow added.
+    """
+    try:
+        found = runs.presets(params, N_DIV, workdir)
+        source = "the model's cold start ({band}/{fine}/{m}/{pol}), fine moved by the measured period".format(**found)
+    except (runs.ModelError, TypeError, ValueError) as error:
+        # printed with the presets, so a cold start that fails is seen in the log
+        source = f"the characterisation, fine moved by the measured period (cold start failed: {error})"
+    band, char_fine = int(values["band"]), int(values["fine"])
+    step = params["fine_step_ps"]
+    fine = int(np.clip(round(char_fine - (params["first_period_ps"] - TARGET_PERIOD_PS) / step), 0, 127))
+    bow = period_error_ps(params, band, char_fine)
+    first = {}
+    for pol in (0, 1):
+        # The divider is built for P = 6 to 8, so the first count stays at 18 or more.
+        for m in range(N_DIV - FIRST_MODULUS_MIN + 1):
+            model = runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir)[0]
+            first[m, pol] = model + (N_DIV - m) * bow
+    m, pol = wake_trim(first)
+    return {"band": band, "fine": fine, "m": m, "pol": pol, "residual_ps": first[m, pol]}, source
+
+
+# bench
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def say(started, text):
+    print(f"loop: {text} ({clock.monotonic() - started:.0f} s)", flush=True)
+
+
+def settings():
+    step_cycle = int(os.environ.get("LOOP_STEP_CYCLE", STEP_CYCLE))
+    cycles = int(os.environ.get("LOOP_CYCLES", CYCLES))
+    jobs = int(os.environ.get("LOOP_JOBS", 1))
+    if not LOCK_CYCLES < step_cycle < cycles:
+        raise BenchError(f"LOOP_STEP_CYCLE {step_cycle} must lie between {LOCK_CYCLES} and LOOP_CYCLES {cycles}")
+    return step_cycle, cycles, jobs
 
 
 def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    target = N_DIV * F_REF
+    started = clock.monotonic()
+    step_cycle, cycles, jobs = settings()
+    env = spice.environment(CELLS)
+    folder = Path(env["dir"])
+    corner = env["corner"]
+    vdd = env["vdd"]
+    record = RECORDS / corner
+    shutil.rmtree(record, ignore_errors=True)
+    record.mkdir(parents=True)
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM} is missing: run make cosim")
+    if not runs.MODEL.is_file():
+        raise BenchError(f"{runs.MODEL} is missing: run make model")
+    fall = wake_fall()
 
-    band, fine, fast, slow = find_codes(env, folder, target)
-    step = (1 / slow - 1 / fast) / 127
+    # block characterisation at this corner, as the model reads it
+    values = characterise.characterise(env, jobs)
+    params_path = folder / "loop_params.txt"
+    params_path.write_text(characterise.params_text(values, f"benches/loop.py at {corner}"))
+    params = runs.load(params_path)
+    scale = int(round(params["fine_step_ps"] / 0.002))
+    say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, scale {scale}")
 
-    # presets corrected by the period seen in the loop deck, then the wake timing
-    residual, period = first_wake(env, folder, band, fine)
-    moved = int(np.clip(round(fine - (period - 1 / target) / step), 0, 127)) - fine
-    fine += moved
-    period += moved * step
-    residual += N_DIV * moved * step
-    half_cycle = dco_start(env, folder, band, fine, 1) - dco_start(env, folder, band, fine, 0)
-    choices = [(abs(residual + pol * half_cycle - m * period), m, pol, residual + pol * half_cycle - m * period)
-               for pol in (0, 1) for m in range(0, 16)]
-    _, wake_m, pol, left = min(choices)
+    presets, source = find_presets(params, values, folder / "model")
+    say(started, "presets from {}: band {band}, fine {fine}, m {m}, pol {pol}, "
+                 "first error in the model {residual_ps:.1f} ps".format(source, **presets))
 
-    length = float(os.environ.get("LOOP_NS", 220)) * 1e-9
-    ngspice(folder, "loop", loop_deck(env, band, fine, pol, wake_m, REF_OFFSET, length, True))
+    r0 = wake_edge(fall)
+    shifts = reference_shifts(r0, step_cycle)
+    length = float(f"{r0 + (cycles + 0.6) * T_REF:.4g}")
+    deck = loop_deck(env, presets, scale, length, shifts)
+    run_started, cpu_started = clock.monotonic(), children_cpu()
+    spice.run(folder, "loop", deck)
+    run_seconds, run_cpu = clock.monotonic() - run_started, children_cpu() - cpu_started
     wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)",
-                                                     "propcode", "finecode"])
+                                                     "v(lock_flag)", "propcode", "finecode"])
     time = wave["time"]
-    run = wake(wave, vdd)
-    edges = reference_edges(wave, vdd)
-    edges = edges[(edges > run + T_REF / 2) & (edges < time[-1] - T_REF / 4)]
-    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
-    errors = measure.phase_errors(edges, feedback, T_REF)
-    locked, largest, drift = measure.lock_test(errors, LOCK_CYCLES)
+    if not spice.reached(time, length):
+        raise BenchError(f"the loop run stopped at {time[-1] * 1e9:.3f} ns of {length * 1e9:.3f}")
 
-    start, stop = edges[-LOCK_CYCLES], edges[-1]
+    rises = measure.crossings(time, wave["v(run)"], vdd / 2, "rise")
+    rises = rises[rises > RESET_RISE]
+    if len(rises) != 1 or abs(rises[0] - r0) > T_REF / 4:
+        raise BenchError(f"run rose {len(rises)} times after the release, not once near R0 at {r0 * 1e9:.2f} ns")
+    wake = rises[0]
+    edges = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    edges = edges[edges > wake + T_REF / 2][:cycles]
+    if len(edges) != cycles:
+        raise BenchError(f"{len(edges)} reference cycles after the wake; {cycles} are needed")
+    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    errors = measure.phase_errors(edges, feedback, T_REF) * 1e12
+    say(started, f"wake: run rose {(wake - r0) * 1e12:.1f} ps after R0, first error {errors[0]:.2f} ps, "
+                 f"settled from cycle {settled_cycle(errors[:step_cycle - 1])}")
+
+    start, stop = edges[step_cycle - 1 - LOCK_CYCLES], edges[step_cycle - 2]
     output = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
     output = output[(output >= start) & (output <= stop)]
-    window = (time >= start) & (time <= stop)
-    power = -vdd * np.trapezoid(wave["i(vsupply)"][window], time[window]) / (stop - start)
+    power = average_power(time, wave["i(vsupply)"], vdd, start, stop)
+    flag = measure.crossings(time, wave["v(lock_flag)"], vdd / 2, "rise")
+    flag_cycle = int(np.searchsorted(edges, flag[0])) if len(flag) else None
+    say(started, f"lock run: {len(edges)} cycles, {length * 1e9:.0f} ns in {run_seconds:.0f} s ({run_cpu:.0f} s CPU), "
+                 f"logic lock flag {'from cycle ' + str(flag_cycle) if flag_cycle else 'never raised'}")
 
-    # per-cycle record: codes sampled a quarter period after each falling edge
-    with open(folder / "lock_transient.csv", "w", newline="") as stream:
+    model = runs.step_response(params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"],
+                               REF_OFFSET_PS, STEP_PS, step_cycle, cycles, folder / "model")
+    say(started, f"step: {STEP_PS:g} ps reference step at cycle {step_cycle}, transistors "
+                 f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle")
+
+    figures = loop_figures(errors, model, step_cycle, output, T_REF / N_DIV, power)
+    say(started, f"comparison: largest difference at cycle {figures['model_error_cycle']}, "
+                 f"{figures['model_error_pct']:.1f} % of the step")
+
+    with open(record / "lock_transient.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["cycle", "time_ns", "phase_error_ps", "fine_code", "prop_code"])
-        for cycle, (edge, error) in enumerate(zip(edges, errors), 1):
+        table.writerow(["cycle", "time_ns", "phase_error_ps", "model_ps", "fine_code", "prop_code"])
+        for cycle, (edge, error, expected) in enumerate(zip(edges, errors, model), 1):
             sample = edge + 0.75 * T_REF
-            table.writerow([cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
+            table.writerow([cycle, f"{edge * 1e9:.4f}", f"{error:.3f}", f"{expected:.3f}",
                             f"{np.interp(sample, time, wave['finecode']):.2f}",
                             f"{np.interp(sample, time, wave['propcode']):.2f}"])
+    (record / "step_cycle").write_text(f"{step_cycle}\n")
+    shutil.copy(params_path, record / "params.txt")
 
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine}")
-    print(f"band_fast_ghz = {fast / 1e9:.4f}")
-    print(f"band_slow_ghz = {slow / 1e9:.4f}")
-    print(f"wake_m = {wake_m}")
-    print(f"wake_pol = {pol}")
-    print(f"wake_residual_ps = {left * 1e12:.2f}")
-    print(f"fine_moved = {moved}")
-    print(f"pol_shift_ps = {half_cycle * 1e12:.2f}")
-    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"cycles = {len(errors)}")
-    inside = np.abs(errors) <= 7.5e-12
-    settled = next((k for k in range(len(errors)) if inside[k:].all()), len(errors))
-    print(f"settled_cycle = {settled + 1}")
-    print(f"lock_error_max_ps = {largest * 1e12:.3f}")
-    print(f"lock_drift_ps = {drift * 1e12:.4f}")
-    print(f"locked = {int(locked)}")
-    print(f"power_analog_mw = {power * 1e3:.4f}")
-
-    # time interval error is defined in lock only: an unlocked clock slips whole cycles
-    try:
-        jitter = measure.tie_peak_to_peak(output, T_REF / N_DIV)
-    except measure.WaveError as error:
-        if locked:
-            raise
-        print(f"loop bench: no jitter figure, the loop is not locked ({error})", file=sys.stderr)
-        return
-    print(f"dj_pp_ps = {jitter * 1e12:.3f}")
+    print(f"preset_band = {presets['band']}")
+    print(f"preset_fine = {presets['fine']}")
+    print(f"wake_m = {presets['m']}")
+    print(f"wake_pol = {presets['pol']}")
+    print(f"scale = {scale}")
+    print(f"first_error_ps = {errors[0]:.2f}")
+    print(f"settled_cycle = {settled_cycle(errors[:step_cycle - 1])}")
+    print(f"lock_error_max_ps = {figures['lock_error_max_ps']:.3f}")
+    print(f"lock_drift_ps = {figures['lock_drift_ps']:.4f}")
+    print(f"locked = {figures['locked']}")
+    if figures["dj_pp_ps"] is not None:
+        print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
+    print(f"power_analog_mw = {figures['power_analog_mw']:.4f}")
+    print(f"model_error_pct = {figures['model_error_pct']:.2f}")
+    print(f"loop_run_s = {run_seconds:.0f}")
+    print(f"loop_run_cpu_s = {run_cpu:.0f}")
+    print(f"bench_s = {clock.monotonic() - started:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.WaveError) as error:
+    except (BenchError, spice.BenchError, characterise.BenchError, runs.ModelError, measure.WaveError,
+            OSError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,7 @@
 """Lock transient plot from the loop bench's per-cycle record."""
 
 import csv
+import math
 import sys
 
 import matplotlib
@@ -10,27 +11,43 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+def column(rows, name):
+    try:
+        values = [float(row[name]) for row in rows]
+    except (KeyError, TypeError, ValueError):
+        sys.exit(f"the record has no readable column {name}")
+    if not all(math.isfinite(value) for value in values):
+        sys.exit(f"column {name} holds a value that is not finite")
+    return values
+
+
 def main(source, target, run):
     with open(source) as stream:
         rows = list(csv.DictReader(stream))
     if not rows:
         sys.exit(f"{source} has no cycles")
-    cycle = [int(row["cycle"]) for row in rows]
+    cycle = column(rows, "cycle")
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=80)
-    axes[0].plot(cycle, [float(row["phase_error_ps"]) for row in rows], ".-", color="tab:red")
     axes[0].axhspan(-7.5, 7.5, color="0.9")
+    measured = column(rows, "phase_error_ps")
+    axes[0].plot(cycle, measured, ".-", color="tab:red", label="transistors")
+    axes[0].plot(cycle, column(rows, "model_ps"), "-", color="tab:blue", lw=1, label="model")
+    # the transistors set the scale, so a model that runs away leaves the plot
+    span = max(30.0, max(abs(value) for value in measured) * 1.2)
+    axes[0].set_ylim(-span, span)
     axes[0].set_ylabel("fb - ref (ps)")
-    axes[1].step(cycle, [float(row["fine_code"]) for row in rows], where="mid")
+    axes[0].legend(fontsize=7, loc="lower right")
+    axes[1].step(cycle, column(rows, "fine_code"), where="mid")
     axes[1].set_ylabel("fine code")
-    axes[2].step(cycle, [float(row["prop_code"]) for row in rows], where="mid", color="tab:green")
-    axes[2].set_ylabel("prop (units)")
+    axes[2].step(cycle, column(rows, "prop_code"), where="mid", color="tab:green")
+    axes[2].set_ylabel("prop (1/8 unit)")
     axes[2].set_xlabel("reference cycle after wake")
-    axes[0].set_title(f"Lock transient, N = 25 ({run})", fontsize=9)
+    axes[0].set_title(f"Lock transient, N = 25 ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit("usage: plot_lock.py RECORD.csv OUT.png 'run that made it'")
+        sys.exit("usage: plot_lock.py RECORD.csv OUT.png 'command that made it'")
     main(*sys.argv[1:])
