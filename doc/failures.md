@@ -167,6 +167,32 @@ ngspice restarts at a tenth of the spacing after each breakpoint, and marks 10 p
 failed with "timestep too small". The marks are now 5 ps apart, run 2.5 ns past each stop,
 and overlapping spans are merged.
 
+**Step collapse in the detector at ff.** The loop's wake run at ff stopped on "timestep
+too small" at the detector's clock node whenever fb moved during a decision. It stayed
+with the reference buffer replaced by a wire and with the code lines replayed from
+sources, so neither the buffer nor the bridges cause it. gmin, itl4, cshunt, xmu, gear and
+2 ps breakpoints around the edges had no effect. 0.45 fF on the sense nodes or a 2-fin
+input pair cured the abort but made the detector answer early at every phase, and a
+smaller tail, a weaker driver, no latch, no cross pair and swapped PMOS terminals either
+kept the abort or broke the decisions. The loop deck runs at ff with a 2 ps maximum step,
+which ran the 40-phase detector test on two grids and the full loop cleanly. The circuit
+cause is not mended, and the ff loop run takes about 45 to 56 minutes.
+
+**Presets off by the bow of the fine array.** The model took each band as a straight line
+between fine 0 and 127, and the transistors bow 0.55 ps (tt) to 1.9 ps (ss) away from it.
+At ss the straight-line code ran 1.9 ps slow and the phase ran away at 43 ps a cycle, and
+at tt the model's code was still 50 ps late when the boost ended. The loop bench then moved
+the fine code by the measured period at the characterised code, which locked from cycles
+9 (tt), 4 (ss) and 1 (ff). The model now carries the bow from the characterisation.
+
+**Loop bench cost (R14).** Side by side under the same load, the deck with the logic and
+its bridges cost 10 % more CPU per device-ns than the same deck with the code lines from
+sources (0.0130 against 0.0118 s at 45 ns), not twice. Timepoints were 6 % more and device
+evaluation about 78 % of the CPU. The rest of the old doubling was machine load (0.0070 s
+a device-ns at load 4 against 0.0130 at load 13) and the old bench's extra runs (band walk,
+calibration wake, two start runs), which are gone. One bridge a code line saves another
+2.6 %. The full 275 ns run takes 27.6 min at tt and about 27 min at ss.
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
