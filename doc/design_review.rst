@@ -179,6 +179,8 @@ Review of the first loop
      - The transistor loop took about 30 min a corner, twice the cost per device of
        the same blocks without the logic.
      - serious
-     - The overhead of the co-simulation was found and removed in the loop deck (see
-       the failure notes).
+     - Measured side by side, the logic and its bridges add 10 %, and the rest was
+       machine load and the old bench's extra preset runs, now removed. The full run
+       takes about 28 min at tt and ss. At ff the detector needs a 2 ps step and the run
+       takes 45 to 56 min, over the 30 minutes, so the two-run form stays open there.
      - The CI log's bench times (each bench prints its wall and CPU time).
