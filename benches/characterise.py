@@ -57,7 +57,7 @@ KEYS = (["corner", "vdd"]
         + ["fine_step_ps"] + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps"])
+           "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine"])
 MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures")
 
 FINE = [f"fine{k}" for k in range(FINE_UNITS)]
@@ -585,6 +585,7 @@ def characterise(env, jobs=1):
     values["tcr_delay_ps"] = float(np.mean([result["tcr_delay"] for result in starts])) * 1e12
     values["bbpd_offset_ps"] = offset * 1e12
     values["bbpd_tcq_ps"] = tcq * 1e12
+    values["preset_band"], values["preset_fine"] = band, fine
     values["notes"] = [
         f"preset near 6.25 GHz: band {band}, fine {fine}; restarts with N = {FIRST_MODULUS} at that code",
         "tap rises from run's rise to the edge that ends the first whole count: "
@@ -634,8 +635,6 @@ def main():
     print(f"characterise: corner {env['corner']}, transistors; file {path}", file=sys.stderr)
     print(f"char_fmax_ghz = {1e3 / values['dco_fast_ps.0']:.4f}")
     print(f"char_fmin_ghz = {1e3 / values['dco_slow_ps.31']:.4f}")
-    print(f"char_preset_band = {values['band']}")
-    print(f"char_preset_fine = {values['fine']}")
     print(f"char_preset_settled_ps = {values['settled_ps']:.4f}")
     for key in KEYS[2 + 2 * BANDS:]:
         print(f"char_{key.replace('.', '_')} = {values[key]:.5g}")

@@ -41,8 +41,6 @@ CYCLES = 60
 LOCK_CYCLES = 20
 LOCK_BOUND_PS = 7.5
 STEP_MAX = 3e-12
-FIRST_MODULUS_MIN = 18
-TARGET_PERIOD_PS = 160.0
 
 # At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
 # a decision, and the step collapses. No change of the detector cured it and kept its
@@ -249,50 +247,13 @@ def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
 
 # presets
 
-def wake_trim(first_errors):
-    """(m, pol) whose first phase error after the wake is smallest, from {(m, pol): ps}."""
-    if not first_errors:
-        raise BenchError("no wake trial to choose from")
-    for key, value in first_errors.items():
-        if not math.isfinite(value):
-            raise BenchError(f"wake trial m {key[0]}, pol {key[1]} has no first phase error")
-    return min(first_errors, key=lambda key: (abs(first_errors[key]), key))
-
-
-def period_error_ps(params, band, fine):
-    """Measured DCO period at the characterised code less the straight line between the band's ends."""
-    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
-    return params["first_period_ps"] - (fast + (slow - fast) * fine / 127)
-
-
-def find_presets(params, values, workdir):
-    """(presets, where they came from) for the transistor run.
-
-    The model's cold start gives the codes the logic's search and wake trim reach in the
-    model. The model takes the fine array as a straight line between the band's ends, and
-    the real curve bows away from it by up to 2 ps at ss (1 %), which the loop can't pull in
-    before the lock window. So the fine code is moved until the measured period at the
-    characterised code is 160 ps, and (m, pol) are tried again in the model's first cycle with
-    the first count's share of that bow added.
-    """
-    try:
-        found = runs.presets(params, N_DIV, workdir)
-        source = "the model's cold start ({band}/{fine}/{m}/{pol}), fine moved by the measured period".format(**found)
-    except (runs.ModelError, TypeError, ValueError) as error:
-        # printed with the presets, so a cold start that fails is seen in the log
-        source = f"the characterisation, fine moved by the measured period (cold start failed: {error})"
-    band, char_fine = int(values["band"]), int(values["fine"])
-    step = params["fine_step_ps"]
-    fine = int(np.clip(round(char_fine - (params["first_period_ps"] - TARGET_PERIOD_PS) / step), 0, 127))
-    bow = period_error_ps(params, band, char_fine)
-    first = {}
-    for pol in (0, 1):
-        # The divider is built for P = 6 to 8, so the first count stays at 18 or more.
-        for m in range(N_DIV - FIRST_MODULUS_MIN + 1):
-            model = runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir)[0]
-            first[m, pol] = model + (N_DIV - m) * bow
-    m, pol = wake_trim(first)
-    return {"band": band, "fine": fine, "m": m, "pol": pol, "residual_ps": first[m, pol]}, source
+def find_presets(params, workdir):
+    """Codes the logic's search and wake trim reach in the model's cold start, with the
+    model's first phase error after a wake at those codes."""
+    found = runs.presets(params, N_DIV, workdir)
+    first = runs.step_response(params, N_DIV, found["band"], found["fine"], found["m"], found["pol"],
+                               0.0, 0.0, 0, 1, workdir)[0]
+    return dict(found, residual_ps=first)
 
 
 # bench
@@ -339,9 +300,9 @@ def main():
     scale = int(round(params["fine_step_ps"] / 0.002))
     say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, scale {scale}")
 
-    presets, source = find_presets(params, values, folder / "model")
-    say(started, "presets from {}: band {band}, fine {fine}, m {m}, pol {pol}, "
-                 "first error in the model {residual_ps:.1f} ps".format(source, **presets))
+    presets = find_presets(params, folder / "model")
+    say(started, "presets from the model's cold start: band {band}, fine {fine}, m {m}, pol {pol}, "
+                 "first error in the model {residual_ps:.1f} ps".format(**presets))
 
     r0 = wake_edge(fall)
     shifts = reference_shifts(r0, step_cycle)

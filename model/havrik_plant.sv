@@ -29,6 +29,9 @@ module havrik_plant (
   real tcr_delay_ps;
   real bbpd_offset_ps;
   real bbpd_tcq_ps;
+  real preset_band;
+  real preset_fine;
+  real bow;
   int  extra_edges [0:1];
   bit  loaded = 1'b0;
 
@@ -44,7 +47,7 @@ module havrik_plant (
     bit [31:0] seen_fast, seen_slow;
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
-    bit [7:0] seen;
+    bit [9:0] seen;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
     seen_start = '0; seen_fb = '0; seen_tcr = '0; seen = '0;
@@ -84,6 +87,8 @@ module havrik_plant (
         else if (key == "tcr_delay_ps")    begin tcr_delay_ps = value;    seen[5] = 1'b1; end
         else if (key == "bbpd_offset_ps")  begin bbpd_offset_ps = value;  seen[6] = 1'b1; end
         else if (key == "bbpd_tcq_ps")     begin bbpd_tcq_ps = value;     seen[7] = 1'b1; end
+        else if (key == "preset_band")     begin preset_band = value;     seen[8] = 1'b1; end
+        else if (key == "preset_fine")     begin preset_fine = value;     seen[9] = 1'b1; end
       end
     end
     $fclose(file);
@@ -105,6 +110,23 @@ module havrik_plant (
       extra_edges[polarity] = from_fb - ($rtoi(first_modulus) - 1);
       $display("first_count_extra_edges.%0d = %0d", polarity, extra_edges[polarity]);
     end
+
+    // Bow of the fine array. The ring's period is not a straight line in the fine code,
+    // so we fit x * (1 - x) to first_period_ps at the preset code, as a fraction of the
+    // band's span, and scale it by the span in the other bands.
+    begin
+      int b;
+      real x, span;
+      b = $rtoi(preset_band);
+      x = preset_fine / 127.0;
+      if (b < 0 || b > 31 || preset_band != b || preset_fine < 1.0 || preset_fine > 126.0
+          || preset_fine != $rtoi(preset_fine))
+        $fatal(1, "%s: preset band %0g, fine %0g is not a code inside the fine array", path, preset_band, preset_fine);
+      span = slow_ps[b] - fast_ps[b];
+      if (span <= 0.0) $fatal(1, "%s: band %0d does not slow down with its fine code", path, b);
+      bow = (first_period_ps - fast_ps[b] - span * x) / (span * x * (1.0 - x));
+      $display("dco_bow = %.5f", bow);
+    end
     loaded = 1'b1;
   endtask
 
@@ -112,8 +134,9 @@ module havrik_plant (
   real period_ps;
 
   always @(band or fine or prop or period_scale or loaded) if (loaded && !$isunknown(band)) begin
-    real t;
-    t = fast_ps[band] + (slow_ps[band] - fast_ps[band]) * $countones(fine) / 127.0;
+    real t, x;
+    x = $countones(fine) / 127.0;
+    t = fast_ps[band] + (slow_ps[band] - fast_ps[band]) * x * (1.0 + bow * (1.0 - x));
     for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
     period_ps = t * period_scale;
   end

@@ -32,7 +32,7 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd"])
+           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine"])
 
 
 class ModelError(Exception):
@@ -74,6 +74,33 @@ def write_params(params, folder):
     lines = [f"corner = {params['corner']}"] + [f"{key} = {params[key]!r}" for key in KEYS]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# DCO curve
+
+def bow(params):
+    """Bow of the fine array as a fraction of the band's span, fitted to first_period_ps.
+
+    The period is fast + span * x * (1 + bow * (1 - x)) with x = fine / 127, so the term
+    is zero at both ends and meets the measured period at the preset code.
+    """
+    band, fine = params["preset_band"], params["preset_fine"]
+    if band != int(band) or not 0 <= band <= 31 or fine != int(fine) or not 1 <= fine <= 126:
+        raise ModelError(f"preset band {band}, fine {fine} is not a code inside the fine array")
+    fast, slow = params[f"dco_fast_ps.{int(band)}"], params[f"dco_slow_ps.{int(band)}"]
+    if slow <= fast:
+        raise ModelError(f"band {int(band)} does not slow down with its fine code")
+    x = fine / 127.0
+    return (params["first_period_ps"] - fast - (slow - fast) * x) / ((slow - fast) * x * (1.0 - x))
+
+
+def period_ps(params, band, fine, bow_fraction=None):
+    """Model DCO period at a band and fine code, prop off."""
+    if bow_fraction is None:
+        bow_fraction = bow(params)
+    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
+    x = fine / 127.0
+    return fast + (slow - fast) * x * (1.0 + bow_fraction * (1.0 - x))
 
 
 # One model run
@@ -241,18 +268,19 @@ def ideal_presets(params, n):
     """Band whose fine code for N * 250 MHz lies nearest mid-array, that code, and the
     (m, pol) whose first fb lands nearest the first reference edge after the wake."""
     target = 1e6 / REF_MHZ / n
+    fraction = bow(params)
     choices = []
     for band in range(32):
-        fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
-        if slow <= fast:
+        if params[f"dco_slow_ps.{band}"] <= params[f"dco_fast_ps.{band}"]:
             raise ModelError(f"band {band} does not slow down with its fine code")
-        fine = (target - fast) / (slow - fast) * 127.0
-        if 0.0 <= fine <= 127.0:
-            choices.append((abs(fine - 63.5), band, int(round(fine))))
+        periods = [period_ps(params, band, fine, fraction) for fine in range(128)]
+        if periods[0] <= target <= periods[-1]:
+            fine = min(range(128), key=lambda code: abs(periods[code] - target))
+            choices.append((abs(fine - 63.5), band, fine))
     if not choices:
         raise ModelError(f"no band reaches {target:.2f} ps")
     _, band, fine = min(choices)
-    period = params[f"dco_fast_ps.{band}"] + (params[f"dco_slow_ps.{band}"] - params[f"dco_fast_ps.{band}"]) * fine / 127
+    period = period_ps(params, band, fine, fraction)
     residuals = []
     for pol in (0, 1):
         extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
@@ -274,9 +302,9 @@ def preset_arguments(params, n):
 
 def presets(params, n, workdir, gains=None):
     figures = run_model(params, workdir, f"presets_n{n}",
-                        ["+mode=cold", f"+n={n}", f"+seed={COLD_SEED}", f"+noise_ps={NOISE_PS}",
-                         *gain_arguments(gains)])
-    lock_time_ns(figures, "coldstart_ns")
+                        ["+mode=cold", f"+n={n}", f"+seed={COLD_SEED}", f"+lock_cycles={COLD_CYCLES}",
+                         f"+noise_ps={NOISE_PS}", *gain_arguments(gains)])
+    lock_time_ns(figures, "coldstart_ns", COLD_CYCLES * 1e3 / REF_MHZ)
     return {"band": scalar(figures, "preset_band", int), "fine": scalar(figures, "preset_fine", int),
             "m": scalar(figures, "wake_m", int), "pol": scalar(figures, "wake_pol", int)}
 

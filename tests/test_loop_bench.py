@@ -169,27 +169,3 @@ def test_logic_inputs_order():
     assert bits[30:] == ["d_tcr", "d_early", "d_rst_n", "d_ref_clk"]
     with pytest.raises(loop.BenchError):
         loop.logic_inputs(scale=256, wake_m=0, pol=0, fine=0, band=0)
-
-
-def test_wake_trim_picks_the_smallest_residual():
-    trials = {(0, 0): -68.0, (1, 0): -228.0, (0, 1): -148.0, (2, 1): 12.0, (3, 0): 30.0}
-    assert loop.wake_trim(trials) == (2, 1)
-    trials[3, 0] = -11.0
-    assert loop.wake_trim(trials) == (3, 0)
-    assert loop.wake_trim({(5, 1): 20.0, (4, 0): -20.0}) == (4, 0)
-
-
-@pytest.mark.parametrize("trials", [{}, {(0, 0): float("nan"), (1, 0): 5.0}])
-def test_wake_trim_without_trials_fails(trials):
-    with pytest.raises(loop.BenchError):
-        loop.wake_trim(trials)
-
-
-def test_period_error_against_the_straight_line():
-    params = {"dco_fast_ps.3": 150.0, "dco_slow_ps.3": 170.0, "first_period_ps": 161.0}
-    assert loop.period_error_ps(params, 3, 63.5) == pytest.approx(1.0)
-    assert loop.period_error_ps(params, 3, 127) == pytest.approx(-9.0)
-    params["first_period_ps"] = 149.0
-    assert loop.period_error_ps(params, 3, 0) == pytest.approx(-1.0)
-    with pytest.raises(KeyError):
-        loop.period_error_ps(params, 4, 0)

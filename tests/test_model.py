@@ -77,6 +77,55 @@ def test_missing_key_fails_in_the_model(model, tmp_path):
     assert "phase" not in figures
 
 
+# Bow of the fine array
+
+def first_fb(model, path, fine):
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+band=6", f"+fine={fine}", "+m=0",
+                                  "+pol=0", "+cycles=1", "+noise_ps=0")
+    assert status == 0, output
+    return value(figures, "first_fb_ps"), value(figures, "dco_bow")
+
+
+@pytest.mark.parametrize("shift", [1.0, -1.0])
+def test_bow_in_the_model(model, tmp_path, shift):
+    # A straight line through band 6 of the example, then first_period_ps moved off it at
+    # the preset code: the first count of about 26 edges moves by 26 times the shift there,
+    # and not at all at either end of the array.
+    params = runs.load(EXAMPLE)
+    band, fine = 6, 35
+    line = params[f"dco_fast_ps.{band}"] + (params[f"dco_slow_ps.{band}"] - params[f"dco_fast_ps.{band}"]) * fine / 127
+    straight = runs.write_params(dict(params, preset_band=band, preset_fine=fine, first_period_ps=line),
+                                 tmp_path / "straight")
+    bowed = dict(params, preset_band=band, preset_fine=fine, first_period_ps=line + shift)
+    bent = runs.write_params(bowed, tmp_path / "bent")
+    base, zero = first_fb(model, straight, fine)
+    moved, fraction = first_fb(model, bent, fine)
+    assert zero == pytest.approx(0.0, abs=1e-5)
+    assert fraction == pytest.approx(runs.bow(bowed), abs=1e-5)
+    edges = round((base - params["start_ps.0"] - params["div_delay_ps"]) / line)
+    assert 20 <= edges <= 30
+    assert moved - base == pytest.approx(edges * shift, abs=0.01)
+    for end in (0, 127):
+        assert first_fb(model, bent, end)[0] == pytest.approx(first_fb(model, straight, end)[0], abs=0.01)
+
+
+@pytest.mark.parametrize("key", ["preset_band", "preset_fine"])
+def test_missing_preset_key_fails_in_the_model(model, tmp_path, key):
+    path = tmp_path / "params.txt"
+    path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines() if not line.startswith(key)))
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+    assert status != 0
+    assert "missing keys" in output
+    assert "phase" not in figures
+
+
+def test_preset_code_off_the_array_fails_in_the_model(model, tmp_path):
+    params = dict(runs.load(EXAMPLE), preset_fine=127)
+    status, figures, output = run(model, runs.write_params(params, tmp_path), "+mode=step", "+n=25", "+cycles=3")
+    assert status != 0
+    assert "not a code inside the fine array" in output
+
+
 def test_missing_file_fails_in_the_model(model, tmp_path):
     status, _, output = run(model, tmp_path / "none.txt", "+mode=step", "+n=25", "+cycles=3")
     assert status != 0

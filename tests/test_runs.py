@@ -53,6 +53,63 @@ def test_written_file_reads_back(tmp_path):
     assert runs.load(runs.write_params(params, tmp_path)) == params
 
 
+# Bow of the fine array
+
+def bowed(first_period=142.0, band=3, fine=63):
+    params = {f"dco_fast_ps.{k}": 100.0 + 10.0 * k for k in range(32)}
+    params.update({f"dco_slow_ps.{k}": 120.0 + 10.0 * k for k in range(32)})
+    params.update(first_period_ps=first_period, preset_band=band, preset_fine=fine)
+    return params
+
+
+def test_bow_known_answer():
+    # band 3 runs 130 to 150 ps, so near mid-array x (1 - x) is close to 1/4 of the 20 ps span
+    line = 130.0 + 20.0 * 63 / 127
+    params = bowed(first_period=line + 1.0)
+    assert runs.bow(params) == pytest.approx(0.2, rel=1e-3)
+    assert runs.period_ps(params, 3, 63) == pytest.approx(line + 1.0)
+    assert runs.period_ps(params, 7, 63) == pytest.approx(line + 40.0 + 1.0)
+    params = bowed(first_period=line - 1.0)
+    assert runs.bow(params) == pytest.approx(-0.2, rel=1e-3)
+    assert runs.period_ps(params, 3, 63) == pytest.approx(line - 1.0)
+
+
+def test_bow_fits_the_preset_code():
+    params = bowed(first_period=136.0, fine=31)
+    assert runs.period_ps(params, 3, 31) == pytest.approx(136.0)
+    assert runs.period_ps(params, 3, 96) > 130.0 + 20.0 * 96 / 127
+
+
+@pytest.mark.parametrize("band", [0, 3, 31])
+def test_bow_is_zero_at_both_ends(band):
+    params = bowed(first_period=142.0)
+    assert runs.period_ps(params, band, 0) == pytest.approx(params[f"dco_fast_ps.{band}"])
+    assert runs.period_ps(params, band, 127) == pytest.approx(params[f"dco_slow_ps.{band}"])
+
+
+def test_bow_at_typical():
+    params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
+    assert runs.period_ps(params, 6, 95) == pytest.approx(params["first_period_ps"])
+    assert runs.period_ps(params, 6, 95) - (150.19130 + 13.09104 * 95 / 127) == pytest.approx(0.615, abs=0.001)
+
+
+@pytest.mark.parametrize("change", [{"preset_fine": 0}, {"preset_fine": 127}, {"preset_fine": 40.5},
+                                    {"preset_band": 32}, {"preset_band": -1}])
+def test_bow_refuses_a_code_off_the_array(change):
+    with pytest.raises(runs.ModelError, match="preset"):
+        runs.bow(dict(bowed(), **change))
+
+
+@pytest.mark.parametrize("key", ["preset_band", "preset_fine"])
+def test_missing_preset_key_fails(tmp_path, key):
+    with pytest.raises(runs.ModelError, match=key):
+        runs.load(edited(tmp_path, lambda lines: [line for line in lines if not line.startswith(key)]))
+    params = bowed()
+    del params[key]
+    with pytest.raises(KeyError):
+        runs.bow(params)
+
+
 # Model output
 
 def test_parse_output():
@@ -288,8 +345,7 @@ def test_bench_groups_cover_every_case_once():
 
 def first_fb_error(params, n, codes):
     band, fine, m, pol = codes["band"], codes["fine"], codes["m"], codes["pol"]
-    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
-    period = fast + (slow - fast) * fine / 127
+    period = runs.period_ps(params, band, fine)
     extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
                   / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
     return params[f"start_ps.{pol}"] + (n + 1 - m - 1 + extra) * period + params["div_delay_ps"] - 4000.0, period
@@ -297,7 +353,8 @@ def first_fb_error(params, n, codes):
 
 def test_presets_at_typical():
     params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
-    assert runs.ideal_presets(params, 25) == {"band": 6, "fine": 95, "m": 0, "pol": 1}
+    codes = runs.ideal_presets(params, 25)
+    assert runs.period_ps(params, codes["band"], codes["fine"]) == pytest.approx(160.0, abs=params["fine_step_ps"])
     for n in runs.N_VALUES:
         error, period = first_fb_error(params, n, runs.ideal_presets(params, n))
         assert abs(error) <= period / 4
