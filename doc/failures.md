@@ -83,8 +83,19 @@ the first tcr comes on DCO edge N - 1 and the first period is exactly N.
 **DCO fast after a long standby at ss.** After 1 us of standby at 105 C the first periods
 run 160.9, 162.4 ... 167.2 ps against 167.65 ps after 12 ns, so the first tcr comes about
 27 ps early and the restart spread at ss is 27.7 ps (limit 10). The divider's own part is
-under 0.1 ps. The charge on the floating bottom plates of the off switches leaks in
-standby, as in the creep after enable above.
+under 0.1 ps. Probing a DCO-only deck at ss (band 1, fine 64, pol 0) showed the cause.
+The bottom plate of an off unit on a node that stops high sits at its running high level
+(0.45 V for fine units, 0.64 V for band units) and leaks toward vss in standby, reaching
+0.21 and 0.30 V after 1 us. The off switch conducts only weakly below vss, so the plates
+take far longer than 20 cycles to recover. Two mends were tried in a copy of the DCO. An
+NMOS from each plate to vss in standby made both standby times equal (0.02 ps at edge 20)
+but left a 2 % creep after every restart. A PMOS across each switched capacitor, gated by
+en_d so that it shorts the capacitor while the DCO is stopped (one fin, four on the band
+bits), restarts every plate at its running level: the restart spread at ss fell to
+0.13 ps and the creep after enable went away, at a cost of 1.1 % in period (fmax 6.84 GHz
+and least overlap 26.5 % at ss, fmin 4.59 GHz at ff). It is not in the DCO yet, because
+the ss operating point of one short deck warned of a singular matrix, and the DCO bench at
+ss and the restart bench at tt were not completed with it.
 
 ## Retime and detector
 
