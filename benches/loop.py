@@ -247,13 +247,33 @@ def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
 
 # presets
 
+WAKE_TRIALS = 8
+
+
+def nearest_wake(first_errors):
+    """(m, pol) whose first phase error after the wake is smallest, from {(m, pol): ps}."""
+    if not first_errors:
+        raise BenchError("no wake setting to choose from")
+    for key, value in first_errors.items():
+        if not math.isfinite(value):
+            raise BenchError(f"wake setting m {key[0]}, pol {key[1]} has no first phase error")
+    return min(first_errors, key=lambda key: (abs(first_errors[key]), key))
+
+
 def find_presets(params, workdir):
-    """Codes the logic's search and wake trim reach in the model's cold start, with the
-    model's first phase error after a wake at those codes."""
+    """Band and fine code that the logic's search reaches in the model's cold start, and the
+    (m, pol) whose first phase error in the model is smallest at that code.
+
+    The logic's wake trim still orders pol the way the DCO started before its clamp and the
+    prescaler's gate changed, so its (m, pol) can be half a DCO period off. The model holds
+    the characterised start of each pol, so the wake setting is taken from it.
+    """
     found = runs.presets(params, N_DIV, workdir)
-    first = runs.step_response(params, N_DIV, found["band"], found["fine"], found["m"], found["pol"],
-                               0.0, 0.0, 0, 1, workdir)[0]
-    return dict(found, residual_ps=first)
+    first = {(m, pol): runs.step_response(params, N_DIV, found["band"], found["fine"], m, pol,
+                                          0.0, 0.0, 0, 1, workdir)[0]
+             for m in range(WAKE_TRIALS) for pol in (0, 1)}
+    m, pol = nearest_wake(first)
+    return dict(found, m=m, pol=pol, trim_m=found["m"], trim_pol=found["pol"], residual_ps=first[m, pol])
 
 
 # bench
@@ -301,8 +321,9 @@ def main():
     say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, scale {scale}")
 
     presets = find_presets(params, folder / "model")
-    say(started, "presets from the model's cold start: band {band}, fine {fine}, m {m}, pol {pol}, "
-                 "first error in the model {residual_ps:.1f} ps".format(**presets))
+    say(started, "presets from the model's cold start: band {band}, fine {fine} (its wake trim: m {trim_m}, "
+                 "pol {trim_pol}); wake m {m}, pol {pol}, first error in the model {residual_ps:.1f} ps"
+                 .format(**presets))
 
     r0 = wake_edge(fall)
     shifts = reference_shifts(r0, step_cycle)

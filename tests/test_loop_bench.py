@@ -169,3 +169,22 @@ def test_logic_inputs_order():
     assert bits[30:] == ["d_tcr", "d_early", "d_rst_n", "d_ref_clk"]
     with pytest.raises(loop.BenchError):
         loop.logic_inputs(scale=256, wake_m=0, pol=0, fine=0, band=0)
+
+
+# wake setting
+
+def test_nearest_wake_picks_the_smallest_error_either_side():
+    assert loop.nearest_wake({(0, 0): 111.0, (0, 1): 31.0, (1, 0): -49.0}) == (0, 1)
+    assert loop.nearest_wake({(0, 0): -31.0, (0, 1): 111.0, (1, 0): 49.0}) == (0, 0)
+
+
+def test_nearest_wake_in_both_orders():
+    first = {(2, 1): -12.5, (3, 0): 40.0}
+    assert loop.nearest_wake(first) == (2, 1)
+    assert loop.nearest_wake(dict(reversed(list(first.items())))) == (2, 1)
+
+
+@pytest.mark.parametrize("first", [{}, {(0, 0): float("nan")}, {(0, 0): 5.0, (1, 1): float("inf")}])
+def test_nearest_wake_refuses_missing_or_garbled_errors(first):
+    with pytest.raises(loop.BenchError):
+        loop.nearest_wake(first)

@@ -274,6 +274,15 @@ counter now counts down instead of clearing.
 wakes, whose longest runs reached 13 and 14, so relock took up to 304 ns. The limit is 16
 (lock_sum 12, lol_sum 24), set from about 1,400 locked windows of the model's relock runs.
 
+**Wake trim steps pol the wrong way.** The trim was written for a DCO whose pol = 1 start
+comes half a period later than pol = 0, as the first loop measured before R11. With the
+prescaler's new clock gate the tap parks low at pol = 1 and its first rise comes earlier
+(104 ps against 184 ps after run at tt), so the trim's half-cycle steps run in the wrong
+order and can stop a whole half period off. In the CI run the model's cold start left
+first errors of 111 ps (tt, m 0, pol 0) and 158 ps (ss) for the transistor loop to remove,
+against -5.4 ps at ff. Not mended yet: the trim must order its settings by the
+characterised start times.
+
 ## Model
 
 **Every assertion failed at first.** `$isunknown` over a wide concatenation of the
