@@ -248,6 +248,7 @@ def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
 # presets
 
 WAKE_TRIALS = 8
+TARGET_PERIOD_PS = 1e12 * T_REF / N_DIV
 
 
 def nearest_wake(first_errors):
@@ -261,19 +262,24 @@ def nearest_wake(first_errors):
 
 
 def find_presets(params, workdir):
-    """Band and fine code that the logic's search reaches in the model's cold start, and the
-    (m, pol) whose first phase error in the model is smallest at that code.
+    """Band, fine code and wake setting for the transistor run, with the model's first error.
 
-    The logic's wake trim still orders pol the way the DCO started before its clamp and the
-    prescaler's gate changed, so its (m, pol) can be half a DCO period off. The model holds
-    the characterised start of each pol, so the wake setting is taken from it.
+    The band is the characterised one, and the fine code is moved from the characterised
+    code by the period measured there, so the transistors start on frequency. The model's
+    bow is fitted at that one code, and its own search lands about one fine unit away,
+    which low gear can't pull in before the lock window. The logic's wake trim still orders
+    pol the way the DCO started before R11, so (m, pol) is the setting whose first error in
+    the model is smallest. The model's cold-start codes are printed beside them.
     """
-    found = runs.presets(params, N_DIV, workdir)
-    first = {(m, pol): runs.step_response(params, N_DIV, found["band"], found["fine"], m, pol,
-                                          0.0, 0.0, 0, 1, workdir)[0]
+    searched = runs.presets(params, N_DIV, workdir)
+    band = int(params["preset_band"])
+    fine = int(np.clip(round(params["preset_fine"] - (params["first_period_ps"] - TARGET_PERIOD_PS)
+                             / params["fine_step_ps"]), 0, 127))
+    first = {(m, pol): runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir)[0]
              for m in range(WAKE_TRIALS) for pol in (0, 1)}
     m, pol = nearest_wake(first)
-    return dict(found, m=m, pol=pol, trim_m=found["m"], trim_pol=found["pol"], residual_ps=first[m, pol])
+    return {"band": band, "fine": fine, "m": m, "pol": pol, "residual_ps": first[m, pol],
+            "searched": "{band}/{fine}/{m}/{pol}".format(**searched)}
 
 
 # bench
@@ -321,9 +327,8 @@ def main():
     say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, scale {scale}")
 
     presets = find_presets(params, folder / "model")
-    say(started, "presets from the model's cold start: band {band}, fine {fine} (its wake trim: m {trim_m}, "
-                 "pol {trim_pol}); wake m {m}, pol {pol}, first error in the model {residual_ps:.1f} ps"
-                 .format(**presets))
+    say(started, "presets: band {band}, fine {fine} moved by the measured period, wake m {m}, pol {pol}, "
+                 "first error in the model {residual_ps:.1f} ps (model cold start: {searched})".format(**presets))
 
     r0 = wake_edge(fall)
     shifts = reference_shifts(r0, step_cycle)

@@ -283,6 +283,14 @@ first errors of 111 ps (tt, m 0, pol 0) and 158 ps (ss) for the transistor loop 
 against -5.4 ps at ff. Not mended yet: the trim must order its settings by the
 characterised start times.
 
+**Model presets one unit off.** The CI run of 3eba216 took the loop's presets from the
+model's cold start (6/88 at tt, 0/91 at ss, with the bow fitted at one code and, at ss,
+carried to another band). On transistors that code was about one fine unit off, and low
+gear's KI can't pull in a unit before the lock window, so the loop drifted 1.3 ps a cycle
+at tt and 6.6 ps a cycle at ss and did not lock. The loop bench again moves the
+characterised fine code by the period measured there and takes (m, pol) from the model's
+smallest first error, which are the codes of this session's locked runs at every corner.
+
 ## Model
 
 **Every assertion failed at first.** `$isunknown` over a wide concatenation of the
