@@ -111,8 +111,8 @@ the spread to 0.13 ps in a trial copy, but it is not in the DCO yet (see
 `doc/failures.md`).
 
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
-`doc/lock_transient_ff.png` (loop bench runs of this session before the last preset change,
-transistors, with the model's trace), and the tuning curves in `doc/tuning_curves.png`
+`doc/lock_transient_ff.png` (the loop bench runs of this session named above, transistors,
+with the model's trace of that time), and the tuning curves in `doc/tuning_curves.png`
 (dco bench at tt, transistors).
 
 ## Commands
