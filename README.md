@@ -73,7 +73,7 @@ comes from one `.ci/run` on a clean clone of commit 3eba216, whose bench logs
 | closed loop locked at N = 25 (every edge of 20 cycles before the step within 7.5 ps, drift under 0.2 ps a cycle) | yes, 2.29 ps | yes, 2.27 ps | yes, 2.09 ps | locked | loop bench runs of this session, transistors (see below) |
 | deterministic jitter in lock, TIE pk-pk of clk_out | 3.29 ps | 5.47 ps | 3.40 ps | at most 15 ps | the same runs |
 | analog supply power in lock at 6.25 GHz | 1.17 mW | 0.73 mW | 1.89 mW | 20 mW with the logic | the same runs |
-| model against transistors, 20 ps reference step | 500 % | 1685 % | | at most 20 % | loop bench, CI run of 3eba216 (not met) |
+| model against transistors, 20 ps reference step | 12.3 % | 2679 % (not met) | | at most 20 % | loop bench, single runs of 71e99f2 |
 | highest frequency, band 0 at fine 0 | 9.40 GHz | 6.99 GHz | 11.81 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.73 GHz | 1.59 GHz | 4.60 GHz | at most 5.0 GHz | dco bench, transistors |
 | least overlap of adjacent bands | 30.7 % | 27.5 % | 31.9 % | at least 25 % | dco bench, transistors |
