@@ -169,47 +169,81 @@ module havrik_logic (
     logic [4:0] cal_band;
     logic [6:0] cal_fine;
     logic [7:0] scale [4];
-    logic [5:0] last_count;
     logic       restart;
 
-    // Sequencer state, driven from the next-state logic below
+    // Sequencer registers, with q the present and d the next value
+    typedef struct packed {
+        state_t                   state;
+        logic [5:0]               timer;
+        logic                     run_req;
+        logic [4:0]               band;
+        logic [INTEGRAL_BITS-1:0] integral;
+        logic [2:0]               kp_applied;
+        logic [2:0]               prop;
+        logic                     pol;
+        logic [5:0]               divider;
+        logic                     lock;
+        logic                     lol;
+        logic                     cal_fail;
+        logic                     cal_pending;
+        logic                     held_high;
+        boost_t                   boost;
+        logic [5:0]               boost_count;
+        logic [2:0]               slew_shift;
+        logic                     acquire;
+        logic                     retry_left;
+        logic                     have_decision;
+        logic                     last_decision;
+        logic                     window_on;
+        logic [4:0]               window_count;
+        logic signed [6:0]        window_sum;
+        logic [5:0]               run_length;
+        logic                     run_fail;
+        logic [5:0]               window_tcr;
+        logic [5:0]               clamp_count;
+        logic [2:0]               search_bit;
+        logic [6:0]               search_code;
+        logic                     tie_sign;
+        logic [5:0]               last_count;
+        logic [3:0]               trim_m;
+        logic                     trim_pol;
+        logic                     trim_sign;
+        logic [4:0]               trim_cycles;
+        logic                     trim_first;
+        logic                     trim_prev_sign;
+        logic [4:0]               trim_prev_cycles;
+        logic [3:0]               trim_prev_m;
+        logic                     trim_prev_pol;
+        logic [3:0]               trim_trials;
+    } sequencer_t;
+
+    sequencer_t q;
+    sequencer_t d;
+
+    // Named copies of three fields, which the model and its tests reach through the hierarchy
     state_t                   state;
-    logic [5:0]               timer;
     logic [INTEGRAL_BITS-1:0] integral;
-    logic [FRACTION_BITS-1:0] dither;
     logic [2:0]               kp_applied;
-    logic                     cal_pending;
-    logic                     held_high;
-    boost_t                   boost;
-    logic [5:0]               boost_count;
-    logic [2:0]               slew_shift;
-    logic                     acquire;
-    logic                     retry_left;
-    logic                     have_decision;
-    logic                     last_decision;
-    logic                     window_on;
-    logic [4:0]               window_count;
-    logic signed [6:0]        window_sum;
-    logic [5:0]               run_length;
-    logic                     run_fail;
-    logic [5:0]               window_tcr;
-    logic [5:0]               clamp_count;
-    logic [2:0]               search_bit;
-    logic [6:0]               search_code;
-    logic                     tie_sign;
-    logic [3:0]               trim_m;
-    logic                     trim_pol;
-    logic                     trim_sign;
-    logic [4:0]               trim_cycles;
-    logic                     trim_first;
-    logic                     trim_prev_sign;
-    logic [4:0]               trim_prev_cycles;
-    logic [3:0]               trim_prev_m;
-    logic                     trim_prev_pol;
-    logic [3:0]               trim_trials;
-    logic                     trim_done;
-    logic [3:0]               trim_done_m;
-    logic                     trim_done_pol;
+
+    assign state      = q.state;
+    assign integral   = q.integral;
+    assign kp_applied = q.kp_applied;
+
+    assign run_req  = q.run_req;
+    assign band     = q.band;
+    assign prop     = q.prop;
+    assign pol      = q.pol;
+    assign {p, s}   = q.divider;
+    assign lock     = q.lock;
+    assign lol      = q.lol;
+    assign cal_fail = q.cal_fail;
+
+    logic [FRACTION_BITS-1:0] dither;
+
+    // Wake trim result, written to WAKE
+    logic       trim_done;
+    logic [3:0] trim_done_m;
+    logic       trim_done_pol;
 
     // Register port
 
@@ -277,7 +311,7 @@ module havrik_logic (
 
     logic high_gear;
 
-    assign high_gear = (state == TRACK_LO) ? 1'b0 : (state == TRACK_HI) ? 1'b1 : held_high;
+    assign high_gear = (state == TRACK_LO) ? 1'b0 : (state == TRACK_HI) ? 1'b1 : q.held_high;
 
     always_comb begin
         reg_rdata = '0;
@@ -289,7 +323,7 @@ module havrik_logic (
             ADDR_LOCK:    reg_rdata = {1'b0, run_limit, lol_sum, lock_sum};
             ADDR_WAKE:    reg_rdata = {11'd0, wake_pol, wake_m};
             ADDR_STATUS:  reg_rdata = {3'd0, band, high_gear, cal_fail, lol, lock, state};
-            ADDR_COUNT:   reg_rdata = {10'd0, last_count};
+            ADDR_COUNT:   reg_rdata = {10'd0, q.last_count};
             ADDR_CAL:     reg_rdata = {4'd0, integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
             ADDR_SCALE_A: reg_rdata = {scale[1], scale[0]};
             ADDR_SCALE_B: reg_rdata = {scale[3], scale[2]};
@@ -366,51 +400,9 @@ module havrik_logic (
             count_before <= count_now;
     end
 
-    // Next state
-    state_t                   state_next;
-    logic [5:0]               timer_next;
-    logic                     run_next;
-    logic [4:0]               band_next;
-    logic [INTEGRAL_BITS-1:0] integral_next;
-    logic                     dither_on;
-    logic                     slew_on;
-    logic [2:0]               kp_next;
-    logic [2:0]               prop_next;
-    logic                     pol_next;
-    logic [5:0]               divider_next;
-    logic                     lock_next;
-    logic                     lol_next;
-    logic                     cal_fail_next;
-    logic                     cal_pending_next;
-    logic                     held_high_next;
-    boost_t                   boost_next;
-    logic [5:0]               boost_count_next;
-    logic [2:0]               slew_shift_next;
-    logic                     acquire_next;
-    logic                     retry_left_next;
-    logic                     have_decision_next;
-    logic                     last_decision_next;
-    logic                     window_on_next;
-    logic [4:0]               window_count_next;
-    logic signed [6:0]        window_sum_next;
-    logic [5:0]               run_length_next;
-    logic                     run_fail_next;
-    logic [5:0]               window_tcr_next;
-    logic [5:0]               clamp_count_next;
-    logic [2:0]               search_bit_next;
-    logic [6:0]               search_code_next;
-    logic                     tie_sign_next;
-    logic [5:0]               last_count_next;
-    logic [3:0]               trim_m_next;
-    logic                     trim_pol_next;
-    logic                     trim_sign_next;
-    logic [4:0]               trim_cycles_next;
-    logic                     trim_first_next;
-    logic                     trim_prev_sign_next;
-    logic [4:0]               trim_prev_cycles_next;
-    logic [3:0]               trim_prev_m_next;
-    logic                     trim_prev_pol_next;
-    logic [3:0]               trim_trials_next;
+    // Dither and wake slew of the next fine code
+    logic dither_on;
+    logic slew_on;
 
     // Filter step, shared by tracking and the trim trials
     logic        tracking;
@@ -422,19 +414,19 @@ module havrik_logic (
     assign tracking = state == TRACK_HI || state == TRACK_LO;
 
     always_comb begin
-        if (state == WAKETRIM || (boost == BOOST_FULL && slew_shift == '0))
+        if (state == WAKETRIM || (q.boost == BOOST_FULL && q.slew_shift == '0))
             kp_target = 3'(KP_FULL);
-        else if (boost == BOOST_HIGH || state == TRACK_HI)
+        else if (q.boost == BOOST_HIGH || state == TRACK_HI)
             kp_target = kp_hi_code;
         else
             kp_target = kp_lo_code;
 
         // The trim trials and the boost up to the first sign change hold I, because the
         // slew would otherwise wind I up and overshoot after the sign change.
-        if (state == WAKETRIM || (boost == BOOST_FULL && slew_shift == '0))
+        if (state == WAKETRIM || (q.boost == BOOST_FULL && q.slew_shift == '0))
             ki_now = '0;
         else
-            ki_now = (state == TRACK_HI || boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
+            ki_now = (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
 
         // Move I by (KP_old - KP_new)/2 on every KP change, so the mean load I + KP/2
         // and with it the mean frequency does not step.
@@ -454,10 +446,10 @@ module havrik_logic (
     logic        trial_fast;
     logic        sign_change;
 
-    assign decision_edge = timer >= 6'd2;
-    assign window_close  = timer == 6'(window_w) + 6'd1;
-    assign trial_fast    = count_now > 6'(window_w) || (count_now == 6'(window_w) && tie_sign);
-    assign sign_change   = have_decision && early != last_decision;
+    assign decision_edge = q.timer >= 6'd2;
+    assign window_close  = q.timer == 6'(window_w) + 6'd1;
+    assign trial_fast    = count_now > 6'(window_w) || (count_now == 6'(window_w) && q.tie_sign);
+    assign sign_change   = q.have_decision && early != q.last_decision;
 
     always_comb begin
         int  released_sum;
@@ -472,55 +464,15 @@ module havrik_logic (
         logic step_down;
         logic can_step;
 
-        state_next            = state;
-        timer_next            = (timer == '1) ? timer : timer + 6'd1;
-        run_next              = run_req;
-        band_next             = band;
-        integral_next         = integral;
-        dither_on             = 1'b0;
-        slew_on               = 1'b0;
-        kp_next               = kp_applied;
-        prop_next             = prop;
-        pol_next              = pol;
-        divider_next          = {p, s};
-        lock_next             = lock;
-        lol_next              = lol;
-        cal_fail_next         = cal_fail;
-        cal_pending_next      = cal_pending;
-        held_high_next        = held_high;
-        boost_next            = boost;
-        boost_count_next      = boost_count;
-        slew_shift_next       = slew_shift;
-        acquire_next          = acquire;
-        retry_left_next       = retry_left;
-        have_decision_next    = have_decision;
-        last_decision_next    = last_decision;
-        window_on_next        = window_on;
-        window_count_next     = window_count;
-        window_sum_next       = window_sum;
-        run_length_next       = run_length;
-        run_fail_next         = run_fail;
-        window_tcr_next       = window_tcr;
-        clamp_count_next      = clamp_count;
-        search_bit_next       = search_bit;
-        search_code_next      = search_code;
-        tie_sign_next         = tie_sign;
-        last_count_next       = last_count;
-        trim_m_next           = trim_m;
-        trim_pol_next         = trim_pol;
-        trim_sign_next        = trim_sign;
-        trim_cycles_next      = trim_cycles;
-        trim_first_next       = trim_first;
-        trim_prev_sign_next   = trim_prev_sign;
-        trim_prev_cycles_next = trim_prev_cycles;
-        trim_prev_m_next      = trim_prev_m;
-        trim_prev_pol_next    = trim_prev_pol;
-        trim_trials_next      = trim_trials;
-        trim_done             = 1'b0;
-        trim_done_m           = trim_m;
-        trim_done_pol         = trim_pol;
+        d             = q;
+        d.timer       = (q.timer == '1) ? q.timer : q.timer + 6'd1;
+        dither_on     = 1'b0;
+        slew_on       = 1'b0;
+        trim_done     = 1'b0;
+        trim_done_m   = q.trim_m;
+        trim_done_pol = q.trim_pol;
 
-        window_total = int'(window_sum) + (early ? 1 : -1);
+        window_total = int'(q.window_sum) + (early ? 1 : -1);
         released_sum = int'(integral) + int'(kp_applied) * KP_TO_INTEGRAL;
         window_pass  = 1'b0;
         window_lol   = 1'b0;
@@ -533,288 +485,284 @@ module havrik_logic (
         can_step     = 1'b0;
 
         // Count of a search window, two edges after it closes
-        if ((state == BAND || state == FINE) && timer == 6'(window_w) + 6'd3)
-            last_count_next = count_now;
+        if ((state == BAND || state == FINE) && q.timer == 6'(window_w) + 6'd3)
+            d.last_count = count_now;
 
         case (state)
             RESET: begin
-                if (enable && int'(timer) >= RESET_HOLD - 1)
-                    state_next = START;
+                if (enable && int'(q.timer) >= RESET_HOLD - 1)
+                    d.state = START;
             end
 
             START: begin
-                cal_fail_next = 1'b0;
+                d.cal_fail = 1'b0;
                 if (skip_search) begin
-                    band_next     = cal_band;
-                    integral_next = {cal_fine, FRACTION_BITS'(0)};
+                    d.band     = cal_band;
+                    d.integral = {cal_fine, FRACTION_BITS'(0)};
                     if (skip_trim) begin
-                        state_next       = TRACK_HI;
-                        run_next         = 1'b1;
-                        timer_next       = 6'd1;
-                        boost_next       = BOOST_FULL;
-                        cal_pending_next = 1'b0;
+                        d.state       = TRACK_HI;
+                        d.run_req     = 1'b1;
+                        d.timer       = 6'd1;
+                        d.boost       = BOOST_FULL;
+                        d.cal_pending = 1'b0;
                     end else begin
-                        state_next  = WAKETRIM;
-                        timer_next  = '0;
-                        trim_first_next  = 1'b1;
-                        trim_trials_next = '0;
-                        trim_m_next      = wake_m;
-                        trim_pol_next    = wake_pol;
+                        d.state       = WAKETRIM;
+                        d.timer       = '0;
+                        d.trim_first  = 1'b1;
+                        d.trim_trials = '0;
+                        d.trim_m      = wake_m;
+                        d.trim_pol    = wake_pol;
                     end
                 end else begin
-                    state_next       = BAND;
-                    timer_next       = '0;
-                    search_bit_next  = 3'd4;
-                    search_code_next = '0;
-                    band_next        = 5'b10000;
-                    integral_next    = {7'd64, FRACTION_BITS'(0)};
+                    d.state       = BAND;
+                    d.timer       = '0;
+                    d.search_bit  = 3'd4;
+                    d.search_code = '0;
+                    d.band        = 5'b10000;
+                    d.integral    = {7'd64, FRACTION_BITS'(0)};
                 end
             end
 
             BAND, FINE: begin
-                if (timer == '0)
-                    run_next = 1'b1;
-                if (timer == 6'd1)
-                    divider_next = split(n_div);
+                if (q.timer == '0)
+                    d.run_req = 1'b1;
+                if (q.timer == 6'd1)
+                    d.divider = split(n_div);
                 if (window_close)
-                    tie_sign_next = early;
+                    d.tie_sign = early;
 
-                if (timer == 6'(window_w) + 6'd3) begin
+                if (q.timer == 6'(window_w) + 6'd3) begin
                     // Trial decided: keep the bit when the DCO is still fast
-                    run_next   = 1'b0;
-                    timer_next = '0;
-                    divider_next = first_split(n_div, wake_m);
+                    d.run_req = 1'b0;
+                    d.timer   = '0;
+                    d.divider = first_split(n_div, wake_m);
                     if (trial_fast)
-                        search_code_next = search_code | (7'd1 << search_bit);
+                        d.search_code = q.search_code | (7'd1 << q.search_bit);
 
-                    if (search_bit != '0) begin
-                        search_bit_next = search_bit - 3'd1;
+                    if (q.search_bit != '0) begin
+                        d.search_bit = q.search_bit - 3'd1;
                         if (state == BAND)
-                            band_next = 5'(search_code_next) | (5'd1 << (search_bit - 3'd1));
+                            d.band = 5'(d.search_code) | (5'd1 << (q.search_bit - 3'd1));
                         else
-                            integral_next = {search_code_next | (7'd1 << (search_bit - 3'd1)), FRACTION_BITS'(0)};
+                            d.integral = {d.search_code | (7'd1 << (q.search_bit - 3'd1)), FRACTION_BITS'(0)};
                     end else if (state == BAND) begin
-                        state_next       = FINE;
-                        band_next        = 5'(search_code_next);
-                        search_bit_next  = 3'd6;
-                        search_code_next = '0;
-                        integral_next    = {7'd64, FRACTION_BITS'(0)};
-                    end else if (search_code_next == '1 || search_code_next == '0) begin
+                        d.state       = FINE;
+                        d.band        = 5'(d.search_code);
+                        d.search_bit  = 3'd6;
+                        d.search_code = '0;
+                        d.integral    = {7'd64, FRACTION_BITS'(0)};
+                    end else if (d.search_code == '1 || d.search_code == '0) begin
                         // Every trial fast or every one slow: the fine range misses, so we
                         // step the band toward that end, as I at a clamp would in tracking
-                        at_top = search_code_next == '1;
+                        at_top = d.search_code == '1;
                         if ((at_top && band == 5'd31) || (!at_top && band == 5'd0)) begin
-                            state_next    = CAL_FAIL;
-                            cal_fail_next = 1'b1;
+                            d.state    = CAL_FAIL;
+                            d.cal_fail = 1'b1;
                         end else begin
-                            band_next        = at_top ? band + 5'd1 : band - 5'd1;
-                            search_bit_next  = 3'd6;
-                            search_code_next = '0;
-                            integral_next    = {7'd64, FRACTION_BITS'(0)};
+                            d.band        = at_top ? band + 5'd1 : band - 5'd1;
+                            d.search_bit  = 3'd6;
+                            d.search_code = '0;
+                            d.integral    = {7'd64, FRACTION_BITS'(0)};
                         end
                     end else begin
                         // Target lies between the code and the next one up
-                        integral_next = {search_code_next, 8'h80};
+                        d.integral = {d.search_code, 8'h80};
                         if (skip_trim) begin
-                            state_next       = TRACK_HI;
-                            boost_next       = BOOST_FULL;
-                            cal_pending_next = 1'b0;
+                            d.state       = TRACK_HI;
+                            d.boost       = BOOST_FULL;
+                            d.cal_pending = 1'b0;
                         end else begin
-                            state_next       = WAKETRIM;
-                            trim_first_next  = 1'b1;
-                            trim_trials_next = '0;
-                            trim_m_next      = wake_m;
-                            trim_pol_next    = wake_pol;
+                            d.state       = WAKETRIM;
+                            d.trim_first  = 1'b1;
+                            d.trim_trials = '0;
+                            d.trim_m      = wake_m;
+                            d.trim_pol    = wake_pol;
                         end
                     end
                 end
             end
 
             WAKETRIM: begin
-                if (timer == '0) begin
-                    run_next     = 1'b1;
+                if (q.timer == '0) begin
+                    d.run_req = 1'b1;
                 end
-                if (timer == 6'd1)
-                    divider_next = split(n_div);
+                if (q.timer == 6'd1)
+                    d.divider = split(n_div);
 
                 if (decision_edge) begin
-                    integral_next = filter_integral;
-                    dither_on     = 1'b1;
-                    slew_on       = 1'b1;
-                    kp_next       = kp_target;
-                    prop_next     = early ? kp_target : 3'd0;
-                    have_decision_next = 1'b1;
-                    last_decision_next = early;
-                    if (!have_decision) begin
-                        trim_sign_next   = early;
-                        trim_cycles_next = '0;
-                    end else if (sign_change || int'(trim_cycles) >= TRIM_LIMIT - 1) begin
+                    d.integral      = filter_integral;
+                    dither_on       = 1'b1;
+                    slew_on         = 1'b1;
+                    d.kp_applied    = kp_target;
+                    d.prop          = early ? kp_target : 3'd0;
+                    d.have_decision = 1'b1;
+                    d.last_decision = early;
+                    if (!q.have_decision) begin
+                        d.trim_sign   = early;
+                        d.trim_cycles = '0;
+                    end else if (sign_change || int'(q.trim_cycles) >= TRIM_LIMIT - 1) begin
                         trial_over = 1'b1;
                     end else begin
-                        trim_cycles_next = trim_cycles + 5'd1;
+                        d.trim_cycles = q.trim_cycles + 5'd1;
                     end
                 end
 
                 if (trial_over) begin
                     // Undo the proportional load's offset on I, stop and pick the next setting
-                    integral_next = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
-                                                                  : INTEGRAL_BITS'(released_sum);
-                    dither_on     = 1'b0;
-                    slew_on       = 1'b0;
-                    kp_next       = '0;
-                    prop_next     = '0;
-                    run_next      = 1'b0;
-                    timer_next    = '0;
-                    have_decision_next = 1'b0;
-                    trim_trials_next   = trim_trials + 4'd1;
+                    d.integral = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
+                                                               : INTEGRAL_BITS'(released_sum);
+                    dither_on       = 1'b0;
+                    slew_on         = 1'b0;
+                    d.kp_applied    = '0;
+                    d.prop          = '0;
+                    d.run_req       = 1'b0;
+                    d.timer         = '0;
+                    d.have_decision = 1'b0;
+                    d.trim_trials   = q.trim_trials + 4'd1;
 
-                    // early: fb came first, so the next setting wakes fb half a DCO cycle later
-                    step_down = trim_sign;
-                    can_step  = step_down ? (trim_m != '0 || !trim_pol) : (trim_m != '1 || trim_pol);
+                    // The first fb comes earlier along 2m + pol, since pol = 1 starts the ring
+                    // about half a DCO cycle sooner. Early (fb came first) steps one setting down.
+                    step_down = q.trim_sign;
+                    can_step  = step_down ? {q.trim_m, q.trim_pol} != '0 : {q.trim_m, q.trim_pol} != '1;
 
-                    if (!trim_first && trim_sign != trim_prev_sign) begin
+                    if (!q.trim_first && q.trim_sign != q.trim_prev_sign) begin
                         // The zero lies between this setting and the last: keep the one
                         // whose decisions changed sign sooner.
-                        keep_current = trim_cycles <= trim_prev_cycles;
+                        keep_current = q.trim_cycles <= q.trim_prev_cycles;
                         trim_done     = 1'b1;
-                        trim_done_m   = keep_current ? trim_m : trim_prev_m;
-                        trim_done_pol = keep_current ? trim_pol : trim_prev_pol;
-                    end else if (!can_step || int'(trim_trials) >= TRIM_TRIALS - 1) begin
+                        trim_done_m   = keep_current ? q.trim_m : q.trim_prev_m;
+                        trim_done_pol = keep_current ? q.trim_pol : q.trim_prev_pol;
+                    end else if (!can_step || int'(q.trim_trials) >= TRIM_TRIALS - 1) begin
                         trim_done = 1'b1;
                     end else begin
-                        trim_first_next       = 1'b0;
-                        trim_prev_sign_next   = trim_sign;
-                        trim_prev_cycles_next = trim_cycles;
-                        trim_prev_m_next      = trim_m;
-                        trim_prev_pol_next    = trim_pol;
-                        if (step_down) begin
-                            trim_pol_next = !trim_pol;
-                            trim_m_next   = trim_pol ? trim_m - 4'd1 : trim_m;
-                        end else begin
-                            trim_pol_next = !trim_pol;
-                            trim_m_next   = trim_pol ? trim_m : trim_m + 4'd1;
-                        end
+                        d.trim_first       = 1'b0;
+                        d.trim_prev_sign   = q.trim_sign;
+                        d.trim_prev_cycles = q.trim_cycles;
+                        d.trim_prev_m      = q.trim_m;
+                        d.trim_prev_pol    = q.trim_pol;
+                        {d.trim_m, d.trim_pol} = step_down ? {q.trim_m, q.trim_pol} - 5'd1
+                                                           : {q.trim_m, q.trim_pol} + 5'd1;
                     end
 
                     if (trim_done) begin
-                        state_next       = TRACK_HI;
-                        boost_next       = BOOST_FULL;
-                        cal_pending_next = 1'b0;
-                        divider_next     = first_split(n_div, trim_done_m);
-                        pol_next         = trim_done_pol;
+                        d.state       = TRACK_HI;
+                        d.boost       = BOOST_FULL;
+                        d.cal_pending = 1'b0;
+                        d.divider     = first_split(n_div, trim_done_m);
+                        d.pol         = trim_done_pol;
                     end else begin
-                        divider_next = first_split(n_div, trim_m_next);
-                        pol_next     = trim_pol_next;
+                        d.divider = first_split(n_div, d.trim_m);
+                        d.pol     = d.trim_pol;
                     end
                 end
             end
 
             TRACK_HI, TRACK_LO: begin
-                if (timer == '0)
-                    run_next = 1'b1;
-                if (timer == 6'd1)
-                    divider_next = split(n_div);
+                if (q.timer == '0)
+                    d.run_req = 1'b1;
+                if (q.timer == 6'd1)
+                    d.divider = split(n_div);
 
                 if (decision_edge) begin
-                    integral_next = filter_integral;
-                    dither_on     = 1'b1;
-                    kp_next       = kp_target;
-                    prop_next     = early ? kp_target : 3'd0;
-                    have_decision_next = 1'b1;
-                    last_decision_next = early;
+                    d.integral      = filter_integral;
+                    dither_on       = 1'b1;
+                    d.kp_applied    = kp_target;
+                    d.prop          = early ? kp_target : 3'd0;
+                    d.have_decision = 1'b1;
+                    d.last_decision = early;
 
                     // Wake boost
                     // The slew halves at every sign change and ends below half a unit, so
                     // the overshoot of a large residual is pulled in at a few ps a cycle
                     // instead of by KP alone. A frequency error beyond the slew would never
                     // change the sign, so the boost also ends after BOOST_CYCLES.
-                    if (boost == BOOST_FULL && ((sign_change && (slew >> slew_shift) == '0)
-                                                || int'(boost_count) >= BOOST_CYCLES - 1)) begin
-                        boost_next       = BOOST_HIGH;
-                        boost_count_next = '0;
-                    end else if (boost == BOOST_FULL) begin
-                        slew_on          = 1'b1;
-                        boost_count_next = boost_count + 6'd1;
+                    if (q.boost == BOOST_FULL && ((sign_change && (slew >> q.slew_shift) == '0)
+                                                  || int'(q.boost_count) >= BOOST_CYCLES - 1)) begin
+                        d.boost       = BOOST_HIGH;
+                        d.boost_count = '0;
+                    end else if (q.boost == BOOST_FULL) begin
+                        slew_on       = 1'b1;
+                        d.boost_count = q.boost_count + 6'd1;
                         if (sign_change)
-                            slew_shift_next = slew_shift + 3'd1;
-                    end else if (boost == BOOST_HIGH) begin
-                        boost_count_next = boost_count + 6'd1;
-                        if (int'(boost_count) >= BOOST_CYCLES - 1)
-                            boost_next = BOOST_OFF;
+                            d.slew_shift = q.slew_shift + 3'd1;
+                    end else if (q.boost == BOOST_HIGH) begin
+                        d.boost_count = q.boost_count + 6'd1;
+                        if (int'(q.boost_count) >= BOOST_CYCLES - 1)
+                            d.boost = BOOST_OFF;
                     end
 
                     // Lock window, from the first sign change on. The synchronised tcr count
                     // reads zero for the first three edges after run, so a window opened on
                     // the second decision would count one edge short and fail, and we
                     // open it from the third decision on.
-                    if (window_on || (sign_change && timer >= 6'd4)) begin
-                        window_on_next = 1'b1;
-                        if (!window_on || window_count == '0) begin
-                            window_sum_next = early ? 7'sd1 : -7'sd1;
-                            run_length_next = 6'd1;
-                            run_fail_next   = 1'b0;
-                            window_tcr_next = count_before;
+                    if (q.window_on || (sign_change && q.timer >= 6'd4)) begin
+                        d.window_on = 1'b1;
+                        if (!q.window_on || q.window_count == '0) begin
+                            d.window_sum = early ? 7'sd1 : -7'sd1;
+                            d.run_length = 6'd1;
+                            d.run_fail   = 1'b0;
+                            d.window_tcr = count_before;
                         end else begin
-                            window_sum_next = 7'(window_total);
-                            run_length_next = (early == last_decision) ? run_length + 6'd1 : 6'd1;
-                            if (run_length_next > 6'(run_limit))
-                                run_fail_next = 1'b1;
+                            d.window_sum = 7'(window_total);
+                            d.run_length = (early == q.last_decision) ? q.run_length + 6'd1 : 6'd1;
+                            if (d.run_length > 6'(run_limit))
+                                d.run_fail = 1'b1;
                         end
-                        window_count_next = window_on ? window_count + 5'd1 : 5'd1;
+                        d.window_count = q.window_on ? q.window_count + 5'd1 : 5'd1;
 
-                        if (window_on && int'(window_count) == WINDOW - 1) begin
+                        if (q.window_on && int'(q.window_count) == WINDOW - 1) begin
                             window_pass = (window_total <= int'(lock_sum) && -window_total <= int'(lock_sum))
-                                          && !run_fail_next && count_now - window_tcr == 6'(WINDOW);
-                            window_lol  = window_total > int'(lol_sum) || -window_total > int'(lol_sum);
-                            window_count_next = '0;
-                            window_end        = 1'b1;
+                                          && !d.run_fail && count_now - q.window_tcr == 6'(WINDOW);
+                            window_lol     = window_total > int'(lol_sum) || -window_total > int'(lol_sum);
+                            d.window_count = '0;
+                            window_end     = 1'b1;
                         end
                     end
 
                     // The first window after a start or wake closes early on an overlong run
                     // and reopens at the next sign change. A wake that overshoots by a few
                     // noisy decisions then costs the rest of the run, not a whole window.
-                    if (window_on && run_length_next > 6'(run_limit) && retry_left && !lock) begin
-                        window_on_next    = 1'b0;
-                        window_count_next = '0;
-                        retry_left_next   = 1'b0;
-                        window_pass       = 1'b0;
-                        window_lol        = 1'b0;
-                        window_end        = 1'b0;
+                    if (q.window_on && d.run_length > 6'(run_limit) && q.retry_left && !lock) begin
+                        d.window_on    = 1'b0;
+                        d.window_count = '0;
+                        d.retry_left   = 1'b0;
+                        window_pass    = 1'b0;
+                        window_lol     = 1'b0;
+                        window_end     = 1'b0;
                     end
 
                     // Acquisition after a noisy window: the slew acts as a large proportional
                     // path while I integrates at high gear's KI, and halves after each quiet
                     // window. KP alone is a fraction of a unit, so a frequency error of a few
                     // units would otherwise ring for a thousand cycles.
-                    if (acquire)
+                    if (q.acquire)
                         slew_on = 1'b1;
-                    if (window_end && acquire && window_total <= int'(lock_sum) && -window_total <= int'(lock_sum)) begin
-                        if ((slew >> slew_shift) == '0)
-                            acquire_next = 1'b0;
+                    if (window_end && q.acquire && window_total <= int'(lock_sum) && -window_total <= int'(lock_sum)) begin
+                        if ((slew >> q.slew_shift) == '0)
+                            d.acquire = 1'b0;
                         else
-                            slew_shift_next = slew_shift + 3'd1;
+                            d.slew_shift = q.slew_shift + 3'd1;
                     end
-                    if (window_lol && !acquire) begin
-                        acquire_next    = 1'b1;
-                        slew_shift_next = '0;
-                        boost_next      = BOOST_OFF;
+                    if (window_lol && !q.acquire) begin
+                        d.acquire    = 1'b1;
+                        d.slew_shift = '0;
+                        d.boost      = BOOST_OFF;
                     end
 
                     // High gear lasts until a window passes, one window after a clean
                     // capture. Shifting after any single window let a large frequency
                     // error ring between the gears, with low gear's KI too slow to pull it.
-                    if (window_end && window_pass && !acquire && state == TRACK_HI)
-                        state_next = TRACK_LO;
+                    if (window_end && window_pass && !q.acquire && state == TRACK_HI)
+                        d.state = TRACK_LO;
                     if (window_pass && state == TRACK_LO) begin
-                        lock_next = 1'b1;
-                        lol_next  = 1'b0;
+                        d.lock = 1'b1;
+                        d.lol  = 1'b0;
                     end
                     if (window_lol && state == TRACK_LO) begin
                         // Keep band and I; a few noisy windows are no reason to search again
-                        state_next = TRACK_HI;
-                        lock_next  = 1'b0;
-                        lol_next   = 1'b1;
+                        d.state = TRACK_HI;
+                        d.lock  = 1'b0;
+                        d.lol   = 1'b1;
                     end
 
                     // Band step after CLAMP_CYCLES at one clamp, net of the cycles away
@@ -824,30 +772,30 @@ module havrik_logic (
                     // end of the fine range is held by the prop path with I leaving the clamp
                     // for one KI step now and then, and that must still step the band.
                     if (at_top || at_bottom)
-                        clamp_count_next = clamp_count + 6'd1;
-                    else if (clamp_count != '0)
-                        clamp_count_next = clamp_count - 6'd1;
+                        d.clamp_count = q.clamp_count + 6'd1;
+                    else if (q.clamp_count != '0)
+                        d.clamp_count = q.clamp_count - 6'd1;
 
-                    if (int'(clamp_count_next) >= CLAMP_CYCLES) begin
-                        clamp_count_next = '0;
-                        lock_next        = 1'b0;
+                    if (int'(d.clamp_count) >= CLAMP_CYCLES) begin
+                        d.clamp_count = '0;
+                        d.lock        = 1'b0;
                         if ((at_top && band == 5'd31) || (at_bottom && band == 5'd0)) begin
-                            state_next    = CAL_FAIL;
-                            cal_fail_next = 1'b1;
+                            d.state    = CAL_FAIL;
+                            d.cal_fail = 1'b1;
                         end else begin
-                            band_next        = at_top ? band + 5'd1 : band - 5'd1;
-                            state_next       = FINE;
-                            timer_next       = '0;
-                            run_next         = 1'b0;
-                            search_bit_next  = 3'd6;
-                            search_code_next = '0;
-                            integral_next    = {7'd64, FRACTION_BITS'(0)};
-                            kp_next          = '0;
-                            prop_next        = '0;
-                            dither_on        = 1'b0;
-                            slew_on          = 1'b0;
-                            divider_next     = first_split(n_div, wake_m);
-                            pol_next         = wake_pol;
+                            d.band        = at_top ? band + 5'd1 : band - 5'd1;
+                            d.state       = FINE;
+                            d.timer       = '0;
+                            d.run_req     = 1'b0;
+                            d.search_bit  = 3'd6;
+                            d.search_code = '0;
+                            d.integral    = {7'd64, FRACTION_BITS'(0)};
+                            d.kp_applied  = '0;
+                            d.prop        = '0;
+                            dither_on     = 1'b0;
+                            slew_on       = 1'b0;
+                            d.divider     = first_split(n_div, wake_m);
+                            d.pol         = wake_pol;
                         end
                     end
                 end
@@ -855,17 +803,17 @@ module havrik_logic (
 
             STANDBY: begin
                 if (!standby) begin
-                    if (cal_pending)
-                        state_next = START;
+                    if (q.cal_pending)
+                        d.state = START;
                     else begin
                         // Wake with the held gear behind the boost
-                        if (held_high)
-                            state_next = TRACK_HI;
+                        if (q.held_high)
+                            d.state = TRACK_HI;
                         else
-                            state_next = TRACK_LO;
-                        run_next   = 1'b1;
-                        timer_next = 6'd1;
-                        boost_next = BOOST_FULL;
+                            d.state = TRACK_LO;
+                        d.run_req = 1'b1;
+                        d.timer   = 6'd1;
+                        d.boost   = BOOST_FULL;
                     end
                 end
             end
@@ -875,53 +823,53 @@ module havrik_logic (
 
         // Standby, restart and enable, in rising priority
         if (standby && state != STANDBY && state != CAL_FAIL) begin
-            state_next = STANDBY;
+            d.state = STANDBY;
             if (tracking)
-                held_high_next = state == TRACK_HI;
+                d.held_high = state == TRACK_HI;
         end
         if (restart) begin
-            cal_pending_next = 1'b1;
-            cal_fail_next    = 1'b0;
+            d.cal_pending = 1'b1;
+            d.cal_fail    = 1'b0;
             if (standby)
-                state_next = STANDBY;
+                d.state = STANDBY;
             else
-                state_next = START;
+                d.state = START;
         end
         if (!enable) begin
-            cal_pending_next = 1'b1;
-            state_next       = RESET;
+            d.cal_pending = 1'b1;
+            d.state       = RESET;
         end
 
         // Stopped states park the divider with the wake offset and release KP through the rule
-        if (state_next == RESET || state_next == START || state_next == STANDBY || state_next == CAL_FAIL) begin
-            run_next     = 1'b0;
-            timer_next   = (state_next == state) ? timer_next : '0;
-            divider_next = first_split(n_div, wake_m);
-            pol_next     = wake_pol;
-            lock_next    = 1'b0;
-            prop_next    = '0;
-            dither_on    = 1'b0;
-            slew_on      = 1'b0;
-            if (kp_applied != '0 && state_next != state) begin
-                integral_next = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
-                                                              : INTEGRAL_BITS'(released_sum);
+        if (d.state == RESET || d.state == START || d.state == STANDBY || d.state == CAL_FAIL) begin
+            d.run_req = 1'b0;
+            d.timer   = (d.state == state) ? d.timer : '0;
+            d.divider = first_split(n_div, wake_m);
+            d.pol     = wake_pol;
+            d.lock    = 1'b0;
+            d.prop    = '0;
+            dither_on = 1'b0;
+            slew_on   = 1'b0;
+            if (kp_applied != '0 && d.state != state) begin
+                d.integral = (released_sum > INTEGRAL_MAX) ? INTEGRAL_BITS'(INTEGRAL_MAX)
+                                                           : INTEGRAL_BITS'(released_sum);
             end
-            kp_next = '0;
+            d.kp_applied = '0;
         end
 
-        if (state_next != state) begin
-            have_decision_next = 1'b0;
-            if (!(tracking && (state_next == TRACK_HI || state_next == TRACK_LO))) begin
-                slew_shift_next  = '0;
-                boost_count_next = '0;
-                acquire_next     = 1'b0;
+        if (d.state != state) begin
+            d.have_decision = 1'b0;
+            if (!(tracking && (d.state == TRACK_HI || d.state == TRACK_LO))) begin
+                d.slew_shift  = '0;
+                d.boost_count = '0;
+                d.acquire     = 1'b0;
             end
-            if (!(tracking && (state_next == TRACK_HI || state_next == TRACK_LO))) begin
-                window_on_next  = 1'b0;
-                retry_left_next = 1'b1;
+            if (!(tracking && (d.state == TRACK_HI || d.state == TRACK_LO))) begin
+                d.window_on  = 1'b0;
+                d.retry_left = 1'b1;
             end
-            if (state_next == TRACK_HI && !tracking)
-                held_high_next = 1'b1;
+            if (d.state == TRACK_HI && !tracking)
+                d.held_high = 1'b1;
         end
     end
 
@@ -930,10 +878,10 @@ module havrik_logic (
     logic [INTEGRAL_BITS+1:0] level_sum;
     logic [INTEGRAL_BITS-1:0] level;
 
-    assign slew_now  = INTEGRAL_BITS'({slew, FRACTION_BITS'(0)} >> slew_shift_next);
-    assign level_sum = !slew_on ? {2'b00, integral_next}
-                     : early ? {2'b00, integral_next} + {2'b00, slew_now}
-                     : {2'b00, integral_next} - {2'b00, slew_now};
+    assign slew_now  = INTEGRAL_BITS'({slew, FRACTION_BITS'(0)} >> d.slew_shift);
+    assign level_sum = !slew_on ? {2'b00, d.integral}
+                     : early ? {2'b00, d.integral} + {2'b00, slew_now}
+                     : {2'b00, d.integral} - {2'b00, slew_now};
     assign level     = level_sum[INTEGRAL_BITS+1] ? '0
                      : level_sum[INTEGRAL_BITS] ? INTEGRAL_BITS'(INTEGRAL_MAX) : level_sum[INTEGRAL_BITS-1:0];
 
@@ -949,95 +897,27 @@ module havrik_logic (
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state            <= RESET;
-            timer            <= '0;
-            run_req          <= 1'b0;
-            band             <= CAL_BAND_RESET;
-            integral         <= {CAL_FINE_RESET, FRACTION_BITS'(0)};
-            dither           <= '0;
-            fine             <= thermometer(CAL_FINE_RESET);
-            kp_applied       <= '0;
-            prop             <= '0;
-            pol              <= POL_RESET;
-            {p, s}           <= first_split(N_RESET, M_RESET);
-            lock             <= 1'b0;
-            lol              <= 1'b0;
-            cal_fail         <= 1'b0;
-            cal_pending      <= 1'b1;
-            held_high        <= 1'b1;
-            boost            <= BOOST_OFF;
-            boost_count      <= '0;
-            slew_shift       <= '0;
-            acquire          <= 1'b0;
-            retry_left       <= 1'b1;
-            have_decision    <= 1'b0;
-            last_decision    <= 1'b0;
-            window_on        <= 1'b0;
-            window_count     <= '0;
-            window_sum       <= '0;
-            run_length       <= '0;
-            run_fail         <= 1'b0;
-            window_tcr       <= '0;
-            clamp_count      <= '0;
-            search_bit       <= '0;
-            search_code      <= '0;
-            tie_sign         <= 1'b0;
-            last_count       <= '0;
-            trim_m           <= M_RESET;
-            trim_pol         <= POL_RESET;
-            trim_sign        <= 1'b0;
-            trim_cycles      <= '0;
-            trim_first       <= 1'b1;
-            trim_prev_sign   <= 1'b0;
-            trim_prev_cycles <= '0;
-            trim_prev_m      <= M_RESET;
-            trim_prev_pol    <= POL_RESET;
-            trim_trials      <= '0;
+            q               <= '0;
+            q.state         <= RESET;
+            q.band          <= CAL_BAND_RESET;
+            q.integral      <= {CAL_FINE_RESET, FRACTION_BITS'(0)};
+            q.pol           <= POL_RESET;
+            q.divider       <= first_split(N_RESET, M_RESET);
+            q.cal_pending   <= 1'b1;
+            q.held_high     <= 1'b1;
+            q.boost         <= BOOST_OFF;
+            q.retry_left    <= 1'b1;
+            q.trim_m        <= M_RESET;
+            q.trim_pol      <= POL_RESET;
+            q.trim_first    <= 1'b1;
+            q.trim_prev_m   <= M_RESET;
+            q.trim_prev_pol <= POL_RESET;
+            dither          <= '0;
+            fine            <= thermometer(CAL_FINE_RESET);
         end else begin
-            state            <= state_next;
-            timer            <= timer_next;
-            run_req          <= run_next;
-            band             <= band_next;
-            integral         <= integral_next;
-            dither           <= dither_on ? dither_sum[FRACTION_BITS-1:0] : '0;
-            fine             <= thermometer(code_next);
-            kp_applied       <= kp_next;
-            prop             <= prop_next;
-            pol              <= pol_next;
-            {p, s}           <= divider_next;
-            lock             <= lock_next;
-            lol              <= lol_next;
-            cal_fail         <= cal_fail_next;
-            cal_pending      <= cal_pending_next;
-            held_high        <= held_high_next;
-            boost            <= boost_next;
-            boost_count      <= boost_count_next;
-            slew_shift       <= slew_shift_next;
-            acquire          <= acquire_next;
-            retry_left       <= retry_left_next;
-            have_decision    <= have_decision_next;
-            last_decision    <= last_decision_next;
-            window_on        <= window_on_next;
-            window_count     <= window_count_next;
-            window_sum       <= window_sum_next;
-            run_length       <= run_length_next;
-            run_fail         <= run_fail_next;
-            window_tcr       <= window_tcr_next;
-            clamp_count      <= clamp_count_next;
-            search_bit       <= search_bit_next;
-            search_code      <= search_code_next;
-            tie_sign         <= tie_sign_next;
-            last_count       <= last_count_next;
-            trim_m           <= trim_m_next;
-            trim_pol         <= trim_pol_next;
-            trim_sign        <= trim_sign_next;
-            trim_cycles      <= trim_cycles_next;
-            trim_first       <= trim_first_next;
-            trim_prev_sign   <= trim_prev_sign_next;
-            trim_prev_cycles <= trim_prev_cycles_next;
-            trim_prev_m      <= trim_prev_m_next;
-            trim_prev_pol    <= trim_prev_pol_next;
-            trim_trials      <= trim_trials_next;
+            q      <= d;
+            dither <= dither_on ? dither_sum[FRACTION_BITS-1:0] : '0;
+            fine   <= thermometer(code_next);
         end
     end
 

@@ -12,7 +12,7 @@ module havrik_logic_tb;
     localparam real BASE_PS      = 120.0;
     localparam real BAND_STEP_PS = 2.5;
     localparam real UNIT_STEP_PS = 0.102;
-    localparam real START_PS     = 20.0;
+    localparam real START_PS     = 100.0;
     localparam real DIV_DELAY_PS = 60.0;
 
     logic         ref_clk = 1'b0;
@@ -47,7 +47,9 @@ module havrik_logic_tb;
     endtask
 
     // DCO, prescaler and counters
+    // As on the transistors, pol = 1 starts the ring half a period sooner than pol = 0.
     real offset_ps = 0.0;
+    real start_ps = START_PS;
     logic run = 1'b0;
     real last_tcr = -1.0e9;
     int  tcr_edges = 0;
@@ -64,7 +66,7 @@ module havrik_logic_tb;
         int  count;
         forever begin
             wait (run === 1'b1);
-            t = $realtime + START_PS + (pol ? dco_period() / 2.0 : 0.0);
+            t = $realtime + start_ps + (pol ? 0.0 : dco_period() / 2.0);
             // The first count ends one DCO edge early, as the transistor divider's does
             count = 3 * p + s - 1;
             while (run === 1'b1) begin
@@ -109,12 +111,12 @@ module havrik_logic_tb;
         before_integral = dut.integral;
         before_kp = dut.kp_applied;
         before_state = dut.state;
-        before_timer = dut.timer;
+        before_timer = dut.q.timer;
         decision = early;
         // I is held during the wake boost up to the first sign change (boost code 0)
         // and at high gear's KI for the rest of the boost (codes 0 and 1)
-        ki = (int'(dut.boost) == 0 && dut.slew_shift == 0) ? 0
-           : (before_state == 4'd5 || (before_state == 4'd6 && int'(dut.boost) != 2)) ? dut.ki_hi_step
+        ki = (int'(dut.q.boost) == 0 && dut.q.slew_shift == 0) ? 0
+           : (before_state == 4'd5 || (before_state == 4'd6 && int'(dut.q.boost) != 2)) ? dut.ki_hi_step
            : (before_state == 4'd6) ? dut.ki_lo_step : 0;
         #1;
         after_integral = dut.integral;
@@ -351,6 +353,46 @@ module havrik_logic_tb;
         end
     endtask
 
+    // Settings of the wake-trim trials as 2m + pol, read where run_req rises
+    string trim_settings = "";
+    int    trim_count = 0;
+
+    always @(posedge run_req) begin
+        #1;
+        if (dut.state === 4'd4) begin
+            trim_settings = {trim_settings, $sformatf(" %0d", 2 * (26 - (3 * p + s)) + pol)};
+            trim_count++;
+        end
+    end
+
+    // Wake trim from codes on target at N = 25. start sets the first fb's error at each
+    // setting, start - 20 - 80 x (2m + pol) ps, so the trim must walk 2m + pol a step a
+    // trial and keep the setting nearer the zero.
+    task automatic wake_trim_case(input real start, input string expected, input int kept, input string name);
+        int cycles = 0;
+        logic [15:0] data;
+
+        restart(0.0);
+        start_ps = start;
+        write(4'd0, 16'h0019);
+        write(4'd8, {4'd0, 7'd73, 5'd13});
+        trim_settings = "";
+        trim_count = 0;
+        write(4'd0, 16'h00B9);
+        while (dut.state !== 4'd5 && cycles < 400) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+        end
+        read(4'd5, data);
+        $display("%s_trials = %0d", name, trim_count);
+        if (trim_settings != expected)
+            fail($sformatf("%s: trials at 2m + pol%s, expected%s", name, trim_settings, expected));
+        if (dut.state !== 4'd5 || data !== 16'(kept / 2 + 16 * (kept % 2)))
+            fail($sformatf("%s: WAKE reads %h in state %0d, expected m %0d pol %0d", name, data,
+                           dut.state, kept / 2, kept % 2));
+        start_ps = START_PS;
+    endtask
+
     initial begin
         register_case();
         cold_start_case();
@@ -358,6 +400,10 @@ module havrik_logic_tb;
         standby_case();
         cal_fail_case(45.0, 5'd0, "cal_fail_slow");
         cal_fail_case(-55.0, 5'd31, "cal_fail_fast");
+        // First errors 170, 90, 10 and -70 ps at 2m + pol = 0 to 3, so (1,0) is kept
+        wake_trim_case(190.0, " 1 2 3", 2, "wake_trim_up");
+        // First errors 10 and -70 ps at (0,0) and (0,1), one step down from the reset value
+        wake_trim_case(30.0, " 1 0", 0, "wake_trim_down");
 
         if (rule_kp_changes < 4)
             fail($sformatf("only %0d KP changes were checked", rule_kp_changes));

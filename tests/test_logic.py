@@ -56,6 +56,7 @@ def test_logic_bench(tmp_path):
     assert values["rule_kp_changes"] >= 4
     assert values["sync_checks"] >= 500
     assert values["cold_start_cycles"] < 750
+    assert (values["wake_trim_up_trials"], values["wake_trim_down_trials"]) == (3, 2)
     # regression bound for this DCO; the relock row itself is judged on the model
     assert values["relock_cycles"] < 100
 

@@ -280,8 +280,14 @@ prescaler's new clock gate the tap parks low at pol = 1 and its first rise comes
 (104 ps against 184 ps after run at tt), so the trim's half-cycle steps run in the wrong
 order and can stop a whole half period off. In the CI run the model's cold start left
 first errors of 111 ps (tt, m 0, pol 0) and 158 ps (ss) for the transistor loop to remove,
-against -5.4 ps at ff. Not mended yet: the trim must order its settings by the
-characterised start times.
+against -5.4 ps at ff. The trim now steps 2m + pol by one a trial, down when early and
+up when late, between (0,0) and (15,1). In the model the first error at N = 25 fell from
+111 to 31 ps at tt and from 158 to -1.6 ps at ss, and the cold start from 2.14 to 2.02 us
+at tt and from 2.85 to 2.75 us at ss (`make model-runs` from tests/cases/params_tt.txt and
+params_ss.txt). At ss, N = 22 and 23 the trim still keeps 47 and 54 ps, over a quarter
+period (45.5 and 43.5 ps), because the fine search leaves about one unit of frequency
+error and the keep rule (the setting whose decisions changed sign sooner) reads it as
+phase.
 
 **Model presets one unit off.** The CI run of 3eba216 took the loop's presets from the
 model's cold start (6/88 at tt, 0/91 at ss, with the bow fitted at one code and, at ss,

@@ -44,10 +44,15 @@ every one slow), the band steps one toward that end and the fine search runs aga
 that would leave 0..31 sets CAL_FAIL.
 
 The wake trim runs short trials with the wake slew (below) and I held. Each trial records
-the first decision and the cycles until it changes sign (up to 24). While the first
-decision keeps its sign, (m, pol) moves half a DCO cycle the way that sign asks (early
-moves fb later). Once it flips, we keep whichever of the last two settings changed sign
-sooner and write it to WAKE. At most 8 trials are run.
+the first decision and the cycles until it changes sign (up to 24). The trim orders its
+settings by how early they put the first fb, which is by 2m + pol: (0,0), (0,1), (1,0),
+(1,1), (2,0) and so on, because m moves fb by whole DCO cycles and pol = 1 starts the
+ring about half a cycle sooner. While the first decision keeps its sign, (m, pol) moves
+one setting along this order, down when early (fb came first and must come later) and up
+when late. It stops at the ends, (0,0) and (15,1). Once the sign flips, we keep whichever
+of the last two settings changed sign sooner and write it to WAKE. At most 8 trials are
+run. For example, with first errors of 90 ps late at the reset value (0,1), 10 ps late at
+(1,0) and 70 ps early at (1,1), the trim steps up twice and keeps (1,0).
 
 ## Filter and lock
 
