@@ -19,7 +19,22 @@ WARMUP_CYCLES = 2
 TYPICAL_N = 21
 MODULI = range(20, 27)
 STEP = "0.5p"
-MAX_STEP = "1p"
+# Breakpoint marks keep the step near a picosecond around every edge (ngspice restarts at a
+# tenth of the spacing after each one), and the step grows to IDLE_STEP between edges. Every
+# edge is marked because a single Newton failure at an 8 ps step, on an unmarked pre edge,
+# ended the run in timestep too small (tt). A run that aborts anyway is run again at FALLBACK_STEP.
+IDLE_STEP = "10p"
+FALLBACK_STEP = "1p"
+# mark spacing: reference rise and tcr set, other reference and tcr edges, other pre and tc edges
+FINE_MARK_S = 2e-12
+MARK_S = 4e-12
+DIVIDER_MARK_S = 8e-12
+# marked spans (before, after)
+EVENT_SPAN_S = (-20e-12, 150e-12)
+FINE_SPAN_S = (-20e-12, 80e-12)
+DIVIDER_SPAN_S = (-15e-12, 80e-12)
+# The uic start settles every node from zero, and a 10 ps step there stops Newton.
+POWER_UP_S = 0.5e-9
 
 # fb phase against the reference rise, positive when fb leads
 R8_PHASES = [-0.45 * T_REF, -0.25 * T_REF, -0.05 * T_REF, -2e-12,
@@ -38,17 +53,19 @@ SIGNALS = ["v(refpin)", "v(ref_clk)", "v(pre)", "v(tc)", "v(tcr)", "v(fb)", "v(e
 
 # stimulus
 
-def divider_edges(targets, n, first_period=T_REF):
+def divider_edges(targets, moduli, first_period=T_REF):
     """Rising pre edges, and tc's (rise, fall) pairs, that make tcr fire at each target time.
 
     Each divider period is N DCO cycles, S of them in pre cycles of 4 and P - S in cycles
-    of 3, with the DCO period set so the period ends exactly at the next target.
+    of 3, with the DCO period set so the period ends exactly at the next target. moduli is
+    one N for every period or an N for each target.
     """
-    p, s = divmod(n, 3)
-    lengths = [4] * s + [3] * (p - s)
+    moduli = np.broadcast_to(moduli, (len(targets),))
     pre, pulses = [], []
     starts = [targets[0] - first_period] + list(targets[:-1])
-    for start, stop in zip(starts, targets):
+    for start, stop, n in zip(starts, targets, moduli):
+        p, s = divmod(int(n), 3)
+        lengths = [4] * s + [3] * (p - s)
         dco = (stop - start) / n
         edges = start + dco * np.cumsum([0] + lengths[:-1])
         pre.extend(edges[edges > EDGE_S])
@@ -170,10 +187,13 @@ def edge_delays(causes, effects, limit):
 
 # deck
 
-def plan(phases, n, ref_delay, fb_delay):
-    """Source timing for one run: reference start, tcr targets and the run_req steps."""
+def plan(phases, moduli, ref_delay, fb_delay):
+    """Source timing for one run: reference start, tcr targets, the N of each divider period
+    and the run_req steps. moduli is one N for the run or an N for each phase."""
+    moduli = np.broadcast_to(moduli, (len(phases),))
+    moduli = np.concatenate([[moduli[0]] * WARMUP_CYCLES, moduli]).astype(int)
     phases = [phases[0]] * WARMUP_CYCLES + list(phases)
-    longest = 4 * T_REF / n
+    longest = 4 * T_REF / moduli[0]
     start = T_REF / 2 + 0.5e-9
     while start + ref_delay - phases[0] - fb_delay - T_REF - longest < 0.1e-9:
         start += T_REF
@@ -182,15 +202,48 @@ def plan(phases, n, ref_delay, fb_delay):
     if np.any(np.diff(targets) < 0.6 * T_REF):
         raise BenchError("a phase step shortens a divider period below 0.6 T_ref: sweep upward in small steps")
     run_steps = [(rises[0] + T_REF / 2, 1), (rises[1] + T_REF / 2, 0)]
-    return {"phases": phases, "ref_start": start, "ref_rises": rises, "targets": targets,
-            "run_steps": run_steps, "stop": rises[-1] + T_REF / 2 + 0.3e-9}
+    return {"phases": phases, "moduli": moduli, "ref_start": start, "ref_rises": rises,
+            "targets": targets, "run_steps": run_steps, "stop": rises[-1] + T_REF / 2 + 0.3e-9}
 
 
-def deck(timing, n, header, netlist, vdd, wave_file="wave.txt"):
-    pre, pulses = divider_edges(timing["targets"], n)
+def active_spans(timing, pre, tc):
+    """(start, stop, spacing) of the marked spans: the power-up, every reference, pre and tc
+    edge, closer marks where tcr moves, and the finest around the reference rises and the pre
+    edges that set tcr."""
+    rises, targets = np.asarray(timing["ref_rises"], float), np.asarray(timing["targets"], float)
+    pre = np.sort(np.asarray(pre, float))
+    following = np.searchsorted(pre, targets + EDGE_S, side="right")
+    clears = pre[following[following < len(pre)]]
+    groups = [(np.concatenate([rises, targets]), FINE_SPAN_S, FINE_MARK_S),
+              (np.concatenate([rises, rises + T_REF / 2, targets, clears]), EVENT_SPAN_S, MARK_S),
+              (np.concatenate([pre, tc]), DIVIDER_SPAN_S, DIVIDER_MARK_S)]
+    spans = [(0.0, POWER_UP_S, MARK_S)]
+    spans += [(max(time + before, 0.0), time + after, spacing)
+              for times, (before, after), spacing in groups for time in times]
+    return sorted(spans)
+
+
+def step_marks(spans):
+    """A PWL source with a breakpoint every spacing inside each span. Where spans overlap, a
+    mark closer than 3/4 of the finer spacing to the one before it is dropped."""
+    times = np.sort(np.concatenate([start + spacing * np.arange(np.ceil((stop - start) / spacing - 1e-6))
+                                    for start, stop, spacing in spans]))
+    least = 0.75 * min(spacing for _, _, spacing in spans)
+    kept = [times[0]]
+    for time in times[1:]:
+        if time - kept[-1] >= least:
+            kept.append(time)
+    return "vmarks marks 0 pwl(" + " ".join(f"{time:.6e} {1e-3 * (index % 2):g}"
+                                            for index, time in enumerate(kept)) + ")"
+
+
+def deck(timing, header, netlist, vdd, wave_file="wave.txt", max_step=IDLE_STEP):
+    pre, pulses = divider_edges(timing["targets"], timing["moduli"])
     tc = [edge for rise, fall in pulses for edge in ((rise, 1), (fall, 0))]
+    transitions = clock_transitions(pre)
+    moduli = sorted(set(int(n) for n in timing["moduli"]))
     lines = [
-        f"* bbpd bench, N = {n}",
+        f"* bbpd bench, N = {', '.join(str(n) for n in moduli)}",
         f".include {header}",
         f".include {netlist}",
         ".option method=trap",
@@ -205,7 +258,7 @@ def deck(timing, n, header, netlist, vdd, wave_file="wave.txt"):
         "xrefbuf refpin ref_clk vdd 0 refbuf",
         "",
         "* divider and logic stand-ins: prescaler output, counters tc, run_req",
-        f"vpre presrc 0 pwl({pwl(clock_transitions(pre), vdd)})",
+        f"vpre presrc 0 pwl({pwl(transitions, vdd)})",
         "rpre presrc pre {300*rfac} $ prescaler output stage",
         f"vtc tcsrc 0 pwl({pwl(tc, vdd)})",
         "rtc tcsrc tc {1k*rfac} $ counters flip-flop output",
@@ -226,9 +279,12 @@ def deck(timing, n, header, netlist, vdd, wave_file="wave.txt"):
         "cw_run_req run_req 0 {0.3f*wlf*cfac}",
         "crun_gates run 0 {3f*cfac}",
         "",
+        "* step marks",
+        step_marks(active_spans(timing, [time for time, _ in transitions], [time for time, _ in tc])),
+        "",
         "* Start from zero (uic) because the operating point does not converge at ff.",
         "* The warm-up cycles settle every latch.",
-        f".tran {STEP} {timing['stop']:.6e} 0 {MAX_STEP} uic",
+        f".tran {STEP} {timing['stop']:.6e} 0 {max_step} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -241,14 +297,19 @@ def deck(timing, n, header, netlist, vdd, wave_file="wave.txt"):
     return "\n".join(lines)
 
 
-def simulate(name, phases, n, env, ref_delay=REF_DELAY_S, fb_delay=FB_DELAY_S):
-    """Run one sweep and return its waveforms and per-cycle results."""
+def simulate(name, phases, moduli, env, ref_delay=REF_DELAY_S, fb_delay=FB_DELAY_S):
+    """Run one sweep (one N, or an N for each phase) and return its waveforms and per-cycle results."""
     folder, vdd = env["dir"], env["vdd"]
-    timing = plan(phases, n, ref_delay, fb_delay)
+    timing = plan(phases, moduli, ref_delay, fb_delay)
     wave_path = os.path.join(folder, f"{name}.txt")
     if os.path.exists(wave_path):
         os.remove(wave_path)
-    spice.run(folder, name, deck(timing, n, env["header"], env["netlist"], vdd, f"{name}.txt"))
+    log = spice.run(folder, name, deck(timing, env["header"], env["netlist"], vdd, f"{name}.txt"),
+                    aborts_allowed=True)
+    if spice.STEP_PATTERN.search(log):
+        print(f"{name}: aborted with a {IDLE_STEP} step between the marks, run again at {FALLBACK_STEP}",
+              file=sys.stderr)
+        spice.run(folder, name, deck(timing, env["header"], env["netlist"], vdd, f"{name}.txt", FALLBACK_STEP))
     return analyse(measure.read_wrdata(wave_path, SIGNALS), timing, vdd, name)
 
 
@@ -315,18 +376,30 @@ def listed(values, digits):
     return " ".join(f"{value:.{digits}f}" for value in values)
 
 
+def split(result, moduli, length):
+    """Per-N (phases, decided, counts) from one run that took every modulus in turn."""
+    moduli = list(moduli)
+    if len(result["phases"]) != length * len(moduli):
+        raise BenchError(f"{len(result['phases'])} judged cycles, {length * len(moduli)} expected")
+    return {n: tuple(result[key][index * length:(index + 1) * length] for key in ("phases", "decided", "counts"))
+            for index, n in enumerate(moduli)}
+
+
 def sweep(env, moduli, phases, ref_delay, fb_delay):
-    """Every modulus over the phase list, ascending and then one wrap cycle back to a lag."""
-    sweeps, typical = {}, None
-    for n in moduli:
-        result = simulate(f"sweep_n{n}", list(phases) + [WRAP_PHASE], n, env, ref_delay, fb_delay)
-        sweeps[n] = (result["phases"], result["decided"], result["counts"])
-        print(f"N = {n}: phases_ps = {listed(result['phases'] * 1e12, 1)}; "
-              f"early = {listed(result['decided'], 0)}; fb_edges = {listed(result['counts'], 0)}; "
-              f"failed {wrong_signs(*sweeps[n])}")
-        if n == TYPICAL_N or typical is None:
-            typical = result
-    return sweeps, typical
+    """Every modulus over the phase list, ascending and then one wrap cycle back to a lag.
+
+    The moduli follow each other in one run, so only the first gets warm-up cycles. The
+    wrap cycle of one N leads into the first phase of the next.
+    """
+    cycle = list(phases) + [WRAP_PHASE]
+    result = simulate("sweep", cycle * len(moduli), np.repeat(list(moduli), len(cycle)), env,
+                      ref_delay, fb_delay)
+    sweeps = split(result, moduli, len(cycle))
+    for n, (phases_s, decided, counts) in sweeps.items():
+        print(f"N = {n}: phases_ps = {listed(phases_s * 1e12, 1)}; "
+              f"early = {listed(decided, 0)}; fb_edges = {listed(counts, 0)}; "
+              f"failed {wrong_signs(phases_s, decided, counts)}")
+    return sweeps, result
 
 
 def offset(env, ref_delay, fb_delay):
@@ -361,8 +434,8 @@ def main():
 
     try:
         ref_delay, fb_delay = calibrate(env)
-        sweeps, typical = sweep(env, moduli, phases, ref_delay, fb_delay)
-        for name, value in info_figures(typical, env["vdd"]).items():
+        sweeps, run = sweep(env, moduli, phases, ref_delay, fb_delay)
+        for name, value in info_figures(run, env["vdd"]).items():
             print(f"{name} = {value:.2f}")
         result = figures(sweeps, offset(env, ref_delay, fb_delay))
     except (BenchError, measure.WaveError, ValueError) as error:

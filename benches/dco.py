@@ -29,7 +29,8 @@ SCAN_PERIODS = 6
 PRESET_PERIODS = 64
 STEPS_PER_CYCLE = 50
 LONGEST_STEP_S = 5e-12
-PROBE_STOP_S = 6e-9
+# fastest and slowest end; each holds the probe's edges at ss, the slowest corner
+PROBE_STOPS_S = (2e-9, 6e-9)
 PROBE_STEP_S = 4e-12
 MAX_STEP_S = 2e-12
 
@@ -216,7 +217,7 @@ def deck(points, header, netlist, load, vdd, timing):
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {min(step, MAX_STEP_S):.4g}")
         lines.append(f"wrdata point{index:03d}.txt v(out) i(vdco)")
         lines.append("destroy all")
-    lines += [".endc", ".end", ""]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -265,10 +266,15 @@ def simulate(name, points, env, load, timing, periods, final=False):
 
 
 def timing_for(period, periods, stretch=1.0, finer=1.0):
-    """Time step and stop time that give the skipped and counted cycles at this period."""
+    """Time step and stop time that give the skipped and counted cycles at this period.
+
+    The first edge comes 1.2 to 1.7 periods after en, and the scan's guessed periods were
+    0.6 % short to 6 % long of the measured ones at every corner, so 4 % over the guess
+    still leaves a period or more past the last counted edge.
+    """
     cycles = SKIP_EDGES + periods + 2
     step = min(period / STEPS_PER_CYCLE, LONGEST_STEP_S) / finer
-    return step, EN_RISE_S + 1.12 * stretch * cycles * period
+    return step, EN_RISE_S + 1.04 * stretch * cycles * period
 
 
 def measure_points(name, points, env, load, periods, count):
@@ -292,7 +298,7 @@ def main(env=None):
 
     # ends of the range, for the time steps of the scan
     probe = simulate("probe", [(0, 0), (BANDS - 1, FINE_UNITS)], env, load,
-                     [(PROBE_STEP_S, PROBE_STOP_S)] * 2, 4, final=True)
+                     [(PROBE_STEP_S, stop) for stop in PROBE_STOPS_S], 4, final=True)
     fastest, slowest = probe[0][0], probe[1][0]
 
     # band scan

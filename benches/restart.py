@@ -32,10 +32,12 @@ FIRST_RELEASE_S = 1.0e-9
 CALIBRATION_EDGES = MODULUS + 8
 ACTIVE_STEP_S = 5e-12
 STANDBY_STEP = "1n"
-# A ring stopped in the half cycle opposite to its clamp flips its tap about 0.85 ns
-# after run falls (typical), so the marks run on well past each stop. Long steps over
-# that flip ended in timestep too small.
+# A ring stopped in the half cycle opposite to its clamp flips its tap 0.7 to 1.2 ns
+# after run falls, so the marks run on well past each stop. Long steps over that flip
+# ended in timestep too small, and so did 20 ps marks from 0.2 ns after the stop at ff.
 SETTLE_S = 2.5e-9
+# the last stop and the calibration's stop only need run's fall
+TAIL_S = 0.2e-9
 # Where run's fall lands between two gated clock rises, as a fraction of the period. The
 # prescaler state has settled by then and ck is already low, so the stop never cuts a pulse.
 STOP_PHASE = 0.55
@@ -88,6 +90,15 @@ def step_marks(spans, step=ACTIVE_STEP_S):
     return pwl("vmarks", "marks", points)
 
 
+def mark_spans(events):
+    """Marks from power-up and from each release through its settle; the last stop needs no settle."""
+    spans = [(0.0, events[0][0])]
+    for index, (release, stop) in enumerate(events):
+        end = stop + (TAIL_S if index == len(events) - 1 else SETTLE_S)
+        spans.append((release - 50e-12, end))
+    return spans
+
+
 def schedule(release_to_stops, standbys, first=FIRST_RELEASE_S):
     """(release, stop) reference events: after each stop comes its standby, then the next release."""
     events, release = [], first
@@ -108,8 +119,7 @@ def restart_deck(env, pol, band, fine, events, wave_file):
     program, swallow = divmod(MODULUS, 3)
     divider_codes = ([("vdda" if program >> bit & 1 else "0") for bit in range(4)]
                      + [("vdda" if swallow >> bit & 1 else "0") for bit in range(2)])
-    spans = [(0.0, releases[0])] + [(release - 50e-12, stop + SETTLE_S) for release, stop in events]
-    stop_s = stops[-1] + SETTLE_S
+    stop_s = stops[-1] + TAIL_S
     lines = [
         f"* restart bench, N = {MODULUS}, pol = {pol}, band {band}, fine {fine}",
         f".include {env['header']}",
@@ -117,7 +127,7 @@ def restart_deck(env, pol, band, fine, events, wave_file):
         "vdd vdda 0 pwl(0 0 50p {vdd})",
         pwl("vref", "ref", reference_points([POWER_UP_CLEAR_S] + sorted(releases + stops), vdd)),
         pwl("vreq", "run_req", request_points(releases, stops, vdd)),
-        step_marks(spans),
+        step_marks(mark_spans(events)),
         f"xdco run {'vdda' if pol else '0'} {' '.join(codes)} dco_out vdda 0 dco",
         "xbuf dco_out clk_out vdda 0 outbuf",
         "cload clk_out 0 30f",
@@ -140,6 +150,7 @@ def restart_deck(env, pol, band, fine, events, wave_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage all",
         f"wrdata {wave_file} {' '.join(SIGNALS)}",
         ".endc",
         ".end",

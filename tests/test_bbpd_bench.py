@@ -250,3 +250,81 @@ def test_plan_rejects_a_large_upward_phase_step():
     with pytest.raises(bbpd.BenchError):
         bbpd.plan([-0.45 * bbpd.T_REF, 0.45 * bbpd.T_REF], 21, 25 * PS, 55 * PS)
 
+
+
+@pytest.mark.parametrize("order", [(20, 26), (26, 20)])
+def test_divider_edges_take_each_period_at_its_own_n(order):
+    targets = np.array([8, 12, 16]) * NS
+    pre, pulses = bbpd.divider_edges(targets, [order[0], order[0], order[1]])
+    for (start, stop), n in zip(((8 * NS, 12 * NS), (12 * NS, 16 * NS)), order):
+        inside = pre[(pre >= start) & (pre < stop)]
+        assert len(inside) == n // 3
+        assert stop - inside[-1] == pytest.approx((stop - start) / n * 3)
+
+
+def test_plan_gives_the_warm_up_the_first_n():
+    timing = bbpd.plan([-0.1 * bbpd.T_REF, 0.0, 0.1 * bbpd.T_REF], [22, 20, 26], 25 * PS, 55 * PS)
+    assert list(timing["moduli"]) == [22] * bbpd.WARMUP_CYCLES + [22, 20, 26]
+    assert len(timing["targets"]) == bbpd.WARMUP_CYCLES + 3
+    assert list(bbpd.plan([0.0], 21, 25 * PS, 55 * PS)["moduli"]) == [21] * (bbpd.WARMUP_CYCLES + 1)
+
+
+# one run over every N
+
+def test_split_hands_each_n_its_own_cycles():
+    result = {"phases": np.arange(6.0), "decided": np.array([0, 0, 1, 1, 0, 1]), "counts": np.ones(6, int)}
+    sweeps = bbpd.split(result, [26, 20, 23], 2)
+    assert list(sweeps) == [26, 20, 23]
+    assert list(sweeps[20][0]) == [2.0, 3.0]
+    assert list(sweeps[23][1]) == [0, 1]
+
+
+def test_split_refuses_a_cycle_too_many_or_too_few():
+    result = {"phases": np.arange(5.0), "decided": np.zeros(5, int), "counts": np.ones(5, int)}
+    with pytest.raises(bbpd.BenchError):
+        bbpd.split(result, [20, 21], 2)
+    with pytest.raises(bbpd.BenchError):
+        bbpd.split(result, [20, 21], 3)
+
+
+# step marks
+
+def test_active_spans_cover_every_edge_and_mark_the_decision_finely():
+    timing = bbpd.plan([-0.3 * bbpd.T_REF, -0.1 * bbpd.T_REF], 21, 25 * PS, 55 * PS)
+    pre, pulses = bbpd.divider_edges(timing["targets"], timing["moduli"])
+    tc = [edge for pulse in pulses for edge in pulse]
+    spans = bbpd.active_spans(timing, pre, tc)
+
+    def spacing(time):
+        inside = [step for start, stop, step in spans if start <= time <= stop]
+        return min(inside) if inside else None
+
+    assert spans[0][0] == 0.0 and spacing(bbpd.POWER_UP_S - 1 * PS)
+    assert [span[0] for span in spans] == sorted(span[0] for span in spans)
+    for rise in timing["ref_rises"]:
+        assert spacing(rise + 60 * PS) == bbpd.FINE_MARK_S
+        assert spacing(rise + 120 * PS) == bbpd.MARK_S
+        assert spacing(rise + bbpd.T_REF / 2 + 120 * PS) == bbpd.MARK_S
+        assert spacing(rise + bbpd.T_REF / 2 - 40 * PS) is None
+    for target in timing["targets"]:
+        assert spacing(target + 60 * PS) == bbpd.FINE_MARK_S
+    for target in timing["targets"][:-1]:
+        assert spacing(pre[pre > target + bbpd.EDGE_S][0] + 120 * PS) == bbpd.MARK_S
+    for edge in list(pre) + tc:
+        assert spacing(edge + 60 * PS) is not None
+    gaps = [edge + 150 * PS for edge in pre[:-1]]
+    assert any(spacing(gap) is None for gap in gaps)
+
+
+def test_step_marks_every_spacing_inside_the_spans():
+    line = bbpd.step_marks([(0.0, 20 * PS, 4 * PS), (1 * NS, 1 * NS + 8 * PS, 2 * PS)])
+    assert line.startswith("vmarks marks 0 pwl(") and line.endswith(")")
+    values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
+    assert np.allclose(values[:, 0] / PS, [0, 4, 8, 12, 16, 1000, 1002, 1004, 1006])
+    assert np.allclose(values[:, 1], [0, 1e-3] * 4 + [0])
+
+
+def test_step_marks_drop_crowded_marks_where_spans_overlap():
+    line = bbpd.step_marks([(0.0, 8 * PS, 2 * PS), (1 * PS, 13 * PS, 4 * PS)])
+    values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
+    assert np.allclose(values[:, 0] / PS, [0, 2, 4, 6, 9])

@@ -293,3 +293,12 @@ def test_figures_garbled_input_fails(garble):
     with pytest.raises((dco.BenchError, measure.WaveError)):
         dco.figures(high, low, codes, fine, props)
 
+
+
+def test_stop_time_holds_the_counted_edges():
+    # first edge 1.7 periods after en, period 0.6 % longer than guessed
+    for count in (dco.SCAN_PERIODS, dco.PRESET_PERIODS):
+        step, stop = dco.timing_for(100e-12, count)
+        last_edge = dco.EN_RISE_S + (1.7 + dco.SKIP_EDGES + count) * 100.6e-12
+        assert stop > last_edge
+        assert step <= 2e-12

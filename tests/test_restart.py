@@ -125,6 +125,16 @@ def test_step_marks_stay_increasing_where_spans_overlap():
     assert times[-1] == pytest.approx(190e-12)
 
 
+def test_mark_spans_run_through_each_settle_but_the_last():
+    events = restart.schedule([4e-9, 4e-9, 4e-9], [12e-9, 1e-6])
+    spans = restart.mark_spans(events)
+    assert spans[0] == pytest.approx((0.0, events[0][0]))
+    for (release, stop), (start, end) in zip(events[:-1], spans[1:-1]):
+        assert start < release
+        assert end == pytest.approx(stop + restart.SETTLE_S)
+    assert spans[-1][1] == pytest.approx(events[-1][1] + restart.TAIL_S)
+
+
 # measurements on a synthetic restart
 
 def synthetic(run_rise, stop, tcr_edge, load_edge, first_tap=None, extra_tcr=None):

@@ -196,6 +196,24 @@ at tt the model's code was still 50 ps late when the boost ended. The loop bench
 the fine code by the measured period at the characterised code, which locked from cycles
 9 (tt), 4 (ss) and 1 (ff). The model now carries the bow from the characterisation.
 
+**Detector bench cost.** Each N ran its own 80 ns transient at a 1 ps step, although the
+circuit moves only near its edges, so the bench took about 1,500 s of CPU at each corner.
+One transient now takes every N in turn, and breakpoint marks keep the step near a
+picosecond around each edge while it grows to 10 ps between them (2.4 times fewer time
+points, about 750 s). With marks only where tcr moves, a Newton failure at an 8 ps step on
+an unmarked pre edge ended the run at tt, so every edge is marked.
+
+**Divider bench step.** A 3 ps step with 4 ps marks around the reference edges cut the
+divider bench's CPU by 29 % at tt, but at ff N = 22, 23 and 24 still stopped in "timestep
+too small" 10 ps after a reference fall, inside the marked span. The bench keeps its
+1.5 ps step.
+
+**Restart bench settle marks.** With 20 ps marks from 0.2 ns after each stop, the restart
+run at ff stopped in "timestep too small" at the DCO's en_b. The settle keeps its 5 ps
+marks to 2.5 ns, and only the last stop of each run and the calibration's stop end 0.2 ns
+after run falls. A smooth step limit from a small capacitor driven by a 50 GHz sine, in
+place of the breakpoints, stopped at the power-up ramp at ff and was dropped.
+
 **Loop bench cost (R14).** Side by side under the same load, the deck with the logic and
 its bridges cost 10 % more CPU per device-ns than the same deck with the code lines from
 sources (0.0130 against 0.0118 s at 45 ns), not twice. Timepoints were 6 % more and device
