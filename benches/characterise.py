@@ -2,6 +2,9 @@
 """Characterisation of every block on transistors for the model, then the model's runs."""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import math
 import os
 import resource
@@ -18,6 +21,7 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "havrik.spice"
+SHARED = ROOT / "build" / "characterise"
 CELLS = ["refbuf", "dco", "prescaler", "counters", "retime", "bbpd", "outbuf"]
 
 BANDS = 32
@@ -601,6 +605,42 @@ def characterise(env, jobs=1):
     return values
 
 
+def shared_key(env):
+    """Digest of everything the characterisation reads: the corner's header, the netlist and the benches' code."""
+    digest = hashlib.sha256()
+    sources = [env["header"], env["netlist"], TOP] + [ROOT / "benches" / name for name in
+                                                       ("characterise.py", "measure.py", "spice.py")]
+    for source in sources:
+        digest.update(Path(source).read_bytes())
+        digest.update(b"\0")
+    digest.update(f"{env['corner']} {env['vdd']!r} {env['wlf']!r}".encode())
+    return f"{env['corner']}-{digest.hexdigest()[:16]}"
+
+
+def shared_characterise(env, jobs=1, store=SHARED):
+    """characterise(env, jobs), run once for every bench that asks at the same corner.
+
+    The loop and model benches both start from the same characterisation and run side by
+    side under sign-off. The first one to ask runs it in its own folder while holding a lock,
+    and the other waits for the file, so the DCO scans are not simulated twice.
+    """
+    folder = Path(store) / shared_key(env)
+    folder.mkdir(parents=True, exist_ok=True)
+    done = folder / "values.json"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file():
+            record = json.loads(done.read_text())
+            print(f"characterise: taken from {record['folder']} ({folder.name})", file=sys.stderr)
+            return record["values"]
+        values = characterise(env, jobs)
+        staged = folder / "values.json.part"
+        staged.write_text(json.dumps({"folder": str(env["dir"]), "values": values}, indent=1,
+                                     default=lambda number: number.item()))
+        staged.replace(done)
+        return values
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -624,7 +664,7 @@ def main():
         origin += f" as signoff's bench model at {env['corner']}"
 
     started = clock.monotonic()
-    values = characterise(env, args.jobs)
+    values = shared_characterise(env, args.jobs)
     spice_cpu = children_cpu()
     text = params_text(values, origin)
     path = Path(env["dir"]) / "params.txt"

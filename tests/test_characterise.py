@@ -268,3 +268,46 @@ def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
     assert [nets[f"band{bit}"] for bit in range(5)] == ["lo", "hi", "hi", "lo", "lo"]
     assert sum(nets[f"fine{k}"] == "hi" for k in range(127)) == 92 and nets["fine91"] == "hi"
     assert saved[0] == "v(run)"
+
+
+# one characterisation shared by the loop and model benches
+
+def shared_env(tmp_path, corner="tt", header_text=".temp 25\n"):
+    header, netlist = tmp_path / f"header_{corner}.sp", tmp_path / "netlist.sp"
+    header.write_text(header_text)
+    netlist.write_text("* cells\n")
+    return {"header": str(header), "netlist": str(netlist), "dir": tmp_path, "vdd": 0.7,
+            "corner": corner, "wlf": 1.0}
+
+
+def test_shared_characterise_runs_once_and_gives_the_same_values(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(char, "characterise", lambda env, jobs: calls.append(jobs) or {"band": np.int64(6), "x": 1.5})
+    env = shared_env(tmp_path)
+    first = char.shared_characterise(env, 3, store=tmp_path / "store")
+    second = char.shared_characterise(env, 1, store=tmp_path / "store")
+    assert calls == [3]
+    assert first == second == {"band": 6, "x": 1.5}
+
+
+def test_shared_characterise_runs_again_for_another_corner_or_header(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(char, "characterise", lambda env, jobs: calls.append(env["corner"]) or {"x": 1.0})
+    char.shared_characterise(shared_env(tmp_path, "tt"), store=tmp_path / "store")
+    char.shared_characterise(shared_env(tmp_path, "ss"), store=tmp_path / "store")
+    char.shared_characterise(shared_env(tmp_path, "tt", ".temp 105\n"), store=tmp_path / "store")
+    assert calls == ["tt", "ss", "tt"]
+
+
+def test_shared_characterise_fails_on_a_garbled_record_or_a_missing_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "characterise", lambda env, jobs: {"x": 1.0})
+    env = shared_env(tmp_path)
+    store = tmp_path / "store"
+    folder = store / char.shared_key(env)
+    folder.mkdir(parents=True)
+    (folder / "values.json").write_text("{not json")
+    with pytest.raises(ValueError):
+        char.shared_characterise(env, store=store)
+    Path(env["netlist"]).unlink()
+    with pytest.raises(OSError):
+        char.shared_characterise(env, store=store)

@@ -188,3 +188,73 @@ def test_nearest_wake_in_both_orders():
 def test_nearest_wake_refuses_missing_or_garbled_errors(first):
     with pytest.raises(loop.BenchError):
         loop.nearest_wake(first)
+
+
+# count and correction sign
+
+def test_count_misses_known_answer():
+    clock = np.arange(0, 101) * 1.0
+    assert loop.count_misses([0.5, 25.5, 50.5, 75.5], clock, 25) == 0
+    assert loop.count_misses([0.5, 25.5, 49.5, 75.5], clock, 25) == 2
+    assert loop.count_misses([0.5, 25.5, 50.5, 75.5], clock, 24) == 3
+
+
+def test_count_misses_fails_without_edges_or_cover():
+    clock = np.arange(0, 101) * 1.0
+    with pytest.raises(measure.WaveError):
+        loop.count_misses([10.5], clock, 25)
+    with pytest.raises(measure.WaveError):
+        loop.count_misses([0.5, 25.5, 150.5], clock, 25)
+    with pytest.raises(measure.WaveError):
+        loop.count_misses([0.5, 25.5], [], 25)
+
+
+def test_wrong_corrections_known_answer():
+    errors = [-10.0, -3.0, -1.0, 1.0, 3.0, 10.0]
+    assert loop.wrong_corrections(errors, [4, 4, 0, 4, 0, 0]) == 0
+    assert loop.wrong_corrections(errors, [0, 4, 0, 4, 0, 4]) == 2
+    # the opposite rule, load on when late, is every cycle of 2 ps or more wrong
+    assert loop.wrong_corrections(errors, [0, 0, 4, 0, 4, 4]) == 4
+
+
+@pytest.mark.parametrize("errors, codes", [([1.0, 2.0], [0.0]), ([], []), ([float("nan")], [0.0]),
+                                           ([1.0], [float("nan")])])
+def test_wrong_corrections_garbled_input_fails(errors, codes):
+    with pytest.raises(measure.WaveError):
+        loop.wrong_corrections(errors, codes)
+
+
+def test_lock_verdict_needs_every_part():
+    assert loop.lock_verdict(True, 0, 0) == 1
+    assert loop.lock_verdict(True, 0, 0, model_locked=True) == 1
+    assert loop.lock_verdict(True, 0, 0, model_locked=False) == 0
+    assert loop.lock_verdict(False, 0, 0) == 0
+    assert loop.lock_verdict(True, 1, 0) == 0
+    assert loop.lock_verdict(True, 0, 1) == 0
+    with pytest.raises(measure.WaveError):
+        loop.lock_verdict(True, -1, 0)
+
+
+def test_settings_full_at_typical_short_elsewhere(monkeypatch):
+    for name in ("LOOP_FORM", "LOOP_STEP_CYCLE", "LOOP_CYCLES"):
+        monkeypatch.delenv(name, raising=False)
+    assert loop.settings("tt")[:4] == ("full", loop.STEP_CYCLE, loop.CYCLES, loop.LOCK_CYCLES)
+    assert loop.settings("ff")[:4] == ("short", loop.SHORT_STEP_CYCLE, loop.SHORT_CYCLES, loop.SHORT_LOCK_CYCLES)
+    monkeypatch.setenv("LOOP_FORM", "full")
+    assert loop.settings("ss")[0] == "full"
+    monkeypatch.setenv("LOOP_FORM", "half")
+    with pytest.raises(loop.BenchError):
+        loop.settings("tt")
+
+
+def test_short_form_has_ten_cycles_in_lock_and_a_response():
+    assert loop.SHORT_STEP_CYCLE - 1 == loop.SHORT_LOCK_CYCLES == 10
+    assert loop.SHORT_CYCLES - loop.SHORT_STEP_CYCLE >= 15
+
+
+def test_short_lock_window():
+    errors = np.concatenate([1.0 * (-1.0) ** np.arange(10), -20.0 * np.exp(-np.arange(20) / 6.0)])
+    figures = loop.loop_figures(errors, errors, 11, clock_edges(), PERIOD, 1e-3, lock_cycles=10)
+    assert figures["locked"] == 1 and figures["lock_error_max_ps"] == pytest.approx(1.0)
+    with pytest.raises(measure.WaveError):
+        loop.loop_figures(errors, errors, 11, clock_edges(), PERIOD, 1e-3, lock_cycles=20)

@@ -97,6 +97,21 @@ and least overlap 26.5 % at ss, fmin 4.59 GHz at ff). It is not in the DCO yet, 
 the ss operating point of one short deck warned of a singular matrix, and the DCO bench at
 ss and the restart bench at tt were not completed with it.
 
+An operating point at ss (band 1, fine 64, standby) then showed that the short across
+every capacitor also shorts the units that are switched on, a DC path from the stopped
+node through the short and the on switch to vss: r0 sat at 0.31 V with pol = 1 and the
+DCO drew 0.24 mA in standby. In a second copy the band shorts pass through a PMOS gated by
+their own bit, and the fine and prop switches return to vss through a 64-fin footer per
+node that is off in standby. Standby fell back to 0.3 uA and the restart spread at ss to
+0.71 ps, but the footers' resistance shrinks the fine span, so the least band overlap at
+ss fell to 20.7 % (limit 25). Footers of 256 and 1024 fins gave 25.4 and 26.4 %, with the
+latter's 3072 fins of gate on en_d. The 151 extra devices made the restart bench 40 %
+slower at ss and the DCO bench ran past its 45 minutes there, so neither copy is in the
+DCO. A footer that large or larger fine units are the next attempt. The singular-matrix
+warning also comes from the checkout's DCO in a plain operating point at pol = 0 without
+rshunt (stage 0's internal node with its header and footer off); the benches start with
+uic and rshunt and do not meet it.
+
 ## Retime and detector
 
 **fb never set.** The retime's reset pulse, from a minimum inverter chain into the NOR,
