@@ -611,7 +611,9 @@ def shared_key(env):
     sources = [env["header"], env["netlist"], TOP] + [ROOT / "benches" / name for name in
                                                        ("characterise.py", "measure.py", "spice.py")]
     for source in sources:
-        digest.update(Path(source).read_bytes())
+        # signoff heads each bench's netlist with a comment naming the bench
+        lines = Path(source).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
         digest.update(b"\0")
     digest.update(f"{env['corner']} {env['vdd']!r} {env['wlf']!r}".encode())
     return f"{env['corner']}-{digest.hexdigest()[:16]}"

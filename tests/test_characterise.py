@@ -311,3 +311,12 @@ def test_shared_characterise_fails_on_a_garbled_record_or_a_missing_netlist(tmp_
     Path(env["netlist"]).unlink()
     with pytest.raises(OSError):
         char.shared_characterise(env, store=store)
+
+
+def test_shared_key_ignores_comment_lines_only(tmp_path):
+    env = shared_env(tmp_path)
+    key = char.shared_key(env)
+    Path(env["netlist"]).write_text("* The cells of bench model\n")
+    assert char.shared_key(env) == key
+    Path(env["netlist"]).write_text("* cells\nr1 a b 1k\n")
+    assert char.shared_key(env) != key
