@@ -100,6 +100,13 @@ def pick_code(fast, slow, target):
 
 # edge arithmetic
 
+def running_code(fine, period, fine_step, target=TARGET_PERIOD):
+    """Fine code whose running period meets the target, moved from fine by the measured period."""
+    if not (period > 0 and fine_step > 0):
+        raise measure.WaveError(f"period {period!r} and fine step {fine_step!r} must be positive")
+    return int(np.clip(round(fine - (period - target) / fine_step), 1, FINE_UNITS - 1))
+
+
 def mean_period(edges, skip, count):
     """Mean period over count cycles after the first skip rising edges."""
     edges = np.asarray(edges, float)
@@ -570,6 +577,16 @@ def characterise(env, jobs=1):
         restart_jobs = [pool.submit(restart, env, band, fine, pol, preset_period) for pol in (0, 1)]
         fine_step, prop_steps, settling = step_job.result()
         starts = [job.result() for job in restart_jobs]
+
+        # The band table comes from the first cycles after an enable, which run fast, so
+        # the code it picks misses the target by a few units. The restart edges are taken
+        # again at the code that meets it, where the loop runs, because the first cycles
+        # after a restart do not follow the running period from one code to another.
+        first_period = float(np.mean([result["period"] for result in starts]))
+        picked, fine = fine, running_code(fine, first_period, fine_step)
+        if fine != picked:
+            restart_jobs = [pool.submit(restart, env, band, fine, pol, first_period) for pol in (0, 1)]
+            starts = [job.result() for job in restart_jobs]
         offset, bracket, tcq = detector_job.result()
 
     values = {"corner": env["corner"], "vdd": env["vdd"]}
@@ -591,7 +608,8 @@ def characterise(env, jobs=1):
     values["bbpd_tcq_ps"] = tcq * 1e12
     values["preset_band"], values["preset_fine"] = band, fine
     values["notes"] = [
-        f"preset near 6.25 GHz: band {band}, fine {fine}; restarts with N = {FIRST_MODULUS} at that code",
+        f"preset near 6.25 GHz: band {band}, fine {picked} from the band table, fine {fine} from the restart "
+        f"period there; restarts with N = {FIRST_MODULUS} at fine {fine}",
         "tap rises from run's rise to the edge that ends the first whole count: "
         + ", ".join(f"{result['count_edges']} (pol {pol})" for pol, result in enumerate(starts)),
         "edges at vdd/2; detector times against ref_clk at the refbuf output, offset as fb's lead on it",

@@ -296,7 +296,6 @@ def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
 # presets
 
 WAKE_TRIALS = 8
-TARGET_PERIOD_PS = 1e12 * T_REF / N_DIV
 
 
 def nearest_wake(first_errors):
@@ -312,15 +311,15 @@ def nearest_wake(first_errors):
 def find_presets(params, workdir):
     """Band, fine code and wake setting for the transistor run, with the model's first error.
 
-    The band is the characterised one, and the fine code is moved from the characterised
-    code by the period measured there, so the transistors start on frequency. The bench
+    The band and fine code are the characterised ones, where the restart edges were
+    measured, moved by the period measured there if it still misses the target. The bench
     skips the logic's wake trim, so (m, pol) is the setting whose first error in the model
     is smallest. The model's own cold-start codes are printed beside them.
     """
     searched = runs.presets(params, N_DIV, workdir)
     band = int(params["preset_band"])
-    fine = int(np.clip(round(params["preset_fine"] - (params["first_period_ps"] - TARGET_PERIOD_PS)
-                             / params["fine_step_ps"]), 0, 127))
+    fine = characterise.running_code(int(params["preset_fine"]), params["first_period_ps"] * 1e-12,
+                                     params["fine_step_ps"] * 1e-12)
     first = {(m, pol): runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir)[0]
              for m in range(WAKE_TRIALS) for pol in (0, 1)}
     m, pol = nearest_wake(first)

@@ -320,3 +320,18 @@ def test_shared_key_ignores_comment_lines_only(tmp_path):
     assert char.shared_key(env) == key
     Path(env["netlist"]).write_text("* cells\nr1 a b 1k\n")
     assert char.shared_key(env) != key
+
+
+def test_running_code_moves_toward_the_target():
+    # 160.5 ps at fine 31 with 0.1 ps a unit: five units faster meets 160 ps
+    assert char.running_code(31, 160.5e-12, 0.1e-12) == 26
+    assert char.running_code(31, 159.5e-12, 0.1e-12) == 36
+    assert char.running_code(31, 160.0e-12, 0.1e-12) == 31
+    assert char.running_code(3, 161e-12, 0.1e-12) == 1
+    assert char.running_code(120, 159e-12, 0.1e-12) == 126
+
+
+@pytest.mark.parametrize("period, step", [(0.0, 0.1e-12), (160e-12, 0.0), (160e-12, -0.1e-12)])
+def test_running_code_refuses_a_garbled_measurement(period, step):
+    with pytest.raises(measure.WaveError):
+        char.running_code(31, period, step)
