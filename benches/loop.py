@@ -46,10 +46,12 @@ CYCLES = 54
 LOCK_CYCLES = 20
 
 # Short run, where the full one costs over 30 minutes: the model settles from the 20 ps
-# offset, and the transistors wake in lock for ten cycles before the step.
+# offset (its runs are cheap, so it runs well past settling), and the transistors wake in
+# lock for ten cycles before the step.
 SHORT_LOCK_CYCLES = 10
 SHORT_STEP_CYCLE = 11
 SHORT_CYCLES = 30
+SETTLE_CYCLES = 160
 FULL_CORNERS = ("tt",)
 
 # At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
@@ -387,10 +389,10 @@ def main():
     # is right, and their own first error says how far it is not.
     model_locked = None
     if form == "short":
-        settle = runs.step_response(*codes, REF_OFFSET_PS, 0.0, 0, CYCLES, folder / "model")
+        settle = runs.step_response(*codes, REF_OFFSET_PS, 0.0, 0, SETTLE_CYCLES, folder / "model")
         model_locked, settle_largest, _ = measure.lock_test(np.array(settle) * 1e-12, LOCK_CYCLES,
                                                             bound=LOCK_BOUND_PS * 1e-12)
-        say(started, f"settling run (model): {REF_OFFSET_PS:g} ps off at the wake, {CYCLES} cycles, "
+        say(started, f"settling run (model): {REF_OFFSET_PS:g} ps off at the wake, {SETTLE_CYCLES} cycles, "
                      f"{'locked' if model_locked else 'not locked'}, largest error over the last {LOCK_CYCLES} "
                      f"{settle_largest * 1e12:.2f} ps, settled from cycle {settled_cycle(settle)}")
         offset_ps = presets["residual_ps"]
