@@ -157,12 +157,16 @@ def single_rise(edges, after, what):
 
 
 def restart_figures(edges, modulus, park_end):
-    """Start, first tcr and first fb after run's rise, the period, and the running divider delays.
+    """Start, first tcr and first fb after the reference rise that raised run, the period,
+    and the running divider delays.
 
-    edges holds the rising edges of run, tap (the DCO output), pre, tcr and fb. The running
-    count is the last tcr of the run, traced back through its pre edge to the tap edge.
+    edges holds the rising edges of ref (ref_clk), run, tap (the DCO output), pre, tcr and
+    fb. The times count from ref_clk, which the model's run follows without delay, so they
+    hold the retime's delay from ref_clk to run. The running count is the last tcr of the
+    run, traced back through its pre edge to the tap edge.
     """
     run = single_rise(edges["run"], park_end, "run")
+    origin = latest_before(edges["ref"], run, T_REF / 4, "ref_clk")
     tap = np.asarray(edges["tap"], float)
     steady = tap[tap > run + 1e-9]
     if len(steady) < 8:
@@ -180,9 +184,10 @@ def restart_figures(edges, modulus, park_end):
     if fb - tcr > 0.5e-9:
         raise measure.WaveError("fb did not follow the running tcr within 0.5 ns")
     return {
-        "start": first_after(tap, run, "tap") - run,
-        "first_tcr": first_after(edges["tcr"], run, "tcr") - run,
-        "first_fb": first_after(edges["fb"], run, "fb") - run,
+        "start": first_after(tap, run, "tap") - origin,
+        "first_tcr": first_after(edges["tcr"], run, "tcr") - origin,
+        "first_fb": first_after(edges["fb"], run, "fb") - origin,
+        "run_delay": run - origin,
         "period": period,
         "tcr_delay": tcr - cause,
         "div_delay": fb - cause,
@@ -383,7 +388,7 @@ def restart_deck(env, band, fine, pol, stop, wave):
         + " run_req vdda 0 havrik",
         "cserializer clk_out 0 30f",
     ]
-    saved = "v(run) v(xtop.dco_out) v(xtop.pre) v(tcr) v(fb)"
+    saved = "v(ref_clk) v(run) v(xtop.dco_out) v(xtop.pre) v(tcr) v(fb)"
     # uic: the divider's dynamic nodes leave the operating point without a solution
     lines += [f".tran 1p {stop:.4g} 0 3p uic", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {saved}", "run", f"wrdata {wave} {saved}", ".endc", ".end", ""]
@@ -532,7 +537,7 @@ def restart(env, band, fine, pol, period):
     wave = measure.read_wrdata(env["dir"] / f"{name}.txt", saved)
     level = env["vdd"] / 2
     edges = {key: measure.crossings(wave["time"], wave[signal], level, "rise")
-             for key, signal in zip(("run", "tap", "pre", "tcr", "fb"), saved)}
+             for key, signal in zip(("ref", "run", "tap", "pre", "tcr", "fb"), saved)}
     return restart_figures(edges, FIRST_MODULUS, PARK_RISE + 0.1e-9)
 
 
@@ -610,6 +615,8 @@ def characterise(env, jobs=1):
     values["notes"] = [
         f"preset near 6.25 GHz: band {band}, fine {picked} from the band table, fine {fine} from the restart "
         f"period there; restarts with N = {FIRST_MODULUS} at fine {fine}",
+        "restart times from the ref_clk rise that raises run; run follows it by "
+        + ", ".join(f"{result['run_delay'] * 1e12:.1f} ps (pol {pol})" for pol, result in enumerate(starts)),
         "tap rises from run's rise to the edge that ends the first whole count: "
         + ", ".join(f"{result['count_edges']} (pol {pol})" for pol, result in enumerate(starts)),
         "edges at vdd/2; detector times against ref_clk at the refbuf output, offset as fb's lead on it",

@@ -78,7 +78,7 @@ def test_period_change_fails_on_short_or_slipped_edges():
 # restart
 
 def restart_edges(run=2.0e-9, start=0.1e-9, period=160 * PS, count=25, pre_delay=40 * PS,
-                  tcr_delay=60 * PS, fb_delay=90 * PS, spurious=False):
+                  tcr_delay=60 * PS, fb_delay=90 * PS, spurious=False, run_delay=70 * PS):
     tap = run + start + period * np.arange(40)
     cause = tap[count - 1]
     tcr = [cause + tcr_delay]
@@ -87,24 +87,37 @@ def restart_edges(run=2.0e-9, start=0.1e-9, period=160 * PS, count=25, pre_delay
         tcr.insert(0, run + 0.09e-9)
         fb.insert(0, run + 0.12e-9)
     pre = tap[::3] + pre_delay
-    return {"run": np.array([0.05e-9, run]), "tap": tap, "pre": pre, "tcr": np.array(tcr), "fb": np.array(fb)}
+    ref = run - run_delay + 4e-9 * np.arange(-1, 3)
+    return {"ref": ref, "run": np.array([0.05e-9, run]), "tap": tap, "pre": pre, "tcr": np.array(tcr),
+            "fb": np.array(fb)}
 
 
 def test_restart_figures_known_answer():
     result = char.restart_figures(restart_edges(), 25, 0.6e-9)
-    assert result["start"] == pytest.approx(0.1e-9)
+    assert result["run_delay"] == pytest.approx(70 * PS)
+    assert result["start"] == pytest.approx(0.17e-9)
     assert result["period"] == pytest.approx(160 * PS)
     assert result["tcr_delay"] == pytest.approx(60 * PS)
     assert result["div_delay"] == pytest.approx(90 * PS)
-    assert result["first_tcr"] == pytest.approx(0.1e-9 + 24 * 160 * PS + 60 * PS)
-    assert result["first_fb"] == pytest.approx(0.1e-9 + 24 * 160 * PS + 90 * PS)
+    assert result["first_tcr"] == pytest.approx(0.17e-9 + 24 * 160 * PS + 60 * PS)
+    assert result["first_fb"] == pytest.approx(0.17e-9 + 24 * 160 * PS + 90 * PS)
     assert result["count_edges"] == 25
+
+
+def test_restart_figures_fail_without_the_reference_rise_before_run():
+    edges = restart_edges()
+    edges["ref"] = edges["ref"][edges["ref"] > 2.0e-9]
+    with pytest.raises(measure.WaveError, match="ref_clk"):
+        char.restart_figures(edges, 25, 0.6e-9)
+    edges = restart_edges(run_delay=1.5e-9)
+    with pytest.raises(measure.WaveError, match="ref_clk"):
+        char.restart_figures(edges, 25, 0.6e-9)
 
 
 def test_restart_figures_report_a_spurious_first_edge_and_keep_the_running_delays():
     result = char.restart_figures(restart_edges(spurious=True), 25, 0.6e-9)
-    assert result["first_tcr"] == pytest.approx(0.09e-9)
-    assert result["first_fb"] == pytest.approx(0.12e-9)
+    assert result["first_tcr"] == pytest.approx(0.16e-9)
+    assert result["first_fb"] == pytest.approx(0.19e-9)
     assert result["tcr_delay"] == pytest.approx(60 * PS)
     assert result["div_delay"] == pytest.approx(90 * PS)
 
@@ -267,7 +280,7 @@ def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
     assert nets["pol"] == "hi" and nets["run_req"] == "run_req" and nets["vdda"] == "vdda"
     assert [nets[f"band{bit}"] for bit in range(5)] == ["lo", "hi", "hi", "lo", "lo"]
     assert sum(nets[f"fine{k}"] == "hi" for k in range(127)) == 92 and nets["fine91"] == "hi"
-    assert saved[0] == "v(run)"
+    assert saved[:2] == ["v(ref_clk)", "v(run)"]
 
 
 # one characterisation shared by the loop and model benches
