@@ -2,9 +2,6 @@
 """Characterisation of every block on transistors for the model, then the model's runs."""
 
 import argparse
-import fcntl
-import hashlib
-import json
 import math
 import os
 import resource
@@ -21,7 +18,6 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "havrik.spice"
-SHARED = ROOT / "build" / "characterise"
 CELLS = ["refbuf", "dco", "prescaler", "counters", "retime", "bbpd", "outbuf"]
 
 BANDS = 32
@@ -100,13 +96,6 @@ def pick_code(fast, slow, target):
 
 # edge arithmetic
 
-def running_code(fine, period, fine_step, target=TARGET_PERIOD):
-    """Fine code whose running period meets the target, moved from fine by the measured period."""
-    if not (period > 0 and fine_step > 0):
-        raise measure.WaveError(f"period {period!r} and fine step {fine_step!r} must be positive")
-    return int(np.clip(round(fine - (period - target) / fine_step), 1, FINE_UNITS - 1))
-
-
 def mean_period(edges, skip, count):
     """Mean period over count cycles after the first skip rising edges."""
     edges = np.asarray(edges, float)
@@ -157,16 +146,12 @@ def single_rise(edges, after, what):
 
 
 def restart_figures(edges, modulus, park_end):
-    """Start, first tcr and first fb after the reference rise that raised run, the period,
-    and the running divider delays.
+    """Start, first tcr and first fb after run's rise, the period, and the running divider delays.
 
-    edges holds the rising edges of ref (ref_clk), run, tap (the DCO output), pre, tcr and
-    fb. The times count from ref_clk, which the model's run follows without delay, so they
-    hold the retime's delay from ref_clk to run. The running count is the last tcr of the
-    run, traced back through its pre edge to the tap edge.
+    edges holds the rising edges of run, tap (the DCO output), pre, tcr and fb. The running
+    count is the last tcr of the run, traced back through its pre edge to the tap edge.
     """
     run = single_rise(edges["run"], park_end, "run")
-    origin = latest_before(edges["ref"], run, T_REF / 4, "ref_clk")
     tap = np.asarray(edges["tap"], float)
     steady = tap[tap > run + 1e-9]
     if len(steady) < 8:
@@ -184,10 +169,9 @@ def restart_figures(edges, modulus, park_end):
     if fb - tcr > 0.5e-9:
         raise measure.WaveError("fb did not follow the running tcr within 0.5 ns")
     return {
-        "start": first_after(tap, run, "tap") - origin,
-        "first_tcr": first_after(edges["tcr"], run, "tcr") - origin,
-        "first_fb": first_after(edges["fb"], run, "fb") - origin,
-        "run_delay": run - origin,
+        "start": first_after(tap, run, "tap") - run,
+        "first_tcr": first_after(edges["tcr"], run, "tcr") - run,
+        "first_fb": first_after(edges["fb"], run, "fb") - run,
         "period": period,
         "tcr_delay": tcr - cause,
         "div_delay": fb - cause,
@@ -388,7 +372,7 @@ def restart_deck(env, band, fine, pol, stop, wave):
         + " run_req vdda 0 havrik",
         "cserializer clk_out 0 30f",
     ]
-    saved = "v(ref_clk) v(run) v(xtop.dco_out) v(xtop.pre) v(tcr) v(fb)"
+    saved = "v(run) v(xtop.dco_out) v(xtop.pre) v(tcr) v(fb)"
     # uic: the divider's dynamic nodes leave the operating point without a solution
     lines += [f".tran 1p {stop:.4g} 0 3p uic", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {saved}", "run", f"wrdata {wave} {saved}", ".endc", ".end", ""]
@@ -537,7 +521,7 @@ def restart(env, band, fine, pol, period):
     wave = measure.read_wrdata(env["dir"] / f"{name}.txt", saved)
     level = env["vdd"] / 2
     edges = {key: measure.crossings(wave["time"], wave[signal], level, "rise")
-             for key, signal in zip(("ref", "run", "tap", "pre", "tcr", "fb"), saved)}
+             for key, signal in zip(("run", "tap", "pre", "tcr", "fb"), saved)}
     return restart_figures(edges, FIRST_MODULUS, PARK_RISE + 0.1e-9)
 
 
@@ -582,16 +566,6 @@ def characterise(env, jobs=1):
         restart_jobs = [pool.submit(restart, env, band, fine, pol, preset_period) for pol in (0, 1)]
         fine_step, prop_steps, settling = step_job.result()
         starts = [job.result() for job in restart_jobs]
-
-        # The band table comes from the first cycles after an enable, which run fast, so
-        # the code it picks misses the target by a few units. The restart edges are taken
-        # again at the code that meets it, where the loop runs, because the first cycles
-        # after a restart do not follow the running period from one code to another.
-        first_period = float(np.mean([result["period"] for result in starts]))
-        picked, fine = fine, running_code(fine, first_period, fine_step)
-        if fine != picked:
-            restart_jobs = [pool.submit(restart, env, band, fine, pol, first_period) for pol in (0, 1)]
-            starts = [job.result() for job in restart_jobs]
         offset, bracket, tcq = detector_job.result()
 
     values = {"corner": env["corner"], "vdd": env["vdd"]}
@@ -613,10 +587,7 @@ def characterise(env, jobs=1):
     values["bbpd_tcq_ps"] = tcq * 1e12
     values["preset_band"], values["preset_fine"] = band, fine
     values["notes"] = [
-        f"preset near 6.25 GHz: band {band}, fine {picked} from the band table, fine {fine} from the restart "
-        f"period there; restarts with N = {FIRST_MODULUS} at fine {fine}",
-        "restart times from the ref_clk rise that raises run; run follows it by "
-        + ", ".join(f"{result['run_delay'] * 1e12:.1f} ps (pol {pol})" for pol, result in enumerate(starts)),
+        f"preset near 6.25 GHz: band {band}, fine {fine}; restarts with N = {FIRST_MODULUS} at that code",
         "tap rises from run's rise to the edge that ends the first whole count: "
         + ", ".join(f"{result['count_edges']} (pol {pol})" for pol, result in enumerate(starts)),
         "edges at vdd/2; detector times against ref_clk at the refbuf output, offset as fb's lead on it",
@@ -628,44 +599,6 @@ def characterise(env, jobs=1):
     values["band"], values["fine"], values["settled_ps"] = band, fine, settling[1] * 1e12
     check_params(values)
     return values
-
-
-def shared_key(env):
-    """Digest of everything the characterisation reads: the corner's header, the netlist and the benches' code."""
-    digest = hashlib.sha256()
-    sources = [env["header"], env["netlist"], TOP] + [ROOT / "benches" / name for name in
-                                                       ("characterise.py", "measure.py", "spice.py")]
-    for source in sources:
-        # signoff heads each bench's netlist with a comment naming the bench
-        lines = Path(source).read_text().splitlines()
-        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
-        digest.update(b"\0")
-    digest.update(f"{env['corner']} {env['vdd']!r} {env['wlf']!r}".encode())
-    return f"{env['corner']}-{digest.hexdigest()[:16]}"
-
-
-def shared_characterise(env, jobs=1, store=SHARED):
-    """characterise(env, jobs), run once for every bench that asks at the same corner.
-
-    The loop and model benches both start from the same characterisation and run side by
-    side under sign-off. The first one to ask runs it in its own folder while holding a lock,
-    and the other waits for the file, so the DCO scans are not simulated twice.
-    """
-    folder = Path(store) / shared_key(env)
-    folder.mkdir(parents=True, exist_ok=True)
-    done = folder / "values.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if done.is_file():
-            record = json.loads(done.read_text())
-            print(f"characterise: taken from {record['folder']} ({folder.name})", file=sys.stderr)
-            return record["values"]
-        values = characterise(env, jobs)
-        staged = folder / "values.json.part"
-        staged.write_text(json.dumps({"folder": str(env["dir"]), "values": values}, indent=1,
-                                     default=lambda number: number.item()))
-        staged.replace(done)
-        return values
 
 
 def children_cpu():
@@ -691,7 +624,7 @@ def main():
         origin += f" as signoff's bench model at {env['corner']}"
 
     started = clock.monotonic()
-    values = shared_characterise(env, args.jobs)
+    values = characterise(env, args.jobs)
     spice_cpu = children_cpu()
     text = params_text(values, origin)
     path = Path(env["dir"]) / "params.txt"

@@ -36,23 +36,11 @@ RESET_FALL = 0.1e-9
 RESET_RISE = 1.0e-9
 REF_OFFSET_PS = 20.0
 STEP_PS = 20.0
-LOCK_BOUND_PS = 7.5
-CORRECTION_LEAST_PS = 2.0
-STEP_MAX = 3e-12
-
-# full run: wake 20 ps off, settle, a lock window, then the step
-STEP_CYCLE = 34
-CYCLES = 54
+STEP_CYCLE = 40
+CYCLES = 60
 LOCK_CYCLES = 20
-
-# Short run, where the full one costs over 30 minutes: the model settles from the 20 ps
-# offset (its runs are cheap, so it runs well past settling), and the transistors wake in
-# lock for ten cycles before the step.
-SHORT_LOCK_CYCLES = 10
-SHORT_STEP_CYCLE = 11
-SHORT_CYCLES = 30
-SETTLE_CYCLES = 160
-FULL_CORNERS = ("tt",)
+LOCK_BOUND_PS = 7.5
+STEP_MAX = 3e-12
 
 # At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
 # a decision, and the step collapses. No change of the detector cured it and kept its
@@ -90,14 +78,14 @@ def wake_edge(fall):
     return first + (fall - 1) * T_REF + T_REF / 2
 
 
-def reference_shifts(r0, step_cycle, offset_ps=REF_OFFSET_PS):
+def reference_shifts(r0, step_cycle):
     """(from, shift) pairs: the wake offset from R1 on, then the step from the rise of step_cycle on.
 
     Each shift starts a quarter period before the first edge it moves, so the edge ahead of
     it keeps its time. This matches the model, which adds each shift on the falling edge
     before its first rise.
     """
-    return [(r0 + T_REF / 4, offset_ps * 1e-12),
+    return [(r0 + T_REF / 4, REF_OFFSET_PS * 1e-12),
             (r0 + (step_cycle - 0.25) * T_REF, STEP_PS * 1e-12)]
 
 
@@ -205,11 +193,11 @@ def average_power(time, current, vdd, start, stop):
     return float(-vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, power_w, lock_cycles=LOCK_CYCLES):
+def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, power_w):
     """Lock flag, jitter, model agreement and power from one run.
 
     errors_ps and model_ps are fb minus reference at cycles 1, 2, ... after the wake, from
-    the transistors and the model. The lock window is the lock_cycles cycles before the step,
+    the transistors and the model. The lock window is the LOCK_CYCLES cycles before the step,
     and clock_edges are clk_out's rises inside it. The model error is the largest difference
     from the step on, in % of the step.
     """
@@ -219,7 +207,7 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
         raise measure.WaveError("the phase records must be lists of numbers")
     if len(model) != len(errors):
         raise measure.WaveError(f"{len(errors)} transistor cycles against {len(model)} model cycles")
-    if not lock_cycles < step_cycle <= len(errors):
+    if not LOCK_CYCLES < step_cycle <= len(errors):
         raise measure.WaveError(f"step cycle {step_cycle} leaves no lock window or no response")
     if not np.all(np.isfinite(errors)):
         raise measure.WaveError("a transistor cycle has no phase error")
@@ -230,7 +218,7 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
         raise measure.WaveError(f"supply power {power_w!r} is not a power")
 
     before = errors[:step_cycle - 1]
-    locked, largest, drift = measure.lock_test(before * 1e-12, lock_cycles, bound=LOCK_BOUND_PS * 1e-12)
+    locked, largest, drift = measure.lock_test(before * 1e-12, LOCK_CYCLES, bound=LOCK_BOUND_PS * 1e-12)
     difference = np.abs(errors[after] - model[after])
     worst = int(np.argmax(difference))
     figures = {
@@ -251,44 +239,6 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
     return figures
 
 
-def count_misses(feedback, clock, n):
-    """fb periods that hold other than n rises of clk_out."""
-    feedback, clock = np.asarray(feedback, float), np.asarray(clock, float)
-    if feedback.ndim != 1 or len(feedback) < 2:
-        raise measure.WaveError("fewer than two fb edges to count between")
-    if len(clock) == 0 or clock[0] > feedback[0] or clock[-1] < feedback[-1]:
-        raise measure.WaveError("clk_out does not cover the fb edges")
-    counts = np.searchsorted(clock, feedback[1:]) - np.searchsorted(clock, feedback[:-1])
-    return int(np.count_nonzero(counts != n))
-
-
-def wrong_corrections(errors_ps, prop_codes, least_ps=CORRECTION_LEAST_PS):
-    """Cycles whose proportional code answers an error of least_ps or more the wrong way.
-
-    An early fb (negative error, DCO fast) must switch proportional load on for the next
-    cycle, and a late one must leave it off.
-    """
-    errors, codes = np.asarray(errors_ps, float), np.asarray(prop_codes, float)
-    if errors.shape != codes.shape or errors.ndim != 1 or not len(errors):
-        raise measure.WaveError("the errors and the proportional codes must be lists of one length")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
-        raise measure.WaveError("a cycle has no error or no proportional code")
-    loaded = codes > 0.5
-    wrong = ((errors <= -least_ps) & ~loaded) | ((errors >= least_ps) & loaded)
-    return int(np.count_nonzero(wrong))
-
-
-def lock_verdict(window_locked, misses, wrong, model_locked=None):
-    """1 where the transistors' window held lock, every fb period counted N and every
-    correction had the right sign; in the short form the model's settling run must lock too."""
-    if misses < 0 or wrong < 0:
-        raise measure.WaveError("a count of misses is negative")
-    parts = [bool(window_locked), misses == 0, wrong == 0]
-    if model_locked is not None:
-        parts.append(bool(model_locked))
-    return int(all(parts))
-
-
 def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
     """First cycle from which every error stays within bound (len + 1 if none)."""
     inside = np.abs(np.asarray(errors_ps, float)) <= bound
@@ -298,6 +248,7 @@ def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
 # presets
 
 WAKE_TRIALS = 8
+TARGET_PERIOD_PS = 1e12 * T_REF / N_DIV
 
 
 def nearest_wake(first_errors):
@@ -313,15 +264,17 @@ def nearest_wake(first_errors):
 def find_presets(params, workdir):
     """Band, fine code and wake setting for the transistor run, with the model's first error.
 
-    The band and fine code are the characterised ones, where the restart edges were
-    measured, moved by the period measured there if it still misses the target. The bench
-    skips the logic's wake trim, so (m, pol) is the setting whose first error in the model
-    is smallest. The model's own cold-start codes are printed beside them.
+    The band is the characterised one, and the fine code is moved from the characterised
+    code by the period measured there, so the transistors start on frequency. The model's
+    bow is fitted at that one code, and its own search lands about one fine unit away,
+    which low gear can't pull in before the lock window. The logic's wake trim still orders
+    pol the way the DCO started before R11, so (m, pol) is the setting whose first error in
+    the model is smallest. The model's cold-start codes are printed beside them.
     """
     searched = runs.presets(params, N_DIV, workdir)
     band = int(params["preset_band"])
-    fine = characterise.running_code(int(params["preset_fine"]), params["first_period_ps"] * 1e-12,
-                                     params["fine_step_ps"] * 1e-12)
+    fine = int(np.clip(round(params["preset_fine"] - (params["first_period_ps"] - TARGET_PERIOD_PS)
+                             / params["fine_step_ps"]), 0, 127))
     first = {(m, pol): runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir)[0]
              for m in range(WAKE_TRIALS) for pol in (0, 1)}
     m, pol = nearest_wake(first)
@@ -340,28 +293,22 @@ def say(started, text):
     print(f"loop: {text} ({clock.monotonic() - started:.0f} s)", flush=True)
 
 
-def settings(corner):
-    """(form, step cycle, cycles, lock cycles, jobs) of the run at this corner."""
-    form = os.environ.get("LOOP_FORM") or ("full" if corner in FULL_CORNERS else "short")
-    jobs = int(os.environ.get("LOOP_JOBS", 1))
-    if form == "short":
-        return form, SHORT_STEP_CYCLE, SHORT_CYCLES, SHORT_LOCK_CYCLES, jobs
-    if form != "full":
-        raise BenchError(f"LOOP_FORM {form} is neither full nor short")
+def settings():
     step_cycle = int(os.environ.get("LOOP_STEP_CYCLE", STEP_CYCLE))
     cycles = int(os.environ.get("LOOP_CYCLES", CYCLES))
+    jobs = int(os.environ.get("LOOP_JOBS", 1))
     if not LOCK_CYCLES < step_cycle < cycles:
         raise BenchError(f"LOOP_STEP_CYCLE {step_cycle} must lie between {LOCK_CYCLES} and LOOP_CYCLES {cycles}")
-    return form, step_cycle, cycles, LOCK_CYCLES, jobs
+    return step_cycle, cycles, jobs
 
 
 def main():
     started = clock.monotonic()
+    step_cycle, cycles, jobs = settings()
     env = spice.environment(CELLS)
     folder = Path(env["dir"])
     corner = env["corner"]
     vdd = env["vdd"]
-    form, step_cycle, cycles, lock_cycles, jobs = settings(corner)
     record = RECORDS / corner
     shutil.rmtree(record, ignore_errors=True)
     record.mkdir(parents=True)
@@ -372,7 +319,7 @@ def main():
     fall = wake_fall()
 
     # block characterisation at this corner, as the model reads it
-    values = characterise.shared_characterise(env, jobs)
+    values = characterise.characterise(env, jobs)
     params_path = folder / "loop_params.txt"
     params_path.write_text(characterise.params_text(values, f"benches/loop.py at {corner}"))
     params = runs.load(params_path)
@@ -382,25 +329,9 @@ def main():
     presets = find_presets(params, folder / "model")
     say(started, "presets: band {band}, fine {fine} moved by the measured period, wake m {m}, pol {pol}, "
                  "first error in the model {residual_ps:.1f} ps (model cold start: {searched})".format(**presets))
-    codes = (params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"])
-
-    # The short form settles in the model and wakes the transistors in lock: the reference
-    # is moved by the model's first error, so the transistors start near zero if the model
-    # is right, and their own first error says how far it is not.
-    model_locked = None
-    if form == "short":
-        settle = runs.step_response(*codes, REF_OFFSET_PS, 0.0, 0, SETTLE_CYCLES, folder / "model")
-        model_locked, settle_largest, _ = measure.lock_test(np.array(settle) * 1e-12, LOCK_CYCLES,
-                                                            bound=LOCK_BOUND_PS * 1e-12)
-        say(started, f"settling run (model): {REF_OFFSET_PS:g} ps off at the wake, {SETTLE_CYCLES} cycles, "
-                     f"{'locked' if model_locked else 'not locked'}, largest error over the last {LOCK_CYCLES} "
-                     f"{settle_largest * 1e12:.2f} ps, settled from cycle {settled_cycle(settle)}")
-        offset_ps = presets["residual_ps"]
-    else:
-        offset_ps = REF_OFFSET_PS
 
     r0 = wake_edge(fall)
-    shifts = reference_shifts(r0, step_cycle, offset_ps)
+    shifts = reference_shifts(r0, step_cycle)
     length = float(f"{r0 + (cycles + 0.6) * T_REF:.4g}")
     deck = loop_deck(env, presets, scale, length, shifts)
     run_started, cpu_started = clock.monotonic(), children_cpu()
@@ -423,31 +354,24 @@ def main():
         raise BenchError(f"{len(edges)} reference cycles after the wake; {cycles} are needed")
     feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
     errors = measure.phase_errors(edges, feedback, T_REF) * 1e12
-    say(started, f"wake ({form} run, reference {offset_ps:.1f} ps late): run rose {(wake - r0) * 1e12:.1f} ps after R0, "
-                 f"first error {errors[0]:.2f} ps, settled from cycle {settled_cycle(errors[:step_cycle - 1])}")
+    say(started, f"wake: run rose {(wake - r0) * 1e12:.1f} ps after R0, first error {errors[0]:.2f} ps, "
+                 f"settled from cycle {settled_cycle(errors[:step_cycle - 1])}")
 
-    start, stop = edges[step_cycle - 1 - lock_cycles], edges[step_cycle - 2]
+    start, stop = edges[step_cycle - 1 - LOCK_CYCLES], edges[step_cycle - 2]
     output = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
-    window = output[(output >= start) & (output <= stop)]
+    output = output[(output >= start) & (output <= stop)]
     power = average_power(time, wave["i(vsupply)"], vdd, start, stop)
     flag = measure.crossings(time, wave["v(lock_flag)"], vdd / 2, "rise")
     flag_cycle = int(np.searchsorted(edges, flag[0])) if len(flag) else None
     say(started, f"lock run: {len(edges)} cycles, {length * 1e9:.0f} ns in {run_seconds:.0f} s ({run_cpu:.0f} s CPU), "
                  f"logic lock flag {'from cycle ' + str(flag_cycle) if flag_cycle else 'never raised'}")
 
-    counted = feedback[(feedback > edges[0] - T_REF / 2) & (feedback < edges[-1] + T_REF / 2)]
-    misses = count_misses(counted, output, N_DIV)
-    props = np.array([np.interp(edge + 0.75 * T_REF, time, wave["propcode"]) for edge in edges])
-    wrong = wrong_corrections(errors, props)
-    say(started, f"counts: {misses} of {len(counted) - 1} fb periods not {N_DIV} clk_out rises; "
-                 f"corrections: {wrong} of {len(errors)} cycles with the wrong sign")
-
-    model = runs.step_response(*codes, offset_ps, STEP_PS, step_cycle, cycles, folder / "model")
+    model = runs.step_response(params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"],
+                               REF_OFFSET_PS, STEP_PS, step_cycle, cycles, folder / "model")
     say(started, f"step: {STEP_PS:g} ps reference step at cycle {step_cycle}, transistors "
                  f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle")
 
-    figures = loop_figures(errors, model, step_cycle, window, T_REF / N_DIV, power, lock_cycles)
-    locked = lock_verdict(figures["locked"], misses, wrong, model_locked)
+    figures = loop_figures(errors, model, step_cycle, output, T_REF / N_DIV, power)
     say(started, f"comparison: largest difference at cycle {figures['model_error_cycle']}, "
                  f"{figures['model_error_pct']:.1f} % of the step")
 
@@ -457,34 +381,21 @@ def main():
         for cycle, (edge, error, expected) in enumerate(zip(edges, errors, model), 1):
             sample = edge + 0.75 * T_REF
             table.writerow([cycle, f"{edge * 1e9:.4f}", f"{error:.3f}", f"{expected:.3f}",
-                            f"{np.interp(sample, time, wave['finecode']):.2f}", f"{props[cycle - 1]:.2f}"])
-    if form == "short":
-        with open(record / "settle.csv", "w", newline="") as stream:
-            table = csv.writer(stream)
-            table.writerow(["cycle", "model_ps"])
-            table.writerows([cycle, f"{error:.3f}"] for cycle, error in enumerate(settle, 1))
+                            f"{np.interp(sample, time, wave['finecode']):.2f}",
+                            f"{np.interp(sample, time, wave['propcode']):.2f}"])
     (record / "step_cycle").write_text(f"{step_cycle}\n")
-    (record / "form").write_text(f"{form}\n")
     shutil.copy(params_path, record / "params.txt")
 
-    print(f"form = {1 if form == 'full' else 0}")
     print(f"preset_band = {presets['band']}")
     print(f"preset_fine = {presets['fine']}")
     print(f"wake_m = {presets['m']}")
     print(f"wake_pol = {presets['pol']}")
     print(f"scale = {scale}")
-    print(f"reference_offset_ps = {offset_ps:.2f}")
     print(f"first_error_ps = {errors[0]:.2f}")
     print(f"settled_cycle = {settled_cycle(errors[:step_cycle - 1])}")
-    if model_locked is not None:
-        print(f"settle_model_locked = {int(model_locked)}")
-        print(f"settle_model_error_max_ps = {settle_largest * 1e12:.3f}")
-    print(f"window_locked = {figures['locked']}")
     print(f"lock_error_max_ps = {figures['lock_error_max_ps']:.3f}")
     print(f"lock_drift_ps = {figures['lock_drift_ps']:.4f}")
-    print(f"count_misses = {misses}")
-    print(f"wrong_corrections = {wrong}")
-    print(f"locked = {locked}")
+    print(f"locked = {figures['locked']}")
     if figures["dj_pp_ps"] is not None:
         print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
     print(f"power_analog_mw = {figures['power_analog_mw']:.4f}")

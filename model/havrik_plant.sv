@@ -32,8 +32,6 @@ module havrik_plant (
   real preset_band;
   real preset_fine;
   real bow;
-  real settle_scale;
-  real wake_ps [0:1];
   int  extra_edges [0:1];
   bit  loaded = 1'b0;
 
@@ -113,13 +111,12 @@ module havrik_plant (
       $display("first_count_extra_edges.%0d = %0d", polarity, extra_edges[polarity]);
     end
 
-    // DCO curve. The band table comes from the first cycles after an enable, while the
-    // off units' floating plates still settle and the ring runs up to 1 % fast. We scale
-    // it to the running period and bend it with x * (1 - x), so that at the preset code the
-    // curve meets first_period_ps with the slope fine_step_ps.
+    // Bow of the fine array. The ring's period is not a straight line in the fine code,
+    // so we fit x * (1 - x) to first_period_ps at the preset code, as a fraction of the
+    // band's span, and scale it by the span in the other bands.
     begin
       int b;
-      real x, span, slope, determinant;
+      real x, span;
       b = $rtoi(preset_band);
       x = preset_fine / 127.0;
       if (b < 0 || b > 31 || preset_band != b || preset_fine < 1.0 || preset_fine > 126.0
@@ -127,23 +124,8 @@ module havrik_plant (
         $fatal(1, "%s: preset band %0g, fine %0g is not a code inside the fine array", path, preset_band, preset_fine);
       span = slow_ps[b] - fast_ps[b];
       if (span <= 0.0) $fatal(1, "%s: band %0d does not slow down with its fine code", path, b);
-      slope = 127.0 * fine_step_ps;
-      determinant = (fast_ps[b] + span * x) * span * (1.0 - 2.0 * x) - span * x * (1.0 - x) * span;
-      settle_scale = (first_period_ps * span * (1.0 - 2.0 * x) - span * x * (1.0 - x) * slope) / determinant;
-      bow = ((fast_ps[b] + span * x) * slope - span * first_period_ps) / determinant / settle_scale;
-      if (settle_scale <= 0.9 || settle_scale >= 1.1 || bow < -1.0 || bow > 1.0)
-        $fatal(1, "%s: the DCO curve needs a scale of %.4f and a bow of %.3f to meet the preset's period and step",
-               path, settle_scale, bow);
-      $display("dco_scale = %.5f", settle_scale);
+      bow = (first_period_ps - fast_ps[b] - span * x) / (span * x * (1.0 - x));
       $display("dco_bow = %.5f", bow);
-    end
-
-    // The ring's first cycles after a restart run fast while the plates settle, so the
-    // first tap rise is placed where the measured first fb says, at the running period.
-    for (int polarity = 0; polarity < 2; polarity++) begin
-      wake_ps[polarity] = first_fb_ps[polarity] - div_delay_ps
-                          - (first_modulus - 1.0 + extra_edges[polarity]) * first_period_ps;
-      $display("wake_start_ps.%0d = %.3f", polarity, wake_ps[polarity]);
     end
     loaded = 1'b1;
   endtask
@@ -154,7 +136,7 @@ module havrik_plant (
   always @(band or fine or prop or period_scale or loaded) if (loaded && !$isunknown(band)) begin
     real t, x;
     x = $countones(fine) / 127.0;
-    t = settle_scale * (fast_ps[band] + (slow_ps[band] - fast_ps[band]) * x * (1.0 + bow * (1.0 - x)));
+    t = fast_ps[band] + (slow_ps[band] - fast_ps[band]) * x * (1.0 + bow * (1.0 - x));
     for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
     period_ps = t * period_scale;
   end
@@ -171,7 +153,7 @@ module havrik_plant (
   always @(posedge ref_clk) run <= (run_req === 1'b1);
 
   // Ring and counters. The counters load N - m at run's rise and count DCO tap rises
-  // from the first one, wake_ps after run. A code change reaches the ring at its next
+  // from the first one, start_ps after run. A code change reaches the ring at its next
   // tap rise, up to a period late, which costs under 0.1 ps of phase for a fine unit.
   int count;
   int modulus;
@@ -180,7 +162,7 @@ module havrik_plant (
     wait (run === 1'b1 && loaded);
     count = 0;
     modulus = 3 * int'(p) + int'(s) + extra_edges[pol];
-    #(wake_ps[pol === 1'b1]);
+    #(start_ps[pol === 1'b1]);
     while (run === 1'b1) begin
       count++;
       if (count >= modulus) begin

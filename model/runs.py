@@ -78,14 +78,11 @@ def write_params(params, folder):
 
 # DCO curve
 
-def curve(params):
-    """(scale, bow) of the DCO curve, fitted at the preset code.
+def bow(params):
+    """Bow of the fine array as a fraction of the band's span, fitted to first_period_ps.
 
-    The period is scale * (fast + span * x * (1 + bow * (1 - x))) with x = fine / 127. The
-    band table comes from the first cycles after an enable, while the off units' floating
-    plates still settle and the ring runs up to 1 % fast, so the scale takes it to the
-    running period and the bow bends it to the measured fine step. Both are fitted so that
-    the curve meets first_period_ps with the slope fine_step_ps at the preset code.
+    The period is fast + span * x * (1 + bow * (1 - x)) with x = fine / 127, so the term
+    is zero at both ends and meets the measured period at the preset code.
     """
     band, fine = params["preset_band"], params["preset_fine"]
     if band != int(band) or not 0 <= band <= 31 or fine != int(fine) or not 1 <= fine <= 126:
@@ -93,37 +90,17 @@ def curve(params):
     fast, slow = params[f"dco_fast_ps.{int(band)}"], params[f"dco_slow_ps.{int(band)}"]
     if slow <= fast:
         raise ModelError(f"band {int(band)} does not slow down with its fine code")
-    span, x = slow - fast, fine / 127.0
-    period, slope = params["first_period_ps"], 127.0 * params["fine_step_ps"]
-    # period = scale * (fast + span x) + scale bow * span x (1 - x), slope = scale * span + scale bow * span (1 - 2x)
-    determinant = (fast + span * x) * span * (1.0 - 2.0 * x) - span * x * (1.0 - x) * span
-    scale = (period * span * (1.0 - 2.0 * x) - span * x * (1.0 - x) * slope) / determinant
-    scaled_bow = ((fast + span * x) * slope - span * period) / determinant
-    if not 0.9 < scale < 1.1 or not -1.0 <= scaled_bow / scale <= 1.0:
-        raise ModelError(f"the DCO curve needs a scale of {scale:.4f} and a bow of {scaled_bow / scale:.3f} "
-                         "to meet the preset's period and step")
-    return scale, scaled_bow / scale
+    x = fine / 127.0
+    return (params["first_period_ps"] - fast - (slow - fast) * x) / ((slow - fast) * x * (1.0 - x))
 
 
-def wake_start(params, pol):
-    """(first tap rise after run, extra edges of the first count), as the plant places them.
-
-    The first tap rise is moved so that the first fb lands where the transistors put it,
-    at the running period, because the first cycles after a restart run fast.
-    """
-    extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
-                  / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
-    start = (params[f"first_fb_ps.{pol}"] - params["div_delay_ps"]
-             - (params["first_modulus"] - 1 + extra) * params["first_period_ps"])
-    return start, extra
-
-
-def period_ps(params, band, fine, shape=None):
+def period_ps(params, band, fine, bow_fraction=None):
     """Model DCO period at a band and fine code, prop off."""
-    scale, bow = curve(params) if shape is None else shape
+    if bow_fraction is None:
+        bow_fraction = bow(params)
     fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
     x = fine / 127.0
-    return scale * (fast + (slow - fast) * x * (1.0 + bow * (1.0 - x)))
+    return fast + (slow - fast) * x * (1.0 + bow_fraction * (1.0 - x))
 
 
 # One model run
@@ -291,7 +268,7 @@ def ideal_presets(params, n):
     """Band whose fine code for N * 250 MHz lies nearest mid-array, that code, and the
     (m, pol) whose first fb lands nearest the first reference edge after the wake."""
     target = 1e6 / REF_MHZ / n
-    fraction = curve(params)
+    fraction = bow(params)
     choices = []
     for band in range(32):
         if params[f"dco_slow_ps.{band}"] <= params[f"dco_fast_ps.{band}"]:
@@ -306,10 +283,11 @@ def ideal_presets(params, n):
     period = period_ps(params, band, fine, fraction)
     residuals = []
     for pol in (0, 1):
-        start, extra = wake_start(params, pol)
+        extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
+                      / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
         for m in range(16):
             # the logic loads N + 1 - m for the first count after a wake
-            first = start + (n - m + extra) * period + params["div_delay_ps"]
+            first = params[f"start_ps.{pol}"] + (n - m + extra) * period + params["div_delay_ps"]
             residuals.append((abs(first - 1e6 / REF_MHZ), m, pol))
     _, m, pol = min(residuals)
     return {"band": band, "fine": fine, "m": m, "pol": pol}

@@ -78,7 +78,7 @@ def test_period_change_fails_on_short_or_slipped_edges():
 # restart
 
 def restart_edges(run=2.0e-9, start=0.1e-9, period=160 * PS, count=25, pre_delay=40 * PS,
-                  tcr_delay=60 * PS, fb_delay=90 * PS, spurious=False, run_delay=70 * PS):
+                  tcr_delay=60 * PS, fb_delay=90 * PS, spurious=False):
     tap = run + start + period * np.arange(40)
     cause = tap[count - 1]
     tcr = [cause + tcr_delay]
@@ -87,37 +87,24 @@ def restart_edges(run=2.0e-9, start=0.1e-9, period=160 * PS, count=25, pre_delay
         tcr.insert(0, run + 0.09e-9)
         fb.insert(0, run + 0.12e-9)
     pre = tap[::3] + pre_delay
-    ref = run - run_delay + 4e-9 * np.arange(-1, 3)
-    return {"ref": ref, "run": np.array([0.05e-9, run]), "tap": tap, "pre": pre, "tcr": np.array(tcr),
-            "fb": np.array(fb)}
+    return {"run": np.array([0.05e-9, run]), "tap": tap, "pre": pre, "tcr": np.array(tcr), "fb": np.array(fb)}
 
 
 def test_restart_figures_known_answer():
     result = char.restart_figures(restart_edges(), 25, 0.6e-9)
-    assert result["run_delay"] == pytest.approx(70 * PS)
-    assert result["start"] == pytest.approx(0.17e-9)
+    assert result["start"] == pytest.approx(0.1e-9)
     assert result["period"] == pytest.approx(160 * PS)
     assert result["tcr_delay"] == pytest.approx(60 * PS)
     assert result["div_delay"] == pytest.approx(90 * PS)
-    assert result["first_tcr"] == pytest.approx(0.17e-9 + 24 * 160 * PS + 60 * PS)
-    assert result["first_fb"] == pytest.approx(0.17e-9 + 24 * 160 * PS + 90 * PS)
+    assert result["first_tcr"] == pytest.approx(0.1e-9 + 24 * 160 * PS + 60 * PS)
+    assert result["first_fb"] == pytest.approx(0.1e-9 + 24 * 160 * PS + 90 * PS)
     assert result["count_edges"] == 25
-
-
-def test_restart_figures_fail_without_the_reference_rise_before_run():
-    edges = restart_edges()
-    edges["ref"] = edges["ref"][edges["ref"] > 2.0e-9]
-    with pytest.raises(measure.WaveError, match="ref_clk"):
-        char.restart_figures(edges, 25, 0.6e-9)
-    edges = restart_edges(run_delay=1.5e-9)
-    with pytest.raises(measure.WaveError, match="ref_clk"):
-        char.restart_figures(edges, 25, 0.6e-9)
 
 
 def test_restart_figures_report_a_spurious_first_edge_and_keep_the_running_delays():
     result = char.restart_figures(restart_edges(spurious=True), 25, 0.6e-9)
-    assert result["first_tcr"] == pytest.approx(0.16e-9)
-    assert result["first_fb"] == pytest.approx(0.19e-9)
+    assert result["first_tcr"] == pytest.approx(0.09e-9)
+    assert result["first_fb"] == pytest.approx(0.12e-9)
     assert result["tcr_delay"] == pytest.approx(60 * PS)
     assert result["div_delay"] == pytest.approx(90 * PS)
 
@@ -280,71 +267,4 @@ def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
     assert nets["pol"] == "hi" and nets["run_req"] == "run_req" and nets["vdda"] == "vdda"
     assert [nets[f"band{bit}"] for bit in range(5)] == ["lo", "hi", "hi", "lo", "lo"]
     assert sum(nets[f"fine{k}"] == "hi" for k in range(127)) == 92 and nets["fine91"] == "hi"
-    assert saved[:2] == ["v(ref_clk)", "v(run)"]
-
-
-# one characterisation shared by the loop and model benches
-
-def shared_env(tmp_path, corner="tt", header_text=".temp 25\n"):
-    header, netlist = tmp_path / f"header_{corner}.sp", tmp_path / "netlist.sp"
-    header.write_text(header_text)
-    netlist.write_text("* cells\n")
-    return {"header": str(header), "netlist": str(netlist), "dir": tmp_path, "vdd": 0.7,
-            "corner": corner, "wlf": 1.0}
-
-
-def test_shared_characterise_runs_once_and_gives_the_same_values(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(char, "characterise", lambda env, jobs: calls.append(jobs) or {"band": np.int64(6), "x": 1.5})
-    env = shared_env(tmp_path)
-    first = char.shared_characterise(env, 3, store=tmp_path / "store")
-    second = char.shared_characterise(env, 1, store=tmp_path / "store")
-    assert calls == [3]
-    assert first == second == {"band": 6, "x": 1.5}
-
-
-def test_shared_characterise_runs_again_for_another_corner_or_header(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(char, "characterise", lambda env, jobs: calls.append(env["corner"]) or {"x": 1.0})
-    char.shared_characterise(shared_env(tmp_path, "tt"), store=tmp_path / "store")
-    char.shared_characterise(shared_env(tmp_path, "ss"), store=tmp_path / "store")
-    char.shared_characterise(shared_env(tmp_path, "tt", ".temp 105\n"), store=tmp_path / "store")
-    assert calls == ["tt", "ss", "tt"]
-
-
-def test_shared_characterise_fails_on_a_garbled_record_or_a_missing_netlist(tmp_path, monkeypatch):
-    monkeypatch.setattr(char, "characterise", lambda env, jobs: {"x": 1.0})
-    env = shared_env(tmp_path)
-    store = tmp_path / "store"
-    folder = store / char.shared_key(env)
-    folder.mkdir(parents=True)
-    (folder / "values.json").write_text("{not json")
-    with pytest.raises(ValueError):
-        char.shared_characterise(env, store=store)
-    Path(env["netlist"]).unlink()
-    with pytest.raises(OSError):
-        char.shared_characterise(env, store=store)
-
-
-def test_shared_key_ignores_comment_lines_only(tmp_path):
-    env = shared_env(tmp_path)
-    key = char.shared_key(env)
-    Path(env["netlist"]).write_text("* The cells of bench model\n")
-    assert char.shared_key(env) == key
-    Path(env["netlist"]).write_text("* cells\nr1 a b 1k\n")
-    assert char.shared_key(env) != key
-
-
-def test_running_code_moves_toward_the_target():
-    # 160.5 ps at fine 31 with 0.1 ps a unit: five units faster meets 160 ps
-    assert char.running_code(31, 160.5e-12, 0.1e-12) == 26
-    assert char.running_code(31, 159.5e-12, 0.1e-12) == 36
-    assert char.running_code(31, 160.0e-12, 0.1e-12) == 31
-    assert char.running_code(3, 161e-12, 0.1e-12) == 1
-    assert char.running_code(120, 159e-12, 0.1e-12) == 126
-
-
-@pytest.mark.parametrize("period, step", [(0.0, 0.1e-12), (160e-12, 0.0), (160e-12, -0.1e-12)])
-def test_running_code_refuses_a_garbled_measurement(period, step):
-    with pytest.raises(measure.WaveError):
-        char.running_code(31, period, step)
+    assert saved[0] == "v(run)"

@@ -49,13 +49,17 @@ def params():
 
 # Restart edges against the transistors
 
+def flat_band(params, folder):
+    """The same parameters with band 5 at first_period_ps for every fine code."""
+    flat = dict(params, **{"dco_fast_ps.5": params["first_period_ps"], "dco_slow_ps.5": params["first_period_ps"]})
+    return runs.write_params(flat, folder)
+
+
 @pytest.mark.parametrize("pol", [0, 1])
-def test_first_edges_match_characterisation(model, params, pol):
-    # at the characterised code, where the transistors' first edges were measured
+def test_first_edges_match_characterisation(model, params, tmp_path, pol):
     modulus = int(params["first_modulus"])
-    status, figures, output = run(model, PARAMS, "+mode=step", "+n=25", f"+band={int(params['preset_band'])}",
-                                  f"+fine={int(params['preset_fine'])}", f"+m={26 - modulus}", f"+pol={pol}",
-                                  "+cycles=3", "+noise_ps=0")
+    status, figures, output = run(model, flat_band(params, tmp_path), "+mode=step", "+n=25", "+band=5", "+fine=64",
+                                  f"+m={26 - modulus}", f"+pol={pol}", "+cycles=3", "+noise_ps=0")
     assert status == 0, output
     assert value(figures, "wake_modulus") == modulus
     assert value(figures, "wake_pol") == pol
@@ -73,39 +77,36 @@ def test_missing_key_fails_in_the_model(model, tmp_path):
     assert "phase" not in figures
 
 
-# DCO curve and the first edges after a wake
+# Bow of the fine array
 
-def first_fb(model, path, fine, m):
-    status, figures, output = run(model, path, "+mode=step", "+n=25", "+band=6", f"+fine={fine}", f"+m={m}",
+def first_fb(model, path, fine):
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+band=6", f"+fine={fine}", "+m=0",
                                   "+pol=0", "+cycles=1", "+noise_ps=0")
     assert status == 0, output
-    return value(figures, "first_fb_ps"), value(figures, "dco_scale"), value(figures, "dco_bow")
+    return value(figures, "first_fb_ps"), value(figures, "dco_bow")
 
 
-@pytest.mark.parametrize("shift, step", [(1.0, 1.0), (-1.0, 1.1)])
-def test_curve_in_the_model(model, tmp_path, shift, step):
-    # Band 6 of the example with the period at fine 35 moved off the table and the fine
-    # step scaled: the model fits the same scale and bow as runs.curve, puts the first fb
-    # of a wake at the preset code where the transistors put it, and moves it by the
-    # first count's edges times the period change at another code.
+@pytest.mark.parametrize("shift", [1.0, -1.0])
+def test_bow_in_the_model(model, tmp_path, shift):
+    # A straight line through band 6 of the example, then first_period_ps moved off it at
+    # the preset code: the first count of about 26 edges moves by 26 times the shift there,
+    # and not at all at either end of the array.
     params = runs.load(EXAMPLE)
     band, fine = 6, 35
-    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
-    line = fast + (slow - fast) * fine / 127
-    fitted = dict(params, preset_band=band, preset_fine=fine, first_period_ps=line + shift,
-                  fine_step_ps=step * (slow - fast) / 127)
-    path = runs.write_params(fitted, tmp_path / "fitted")
-    m = 26 - int(params["first_modulus"])
-    at_preset, scale, bow = first_fb(model, path, fine, m)
-    assert (scale, bow) == pytest.approx(runs.curve(fitted), abs=1e-5)
-    assert at_preset == pytest.approx(fitted["first_fb_ps.0"], abs=0.01)
-    start, extra = runs.wake_start(fitted, 0)
-    edges = fitted["first_modulus"] - 1 + extra
+    line = params[f"dco_fast_ps.{band}"] + (params[f"dco_slow_ps.{band}"] - params[f"dco_fast_ps.{band}"]) * fine / 127
+    straight = runs.write_params(dict(params, preset_band=band, preset_fine=fine, first_period_ps=line),
+                                 tmp_path / "straight")
+    bowed = dict(params, preset_band=band, preset_fine=fine, first_period_ps=line + shift)
+    bent = runs.write_params(bowed, tmp_path / "bent")
+    base, zero = first_fb(model, straight, fine)
+    moved, fraction = first_fb(model, bent, fine)
+    assert zero == pytest.approx(0.0, abs=1e-5)
+    assert fraction == pytest.approx(runs.bow(bowed), abs=1e-5)
+    edges = round((base - params["start_ps.0"] - params["div_delay_ps"]) / line)
     assert 20 <= edges <= 30
-    elsewhere = first_fb(model, path, fine + 20, m)[0]
-    change = runs.period_ps(fitted, band, fine + 20) - runs.period_ps(fitted, band, fine)
-    assert elsewhere - at_preset == pytest.approx(edges * change, abs=0.05)
-    assert change > 0
+    assert moved - base == pytest.approx(edges * shift, abs=0.01)
+    for end in (0, 127):
+        assert first_fb(model, bent, end)[0] == pytest.approx(first_fb(model, straight, end)[0], abs=0.01)
 
 
 @pytest.mark.parametrize("key", ["preset_band", "preset_fine"])
@@ -132,12 +133,6 @@ def test_missing_file_fails_in_the_model(model, tmp_path):
 
 
 # Reference offset and step, noise off
-
-def flat_band(params, folder):
-    """The same parameters with band 5 at first_period_ps for every fine code."""
-    flat = dict(params, **{"dco_fast_ps.5": params["first_period_ps"], "dco_slow_ps.5": params["first_period_ps"]})
-    return runs.write_params(flat, folder)
-
 
 def step_phases(model, path, *args):
     status, figures, output = run(model, path, "+mode=step", "+n=25", "+band=5", "+fine=64", "+m=2", "+pol=0",

@@ -53,79 +53,51 @@ def test_written_file_reads_back(tmp_path):
     assert runs.load(runs.write_params(params, tmp_path)) == params
 
 
-# DCO curve: scale and bow fitted at the preset code
+# Bow of the fine array
 
-def bowed(first_period=142.0, band=3, fine=63, fine_step=20.0 / 127):
+def bowed(first_period=142.0, band=3, fine=63):
     params = {f"dco_fast_ps.{k}": 100.0 + 10.0 * k for k in range(32)}
     params.update({f"dco_slow_ps.{k}": 120.0 + 10.0 * k for k in range(32)})
-    params.update(first_period_ps=first_period, preset_band=band, preset_fine=fine, fine_step_ps=fine_step)
+    params.update(first_period_ps=first_period, preset_band=band, preset_fine=fine)
     return params
 
 
-def target(scale, bow, fine, band=3):
-    """Period and fine step that a curve of this scale and bow has at a code of band 3."""
-    fast, span, x = 100.0 + 10.0 * band, 20.0, fine / 127
-    return (scale * (fast + span * x * (1 + bow * (1 - x))),
-            scale * span * (1 + bow * (1 - 2 * x)) / 127)
+def test_bow_known_answer():
+    # band 3 runs 130 to 150 ps, so near mid-array x (1 - x) is close to 1/4 of the 20 ps span
+    line = 130.0 + 20.0 * 63 / 127
+    params = bowed(first_period=line + 1.0)
+    assert runs.bow(params) == pytest.approx(0.2, rel=1e-3)
+    assert runs.period_ps(params, 3, 63) == pytest.approx(line + 1.0)
+    assert runs.period_ps(params, 7, 63) == pytest.approx(line + 40.0 + 1.0)
+    params = bowed(first_period=line - 1.0)
+    assert runs.bow(params) == pytest.approx(-0.2, rel=1e-3)
+    assert runs.period_ps(params, 3, 63) == pytest.approx(line - 1.0)
 
 
-@pytest.mark.parametrize("scale, bow, fine", [(1.01, 0.2, 63), (0.995, -0.1, 31), (1.013, -0.05, 96)])
-def test_curve_known_answer(scale, bow, fine):
-    period, step = target(scale, bow, fine)
-    params = bowed(first_period=period, fine=fine, fine_step=step)
-    assert runs.curve(params) == pytest.approx((scale, bow), abs=1e-9)
-    assert runs.period_ps(params, 3, fine) == pytest.approx(period)
-    assert runs.period_ps(params, 3, 0) == pytest.approx(scale * 130.0)
-    assert runs.period_ps(params, 7, 127) == pytest.approx(scale * 190.0)
-    slope = (runs.period_ps(params, 3, fine + 1) - runs.period_ps(params, 3, fine - 1)) / 2
-    assert slope == pytest.approx(step, rel=1e-3)
+def test_bow_fits_the_preset_code():
+    params = bowed(first_period=136.0, fine=31)
+    assert runs.period_ps(params, 3, 31) == pytest.approx(136.0)
+    assert runs.period_ps(params, 3, 96) > 130.0 + 20.0 * 96 / 127
 
 
-def test_curve_is_the_table_when_period_and_step_are_on_it():
-    period, step = target(1.0, 0.0, 40)
-    assert runs.curve(bowed(first_period=period, fine=40, fine_step=step)) == pytest.approx((1.0, 0.0), abs=1e-12)
+@pytest.mark.parametrize("band", [0, 3, 31])
+def test_bow_is_zero_at_both_ends(band):
+    params = bowed(first_period=142.0)
+    assert runs.period_ps(params, band, 0) == pytest.approx(params[f"dco_fast_ps.{band}"])
+    assert runs.period_ps(params, band, 127) == pytest.approx(params[f"dco_slow_ps.{band}"])
 
 
-def test_curve_scale_and_step_move_the_right_way():
-    period, step = target(1.0, 0.0, 40)
-    slower = runs.curve(bowed(first_period=period + 1.0, fine=40, fine_step=step))
-    steeper = runs.curve(bowed(first_period=period, fine=40, fine_step=step * 1.1))
-    assert slower[0] > 1.0
-    assert steeper[1] > 0.0
-
-
-@pytest.mark.parametrize("change", [{"first_period_ps": 170.0}, {"preset_fine": 0}, {"preset_fine": 63.5},
-                                    {"dco_slow_ps.3": 120.0}])
-def test_curve_fails_off_the_table(change):
-    params = dict(bowed(), **change)
-    with pytest.raises(runs.ModelError):
-        runs.curve(params)
-
-
-def test_curve_at_typical():
+def test_bow_at_typical():
     params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
-    band, fine = int(params["preset_band"]), int(params["preset_fine"])
-    scale, bow = runs.curve(params)
-    assert 1.0 < scale < 1.01
-    assert runs.period_ps(params, band, fine) == pytest.approx(params["first_period_ps"])
-    slope = (runs.period_ps(params, band, fine + 1) - runs.period_ps(params, band, fine - 1)) / 2
-    assert slope == pytest.approx(params["fine_step_ps"], rel=1e-3)
-
-
-@pytest.mark.parametrize("pol", [0, 1])
-def test_wake_start_puts_the_first_fb_where_it_was_measured(pol):
-    params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
-    start, extra = runs.wake_start(params, pol)
-    first = start + (params["first_modulus"] - 1 + extra) * params["first_period_ps"] + params["div_delay_ps"]
-    assert first == pytest.approx(params[f"first_fb_ps.{pol}"])
-    assert abs(start - params[f"start_ps.{pol}"]) < params["first_period_ps"] / 2
+    assert runs.period_ps(params, 6, 95) == pytest.approx(params["first_period_ps"])
+    assert runs.period_ps(params, 6, 95) - (150.19130 + 13.09104 * 95 / 127) == pytest.approx(0.615, abs=0.001)
 
 
 @pytest.mark.parametrize("change", [{"preset_fine": 0}, {"preset_fine": 127}, {"preset_fine": 40.5},
                                     {"preset_band": 32}, {"preset_band": -1}])
 def test_bow_refuses_a_code_off_the_array(change):
     with pytest.raises(runs.ModelError, match="preset"):
-        runs.curve(dict(bowed(), **change))
+        runs.bow(dict(bowed(), **change))
 
 
 @pytest.mark.parametrize("key", ["preset_band", "preset_fine"])
@@ -135,7 +107,7 @@ def test_missing_preset_key_fails(tmp_path, key):
     params = bowed()
     del params[key]
     with pytest.raises(KeyError):
-        runs.curve(params)
+        runs.bow(params)
 
 
 # Model output
