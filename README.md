@@ -110,6 +110,14 @@ away. A PMOS across each switched capacitor that shorts it while the DCO is stop
 the spread to 0.13 ps in a trial copy, but it is not in the DCO yet (see
 `doc/failures.md`).
 
+The CI run of 92478cd, on a clean clone, gave the same DCO, divider, detector and restart
+figures at every corner with the faster detector, restart and DCO benches (detector
+553 to 688 s of CPU a corner instead of about 1,500). That run also tried a short
+transistor loop form and a fitted model curve, which lost lock and were taken back (see
+`doc/failures.md`), so its loop and model rows are not quoted here. The wake trim now
+steps 2m + pol in the order the DCO starts; `make model-runs` at typical then gives a
+cold start of 2.02 us and at ss (tests/cases/params_ss.txt) 2.75 us.
+
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
 `doc/lock_transient_ff.png` (the loop bench runs of this session named above, transistors,
 with the model's trace of that time), and the tuning curves in `doc/tuning_curves.png`

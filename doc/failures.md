@@ -237,6 +237,21 @@ a device-ns at load 4 against 0.0130 at load 13) and the old bench's extra runs 
 calibration wake, two start runs), which are gone. One bridge a code line saves another
 2.6 %. The full 275 ns run takes 27.6 min at tt and about 27 min at ss.
 
+**Short loop form and fitted DCO curve lost lock.** The CI run of 92478cd tried the
+specification's two runs at ss and ff (a settling run in the model, then 30 transistor
+cycles woken in lock with a 20 ps step), a model DCO curve scaled to the running period
+and bent to the measured fine step at the preset, restart edges counted from the ref_clk
+rise that raises run (the retime's 47 to 69 ps to run had been missing from the model's
+wake), and a full tt run of 54 cycles. The model's first error then matched the
+transistors within 4 ps at every corner. But at ss and ff the preset code lies about half
+a fine unit from the target, the proportional load covers only a quarter unit, and the
+integral needs some 50 cycles to pull the rest in, so the transistors drifted 0.24 ps a
+cycle through their ten lock cycles (ss 13.7 ps, DJ 18.2 ps). At tt the now exact wake
+chose m 1, pol 0, which starts 37 ps early, and the loop settled only at cycle 29, past
+the shortened lock window. The loop bench, characterisation and model were taken back to
+the full 60-cycle run at every corner. A short form needs the integral's fraction preset
+from the settling run, and the wake choice must weigh the start offset.
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
