@@ -169,16 +169,16 @@ N + 1 - wake_m.
 ## Results in the model
 
 These come from `make model-runs` at typical (the transistor characterisation in
-tests/cases/params_tt.txt, the model of commit bb32246), with 2.5 ps rms at the detector
+tests/cases/params_tt.txt, the model and logic of commit f8da3c4), with 2.5 ps rms at the detector
 and the register reset values. Each row is the worst over N = 20..26. The logic bench (84 cases around the same
 model) passes every case.
 
 | row | figure | limit |
 |---|---|---|
-| cold start | 2.07 us (N = 23), 1.34 to 2.07 us over N | 3 us (stretch 1.5 us) |
-| relock, 101 wakes per N, residual over +/-T_dco/2 | 196 ns (N = 20 and 25) | 250 ns |
-| bandwidth, high gear held | 15.5 MHz | 25 MHz |
-| bandwidth, low gear held | 13.5 MHz | 25 MHz |
+| cold start | 2.02 us (N = 23) | 3 us (stretch 1.5 us) |
+| relock, 101 wakes per N, residual over +/-T_dco/2 | 204 ns | 250 ns |
+| bandwidth, high gear held | 14.8 MHz | 25 MHz |
+| bandwidth, low gear held | 12.5 MHz | 25 MHz |
 | assertion failures | 0 | 0 |
 
 ## Rules from the design reviews
