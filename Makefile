@@ -23,6 +23,7 @@ test: venv cosim model
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the closed loop at one corner, with its lock transient plot
+# LOOP_FORM=full or short overrides the corner's form (full at tt, short at ss and ff).
 # Rows left unmet must not stop the plot, so the bench's record decides: it is written only
 # when every simulation of the run succeeded.
 LOOP_PLOT = doc/lock_transient$(if $(filter tt,$(CORNER)),,_$(CORNER)).png
@@ -32,7 +33,7 @@ loop: venv cosim model
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/havrik.sim.loop.$(CORNER) \
 		|| test -f build/loop/$(CORNER)/lock_transient.csv
 	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER)/lock_transient.csv $(LOOP_PLOT) \
-		"make loop CORNER=$(CORNER)"
+		"make loop CORNER=$(CORNER)$(if $(LOOP_FORM), LOOP_FORM=$(LOOP_FORM))"
 
 signoff: venv cosim
 	signoff run $(CONFIG)

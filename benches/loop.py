@@ -23,6 +23,7 @@ import spice  # noqa: E402
 
 COSIM = ROOT / "build" / "logic" / "havrik_cosim.so"
 WRAPPER = ROOT / "rtl" / "havrik_cosim.sv"
+LOGIC = ROOT / "rtl" / "havrik_logic.sv"
 TOP = ROOT / "cells" / "havrik.spice"
 RECORDS = ROOT / "build" / "loop"
 CELLS = ["refbuf", "dco", "prescaler", "counters", "retime", "bbpd", "outbuf"]
@@ -36,11 +37,28 @@ RESET_FALL = 0.1e-9
 RESET_RISE = 1.0e-9
 REF_OFFSET_PS = 20.0
 STEP_PS = 20.0
-STEP_CYCLE = 40
-CYCLES = 60
-LOCK_CYCLES = 20
 LOCK_BOUND_PS = 7.5
+CORRECTION_LEAST_PS = 2.0
 STEP_MAX = 3e-12
+
+# The register sequencer's writes before the wake run on a 1 ns reference, so the stopped
+# DCO costs 20 ns less a run. The reference keeps its own period from one cycle before R0.
+PREAMBLE_PERIOD = 1e-9
+
+# full run: wake 20 ps off, settle, a lock window, then the step
+STEP_CYCLE = 34
+CYCLES = 54
+LOCK_CYCLES = 20
+
+# Short form, where the full run costs over 30 minutes: the model settles from the 20 ps
+# offset, and the transistors wake in lock for ten cycles before the step. A wake-only run
+# on the transistors gives the reference offset that starts them in lock.
+SHORT_LOCK_CYCLES = 10
+SHORT_STEP_CYCLE = 11
+SHORT_CYCLES = 26
+SETTLE_CYCLES = 160
+WAKE_RUN_CYCLES = 3
+FULL_CORNERS = ("tt",)
 
 # At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
 # a decision, and the step collapses. No change of the detector cured it and kept its
@@ -72,29 +90,78 @@ def wake_fall(path=WRAPPER):
     return int(found[0])
 
 
+def first_fall():
+    """The first falling edge of ref_clk after the reset release."""
+    return REF_DELAY + T_REF / 2 + math.ceil((RESET_RISE - REF_DELAY - T_REF / 2) / T_REF) * T_REF
+
+
+def logic_constants(path=LOGIC, names=("KP_FULL", "KP_CAP", "KP_HI_RESET")):
+    """Integer localparams of the logic that the bench's KP code follows."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    values = {}
+    for name in names:
+        found = re.findall(rf"localparam\s+(?:int|logic\s*\[\d+:0\])\s+{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", text)
+        if len(found) != 1:
+            raise BenchError(f"{path}: no single localparam {name}")
+        values[name] = int(found[0])
+    return values
+
+
+def kp_code(kp, product, full, cap):
+    """Proportional code for kp (1/16 ps) at product = N * scale (2 fs), as the logic rounds
+    and caps it: the largest k with 500 kp >= (2k - 1) product and k product <= cap."""
+    code = 0
+    for k in range(1, full + 1):
+        if 500 * kp >= (2 * k - 1) * product and k * product <= cap:
+            code = k
+    return code
+
+
 def wake_edge(fall):
-    """R0, the reference rise after falling edge number fall following the reset release."""
-    first = REF_DELAY + T_REF / 2 + math.ceil((RESET_RISE - REF_DELAY - T_REF / 2) / T_REF) * T_REF
-    return first + (fall - 1) * T_REF + T_REF / 2
+    """R0, the reference rise after falling edge number fall following the reset release.
+
+    Falls 1 to fall - 1 come on the preamble, and fall itself half a period before R0.
+    """
+    if fall < 2:
+        raise BenchError(f"WAKE_FALL {fall} leaves no room for the preamble")
+    return first_fall() + (fall - 2) * PREAMBLE_PERIOD + PREAMBLE_PERIOD / 2 + T_REF
 
 
-def reference_shifts(r0, step_cycle):
+def nominal_edges(r0, length):
+    """Unshifted ref_clk edges, rise first: one normal half period, the preamble, then the
+    reference's own period from R0 - T_REF on."""
+    edges, moment = [REF_DELAY, first_fall()], first_fall()
+    while moment + PREAMBLE_PERIOD / 2 < r0 - T_REF + 1e-15:
+        moment += PREAMBLE_PERIOD / 2
+        edges.append(moment)
+    if abs(moment - (r0 - T_REF)) > 1e-15 or len(edges) % 2 == 0:
+        raise BenchError(f"the preamble does not end on a rise one period before R0 at {r0 * 1e9:.3f} ns")
+    while moment + T_REF / 2 < length:
+        moment += T_REF / 2
+        edges.append(moment)
+    return edges
+
+
+def reference_shifts(r0, step_cycle, offset_ps=REF_OFFSET_PS):
     """(from, shift) pairs: the wake offset from R1 on, then the step from the rise of step_cycle on.
 
     Each shift starts a quarter period before the first edge it moves, so the edge ahead of
     it keeps its time. This matches the model, which adds each shift on the falling edge
     before its first rise.
     """
-    return [(r0 + T_REF / 4, REF_OFFSET_PS * 1e-12),
+    return [(r0 + T_REF / 4, offset_ps * 1e-12),
             (r0 + (step_cycle - 0.25) * T_REF, STEP_PS * 1e-12)]
 
 
-def reference_points(vdd, length, shifts):
-    points, level, nominal = [(0.0, 0.0)], 0.0, REF_DELAY
-    while nominal < length:
+def reference_points(vdd, r0, length, shifts):
+    points, level = [(0.0, 0.0)], 0.0
+    for nominal in nominal_edges(r0, length):
         moved = nominal + sum(shift for start, shift in shifts if nominal > start)
         points += [(moved, level), (moved + REF_RISE, vdd - level)]
-        level, nominal = vdd - level, nominal + T_REF / 2
+        level = vdd - level
     return points
 
 
@@ -106,9 +173,9 @@ def pwl(name, nodes, points):
 
 # deck
 
-def logic_inputs(scale, wake_m, pol, fine, band):
+def logic_inputs(scale, wake_m, pol, fraction, fine, band):
     """The wrapper's input vector, most significant bit first."""
-    fields = [(scale, 8), (wake_m, 4), (pol, 1), (fine, 7), (band, 5), (N_DIV, 5)]
+    fields = [(scale, 8), (wake_m, 4), (pol, 1), (fraction, 4), (fine, 7), (band, 5), (N_DIV, 5)]
     bits = []
     for value, width in fields:
         if not 0 <= value < 1 << width:
@@ -117,10 +184,11 @@ def logic_inputs(scale, wake_m, pol, fine, band):
     return bits + ["d_tcr", "d_early", "d_rst_n", "d_ref_clk"]
 
 
-def loop_deck(env, presets, scale, length, shifts):
+def loop_deck(env, presets, scale, r0, length, shifts, wave="loop.txt"):
     vdd = env["vdd"]
     step = STEP_MAX_CORNER.get(env["corner"], STEP_MAX)
-    inputs = logic_inputs(scale, presets["m"], presets["pol"], presets["fine"], presets["band"])
+    inputs = logic_inputs(scale, presets["m"], presets["pol"], presets["fraction"], presets["fine"],
+                          presets["band"])
     digital = [f"d_{name}" for name in OUTPUTS]
     drivers = "\n".join(f"adrive_{name} [d_{name}] [{name}] code_driver" for name in OUTPUTS)
     saved = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)", "v(lock_flag)",
@@ -134,7 +202,7 @@ def loop_deck(env, presets, scale, length, shifts):
 vsupply vdda 0 {vdd}
 
 * reference through its source impedance
-{pwl("vref", "ref_source 0", reference_points(vdd, length, shifts))}
+{pwl("vref", "ref_source 0", reference_points(vdd, r0, length, shifts))}
 rref ref_source ref_in {{500*rfac}}
 cpin ref_in 0 {{20f*cfac}}
 {pwl("vreset", "reset 0", reset)}
@@ -176,7 +244,7 @@ set wr_vecnames
 run
 let finecode = ({fine_sum}) / {vdd}
 let propcode = (v(prop0) + 2 * v(prop1) + 4 * v(prop2)) / {vdd}
-wrdata loop.txt v(ref_clk) v(fb) v(clk_out) v(run) i(vsupply) v(lock_flag) propcode finecode
+wrdata {wave} v(ref_clk) v(fb) v(clk_out) v(run) i(vsupply) v(lock_flag) propcode finecode
 .endc
 .end
 """
@@ -193,11 +261,11 @@ def average_power(time, current, vdd, start, stop):
     return float(-vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, power_w):
+def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, power_w, lock_cycles=LOCK_CYCLES):
     """Lock flag, jitter, model agreement and power from one run.
 
     errors_ps and model_ps are fb minus reference at cycles 1, 2, ... after the wake, from
-    the transistors and the model. The lock window is the LOCK_CYCLES cycles before the step,
+    the transistors and the model. The lock window is the lock_cycles cycles before the step,
     and clock_edges are clk_out's rises inside it. The model error is the largest difference
     from the step on, in % of the step.
     """
@@ -207,7 +275,7 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
         raise measure.WaveError("the phase records must be lists of numbers")
     if len(model) != len(errors):
         raise measure.WaveError(f"{len(errors)} transistor cycles against {len(model)} model cycles")
-    if not LOCK_CYCLES < step_cycle <= len(errors):
+    if not lock_cycles < step_cycle <= len(errors):
         raise measure.WaveError(f"step cycle {step_cycle} leaves no lock window or no response")
     if not np.all(np.isfinite(errors)):
         raise measure.WaveError("a transistor cycle has no phase error")
@@ -218,7 +286,7 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
         raise measure.WaveError(f"supply power {power_w!r} is not a power")
 
     before = errors[:step_cycle - 1]
-    locked, largest, drift = measure.lock_test(before * 1e-12, LOCK_CYCLES, bound=LOCK_BOUND_PS * 1e-12)
+    locked, largest, drift = measure.lock_test(before * 1e-12, lock_cycles, bound=LOCK_BOUND_PS * 1e-12)
     difference = np.abs(errors[after] - model[after])
     worst = int(np.argmax(difference))
     figures = {
@@ -237,6 +305,44 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
         if locked:
             raise
     return figures
+
+
+def count_misses(feedback, clock, n):
+    """fb periods that hold other than n rises of clk_out."""
+    feedback, clock = np.asarray(feedback, float), np.asarray(clock, float)
+    if feedback.ndim != 1 or len(feedback) < 2:
+        raise measure.WaveError("fewer than two fb edges to count between")
+    if len(clock) == 0 or clock[0] > feedback[0] or clock[-1] < feedback[-1]:
+        raise measure.WaveError("clk_out does not cover the fb edges")
+    counts = np.searchsorted(clock, feedback[1:]) - np.searchsorted(clock, feedback[:-1])
+    return int(np.count_nonzero(counts != n))
+
+
+def wrong_corrections(errors_ps, prop_codes, least_ps=CORRECTION_LEAST_PS):
+    """Cycles whose proportional code answers an error of least_ps or more the wrong way.
+
+    An early fb (negative error, DCO fast) must switch proportional load on for the next
+    cycle, and a late one must leave it off.
+    """
+    errors, codes = np.asarray(errors_ps, float), np.asarray(prop_codes, float)
+    if errors.shape != codes.shape or errors.ndim != 1 or not len(errors):
+        raise measure.WaveError("the errors and the proportional codes must be lists of one length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise measure.WaveError("a cycle has no error or no proportional code")
+    loaded = codes > 0.5
+    wrong = ((errors <= -least_ps) & ~loaded) | ((errors >= least_ps) & loaded)
+    return int(np.count_nonzero(wrong))
+
+
+def lock_verdict(window_locked, misses, wrong, model_locked=None):
+    """1 where the transistors' window held lock, every fb period counted N and every
+    correction had the right sign; in the short form the model's settling run must lock too."""
+    if misses < 0 or wrong < 0:
+        raise measure.WaveError("a count of misses is negative")
+    parts = [bool(window_locked), misses == 0, wrong == 0]
+    if model_locked is not None:
+        parts.append(bool(model_locked))
+    return int(all(parts))
 
 
 def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
@@ -261,25 +367,61 @@ def nearest_wake(first_errors):
     return min(first_errors, key=lambda key: (abs(first_errors[key]), key))
 
 
-def find_presets(params, workdir):
-    """Band, fine code and wake setting for the transistor run, with the model's first error.
+def code_and_fraction(units):
+    """(fine code, fraction of I in 1/16) nearest to a code in units, inside the array."""
+    if not math.isfinite(units):
+        raise BenchError(f"code {units} is not a number")
+    sixteenths = int(round(16 * float(np.clip(units, 0, 127))))
+    return sixteenths // 16, sixteenths % 16
 
-    The band is the characterised one, and the fine code is moved from the characterised
-    code by the period measured there, so the transistors start on frequency. The model's
-    bow is fitted at that one code, and its own search lands about one fine unit away,
-    which low gear can't pull in before the lock window. The logic's wake trim still orders
-    pol the way the DCO started before R11, so (m, pol) is the setting whose first error in
-    the model is smallest. The model's cold-start codes are printed beside them.
+
+def running_code(fine, period_ps, fine_step_ps, target_ps=TARGET_PERIOD_PS):
+    """(code, fraction in 1/16) that moves the characterised code by the period measured
+    there, so the DCO runs on target from the wake."""
+    if not all(math.isfinite(value) for value in (fine, period_ps, fine_step_ps)) or fine_step_ps <= 0:
+        raise BenchError(f"no running code from fine {fine}, period {period_ps} ps, step {fine_step_ps} ps")
+    return code_and_fraction(fine - (period_ps - target_ps) / fine_step_ps)
+
+
+def lock_code(clock, start, stop, fine_codes, prop_codes, prop_steps_ps, fine_step_ps, target_ps=TARGET_PERIOD_PS):
+    """Fine code, in units, at which the DCO would run on target, from clk_out's rises
+    between start and stop while the codes hold: the code in use plus its proportional load,
+    moved by the period measured there."""
+    rises = np.asarray(clock, float)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 6:
+        raise BenchError(f"{len(rises)} clk_out rises to measure the running period; 6 are needed")
+    fine_codes, prop_codes = np.asarray(fine_codes, float), np.asarray(prop_codes, float)
+    if not len(fine_codes) or np.ptp(fine_codes) > 0.1 or not len(prop_codes) or np.ptp(prop_codes) > 0.1:
+        raise BenchError("the codes change while the running period is measured")
+    if fine_step_ps <= 0 or len(prop_steps_ps) != 3:
+        raise BenchError("the fine step and three proportional steps are needed")
+    period_ps = np.polyfit(np.arange(len(rises)), rises, 1)[0] * 1e12
+    prop = int(round(float(np.mean(prop_codes))))
+    load = sum(prop_steps_ps[bit] for bit in range(3) if prop >> bit & 1) / fine_step_ps
+    return float(np.mean(fine_codes)) + load - (period_ps - target_ps) / fine_step_ps
+
+
+def find_presets(params, workdir):
+    """Band, fine code, fraction of I and wake setting for the transistor run, with the
+    model's first error.
+
+    The band is the characterised one, and the code is moved from the characterised code by
+    the period measured there, to a sixteenth of a unit through I's fraction, so the
+    transistors start on frequency. The model's own search lands about one fine unit away,
+    which low gear can't pull in before the lock window. (m, pol) is the setting whose first
+    error in the model is smallest, because the bench skips the logic's wake trim. The
+    model's cold-start codes are printed beside them.
     """
     searched = runs.presets(params, N_DIV, workdir)
     band = int(params["preset_band"])
-    fine = int(np.clip(round(params["preset_fine"] - (params["first_period_ps"] - TARGET_PERIOD_PS)
-                             / params["fine_step_ps"]), 0, 127))
-    first = {(m, pol): runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir)[0]
+    fine, fraction = running_code(params["preset_fine"], params["first_period_ps"], params["fine_step_ps"])
+    first = {(m, pol): runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir,
+                                          fraction=fraction)[0]
              for m in range(WAKE_TRIALS) for pol in (0, 1)}
     m, pol = nearest_wake(first)
-    return {"band": band, "fine": fine, "m": m, "pol": pol, "residual_ps": first[m, pol],
-            "searched": "{band}/{fine}/{m}/{pol}".format(**searched)}
+    return {"band": band, "fine": fine, "fraction": fraction, "m": m, "pol": pol, "residual_ps": first[m, pol],
+            "model": searched, "searched": "{band}/{fine}+{fraction}/16/{m}/{pol}".format(**searched)}
 
 
 # bench
@@ -293,22 +435,54 @@ def say(started, text):
     print(f"loop: {text} ({clock.monotonic() - started:.0f} s)", flush=True)
 
 
-def settings():
+def settings(corner):
+    """(form, step cycle, cycles, lock cycles, jobs) of the run at this corner."""
+    form = os.environ.get("LOOP_FORM") or ("full" if corner in FULL_CORNERS else "short")
+    jobs = int(os.environ.get("LOOP_JOBS", 1))
+    if form == "short":
+        return form, SHORT_STEP_CYCLE, SHORT_CYCLES, SHORT_LOCK_CYCLES, jobs
+    if form != "full":
+        raise BenchError(f"LOOP_FORM {form} is neither full nor short")
     step_cycle = int(os.environ.get("LOOP_STEP_CYCLE", STEP_CYCLE))
     cycles = int(os.environ.get("LOOP_CYCLES", CYCLES))
-    jobs = int(os.environ.get("LOOP_JOBS", 1))
     if not LOCK_CYCLES < step_cycle < cycles:
         raise BenchError(f"LOOP_STEP_CYCLE {step_cycle} must lie between {LOCK_CYCLES} and LOOP_CYCLES {cycles}")
-    return step_cycle, cycles, jobs
+    return form, step_cycle, cycles, LOCK_CYCLES, jobs
+
+
+def transistor_run(env, folder, name, presets, scale, r0, cycles, shifts):
+    """One loop deck on transistors: its waveform, the run's rise, the reference rises of the
+    cycles after it, fb's rises, wall and CPU seconds."""
+    vdd = env["vdd"]
+    length = float(f"{r0 + (cycles + 0.6) * T_REF:.4g}")
+    run_started, cpu_started = clock.monotonic(), children_cpu()
+    spice.run(folder, name, loop_deck(env, presets, scale, r0, length, shifts, f"{name}.txt"))
+    seconds, cpu = clock.monotonic() - run_started, children_cpu() - cpu_started
+    wave = measure.read_wrdata(folder / f"{name}.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)",
+                                                        "v(lock_flag)", "propcode", "finecode"])
+    time = wave["time"]
+    if not spice.reached(time, length):
+        raise BenchError(f"the {name} run stopped at {time[-1] * 1e9:.3f} ns of {length * 1e9:.3f}")
+    rises = measure.crossings(time, wave["v(run)"], vdd / 2, "rise")
+    rises = rises[rises > RESET_RISE]
+    if len(rises) != 1 or abs(rises[0] - r0) > T_REF / 4:
+        raise BenchError(f"run rose {len(rises)} times after the release, not once near R0 at {r0 * 1e9:.2f} ns")
+    wake = rises[0]
+    edges = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
+    edges = edges[edges > wake + T_REF / 2][:cycles]
+    if len(edges) != cycles:
+        raise BenchError(f"{len(edges)} reference cycles after the wake; {cycles} are needed")
+    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    return wave, wake, edges, feedback, seconds, cpu, length
 
 
 def main():
     started = clock.monotonic()
-    step_cycle, cycles, jobs = settings()
     env = spice.environment(CELLS)
     folder = Path(env["dir"])
     corner = env["corner"]
     vdd = env["vdd"]
+    form, step_cycle, cycles, lock_cycles, jobs = settings(corner)
     record = RECORDS / corner
     shutil.rmtree(record, ignore_errors=True)
     record.mkdir(parents=True)
@@ -327,51 +501,92 @@ def main():
     say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, scale {scale}")
 
     presets = find_presets(params, folder / "model")
-    say(started, "presets: band {band}, fine {fine} moved by the measured period, wake m {m}, pol {pol}, "
-                 "first error in the model {residual_ps:.1f} ps (model cold start: {searched})".format(**presets))
-
+    say(started, "presets: band {band}, fine {fine} and {fraction}/16 moved by the measured period, wake m {m}, "
+                 "pol {pol}, first error in the model {residual_ps:.1f} ps (model cold start: {searched})"
+                 .format(**presets))
+    codes = (params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"])
     r0 = wake_edge(fall)
-    shifts = reference_shifts(r0, step_cycle)
-    length = float(f"{r0 + (cycles + 0.6) * T_REF:.4g}")
-    deck = loop_deck(env, presets, scale, length, shifts)
-    run_started, cpu_started = clock.monotonic(), children_cpu()
-    spice.run(folder, "loop", deck)
-    run_seconds, run_cpu = clock.monotonic() - run_started, children_cpu() - cpu_started
-    wave = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)",
-                                                     "v(lock_flag)", "propcode", "finecode"])
+
+    # The short form settles in the model from the codes its own search finds, with the step
+    # after SETTLE_CYCLES, then wakes the transistors in lock: a wake-only transistor run
+    # gives the first error, and the reference is moved by it.
+    model_locked = None
+    if form == "short":
+        own = presets["model"]
+        settle_run = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
+                                        STEP_PS, SETTLE_CYCLES + 1, SETTLE_CYCLES + cycles - step_cycle + 1,
+                                        folder / "model", fraction=own["fraction"])
+        settle = settle_run[:SETTLE_CYCLES]
+        model_locked, settle_largest, _ = measure.lock_test(np.array(settle) * 1e-12, LOCK_CYCLES,
+                                                            bound=LOCK_BOUND_PS * 1e-12)
+        say(started, f"settling run (model, its own codes {presets['searched']}): {REF_OFFSET_PS:g} ps off at "
+                     f"the wake, {SETTLE_CYCLES} cycles, {'locked' if model_locked else 'not locked'}, largest "
+                     f"error over the last {LOCK_CYCLES} {settle_largest * 1e12:.2f} ps, settled from cycle "
+                     f"{settled_cycle(settle)}")
+        wake_wave, _, wake_edges, wake_feedback, seconds, cpu, _ = transistor_run(
+            env, folder, "loop_wake", presets, scale, r0, WAKE_RUN_CYCLES, [])
+        first_ps = float(measure.phase_errors(wake_edges, wake_feedback, T_REF)[0] * 1e12)
+
+        # The restart creep is over by the last cycle of the wake run, so its running period
+        # gives the code on target. I starts half the high-gear proportional load below it,
+        # where the bang-bang loop dithers the load half the time.
+        times = wake_wave["time"]
+        start, stop = wake_edges[-1] - T_REF / 2 + 0.1e-9, wake_edges[-1] + T_REF / 2 - 0.1e-9
+        samples = np.linspace(start, stop, 20)
+        target = lock_code(measure.crossings(times, wake_wave["v(clk_out)"], vdd / 2, "rise"), start, stop,
+                           np.interp(samples, times, wake_wave["finecode"]),
+                           np.interp(samples, times, wake_wave["propcode"]),
+                           [params[f"prop_step_ps.{bit}"] for bit in range(3)], params["fine_step_ps"])
+        constants = logic_constants()
+        kp = kp_code(constants["KP_HI_RESET"], N_DIV * scale, constants["KP_FULL"], constants["KP_CAP"])
+        half_load = sum(params[f"prop_step_ps.{bit}"] for bit in range(3) if kp >> bit & 1) / params["fine_step_ps"] / 2
+        before = presets["fine"] + presets["fraction"] / 16
+        presets["fine"], presets["fraction"] = code_and_fraction(target - half_load)
+        moved = presets["fine"] + presets["fraction"] / 16 - before
+        offset_ps = first_ps + N_DIV * moved * params["fine_step_ps"]
+        codes = (params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"])
+        say(started, f"wake run (transistors, {seconds:.0f} s, {cpu:.0f} s CPU): first error {first_ps:.2f} ps with "
+                     f"the reference on time, on target at code {target:.2f} in its last cycle, so I starts at "
+                     f"{presets['fine']} and {presets['fraction']}/16 (half of proportional code {kp} below), "
+                     f"and the reference moves {offset_ps:.2f} ps")
+    else:
+        offset_ps = REF_OFFSET_PS
+
+    shifts = reference_shifts(r0, step_cycle, offset_ps)
+    wave, wake, edges, feedback, run_seconds, run_cpu, length = transistor_run(
+        env, folder, "loop", presets, scale, r0, cycles, shifts)
     time = wave["time"]
-    if not spice.reached(time, length):
-        raise BenchError(f"the loop run stopped at {time[-1] * 1e9:.3f} ns of {length * 1e9:.3f}")
-
-    rises = measure.crossings(time, wave["v(run)"], vdd / 2, "rise")
-    rises = rises[rises > RESET_RISE]
-    if len(rises) != 1 or abs(rises[0] - r0) > T_REF / 4:
-        raise BenchError(f"run rose {len(rises)} times after the release, not once near R0 at {r0 * 1e9:.2f} ns")
-    wake = rises[0]
-    edges = measure.crossings(time, wave["v(ref_clk)"], vdd / 2, "rise")
-    edges = edges[edges > wake + T_REF / 2][:cycles]
-    if len(edges) != cycles:
-        raise BenchError(f"{len(edges)} reference cycles after the wake; {cycles} are needed")
-    feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
     errors = measure.phase_errors(edges, feedback, T_REF) * 1e12
-    say(started, f"wake: run rose {(wake - r0) * 1e12:.1f} ps after R0, first error {errors[0]:.2f} ps, "
-                 f"settled from cycle {settled_cycle(errors[:step_cycle - 1])}")
+    say(started, f"wake ({form} run, reference {offset_ps:.1f} ps late): run rose {(wake - r0) * 1e12:.1f} ps "
+                 f"after R0, first error {errors[0]:.2f} ps, settled from cycle {settled_cycle(errors[:step_cycle - 1])}")
 
-    start, stop = edges[step_cycle - 1 - LOCK_CYCLES], edges[step_cycle - 2]
+    start, stop = edges[step_cycle - 1 - lock_cycles], edges[step_cycle - 2]
     output = measure.crossings(time, wave["v(clk_out)"], vdd / 2, "rise")
-    output = output[(output >= start) & (output <= stop)]
+    window = output[(output >= start) & (output <= stop)]
     power = average_power(time, wave["i(vsupply)"], vdd, start, stop)
     flag = measure.crossings(time, wave["v(lock_flag)"], vdd / 2, "rise")
     flag_cycle = int(np.searchsorted(edges, flag[0])) if len(flag) else None
     say(started, f"lock run: {len(edges)} cycles, {length * 1e9:.0f} ns in {run_seconds:.0f} s ({run_cpu:.0f} s CPU), "
                  f"logic lock flag {'from cycle ' + str(flag_cycle) if flag_cycle else 'never raised'}")
 
-    model = runs.step_response(params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"],
-                               REF_OFFSET_PS, STEP_PS, step_cycle, cycles, folder / "model")
+    counted = feedback[(feedback > edges[0] - T_REF / 2) & (feedback < edges[-1] + T_REF / 2)]
+    misses = count_misses(counted, output, N_DIV)
+    props = np.array([np.interp(edge + 0.75 * T_REF, time, wave["propcode"]) for edge in edges])
+    wrong = wrong_corrections(errors, props)
+    say(started, f"counts: {misses} of {len(counted) - 1} fb periods not {N_DIV} clk_out rises; "
+                 f"corrections: {wrong} of {len(errors)} cycles with the wrong sign")
+
+    # The short form compares with the settling run's step, cycle for cycle from the step on
+    if form == "short":
+        model = settle_run[SETTLE_CYCLES - step_cycle + 1:]
+    else:
+        model = runs.step_response(*codes, offset_ps, STEP_PS, step_cycle, cycles, folder / "model",
+                                   fraction=presets["fraction"])
     say(started, f"step: {STEP_PS:g} ps reference step at cycle {step_cycle}, transistors "
                  f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle")
 
-    figures = loop_figures(errors, model, step_cycle, output, T_REF / N_DIV, power)
+    figures = loop_figures(errors, model, step_cycle, window, T_REF / N_DIV, power, lock_cycles)
+    locked = lock_verdict(figures["locked"], misses, wrong, model_locked)
     say(started, f"comparison: largest difference at cycle {figures['model_error_cycle']}, "
                  f"{figures['model_error_pct']:.1f} % of the step")
 
@@ -381,21 +596,38 @@ def main():
         for cycle, (edge, error, expected) in enumerate(zip(edges, errors, model), 1):
             sample = edge + 0.75 * T_REF
             table.writerow([cycle, f"{edge * 1e9:.4f}", f"{error:.3f}", f"{expected:.3f}",
-                            f"{np.interp(sample, time, wave['finecode']):.2f}",
-                            f"{np.interp(sample, time, wave['propcode']):.2f}"])
+                            f"{np.interp(sample, time, wave['finecode']):.2f}", f"{props[cycle - 1]:.2f}"])
+    if form == "short":
+        with open(record / "settle.csv", "w", newline="") as stream:
+            table = csv.writer(stream)
+            table.writerow(["cycle", "model_ps"])
+            table.writerows([cycle, f"{error:.3f}"] for cycle, error in enumerate(settle, 1))
     (record / "step_cycle").write_text(f"{step_cycle}\n")
+    (record / "form").write_text(f"{form}\n")
     shutil.copy(params_path, record / "params.txt")
 
+    print(f"form = {1 if form == 'full' else 0}")
     print(f"preset_band = {presets['band']}")
     print(f"preset_fine = {presets['fine']}")
+    print(f"preset_fraction = {presets['fraction']}")
     print(f"wake_m = {presets['m']}")
     print(f"wake_pol = {presets['pol']}")
     print(f"scale = {scale}")
+    print(f"reference_offset_ps = {offset_ps:.2f}")
+    if form == "short":
+        print(f"wake_first_error_ps = {first_ps:.2f}")
+        print(f"lock_code_units = {target:.3f}")
     print(f"first_error_ps = {errors[0]:.2f}")
     print(f"settled_cycle = {settled_cycle(errors[:step_cycle - 1])}")
+    if model_locked is not None:
+        print(f"settle_model_locked = {int(model_locked)}")
+        print(f"settle_model_error_max_ps = {settle_largest * 1e12:.3f}")
+    print(f"window_locked = {figures['locked']}")
     print(f"lock_error_max_ps = {figures['lock_error_max_ps']:.3f}")
     print(f"lock_drift_ps = {figures['lock_drift_ps']:.4f}")
-    print(f"locked = {figures['locked']}")
+    print(f"count_misses = {misses}")
+    print(f"wrong_corrections = {wrong}")
+    print(f"locked = {locked}")
     if figures["dj_pp_ps"] is not None:
         print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
     print(f"power_analog_mw = {figures['power_analog_mw']:.4f}")

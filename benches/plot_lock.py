@@ -4,6 +4,7 @@
 import csv
 import math
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -21,17 +22,28 @@ def column(rows, name):
     return values
 
 
-def main(source, target, run):
+def read(source):
     with open(source) as stream:
         rows = list(csv.DictReader(stream))
     if not rows:
         sys.exit(f"{source} has no cycles")
+    return rows
+
+
+def main(source, target, run):
+    rows = read(source)
+    # the short form's settling run, in the model, lies beside the transistor record
+    settle = Path(source).with_name("settle.csv")
+    settle_rows = read(settle) if settle.is_file() else None
     cycle = column(rows, "cycle")
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=80)
     axes[0].axhspan(-7.5, 7.5, color="0.9")
     measured = column(rows, "phase_error_ps")
     axes[0].plot(cycle, measured, ".-", color="tab:red", label="transistors")
     axes[0].plot(cycle, column(rows, "model_ps"), "-", color="tab:blue", lw=1, label="model")
+    if settle_rows:
+        axes[0].plot(column(settle_rows, "cycle"), column(settle_rows, "model_ps"), "--", color="0.4", lw=1,
+                     label="model, settling run")
     # the transistors set the scale, so a model that runs away leaves the plot
     span = max(30.0, max(abs(value) for value in measured) * 1.2)
     axes[0].set_ylim(-span, span)

@@ -180,7 +180,12 @@ Review of the first loop
        the same blocks without the logic.
      - serious
      - Measured side by side, the logic and its bridges add 10 %, and the rest was
-       machine load and the old bench's extra preset runs, now removed. The full run
-       takes about 28 min at tt and ss. At ff the detector needs a 2 ps step and the run
-       takes 45 to 56 min, over the 30 minutes, so the two-run form stays open there.
-     - The CI log's bench times (each bench prints its wall and CPU time).
+       machine load and the old bench's extra preset runs, now removed. The register
+       writes before the wake run on a 1 ns reference, which saves 20 ns of stopped DCO
+       a run, and the full run at tt (54 cycles) takes about 29 min. At ss and ff the
+       full run needs 30 to 56 min, so the specification's two runs serve there: a
+       settling run in the model from the codes of its own search, and 26 transistor
+       cycles woken in lock, ten before a 20 ps step. The full run stays
+       ``make loop CORNER=ss LOOP_FORM=full``.
+     - The CI log's bench times (each bench prints its wall and CPU time); rows
+       lock_corners and dj_lock name the form of each corner's run.

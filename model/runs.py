@@ -306,13 +306,17 @@ def presets(params, n, workdir, gains=None):
                          f"+noise_ps={NOISE_PS}", *gain_arguments(gains)])
     lock_time_ns(figures, "coldstart_ns", COLD_CYCLES * 1e3 / REF_MHZ)
     return {"band": scalar(figures, "preset_band", int), "fine": scalar(figures, "preset_fine", int),
-            "m": scalar(figures, "wake_m", int), "pol": scalar(figures, "wake_pol", int)}
+            "fraction": scalar(figures, "preset_fraction", int), "m": scalar(figures, "wake_m", int),
+            "pol": scalar(figures, "wake_pol", int)}
 
 
 def step_response(params, n, band, fine, m, pol, ref_offset_ps, step_ps, step_cycle, cycles, workdir,
-                  gains=None, noise_ps=0.0):
+                  gains=None, noise_ps=0.0, fraction=0):
+    """Phase error at each cycle after a wake from presets; fraction is I's first 4 fraction bits."""
+    if not 0 <= fraction < 16:
+        raise ModelError(f"fraction {fraction} does not fit 4 bits")
     figures = run_model(params, workdir, f"step_n{n}",
-                        ["+mode=step", f"+n={n}", f"+band={band}", f"+fine={fine}", f"+m={m}",
+                        ["+mode=step", f"+n={n}", f"+band={band}", f"+fine={fine}", f"+fraction={fraction}", f"+m={m}",
                          f"+pol={pol}", f"+ref_offset_ps={ref_offset_ps}", f"+step_ps={step_ps}",
                          f"+step_cycle={step_cycle}", f"+cycles={cycles}", f"+noise_ps={noise_ps}",
                          *gain_arguments(gains)])

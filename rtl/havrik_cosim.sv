@@ -8,8 +8,8 @@
 `timescale 1ps/1ps
 
 module havrik_cosim (
-    input  logic [16:0] din_33_17,
-    input  logic [16:0] din_16_0,
+    input  logic [18:0] din_37_19,
+    input  logic [18:0] din_18_0,
     output logic [19:0] dout_143_124,
     output logic [30:0] dout_123_93,
     output logic [30:0] dout_92_62,
@@ -20,10 +20,10 @@ module havrik_cosim (
     // run_req rises on this falling edge of ref_clk after rst_n rises
     localparam int WAKE_FALL = 8;
 
-    logic [33:0]  din;
+    logic [37:0]  din;
     logic [143:0] dout;
 
-    assign din = {din_33_17, din_16_0};
+    assign din = {din_37_19, din_18_0};
     assign {dout_143_124, dout_123_93, dout_92_62, dout_61_31, dout_30_0} = dout;
 
     logic         ref_clk;
@@ -33,11 +33,13 @@ module havrik_cosim (
     logic [4:0]   n_div;
     logic [4:0]   preset_band;
     logic [6:0]   preset_fine;
+    logic [3:0]   preset_fraction;
     logic         preset_pol;
     logic [3:0]   wake_m;
     logic [7:0]   scale;
 
-    assign {scale, wake_m, preset_pol, preset_fine, preset_band, n_div, tcr, early, rst_n, ref_clk} = din;
+    assign {scale, wake_m, preset_pol, preset_fraction, preset_fine, preset_band, n_div, tcr, early, rst_n,
+            ref_clk} = din;
 
     logic         reg_we;
     logic [3:0]   reg_addr;
@@ -82,7 +84,7 @@ module havrik_cosim (
             3'd0: begin reg_addr = 4'd9;  reg_wdata = {scale, scale}; end
             3'd1: begin reg_addr = 4'd10; reg_wdata = {scale, scale}; end
             3'd2: begin reg_addr = 4'd5;  reg_wdata = {11'd0, preset_pol, wake_m}; end
-            3'd3: begin reg_addr = 4'd8;  reg_wdata = {4'd0, preset_fine, preset_band}; end
+            3'd3: begin reg_addr = 4'd8;  reg_wdata = {preset_fraction, preset_fine, preset_band}; end
             3'd4: begin reg_addr = 4'd0;  reg_wdata = {7'd0, 1'b1, 1'b1, 1'b1, 1'b1, n_div}; end
             3'd5: begin reg_addr = 4'd0;  reg_wdata = {7'd0, 1'b1, 1'b1, 1'b0, 1'b1, n_div}; end
             default: ;

@@ -168,6 +168,7 @@ module havrik_logic (
     logic       wake_pol;
     logic [4:0] cal_band;
     logic [6:0] cal_fine;
+    logic [3:0] cal_fraction;
     logic [7:0] scale [4];
     logic       restart;
 
@@ -274,6 +275,7 @@ module havrik_logic (
             wake_pol    <= POL_RESET;
             cal_band    <= CAL_BAND_RESET;
             cal_fine    <= CAL_FINE_RESET;
+            cal_fraction <= '0;
             for (int g = 0; g < 4; g++)
                 scale[g] <= SCALE_RESET;
             restart     <= 1'b0;
@@ -300,7 +302,7 @@ module havrik_logic (
                     ADDR_SEARCH:  window_w <= reg_wdata[4:0];
                     ADDR_LOCK:    {run_limit, lol_sum, lock_sum} <= reg_wdata[14:0];
                     ADDR_WAKE:    {wake_pol, wake_m} <= reg_wdata[4:0];
-                    ADDR_CAL:     {cal_fine, cal_band} <= reg_wdata[11:0];
+                    ADDR_CAL:     {cal_fraction, cal_fine, cal_band} <= reg_wdata;
                     ADDR_SCALE_A: {scale[1], scale[0]} <= reg_wdata;
                     ADDR_SCALE_B: {scale[3], scale[2]} <= reg_wdata;
                     default: ;
@@ -324,7 +326,7 @@ module havrik_logic (
             ADDR_WAKE:    reg_rdata = {11'd0, wake_pol, wake_m};
             ADDR_STATUS:  reg_rdata = {3'd0, band, high_gear, cal_fail, lol, lock, state};
             ADDR_COUNT:   reg_rdata = {10'd0, q.last_count};
-            ADDR_CAL:     reg_rdata = {4'd0, integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
+            ADDR_CAL:     reg_rdata = {integral[FRACTION_BITS-1 -: 4], integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
             ADDR_SCALE_A: reg_rdata = {scale[1], scale[0]};
             ADDR_SCALE_B: reg_rdata = {scale[3], scale[2]};
             default: ;
@@ -498,7 +500,7 @@ module havrik_logic (
                 d.cal_fail = 1'b0;
                 if (skip_search) begin
                     d.band     = cal_band;
-                    d.integral = {cal_fine, FRACTION_BITS'(0)};
+                    d.integral = {cal_fine, cal_fraction, (FRACTION_BITS - 4)'(0)};
                     if (skip_trim) begin
                         d.state       = TRACK_HI;
                         d.run_req     = 1'b1;

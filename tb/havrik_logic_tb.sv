@@ -393,6 +393,24 @@ module havrik_logic_tb;
         start_ps = START_PS;
     endtask
 
+    // With skip_search, CAL sets I's integer part and its first four fraction bits
+    task automatic cal_fraction_case();
+        int cycles = 0;
+        logic [15:0] data;
+
+        restart(0.0);
+        write(4'd0, 16'h0019);
+        write(4'd8, {4'd11, 7'd73, 5'd13});
+        write(4'd0, 16'h00B9);
+        while (dut.state !== 4'd4 && cycles < 20) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+        end
+        read(4'd8, data);
+        if (dut.state !== 4'd4 || data !== {4'd11, 7'd73, 5'd13} || dut.q.integral !== {7'd73, 4'd11, 4'd0})
+            fail($sformatf("cal_fraction: state %0d, CAL reads %h, I = %h", dut.state, data, dut.q.integral));
+    endtask
+
     initial begin
         register_case();
         cold_start_case();
@@ -404,6 +422,7 @@ module havrik_logic_tb;
         wake_trim_case(190.0, " 1 2 3", 2, "wake_trim_up");
         // First errors 10 and -70 ps at (0,0) and (0,1), one step down from the reset value
         wake_trim_case(30.0, " 1 0", 0, "wake_trim_down");
+        cal_fraction_case();
 
         if (rule_kp_changes < 4)
             fail($sformatf("only %0d KP changes were checked", rule_kp_changes));

@@ -1,5 +1,6 @@
 """Figure assembly, wake timing and reference of the loop bench."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -133,22 +134,43 @@ def test_wake_fall_missing_fails(name):
 
 
 def test_wake_edge():
-    # first falling edge after the release at 2.5 ns, the 8th at 30.5 ns, R0 at 32.5 ns
-    assert loop.wake_edge(8) == pytest.approx(32.5e-9)
-    assert loop.wake_edge(1) == pytest.approx(4.5e-9)
+    # first falling edge after the release at 2.5 ns, falls 2 to 7 on the 1 ns preamble up
+    # to 8.5 ns, a rise at 9 ns, the 8th fall at 11 ns and R0 at 13 ns
+    assert loop.wake_edge(8) == pytest.approx(13e-9)
+    assert loop.wake_edge(2) == pytest.approx(7e-9)
+    with pytest.raises(loop.BenchError):
+        loop.wake_edge(1)
+
+
+def test_nominal_edges_count_the_falls_to_the_wake():
+    r0 = loop.wake_edge(8)
+    edges = np.array(loop.nominal_edges(r0, r0 + 3 * loop.T_REF))
+    rises, falls = edges[0::2], edges[1::2]
+    after_release = falls[falls > loop.RESET_RISE]
+    assert after_release[7] == pytest.approx(r0 - loop.T_REF / 2)
+    assert np.any(np.isclose(rises, r0)) and np.any(np.isclose(rises, r0 - loop.T_REF))
+    assert np.all(np.diff(edges) > 0)
+    # the reference's own period from one cycle before R0
+    assert np.allclose(np.diff(rises[rises >= r0 - loop.T_REF - 1e-15]), loop.T_REF)
+    assert np.allclose(np.diff(falls[(falls > loop.first_fall()) & (falls < r0 - loop.T_REF)]), loop.PREAMBLE_PERIOD)
 
 
 def test_reference_offset_and_step():
     r0 = loop.wake_edge(8)
     shifts = loop.reference_shifts(r0, 10)
-    points = loop.reference_points(0.7, r0 + 15 * loop.T_REF, shifts)
+    points = loop.reference_points(0.7, r0, r0 + 15 * loop.T_REF, shifts)
     rises = np.array([t for (t, v), (_, w) in zip(points[1::2], points[2::2]) if v == 0.0 and w == 0.7])
-    nominal = loop.REF_DELAY + loop.T_REF * np.round((rises - loop.REF_DELAY) / loop.T_REF)
+    rises = rises[rises > r0 - loop.T_REF / 2]
+    nominal = r0 + loop.T_REF * np.round((rises - r0) / loop.T_REF)
     shift = (rises - nominal) * 1e12
     cycle = np.round((nominal - r0) / loop.T_REF)
     assert np.allclose(shift[cycle <= 0], 0.0)
     assert np.allclose(shift[(cycle >= 1) & (cycle < 10)], 20.0)
     assert np.allclose(shift[cycle >= 10], 40.0)
+    later = loop.reference_points(0.7, r0, r0 + 15 * loop.T_REF, loop.reference_shifts(r0, 10, offset_ps=-3.5))
+    moved = np.array([t for (t, v), (_, w) in zip(later[1::2], later[2::2]) if v == 0.0 and w == 0.7])
+    moved = moved[moved > r0 + loop.T_REF / 2]
+    assert (moved[0] - (r0 + loop.T_REF)) * 1e12 == pytest.approx(-3.5)
 
 
 def test_settled_cycle():
@@ -158,17 +180,43 @@ def test_settled_cycle():
 
 
 def test_logic_inputs_order():
-    bits = loop.logic_inputs(scale=0x81, wake_m=0b1000, pol=1, fine=0b1000001, band=0b10001)
-    assert len(bits) == 34
+    bits = loop.logic_inputs(scale=0x81, wake_m=0b1000, pol=1, fraction=0b0011, fine=0b1000001, band=0b10001)
+    assert len(bits) == 38
     assert bits[:8] == ["hi"] + ["lo"] * 6 + ["hi"]
     assert bits[8:12] == ["hi", "lo", "lo", "lo"]
     assert bits[12] == "hi"
-    assert bits[13:20] == ["hi"] + ["lo"] * 5 + ["hi"]
-    assert bits[20:25] == ["hi", "lo", "lo", "lo", "hi"]
-    assert bits[25:30] == ["hi", "hi", "lo", "lo", "hi"]
-    assert bits[30:] == ["d_tcr", "d_early", "d_rst_n", "d_ref_clk"]
+    assert bits[13:17] == ["lo", "lo", "hi", "hi"]
+    assert bits[17:24] == ["hi"] + ["lo"] * 5 + ["hi"]
+    assert bits[24:29] == ["hi", "lo", "lo", "lo", "hi"]
+    assert bits[29:34] == ["hi", "hi", "lo", "lo", "hi"]
+    assert bits[34:] == ["d_tcr", "d_early", "d_rst_n", "d_ref_clk"]
     with pytest.raises(loop.BenchError):
-        loop.logic_inputs(scale=256, wake_m=0, pol=0, fine=0, band=0)
+        loop.logic_inputs(scale=256, wake_m=0, pol=0, fraction=0, fine=0, band=0)
+    with pytest.raises(loop.BenchError):
+        loop.logic_inputs(scale=0, wake_m=0, pol=0, fraction=16, fine=0, band=0)
+
+
+def test_wrapper_input_width_matches_the_bench():
+    text = loop.WRAPPER.read_text()
+    widths = [int(high) - int(low) + 1 for high, low in
+              re.findall(r"input\s+logic\s+\[(\d+):(\d+)\]\s+din_", text)]
+    assert sum(widths) == len(loop.logic_inputs(0, 0, 0, 0, 0, 0))
+
+
+def test_running_code_moves_by_the_measured_period():
+    # 160 ps is the target at N = 25; one unit is 0.1 ps
+    assert loop.running_code(64, 160.0, 0.1) == (64, 0)
+    assert loop.running_code(64, 160.5, 0.1) == (59, 0)
+    assert loop.running_code(64, 159.5, 0.1) == (69, 0)
+    assert loop.running_code(64, 160.03, 0.1) == (63, 11)
+    assert loop.running_code(0, 161.0, 0.1) == (0, 0)
+    assert loop.running_code(127, 150.0, 0.1) == (127, 0)
+
+
+@pytest.mark.parametrize("args", [(64, float("nan"), 0.1), (64, 160.0, 0.0), (64, 160.0, -0.1)])
+def test_running_code_refuses_garbled_input(args):
+    with pytest.raises(loop.BenchError):
+        loop.running_code(*args)
 
 
 # wake setting
@@ -188,3 +236,136 @@ def test_nearest_wake_in_both_orders():
 def test_nearest_wake_refuses_missing_or_garbled_errors(first):
     with pytest.raises(loop.BenchError):
         loop.nearest_wake(first)
+
+
+# count and correction sign
+
+def test_count_misses_known_answer():
+    clock = np.arange(0, 101) * 1.0
+    assert loop.count_misses([0.5, 25.5, 50.5, 75.5], clock, 25) == 0
+    assert loop.count_misses([0.5, 25.5, 49.5, 75.5], clock, 25) == 2
+    assert loop.count_misses([0.5, 25.5, 50.5, 75.5], clock, 24) == 3
+
+
+def test_count_misses_fails_without_edges_or_cover():
+    clock = np.arange(0, 101) * 1.0
+    with pytest.raises(measure.WaveError):
+        loop.count_misses([10.5], clock, 25)
+    with pytest.raises(measure.WaveError):
+        loop.count_misses([0.5, 25.5, 150.5], clock, 25)
+    with pytest.raises(measure.WaveError):
+        loop.count_misses([0.5, 25.5], [], 25)
+
+
+def test_wrong_corrections_known_answer():
+    errors = [-10.0, -3.0, -1.0, 1.0, 3.0, 10.0]
+    assert loop.wrong_corrections(errors, [4, 4, 0, 4, 0, 0]) == 0
+    assert loop.wrong_corrections(errors, [0, 4, 0, 4, 0, 4]) == 2
+    # the opposite rule, load on when late, is every cycle of 2 ps or more wrong
+    assert loop.wrong_corrections(errors, [0, 0, 4, 0, 4, 4]) == 4
+
+
+@pytest.mark.parametrize("errors, codes", [([1.0, 2.0], [0.0]), ([], []), ([float("nan")], [0.0]),
+                                           ([1.0], [float("nan")])])
+def test_wrong_corrections_garbled_input_fails(errors, codes):
+    with pytest.raises(measure.WaveError):
+        loop.wrong_corrections(errors, codes)
+
+
+def test_lock_verdict_needs_every_part():
+    assert loop.lock_verdict(True, 0, 0) == 1
+    assert loop.lock_verdict(True, 0, 0, model_locked=True) == 1
+    assert loop.lock_verdict(True, 0, 0, model_locked=False) == 0
+    assert loop.lock_verdict(False, 0, 0) == 0
+    assert loop.lock_verdict(True, 1, 0) == 0
+    assert loop.lock_verdict(True, 0, 1) == 0
+    with pytest.raises(measure.WaveError):
+        loop.lock_verdict(True, -1, 0)
+
+
+def test_settings_full_at_typical_short_elsewhere(monkeypatch):
+    for name in ("LOOP_FORM", "LOOP_STEP_CYCLE", "LOOP_CYCLES"):
+        monkeypatch.delenv(name, raising=False)
+    assert loop.settings("tt")[:4] == ("full", loop.STEP_CYCLE, loop.CYCLES, loop.LOCK_CYCLES)
+    assert loop.settings("ss")[:4] == ("short", loop.SHORT_STEP_CYCLE, loop.SHORT_CYCLES, loop.SHORT_LOCK_CYCLES)
+    assert loop.settings("ff")[0] == "short"
+    monkeypatch.setenv("LOOP_FORM", "full")
+    assert loop.settings("ss")[0] == "full"
+    monkeypatch.setenv("LOOP_FORM", "half")
+    with pytest.raises(loop.BenchError):
+        loop.settings("tt")
+
+
+def test_short_form_has_ten_cycles_in_lock_and_a_response():
+    assert loop.SHORT_STEP_CYCLE - 1 == loop.SHORT_LOCK_CYCLES == 10
+    assert loop.SHORT_CYCLES - loop.SHORT_STEP_CYCLE >= 15
+
+
+def test_short_lock_window():
+    errors = np.concatenate([1.0 * (-1.0) ** np.arange(10), -20.0 * np.exp(-np.arange(20) / 6.0)])
+    figures = loop.loop_figures(errors, errors, 11, clock_edges(), PERIOD, 1e-3, lock_cycles=10)
+    assert figures["locked"] == 1 and figures["lock_error_max_ps"] == pytest.approx(1.0)
+    with pytest.raises(measure.WaveError):
+        loop.loop_figures(errors, errors, 11, clock_edges(), PERIOD, 1e-3, lock_cycles=20)
+
+
+# presets of the short form
+
+def test_logic_constants_of_the_rtl():
+    assert loop.logic_constants() == {"KP_FULL": 7, "KP_CAP": 6280, "KP_HI_RESET": 24}
+
+
+def test_logic_constants_missing_fail():
+    with pytest.raises(loop.BenchError):
+        loop.logic_constants(CASES / "loop_logic_no_kp_cap.sv")
+    with pytest.raises(loop.BenchError):
+        loop.logic_constants(CASES / "no_such_file.sv")
+
+
+def test_kp_code_rounds_and_caps_as_the_logic():
+    # 1.5 ps at N = 25: 0.59 units at scale 51 round to 5/8 and the cap of 6280 holds them
+    # at 4, 0.34 units at scale 88 round to 3 and are held at 2, 1.1 units at 27 are full
+    assert loop.kp_code(24, 25 * 51, 7, 6280) == 4
+    assert loop.kp_code(24, 25 * 88, 7, 6280) == 2
+    assert loop.kp_code(24, 25 * 27, 7, 6280) == 7
+    assert loop.kp_code(24, 25 * 51, 7, 10**6) == 5
+    assert loop.kp_code(0, 25 * 51, 7, 6280) == 0
+
+
+def test_code_and_fraction():
+    assert loop.code_and_fraction(19.75) == (19, 12)
+    assert loop.code_and_fraction(19.99) == (20, 0)
+    assert loop.code_and_fraction(-3.0) == (0, 0)
+    assert loop.code_and_fraction(140.0) == (127, 0)
+    with pytest.raises(loop.BenchError):
+        loop.code_and_fraction(float("nan"))
+
+
+def rises(period_ps, count=20, start=1e-9):
+    return start + np.arange(count) * period_ps * 1e-12
+
+
+def test_lock_code_known_answers():
+    steps = [0.02, 0.05, 0.1]
+    # 160.2 ps at code 20 with 0.2 ps a unit: one unit too slow
+    assert loop.lock_code(rises(160.2), 0, 1, [20] * 5, [0] * 5, steps, 0.2) == pytest.approx(19.0)
+    # fast by half a unit with prop 2 (0.05 ps, a quarter unit) on
+    assert loop.lock_code(rises(159.9), 0, 1, [20] * 5, [2] * 5, steps, 0.2) == pytest.approx(20.75)
+    # prop 5 is bits 0 and 2
+    assert loop.lock_code(rises(160.0), 0, 1, [7] * 5, [5] * 5, steps, 0.2) == pytest.approx(7.6)
+
+
+def test_lock_code_window_and_garbled_input():
+    steps = [0.02, 0.05, 0.1]
+    edges = rises(160.2, count=40)
+    assert loop.lock_code(edges, edges[10], edges[30], [20] * 5, [0] * 5, steps, 0.2) == pytest.approx(19.0)
+    with pytest.raises(loop.BenchError):
+        loop.lock_code(edges, edges[10], edges[13], [20] * 5, [0] * 5, steps, 0.2)
+    with pytest.raises(loop.BenchError):
+        loop.lock_code(edges, 0, 1, [20, 21, 20], [0] * 3, steps, 0.2)
+    with pytest.raises(loop.BenchError):
+        loop.lock_code(edges, 0, 1, [20] * 3, [0, 2, 0], steps, 0.2)
+    with pytest.raises(loop.BenchError):
+        loop.lock_code(edges, 0, 1, [20] * 3, [0] * 3, steps[:2], 0.2)
+    with pytest.raises(loop.BenchError):
+        loop.lock_code(edges, 0, 1, [], [0] * 3, steps, 0.2)

@@ -252,6 +252,26 @@ the shortened lock window. The loop bench, characterisation and model were taken
 the full 60-cycle run at every corner. A short form needs the integral's fraction preset
 from the settling run, and the wake choice must weigh the start offset.
 
+**Short form settled in the model from the transistors' codes.** The second try of the
+short form set I to the characterised code moved by the period of the first whole count
+after a restart, to a sixteenth of a unit through a new fraction field of CAL (band 1,
+fine 19 and 12/16 at ss), and settled the model from those codes. The model's fine curve
+between the characterised code and that one puts it 2.7 units fast at ss, so the model
+drifted 12 ps a cycle and had not locked after 160 cycles. The settling run now starts
+from the codes of the model's own search (band 0, fine 91 and 7/16 at ss), where it
+settles by cycle 5.
+
+**Short form drifted through its ten cycles at ss.** With the transistors woken in
+phase (a 19.4 ns wake-only run gave the first error, 37.9 ps, and the reference was
+moved by it) the ten cycles at ss still drifted -0.86 ps a cycle, every error within
+6.4 ps, so the window failed. The code from the first whole count was a quarter unit
+fast, because the period creeps for about 25 DCO cycles after a restart, and the
+integral needs some 15 cycles to pull that in. The wake run now lasts three cycles and
+measures clk_out's period in the second half of its last one, where the codes hold and
+the creep is over. I starts half the high-gear proportional load below the code found
+there (20.00 at ss, so 19 and 14/16). The ss short form with the earlier DCO then held
+3.8 ps with a drift of -0.13 ps a cycle.
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did

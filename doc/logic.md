@@ -142,7 +142,7 @@ reg_addr.
 | 5 | WAKE | [3:0] m (0), [4] pol (1) | used by the next wake, first count N + 1 - m. The wake trim writes it too, and a port write on the same edge wins |
 | 6 | STATUS | [3:0] state, [4] lock, [5] lol, [6] cal_fail, [7] high gear, [12:8] band | read only |
 | 7 | COUNT | [5:0] tcr count of the last search window (0) | read only |
-| 8 | CAL | [4:0] band (16), [11:5] integer part of I (64) | sets the codes used with skip_search. Reads return the current band and I |
+| 8 | CAL | [4:0] band (16), [11:5] integer part of I (64), [15:12] first four fraction bits of I (0) | sets the codes used with skip_search. Reads return the current band and I |
 | 9 | SCALE_A | [7:0] group 0 (51), [15:8] group 1 (51) | period step of one fine unit in 2 fs, band group = band[4:3] |
 | 10 | SCALE_B | [7:0] group 2 (51), [15:8] group 3 (51) | as SCALE_A |
 
