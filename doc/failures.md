@@ -112,6 +112,16 @@ warning also comes from the checkout's DCO in a plain operating point at pol = 0
 rshunt (stage 0's internal node with its header and footer off); the benches start with
 uic and rshunt and do not meet it.
 
+The third attempt cut the leak itself and added no devices. Every switch of the band,
+fine and prop arrays is now the kit's highest-threshold NMOS (nmos_sram), with its fins
+unchanged. In the DCO-only deck at ss the off plates on the high node sag by 34 mV (band)
+and 23 mV (fine) in 1 us, against 320 and 230 mV with rvt switches, and edge 20 after the
+release moves by 0.01 ps between the two standby times instead of 17.5 ps. Single restart
+bench runs gave a spread of 0.31 ps at ss, 0.40 ps at tt and 0.45 ps at ff. The higher
+on-resistance moves no band's fine span by more than about 2 %, and the DCO runs about
+1 % faster (165.65 ps at band 1, fine 64 at ss, against 167.65 ps). Single DCO bench runs
+gave fmax 7.04 GHz and a least overlap of 26.87 % at ss, and fmin 4.61 GHz at ff.
+
 ## Retime and detector
 
 **fb never set.** The retime's reset pulse, from a minimum inverter chain into the NOR,
