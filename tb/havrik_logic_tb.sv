@@ -368,21 +368,27 @@ module havrik_logic_tb;
     // Wake trim from codes on target at N = 25. start sets the first fb's error at each
     // setting, start - 20 - 80 x (2m + pol) ps, so the trim must walk 2m + pol a step a
     // trial and keep the setting nearer the zero.
-    task automatic wake_trim_case(input real start, input string expected, input int kept, input string name);
+    // Starts from CAL with skip_search and waits for a state, at most limit cycles
+    task automatic start_from_cal(input logic [15:0] cal, input logic [3:0] state, input int limit);
         int cycles = 0;
+
+        write(4'd0, 16'h0019);
+        write(4'd8, cal);
+        write(4'd0, 16'h00B9);
+        while (dut.state !== state && cycles < limit) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+        end
+    endtask
+
+    task automatic wake_trim_case(input real start, input string expected, input int kept, input string name);
         logic [15:0] data;
 
         restart(0.0);
         start_ps = start;
-        write(4'd0, 16'h0019);
-        write(4'd8, {4'd0, 7'd73, 5'd13});
         trim_settings = "";
         trim_count = 0;
-        write(4'd0, 16'h00B9);
-        while (dut.state !== 4'd5 && cycles < 400) begin
-            @(negedge ref_clk) #1;
-            cycles++;
-        end
+        start_from_cal({4'd0, 7'd73, 5'd13}, 4'd5, 400);
         read(4'd5, data);
         $display("%s_trials = %0d", name, trim_count);
         if (trim_settings != expected)
@@ -395,17 +401,10 @@ module havrik_logic_tb;
 
     // With skip_search, CAL sets I's integer part and its first four fraction bits
     task automatic cal_fraction_case();
-        int cycles = 0;
         logic [15:0] data;
 
         restart(0.0);
-        write(4'd0, 16'h0019);
-        write(4'd8, {4'd11, 7'd73, 5'd13});
-        write(4'd0, 16'h00B9);
-        while (dut.state !== 4'd4 && cycles < 20) begin
-            @(negedge ref_clk) #1;
-            cycles++;
-        end
+        start_from_cal({4'd11, 7'd73, 5'd13}, 4'd4, 20);
         read(4'd8, data);
         if (dut.state !== 4'd4 || data !== {4'd11, 7'd73, 5'd13} || dut.q.integral !== {7'd73, 4'd11, 4'd0})
             fail($sformatf("cal_fraction: state %0d, CAL reads %h, I = %h", dut.state, data, dut.q.integral));
