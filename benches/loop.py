@@ -51,11 +51,12 @@ CYCLES = 54
 LOCK_CYCLES = 20
 
 # Short form, where the full run costs over 30 minutes: the model settles from the 20 ps
-# offset, and the transistors wake in lock for ten cycles before the step. A wake-only run
-# on the transistors gives the reference offset that starts them in lock.
+# offset, and the transistors wake in lock. A wake-only run on the transistors gives the
+# reference offset that starts them in lock. The wake boost's full proportional load moves
+# the phase by up to 6 ps in the first cycles, so the ten lock cycles start at cycle 6.
 SHORT_LOCK_CYCLES = 10
-SHORT_STEP_CYCLE = 11
-SHORT_CYCLES = 26
+SHORT_STEP_CYCLE = 16
+SHORT_CYCLES = 31
 SETTLE_CYCLES = 160
 WAKE_RUN_CYCLES = 3
 FULL_CORNERS = ("tt",)

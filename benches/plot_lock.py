@@ -36,14 +36,23 @@ def main(source, target, run):
     settle = Path(source).with_name("settle.csv")
     settle_rows = read(settle) if settle.is_file() else None
     cycle = column(rows, "cycle")
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=80)
+    panels = 4 if settle_rows else 3
+    figure = plt.figure(figsize=(6, 1.7 * panels), dpi=80)
+    grid = figure.add_gridspec(panels, 1)
+    if settle_rows:
+        settling = figure.add_subplot(grid[0])
+        settling.axhspan(-7.5, 7.5, color="0.9")
+        settling.plot(column(settle_rows, "cycle"), column(settle_rows, "model_ps"), "-", color="tab:blue", lw=1)
+        settling.set_ylabel("model (ps)")
+        settling.set_xlabel("reference cycle of the settling run, model", fontsize=8)
+        settling.set_title(f"Settling run and transistor run, N = 25 ({run})", fontsize=8)
+    first = figure.add_subplot(grid[panels - 3])
+    axes = [first, figure.add_subplot(grid[panels - 2], sharex=first), figure.add_subplot(grid[panels - 1], sharex=first)]
     axes[0].axhspan(-7.5, 7.5, color="0.9")
     measured = column(rows, "phase_error_ps")
     axes[0].plot(cycle, measured, ".-", color="tab:red", label="transistors")
-    axes[0].plot(cycle, column(rows, "model_ps"), "-", color="tab:blue", lw=1, label="model")
-    if settle_rows:
-        axes[0].plot(column(settle_rows, "cycle"), column(settle_rows, "model_ps"), "--", color="0.4", lw=1,
-                     label="model, settling run")
+    axes[0].plot(cycle, column(rows, "model_ps"), "-", color="tab:blue", lw=1,
+                 label="model, from its step" if settle_rows else "model")
     # the transistors set the scale, so a model that runs away leaves the plot
     span = max(30.0, max(abs(value) for value in measured) * 1.2)
     axes[0].set_ylim(-span, span)
@@ -53,8 +62,9 @@ def main(source, target, run):
     axes[1].set_ylabel("fine code")
     axes[2].step(cycle, column(rows, "prop_code"), where="mid", color="tab:green")
     axes[2].set_ylabel("prop (1/8 unit)")
-    axes[2].set_xlabel("reference cycle after wake")
-    axes[0].set_title(f"Lock transient, N = 25 ({run})", fontsize=8)
+    axes[2].set_xlabel("reference cycle after the transistors' wake")
+    if not settle_rows:
+        axes[0].set_title(f"Lock transient, N = 25 ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
 

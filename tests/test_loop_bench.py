@@ -296,8 +296,9 @@ def test_settings_full_at_typical_short_elsewhere(monkeypatch):
         loop.settings("tt")
 
 
-def test_short_form_has_ten_cycles_in_lock_and_a_response():
-    assert loop.SHORT_STEP_CYCLE - 1 == loop.SHORT_LOCK_CYCLES == 10
+def test_short_form_has_ten_cycles_in_lock_after_the_wake_boost_and_a_response():
+    assert loop.SHORT_LOCK_CYCLES == 10
+    assert loop.SHORT_STEP_CYCLE - 1 - loop.SHORT_LOCK_CYCLES == 5
     assert loop.SHORT_CYCLES - loop.SHORT_STEP_CYCLE >= 15
 
 
