@@ -505,7 +505,6 @@ def main():
     say(started, "presets: band {band}, fine {fine} and {fraction}/16 moved by the measured period, wake m {m}, "
                  "pol {pol}, first error in the model {residual_ps:.1f} ps (model cold start: {searched})"
                  .format(**presets))
-    codes = (params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"])
     r0 = wake_edge(fall)
 
     # The short form settles in the model from the codes its own search finds, with the step
@@ -545,7 +544,6 @@ def main():
         presets["fine"], presets["fraction"] = code_and_fraction(target - half_load)
         moved = presets["fine"] + presets["fraction"] / 16 - before
         offset_ps = first_ps + N_DIV * moved * params["fine_step_ps"]
-        codes = (params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"])
         say(started, f"wake run (transistors, {seconds:.0f} s, {cpu:.0f} s CPU): first error {first_ps:.2f} ps with "
                      f"the reference on time, on target at code {target:.2f} in its last cycle, so I starts at "
                      f"{presets['fine']} and {presets['fraction']}/16 (half of proportional code {kp} below), "
@@ -577,12 +575,14 @@ def main():
     say(started, f"counts: {misses} of {len(counted) - 1} fb periods not {N_DIV} clk_out rises; "
                  f"corrections: {wrong} of {len(errors)} cycles with the wrong sign")
 
-    # The short form compares with the settling run's step, cycle for cycle from the step on
+    # The model runs from the codes of its own search and is compared cycle for cycle from
+    # the step on. The short form takes the step of its settling run.
     if form == "short":
         model = settle_run[SETTLE_CYCLES - step_cycle + 1:]
     else:
-        model = runs.step_response(*codes, offset_ps, STEP_PS, step_cycle, cycles, folder / "model",
-                                   fraction=presets["fraction"])
+        own = presets["model"]
+        model = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
+                                   STEP_PS, step_cycle, cycles, folder / "model", fraction=own["fraction"])
     say(started, f"step: {STEP_PS:g} ps reference step at cycle {step_cycle}, transistors "
                  f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle")
 
