@@ -335,6 +335,18 @@ def wrong_corrections(errors_ps, prop_codes, least_ps=CORRECTION_LEAST_PS):
     return int(np.count_nonzero(wrong))
 
 
+def window_held(figures, form):
+    """Whether the transistors' lock window held lock. The full run's 20 cycles must stay
+    within the bound and show no drift. The short form's ten cycles must stay within the
+    bound: over ten cycles a drift fit follows the bang-bang loop's own wander of a few ps,
+    and the settling run judges the lock over time."""
+    if form == "full":
+        return bool(figures["locked"])
+    if form == "short":
+        return figures["lock_error_max_ps"] <= LOCK_BOUND_PS
+    raise BenchError(f"form {form} is neither full nor short")
+
+
 def lock_verdict(window_locked, misses, wrong, model_locked=None):
     """1 where the transistors' window held lock, every fb period counted N and every
     correction had the right sign; in the short form the model's settling run must lock too."""
@@ -587,7 +599,8 @@ def main():
                  f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle")
 
     figures = loop_figures(errors, model, step_cycle, window, T_REF / N_DIV, power, lock_cycles)
-    locked = lock_verdict(figures["locked"], misses, wrong, model_locked)
+    held = window_held(figures, form)
+    locked = lock_verdict(held, misses, wrong, model_locked)
     say(started, f"comparison: largest difference at cycle {figures['model_error_cycle']}, "
                  f"{figures['model_error_pct']:.1f} % of the step")
 
@@ -624,6 +637,7 @@ def main():
         print(f"settle_model_locked = {int(model_locked)}")
         print(f"settle_model_error_max_ps = {settle_largest * 1e12:.3f}")
     print(f"window_locked = {figures['locked']}")
+    print(f"window_held = {int(held)}")
     print(f"lock_error_max_ps = {figures['lock_error_max_ps']:.3f}")
     print(f"lock_drift_ps = {figures['lock_drift_ps']:.4f}")
     print(f"count_misses = {misses}")

@@ -184,8 +184,9 @@ Review of the first loop
        writes before the wake run on a 1 ns reference, which saves 20 ns of stopped DCO
        a run, and the full run at tt (54 cycles) takes about 29 min. At ss and ff the
        full run needs 30 to 56 min, so the specification's two runs serve there: a
-       settling run in the model from the codes of its own search, and 26 transistor
-       cycles woken in lock, ten before a 20 ps step. The full run stays
+       settling run in the model from the codes of its own search, and 31 transistor
+       cycles woken in lock, with ten in lock after the wake boost and a 20 ps step at
+       cycle 16. The full run stays
        ``make loop CORNER=ss LOOP_FORM=full``.
      - The CI log's bench times (each bench prints its wall and CPU time); rows
        lock_corners and dj_lock name the form of each corner's run.

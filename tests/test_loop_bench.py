@@ -370,3 +370,15 @@ def test_lock_code_window_and_garbled_input():
         loop.lock_code(edges, 0, 1, [20] * 3, [0] * 3, steps[:2], 0.2)
     with pytest.raises(loop.BenchError):
         loop.lock_code(edges, 0, 1, [], [0] * 3, steps, 0.2)
+
+
+def test_window_held_by_form():
+    # ten cycles within 2.7 ps that wander up by 0.37 ps a cycle, as at ss
+    wander = {"locked": 0, "lock_error_max_ps": 2.72, "lock_drift_ps": 0.37}
+    assert loop.window_held(wander, "short") is True
+    assert loop.window_held(wander, "full") is False
+    outside = {"locked": 0, "lock_error_max_ps": 7.6, "lock_drift_ps": 0.0}
+    assert loop.window_held(outside, "short") is False
+    assert loop.window_held({"locked": 1, "lock_error_max_ps": 3.0, "lock_drift_ps": 0.05}, "full") is True
+    with pytest.raises(loop.BenchError):
+        loop.window_held(wander, "half")

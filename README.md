@@ -93,30 +93,30 @@ comes from one `.ci/run` on a clean clone of commit 3eba216, whose bench logs
 | logic bench, 84 closed-loop cases around the model | 0 failures | | | 0 | logic bench |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
 
-The loop rows come from single loop-bench runs of this session (`signoff sim signoff/havrik.toml
-loop --corner C`, the ss run outside signoff from the same characterisation) with the presets
-that the bench now takes: band 6, fine 89, m 0, pol 1 at tt, band 1, fine 20, m 1, pol 0 at
-ss, and band 18, fine 70, m 0, pol 1 at ff. The fine code is the characterised one moved by
-the period measured there, and (m, pol) is the setting whose first error in the model is
-smallest. The CI run of 3eba216 took the model's own cold-start codes instead (6/88/0/0 at
-tt, 0/91/0/0 at ss), one fine unit off with the wake half a period off, and the loop did not
-lock at tt (52 ps, drift -1.3 ps a cycle) or ss (203 ps). Low gear can't pull in a unit of
-frequency error before the lock window, and the logic's wake trim still orders pol as
-before R11 (see `doc/failures.md`).
+The closed loop runs on transistors in one of two forms. At tt the full run wakes from
+preset codes with the reference 20 ps late, settles, holds lock through 20 cycles and then
+answers a 20 ps reference step (54 cycles). The preset is the characterised fine code moved
+by the period measured there, to a sixteenth of a unit through CAL's fraction bits, and
+(m, pol) is the wake setting whose first error in the model is smallest, because the bench
+skips the logic's wake trim.
 
-The ss restart spread of 27.7 ps comes from the DCO running fast after 1 us of standby at
-105 C, because the charge on the floating bottom plates of the switched capacitors leaks
-away. A PMOS across each switched capacitor that shorts it while the DCO is stopped brought
-the spread to 0.13 ps in a trial copy, but it is not in the DCO yet (see
-`doc/failures.md`).
+At ss and ff the full run would take 30 to 56 minutes, so the specification's two runs serve
+there. The settling run is the model's, from the codes of its own search at that corner
+with the same 20 ps offset, and must hold lock over the last 20 of its 160 cycles. Then the
+transistors wake in lock. A three-cycle wake run gives the first phase error with the
+reference on time, and the code at which the DCO runs on target in its last cycle, after
+the restart creep. I starts half a high-gear proportional load below that code, and the
+reference is moved by the first error. Every error of cycles 6 to 15 must stay within the
+7.5 ps lock bound (the wake boost's full proportional load moves the phase by a few ps in
+the first cycles), every fb period must count N clk_out edges, and every correction of an
+error of 2 ps or more must have the right sign. A 20 ps step follows at cycle 16. In both forms the model that is compared with the transistors runs
+from the codes of its own search, and the comparison starts at the step. `make loop
+CORNER=ss LOOP_FORM=full` runs the full form at ss or ff.
 
-The CI run of 92478cd, on a clean clone, gave the same DCO, divider, detector and restart
-figures at every corner with the faster detector, restart and DCO benches (detector
-553 to 688 s of CPU a corner instead of about 1,500). That run also tried a short
-transistor loop form and a fitted model curve, which lost lock and were taken back (see
-`doc/failures.md`), so its loop and model rows are not quoted here. The wake trim now
-steps 2m + pol in the order the DCO starts; `make model-runs` at typical then gives a
-cold start of 2.02 us and at ss (tests/cases/params_ss.txt) 2.75 us.
+The DCO's band, fine and proportional switches are the kit's highest-threshold NMOS, so the
+floating plates of the off units hold their charge through 1 us of standby at 105 C. With
+rvt switches they leaked, the DCO restarted fast, and the restart spread at ss was 27.7 ps
+(see `doc/failures.md`).
 
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
 `doc/lock_transient_ff.png` (the loop bench runs of this session named above, transistors,

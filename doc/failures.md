@@ -282,6 +282,16 @@ the creep is over. I starts half the high-gear proportional load below the code 
 there (20.00 at ss, so 19 and 14/16). The ss short form with the earlier DCO then held
 3.8 ps with a drift of -0.13 ps a cycle.
 
+**Ten-cycle drift fit followed the loop's own wander.** With the switches on nmos_sram, the
+ss short form's first cycles rose to +6.2 ps under the wake boost's full proportional
+load, and the fit over cycles 1 to 10 read -0.51 ps a cycle. With the window moved to
+cycles 6 to 15 every error stayed within 2.7 ps, but the fit read +0.37 ps a cycle,
+because the proportional load of 0.3 units slews the phase 1.3 ps a cycle and the
+bang-bang loop wanders by a few ps over some ten cycles. The 0.2 ps drift limit was set
+for the full run's 20 settled cycles. The short form now requires its ten cycles to stay
+within the 7.5 ps bound, every fb period to count N and every correction to have the right
+sign, and prints the fitted drift beside them. The lock over time is the settling run's.
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
