@@ -64,31 +64,33 @@ The design review's findings and what covers each of them are in `doc/design_rev
 Every transistor figure below is from schematic transistors with estimated wire loads (no
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
-corner. Limits are the specification's. Unless the last column says otherwise, a figure
-comes from one `.ci/run` on a clean clone of commit 3eba216, whose bench logs
+corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
+clone of commit b571322 (61 minutes on 8 cores), whose bench logs
 (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| closed loop locked at N = 25 (every edge of 20 cycles before the step within 7.5 ps, drift under 0.2 ps a cycle) | yes, 2.29 ps | yes, 2.27 ps | yes, 2.09 ps | locked | loop bench runs of this session, transistors (see below) |
-| deterministic jitter in lock, TIE pk-pk of clk_out | 3.29 ps | 5.47 ps | 3.40 ps | at most 15 ps | the same runs |
-| analog supply power in lock at 6.25 GHz | 1.17 mW | 0.73 mW | 1.89 mW | 20 mW with the logic | the same runs |
-| model against transistors, 20 ps reference step | 12.3 % | 2679 % (not met) | | at most 20 % | loop bench, single runs of 71e99f2 |
-| highest frequency, band 0 at fine 0 | 9.40 GHz | 6.99 GHz | 11.81 GHz | at least 6.5 GHz | dco bench, transistors |
-| lowest frequency, band 31 at fine 127 | 2.73 GHz | 1.59 GHz | 4.60 GHz | at most 5.0 GHz | dco bench, transistors |
-| least overlap of adjacent bands | 30.7 % | 27.5 % | 31.9 % | at least 25 % | dco bench, transistors |
-| fine step near 6.25 GHz | 3.98 MHz | 6.66 MHz | 2.10 MHz | | dco bench, transistors |
-| proportional steps (prop0, prop1, prop2), fine units | 0.11, 0.23, 0.45 | 0.15, 0.30, 0.58 | 0.13, 0.26, 0.54 | 1/8, 1/4, 1/2 | dco bench, transistors |
+| closed loop locked at N = 25 | yes, 3.16 ps | yes, 2.72 ps | yes, 2.64 ps | locked | loop bench, transistors: full run at tt, two-run form at ss and ff (see below); largest error in the lock window |
+| fitted drift in the lock window | 0.08 ps a cycle | 0.37 ps a cycle (ten cycles, not judged) | -0.07 ps a cycle (ten cycles, not judged) | under 0.2 ps a cycle over 20 cycles | the same runs |
+| settling run of the two-run form, largest error over its last 20 of 160 cycles | | 2.20 ps | 0.98 ps | 7.5 ps | loop bench, model |
+| deterministic jitter in lock, TIE pk-pk of clk_out | 6.80 ps | 5.99 ps | 3.95 ps | at most 15 ps | loop bench, transistors |
+| analog supply power in lock at 6.25 GHz | 1.17 mW | 0.73 mW | 1.89 mW | 20 mW with the logic | loop bench, transistors |
+| model against transistors, 20 ps reference step | 40.1 % | 50.9 % | 24.3 % | at most 20 % (not met) | loop bench, model against transistors |
+| highest frequency, band 0 at fine 0 | 9.46 GHz | 7.04 GHz | 11.88 GHz | at least 6.5 GHz | dco bench, transistors |
+| lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
+| least overlap of adjacent bands | 30.2 % | 26.9 % | 32.0 % | at least 25 % | dco bench, transistors |
+| fine step near 6.25 GHz | 3.97 MHz | 6.43 MHz | 2.11 MHz | | dco bench, transistors |
+| proportional steps (prop0, prop1, prop2), fine units | 0.12, 0.23, 0.47 | 0.15, 0.30, 0.59 | 0.14, 0.27, 0.55 | 1/8, 1/4, 1/2 | dco bench, transistors |
 | DCO supply power at 6.25 GHz | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
 | divider moduli wrong at 7.2 GHz, N = 20..26 (wire loads x1 and x2) | 0, 0 | 0, 0 | 0, 0 | 0 | div bench, transistors |
-| mode-control margin (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors (single-bench runs) |
-| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.44 ps | 27.7 ps | 0.44 ps | at most 10 ps | restart bench, transistors |
+| mode-control margin (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
+| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.40 ps | 0.31 ps | 0.45 ps | at most 10 ps | restart bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
-| detector offset | -0.32 ps | -0.15 ps | -0.04 ps | | bbpd bench, transistors |
-| cold start with band search, worst over N = 20..26 | 2.14 us | 2.81 us | 1.99 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 101 noisy wakes at each N | 204 ns | 200 ns | 208 ns | at most 250 ns | model bench, model |
-| jitter-transfer bandwidth, high gear held, worst over N | 14.8 MHz | 15.1 MHz | 14.3 MHz | at most 25 MHz | model bench, model |
-| the same, low gear held | 12.5 MHz | 13.8 MHz | 11.2 MHz | at most 25 MHz | model bench, model |
+| detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
+| cold start with band search, worst over N = 20..26 | 2.04 us | 2.36 us | 2.07 us | at most 3 us (stretch 1.5) | model bench, model |
+| relock from standby, slowest of 101 noisy wakes at each N | 208 ns | 208 ns | 200 ns | at most 250 ns | model bench, model |
+| jitter-transfer bandwidth, high gear held, worst over N | 15.3 MHz | 16.0 MHz | 14.2 MHz | at most 25 MHz | model bench, model |
+| the same, low gear held | 13.2 MHz | 13.8 MHz | 11.8 MHz | at most 25 MHz | model bench, model |
 | assertion failures over cold start, relock, standby and a gear shift | 0 | 0 | 0 | 0 | model bench, model |
 | logic bench, 84 closed-loop cases around the model | 0 failures | | | 0 | logic bench |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
@@ -119,18 +121,17 @@ rvt switches they leaked, the DCO restarted fast, and the restart spread at ss w
 (see `doc/failures.md`).
 
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
-`doc/lock_transient_ff.png` (the loop bench runs of this session named above, transistors,
-with the model's trace of that time), and the tuning curves in `doc/tuning_curves.png`
-(dco bench at tt, transistors).
+`doc/lock_transient_ff.png`, and the tuning curves in `doc/tuning_curves.png`, all drawn
+from the records of the CI run of b571322 (transistors, with the model's traces).
 
 ## Commands
 
 | command | what it does | run time on this machine |
 |---|---|---|
-| `make loop` (`CORNER=ss` or `ff`) | the main job: characterises the blocks, takes the presets from the model, runs the closed transistor loop with the logic in co-simulation, and plots `doc/lock_transient[_CORNER].png` | about 45 min at tt and ss, about 70 min at ff |
-| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 5 min |
+| `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 33 min at tt (full form), 24 min at ss and 30 min at ff (two-run form); the full form took about 28 min at ss and 45 to 56 min at ff in runs of earlier commits |
+| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2 min |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 3 min with 3 jobs |
-| `make signoff` | the whole sign-off, every bench at every corner side by side | about 110 min on 8 cores (the ff loop run starts late and takes about an hour) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side | about 57 min on 8 cores (the CI run of b571322 took 61 min with its build and tests; the loop jobs start 25 to 30 min in) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
