@@ -396,6 +396,11 @@ def running_code(fine, period_ps, fine_step_ps, target_ps=TARGET_PERIOD_PS):
     return code_and_fraction(fine - (period_ps - target_ps) / fine_step_ps)
 
 
+def prop_load(code, prop_steps_ps, fine_step_ps):
+    """Proportional load of a code, in fine units."""
+    return sum(prop_steps_ps[bit] for bit in range(3) if code >> bit & 1) / fine_step_ps
+
+
 def lock_code(clock, start, stop, fine_codes, prop_codes, prop_steps_ps, fine_step_ps, target_ps=TARGET_PERIOD_PS):
     """Fine code, in units, at which the DCO would run on target, from clk_out's rises
     between start and stop while the codes hold: the code in use plus its proportional load,
@@ -410,8 +415,7 @@ def lock_code(clock, start, stop, fine_codes, prop_codes, prop_steps_ps, fine_st
     if fine_step_ps <= 0 or len(prop_steps_ps) != 3:
         raise BenchError("the fine step and three proportional steps are needed")
     period_ps = np.polyfit(np.arange(len(rises)), rises, 1)[0] * 1e12
-    prop = int(round(float(np.mean(prop_codes))))
-    load = sum(prop_steps_ps[bit] for bit in range(3) if prop >> bit & 1) / fine_step_ps
+    load = prop_load(int(round(float(np.mean(prop_codes)))), prop_steps_ps, fine_step_ps)
     return float(np.mean(fine_codes)) + load - (period_ps - target_ps) / fine_step_ps
 
 
@@ -545,13 +549,14 @@ def main():
         times = wake_wave["time"]
         start, stop = wake_edges[-1] - T_REF / 2 + 0.1e-9, wake_edges[-1] + T_REF / 2 - 0.1e-9
         samples = np.linspace(start, stop, 20)
+        prop_steps = [params[f"prop_step_ps.{bit}"] for bit in range(3)]
         target = lock_code(measure.crossings(times, wake_wave["v(clk_out)"], vdd / 2, "rise"), start, stop,
                            np.interp(samples, times, wake_wave["finecode"]),
                            np.interp(samples, times, wake_wave["propcode"]),
-                           [params[f"prop_step_ps.{bit}"] for bit in range(3)], params["fine_step_ps"])
+                           prop_steps, params["fine_step_ps"])
         constants = logic_constants()
         kp = kp_code(constants["KP_HI_RESET"], N_DIV * scale, constants["KP_FULL"], constants["KP_CAP"])
-        half_load = sum(params[f"prop_step_ps.{bit}"] for bit in range(3) if kp >> bit & 1) / params["fine_step_ps"] / 2
+        half_load = prop_load(kp, prop_steps, params["fine_step_ps"]) / 2
         before = presets["fine"] + presets["fraction"] / 16
         presets["fine"], presets["fraction"] = code_and_fraction(target - half_load)
         moved = presets["fine"] + presets["fraction"] / 16 - before

@@ -382,3 +382,11 @@ def test_window_held_by_form():
     assert loop.window_held({"locked": 1, "lock_error_max_ps": 3.0, "lock_drift_ps": 0.05}, "full") is True
     with pytest.raises(loop.BenchError):
         loop.window_held(wander, "half")
+
+
+def test_prop_load_sums_the_bits():
+    steps = [0.02, 0.05, 0.1]
+    assert loop.prop_load(0, steps, 0.2) == 0
+    assert loop.prop_load(2, steps, 0.2) == pytest.approx(0.25)
+    assert loop.prop_load(5, steps, 0.2) == pytest.approx(0.6)
+    assert loop.prop_load(7, steps, 0.2) == pytest.approx(0.85)
