@@ -79,25 +79,8 @@ class BenchError(Exception):
 
 # wake timing
 
-def wake_fall(path=WRAPPER):
-    """The falling edge of ref_clk, counted from the release, on which the wrapper raises run_req."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    found = re.findall(r"localparam\s+int\s+WAKE_FALL\s*=\s*(\d+)\s*;", text)
-    if len(found) != 1:
-        raise BenchError(f"{path}: no single localparam WAKE_FALL")
-    return int(found[0])
-
-
-def first_fall():
-    """The first falling edge of ref_clk after the reset release."""
-    return REF_DELAY + T_REF / 2 + math.ceil((RESET_RISE - REF_DELAY - T_REF / 2) / T_REF) * T_REF
-
-
-def logic_constants(path=LOGIC, names=("KP_FULL", "KP_CAP", "KP_HI_RESET")):
-    """Integer localparams of the logic that the bench's KP code follows."""
+def localparams(path, names):
+    """Integer localparams of an RTL file, each declared exactly once."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -109,6 +92,21 @@ def logic_constants(path=LOGIC, names=("KP_FULL", "KP_CAP", "KP_HI_RESET")):
             raise BenchError(f"{path}: no single localparam {name}")
         values[name] = int(found[0])
     return values
+
+
+def wake_fall(path=WRAPPER):
+    """The falling edge of ref_clk, counted from the release, on which the wrapper raises run_req."""
+    return localparams(path, ("WAKE_FALL",))["WAKE_FALL"]
+
+
+def first_fall():
+    """The first falling edge of ref_clk after the reset release."""
+    return REF_DELAY + T_REF / 2 + math.ceil((RESET_RISE - REF_DELAY - T_REF / 2) / T_REF) * T_REF
+
+
+def logic_constants(path=LOGIC):
+    """The logic's localparams that the bench's KP code follows."""
+    return localparams(path, ("KP_FULL", "KP_CAP", "KP_HI_RESET"))
 
 
 def kp_code(kp, product, full, cap):
