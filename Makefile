@@ -23,7 +23,7 @@ test: venv cosim model
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the closed loop at one corner, with its lock transient plot
-# LOOP_FORM=full or short overrides the corner's form (full at tt, short at ss and ff).
+# LOOP_FORM=full runs the full form; the short form (the specification's two runs) is the default.
 # Rows left unmet must not stop the plot, so the bench's record decides: it is written only
 # when every simulation of the run succeeded.
 LOOP_PLOT = doc/lock_transient$(if $(filter tt,$(CORNER)),,_$(CORNER)).png

@@ -50,7 +50,8 @@ STEP_CYCLE = 34
 CYCLES = 54
 LOCK_CYCLES = 20
 
-# Short form, where the full run costs over 30 minutes: the model settles from the 20 ps
+# Short form, at every corner, because the full run costs over 30 minutes at each (about
+# 31 min at tt in the CI run of b571322, 28 at ss and 45 to 56 at ff): the model settles from the 20 ps
 # offset, and the transistors wake in lock. A wake-only run on the transistors gives the
 # reference offset that starts them in lock. The wake boost's full proportional load moves
 # the phase by up to 6 ps in the first cycles, so the ten lock cycles start at cycle 6.
@@ -59,7 +60,6 @@ SHORT_STEP_CYCLE = 16
 SHORT_CYCLES = 31
 SETTLE_CYCLES = 160
 WAKE_RUN_CYCLES = 3
-FULL_CORNERS = ("tt",)
 
 # At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
 # a decision, and the step collapses. No change of the detector cured it and kept its
@@ -450,9 +450,9 @@ def say(started, text):
     print(f"loop: {text} ({clock.monotonic() - started:.0f} s)", flush=True)
 
 
-def settings(corner):
-    """(form, step cycle, cycles, lock cycles, jobs) of the run at this corner."""
-    form = os.environ.get("LOOP_FORM") or ("full" if corner in FULL_CORNERS else "short")
+def settings():
+    """(form, step cycle, cycles, lock cycles, jobs) of the run, the short form unless LOOP_FORM asks for the full one."""
+    form = os.environ.get("LOOP_FORM") or "short"
     jobs = int(os.environ.get("LOOP_JOBS", 1))
     if form == "short":
         return form, SHORT_STEP_CYCLE, SHORT_CYCLES, SHORT_LOCK_CYCLES, jobs
@@ -497,7 +497,7 @@ def main():
     folder = Path(env["dir"])
     corner = env["corner"]
     vdd = env["vdd"]
-    form, step_cycle, cycles, lock_cycles, jobs = settings(corner)
+    form, step_cycle, cycles, lock_cycles, jobs = settings()
     record = RECORDS / corner
     shutil.rmtree(record, ignore_errors=True)
     record.mkdir(parents=True)

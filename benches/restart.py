@@ -30,11 +30,24 @@ REQUEST_AFTER_S = 250e-12
 POWER_UP_CLEAR_S = 0.2e-9
 FIRST_RELEASE_S = 1.0e-9
 CALIBRATION_EDGES = MODULUS + 8
-ACTIVE_STEP_S = 5e-12
 STANDBY_STEP = "1n"
+# ngspice keeps a truncation-error bound on every capacitor's charge, and with trap it
+# takes about a third of a sine's period on a capacitor that follows one. Two such
+# capacitors in quadrature on a 130 GHz sine hold the step at 2.4 to 2.8 ps wherever the
+# sine runs, and nothing bounds it outside, so a standby takes long steps. The loop deck
+# runs the same blocks at a 3 ps maximum step; 4 ps steps failed Newton on the ring.
+GOVERNOR_HZ = 130e9
+GOVERNOR_RAMP_S = 10e-12
+# the largest step the bench accepts inside a governed span
+GOVERNED_STEP_S = 3e-12
+# Around each release, breakpoint marks as well: ngspice cuts to first order and a tenth
+# of the spacing after each one. With the governor alone, the last release of the pol 1
+# run at ff stopped in timestep too small on the DCO's en_b as run rose.
+RELEASE_MARKS_S = (-50e-12, 300e-12)
+MARK_S = 5e-12
 # A ring stopped in the half cycle opposite to its clamp flips its tap 0.7 to 1.2 ns
-# after run falls, so the marks run on well past each stop. Long steps over that flip
-# ended in timestep too small, and so did 20 ps marks from 0.2 ns after the stop at ff.
+# after run falls, so the governed span runs on well past each stop. Long steps over that
+# flip ended in timestep too small, and so did 20 ps marks from 0.2 ns after the stop at ff.
 SETTLE_S = 2.5e-9
 # the last stop and the calibration's stop only need run's fall
 TAIL_S = 0.2e-9
@@ -73,25 +86,76 @@ def request_points(releases, stops, vdd):
     return points
 
 
-def step_marks(spans, step=ACTIVE_STEP_S):
-    """Breakpoints every step inside the spans where the circuit moves.
+def merged(spans):
+    """Spans in time order, those that overlap or touch joined into one."""
+    joined = []
+    for start, stop in sorted(spans):
+        if joined and start <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], stop))
+        else:
+            joined.append((start, stop))
+    return joined
 
-    ngspice has one maximum step for the whole run, and BSIM-CMG needs a few ps while the
-    ring runs. The marks hold the step down only there, so a standby takes long steps.
-    ngspice starts again at a tenth of the spacing after every breakpoint, so 5 ps marks
-    give steps of 0.5 to 2 ps. Marks 10 ps apart let the step reach 4 ps, and Newton
-    then failed on the ring (timestep too small at typical).
+
+def gate_intervals(spans):
+    """(rise, fall) of the governor's gate: the spans joined where they overlap, each rise a
+    ramp after time zero or the last fall at the earliest."""
+    gates, last_fall = [], 0.0
+    for start, stop in merged(spans):
+        rise = max(start, last_fall + GOVERNOR_RAMP_S)
+        gates.append((rise, stop))
+        last_fall = stop + GOVERNOR_RAMP_S
+    return gates
+
+
+def step_governor(spans):
+    """Sources and capacitors that hold ngspice's step near 2.5 ps inside the spans only.
+
+    ngspice has one maximum step for the whole run, and BSIM-CMG needs under 4 ps while
+    the ring runs. Breakpoint marks would bound the step too, but ngspice starts again at
+    a tenth of the spacing after every breakpoint, so 5 ps marks gave steps of 0.4 to 2.3 ps
+    (1.1 ps on average). The governor is a gate that is high inside the spans and two
+    capacitors on sines in quadrature behind it; they load no node of the circuit.
     """
+    points = [(0.0, 0.0)]
+    for rise, fall in gate_intervals(spans):
+        points += [(rise, 0.0), (rise + GOVERNOR_RAMP_S, 1.0), (fall, 1.0), (fall + GOVERNOR_RAMP_S, 0.0)]
+    omega = 2 * np.pi * GOVERNOR_HZ
+    return [
+        pwl("vgovern", "govern", points),
+        f"bgovern_s govern_s 0 v = v(govern) * sin({omega:.8e} * time)",
+        f"bgovern_c govern_c 0 v = v(govern) * cos({omega:.8e} * time)",
+        "cgovern_s govern_s 0 1f",
+        "cgovern_c govern_c 0 1f",
+    ]
+
+
+def largest_governed_step(time, spans):
+    """The longest time step that starts where the gate is fully high, and where it starts."""
+    steps = np.diff(time)
+    starts = time[:-1]
+    inside = np.zeros(len(steps), dtype=bool)
+    for rise, fall in gate_intervals(spans):
+        inside |= (starts >= rise + GOVERNOR_RAMP_S) & (starts < fall)
+    if not inside.any():
+        raise measure.WaveError("no time point lies inside a governed span")
+    index = int(np.argmax(np.where(inside, steps, -1.0)))
+    return float(steps[index]), float(starts[index])
+
+
+def release_marks(releases):
+    """A PWL source with a breakpoint every MARK_S around each release."""
     points = []
-    for start, stop in spans:
-        start = max(start, points[-1][0] + step) if points else start
-        count = int(np.ceil((stop - start) / step - 1e-6))
-        points += [(start + index * step, 1e-3 * (index % 2)) for index in range(count)]
+    for start, stop in merged([(release + RELEASE_MARKS_S[0], release + RELEASE_MARKS_S[1])
+                               for release in releases]):
+        start = max(start, points[-1][0] + MARK_S) if points else max(start, 0.0)
+        count = int(np.ceil((stop - start) / MARK_S - 1e-6))
+        points += [(start + index * MARK_S, 1e-3 * (index % 2)) for index in range(count)]
     return pwl("vmarks", "marks", points)
 
 
-def mark_spans(events):
-    """Marks from power-up and from each release through its settle; the last stop needs no settle."""
+def governed_spans(events):
+    """Spans from power-up and from each release through its settle; the last stop needs no settle."""
     spans = [(0.0, events[0][0])]
     for index, (release, stop) in enumerate(events):
         end = stop + (TAIL_S if index == len(events) - 1 else SETTLE_S)
@@ -127,7 +191,8 @@ def restart_deck(env, pol, band, fine, events, wave_file):
         "vdd vdda 0 pwl(0 0 50p {vdd})",
         pwl("vref", "ref", reference_points([POWER_UP_CLEAR_S] + sorted(releases + stops), vdd)),
         pwl("vreq", "run_req", request_points(releases, stops, vdd)),
-        step_marks(mark_spans(events)),
+        *step_governor(governed_spans(events)),
+        release_marks(releases),
         f"xdco run {'vdda' if pol else '0'} {' '.join(codes)} dco_out vdda 0 dco",
         "xbuf dco_out clk_out vdda 0 outbuf",
         "cload clk_out 0 30f",
@@ -247,9 +312,16 @@ def figures(records):
 # runs
 
 def simulate(env, name, pol, band, fine, events):
+    """The run's waveform, once its steps inside the governed spans are checked."""
     wave_file = f"{name}.txt"
     spice.run(env["dir"], name, restart_deck(env, pol, band, fine, events, wave_file))
-    return measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
+    wave = measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
+    step, where = largest_governed_step(wave["time"], governed_spans(events))
+    if step > GOVERNED_STEP_S:
+        raise BenchError(f"{name}: a {step * 1e12:.2f} ps step at {where * 1e9:.4f} ns inside a governed span "
+                         f"(at most {GOVERNED_STEP_S * 1e12:g} ps)")
+    print(f"{name}: largest step inside the governed spans {step * 1e12:.2f} ps", file=sys.stderr)
+    return wave
 
 
 def calibrate(env, pol, band, fine):

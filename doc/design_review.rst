@@ -182,11 +182,12 @@ Review of the first loop
      - Measured side by side, the logic and its bridges add 10 %, and the rest was
        machine load and the old bench's extra preset runs, now removed. The register
        writes before the wake run on a 1 ns reference, which saves 20 ns of stopped DCO
-       a run, and the full run at tt (54 cycles) takes about 29 min. At ss and ff the
-       full run needs 30 to 56 min, so the specification's two runs serve there: a
-       settling run in the model from the codes of its own search, and 31 transistor
-       cycles woken in lock, with ten in lock after the wake boost and a 20 ps step at
-       cycle 16. The full run stays
-       ``make loop CORNER=ss LOOP_FORM=full``.
+       a run. The full run (54 cycles) still took 31 min at tt in the CI run of
+       b571322 and needs 28 to 56 min at ss and ff, so the specification's two runs
+       serve at every corner: a settling run in the model from the codes of its own
+       search, and 31 transistor cycles woken in lock, with ten in lock after the wake
+       boost and a 20 ps step at cycle 16. The full run stays
+       ``make loop CORNER=tt LOOP_FORM=full``, with its results of the CI run of
+       b571322 recorded in the README.
      - The CI log's bench times (each bench prints its wall and CPU time); rows
        lock_corners and dj_lock name the form of each corner's run.

@@ -283,17 +283,15 @@ def test_lock_verdict_needs_every_part():
         loop.lock_verdict(True, -1, 0)
 
 
-def test_settings_full_at_typical_short_elsewhere(monkeypatch):
+def test_settings_short_unless_full_is_asked_for(monkeypatch):
     for name in ("LOOP_FORM", "LOOP_STEP_CYCLE", "LOOP_CYCLES"):
         monkeypatch.delenv(name, raising=False)
-    assert loop.settings("tt")[:4] == ("full", loop.STEP_CYCLE, loop.CYCLES, loop.LOCK_CYCLES)
-    assert loop.settings("ss")[:4] == ("short", loop.SHORT_STEP_CYCLE, loop.SHORT_CYCLES, loop.SHORT_LOCK_CYCLES)
-    assert loop.settings("ff")[0] == "short"
+    assert loop.settings()[:4] == ("short", loop.SHORT_STEP_CYCLE, loop.SHORT_CYCLES, loop.SHORT_LOCK_CYCLES)
     monkeypatch.setenv("LOOP_FORM", "full")
-    assert loop.settings("ss")[0] == "full"
+    assert loop.settings()[:4] == ("full", loop.STEP_CYCLE, loop.CYCLES, loop.LOCK_CYCLES)
     monkeypatch.setenv("LOOP_FORM", "half")
     with pytest.raises(loop.BenchError):
-        loop.settings("tt")
+        loop.settings()
 
 
 def test_short_form_has_ten_cycles_in_lock_after_the_wake_boost_and_a_response():

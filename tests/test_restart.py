@@ -112,22 +112,69 @@ def test_reference_pulses_rise_at_each_event():
     assert rises == pytest.approx([1e-9 + restart.EDGE_S / 2, 3e-9 + restart.EDGE_S / 2])
 
 
-def test_step_marks_cover_only_the_spans():
-    times, _ = points_of(restart.step_marks([(0.0, 95e-12), (1e-6, 1e-6 + 45e-12)], step=10e-12))
-    assert len(times) == 15
-    assert np.diff(times[:10]) == pytest.approx([10e-12] * 9)
-    assert times[10] == pytest.approx(1e-6)
-
-
-def test_step_marks_stay_increasing_where_spans_overlap():
-    times, _ = points_of(restart.step_marks([(0.0, 100e-12), (95e-12, 200e-12)], step=10e-12))
+def test_governor_gate_is_high_only_inside_the_spans():
+    lines = restart.step_governor([(0.0, 95e-12), (1e-6, 1e-6 + 45e-12)])
+    times, values = points_of(lines[0])
+    ramp = restart.GOVERNOR_RAMP_S
+    high = np.interp([ramp * 2, 80e-12, 0.5e-6, 1e-6 + 30e-12, 2e-6], times, values)
+    assert high == pytest.approx([1.0, 1.0, 0.0, 1.0, 0.0])
     assert np.all(np.diff(times) > 0)
-    assert times[-1] == pytest.approx(190e-12)
+    assert any("sin(" in line for line in lines) and any("cos(" in line for line in lines)
 
 
-def test_mark_spans_run_through_each_settle_but_the_last():
+def test_governor_joins_overlapping_spans_into_one_gate():
+    gates = restart.gate_intervals([(95e-12, 200e-12), (0.0, 100e-12), (1e-9, 2e-9)])
+    assert np.ravel(gates) == pytest.approx([restart.GOVERNOR_RAMP_S, 200e-12, 1e-9, 2e-9])
+
+
+def test_governor_gate_rises_a_ramp_after_the_last_fall():
+    gates = restart.gate_intervals([(0.0, 100e-12), (105e-12, 200e-12)])
+    assert gates[1][0] == pytest.approx(100e-12 + 2 * restart.GOVERNOR_RAMP_S)
+
+
+def test_largest_governed_step_ignores_steps_outside_the_gates():
+    time = np.concatenate([np.arange(0, 101) * 2.5e-12, [1e-9, 2e-9], 2e-9 + np.arange(1, 41) * 2e-12])
+    time[50] += 0.5e-12  # one 3 ps step inside the first span
+    step, where = restart.largest_governed_step(time, [(0.0, 240e-12), (2e-9, 2.08e-9)])
+    assert step == pytest.approx(3e-12)
+    assert where == pytest.approx(time[49])
+    # the same in the other order of spans, and a long step between them changes nothing
+    assert restart.largest_governed_step(time, [(2e-9, 2.08e-9), (0.0, 240e-12)])[0] == pytest.approx(3e-12)
+
+
+def test_largest_governed_step_picks_the_later_span_when_it_holds_the_long_step():
+    time = np.concatenate([np.arange(0, 101) * 2e-12, [1e-9], 1e-9 + np.arange(1, 41) * 2e-12])
+    time[-20:] += 4e-12  # one 6 ps step in the second span
+    step, where = restart.largest_governed_step(time, [(0.0, 200e-12), (1e-9, 1.08e-9)])
+    assert step == pytest.approx(6e-12)
+    assert where > 1e-9
+
+
+def test_largest_governed_step_fails_without_a_point_inside():
+    with pytest.raises(measure.WaveError):
+        restart.largest_governed_step(np.array([0.0, 1e-9, 2e-9]), [(3e-9, 4e-9)])
+
+
+def test_release_marks_cover_each_release_only():
+    times, _ = points_of(restart.release_marks([1e-9, 20e-9]))
+    before, after = restart.RELEASE_MARKS_S
+    assert times[0] == pytest.approx(1e-9 + before)
+    assert np.all(np.diff(times) > 0)
+    first = times[times < 10e-9]
+    assert np.diff(first) == pytest.approx([restart.MARK_S] * (len(first) - 1))
+    assert first[-1] > 1e-9 + after - restart.MARK_S - 1e-15
+    assert np.all((times < 1e-9 + after) | (times >= 20e-9 + before))
+
+
+def test_release_marks_stay_increasing_where_releases_are_close():
+    times, _ = points_of(restart.release_marks([1e-9, 1.1e-9]))
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] < 1.1e-9 + restart.RELEASE_MARKS_S[1]
+
+
+def test_governed_spans_run_through_each_settle_but_the_last():
     events = restart.schedule([4e-9, 4e-9, 4e-9], [12e-9, 1e-6])
-    spans = restart.mark_spans(events)
+    spans = restart.governed_spans(events)
     assert spans[0] == pytest.approx((0.0, events[0][0]))
     for (release, stop), (start, end) in zip(events[:-1], spans[1:-1]):
         assert start < release

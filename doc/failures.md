@@ -292,6 +292,25 @@ for the full run's 20 settled cycles. The short form now requires its ten cycles
 within the 7.5 ps bound, every fb period to count N and every correction to have the right
 sign, and prints the fitted drift beside them. The lock over time is the settling run's.
 
+**CI over 60 minutes.** The CI run of b571322 took 61 minutes and the one of 764811d 65.
+signoff starts eight jobs at once in the order of the limits rows, so the three loop jobs,
+each a serial chain of 25 to 31 minutes, started 25 to 30 minutes in, behind the DCO,
+divider, restart and detector jobs (about 14,000 s of CPU). The restart bench alone took
+about 5,000 s: ngspice starts again at a tenth of the spacing after every breakpoint, so its
+5 ps marks held the step at 1.1 ps on average (55,000 time points a pol). A step governor
+replaced the marks: two 1 fF capacitors on 130 GHz sines in quadrature, gated on the same
+spans, make ngspice's truncation-error bound hold the step at 2.4 to 2.8 ps (a third of
+the sine's period), and the bench fails a run whose step inside a span exceeds 3 ps. The
+earlier 50 GHz sine (restart bench settle marks, above) gave steps near 6.7 ps by the same
+rule, past the 4 ps at which Newton fails on the ring. With the
+governor alone, the last release of the pol 1 run at ff stopped in "timestep too small" on
+the DCO's en_b as run rose; 5 ps marks from 50 ps before to 300 ps after each release
+mend it (the same deck then ran through, with fewer iterations than without them). The
+restart bench now takes 35 % fewer Newton iterations (about 880 s of CPU a corner on an
+idle machine), with spreads of 0.32, 0.31 and 0.57 ps. The closed loop at tt also takes the
+specification's two runs now, because its full run took over 30 minutes (31 in the CI run
+of b571322, 33 with `make loop` on an idle machine).
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
