@@ -65,17 +65,17 @@ Every transistor figure below is from schematic transistors with estimated wire 
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
 corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit b571322 (61 minutes on 8 cores), whose bench logs
+clone of commit 9fb7a29 (51 minutes on 8 cores), whose bench logs
 (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| closed loop locked at N = 25 | yes, 3.16 ps | yes, 2.72 ps | yes, 2.64 ps | locked | loop bench, transistors: full run at tt, two-run form at ss and ff (see below); largest error in the lock window |
-| fitted drift in the lock window | 0.08 ps a cycle | 0.37 ps a cycle (ten cycles, not judged) | -0.07 ps a cycle (ten cycles, not judged) | under 0.2 ps a cycle over 20 cycles | the same runs |
-| settling run of the two-run form, largest error over its last 20 of 160 cycles | | 2.20 ps | 0.98 ps | 7.5 ps | loop bench, model |
-| deterministic jitter in lock, TIE pk-pk of clk_out | 6.80 ps | 5.99 ps | 3.95 ps | at most 15 ps | loop bench, transistors |
+| closed loop locked at N = 25 | yes, 4.68 ps | yes, 2.72 ps | yes, 2.64 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
+| fitted drift over the ten lock cycles | 0.81 ps a cycle | 0.37 ps a cycle | -0.07 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
+| settling run of the two-run form, largest error over its last 20 of 160 cycles | 1.28 ps | 2.20 ps | 0.98 ps | 7.5 ps | loop bench, model |
+| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 9.73 ps | 5.99 ps | 3.95 ps | at most 15 ps | loop bench, transistors |
 | analog supply power in lock at 6.25 GHz | 1.17 mW | 0.73 mW | 1.89 mW | 20 mW with the logic | loop bench, transistors |
-| model against transistors, 20 ps reference step | 40.1 % | 50.9 % | 24.3 % | at most 20 % (not met) | loop bench, model against transistors |
+| model against transistors, 20 ps reference step | 21.3 % | 50.9 % | 24.3 % | at most 20 % (not met) | loop bench, model against transistors |
 | highest frequency, band 0 at fine 0 | 9.46 GHz | 7.04 GHz | 11.88 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
 | least overlap of adjacent bands | 30.2 % | 26.9 % | 32.0 % | at least 25 % | dco bench, transistors |
@@ -84,7 +84,7 @@ clone of commit b571322 (61 minutes on 8 cores), whose bench logs
 | DCO supply power at 6.25 GHz | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
 | divider moduli wrong at 7.2 GHz, N = 20..26 (wire loads x1 and x2) | 0, 0 | 0, 0 | 0, 0 | 0 | div bench, transistors |
 | mode-control margin (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
-| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.40 ps | 0.31 ps | 0.45 ps | at most 10 ps | restart bench, transistors |
+| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.57 ps | at most 10 ps | restart bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
 | cold start with band search, worst over N = 20..26 | 2.04 us | 2.36 us | 2.07 us | at most 3 us (stretch 1.5) | model bench, model |
@@ -95,25 +95,29 @@ clone of commit b571322 (61 minutes on 8 cores), whose bench logs
 | logic bench, 84 closed-loop cases around the model | 0 failures | | | 0 | logic bench |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
 
-The closed loop runs on transistors in one of two forms. At tt the full run wakes from
-preset codes with the reference 20 ps late, settles, holds lock through 20 cycles and then
-answers a 20 ps reference step (54 cycles). The preset is the characterised fine code moved
-by the period measured there, to a sixteenth of a unit through CAL's fraction bits, and
-(m, pol) is the wake setting whose first error in the model is smallest, because the bench
-skips the logic's wake trim.
+The closed loop runs on transistors in the specification's two runs at every corner,
+because the full run takes over 30 minutes at each: 31 minutes at tt in the CI run of
+b571322, 33 with `make loop` on an idle machine, and 28 to 56 minutes at ss and ff. The
+settling run is the model's, from the codes of its own search at that corner with the
+reference 20 ps late at the wake, and must hold lock over the last 20 of its 160 cycles.
+Then the transistors wake in lock. A three-cycle wake run gives the first phase error with
+the reference on time, and the code at which the DCO runs on target in its last cycle,
+after the restart creep. I starts half a high-gear proportional load below that code, and
+the reference is moved by the first error. The band is the characterised one, and (m, pol)
+is the wake setting whose first error in the model is smallest, because the bench skips
+the logic's wake trim. Every error of cycles 6 to 15 must stay within the 7.5 ps lock bound
+(the wake boost's full proportional load moves the phase by a few ps in the first cycles),
+every fb period must count N clk_out edges, and every correction of an error of 2 ps or
+more must have the right sign. A 20 ps step follows at cycle 16. The model that is compared
+with the transistors runs from the codes of its own search, and the comparison starts at
+the step.
 
-At ss and ff the full run would take 30 to 56 minutes, so the specification's two runs serve
-there. The settling run is the model's, from the codes of its own search at that corner
-with the same 20 ps offset, and must hold lock over the last 20 of its 160 cycles. Then the
-transistors wake in lock. A three-cycle wake run gives the first phase error with the
-reference on time, and the code at which the DCO runs on target in its last cycle, after
-the restart creep. I starts half a high-gear proportional load below that code, and the
-reference is moved by the first error. Every error of cycles 6 to 15 must stay within the
-7.5 ps lock bound (the wake boost's full proportional load moves the phase by a few ps in
-the first cycles), every fb period must count N clk_out edges, and every correction of an
-error of 2 ps or more must have the right sign. A 20 ps step follows at cycle 16. In both forms the model that is compared with the transistors runs
-from the codes of its own search, and the comparison starts at the step. `make loop
-CORNER=ss LOOP_FORM=full` runs the full form at ss or ff.
+The full run stays `make loop CORNER=tt LOOP_FORM=full`: it wakes from the characterised
+code moved by the measured period with the reference 20 ps late, settles, holds lock
+through 20 cycles and answers the 20 ps step (54 cycles). In the CI run of b571322, whose
+circuits and logic 9fb7a29 keeps, it locked at tt with a largest error of 3.16 ps over its
+20-cycle window, a drift of 0.08 ps a cycle, 6.80 ps pk-pk deterministic jitter, 1.17 mW
+of analog power (transistors) and a model difference of 40.1 % of the step.
 
 The DCO's band, fine and proportional switches are the kit's highest-threshold NMOS, so the
 floating plates of the off units hold their charge through 1 us of standby at 105 C. With
@@ -121,17 +125,18 @@ rvt switches they leaked, the DCO restarted fast, and the restart spread at ss w
 (see `doc/failures.md`).
 
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
-`doc/lock_transient_ff.png`, and the tuning curves in `doc/tuning_curves.png`, all drawn
-from the records of the CI run of b571322 (transistors, with the model's traces).
+`doc/lock_transient_ff.png`, drawn from the records of the CI run of 9fb7a29, and the
+tuning curves in `doc/tuning_curves.png`, from those of b571322 (transistors, with the
+model's traces).
 
 ## Commands
 
 | command | what it does | run time on this machine |
 |---|---|---|
-| `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 33 min at tt (full form), 24 min at ss and 30 min at ff (two-run form); the full form took about 28 min at ss and 45 to 56 min at ff in runs of earlier commits |
+| `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2 min |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 3 min with 3 jobs |
-| `make signoff` | the whole sign-off, every bench at every corner side by side | about 57 min on 8 cores (the CI run of b571322 took 61 min with its build and tests; the loop jobs start 25 to 30 min in) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side | about 48 min on 8 cores (the CI run of 9fb7a29 took 51 min with its build and tests; the loop jobs start 20 min in) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
