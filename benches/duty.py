@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Duty bench: clk_out's duty cycle into the serializer's 30 fF at 5.0, 5.75 and 6.5 GHz,
+over 20 fixed seeds of threshold mismatch on every transistor of the DCO, its prescaler
+load and the output buffer.
+
+The codes for the three frequencies come from a nominal scan at this corner (no mismatch);
+each seed then runs the three codes in one deck, and the bench prints the lowest and
+highest duty cycle over all seeds and frequencies with the frequencies they ran at.
+"""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dco  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+CELLS = ["dco", "prescaler", "outbuf"]
+TARGETS_HZ = (5.0e9, 5.75e9, 6.5e9)
+SEEDS = tuple(range(1, 21))
+SIGMA_V = 0.020
+# the nominal scan: these bands at both ends of the fine array, the rest interpolated
+COARSE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+# A code's run: the first cycles after the enable settle, the counted ones give the duty.
+# At tt the duty of cycles 4 to 7 lay within 0.1 % of that of cycles 7 to 10, as the
+# floating plates of the off units settle.
+SKIP_CYCLES = 3
+COUNT_CYCLES = 4
+STEPS_PER_CYCLE = 60
+LONGEST_STEP_S = 2e-12
+EN_RISE_S = 50e-12
+# The dco bench found its period guesses 0.6 % short to 6 % long; the scan's stop time
+# is stretched past that.
+GUESS_STRETCH = 1.15
+# The nominal codes must land within this of their targets, or the interpolation failed.
+FREQUENCY_TOLERANCE = 0.04
+JOBS = int(os.environ.get("DUTY_JOBS", 2))
+DEVICE = re.compile(r"^\s*N\S*\s", re.IGNORECASE)
+
+
+# mismatch
+
+def mismatched(netlist, seed, sigma=SIGMA_V):
+    """The netlist with delvtrand on every transistor, drawn in line order from a Gaussian
+    of sigma volts with this seed, and the number of transistors."""
+    rng = np.random.default_rng(seed)
+    lines, count = netlist.splitlines(), 0
+    for index, line in enumerate(lines):
+        if not DEVICE.match(line):
+            continue
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise BenchError(f"transistor line {index + 1} continues on the next line: {line.strip()}")
+        if re.search(r"\bdelvtrand\s*=", line, re.IGNORECASE):
+            raise BenchError(f"transistor line {index + 1} already sets delvtrand: {line.strip()}")
+        body, dollar, comment = line.partition("$")
+        lines[index] = f"{body.rstrip()} delvtrand={rng.normal(0.0, sigma):.6f}" + (f" ${comment}" if dollar else "")
+        count += 1
+    if count == 0:
+        raise BenchError("the netlist holds no transistor")
+    return "\n".join(lines) + "\n", count
+
+
+# figures
+
+def duty_figures(results):
+    """Lowest and highest duty cycle in %, with where each came from.
+
+    results maps (seed, target) to (duty, frequency); every seed needs every target.
+    """
+    if not results:
+        raise measure.WaveError("no duty cycle was measured")
+    seeds = {seed for seed, _ in results}
+    targets = {target for _, target in results}
+    missing = [(seed, target) for seed in seeds for target in targets if (seed, target) not in results]
+    if missing:
+        raise measure.WaveError(f"no duty cycle for (seed, target) {missing}")
+    for key, (duty, frequency) in results.items():
+        if not (0 < duty < 1 and frequency > 0):
+            raise measure.WaveError(f"seed {key[0]} at {key[1] / 1e9:g} GHz: duty {duty} at {frequency} Hz")
+    low = min(results, key=lambda key: results[key][0])
+    high = max(results, key=lambda key: results[key][0])
+    return {"min_pct": 100 * results[low][0], "min_at": low, "max_pct": 100 * results[high][0], "max_at": high}
+
+
+def nominal_codes(fast, slow, targets):
+    """(band, fine) for each target from the coarse scan's periods at fine 0 (fast) and
+    fine 127 (slow), each a dict of band to period; bands between are interpolated."""
+    bands = np.array(sorted(fast))
+    if list(bands) != sorted(slow) or len(bands) < 2:
+        raise BenchError("the coarse scan needs the same two or more bands at both fine ends")
+    every = np.arange(dco.BANDS)
+    fast_s = np.interp(every, bands, [fast[band] for band in bands])
+    slow_s = np.interp(every, bands, [slow[band] for band in bands])
+    codes = []
+    for target in targets:
+        band = dco.pick_band(1 / fast_s, 1 / slow_s, target)
+        position = (1 / target - fast_s[band]) / (slow_s[band] - fast_s[band])
+        codes.append((band, int(np.clip(np.rint(position * dco.FINE_UNITS), 0, dco.FINE_UNITS))))
+    return codes
+
+
+# deck
+
+def deck(env, netlist, codes, periods, wave_prefix):
+    """The DCO with its prescaler and the output buffer into 30 fF, one transient a code."""
+    names = list(dco.code_levels(0, 0))
+    lines = [
+        "* duty cycle at clk_out",
+        f".include {env['header']}",
+        f".include {netlist}",
+        ".option method=trap",
+        "* as in the dco bench: the stopped prescaler's floating nodes need a shunt at the",
+        "* operating point",
+        ".option rshunt=1e9",
+        "vdco vdco 0 dc {vdd}",
+        "vload vload 0 dc {vdd}",
+        f"ven en 0 pwl(0 0 {EN_RISE_S:g} 0 {EN_RISE_S + 10e-12:g} {{vdd}})",
+        "vpol pol 0 dc 0",
+    ]
+    lines += [f"v{name} {name} 0 dc 0" for name in names]
+    lines += dco.load_lines(Path(netlist).read_text())[0]
+    lines.append("xdco en pol " + " ".join(names) + " out vdco 0 dco")
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save v(clk_out)"]
+    state = dict.fromkeys(names, 0)
+    for index, ((band, fine), period) in enumerate(zip(codes, periods)):
+        for name, level in dco.code_levels(band, fine).items():
+            if level != state[name]:
+                lines.append(f"alter v{name} dc={env['vdd'] * level:g}")
+                state[name] = level
+        step = min(period / STEPS_PER_CYCLE, LONGEST_STEP_S)
+        stop = stop_time(period)
+        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        lines.append(f"wrdata {wave_prefix}{index}.txt v(clk_out)")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stop_time(period):
+    return EN_RISE_S + 1.1 * (SKIP_CYCLES + COUNT_CYCLES + 2) * period
+
+
+def run_codes(env, name, netlist, codes, periods):
+    """(duty, frequency) of clk_out at each code, from whole cycles after the first ones.
+
+    As in the dco bench, ngspice may give up on a transient's very last step at ss and
+    still leave the whole waveform; a transient that stopped before its stop time fails.
+    """
+    folder = Path(env["dir"])
+    log = spice.run(folder, name, deck(env, netlist, codes, periods, f"{name}_"), aborts_allowed=True)
+    aborts = spice.check_log(log, aborts_allowed=True)
+    if aborts:
+        print(f"duty bench: {name}: {aborts} transients gave up on a step", file=sys.stderr)
+    found = []
+    for index, period in enumerate(periods):
+        wave = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(clk_out)"])
+        if not spice.reached(wave["time"], stop_time(period)):
+            raise measure.WaveError(f"{name}: code {codes[index]} stopped at {wave['time'][-1] * 1e9:.3f} ns "
+                                    f"of {stop_time(period) * 1e9:.3f} ns")
+        rises = measure.crossings(wave["time"], wave["v(clk_out)"], env["vdd"] / 2, "rise")
+        if len(rises) < SKIP_CYCLES + COUNT_CYCLES + 1:
+            raise measure.WaveError(f"{name}: code {codes[index]} gave {len(rises)} clk_out rises; "
+                                    f"{SKIP_CYCLES + COUNT_CYCLES + 1} are needed")
+        counted = rises[SKIP_CYCLES:SKIP_CYCLES + COUNT_CYCLES + 1]
+        keep = wave["time"] <= counted[-1] + period / 4
+        duty = measure.duty_cycle(wave["time"][keep], wave["v(clk_out)"][keep], env["vdd"] / 2,
+                                  skip_s=counted[0] - period / 4)
+        found.append((duty, COUNT_CYCLES / (counted[-1] - counted[0])))
+    return found
+
+
+def coarse_scan(env):
+    """Periods at fine 0 and fine 127 of the coarse bands, no mismatch."""
+    netlist = env["netlist"]
+    # The ends of the range run at 7.0 to 11.9 GHz and 1.6 to 4.6 GHz over the corners, so
+    # these guesses hold the probe's counted cycles everywhere.
+    probe = run_codes(env, "probe", netlist, [(0, 0), (dco.BANDS - 1, dco.FINE_UNITS)], [200e-12, 700e-12])
+    codes = [(band, fine) for band in COARSE_BANDS for fine in (0, dco.FINE_UNITS)]
+    guesses = [GUESS_STRETCH * dco.period_guess(1 / probe[0][1], 1 / probe[1][1], band, fine)
+               for band, fine in codes]
+    found = run_codes(env, "scan", netlist, codes, guesses)
+    fast = {band: 1 / found[2 * k][1] for k, band in enumerate(COARSE_BANDS)}
+    slow = {band: 1 / found[2 * k + 1][1] for k, band in enumerate(COARSE_BANDS)}
+    return fast, slow
+
+
+def main():
+    env = spice.environment(CELLS)
+    folder = Path(env["dir"])
+    print(f"duty bench: corner {env['corner']}, {len(SEEDS)} seeds of {SIGMA_V * 1e3:g} mV threshold mismatch",
+          file=sys.stderr)
+    fast, slow = coarse_scan(env)
+    codes = nominal_codes(fast, slow, TARGETS_HZ)
+    periods = [1 / target for target in TARGETS_HZ]
+    nominal = run_codes(env, "nominal", env["netlist"], codes, periods)
+    for target, code, (duty, frequency) in zip(TARGETS_HZ, codes, nominal):
+        print(f"nominal: band {code[0]} fine {code[1]} for {target / 1e9:g} GHz runs at {frequency / 1e9:.3f} GHz, "
+              f"duty {100 * duty:.2f} %", file=sys.stderr)
+        if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
+            raise BenchError(f"band {code[0]} fine {code[1]} runs at {frequency / 1e9:.3f} GHz, more than "
+                             f"{FREQUENCY_TOLERANCE:.0%} from {target / 1e9:g} GHz")
+
+    text = Path(env["netlist"]).read_text()
+
+    def one_seed(seed):
+        netlist = folder / f"netlist_seed{seed}.spice"
+        body, count = mismatched(text, seed)
+        netlist.write_text(body)
+        return seed, count, run_codes(env, f"seed{seed}", str(netlist), codes, periods)
+
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+        runs = list(pool.map(one_seed, SEEDS))
+    results = {}
+    for seed, count, found in runs:
+        for target, (duty, frequency) in zip(TARGETS_HZ, found):
+            results[(seed, target)] = (duty, frequency)
+        print(f"seed {seed} ({count} transistors): " + ", ".join(
+            f"{frequency / 1e9:.3f} GHz {100 * duty:.2f} %" for duty, frequency in found), file=sys.stderr)
+
+    figures = duty_figures(results)
+    for end in ("min", "max"):
+        seed, target = figures[f"{end}_at"]
+        print(f"{end}_seed = {seed}")
+        print(f"{end}_target_ghz = {target / 1e9:g}")
+        print(f"{end}_run_ghz = {results[(seed, target)][1] / 1e9:.4f}")
+        print(f"{end}_pct = {figures[f'{end}_pct']:.3f}")
+    print(f"nominal_min_pct = {100 * min(duty for duty, _ in nominal):.3f}")
+    print(f"nominal_max_pct = {100 * max(duty for duty, _ in nominal):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.WaveError, OSError, ValueError) as error:
+        print(f"duty bench: {error}", file=sys.stderr)
+        sys.exit(1)

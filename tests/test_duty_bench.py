@@ -1,0 +1,166 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+import duty  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+NETLIST = """* two inverters
+.subckt inv a y vdd vss
+Np1 y a vdd vdd pmos_rvt l=20n nfin=2 $ light load
+Nn1 y a vss vss nmos_rvt l=20n nfin=2
+cw y vss 0.1f
+.ends inv
+"""
+
+
+# mismatch
+
+def values_of(text):
+    return [float(part.split("=")[1]) for part in text.split() if part.startswith("delvtrand=")]
+
+
+def test_mismatch_reaches_every_transistor_and_keeps_comments():
+    text, count = duty.mismatched(NETLIST, seed=3)
+    assert count == 2
+    assert len(values_of(text)) == 2
+    assert "$ light load" in text
+    assert "delvtrand" not in text.splitlines()[4]  # the capacitor line
+
+
+def test_mismatch_is_fixed_by_its_seed_and_differs_between_seeds():
+    assert values_of(duty.mismatched(NETLIST, 3)[0]) == values_of(duty.mismatched(NETLIST, 3)[0])
+    assert values_of(duty.mismatched(NETLIST, 3)[0]) != values_of(duty.mismatched(NETLIST, 4)[0])
+
+
+def test_mismatch_has_the_stated_sigma():
+    big = ".subckt many a y vdd vss\n" + "".join(
+        f"Nn{k} y a vss vss nmos_rvt l=20n nfin=1\n" for k in range(4000)) + ".ends\n"
+    draws = np.array(values_of(duty.mismatched(big, seed=1)[0]))
+    assert np.std(draws) == pytest.approx(duty.SIGMA_V, rel=0.05)
+    assert abs(np.mean(draws)) < 0.002
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt x a\nNn1 y a vss vss nmos_rvt\n+ l=20n nfin=2\n.ends\n",
+    ".subckt x a\nNn1 y a vss vss nmos_rvt l=20n nfin=2 delvtrand=0.01\n.ends\n",
+    ".subckt x a\ncw a 0 1f\n.ends\n",
+])
+def test_mismatch_refuses_a_netlist_it_cannot_mark(text):
+    with pytest.raises(spice.BenchError):
+        duty.mismatched(text, 1)
+
+
+# figures
+
+def test_duty_figures_known_answer_in_either_order():
+    results = {(1, 5e9): (0.47, 5.01e9), (1, 6.5e9): (0.52, 6.49e9),
+               (2, 5e9): (0.495, 5.0e9), (2, 6.5e9): (0.503, 6.5e9)}
+    for ordered in (results, dict(reversed(list(results.items())))):
+        found = duty.duty_figures(ordered)
+        assert found["min_pct"] == pytest.approx(47.0)
+        assert found["min_at"] == (1, 5e9)
+        assert found["max_pct"] == pytest.approx(52.0)
+        assert found["max_at"] == (1, 6.5e9)
+
+
+def test_duty_figures_fail_on_a_missing_run():
+    with pytest.raises(measure.WaveError):
+        duty.duty_figures({(1, 5e9): (0.5, 5e9), (1, 6.5e9): (0.5, 6.5e9), (2, 5e9): (0.5, 5e9)})
+
+
+@pytest.mark.parametrize("value", [(50.0, 5e9), (float("nan"), 5e9), (0.5, 0.0)])
+def test_duty_figures_fail_on_a_garbled_value(value):
+    with pytest.raises(measure.WaveError):
+        duty.duty_figures({(1, 5e9): value})
+
+
+def test_duty_figures_fail_on_nothing():
+    with pytest.raises(measure.WaveError):
+        duty.duty_figures({})
+
+
+# codes
+
+def linear_table():
+    """Periods that grow 10 ps a band from 100 ps, and 12 ps across the fine array."""
+    fast = {band: 100e-12 + 10e-12 * band for band in duty.COARSE_BANDS}
+    slow = {band: 112e-12 + 10e-12 * band for band in duty.COARSE_BANDS}
+    return fast, slow
+
+
+def test_nominal_codes_known_answer():
+    fast, slow = linear_table()
+    # 195 ps lies in band 9 only (190 to 202 ps), 5/12 of the way across its fine array
+    (band, fine), = duty.nominal_codes(fast, slow, [1 / 195e-12])
+    assert band == 9
+    assert fine == round(127 * 5 / 12)
+
+
+def test_nominal_codes_take_the_band_with_the_target_nearer_its_middle():
+    fast = {band: 100e-12 + 10e-12 * band for band in duty.COARSE_BANDS}
+    slow = {band: 120e-12 + 10e-12 * band for band in duty.COARSE_BANDS}
+    # 193 ps is 3/20 across band 9 (190 to 210) and 13/20 across band 8 (180 to 200)
+    (band, fine), = duty.nominal_codes(fast, slow, [1 / 193e-12])
+    assert band == 8
+    assert fine == round(127 * 13 / 20)
+
+
+def test_nominal_codes_interpolate_bands_between_the_scanned_ones():
+    fast, slow = linear_table()
+    (band, fine), = duty.nominal_codes(fast, slow, [1 / 153e-12])
+    assert band == 5
+    assert fine == round(127 * 3 / 12)
+
+
+def test_nominal_codes_fail_out_of_range_and_on_unequal_scans():
+    fast, slow = linear_table()
+    with pytest.raises(spice.BenchError):
+        duty.nominal_codes(fast, slow, [1 / 50e-12])
+    slow.pop(31)
+    with pytest.raises(spice.BenchError):
+        duty.nominal_codes(fast, slow, [1 / 153e-12])
+
+
+# measurement on a synthetic clk_out
+
+def test_run_codes_measures_duty_and_frequency(tmp_path, monkeypatch):
+    period, high = 160e-12, 0.46 * 160e-12
+    time = np.arange(0, 3e-9, 0.5e-12)
+    value = np.where(((time - 20e-12) % period) < high, 0.7, 0.0)
+    np.savetxt(tmp_path / "x_0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+    monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: "")
+    env = {"dir": tmp_path, "vdd": 0.7, "header": "h", "netlist": str(tmp_path / "n.sp")}
+    (tmp_path / "n.sp").write_text(".subckt prescaler a\n.ends\n.subckt outbuf a\n.ends\n")
+    monkeypatch.chdir(BENCHES.parent)
+    (found,) = duty.run_codes(env, "x", env["netlist"], [(3, 64)], [period])
+    assert found[0] == pytest.approx(0.46, abs=0.005)
+    assert found[1] == pytest.approx(1 / period, rel=1e-3)
+
+
+def synthetic_run(tmp_path, monkeypatch, stop, period):
+    time = np.arange(0, stop, 0.5e-12)
+    value = np.where((time % period) < period / 2, 0.7, 0.0)
+    np.savetxt(tmp_path / "x_0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+    monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: "")
+    env = {"dir": tmp_path, "vdd": 0.7, "header": "h", "netlist": str(tmp_path / "n.sp")}
+    (tmp_path / "n.sp").write_text(".subckt prescaler a\n.ends\n.subckt outbuf a\n.ends\n")
+    monkeypatch.chdir(BENCHES.parent)
+    return env
+
+
+def test_run_codes_fail_on_too_few_cycles(tmp_path, monkeypatch):
+    env = synthetic_run(tmp_path, monkeypatch, stop=3e-9, period=800e-12)
+    with pytest.raises(measure.WaveError, match="rises"):
+        duty.run_codes(env, "x", env["netlist"], [(3, 64)], [160e-12])
+
+
+def test_run_codes_fail_on_a_transient_that_stopped_early(tmp_path, monkeypatch):
+    env = synthetic_run(tmp_path, monkeypatch, stop=1.2e-9, period=160e-12)
+    with pytest.raises(measure.WaveError, match="stopped"):
+        duty.run_codes(env, "x", env["netlist"], [(3, 64)], [160e-12])

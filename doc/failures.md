@@ -35,6 +35,21 @@ characterisation file records the settled preset period beside it (160.38 ps aga
 159.94 ps at tt). Not mended in the circuit yet: a search count taken right after a
 restart sees the same creep.
 
+**Duty cycle spread under mismatch.** The first duty bench runs (signoff sim of the
+duty bench on the working tree before its first commit) gave clk_out duty cycles of 43.3
+to 55.6 % at tt, 42.0 to 58.3 % at ss and 44.9 to 54.8 % at ff over 20 seeds of 20 mV threshold mismatch and the
+three frequencies, against 46 to 54 %; the nominal duty is 49.7 to 51.5 % at tt and 48.4
+to 52.9 % at ss, depending on the code, because the band bits load the three ring nodes
+unequally. The output stage does not set the spread. Seed 9 at tt, rerun with its
+mismatch on parts of the netlist only (the bench's decks, ngspice run by hand), gave 43.6 %
+at 6.5 GHz with mismatch on the DCO alone, 49.7 % on the prescaler alone and 49.5 % on the
+output buffer alone (nominal 49.75 %); within the DCO, the six ring P and N devices alone
+gave 46.2 % and the tap inverter alone 47.1 %, while the enable, clamp and 139 switch
+devices moved nothing. A single-ended ring's high time is the sum of three of its six
+transition delays, so a 20 mV shift on a ring device moves the duty directly, and the tap
+inverter reads the ring node's slow edge. Resizing the output stage can't reach this; the
+rows stay pending with these figures, and the mend belongs to the ring and its tap.
+
 ## Divider
 
 **Dead counters.** The counters' transmission gates had gate and source pins swapped,
