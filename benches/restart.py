@@ -35,7 +35,7 @@ STANDBY_STEP = "1n"
 # takes about a third of a sine's period on a capacitor that follows one. Two such
 # capacitors in quadrature on a 130 GHz sine hold the step at 2.4 to 2.8 ps wherever the
 # sine runs, and nothing bounds it outside, so a standby takes long steps. The loop deck
-# runs the same blocks at a 3 ps maximum step; 4 ps steps failed Newton on the ring.
+# runs the same blocks at a 3 ps maximum step (2 ps at ff); 4 ps steps failed Newton on the ring.
 GOVERNOR_HZ = 130e9
 GOVERNOR_RAMP_S = 10e-12
 # the largest step the bench accepts inside a governed span

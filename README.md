@@ -65,7 +65,7 @@ Every transistor figure below is from schematic transistors with estimated wire 
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
 corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit 9fb7a29 (51 minutes on 8 cores), whose bench logs
+clone of commit 186c508 (56 minutes on 8 cores), whose bench logs
 (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value.
 
 | figure | tt | ss | ff | limit | run |
@@ -87,6 +87,8 @@ clone of commit 9fb7a29 (51 minutes on 8 cores), whose bench logs
 | first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.57 ps | at most 10 ps | restart bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
+| clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 43.3 %, 55.6 % | 42.0 %, 58.3 % | 44.9 %, 54.8 % | 46 % to 54 % (not met) | duty bench, transistors |
+| the same without mismatch, over the three frequencies | 49.8 %, 51.5 % | 48.4 %, 52.9 % | 50.5 %, 51.3 % | | duty bench, transistors |
 | cold start with band search, worst over N = 20..26 | 2.04 us | 2.36 us | 2.07 us | at most 3 us (stretch 1.5) | model bench, model |
 | relock from standby, slowest of 101 noisy wakes at each N | 208 ns | 208 ns | 200 ns | at most 250 ns | model bench, model |
 | jitter-transfer bandwidth, high gear held, worst over N | 15.3 MHz | 16.0 MHz | 14.2 MHz | at most 25 MHz | model bench, model |
@@ -136,7 +138,7 @@ model's traces).
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2 min |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 3 min with 3 jobs |
-| `make signoff` | the whole sign-off, every bench at every corner side by side | about 48 min on 8 cores (the CI run of 9fb7a29 took 51 min with its build and tests; the loop jobs start 20 min in) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side | about 53 min on 8 cores (the CI run of 186c508 took 56 min with its build and tests; the loop jobs start 22 to 24 min in) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
