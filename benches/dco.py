@@ -184,7 +184,9 @@ def load_lines(netlist_text):
     ], "prescaler and outbuf"
 
 
-def deck(points, header, netlist, load, vdd, timing):
+def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wave="point{index:03d}.txt"):
+    """One transient a code point, each after the code lines are altered; each writes the
+    saved vectors to the wave file named by its index."""
     code_names = list(code_levels(0, 0))
     lines = [
         "* dco tuning points",
@@ -204,7 +206,7 @@ def deck(points, header, netlist, load, vdd, timing):
     lines += [f"v{name} {name} 0 dc 0" for name in code_names]
     lines += load
     lines.append("xdco en pol " + " ".join(code_names) + " out vdco 0 dco")
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save v(out) i(vdco)"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
     state = dict.fromkeys(code_names, 0)
     for index, point in enumerate(points):
         for name, level in code_levels(*point).items():
@@ -215,7 +217,7 @@ def deck(points, header, netlist, load, vdd, timing):
         # At ff, steps of 4 ps or more across a DCO edge stall Newton at the prescaler's
         # clock gate (timestep too small on ckb), so no step is allowed past 2 ps.
         lines.append(f"tran {step:.4g} {stop:.4g} 0 {min(step, MAX_STEP_S):.4g}")
-        lines.append(f"wrdata point{index:03d}.txt v(out) i(vdco)")
+        lines.append(f"wrdata {wave.format(index=index)} {saved}")
         lines.append("destroy all")
     lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)

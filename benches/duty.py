@@ -33,9 +33,8 @@ COARSE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 # floating plates of the off units settle.
 SKIP_CYCLES = 3
 COUNT_CYCLES = 4
+# steps a cycle, and never past the dco bench's 2 ps
 STEPS_PER_CYCLE = 60
-LONGEST_STEP_S = 2e-12
-EN_RISE_S = 50e-12
 # The dco bench found its period guesses 0.6 % short to 6 % long; the scan's stop time
 # is stretched past that.
 GUESS_STRETCH = 1.15
@@ -106,45 +105,10 @@ def nominal_codes(fast, slow, targets):
     return codes
 
 
-# deck
-
-def deck(env, netlist, codes, periods, wave_prefix):
-    """The DCO with its prescaler and the output buffer into 30 fF, one transient a code."""
-    names = list(dco.code_levels(0, 0))
-    lines = [
-        "* duty cycle at clk_out",
-        f".include {env['header']}",
-        f".include {netlist}",
-        ".option method=trap",
-        "* as in the dco bench: the stopped prescaler's floating nodes need a shunt at the",
-        "* operating point",
-        ".option rshunt=1e9",
-        "vdco vdco 0 dc {vdd}",
-        "vload vload 0 dc {vdd}",
-        f"ven en 0 pwl(0 0 {EN_RISE_S:g} 0 {EN_RISE_S + 10e-12:g} {{vdd}})",
-        "vpol pol 0 dc 0",
-    ]
-    lines += [f"v{name} {name} 0 dc 0" for name in names]
-    lines += dco.load_lines(Path(netlist).read_text())[0]
-    lines.append("xdco en pol " + " ".join(names) + " out vdco 0 dco")
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save v(clk_out)"]
-    state = dict.fromkeys(names, 0)
-    for index, ((band, fine), period) in enumerate(zip(codes, periods)):
-        for name, level in dco.code_levels(band, fine).items():
-            if level != state[name]:
-                lines.append(f"alter v{name} dc={env['vdd'] * level:g}")
-                state[name] = level
-        step = min(period / STEPS_PER_CYCLE, LONGEST_STEP_S)
-        stop = stop_time(period)
-        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        lines.append(f"wrdata {wave_prefix}{index}.txt v(clk_out)")
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
+# runs
 
 def stop_time(period):
-    return EN_RISE_S + 1.1 * (SKIP_CYCLES + COUNT_CYCLES + 2) * period
+    return dco.EN_RISE_S + 1.1 * (SKIP_CYCLES + COUNT_CYCLES + 2) * period
 
 
 def run_codes(env, name, netlist, codes, periods):
@@ -154,7 +118,12 @@ def run_codes(env, name, netlist, codes, periods):
     still leave the whole waveform; a transient that stopped before its stop time fails.
     """
     folder = Path(env["dir"])
-    log = spice.run(folder, name, deck(env, netlist, codes, periods, f"{name}_"), aborts_allowed=True)
+    # the dco bench's deck: the DCO with its prescaler and the output buffer into 30 fF
+    load = dco.load_lines(Path(netlist).read_text())[0]
+    timing = [(min(period / STEPS_PER_CYCLE, dco.MAX_STEP_S), stop_time(period)) for period in periods]
+    text = dco.deck(codes, env["header"], netlist, load, env["vdd"], timing, saved="v(clk_out)",
+                    wave=f"{name}_{{index}}.txt")
+    log = spice.run(folder, name, text, aborts_allowed=True)
     aborts = spice.check_log(log, aborts_allowed=True)
     if aborts:
         print(f"duty bench: {name}: {aborts} transients gave up on a step", file=sys.stderr)
