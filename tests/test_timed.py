@@ -25,7 +25,8 @@ def test_failure_code_passes_through():
 
 
 def test_cpu_time_is_counted():
-    done = run(sys.executable, "-c", "sum(range(30_000_000))")
+    # The child spins until it has used 1.5 s of CPU, so the count doesn't depend on the machine's speed
+    done = run(sys.executable, "-c", "import time\nwhile time.process_time() < 1.5: pass")
     line = done.stderr.strip().splitlines()[-1]
     cpu = float(line.split(",")[1].split()[0])
     assert cpu >= 1
