@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -268,3 +269,123 @@ def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
     assert [nets[f"band{bit}"] for bit in range(5)] == ["lo", "hi", "hi", "lo", "lo"]
     assert sum(nets[f"fine{k}"] == "hi" for k in range(127)) == 92 and nets["fine91"] == "hi"
     assert saved[0] == "v(run)"
+
+
+# characterise on stubbed measurements
+
+STUB_BAND, STUB_FINE = 11, 47
+STUB_FAST = (100.0 + 7.3 * np.arange(32) + 0.011 * np.arange(32) ** 2) * PS
+STUB_SLOW = STUB_FAST + (13.1 + 0.2 * np.arange(32)) * PS
+STUB_STEPS = (0.0913 * PS, [0.0117 * PS, 0.0253 * PS, 0.0419 * PS], (159.93 * PS, 160.41 * PS))
+STUB_RESTARTS = [
+    {"start": 184.1 * PS, "first_tcr": 3936.2 * PS, "first_fb": 3964.7 * PS, "period": 160.31 * PS,
+     "tcr_delay": 60.7 * PS, "div_delay": 87.3 * PS, "count_edges": 24},
+    {"start": 104.9 * PS, "first_tcr": 3859.4 * PS, "first_fb": 3887.9 * PS, "period": 160.77 * PS,
+     "tcr_delay": 59.1 * PS, "div_delay": 88.9 * PS, "count_edges": 23},
+]
+STUB_DETECTOR = (-0.27 * PS, 0.5 * PS, 49.3 * PS)
+
+
+def stub_measurements(monkeypatch):
+    """Every measurement of characterise() replaced by distinct values; returns its calls."""
+    calls = []
+
+    def scan_bands(env, pool, jobs):
+        calls.append(("scan_bands",))
+        return STUB_FAST.copy(), STUB_SLOW.copy()
+
+    def pick_code(fast, slow, target):
+        assert np.array_equal(fast, STUB_FAST) and np.array_equal(slow, STUB_SLOW)
+        assert target == char.TARGET_PERIOD
+        return STUB_BAND, STUB_FINE
+
+    def steps(env, band, fine, period):
+        calls.append(("steps", band, fine, period))
+        return STUB_STEPS
+
+    def restart(env, band, fine, pol, period):
+        calls.append(("restart", band, fine, pol, period))
+        return dict(STUB_RESTARTS[pol])
+
+    def detector(env):
+        calls.append(("detector",))
+        return STUB_DETECTOR
+
+    for name, stub in (("scan_bands", scan_bands), ("pick_code", pick_code), ("steps", steps),
+                       ("restart", restart), ("detector", detector)):
+        monkeypatch.setattr(char, name, stub)
+    return calls
+
+
+def expected_values():
+    """Each key of the characterisation from its own stubbed measurement, in ps."""
+    values = {"corner": "tt", "vdd": VDD, "first_modulus": char.FIRST_MODULUS,
+              "preset_band": STUB_BAND, "preset_fine": STUB_FINE}
+    for band in range(32):
+        values[f"dco_fast_ps.{band}"] = STUB_FAST[band] / PS
+        values[f"dco_slow_ps.{band}"] = STUB_SLOW[band] / PS
+    values["fine_step_ps"] = STUB_STEPS[0] / PS
+    for bit in range(3):
+        values[f"prop_step_ps.{bit}"] = STUB_STEPS[1][bit] / PS
+    for pol in (0, 1):
+        for name in ("start", "first_fb", "first_tcr"):
+            values[f"{name}_ps.{pol}"] = STUB_RESTARTS[pol][name] / PS
+    for name in ("period", "div_delay", "tcr_delay"):
+        key = "first_period_ps" if name == "period" else f"{name}_ps"
+        values[key] = (STUB_RESTARTS[0][name] + STUB_RESTARTS[1][name]) / 2 / PS
+    values["bbpd_offset_ps"] = STUB_DETECTOR[0] / PS
+    values["bbpd_tcq_ps"] = STUB_DETECTOR[2] / PS
+    return values
+
+
+def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypatch):
+    calls = stub_measurements(monkeypatch)
+    values = char.characterise({"corner": "tt", "vdd": VDD, "dir": tmp_path}, jobs=2)
+    expected = expected_values()
+    assert set(expected) == set(char.KEYS)
+    assert values["corner"] == "tt"
+    for key in char.KEYS[1:]:
+        assert values[key] == pytest.approx(expected[key], rel=1e-12, abs=0), key
+
+    # the preset's period reaches the steps and both restarts
+    period = STUB_FAST[STUB_BAND] + (STUB_SLOW[STUB_BAND] - STUB_FAST[STUB_BAND]) * STUB_FINE / 127
+    assert sorted(call for call in calls if call[0] != "restart") == sorted(
+        [("scan_bands",), ("detector",), ("steps", STUB_BAND, STUB_FINE, pytest.approx(period))])
+    assert sorted(call[3] for call in calls if call[0] == "restart") == [0, 1]
+    for call in calls:
+        if call[0] == "restart":
+            assert call[1:3] == (STUB_BAND, STUB_FINE) and call[4] == pytest.approx(period)
+    assert values["settled_ps"] == pytest.approx(160.41)
+    notes = "\n".join(values["notes"])
+    assert "24 (pol 0), 23 (pol 1)" in notes and "within 0.50 ps" in notes
+    assert "159.930 ps" in notes and "160.410 ps" in notes
+
+
+def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_path, monkeypatch, capsys):
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    stub_measurements(monkeypatch)
+    copy = tmp_path / "copy.txt"
+    monkeypatch.setattr(sys, "argv", ["characterise.py", "--corner", "tt", "--dir", str(tmp_path / "run"),
+                                      "--no-model", "--params", str(copy)])
+    assert char.main() == 0
+    expected = expected_values()
+
+    # the file the model reads
+    sys.path.insert(0, str(Path(char.ROOT) / "model"))
+    import runs
+    loaded = runs.load(copy)
+    assert copy.read_text() == (tmp_path / "run" / "params.txt").read_text()
+    for key in char.KEYS:
+        if key == "corner":
+            assert loaded[key] == "tt"
+        else:
+            assert loaded[key] == pytest.approx(expected[key], abs=1e-5), key
+
+    # the bench's printed figures
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["char_fmax_ghz"]) == pytest.approx(1e3 / expected["dco_fast_ps.0"], abs=1e-4)
+    assert float(printed["char_fmin_ghz"]) == pytest.approx(1e3 / expected["dco_slow_ps.31"], abs=1e-4)
+    assert float(printed["char_preset_settled_ps"]) == pytest.approx(160.41, abs=1e-4)
+    for key in char.KEYS[2 + 64:]:
+        assert float(printed[f"char_{key.replace('.', '_')}"]) == pytest.approx(expected[key], rel=1e-4), key
