@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -226,3 +227,64 @@ def test_first_period_fails_without_a_pre_edge():
     time, clock, pre, tc, tcr = first_period_wave(24, 25)
     with pytest.raises(measure.WaveError):
         div.first_period_edges(time, clock, np.zeros_like(pre), tc, tcr, VDD, 1e-9)
+
+
+# failure count over the moduli
+
+def divider_wave(modulus, fault=None, step=2e-12):
+    """Bench signals of one run, counting right unless fault is "count" (the second running
+    period one input cycle long) or "first" (the first count after the release one long)."""
+    time = np.arange(0, div.stop_time(modulus) + step, step)
+    clock = np.where((time / PERIOD) % 1.0 < 0.5, VDD, 0.0)
+    first_rise = np.ceil(div.RUN_RISE_S / PERIOD)
+    gated = np.where(time > (first_rise - 0.25) * PERIOD, clock, 0.0)
+    rises = (first_rise + np.arange(6 * modulus)) * PERIOD
+
+    cycles = [modulus, modulus + (fault == "count"), modulus, modulus]
+    ends = (modulus - 1 + (fault == "first")) + np.concatenate([[0], np.cumsum(cycles)])
+    pre, tc, tcr, mode = (np.zeros_like(time) for _ in range(4))
+    for end in ends:
+        pre[(time >= rises[end - 1] + 30e-12) & (time < rises[end] + 30e-12)] = VDD
+        tc[(time >= rises[end - 1] + 50e-12) & (time < rises[end] + 110e-12)] = VDD
+        tcr[(time >= rises[end - 1] + 80e-12) & (time < rises[end + 2])] = VDD
+        mode[(time >= rises[end - 6]) & (time < rises[end - 3])] = VDD
+    return {"time": time, "v(src)": clock, "v(pre)": pre, "v(tc)": tc, "v(tcr)": tcr, "v(mc)": mode,
+            "v(xpre.ck)": gated, "v(xpre.a)": np.zeros_like(time), "v(xpre.b)": np.zeros_like(time)}
+
+
+def test_divider_wave_counts_right_or_shows_its_fault():
+    for fault, expected in ((None, ([25, 25, 25], (24, 25))), ("count", ([25, 26, 25], (24, 25))),
+                            ("first", ([25, 25, 25], (25, 26)))):
+        wave = divider_wave(25, fault)
+        ok, counts, _ = div.check_modulus(wave, 25, VDD)
+        first = div.first_period_edges(wave["time"], wave["v(xpre.ck)"], wave["v(pre)"], wave["v(tc)"],
+                                       wave["v(tcr)"], VDD, div.RUN_RISE_S)
+        assert (counts, first) == expected
+        assert ok == (fault != "count")
+
+
+@pytest.mark.parametrize("faults", [{}, {21: "count", 24: "first"}, {21: "first", 24: "count"},
+                                    {20: "count", 26: "first"}, dict.fromkeys(range(20, 27), "count")])
+def test_failed_moduli_counts_each_failing_one(tmp_path, monkeypatch, capsys, faults):
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    ran = []
+
+    def run(folder, name, text, aborts_allowed=False):
+        modulus = int(name.removeprefix("div_n"))
+        assert text.startswith(f"* divider, N = {modulus}\n")
+        ran.append(modulus)
+        wave = divider_wave(modulus, faults.get(modulus))
+        columns = np.column_stack([wave["time"]] + [wave[name] for name in div.SIGNALS])
+        np.savetxt(Path(folder) / f"{name}.txt", columns, fmt="%.6e", header=" ".join(["time"] + div.SIGNALS),
+                   comments="")
+        return ""
+
+    monkeypatch.setattr(div.spice, "run", run)
+    monkeypatch.setattr(sys, "argv", ["div.py", "--corner", "tt", "--dir", str(tmp_path)])
+    assert div.main() == 0
+    out, err = capsys.readouterr()
+    assert ran == list(div.MODULI)
+    assert f"failed_moduli = {len(faults)}" in out.splitlines()
+    wrong = [int(line.split()[2].rstrip(":")) for line in err.splitlines() if "WRONG" in line]
+    assert wrong == sorted(faults)
