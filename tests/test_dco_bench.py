@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -8,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dco  # noqa: E402
 import measure  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 PS = 1e-12
 GHZ = 1e9
 
@@ -302,3 +304,26 @@ def test_stop_time_holds_the_counted_edges():
         last_edge = dco.EN_RISE_S + (1.7 + dco.SKIP_EDGES + count) * 100.6e-12
         assert stop > last_edge
         assert step <= 2e-12
+
+
+# transistors, typical
+
+def test_neighbouring_fine_codes_step_evenly_on_transistors(tmp_path, monkeypatch):
+    # Three codes around the typical preset, 16 periods each: about 23 s of CPU at tt. The
+    # points start alike, so their steps agree with 32-period fits to 0.2 fs.
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    monkeypatch.chdir(ROOT)
+    lines = (CASES / "params_tt.txt").read_text().splitlines()
+    params = dict(line.split(" = ") for line in lines if line and not line.startswith("#"))
+    band, fine = int(params["preset_band"]), int(params["preset_fine"])
+    env = dco.spice.environment(["dco", "prescaler", "outbuf"], corner="tt", run_dir=tmp_path)
+    load, load_name = dco.load_lines(Path(env["netlist"]).read_text())
+    assert load_name == "prescaler and outbuf"
+    count = 16
+    points = [(band, fine - 1), (band, fine), (band, fine + 1)]
+    timing = [dco.timing_for(1 / dco.TARGET_HZ, count)] * len(points)
+    results = dco.simulate("fine", points, env, load, timing, count, final=True)
+    steps = np.diff([period for period, _, _ in results])
+    assert np.all(steps > 0), steps
+    assert np.all(steps <= 1.5 * steps.mean()), steps

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import div  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 VDD = 0.7
 PERIOD = 1 / div.FIN_HZ
@@ -288,3 +289,26 @@ def test_failed_moduli_counts_each_failing_one(tmp_path, monkeypatch, capsys, fa
     assert f"failed_moduli = {len(faults)}" in out.splitlines()
     wrong = [int(line.split()[2].rstrip(":")) for line in err.splitlines() if "WRONG" in line]
     assert wrong == sorted(faults)
+
+
+# transistors, typical
+
+def test_divider_counts_two_moduli_on_transistors(tmp_path, monkeypatch):
+    # N = 22 (P = 7, S = 1) and 26 (P = 8, S = 2) set each p and s bit one way and then the
+    # other. One running period each and a 2 ps step keep the pair near 45 s of CPU at tt;
+    # the bench's 1.5 ps step is for ff with doubled wire loads.
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    monkeypatch.setattr(div, "PERIODS", 1)
+    env = spice.environment(div.CELLS, corner="tt", run_dir=tmp_path)
+    run_line = f"vrun run 0 pwl(0 0 {div.RUN_RISE_S:g} 0 {div.RUN_RISE_S + div.EDGE_S:g} {{vdd}})"
+    for modulus in (22, 26):
+        name = f"div_n{modulus}"
+        spice.run(env["dir"], name, div.divider_deck(env, div.pulse_clock(), run_line, modulus, div.stop_time(modulus),
+                                                     f"{name}.txt", div.SIGNALS, max_step="2p"))
+        wave = measure.read_wrdata(env["dir"] / f"{name}.txt", div.SIGNALS)
+        ok, counts, notes = div.check_modulus(wave, modulus, env["vdd"])
+        assert ok and counts == [modulus], f"N = {modulus}: {counts} {notes}"
+        first = div.first_period_edges(wave["time"], wave["v(xpre.ck)"], wave["v(pre)"], wave["v(tc)"],
+                                       wave["v(tcr)"], env["vdd"], div.RUN_RISE_S)
+        assert first == (modulus - 1, modulus), f"N = {modulus}"
