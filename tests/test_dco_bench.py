@@ -327,3 +327,59 @@ def test_neighbouring_fine_codes_step_evenly_on_transistors(tmp_path, monkeypatc
     steps = np.diff([period for period, _, _ in results])
     assert np.all(steps > 0), steps
     assert np.all(steps <= 1.5 * steps.mean()), steps
+
+
+# printed figures from stubbed runs
+
+FAST_PS = 154.032 + 9.5 * (np.arange(32) - 6)
+SPAN_PS = 13.0
+PROP_PS = (0.0117, 0.0253, 0.0419)
+
+
+def stub_point(point, name, index):
+    """(period, standard error, power) of a DCO whose period is linear in the fine code."""
+    band, fine, prop = (point + ((0, 0, 0),))[:3]
+    period = FAST_PS[band] + SPAN_PS * fine / 127 + sum(step for step, on in zip(PROP_PS, prop) if on)
+    if name.startswith("preset"):
+        # the middle fine point draws 1.0123 mW, and the prop0 point has the largest error
+        error = 2.7 if index == 3 else 1.1 + 0.1 * index
+        power = 1.0123e-3 if index == 1 else (0.9 + 0.01 * index) * 1e-3
+    else:
+        error, power = 9.0, 2.0e-3
+    return period * PS, error * 1e-15, power
+
+
+def test_printed_figures_come_from_their_own_runs(tmp_path, monkeypatch, capsys):
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    monkeypatch.chdir(ROOT)
+    ran = []
+
+    def simulate(name, points, env, load, timing, periods, final=False):
+        ran.append(name)
+        return [stub_point(point, name, index) for index, point in enumerate(points)]
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    env = dco.spice.environment(["dco", "prescaler", "outbuf"], corner="tt", run_dir=tmp_path)
+    assert dco.main(env) == 0
+    assert ran == ["probe", "scan", "preset"]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+    fast, slow = FAST_PS * PS, (FAST_PS + SPAN_PS) * PS
+    assert float(printed["fmax_ghz"]) == pytest.approx(1 / fast[0] / GHZ, abs=1e-4)
+    assert float(printed["fmin_ghz"]) == pytest.approx(1 / slow[31] / GHZ, abs=1e-4)
+    overlaps = measure.band_overlaps(1 / fast, 1 / slow)
+    assert float(printed["overlap_min_pct"]) == pytest.approx(np.min(overlaps), abs=0.01)
+    assert int(printed["overlap_min_band"]) == np.argmin(overlaps)
+    # 160 ps lies in band 6 alone, at code 58.3
+    assert int(printed["band_625"]) == 6 and int(printed["fine_625"]) == 58
+    assert float(printed["fine_step_ps"]) == pytest.approx(SPAN_PS / 127, abs=1e-5)
+    for bit, step in enumerate(PROP_PS):
+        assert float(printed[f"prop{bit}_step_ps"]) == pytest.approx(step, abs=1e-5)
+        assert float(printed[f"prop{bit}_units"]) == pytest.approx(step / (SPAN_PS / 127), abs=1e-3)
+        assert float(printed[f"prop{bit}_step_mhz"]) > 0
+    assert float(printed["period_error_fs"]) == pytest.approx(2.7)
+    assert float(printed["power_mw"]) == pytest.approx(1.0123)
+
+    rows = (tmp_path / "dco_tuning.csv").read_text().splitlines()
+    assert rows[1 + 6].split(",")[:4] == ["tt", "6", f"{1 / fast[6] / GHZ:.5f}", f"{1 / slow[6] / GHZ:.5f}"]
