@@ -309,8 +309,8 @@ def test_stop_time_holds_the_counted_edges():
 # transistors, typical
 
 def test_neighbouring_fine_codes_step_evenly_on_transistors(tmp_path, monkeypatch):
-    # Three codes around the typical preset, 16 periods each: about 23 s of CPU at tt. The
-    # points start alike, so their steps agree with 32-period fits to 0.2 fs.
+    # Three codes around the typical preset, 16 periods each: about 24 s of CPU at tt. The
+    # points start alike, so their steps agreed with 32-period fits to 0.2 fs.
     for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         monkeypatch.delenv(key)
     monkeypatch.chdir(ROOT)

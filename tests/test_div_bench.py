@@ -295,8 +295,8 @@ def test_failed_moduli_counts_each_failing_one(tmp_path, monkeypatch, capsys, fa
 
 def test_divider_counts_two_moduli_on_transistors(tmp_path, monkeypatch):
     # N = 22 (P = 7, S = 1) and 26 (P = 8, S = 2) set each p and s bit one way and then the
-    # other. One running period each and a 2 ps step keep the pair near 45 s of CPU at tt;
-    # the bench's 1.5 ps step is for ff with doubled wire loads.
+    # other. One running period each and a 2 ps step keep the pair to about 42 s of CPU at
+    # tt; the bench's 1.5 ps step is for ff with doubled wire loads.
     for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         monkeypatch.delenv(key)
     monkeypatch.setattr(div, "PERIODS", 1)

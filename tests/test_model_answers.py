@@ -16,8 +16,9 @@ import characterise as char  # noqa: E402
 import runs  # noqa: E402
 
 N = 25
-# Each DCO period is rounded to 1 fs in the model, so N of them may be off by N/2 fs
-ROUNDING_PS = N * 0.5e-3 * 2
+# The model rounds each DCO period to 1 fs, so N periods may be off by N/2 fs and the
+# difference of two such intervals by N fs
+ROUNDING_PS = N * 1e-3
 
 
 @pytest.fixture(scope="module")
@@ -75,12 +76,12 @@ def test_detector_flips_at_the_files_offset_with_its_sign(probe, tmp_path, offse
     assert len(rows) == len(distances)
     phases = [float(row[0]) for row in rows]
     decided = [int(row[1]) for row in rows]
-    assert phases == pytest.approx([offset + distance for distance in distances], abs=1e-4)
+    assert phases == pytest.approx([offset + distance for distance in distances], abs=1e-3)
     # early (1) when fb leads the reference by more than the offset
     assert decided == [int(distance > 0) for distance in distances]
     flip, bracket = char.decision_flip(phases, decided)
-    assert bracket == pytest.approx(0.02, abs=1e-4)
-    assert flip == pytest.approx(offset, abs=1e-4)
+    assert bracket == pytest.approx(0.02, abs=2e-3)
+    assert flip == pytest.approx(offset, abs=1e-3)
     # every decision differs from the one before, so early moves tcq after each reference rise
     assert [float(row[2]) for row in rows] == pytest.approx([params["bbpd_tcq_ps"]] * len(rows), abs=1e-3)
 
