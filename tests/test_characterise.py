@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import characterise as char  # noqa: E402
 import measure  # noqa: E402
+import runs  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -372,8 +374,6 @@ def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_pat
     expected = expected_values()
 
     # the file the model reads
-    sys.path.insert(0, str(Path(char.ROOT) / "model"))
-    import runs
     loaded = runs.load(copy)
     assert copy.read_text() == (tmp_path / "run" / "params.txt").read_text()
     for key in char.KEYS:
