@@ -279,15 +279,16 @@ def head(title, env, options):
 
 
 def dco_with_loads(tag, en, codes):
-    """One ring with the prescaler and output buffer on its tap, parked together as in the loop."""
+    """One ring with the prescaler and the output buffer on their taps, parked together as in the loop."""
     out = f"dco_out{tag}"
     return [
         f"xdco{tag} {en} {codes['pol']} " + " ".join(codes[name] for name in BAND + FINE + PROP)
-        + f" {out} vdda 0 dco",
+        + f" {out} dco_clk{tag} vdda 0 dco",
         f"xprescaler{tag} {out} lo {en} pre{tag} vdda 0 prescaler",
-        f"xoutbuf{tag} {out} clk_out{tag} vdda 0 outbuf",
+        f"xoutbuf{tag} dco_clk{tag} clk_out{tag} vdda 0 outbuf",
         f"cserializer{tag} clk_out{tag} 0 30f",
-        f"cw_dco_out{tag} {out} 0 {{0.3f*wlf*cfac}}",
+        f"cw_dco_out{tag} {out} 0 {{0.15f*wlf*cfac}}",
+        f"cw_dco_clk{tag} dco_clk{tag} 0 {{0.15f*wlf*cfac}}",
         f"cw_pre{tag} pre{tag} 0 {{0.3f*wlf*cfac}}",
     ]
 

@@ -177,7 +177,7 @@ def load_lines(netlist_text):
             raise BenchError(f"cells/{cell}.spice exists but the netlist has no subckt {cell}")
     return [
         "xprescaler out mc run pre vload 0 prescaler",
-        "xoutbuf out clk_out vload 0 outbuf",
+        "xoutbuf clk clk_out vload 0 outbuf",
         "vmc mc 0 dc 0",
         "vrun run 0 dc {vdd}",
         "cserializer clk_out 0 30f",
@@ -205,7 +205,7 @@ def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wav
     ]
     lines += [f"v{name} {name} 0 dc 0" for name in code_names]
     lines += load
-    lines.append("xdco en pol " + " ".join(code_names) + " out vdco 0 dco")
+    lines.append("xdco en pol " + " ".join(code_names) + " out clk vdco 0 dco")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
     state = dict.fromkeys(code_names, 0)
     for index, point in enumerate(points):

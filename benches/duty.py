@@ -28,11 +28,13 @@ SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.020
 # the nominal scan: these bands at both ends of the fine array, the rest interpolated
 COARSE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-# A code's run: the first cycles after the enable settle, the counted ones give the duty.
-# At tt the duty of cycles 4 to 7 lay within 0.1 % of that of cycles 7 to 10, as the
-# floating plates of the off units settle.
-SKIP_CYCLES = 3
+# A code's run: the output slicer's bias starts from its standby level at the enable and
+# settles within a few RC, so the counted cycles start SETTLE_S after it. The cycles just
+# before them must give the same duty within SETTLED_PCT, or the run was too short.
+SETTLE_S = 3e-9
+SETTLED_PCT = 0.3
 COUNT_CYCLES = 4
+SCAN_SKIP_CYCLES = 3
 # steps a cycle, and never past the dco bench's 2 ps
 STEPS_PER_CYCLE = 60
 # The dco bench found its period guesses 0.6 % short to 6 % long; the scan's stop time
@@ -107,12 +109,34 @@ def nominal_codes(fast, slow, targets):
 
 # runs
 
-def stop_time(period):
-    return dco.EN_RISE_S + 1.1 * (SKIP_CYCLES + COUNT_CYCLES + 2) * period
+def stop_time(period, settle_s=SETTLE_S):
+    return dco.EN_RISE_S + settle_s + 1.1 * (COUNT_CYCLES + 2) * period
 
 
-def run_codes(env, name, netlist, codes, periods):
-    """(duty, frequency) of clk_out at each code, from whole cycles after the first ones.
+def settled_duty(time, value, level, start, period, check=True):
+    """Duty of the COUNT_CYCLES whole cycles after start and their frequency. With check,
+    the same number of cycles just before start must give the same duty."""
+    rises = measure.crossings(time, value, level, "rise")
+    before, after = rises[rises < start], rises[rises >= start]
+    if len(after) < COUNT_CYCLES + 1 or (check and len(before) < COUNT_CYCLES + 1):
+        raise measure.WaveError(f"{len(before)} rises before {start * 1e9:.3f} ns and {len(after)} after; "
+                                f"{COUNT_CYCLES + 1} are needed after it" + (" and before it" if check else ""))
+    windows = ([before[-COUNT_CYCLES - 1:]] if check else []) + [after[:COUNT_CYCLES + 1]]
+    duties = []
+    for window in windows:
+        keep = (time >= window[0] - period / 4) & (time <= window[-1] + period / 4)
+        duties.append(measure.duty_cycle(time[keep], value[keep], level, skip_s=window[0] - period / 4))
+    if check and abs(duties[1] - duties[0]) > SETTLED_PCT / 100:
+        raise measure.WaveError(f"duty still moving at {start * 1e9:.3f} ns: {100 * duties[0]:.2f} % "
+                                f"before, {100 * duties[1]:.2f} % after")
+    counted = after[:COUNT_CYCLES + 1]
+    return duties[-1], COUNT_CYCLES / (counted[-1] - counted[0])
+
+
+def run_codes(env, name, netlist, codes, periods, scan=False):
+    """(duty, frequency) of clk_out at each code, from whole cycles SETTLE_S after the
+    enable, with the duty checked as settled. A scan wants the frequency alone and counts
+    from SCAN_SKIP_CYCLES after the enable.
 
     As in the dco bench, ngspice may give up on a transient's very last step at ss and
     still leave the whole waveform; a transient that stopped before its stop time fails.
@@ -120,7 +144,9 @@ def run_codes(env, name, netlist, codes, periods):
     folder = Path(env["dir"])
     # the dco bench's deck: the DCO with its prescaler and the output buffer into 30 fF
     load = dco.load_lines(Path(netlist).read_text())[0]
-    timing = [(min(period / STEPS_PER_CYCLE, dco.MAX_STEP_S), stop_time(period)) for period in periods]
+    settles = [SCAN_SKIP_CYCLES * period if scan else SETTLE_S for period in periods]
+    timing = [(min(period / STEPS_PER_CYCLE, dco.MAX_STEP_S), stop_time(period, settle))
+              for period, settle in zip(periods, settles)]
     text = dco.deck(codes, env["header"], netlist, load, env["vdd"], timing, saved="v(clk_out)",
                     wave=f"{name}_{{index}}.txt")
     log = spice.run(folder, name, text, aborts_allowed=True)
@@ -128,20 +154,16 @@ def run_codes(env, name, netlist, codes, periods):
     if aborts:
         print(f"duty bench: {name}: {aborts} transients gave up on a step", file=sys.stderr)
     found = []
-    for index, period in enumerate(periods):
+    for index, (period, settle) in enumerate(zip(periods, settles)):
         wave = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(clk_out)"])
-        if not spice.reached(wave["time"], stop_time(period)):
+        if not spice.reached(wave["time"], stop_time(period, settle)):
             raise measure.WaveError(f"{name}: code {codes[index]} stopped at {wave['time'][-1] * 1e9:.3f} ns "
-                                    f"of {stop_time(period) * 1e9:.3f} ns")
-        rises = measure.crossings(wave["time"], wave["v(clk_out)"], env["vdd"] / 2, "rise")
-        if len(rises) < SKIP_CYCLES + COUNT_CYCLES + 1:
-            raise measure.WaveError(f"{name}: code {codes[index]} gave {len(rises)} clk_out rises; "
-                                    f"{SKIP_CYCLES + COUNT_CYCLES + 1} are needed")
-        counted = rises[SKIP_CYCLES:SKIP_CYCLES + COUNT_CYCLES + 1]
-        keep = wave["time"] <= counted[-1] + period / 4
-        duty = measure.duty_cycle(wave["time"][keep], wave["v(clk_out)"][keep], env["vdd"] / 2,
-                                  skip_s=counted[0] - period / 4)
-        found.append((duty, COUNT_CYCLES / (counted[-1] - counted[0])))
+                                    f"of {stop_time(period, settle) * 1e9:.3f} ns")
+        try:
+            found.append(settled_duty(wave["time"], wave["v(clk_out)"], env["vdd"] / 2,
+                                      dco.EN_RISE_S + settle, period, check=not scan))
+        except measure.WaveError as error:
+            raise measure.WaveError(f"{name}: code {codes[index]}: {error}") from None
     return found
 
 
@@ -150,11 +172,12 @@ def coarse_scan(env):
     netlist = env["netlist"]
     # The ends of the range run at 7.0 to 11.9 GHz and 1.6 to 4.6 GHz over the corners, so
     # these guesses hold the probe's counted cycles everywhere.
-    probe = run_codes(env, "probe", netlist, [(0, 0), (dco.BANDS - 1, dco.FINE_UNITS)], [200e-12, 700e-12])
+    probe = run_codes(env, "probe", netlist, [(0, 0), (dco.BANDS - 1, dco.FINE_UNITS)], [200e-12, 700e-12],
+                      scan=True)
     codes = [(band, fine) for band in COARSE_BANDS for fine in (0, dco.FINE_UNITS)]
     guesses = [GUESS_STRETCH * dco.period_guess(1 / probe[0][1], 1 / probe[1][1], band, fine)
                for band, fine in codes]
-    found = run_codes(env, "scan", netlist, codes, guesses)
+    found = run_codes(env, "scan", netlist, codes, guesses, scan=True)
     fast = {band: 1 / found[2 * k][1] for k, band in enumerate(COARSE_BANDS)}
     slow = {band: 1 / found[2 * k + 1][1] for k, band in enumerate(COARSE_BANDS)}
     return fast, slow

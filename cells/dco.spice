@@ -11,7 +11,7 @@
 + fine91 fine92 fine93 fine94 fine95 fine96 fine97 fine98 fine99 fine100 fine101 fine102
 + fine103 fine104 fine105 fine106 fine107 fine108 fine109 fine110 fine111 fine112
 + fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120 fine121 fine122
-+ fine123 fine124 fine125 fine126 prop0 prop1 prop2 out vdd vss
++ fine123 fine124 fine125 fine126 prop0 prop1 prop2 out clk vdd vss
 
 * enable and polarity
 Nen_bp en_b en vdd vdd pmos_rvt l=20n nfin=24 $ header gates; pol 0 start timing
@@ -43,9 +43,20 @@ Nclp r0 pol_b ch vdd pmos_rvt l=20n nfin=4 $ holds a stopped node only
 Ncll r0 en_b cl vss nmos_rvt l=20n nfin=4 $ holds a stopped node only
 Ncln cl pol_b vss vss nmos_rvt l=20n nfin=4 $ holds a stopped node only
 
-* tap
-Ntapp out r2 vdd vdd pmos_rvt l=20n nfin=16 $ drives prescaler and outbuf
-Ntapn out r2 vss vss nmos_rvt l=20n nfin=16 $ drives prescaler and outbuf
+* prescaler tap
+Ntapp out r2 vdd vdd pmos_rvt l=20n nfin=16 $ drives the prescaler
+Ntapn out r2 vss vss nmos_rvt l=20n nfin=16 $ drives the prescaler
+
+* output tap
+* The output path slices r1 at its own mean rather than at a device threshold: r1 is AC
+* coupled into an inverter that Rslc holds at its switching point, so the ring's unequal
+* rise and fall delays move the output duty far less. In standby sl is parked low and clk
+* rests high. After a wake sl settles within about 3 RC (1.5 to 2.5 ns).
+Cslc r1 sl {4f*cfac} $ about 8x the slicer's input, so sl swings 0.6 V
+Rslc clk sl {100k*rfac} $ RC of 0.4 ns, corner far below 5 GHz
+Nslp clk sl vdd vdd pmos_rvt l=20n nfin=4 $ equal fins, switching point near vdd/2
+Nsln clk sl vss vss nmos_rvt l=20n nfin=4 $ equal fins, switching point near vdd/2
+Nslo sl en_b vss vss nmos_rvt l=20n nfin=1 $ parks sl low in standby, no crossbar current
 
 * band bank, binary
 * Every switch of the band, fine and prop arrays is the kit's highest-threshold NMOS. With
@@ -360,6 +371,8 @@ cw_f2 f2 vss {0.15f*wlf*cfac}
 cw_ch ch vss {0.15f*wlf*cfac}
 cw_cl cl vss {0.15f*wlf*cfac}
 cw_out out vss {0.15f*wlf*cfac}
+cw_sl sl vss {0.15f*wlf*cfac}
+cw_clk clk vss {0.15f*wlf*cfac}
 cw_xband0 xband0 vss {0.15f*wlf*cfac}
 cw_xband1 xband1 vss {0.15f*wlf*cfac}
 cw_xband2 xband2 vss {0.15f*wlf*cfac}

@@ -33,8 +33,8 @@ xdco run pol
 + fine105 fine106 fine107 fine108 fine109 fine110 fine111 fine112 fine113 fine114 fine115
 + fine116 fine117 fine118 fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126
 + prop0 prop1 prop2
-+ dco_out vdda vss dco
-xoutbuf dco_out clk_out vdda vss outbuf
++ dco_out dco_clk vdda vss dco
+xoutbuf dco_clk clk_out vdda vss outbuf
 
 * divider
 xprescaler dco_out mc run pre vdda vss prescaler
@@ -46,7 +46,8 @@ xbbpd ref_clk fb early vdda vss bbpd
 
 * wire loads between blocks
 cw_ref_clk ref_clk vss {0.45f*wlf*cfac} $ three loads: detector, retime, logic
-cw_dco_out dco_out vss {0.3f*wlf*cfac} $ prescaler and output buffer
+cw_dco_out dco_out vss {0.15f*wlf*cfac}
+cw_dco_clk dco_clk vss {0.15f*wlf*cfac}
 cw_pre pre vss {0.3f*wlf*cfac} $ counters and retime
 cw_mc mc vss {0.15f*wlf*cfac}
 cw_tc tc vss {0.15f*wlf*cfac}

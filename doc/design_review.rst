@@ -191,3 +191,29 @@ Review of the first loop
        b571322 recorded in the README.
      - The CI log's bench times (each bench prints its wall and CPU time); rows
        lock_corners and dj_lock name the form of each corner's run.
+
+Review of the logic, model and corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Seed 9 of the duty bench at tt and 6.5 GHz gave 43.6 % with mismatch on the DCO
+       alone. A single-ended ring's high time is the sum of three of its six transition
+       delays, and the tap inverter sliced the slow ring edge at its own threshold.
+     - serious
+     - The output has its own tap: r1 is AC coupled into an inverter held at its
+       switching point by a feedback resistor, so the ring node is sliced at its mean,
+       and the output buffer uses the kit's lowest-threshold devices. Seed 9 now gives
+       50.2 to 50.6 % at tt. The slicer's own offset is left (about 0.06 % of duty a mV),
+       and one seed still misses the high limit at tt and ss (failure notes, duty cycle
+       from a slicer at the ring node's mean).
+     - ``duty`` bench, 20 seeds at three frequencies at every corner (rows duty_low
+       and duty_high).

@@ -131,7 +131,7 @@ def test_nominal_codes_fail_out_of_range_and_on_unequal_scans():
 
 def test_run_codes_measures_duty_and_frequency(tmp_path, monkeypatch):
     period, high = 160e-12, 0.46 * 160e-12
-    time = np.arange(0, 3e-9, 0.5e-12)
+    time = np.arange(0, duty.stop_time(period) + 0.1e-9, 0.5e-12)
     value = np.where(((time - 20e-12) % period) < high, 0.7, 0.0)
     np.savetxt(tmp_path / "x_0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
     monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: "")
@@ -155,12 +155,47 @@ def synthetic_run(tmp_path, monkeypatch, stop, period):
 
 
 def test_run_codes_fail_on_too_few_cycles(tmp_path, monkeypatch):
-    env = synthetic_run(tmp_path, monkeypatch, stop=3e-9, period=800e-12)
+    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(160e-12) + 0.1e-9, period=800e-12)
     with pytest.raises(measure.WaveError, match="rises"):
         duty.run_codes(env, "x", env["netlist"], [(3, 64)], [160e-12])
 
 
 def test_run_codes_fail_on_a_transient_that_stopped_early(tmp_path, monkeypatch):
-    env = synthetic_run(tmp_path, monkeypatch, stop=1.2e-9, period=160e-12)
+    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(160e-12) - 0.2e-9, period=160e-12)
     with pytest.raises(measure.WaveError, match="stopped"):
         duty.run_codes(env, "x", env["netlist"], [(3, 64)], [160e-12])
+
+
+# settling of the output slicer
+
+def settling_clock(period, start_duty, end_duty, settle_s, stop_s):
+    """A clock whose duty moves linearly from start_duty to end_duty over settle_s."""
+    time = np.arange(0, stop_s, 0.25e-12)
+    cycle = np.floor(time / period)
+    duty_now = np.interp(cycle * period, [0, settle_s], [start_duty, end_duty])
+    return time, np.where((time % period) < duty_now * period, 0.7, 0.0)
+
+
+def test_settled_duty_known_answer_after_settling():
+    period = 160e-12
+    time, value = settling_clock(period, 0.60, 0.47, 1.5e-9, 4e-9)
+    found, frequency = duty.settled_duty(time, value, 0.35, 3e-9, period)
+    assert found == pytest.approx(0.47, abs=0.002)
+    assert frequency == pytest.approx(1 / period, rel=1e-3)
+
+
+def test_settled_duty_fails_while_the_duty_still_moves():
+    period = 160e-12
+    time, value = settling_clock(period, 0.60, 0.47, 3.5e-9, 4e-9)
+    with pytest.raises(measure.WaveError, match="still moving"):
+        duty.settled_duty(time, value, 0.35, 3e-9, period)
+
+
+def test_settled_duty_needs_cycles_before_its_start_unless_unchecked():
+    period = 700e-12
+    time, value = settling_clock(period, 0.5, 0.5, 0, 7e-9)
+    with pytest.raises(measure.WaveError, match="before it"):
+        duty.settled_duty(time, value, 0.35, 2.1e-9, period)
+    found, frequency = duty.settled_duty(time, value, 0.35, 2.1e-9, period, check=False)
+    assert found == pytest.approx(0.5, abs=0.002)
+    assert frequency == pytest.approx(1 / period, rel=1e-3)

@@ -24,20 +24,21 @@ phase slewing.
                     |                |   |  run (on a ref rise)       dither
                     +-------fb-------+   +--------+--> dco en            |
                                      ^ tc         v                      |
-            [dco]--dco_out--+--->[prescaler]--pre-->[counters]<--P, S----+
-              ^             |        ^ mc, run-----+
-   band, fine, prop, pol    +--->[outbuf]---> clk_out (30 fF serializer load)
+            [dco]--dco_out------>[prescaler]--pre-->[counters]<--P, S----+
+              ^  \                   ^ mc, run-----+
+              |   +--dco_clk--->[outbuf]---> clk_out (30 fF serializer load)
+   band, fine, prop, pol
 ```
 
 | block | file | what it is |
 |---|---|---|
 | refbuf | `cells/refbuf.spice` | two inverters that square the reference edge |
-| dco | `cells/dco.spice` | three-stage inverter ring, 5-bit band bank, 127-unit fine array, three proportional loads, stop clamp set by pol |
+| dco | `cells/dco.spice` | three-stage inverter ring, 5-bit band bank, 127-unit fine array, three proportional loads, stop clamp set by pol; an inverter tap on r2 for the prescaler, and an AC-coupled self-biased slicer on r1 for the output |
 | prescaler | `cells/prescaler.spice` | E-TSPC divide-by-3/4 with the mode gate merged into its first flip-flop, parked by run |
 | counters | `cells/counters.spice` | swallow and program counters of transmission-gate flip-flops with look-ahead mode control |
 | retime | `cells/retime.spice` | retimes the terminal count, makes fb, passes run_req to run on a reference rise |
 | bbpd | `cells/bbpd.spice` | StrongARM sense-amplifier flip-flop with an SR latch |
-| outbuf | `cells/outbuf.spice` | tapered inverter chain into the serializer load |
+| outbuf | `cells/outbuf.spice` | tapered inverter chain of the kit's lowest-threshold devices into the serializer load |
 | top | `cells/havrik.spice` | the blocks and the wire loads between them |
 | logic | `rtl/havrik_logic.sv` | sequencer, band and fine search, wake trim, PI bang-bang filter, lock detector and register port (see `doc/logic.md`) |
 | model | `model/havrik_model.sv`, `model/havrik_plant.sv` | real-number loop around the same RTL, every parameter from the characterisation at its corner |

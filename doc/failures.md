@@ -50,6 +50,35 @@ transition delays, so a 20 mV shift on a ring device moves the duty directly, an
 inverter reads the ring node's slow edge. Resizing the output stage can't reach this; the
 rows stay pending with these figures, and the mend belongs to the ring and its tap.
 
+**Duty cycle from a slicer at the ring node's mean.** The output path now has its own tap:
+r1 is AC coupled into an inverter that a feedback resistor holds at its switching point,
+so the ring node is sliced at its mean, and the prescaler keeps the inverter tap on r2. The
+duty bench was changed with it, because the slicer starts from its standby bias at the
+enable: it counts from 3 ns after the enable and checks that the four cycles before give
+the same duty within 0.3 %. Each attempt was first run on the bench's decks by a script
+outside the project (tt, the bench's codes for tt), then with `signoff sim` on the duty
+bench.
+
+| attempt | circuit | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | slicer with an enable header and footer, 200 kOhm, rvt output buffer | 46.9 to 52.2 % | 46.3 % low at seed 2 (seeds 1 to 3 only) | not run |
+| 2 | no header or footer, sl parked low in standby, 100 kOhm | 49.2 to 54.5 % (seeds 1, 2, 4, 7, 9, 17, 20) | not run | not run |
+| 3 | attempt 2 with the output buffer in slvt | 48.5 to 54.1 % | 48.2 to 54.8 % | 48.5 to 52.9 % |
+| 3b | attempt 3 with 8 or 12 fF coupling (RC kept) | seed 20 at 6.5 GHz: 54.3 and 54.2 % | not run | not run |
+
+Attempt 3 meets the low limit at every corner and misses the high one at tt and ss on one
+seed, 20 (54.1 % at tt and 6.5 GHz, 54.8 % at ss and 5 GHz). Its mismatch put on parts of
+the netlist at tt (the bench's deck at 6.5 GHz, run by hand) moved the duty by +2.7 % with
+the two slicer devices alone, +0.6 % with the output buffer alone and +0.3 % with the ring
+alone. The slicer's pair drew +43 and -51 mV, which moves its switching point by about
+47 mV, three times its sigma. Through the self-bias loop a switching point offset dV moves
+the duty by k dV / (1 + k vdd), with k about 1 /V for the 0.6 V swing at sl, so 0.06 % a
+mV. A larger coupling capacitor raised the swing at sl by a few percent and gained nothing.
+The slicer's offset is that of one inverter, about 14 mV sigma whatever its size or
+threshold flavour, and a stage that switches at the crossing of two nodes has the larger
+offset of a pair, so no direction measured here clears seed 20. duty_high stays pending
+with its best figure, 54.8 % at ss.
+
 ## Divider
 
 **Dead counters.** The counters' transmission gates had gate and source pins swapped,
