@@ -127,6 +127,17 @@ floating plates of the off units hold their charge through 1 us of standby at 10
 rvt switches they leaked, the DCO restarted fast, and the restart spread at ss was 27.7 ps
 (see `doc/failures.md`).
 
+The output has its own tap on the ring. r1 is AC coupled into an inverter that a 100 kOhm
+feedback resistor holds at its switching point, so the ring node is sliced at its mean
+rather than at a device threshold, and the output duty no longer follows the ring's
+unequal transition delays. In standby the slicer's input is parked low, so clk_out rests
+high and draws no crossbar current. After a wake the first clk_out fall comes about two
+DCO periods after the enable (343 ps at tt, 376 ps at ss), the first cycle is 61 to 67 %
+high with no runt pulse, and the duty is within 1 % of its final value after 5 to 9 cycles
+(1.0 to 1.6 ns). These figures are from the duty bench's deck at 6.5 GHz, run outside
+signoff at tt and ss (transistors). The prescaler keeps its inverter tap on r2, so the
+restart alignment is unchanged.
+
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
 `doc/lock_transient_ff.png`, drawn from the records of the CI run of 9fb7a29, and the
 tuning curves in `doc/tuning_curves.png`, from those of b571322 (transistors, with the
