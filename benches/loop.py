@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors with the logic in co-simulation, against the model's step response."""
 
+import argparse
 import csv
 import math
 import os
@@ -69,7 +70,16 @@ STEP_MAX_CORNER = {"ff": 2e-12}
 FINE = [f"fine{k}" for k in range(127)]
 BAND = [f"band{k}" for k in range(5)]
 PROP = [f"prop{k}" for k in range(3)]
-OUTPUTS = ["lock_flag", "run_req", "s1", "s0", "p3", "p2", "p1", "p0", "pol",
+
+# The filter's state as the wrapper's state slices carry it, most significant first
+FILTER_FIELDS = [("integral", 15), ("dither", 8), ("kp_applied", 3), ("state", 4), ("boost", 2),
+                 ("boost_count", 6), ("slew_shift", 3), ("acquire", 1), ("have_decision", 1),
+                 ("last_decision", 1), ("window_on", 1), ("window_count", 5), ("window_sum", 7),
+                 ("run_length", 6), ("run_fail", 1), ("retry_left", 1), ("clamp_count", 6), ("window_gap", 6)]
+SIGNED_FIELDS = ("window_sum",)
+STATE = [f"st_{name}{bit}" for name, width in FILTER_FIELDS for bit in range(width - 1, -1, -1)]
+
+OUTPUTS = [*STATE, "lock_flag", "run_req", "s1", "s0", "p3", "p2", "p1", "p0", "pol",
            *reversed(BAND), *reversed(PROP), *reversed(FINE)]
 
 
@@ -191,8 +201,12 @@ def loop_deck(env, presets, scale, r0, length, shifts, wave="loop.txt"):
     digital = [f"d_{name}" for name in OUTPUTS]
     drivers = "\n".join(f"adrive_{name} [d_{name}] [{name}] code_driver" for name in OUTPUTS)
     saved = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)", "v(lock_flag)",
-             *(f"v({name})" for name in PROP + FINE)]
+             *(f"v({name})" for name in PROP + FINE + STATE)]
     fine_sum = " + ".join(f"v({name})" for name in FINE)
+    fields = "\n".join(f"let f_{name} = ("
+                       + " + ".join(f"{1 << bit} * v(st_{name}{bit})" for bit in range(width)) + f") / {vdd}"
+                       for name, width in FILTER_FIELDS)
+    state_wave = wave.replace(".txt", "_state.txt")
     reset = [(0, vdd), (RESET_FALL, vdd), (RESET_FALL + 20e-12, 0), (RESET_RISE, 0), (RESET_RISE + 20e-12, vdd)]
     return f"""* havrik closed loop, N = {N_DIV}
 .include {env['header']}
@@ -244,6 +258,8 @@ run
 let finecode = ({fine_sum}) / {vdd}
 let propcode = (v(prop0) + 2 * v(prop1) + 4 * v(prop2)) / {vdd}
 wrdata {wave} v(ref_clk) v(fb) v(clk_out) v(run) i(vsupply) v(lock_flag) propcode finecode
+{fields}
+wrdata {state_wave} {' '.join(f"f_{name}" for name, _ in FILTER_FIELDS)}
 .endc
 .end
 """
@@ -354,6 +370,32 @@ def lock_verdict(window_locked, misses, wrong, model_locked=None):
     if model_locked is not None:
         parts.append(bool(model_locked))
     return int(all(parts))
+
+
+def filter_states(time, columns, moments):
+    """The filter's fields at each moment, as integers, from the decoded state waves.
+
+    A field must read within 0.05 of a whole number there, so a moment on a bridge's edge
+    fails rather than giving a wrong state.
+    """
+    time = np.asarray(time, float)
+    states = []
+    for moment in moments:
+        if not len(time) or not time[0] <= moment <= time[-1]:
+            raise measure.WaveError(f"the state record does not cover {moment * 1e9:.3f} ns")
+        state = {}
+        for name, width in FILTER_FIELDS:
+            if f"f_{name}" not in columns:
+                raise measure.WaveError(f"the state record has no field {name}")
+            value = float(np.interp(moment, time, np.asarray(columns[f"f_{name}"], float)))
+            whole = int(round(value))
+            if not math.isfinite(value) or abs(value - whole) > 0.05 or not 0 <= whole < 1 << width:
+                raise measure.WaveError(f"field {name} reads {value:.3f} at {moment * 1e9:.3f} ns")
+            if name in SIGNED_FIELDS and whole >= 1 << (width - 1):
+                whole -= 1 << width
+            state[name] = whole
+        states.append(state)
+    return states
 
 
 def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
@@ -488,17 +530,38 @@ def transistor_run(env, folder, name, presets, scale, r0, cycles, shifts):
     if len(edges) != cycles:
         raise BenchError(f"{len(edges)} reference cycles after the wake; {cycles} are needed")
     feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
-    return wave, wake, edges, feedback, seconds, cpu, length
+    state_wave = measure.read_wrdata(folder / f"{name}_state.txt", [f"f_{field}" for field, _ in FILTER_FIELDS])
+    states = filter_states(state_wave["time"], state_wave, [edge + 0.55 * T_REF for edge in edges])
+    return wave, wake, edges, feedback, seconds, cpu, length, states
+
+
+def write_cycles(path, edges, errors, codes, states):
+    """Per-cycle record of the transistor run: the reference rise, the phase error, and the
+    codes and filter state after the falling edge that follows."""
+    names = [name for name, _ in FILTER_FIELDS]
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle", "time_ns", "phase_error_ps", "fine_code", "prop_code", *names])
+        for cycle, (edge, error, (fine, prop), state) in enumerate(zip(edges, errors, codes, states), 1):
+            table.writerow([cycle, f"{edge * 1e9:.4f}", f"{error:.3f}", f"{fine:.2f}", f"{prop:.2f}",
+                            *(state[name] for name in names)])
 
 
 def main():
     started = clock.monotonic()
-    env = spice.environment(CELLS)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
+                        help="run outside signoff at this corner (default: signoff's settings)")
+    parser.add_argument("--dir", help="run folder outside signoff")
+    parser.add_argument("--records", default=str(RECORDS), help="folder of the per-corner records")
+    args = parser.parse_args()
+    env = spice.environment(CELLS, corner=args.corner,
+                            run_dir=args.dir or (f"/tmp/havrik-loop/{args.corner}" if args.corner else None))
     folder = Path(env["dir"])
     corner = env["corner"]
     vdd = env["vdd"]
     form, step_cycle, cycles, lock_cycles, jobs = settings()
-    record = RECORDS / corner
+    record = Path(args.records) / corner
     shutil.rmtree(record, ignore_errors=True)
     record.mkdir(parents=True)
     if not COSIM.is_file():
@@ -537,7 +600,7 @@ def main():
                      f"the wake, {SETTLE_CYCLES} cycles, {'locked' if model_locked else 'not locked'}, largest "
                      f"error over the last {LOCK_CYCLES} {settle_largest * 1e12:.2f} ps, settled from cycle "
                      f"{settled_cycle(settle)}")
-        wake_wave, _, wake_edges, wake_feedback, seconds, cpu, _ = transistor_run(
+        wake_wave, _, wake_edges, wake_feedback, seconds, cpu, _, _ = transistor_run(
             env, folder, "loop_wake", presets, scale, r0, WAKE_RUN_CYCLES, [])
         first_ps = float(measure.phase_errors(wake_edges, wake_feedback, T_REF)[0] * 1e12)
 
@@ -567,10 +630,13 @@ def main():
         offset_ps = REF_OFFSET_PS
 
     shifts = reference_shifts(r0, step_cycle, offset_ps)
-    wave, wake, edges, feedback, run_seconds, run_cpu, length = transistor_run(
+    wave, wake, edges, feedback, run_seconds, run_cpu, length, states = transistor_run(
         env, folder, "loop", presets, scale, r0, cycles, shifts)
     time = wave["time"]
     errors = measure.phase_errors(edges, feedback, T_REF) * 1e12
+    codes = [(float(np.interp(edge + 0.75 * T_REF, time, wave["finecode"])),
+              float(np.interp(edge + 0.75 * T_REF, time, wave["propcode"]))) for edge in edges]
+    write_cycles(record / "transistors.csv", edges, errors, codes, states)
     say(started, f"wake ({form} run, reference {offset_ps:.1f} ps late): run rose {(wake - r0) * 1e12:.1f} ps "
                  f"after R0, first error {errors[0]:.2f} ps, settled from cycle {settled_cycle(errors[:step_cycle - 1])}")
 
