@@ -37,6 +37,12 @@ DIFF_SKIP = 4
 DIFF_COUNT = 24
 DIFF_FINE = 4
 
+# Fine curve of the preset band around the code that runs on target. The off units' plates
+# creep for tens of cycles after the enable, so the period is taken late in the run.
+CURVE_OFFSETS = (-12, -8, -4, -2, 0, 2, 4, 8, 12)
+CURVE_SKIP = 60
+CURVE_COUNT = 24
+
 REF_EDGE = 20e-12
 PARK_RISE = 0.5e-9
 WAKE_RISE = 2.0e-9
@@ -57,7 +63,8 @@ KEYS = (["corner", "vdd"]
         + ["fine_step_ps"] + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine"])
+           "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine"]
+        + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(len(CURVE_OFFSETS))])
 MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures")
 
 FINE = [f"fine{k}" for k in range(FINE_UNITS)]
@@ -332,6 +339,29 @@ def differential_deck(env, band, fine, period, stop, wave):
     return "\n".join(lines), list(variants)
 
 
+def curve_deck(env, band, codes, period, stop, wave):
+    """Rings of one band at each fine code, side by side."""
+    lines = head("dco fine curve", env, "rshunt=1e9")
+    lines += ["vhi hi 0 dc {vdd}", "vlo lo 0 dc 0", f"ven en 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 15e-12:g} {{vdd}})"]
+    tags = [f"c{code}" for code in codes]
+    for tag, code in zip(tags, codes):
+        lines += dco_with_loads(f"_{tag}", "en", tied_codes(band, code))
+    saved = " ".join(f"v(dco_out_{tag})" for tag in tags)
+    step = period / 60
+    lines += [f".tran {step:.4g} {stop:.4g} 0 {min(step, STEP_MAX):.4g}", ".control", "set wr_singlescale",
+              "set wr_vecnames", f"save {saved}", "run", f"wrdata {wave} {saved}", ".endc", ".end", ""]
+    return "\n".join(lines), tags
+
+
+def curve_codes(center):
+    """Fine codes of the curve, centred on a code in units and kept inside the array."""
+    if not math.isfinite(center):
+        raise BenchError(f"no fine curve about code {center}")
+    reach = max(abs(offset) for offset in CURVE_OFFSETS)
+    middle = int(np.clip(round(center), reach, FINE_UNITS - reach))
+    return [middle + offset for offset in CURVE_OFFSETS]
+
+
 def reference_pwl(times_high, vdd, stop):
     """Reference source: (rise, fall) pairs, 20 ps edges."""
     points = [(0.0, 0.0)]
@@ -513,6 +543,17 @@ def steps(env, band, fine, period):
     return change["fine"] / DIFF_FINE, [change[f"prop{bit}"] for bit in range(3)], (early, late)
 
 
+def fine_curve(env, name, band, codes, period):
+    """Settled period at each fine code of a band, s."""
+    stop = EN_RISE + (CURVE_SKIP + CURVE_COUNT + 3) * period * 1.15
+    text, tags = curve_deck(env, band, codes, period, stop, f"{name}.txt")
+    spice.run(env["dir"], name, text)
+    names = [f"v(dco_out_{tag})" for tag in tags]
+    wave = measure.read_wrdata(env["dir"] / f"{name}.txt", names)
+    return [mean_period(measure.crossings(wave["time"], wave[signal], env["vdd"] / 2, "rise"), CURVE_SKIP,
+                        CURVE_COUNT) for signal in names]
+
+
 def restart(env, band, fine, pol, period):
     stop = WAKE_RISE + (FIRST_MODULUS + 3) * period * 1.1 + 0.6e-9
     name = f"char_restart{pol}"
@@ -566,6 +607,15 @@ def characterise(env, jobs=1):
         restart_jobs = [pool.submit(restart, env, band, fine, pol, preset_period) for pol in (0, 1)]
         fine_step, prop_steps, settling = step_job.result()
         starts = [job.result() for job in restart_jobs]
+
+        # the curve is centred where the restart's running period says the band runs on target
+        running = float(np.mean([result["period"] for result in starts]))
+        codes = curve_codes(fine - (running - TARGET_PERIOD) / fine_step)
+        parts = max(1, min(jobs, 3))
+        chunks = [codes[k::parts] for k in range(parts)]
+        curve_jobs = [pool.submit(fine_curve, env, f"char_curve{k}", band, chunk, running)
+                      for k, chunk in enumerate(chunks)]
+        curve = dict(zip(sum(chunks, []), sum((job.result() for job in curve_jobs), [])))
         offset, bracket, tcq = detector_job.result()
 
     values = {"corner": env["corner"], "vdd": env["vdd"]}
@@ -586,6 +636,9 @@ def characterise(env, jobs=1):
     values["bbpd_offset_ps"] = offset * 1e12
     values["bbpd_tcq_ps"] = tcq * 1e12
     values["preset_band"], values["preset_fine"] = band, fine
+    for index, code in enumerate(codes):
+        values[f"curve_fine.{index}"] = code
+        values[f"curve_ps.{index}"] = curve[code] * 1e12
     values["notes"] = [
         f"preset near 6.25 GHz: band {band}, fine {fine}; restarts with N = {FIRST_MODULUS} at that code",
         "tap rises from run's rise to the edge that ends the first whole count: "
@@ -595,6 +648,7 @@ def characterise(env, jobs=1):
         f"band table from cycles {SCAN_SKIP + 1} to {SCAN_SKIP + SCAN_COUNT} after the enable; at the preset those "
         f"give {settling[0] * 1e12:.3f} ps and cycles {DIFF_SKIP + DIFF_COUNT - 7} to {DIFF_SKIP + DIFF_COUNT} "
         f"{settling[1] * 1e12:.3f} ps, as the off switches' floating nodes settle",
+        f"fine curve of band {band} from cycles {CURVE_SKIP + 1} to {CURVE_SKIP + CURVE_COUNT} after the enable",
     ]
     values["band"], values["fine"], values["settled_ps"] = band, fine, settling[1] * 1e12
     check_params(values)

@@ -302,14 +302,13 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
 
     before = errors[:step_cycle - 1]
     locked, largest, drift = measure.lock_test(before * 1e-12, lock_cycles, bound=LOCK_BOUND_PS * 1e-12)
-    difference = np.abs(errors[after] - model[after])
-    worst = int(np.argmax(difference))
+    model_pct, model_cycle = step_difference(errors, model, step_cycle)
     figures = {
         "locked": int(locked),
         "lock_error_max_ps": largest * 1e12,
         "lock_drift_ps": drift * 1e12,
-        "model_error_pct": float(100 * difference[worst] / STEP_PS),
-        "model_error_cycle": step_cycle + worst,
+        "model_error_pct": model_pct,
+        "model_error_cycle": model_cycle,
         "power_analog_mw": power_w * 1e3,
         "dj_pp_ps": None,
     }
@@ -320,6 +319,22 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
         if locked:
             raise
     return figures
+
+
+def step_difference(errors_ps, model_ps, step_cycle, step_ps=STEP_PS):
+    """Largest difference of the model's phase errors from the transistors' from the step
+    cycle on, in % of the step, and the cycle where it falls (the first of equal ones)."""
+    errors, model = np.asarray(errors_ps, float), np.asarray(model_ps, float)
+    if errors.ndim != 1 or model.ndim != 1 or len(errors) != len(model):
+        raise measure.WaveError("the two responses must be lists of one length")
+    if not 1 <= step_cycle <= len(errors) or not (math.isfinite(step_ps) and step_ps > 0):
+        raise measure.WaveError(f"step cycle {step_cycle} or step {step_ps} ps leaves no response")
+    after = slice(step_cycle - 1, len(errors))
+    if not (np.all(np.isfinite(errors[after])) and np.all(np.isfinite(model[after]))):
+        raise measure.WaveError("a cycle after the step has no phase error")
+    difference = np.abs(errors[after] - model[after])
+    worst = int(np.argmax(difference))
+    return float(100 * difference[worst] / step_ps), step_cycle + worst
 
 
 def count_misses(feedback, clock, n):
@@ -547,6 +562,76 @@ def write_cycles(path, edges, errors, codes, states):
                             *(state[name] for name in names)])
 
 
+PRESET_KEYS = ("band", "fine", "fraction", "m", "pol")
+
+
+def loaded_state(states, codes, cycle):
+    """Filter state and codes after the falling edge of a cycle, as the model loads them."""
+    if not 1 <= cycle <= min(len(states), len(codes)):
+        raise BenchError(f"no recorded state at cycle {cycle}")
+    state = dict(states[cycle - 1])
+    for name, value in zip(("fine", "prop"), codes[cycle - 1]):
+        if not math.isfinite(value) or abs(value - round(value)) > 0.05:
+            raise BenchError(f"the {name} code reads {value:.2f} after cycle {cycle}")
+        state[name] = int(round(value))
+    return state
+
+
+def state_model(params, presets, scale, offset_ps, errors, codes, states, step_cycle, cycles, workdir):
+    """The model's phase errors from the transistors' state two cycles before the step."""
+    state = loaded_state(states, codes, step_cycle - 2)
+    return runs.state_response(params, N_DIV, presets, scale, offset_ps, STEP_PS, step_cycle, cycles, state,
+                               float(errors[step_cycle - 2]), workdir)
+
+
+def read_record(folder):
+    """Presets, settings, errors, codes and states of a recorded transistor run."""
+    folder = Path(folder)
+    try:
+        lines = (folder / "presets.txt").read_text().splitlines()
+        with open(folder / "transistors.csv", newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise BenchError(f"{folder}: {error.strerror}") from None
+    settings = {}
+    names = [name for name, _ in FILTER_FIELDS]
+    try:
+        for line in lines:
+            key, sep, value = (part.strip() for part in line.partition("="))
+            if not sep:
+                raise BenchError(f"{folder / 'presets.txt'}: garbled line {line!r}")
+            settings[key] = float(value) if key == "reference_offset_ps" else int(value)
+        if not rows or [int(row["cycle"]) for row in rows] != list(range(1, len(rows) + 1)):
+            raise BenchError(f"{folder / 'transistors.csv'}: cycles missing or out of order")
+        errors = np.array([float(row["phase_error_ps"]) for row in rows])
+        codes = [(float(row["fine_code"]), float(row["prop_code"])) for row in rows]
+        states = [{name: int(row[name]) for name in names} for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{folder}: garbled record ({error})") from None
+    missing = [key for key in (*PRESET_KEYS, "scale", "reference_offset_ps", "step_cycle", "cycles")
+               if key not in settings]
+    if missing:
+        raise BenchError(f"{folder / 'presets.txt'}: no {', '.join(missing)}")
+    return settings, errors, codes, states
+
+
+def replay(record, workdir):
+    """The comparison of a recorded run against the model as it is now, for model work."""
+    settings, errors, codes, states = read_record(record)
+    params = runs.load(Path(record) / "params.txt")
+    presets = {key: settings[key] for key in PRESET_KEYS}
+    step_cycle, cycles = settings["step_cycle"], settings["cycles"]
+    model = state_model(params, presets, settings["scale"], settings["reference_offset_ps"], errors, codes, states,
+                        step_cycle, cycles, Path(workdir))
+    pct, cycle = step_difference(errors, model, step_cycle)
+    for index in range(step_cycle - 2, cycles):
+        print(f"cycle {index + 1}: transistors {errors[index]:7.2f} ps, model {model[index]:7.2f} ps, "
+              f"fine {codes[index][0]:.0f}, prop {codes[index][1]:.0f}")
+    print(f"model_error_pct = {pct:.2f}")
+    print(f"model_error_cycle = {cycle}")
+    return 0
+
+
 def main():
     started = clock.monotonic()
     parser = argparse.ArgumentParser(description=__doc__)
@@ -554,7 +639,10 @@ def main():
                         help="run outside signoff at this corner (default: signoff's settings)")
     parser.add_argument("--dir", help="run folder outside signoff")
     parser.add_argument("--records", default=str(RECORDS), help="folder of the per-corner records")
+    parser.add_argument("--replay", metavar="RECORD", help="compare a recorded run with the model, and stop")
     args = parser.parse_args()
+    if args.replay:
+        return replay(args.replay, args.dir or "/tmp/havrik-replay")
     env = spice.environment(CELLS, corner=args.corner,
                             run_dir=args.dir or (f"/tmp/havrik-loop/{args.corner}" if args.corner else None))
     folder = Path(env["dir"])
@@ -656,16 +744,24 @@ def main():
     say(started, f"counts: {misses} of {len(counted) - 1} fb periods not {N_DIV} clk_out rises; "
                  f"corrections: {wrong} of {len(errors)} cycles with the wrong sign")
 
-    # The model runs from the codes of its own search and is compared cycle for cycle from
-    # the step on. The short form takes the step of its settling run.
+    # The model takes up the transistors' own state two cycles before the step and is
+    # compared cycle for cycle from the step on. The model run from its own codes is printed
+    # beside it.
+    (record / "presets.txt").write_text("".join(f"{key} = {presets[key]}\n" for key in PRESET_KEYS)
+                                        + f"scale = {scale}\nreference_offset_ps = {offset_ps!r}\n"
+                                        + f"step_cycle = {step_cycle}\ncycles = {cycles}\n")
+    model = state_model(params, presets, scale, offset_ps, errors, codes, states, step_cycle, cycles,
+                        folder / "model")
     if form == "short":
-        model = settle_run[SETTLE_CYCLES - step_cycle + 1:]
+        own_model = settle_run[SETTLE_CYCLES - step_cycle + 1:]
     else:
         own = presets["model"]
-        model = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
-                                   STEP_PS, step_cycle, cycles, folder / "model", fraction=own["fraction"])
+        own_model = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
+                                       STEP_PS, step_cycle, cycles, folder / "model", fraction=own["fraction"])
+    own_pct, _ = step_difference(errors, own_model, step_cycle)
     say(started, f"step: {STEP_PS:g} ps reference step at cycle {step_cycle}, transistors "
-                 f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle")
+                 f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle "
+                 f"(model from its own codes {own_pct:.1f} % of the step)")
 
     figures = loop_figures(errors, model, step_cycle, window, T_REF / N_DIV, power, lock_cycles)
     held = window_held(figures, form)
@@ -716,6 +812,8 @@ def main():
         print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
     print(f"power_analog_mw = {figures['power_analog_mw']:.4f}")
     print(f"model_error_pct = {figures['model_error_pct']:.2f}")
+    print(f"model_error_cycle = {figures['model_error_cycle']}")
+    print(f"model_own_codes_error_pct = {own_pct:.2f}")
     print(f"loop_run_s = {run_seconds:.0f}")
     print(f"loop_run_cpu_s = {run_cpu:.0f}")
     print(f"bench_s = {clock.monotonic() - started:.0f}")
@@ -723,7 +821,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, spice.BenchError, characterise.BenchError, runs.ModelError, measure.WaveError,
             OSError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)

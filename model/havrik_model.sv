@@ -49,6 +49,20 @@ module havrik_model;
   int  cycles = 100;
   real kp_hi_ps = -1.0, ki_hi_ps = -1.0, kp_lo_ps = -1.0, ki_lo_ps = -1.0;
   int  lock_sum = -1, lol_sum = 20, run_limit = 6;
+  int  scale_all = -1;
+
+  // Filter state loaded after the falling edge of one cycle, for a step response from a
+  // transistor run's own state
+  localparam int LOAD_FIELDS = 20;
+  string load_names [0:LOAD_FIELDS-1] = '{
+    "integral", "dither", "kp_applied", "state", "boost", "boost_count", "slew_shift", "acquire",
+    "have_decision", "last_decision", "window_on", "window_count", "window_sum", "run_length",
+    "run_fail", "retry_left", "clamp_count", "window_gap", "fine", "prop"};
+  // bits of the logic's register above its boost field: state to held_high
+  localparam int BOOST_FROM_TOP = 49;
+  int  load_cycle = -1;
+  int  load_values [0:LOAD_FIELDS-1];
+  real align_ps = 0.0;
 
   // Reference
   logic ref_clk = 1'b0;
@@ -311,8 +325,13 @@ module havrik_model;
   endtask
 
   task automatic setup_registers();
-    write(SCALE_A, scale_code(0) | (scale_code(1) << 8));
-    write(SCALE_B, scale_code(2) | (scale_code(3) << 8));
+    if (scale_all >= 0) begin
+      write(SCALE_A, scale_all | (scale_all << 8));
+      write(SCALE_B, scale_all | (scale_all << 8));
+    end else begin
+      write(SCALE_A, scale_code(0) | (scale_code(1) << 8));
+      write(SCALE_B, scale_code(2) | (scale_code(3) << 8));
+    end
     if (kp_hi_ps >= 0.0) write(GEAR_HI, gear_code(kp_hi_ps, ki_hi_ps));
     if (kp_lo_ps >= 0.0) write(GEAR_LO, gear_code(kp_lo_ps, ki_lo_ps));
     if (lock_sum >= 0) write(LOCK, lock_sum | (lol_sum << 5) | (run_limit << 10));
@@ -509,10 +528,53 @@ module havrik_model;
     $display("preset_lock_ns = %.1f", cold_lock_time < 0.0 ? -1.0 : (cold_lock_time - release_time) / 1000.0);
   endtask
 
+  // The loaded state replaces the logic's own after its update on the falling edge of
+  // load_cycle, and the reference moves by align_ps from the next rise on. The checks are
+  // off across that edge, because the codes move after it and KP may jump.
+  task automatic load_state();
+    wait (wake_cycle == load_cycle);
+    checks_on = 1'b0;
+    @(negedge ref_clk);
+    #0.001;
+    logic_core.q.integral = load_values[0];
+    logic_core.dither = load_values[1];
+    logic_core.q.kp_applied = load_values[2];
+    // Icarus can't cast to the logic's own enum types, so the two enum fields are written
+    // as bits of the packed register at their places in it, and read back
+    logic_core.q[$bits(logic_core.q) - 1 -: 4] = 4'(load_values[3]);
+    logic_core.q[$bits(logic_core.q) - BOOST_FROM_TOP - 1 -: 2] = 2'(load_values[4]);
+    if (int'(logic_core.q.state) != load_values[3] || int'(logic_core.q.boost) != load_values[4])
+      $fatal(1, "state %0d or boost %0d does not load", load_values[3], load_values[4]);
+    logic_core.q.boost_count = load_values[5];
+    logic_core.q.slew_shift = load_values[6];
+    logic_core.q.acquire = load_values[7];
+    logic_core.q.have_decision = load_values[8];
+    logic_core.q.last_decision = load_values[9];
+    logic_core.q.window_on = load_values[10];
+    logic_core.q.window_count = load_values[11];
+    logic_core.q.window_sum = load_values[12];
+    logic_core.q.run_length = load_values[13];
+    logic_core.q.run_fail = load_values[14];
+    logic_core.q.retry_left = load_values[15];
+    logic_core.q.clamp_count = load_values[16];
+    logic_core.q.window_tcr = logic_core.count_now - 6'(load_values[17]);
+    logic_core.fine = (127'(1) << load_values[18]) - 127'(1);
+    logic_core.q.prop = load_values[19];
+    ref_shift_ps += align_ps;
+    #3.0;
+    kp_before = -1;
+    checks_on = 1'b1;
+    $display("loaded_cycle = %0d", load_cycle);
+  endtask
+
   // Wake from given codes, then a reference step
   task automatic step_run();
     preset_start();
     wake_offset_ps = ref_offset_ps;
+    if (load_cycle >= 0)
+      fork
+        load_state();
+      join_none
     @(posedge run);
     $display("wake_pol = %0d", pol);
     $display("wake_modulus = %0d", 3 * p + s);
@@ -561,6 +623,15 @@ module havrik_model;
     void'($value$plusargs("lock_sum=%d", lock_sum));
     void'($value$plusargs("lol_sum=%d", lol_sum));
     void'($value$plusargs("run_limit=%d", run_limit));
+    void'($value$plusargs("scale=%d", scale_all));
+    void'($value$plusargs("load_cycle=%d", load_cycle));
+    void'($value$plusargs("align_ps=%f", align_ps));
+    for (int field = 0; field < LOAD_FIELDS; field++) begin
+      int value;
+      if (load_cycle >= 0 && !$value$plusargs($sformatf("load_%0s=%%d", load_names[field]), value))
+        $fatal(1, "a state load needs +load_%0s", load_names[field]);
+      load_values[field] = value;
+    end
     for (int t = 0; t < MAX_TONES; t++) begin
       int bin;
       if ($value$plusargs($sformatf("tone%0d=%%d", t), bin)) begin
@@ -579,6 +650,8 @@ module havrik_model;
       if (window_file == 0) $fatal(1, "can't write %s", key);
     end
     if (params_path == "") $fatal(1, "no characterisation file (+params=FILE)");
+    if (load_cycle >= 0 && mode != "step") $fatal(1, "a state load needs mode step");
+    if (scale_all > 255) $fatal(1, "scale must fit 8 bits");
     if (n_div < 20 || n_div > 26) $fatal(1, "n must be 20..26");
     if ((kp_hi_ps >= 0.0) != (ki_hi_ps >= 0.0) || (kp_lo_ps >= 0.0) != (ki_lo_ps >= 0.0))
       $fatal(1, "a gear needs both KP and KI");

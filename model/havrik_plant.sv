@@ -32,6 +32,10 @@ module havrik_plant (
   real preset_band;
   real preset_fine;
   real bow;
+  localparam int CURVE_POINTS = 9;
+  real curve_fine [0:CURVE_POINTS-1];
+  real curve_ps [0:CURVE_POINTS-1];
+  real curve_correction [0:CURVE_POINTS-1];
   int  extra_edges [0:1];
   bit  loaded = 1'b0;
 
@@ -48,9 +52,11 @@ module havrik_plant (
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
     bit [9:0] seen;
+    bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
     seen_start = '0; seen_fb = '0; seen_tcr = '0; seen = '0;
+    seen_curve_fine = '0; seen_curve_ps = '0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "can't open the characterisation file %s", path);
 
@@ -72,6 +78,10 @@ module havrik_plant (
         slow_ps[index] = value; seen_slow[index] = 1'b1;
       end else if ($sscanf(key, "prop_step_ps.%d", index) == 1 && index >= 0 && index < 3) begin
         prop_step_ps[index] = value; seen_prop[index] = 1'b1;
+      end else if ($sscanf(key, "curve_fine.%d", index) == 1 && index >= 0 && index < CURVE_POINTS) begin
+        curve_fine[index] = value; seen_curve_fine[index] = 1'b1;
+      end else if ($sscanf(key, "curve_ps.%d", index) == 1 && index >= 0 && index < CURVE_POINTS) begin
+        curve_ps[index] = value; seen_curve_ps[index] = 1'b1;
       end else if ($sscanf(key, "start_ps.%d", index) == 1 && index >= 0 && index < 2) begin
         start_ps[index] = value; seen_start[index] = 1'b1;
       end else if ($sscanf(key, "first_fb_ps.%d", index) == 1 && index >= 0 && index < 2) begin
@@ -94,9 +104,10 @@ module havrik_plant (
     $fclose(file);
 
     if (!(&seen_fast) || !(&seen_slow) || !(&seen_prop) || !(&seen_start) || !(&seen_fb)
-        || !(&seen_tcr) || !(&seen))
-      $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b)",
-             path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen);
+        || !(&seen_tcr) || !(&seen) || !(&seen_curve_fine) || !(&seen_curve_ps))
+      $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b, curve %b %b)",
+             path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen, seen_curve_fine,
+             seen_curve_ps);
 
     // First count after a restart, in DCO edges beyond its modulus. We take it from
     // the measured first fb, so a run edge that clocks the prescaler (or one that
@@ -126,17 +137,46 @@ module havrik_plant (
       if (span <= 0.0) $fatal(1, "%s: band %0d does not slow down with its fine code", path, b);
       bow = (first_period_ps - fast_ps[b] - span * x) / (span * x * (1.0 - x));
       $display("dco_bow = %.5f", bow);
+
+      // The measured curve corrects the bowed line in the preset band: by its difference
+      // at the measured codes, linearly between them, and tapering to none at the ends
+      for (int k = 0; k < CURVE_POINTS; k++) begin
+        if (curve_fine[k] < 1.0 || curve_fine[k] > 126.0 || curve_fine[k] != $rtoi(curve_fine[k])
+            || (k > 0 && curve_fine[k] <= curve_fine[k - 1]))
+          $fatal(1, "%s: curve codes must rise inside the fine array", path);
+        curve_correction[k] = curve_ps[k] - bowed_ps(b, curve_fine[k]);
+      end
+      $display("dco_curve_correction_ps = %.4f %.4f %.4f", curve_correction[0],
+               curve_correction[CURVE_POINTS / 2], curve_correction[CURVE_POINTS - 1]);
     end
     loaded = 1'b1;
   endtask
+
+  function automatic real bowed_ps(input int b, input real code);
+    real x;
+    x = code / 127.0;
+    return fast_ps[b] + (slow_ps[b] - fast_ps[b]) * x * (1.0 + bow * (1.0 - x));
+  endfunction
+
+  function automatic real correction_ps(input int b, input real code);
+    if (b != $rtoi(preset_band)) return 0.0;
+    if (code <= curve_fine[0]) return curve_correction[0] * code / curve_fine[0];
+    if (code >= curve_fine[CURVE_POINTS - 1])
+      return curve_correction[CURVE_POINTS - 1] * (127.0 - code) / (127.0 - curve_fine[CURVE_POINTS - 1]);
+    for (int k = 1; k < CURVE_POINTS; k++)
+      if (code <= curve_fine[k])
+        return curve_correction[k - 1] + (curve_correction[k] - curve_correction[k - 1])
+               * (code - curve_fine[k - 1]) / (curve_fine[k] - curve_fine[k - 1]);
+    return 0.0;
+  endfunction
 
   // Period for the present codes
   real period_ps;
 
   always @(band or fine or prop or period_scale or loaded) if (loaded && !$isunknown(band)) begin
-    real t, x;
-    x = $countones(fine) / 127.0;
-    t = fast_ps[band] + (slow_ps[band] - fast_ps[band]) * x * (1.0 + bow * (1.0 - x));
+    real t, code;
+    code = $countones(fine);
+    t = bowed_ps(band, code) + correction_ps(band, code);
     for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
     period_ps = t * period_scale;
   end

@@ -8,6 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "havrik_model.vvp"
 
@@ -32,7 +34,8 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine"])
+           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine"]
+        + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(9)])
 
 
 class ModelError(Exception):
@@ -94,13 +97,31 @@ def bow(params):
     return (params["first_period_ps"] - fast - (slow - fast) * x) / ((slow - fast) * x * (1.0 - x))
 
 
+def bowed_ps(params, band, fine, bow_fraction):
+    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
+    x = fine / 127.0
+    return fast + (slow - fast) * x * (1.0 + bow_fraction * (1.0 - x))
+
+
+def curve_correction(params, band, fine, bow_fraction):
+    """Measured curve less the bowed line in the preset band: linear between the measured
+    codes and tapering to zero at both ends of the array; zero in the other bands."""
+    if band != int(params["preset_band"]):
+        return 0.0
+    codes = [params[f"curve_fine.{index}"] for index in range(9)]
+    if any(code != int(code) or not 1 <= code <= 126 for code in codes) or any(
+            later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise ModelError("curve codes must rise inside the fine array")
+    offsets = [params[f"curve_ps.{index}"] - bowed_ps(params, band, code, bow_fraction)
+               for index, code in enumerate(codes)]
+    return float(np.interp(fine, [0.0, *codes, 127.0], [0.0, *offsets, 0.0]))
+
+
 def period_ps(params, band, fine, bow_fraction=None):
     """Model DCO period at a band and fine code, prop off."""
     if bow_fraction is None:
         bow_fraction = bow(params)
-    fast, slow = params[f"dco_fast_ps.{band}"], params[f"dco_slow_ps.{band}"]
-    x = fine / 127.0
-    return fast + (slow - fast) * x * (1.0 + bow_fraction * (1.0 - x))
+    return bowed_ps(params, band, fine, bow_fraction) + curve_correction(params, band, fine, bow_fraction)
 
 
 # One model run
@@ -324,6 +345,64 @@ def step_response(params, n, band, fine, m, pol, ref_offset_ps, step_ps, step_cy
     if [int(row[0]) for row in rows] != list(range(1, cycles + 1)):
         raise ModelError("step response rows are not cycles 1..cycles")
     return [float(row[1]) for row in rows]
+
+
+# Filter fields that a state load sets, as the loop bench records them, then the codes
+LOAD_FIELDS = ("integral", "dither", "kp_applied", "state", "boost", "boost_count", "slew_shift", "acquire",
+               "have_decision", "last_decision", "window_on", "window_count", "window_sum", "run_length",
+               "run_fail", "retry_left", "clamp_count", "window_gap", "fine", "prop")
+ALIGN_TOLERANCE_PS = 0.01
+
+
+def state_arguments(state, load_cycle, scale):
+    """Plusargs that load a recorded filter state after the falling edge of load_cycle."""
+    missing = [name for name in LOAD_FIELDS if name not in state]
+    if missing:
+        raise ModelError(f"the state lacks {', '.join(missing)}")
+    for name in LOAD_FIELDS:
+        value = state[name]
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ModelError(f"state field {name} = {value!r} is not an integer")
+    if not 1 <= load_cycle or not 0 < scale < 256:
+        raise ModelError(f"load cycle {load_cycle} or scale {scale} is out of range")
+    return [f"+load_cycle={load_cycle}", f"+scale={scale}"] + [f"+load_{name}={state[name]}" for name in LOAD_FIELDS]
+
+
+def state_response(params, n, presets, scale, ref_offset_ps, step_ps, step_cycle, cycles, state, phase_ps,
+                   workdir):
+    """Phase error at each cycle of a model run that takes up a transistor run's state.
+
+    The model wakes from the transistors' presets with their reference offset and SCALE.
+    After the falling edge of cycle step_cycle - 2 it takes the recorded filter state and
+    codes, and the reference moves so that the phase error of cycle step_cycle - 1 is
+    phase_ps. The DCO's edge before that cycle's reference rise does not depend on the
+    reference, so a first run finds the move and a second one makes it.
+    """
+    load_cycle = step_cycle - 2
+    if not math.isfinite(phase_ps):
+        raise ModelError(f"phase error {phase_ps!r} at the load is not a number")
+    arguments = ["+mode=step", f"+n={n}", f"+band={presets['band']}", f"+fine={presets['fine']}",
+                 f"+fraction={presets['fraction']}", f"+m={presets['m']}", f"+pol={presets['pol']}",
+                 f"+ref_offset_ps={ref_offset_ps}", f"+step_ps={step_ps}", f"+step_cycle={step_cycle}",
+                 f"+cycles={cycles}", "+noise_ps=0", *state_arguments(state, load_cycle, scale)]
+
+    def phases(align):
+        figures = run_model(params, workdir, f"state_n{n}", arguments + [f"+align_ps={align}"])
+        rows = figures.get("phase", [])
+        if [int(row[0]) for row in rows] != list(range(1, cycles + 1)):
+            raise ModelError("state response rows are not cycles 1..cycles")
+        if scalar(figures, "loaded_cycle", int) != load_cycle:
+            raise ModelError("the model did not load the state")
+        return [float(row[1]) for row in rows]
+
+    first = phases(0.0)[load_cycle]
+    if not math.isfinite(first):
+        raise ModelError(f"the model has no phase error at cycle {load_cycle + 1}")
+    aligned = phases(first - phase_ps)
+    if abs(aligned[load_cycle] - phase_ps) > ALIGN_TOLERANCE_PS:
+        raise ModelError(f"cycle {load_cycle + 1} reads {aligned[load_cycle]:.3f} ps after the move, "
+                         f"not {phase_ps:.3f} ps")
+    return aligned
 
 
 def one_run(params, workdir, kind, n, gains):

@@ -388,3 +388,113 @@ def test_prop_load_sums_the_bits():
     assert loop.prop_load(2, steps, 0.2) == pytest.approx(0.25)
     assert loop.prop_load(5, steps, 0.2) == pytest.approx(0.6)
     assert loop.prop_load(7, steps, 0.2) == pytest.approx(0.85)
+
+
+# Step response from the transistors' state
+
+def responses():
+    table = np.genfromtxt(CASES / "step_responses.csv", delimiter=",", names=True)
+    return {name: table[name] for name in table.dtype.names}
+
+
+def test_step_difference_known_answers():
+    table = responses()
+    assert loop.step_difference(table["transistors_ps"], table["model_equal_ps"], 4) == (0.0, 4)
+    # 3 ps off at cycle 6 is 15 % of the step; the 8 ps before the step does not count
+    pct, cycle = loop.step_difference(table["transistors_ps"], table["model_late_ps"], 4)
+    assert (pct, cycle) == (pytest.approx(15.0), 6)
+    assert loop.step_difference(table["transistors_ps"], table["model_early_ps"], 4) == (pytest.approx(10.0), 4)
+
+
+def test_step_difference_picks_the_worst_in_both_orders():
+    table = responses()
+    # 1 ps at cycle 4 and 2 ps at cycle 8, then the same with the two responses swapped
+    assert loop.step_difference(table["transistors_ps"], table["model_both_ps"], 4) == (pytest.approx(10.0), 8)
+    assert loop.step_difference(table["model_both_ps"], table["transistors_ps"], 4) == (pytest.approx(10.0), 8)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t, m, s: (t[:-1], m, s),
+    lambda t, m, s: (t, np.where(np.arange(len(m)) == 5, np.nan, m), s),
+    lambda t, m, s: (t, m, 0),
+    lambda t, m, s: (t, m, len(t) + 1),
+    lambda t, m, s: ([], [], s),
+])
+def test_step_difference_refuses_missing_or_garbled_input(change):
+    table = responses()
+    transistors, model, step = change(table["transistors_ps"], table["model_late_ps"], 4)
+    with pytest.raises(measure.WaveError):
+        loop.step_difference(transistors, model, step)
+
+
+def test_filter_states_read_each_field():
+    wave = measure.read_wrdata(CASES / "loop_state.txt", [f"f_{name}" for name, _ in loop.FILTER_FIELDS])
+    first, second = loop.filter_states(wave["time"], wave, [0.5e-9, 2.0e-9])
+    assert first["integral"] == 22704 and first["dither"] == 176 and first["window_sum"] == 0
+    assert second["integral"] == 22720 and second["boost_count"] == 33 and second["window_gap"] == 18
+    # seven bits of 125 read as -3
+    assert second["window_sum"] == -3
+
+
+@pytest.mark.parametrize("moment, drop", [(1.008e-9, None), (3.5e-9, None), (0.5e-9, "f_dither")])
+def test_filter_states_refuse_an_edge_a_gap_or_a_missing_field(moment, drop):
+    wave = measure.read_wrdata(CASES / "loop_state.txt", [f"f_{name}" for name, _ in loop.FILTER_FIELDS])
+    if drop:
+        del wave[drop]
+    with pytest.raises(measure.WaveError):
+        loop.filter_states(wave["time"], wave, [moment])
+
+
+def test_loop_deck_drives_and_decodes_every_state_line():
+    env = {"vdd": 0.7, "corner": "tt", "header": "h.sp", "netlist": "n.sp"}
+    presets = {"m": 0, "pol": 1, "fraction": 3, "fine": 98, "band": 6}
+    deck = loop.loop_deck(env, presets, 48, loop.wake_edge(8), 30e-9, [], "loop.txt")
+    assert len(loop.STATE) == sum(width for _, width in loop.FILTER_FIELDS) == 77
+    for name in loop.STATE:
+        assert f"adrive_{name} [d_{name}] [{name}] code_driver" in deck
+    assert "wrdata loop_state.txt " + " ".join(f"f_{name}" for name, _ in loop.FILTER_FIELDS) in deck
+    assert "let f_window_sum = (1 * v(st_window_sum0) + 2 * v(st_window_sum1)" in deck
+
+
+def test_wrapper_output_width_matches_the_bench():
+    text = loop.WRAPPER.read_text()
+    widths = [int(high) - int(low) + 1 for high, low in
+              re.findall(r"output\s+logic\s+\[(\d+):(\d+)\]\s+dout_", text)]
+    assert sum(widths) == len(loop.OUTPUTS)
+
+
+def test_record_reads_back():
+    settings, errors, codes, states = loop.read_record(CASES / "loop_record")
+    assert settings["band"] == 6 and settings["scale"] == 48 and settings["step_cycle"] == 5
+    assert settings["reference_offset_ps"] == pytest.approx(-12.5)
+    assert errors[4] == pytest.approx(-18.4)
+    assert codes[2] == (98.0, 5.0)
+    assert states[5]["window_sum"] == -2
+    loaded = loop.loaded_state(states, codes, 3)
+    assert (loaded["integral"], loaded["fine"], loaded["prop"], loaded["boost"]) == (25278, 98, 5, 1)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda folder: (folder / "presets.txt").unlink(),
+    lambda folder: (folder / "transistors.csv").write_text(
+        (folder / "transistors.csv").read_text().replace("\n3,", "\n4,", 1)),
+    lambda folder: (folder / "presets.txt").write_text("band 6\n"),
+    lambda folder: (folder / "transistors.csv").write_text(
+        (folder / "transistors.csv").read_text().replace("25278", "x", 1)),
+])
+def test_record_refuses_missing_or_garbled_files(tmp_path, damage):
+    import shutil
+    folder = tmp_path / "record"
+    shutil.copytree(CASES / "loop_record", folder)
+    damage(folder)
+    with pytest.raises(loop.BenchError):
+        loop.read_record(folder)
+
+
+def test_loaded_state_refuses_a_code_between_units():
+    _, _, codes, states = loop.read_record(CASES / "loop_record")
+    codes[2] = (98.4, 5.0)
+    with pytest.raises(loop.BenchError):
+        loop.loaded_state(states, codes, 3)
+    with pytest.raises(loop.BenchError):
+        loop.loaded_state(states, codes, 7)

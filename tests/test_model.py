@@ -234,3 +234,79 @@ def test_checks_catch_a_broken_kp_rule(model, tmp_path):
     status, figures, output = run(binary, PARAMS, "+mode=cold", "+n=25", "+lock_cycles=400")
     assert value(figures, "assert_failures") > 0, output
     assert "KP" in output
+
+
+# Fine curve
+
+@pytest.mark.parametrize("shift", [0.5, -0.5])
+def test_curve_in_the_model(model, tmp_path, shift):
+    # The example's curve lies on band 6's straight line. Moved by a shift at every measured
+    # code, the first count of about 26 edges at the preset code moves by 26 shifts, and
+    # not at all at either end of the array.
+    params = runs.load(EXAMPLE)
+    moved = dict(params, **{f"curve_ps.{index}": params[f"curve_ps.{index}"] + shift for index in range(9)})
+    base, _ = first_fb(model, runs.write_params(params, tmp_path / "line"), 35)
+    shifted, _ = first_fb(model, runs.write_params(moved, tmp_path / "moved"), 35)
+    edges = round((base - params["start_ps.0"] - params["div_delay_ps"]) / params["first_period_ps"])
+    assert 20 <= edges <= 30
+    assert shifted - base == pytest.approx(edges * shift, abs=0.01)
+    for end in (0, 127):
+        assert first_fb(model, runs.write_params(moved, tmp_path / "moved"), end)[0] == pytest.approx(
+            first_fb(model, runs.write_params(params, tmp_path / "line"), end)[0], abs=0.01)
+
+
+def test_missing_curve_key_fails_in_the_model(model, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
+                            if not line.startswith("curve_fine.4")))
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+    assert status != 0
+    assert "missing keys" in output
+
+
+# State load
+
+def tracking_state(fine, **change):
+    values = dict.fromkeys(runs.LOAD_FIELDS, 0)
+    values.update(integral=fine << 8, kp_applied=4, state=5, boost=2, have_decision=1, retry_left=1, fine=fine)
+    values.update(change)
+    return values
+
+
+def state_run(model, tmp_path, monkeypatch, fine, phase_ps, step_ps=0.0, **change):
+    monkeypatch.setattr(runs, "MODEL", model)
+    params = runs.load(EXAMPLE)
+    presets = {"band": 6, "fine": 35, "fraction": 0, "m": 3, "pol": 1}
+    return runs.state_response(params, 25, presets, 51, 0.0, step_ps, 16, 20, tracking_state(fine, **change),
+                               phase_ps, tmp_path)
+
+
+@pytest.mark.parametrize("phase_ps", [3.0, -4.5])
+def test_state_load_sets_the_phase_before_the_step(model, tmp_path, monkeypatch, phase_ps):
+    phases = state_run(model, tmp_path, monkeypatch, 35, phase_ps)
+    assert phases[14] == pytest.approx(phase_ps, abs=runs.ALIGN_TOLERANCE_PS)
+
+
+def test_state_load_sets_the_codes(model, tmp_path, monkeypatch):
+    # Four units more from the load on slow the DCO by 4 x 0.1031 ps, about 10.3 ps over the
+    # next 25 periods. The same early decision at cycle 15 keeps both runs on one path.
+    slow = state_run(model, tmp_path / "slow", monkeypatch, 39, -3.0)
+    base = state_run(model, tmp_path / "base", monkeypatch, 35, -3.0)
+    step = (169.517 - 156.420) / 127
+    assert slow[15] - base[15] == pytest.approx(25 * 4 * step, abs=0.3)
+
+
+def test_state_load_moves_the_response_with_the_loaded_prop(model, tmp_path, monkeypatch):
+    # prop 7 on the loaded edge adds the three proportional loads for half a cycle or more
+    with_prop = state_run(model, tmp_path / "prop", monkeypatch, 35, -3.0, prop=7)
+    without = state_run(model, tmp_path / "none", monkeypatch, 35, -3.0)
+    assert with_prop[15] > without[15] + 12 * (0.0127 + 0.0255 + 0.0510)
+
+
+def test_state_load_needs_every_field(model, tmp_path):
+    arguments = runs.state_arguments(tracking_state(35), 14, 51)
+    status, figures, output = run(model, EXAMPLE, "+mode=step", "+n=25", "+band=6", "+fine=35", "+cycles=20",
+                                  *[argument for argument in arguments if not argument.startswith("+load_dither")])
+    assert status != 0
+    assert "needs +load_dither" in output
+    assert "phase" not in figures

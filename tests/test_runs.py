@@ -59,6 +59,18 @@ def bowed(first_period=142.0, band=3, fine=63):
     params = {f"dco_fast_ps.{k}": 100.0 + 10.0 * k for k in range(32)}
     params.update({f"dco_slow_ps.{k}": 120.0 + 10.0 * k for k in range(32)})
     params.update(first_period_ps=first_period, preset_band=band, preset_fine=fine)
+    return on_curve(params)
+
+
+def on_curve(params, offsets=(-12, -8, -4, -2, 0, 2, 4, 8, 12)):
+    """The fine curve measured on the bowed line around the preset code, so it corrects nothing."""
+    band, fine = int(params["preset_band"]), int(params["preset_fine"])
+    if not 1 <= fine <= 126 or not 0 <= band < 32:
+        return params
+    middle = min(max(fine, 13), 114)
+    for index, offset in enumerate(offsets):
+        params[f"curve_fine.{index}"] = middle + offset
+        params[f"curve_ps.{index}"] = runs.bowed_ps(params, band, middle + offset, runs.bow(params))
     return params
 
 
@@ -358,3 +370,69 @@ def test_presets_at_typical():
     for n in runs.N_VALUES:
         error, period = first_fb_error(params, n, runs.ideal_presets(params, n))
         assert abs(error) <= period / 4
+
+
+# Fine curve
+
+def test_curve_correction_known_answers():
+    params = bowed(first_period=142.0)
+    line = {code: runs.period_ps(params, 3, code) for code in (0, 25, 51, 63, 127)}
+    raised = dict(params, **{f"curve_ps.{index}": params[f"curve_ps.{index}"] + 0.5 for index in range(9)})
+    # 0.5 ps at every measured code (51 to 75), half of it halfway to code 0, none at the ends
+    assert runs.period_ps(raised, 3, 63) == pytest.approx(line[63] + 0.5)
+    assert runs.period_ps(raised, 3, 51) == pytest.approx(line[51] + 0.5)
+    assert runs.period_ps(raised, 3, 25.5) == pytest.approx(runs.period_ps(params, 3, 25.5) + 0.25)
+    assert runs.period_ps(raised, 3, 0) == pytest.approx(line[0])
+    assert runs.period_ps(raised, 3, 127) == pytest.approx(line[127])
+    # another band keeps its bowed line
+    assert runs.period_ps(raised, 4, 63) == pytest.approx(runs.period_ps(params, 4, 63))
+
+
+def test_curve_correction_follows_each_point_either_way():
+    params = bowed(first_period=142.0)
+    up = dict(params, **{"curve_ps.3": params["curve_ps.3"] + 0.2})
+    down = dict(params, **{"curve_ps.3": params["curve_ps.3"] - 0.2})
+    code = params["curve_fine.3"]
+    assert runs.period_ps(up, 3, code) - runs.period_ps(params, 3, code) == pytest.approx(0.2)
+    assert runs.period_ps(down, 3, code) - runs.period_ps(params, 3, code) == pytest.approx(-0.2)
+    assert runs.period_ps(up, 3, code + 1) - runs.period_ps(params, 3, code + 1) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("change", [{"curve_fine.4": 50}, {"curve_fine.0": 0}, {"curve_fine.8": 127},
+                                    {"curve_fine.2": 57.5}])
+def test_curve_refuses_codes_out_of_order_or_off_the_array(change):
+    with pytest.raises(runs.ModelError, match="curve codes"):
+        runs.period_ps(dict(bowed(), **change), 3, 63)
+
+
+def test_missing_curve_key_fails(tmp_path):
+    with pytest.raises(runs.ModelError, match="missing"):
+        runs.load(edited(tmp_path, lambda lines: [line for line in lines if not line.startswith("curve_ps.8")]))
+
+
+# State load
+
+def state(**change):
+    values = dict.fromkeys(runs.LOAD_FIELDS, 0)
+    values.update(integral=35 << 8, kp_applied=4, state=5, boost=2, have_decision=1, retry_left=1, fine=35)
+    values.update(change)
+    return values
+
+
+def test_state_arguments():
+    arguments = runs.state_arguments(state(window_sum=-3), 14, 48)
+    assert arguments[:2] == ["+load_cycle=14", "+scale=48"]
+    assert "+load_integral=8960" in arguments and "+load_window_sum=-3" in arguments
+    assert len(arguments) == 2 + len(runs.LOAD_FIELDS)
+
+
+@pytest.mark.parametrize("values, cycle, scale", [
+    ({key: value for key, value in state().items() if key != "dither"}, 14, 48),
+    (state(prop=2.5), 14, 48),
+    (state(fine=True), 14, 48),
+    (state(), 0, 48),
+    (state(), 14, 256),
+])
+def test_state_arguments_refuse_a_missing_or_garbled_state(values, cycle, scale):
+    with pytest.raises(runs.ModelError):
+        runs.state_arguments(values, cycle, scale)
