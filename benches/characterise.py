@@ -37,11 +37,14 @@ DIFF_SKIP = 4
 DIFF_COUNT = 24
 DIFF_FINE = 4
 
-# Fine curve of the preset band around the code that runs on target. The off units' plates
-# creep for tens of cycles after the enable, so the period is taken late in the run.
+# Fine curve of the preset band around the code that runs on target, each point a restart
+# of the whole top as the loop runs it, over two whole divider counts. The ring's period
+# moves by 0.14 ps at tt between a 1 ps and a 3 ps largest step, so the curve runs at the
+# loop's own largest step for the corner.
 CURVE_OFFSETS = (-12, -8, -4, -2, 0, 2, 4, 8, 12)
-CURVE_SKIP = 60
-CURVE_COUNT = 24
+CURVE_COUNTS = 2
+LOOP_STEP_MAX = 3e-12
+LOOP_STEP_MAX_CORNER = {"ff": 2e-12}
 
 REF_EDGE = 20e-12
 PARK_RISE = 0.5e-9
@@ -339,20 +342,6 @@ def differential_deck(env, band, fine, period, stop, wave):
     return "\n".join(lines), list(variants)
 
 
-def curve_deck(env, band, codes, period, stop, wave):
-    """Rings of one band at each fine code, side by side."""
-    lines = head("dco fine curve", env, "rshunt=1e9")
-    lines += ["vhi hi 0 dc {vdd}", "vlo lo 0 dc 0", f"ven en 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 15e-12:g} {{vdd}})"]
-    tags = [f"c{code}" for code in codes]
-    for tag, code in zip(tags, codes):
-        lines += dco_with_loads(f"_{tag}", "en", tied_codes(band, code))
-    saved = " ".join(f"v(dco_out_{tag})" for tag in tags)
-    step = period / 60
-    lines += [f".tran {step:.4g} {stop:.4g} 0 {min(step, STEP_MAX):.4g}", ".control", "set wr_singlescale",
-              "set wr_vecnames", f"save {saved}", "run", f"wrdata {wave} {saved}", ".endc", ".end", ""]
-    return "\n".join(lines), tags
-
-
 def curve_codes(center):
     """Fine codes of the curve, centred on a code in units and kept inside the array."""
     if not math.isfinite(center):
@@ -372,7 +361,7 @@ def reference_pwl(times_high, vdd, stop):
     return "pwl(" + "\n+ ".join(" ".join(words[k:k + 6]) for k in range(0, len(words), 6)) + ")"
 
 
-def restart_deck(env, band, fine, pol, stop, wave):
+def restart_deck(env, band, fine, pol, stop, wave, step=3e-12):
     """The loop's analog top parked by a short first reference cycle, woken by run_req on R0.
 
     The codes are tied, the divider loaded with the first modulus, and the reference reaches
@@ -404,7 +393,7 @@ def restart_deck(env, band, fine, pol, stop, wave):
     ]
     saved = "v(run) v(xtop.dco_out) v(xtop.pre) v(tcr) v(fb)"
     # uic: the divider's dynamic nodes leave the operating point without a solution
-    lines += [f".tran 1p {stop:.4g} 0 3p uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran 1p {stop:.4g} 0 {step:g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {saved}", "run", f"wrdata {wave} {saved}", ".endc", ".end", ""]
     return "\n".join(lines), saved.split()
 
@@ -543,19 +532,36 @@ def steps(env, band, fine, period):
     return change["fine"] / DIFF_FINE, [change[f"prop{bit}"] for bit in range(3)], (early, late)
 
 
-def fine_curve(env, name, band, codes, period):
-    """Settled period at each fine code of a band, s."""
-    stop = EN_RISE + (CURVE_SKIP + CURVE_COUNT + 3) * period * 1.15
-    text, tags = curve_deck(env, band, codes, period, stop, f"{name}.txt")
+def restart_span(period):
+    """Time from run's rise to the end of a restart run."""
+    return (FIRST_MODULUS + 3) * period * 1.1 + 0.6e-9
+
+
+def whole_count_period(tap, run, modulus, counts):
+    """Mean period over whole divider counts of tap edges, from the first edge 1 ns after run."""
+    tap = np.asarray(tap, float)
+    tap = tap[tap > run + 1e-9]
+    if len(tap) < modulus * counts + 1:
+        raise measure.WaveError(f"{len(tap)} tap edges after the first ns; {modulus * counts + 1} are needed")
+    return float((tap[modulus * counts] - tap[0]) / (modulus * counts))
+
+
+def curve_point(env, band, fine, period):
+    """Period of the whole top at one fine code, restarted with pol 1, over CURVE_COUNTS counts, s."""
+    stop = WAKE_RISE + 1.2e-9 + (CURVE_COUNTS * FIRST_MODULUS + 4) * period * 1.05
+    step = LOOP_STEP_MAX_CORNER.get(env["corner"], LOOP_STEP_MAX)
+    name = f"char_curve{fine}"
+    text, saved = restart_deck(env, band, fine, 1, stop, f"{name}.txt", step)
     spice.run(env["dir"], name, text)
-    names = [f"v(dco_out_{tag})" for tag in tags]
-    wave = measure.read_wrdata(env["dir"] / f"{name}.txt", names)
-    return [mean_period(measure.crossings(wave["time"], wave[signal], env["vdd"] / 2, "rise"), CURVE_SKIP,
-                        CURVE_COUNT) for signal in names]
+    wave = measure.read_wrdata(env["dir"] / f"{name}.txt", saved)
+    level = env["vdd"] / 2
+    run = single_rise(measure.crossings(wave["time"], wave[saved[0]], level, "rise"), PARK_RISE + 0.1e-9, "run")
+    return whole_count_period(measure.crossings(wave["time"], wave[saved[1]], level, "rise"), run, FIRST_MODULUS,
+                              CURVE_COUNTS)
 
 
 def restart(env, band, fine, pol, period):
-    stop = WAKE_RISE + (FIRST_MODULUS + 3) * period * 1.1 + 0.6e-9
+    stop = WAKE_RISE + restart_span(period)
     name = f"char_restart{pol}"
     text, saved = restart_deck(env, band, fine, pol, stop, f"{name}.txt")
     spice.run(env["dir"], name, text)
@@ -611,11 +617,8 @@ def characterise(env, jobs=1):
         # the curve is centred where the restart's running period says the band runs on target
         running = float(np.mean([result["period"] for result in starts]))
         codes = curve_codes(fine - (running - TARGET_PERIOD) / fine_step)
-        parts = max(1, min(jobs, 3))
-        chunks = [codes[k::parts] for k in range(parts)]
-        curve_jobs = [pool.submit(fine_curve, env, f"char_curve{k}", band, chunk, running)
-                      for k, chunk in enumerate(chunks)]
-        curve = dict(zip(sum(chunks, []), sum((job.result() for job in curve_jobs), [])))
+        curve_jobs = [pool.submit(curve_point, env, band, code, running) for code in codes]
+        curve = [job.result() for job in curve_jobs]
         offset, bracket, tcq = detector_job.result()
 
     values = {"corner": env["corner"], "vdd": env["vdd"]}
@@ -636,9 +639,9 @@ def characterise(env, jobs=1):
     values["bbpd_offset_ps"] = offset * 1e12
     values["bbpd_tcq_ps"] = tcq * 1e12
     values["preset_band"], values["preset_fine"] = band, fine
-    for index, code in enumerate(codes):
+    for index, (code, period) in enumerate(zip(codes, curve)):
         values[f"curve_fine.{index}"] = code
-        values[f"curve_ps.{index}"] = curve[code] * 1e12
+        values[f"curve_ps.{index}"] = period * 1e12
     values["notes"] = [
         f"preset near 6.25 GHz: band {band}, fine {fine}; restarts with N = {FIRST_MODULUS} at that code",
         "tap rises from run's rise to the edge that ends the first whole count: "
@@ -648,7 +651,8 @@ def characterise(env, jobs=1):
         f"band table from cycles {SCAN_SKIP + 1} to {SCAN_SKIP + SCAN_COUNT} after the enable; at the preset those "
         f"give {settling[0] * 1e12:.3f} ps and cycles {DIFF_SKIP + DIFF_COUNT - 7} to {DIFF_SKIP + DIFF_COUNT} "
         f"{settling[1] * 1e12:.3f} ps, as the off switches' floating nodes settle",
-        f"fine curve of band {band} from cycles {CURVE_SKIP + 1} to {CURVE_SKIP + CURVE_COUNT} after the enable",
+        f"fine curve of band {band}: restarts of the whole top with pol 1, {CURVE_COUNTS} whole counts from 1 ns "
+        f"after run, largest step {LOOP_STEP_MAX_CORNER.get(env['corner'], LOOP_STEP_MAX) * 1e12:g} ps as in the loop",
     ]
     values["band"], values["fine"], values["settled_ps"] = band, fine, settling[1] * 1e12
     check_params(values)

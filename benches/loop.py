@@ -40,7 +40,7 @@ REF_OFFSET_PS = 20.0
 STEP_PS = 20.0
 LOCK_BOUND_PS = 7.5
 CORRECTION_LEAST_PS = 2.0
-STEP_MAX = 3e-12
+STEP_MAX = characterise.LOOP_STEP_MAX
 
 # The register sequencer's writes before the wake run on a 1 ns reference, so the stopped
 # DCO costs 20 ns less a run. The reference keeps its own period from one cycle before R0.
@@ -65,7 +65,7 @@ WAKE_RUN_CYCLES = 3
 # At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
 # a decision, and the step collapses. No change of the detector cured it and kept its
 # decisions right, so that corner runs at 2 ps, which costs half as much again.
-STEP_MAX_CORNER = {"ff": 2e-12}
+STEP_MAX_CORNER = characterise.LOOP_STEP_MAX_CORNER
 
 FINE = [f"fine{k}" for k in range(127)]
 BAND = [f"band{k}" for k in range(5)]
