@@ -65,7 +65,7 @@ KEYS = (["corner", "vdd"]
         + [f"dco_slow_ps.{band}" for band in range(BANDS)]
         + ["fine_step_ps"] + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
-        + ["first_modulus", "first_period_ps", "div_delay_ps", "tcr_delay_ps",
+        + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
            "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(len(CURVE_OFFSETS))])
 MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures")
@@ -634,6 +634,7 @@ def characterise(env, jobs=1):
         values[f"first_tcr_ps.{pol}"] = result["first_tcr"] * 1e12
     values["first_modulus"] = FIRST_MODULUS
     values["first_period_ps"] = float(np.mean([result["period"] for result in starts])) * 1e12
+    values["pol_step_ps"] = (starts[1]["period"] - starts[0]["period"]) * 1e12
     values["div_delay_ps"] = float(np.mean([result["div_delay"] for result in starts])) * 1e12
     values["tcr_delay_ps"] = float(np.mean([result["tcr_delay"] for result in starts])) * 1e12
     values["bbpd_offset_ps"] = offset * 1e12

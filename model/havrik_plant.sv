@@ -25,6 +25,7 @@ module havrik_plant (
   real fine_step_ps;
   real first_modulus;
   real first_period_ps;
+  real pol_step_ps;
   real div_delay_ps;
   real tcr_delay_ps;
   real bbpd_offset_ps;
@@ -35,7 +36,8 @@ module havrik_plant (
   localparam int CURVE_POINTS = 9;
   real curve_fine [0:CURVE_POINTS-1];
   real curve_ps [0:CURVE_POINTS-1];
-  real curve_correction [0:CURVE_POINTS-1];
+  real curve_fit [0:2];
+  real curve_low, curve_high;
   int  extra_edges [0:1];
   bit  loaded = 1'b0;
 
@@ -51,7 +53,7 @@ module havrik_plant (
     bit [31:0] seen_fast, seen_slow;
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
-    bit [9:0] seen;
+    bit [10:0] seen;
     bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
@@ -99,6 +101,7 @@ module havrik_plant (
         else if (key == "bbpd_tcq_ps")     begin bbpd_tcq_ps = value;     seen[7] = 1'b1; end
         else if (key == "preset_band")     begin preset_band = value;     seen[8] = 1'b1; end
         else if (key == "preset_fine")     begin preset_fine = value;     seen[9] = 1'b1; end
+        else if (key == "pol_step_ps")     begin pol_step_ps = value;     seen[10] = 1'b1; end
       end
     end
     $fclose(file);
@@ -138,16 +141,19 @@ module havrik_plant (
       bow = (first_period_ps - fast_ps[b] - span * x) / (span * x * (1.0 - x));
       $display("dco_bow = %.5f", bow);
 
-      // The measured curve corrects the bowed line in the preset band: by its difference
-      // at the measured codes, linearly between them, and tapering to none at the ends
-      for (int k = 0; k < CURVE_POINTS; k++) begin
+      // The measured curve replaces the bowed line in the preset band between its end
+      // codes, and the difference tapers to none at the ends of the array. A parabola fitted
+      // to the points smooths their scatter of about 10 fs, a tenth of a fine unit at tt.
+      // The curve runs at pol 1 and the line at the mean of both pol.
+      for (int k = 0; k < CURVE_POINTS; k++)
         if (curve_fine[k] < 1.0 || curve_fine[k] > 126.0 || curve_fine[k] != $rtoi(curve_fine[k])
             || (k > 0 && curve_fine[k] <= curve_fine[k - 1]))
           $fatal(1, "%s: curve codes must rise inside the fine array", path);
-        curve_correction[k] = curve_ps[k] - bowed_ps(b, curve_fine[k]);
-      end
-      $display("dco_curve_correction_ps = %.4f %.4f %.4f", curve_correction[0],
-               curve_correction[CURVE_POINTS / 2], curve_correction[CURVE_POINTS - 1]);
+      fit_curve();
+      curve_low = curve_at(curve_fine[0]) - bowed_ps(b, curve_fine[0]);
+      curve_high = curve_at(curve_fine[CURVE_POINTS - 1]) - bowed_ps(b, curve_fine[CURVE_POINTS - 1]);
+      $display("dco_curve_correction_ps = %.4f %.4f %.4f", curve_low,
+               curve_at(curve_fine[CURVE_POINTS / 2]) - bowed_ps(b, curve_fine[CURVE_POINTS / 2]), curve_high);
     end
     loaded = 1'b1;
   endtask
@@ -158,25 +164,52 @@ module havrik_plant (
     return fast_ps[b] + (slow_ps[b] - fast_ps[b]) * x * (1.0 + bow * (1.0 - x));
   endfunction
 
+  // Least-squares parabola through the curve points, in the code less the middle one
+  task automatic fit_curve();
+    real s [0:4];
+    real r [0:2];
+    real m [0:2][0:2];
+    real det, u;
+    for (int k = 0; k < 5; k++) s[k] = 0.0;
+    for (int k = 0; k < 3; k++) r[k] = 0.0;
+    for (int k = 0; k < CURVE_POINTS; k++) begin
+      u = curve_fine[k] - curve_fine[CURVE_POINTS / 2];
+      for (int e = 0; e < 5; e++) s[e] += u ** e;
+      for (int e = 0; e < 3; e++) r[e] += (curve_ps[k] - pol_step_ps / 2.0) * u ** e;
+    end
+    for (int i = 0; i < 3; i++) for (int j = 0; j < 3; j++) m[i][j] = s[i + j];
+    det = m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+        + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]);
+    for (int c = 0; c < 3; c++) begin
+      real a [0:2][0:2];
+      for (int i = 0; i < 3; i++) for (int j = 0; j < 3; j++) a[i][j] = (j == c) ? r[i] : m[i][j];
+      curve_fit[c] = (a[0][0] * (a[1][1] * a[2][2] - a[1][2] * a[2][1]) - a[0][1] * (a[1][0] * a[2][2] - a[1][2] * a[2][0])
+                      + a[0][2] * (a[1][0] * a[2][1] - a[1][1] * a[2][0])) / det;
+    end
+  endtask
+
+  function automatic real curve_at(input real code);
+    real u;
+    u = code - curve_fine[CURVE_POINTS / 2];
+    return curve_fit[0] + curve_fit[1] * u + curve_fit[2] * u * u;
+  endfunction
+
   function automatic real correction_ps(input int b, input real code);
     if (b != $rtoi(preset_band)) return 0.0;
-    if (code <= curve_fine[0]) return curve_correction[0] * code / curve_fine[0];
-    if (code >= curve_fine[CURVE_POINTS - 1])
-      return curve_correction[CURVE_POINTS - 1] * (127.0 - code) / (127.0 - curve_fine[CURVE_POINTS - 1]);
-    for (int k = 1; k < CURVE_POINTS; k++)
-      if (code <= curve_fine[k])
-        return curve_correction[k - 1] + (curve_correction[k] - curve_correction[k - 1])
-               * (code - curve_fine[k - 1]) / (curve_fine[k] - curve_fine[k - 1]);
-    return 0.0;
+    if (code < curve_fine[0]) return curve_low * code / curve_fine[0];
+    if (code > curve_fine[CURVE_POINTS - 1])
+      return curve_high * (127.0 - code) / (127.0 - curve_fine[CURVE_POINTS - 1]);
+    return curve_at(code) - bowed_ps(b, code);
   endfunction
 
   // Period for the present codes
   real period_ps;
 
-  always @(band or fine or prop or period_scale or loaded) if (loaded && !$isunknown(band)) begin
+  // The stop clamp loads the ring's first node by pol, about 0.13 ps of period at tt
+  always @(band or fine or prop or pol or period_scale or loaded) if (loaded && !$isunknown(band)) begin
     real t, code;
     code = $countones(fine);
-    t = bowed_ps(band, code) + correction_ps(band, code);
+    t = bowed_ps(band, code) + correction_ps(band, code) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
     for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
     period_ps = t * period_scale;
   end

@@ -33,7 +33,7 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + ["fine_step_ps"]
         + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
-        + ["first_modulus", "first_period_ps", "div_delay_ps", "tcr_delay_ps",
+        + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
            "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(9)])
 
@@ -104,24 +104,39 @@ def bowed_ps(params, band, fine, bow_fraction):
 
 
 def curve_correction(params, band, fine, bow_fraction):
-    """Measured curve less the bowed line in the preset band: linear between the measured
-    codes and tapering to zero at both ends of the array; zero in the other bands."""
+    """Measured curve less the bowed line in the preset band, zero in the other bands.
+
+    A least-squares parabola through the curve points stands for the curve between its end
+    codes, and the difference tapers linearly to zero at both ends of the array. The curve
+    runs at pol 1 and the bowed line at the mean of both pol.
+    """
     if band != int(params["preset_band"]):
         return 0.0
     codes = [params[f"curve_fine.{index}"] for index in range(9)]
     if any(code != int(code) or not 1 <= code <= 126 for code in codes) or any(
             later <= earlier for earlier, later in zip(codes, codes[1:])):
         raise ModelError("curve codes must rise inside the fine array")
-    offsets = [params[f"curve_ps.{index}"] - bowed_ps(params, band, code, bow_fraction)
-               for index, code in enumerate(codes)]
-    return float(np.interp(fine, [0.0, *codes, 127.0], [0.0, *offsets, 0.0]))
+    middle = codes[4]
+    fit = np.polyfit(np.array(codes) - middle,
+                     [params[f"curve_ps.{index}"] - params["pol_step_ps"] / 2 for index in range(9)], 2)
+
+    def difference(code):
+        return float(np.polyval(fit, code - middle)) - bowed_ps(params, band, code, bow_fraction)
+
+    if fine < codes[0]:
+        return difference(codes[0]) * fine / codes[0]
+    if fine > codes[-1]:
+        return difference(codes[-1]) * (127 - fine) / (127 - codes[-1])
+    return difference(fine)
 
 
-def period_ps(params, band, fine, bow_fraction=None):
-    """Model DCO period at a band and fine code, prop off."""
+def period_ps(params, band, fine, bow_fraction=None, pol=None):
+    """Model DCO period at a band and fine code, prop off, at one pol or the mean of both."""
     if bow_fraction is None:
         bow_fraction = bow(params)
-    return bowed_ps(params, band, fine, bow_fraction) + curve_correction(params, band, fine, bow_fraction)
+    side = 0.0 if pol is None else (0.5 if pol else -0.5)
+    return (bowed_ps(params, band, fine, bow_fraction) + curve_correction(params, band, fine, bow_fraction)
+            + side * params["pol_step_ps"])
 
 
 # One model run

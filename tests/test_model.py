@@ -97,6 +97,9 @@ def test_bow_in_the_model(model, tmp_path, shift):
     straight = runs.write_params(dict(params, preset_band=band, preset_fine=fine, first_period_ps=line),
                                  tmp_path / "straight")
     bowed = dict(params, preset_band=band, preset_fine=fine, first_period_ps=line + shift)
+    # the measured curve follows the bowed line, so it corrects nothing
+    bowed.update({f"curve_ps.{index}": runs.bowed_ps(bowed, band, bowed[f"curve_fine.{index}"], runs.bow(bowed))
+                  for index in range(9)})
     bent = runs.write_params(bowed, tmp_path / "bent")
     base, zero = first_fb(model, straight, fine)
     moved, fraction = first_fb(model, bent, fine)

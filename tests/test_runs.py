@@ -58,7 +58,7 @@ def test_written_file_reads_back(tmp_path):
 def bowed(first_period=142.0, band=3, fine=63):
     params = {f"dco_fast_ps.{k}": 100.0 + 10.0 * k for k in range(32)}
     params.update({f"dco_slow_ps.{k}": 120.0 + 10.0 * k for k in range(32)})
-    params.update(first_period_ps=first_period, preset_band=band, preset_fine=fine)
+    params.update(first_period_ps=first_period, pol_step_ps=0.0, preset_band=band, preset_fine=fine)
     return on_curve(params)
 
 
@@ -70,7 +70,8 @@ def on_curve(params, offsets=(-12, -8, -4, -2, 0, 2, 4, 8, 12)):
     middle = min(max(fine, 13), 114)
     for index, offset in enumerate(offsets):
         params[f"curve_fine.{index}"] = middle + offset
-        params[f"curve_ps.{index}"] = runs.bowed_ps(params, band, middle + offset, runs.bow(params))
+        params[f"curve_ps.{index}"] = (runs.bowed_ps(params, band, middle + offset, runs.bow(params))
+                                       + params["pol_step_ps"] / 2)
     return params
 
 
@@ -388,14 +389,30 @@ def test_curve_correction_known_answers():
     assert runs.period_ps(raised, 4, 63) == pytest.approx(runs.period_ps(params, 4, 63))
 
 
-def test_curve_correction_follows_each_point_either_way():
+@pytest.mark.parametrize("tilt", [0.01, -0.01])
+def test_curve_correction_follows_a_tilt_either_way(tilt):
     params = bowed(first_period=142.0)
-    up = dict(params, **{"curve_ps.3": params["curve_ps.3"] + 0.2})
-    down = dict(params, **{"curve_ps.3": params["curve_ps.3"] - 0.2})
-    code = params["curve_fine.3"]
-    assert runs.period_ps(up, 3, code) - runs.period_ps(params, 3, code) == pytest.approx(0.2)
-    assert runs.period_ps(down, 3, code) - runs.period_ps(params, 3, code) == pytest.approx(-0.2)
-    assert runs.period_ps(up, 3, code + 1) - runs.period_ps(params, 3, code + 1) == pytest.approx(0.1)
+    middle = params["curve_fine.4"]
+    tilted = dict(params, **{f"curve_ps.{index}": params[f"curve_ps.{index}"]
+                             + tilt * (params[f"curve_fine.{index}"] - middle) for index in range(9)})
+    for code in (middle - 12, middle - 3, middle, middle + 8):
+        assert runs.period_ps(tilted, 3, code) - runs.period_ps(params, 3, code) == pytest.approx(tilt * (code - middle))
+
+
+def test_curve_smooths_a_stray_point():
+    # one point 18 fs high moves the parabola there by less than half of it
+    params = bowed(first_period=142.0)
+    stray = dict(params, **{"curve_ps.4": params["curve_ps.4"] + 0.018})
+    moved = runs.period_ps(stray, 3, params["curve_fine.4"]) - runs.period_ps(params, 3, params["curve_fine.4"])
+    assert 0.0 < moved < 0.009
+
+
+def test_curve_at_each_pol():
+    params = dict(bowed(first_period=142.0), pol_step_ps=0.2)
+    params = on_curve(params)
+    assert runs.period_ps(params, 3, 63, pol=1) - runs.period_ps(params, 3, 63, pol=0) == pytest.approx(0.2)
+    assert runs.period_ps(params, 3, 63, pol=1) == pytest.approx(params["curve_ps.4"])
+    assert runs.period_ps(params, 3, 63) == pytest.approx(params["curve_ps.4"] - 0.1)
 
 
 @pytest.mark.parametrize("change", [{"curve_fine.4": 50}, {"curve_fine.0": 0}, {"curve_fine.8": 127},
