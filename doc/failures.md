@@ -437,3 +437,42 @@ first fb and tcr match the transistors within 1.7 ps.
 **Relock residual read after lock.** The first relock sweep took the wake residual from a
 run that had already locked (about 0 ps), so every wake was judged at the wrong residual
 (-129 ps at N = 20). The residual is now the first cycle's phase error of a plain wake.
+
+**Step response compared from another lock state.** Up to attempt 5 the model that was
+compared with the transistors ran from the codes of its own search, with its own I
+fraction, dither and phase, so much of the difference (21.3 % of the 20 ps step at tt in
+the CI run of 9fb7a29) was the point of the bang-bang cycle at which each reached the
+step. The co-simulation wrapper now puts out the filter's state, the loop bench records
+it every cycle, and the model takes up that state and the codes after the falling edge
+two cycles before the step. The reference in the model is then moved so that its phase
+error in the cycle before the step equals the transistors'. The DCO edge before that
+reference rise does not depend on the reference, so a first model run finds the move and
+a second makes it. Replayed against the transistor loop run at tt of commit 219fbfa
+(`python3 benches/loop.py --corner tt`, schematic transistors), the model with its old
+bowed fine line answered 441 % of the step, because that line put the DCO 1.9 fine units
+fast at the code the transistors ran.
+
+**Fine curve from rings alone.** A curve of nine rings, each with its prescaler and
+output buffer, ran 0.18 ps faster at tt than the whole top at the same code, and the
+period of the whole top at fine 15 moves with the largest step: 159.83, 159.88 and
+159.97 ps at 1, 2 and 3 ps (restarts at tt, schematic transistors). Each curve point is
+now a restart of the whole top at the loop's own largest step, measured over two whole
+divider counts, and a parabola through the nine points smooths their scatter of about
+10 fs.
+
+**Pol moves the DCO period.** With pol = 1 the stop clamp's on device hangs its node on
+the ring's first node, so the ring runs 0.127 ps (tt) and 0.163 ps (ss) slower than with
+pol = 0 (the two restarts at the preset code). The model took the mean of both, and at ss,
+where the loop woke with pol = 0, its DCO ran 0.97 fine units slow. The characterisation
+now gives the step (pol_step_ps), and the curve is taken at pol = 1. Replayed against the
+loop runs of 219fbfa with the curve and the step measured at the same corners, the model
+answered within 2.5 % of the step at ss (3.0 % with the parabola) and 41 % at tt (30 %).
+
+**DCO in the loop 0.02 ps faster at tt.** Over the whole tt run the transistors' DCO ran
+about 0.2 fine units (0.02 ps) faster than a restart of the whole top at the same code,
+pol and largest step, and the difference grows by about 0.5 ps a cycle while the step is
+slewed in. It is not the length of the stop before the wake (13 ns against 2 ns moved the
+restart's period by 3 fs), not the breakpoints of the logic's bridges (a 15 ps ramp at
+every reference edge moved it by 3 fs), and not a memory of the proportional loads
+(prop 5 switched every cycle and then held off gave 159.973 ps off, as a static run). It
+is not traced yet.

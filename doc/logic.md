@@ -158,9 +158,27 @@ loop, which cost a whole extra window (304 ns at N = 26), so it was raised to 16
 `havrik_cosim` holds the logic and a sequencer standing for the register master. Its
 inputs are, most significant first, scale[7:0], wake_m[3:0], preset_pol,
 preset_fine[6:0], preset_band[4:0], n_div[4:0], tcr, early, rst_n and ref_clk, in two
-17-bit slices. Its outputs are lock, run_req, s1, s0, p3..p0, pol, band4..band0,
-prop2..prop0 and fine126..fine0, in slices of 20 and 4 x 31 bits. Every slice is over 16
-bits so that Verilator gives them one C type and keeps their order. After rst_n rises the
+19-bit slices. Its outputs are the filter state (below), then lock, run_req, s1, s0,
+p3..p0, pol, band4..band0, prop2..prop0 and fine126..fine0, in slices of 26, 26, 25, 20
+and 4 x 31 bits. Every slice is over 16 bits so that Verilator gives them one C type and
+keeps their order.
+
+The filter state goes out so that the loop bench can start the model from the
+transistors' own state. It is read from the logic's registers through the hierarchy, and
+no register of the chip carries it.
+
+| field | bits | what it is |
+|---|---|---|
+| integral | 15 | I, 7 integer and 8 fraction bits |
+| dither | 8 | the delta-sigma accumulator |
+| kp_applied | 3 | the proportional code in use |
+| state | 4 | sequencer state (5 and 6 are the two gears) |
+| boost, boost_count, slew_shift | 2, 6, 3 | wake boost stage, its cycle count and the slew's halvings |
+| acquire | 1 | acquisition after a noisy window |
+| have_decision, last_decision | 1, 1 | the previous decision |
+| window_on, window_count, window_sum, run_length, run_fail, retry_left | 1, 5, 7, 6, 1, 1 | the lock window (window_sum signed) |
+| clamp_count | 6 | updates at a clamp |
+| window_gap | 6 | synchronised tcr count less the window's starting count | After rst_n rises the
 sequencer writes SCALE_A, SCALE_B, WAKE, CAL, CTRL (standby = 1, both skips) and CTRL
 (standby = 0) on falling edges 1 to 6, so run_req rises on falling edge 8 (localparam
 WAKE_FALL). wake_m goes to WAKE unchanged, so the first count after the wake is
