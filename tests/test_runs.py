@@ -100,10 +100,16 @@ def test_bow_is_zero_at_both_ends(band):
     assert runs.period_ps(params, band, 127) == pytest.approx(params[f"dco_slow_ps.{band}"])
 
 
-def test_bow_at_typical():
+def test_bow_and_curve_at_typical():
     params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
-    assert runs.period_ps(params, 6, 95) == pytest.approx(params["first_period_ps"])
-    assert runs.period_ps(params, 6, 95) - (150.19130 + 13.09104 * 95 / 127) == pytest.approx(0.615, abs=0.001)
+    band, fine = int(params["preset_band"]), params["preset_fine"]
+    assert runs.bowed_ps(params, band, fine, runs.bow(params)) == pytest.approx(params["first_period_ps"])
+    # the parabola stays within 12 fs of each restart at pol 1, and pol 0 runs pol_step_ps faster
+    for index in range(9):
+        code = params[f"curve_fine.{index}"]
+        assert runs.period_ps(params, band, code, pol=1) == pytest.approx(params[f"curve_ps.{index}"], abs=0.012)
+        assert runs.period_ps(params, band, code, pol=1) - runs.period_ps(params, band, code, pol=0) == \
+            pytest.approx(params["pol_step_ps"])
 
 
 @pytest.mark.parametrize("change", [{"preset_fine": 0}, {"preset_fine": 127}, {"preset_fine": 40.5},
