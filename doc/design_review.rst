@@ -191,3 +191,17 @@ Review of the first loop
        b571322 recorded in the README.
      - The CI log's bench times (each bench prints its wall and CPU time); rows
        lock_corners and dj_lock name the form of each corner's run.
+   * - R16
+     - The model compared with the transistors ran from its own search's codes, I
+       fraction, dither and phase, so at tt the difference (21.3 % of the 20 ps step)
+       came from the phase at the step, and at ss the model's DCO, which ignored pol,
+       ran a fine unit slow (50.9 %).
+     - serious
+     - The co-simulation wrapper puts out the filter's state, and the model takes up the
+       transistors' state, codes and phase two cycles before the step. The fine curve is
+       measured at nine codes around the running code by restarts of the whole top at
+       the loop's largest step, and the characterisation gives the period step of pol.
+       The model's period at the transistors' lock code now agrees within 0.2 fine units
+       at tt and 0.05 at ss.
+     - Row model_agreement at every corner (loop runs of 8777f9c: 30.1 % at tt, 3.0 % at
+       ss, 1.9 % at ff); at tt the row stays pending on the fine array's plate memory.

@@ -11,6 +11,10 @@
 `ifndef HAVRIK_STATE
 `define HAVRIK_STATE logic_core.state
 `endif
+// The logic instance whose registers a state load writes
+`ifndef HAVRIK_CORE
+`define HAVRIK_CORE logic_core
+`endif
 
 module havrik_model;
   localparam real REF_PERIOD_PS = 4000.0;
@@ -536,30 +540,30 @@ module havrik_model;
     checks_on = 1'b0;
     @(negedge ref_clk);
     #0.001;
-    logic_core.q.integral = load_values[0];
-    logic_core.dither = load_values[1];
-    logic_core.q.kp_applied = load_values[2];
+    `HAVRIK_CORE.q.integral = load_values[0];
+    `HAVRIK_CORE.dither = load_values[1];
+    `HAVRIK_CORE.q.kp_applied = load_values[2];
     // Icarus can't cast to the logic's own enum types, so the two enum fields are written
     // as bits of the packed register at their places in it, and read back
-    logic_core.q[$bits(logic_core.q) - 1 -: 4] = 4'(load_values[3]);
-    logic_core.q[$bits(logic_core.q) - BOOST_FROM_TOP - 1 -: 2] = 2'(load_values[4]);
-    if (int'(logic_core.q.state) != load_values[3] || int'(logic_core.q.boost) != load_values[4])
+    `HAVRIK_CORE.q[$bits(`HAVRIK_CORE.q) - 1 -: 4] = 4'(load_values[3]);
+    `HAVRIK_CORE.q[$bits(`HAVRIK_CORE.q) - BOOST_FROM_TOP - 1 -: 2] = 2'(load_values[4]);
+    if (int'(`HAVRIK_CORE.q.state) != load_values[3] || int'(`HAVRIK_CORE.q.boost) != load_values[4])
       $fatal(1, "state %0d or boost %0d does not load", load_values[3], load_values[4]);
-    logic_core.q.boost_count = load_values[5];
-    logic_core.q.slew_shift = load_values[6];
-    logic_core.q.acquire = load_values[7];
-    logic_core.q.have_decision = load_values[8];
-    logic_core.q.last_decision = load_values[9];
-    logic_core.q.window_on = load_values[10];
-    logic_core.q.window_count = load_values[11];
-    logic_core.q.window_sum = load_values[12];
-    logic_core.q.run_length = load_values[13];
-    logic_core.q.run_fail = load_values[14];
-    logic_core.q.retry_left = load_values[15];
-    logic_core.q.clamp_count = load_values[16];
-    logic_core.q.window_tcr = logic_core.count_now - 6'(load_values[17]);
-    logic_core.fine = (127'(1) << load_values[18]) - 127'(1);
-    logic_core.q.prop = load_values[19];
+    `HAVRIK_CORE.q.boost_count = load_values[5];
+    `HAVRIK_CORE.q.slew_shift = load_values[6];
+    `HAVRIK_CORE.q.acquire = load_values[7];
+    `HAVRIK_CORE.q.have_decision = load_values[8];
+    `HAVRIK_CORE.q.last_decision = load_values[9];
+    `HAVRIK_CORE.q.window_on = load_values[10];
+    `HAVRIK_CORE.q.window_count = load_values[11];
+    `HAVRIK_CORE.q.window_sum = load_values[12];
+    `HAVRIK_CORE.q.run_length = load_values[13];
+    `HAVRIK_CORE.q.run_fail = load_values[14];
+    `HAVRIK_CORE.q.retry_left = load_values[15];
+    `HAVRIK_CORE.q.clamp_count = load_values[16];
+    `HAVRIK_CORE.q.window_tcr = `HAVRIK_CORE.count_now - 6'(load_values[17]);
+    `HAVRIK_CORE.fine = (127'(1) << load_values[18]) - 127'(1);
+    `HAVRIK_CORE.q.prop = load_values[19];
     ref_shift_ps += align_ps;
     #3.0;
     kp_before = -1;

@@ -220,7 +220,7 @@ def test_checks_catch_a_faulty_logic(tmp_path, fault):
     (tmp_path / "faulty.sv").write_text(wrapper)
     core = core_copy(tmp_path, LOGIC.read_text())
     defines = ["HAVRIK_INTEGRAL=logic_core.core.integral", "HAVRIK_KP=logic_core.core.kp_applied",
-               "HAVRIK_STATE=logic_core.core.state"]
+               "HAVRIK_STATE=logic_core.core.state", "HAVRIK_CORE=logic_core.core"]
     binary = build(tmp_path, [core, tmp_path / "faulty.sv"], defines)
     status, figures, output = run(binary, PARAMS, "+mode=cold", "+n=25", "+lock_cycles=300")
     assert value(figures, "assert_failures") > 0, output
