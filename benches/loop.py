@@ -565,6 +565,12 @@ def write_cycles(path, edges, errors, codes, states):
 PRESET_KEYS = ("band", "fine", "fraction", "m", "pol")
 
 
+def model_code_error(params, presets, code):
+    """The model's period at a fine code of the presets' band and pol, less the target, in fine units."""
+    period = runs.period_ps(params, presets["band"], code, pol=presets["pol"])
+    return (period - TARGET_PERIOD_PS) / params["fine_step_ps"]
+
+
 def loaded_state(states, codes, cycle):
     """Filter state and codes after the falling edge of a cycle, as the model loads them."""
     if not 1 <= cycle <= min(len(states), len(codes)):
@@ -796,6 +802,7 @@ def main():
     if form == "short":
         print(f"wake_first_error_ps = {first_ps:.2f}")
         print(f"lock_code_units = {target:.3f}")
+        print(f"model_at_lock_code_units = {model_code_error(params, presets, target):.3f}")
     print(f"first_error_ps = {errors[0]:.2f}")
     print(f"settled_cycle = {settled_cycle(errors[:step_cycle - 1])}")
     if model_locked is not None:

@@ -201,7 +201,8 @@ Review of the first loop
        transistors' state, codes and phase two cycles before the step. The fine curve is
        measured at nine codes around the running code by restarts of the whole top at
        the loop's largest step, and the characterisation gives the period step of pol.
-       The model's period at the transistors' lock code now agrees within 0.2 fine units
-       at tt and 0.05 at ss.
+       At the code on which the transistors' wake run ran on target, the model's period
+       is now 0.36 (tt), 0.18 (ss) and 0.07 (ff) fine units off, where the old bowed line
+       was 1.9 units off at tt.
      - Row model_agreement at every corner (loop runs of 8777f9c: 30.1 % at tt, 3.0 % at
        ss, 1.9 % at ff); at tt the row stays pending on the fine array's plate memory.

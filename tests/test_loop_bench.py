@@ -498,3 +498,11 @@ def test_loaded_state_refuses_a_code_between_units():
         loop.loaded_state(states, codes, 3)
     with pytest.raises(loop.BenchError):
         loop.loaded_state(states, codes, 7)
+
+
+def test_model_code_error_in_units():
+    # the example's curve runs band 6 at 160.0294 ps at fine 35 with pol 1, and pol 0 runs pol_step_ps faster
+    params = dict(loop.runs.load(CASES / "model_params_example.txt"), fine_step_ps=0.1)
+    assert loop.model_code_error(params, {"band": 6, "pol": 1}, 35) == pytest.approx(0.294, abs=0.001)
+    assert loop.model_code_error(dict(params, pol_step_ps=0.2), {"band": 6, "pol": 0}, 35) == \
+        pytest.approx(0.294 - 2.0, abs=0.001)
