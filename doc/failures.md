@@ -475,15 +475,16 @@ the step in the loop run of 8777f9c). It is not the length of the stop before th
 (13 ns against 2 ns moved the restart's period by 3 fs), not the breakpoints of the
 logic's bridges (a 15 ps ramp at every reference edge moved it by 3 fs), and not a memory
 of the proportional loads (prop 5 switched every cycle and then held off gave 159.973 ps
-off, as a static run). It is the fine array's floating plates. In the loop the logic
-holds its reset codes (band 16, fine 64) until the register writes, so the units between
-the running code and 64 are on for the first 6 ns, and their plates are held at ground
-while the ring is parked. Once those units are switched off, their plates keep that
-charge. A restart at tt from the reset codes to fine 15 at 6 ns, woken at 13 ns as in the
-loop, ran 159.838 ps over its first count, 159.943 ps over its third and 159.964 ps over
-its twelfth, against 159.970 ps for a restart whose units were never on (schematic
-transistors, pol 1, 3 ps step). The dither and the wake boost switch the units next to
-the running code again and again, so the loop stays faster still. At ss (105 C) the same
-restart from the reset codes settles within 10 fs of the static curve by its eighth count,
-and at ff the running code lies above 64, so no unit is switched off after the reset.
-The model's DCO has no such memory, and the cells are not changed here.
+off, as a static run). Part of it is the fine array's floating plates. In the loop the
+logic holds its reset codes (band 16, fine 64) until the register writes, so the units
+between the running code and 64 are on for the first 6 ns, and their plates are held at
+ground while the ring is parked. Once those units are switched off, their plates keep
+that charge. A restart at tt from the reset codes to fine 15 at 6 ns, woken at 13 ns as in
+the loop, ran 159.838 ps over its first count, 159.943 ps over its third and 159.964 ps
+over its twelfth, against 159.970 ps for a restart whose units were never on (schematic
+transistors, pol 1, 3 ps step). That matches the loop's first cycles (0.03 ps fast at
+cycle 3), but from cycle 12 on the loop stays about 0.013 ps faster than this restart,
+and that part is not traced yet. At ss (105 C) the same restart from the reset codes runs
+within 10 fs of the static curve from its eighth count on, and at ff the running code lies
+above 64, so no unit is switched off after the reset. The model's DCO has no such memory,
+and the cells are not changed here.
