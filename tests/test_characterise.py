@@ -269,3 +269,33 @@ def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
     assert [nets[f"band{bit}"] for bit in range(5)] == ["lo", "hi", "hi", "lo", "lo"]
     assert sum(nets[f"fine{k}"] == "hi" for k in range(127)) == 92 and nets["fine91"] == "hi"
     assert saved[0] == "v(run)"
+
+
+# fine curve
+
+def test_curve_codes_centre_and_clip():
+    assert char.curve_codes(15.6) == [4, 8, 12, 14, 16, 18, 20, 24, 28]
+    assert char.curve_codes(3.0) == [0, 4, 8, 10, 12, 14, 16, 20, 24]
+    assert char.curve_codes(126.0) == [103, 107, 111, 113, 115, 117, 119, 123, 127]
+    with pytest.raises(char.BenchError):
+        char.curve_codes(math.nan)
+
+
+def test_whole_count_period_known_answer():
+    # 160 ps with a repeating +/-0.1 ps pattern of three edges, which two whole counts of 24 cancel
+    run = 2e-9
+    periods = np.tile([160.1e-12, 159.9e-12, 160.0e-12], 40)
+    tap = run + 0.3e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    assert char.whole_count_period(tap, run, 24, 2) == pytest.approx(160e-12, abs=1e-17)
+    slow = run + 0.3e-9 + np.arange(120) * 161e-12
+    assert char.whole_count_period(slow, run, 25, 2) == pytest.approx(161e-12)
+
+
+def test_whole_count_period_needs_whole_counts_after_the_first_ns():
+    run = 2e-9
+    # 54 edges, of which the first four fall within 1 ns of run, leave 50 for 51 that are needed
+    tap = run + 0.5e-9 + np.arange(54) * 160e-12
+    with pytest.raises(measure.WaveError):
+        char.whole_count_period(tap, run, 25, 2)
+    with pytest.raises(measure.WaveError):
+        char.whole_count_period([], run, 25, 2)
