@@ -205,5 +205,5 @@ Review of the first loop
        is now 0.36 (tt), 0.18 (ss) and 0.07 (ff) fine units off, where the old bowed line
        was 1.9 units off at tt.
      - Row model_agreement at every corner (loop runs of 8777f9c: 30.1 % at tt, 3.0 % at
-       ss, 1.9 % at ff); at tt the row stays pending, partly on the fine array's plate
-       memory of the logic's reset codes.
+       ss, 1.9 % at ff); at tt the row stays pending on a DCO 0.02 ps faster in the
+       co-simulated loop deck than in the whole top on its own.

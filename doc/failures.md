@@ -482,9 +482,13 @@ ground while the ring is parked. Once those units are switched off, their plates
 that charge. A restart at tt from the reset codes to fine 15 at 6 ns, woken at 13 ns as in
 the loop, ran 159.838 ps over its first count, 159.943 ps over its third and 159.964 ps
 over its twelfth, against 159.970 ps for a restart whose units were never on (schematic
-transistors, pol 1, 3 ps step). That matches the loop's first cycles (0.03 ps fast at
-cycle 3), but from cycle 12 on the loop stays about 0.013 ps faster than this restart,
-and that part is not traced yet. At ss (105 C) the same restart from the reset codes runs
-within 10 fs of the static curve from its eighth count on, and at ff the running code lies
-above 64, so no unit is switched off after the reset. The model's DCO has no such memory,
-and the cells are not changed here.
+transistors, pol 1, 3 ps step). At ss (105 C) the same restart runs within 10 fs of the
+static curve from its eighth count on, and at ff the running code lies above 64, so no
+unit is switched off after the reset. The whole top replaying the loop's own codes of the
+tt run of 8777f9c from sources (reset codes, wake boost, dither and prop, no logic) ran
+20 to 27 fs faster than the model's curve over the first five cycles, as the loop did,
+but only 2 fs faster on average from cycle 12 on, where the loop ran about 18 fs faster.
+So the DCO's code history explains the first cycles, and the rest comes with the
+co-simulated loop deck itself (the logic and its bridges), not with the codes. That part
+is not traced yet. The model's DCO has no plate memory, and the cells are not changed
+here.
