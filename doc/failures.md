@@ -447,10 +447,11 @@ it every cycle, and the model takes up that state and the codes after the fallin
 two cycles before the step. The reference in the model is then moved so that its phase
 error in the cycle before the step equals the transistors'. The DCO edge before that
 reference rise does not depend on the reference, so a first model run finds the move and
-a second makes it. Replayed against the transistor loop run at tt of commit 219fbfa
-(`python3 benches/loop.py --corner tt`, schematic transistors), the model with its old
-bowed fine line answered 441 % of the step, because that line put the DCO 1.9 fine units
-fast at the code the transistors ran.
+a second makes it. In attempt 6, replayed (`python3 benches/loop.py --replay RECORD`)
+against the transistor loop runs of commit 219fbfa (`python3 benches/loop.py --corner tt`
+and `--corner ss`, schematic transistors), the model with its old bowed fine line answered
+441 % of the step at tt and 608 % at ss, because that line put the DCO 1.9 fine units fast
+at the code the transistors ran at tt.
 
 **Fine curve from rings alone.** A curve of nine rings, each with its prescaler and
 output buffer, ran 0.18 ps faster at tt than the whole top at the same code, and the
@@ -464,9 +465,13 @@ divider counts, and a parabola through the nine points smooths their scatter of 
 the ring's first node, so the ring runs 0.127 ps (tt) and 0.163 ps (ss) slower than with
 pol = 0 (the two restarts at the preset code). The model took the mean of both, and at ss,
 where the loop woke with pol = 0, its DCO ran 0.97 fine units slow. The characterisation
-now gives the step (pol_step_ps), and the curve is taken at pol = 1. Replayed against the
-loop runs of 219fbfa with the curve and the step measured at the same corners, the model
-answered within 2.5 % of the step at ss (3.0 % with the parabola) and 41 % at tt (30 %).
+now gives the step (pol_step_ps), and the curve is taken at pol = 1. In attempt 7,
+replayed against the loop runs of 219fbfa with the curve and the step measured at the
+same corners, the model answered within 2.5 % of the step at ss (3.0 % with the parabola)
+and 41 % at tt (30 %). Attempt 8 ran the same in one loop bench run at each corner
+(`python3 benches/loop.py --corner CORNER` at 8777f9c, one job): 30.1 % at tt, 3.0 % at
+ss and 1.9 % at ff, and the model's period at the code on which each wake run ran on
+target was 0.36, 0.18 and 0.07 fine units off.
 
 **DCO in the loop 0.02 ps faster at tt.** Over the loop run at tt the transistors' DCO ran
 about 0.2 fine units (0.02 ps) faster than a restart of the whole top at the same code, pol
