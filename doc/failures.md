@@ -493,7 +493,11 @@ unit is switched off after the reset. The whole top replaying the loop's own cod
 tt run of 8777f9c from sources (reset codes, wake boost, dither and prop, no logic) ran
 20 to 27 fs faster than the model's curve over the first five cycles, as the loop did,
 but only 2 fs faster on average from cycle 12 on, where the loop ran about 18 fs faster.
-So the DCO's code history explains the first cycles, and the rest comes with the
-co-simulated loop deck itself (the logic and its bridges), not with the codes. That part
-is not traced yet. The model's DCO has no plate memory, and the cells are not changed
-here.
+The loop deck itself, with the logic and its bridges running but the DCO's code lines
+cut from them and driven by the same replayed sources, ran 16 fs faster than the curve at
+fine 15 from cycle 12 on, as the loop did. So the DCO's code history explains the first
+cycles, and the rest comes with the co-simulated deck (the logic, d_cosim and its
+bridges), not with the codes or their drivers. It is most likely the way the logic's
+events cut ngspice's steps, since the ring's period moves by 0.14 ps between a 1 ps and a
+3 ps step, but that is not shown yet. The model's DCO has no plate memory, and the cells
+are not changed here.
