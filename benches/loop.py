@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors with the logic in co-simulation, against the model's step response."""
 
+import argparse
 import csv
 import math
 import os
@@ -39,7 +40,7 @@ REF_OFFSET_PS = 20.0
 STEP_PS = 20.0
 LOCK_BOUND_PS = 7.5
 CORRECTION_LEAST_PS = 2.0
-STEP_MAX = 3e-12
+STEP_MAX = characterise.LOOP_STEP_MAX
 
 # The register sequencer's writes before the wake run on a 1 ns reference, so the stopped
 # DCO costs 20 ns less a run. The reference keeps its own period from one cycle before R0.
@@ -64,12 +65,21 @@ WAKE_RUN_CYCLES = 3
 # At ff, Newton fails on the detector's clock node with a 3 ps step whenever fb moves during
 # a decision, and the step collapses. No change of the detector cured it and kept its
 # decisions right, so that corner runs at 2 ps, which costs half as much again.
-STEP_MAX_CORNER = {"ff": 2e-12}
+STEP_MAX_CORNER = characterise.LOOP_STEP_MAX_CORNER
 
 FINE = [f"fine{k}" for k in range(127)]
 BAND = [f"band{k}" for k in range(5)]
 PROP = [f"prop{k}" for k in range(3)]
-OUTPUTS = ["lock_flag", "run_req", "s1", "s0", "p3", "p2", "p1", "p0", "pol",
+
+# The filter's state as the wrapper's state slices carry it, most significant first
+FILTER_FIELDS = [("integral", 15), ("dither", 8), ("kp_applied", 3), ("state", 4), ("boost", 2),
+                 ("boost_count", 6), ("slew_shift", 3), ("acquire", 1), ("have_decision", 1),
+                 ("last_decision", 1), ("window_on", 1), ("window_count", 5), ("window_sum", 7),
+                 ("run_length", 6), ("run_fail", 1), ("retry_left", 1), ("clamp_count", 6), ("window_gap", 6)]
+SIGNED_FIELDS = ("window_sum",)
+STATE = [f"st_{name}{bit}" for name, width in FILTER_FIELDS for bit in range(width - 1, -1, -1)]
+
+OUTPUTS = [*STATE, "lock_flag", "run_req", "s1", "s0", "p3", "p2", "p1", "p0", "pol",
            *reversed(BAND), *reversed(PROP), *reversed(FINE)]
 
 
@@ -191,8 +201,12 @@ def loop_deck(env, presets, scale, r0, length, shifts, wave="loop.txt"):
     digital = [f"d_{name}" for name in OUTPUTS]
     drivers = "\n".join(f"adrive_{name} [d_{name}] [{name}] code_driver" for name in OUTPUTS)
     saved = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(run)", "i(vsupply)", "v(lock_flag)",
-             *(f"v({name})" for name in PROP + FINE)]
+             *(f"v({name})" for name in PROP + FINE + STATE)]
     fine_sum = " + ".join(f"v({name})" for name in FINE)
+    fields = "\n".join(f"let f_{name} = ("
+                       + " + ".join(f"{1 << bit} * v(st_{name}{bit})" for bit in range(width)) + f") / {vdd}"
+                       for name, width in FILTER_FIELDS)
+    state_wave = wave.replace(".txt", "_state.txt")
     reset = [(0, vdd), (RESET_FALL, vdd), (RESET_FALL + 20e-12, 0), (RESET_RISE, 0), (RESET_RISE + 20e-12, vdd)]
     return f"""* havrik closed loop, N = {N_DIV}
 .include {env['header']}
@@ -244,6 +258,8 @@ run
 let finecode = ({fine_sum}) / {vdd}
 let propcode = (v(prop0) + 2 * v(prop1) + 4 * v(prop2)) / {vdd}
 wrdata {wave} v(ref_clk) v(fb) v(clk_out) v(run) i(vsupply) v(lock_flag) propcode finecode
+{fields}
+wrdata {state_wave} {' '.join(f"f_{name}" for name, _ in FILTER_FIELDS)}
 .endc
 .end
 """
@@ -286,14 +302,13 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
 
     before = errors[:step_cycle - 1]
     locked, largest, drift = measure.lock_test(before * 1e-12, lock_cycles, bound=LOCK_BOUND_PS * 1e-12)
-    difference = np.abs(errors[after] - model[after])
-    worst = int(np.argmax(difference))
+    model_pct, model_cycle = step_difference(errors, model, step_cycle)
     figures = {
         "locked": int(locked),
         "lock_error_max_ps": largest * 1e12,
         "lock_drift_ps": drift * 1e12,
-        "model_error_pct": float(100 * difference[worst] / STEP_PS),
-        "model_error_cycle": step_cycle + worst,
+        "model_error_pct": model_pct,
+        "model_error_cycle": model_cycle,
         "power_analog_mw": power_w * 1e3,
         "dj_pp_ps": None,
     }
@@ -304,6 +319,22 @@ def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, pow
         if locked:
             raise
     return figures
+
+
+def step_difference(errors_ps, model_ps, step_cycle, step_ps=STEP_PS):
+    """Largest difference of the model's phase errors from the transistors' from the step
+    cycle on, in % of the step, and the cycle where it falls (the first of equal ones)."""
+    errors, model = np.asarray(errors_ps, float), np.asarray(model_ps, float)
+    if errors.ndim != 1 or model.ndim != 1 or len(errors) != len(model):
+        raise measure.WaveError("the two responses must be lists of one length")
+    if not 1 <= step_cycle <= len(errors) or not (math.isfinite(step_ps) and step_ps > 0):
+        raise measure.WaveError(f"step cycle {step_cycle} or step {step_ps} ps leaves no response")
+    after = slice(step_cycle - 1, len(errors))
+    if not (np.all(np.isfinite(errors[after])) and np.all(np.isfinite(model[after]))):
+        raise measure.WaveError("a cycle after the step has no phase error")
+    difference = np.abs(errors[after] - model[after])
+    worst = int(np.argmax(difference))
+    return float(100 * difference[worst] / step_ps), step_cycle + worst
 
 
 def count_misses(feedback, clock, n):
@@ -354,6 +385,32 @@ def lock_verdict(window_locked, misses, wrong, model_locked=None):
     if model_locked is not None:
         parts.append(bool(model_locked))
     return int(all(parts))
+
+
+def filter_states(time, columns, moments):
+    """The filter's fields at each moment, as integers, from the decoded state waves.
+
+    A field must read within 0.05 of a whole number there, so a moment on a bridge's edge
+    fails rather than giving a wrong state.
+    """
+    time = np.asarray(time, float)
+    states = []
+    for moment in moments:
+        if not len(time) or not time[0] <= moment <= time[-1]:
+            raise measure.WaveError(f"the state record does not cover {moment * 1e9:.3f} ns")
+        state = {}
+        for name, width in FILTER_FIELDS:
+            if f"f_{name}" not in columns:
+                raise measure.WaveError(f"the state record has no field {name}")
+            value = float(np.interp(moment, time, np.asarray(columns[f"f_{name}"], float)))
+            whole = int(round(value))
+            if not math.isfinite(value) or abs(value - whole) > 0.05 or not 0 <= whole < 1 << width:
+                raise measure.WaveError(f"field {name} reads {value:.3f} at {moment * 1e9:.3f} ns")
+            if name in SIGNED_FIELDS and whole >= 1 << (width - 1):
+                whole -= 1 << width
+            state[name] = whole
+        states.append(state)
+    return states
 
 
 def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
@@ -488,17 +545,117 @@ def transistor_run(env, folder, name, presets, scale, r0, cycles, shifts):
     if len(edges) != cycles:
         raise BenchError(f"{len(edges)} reference cycles after the wake; {cycles} are needed")
     feedback = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
-    return wave, wake, edges, feedback, seconds, cpu, length
+    state_wave = measure.read_wrdata(folder / f"{name}_state.txt", [f"f_{field}" for field, _ in FILTER_FIELDS])
+    states = filter_states(state_wave["time"], state_wave, [edge + 0.55 * T_REF for edge in edges])
+    return wave, wake, edges, feedback, seconds, cpu, length, states
+
+
+def write_cycles(path, edges, errors, codes, states):
+    """Per-cycle record of the transistor run: the reference rise, the phase error, and the
+    codes and filter state after the falling edge that follows."""
+    names = [name for name, _ in FILTER_FIELDS]
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle", "time_ns", "phase_error_ps", "fine_code", "prop_code", *names])
+        for cycle, (edge, error, (fine, prop), state) in enumerate(zip(edges, errors, codes, states), 1):
+            table.writerow([cycle, f"{edge * 1e9:.4f}", f"{error:.3f}", f"{fine:.2f}", f"{prop:.2f}",
+                            *(state[name] for name in names)])
+
+
+PRESET_KEYS = ("band", "fine", "fraction", "m", "pol")
+
+
+def model_code_error(params, presets, code):
+    """The model's period at a fine code of the presets' band and pol, less the target, in fine units."""
+    period = runs.period_ps(params, presets["band"], code, pol=presets["pol"])
+    return (period - TARGET_PERIOD_PS) / params["fine_step_ps"]
+
+
+def loaded_state(states, codes, cycle):
+    """Filter state and codes after the falling edge of a cycle, as the model loads them."""
+    if not 1 <= cycle <= min(len(states), len(codes)):
+        raise BenchError(f"no recorded state at cycle {cycle}")
+    state = dict(states[cycle - 1])
+    for name, value in zip(("fine", "prop"), codes[cycle - 1]):
+        if not math.isfinite(value) or abs(value - round(value)) > 0.05:
+            raise BenchError(f"the {name} code reads {value:.2f} after cycle {cycle}")
+        state[name] = int(round(value))
+    return state
+
+
+def state_model(params, presets, scale, offset_ps, errors, codes, states, step_cycle, cycles, workdir):
+    """The model's phase errors from the transistors' state two cycles before the step."""
+    state = loaded_state(states, codes, step_cycle - 2)
+    return runs.state_response(params, N_DIV, presets, scale, offset_ps, STEP_PS, step_cycle, cycles, state,
+                               float(errors[step_cycle - 2]), workdir)
+
+
+def read_record(folder):
+    """Presets, settings, errors, codes and states of a recorded transistor run."""
+    folder = Path(folder)
+    try:
+        lines = (folder / "presets.txt").read_text().splitlines()
+        with open(folder / "transistors.csv", newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise BenchError(f"{folder}: {error.strerror}") from None
+    settings = {}
+    names = [name for name, _ in FILTER_FIELDS]
+    try:
+        for line in lines:
+            key, sep, value = (part.strip() for part in line.partition("="))
+            if not sep:
+                raise BenchError(f"{folder / 'presets.txt'}: garbled line {line!r}")
+            settings[key] = float(value) if key == "reference_offset_ps" else int(value)
+        if not rows or [int(row["cycle"]) for row in rows] != list(range(1, len(rows) + 1)):
+            raise BenchError(f"{folder / 'transistors.csv'}: cycles missing or out of order")
+        errors = np.array([float(row["phase_error_ps"]) for row in rows])
+        codes = [(float(row["fine_code"]), float(row["prop_code"])) for row in rows]
+        states = [{name: int(row[name]) for name in names} for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{folder}: garbled record ({error})") from None
+    missing = [key for key in (*PRESET_KEYS, "scale", "reference_offset_ps", "step_cycle", "cycles")
+               if key not in settings]
+    if missing:
+        raise BenchError(f"{folder / 'presets.txt'}: no {', '.join(missing)}")
+    return settings, errors, codes, states
+
+
+def replay(record, workdir):
+    """The comparison of a recorded run against the model as it is now, for model work."""
+    settings, errors, codes, states = read_record(record)
+    params = runs.load(Path(record) / "params.txt")
+    presets = {key: settings[key] for key in PRESET_KEYS}
+    step_cycle, cycles = settings["step_cycle"], settings["cycles"]
+    model = state_model(params, presets, settings["scale"], settings["reference_offset_ps"], errors, codes, states,
+                        step_cycle, cycles, Path(workdir))
+    pct, cycle = step_difference(errors, model, step_cycle)
+    for index in range(step_cycle - 2, cycles):
+        print(f"cycle {index + 1}: transistors {errors[index]:7.2f} ps, model {model[index]:7.2f} ps, "
+              f"fine {codes[index][0]:.0f}, prop {codes[index][1]:.0f}")
+    print(f"model_error_pct = {pct:.2f}")
+    print(f"model_error_cycle = {cycle}")
+    return 0
 
 
 def main():
     started = clock.monotonic()
-    env = spice.environment(CELLS)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
+                        help="run outside signoff at this corner (default: signoff's settings)")
+    parser.add_argument("--dir", help="run folder outside signoff")
+    parser.add_argument("--records", default=str(RECORDS), help="folder of the per-corner records")
+    parser.add_argument("--replay", metavar="RECORD", help="compare a recorded run with the model, and stop")
+    args = parser.parse_args()
+    if args.replay:
+        return replay(args.replay, args.dir or "/tmp/havrik-replay")
+    env = spice.environment(CELLS, corner=args.corner,
+                            run_dir=args.dir or (f"/tmp/havrik-loop/{args.corner}" if args.corner else None))
     folder = Path(env["dir"])
     corner = env["corner"]
     vdd = env["vdd"]
     form, step_cycle, cycles, lock_cycles, jobs = settings()
-    record = RECORDS / corner
+    record = Path(args.records) / corner
     shutil.rmtree(record, ignore_errors=True)
     record.mkdir(parents=True)
     if not COSIM.is_file():
@@ -537,7 +694,7 @@ def main():
                      f"the wake, {SETTLE_CYCLES} cycles, {'locked' if model_locked else 'not locked'}, largest "
                      f"error over the last {LOCK_CYCLES} {settle_largest * 1e12:.2f} ps, settled from cycle "
                      f"{settled_cycle(settle)}")
-        wake_wave, _, wake_edges, wake_feedback, seconds, cpu, _ = transistor_run(
+        wake_wave, _, wake_edges, wake_feedback, seconds, cpu, _, _ = transistor_run(
             env, folder, "loop_wake", presets, scale, r0, WAKE_RUN_CYCLES, [])
         first_ps = float(measure.phase_errors(wake_edges, wake_feedback, T_REF)[0] * 1e12)
 
@@ -567,10 +724,13 @@ def main():
         offset_ps = REF_OFFSET_PS
 
     shifts = reference_shifts(r0, step_cycle, offset_ps)
-    wave, wake, edges, feedback, run_seconds, run_cpu, length = transistor_run(
+    wave, wake, edges, feedback, run_seconds, run_cpu, length, states = transistor_run(
         env, folder, "loop", presets, scale, r0, cycles, shifts)
     time = wave["time"]
     errors = measure.phase_errors(edges, feedback, T_REF) * 1e12
+    codes = [(float(np.interp(edge + 0.75 * T_REF, time, wave["finecode"])),
+              float(np.interp(edge + 0.75 * T_REF, time, wave["propcode"]))) for edge in edges]
+    write_cycles(record / "transistors.csv", edges, errors, codes, states)
     say(started, f"wake ({form} run, reference {offset_ps:.1f} ps late): run rose {(wake - r0) * 1e12:.1f} ps "
                  f"after R0, first error {errors[0]:.2f} ps, settled from cycle {settled_cycle(errors[:step_cycle - 1])}")
 
@@ -590,16 +750,24 @@ def main():
     say(started, f"counts: {misses} of {len(counted) - 1} fb periods not {N_DIV} clk_out rises; "
                  f"corrections: {wrong} of {len(errors)} cycles with the wrong sign")
 
-    # The model runs from the codes of its own search and is compared cycle for cycle from
-    # the step on. The short form takes the step of its settling run.
+    # The model takes up the transistors' own state two cycles before the step and is
+    # compared cycle for cycle from the step on. The model run from its own codes is printed
+    # beside it.
+    (record / "presets.txt").write_text("".join(f"{key} = {presets[key]}\n" for key in PRESET_KEYS)
+                                        + f"scale = {scale}\nreference_offset_ps = {offset_ps!r}\n"
+                                        + f"step_cycle = {step_cycle}\ncycles = {cycles}\n")
+    model = state_model(params, presets, scale, offset_ps, errors, codes, states, step_cycle, cycles,
+                        folder / "model")
     if form == "short":
-        model = settle_run[SETTLE_CYCLES - step_cycle + 1:]
+        own_model = settle_run[SETTLE_CYCLES - step_cycle + 1:]
     else:
         own = presets["model"]
-        model = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
-                                   STEP_PS, step_cycle, cycles, folder / "model", fraction=own["fraction"])
+        own_model = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
+                                       STEP_PS, step_cycle, cycles, folder / "model", fraction=own["fraction"])
+    own_pct, _ = step_difference(errors, own_model, step_cycle)
     say(started, f"step: {STEP_PS:g} ps reference step at cycle {step_cycle}, transistors "
-                 f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle")
+                 f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle "
+                 f"(model from its own codes {own_pct:.1f} % of the step)")
 
     figures = loop_figures(errors, model, step_cycle, window, T_REF / N_DIV, power, lock_cycles)
     held = window_held(figures, form)
@@ -634,6 +802,7 @@ def main():
     if form == "short":
         print(f"wake_first_error_ps = {first_ps:.2f}")
         print(f"lock_code_units = {target:.3f}")
+        print(f"model_at_lock_code_units = {model_code_error(params, presets, target):.3f}")
     print(f"first_error_ps = {errors[0]:.2f}")
     print(f"settled_cycle = {settled_cycle(errors[:step_cycle - 1])}")
     if model_locked is not None:
@@ -650,6 +819,8 @@ def main():
         print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
     print(f"power_analog_mw = {figures['power_analog_mw']:.4f}")
     print(f"model_error_pct = {figures['model_error_pct']:.2f}")
+    print(f"model_error_cycle = {figures['model_error_cycle']}")
+    print(f"model_own_codes_error_pct = {own_pct:.2f}")
     print(f"loop_run_s = {run_seconds:.0f}")
     print(f"loop_run_cpu_s = {run_cpu:.0f}")
     print(f"bench_s = {clock.monotonic() - started:.0f}")
@@ -657,7 +828,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, spice.BenchError, characterise.BenchError, runs.ModelError, measure.WaveError,
             OSError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)

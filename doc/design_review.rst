@@ -217,3 +217,19 @@ Review of the logic, model and corners
        from a slicer at the ring node's mean).
      - ``duty`` bench, 20 seeds at three frequencies at every corner (rows duty_low
        and duty_high).
+   * - R16
+     - The model compared with the transistors ran from its own search's codes, I
+       fraction, dither and phase, so at tt the difference (21.3 % of the 20 ps step)
+       came from the phase at the step, and at ss the model's DCO, which ignored pol,
+       ran a fine unit slow (50.9 %).
+     - serious
+     - The co-simulation wrapper puts out the filter's state, and the model takes up the
+       transistors' state, codes and phase two cycles before the step. The fine curve is
+       measured at nine codes around the running code by restarts of the whole top at
+       the loop's largest step, and the characterisation gives the period step of pol.
+       At the code on which the transistors' wake run ran on target, the model's period
+       is now 0.36 (tt), 0.18 (ss) and 0.07 (ff) fine units off, where the old bowed line
+       was 1.9 units off at tt.
+     - Row model_agreement at every corner (loop runs of 8777f9c: 30.1 % at tt, 3.0 % at
+       ss, 1.9 % at ff); at tt the row stays pending on a DCO 0.02 ps faster in the
+       co-simulated loop deck than in the whole top on its own.

@@ -25,6 +25,7 @@ module havrik_plant (
   real fine_step_ps;
   real first_modulus;
   real first_period_ps;
+  real pol_step_ps;
   real div_delay_ps;
   real tcr_delay_ps;
   real bbpd_offset_ps;
@@ -32,6 +33,11 @@ module havrik_plant (
   real preset_band;
   real preset_fine;
   real bow;
+  localparam int CURVE_POINTS = 9;
+  real curve_fine [0:CURVE_POINTS-1];
+  real curve_ps [0:CURVE_POINTS-1];
+  real curve_fit [0:2];
+  real curve_low, curve_high;
   int  extra_edges [0:1];
   bit  loaded = 1'b0;
 
@@ -47,10 +53,12 @@ module havrik_plant (
     bit [31:0] seen_fast, seen_slow;
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
-    bit [9:0] seen;
+    bit [10:0] seen;
+    bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
     seen_start = '0; seen_fb = '0; seen_tcr = '0; seen = '0;
+    seen_curve_fine = '0; seen_curve_ps = '0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "can't open the characterisation file %s", path);
 
@@ -72,6 +80,10 @@ module havrik_plant (
         slow_ps[index] = value; seen_slow[index] = 1'b1;
       end else if ($sscanf(key, "prop_step_ps.%d", index) == 1 && index >= 0 && index < 3) begin
         prop_step_ps[index] = value; seen_prop[index] = 1'b1;
+      end else if ($sscanf(key, "curve_fine.%d", index) == 1 && index >= 0 && index < CURVE_POINTS) begin
+        curve_fine[index] = value; seen_curve_fine[index] = 1'b1;
+      end else if ($sscanf(key, "curve_ps.%d", index) == 1 && index >= 0 && index < CURVE_POINTS) begin
+        curve_ps[index] = value; seen_curve_ps[index] = 1'b1;
       end else if ($sscanf(key, "start_ps.%d", index) == 1 && index >= 0 && index < 2) begin
         start_ps[index] = value; seen_start[index] = 1'b1;
       end else if ($sscanf(key, "first_fb_ps.%d", index) == 1 && index >= 0 && index < 2) begin
@@ -89,14 +101,16 @@ module havrik_plant (
         else if (key == "bbpd_tcq_ps")     begin bbpd_tcq_ps = value;     seen[7] = 1'b1; end
         else if (key == "preset_band")     begin preset_band = value;     seen[8] = 1'b1; end
         else if (key == "preset_fine")     begin preset_fine = value;     seen[9] = 1'b1; end
+        else if (key == "pol_step_ps")     begin pol_step_ps = value;     seen[10] = 1'b1; end
       end
     end
     $fclose(file);
 
     if (!(&seen_fast) || !(&seen_slow) || !(&seen_prop) || !(&seen_start) || !(&seen_fb)
-        || !(&seen_tcr) || !(&seen))
-      $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b)",
-             path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen);
+        || !(&seen_tcr) || !(&seen) || !(&seen_curve_fine) || !(&seen_curve_ps))
+      $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b, curve %b %b)",
+             path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen, seen_curve_fine,
+             seen_curve_ps);
 
     // First count after a restart, in DCO edges beyond its modulus. We take it from
     // the measured first fb, so a run edge that clocks the prescaler (or one that
@@ -126,17 +140,76 @@ module havrik_plant (
       if (span <= 0.0) $fatal(1, "%s: band %0d does not slow down with its fine code", path, b);
       bow = (first_period_ps - fast_ps[b] - span * x) / (span * x * (1.0 - x));
       $display("dco_bow = %.5f", bow);
+
+      // The measured curve replaces the bowed line in the preset band between its end
+      // codes, and the difference tapers to none at the ends of the array. A parabola fitted
+      // to the points smooths their scatter of about 10 fs, a tenth of a fine unit at tt.
+      // The curve runs at pol 1 and the line at the mean of both pol.
+      for (int k = 0; k < CURVE_POINTS; k++)
+        if (curve_fine[k] < 1.0 || curve_fine[k] > 126.0 || curve_fine[k] != $rtoi(curve_fine[k])
+            || (k > 0 && curve_fine[k] <= curve_fine[k - 1]))
+          $fatal(1, "%s: curve codes must rise inside the fine array", path);
+      fit_curve();
+      curve_low = curve_at(curve_fine[0]) - bowed_ps(b, curve_fine[0]);
+      curve_high = curve_at(curve_fine[CURVE_POINTS - 1]) - bowed_ps(b, curve_fine[CURVE_POINTS - 1]);
+      $display("dco_curve_correction_ps = %.4f %.4f %.4f", curve_low,
+               curve_at(curve_fine[CURVE_POINTS / 2]) - bowed_ps(b, curve_fine[CURVE_POINTS / 2]), curve_high);
     end
     loaded = 1'b1;
   endtask
 
+  function automatic real bowed_ps(input int b, input real code);
+    real x;
+    x = code / 127.0;
+    return fast_ps[b] + (slow_ps[b] - fast_ps[b]) * x * (1.0 + bow * (1.0 - x));
+  endfunction
+
+  // Least-squares parabola through the curve points, in the code less the middle one
+  task automatic fit_curve();
+    real s [0:4];
+    real r [0:2];
+    real m [0:2][0:2];
+    real det, u;
+    for (int k = 0; k < 5; k++) s[k] = 0.0;
+    for (int k = 0; k < 3; k++) r[k] = 0.0;
+    for (int k = 0; k < CURVE_POINTS; k++) begin
+      u = curve_fine[k] - curve_fine[CURVE_POINTS / 2];
+      for (int e = 0; e < 5; e++) s[e] += u ** e;
+      for (int e = 0; e < 3; e++) r[e] += (curve_ps[k] - pol_step_ps / 2.0) * u ** e;
+    end
+    for (int i = 0; i < 3; i++) for (int j = 0; j < 3; j++) m[i][j] = s[i + j];
+    det = m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+        + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]);
+    for (int c = 0; c < 3; c++) begin
+      real a [0:2][0:2];
+      for (int i = 0; i < 3; i++) for (int j = 0; j < 3; j++) a[i][j] = (j == c) ? r[i] : m[i][j];
+      curve_fit[c] = (a[0][0] * (a[1][1] * a[2][2] - a[1][2] * a[2][1]) - a[0][1] * (a[1][0] * a[2][2] - a[1][2] * a[2][0])
+                      + a[0][2] * (a[1][0] * a[2][1] - a[1][1] * a[2][0])) / det;
+    end
+  endtask
+
+  function automatic real curve_at(input real code);
+    real u;
+    u = code - curve_fine[CURVE_POINTS / 2];
+    return curve_fit[0] + curve_fit[1] * u + curve_fit[2] * u * u;
+  endfunction
+
+  function automatic real correction_ps(input int b, input real code);
+    if (b != $rtoi(preset_band)) return 0.0;
+    if (code < curve_fine[0]) return curve_low * code / curve_fine[0];
+    if (code > curve_fine[CURVE_POINTS - 1])
+      return curve_high * (127.0 - code) / (127.0 - curve_fine[CURVE_POINTS - 1]);
+    return curve_at(code) - bowed_ps(b, code);
+  endfunction
+
   // Period for the present codes
   real period_ps;
 
-  always @(band or fine or prop or period_scale or loaded) if (loaded && !$isunknown(band)) begin
-    real t, x;
-    x = $countones(fine) / 127.0;
-    t = fast_ps[band] + (slow_ps[band] - fast_ps[band]) * x * (1.0 + bow * (1.0 - x));
+  // The stop clamp loads the ring's first node by pol, about 0.13 ps of period at tt
+  always @(band or fine or prop or pol or period_scale or loaded) if (loaded && !$isunknown(band)) begin
+    real t, code;
+    code = $countones(fine);
+    t = bowed_ps(band, code) + correction_ps(band, code) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
     for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
     period_ps = t * period_scale;
   end

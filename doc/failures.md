@@ -466,3 +466,67 @@ first fb and tcr match the transistors within 1.7 ps.
 **Relock residual read after lock.** The first relock sweep took the wake residual from a
 run that had already locked (about 0 ps), so every wake was judged at the wrong residual
 (-129 ps at N = 20). The residual is now the first cycle's phase error of a plain wake.
+
+**Step response compared from another lock state.** Up to attempt 5 the model that was
+compared with the transistors ran from the codes of its own search, with its own I
+fraction, dither and phase, so much of the difference (21.3 % of the 20 ps step at tt in
+the CI run of 9fb7a29) was the point of the bang-bang cycle at which each reached the
+step. The co-simulation wrapper now puts out the filter's state, the loop bench records
+it every cycle, and the model takes up that state and the codes after the falling edge
+two cycles before the step. The reference in the model is then moved so that its phase
+error in the cycle before the step equals the transistors'. The DCO edge before that
+reference rise does not depend on the reference, so a first model run finds the move and
+a second makes it. In attempt 6, replayed (`python3 benches/loop.py --replay RECORD`)
+against the transistor loop runs of commit 219fbfa (`python3 benches/loop.py --corner tt`
+and `--corner ss`, schematic transistors), the model with its old bowed fine line answered
+441 % of the step at tt and 608 % at ss, because that line put the DCO 1.9 fine units fast
+at the code the transistors ran at tt.
+
+**Fine curve from rings alone.** A curve of nine rings, each with its prescaler and
+output buffer, ran 0.18 ps faster at tt than the whole top at the same code, and the
+period of the whole top at fine 15 moves with the largest step: 159.83, 159.88 and
+159.97 ps at 1, 2 and 3 ps (restarts at tt, schematic transistors). Each curve point is
+now a restart of the whole top at the loop's own largest step, measured over two whole
+divider counts, and a parabola through the nine points smooths their scatter of about
+10 fs.
+
+**Pol moves the DCO period.** With pol = 1 the stop clamp's on device hangs its node on
+the ring's first node, so the ring runs 0.127 ps (tt) and 0.163 ps (ss) slower than with
+pol = 0 (the two restarts at the preset code). The model took the mean of both, and at ss,
+where the loop woke with pol = 0, its DCO ran 0.97 fine units slow. The characterisation
+now gives the step (pol_step_ps), and the curve is taken at pol = 1. In attempt 7,
+replayed against the loop runs of 219fbfa with the curve and the step measured at the
+same corners, the model answered within 2.5 % of the step at ss (3.0 % with the parabola)
+and 41 % at tt (30 %). Attempt 8 ran the same in one loop bench run at each corner
+(`python3 benches/loop.py --corner CORNER` at 8777f9c, one job): 30.1 % at tt, 3.0 % at
+ss and 1.9 % at ff, and the model's period at the code on which each wake run ran on
+target was 0.36, 0.18 and 0.07 fine units off.
+
+**DCO in the loop 0.02 ps faster at tt.** Over the loop run at tt the transistors' DCO ran
+about 0.2 fine units (0.02 ps) faster than a restart of the whole top at the same code, pol
+and largest step, and the slew after the step turns that into 0.5 ps a cycle (30.1 % of
+the step in the loop run of 8777f9c). It is not the length of the stop before the wake
+(13 ns against 2 ns moved the restart's period by 3 fs), not the breakpoints of the
+logic's bridges (a 15 ps ramp at every reference edge moved it by 3 fs), and not a memory
+of the proportional loads (prop 5 switched every cycle and then held off gave 159.973 ps
+off, as a static run). Part of it is the fine array's floating plates. In the loop the
+logic holds its reset codes (band 16, fine 64) until the register writes, so the units
+between the running code and 64 are on for the first 6 ns, and their plates are held at
+ground while the ring is parked. Once those units are switched off, their plates keep
+that charge. A restart at tt from the reset codes to fine 15 at 6 ns, woken at 13 ns as in
+the loop, ran 159.838 ps over its first count, 159.943 ps over its third and 159.964 ps
+over its twelfth, against 159.970 ps for a restart whose units were never on (schematic
+transistors, pol 1, 3 ps step). At ss (105 C) the same restart runs within 10 fs of the
+static curve from its eighth count on, and at ff the running code lies above 64, so no
+unit is switched off after the reset. The whole top replaying the loop's own codes of the
+tt run of 8777f9c from sources (reset codes, wake boost, dither and prop, no logic) ran
+20 to 27 fs faster than the model's curve over the first five cycles, as the loop did,
+but only 2 fs faster on average from cycle 12 on, where the loop ran about 18 fs faster.
+The loop deck itself, with the logic and its bridges running but the DCO's code lines
+cut from them and driven by the same replayed sources, ran 16 fs faster than the curve at
+fine 15 from cycle 12 on, as the loop did. So the DCO's code history explains the first
+cycles, and the rest comes with the co-simulated deck (the logic, d_cosim and its
+bridges), not with the codes or their drivers. It is most likely the way the logic's
+events cut ngspice's steps, since the ring's period moves by 0.14 ps between a 1 ps and a
+3 ps step, but that is not shown yet. The model's DCO has no plate memory, and the cells
+are not changed here.
