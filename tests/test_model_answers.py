@@ -42,13 +42,16 @@ def run_probe(image, params, *args):
 
 # DCO period with the prop loads
 
-@pytest.mark.parametrize("band, fine", [(6, 95), (20, 10)])
-def test_prop_loads_move_the_period_by_the_files_steps(probe, band, fine):
+@pytest.mark.parametrize("band, fine, pol", [(6, 95, 0), (6, 95, 1), (20, 10, 0)])
+def test_prop_loads_move_the_period_by_the_files_steps(probe, band, fine, pol):
     params = runs.load(ANSWERS)
-    figures = run_probe(probe, ANSWERS, "+probe=period", f"+probe_band={band}", f"+probe_fine={fine}")
+    figures = run_probe(probe, ANSWERS, "+probe=period", f"+probe_band={band}", f"+probe_fine={fine}",
+                        f"+probe_pol={pol}")
     rows = figures["interval"]
     assert [int(row[0]) for row in rows] == list(range(8))
-    bare = runs.period_ps(params, band, fine)
+    bare = runs.period_ps(params, band, fine, pol=pol)
+    # pol 1 runs half the file's pol step slower than the mean of both, pol 0 half faster
+    assert bare - runs.period_ps(params, band, fine) == pytest.approx((pol - 0.5) * params["pol_step_ps"])
     for code, interval, period in ((int(row[0]), float(row[1]), float(row[2])) for row in rows):
         load = sum(params[f"prop_step_ps.{bit}"] for bit in range(3) if code >> bit & 1)
         assert period == pytest.approx(bare + load, abs=1e-5), f"prop code {code}"

@@ -7,7 +7,7 @@ module model_probe_tb;
   havrik_model model ();
 
   string probe = "";
-  int band = 6, fine = 64, n = 25;
+  int band = 6, fine = 64, n = 25, pol = 0;
   logic [2:0] prop_code = '0;
   realtime last_tcr, early_change = -1.0;
   real phases [0:MAX_PHASES-1];
@@ -22,7 +22,7 @@ module model_probe_tb;
     force model.plant.band = 5'(band);
     force model.plant.fine = (127'(1) << fine) - 127'(1);
     force model.plant.prop = prop_code;
-    force model.plant.pol = 1'b0;
+    force model.plant.pol = 1'(pol);
     force model.plant.p = 4'(n / 3);
     force model.plant.s = 2'(n % 3);
     force model.plant.run_req = 1'b1;
@@ -56,6 +56,7 @@ module model_probe_tb;
     void'($value$plusargs("probe=%s", probe));
     void'($value$plusargs("probe_band=%d", band));
     void'($value$plusargs("probe_fine=%d", fine));
+    void'($value$plusargs("probe_pol=%d", pol));
     for (int k = 0; k < MAX_PHASES; k++)
       if ($value$plusargs($sformatf("phase%0d=%%f", k), phase)) begin
         phases[k] = phase;
