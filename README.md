@@ -112,8 +112,10 @@ the logic's wake trim. Every error of cycles 6 to 15 must stay within the 7.5 ps
 (the wake boost's full proportional load moves the phase by a few ps in the first cycles),
 every fb period must count N clk_out edges, and every correction of an error of 2 ps or
 more must have the right sign. A 20 ps step follows at cycle 16. The model that is compared
-with the transistors runs from the codes of its own search, and the comparison starts at
-the step.
+with the transistors takes up their own state two cycles before the step (band, I with its
+fraction, the dither accumulator, proportional code, gear and boost, and the phase error),
+which the co-simulation wrapper puts out every cycle, and the comparison starts at the
+step.
 
 The full run stays `make loop CORNER=tt LOOP_FORM=full`: it wakes from the characterised
 code moved by the measured period with the reference 20 ps late, settles, holds lock
