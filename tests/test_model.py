@@ -67,10 +67,11 @@ def test_first_edges_match_characterisation(model, params, tmp_path, pol):
     assert value(figures, "first_tcr_ps") == pytest.approx(params[f"first_tcr_ps.{pol}"], abs=2.0)
 
 
-def test_missing_key_fails_in_the_model(model, tmp_path):
+@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4"])
+def test_missing_key_fails_in_the_model(model, tmp_path, key):
     path = tmp_path / "params.txt"
     path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
-                            if not line.startswith("div_delay_ps")))
+                            if not line.startswith(key)))
     status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
     assert status != 0
     assert "missing keys" in output
@@ -256,15 +257,6 @@ def test_curve_in_the_model(model, tmp_path, shift):
     for end in (0, 127):
         assert first_fb(model, runs.write_params(moved, tmp_path / "moved"), end)[0] == pytest.approx(
             first_fb(model, runs.write_params(params, tmp_path / "line"), end)[0], abs=0.01)
-
-
-def test_missing_curve_key_fails_in_the_model(model, tmp_path):
-    path = tmp_path / "params.txt"
-    path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
-                            if not line.startswith("curve_fine.4")))
-    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
-    assert status != 0
-    assert "missing keys" in output
 
 
 # State load
