@@ -38,8 +38,11 @@ Nr2n r2 r1 f2 vss nmos_rvt l=70n nfin=240 $ 3.5x L, flicker; sets band 0
 Nr2f f2 vdd vss vss nmos_rvt l=20n nfin=240 $ always on, keeps the stages equal
 
 * stop clamp on r0, high for pol = 1 and low for pol = 0
-Nclhp ch en_d vdd vdd pmos_rvt l=20n nfin=4 $ holds a stopped node only
-Nclp r0 pol_b ch vdd pmos_rvt l=20n nfin=4 $ holds a stopped node only
+* The enable-gated device of each stack sits next to r0, so a running ring sees one off
+* drain on r0 whatever pol is. With the pol-gated PMOS there, pol = 1 hung ch on r0 and
+* slowed the ring by about one fine unit.
+Nclhp ch pol_b vdd vdd pmos_rvt l=20n nfin=4 $ holds a stopped node only
+Nclp r0 en_d ch vdd pmos_rvt l=20n nfin=4 $ holds a stopped node only
 Ncll r0 en_b cl vss nmos_rvt l=20n nfin=4 $ holds a stopped node only
 Ncln cl pol_b vss vss nmos_rvt l=20n nfin=4 $ holds a stopped node only
 

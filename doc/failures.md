@@ -41,7 +41,7 @@ to 55.6 % at tt, 42.0 to 58.3 % at ss and 44.9 to 54.8 % at ff over 20 seeds of 
 three frequencies, against 46 to 54 %; the nominal duty is 49.7 to 51.5 % at tt and 48.4
 to 52.9 % at ss, depending on the code, because the band bits load the three ring nodes
 unequally. The output stage does not set the spread. Seed 9 at tt, rerun with its
-mismatch on parts of the netlist only (the bench's decks, ngspice run by hand), gave 43.6 %
+mismatch on parts of the netlist only (the bench's decks, ngspice run outside signoff), gave 43.6 %
 at 6.5 GHz with mismatch on the DCO alone, 49.7 % on the prescaler alone and 49.5 % on the
 output buffer alone (nominal 49.75 %); within the DCO, the six ring P and N devices alone
 gave 46.2 % and the tap inverter alone 47.1 %, while the enable, clamp and 139 switch
@@ -68,7 +68,7 @@ bench.
 
 Attempt 3 meets the low limit at every corner and misses the high one at tt and ss on one
 seed, 20 (54.1 % at tt and 6.5 GHz, 54.8 % at ss and 5 GHz). Its mismatch put on parts of
-the netlist at tt (the bench's deck at 6.5 GHz, run by hand) moved the duty by +2.7 % with
+the netlist at tt (the bench's deck at 6.5 GHz, run outside signoff) moved the duty by +2.7 % with
 the two slicer devices alone, +0.6 % with the output buffer alone and +0.3 % with the ring
 alone. The slicer's pair drew +43 and -51 mV, which moves its switching point by about
 47 mV, three times its sigma. Through the self-bias loop a switching point offset dV moves
