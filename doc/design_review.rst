@@ -231,5 +231,6 @@ Review of the logic, model and corners
        is now 0.36 (tt), 0.18 (ss) and 0.07 (ff) fine units off, where the old bowed line
        was 1.9 units off at tt.
      - Row model_agreement at every corner (loop runs of 8777f9c: 30.1 % at tt, 3.0 % at
-       ss, 1.9 % at ff); at tt the row stays pending on a DCO 0.02 ps faster in the
-       co-simulated loop deck than in the whole top on its own.
+       ss, 1.9 % at ff; CI run of 7e19c40: 10.5, 11.3 and 7.0 %; CI run of 1a55fb1, with
+       the stop clamp's load no longer set by pol: 14.4 % at tt, 33.4 % at ss and 4.5 %
+       at ff, so the row is pending).

@@ -66,34 +66,34 @@ Every transistor figure below is from schematic transistors with estimated wire 
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
 corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit 186c508 (56 minutes on 8 cores), whose bench logs
+clone of commit 1a55fb1 (55 minutes on 8 cores), whose bench logs
 (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| closed loop locked at N = 25 | yes, 4.68 ps | yes, 2.72 ps | yes, 2.64 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
-| fitted drift over the ten lock cycles | 0.81 ps a cycle | 0.37 ps a cycle | -0.07 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
-| settling run of the two-run form, largest error over its last 20 of 160 cycles | 1.28 ps | 2.20 ps | 0.98 ps | 7.5 ps | loop bench, model |
-| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 9.73 ps | 5.99 ps | 3.95 ps | at most 15 ps | loop bench, transistors |
-| analog supply power in lock at 6.25 GHz | 1.17 mW | 0.73 mW | 1.89 mW | 20 mW with the logic | loop bench, transistors |
-| model against transistors, 20 ps reference step | 21.3 % | 50.9 % | 24.3 % | at most 20 % (not met) | loop bench, model against transistors |
-| highest frequency, band 0 at fine 0 | 9.46 GHz | 7.04 GHz | 11.88 GHz | at least 6.5 GHz | dco bench, transistors |
+| closed loop locked at N = 25 | yes, 3.58 ps | yes, 2.82 ps | yes, 2.03 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
+| fitted drift over the ten lock cycles | -0.49 ps a cycle | -0.20 ps a cycle | 0.06 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
+| settling run of the two-run form, largest error over its last 20 of 160 cycles | 1.38 ps | 1.68 ps | 2.05 ps | 7.5 ps | loop bench, model |
+| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 6.16 ps | 5.98 ps | 4.34 ps | at most 15 ps | loop bench, transistors |
+| analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | 20 mW with the logic | loop bench, transistors |
+| model against transistors, 20 ps reference step, from the transistors' state | 14.4 % | 33.4 % | 4.5 % | at most 20 % (not met at ss) | loop bench, model against transistors |
+| highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
-| least overlap of adjacent bands | 30.2 % | 26.9 % | 32.0 % | at least 25 % | dco bench, transistors |
-| fine step near 6.25 GHz | 3.97 MHz | 6.43 MHz | 2.11 MHz | | dco bench, transistors |
-| proportional steps (prop0, prop1, prop2), fine units | 0.12, 0.23, 0.47 | 0.15, 0.30, 0.59 | 0.14, 0.27, 0.55 | 1/8, 1/4, 1/2 | dco bench, transistors |
-| DCO supply power at 6.25 GHz | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
+| least overlap of adjacent bands | 29.9 % | 26.5 % | 32.4 % | at least 25 % | dco bench, transistors |
+| fine step near 6.25 GHz | 3.98 MHz | 6.45 MHz | 2.10 MHz | | dco bench, transistors |
+| proportional steps (prop0, prop1, prop2), fine units | 0.11, 0.23, 0.46 | 0.15, 0.30, 0.59 | 0.13, 0.27, 0.54 | 1/8, 1/4, 1/2 | dco bench, transistors |
+| DCO supply power at 6.25 GHz, with the output slicer | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
 | divider moduli wrong at 7.2 GHz, N = 20..26 (wire loads x1 and x2) | 0, 0 | 0, 0 | 0, 0 | 0 | div bench, transistors |
 | mode-control margin (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
-| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.57 ps | at most 10 ps | restart bench, transistors |
+| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
-| clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 43.3 %, 55.6 % | 42.0 %, 58.3 % | 44.9 %, 54.8 % | 46 % to 54 % (not met) | duty bench, transistors |
-| the same without mismatch, over the three frequencies | 49.8 %, 51.5 % | 48.4 %, 52.9 % | 50.5 %, 51.3 % | | duty bench, transistors |
-| cold start with band search, worst over N = 20..26 | 2.04 us | 2.36 us | 2.07 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 101 noisy wakes at each N | 208 ns | 208 ns | 200 ns | at most 250 ns | model bench, model |
-| jitter-transfer bandwidth, high gear held, worst over N | 15.3 MHz | 16.0 MHz | 14.2 MHz | at most 25 MHz | model bench, model |
-| the same, low gear held | 13.2 MHz | 13.8 MHz | 11.8 MHz | at most 25 MHz | model bench, model |
+| clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.1 % | 48.2 %, 54.8 % | 48.6 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
+| the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
+| cold start with band search, worst over N = 20..26 | 2.04 us | 2.43 us | 2.08 us | at most 3 us (stretch 1.5) | model bench, model |
+| relock from standby, slowest of 101 noisy wakes at each N | 204 ns | 208 ns | 200 ns | at most 250 ns | model bench, model |
+| jitter-transfer bandwidth, high gear held, worst over N | 15.4 MHz | 15.9 MHz | 14.3 MHz | at most 25 MHz | model bench, model |
+| the same, low gear held | 13.3 MHz | 13.4 MHz | 11.3 MHz | at most 25 MHz | model bench, model |
 | assertion failures over cold start, relock, standby and a gear shift | 0 | 0 | 0 | 0 | model bench, model |
 | logic bench, 84 closed-loop cases around the model | 0 failures | | | 0 | logic bench |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
@@ -119,10 +119,11 @@ step.
 
 The full run stays `make loop CORNER=tt LOOP_FORM=full`: it wakes from the characterised
 code moved by the measured period with the reference 20 ps late, settles, holds lock
-through 20 cycles and answers the 20 ps step (54 cycles). In the CI run of b571322, whose
-circuits and logic 9fb7a29 keeps, it locked at tt with a largest error of 3.16 ps over its
-20-cycle window, a drift of 0.08 ps a cycle, 6.80 ps pk-pk deterministic jitter, 1.17 mW
-of analog power (transistors) and a model difference of 40.1 % of the step.
+through 20 cycles and answers the 20 ps step (54 cycles). In the CI run of b571322 it
+locked at tt with a largest error of 3.16 ps over its 20-cycle window, a drift of 0.08 ps a
+cycle, 6.80 ps pk-pk deterministic jitter, 1.17 mW of analog power (transistors) and a
+model difference of 40.1 % of the step. The full form has not been rerun since the output
+slicer and the stop clamp change.
 
 The DCO's band, fine and proportional switches are the kit's highest-threshold NMOS, so the
 floating plates of the off units hold their charge through 1 us of standby at 105 C. With
@@ -141,18 +142,17 @@ signoff at tt and ss (transistors). The prescaler keeps its inverter tap on r2, 
 restart alignment is unchanged.
 
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
-`doc/lock_transient_ff.png`, drawn from the records of the CI run of 9fb7a29, and the
-tuning curves in `doc/tuning_curves.png`, from those of b571322 (transistors, with the
-model's traces).
+`doc/lock_transient_ff.png`, and the tuning curves in `doc/tuning_curves.png`, all drawn
+from the records of the CI run of 1a55fb1 (transistors, with the model's traces).
 
 ## Commands
 
 | command | what it does | run time on this machine |
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
-| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2 min |
+| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2 min (507 tests in the CI run of 1a55fb1) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 3 min with 3 jobs |
-| `make signoff` | the whole sign-off, every bench at every corner side by side | about 53 min on 8 cores (the CI run of 186c508 took 56 min with its build and tests; the loop jobs start 22 to 24 min in) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side | about 53 min on 8 cores (the CI run of 1a55fb1 took 55 min with its build and tests) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed

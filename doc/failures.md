@@ -502,6 +502,22 @@ and 41 % at tt (30 %). Attempt 8 ran the same in one loop bench run at each corn
 ss and 1.9 % at ff, and the model's period at the code on which each wake run ran on
 target was 0.36, 0.18 and 0.07 fine units off.
 
+**Cold start at ss slowed by the pol step.** The CI run of 7e19c40, the first with the
+model's pol step, gave a cold start of 3.61 us at ss and N = 26 (2.08 to 2.41 us at the
+other N), against 3 us. The logic searches the fine code with the DCO restarted at one pol
+and then tracks at the wake's pol, which ran about one fine unit faster, so the search
+ended 2 units off the lock code and the loop slewed the phase to -400 ps before it caught
+up. The same model run with pol_step_ps set to 0 locked in 2.47 us. The cause was in the
+stop clamp: its pol-gated PMOS sat next to r0, so with pol = 1 the running ring carried
+the stack's inner node. The enable-gated PMOS now sits next to r0, as the NMOS side already
+had it, and two restarts of the whole top at ss (band 1, fine 39, run outside signoff)
+gave 161.8184 and 161.8191 ps for pol 0 and 1, a step of 0.0007 ps. The same CI run met
+the model agreement at every corner (10.5 % at tt, 11.3 % at ss, 7.0 % at ff), so its
+pending row was removed with this change. With the clamp changed, the CI run of 1a55fb1
+met the cold start at every corner (2.04, 2.43 and 2.08 us), but its model agreement was
+14.4 % at tt, 33.4 % at ss and 4.5 % at ff, the ss difference growing to the last cycle of
+the run, so the row is pending again. The loop at ss was not traced further.
+
 **DCO in the loop 0.02 ps faster at tt.** Over the loop run at tt the transistors' DCO ran
 about 0.2 fine units (0.02 ps) faster than a restart of the whole top at the same code, pol
 and largest step, and the slew after the step turns that into 0.5 ps a cycle (30.1 % of
