@@ -28,6 +28,8 @@ TONE_SEED = 211
 # gives its own figure
 NOISE_PS = 2.5
 
+# fine curve points, as many as the characterisation measures and the plant reads
+CURVE_POINTS = 9
 KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"dco_slow_ps.{band}" for band in range(32)]
         + ["fine_step_ps"]
@@ -35,7 +37,7 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
            "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine"]
-        + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(9)])
+        + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(CURVE_POINTS)])
 
 
 class ModelError(Exception):
@@ -112,13 +114,13 @@ def curve_correction(params, band, fine, bow_fraction):
     """
     if band != int(params["preset_band"]):
         return 0.0
-    codes = [params[f"curve_fine.{index}"] for index in range(9)]
+    codes = [params[f"curve_fine.{index}"] for index in range(CURVE_POINTS)]
     if any(code != int(code) or not 1 <= code <= 126 for code in codes) or any(
             later <= earlier for earlier, later in zip(codes, codes[1:])):
         raise ModelError("curve codes must rise inside the fine array")
-    middle = codes[4]
+    middle = codes[CURVE_POINTS // 2]
     fit = np.polyfit(np.array(codes) - middle,
-                     [params[f"curve_ps.{index}"] - params["pol_step_ps"] / 2 for index in range(9)], 2)
+                     [params[f"curve_ps.{index}"] - params["pol_step_ps"] / 2 for index in range(CURVE_POINTS)], 2)
 
     def difference(code):
         return float(np.polyval(fit, code - middle)) - bowed_ps(params, band, code, bow_fraction)
