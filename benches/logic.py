@@ -26,6 +26,8 @@ GROUPS = {
     "cold": [f"cold_n{n}" for n in range(20, 27)],
     "misc": ["cal_fail_fast_end", "cal_fail_slow_end", "count_on_target", "frequency_step", "gear_lo_write",
              "standby_wake"] + [f"write_in_state_{state}" for state in range(8)],
+    "hop": ["hop_down", "hop_up"],
+    "gain": [f"fine_step_{size}_{gear}" for size in ("half", "twice") for gear in ("high", "low")],
     "trial_low": [f"trial_n{n}_{error}pct" for n in range(20, 23) for error in range(-8, 9, 2)],
     "trial_high": [f"trial_n{n}_{error}pct" for n in range(23, 27) for error in range(-8, 9, 2)],
 }
@@ -71,6 +73,7 @@ def main():
 
     # Cases about tracking start from codes on target at N = 25, so that they do not hang on the search
     presets = runs.preset_arguments(loaded, 25)
+    presets += [f"+tone{index}={bin}" for index, bin in enumerate(runs.tone_bins())]
 
     image = folder / "logic_bench.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "havrik_logic_bench", "-o", str(image),

@@ -30,7 +30,8 @@ module havrik_model;
 
   // Register addresses
   localparam int CTRL = 0, GEAR_HI = 1, GEAR_LO = 2, SEARCH = 3, LOCK = 4, WAKE = 5;
-  localparam int STATUS = 6, COUNT = 7, CAL = 8, SCALE_A = 9, SCALE_B = 10;
+  localparam int STATUS = 6, COUNT = 7, CAL = 8, SCALE_A = 9, SCALE_B = 10,
+                 MEASURED = 11;
 
   // Run settings
   string params_path = "";
@@ -45,6 +46,8 @@ module havrik_model;
   real tone_ps = 2.0;
   int  tone_bins [0:MAX_TONES-1];
   int  tone_count = 0;
+  real tone_gain [0:MAX_TONES-1];
+  int  tone_slips [0:MAX_TONES-1];
   int  preset = 0;
   int  preset_band = 0, preset_fine = 0, preset_fraction = 0, preset_m = 0, preset_pol = 0;
   real ref_offset_ps = 0.0;
@@ -206,17 +209,6 @@ module havrik_model;
            | ((skip_trim | skip_flags) << 8);
   endfunction
 
-  // SCALE field of a band group, in 2 fs, from the fine span of its bands
-  function automatic int scale_code(int group);
-    real sum;
-    int code;
-    sum = 0.0;
-    for (int b = 8 * group; b < 8 * group + 8; b++)
-      sum += (plant.slow_ps[b] - plant.fast_ps[b]) / 127.0;
-    code = $rtoi(sum / 8.0 / 0.002 + 0.5);
-    return code < 1 ? 1 : (code > 255 ? 255 : code);
-  endfunction
-
   function automatic int gear_code(real kp_ps, real ki_ps);
     return ($rtoi(ki_ps * 256.0 + 0.5) << 8) | $rtoi(kp_ps * 16.0 + 0.5);
   endfunction
@@ -280,12 +272,18 @@ module havrik_model;
   int  integral_before = 0;
   int  state_before = 0;
   int  ki_largest = 0;
+  int  ki_before = 0;
   int  kp_changes = 0;
 
   always @(negedge ref_clk) if (checks_on) begin
-    int kp_now, integral_now, state_now, expected, moved, slack;
+    int kp_now, integral_now, state_now, expected, moved, slack, ki_now;
     bit shift;
     #2.0;
+    // The KI step of either gear, on this edge or the one before, bounds the move
+    ki_now = int'(`HAVRIK_CORE.ki_hi_step) > int'(`HAVRIK_CORE.ki_lo_step)
+             ? int'(`HAVRIK_CORE.ki_hi_step) : int'(`HAVRIK_CORE.ki_lo_step);
+    ki_largest = ki_now > ki_before ? ki_now : ki_before;
+    ki_before = ki_now;
     kp_now = int'(`HAVRIK_KP);
     integral_now = int'(`HAVRIK_INTEGRAL);
     state_now = int'(`HAVRIK_STATE);
@@ -329,31 +327,15 @@ module havrik_model;
   endtask
 
   task automatic setup_registers();
-    if (scale_all >= 0) begin
+    // SCALE stays at reset, where the logic measures its own, unless a run overrides it
+    if (scale_all > 0) begin
       write(SCALE_A, scale_all | (scale_all << 8));
       write(SCALE_B, scale_all | (scale_all << 8));
-    end else begin
-      write(SCALE_A, scale_code(0) | (scale_code(1) << 8));
-      write(SCALE_B, scale_code(2) | (scale_code(3) << 8));
     end
     if (kp_hi_ps >= 0.0) write(GEAR_HI, gear_code(kp_hi_ps, ki_hi_ps));
     if (kp_lo_ps >= 0.0) write(GEAR_LO, gear_code(kp_lo_ps, ki_lo_ps));
     if (lock_sum >= 0) write(LOCK, lock_sum | (lol_sum << 5) | (run_limit << 10));
-    read(GEAR_HI, data);
-    ki_largest = data >> 8;
-    read(GEAR_LO, data);
-    if ((data >> 8) > ki_largest) ki_largest = data >> 8;
-    // KI is in 1/256 ps and I in 1/256 unit, and one unit moves the phase N * scale * 2 fs.
-    // We take N = 20, the largest step, so a later change of N keeps the bound.
-    ki_largest = ki_largest * 500 / (20 * smallest_scale()) + 1;
   endtask
-
-  function automatic int smallest_scale();
-    int least;
-    least = 255;
-    for (int g = 0; g < 4; g++) if (scale_code(g) < least) least = scale_code(g);
-    return least;
-  endfunction
 
   // Waits for lock, at most limit falling edges; returns the time or -1
   task automatic wait_lock(input int limit, output realtime when);
@@ -384,11 +366,23 @@ module havrik_model;
     end
   endtask
 
+  // The plant's own step of one fine unit in 2 fs, over the MEASURE_UNITS below the
+  // running code, for a check of the logic's measurement
+  function automatic real plant_scale();
+    int code;
+    code = $countones(fine);
+    return (plant.code_ps(band, code) - plant.code_ps(band, code - 4)) / 4.0 / 0.002 * plant.period_scale;
+  endfunction
+
   task automatic report_presets();
     read(CAL, data);
     $display("preset_band = %0d", data & 31);
     $display("preset_fine = %0d", (data >> 5) & 127);
     $display("preset_fraction = %0d", (data >> 12) & 15);
+    read(MEASURED, data);
+    $display("measured_scale = %0d", data & 255);
+    $display("band_step = %0d", (data >> 8) & 127);
+    $display("plant_scale = %.2f", plant_scale());
     read(WAKE, data);
     $display("wake_m = %0d", data & 15);
     $display("wake_pol = %0d", (data >> 4) & 1);
@@ -510,6 +504,8 @@ module havrik_model;
         out_sin += output_ps * $sin(angle);
       end
       gain = $sqrt(out_cos * out_cos + out_sin * out_sin) / $sqrt(in_cos * in_cos + in_sin * in_sin);
+      tone_gain[t] = gain;
+      tone_slips[t] = slips;
       $display("tone = %.4f %.4f %0d", tone_bin * 1.0e6 / REF_PERIOD_PS / TONE_CYCLES, gain, slips);
     end
     tone_amplitude_ps = 0.0;

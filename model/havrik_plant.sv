@@ -41,8 +41,10 @@ module havrik_plant (
   int  extra_edges [0:1];
   bit  loaded = 1'b0;
 
-  // Set by the testbench before it calls load
+  // Set by the testbench before it calls load. fine_gain scales the fine array and the
+  // prop loads, for a plant whose gain the logic must measure.
   real period_scale = 1.0;
+  real fine_gain = 1.0;
   real noise_ps = 0.0;
   int  seed = 1;
 
@@ -202,15 +204,18 @@ module havrik_plant (
     return curve_at(code) - bowed_ps(b, code);
   endfunction
 
+  // Period at a band and fine code, prop off, at the mean of both pol
+  function automatic real code_ps(input int b, input real code);
+    return fast_ps[b] + fine_gain * (bowed_ps(b, code) + correction_ps(b, code) - fast_ps[b]);
+  endfunction
+
   // Period for the present codes
   real period_ps;
 
-  // The stop clamp loads the ring's first node by pol, about 0.13 ps of period at tt
-  always @(band or fine or prop or pol or period_scale or loaded) if (loaded && !$isunknown(band)) begin
-    real t, code;
-    code = $countones(fine);
-    t = bowed_ps(band, code) + correction_ps(band, code) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
-    for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
+  always @(band or fine or prop or pol or period_scale or fine_gain or loaded) if (loaded && !$isunknown(band)) begin
+    real t;
+    t = code_ps(band, $countones(fine)) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
+    for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += fine_gain * prop_step_ps[k];
     period_ps = t * period_scale;
   end
 

@@ -345,7 +345,7 @@ def presets(params, n, workdir, gains=None):
     lock_time_ns(figures, "coldstart_ns", COLD_CYCLES * 1e3 / REF_MHZ)
     return {"band": scalar(figures, "preset_band", int), "fine": scalar(figures, "preset_fine", int),
             "fraction": scalar(figures, "preset_fraction", int), "m": scalar(figures, "wake_m", int),
-            "pol": scalar(figures, "wake_pol", int)}
+            "pol": scalar(figures, "wake_pol", int), "scale": scalar(figures, "measured_scale", int)}
 
 
 def step_response(params, n, band, fine, m, pol, ref_offset_ps, step_ps, step_cycle, cycles, workdir,
@@ -427,10 +427,10 @@ def one_run(params, workdir, kind, n, gains):
         arguments = ["+mode=cold", f"+seed={COLD_SEED + n}", f"+lock_cycles={COLD_CYCLES}"]
     elif kind == "relock":
         arguments = ["+mode=relock", f"+seed={RELOCK_SEED + n}", f"+wakes={RELOCK_WAKES}",
-                     f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}", *preset_arguments(params, n)]
+                     f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}"]
     else:
         arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", f"+gear_high={int(kind == 'high')}",
-                     *preset_arguments(params, n)]
+                     f"+lock_cycles={COLD_CYCLES}"]
         arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins())]
     arguments += [f"+n={n}", f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
     return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)

@@ -4,8 +4,9 @@
 // so the codes and divider counts only move on a reference edge. After reset we search
 // the band and the fine code by counting tcr edges over W reference cycles from a
 // restart and trim the wake offset (m, pol). Tracking starts with a slew of the fine
-// code that halves at each sign change, runs in high gear until a quiet window, and
-// flags lock after a quiet window in low gear.
+// code that halves at each sign change and runs in high gear until a quiet window. We
+// then measure the phase step of one fine unit with the DCO running, and flag lock after
+// a quiet window in low gear. I at a clamp hops the band without stopping the DCO.
 
 module havrik_logic (
     input  logic         ref_clk,
@@ -53,6 +54,21 @@ module havrik_logic (
     localparam int TRIM_LIMIT   = 24;
     localparam int TRIM_TRIALS  = 8;
 
+    // Gain measurement: legs of one DCO cycle walked back at MEASURE_UNITS off the locked
+    // code, fast and then slow, each side until it has taken MEASURE_CYCLES
+    localparam int MEASURE_UNITS   = 4;
+    localparam int MEASURE_CYCLES  = 20;
+    localparam int MEASURE_LEGS    = 15;
+    localparam int MEASURE_LEG_MAX = 63;
+    // T_ref / (2 fs * MEASURE_UNITS * 2) for the 4 ns reference and the mean of two sides
+    localparam int MEASURE_NUMERATOR = 250000;
+
+    // Band hop: a bang-bang window whose whole proportional step is HOP_SPAN units
+    localparam int HOP_SPAN   = 32;
+    localparam int HOP_WINDOW = 32;
+    localparam int HOP_MOVE   = 24;
+    localparam int HOP_TRIES  = 6;
+
     // Register reset values
     localparam logic [4:0] N_RESET         = 5'd25;
     localparam logic [7:0] KP_HI_RESET     = 8'd24;    // 1.5 ps
@@ -69,8 +85,14 @@ module havrik_logic (
     localparam logic       POL_RESET       = 1'b1;
     localparam logic [4:0] CAL_BAND_RESET  = 5'd16;
     localparam logic [6:0] CAL_FINE_RESET  = 7'd64;
-    // 102 fs of period per fine unit, 2.55 ps a reference cycle at N = 25 (typical)
-    localparam logic [7:0] SCALE_RESET     = 8'd51;
+    // 102 fs of period per fine unit, 2.55 ps a reference cycle at N = 25 (typical),
+    // used until the logic has measured its own
+    localparam logic [7:0] SCALE_RESET     = 8'd40;
+    // A band switch is about 0.6 of the fine array, until a hop has measured it
+    localparam logic [6:0] BAND_STEP_RESET = 7'd76;
+    // The band trials run at the middle code less half a band step, so the band found puts
+    // the fine code within half a band step of the middle
+    localparam logic [6:0] BAND_SEARCH_FINE = 7'd26;
 
     localparam logic [3:0] ADDR_CTRL    = 4'd0;
     localparam logic [3:0] ADDR_GEAR_HI = 4'd1;
@@ -83,6 +105,7 @@ module havrik_logic (
     localparam logic [3:0] ADDR_CAL     = 4'd8;
     localparam logic [3:0] ADDR_SCALE_A = 4'd9;
     localparam logic [3:0] ADDR_SCALE_B = 4'd10;
+    localparam logic [3:0] ADDR_MEASURED = 4'd11;
 
     typedef enum logic [3:0] {
         RESET    = 4'd0,
@@ -93,7 +116,9 @@ module havrik_logic (
         TRACK_HI = 4'd5,
         TRACK_LO = 4'd6,
         STANDBY  = 4'd7,
-        CAL_FAIL = 4'd8
+        CAL_FAIL = 4'd8,
+        MEASURE  = 4'd9,
+        HOP      = 4'd10
     } state_t;
 
     typedef enum logic [1:0] {
@@ -143,6 +168,40 @@ module havrik_logic (
     endfunction
 
     // Fine units of the wake slew, rounded, at least one
+    // Base of the first hop window: the new band's code as the last band step gives it,
+    // less half the window's span
+    function automatic logic [6:0] hop_start(input logic up, input logic [6:0] step);
+        int guess = up ? FINE_UNITS - int'(step) : int'(step);
+        guess = guess - HOP_SPAN / 2;
+        return 7'((guess < 0) ? 0 : (guess > FINE_UNITS - HOP_SPAN) ? FINE_UNITS - HOP_SPAN : guess);
+    endfunction
+
+    function automatic logic [6:0] hop_moved(input logic [6:0] base, input logic up);
+        int moved = up ? int'(base) + HOP_MOVE : int'(base) - HOP_MOVE;
+        return 7'((moved < 0) ? 0 : (moved > FINE_UNITS - HOP_SPAN) ? FINE_UNITS - HOP_SPAN : moved);
+    endfunction
+
+    // Band step in fine units from the code left at the clamp and the code found
+    function automatic logic [6:0] hop_step(input logic [6:0] from, input logic [6:0] found, input logic [6:0] old);
+        int step = (from > found) ? int'(from) - int'(found) : int'(found) - int'(from);
+        return (step == 0) ? old : 7'(step);
+    endfunction
+
+    // SCALE from a gain measurement. Each side walks legs of one DCO period T = T_ref / N
+    // at MEASURE_UNITS * N * dT a cycle, so T / (MEASURE_UNITS * N * dT) is (fast - 1) / fast_legs
+    // on the fast side and (slow - 2) / slow_legs on the slow one, and we take the mean of
+    // the two rates. A frequency error left in I adds to one side and takes from the other.
+    function automatic logic [7:0] measured_scale(input logic [6:0] fast, input logic [3:0] fast_legs,
+                                                  input logic [6:0] slow, input logic [3:0] slow_legs,
+                                                  input logic [4:0] n);
+        logic [6:0]  fast_walk = (fast > 7'd1) ? fast - 7'd1 : 7'd1;
+        logic [6:0]  slow_walk = (slow > 7'd2) ? slow - 7'd2 : 7'd1;
+        logic [29:0] rates = 30'(MEASURE_NUMERATOR) * (30'(fast_legs) * 30'(slow_walk) + 30'(slow_legs) * 30'(fast_walk));
+        logic [23:0] divisor = 24'(n) * 24'(n) * 24'(fast_walk) * 24'(slow_walk);
+        logic [29:0] quotient = (rates + 30'(divisor >> 1)) / 30'(divisor);
+        return (quotient == '0) ? 8'd1 : (quotient > 30'd255) ? 8'd255 : quotient[7:0];
+    endfunction
+
     function automatic logic [3:0] slew_units(input logic [12:0] product);
         logic [12:0] divisor = (product == '0) ? 13'd1 : product;
         logic [13:0] quotient = 14'((SLEW_PHASE + int'(divisor) / 2) / int'(divisor));
@@ -216,6 +275,21 @@ module havrik_logic (
         logic [3:0]               trim_prev_m;
         logic                     trim_prev_pol;
         logic [3:0]               trim_trials;
+        logic                     gain_measured;
+        logic [7:0]               scale_measured;
+        logic [6:0]               measure_cycles;
+        logic                     measure_slow;
+        logic [6:0]               measure_total;
+        logic [3:0]               measure_legs;
+        logic [6:0]               measure_fast;
+        logic [3:0]               measure_fast_legs;
+        logic [6:0]               band_step;
+        logic                     hop_up;
+        logic [6:0]               hop_from;
+        logic [6:0]               hop_base;
+        logic [5:0]               hop_count;
+        logic [5:0]               hop_early;
+        logic [2:0]               hop_tries;
     } sequencer_t;
 
     sequencer_t q;
@@ -277,7 +351,7 @@ module havrik_logic (
             cal_fine    <= CAL_FINE_RESET;
             cal_fraction <= '0;
             for (int g = 0; g < 4; g++)
-                scale[g] <= SCALE_RESET;
+                scale[g] <= '0;
             restart     <= 1'b0;
         end else begin
             restart <= ctrl_restart;
@@ -329,6 +403,7 @@ module havrik_logic (
             ADDR_CAL:     reg_rdata = {integral[FRACTION_BITS-1 -: 4], integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
             ADDR_SCALE_A: reg_rdata = {scale[1], scale[0]};
             ADDR_SCALE_B: reg_rdata = {scale[3], scale[2]};
+            ADDR_MEASURED: reg_rdata = {1'b0, q.band_step, q.scale_measured};
             default: ;
         endcase
     end
@@ -337,13 +412,16 @@ module havrik_logic (
     // Registered, so a new band group, N or gear register reaches prop and I one edge
     // later, where the KP rule takes it up like any other KP change.
     logic [12:0] product;
+    logic [7:0]  scale_used;
     logic [2:0]  kp_hi_code;
     logic [2:0]  kp_lo_code;
     logic [11:0] ki_hi_step;
     logic [11:0] ki_lo_step;
     logic [3:0]  slew;
 
-    assign product = 13'(n_div) * 13'(scale[band[4:3]]);
+    // A SCALE register of zero takes the measured step
+    assign scale_used = (scale[band[4:3]] != '0) ? scale[band[4:3]] : q.scale_measured;
+    assign product    = 13'(n_div) * 13'(scale_used);
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -402,9 +480,11 @@ module havrik_logic (
             count_before <= count_now;
     end
 
-    // Dither and wake slew of the next fine code
+    // Dither, wake slew and the offsets of the measurement and the hop on the next fine code
     logic dither_on;
     logic slew_on;
+    logic measure_on;
+    logic hop_on;
 
     // Filter step, shared by tracking and the trim trials
     logic        tracking;
@@ -416,7 +496,9 @@ module havrik_logic (
     assign tracking = state == TRACK_HI || state == TRACK_LO;
 
     always_comb begin
-        if (state == WAKETRIM || (q.boost == BOOST_FULL && q.slew_shift == '0))
+        if (state == MEASURE || state == HOP)
+            kp_target = '0;
+        else if (state == WAKETRIM || (q.boost == BOOST_FULL && q.slew_shift == '0))
             kp_target = 3'(KP_FULL);
         else if (q.boost == BOOST_HIGH || state == TRACK_HI)
             kp_target = kp_hi_code;
@@ -425,7 +507,8 @@ module havrik_logic (
 
         // The trim trials and the boost up to the first sign change hold I, because the
         // slew would otherwise wind I up and overshoot after the sign change.
-        if (state == WAKETRIM || (q.boost == BOOST_FULL && q.slew_shift == '0))
+        if (state == WAKETRIM || state == MEASURE || state == HOP
+            || (q.boost == BOOST_FULL && q.slew_shift == '0))
             ki_now = '0;
         else
             ki_now = (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
@@ -465,11 +548,14 @@ module havrik_logic (
         logic keep_current;
         logic step_down;
         logic can_step;
+        int  hop_total;
 
         d             = q;
         d.timer       = (q.timer == '1) ? q.timer : q.timer + 6'd1;
         dither_on     = 1'b0;
         slew_on       = 1'b0;
+        measure_on    = 1'b0;
+        hop_on        = 1'b0;
         trim_done     = 1'b0;
         trim_done_m   = q.trim_m;
         trim_done_pol = q.trim_pol;
@@ -485,6 +571,7 @@ module havrik_logic (
         keep_current = 1'b0;
         step_down    = 1'b0;
         can_step     = 1'b0;
+        hop_total    = 0;
 
         // Count of a search window, two edges after it closes
         if ((state == BAND || state == FINE) && q.timer == 6'(window_w) + 6'd3)
@@ -497,7 +584,8 @@ module havrik_logic (
             end
 
             START: begin
-                d.cal_fail = 1'b0;
+                d.cal_fail      = 1'b0;
+                d.gain_measured = 1'b0;
                 if (skip_search) begin
                     d.band     = cal_band;
                     d.integral = {cal_fine, cal_fraction, (FRACTION_BITS - 4)'(0)};
@@ -521,7 +609,7 @@ module havrik_logic (
                     d.search_bit  = 3'd4;
                     d.search_code = '0;
                     d.band        = 5'b10000;
-                    d.integral    = {7'd64, FRACTION_BITS'(0)};
+                    d.integral    = {BAND_SEARCH_FINE, FRACTION_BITS'(0)};
                 end
             end
 
@@ -754,8 +842,22 @@ module havrik_logic (
                     // High gear lasts until a window passes, one window after a clean
                     // capture. Shifting after any single window let a large frequency
                     // error ring between the gears, with low gear's KI too slow to pull it.
-                    if (window_end && window_pass && !q.acquire && state == TRACK_HI)
-                        d.state = TRACK_LO;
+                    if (window_end && window_pass && !q.acquire && state == TRACK_HI) begin
+                        if (!q.gain_measured && scale[band[4:3]] == '0) begin
+                            // Gain measurement, from a quiet window with the loop on frequency
+                            d.state          = MEASURE;
+                            d.boost          = BOOST_OFF;
+                            d.prop           = '0;
+                            d.divider        = split(5'(n_div + 5'd1));
+                            d.measure_cycles = '0;
+                            d.measure_slow   = 1'b0;
+                            d.measure_total  = '0;
+                            d.measure_legs   = '0;
+                            measure_on       = 1'b1;
+                        end else begin
+                            d.state = TRACK_LO;
+                        end
+                    end
                     if (window_pass && state == TRACK_LO) begin
                         d.lock = 1'b1;
                         d.lol  = 1'b0;
@@ -785,20 +887,94 @@ module havrik_logic (
                             d.state    = CAL_FAIL;
                             d.cal_fail = 1'b1;
                         end else begin
-                            d.band        = at_top ? band + 5'd1 : band - 5'd1;
-                            d.state       = FINE;
-                            d.timer       = '0;
-                            d.run_req     = 1'b0;
-                            d.search_bit  = 3'd6;
-                            d.search_code = '0;
-                            d.integral    = {7'd64, FRACTION_BITS'(0)};
-                            d.kp_applied  = '0;
-                            d.prop        = '0;
-                            dither_on     = 1'b0;
-                            slew_on       = 1'b0;
-                            d.divider     = first_split(n_div, wake_m);
-                            d.pol         = wake_pol;
+                            // Hop with the DCO running. I moves by the band step as last
+                            // measured, and the hop window measures it again.
+                            d.band      = at_top ? band + 5'd1 : band - 5'd1;
+                            d.state     = HOP;
+                            d.hop_up    = at_top;
+                            d.held_high = state == TRACK_HI;
+                            d.hop_from  = at_top ? 7'(FINE_UNITS) : 7'd0;
+                            d.hop_base  = hop_start(at_top, q.band_step);
+                            d.hop_count = '0;
+                            d.hop_early = '0;
+                            d.hop_tries = '0;
+                            d.integral  = {hop_start(at_top, q.band_step), FRACTION_BITS'(0)};
+                            d.prop      = '0;
+                            dither_on   = 1'b0;
+                            slew_on     = 1'b0;
                         end
+                    end
+                end
+            end
+
+            MEASURE: begin
+                // I is held with the proportional path off, so the DCO runs MEASURE_UNITS off
+                // the locked code. Each leg moves one count by one DCO cycle against the walk
+                // and waits for the decision that says the walk has caught it up. The
+                // decision just after the moved count still sees the phase before it, so it is
+                // skipped. The fast side lengthens a count and the slow side shortens one.
+                d.integral       = filter_integral;
+                d.kp_applied     = '0;
+                d.prop           = '0;
+                dither_on        = 1'b1;
+                measure_on       = 1'b1;
+                d.measure_cycles = q.measure_cycles + 7'd1;
+                if (q.measure_cycles == '0) begin
+                    d.divider = split(n_div);
+                end else if (early != q.measure_slow) begin
+                    d.measure_total  = q.measure_total + q.measure_cycles + 7'd1;
+                    d.measure_legs   = q.measure_legs + 4'd1;
+                    d.measure_cycles = '0;
+                    if (int'(d.measure_total) < MEASURE_CYCLES && int'(d.measure_legs) < MEASURE_LEGS) begin
+                        d.divider = q.measure_slow ? split(5'(n_div - 5'd1)) : split(5'(n_div + 5'd1));
+                    end else if (!q.measure_slow) begin
+                        d.measure_slow      = 1'b1;
+                        d.measure_fast      = d.measure_total;
+                        d.measure_fast_legs = d.measure_legs;
+                        d.measure_total     = '0;
+                        d.measure_legs      = '0;
+                        d.divider           = split(5'(n_div - 5'd1));
+                    end else begin
+                        d.scale_measured = measured_scale(q.measure_fast, q.measure_fast_legs, d.measure_total,
+                                                          d.measure_legs, n_div);
+                        d.gain_measured  = 1'b1;
+                        d.state          = TRACK_LO;
+                        measure_on       = 1'b0;
+                    end
+                end else if (int'(q.measure_cycles) >= MEASURE_LEG_MAX) begin
+                    // No catch-up: keep the old step and pull the phase in as after a wake
+                    d.gain_measured = 1'b1;
+                    d.state         = TRACK_HI;
+                    d.boost         = BOOST_FULL;
+                    measure_on      = 1'b0;
+                end
+            end
+
+            HOP: begin
+                // Bang-bang window with the whole HOP_SPAN as its proportional step and I held
+                // at the window's base, so the count of early decisions gives the new band's
+                // code. The first decision still sees the old band and is not counted. A
+                // window all early or all late moves the base and runs again.
+                hop_on      = 1'b1;
+                d.prop      = '0;
+                d.hop_count = q.hop_count + 6'd1;
+                hop_total   = int'(q.hop_early) + ((q.hop_count != '0 && early) ? 1 : 0);
+                d.hop_early = 6'(hop_total);
+                if (int'(q.hop_count) >= HOP_WINDOW) begin
+                    d.hop_count = '0;
+                    d.hop_early = '0;
+                    if ((hop_total == 0 || hop_total == HOP_WINDOW) && int'(q.hop_tries) < HOP_TRIES - 1) begin
+                        d.hop_tries = q.hop_tries + 3'd1;
+                        d.hop_base  = hop_moved(q.hop_base, hop_total != 0);
+                        d.integral  = {hop_moved(q.hop_base, hop_total != 0), FRACTION_BITS'(0)};
+                    end else begin
+                        d.integral  = INTEGRAL_BITS'((int'(q.hop_base) << FRACTION_BITS)
+                                                     + (hop_total * HOP_SPAN << FRACTION_BITS) / HOP_WINDOW);
+                        d.band_step = hop_step(q.hop_from, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.band_step);
+                        d.state     = state_t'(q.held_high ? TRACK_HI : TRACK_LO);
+                        d.boost     = BOOST_FULL;
+                        hop_on      = 1'b0;
+                        dither_on   = 1'b1;
                     end
                 end
             end
@@ -880,10 +1056,16 @@ module havrik_logic (
     logic [INTEGRAL_BITS+1:0] level_sum;
     logic [INTEGRAL_BITS-1:0] level;
 
-    assign slew_now  = INTEGRAL_BITS'({slew, FRACTION_BITS'(0)} >> d.slew_shift);
-    assign level_sum = !slew_on ? {2'b00, d.integral}
-                     : early ? {2'b00, d.integral} + {2'b00, slew_now}
-                     : {2'b00, d.integral} - {2'b00, slew_now};
+    logic [INTEGRAL_BITS+1:0] level_base;
+
+    assign slew_now   = INTEGRAL_BITS'({slew, FRACTION_BITS'(0)} >> d.slew_shift);
+    assign level_base = (measure_on && !d.measure_slow) ? {2'b00, d.integral} - (17'(MEASURE_UNITS) << FRACTION_BITS)
+                      : measure_on ? {2'b00, d.integral} + (17'(MEASURE_UNITS) << FRACTION_BITS)
+                      : (hop_on && early) ? {2'b00, d.integral} + (17'(HOP_SPAN) << FRACTION_BITS)
+                      : {2'b00, d.integral};
+    assign level_sum  = !slew_on ? level_base
+                      : early ? level_base + {2'b00, slew_now}
+                      : level_base - {2'b00, slew_now};
     assign level     = level_sum[INTEGRAL_BITS+1] ? '0
                      : level_sum[INTEGRAL_BITS] ? INTEGRAL_BITS'(INTEGRAL_MAX) : level_sum[INTEGRAL_BITS-1:0];
 
@@ -914,6 +1096,8 @@ module havrik_logic (
             q.trim_first    <= 1'b1;
             q.trim_prev_m   <= M_RESET;
             q.trim_prev_pol <= POL_RESET;
+            q.scale_measured <= SCALE_RESET;
+            q.band_step     <= BAND_STEP_RESET;
             dither          <= '0;
             fine            <= thermometer(CAL_FINE_RESET);
         end else begin

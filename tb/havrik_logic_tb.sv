@@ -8,7 +8,8 @@ module havrik_logic_tb;
     localparam int  INTEGRAL_MAX = 32767;
 
     // Behavioural DCO: period in ps = BASE + offset + BAND_STEP * band + UNIT_STEP * load,
-    // with load = fine + prop/8. At N = 25 the target (160 ps) sits at band 13, load 73.5.
+    // with load = fine + prop/8. At N = 25 the target (160 ps) sits at band 14, load 49.0
+    // (band 13, load 73.5, is the other code for it, and a band step is 24.5 units).
     localparam real BASE_PS      = 120.0;
     localparam real BAND_STEP_PS = 2.5;
     localparam real UNIT_STEP_PS = 0.102;
@@ -227,8 +228,9 @@ module havrik_logic_tb;
         expect_read(4'd6, 16'h1080, "STATUS");
         expect_read(4'd7, 16'h0000, "COUNT");
         expect_read(4'd8, 16'h0810, "CAL");
-        expect_read(4'd9, 16'h3333, "SCALE_A");
-        expect_read(4'd10, 16'h3333, "SCALE_B");
+        expect_read(4'd9, 16'h0000, "SCALE_A");
+        expect_read(4'd10, 16'h0000, "SCALE_B");
+        expect_read(4'd11, 16'h4C28, "MEASURED");
 
         // Disabled, every writable field reads back and the read-only ones ignore writes
         write(4'd0, 16'h0019);
@@ -257,6 +259,8 @@ module havrik_logic_tb;
         expect_read(4'd9, 16'h1234, "SCALE_A");
         write(4'd10, 16'h5678);
         expect_read(4'd10, 16'h5678, "SCALE_B");
+        write(4'd11, 16'hFFFF);
+        expect_read(4'd11, 16'h4C28, "MEASURED after a write");
         if (run_req !== 1'b0 || dut.state !== 4'd0)
             fail("register writes moved a disabled loop");
     endtask
@@ -270,18 +274,22 @@ module havrik_logic_tb;
         $display("cold_start_cycles = %0d", cycles);
         if (!lock)
             fail("no lock within 1500 cycles from reset");
-        if (band !== 5'd13)
-            fail($sformatf("search found band %0d, expected 13", band));
-        if (dut.integral < 72 * 256 || dut.integral > 75 * 256)
-            fail($sformatf("I = %0.2f in lock, expected about 73.5", dut.integral / 256.0));
+        if (band !== 5'd14)
+            fail($sformatf("search found band %0d, expected 14", band));
+        if (dut.integral < 47 * 256 || dut.integral > 51 * 256)
+            fail($sformatf("I = %0.2f in lock, expected about 49", dut.integral / 256.0));
         if (dut.state !== 4'd6 || cal_fail || lol)
             fail("lock flagged outside TRACK_LO or with a fault flag");
         read(4'd6, data);
-        if (data !== {3'd0, 5'd13, 1'b0, 1'b0, 1'b0, 1'b1, 4'd6})
+        if (data !== {3'd0, 5'd14, 1'b0, 1'b0, 1'b0, 1'b1, 4'd6})
             fail($sformatf("STATUS reads %h in lock", data));
         read(4'd7, data);
         if (data < 16'd15 || data > 16'd17)
             fail($sformatf("COUNT reads %0d after the search, expected 15 to 17", data));
+        // 0.102 ps a unit is SCALE 51
+        read(4'd11, data);
+        if (data[7:0] < 8'd46 || data[7:0] > 8'd56)
+            fail($sformatf("measured SCALE %0d, expected 51 within 10 %%", data[7:0]));
         if (phase_ps < -30.0 || phase_ps > 30.0)
             fail($sformatf("phase %0.1f ps when lock rose", phase_ps));
     endtask

@@ -7,10 +7,16 @@ module havrik_logic_bench;
   localparam real REF_PERIOD_PS = 4000.0;
   localparam int LOCK_LIMIT = 2000;
   localparam int HELD = 64;
+  localparam int MEASURED = 11;
+  localparam real BANDWIDTH_LIMIT_MHZ = 25.0;
+  // 5 ppm of period a cycle takes I across the fine array in about 60 us
+  localparam real HOP_DRIFT = 5.0e-6;
+  localparam int  HOP_DRIFT_CYCLES = 20000;
 
   havrik_model model ();
 
   string group = "all";
+  real fine_gain = 1.0;
   int cases = 0;
   int failures = 0;
   int failures_before = 0;
@@ -42,6 +48,7 @@ module havrik_logic_bench;
   task automatic start(input int n, input real scale, output real lock_ns);
     model.n_div = n;
     model.plant.period_scale = scale;
+    model.plant.fine_gain = fine_gain;
     model.lock_cycles = LOCK_LIMIT;
     model.cold_start();
     lock_ns = model.cold_lock_time < 0.0 ? -1.0 : (model.cold_lock_time - model.release_time) / 1000.0;
@@ -234,6 +241,82 @@ module havrik_logic_bench;
     end
   endtask
 
+  // -3 dB point of the jitter transfer in MHz from the model's tones, or -1
+  function automatic real corner_mhz();
+    real level, f0, f1;
+    level = 1.0 / $sqrt(2.0);
+    if (model.tone_count < 2 || model.tone_gain[0] < level) return -1.0;
+    for (int k = 1; k < model.tone_count; k++) begin
+      if (model.tone_slips[k] != 0 || model.tone_slips[k - 1] != 0) return -1.0;
+      if (model.tone_gain[k] < level) begin
+        f0 = model.tone_bins[k - 1] * 1.0e6 / REF_PERIOD_PS / model.TONE_CYCLES;
+        f1 = model.tone_bins[k] * 1.0e6 / REF_PERIOD_PS / model.TONE_CYCLES;
+        return $exp($ln(f0) + (model.tone_gain[k - 1] - level) / (model.tone_gain[k - 1] - model.tone_gain[k])
+                    * ($ln(f1) - $ln(f0)));
+      end
+    end
+    return -1.0;
+  endfunction
+
+  // The DCO drifts slowly in lock until I reaches a clamp: the band must hop with the DCO
+  // running and the loop lock again in the new band
+  task automatic hop_cases();
+    real lock_ns, worst;
+    int band_before, hops;
+    bit held, stopped;
+    for (int side = 0; side < 2; side++) begin
+      begin_case();
+      start(25, 1.0, lock_ns);
+      band_before = model.band;
+      hops = 0;
+      stopped = 1'b0;
+      held = 1'b0;
+      if (lock_ns >= 0.0) begin
+        for (int k = 0; k < HOP_DRIFT_CYCLES && hops == 0; k++) begin
+          @(negedge model.ref_clk);
+          model.plant.period_scale *= side == 0 ? 1.0 + HOP_DRIFT : 1.0 - HOP_DRIFT;
+          #3.0;
+          if (model.run !== 1'b1) stopped = 1'b1;
+          if (model.band != band_before) hops++;
+        end
+        model.wait_lock(LOCK_LIMIT, model.cold_lock_time);
+        if (model.cold_lock_time >= 0.0) held_lock(HELD, 30.0, held, worst);
+      end
+      verdict(side == 0 ? "hop_down" : "hop_up",
+              hops == 1 && !stopped && held && model.band == (side == 0 ? band_before - 1 : band_before + 1),
+              $sformatf("band %0d -> %0d run stopped %0d", band_before, model.band, stopped));
+    end
+  endtask
+
+  // Fine array and prop loads at half and twice their size: the logic must measure the
+  // step, lock, and keep each gear's bandwidth under the limit
+  task automatic gain_cases();
+    real lock_ns, bandwidth, measured, actual;
+    int data;
+    for (int side = 0; side < 2; side++)
+      for (int high = 1; high >= 0; high--) begin
+        begin_case();
+        fine_gain = side == 0 ? 0.5 : 2.0;
+        start(25, 1.0, lock_ns);
+        bandwidth = -1.0;
+        measured = 0.0;
+        actual = 1.0;
+        if (lock_ns >= 0.0) begin
+          model.read(MEASURED, data);
+          measured = data & 255;
+          actual = model.plant_scale();
+          model.gear_high = high;
+          model.tone_runs();
+          bandwidth = corner_mhz();
+        end
+        verdict($sformatf("fine_step_%0s_%0s", side == 0 ? "half" : "twice", high ? "high" : "low"),
+                lock_ns >= 0.0 && bandwidth > 0.0 && bandwidth < BANDWIDTH_LIMIT_MHZ
+                && measured > 0.9 * actual && measured < 1.1 * actual,
+                $sformatf("lock %.1f ns scale %0.0f of %.1f bandwidth %.2f MHz", lock_ns, measured, actual, bandwidth));
+        fine_gain = 1.0;
+      end
+  endtask
+
   initial begin
     void'($value$plusargs("group=%s", group));
     wait (model.mode_done);
@@ -246,6 +329,8 @@ module havrik_logic_bench;
       standby_wake();
       writes_at_states();
     end
+    if (group == "all" || group == "gain") gain_cases();
+    if (group == "all" || group == "hop") hop_cases();
     if (group == "all" || group == "trial_low") trial_errors(20, 22);
     if (group == "all" || group == "trial_high") trial_errors(23, 26);
     if (cases == 0) $fatal(1, "no cases in group %s", group);
