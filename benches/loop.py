@@ -24,7 +24,6 @@ import spice  # noqa: E402
 
 COSIM = ROOT / "build" / "logic" / "havrik_cosim.so"
 WRAPPER = ROOT / "rtl" / "havrik_cosim.sv"
-LOGIC = ROOT / "rtl" / "havrik_logic.sv"
 TOP = ROOT / "cells" / "havrik.spice"
 RECORDS = ROOT / "build" / "loop"
 CELLS = ["refbuf", "dco", "prescaler", "counters", "retime", "bbpd", "outbuf"]
@@ -112,21 +111,6 @@ def wake_fall(path=WRAPPER):
 def first_fall():
     """The first falling edge of ref_clk after the reset release."""
     return REF_DELAY + T_REF / 2 + math.ceil((RESET_RISE - REF_DELAY - T_REF / 2) / T_REF) * T_REF
-
-
-def logic_constants(path=LOGIC):
-    """The logic's localparams that the bench's KP code follows."""
-    return localparams(path, ("KP_FULL", "KP_CAP", "KP_HI_RESET"))
-
-
-def kp_code(kp, product, full, cap):
-    """Proportional code for kp (1/16 ps) at product = N * scale (2 fs), as the logic rounds
-    and caps it: the largest k with 500 kp >= (2k - 1) product and k product <= cap."""
-    code = 0
-    for k in range(1, full + 1):
-        if 500 * kp >= (2 * k - 1) * product and k * product <= cap:
-            code = k
-    return code
 
 
 def wake_edge(fall):
@@ -421,34 +405,7 @@ def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
 
 # presets
 
-WAKE_TRIALS = 8
 TARGET_PERIOD_PS = 1e12 * T_REF / N_DIV
-
-
-def nearest_wake(first_errors):
-    """(m, pol) whose first phase error after the wake is smallest, from {(m, pol): ps}."""
-    if not first_errors:
-        raise BenchError("no wake setting to choose from")
-    for key, value in first_errors.items():
-        if not math.isfinite(value):
-            raise BenchError(f"wake setting m {key[0]}, pol {key[1]} has no first phase error")
-    return min(first_errors, key=lambda key: (abs(first_errors[key]), key))
-
-
-def code_and_fraction(units):
-    """(fine code, fraction of I in 1/16) nearest to a code in units, inside the array."""
-    if not math.isfinite(units):
-        raise BenchError(f"code {units} is not a number")
-    sixteenths = int(round(16 * float(np.clip(units, 0, 127))))
-    return sixteenths // 16, sixteenths % 16
-
-
-def running_code(fine, period_ps, fine_step_ps, target_ps=TARGET_PERIOD_PS):
-    """(code, fraction in 1/16) that moves the characterised code by the period measured
-    there, so the DCO runs on target from the wake."""
-    if not all(math.isfinite(value) for value in (fine, period_ps, fine_step_ps)) or fine_step_ps <= 0:
-        raise BenchError(f"no running code from fine {fine}, period {period_ps} ps, step {fine_step_ps} ps")
-    return code_and_fraction(fine - (period_ps - target_ps) / fine_step_ps)
 
 
 def prop_load(code, prop_steps_ps, fine_step_ps):
@@ -475,25 +432,13 @@ def lock_code(clock, start, stop, fine_codes, prop_codes, prop_steps_ps, fine_st
 
 
 def find_presets(params, workdir):
-    """Band, fine code, fraction of I and wake setting for the transistor run, with the
-    model's first error.
-
-    The band is the characterised one, and the code is moved from the characterised code by
-    the period measured there, to a sixteenth of a unit through I's fraction, so the
-    transistors start on frequency. The model's own search lands about one fine unit away,
-    which low gear can't pull in before the lock window. (m, pol) is the setting whose first
-    error in the model is smallest, because the bench skips the logic's wake trim. The
-    model's cold-start codes are printed beside them.
-    """
+    """Band, I with its first four fraction bits, wake setting and measured SCALE that the
+    logic's own calibration reaches in the model's cold start at this corner, with the
+    model's first error after a wake from them."""
     searched = runs.presets(params, N_DIV, workdir)
-    band = int(params["preset_band"])
-    fine, fraction = running_code(params["preset_fine"], params["first_period_ps"], params["fine_step_ps"])
-    first = {(m, pol): runs.step_response(params, N_DIV, band, fine, m, pol, 0.0, 0.0, 0, 1, workdir,
-                                          fraction=fraction)[0]
-             for m in range(WAKE_TRIALS) for pol in (0, 1)}
-    m, pol = nearest_wake(first)
-    return {"band": band, "fine": fine, "fraction": fraction, "m": m, "pol": pol, "residual_ps": first[m, pol],
-            "model": searched, "searched": "{band}/{fine}+{fraction}/16/{m}/{pol}".format(**searched)}
+    first = runs.step_response(params, N_DIV, searched["band"], searched["fine"], searched["m"], searched["pol"],
+                               0.0, 0.0, 0, 1, workdir, fraction=searched["fraction"], scale=searched["scale"])[0]
+    return dict(searched, residual_ps=first)
 
 
 # bench
@@ -669,13 +614,12 @@ def main():
     params_path = folder / "loop_params.txt"
     params_path.write_text(characterise.params_text(values, f"benches/loop.py at {corner}"))
     params = runs.load(params_path)
-    scale = int(round(params["fine_step_ps"] / 0.002))
-    say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, scale {scale}")
+    say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps")
 
     presets = find_presets(params, folder / "model")
-    say(started, "presets: band {band}, fine {fine} and {fraction}/16 moved by the measured period, wake m {m}, "
-                 "pol {pol}, first error in the model {residual_ps:.1f} ps (model cold start: {searched})"
-                 .format(**presets))
+    scale = presets["scale"]
+    say(started, "presets from the model's cold start: band {band}, fine {fine} and {fraction}/16, wake m {m}, "
+                 "pol {pol}, measured SCALE {scale}, first error in the model {residual_ps:.1f} ps".format(**presets))
     r0 = wake_edge(fall)
 
     # The short form settles in the model from the codes its own search finds, with the step
@@ -683,14 +627,14 @@ def main():
     # gives the first error, and the reference is moved by it.
     model_locked = None
     if form == "short":
-        own = presets["model"]
-        settle_run = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
-                                        STEP_PS, SETTLE_CYCLES + 1, SETTLE_CYCLES + cycles - step_cycle + 1,
-                                        folder / "model", fraction=own["fraction"])
+        settle_run = runs.step_response(params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"],
+                                        REF_OFFSET_PS, STEP_PS, SETTLE_CYCLES + 1,
+                                        SETTLE_CYCLES + cycles - step_cycle + 1, folder / "model",
+                                        fraction=presets["fraction"], scale=scale)
         settle = settle_run[:SETTLE_CYCLES]
         model_locked, settle_largest, _ = measure.lock_test(np.array(settle) * 1e-12, LOCK_CYCLES,
                                                             bound=LOCK_BOUND_PS * 1e-12)
-        say(started, f"settling run (model, its own codes {presets['searched']}): {REF_OFFSET_PS:g} ps off at "
+        say(started, f"settling run (model, from its cold start's codes): {REF_OFFSET_PS:g} ps off at "
                      f"the wake, {SETTLE_CYCLES} cycles, {'locked' if model_locked else 'not locked'}, largest "
                      f"error over the last {LOCK_CYCLES} {settle_largest * 1e12:.2f} ps, settled from cycle "
                      f"{settled_cycle(settle)}")
@@ -699,8 +643,7 @@ def main():
         first_ps = float(measure.phase_errors(wake_edges, wake_feedback, T_REF)[0] * 1e12)
 
         # The restart creep is over by the last cycle of the wake run, so its running period
-        # gives the code on target. I starts half the high-gear proportional load below it,
-        # where the bang-bang loop dithers the load half the time.
+        # gives the code on which the transistors run on target, printed beside the model's.
         times = wake_wave["time"]
         start, stop = wake_edges[-1] - T_REF / 2 + 0.1e-9, wake_edges[-1] + T_REF / 2 - 0.1e-9
         samples = np.linspace(start, stop, 20)
@@ -709,17 +652,11 @@ def main():
                            np.interp(samples, times, wake_wave["finecode"]),
                            np.interp(samples, times, wake_wave["propcode"]),
                            prop_steps, params["fine_step_ps"])
-        constants = logic_constants()
-        kp = kp_code(constants["KP_HI_RESET"], N_DIV * scale, constants["KP_FULL"], constants["KP_CAP"])
-        half_load = prop_load(kp, prop_steps, params["fine_step_ps"]) / 2
-        before = presets["fine"] + presets["fraction"] / 16
-        presets["fine"], presets["fraction"] = code_and_fraction(target - half_load)
-        moved = presets["fine"] + presets["fraction"] / 16 - before
-        offset_ps = first_ps + N_DIV * moved * params["fine_step_ps"]
+        offset_ps = first_ps
         say(started, f"wake run (transistors, {seconds:.0f} s, {cpu:.0f} s CPU): first error {first_ps:.2f} ps with "
-                     f"the reference on time, on target at code {target:.2f} in its last cycle, so I starts at "
-                     f"{presets['fine']} and {presets['fraction']}/16 (half of proportional code {kp} below), "
-                     f"and the reference moves {offset_ps:.2f} ps")
+                     f"the reference on time, on target at code {target:.2f} in its last cycle against I = "
+                     f"{presets['fine'] + presets['fraction'] / 16:.2f} from the model, so the reference moves "
+                     f"{offset_ps:.2f} ps")
     else:
         offset_ps = REF_OFFSET_PS
 
@@ -761,9 +698,9 @@ def main():
     if form == "short":
         own_model = settle_run[SETTLE_CYCLES - step_cycle + 1:]
     else:
-        own = presets["model"]
-        own_model = runs.step_response(params, N_DIV, own["band"], own["fine"], own["m"], own["pol"], REF_OFFSET_PS,
-                                       STEP_PS, step_cycle, cycles, folder / "model", fraction=own["fraction"])
+        own_model = runs.step_response(params, N_DIV, presets["band"], presets["fine"], presets["m"], presets["pol"],
+                                       REF_OFFSET_PS, STEP_PS, step_cycle, cycles, folder / "model",
+                                       fraction=presets["fraction"], scale=scale)
     own_pct, _ = step_difference(errors, own_model, step_cycle)
     say(started, f"step: {STEP_PS:g} ps reference step at cycle {step_cycle}, transistors "
                  f"{errors[step_cycle - 1]:.2f} ps, model {model[step_cycle - 1]:.2f} ps on that cycle "

@@ -349,15 +349,18 @@ def presets(params, n, workdir, gains=None):
 
 
 def step_response(params, n, band, fine, m, pol, ref_offset_ps, step_ps, step_cycle, cycles, workdir,
-                  gains=None, noise_ps=0.0, fraction=0):
-    """Phase error at each cycle after a wake from presets; fraction is I's first 4 fraction bits."""
+                  gains=None, noise_ps=0.0, fraction=0, scale=0):
+    """Phase error at each cycle after a wake from presets; fraction is I's first 4 fraction bits,
+    and a scale above 0 is written to the SCALE registers as the wake skips the measurement."""
     if not 0 <= fraction < 16:
         raise ModelError(f"fraction {fraction} does not fit 4 bits")
+    if not 0 <= scale < 256:
+        raise ModelError(f"scale {scale} does not fit 8 bits")
     figures = run_model(params, workdir, f"step_n{n}",
                         ["+mode=step", f"+n={n}", f"+band={band}", f"+fine={fine}", f"+fraction={fraction}", f"+m={m}",
                          f"+pol={pol}", f"+ref_offset_ps={ref_offset_ps}", f"+step_ps={step_ps}",
                          f"+step_cycle={step_cycle}", f"+cycles={cycles}", f"+noise_ps={noise_ps}",
-                         *gain_arguments(gains)])
+                         f"+scale={scale}", *gain_arguments(gains)])
     rows = figures.get("phase", [])
     if [int(row[0]) for row in rows] != list(range(1, cycles + 1)):
         raise ModelError("step response rows are not cycles 1..cycles")

@@ -203,41 +203,6 @@ def test_wrapper_input_width_matches_the_bench():
     assert sum(widths) == len(loop.logic_inputs(0, 0, 0, 0, 0, 0))
 
 
-def test_running_code_moves_by_the_measured_period():
-    # 160 ps is the target at N = 25; one unit is 0.1 ps
-    assert loop.running_code(64, 160.0, 0.1) == (64, 0)
-    assert loop.running_code(64, 160.5, 0.1) == (59, 0)
-    assert loop.running_code(64, 159.5, 0.1) == (69, 0)
-    assert loop.running_code(64, 160.03, 0.1) == (63, 11)
-    assert loop.running_code(0, 161.0, 0.1) == (0, 0)
-    assert loop.running_code(127, 150.0, 0.1) == (127, 0)
-
-
-@pytest.mark.parametrize("args", [(64, float("nan"), 0.1), (64, 160.0, 0.0), (64, 160.0, -0.1)])
-def test_running_code_refuses_garbled_input(args):
-    with pytest.raises(loop.BenchError):
-        loop.running_code(*args)
-
-
-# wake setting
-
-def test_nearest_wake_picks_the_smallest_error_either_side():
-    assert loop.nearest_wake({(0, 0): 111.0, (0, 1): 31.0, (1, 0): -49.0}) == (0, 1)
-    assert loop.nearest_wake({(0, 0): -31.0, (0, 1): 111.0, (1, 0): 49.0}) == (0, 0)
-
-
-def test_nearest_wake_in_both_orders():
-    first = {(2, 1): -12.5, (3, 0): 40.0}
-    assert loop.nearest_wake(first) == (2, 1)
-    assert loop.nearest_wake(dict(reversed(list(first.items())))) == (2, 1)
-
-
-@pytest.mark.parametrize("first", [{}, {(0, 0): float("nan")}, {(0, 0): 5.0, (1, 1): float("inf")}])
-def test_nearest_wake_refuses_missing_or_garbled_errors(first):
-    with pytest.raises(loop.BenchError):
-        loop.nearest_wake(first)
-
-
 # count and correction sign
 
 def test_count_misses_known_answer():
@@ -308,37 +273,7 @@ def test_short_lock_window():
         loop.loop_figures(errors, errors, 11, clock_edges(), PERIOD, 1e-3, lock_cycles=20)
 
 
-# presets of the short form
-
-def test_logic_constants_of_the_rtl():
-    assert loop.logic_constants() == {"KP_FULL": 7, "KP_CAP": 6280, "KP_HI_RESET": 24}
-
-
-def test_logic_constants_missing_fail():
-    with pytest.raises(loop.BenchError):
-        loop.logic_constants(CASES / "loop_logic_no_kp_cap.sv")
-    with pytest.raises(loop.BenchError):
-        loop.logic_constants(CASES / "no_such_file.sv")
-
-
-def test_kp_code_rounds_and_caps_as_the_logic():
-    # 1.5 ps at N = 25: 0.59 units at scale 51 round to 5/8 and the cap of 6280 holds them
-    # at 4, 0.34 units at scale 88 round to 3 and are held at 2, 1.1 units at 27 are full
-    assert loop.kp_code(24, 25 * 51, 7, 6280) == 4
-    assert loop.kp_code(24, 25 * 88, 7, 6280) == 2
-    assert loop.kp_code(24, 25 * 27, 7, 6280) == 7
-    assert loop.kp_code(24, 25 * 51, 7, 10**6) == 5
-    assert loop.kp_code(0, 25 * 51, 7, 6280) == 0
-
-
-def test_code_and_fraction():
-    assert loop.code_and_fraction(19.75) == (19, 12)
-    assert loop.code_and_fraction(19.99) == (20, 0)
-    assert loop.code_and_fraction(-3.0) == (0, 0)
-    assert loop.code_and_fraction(140.0) == (127, 0)
-    with pytest.raises(loop.BenchError):
-        loop.code_and_fraction(float("nan"))
-
+# the code on target in the wake run
 
 def rises(period_ps, count=20, start=1e-9):
     return start + np.arange(count) * period_ps * 1e-12

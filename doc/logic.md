@@ -11,15 +11,17 @@ wrapper `rtl/havrik_cosim.sv`.
 
 | state | code | what happens |
 |---|---|---|
-| RESET | 0 | run_req low. Held for 8 edges after release (or while enable = 0), so a register master can write N, the scales and CAL first |
+| RESET | 0 | run_req low. Held for 8 edges after release (or while enable = 0), so a register master can write N and CAL first |
 | START | 1 | one edge. With skip_search, band and I come from CAL and the loop wakes (skip_trim) or goes to WAKETRIM |
-| BAND | 2 | 5 trials, binary search from the top bit with fine at 64 |
+| BAND | 2 | 5 trials, binary search from the top bit with fine at 26 |
 | FINE | 3 | 7 trials on I's integer part. I ends at the code plus one half |
 | WAKETRIM | 4 | (m, pol) stepped by half DCO cycles until the first decision changes sign |
 | TRACK_HI | 5 | high gear until a window of 32 decisions passes, one window after a clean capture |
 | TRACK_LO | 6 | low gear. Lock is judged here |
 | STANDBY | 7 | run_req low, band, I and gear held |
 | CAL_FAIL | 8 | run_req low, cal_fail set, until a restart |
+| MEASURE | 9 | the phase step of one fine unit, measured with the DCO running, once after a calibration |
+| HOP | 10 | I at a clamp: the band steps and a 32-cycle window finds the new code, with the DCO running |
 
 Each search trial applies its codes with run_req low, raises run_req on the next edge and
 loads the divider with N + 1 - m for the first count, so the first fb edge lines up with a
@@ -43,6 +45,14 @@ and the late decision at the 16th edge clears the bit. If every fine trial reads
 every one slow), the band steps one toward that end and the fine search runs again. A step
 that would leave 0..31 sets CAL_FAIL.
 
+The band trials run at fine 26, the middle code less half a band step (76 units at reset),
+so the band found puts the target between codes 26 and about 102. A band switch moves the
+DCO by 61 to 90 fine units (CI run of 1a55fb1, all three corners), more than the middle
+half of the array, so some targets have no band that leaves I inside codes 32 to 95. The
+search leaves I within half a band step of the middle, and drift beyond that is taken by a
+hop (below). For example, at typical and N = 25 the target sits at code 98 of band 6 or
+code 22 of band 7, and the search keeps band 6.
+
 The wake trim runs short trials with the wake slew (below) and I held. Each trial records
 the first decision and the cycles until it changes sign (up to 24). The trim orders its
 settings by how early they put the first fb, which is by 2m + pol: (0,0), (0,1), (1,0),
@@ -62,13 +72,44 @@ by KI toward more load when early. I has 7 integer and 8 fraction bits, clamped 
 Whenever the applied KP changes (gear, wake boost, register write, new band group) I moves
 by (KP_old - KP_new)/2 on the same edge, so I + KP/2 is continuous.
 
-KP and KI are given in picoseconds and turned into codes with the band group's SCALE and
-N. One fine unit moves the phase by N x SCALE x 2 fs a reference cycle. The prop code is
+KP and KI are given in picoseconds and turned into codes with SCALE and N. One fine unit
+moves the phase by N x SCALE x 2 fs a reference cycle. SCALE is the step that the logic
+measured itself (below), unless the band group's SCALE register holds an override. The prop code is
 KP in eighths of a unit, rounded and then capped so that KP x dT <= 1.57 ps. KI becomes
-LSBs of I (1/256 unit), rounded. At the reset values (N = 25, SCALE = 51) the codes are
-KP 4/8 in both gears, KI 10 LSB in high gear and 5 LSB in low gear, and the wake slew S is
-2 units. With SCALE = 48, as the model measures band group 0 at typical, KP is 5/8 and
-S is 3.
+LSBs of I (1/256 unit), rounded. Until the measurement, SCALE is 40, which is within a factor of 2.5 of every
+corner's step (23 to 103 over the fine codes the search reaches at ff, tt and ss). At
+N = 25 that gives KP 5/8 in both gears, KI 13 LSB in high gear and 7 LSB in low gear,
+and a wake slew S of 3 units.
+
+## Gain measurement
+
+The loop gain must not depend on the corner, so the logic measures the phase step of one
+fine unit once the loop first runs on frequency, at the first quiet window in high gear
+after a calibration. I is held with the proportional path off, so the mean load stays
+where the loop had it, and the fine code runs 4 units below it. One count of N + 1 puts
+fb one DCO period T = T_ref / N late, and the faster DCO walks it back at
+4 x N x dT a cycle. The first early decision ends the leg, and the next leg starts
+there. The decision right after the longer count still sees the phase from before it and
+is skipped. Legs run until they have taken 20 cycles, and then the same is done with the
+code 4 units above I and a count of N - 1.
+
+Each side's legs telescope, so their total in cycles is (legs x T / (4 N dT)) plus one on
+the fast side and two on the slow one, to within one cycle whatever the phase at the
+start. The logic takes the mean of the two sides' rates,
+
+    SCALE = 250000 x (legs_fast / (cycles_fast - 1) + legs_slow / (cycles_slow - 2)) / N^2
+
+in 2 fs (250000 is T_ref / (2 fs x 4 x 2) for the 4 ns reference). A frequency error left
+in I adds to one side's rate and takes from the other's, so it cancels. For example, at
+typical and N = 25 with dT = 84 fs, T = 160 ps takes about 19 cycles a leg at 4 units, so
+each side runs one or two legs and the measurement takes 40 to 60 cycles. In cold starts
+of the model at N = 20..26 from the characterisation files in tests/cases (tt, ss, ff),
+the measured SCALE lay within 5 % of the plant's own step at the code in use. A leg that does not end within
+63 cycles stops the measurement, keeps the old SCALE and hands over to the wake boost.
+
+After the measurement the loop goes to low gear with the new codes, through the KP rule,
+and lock is judged there. A restart or a new N clears the measurement. Standby and wakes
+keep it.
 
 The shift to low gear is an ordinary KP change. With high gear's KI only twice low gear's,
 the high-gear limit cycle moves I by a fraction of a unit, so I is not reset to a window
@@ -89,12 +130,28 @@ step of the DCO is 3 units at N = 25) made I ring through a thousand cycles, wit
 swings of 300 ps. With the slew the phase stays within a few ps while I walks to its new
 value, and lock returns about 200 cycles after such a step.
 
-I held at a clamp steps the band one toward that clamp and reruns the fine search, or
-sets CAL_FAIL at band 0 or 31. The clamp counter counts up on every update at the clamp
-and down on every update away from it, and the step is taken at 32. A target just past
+I held at a clamp for 32 updates hops the band one toward that clamp with the DCO
+running, or sets CAL_FAIL at band 0 or 31. The clamp counter counts up on every update at
+the clamp and down on every update away from it. A target just past
 the end of the fine range is held by the prop path with I leaving the clamp for one KI
 step now and then, and a counter that cleared there never stepped the band. CAL_FAIL
 never sets lock.
+
+## Band hop
+
+Temperature moves the DCO by about 0.11 % a C, so a locked loop drifts across the whole
+fine array within the temperature range and must change band without stopping the clock.
+At the hop the band steps on a reference edge, and I is set to the code that the last
+measured band step predicts, less 16 units. For 32 cycles the loop then runs bang-bang
+with a proportional step of 32 whole units, I held and no dither, so the phase swings by
+about 16 units of phase step a cycle around the reference and the count of early decisions
+is where the new band holds the target, to one unit. I is set there, the band step is
+recorded as the distance from the clamp, and the loop goes back to its gear through the
+wake boost. A window whose decisions are all early or all late moves its base 24 units
+that way and runs again, up to six windows. The band step starts at 76 units and is
+measured at every hop. In the model at typical and N = 25, with the DCO slowing by
+500 ppm a us, I reached 0 in band 6, the hop found code 76 of band 5, the phase swung by
+up to 44 ps during the hop window and was back within 5 ps 40 cycles later.
 
 ## Wake boost
 
@@ -143,8 +200,9 @@ reg_addr.
 | 6 | STATUS | [3:0] state, [4] lock, [5] lol, [6] cal_fail, [7] high gear, [12:8] band | read only |
 | 7 | COUNT | [5:0] tcr count of the last search window (0) | read only |
 | 8 | CAL | [4:0] band (16), [11:5] integer part of I (64), [15:12] first four fraction bits of I (0) | sets the codes used with skip_search. Reads return the current band and I |
-| 9 | SCALE_A | [7:0] group 0 (51), [15:8] group 1 (51) | period step of one fine unit in 2 fs, band group = band[4:3] |
-| 10 | SCALE_B | [7:0] group 2 (51), [15:8] group 3 (51) | as SCALE_A |
+| 9 | SCALE_A | [7:0] group 0 (0), [15:8] group 1 (0) | period step of one fine unit in 2 fs, band group = band[4:3]. 0 takes the measured step |
+| 10 | SCALE_B | [7:0] group 2 (0), [15:8] group 3 (0) | as SCALE_A |
+| 11 | MEASURED | [7:0] measured SCALE (40), [14:8] band step in fine units (76) | read only |
 
 The gain and lock reset values are the ones the model runs at typical support: KP 1.5 ps
 in both gears, KI 0.102 ps in high gear and 0.051 ps in low gear, lock_sum 12, lol_sum 24
@@ -178,10 +236,13 @@ no register of the chip carries it.
 | have_decision, last_decision | 1, 1 | the previous decision |
 | window_on, window_count, window_sum, run_length, run_fail, retry_left | 1, 5, 7, 6, 1, 1 | the lock window (window_sum signed) |
 | clamp_count | 6 | updates at a clamp |
-| window_gap | 6 | synchronised tcr count less the window's starting count | After rst_n rises the
-sequencer writes SCALE_A, SCALE_B, WAKE, CAL, CTRL (standby = 1, both skips) and CTRL
-(standby = 0) on falling edges 1 to 6, so run_req rises on falling edge 8 (localparam
-WAKE_FALL). wake_m goes to WAKE unchanged, so the first count after the wake is
+| window_gap | 6 | synchronised tcr count less the window's starting count |
+
+After rst_n rises the sequencer writes SCALE_A, SCALE_B, WAKE, CAL, CTRL (standby = 1,
+both skips) and CTRL (standby = 0) on falling edges 1 to 6, so run_req rises on falling
+edge 8 (localparam WAKE_FALL). scale goes to both SCALE registers as an override, because a
+run that starts from presets skips the calibration that measures it. The loop bench gives
+it the SCALE that the logic measured in the model's own cold start at that corner. wake_m goes to WAKE unchanged, so the first count after the wake is
 N + 1 - wake_m.
 
 ## Results in the model
@@ -203,6 +264,11 @@ model) passes every case.
 
 - A band step needs I at a clamp (or a fine search that ends at either end). A noisy
   window with I away from the clamps only flags loss of lock (S1).
+- Once the loop tracks, only a restart, a new N, enable low or standby stops the DCO. A
+  band step in tracking is a hop with the DCO running, and CAL_FAIL in tracking needs I at
+  a clamp in band 0 or 31.
+- No register holds a figure that only a simulation knows. The gain is measured by the
+  logic, and the SCALE registers are overrides whose reset value means measured.
 - The wake trim keeps the residual within a quarter of a DCO period (S2).
 - The run limit and window are set from at least 100 relock runs with noise at each N,
   and the relock row reports the slowest of them (S3). The model's relock runs make 101
