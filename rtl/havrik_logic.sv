@@ -899,6 +899,7 @@ module havrik_logic (
                             d.hop_early = '0;
                             d.hop_tries = '0;
                             d.integral  = {hop_start(at_top, q.band_step), FRACTION_BITS'(0)};
+                            d.kp_applied = '0;
                             d.prop      = '0;
                             dither_on   = 1'b0;
                             slew_on     = 1'b0;
@@ -1004,6 +1005,9 @@ module havrik_logic (
             d.state = STANDBY;
             if (tracking)
                 d.held_high = state == TRACK_HI;
+            // A hop window holds I at its base, so the wake takes the window's middle
+            if (state == HOP)
+                d.integral = {7'(int'(q.hop_base) + HOP_SPAN / 2), FRACTION_BITS'(0)};
         end
         if (restart) begin
             d.cal_pending = 1'b1;

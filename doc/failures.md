@@ -448,6 +448,23 @@ at tt and 6.6 ps a cycle at ss and did not lock. The loop bench again moves the
 characterised fine code by the period measured there and takes (m, pol) from the model's
 smallest first error, which are the codes of this session's locked runs at every corner.
 
+**Gain measured on one side only.** The first cut of the logic's own gain measurement ran
+its legs with the code 4 units below I only. In cold starts of the model (tests/cases
+characterisation files, N = 20..26) the measured SCALE read up to 13 % high at ss (76
+against the plant's 67 at N = 20), because I was still up to a quarter unit off frequency
+after the first quiet window in high gear, and that error adds straight to the 4-unit
+offset. The measurement now runs a fast side and a slow side and takes the mean of their
+rates, so the frequency error cancels. Every corner and N then came within 5 %.
+
+**Cold start at ff slowed by the reset SCALE.** With the SCALE registers left at reset
+(51) and the measurement added, the model's cold start at ff and N = 20 took 3.11 us. KP
+and KI in picoseconds came out at about half their values, since the true step at ff is
+23 to 29, and a fine search that ended 3 units off took 240 cycles to pull in. The
+measurement itself cost 87 cycles. The reset SCALE is now 40, each side of the
+measurement stops at 20 cycles, and the band trials run at fine 26, so the search leaves
+I nearer the middle. The worst cold start over N = 20..26 became 2.08 us at ff, 2.13 us
+at ss and 1.93 us at tt.
+
 ## Model
 
 **Every assertion failed at first.** `$isunknown` over a wide concatenation of the
