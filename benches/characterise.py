@@ -46,6 +46,20 @@ CURVE_COUNTS = 2
 LOOP_STEP_MAX = 3e-12
 LOOP_STEP_MAX_CORNER = {"ff": 2e-12}
 
+# Drift of the running code: the curve's middle point rerun at both temperature ends at the
+# corner's supply, and with the top's supply 10 mV either side at the corner's temperature
+DRIFT_TEMPS = (-20, 105)
+DRIFT_SUPPLY = 0.01
+DRIFT_POINTS = {
+    "cold": {"temp": DRIFT_TEMPS[0]},
+    "hot": {"temp": DRIFT_TEMPS[1]},
+    "high": {"supply": DRIFT_SUPPLY},
+    "low": {"supply": -DRIFT_SUPPLY},
+}
+# The ring runs 9 % slower at 105 C than at 25 C (tt) and 17 % slower than at -20 C (ff), so a
+# drift point's stop time allows for a period 25 % longer than the curve's.
+DRIFT_STRETCH = 1.25
+
 REF_EDGE = 20e-12
 PARK_RISE = 0.5e-9
 WAKE_RISE = 2.0e-9
@@ -243,6 +257,24 @@ def clock_to_early(ref_rises, early_rises, early_falls, phases, offset, guard=DE
     return float(max(delays))
 
 
+# drift
+
+def drift_figures(middle, periods):
+    """(tempco in ppm/C, pushing in MHz/mV) of the frequency from the middle and drift periods, s."""
+    for name in DRIFT_POINTS:
+        if name not in periods or periods[name] is None:
+            raise BenchError(f"no {name} period for the drift figures")
+    checked = {name: float(periods[name]) for name in DRIFT_POINTS}
+    checked["middle"] = float(middle)
+    for name, period in checked.items():
+        if not math.isfinite(period) or period <= 0:
+            raise BenchError(f"the {name} period is {period}")
+    frequency = {name: 1 / period for name, period in checked.items()}
+    tempco = (frequency["hot"] - frequency["cold"]) / frequency["middle"] / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0])
+    pushing = (frequency["high"] - frequency["low"]) / (2 * DRIFT_SUPPLY)
+    return tempco * 1e6, pushing * 1e-9
+
+
 # parameters file
 
 def check_params(values):
@@ -283,9 +315,16 @@ def model_figures(result):
 
 # decks
 
-def head(title, env, options):
-    return [f"* {title}", f".include {env['header']}", f".include {env['netlist']}",
-            f".option method=trap {options}", "vsupply vdda 0 dc {vdd}"]
+def head(title, env, options, temp=None, supply=0.0):
+    """Title, includes and options, and vdda at vdd moved by supply (V)."""
+    lines = [f"* {title}", f".include {env['header']}"]
+    # ngspice takes the last .temp of a deck, so this line overrides the header's own. An
+    # `.option temp=` in its place would be ignored, because the header's .temp wins over it.
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [f".include {env['netlist']}", f".option method=trap {options}"]
+    lines.append(f"vsupply vdda 0 dc {{vdd{supply:+g}}}" if supply else "vsupply vdda 0 dc {vdd}")
+    return lines
 
 
 def dco_with_loads(tag, en, codes):
@@ -362,11 +401,12 @@ def reference_pwl(times_high, vdd, stop):
     return "pwl(" + "\n+ ".join(" ".join(words[k:k + 6]) for k in range(0, len(words), 6)) + ")"
 
 
-def restart_deck(env, band, fine, pol, stop, wave, step=3e-12):
+def restart_deck(env, band, fine, pol, stop, wave, step=3e-12, temp=None, supply=0.0):
     """The loop's analog top parked by a short first reference cycle, woken by run_req on R0.
 
     The codes are tied, the divider loaded with the first modulus, and the reference reaches
-    refbuf through its pin.
+    refbuf through its pin. temp and supply move the temperature and the top's own supply;
+    the code levels, the reference and run_req stay at vdd.
     """
     vdd = env["vdd"]
     program, swallow = divmod(FIRST_MODULUS, 3)
@@ -377,7 +417,7 @@ def restart_deck(env, band, fine, pol, stop, wave, step=3e-12):
     while rise < stop:
         highs.append((rise, rise + T_REF / 2))
         rise += T_REF
-    lines = head(f"restart, pol {pol}", env, "rshunt=1e10")
+    lines = head(f"restart, pol {pol}", env, "rshunt=1e10", temp, supply)
     lines += [
         f".include {TOP}",
         "vhi hi 0 dc {vdd}", "vlo lo 0 dc 0",
@@ -547,12 +587,15 @@ def whole_count_period(tap, run, modulus, counts):
     return float((tap[modulus * counts] - tap[0]) / (modulus * counts))
 
 
-def curve_point(env, band, fine, period):
-    """Period of the whole top at one fine code, restarted with pol 1, over CURVE_COUNTS counts, s."""
-    stop = WAKE_RISE + 1.2e-9 + (CURVE_COUNTS * FIRST_MODULUS + 4) * period * 1.05
+def curve_point(env, band, fine, period, drift=None):
+    """Period of the whole top at one fine code, restarted with pol 1, over CURVE_COUNTS counts, s.
+
+    drift names one of DRIFT_POINTS, whose temperature or supply the run takes.
+    """
+    stop = WAKE_RISE + 1.2e-9 + (CURVE_COUNTS * FIRST_MODULUS + 4) * period * (DRIFT_STRETCH if drift else 1.05)
     step = LOOP_STEP_MAX_CORNER.get(env["corner"], LOOP_STEP_MAX)
-    name = f"char_curve{fine}"
-    text, saved = restart_deck(env, band, fine, 1, stop, f"{name}.txt", step)
+    name = f"char_curve{fine}" + (f"_{drift}" if drift else "")
+    text, saved = restart_deck(env, band, fine, 1, stop, f"{name}.txt", step, **DRIFT_POINTS.get(drift, {}))
     spice.run(env["dir"], name, text)
     wave = measure.read_wrdata(env["dir"] / f"{name}.txt", saved)
     level = env["vdd"] / 2

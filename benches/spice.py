@@ -52,6 +52,7 @@ def environment(cells, corner=None, wlf=None, run_dir=None):
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
             "wlf": float(os.environ.get("SIGNOFF_WLF", 1.0)),
+            "temp": float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None,
         }
     corner = corner or "tt"
     if corner not in CORNERS:
@@ -71,7 +72,7 @@ def environment(cells, corner=None, wlf=None, run_dir=None):
     (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {OSDI}\n")
     return {"header": str(header), "netlist": str(netlist), "dir": folder, "vdd": vdd,
-            "corner": corner, "wlf": wlf}
+            "corner": corner, "wlf": wlf, "temp": float(temp)}
 
 
 def error_line(text, found):

@@ -274,6 +274,83 @@ def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
     assert saved[0] == "v(run)"
 
 
+def test_restart_deck_at_a_drift_point_moves_only_its_own_condition():
+    env = {"header": "h.sp", "netlist": "n.sp", "vdd": VDD}
+    plain = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt")[0].splitlines()
+    assert not any(line.startswith(".temp") for line in plain) and "vsupply vdda 0 dc {vdd}" in plain
+
+    cold = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt", **char.DRIFT_POINTS["cold"])[0].splitlines()
+    # the override follows the header, whose own .temp it must replace
+    assert cold.index(".temp -20") > cold.index(".include h.sp")
+    assert "vsupply vdda 0 dc {vdd}" in cold
+    assert [line for line in cold if line not in plain] == [".temp -20"]
+
+    high = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt", **char.DRIFT_POINTS["high"])[0]
+    assert "vsupply vdda 0 dc {vdd+0.01}" in high.splitlines()
+    assert high.count("vdd+0.01") == 1 and "vhi hi 0 dc {vdd}" in high.splitlines()
+    assert ".temp" not in high
+    low = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt", **char.DRIFT_POINTS["low"])[0]
+    assert "vsupply vdda 0 dc {vdd-0.01}" in low.splitlines() and low.count("vdd-0.01") == 1
+
+
+@pytest.mark.parametrize("drift, line", [("hot", ".temp 105"), ("low", "vsupply vdda 0 dc {vdd-0.01}")])
+def test_curve_point_runs_its_drift_deck_under_its_own_name(tmp_path, monkeypatch, drift, line):
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        raise char.BenchError("stop")
+
+    monkeypatch.setattr(char.spice, "run", run)
+    env = {"header": "h.sp", "netlist": "n.sp", "vdd": VDD, "corner": "tt", "dir": tmp_path}
+    with pytest.raises(char.BenchError):
+        char.curve_point(env, 7, 16, 160 * PS, drift)
+    assert list(decks) == [f"char_curve16_{drift}"]
+    assert line in decks[f"char_curve16_{drift}"].splitlines()
+
+
+# drift figures
+
+def drift_periods(cold=6.35, hot=6.2, high=6.28, low=6.24):
+    return {name: 1 / (ghz * 1e9) for name, ghz in (("cold", cold), ("hot", hot), ("high", high), ("low", low))}
+
+
+def test_drift_figures_known_answer():
+    # 0.15 GHz lost over 125 C at 6.25 GHz, 40 MHz gained over 20 mV
+    tempco, pushing = char.drift_figures(160 * PS, drift_periods())
+    assert tempco == pytest.approx(-0.15 / 6.25 / 125 * 1e6, rel=1e-9)
+    assert tempco == pytest.approx(-192.0, rel=1e-9)
+    assert pushing == pytest.approx(2.0, rel=1e-9)
+
+
+def test_drift_figures_follow_the_sign_of_each_change():
+    tempco, pushing = char.drift_figures(160 * PS, drift_periods(cold=6.2, hot=6.35, high=6.24, low=6.28))
+    assert tempco == pytest.approx(192.0, rel=1e-9)
+    assert pushing == pytest.approx(-2.0, rel=1e-9)
+    # a ring that runs faster at the middle gives a smaller coefficient in ppm
+    assert char.drift_figures(1 / 6.4e9, drift_periods())[0] == pytest.approx(-0.15 / 6.4 / 125 * 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("cold", None), ("hot", math.nan), ("high", math.inf), ("low", 0.0),
+                                         ("low", "slow"), ("middle", math.nan)])
+def test_drift_figures_fail_on_a_missing_or_broken_period(name, value):
+    periods = drift_periods()
+    middle = 160 * PS
+    if name == "middle":
+        middle = value
+    else:
+        periods[name] = value
+    with pytest.raises((char.BenchError, ValueError)):
+        char.drift_figures(middle, periods)
+
+
+def test_drift_figures_fail_without_a_point():
+    periods = drift_periods()
+    del periods["hot"]
+    with pytest.raises(char.BenchError, match="no hot period"):
+        char.drift_figures(160 * PS, periods)
+
+
 # characterise on stubbed measurements
 
 STUB_BAND, STUB_FINE = 11, 47

@@ -136,7 +136,7 @@ def designing(monkeypatch):
 def test_environment_writes_the_corner(designing, tmp_path, corner, process, vdd, temp, spread):
     env = spice.environment(["bbpd", "retime"], corner=corner, run_dir=tmp_path)
     assert env["corner"] == corner
-    assert env["vdd"] == pytest.approx(vdd)
+    assert env["vdd"] == pytest.approx(vdd) and env["temp"] == temp
     assert Path(env["dir"]) == tmp_path
 
     header = Path(env["header"]).read_text().splitlines()
@@ -179,6 +179,7 @@ def signoff_variables(monkeypatch, tmp_path, vdd="0.665"):
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     monkeypatch.setenv("SIGNOFF_WLF", "2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
 
 
 def test_environment_under_signoff_takes_its_settings(monkeypatch, tmp_path):
@@ -186,6 +187,7 @@ def test_environment_under_signoff_takes_its_settings(monkeypatch, tmp_path):
     env = spice.environment(["bbpd"])
     assert env["header"] == str(tmp_path / "header.spice")
     assert env["vdd"] == pytest.approx(0.665) and env["corner"] == "ss" and env["wlf"] == 2.0
+    assert env["temp"] == 105.0
     assert not (tmp_path / "header.sp").exists()
 
 

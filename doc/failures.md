@@ -211,6 +211,14 @@ the circuit settle for several nanoseconds before the wake.
 N = 24. A 10 Gohm shunt from every node (`.option rshunt`, 70 pA at 0.7 V) cures it,
 so a node floats there.
 
+**Temperature option lost to the header's .temp.** The drift points run the whole top at
+-20 C and 105 C through the corner's own header, which sets `.temp` itself. In a check deck
+(an ASAP7 NMOS and a resistor with tc1 at the operating point, tt header), an
+`.option temp=-20` after the header's include left both at 25 C without a warning, and a
+`.temp -20` placed before the include lost too. A `.temp` line after the include wins, so
+the restart deck places it there. The tt restart at band 7, fine 16 ran 149.453169 ps at
+-20 C both with that line and with a copy of the header rewritten to -20 C.
+
 **Reset never fired in co-simulation.** The logic's asynchronous reset needs a falling
 edge of rst_n, and the loop deck started it low, so the registers started from zero
 and the filter ran in low gear from the first update. The deck now drives a reset pulse
