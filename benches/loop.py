@@ -624,7 +624,7 @@ def read_record(folder):
 def replay(record, workdir):
     """The comparison of a recorded run against the model as it is now, for model work."""
     settings, errors, codes, states = read_record(record)
-    params = runs.load(Path(record) / "params.txt")
+    params = runs.load(Path(record) / "params.txt", drift=False)
     presets = {key: settings[key] for key in PRESET_KEYS}
     step_cycle, cycles = settings["step_cycle"], settings["cycles"]
     model = state_model(params, presets, settings["scale"], settings["reference_offset_ps"], errors, codes, states,
@@ -664,11 +664,11 @@ def main():
         raise BenchError(f"{runs.MODEL} is missing: run make model")
     fall = wake_fall()
 
-    # block characterisation at this corner, as the model reads it
+    # block characterisation at this corner, as the model reads it, without the drift points
     values = characterise.characterise(env, jobs)
     params_path = folder / "loop_params.txt"
-    params_path.write_text(characterise.params_text(values, f"benches/loop.py at {corner}"))
-    params = runs.load(params_path)
+    params_path.write_text(characterise.params_text(values, f"benches/loop.py at {corner}", drift=False))
+    params = runs.load(params_path, drift=False)
     scale = int(round(params["fine_step_ps"] / 0.002))
     say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, scale {scale}")
 

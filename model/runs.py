@@ -30,6 +30,8 @@ NOISE_PS = 2.5
 
 # fine curve points, as many as the characterisation measures and the plant reads
 CURVE_POINTS = 9
+# temperature and supply drift at the running code; only the model bench measures them
+DRIFT_KEYS = ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"]
 KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"dco_slow_ps.{band}" for band in range(32)]
         + ["fine_step_ps"]
@@ -37,7 +39,8 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
            "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine"]
-        + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(CURVE_POINTS)])
+        + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(CURVE_POINTS)]
+        + DRIFT_KEYS)
 
 
 class ModelError(Exception):
@@ -46,8 +49,8 @@ class ModelError(Exception):
 
 # Characterisation file
 
-def load(path):
-    """Characterisation as {key: float}, with corner as a string."""
+def load(path, drift=True):
+    """Characterisation as {key: float}, with corner as a string; drift=False allows a file without DRIFT_KEYS."""
     params = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         text = line.split("#", 1)[0].strip()
@@ -67,7 +70,8 @@ def load(path):
             raise ModelError(f"{path}:{number}: {key} is not a number: {value!r}") from None
         if not math.isfinite(params[key]):
             raise ModelError(f"{path}:{number}: {key} is not finite")
-    missing = [key for key in KEYS + ["corner"] if key not in params]
+    required = KEYS if drift else [key for key in KEYS if key not in DRIFT_KEYS]
+    missing = [key for key in required + ["corner"] if key not in params]
     if missing:
         raise ModelError(f"{path}: missing {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
     return params
@@ -76,7 +80,8 @@ def load(path):
 def write_params(params, folder):
     path = Path(folder) / "params.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"corner = {params['corner']}"] + [f"{key} = {params[key]!r}" for key in KEYS]
+    keys = [key for key in KEYS if key in params or key not in DRIFT_KEYS]
+    lines = [f"corner = {params['corner']}"] + [f"{key} = {params[key]!r}" for key in keys]
     path.write_text("\n".join(lines) + "\n")
     return path
 

@@ -369,8 +369,13 @@ STUB_DETECTOR = (-0.27 * PS, 0.5 * PS, 49.3 * PS)
 STUB_CURVE_CODES = [29, 33, 37, 39, 41, 43, 45, 49, 53]
 
 
-def stub_curve_period(fine):
-    return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS
+# drift periods as factors on the middle point's own, each distinct
+STUB_DRIFT = {"cold": 0.9871, "hot": 1.0213, "high": 0.9968, "low": 1.0041}
+STUB_TEMP = 25.0
+
+
+def stub_curve_period(fine, drift=None):
+    return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS * STUB_DRIFT.get(drift, 1.0)
 
 
 def stub_measurements(monkeypatch):
@@ -398,9 +403,9 @@ def stub_measurements(monkeypatch):
         calls.append(("detector",))
         return STUB_DETECTOR
 
-    def curve_point(env, band, fine, period):
-        calls.append(("curve", band, fine, period))
-        return stub_curve_period(fine)
+    def curve_point(env, band, fine, period, drift=None):
+        calls.append(("curve", band, fine, period, drift))
+        return stub_curve_period(fine, drift)
 
     for name, stub in (("scan_bands", scan_bands), ("pick_code", pick_code), ("steps", steps),
                        ("restart", restart), ("detector", detector), ("curve_point", curve_point)):
@@ -430,12 +435,16 @@ def expected_values():
     for index, code in enumerate(STUB_CURVE_CODES):
         values[f"curve_fine.{index}"] = code
         values[f"curve_ps.{index}"] = stub_curve_period(code) / PS
+    values["temp_c"] = STUB_TEMP
+    values["tempco_ppm_per_c"] = (1 / STUB_DRIFT["hot"] - 1 / STUB_DRIFT["cold"]) / 125 * 1e6
+    middle = stub_curve_period(41)
+    values["pushing_mhz_per_mv"] = (1 / STUB_DRIFT["high"] - 1 / STUB_DRIFT["low"]) / middle / 0.02 * 1e-9
     return values
 
 
 def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypatch):
     calls = stub_measurements(monkeypatch)
-    values = char.characterise({"corner": "tt", "vdd": VDD, "dir": tmp_path}, jobs=2)
+    values = char.characterise({"corner": "tt", "vdd": VDD, "temp": STUB_TEMP, "dir": tmp_path}, jobs=2, drift=True)
     expected = expected_values()
     assert set(expected) == set(char.KEYS)
     assert values["corner"] == "tt"
@@ -447,9 +456,14 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     assert sorted(call for call in calls if call[0] not in ("restart", "curve")) == sorted(
         [("scan_bands",), ("detector",), ("steps", STUB_BAND, STUB_FINE, pytest.approx(period))])
     running = (STUB_RESTARTS[0]["period"] + STUB_RESTARTS[1]["period"]) / 2
-    curve = sorted(call for call in calls if call[0] == "curve")
+    curve = sorted(call[:4] for call in calls if call[0] == "curve" and call[4] is None)
     assert [call[2] for call in curve] == STUB_CURVE_CODES
     assert all(call[1] == STUB_BAND and call[3] == pytest.approx(running) for call in curve)
+
+    # the drift points rerun the curve's middle code, one each
+    drift = sorted((call[4], call[1], call[2]) for call in calls if call[0] == "curve" and call[4])
+    assert drift == sorted((name, STUB_BAND, 41) for name in STUB_DRIFT)
+    assert all(call[3] == pytest.approx(running) for call in calls if call[0] == "curve")
     assert sorted(call[3] for call in calls if call[0] == "restart") == [0, 1]
     for call in calls:
         if call[0] == "restart":
@@ -458,6 +472,26 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     notes = "\n".join(values["notes"])
     assert "24 (pol 0), 23 (pol 1)" in notes and "within 0.50 ps" in notes
     assert "159.930 ps" in notes and "160.410 ps" in notes
+    assert f"-20 C {stub_curve_period(41, 'cold') / PS:.3f} ps" in notes
+
+
+def test_characterise_without_drift_runs_no_extra_point(tmp_path, monkeypatch):
+    calls = stub_measurements(monkeypatch)
+    values = char.characterise({"corner": "tt", "vdd": VDD, "dir": tmp_path}, jobs=2)
+    assert not any(key in values for key in char.DRIFT_KEYS)
+    curve = [call for call in calls if call[0] == "curve"]
+    assert len(curve) == len(STUB_CURVE_CODES) and all(call[4] is None for call in curve)
+    text = char.params_text(values, "x", drift=False)
+    assert not any(key in text for key in char.DRIFT_KEYS)
+    with pytest.raises(char.BenchError, match="temp_c"):
+        char.params_text(values, "x")
+
+
+def test_characterise_with_drift_needs_the_temperature(tmp_path, monkeypatch):
+    calls = stub_measurements(monkeypatch)
+    with pytest.raises(char.BenchError, match="temperature"):
+        char.characterise({"corner": "tt", "vdd": VDD, "temp": None, "dir": tmp_path}, drift=True)
+    assert not calls
 
 
 def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_path, monkeypatch, capsys):
@@ -486,6 +520,10 @@ def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_pat
     assert float(printed["char_preset_settled_ps"]) == pytest.approx(160.41, abs=1e-4)
     for key in char.KEYS[2 + 64:]:
         assert float(printed[f"char_{key.replace('.', '_')}"]) == pytest.approx(expected[key], rel=1e-4), key
+    assert float(printed["char_temp_c"]) == 25.0
+    for key in ("tempco_ppm_per_c", "pushing_mhz_per_mv"):
+        assert float(printed[key]) == pytest.approx(expected[key], rel=1e-4)
+        assert printed[key] == printed[f"char_{key}"]
 
 
 # fine curve

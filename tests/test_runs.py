@@ -32,6 +32,7 @@ def edited(tmp_path, change):
     (lambda lines: [line for line in lines if not line.startswith("dco_slow_ps.31 ")], "missing"),
     (lambda lines: [line for line in lines if not line.startswith("bbpd_tcq_ps")], "missing"),
     (lambda lines: [line for line in lines if not line.startswith("corner")], "missing"),
+    (lambda lines: [line for line in lines if not line.startswith("pushing_mhz_per_mv")], "missing"),
     (lambda lines: lines + ["div_delay_ps = 12.0"], "twice"),
     (lambda lines: lines + ["div_delay_ps 12.0"], "garbled"),
     (lambda lines: [line.replace("tcr_delay_ps = 250.0", "tcr_delay_ps = 250 ps") for line in lines], "number"),
@@ -51,6 +52,18 @@ def test_missing_file_fails(tmp_path):
 def test_written_file_reads_back(tmp_path):
     params = runs.load(EXAMPLE)
     assert runs.load(runs.write_params(params, tmp_path)) == params
+
+
+def test_loop_file_without_drift_loads_and_writes_without_it(tmp_path):
+    path = edited(tmp_path, lambda lines: [line for line in lines if line.split(" =")[0] not in runs.DRIFT_KEYS])
+    with pytest.raises(runs.ModelError, match="temp_c"):
+        runs.load(path)
+    params = runs.load(path, drift=False)
+    written = runs.write_params(params, tmp_path / "written")
+    assert not any(key in written.read_text() for key in runs.DRIFT_KEYS)
+    assert runs.load(written, drift=False) == params
+    with pytest.raises(KeyError):
+        runs.write_params({key: value for key, value in params.items() if key != "fine_step_ps"}, tmp_path)
 
 
 # Bow of the fine array

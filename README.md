@@ -130,6 +130,22 @@ floating plates of the off units hold their charge through 1 us of standby at 10
 rvt switches they leaked, the DCO restarted fast, and the restart spread at ss was 27.7 ps
 (see `doc/failures.md`).
 
+The model bench also measures how the DCO drifts at its running code. The curve's middle
+point (a restart of the whole top with pol 1) is rerun at -20 C and 105 C at the corner's
+supply, and with the top's supply 10 mV above and below vdd at the corner's temperature.
+The characterisation file carries the results as tempco_ppm_per_c and pushing_mhz_per_mv,
+and the bench prints them under those names. These runs were made outside signoff at commit
+e340dde (schematic transistors, the band and code of each corner's `tests/cases` file):
+
+| corner | band, fine | period at -20 C, 105 C | period at vdd + 10 mV, vdd - 10 mV | tempco | pushing |
+|---|---|---|---|---|---|
+| tt (25 C, 0.7 V) | 7, 16 | 149.45, 173.89 ps | 155.98, 164.42 ps | -1204 ppm/C | 16.5 MHz/mV |
+| ss (105 C, 0.665 V) | 1, 29 | 138.24, 160.14 ps | 156.11, 164.43 ps | -1268 ppm/C | 16.2 MHz/mV |
+| ff (-20 C, 0.735 V) | 18, 80 | 159.98, 187.50 ps | 156.33, 163.86 ps | -1174 ppm/C | 14.7 MHz/mV |
+
+The supply sensitivity is large. At tt a 10 mV step on vdda moves the DCO by about 165 MHz,
+some 40 fine units of 3.98 MHz, and one degree moves it by about two units.
+
 The output has its own tap on the ring. r1 is AC coupled into an inverter that a 100 kOhm
 feedback resistor holds at its switching point, so the ring node is sliced at its mean
 rather than at a device threshold, and the output duty no longer follows the ring's
