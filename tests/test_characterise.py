@@ -274,6 +274,83 @@ def test_restart_deck_ties_the_first_modulus_and_pol_in_port_order():
     assert saved[0] == "v(run)"
 
 
+def test_restart_deck_at_a_drift_point_moves_only_its_own_condition():
+    env = {"header": "h.sp", "netlist": "n.sp", "vdd": VDD}
+    plain = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt")[0].splitlines()
+    assert not any(line.startswith(".temp") for line in plain) and "vsupply vdda 0 dc {vdd}" in plain
+
+    cold = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt", **char.DRIFT_POINTS["cold"])[0].splitlines()
+    # the override follows the header, whose own .temp it must replace
+    assert cold.index(".temp -20") > cold.index(".include h.sp")
+    assert "vsupply vdda 0 dc {vdd}" in cold
+    assert [line for line in cold if line not in plain] == [".temp -20"]
+
+    high = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt", **char.DRIFT_POINTS["high"])[0]
+    assert "vsupply vdda 0 dc {vdd+0.01}" in high.splitlines()
+    assert high.count("vdd+0.01") == 1 and "vhi hi 0 dc {vdd}" in high.splitlines()
+    assert ".temp" not in high
+    low = char.restart_deck(env, 6, 92, 1, 8e-9, "w.txt", **char.DRIFT_POINTS["low"])[0]
+    assert "vsupply vdda 0 dc {vdd-0.01}" in low.splitlines() and low.count("vdd-0.01") == 1
+
+
+@pytest.mark.parametrize("drift, line", [("hot", ".temp 105"), ("low", "vsupply vdda 0 dc {vdd-0.01}")])
+def test_curve_point_runs_its_drift_deck_under_its_own_name(tmp_path, monkeypatch, drift, line):
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        raise char.BenchError("stop")
+
+    monkeypatch.setattr(char.spice, "run", run)
+    env = {"header": "h.sp", "netlist": "n.sp", "vdd": VDD, "corner": "tt", "dir": tmp_path}
+    with pytest.raises(char.BenchError):
+        char.curve_point(env, 7, 16, 160 * PS, drift)
+    assert list(decks) == [f"char_curve16_{drift}"]
+    assert line in decks[f"char_curve16_{drift}"].splitlines()
+
+
+# drift figures
+
+def drift_periods(cold=6.35, hot=6.2, high=6.28, low=6.24):
+    return {name: 1 / (ghz * 1e9) for name, ghz in (("cold", cold), ("hot", hot), ("high", high), ("low", low))}
+
+
+def test_drift_figures_known_answer():
+    # 0.15 GHz lost over 125 C at 6.25 GHz, 40 MHz gained over 20 mV
+    tempco, pushing = char.drift_figures(160 * PS, drift_periods())
+    assert tempco == pytest.approx(-0.15 / 6.25 / 125 * 1e6, rel=1e-9)
+    assert tempco == pytest.approx(-192.0, rel=1e-9)
+    assert pushing == pytest.approx(2.0, rel=1e-9)
+
+
+def test_drift_figures_follow_the_sign_of_each_change():
+    tempco, pushing = char.drift_figures(160 * PS, drift_periods(cold=6.2, hot=6.35, high=6.24, low=6.28))
+    assert tempco == pytest.approx(192.0, rel=1e-9)
+    assert pushing == pytest.approx(-2.0, rel=1e-9)
+    # a ring that runs faster at the middle gives a smaller coefficient in ppm
+    assert char.drift_figures(1 / 6.4e9, drift_periods())[0] == pytest.approx(-0.15 / 6.4 / 125 * 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("cold", None), ("hot", math.nan), ("high", math.inf), ("low", 0.0),
+                                         ("low", "slow"), ("middle", math.nan)])
+def test_drift_figures_fail_on_a_missing_or_broken_period(name, value):
+    periods = drift_periods()
+    middle = 160 * PS
+    if name == "middle":
+        middle = value
+    else:
+        periods[name] = value
+    with pytest.raises((char.BenchError, ValueError)):
+        char.drift_figures(middle, periods)
+
+
+def test_drift_figures_fail_without_a_point():
+    periods = drift_periods()
+    del periods["hot"]
+    with pytest.raises(char.BenchError, match="no hot period"):
+        char.drift_figures(160 * PS, periods)
+
+
 # characterise on stubbed measurements
 
 STUB_BAND, STUB_FINE = 11, 47
@@ -292,8 +369,13 @@ STUB_DETECTOR = (-0.27 * PS, 0.5 * PS, 49.3 * PS)
 STUB_CURVE_CODES = [29, 33, 37, 39, 41, 43, 45, 49, 53]
 
 
-def stub_curve_period(fine):
-    return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS
+# drift periods as factors on the middle point's own, each distinct
+STUB_DRIFT = {"cold": 0.9871, "hot": 1.0213, "high": 0.9968, "low": 1.0041}
+STUB_TEMP = 25.0
+
+
+def stub_curve_period(fine, drift=None):
+    return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS * STUB_DRIFT.get(drift, 1.0)
 
 
 def stub_measurements(monkeypatch):
@@ -321,9 +403,9 @@ def stub_measurements(monkeypatch):
         calls.append(("detector",))
         return STUB_DETECTOR
 
-    def curve_point(env, band, fine, period):
-        calls.append(("curve", band, fine, period))
-        return stub_curve_period(fine)
+    def curve_point(env, band, fine, period, drift=None):
+        calls.append(("curve", band, fine, period, drift))
+        return stub_curve_period(fine, drift)
 
     for name, stub in (("scan_bands", scan_bands), ("pick_code", pick_code), ("steps", steps),
                        ("restart", restart), ("detector", detector), ("curve_point", curve_point)):
@@ -353,12 +435,16 @@ def expected_values():
     for index, code in enumerate(STUB_CURVE_CODES):
         values[f"curve_fine.{index}"] = code
         values[f"curve_ps.{index}"] = stub_curve_period(code) / PS
+    values["temp_c"] = STUB_TEMP
+    values["tempco_ppm_per_c"] = (1 / STUB_DRIFT["hot"] - 1 / STUB_DRIFT["cold"]) / 125 * 1e6
+    middle = stub_curve_period(41)
+    values["pushing_mhz_per_mv"] = (1 / STUB_DRIFT["high"] - 1 / STUB_DRIFT["low"]) / middle / 0.02 * 1e-9
     return values
 
 
 def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypatch):
     calls = stub_measurements(monkeypatch)
-    values = char.characterise({"corner": "tt", "vdd": VDD, "dir": tmp_path}, jobs=2)
+    values = char.characterise({"corner": "tt", "vdd": VDD, "temp": STUB_TEMP, "dir": tmp_path}, jobs=2, drift=True)
     expected = expected_values()
     assert set(expected) == set(char.KEYS)
     assert values["corner"] == "tt"
@@ -370,9 +456,14 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     assert sorted(call for call in calls if call[0] not in ("restart", "curve")) == sorted(
         [("scan_bands",), ("detector",), ("steps", STUB_BAND, STUB_FINE, pytest.approx(period))])
     running = (STUB_RESTARTS[0]["period"] + STUB_RESTARTS[1]["period"]) / 2
-    curve = sorted(call for call in calls if call[0] == "curve")
+    curve = sorted(call[:4] for call in calls if call[0] == "curve" and call[4] is None)
     assert [call[2] for call in curve] == STUB_CURVE_CODES
     assert all(call[1] == STUB_BAND and call[3] == pytest.approx(running) for call in curve)
+
+    # the drift points rerun the curve's middle code, one each
+    drift = sorted((call[4], call[1], call[2]) for call in calls if call[0] == "curve" and call[4])
+    assert drift == sorted((name, STUB_BAND, 41) for name in STUB_DRIFT)
+    assert all(call[3] == pytest.approx(running) for call in calls if call[0] == "curve")
     assert sorted(call[3] for call in calls if call[0] == "restart") == [0, 1]
     for call in calls:
         if call[0] == "restart":
@@ -381,6 +472,26 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     notes = "\n".join(values["notes"])
     assert "24 (pol 0), 23 (pol 1)" in notes and "within 0.50 ps" in notes
     assert "159.930 ps" in notes and "160.410 ps" in notes
+    assert f"-20 C {stub_curve_period(41, 'cold') / PS:.3f} ps" in notes
+
+
+def test_characterise_without_drift_runs_no_extra_point(tmp_path, monkeypatch):
+    calls = stub_measurements(monkeypatch)
+    values = char.characterise({"corner": "tt", "vdd": VDD, "dir": tmp_path}, jobs=2)
+    assert not any(key in values for key in char.DRIFT_KEYS)
+    curve = [call for call in calls if call[0] == "curve"]
+    assert len(curve) == len(STUB_CURVE_CODES) and all(call[4] is None for call in curve)
+    text = char.params_text(values, "x", drift=False)
+    assert not any(key in text for key in char.DRIFT_KEYS)
+    with pytest.raises(char.BenchError, match="temp_c"):
+        char.params_text(values, "x")
+
+
+def test_characterise_with_drift_needs_the_temperature(tmp_path, monkeypatch):
+    calls = stub_measurements(monkeypatch)
+    with pytest.raises(char.BenchError, match="temperature"):
+        char.characterise({"corner": "tt", "vdd": VDD, "temp": None, "dir": tmp_path}, drift=True)
+    assert not calls
 
 
 def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_path, monkeypatch, capsys):
@@ -409,6 +520,10 @@ def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_pat
     assert float(printed["char_preset_settled_ps"]) == pytest.approx(160.41, abs=1e-4)
     for key in char.KEYS[2 + 64:]:
         assert float(printed[f"char_{key.replace('.', '_')}"]) == pytest.approx(expected[key], rel=1e-4), key
+    assert float(printed["char_temp_c"]) == 25.0
+    for key in ("tempco_ppm_per_c", "pushing_mhz_per_mv"):
+        assert float(printed[key]) == pytest.approx(expected[key], rel=1e-4)
+        assert printed[key] == printed[f"char_{key}"]
 
 
 # fine curve
