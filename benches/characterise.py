@@ -81,7 +81,7 @@ KEYS = (["corner", "vdd"]
         + ["fine_step_ps"] + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine"]
+           "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine", "curve_band"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(len(CURVE_OFFSETS))]
         + DRIFT_KEYS)
 MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures")
@@ -651,36 +651,14 @@ def detector(env):
     return offset, bracket, tcq
 
 
-def characterise(env, jobs=1, drift=False):
-    """Every figure of the characterisation file at env's corner (times in ps), with notes.
+def offset_tcq(detector_job):
+    offset, _, tcq = detector_job.result()
+    return offset, tcq
 
-    drift adds the temperature coefficient and supply pushing at the curve's middle code,
-    four more restarts of the whole top.
-    """
-    env = dict(env, dir=Path(env["dir"]))
-    if drift and env.get("temp") is None:
-        raise BenchError("the corner's temperature is unknown, so the drift can't be measured")
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        detector_job = pool.submit(detector, env)
-        fast, slow = scan_bands(env, pool, jobs)
-        band, fine = pick_code(fast, slow, TARGET_PERIOD)
-        preset_period = fast[band] + (slow[band] - fast[band]) * fine / FINE_UNITS
-        step_job = pool.submit(steps, env, band, fine, preset_period)
-        restart_jobs = [pool.submit(restart, env, band, fine, pol, preset_period) for pol in (0, 1)]
-        fine_step, prop_steps, settling = step_job.result()
-        starts = [job.result() for job in restart_jobs]
 
-        # the curve is centred where the restart's running period says the band runs on target
-        running = float(np.mean([result["period"] for result in starts]))
-        codes = curve_codes(fine - (running - TARGET_PERIOD) / fine_step)
-        curve_jobs = [pool.submit(curve_point, env, band, code, running) for code in codes]
-        middle = codes[len(codes) // 2]
-        drift_jobs = {name: pool.submit(curve_point, env, band, middle, running, name)
-                      for name in (DRIFT_POINTS if drift else [])}
-        curve = [job.result() for job in curve_jobs]
-        drift_periods = {name: job.result() for name, job in drift_jobs.items()}
-        offset, bracket, tcq = detector_job.result()
-
+def file_values(env, fast, slow, fine_step, prop_steps, starts, detector_figures, band, fine):
+    """Every key of the file but the curve's, in ps."""
+    offset, tcq = detector_figures
     values = {"corner": env["corner"], "vdd": env["vdd"]}
     for band_index in range(BANDS):
         values[f"dco_fast_ps.{band_index}"] = fast[band_index] * 1e12
@@ -700,6 +678,62 @@ def characterise(env, jobs=1, drift=False):
     values["bbpd_offset_ps"] = offset * 1e12
     values["bbpd_tcq_ps"] = tcq * 1e12
     values["preset_band"], values["preset_fine"] = band, fine
+    return values
+
+
+def logic_code(values, workdir):
+    """(band, code in units) where the logic's own cold start at N = FIRST_MODULUS settles in
+    the model, with the bowed line standing in for the curve that is not measured yet."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import runs
+    band, fine = int(values["preset_band"]), int(values["preset_fine"])
+    line = dict(values, curve_band=band)
+    fraction = runs.bow(line)
+    for index, code in enumerate(curve_codes(fine)):
+        line[f"curve_fine.{index}"] = code
+        line[f"curve_ps.{index}"] = runs.bowed_ps(line, band, code, fraction) + line["pol_step_ps"] / 2
+    try:
+        found = runs.presets(line, FIRST_MODULUS, workdir)
+    except runs.ModelError as error:
+        raise BenchError(f"no code for the curve: {error}") from None
+    return found["band"], found["fine"] + found["fraction"] / 16
+
+
+def characterise(env, jobs=1, drift=False):
+    """Every figure of the characterisation file at env's corner (times in ps), with notes.
+
+    drift adds the temperature coefficient and supply pushing at the curve's middle code,
+    four more restarts of the whole top.
+    """
+    env = dict(env, dir=Path(env["dir"]))
+    if drift and env.get("temp") is None:
+        raise BenchError("the corner's temperature is unknown, so the drift can't be measured")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        detector_job = pool.submit(detector, env)
+        fast, slow = scan_bands(env, pool, jobs)
+        band, fine = pick_code(fast, slow, TARGET_PERIOD)
+        preset_period = fast[band] + (slow[band] - fast[band]) * fine / FINE_UNITS
+        step_job = pool.submit(steps, env, band, fine, preset_period)
+        restart_jobs = [pool.submit(restart, env, band, fine, pol, preset_period) for pol in (0, 1)]
+        fine_step, prop_steps, settling = step_job.result()
+        starts = [job.result() for job in restart_jobs]
+
+        # The curve is centred where the logic's own cold start settles in the model, first
+        # run on the bowed line, because the loop runs there and the search may pick another
+        # band than the preset's.
+        running = float(np.mean([result["period"] for result in starts]))
+        values = file_values(env, fast, slow, fine_step, prop_steps, starts, offset_tcq(detector_job), band, fine)
+        curve_band, center = logic_code(values, env["dir"] / "curve_model")
+        codes = curve_codes(center)
+        curve_jobs = [pool.submit(curve_point, env, curve_band, code, running) for code in codes]
+        middle = codes[len(codes) // 2]
+        drift_jobs = {name: pool.submit(curve_point, env, curve_band, middle, running, name)
+                      for name in (DRIFT_POINTS if drift else [])}
+        curve = [job.result() for job in curve_jobs]
+        drift_periods = {name: job.result() for name, job in drift_jobs.items()}
+        _, bracket, _ = detector_job.result()
+
+    values["curve_band"] = curve_band
     for index, (code, period) in enumerate(zip(codes, curve)):
         values[f"curve_fine.{index}"] = code
         values[f"curve_ps.{index}"] = period * 1e12
@@ -712,7 +746,8 @@ def characterise(env, jobs=1, drift=False):
         f"band table from cycles {SCAN_SKIP + 1} to {SCAN_SKIP + SCAN_COUNT} after the enable; at the preset those "
         f"give {settling[0] * 1e12:.3f} ps and cycles {DIFF_SKIP + DIFF_COUNT - 7} to {DIFF_SKIP + DIFF_COUNT} "
         f"{settling[1] * 1e12:.3f} ps, as the off switches' floating nodes settle",
-        f"fine curve of band {band}: restarts of the whole top with pol 1, {CURVE_COUNTS} whole counts from 1 ns "
+        f"fine curve of band {curve_band} about code {center:.2f}, where the logic's cold start at N = "
+        f"{FIRST_MODULUS} settles in the model on the bowed line: restarts of the whole top with pol 1, {CURVE_COUNTS} whole counts from 1 ns "
         f"after run, largest step {LOOP_STEP_MAX_CORNER.get(env['corner'], LOOP_STEP_MAX) * 1e12:g} ps as in the loop",
     ]
     if drift:
@@ -720,7 +755,7 @@ def characterise(env, jobs=1, drift=False):
         values["tempco_ppm_per_c"], values["pushing_mhz_per_mv"] = drift_figures(curve[len(codes) // 2],
                                                                                   drift_periods)
         values["notes"].append(
-            f"drift at band {band}, fine {middle}: {DRIFT_TEMPS[0]} C {drift_periods['cold'] * 1e12:.3f} ps, "
+            f"drift at band {curve_band}, fine {middle}: {DRIFT_TEMPS[0]} C {drift_periods['cold'] * 1e12:.3f} ps, "
             f"{DRIFT_TEMPS[1]} C {drift_periods['hot'] * 1e12:.3f} ps, vdd + {DRIFT_SUPPLY * 1e3:g} mV "
             f"{drift_periods['high'] * 1e12:.3f} ps, vdd - {DRIFT_SUPPLY * 1e3:g} mV "
             f"{drift_periods['low'] * 1e12:.3f} ps")

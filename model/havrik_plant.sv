@@ -31,6 +31,7 @@ module havrik_plant (
   real bbpd_offset_ps;
   real bbpd_tcq_ps;
   real preset_band;
+  real curve_band;
   real preset_fine;
   real bow;
   localparam int CURVE_POINTS = 9;
@@ -55,7 +56,7 @@ module havrik_plant (
     bit [31:0] seen_fast, seen_slow;
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
-    bit [10:0] seen;
+    bit [11:0] seen;
     bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
@@ -104,6 +105,7 @@ module havrik_plant (
         else if (key == "preset_band")     begin preset_band = value;     seen[8] = 1'b1; end
         else if (key == "preset_fine")     begin preset_fine = value;     seen[9] = 1'b1; end
         else if (key == "pol_step_ps")     begin pol_step_ps = value;     seen[10] = 1'b1; end
+        else if (key == "curve_band")      begin curve_band = value;      seen[11] = 1'b1; end
       end
     end
     $fclose(file);
@@ -143,14 +145,16 @@ module havrik_plant (
       bow = (first_period_ps - fast_ps[b] - span * x) / (span * x * (1.0 - x));
       $display("dco_bow = %.5f", bow);
 
-      // The measured curve replaces the bowed line in the preset band between its end
-      // codes, and the difference tapers to none at the ends of the array. A parabola fitted
+      // The measured curve replaces the bowed line in its own band between its end codes,
+      // and the difference tapers to none at the ends of the array. A parabola fitted
       // to the points smooths their scatter of about 10 fs, a tenth of a fine unit at tt.
       // The curve runs at pol 1 and the line at the mean of both pol.
       for (int k = 0; k < CURVE_POINTS; k++)
         if (curve_fine[k] < 1.0 || curve_fine[k] > 126.0 || curve_fine[k] != $rtoi(curve_fine[k])
             || (k > 0 && curve_fine[k] <= curve_fine[k - 1]))
           $fatal(1, "%s: curve codes must rise inside the fine array", path);
+      b = $rtoi(curve_band);
+      if (b < 0 || b > 31 || curve_band != b) $fatal(1, "%s: curve band %0g is not a band", path, curve_band);
       fit_curve();
       curve_low = curve_at(curve_fine[0]) - bowed_ps(b, curve_fine[0]);
       curve_high = curve_at(curve_fine[CURVE_POINTS - 1]) - bowed_ps(b, curve_fine[CURVE_POINTS - 1]);
@@ -197,7 +201,7 @@ module havrik_plant (
   endfunction
 
   function automatic real correction_ps(input int b, input real code);
-    if (b != $rtoi(preset_band)) return 0.0;
+    if (b != $rtoi(curve_band)) return 0.0;
     if (code < curve_fine[0]) return curve_low * code / curve_fine[0];
     if (code > curve_fine[CURVE_POINTS - 1])
       return curve_high * (127.0 - code) / (127.0 - curve_fine[CURVE_POINTS - 1]);

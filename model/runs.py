@@ -38,7 +38,7 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine"]
+           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine", "curve_band"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(CURVE_POINTS)]
         + DRIFT_KEYS)
 
@@ -111,13 +111,13 @@ def bowed_ps(params, band, fine, bow_fraction):
 
 
 def curve_correction(params, band, fine, bow_fraction):
-    """Measured curve less the bowed line in the preset band, zero in the other bands.
+    """Measured curve less the bowed line in the curve's band, zero in the other bands.
 
     A least-squares parabola through the curve points stands for the curve between its end
     codes, and the difference tapers linearly to zero at both ends of the array. The curve
     runs at pol 1 and the bowed line at the mean of both pol.
     """
-    if band != int(params["preset_band"]):
+    if band != int(params["curve_band"]):
         return 0.0
     codes = [params[f"curve_fine.{index}"] for index in range(CURVE_POINTS)]
     if any(code != int(code) or not 1 <= code <= 126 for code in codes) or any(

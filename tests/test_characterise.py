@@ -374,6 +374,11 @@ STUB_DRIFT = {"cold": 0.9871, "hot": 1.0213, "high": 0.9968, "low": 1.0041}
 STUB_TEMP = 25.0
 
 
+# where the logic's cold start settles in the model: another band than the preset's
+STUB_CURVE_BAND = 12
+STUB_CENTER = 41.3
+
+
 def stub_curve_period(fine, drift=None):
     return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS * STUB_DRIFT.get(drift, 1.0)
 
@@ -407,8 +412,14 @@ def stub_measurements(monkeypatch):
         calls.append(("curve", band, fine, period, drift))
         return stub_curve_period(fine, drift)
 
+    def logic_code(values, workdir):
+        calls.append(("logic", values["preset_band"], values["preset_fine"], values["bbpd_offset_ps"]))
+        assert not any(key.startswith("curve_") for key in values)
+        return STUB_CURVE_BAND, STUB_CENTER
+
     for name, stub in (("scan_bands", scan_bands), ("pick_code", pick_code), ("steps", steps),
-                       ("restart", restart), ("detector", detector), ("curve_point", curve_point)):
+                       ("restart", restart), ("detector", detector), ("curve_point", curve_point),
+                       ("logic_code", logic_code)):
         monkeypatch.setattr(char, name, stub)
     return calls
 
@@ -432,6 +443,7 @@ def expected_values():
     values["bbpd_offset_ps"] = STUB_DETECTOR[0] / PS
     values["bbpd_tcq_ps"] = STUB_DETECTOR[2] / PS
     values["pol_step_ps"] = (STUB_RESTARTS[1]["period"] - STUB_RESTARTS[0]["period"]) / PS
+    values["curve_band"] = STUB_CURVE_BAND
     for index, code in enumerate(STUB_CURVE_CODES):
         values[f"curve_fine.{index}"] = code
         values[f"curve_ps.{index}"] = stub_curve_period(code) / PS
@@ -454,15 +466,16 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     # the preset's period reaches the steps and both restarts
     period = STUB_FAST[STUB_BAND] + (STUB_SLOW[STUB_BAND] - STUB_FAST[STUB_BAND]) * STUB_FINE / 127
     assert sorted(call for call in calls if call[0] not in ("restart", "curve")) == sorted(
-        [("scan_bands",), ("detector",), ("steps", STUB_BAND, STUB_FINE, pytest.approx(period))])
+        [("scan_bands",), ("detector",), ("steps", STUB_BAND, STUB_FINE, pytest.approx(period)),
+         ("logic", STUB_BAND, STUB_FINE, pytest.approx(STUB_DETECTOR[0] / PS))])
     running = (STUB_RESTARTS[0]["period"] + STUB_RESTARTS[1]["period"]) / 2
     curve = sorted(call[:4] for call in calls if call[0] == "curve" and call[4] is None)
     assert [call[2] for call in curve] == STUB_CURVE_CODES
-    assert all(call[1] == STUB_BAND and call[3] == pytest.approx(running) for call in curve)
+    assert all(call[1] == STUB_CURVE_BAND and call[3] == pytest.approx(running) for call in curve)
 
     # the drift points rerun the curve's middle code, one each
     drift = sorted((call[4], call[1], call[2]) for call in calls if call[0] == "curve" and call[4])
-    assert drift == sorted((name, STUB_BAND, 41) for name in STUB_DRIFT)
+    assert drift == sorted((name, STUB_CURVE_BAND, 41) for name in STUB_DRIFT)
     assert all(call[3] == pytest.approx(running) for call in calls if call[0] == "curve")
     assert sorted(call[3] for call in calls if call[0] == "restart") == [0, 1]
     for call in calls:
@@ -554,3 +567,19 @@ def test_whole_count_period_needs_whole_counts_after_the_first_ns():
         char.whole_count_period(tap, run, 25, 2)
     with pytest.raises(measure.WaveError):
         char.whole_count_period([], run, 25, 2)
+
+
+def test_logic_code_is_where_the_model_cold_start_settles(tmp_path):
+    # tests/cases at tt without its curve: the search at N = 25 keeps band 6, whose code 98
+    # holds the target (band 7 holds it at code 22)
+    params = runs.load(CASES / "params_tt.txt")
+    values = {key: value for key, value in params.items() if not key.startswith("curve_")}
+    band, code = char.logic_code(values, tmp_path)
+    assert band == 6 and 95.0 < code < 102.0
+
+
+def test_logic_code_refuses_a_file_the_model_cannot_read(tmp_path):
+    params = runs.load(CASES / "params_tt.txt")
+    values = {key: value for key, value in params.items() if not key.startswith("curve_") and key != "vdd"}
+    with pytest.raises((char.BenchError, KeyError)):
+        char.logic_code(values, tmp_path)

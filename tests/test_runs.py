@@ -81,6 +81,7 @@ def on_curve(params, offsets=(-12, -8, -4, -2, 0, 2, 4, 8, 12)):
     if not 1 <= fine <= 126 or not 0 <= band < 32:
         return params
     middle = min(max(fine, 13), 114)
+    params["curve_band"] = band
     for index, offset in enumerate(offsets):
         params[f"curve_fine.{index}"] = middle + offset
         params[f"curve_ps.{index}"] = (runs.bowed_ps(params, band, middle + offset, runs.bow(params))
