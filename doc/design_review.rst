@@ -234,3 +234,45 @@ Review of the logic, model and corners
        ss, 1.9 % at ff; CI run of 7e19c40: 10.5, 11.3 and 7.0 %; CI run of 1a55fb1, with
        the stop clamp's load no longer set by pol: 14.4 % at tt, 33.4 % at ss and 4.5 %
        at ff, so the row is pending).
+   * - R17
+     - At ss with N = 25 and SCALE at its reset value, KP came out at twice the value the
+       bandwidth row was run with, and at half at ff. The model and loop benches wrote
+       SCALE from the corner's characterisation before every run, which a chip can't do.
+     - serious
+     - The logic measures the phase step of one fine unit itself, once the loop first
+       runs on frequency: with I held, one count of N + 1 (or N - 1) moves fb by one DCO
+       period and the code 4 units off I walks it back, and the mean of the rates of a
+       fast and a slow side gives SCALE (``doc/logic.md``, gain measurement). The SCALE
+       registers are overrides whose reset value means measured. The model bench runs
+       cold start, relock and both bandwidths from reset with only N written, and the
+       loop bench presets the state of the model's own cold start, measured SCALE
+       included.
+     - Rows cold_start, relock, bandwidth_high_gear, bandwidth_low_gear and invariants
+       at every corner; logic bench cases with the fine array and prop loads at half and
+       twice their size, each gear's bandwidth and the measured SCALE checked (row
+       logic_bench); the Icarus testbench reads the measured SCALE of its behavioural DCO.
+   * - R18
+     - At tt, N = 25, about 17 C of heating took I to a clamp, and the band step then
+       dropped run_req for a new fine search, so clk_out stopped.
+     - serious
+     - I at a clamp hops the band with the DCO running. I is set from the last measured
+       band step, and a 32-cycle bang-bang window with a 32-unit proportional step finds
+       the new code and measures the step again. CAL_FAIL in tracking needs band 0 or 31.
+       The band trials run at fine 26, so the search leaves I within half a band step of
+       the middle. A band step is 61 to 90 fine units, more than the middle half of the
+       array, so the middle half itself can't be kept for every target.
+     - Logic bench cases hop_up and hop_down (row logic_bench); the model bench's
+       temperature ramp from the corner's temperature to 105 C, -20 C and back at every
+       corner, in which a fall of run is an assertion failure (row invariants), with the
+       hops and the largest error at a hop printed.
+   * - R19
+     - At tt a 10 mV supply step moves the DCO by about 165 MHz, some 40 fine units, and
+       the proportional path corrects under one unit a cycle.
+     - serious
+     - The characterisation measures the temperature coefficient and supply pushing at
+       the running code (model.tempco_ppm_per_c, model.pushing_mhz_per_mv), and the model
+       finds the largest supply step and 1 MHz ripple that keep every phase error within
+       the 7.5 ps lock bound. The README states them as what the IP needs from its
+       supply. A regulated ring supply is not built, and the supply's share of the
+       random jitter waits for the jitter budget (pending model_budget).
+     - Model bench figures supply_step_mv and supply_ripple_mv at every corner.

@@ -81,7 +81,7 @@ def write_params(params, folder):
     path = Path(folder) / "params.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     keys = [key for key in KEYS if key in params or key not in DRIFT_KEYS]
-    lines = [f"corner = {params['corner']}"] + [f"{key} = {params[key]!r}" for key in keys]
+    lines = [f"corner = {params['corner']}"] + [f"{key} = {float(params[key])!r}" for key in keys]
     path.write_text("\n".join(lines) + "\n")
     return path
 

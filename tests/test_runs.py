@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -473,3 +474,11 @@ def test_state_arguments():
 def test_state_arguments_refuse_a_missing_or_garbled_state(values, cycle, scale):
     with pytest.raises(runs.ModelError):
         runs.state_arguments(values, cycle, scale)
+
+
+def test_write_params_takes_numpy_values(tmp_path):
+    params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
+    mixed = {key: (value if key == "corner" else np.float64(value)) for key, value in params.items()}
+    written = runs.write_params(mixed, tmp_path)
+    assert "np.float64" not in written.read_text()
+    assert runs.load(written) == params
