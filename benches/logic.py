@@ -52,9 +52,9 @@ def case_failures(text, expected):
     return failed
 
 
-def run_group(image, params, presets, folder, group):
+def run_group(image, params, arguments, folder, group):
     log = folder / f"logic_{group}.log"
-    done = subprocess.run(["vvp", "-n", str(image), "+mode=bench", f"+params={params}", f"+group={group}", *presets],
+    done = subprocess.run(["vvp", "-n", str(image), "+mode=bench", f"+params={params}", f"+group={group}", *arguments],
                           capture_output=True, text=True, timeout=3600)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
@@ -71,9 +71,7 @@ def main():
     loaded = runs.load(source)
     params = runs.write_params(loaded, folder)
 
-    # Cases about tracking start from codes on target at N = 25, so that they do not hang on the search
-    presets = runs.preset_arguments(loaded, 25)
-    presets += [f"+tone{index}={bin}" for index, bin in enumerate(runs.tone_bins())]
+    tones = [f"+tone{index}={bin}" for index, bin in enumerate(runs.tone_bins())]
 
     image = folder / "logic_bench.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "havrik_logic_bench", "-o", str(image),
@@ -83,7 +81,7 @@ def main():
 
     jobs = int(os.environ.get("LOGIC_JOBS", "3"))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        logs = dict(pool.map(lambda group: run_group(image, params, presets, folder, group), GROUPS))
+        logs = dict(pool.map(lambda group: run_group(image, params, tones, folder, group), GROUPS))
 
     failed = []
     for group, expected in GROUPS.items():

@@ -48,7 +48,6 @@ module havrik_model;
   int  tone_count = 0;
   real tone_gain [0:MAX_TONES-1];
   int  tone_slips [0:MAX_TONES-1];
-  int  preset = 0;
   int  preset_band = 0, preset_fine = 0, preset_fraction = 0, preset_m = 0, preset_pol = 0;
   real ref_offset_ps = 0.0;
   real step_ps = 0.0;
@@ -522,12 +521,6 @@ module havrik_model;
     write(CTRL, ctrl(1, 0, 1, 1));
   endtask
 
-  task automatic preset_lock();
-    preset_start();
-    wait_lock(lock_cycles, cold_lock_time);
-    $display("preset_lock_ns = %.1f", cold_lock_time < 0.0 ? -1.0 : (cold_lock_time - release_time) / 1000.0);
-  endtask
-
   // The loaded state replaces the logic's own after its update on the falling edge of
   // load_cycle, and the reference moves by align_ps from the next rise on. The checks are
   // off across that edge, because the codes move after it and KP may jump.
@@ -606,7 +599,6 @@ module havrik_model;
     void'($value$plusargs("lock_cycles=%d", lock_cycles));
     void'($value$plusargs("relock_cycles=%d", relock_cycles));
     void'($value$plusargs("tone_ps=%f", tone_ps));
-    void'($value$plusargs("preset=%d", preset));
     void'($value$plusargs("band=%d", preset_band));
     void'($value$plusargs("fine=%d", preset_fine));
     void'($value$plusargs("fraction=%d", preset_fraction));
@@ -672,12 +664,10 @@ module havrik_model;
         report_presets();
       end
     end else if (mode == "relock") begin
-      if (preset) preset_lock();
-      else cold_start();
+      cold_start();
       if (cold_lock_time >= 0.0) relock_runs();
     end else if (mode == "bandwidth") begin
-      if (preset) preset_lock();
-      else cold_start();
+      cold_start();
       if (cold_lock_time >= 0.0) tone_runs();
     end else if (mode == "step") begin
       step_run();

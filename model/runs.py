@@ -305,42 +305,6 @@ def tone_bins(frequencies_mhz=TONE_MHZ):
     return [max(1, round(f / REF_MHZ * TONE_CYCLES)) for f in frequencies_mhz]
 
 
-# Codes that put the model on target, for runs that skip the search
-
-def ideal_presets(params, n):
-    """Band whose fine code for N * 250 MHz lies nearest mid-array, that code, and the
-    (m, pol) whose first fb lands nearest the first reference edge after the wake."""
-    target = 1e6 / REF_MHZ / n
-    fraction = bow(params)
-    choices = []
-    for band in range(32):
-        if params[f"dco_slow_ps.{band}"] <= params[f"dco_fast_ps.{band}"]:
-            raise ModelError(f"band {band} does not slow down with its fine code")
-        periods = [period_ps(params, band, fine, fraction) for fine in range(128)]
-        if periods[0] <= target <= periods[-1]:
-            fine = min(range(128), key=lambda code: abs(periods[code] - target))
-            choices.append((abs(fine - 63.5), band, fine))
-    if not choices:
-        raise ModelError(f"no band reaches {target:.2f} ps")
-    _, band, fine = min(choices)
-    period = period_ps(params, band, fine, fraction)
-    residuals = []
-    for pol in (0, 1):
-        extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
-                      / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
-        for m in range(16):
-            # the logic loads N + 1 - m for the first count after a wake
-            first = params[f"start_ps.{pol}"] + (n - m + extra) * period + params["div_delay_ps"]
-            residuals.append((abs(first - 1e6 / REF_MHZ), m, pol))
-    _, m, pol = min(residuals)
-    return {"band": band, "fine": fine, "m": m, "pol": pol}
-
-
-def preset_arguments(params, n):
-    codes = ideal_presets(params, n)
-    return ["+preset=1"] + [f"+{key}={value}" for key, value in codes.items()]
-
-
 # Driver interface
 
 def presets(params, n, workdir, gains=None):

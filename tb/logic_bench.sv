@@ -54,15 +54,6 @@ module havrik_logic_bench;
     lock_ns = model.cold_lock_time < 0.0 ? -1.0 : (model.cold_lock_time - model.release_time) / 1000.0;
   endtask
 
-  // Wake from the codes given to the model (+band, +fine, +m, +pol) at N = 25
-  task automatic start_preset(output real lock_ns);
-    model.n_div = 25;
-    model.plant.period_scale = 1.0;
-    model.lock_cycles = LOCK_LIMIT;
-    model.preset_lock();
-    lock_ns = model.cold_lock_time < 0.0 ? -1.0 : (model.cold_lock_time - model.release_time) / 1000.0;
-  endtask
-
   // Locked cycles after lock: phase valid, within bound, lock held
   task automatic held_lock(input int length, input real bound_ps, output bit held, output real worst_ps);
     held = 1'b1;
@@ -164,7 +155,7 @@ module havrik_logic_bench;
     int band_before;
     bit searched, held;
     begin_case();
-    start_preset(lock_ns);
+    start(25, 1.0, lock_ns);
     band_before = model.band;
     searched = 1'b0;
     if (lock_ns >= 0.0) begin
@@ -186,7 +177,7 @@ module havrik_logic_bench;
     int gear;
     bit held;
     begin_case();
-    start_preset(lock_ns);
+    start(25, 1.0, lock_ns);
     held = 1'b0;
     if (lock_ns >= 0.0) begin
       wait_state(TRACK_LO, 10, held);
@@ -201,7 +192,7 @@ module havrik_logic_bench;
     real lock_ns, relock_ns, worst;
     bit held;
     begin_case();
-    start_preset(lock_ns);
+    start(25, 1.0, lock_ns);
     relock_ns = -1.0;
     held = 1'b0;
     if (lock_ns >= 0.0) begin

@@ -375,25 +375,6 @@ def test_bench_groups_cover_every_case_once():
     assert len(names) == len(set(names)) == 7 + 14 + 2 + 4 + 7 * 9
 
 
-# Wake presets: the first count after a wake is N + 1 - m
-
-def first_fb_error(params, n, codes):
-    band, fine, m, pol = codes["band"], codes["fine"], codes["m"], codes["pol"]
-    period = runs.period_ps(params, band, fine)
-    extra = round((params[f"first_fb_ps.{pol}"] - params[f"start_ps.{pol}"] - params["div_delay_ps"])
-                  / params["first_period_ps"]) - (int(params["first_modulus"]) - 1)
-    return params[f"start_ps.{pol}"] + (n + 1 - m - 1 + extra) * period + params["div_delay_ps"] - 4000.0, period
-
-
-def test_presets_at_typical():
-    params = runs.load(ROOT / "tests" / "cases" / "params_tt.txt")
-    codes = runs.ideal_presets(params, 25)
-    assert runs.period_ps(params, codes["band"], codes["fine"]) == pytest.approx(160.0, abs=params["fine_step_ps"])
-    for n in runs.N_VALUES:
-        error, period = first_fb_error(params, n, runs.ideal_presets(params, n))
-        assert abs(error) <= period / 4
-
-
 # Fine curve
 
 def test_curve_correction_known_answers():
