@@ -68,7 +68,8 @@ KEYS = (["corner", "vdd"]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
            "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(len(CURVE_OFFSETS))])
-MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures")
+MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "ramp_hops",
+                 "ramp_hop_error_ps", "ramp_error_ps", "supply_step_mv", "supply_ripple_mv")
 
 FINE = [f"fine{k}" for k in range(FINE_UNITS)]
 BAND = [f"band{k}" for k in range(5)]

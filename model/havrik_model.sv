@@ -23,10 +23,11 @@ module havrik_model;
   localparam int  TONE_SETTLE = 256;
   localparam int  MAX_TONES = 16;
   localparam int  AFTER_LOCK = 64;
+  localparam int  HOP_CYCLES = 64;
 
   // Invariants, for the failure count of each
-  localparam int CODES = 0, UNKNOWN = 1, LOCK_CAL = 2, LOCK_PHASE = 3, KP_RULE = 4, HOLD = 5;
-  localparam int KINDS = 6;
+  localparam int CODES = 0, UNKNOWN = 1, LOCK_CAL = 2, LOCK_PHASE = 3, KP_RULE = 4, HOLD = 5, DRIFT = 6;
+  localparam int KINDS = 7;
 
   // Register addresses
   localparam int CTRL = 0, GEAR_HI = 1, GEAR_LO = 2, SEARCH = 3, LOCK = 4, WAKE = 5;
@@ -49,7 +50,11 @@ module havrik_model;
   int  preset_band = 0, preset_fine = 0, preset_fraction = 0, preset_m = 0, preset_pol = 0;
   real ref_offset_ps = 0.0;
   real step_ps = 0.0;
+  real step_c = 0.0, step_mv = 0.0;
   int  step_cycle = 0;
+  real ramp_c_per_us = 1.0, ramp_high_c = 105.0, ramp_low_c = -20.0;
+  real supply_mv = 0.0, ripple_mhz = 1.0;
+  int  supply_cycles = 2000;
   int  cycles = 100;
   real kp_hi_ps = -1.0, ki_hi_ps = -1.0, kp_lo_ps = -1.0, ki_lo_ps = -1.0;
   int  lock_sum = -1, lol_sum = 20, run_limit = 6;
@@ -115,6 +120,8 @@ module havrik_model;
   logic         run_req;
   logic         lock, lol, cal_fail;
   logic         run, tcr, fb, early;
+  real          die_temp_c = 0.0;
+  real          supply_offset_mv = 0.0;
 
   havrik_logic logic_core (
     .ref_clk, .rst_n, .early, .tcr, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -124,7 +131,8 @@ module havrik_model;
   wire [3:0] logic_state = `HAVRIK_STATE;
 
   havrik_plant plant (
-    .ref_clk, .run_req, .band, .fine, .prop, .pol, .p, .s, .run, .tcr, .fb, .early
+    .ref_clk, .run_req, .band, .fine, .prop, .pol, .p, .s, .temperature_c(die_temp_c),
+    .supply_mv(supply_offset_mv), .run, .tcr, .fb, .early
   );
 
   // Reference offset at the wake, applied from R1 on
@@ -168,7 +176,11 @@ module havrik_model;
     phase_ps = phase_valid ? fb_rise - ref_rise : 0.0;
     output_ps = phase_valid ? fb_rise - ref_grid : 0.0;
     last_fall = $realtime;
-    if (step_cycle > 0 && wake_cycle == step_cycle - 1) ref_shift_ps += step_ps;
+    if (step_cycle > 0 && wake_cycle == step_cycle - 1) begin
+      ref_shift_ps += step_ps;
+      die_temp_c += step_c;
+      supply_offset_mv += step_mv;
+    end
     if (wake_cycle == 1) wake_phase_ps = phase_valid ? phase_ps : 1.0e6;
     ->measured;
     if (trace_file != 0)
@@ -236,6 +248,7 @@ module havrik_model;
       LOCK_CAL: return "lock_cal";
       LOCK_PHASE: return "lock_phase";
       KP_RULE: return "kp_rule";
+      DRIFT: return "drift";
       default: return "standby";
     endcase
   endfunction
@@ -571,7 +584,12 @@ module havrik_model;
     $display("loaded_cycle = %0d", load_cycle);
   endtask
 
-  // Wake from given codes, then a reference step
+  // DCO period of each cycle, taken at the reference rise where no code moves
+  real rise_period_ps = 0.0;
+
+  always @(posedge ref_clk) rise_period_ps = plant.period_ps;
+
+  // Wake from given codes, then a step of the reference, temperature or supply
   task automatic step_run();
     preset_start();
     wake_offset_ps = ref_offset_ps;
@@ -587,11 +605,119 @@ module havrik_model;
       @measured;
       if (phase_valid) $display("phase = %0d %.4f", wake_cycle, phase_ps);
       else $display("phase = %0d nan", wake_cycle);
+      $display("period = %0d %.6f", wake_cycle, rise_period_ps);
       if (k == 1) begin
         $display("first_fb_ps = %.3f", first_fb_ps);
         $display("first_tcr_ps = %.3f", first_tcr_ps);
       end
     end
+  endtask
+
+  // Phase error of the cycle just measured. A cycle without an fb edge counts as half a
+  // reference period, the most the detector's window can hold.
+  function automatic real cycle_error_ps();
+    if (!phase_valid) return 0.5 * REF_PERIOD_PS;
+    return phase_ps < 0.0 ? -phase_ps : phase_ps;
+  endfunction
+
+  // Temperature ramp from the corner's temperature to ramp_high_c, to ramp_low_c and back,
+  // then HOP_CYCLES more so that a late hop gets its whole window
+  bit  ramp_on = 1'b0;
+  int  ramp_cycles, ramp_hops, ramp_since_hop, ramp_unlocked, ramp_band_low, ramp_band_high;
+  real ramp_hop_error_ps, ramp_error_ps;
+  logic [4:0] ramp_band;
+
+  always @(negedge run) if (ramp_on) fail(DRIFT, $sformatf("run fell during the ramp at %.2f C", die_temp_c));
+
+  task automatic ramp_cycle();
+    real error;
+    @measured;
+    ramp_cycles++;
+    if (band !== ramp_band) begin
+      ramp_hops++;
+      ramp_since_hop = 0;
+      ramp_band = band;
+      if (band < ramp_band_low) ramp_band_low = band;
+      if (band > ramp_band_high) ramp_band_high = band;
+    end
+    error = cycle_error_ps();
+    if (error > ramp_error_ps) ramp_error_ps = error;
+    if (ramp_since_hop < HOP_CYCLES) begin
+      if (error > ramp_hop_error_ps) ramp_hop_error_ps = error;
+      ramp_since_hop++;
+    end
+    if (lock !== 1'b1) ramp_unlocked++;
+  endtask
+
+  task automatic ramp_run();
+    real targets [0:2];
+    real per_cycle;
+    if (ramp_c_per_us <= 0.0) $fatal(1, "the ramp needs a rate above 0");
+    targets = '{ramp_high_c, ramp_low_c, plant.temp_c};
+    per_cycle = ramp_c_per_us * REF_PERIOD_PS * 1.0e-6;
+    ramp_cycles = 0; ramp_hops = 0; ramp_since_hop = HOP_CYCLES; ramp_unlocked = 0;
+    ramp_hop_error_ps = 0.0; ramp_error_ps = 0.0;
+    ramp_band = band; ramp_band_low = band; ramp_band_high = band;
+    @measured;
+    ramp_on = 1'b1;
+
+    foreach (targets[leg])
+      while (die_temp_c != targets[leg]) begin
+        if (die_temp_c < targets[leg])
+          die_temp_c = die_temp_c + per_cycle > targets[leg] ? targets[leg] : die_temp_c + per_cycle;
+        else
+          die_temp_c = die_temp_c - per_cycle < targets[leg] ? targets[leg] : die_temp_c - per_cycle;
+        ramp_cycle();
+      end
+    repeat (HOP_CYCLES) ramp_cycle();
+
+    ramp_on = 1'b0;
+    $display("ramp_cycles = %0d", ramp_cycles);
+    $display("ramp_hops = %0d", ramp_hops);
+    $display("ramp_bands = %0d %0d", ramp_band_low, ramp_band_high);
+    $display("ramp_hop_error_ps = %.3f", ramp_hop_error_ps);
+    $display("ramp_error_ps = %.3f", ramp_error_ps);
+    $display("ramp_unlocked_cycles = %0d", ramp_unlocked);
+  endtask
+
+  // Largest phase error over a number of cycles
+  task automatic follow(input int length, inout real largest);
+    for (int k = 0; k < length; k++) begin
+      @measured;
+      if (cycle_error_ps() > largest) largest = cycle_error_ps();
+    end
+  endtask
+
+  // Supply step of supply_mv and back, each followed for supply_cycles
+  task automatic supply_step_run();
+    real largest;
+    largest = 0.0;
+    @measured;
+    supply_offset_mv = supply_mv;
+    follow(supply_cycles, largest);
+    supply_offset_mv = 0.0;
+    follow(supply_cycles, largest);
+    report_supply(largest);
+  endtask
+
+  // Sinusoidal supply ripple of amplitude supply_mv at ripple_mhz, moved at every falling edge
+  task automatic ripple_run();
+    real largest;
+    realtime start;
+    largest = 0.0;
+    @measured;
+    start = $realtime;
+    for (int k = 0; k < supply_cycles; k++) begin
+      supply_offset_mv = supply_mv * $sin(2.0 * 3.14159265358979 * ripple_mhz * 1.0e-6 * ($realtime - start));
+      follow(1, largest);
+    end
+    supply_offset_mv = 0.0;
+    report_supply(largest);
+  endtask
+
+  task automatic report_supply(input real largest);
+    $display("supply_error_ps = %.3f", largest);
+    $display("supply_held = %0d", cold_lock_time >= 0.0 && largest < LOCK_BOUND_PS);
   endtask
 
   bit mode_done = 1'b0;
@@ -619,6 +745,14 @@ module havrik_model;
     void'($value$plusargs("ref_offset_ps=%f", ref_offset_ps));
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("step_cycle=%d", step_cycle));
+    void'($value$plusargs("step_c=%f", step_c));
+    void'($value$plusargs("step_mv=%f", step_mv));
+    void'($value$plusargs("ramp_c_per_us=%f", ramp_c_per_us));
+    void'($value$plusargs("ramp_high_c=%f", ramp_high_c));
+    void'($value$plusargs("ramp_low_c=%f", ramp_low_c));
+    void'($value$plusargs("supply_mv=%f", supply_mv));
+    void'($value$plusargs("ripple_mhz=%f", ripple_mhz));
+    void'($value$plusargs("supply_cycles=%d", supply_cycles));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("kp_hi_ps=%f", kp_hi_ps));
     void'($value$plusargs("ki_hi_ps=%f", ki_hi_ps));
@@ -662,6 +796,7 @@ module havrik_model;
     plant.noise_ps = noise_ps;
     plant.seed = seed;
     plant.load(params_path);
+    die_temp_c = plant.temp_c;
     $display("n = %0d", n_div);
     $display("seed = %0d", seed);
     $display("noise_ps = %.3f", noise_ps);
@@ -683,6 +818,15 @@ module havrik_model;
       if (preset) preset_lock();
       else cold_start();
       if (cold_lock_time >= 0.0) tone_runs();
+    end else if (mode == "ramp") begin
+      cold_start();
+      ramp_run();
+    end else if (mode == "supply_step") begin
+      cold_start();
+      supply_step_run();
+    end else if (mode == "ripple") begin
+      cold_start();
+      ripple_run();
     end else if (mode == "step") begin
       step_run();
     end else if (mode == "bench") begin

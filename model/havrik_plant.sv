@@ -10,6 +10,8 @@ module havrik_plant (
   input  logic         pol,
   input  logic [3:0]   p,
   input  logic [1:0]   s,
+  input  real          temperature_c,
+  input  real          supply_mv,
   output logic         run,
   output logic         tcr,
   output logic         fb,
@@ -32,6 +34,9 @@ module havrik_plant (
   real bbpd_tcq_ps;
   real preset_band;
   real preset_fine;
+  real temp_c;
+  real tempco_ppm_per_c;
+  real pushing_mhz_per_mv;
   real bow;
   localparam int CURVE_POINTS = 9;
   real curve_fine [0:CURVE_POINTS-1];
@@ -53,7 +58,7 @@ module havrik_plant (
     bit [31:0] seen_fast, seen_slow;
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
-    bit [10:0] seen;
+    bit [13:0] seen;
     bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
@@ -102,6 +107,9 @@ module havrik_plant (
         else if (key == "preset_band")     begin preset_band = value;     seen[8] = 1'b1; end
         else if (key == "preset_fine")     begin preset_fine = value;     seen[9] = 1'b1; end
         else if (key == "pol_step_ps")     begin pol_step_ps = value;     seen[10] = 1'b1; end
+        else if (key == "temp_c")          begin temp_c = value;          seen[11] = 1'b1; end
+        else if (key == "tempco_ppm_per_c")   begin tempco_ppm_per_c = value;   seen[12] = 1'b1; end
+        else if (key == "pushing_mhz_per_mv") begin pushing_mhz_per_mv = value; seen[13] = 1'b1; end
       end
     end
     $fclose(file);
@@ -202,17 +210,24 @@ module havrik_plant (
     return curve_at(code) - bowed_ps(b, code);
   endfunction
 
-  // Period for the present codes
+  // Period for the present codes, die temperature and supply offset. The file gives the
+  // drift at the running code as a relative tempco and an absolute pushing, so both act on
+  // the frequency.
   real period_ps;
 
   // The stop clamp loads the ring's first node by pol, about 0.13 ps of period at tt
-  always @(band or fine or prop or pol or period_scale or loaded) if (loaded && !$isunknown(band)) begin
-    real t, code;
-    code = $countones(fine);
-    t = bowed_ps(band, code) + correction_ps(band, code) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
-    for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
-    period_ps = t * period_scale;
-  end
+  always @(band or fine or prop or pol or period_scale or temperature_c or supply_mv or loaded)
+    if (loaded && !$isunknown(band)) begin
+      real t, code, frequency_mhz;
+      code = $countones(fine);
+      t = bowed_ps(band, code) + correction_ps(band, code) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
+      for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += prop_step_ps[k];
+      frequency_mhz = 1.0e6 / t * (1.0 + 1.0e-6 * tempco_ppm_per_c * (temperature_c - temp_c))
+                      + pushing_mhz_per_mv * supply_mv;
+      if (frequency_mhz <= 0.0)
+        $fatal(1, "no DCO frequency at %.1f C and %.3f mV off the supply", temperature_c, supply_mv);
+      period_ps = 1.0e6 / frequency_mhz * period_scale;
+    end
 
   // Retime passes run_req on a reference rise. The characterisation has no delay for
   // it, so run rises with the reference edge itself.

@@ -28,6 +28,23 @@ TONE_SEED = 211
 # gives its own figure
 NOISE_PS = 2.5
 
+# Drift runs at the two ends of the N range only, because a ramp costs about 35 s of CPU.
+# The ramp is a thousand times faster than a die heats or cools, and still within what low
+# gear's KI can follow (doc/logic.md).
+DRIFT_N = (20, 26)
+RAMP_C_PER_US = 1.0
+RAMP_HIGH_C = 105.0
+RAMP_LOW_C = -20.0
+RAMP_SEED = 307
+# Supply searches: a bisection over 0..1 mV in 8 runs gives 1/256 mV. A step settles within
+# 200 cycles, and the ripple is followed over 8 of its periods.
+SUPPLY_SEED = 401
+SUPPLY_RANGE_MV = 1.0
+SUPPLY_RUNS = 8
+STEP_CYCLES = 1000
+RIPPLE_CYCLES = 2000
+RIPPLE_MHZ = 1.0
+
 # fine curve points, as many as the characterisation measures and the plant reads
 CURVE_POINTS = 9
 KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
@@ -283,6 +300,60 @@ def tone_gains(figures):
     return tones
 
 
+def smallest(values, expected=None):
+    """Least of {key: value}, checked as worst checks them; for a limit every N must meet."""
+    worst(values, expected)
+    return min(values.values())
+
+
+def ramp_figures(figures):
+    """Band hops, largest |phase error| within 64 cycles of a hop and over the whole ramp."""
+    hops = scalar(figures, "ramp_hops", int)
+    hop_error, error = scalar(figures, "ramp_hop_error_ps"), scalar(figures, "ramp_error_ps")
+    if hops < 0 or not all(math.isfinite(value) and value >= 0 for value in (hop_error, error)):
+        raise ModelError(f"ramp figures {hops}, {hop_error}, {error} are not counts and errors")
+    if hop_error > error:
+        raise ModelError(f"the error after a hop ({hop_error} ps) exceeds the ramp's ({error} ps)")
+    return {"ramp_hops": hops, "ramp_hop_error_ps": hop_error, "ramp_error_ps": error}
+
+
+def bisect(holds, low, high, runs):
+    """Largest value in low..high for which holds() is true, to (high - low) / 2**runs.
+
+    holds() is called exactly runs times. low is taken to hold and high is never tried, so a
+    result within one step of high says the range is too small.
+    """
+    if runs < 1 or not low < high:
+        raise ModelError(f"no bisection over {low}..{high} in {runs} runs")
+    for _ in range(runs):
+        middle = (low + high) / 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def supply_limit(figures, runs=SUPPLY_RUNS):
+    """Largest held value of a supply search's probe rows (mV, held, error), 0 when none held."""
+    rows = figures.get("probe", [])
+    if len(rows) != runs:
+        raise ModelError(f"the supply search has {len(rows)} probes, not {runs}")
+    held_mv = [0.0]
+    for row in rows:
+        if len(row) != 3 or row[1] not in ("0", "1"):
+            raise ModelError(f"probe row {row} is not a level, a verdict and an error")
+        try:
+            level, error = float(row[0]), float(row[2])
+        except ValueError:
+            raise ModelError(f"probe row {row} is not a level, a verdict and an error") from None
+        if not (math.isfinite(level) and math.isfinite(error)) or level < 0 or error < 0:
+            raise ModelError(f"probe row {row} is not a level, a verdict and an error")
+        if row[1] == "1":
+            held_mv.append(level)
+    return max(held_mv)
+
+
 def failure_count(counts):
     """Sum of assertion failures over runs; every run must have reported a count."""
     if not counts:
@@ -436,10 +507,57 @@ def one_run(params, workdir, kind, n, gains):
     return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
 
 
+DRIFT_KINDS = ("ramp", "supply_step", "ripple")
+
+
+def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS):
+    """Bisection for the largest supply step or ripple that keeps every phase error within the
+    lock bound, as one output: a 'probe = mV held error' row a run and the failures of all.
+
+    Every probe is a cold start with the same seed, so the probes differ only in the level.
+    A step goes from the corner's vdd to the level and back, so steps of both signs must hold.
+    """
+    rows, counts = [], {}
+
+    def holds(level):
+        name = f"{kind}_n{n}_{len(rows)}"
+        arguments = [f"+mode={kind}", f"+n={n}", f"+seed={SUPPLY_SEED + n}", f"+lock_cycles={COLD_CYCLES}",
+                     f"+supply_mv={level!r}", f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
+        if kind == "ripple":
+            arguments += [f"+supply_cycles={RIPPLE_CYCLES}", f"+ripple_mhz={RIPPLE_MHZ}"]
+        else:
+            arguments += [f"+supply_cycles={STEP_CYCLES}"]
+        figures = run_model(params, workdir, name, arguments)
+        held = scalar(figures, "supply_held", int)
+        rows.append([repr(level), str(held), repr(scalar(figures, "supply_error_ps"))])
+        counts[name] = scalar(figures, "assert_failures", int)
+        return held == 1
+
+    bisect(holds, 0.0, SUPPLY_RANGE_MV, runs)
+    return {"probe": rows, "assert_failures": [[str(failure_count(counts))]]}
+
+
+def drift_run(params, workdir, kind, n, gains):
+    if kind == "ramp":
+        arguments = ["+mode=ramp", f"+n={n}", f"+seed={RAMP_SEED + n}", f"+lock_cycles={COLD_CYCLES}",
+                     f"+ramp_c_per_us={RAMP_C_PER_US}", f"+ramp_high_c={RAMP_HIGH_C}", f"+ramp_low_c={RAMP_LOW_C}",
+                     f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
+        return kind, n, run_model(params, workdir, f"ramp_n{n}", arguments)
+    return kind, n, supply_search(params, workdir, kind, n, gains)
+
+
 def run_all(params, workdir, jobs=1, gains=None):
-    jobs_list = [(kind, n) for kind in ("cold", "relock", "high", "low") for n in N_VALUES]
+    # the drift jobs go first because they are the longest
+    jobs_list = [(kind, n) for kind in DRIFT_KINDS for n in DRIFT_N]
+    jobs_list += [(kind, n) for kind in ("cold", "relock", "high", "low") for n in N_VALUES]
+
+    def job_run(job):
+        if job[0] in DRIFT_KINDS:
+            return drift_run(params, workdir, job[0], job[1], gains)
+        return one_run(params, workdir, job[0], job[1], gains)
+
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        results = list(pool.map(lambda job: one_run(params, workdir, job[0], job[1], gains), jobs_list))
+        results = list(pool.map(job_run, jobs_list))
     figures = {(kind, n): result for kind, n, result in results}
 
     return assemble(figures)
@@ -457,14 +575,19 @@ def assemble(figures):
             "relock_ns": lambda n: max(relock_times(figures["relock", n], relock_ns)),
             "bw_high_mhz": lambda n: corner_3db(tone_gains(figures["high", n])),
             "bw_low_mhz": lambda n: corner_3db(tone_gains(figures["low", n]))}
+    drift_rows = {name: lambda n, name=name: ramp_figures(figures["ramp", n])[name]
+                  for name in ("ramp_hops", "ramp_hop_error_ps", "ramp_error_ps")}
+    drift_rows.update(supply_step_mv=lambda n: supply_limit(figures["supply_step", n]),
+                      supply_ripple_mv=lambda n: supply_limit(figures["ripple", n]))
     per_n, problems = {}, []
-    for row, figure in rows.items():
-        per_n[row] = {}
-        for n in N_VALUES:
-            try:
-                per_n[row][n] = figure(n)
-            except (ModelError, KeyError) as error:
-                problems.append(f"{row} at N = {n}: {error}")
+    for group, n_values in ((rows, N_VALUES), (drift_rows, DRIFT_N)):
+        for row, figure in group.items():
+            per_n[row] = {}
+            for n in n_values:
+                try:
+                    per_n[row][n] = figure(n)
+                except (ModelError, KeyError) as error:
+                    problems.append(f"{row} at N = {n}: {error}")
     counts = {}
     for (kind, n), output in figures.items():
         try:
@@ -475,6 +598,9 @@ def assemble(figures):
         raise ModelError("; ".join(problems) + f"; rows found: {per_n}")
 
     result = {row: worst(per_n[row], N_VALUES) for row in rows}
+    for row in drift_rows:
+        result[row] = (smallest if row.startswith("supply") else worst)(per_n[row], DRIFT_N)
+    result["ramp_drift_failures"] = sum(scalar(figures["ramp", n], "assert_drift", int) for n in DRIFT_N)
     result["assert_failures"] = failure_count(counts)
     result["cold_unlocked"] = sum(scalar(figures["cold", n], "coldstart_ns") == -1 for n in N_VALUES)
     result["relock_unlocked"] = sum(float(row[2]) == -1 for n in N_VALUES for row in figures["relock", n]["relock"])
@@ -495,7 +621,8 @@ def main(argv):
     jobs = int(argv[3]) if len(argv) > 3 else int(os.environ.get("MODEL_JOBS", "1"))
     result = run_all(params, workdir, jobs)
     for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "cold_unlocked",
-                "relock_unlocked"):
+                "relock_unlocked", "ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "supply_step_mv",
+                "supply_ripple_mv", "ramp_drift_failures"):
         print(f"model.{key} = {result[key]}")
     for key, values in result["per_n"].items():
         print(key, " ".join(f"{n}:{value:.3f}" for n, value in values.items()))

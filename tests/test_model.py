@@ -67,7 +67,7 @@ def test_first_edges_match_characterisation(model, params, tmp_path, pol):
     assert value(figures, "first_tcr_ps") == pytest.approx(params[f"first_tcr_ps.{pol}"], abs=2.0)
 
 
-@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4"])
+@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"])
 def test_missing_key_fails_in_the_model(model, tmp_path, key):
     path = tmp_path / "params.txt"
     path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
@@ -158,6 +158,84 @@ def test_reference_step_lands_on_its_cycle(model, params, tmp_path):
     stepped = step_phases(model, path, "+cycles=12", "+step_ps=20", "+step_cycle=8")
     assert stepped[:7] == plain[:7]
     assert stepped[7] - plain[7] == pytest.approx(-20.0, abs=0.01)
+
+
+# Temperature and supply
+
+def drift_periods(model, params, *args):
+    """Phase and DCO period of each cycle after a wake at the preset codes, with a step at cycle 8."""
+    status, figures, output = run(model, PARAMS, "+mode=step", "+n=25", f"+band={int(params['preset_band'])}",
+                                  f"+fine={int(params['preset_fine'])}", "+m=0", "+pol=1", "+noise_ps=0",
+                                  "+cycles=12", "+step_cycle=8", *args)
+    assert status == 0, output
+    assert [int(row[0]) for row in figures["period"]] == list(range(1, 13))
+    return [float(row[1]) for row in figures["phase"]], [float(row[1]) for row in figures["period"]]
+
+
+@pytest.mark.parametrize("step_c", [10.0, -10.0])
+def test_temperature_step_moves_the_period_by_the_tempco(model, params, step_c):
+    plain_phase, plain = drift_periods(model, params)
+    phase, stepped = drift_periods(model, params, f"+step_c={step_c}")
+    assert stepped[:7] == plain[:7]
+    # the codes of cycle 8 were set before the step, so only the temperature differs there
+    ppm = (plain[7] / stepped[7] - 1.0) * 1e6
+    assert ppm == pytest.approx(params["tempco_ppm_per_c"] * step_c, rel=1e-4)
+    # a negative tempco slows the DCO as it warms, and fb comes later
+    slower = params["tempco_ppm_per_c"] * step_c < 0
+    assert (stepped[7] > plain[7]) == slower
+    assert (phase[7] > plain_phase[7]) == slower
+
+
+@pytest.mark.parametrize("step_mv", [1.0, -1.0])
+def test_supply_step_moves_the_frequency_by_the_pushing(model, params, step_mv):
+    plain_phase, plain = drift_periods(model, params)
+    phase, stepped = drift_periods(model, params, f"+step_mv={step_mv}")
+    assert stepped[:7] == plain[:7]
+    assert 1e6 / stepped[7] - 1e6 / plain[7] == pytest.approx(params["pushing_mhz_per_mv"] * step_mv, rel=1e-4)
+    faster = params["pushing_mhz_per_mv"] * step_mv > 0
+    assert (stepped[7] < plain[7]) == faster
+    assert (phase[7] < plain_phase[7]) == faster
+
+
+def test_short_ramp_holds_the_band(model, params):
+    # 2 C either way of the corner at 1 C/us, 2000 cycles: the loop follows it on its fine code
+    corner = params["temp_c"]
+    status, figures, output = run(model, PARAMS, "+mode=ramp", "+n=25", "+seed=36", "+ramp_c_per_us=1",
+                                  f"+ramp_high_c={corner + 2}", f"+ramp_low_c={corner - 2}")
+    assert status == 0, output
+    assert value(figures, "ramp_cycles") == 2000 + 64
+    assert value(figures, "ramp_hops") == 0
+    assert value(figures, "ramp_hop_error_ps") == 0.0
+    assert 0.0 < value(figures, "ramp_error_ps") < 2 * 7.5
+    assert value(figures, "assert_drift") == 0
+    assert value(figures, "assert_failures") == 0, output
+
+
+def test_fast_ramp_counts_every_fall_of_run(model, params):
+    # 80 C up and back at 5 C/us runs I into its clamp, and today's logic searches a new band.
+    # A ramp much faster than that slips cycles instead and never reaches the clamp.
+    corner = params["temp_c"]
+    status, figures, output = run(model, PARAMS, "+mode=ramp", "+n=25", "+seed=36", "+ramp_c_per_us=5",
+                                  f"+ramp_high_c={corner + 80}", f"+ramp_low_c={corner}")
+    assert status == 0, output
+    assert value(figures, "ramp_hops") >= 1
+    assert value(figures, "assert_drift") >= 1
+    assert "run fell during the ramp" in output
+    assert value(figures, "assert_failures") >= value(figures, "assert_drift")
+
+
+@pytest.mark.parametrize("mode", ["supply_step", "ripple"])
+def test_supply_runs_judge_the_lock_bound(model, mode):
+    # no supply change keeps the noisy lock within the bound, and 5 mV does not
+    verdicts = []
+    for level in (0.0, 5.0):
+        status, figures, output = run(model, PARAMS, f"+mode={mode}", "+n=25", "+seed=36", f"+supply_mv={level}",
+                                      "+supply_cycles=300")
+        assert status == 0, output
+        verdicts.append((value(figures, "supply_held"), value(figures, "supply_error_ps")))
+        assert value(figures, "assert_failures") == 0, output
+    assert verdicts[0][0] == 1 and verdicts[0][1] < 7.5
+    assert verdicts[1][0] == 0 and verdicts[1][1] >= 7.5
 
 
 # Cold start at every N with the logic's own register values

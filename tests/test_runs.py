@@ -208,9 +208,23 @@ def test_relock_refuses_bad_rows(text):
 
 # Figures of a whole set of runs
 
-def run_outputs(cold=None, relock=None):
-    """Parsed outputs of every run; cold and relock override the lock times at one N."""
-    cold, relock = cold or {}, relock or {}
+def supply_output(limit_mv, runs_count=runs.SUPPLY_RUNS, failures=0):
+    """A supply search's output whose probes hold below limit_mv."""
+    levels = [(index + 1) / (runs_count + 1) for index in range(runs_count)]
+    rows = "".join(f"probe = {level} {int(level < limit_mv)} {4.0 if level < limit_mv else 9.0}\n"
+                   for level in levels)
+    return runs.parse_output(rows + f"assert_failures = {failures}\n")
+
+
+def ramp_output(hops=3, hop_error=2000.0, error=2000.0, drift=30):
+    return runs.parse_output(f"ramp_hops = {hops}\nramp_hop_error_ps = {hop_error}\nramp_error_ps = {error}\n"
+                             f"assert_drift = {drift}\nassert_failures = {drift}\n")
+
+
+def run_outputs(cold=None, relock=None, ramp=None, step=None, ripple=None):
+    """Parsed outputs of every run; cold and relock override the lock times at one N, ramp the
+    ramp's outputs, and step and ripple the supply limits."""
+    cold, relock, ramp, step, ripple = cold or {}, relock or {}, ramp or {}, step or {}, ripple or {}
     tones = "".join(f"tone = {f} {1.0 / math.sqrt(1.0 + (f / 12.0) ** 2):.4f} 0\n" for f in runs.TONE_MHZ)
     figures = {}
     for n in runs.N_VALUES:
@@ -220,6 +234,10 @@ def run_outputs(cold=None, relock=None):
                                                  "locked_cycles_lost = 0\nassert_failures = 1\n")
         for kind in ("high", "low"):
             figures[kind, n] = runs.parse_output(tones + "assert_failures = 0\n")
+    for n in runs.DRIFT_N:
+        figures["ramp", n] = ramp.get(n, ramp_output())
+        figures["supply_step", n] = supply_output(step.get(n, 0.5))
+        figures["ripple", n] = supply_output(ripple.get(n, 0.5))
     return figures
 
 
@@ -228,7 +246,8 @@ def test_assemble_known_answer():
     assert result["coldstart_us"] == pytest.approx(2.5)
     assert result["relock_ns"] == 240.0
     assert result["bw_high_mhz"] == pytest.approx(12.0, rel=0.08)
-    assert result["assert_failures"] == 7
+    assert result["assert_failures"] == 7 + 30 * len(runs.DRIFT_N)
+    assert result["ramp_drift_failures"] == 30 * len(runs.DRIFT_N)
     assert result["cold_unlocked"] == result["relock_unlocked"] == 0
 
 
@@ -245,6 +264,47 @@ def test_assemble_picks_the_worst_either_way(late, early):
     result = runs.assemble(run_outputs(cold={late: 2900.0, early: 900.0}, relock={late: 300.0, early: 100.0}))
     assert result["coldstart_us"] == pytest.approx(2.9)
     assert result["relock_ns"] == 300.0
+
+
+def test_assemble_drift_known_answer():
+    first, last = runs.DRIFT_N[0], runs.DRIFT_N[-1]
+    result = runs.assemble(run_outputs(ramp={first: ramp_output(hops=5, hop_error=12.5, error=14.0, drift=0)},
+                                       step={last: 0.3}, ripple={first: 0.2}))
+    assert result["ramp_hops"] == 5
+    assert result["ramp_hop_error_ps"] == 2000.0
+    assert result["ramp_error_ps"] == 2000.0
+    # probes at 1/9 .. 8/9 mV, so a limit of 0.3 mV holds up to 2/9 and 0.5 up to 4/9
+    assert result["supply_step_mv"] == pytest.approx(2 / 9)
+    assert result["supply_ripple_mv"] == pytest.approx(1 / 9)
+    assert result["per_n"]["ramp_hops"][first] == 5
+    assert result["assert_failures"] == 7 + 30 * (len(runs.DRIFT_N) - 1)
+
+
+@pytest.mark.parametrize("low, high", [(runs.DRIFT_N[0], runs.DRIFT_N[-1]), (runs.DRIFT_N[-1], runs.DRIFT_N[0])])
+def test_assemble_picks_the_worst_drift_either_way(low, high):
+    quiet = ramp_output(hops=1, hop_error=3.0, error=6.0, drift=0)
+    busy = ramp_output(hops=4, hop_error=9.0, error=11.0, drift=0)
+    ramp = dict.fromkeys(runs.DRIFT_N, quiet)
+    ramp[high] = busy
+    result = runs.assemble(run_outputs(ramp=ramp, step={low: 0.5, high: 0.2}, ripple={low: 0.2, high: 0.5}))
+    assert (result["ramp_hops"], result["ramp_hop_error_ps"], result["ramp_error_ps"]) == (4, 9.0, 11.0)
+    # the supply figures are the smallest over N
+    assert result["supply_step_mv"] == pytest.approx(1 / 9)
+    assert result["supply_ripple_mv"] == pytest.approx(1 / 9)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda figures: figures.pop(("ramp", runs.DRIFT_N[0])),
+    lambda figures: figures["ramp", runs.DRIFT_N[-1]].pop("ramp_hop_error_ps"),
+    lambda figures: figures["ramp", runs.DRIFT_N[-1]].update(ramp_hops=[["many"]]),
+    lambda figures: figures["supply_step", runs.DRIFT_N[0]]["probe"].pop(),
+    lambda figures: figures["ripple", runs.DRIFT_N[0]].pop("assert_failures"),
+])
+def test_assemble_refuses_missing_drift_output(damage):
+    figures = run_outputs()
+    damage(figures)
+    with pytest.raises(runs.ModelError):
+        runs.assemble(figures)
 
 
 @pytest.mark.parametrize("damage", [
@@ -303,6 +363,113 @@ def test_tone_rows():
 
 def test_tone_bins_sit_on_the_window_grid():
     assert runs.tone_bins([2.0, 50.0]) == [16, 410]
+
+
+# Drift figures
+
+def test_ramp_figures():
+    figures = runs.ramp_figures(ramp_output(hops=2, hop_error=6.5, error=7.25))
+    assert figures == {"ramp_hops": 2, "ramp_hop_error_ps": 6.5, "ramp_error_ps": 7.25}
+    assert runs.ramp_figures(ramp_output(hops=0, hop_error=0.0, error=5.0))["ramp_hop_error_ps"] == 0.0
+
+
+@pytest.mark.parametrize("text", [
+    "ramp_hops = 2\nramp_hop_error_ps = 6.5\n",
+    "ramp_hops = two\nramp_hop_error_ps = 6.5\nramp_error_ps = 7.0\n",
+    "ramp_hops = -1\nramp_hop_error_ps = 6.5\nramp_error_ps = 7.0\n",
+    "ramp_hops = 2\nramp_hop_error_ps = nan\nramp_error_ps = 7.0\n",
+    "ramp_hops = 2\nramp_hop_error_ps = 8.0\nramp_error_ps = 7.0\n",
+    "ramp_hops = 2\nramp_hops = 2\nramp_hop_error_ps = 6.5\nramp_error_ps = 7.0\n",
+])
+def test_ramp_figures_refuse_garbled_output(text):
+    with pytest.raises(runs.ModelError):
+        runs.ramp_figures(runs.parse_output(text))
+
+
+@pytest.mark.parametrize("threshold, expected", [(0.37, 94 / 256), (2.0, 255 / 256), (0.001, 0.0)])
+def test_bisect_known_answer(threshold, expected):
+    tried = []
+
+    def holds(level):
+        tried.append(level)
+        return level <= threshold
+
+    assert runs.bisect(holds, 0.0, 1.0, 8) == expected
+    assert len(tried) == 8 and tried[0] == 0.5
+    assert 1.0 not in tried
+
+
+def test_bisect_over_another_range():
+    assert runs.bisect(lambda level: level < 3.3, 2.0, 4.0, 3) == 3.25
+
+
+@pytest.mark.parametrize("low, high, count", [(0.0, 1.0, 0), (1.0, 1.0, 4), (1.0, 0.0, 4)])
+def test_bisect_refuses_an_empty_search(low, high, count):
+    with pytest.raises(runs.ModelError):
+        runs.bisect(lambda level: True, low, high, count)
+
+
+def test_supply_limit():
+    assert runs.supply_limit(supply_output(0.5)) == pytest.approx(4 / 9)
+    assert runs.supply_limit(supply_output(0.05)) == 0.0
+    # a probe that held above one that failed still counts
+    text = "probe = 0.5 0\nprobe = 0.25 1\nprobe = 0.375 0\nprobe = 0.3125 1\n".replace(" 0\n", " 0 9.1\n")
+    text = text.replace(" 1\n", " 1 5.2\n")
+    assert runs.supply_limit(runs.parse_output(text), runs=4) == 0.3125
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "probe = 0.5 1 4.0\n",
+    "probe = 0.5 1\nprobe = 0.25 1 4.0\n",
+    "probe = 0.5 yes 4.0\nprobe = 0.25 1 4.0\n",
+    "probe = half 1 4.0\nprobe = 0.25 1 4.0\n",
+    "probe = 0.5 1 nan\nprobe = 0.25 1 4.0\n",
+    "probe = -0.5 1 4.0\nprobe = 0.25 1 4.0\n",
+])
+def test_supply_limit_refuses_garbled_probes(text):
+    with pytest.raises(runs.ModelError):
+        runs.supply_limit(runs.parse_output(text), runs=2)
+
+
+@pytest.mark.parametrize("values", [{20: 0.2, 26: 0.4}, {20: 0.4, 26: 0.2}])
+def test_smallest_either_order(values):
+    assert runs.smallest(values, [20, 26]) == 0.2
+
+
+@pytest.mark.parametrize("values", [{}, {20: 0.2}, {20: 0.2, 26: float("nan")}, {20: 0.2, 26: -0.1}])
+def test_smallest_refuses_gaps(values):
+    with pytest.raises(runs.ModelError):
+        runs.smallest(values, [20, 26])
+
+
+@pytest.mark.parametrize("kind", ["supply_step", "ripple"])
+def test_supply_search_with_a_stub_model(monkeypatch, tmp_path, kind):
+    calls = []
+
+    def stub(params, workdir, name, arguments):
+        level = float(next(argument for argument in arguments if argument.startswith("+supply_mv="))[11:])
+        calls.append((name, arguments))
+        held = level < 0.137
+        return runs.parse_output(f"supply_error_ps = {5.0 if held else 20.0}\nsupply_held = {int(held)}\n"
+                                 f"assert_failures = {len(calls) % 2}\n")
+
+    monkeypatch.setattr(runs, "run_model", stub)
+    output = runs.supply_search({}, tmp_path, kind, 23)
+    assert len(calls) == runs.SUPPLY_RUNS
+    assert len({name for name, _ in calls}) == runs.SUPPLY_RUNS
+    assert all(f"+mode={kind}" in arguments and f"+seed={runs.SUPPLY_SEED + 23}" in arguments
+               for _, arguments in calls)
+    step = runs.SUPPLY_RANGE_MV / 2 ** runs.SUPPLY_RUNS
+    assert runs.supply_limit(output) == pytest.approx(math.floor(0.137 / step) * step)
+    assert runs.scalar(output, "assert_failures", int) == runs.SUPPLY_RUNS // 2
+
+
+def test_supply_search_refuses_a_garbled_probe(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "run_model", lambda *args: runs.parse_output("supply_error_ps = 5.0\n"
+                                                                          "assert_failures = 0\n"))
+    with pytest.raises(runs.ModelError, match="supply_held"):
+        runs.supply_search({}, tmp_path, "ripple", 20)
 
 
 # Failure count
