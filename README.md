@@ -151,7 +151,7 @@ from the records of the CI run of 1a55fb1 (transistors, with the model's traces)
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2 min (507 tests in the CI run of 1a55fb1) |
-| `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 3 min with 3 jobs |
+| `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 7 min of CPU, 3.5 min with 2 jobs |
 | `make signoff` | the whole sign-off, every bench at every corner side by side | about 53 min on 8 cores (the CI run of 1a55fb1 took 55 min with its build and tests) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that

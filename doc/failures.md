@@ -546,3 +546,13 @@ bridges), not with the codes or their drivers. It is most likely the way the log
 events cut ngspice's steps, since the ring's period moves by 0.14 ps between a 1 ps and a
 3 ps step, but that is not shown yet. The model's DCO has no plate memory, and the cells
 are not changed here.
+
+**Fast ramp never reached a clamp.** The first test of the drift check ramped 40 C up and
+back at 40 C/us, and runs at 10 and 20 C/us over 80 C did no better: the phase ran away
+within a few hundred cycles, the detector's decisions averaged out over the slipped
+cycles, and I stopped following, so no hop and no fall of run was ever seen. The test now
+ramps 80 C up and back at 5 C/us, which takes I into its clamp and hops the band.
+
+**Drift pick test read another N's hop error.** The assembly test that swaps the drift
+figures of N = 20 and 26 left the other N values with the default ramp output of 2000 ps,
+so the largest hop error came from those. Every N of the test now has its own ramp output.

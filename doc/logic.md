@@ -199,6 +199,55 @@ model) passes every case.
 | bandwidth, low gear held | 12.5 MHz | 25 MHz |
 | assertion failures | 0 | 0 |
 
+## Drift in the model
+
+A die's temperature and supply move while the loop runs, and the model's DCO follows both.
+The plant takes the die temperature T and the supply's offset dV from the corner's vdd as
+two inputs, and moves the frequency of the present codes by
+
+f = f_codes x (1 + tempco x (T - temp_c)) + pushing x dV
+
+where temp_c, tempco_ppm_per_c and pushing_mhz_per_mv come from the characterisation file,
+measured at the running code. T starts at temp_c and dV at 0. The logic bench's
+period_scale still scales the period on top of this.
+
+Three runs of `model/runs.py` drive these inputs after a cold start and lock:
+
+| run | model mode | drive | figures |
+|---|---|---|---|
+| temperature ramp | `ramp` | temp_c to 105 C, to -20 C and back to temp_c at 1 C/us, then 64 more cycles | ramp_hops, ramp_hop_error_ps, ramp_error_ps |
+| supply step | `supply_step` | dV steps to X and is followed for 1000 cycles, then back to 0 for 1000 more | supply_step_mv |
+| supply ripple | `ripple` | dV = A sin(2 pi 1 MHz t), moved at every falling edge, for 2000 cycles | supply_ripple_mv |
+
+Every corner's ramp covers 250 C, so a ramp is 62,500 reference cycles. We run it at
+1 C/us because that is a thousand times faster than a die heats or cools, yet still within
+what low gear can follow. With a tempco near -1100 ppm/C at N = 25, one degree moves the
+DCO by about 1.8 fine units, so I must move about 1.8 LSB a cycle at this rate. Low
+gear's KI of 5 LSB follows up to about 2.7 C/us. A much faster ramp (10 C/us) makes the
+loop slip cycles and never reach a clamp, which shows nothing about the hops.
+
+The ramp counts a band hop for every change of the band code, and records the largest
+|phase error| within 64 cycles after a hop and over the whole ramp. A cycle without an fb
+edge counts as 2000 ps (half a reference period), the most the detector's window can
+hold. Run must stay high through the whole ramp. Each fall of run is a failure of the
+invariant kind drift (`assert_drift`), so it is part of `assert_failures` and of the
+invariants row. Note that with I at a clamp for 32 updates the logic drops run_req and
+searches the fine code again, so each hop costs about ten falls of run (the fine
+search's trials and the wake trim's), and every run with a hop fails this check.
+
+The supply figures are the largest X and A for which every phase error after the drive
+stays below the 7.5 ps lock bound. The model judges each run (`supply_held`), and a
+bisection over 0 to 1 mV takes exactly 8 runs, which resolves 1/256 mV. Every run of one
+search is a cold start with the same seed, so the runs differ only in the level. The
+figure is the smallest over N. These are the limits the supply must meet: a step larger
+than supply_step_mv or a 1 MHz ripple larger than supply_ripple_mv takes the phase out of
+lock.
+
+A ramp costs about 35 s of CPU and a step or ripple run about 1.3 s, so the drift runs of
+one N take about a minute. We run them at N = 20 and 26 only, the ends of the range, which
+keeps a corner's model part near 7 min of CPU. A first set of runs at N = 20, 23 and 26
+put every drift figure of N = 23 between those of the ends.
+
 ## Rules from the design reviews
 
 - A band step needs I at a clamp (or a fine search that ends at either end). A noisy
