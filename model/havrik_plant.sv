@@ -10,6 +10,8 @@ module havrik_plant (
   input  logic         pol,
   input  logic [3:0]   p,
   input  logic [1:0]   s,
+  input  real          temperature_c,
+  input  real          supply_mv,
   output logic         run,
   output logic         tcr,
   output logic         fb,
@@ -33,6 +35,10 @@ module havrik_plant (
   real preset_band;
   real curve_band;
   real preset_fine;
+  real temp_c;
+  real tempco_ppm_per_c;
+  real pushing_mhz_per_mv;
+  bit  drift_loaded = 1'b0;
   real bow;
   localparam int CURVE_POINTS = 9;
   real curve_fine [0:CURVE_POINTS-1];
@@ -57,10 +63,11 @@ module havrik_plant (
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
     bit [11:0] seen;
+    bit [2:0] seen_drift;
     bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
-    seen_start = '0; seen_fb = '0; seen_tcr = '0; seen = '0;
+    seen_start = '0; seen_fb = '0; seen_tcr = '0; seen = '0; seen_drift = '0;
     seen_curve_fine = '0; seen_curve_ps = '0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "can't open the characterisation file %s", path);
@@ -106,6 +113,9 @@ module havrik_plant (
         else if (key == "preset_fine")     begin preset_fine = value;     seen[9] = 1'b1; end
         else if (key == "pol_step_ps")     begin pol_step_ps = value;     seen[10] = 1'b1; end
         else if (key == "curve_band")      begin curve_band = value;      seen[11] = 1'b1; end
+        else if (key == "temp_c")          begin temp_c = value;          seen_drift[0] = 1'b1; end
+        else if (key == "tempco_ppm_per_c")   begin tempco_ppm_per_c = value;   seen_drift[1] = 1'b1; end
+        else if (key == "pushing_mhz_per_mv") begin pushing_mhz_per_mv = value; seen_drift[2] = 1'b1; end
       end
     end
     $fclose(file);
@@ -115,6 +125,18 @@ module havrik_plant (
       $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b, curve %b %b)",
              path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen, seen_curve_fine,
              seen_curve_ps);
+
+    // The drift keys come as a set, and only the drift runs need them: a file without them
+    // leaves the DCO where the corner has it
+    if (seen_drift != '0 && !(&seen_drift))
+      $fatal(1, "%s: the drift keys come as a set (temp_c, tempco_ppm_per_c, pushing_mhz_per_mv: %b)", path,
+             seen_drift);
+    drift_loaded = &seen_drift;
+    if (!drift_loaded) begin
+      temp_c = 0.0;
+      tempco_ppm_per_c = 0.0;
+      pushing_mhz_per_mv = 0.0;
+    end
 
     // First count after a restart, in DCO edges beyond its modulus. We take it from
     // the measured first fb, so a run edge that clocks the prescaler (or one that
@@ -213,15 +235,22 @@ module havrik_plant (
     return fast_ps[b] + fine_gain * (bowed_ps(b, code) + correction_ps(b, code) - fast_ps[b]);
   endfunction
 
-  // Period for the present codes
+  // Period for the present codes, die temperature and supply offset. The file gives the
+  // drift at the running code as a relative tempco and an absolute pushing, so both act on
+  // the frequency.
   real period_ps;
 
-  always @(band or fine or prop or pol or period_scale or fine_gain or loaded) if (loaded && !$isunknown(band)) begin
-    real t;
-    t = code_ps(band, $countones(fine)) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
-    for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += fine_gain * prop_step_ps[k];
-    period_ps = t * period_scale;
-  end
+  always @(band or fine or prop or pol or period_scale or fine_gain or temperature_c or supply_mv or loaded)
+    if (loaded && !$isunknown(band)) begin
+      real t, frequency_mhz;
+      t = code_ps(band, $countones(fine)) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
+      for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += fine_gain * prop_step_ps[k];
+      frequency_mhz = 1.0e6 / t * (1.0 + 1.0e-6 * tempco_ppm_per_c * (temperature_c - temp_c))
+                      + pushing_mhz_per_mv * supply_mv;
+      if (frequency_mhz <= 0.0)
+        $fatal(1, "no DCO frequency at %.1f C and %.3f mV off the supply", temperature_c, supply_mv);
+      period_ps = 1.0e6 / frequency_mhz * period_scale;
+    end
 
   // Retime passes run_req on a reference rise. The characterisation has no delay for
   // it, so run rises with the reference edge itself.
