@@ -67,7 +67,7 @@ def test_first_edges_match_characterisation(model, params, tmp_path, pol):
     assert value(figures, "first_tcr_ps") == pytest.approx(params[f"first_tcr_ps.{pol}"], abs=2.0)
 
 
-@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"])
+@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band"])
 def test_missing_key_fails_in_the_model(model, tmp_path, key):
     path = tmp_path / "params.txt"
     path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
@@ -76,6 +76,29 @@ def test_missing_key_fails_in_the_model(model, tmp_path, key):
     assert status != 0
     assert "missing keys" in output
     assert "phase" not in figures
+
+
+@pytest.mark.parametrize("key", ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"])
+def test_drift_keys_come_as_a_set(model, tmp_path, key):
+    path = tmp_path / "params.txt"
+    path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
+                            if not line.startswith(key)))
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+    assert status != 0
+    assert "come as a set" in output
+
+
+@pytest.mark.parametrize("mode", ["ramp", "supply_step", "ripple"])
+def test_drift_runs_need_the_drift_keys(model, tmp_path, mode):
+    # a file without any of them, as the loop bench writes, serves every other run
+    path = tmp_path / "params.txt"
+    path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
+                            if not line.startswith(tuple(runs.DRIFT_KEYS))))
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+    assert status == 0, output
+    status, figures, output = run(model, path, f"+mode={mode}", "+n=25")
+    assert status != 0
+    assert "needs the drift keys" in output
 
 
 # Bow of the fine array
@@ -211,14 +234,27 @@ def test_short_ramp_holds_the_band(model, params):
     assert value(figures, "assert_failures") == 0, output
 
 
-def test_fast_ramp_counts_every_fall_of_run(model, params):
-    # 80 C up and back at 5 C/us runs I into its clamp, and today's logic searches a new band.
-    # A ramp much faster than that slips cycles instead and never reaches the clamp.
+def test_fast_ramp_hops_with_the_dco_running(model, params):
+    # 80 C up and back at 5 C/us runs I into a clamp, and the band hops with run held
     corner = params["temp_c"]
     status, figures, output = run(model, PARAMS, "+mode=ramp", "+n=25", "+seed=36", "+ramp_c_per_us=5",
                                   f"+ramp_high_c={corner + 80}", f"+ramp_low_c={corner}")
     assert status == 0, output
     assert value(figures, "ramp_hops") >= 1
+    assert value(figures, "assert_drift") == 0, output
+
+
+def test_ramp_counts_every_fall_of_run(tmp_path, params):
+    text = LOGIC.read_text()
+    broken, count = re.subn(r"(d\.state     = HOP;)", r"\1\n                            d.run_req   = 1'b0;", text)
+    assert count == 1, "the hop entry of the logic has changed; update this fault"
+    core = tmp_path / "core.sv"
+    core.write_text("// Deliberate test bug: the hop stops the DCO\n" + broken)
+    binary = build(tmp_path, [core])
+    corner = params["temp_c"]
+    status, figures, output = run(binary, PARAMS, "+mode=ramp", "+n=25", "+seed=36", "+ramp_c_per_us=5",
+                                  f"+ramp_high_c={corner + 80}", f"+ramp_low_c={corner}")
+    assert status == 0, output
     assert value(figures, "assert_drift") >= 1
     assert "run fell during the ramp" in output
     assert value(figures, "assert_failures") >= value(figures, "assert_drift")
