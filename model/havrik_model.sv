@@ -393,7 +393,6 @@ module havrik_model;
     $display("preset_fraction = %0d", (data >> 12) & 15);
     read(MEASURED, data);
     $display("measured_scale = %0d", data & 255);
-    $display("band_step = %0d", (data >> 8) & 127);
     $display("plant_scale = %.2f", plant_scale());
     read(WAKE, data);
     $display("wake_m = %0d", data & 15);

@@ -63,9 +63,13 @@ module havrik_logic (
     // T_ref / (2 fs * MEASURE_UNITS * 2) for the 4 ns reference and the mean of two sides
     localparam int MEASURE_NUMERATOR = 250000;
 
-    // Band hop: a bang-bang window whose whole proportional step is HOP_SPAN units
+    // Band hop: a bang-bang window whose whole proportional step is HOP_SPAN units, over
+    // HOP_WINDOW decisions after the first HOP_SKIP. A window whose first HOP_CHECK decisions
+    // all agree moves its base by HOP_MOVE at once.
     localparam int HOP_SPAN   = 32;
     localparam int HOP_WINDOW = 32;
+    localparam int HOP_SKIP   = 2;
+    localparam int HOP_CHECK  = 8;
     localparam int HOP_MOVE   = 24;
     localparam int HOP_TRIES  = 6;
 
@@ -106,6 +110,7 @@ module havrik_logic (
     localparam logic [3:0] ADDR_SCALE_A = 4'd9;
     localparam logic [3:0] ADDR_SCALE_B = 4'd10;
     localparam logic [3:0] ADDR_MEASURED = 4'd11;
+    localparam logic [3:0] ADDR_STEPS    = 4'd12;
 
     typedef enum logic [3:0] {
         RESET    = 4'd0,
@@ -283,7 +288,8 @@ module havrik_logic (
         logic [3:0]               measure_legs;
         logic [6:0]               measure_fast;
         logic [3:0]               measure_fast_legs;
-        logic [6:0]               band_step;
+        logic [6:0]               step_up;
+        logic [6:0]               step_down;
         logic                     hop_up;
         logic [6:0]               hop_from;
         logic [6:0]               hop_base;
@@ -403,7 +409,8 @@ module havrik_logic (
             ADDR_CAL:     reg_rdata = {integral[FRACTION_BITS-1 -: 4], integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
             ADDR_SCALE_A: reg_rdata = {scale[1], scale[0]};
             ADDR_SCALE_B: reg_rdata = {scale[3], scale[2]};
-            ADDR_MEASURED: reg_rdata = {1'b0, q.band_step, q.scale_measured};
+            ADDR_MEASURED: reg_rdata = {8'd0, q.scale_measured};
+            ADDR_STEPS:    reg_rdata = {1'b0, q.step_down, 1'b0, q.step_up};
             default: ;
         endcase
     end
@@ -549,6 +556,8 @@ module havrik_logic (
         logic step_down;
         logic can_step;
         int  hop_total;
+        int  hop_counted;
+        logic hop_level;
 
         d             = q;
         d.timer       = (q.timer == '1) ? q.timer : q.timer + 6'd1;
@@ -572,6 +581,8 @@ module havrik_logic (
         step_down    = 1'b0;
         can_step     = 1'b0;
         hop_total    = 0;
+        hop_counted  = 0;
+        hop_level    = 1'b0;
 
         // Count of a search window, two edges after it closes
         if ((state == BAND || state == FINE) && q.timer == 6'(window_w) + 6'd3)
@@ -894,11 +905,11 @@ module havrik_logic (
                             d.hop_up    = at_top;
                             d.held_high = state == TRACK_HI;
                             d.hop_from  = at_top ? 7'(FINE_UNITS) : 7'd0;
-                            d.hop_base  = hop_start(at_top, q.band_step);
+                            d.hop_base  = hop_start(at_top, at_top ? q.step_up : q.step_down);
                             d.hop_count = '0;
                             d.hop_early = '0;
                             d.hop_tries = '0;
-                            d.integral  = {hop_start(at_top, q.band_step), FRACTION_BITS'(0)};
+                            d.integral  = {hop_start(at_top, at_top ? q.step_up : q.step_down), FRACTION_BITS'(0)};
                             d.kp_applied = '0;
                             d.prop      = '0;
                             dither_on   = 1'b0;
@@ -954,29 +965,33 @@ module havrik_logic (
             HOP: begin
                 // Bang-bang window with the whole HOP_SPAN as its proportional step and I held
                 // at the window's base, so the count of early decisions gives the new band's
-                // code. The first decision still sees the old band and is not counted. A
-                // window all early or all late moves the base and runs again.
+                // code. The first decisions still see the phase from before the hop and are
+                // not counted. A window whose decisions all agree moves its base and runs again.
                 hop_on      = 1'b1;
                 d.prop      = '0;
                 d.hop_count = q.hop_count + 6'd1;
-                hop_total   = int'(q.hop_early) + ((q.hop_count != '0 && early) ? 1 : 0);
+                hop_counted = int'(q.hop_count) + 1 - HOP_SKIP;
+                hop_total   = int'(q.hop_early) + ((hop_counted > 0 && early) ? 1 : 0);
                 d.hop_early = 6'(hop_total);
-                if (int'(q.hop_count) >= HOP_WINDOW) begin
+                hop_level   = hop_total == 0 || hop_total == hop_counted;
+                if ((hop_counted == HOP_CHECK && hop_level || hop_counted == HOP_WINDOW && hop_level)
+                    && int'(q.hop_tries) < HOP_TRIES - 1) begin
                     d.hop_count = '0;
                     d.hop_early = '0;
-                    if ((hop_total == 0 || hop_total == HOP_WINDOW) && int'(q.hop_tries) < HOP_TRIES - 1) begin
-                        d.hop_tries = q.hop_tries + 3'd1;
-                        d.hop_base  = hop_moved(q.hop_base, hop_total != 0);
-                        d.integral  = {hop_moved(q.hop_base, hop_total != 0), FRACTION_BITS'(0)};
-                    end else begin
-                        d.integral  = INTEGRAL_BITS'((int'(q.hop_base) << FRACTION_BITS)
-                                                     + (hop_total * HOP_SPAN << FRACTION_BITS) / HOP_WINDOW);
-                        d.band_step = hop_step(q.hop_from, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.band_step);
-                        d.state     = state_t'(q.held_high ? TRACK_HI : TRACK_LO);
-                        d.boost     = BOOST_FULL;
-                        hop_on      = 1'b0;
-                        dither_on   = 1'b1;
-                    end
+                    d.hop_tries = q.hop_tries + 3'd1;
+                    d.hop_base  = hop_moved(q.hop_base, hop_total != 0);
+                    d.integral  = {hop_moved(q.hop_base, hop_total != 0), FRACTION_BITS'(0)};
+                end else if (hop_counted == HOP_WINDOW) begin
+                    d.integral  = INTEGRAL_BITS'((int'(q.hop_base) << FRACTION_BITS)
+                                                 + (hop_total * HOP_SPAN << FRACTION_BITS) / HOP_WINDOW);
+                    if (q.hop_up)
+                        d.step_up = hop_step(q.hop_from, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_up);
+                    else
+                        d.step_down = hop_step(q.hop_from, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_down);
+                    d.state     = state_t'(q.held_high ? TRACK_HI : TRACK_LO);
+                    d.boost     = BOOST_FULL;
+                    hop_on      = 1'b0;
+                    dither_on   = 1'b1;
                 end
             end
 
@@ -1101,7 +1116,8 @@ module havrik_logic (
             q.trim_prev_m   <= M_RESET;
             q.trim_prev_pol <= POL_RESET;
             q.scale_measured <= SCALE_RESET;
-            q.band_step     <= BAND_STEP_RESET;
+            q.step_up       <= BAND_STEP_RESET;
+            q.step_down     <= BAND_STEP_RESET;
             dither          <= '0;
             fine            <= thermometer(CAL_FINE_RESET);
         end else begin

@@ -230,7 +230,8 @@ module havrik_logic_tb;
         expect_read(4'd8, 16'h0810, "CAL");
         expect_read(4'd9, 16'h0000, "SCALE_A");
         expect_read(4'd10, 16'h0000, "SCALE_B");
-        expect_read(4'd11, 16'h4C28, "MEASURED");
+        expect_read(4'd11, 16'h0028, "MEASURED");
+        expect_read(4'd12, 16'h4C4C, "STEPS");
 
         // Disabled, every writable field reads back and the read-only ones ignore writes
         write(4'd0, 16'h0019);
@@ -260,7 +261,9 @@ module havrik_logic_tb;
         write(4'd10, 16'h5678);
         expect_read(4'd10, 16'h5678, "SCALE_B");
         write(4'd11, 16'hFFFF);
-        expect_read(4'd11, 16'h4C28, "MEASURED after a write");
+        expect_read(4'd11, 16'h0028, "MEASURED after a write");
+        write(4'd12, 16'hFFFF);
+        expect_read(4'd12, 16'h4C4C, "STEPS after a write");
         if (run_req !== 1'b0 || dut.state !== 4'd0)
             fail("register writes moved a disabled loop");
     endtask

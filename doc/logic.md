@@ -21,7 +21,7 @@ wrapper `rtl/havrik_cosim.sv`.
 | STANDBY | 7 | run_req low, band, I and gear held |
 | CAL_FAIL | 8 | run_req low, cal_fail set, until a restart |
 | MEASURE | 9 | the phase step of one fine unit, measured with the DCO running, once after a calibration |
-| HOP | 10 | I at a clamp: the band steps and a 32-cycle window finds the new code, with the DCO running |
+| HOP | 10 | I at a clamp: the band steps and a window of 32 decisions finds the new code, with the DCO running |
 
 Each search trial applies its codes with run_req low, raises run_req on the next edge and
 loads the divider with N + 1 - m for the first count, so the first fb edge lines up with a
@@ -139,19 +139,27 @@ never sets lock.
 
 ## Band hop
 
-Temperature moves the DCO by about 0.11 % a C, so a locked loop drifts across the whole
+Temperature moves the DCO by about 0.12 % a C, so a locked loop drifts across the whole
 fine array within the temperature range and must change band without stopping the clock.
 At the hop the band steps on a reference edge, and I is set to the code that the last
-measured band step predicts, less 16 units. For 32 cycles the loop then runs bang-bang
-with a proportional step of 32 whole units, I held and no dither, so the phase swings by
-about 16 units of phase step a cycle around the reference and the count of early decisions
-is where the new band holds the target, to one unit. I is set there, the band step is
-recorded as the distance from the clamp, and the loop goes back to its gear through the
-wake boost. A window whose decisions are all early or all late moves its base 24 units
-that way and runs again, up to six windows. The band step starts at 76 units and is
-measured at every hop. In the model at typical and N = 25, with the DCO slowing by
-500 ppm a us, I reached 0 in band 6, the hop found code 76 of band 5, the phase swung by
-up to 44 ps during the hop window and was back within 5 ps 40 cycles later.
+measured band step in that direction predicts, less 16 units. The loop then runs
+bang-bang with a proportional step of 32 whole units, I held and no dither, so the phase
+swings by about 16 units of phase step a cycle around the reference. The first two
+decisions still see the phase from before the hop and are not counted. Over the next 32
+the count of early decisions gives the code at which the new band holds the target, to
+one unit. I is set there, the distance from the clamp is kept as the band step for the
+next hop in that direction, and the loop goes back to its gear through the wake boost.
+
+If the first 8 counted decisions (or all 32) agree, the target lies outside the window, so
+its base moves 24 units that way and the window starts again, up to six windows. Up and
+down steps are kept apart because the fine array is bowed. Its units are about twice as
+large near code 0 as near code 127, so at typical and N = 20 the hop down from code 0 of
+band 10 found code 62 of band 9, and the hop up from code 127 of band 9 found code 43 of
+band 10, a step of 84 units. Both steps start at 76 units after reset.
+
+In the model's temperature ramp at typical (N = 20, characterisation file of tests/cases),
+the largest phase error within 64 cycles of a hop was 86 ps, and the loop was back within
+5 ps about 40 cycles after the window.
 
 ## Wake boost
 
@@ -202,7 +210,8 @@ reg_addr.
 | 8 | CAL | [4:0] band (16), [11:5] integer part of I (64), [15:12] first four fraction bits of I (0) | sets the codes used with skip_search. Reads return the current band and I |
 | 9 | SCALE_A | [7:0] group 0 (0), [15:8] group 1 (0) | period step of one fine unit in 2 fs, band group = band[4:3]. 0 takes the measured step |
 | 10 | SCALE_B | [7:0] group 2 (0), [15:8] group 3 (0) | as SCALE_A |
-| 11 | MEASURED | [7:0] measured SCALE (40), [14:8] band step in fine units (76) | read only |
+| 11 | MEASURED | [7:0] measured SCALE (40) | read only |
+| 12 | STEPS | [6:0] band step up in fine units (76), [14:8] band step down (76) | read only, measured at each hop |
 
 The gain and lock reset values are the ones the model runs at typical support: KP 1.5 ps
 in both gears, KI 0.102 ps in high gear and 0.051 ps in low gear, lock_sum 12, lol_sum 24
