@@ -28,11 +28,11 @@ TONE_SEED = 211
 # gives its own figure
 NOISE_PS = 2.5
 
-# Drift runs at the two ends of the N range only, because a ramp costs about 35 s of CPU.
-# The ramp is a thousand times faster than a die heats or cools, and still within what low
-# gear's KI can follow (doc/logic.md).
+# Drift runs at the two ends of the N range only, because a ramp costs about 70 s of CPU.
+# The ramp is hundreds of times faster than a die heats or cools, and slow enough that lock
+# holds between hops (doc/logic.md).
 DRIFT_N = (20, 26)
-RAMP_C_PER_US = 1.0
+RAMP_C_PER_US = 0.5
 RAMP_HIGH_C = 105.0
 RAMP_LOW_C = -20.0
 RAMP_SEED = 307
@@ -312,14 +312,19 @@ def smallest(values, expected=None):
 
 
 def ramp_figures(figures):
-    """Band hops, largest |phase error| within 64 cycles of a hop and over the whole ramp."""
+    """Band hops, largest |phase error| within 64 cycles of a hop and over the whole ramp, and
+    the cycles without lock."""
     hops = scalar(figures, "ramp_hops", int)
     hop_error, error = scalar(figures, "ramp_hop_error_ps"), scalar(figures, "ramp_error_ps")
+    unlocked, cycles = scalar(figures, "ramp_unlocked_cycles", int), scalar(figures, "ramp_cycles", int)
     if hops < 0 or not all(math.isfinite(value) and value >= 0 for value in (hop_error, error)):
         raise ModelError(f"ramp figures {hops}, {hop_error}, {error} are not counts and errors")
     if hop_error > error:
         raise ModelError(f"the error after a hop ({hop_error} ps) exceeds the ramp's ({error} ps)")
-    return {"ramp_hops": hops, "ramp_hop_error_ps": hop_error, "ramp_error_ps": error}
+    if not 0 <= unlocked <= cycles:
+        raise ModelError(f"{unlocked} cycles without lock in a ramp of {cycles}")
+    return {"ramp_hops": hops, "ramp_hop_error_ps": hop_error, "ramp_error_ps": error,
+            "ramp_unlocked_cycles": unlocked}
 
 
 def bisect(holds, low, high, runs):
@@ -548,7 +553,7 @@ def assemble(figures):
             "bw_high_mhz": lambda n: corner_3db(tone_gains(figures["high", n])),
             "bw_low_mhz": lambda n: corner_3db(tone_gains(figures["low", n]))}
     drift_rows = {name: lambda n, name=name: ramp_figures(figures["ramp", n])[name]
-                  for name in ("ramp_hops", "ramp_hop_error_ps", "ramp_error_ps")}
+                  for name in ("ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles")}
     drift_rows.update(supply_step_mv=lambda n: supply_limit(figures["supply_step", n]),
                       supply_ripple_mv=lambda n: supply_limit(figures["ripple", n]))
     per_n, problems = {}, []
@@ -593,7 +598,8 @@ def main(argv):
     jobs = int(argv[3]) if len(argv) > 3 else int(os.environ.get("MODEL_JOBS", "1"))
     result = run_all(params, workdir, jobs)
     for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "cold_unlocked",
-                "relock_unlocked", "ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "supply_step_mv",
+                "relock_unlocked", "ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles",
+                "supply_step_mv",
                 "supply_ripple_mv", "ramp_drift_failures"):
         print(f"model.{key} = {result[key]}")
     for key, values in result["per_n"].items():

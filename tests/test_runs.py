@@ -231,8 +231,9 @@ def supply_output(limit_mv, runs_count=runs.SUPPLY_RUNS, failures=0):
     return runs.parse_output(rows + f"assert_failures = {failures}\n")
 
 
-def ramp_output(hops=3, hop_error=2000.0, error=2000.0, drift=30):
+def ramp_output(hops=3, hop_error=2000.0, error=2000.0, drift=30, unlocked=400, cycles=125000):
     return runs.parse_output(f"ramp_hops = {hops}\nramp_hop_error_ps = {hop_error}\nramp_error_ps = {error}\n"
+                             f"ramp_unlocked_cycles = {unlocked}\nramp_cycles = {cycles}\n"
                              f"assert_drift = {drift}\nassert_failures = {drift}\n")
 
 
@@ -383,8 +384,8 @@ def test_tone_bins_sit_on_the_window_grid():
 # Drift figures
 
 def test_ramp_figures():
-    figures = runs.ramp_figures(ramp_output(hops=2, hop_error=6.5, error=7.25))
-    assert figures == {"ramp_hops": 2, "ramp_hop_error_ps": 6.5, "ramp_error_ps": 7.25}
+    figures = runs.ramp_figures(ramp_output(hops=2, hop_error=6.5, error=7.25, unlocked=130))
+    assert figures == {"ramp_hops": 2, "ramp_hop_error_ps": 6.5, "ramp_error_ps": 7.25, "ramp_unlocked_cycles": 130}
     assert runs.ramp_figures(ramp_output(hops=0, hop_error=0.0, error=5.0))["ramp_hop_error_ps"] == 0.0
 
 
@@ -395,6 +396,7 @@ def test_ramp_figures():
     "ramp_hops = 2\nramp_hop_error_ps = nan\nramp_error_ps = 7.0\n",
     "ramp_hops = 2\nramp_hop_error_ps = 8.0\nramp_error_ps = 7.0\n",
     "ramp_hops = 2\nramp_hops = 2\nramp_hop_error_ps = 6.5\nramp_error_ps = 7.0\n",
+    "ramp_hops = 2\nramp_hop_error_ps = 6.5\nramp_error_ps = 7.0\nramp_unlocked_cycles = 9\nramp_cycles = 8\n",
 ])
 def test_ramp_figures_refuse_garbled_output(text):
     with pytest.raises(runs.ModelError):
