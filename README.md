@@ -103,12 +103,13 @@ because the full run takes over 30 minutes at each: 31 minutes at tt in the CI r
 b571322, 33 with `make loop` on an idle machine, and 28 to 56 minutes at ss and ff. The
 settling run is the model's, from the codes of its own search at that corner with the
 reference 20 ps late at the wake, and must hold lock over the last 20 of its 160 cycles.
-Then the transistors wake in lock. A three-cycle wake run gives the first phase error with
-the reference on time, and the code at which the DCO runs on target in its last cycle,
-after the restart creep. I starts half a high-gear proportional load below that code, and
-the reference is moved by the first error. The band is the characterised one, and (m, pol)
-is the wake setting whose first error in the model is smallest, because the bench skips
-the logic's wake trim. Every error of cycles 6 to 15 must stay within the 7.5 ps lock bound
+Then the transistors wake from the state that the logic's own calibration reaches in the
+model's cold start at that corner: band, I with its first four fraction bits, the wake
+setting (m, pol) and the measured SCALE, which the wrapper writes as an override because a
+preset wake skips the measurement. A three-cycle wake run gives the first phase error with
+the reference on time, and the reference is moved by it. The same run gives the code at
+which the transistors run on target in its last cycle, which the bench prints beside the
+model's I but does not use. Every error of cycles 6 to 15 must stay within the 7.5 ps lock bound
 (the wake boost's full proportional load moves the phase by a few ps in the first cycles),
 every fb period must count N clk_out edges, and every correction of an error of 2 ps or
 more must have the right sign. A 20 ps step follows at cycle 16. The model that is compared
@@ -117,13 +118,14 @@ fraction, the dither accumulator, proportional code, gear and boost, and the pha
 which the co-simulation wrapper puts out every cycle, and the comparison starts at the
 step.
 
-The full run stays `make loop CORNER=tt LOOP_FORM=full`: it wakes from the characterised
-code moved by the measured period with the reference 20 ps late, settles, holds lock
+The full run stays `make loop CORNER=tt LOOP_FORM=full`: it wakes from the model's
+cold-start state with the reference 20 ps late, settles, holds lock
 through 20 cycles and answers the 20 ps step (54 cycles). In the CI run of b571322 it
 locked at tt with a largest error of 3.16 ps over its 20-cycle window, a drift of 0.08 ps a
 cycle, 6.80 ps pk-pk deterministic jitter, 1.17 mW of analog power (transistors) and a
-model difference of 40.1 % of the step. The full form has not been rerun since the output
-slicer and the stop clamp change.
+model difference of 40.1 % of the step, then from the characterised code moved by the
+measured period. The full form has not been rerun since the output slicer, the stop clamp
+change and the presets from the model.
 
 The DCO's band, fine and proportional switches are the kit's highest-threshold NMOS, so the
 floating plates of the off units hold their charge through 1 us of standby at 105 C. With

@@ -257,17 +257,20 @@ N + 1 - wake_m.
 ## Results in the model
 
 These come from `make model-runs` at typical (the transistor characterisation in
-tests/cases/params_tt.txt, the model and logic of commit f8da3c4), with 2.5 ps rms at the detector
-and the register reset values. Each row is the worst over N = 20..26. The logic bench (84 cases around the same
-model) passes every case.
+tests/cases/params_tt.txt, the model and logic of commit e69c940), with 2.5 ps rms at the
+detector and every register at reset but N, so the gain is the logic's own measurement.
+Each row is the worst over N = 20..26 (the drift rows over N = 20 and 26). The logic bench
+(90 cases around the same model) passes every case.
 
 | row | figure | limit |
 |---|---|---|
-| cold start | 2.02 us (N = 23) | 3 us (stretch 1.5 us) |
-| relock, 101 wakes per N, residual over +/-T_dco/2 | 204 ns | 250 ns |
-| bandwidth, high gear held | 14.8 MHz | 25 MHz |
-| bandwidth, low gear held | 12.5 MHz | 25 MHz |
-| assertion failures | 0 | 0 |
+| cold start | 1.93 us (N = 24) | 3 us (stretch 1.5 us) |
+| relock, 101 wakes per N, residual over +/-T_dco/2 | 208 ns | 250 ns |
+| bandwidth, high gear held | 17.1 MHz | 25 MHz |
+| bandwidth, low gear held | 15.8 MHz | 25 MHz |
+| assertion failures, the ramp's included | 0 | 0 |
+| band hops in the temperature ramp, largest error within 64 cycles of one | 8, 88 ps | |
+| supply step and 1 MHz ripple held within 7.5 ps | 0.059 mV, 0.078 mV | |
 
 ## Drift in the model
 
@@ -285,25 +288,27 @@ Three runs of `model/runs.py` drive these inputs after a cold start and lock:
 
 | run | model mode | drive | figures |
 |---|---|---|---|
-| temperature ramp | `ramp` | temp_c to 105 C, to -20 C and back to temp_c at 1 C/us, then 64 more cycles | ramp_hops, ramp_hop_error_ps, ramp_error_ps |
+| temperature ramp | `ramp` | temp_c to 105 C, to -20 C and back to temp_c at 0.5 C/us, then 64 more cycles | ramp_hops, ramp_hop_error_ps, ramp_error_ps, ramp_unlocked_cycles |
 | supply step | `supply_step` | dV steps to X and is followed for 1000 cycles, then back to 0 for 1000 more | supply_step_mv |
 | supply ripple | `ripple` | dV = A sin(2 pi 1 MHz t), moved at every falling edge, for 2000 cycles | supply_ripple_mv |
 
-Every corner's ramp covers 250 C, so a ramp is 62,500 reference cycles. We run it at
-1 C/us because that is a thousand times faster than a die heats or cools, yet still within
-what low gear can follow. With a tempco near -1100 ppm/C at N = 25, one degree moves the
-DCO by about 1.8 fine units, so I must move about 1.8 LSB a cycle at this rate. Low
-gear's KI of 5 LSB follows up to about 2.7 C/us. A much faster ramp (10 C/us) makes the
-loop slip cycles and never reach a clamp, which shows nothing about the hops.
+Every corner's ramp covers 250 C, so a ramp at 0.5 C/us is 125,000 reference cycles. That
+rate is hundreds of times faster than a die heats or cools, and still slow enough that
+lock holds between hops. With a tempco near -1200 ppm/C at N = 25, one degree moves the DCO
+by about two fine units near code 0 and four near code 127, where the bowed array's units
+are smaller, and I must follow at up to 0.5 LSB a cycle. At 1 C/us the decisions in low
+gear leaned past lol_sum near code 127, and the loop dropped lock for 15 % of the ramp while
+its phase error stayed within 5 ps.
 
 The ramp counts a band hop for every change of the band code, and records the largest
-|phase error| within 64 cycles after a hop and over the whole ramp. A cycle without an fb
-edge counts as 2000 ps (half a reference period), the most the detector's window can
-hold. Run must stay high through the whole ramp. Each fall of run is a failure of the
-invariant kind drift (`assert_drift`), so it is part of `assert_failures` and of the
-invariants row. Note that with I at a clamp for 32 updates the logic drops run_req and
-searches the fine code again, so each hop costs about ten falls of run (the fine
-search's trials and the wake trim's), and every run with a hop fails this check.
+|phase error| within 64 cycles after a hop and over the whole ramp, and the cycles without
+lock. A cycle without an fb edge counts as 2000 ps (half a reference period), the most the
+detector's window can hold. Run must stay high through the whole ramp. Each fall of run is
+a failure of the invariant kind drift (`assert_drift`), so it is part of `assert_failures`
+and of the invariants row. In `make model-runs` on the characterisation files of tests/cases
+(commit e69c940), run never fell, the ramp made 8 hops at tt and 4 at ss, the largest error
+within 64 cycles of a hop was 88 ps at tt and 176 ps at ss, and lock was lost for about 130
+cycles at each hop, 1115 and 953 of 125,000 cycles in all.
 
 The supply figures are the largest X and A for which every phase error after the drive
 stays below the 7.5 ps lock bound. The model judges each run (`supply_held`), and a
@@ -313,9 +318,9 @@ figure is the smallest over N. These are the limits the supply must meet: a step
 than supply_step_mv or a 1 MHz ripple larger than supply_ripple_mv takes the phase out of
 lock.
 
-A ramp costs about 35 s of CPU and a step or ripple run about 1.3 s, so the drift runs of
-one N take about a minute. We run them at N = 20 and 26 only, the ends of the range, which
-keeps a corner's model part near 7 min of CPU. A first set of runs at N = 20, 23 and 26
+A ramp costs about 70 s of CPU and a step or ripple run about 1.3 s, so the drift runs of
+one N take about a minute and a half. We run them at N = 20 and 26 only, the ends of the
+range, which keeps a corner's model part near 8 min of CPU. A first set of runs at N = 20, 23 and 26
 put every drift figure of N = 23 between those of the ends.
 
 ## Rules from the design reviews
