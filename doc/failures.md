@@ -473,6 +473,17 @@ measurement stops at 20 cycles, and the band trials run at fine 26, so the searc
 I nearer the middle. The worst cold start over N = 20..26 became 2.08 us at ff, 2.13 us
 at ss and 1.93 us at tt.
 
+**Hop window read the phase from before the hop.** In the first model ramp with the hop
+(tt, N = 20, characterisation file of tests/cases), the hop up from band 9 set code 49 of
+band 10 from the band step measured on the way down, while the target sat near code 43.
+The phase was already 66 ps early when I left the clamp, so the window's first two
+decisions were early and the rest late, and a window of 2 early decisions in 32 was read as
+a result instead of a miss. The loop came out 6 units off and slipped to 1.5 ns of phase
+error. The window now skips its first two decisions and moves its base as soon as its first
+8 counted decisions agree, and the up and down steps are kept apart, because the bowed
+fine array makes them differ (62 and 84 units between bands 9 and 10 at tt). The largest
+error within 64 cycles of a hop came down to 86 ps.
+
 ## Model
 
 **Every assertion failed at first.** `$isunknown` over a wide concatenation of the
