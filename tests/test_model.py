@@ -67,12 +67,17 @@ def test_first_edges_match_characterisation(model, params, tmp_path, pol):
     assert value(figures, "first_tcr_ps") == pytest.approx(params[f"first_tcr_ps.{pol}"], abs=2.0)
 
 
-@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band"])
-def test_missing_key_fails_in_the_model(model, tmp_path, key):
+def example_without(tmp_path, keys):
+    """The example characterisation less every line that starts with one of keys."""
     path = tmp_path / "params.txt"
     path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
-                            if not line.startswith(key)))
-    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+                            if not line.startswith(tuple(keys))))
+    return path
+
+
+@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band"])
+def test_missing_key_fails_in_the_model(model, tmp_path, key):
+    status, figures, output = run(model, example_without(tmp_path, [key]), "+mode=step", "+n=25", "+cycles=3")
     assert status != 0
     assert "missing keys" in output
     assert "phase" not in figures
@@ -80,10 +85,7 @@ def test_missing_key_fails_in_the_model(model, tmp_path, key):
 
 @pytest.mark.parametrize("key", ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"])
 def test_drift_keys_come_as_a_set(model, tmp_path, key):
-    path = tmp_path / "params.txt"
-    path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
-                            if not line.startswith(key)))
-    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+    status, figures, output = run(model, example_without(tmp_path, [key]), "+mode=step", "+n=25", "+cycles=3")
     assert status != 0
     assert "come as a set" in output
 
@@ -91,9 +93,7 @@ def test_drift_keys_come_as_a_set(model, tmp_path, key):
 @pytest.mark.parametrize("mode", ["ramp", "supply_step", "ripple"])
 def test_drift_runs_need_the_drift_keys(model, tmp_path, mode):
     # a file without any of them, as the loop bench writes, serves every other run
-    path = tmp_path / "params.txt"
-    path.write_text("".join(line + "\n" for line in EXAMPLE.read_text().splitlines()
-                            if not line.startswith(tuple(runs.DRIFT_KEYS))))
+    path = example_without(tmp_path, runs.DRIFT_KEYS)
     status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
     assert status == 0, output
     status, figures, output = run(model, path, f"+mode={mode}", "+n=25")
