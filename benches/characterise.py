@@ -652,6 +652,12 @@ def detector(env):
     return offset, bracket, tcq
 
 
+def at_corner(env, name):
+    """True where a drift point's temperature is the corner's own, at the corner's supply."""
+    point = DRIFT_POINTS[name]
+    return "temp" in point and env.get("temp") is not None and float(point["temp"]) == float(env["temp"])
+
+
 def offset_tcq(detector_job):
     offset, _, tcq = detector_job.result()
     return offset, tcq
@@ -728,10 +734,13 @@ def characterise(env, jobs=1, drift=False):
         codes = curve_codes(center)
         curve_jobs = [pool.submit(curve_point, env, curve_band, code, running) for code in codes]
         middle = codes[len(codes) // 2]
+        # a temperature end that is the corner's own is the curve's middle point itself
         drift_jobs = {name: pool.submit(curve_point, env, curve_band, middle, running, name)
-                      for name in (DRIFT_POINTS if drift else [])}
+                      for name in (DRIFT_POINTS if drift else []) if not at_corner(env, name)}
         curve = [job.result() for job in curve_jobs]
         drift_periods = {name: job.result() for name, job in drift_jobs.items()}
+        drift_periods.update({name: curve[len(codes) // 2] for name in (DRIFT_POINTS if drift else [])
+                              if at_corner(env, name)})
         _, bracket, _ = detector_job.result()
 
     values["curve_band"] = curve_band

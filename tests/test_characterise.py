@@ -588,3 +588,15 @@ def test_logic_code_refuses_a_file_the_model_cannot_read(tmp_path):
     values = {key: value for key, value in params.items() if not key.startswith("curve_") and key != "vdd"}
     with pytest.raises((char.BenchError, KeyError)):
         char.logic_code(values, tmp_path)
+
+
+@pytest.mark.parametrize("temp, skipped", [(105.0, "hot"), (-20.0, "cold")])
+def test_drift_point_at_the_corners_own_temperature_is_the_curve_middle(tmp_path, monkeypatch, temp, skipped):
+    calls = stub_measurements(monkeypatch)
+    values = char.characterise({"corner": "tt", "vdd": VDD, "temp": temp, "dir": tmp_path}, jobs=2, drift=True)
+    drift = sorted(call[4] for call in calls if call[0] == "curve" and call[4])
+    assert drift == sorted(name for name in STUB_DRIFT if name != skipped)
+    periods = {name: stub_curve_period(41, name) for name in STUB_DRIFT}
+    periods[skipped] = stub_curve_period(41)
+    tempco, _ = char.drift_figures(stub_curve_period(41), periods)
+    assert values["tempco_ppm_per_c"] == pytest.approx(tempco, rel=1e-12)
