@@ -146,7 +146,26 @@ e340dde (schematic transistors, the band and code of each corner's `tests/cases`
 | ff (-20 C, 0.735 V) | 18, 80 | 159.98, 187.50 ps | 156.33, 163.86 ps | -1174 ppm/C | 14.7 MHz/mV |
 
 The supply sensitivity is large. At tt a 10 mV step on vdda moves the DCO by about 165 MHz,
-some 40 fine units of 3.98 MHz, and one degree moves it by about two units.
+some 40 fine units of 3.98 MHz, and one degree moves it by about two units. A drift point
+whose temperature is the corner's own (105 C at ss, -20 C at ff) is the curve's middle point
+itself and is not rerun.
+
+The logic measures its own loop gain, so no register holds a figure that only a
+simulation knows. Once the loop first runs on frequency after a calibration, it holds I,
+lengthens one divider count by a DCO period and counts the cycles that a code 4 units fast
+takes to walk it back, then does the same 4 units slow with a shorter count, and takes the
+mean of the two rates as the phase step of one fine unit (SCALE). KP and KI, given in
+picoseconds, are set through it, and the SCALE registers only override it. The model bench's
+cold start, relock and bandwidth runs start from reset with nothing written but N. When
+temperature takes I to either end of the fine array, the band hops with the DCO running: I
+moves by the band step last measured in that direction, and a 32-decision window with a
+32-unit proportional step finds the new code. The model bench runs a temperature ramp from
+the corner's temperature to 105 C, to -20 C and back at 0.5 C/us at N = 20 and 26, and
+prints the hops, the largest phase error within 64 cycles of a hop and the cycles without
+lock. It also finds the largest supply step and 1 MHz supply ripple that keep every phase
+error within the 7.5 ps lock bound, which is what the IP needs from its supply: with
+pushing near 16 MHz/mV and no supply rejection in the ring, that is well under 1 mV, so the
+ring must be fed from a quiet, regulated supply (see `doc/logic.md`).
 
 The output has its own tap on the ring. r1 is AC coupled into an inverter that a 100 kOhm
 feedback resistor holds at its switching point, so the ring node is sliced at its mean
