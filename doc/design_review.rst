@@ -248,7 +248,8 @@ Review of the logic, model and corners
        loop bench presets the state of the model's own cold start, measured SCALE
        included.
      - Rows cold_start, relock, bandwidth_high_gear, bandwidth_low_gear and invariants
-       at every corner; logic bench cases with the fine array and prop loads at half and
+       at every corner (CI run of d1a40fb: cold start 1.87, 1.81 and 2.67 us, relock 216,
+       204 and 204 ns, measured SCALE 50, 82 and 28 at N = 25); logic bench cases with the fine array and prop loads at half and
        twice their size, each gear's bandwidth and the measured SCALE checked (row
        logic_bench); the Icarus testbench reads the measured SCALE of its behavioural DCO.
    * - R18
@@ -264,7 +265,8 @@ Review of the logic, model and corners
      - Logic bench cases hop_up and hop_down (row logic_bench); the model bench's
        temperature ramp from the corner's temperature to 105 C, -20 C and back at every
        corner, in which a fall of run is an assertion failure (row invariants), with the
-       hops and the largest error at a hop printed.
+       hops and the largest error at a hop printed (CI run of d1a40fb: 6, 4 and 14 hops,
+       113, 134 and 56 ps, run never fell).
    * - R19
      - At tt a 10 mV supply step moves the DCO by about 165 MHz, some 40 fine units, and
        the proportional path corrects under one unit a cycle.
@@ -275,4 +277,5 @@ Review of the logic, model and corners
        the 7.5 ps lock bound. The README states them as what the IP needs from its
        supply. A regulated ring supply is not built, and the supply's share of the
        random jitter waits for the jitter budget (pending model_budget).
-     - Model bench figures supply_step_mv and supply_ripple_mv at every corner.
+     - Model bench figures supply_step_mv and supply_ripple_mv at every corner (CI run of
+       d1a40fb: 0.059 to 0.074 mV of step and 0.098 to 0.109 mV of ripple, model).

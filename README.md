@@ -66,17 +66,17 @@ Every transistor figure below is from schematic transistors with estimated wire 
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
 corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit 1a55fb1 (55 minutes on 8 cores), whose bench logs
+clone of commit d1a40fb (70 minutes on 8 cores), whose bench logs
 (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| closed loop locked at N = 25 | yes, 3.58 ps | yes, 2.82 ps | yes, 2.03 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
-| fitted drift over the ten lock cycles | -0.49 ps a cycle | -0.20 ps a cycle | 0.06 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
-| settling run of the two-run form, largest error over its last 20 of 160 cycles | 1.38 ps | 1.68 ps | 2.05 ps | 7.5 ps | loop bench, model |
-| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 6.16 ps | 5.98 ps | 4.34 ps | at most 15 ps | loop bench, transistors |
+| closed loop locked at N = 25 | yes, 5.14 ps | yes, 7.47 ps | yes, 3.03 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
+| fitted drift over the ten lock cycles | 0.81 ps a cycle | -0.64 ps a cycle | -0.07 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
+| settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.30 ps | 2.41 ps | 0.95 ps | 7.5 ps | loop bench, model |
+| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 8.51 ps | 9.34 ps | 5.36 ps | at most 15 ps | loop bench, transistors |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | 20 mW with the logic | loop bench, transistors |
-| model against transistors, 20 ps reference step, from the transistors' state | 14.4 % | 33.4 % | 4.5 % | at most 20 % (not met at ss) | loop bench, model against transistors |
+| model against transistors, 20 ps reference step, from the transistors' state | 23.3 % | 22.0 % | 8.8 % | at most 20 % (not met at tt and ss) | loop bench, model against transistors |
 | highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
 | least overlap of adjacent bands | 29.9 % | 26.5 % | 32.4 % | at least 25 % | dco bench, transistors |
@@ -90,12 +90,20 @@ clone of commit 1a55fb1 (55 minutes on 8 cores), whose bench logs
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.1 % | 48.2 %, 54.8 % | 48.6 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
-| cold start with band search, worst over N = 20..26 | 2.04 us | 2.43 us | 2.08 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 101 noisy wakes at each N | 204 ns | 208 ns | 200 ns | at most 250 ns | model bench, model |
-| jitter-transfer bandwidth, high gear held, worst over N | 15.4 MHz | 15.9 MHz | 14.3 MHz | at most 25 MHz | model bench, model |
-| the same, low gear held | 13.3 MHz | 13.4 MHz | 11.3 MHz | at most 25 MHz | model bench, model |
-| assertion failures over cold start, relock, standby and a gear shift | 0 | 0 | 0 | 0 | model bench, model |
-| logic bench, 84 closed-loop cases around the model | 0 failures | | | 0 | logic bench |
+| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.87 us | 1.81 us | 2.67 us | at most 3 us (stretch 1.5) | model bench, model |
+| relock from standby, slowest of 101 noisy wakes at each N | 216 ns | 204 ns | 204 ns | at most 250 ns | model bench, model |
+| jitter-transfer bandwidth, high gear held, worst over N | 14.2 MHz | 16.9 MHz | 13.9 MHz | at most 25 MHz | model bench, model |
+| the same, low gear held | 13.2 MHz | 15.7 MHz | 12.5 MHz | at most 25 MHz | model bench, model |
+| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 0 | 0 | 0 | model bench, model |
+| logic bench, 90 closed-loop cases around the model | 0 failures | | | 0 | logic bench |
+| SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 50 | 82 | 28 | | loop bench, model (the loop's preset) |
+| temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
+| supply pushing at the running code | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV | | model bench, transistors |
+| temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 6 | 4 | 14 | | model bench, model |
+| largest phase error within 64 cycles of a hop | 113 ps | 134 ps | 56 ps | | model bench, model |
+| cycles without lock in the ramp, of 125,000 | 770 | 756 | 1166 | | model bench, model |
+| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.066 mV | 0.059 mV | 0.074 mV | the IP's supply requirement | model bench, model |
+| largest 1 MHz supply ripple amplitude that does the same | 0.098 mV | 0.109 mV | 0.109 mV | the IP's supply requirement | model bench, model |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
 
 The closed loop runs on transistors in the specification's two runs at every corner,
@@ -180,16 +188,16 @@ restart alignment is unchanged.
 
 The lock transients are in `doc/lock_transient.png` (tt), `doc/lock_transient_ss.png` and
 `doc/lock_transient_ff.png`, and the tuning curves in `doc/tuning_curves.png`, all drawn
-from the records of the CI run of 1a55fb1 (transistors, with the model's traces).
+from the records of the CI run of d1a40fb (transistors, with the model's traces).
 
 ## Commands
 
 | command | what it does | run time on this machine |
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
-| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2 min (507 tests in the CI run of 1a55fb1) |
-| `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 7 min of CPU, 3.5 min with 2 jobs |
-| `make signoff` | the whole sign-off, every bench at every corner side by side | about 53 min on 8 cores (the CI run of 1a55fb1 took 55 min with its build and tests) |
+| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2.5 min (570 tests in the CI run of d1a40fb) |
+| `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 8 min with one job (the runs of e69c940 on the tests/cases files); MODEL_JOBS sets the jobs (3 by default) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side | about 66 min on 8 cores (the CI run of d1a40fb took 70 min with its build and tests, over the 60-minute aim; see `signoff/pending`) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
