@@ -13,7 +13,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
+import runs  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -658,14 +660,8 @@ def at_corner(env, name):
     return "temp" in point and env.get("temp") is not None and float(point["temp"]) == float(env["temp"])
 
 
-def offset_tcq(detector_job):
-    offset, _, tcq = detector_job.result()
-    return offset, tcq
-
-
-def file_values(env, fast, slow, fine_step, prop_steps, starts, detector_figures, band, fine):
+def file_values(env, fast, slow, fine_step, prop_steps, starts, offset, tcq, band, fine):
     """Every key of the file but the curve's, in ps."""
-    offset, tcq = detector_figures
     values = {"corner": env["corner"], "vdd": env["vdd"]}
     for band_index in range(BANDS):
         values[f"dco_fast_ps.{band_index}"] = fast[band_index] * 1e12
@@ -691,8 +687,6 @@ def file_values(env, fast, slow, fine_step, prop_steps, starts, detector_figures
 def logic_code(values, workdir):
     """(band, code in units) where the logic's own cold start at N = FIRST_MODULUS settles in
     the model, with the bowed line standing in for the curve that is not measured yet."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import runs
     band, fine = int(values["preset_band"]), int(values["preset_fine"])
     line = dict(values, curve_band=band)
     fraction = runs.bow(line)
@@ -729,19 +723,19 @@ def characterise(env, jobs=1, drift=False):
         # run on the bowed line, because the loop runs there and the search may pick another
         # band than the preset's.
         running = float(np.mean([result["period"] for result in starts]))
-        values = file_values(env, fast, slow, fine_step, prop_steps, starts, offset_tcq(detector_job), band, fine)
+        offset, bracket, tcq = detector_job.result()
+        values = file_values(env, fast, slow, fine_step, prop_steps, starts, offset, tcq, band, fine)
         curve_band, center = logic_code(values, env["dir"] / "curve_model")
         codes = curve_codes(center)
         curve_jobs = [pool.submit(curve_point, env, curve_band, code, running) for code in codes]
         middle = codes[len(codes) // 2]
         # a temperature end that is the corner's own is the curve's middle point itself
+        drift_names = list(DRIFT_POINTS) if drift else []
         drift_jobs = {name: pool.submit(curve_point, env, curve_band, middle, running, name)
-                      for name in (DRIFT_POINTS if drift else []) if not at_corner(env, name)}
+                      for name in drift_names if not at_corner(env, name)}
         curve = [job.result() for job in curve_jobs]
-        drift_periods = {name: job.result() for name, job in drift_jobs.items()}
-        drift_periods.update({name: curve[len(codes) // 2] for name in (DRIFT_POINTS if drift else [])
-                              if at_corner(env, name)})
-        _, bracket, _ = detector_job.result()
+        drift_periods = {name: drift_jobs[name].result() if name in drift_jobs else curve[len(codes) // 2]
+                         for name in drift_names}
 
     values["curve_band"] = curve_band
     for index, (code, period) in enumerate(zip(codes, curve)):
@@ -818,8 +812,6 @@ def main():
     if args.no_model:
         return 0
 
-    sys.path.insert(0, str(ROOT / "model"))
-    import runs
     workdir = Path(env["dir"]) / "model"
     workdir.mkdir(exist_ok=True)
     try:

@@ -54,7 +54,7 @@ module havrik_model;
   real step_ps = 0.0;
   real step_c = 0.0, step_mv = 0.0;
   int  step_cycle = 0;
-  real ramp_c_per_us = 1.0, ramp_high_c = 105.0, ramp_low_c = -20.0;
+  real ramp_c_per_us = 0.5, ramp_high_c = 105.0, ramp_low_c = -20.0;
   real supply_mv = 0.0, ripple_mhz = 1.0;
   int  supply_cycles = 2000;
   int  cycles = 100;
@@ -383,7 +383,8 @@ module havrik_model;
   function automatic real plant_scale();
     int code;
     code = $countones(fine);
-    return (plant.code_ps(band, code) - plant.code_ps(band, code - 4)) / 4.0 / 0.002 * plant.period_scale;
+    return (plant.code_ps(band, code) - plant.code_ps(band, code - `HAVRIK_CORE.MEASURE_UNITS))
+           / `HAVRIK_CORE.MEASURE_UNITS / 0.002 * plant.period_scale;
   endfunction
 
   task automatic report_presets();

@@ -599,8 +599,7 @@ def main(argv):
     result = run_all(params, workdir, jobs)
     for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "cold_unlocked",
                 "relock_unlocked", "ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles",
-                "supply_step_mv",
-                "supply_ripple_mv", "ramp_drift_failures"):
+                "supply_step_mv", "supply_ripple_mv", "ramp_drift_failures"):
         print(f"model.{key} = {result[key]}")
     for key, values in result["per_n"].items():
         print(key, " ".join(f"{n}:{value:.3f}" for n, value in values.items()))

@@ -89,8 +89,8 @@ module havrik_logic (
     localparam logic       POL_RESET       = 1'b1;
     localparam logic [4:0] CAL_BAND_RESET  = 5'd16;
     localparam logic [6:0] CAL_FINE_RESET  = 7'd64;
-    // 102 fs of period per fine unit, 2.55 ps a reference cycle at N = 25 (typical),
-    // used until the logic has measured its own
+    // 80 fs of period per fine unit, within a factor of 2.5 of every corner's step, used
+    // until the logic has measured its own
     localparam logic [7:0] SCALE_RESET     = 8'd40;
     // A band switch is about 0.6 of the fine array, until a hop has measured it
     localparam logic [6:0] BAND_STEP_RESET = 7'd76;
@@ -172,7 +172,6 @@ module havrik_logic (
         return (quotient > 19'(KI_STEP_MAX)) ? 12'(KI_STEP_MAX) : quotient[11:0];
     endfunction
 
-    // Fine units of the wake slew, rounded, at least one
     // Base of the first hop window: the new band's code as the last band step gives it,
     // less half the window's span
     function automatic logic [6:0] hop_start(input logic up, input logic [6:0] step);
@@ -186,9 +185,9 @@ module havrik_logic (
         return 7'((moved < 0) ? 0 : (moved > FINE_UNITS - HOP_SPAN) ? FINE_UNITS - HOP_SPAN : moved);
     endfunction
 
-    // Band step in fine units from the code left at the clamp and the code found
-    function automatic logic [6:0] hop_step(input logic [6:0] from, input logic [6:0] found, input logic [6:0] old);
-        int step = (from > found) ? int'(from) - int'(found) : int'(found) - int'(from);
+    // Band step in fine units from the clamp left (127 up, 0 down) to the code found
+    function automatic logic [6:0] hop_step(input logic up, input logic [6:0] found, input logic [6:0] old);
+        int step = up ? FINE_UNITS - int'(found) : int'(found);
         return (step == 0) ? old : 7'(step);
     endfunction
 
@@ -207,6 +206,7 @@ module havrik_logic (
         return (quotient == '0) ? 8'd1 : (quotient > 30'd255) ? 8'd255 : quotient[7:0];
     endfunction
 
+    // Fine units of the wake slew, rounded, at least one
     function automatic logic [3:0] slew_units(input logic [12:0] product);
         logic [12:0] divisor = (product == '0) ? 13'd1 : product;
         logic [13:0] quotient = 14'((SLEW_PHASE + int'(divisor) / 2) / int'(divisor));
@@ -291,8 +291,6 @@ module havrik_logic (
         logic [6:0]               step_up;
         logic [6:0]               step_down;
         logic                     hop_up;
-        logic [6:0]               hop_from;
-        logic [6:0]               hop_base;
         logic [5:0]               hop_count;
         logic [5:0]               hop_early;
         logic [2:0]               hop_tries;
@@ -904,8 +902,6 @@ module havrik_logic (
                             d.state     = HOP;
                             d.hop_up    = at_top;
                             d.held_high = state == TRACK_HI;
-                            d.hop_from  = at_top ? 7'(FINE_UNITS) : 7'd0;
-                            d.hop_base  = hop_start(at_top, at_top ? q.step_up : q.step_down);
                             d.hop_count = '0;
                             d.hop_early = '0;
                             d.hop_tries = '0;
@@ -964,7 +960,7 @@ module havrik_logic (
 
             HOP: begin
                 // Bang-bang window with the whole HOP_SPAN as its proportional step and I held
-                // at the window's base, so the count of early decisions gives the new band's
+                // at the window's base (its integer part), so the count of early decisions gives the new band's
                 // code. The first decisions still see the phase from before the hop and are
                 // not counted. A window whose decisions all agree moves its base and runs again.
                 hop_on      = 1'b1;
@@ -974,20 +970,19 @@ module havrik_logic (
                 hop_total   = int'(q.hop_early) + ((hop_counted > 0 && early) ? 1 : 0);
                 d.hop_early = 6'(hop_total);
                 hop_level   = hop_total == 0 || hop_total == hop_counted;
-                if ((hop_counted == HOP_CHECK && hop_level || hop_counted == HOP_WINDOW && hop_level)
+                if (hop_level && (hop_counted == HOP_CHECK || hop_counted == HOP_WINDOW)
                     && int'(q.hop_tries) < HOP_TRIES - 1) begin
                     d.hop_count = '0;
                     d.hop_early = '0;
                     d.hop_tries = q.hop_tries + 3'd1;
-                    d.hop_base  = hop_moved(q.hop_base, hop_total != 0);
-                    d.integral  = {hop_moved(q.hop_base, hop_total != 0), FRACTION_BITS'(0)};
+                    d.integral  = {hop_moved(integral[INTEGRAL_BITS-1:FRACTION_BITS], hop_total != 0), FRACTION_BITS'(0)};
                 end else if (hop_counted == HOP_WINDOW) begin
-                    d.integral  = INTEGRAL_BITS'((int'(q.hop_base) << FRACTION_BITS)
+                    d.integral  = INTEGRAL_BITS'((int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) << FRACTION_BITS)
                                                  + (hop_total * HOP_SPAN << FRACTION_BITS) / HOP_WINDOW);
                     if (q.hop_up)
-                        d.step_up = hop_step(q.hop_from, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_up);
+                        d.step_up = hop_step(1'b1, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_up);
                     else
-                        d.step_down = hop_step(q.hop_from, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_down);
+                        d.step_down = hop_step(1'b0, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_down);
                     d.state     = state_t'(q.held_high ? TRACK_HI : TRACK_LO);
                     d.boost     = BOOST_FULL;
                     hop_on      = 1'b0;
@@ -1022,7 +1017,7 @@ module havrik_logic (
                 d.held_high = state == TRACK_HI;
             // A hop window holds I at its base, so the wake takes the window's middle
             if (state == HOP)
-                d.integral = {7'(int'(q.hop_base) + HOP_SPAN / 2), FRACTION_BITS'(0)};
+                d.integral = {7'(int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) + HOP_SPAN / 2), FRACTION_BITS'(0)};
         end
         if (restart) begin
             d.cal_pending = 1'b1;
