@@ -87,7 +87,8 @@ KEYS = (["corner", "vdd"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(len(CURVE_OFFSETS))]
         + DRIFT_KEYS)
 MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "ramp_hops",
-                 "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles", "supply_step_mv", "supply_ripple_mv")
+                 "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles", "supply_step_mv", "supply_ripple_mv",
+                 "relock_step_low_ppm", "relock_step_high_ppm")
 
 FINE = [f"fine{k}" for k in range(FINE_UNITS)]
 BAND = [f"band{k}" for k in range(5)]

@@ -31,6 +31,17 @@ POWER_UP_CLEAR_S = 0.2e-9
 FIRST_RELEASE_S = 1.0e-9
 CALIBRATION_EDGES = MODULUS + 8
 STANDBY_STEP = "1n"
+# A long standby at the corner that runs at 105 C, where the off plates sag fastest. It
+# runs with pol 1 and a 20 ns maximum step. Straight from 20 ns steps the release stopped in
+# timestep too small on en_b, and a governor raised 1 ns early still left 18 ps steps at the
+# release, so breakpoints at halving distances bring the step down over LONG_LEAD_S first.
+LONG_STANDBY_S = 100e-6
+LONG_TEMP_C = 105
+LONG_POL = 1
+LONG_STEP = "20n"
+LONG_LEAD_S = 1e-9
+# after the release: the first tcr and two reference cycles of N DCO cycles each
+LONG_RUN_S = 12e-9
 # ngspice keeps a truncation-error bound on every capacitor's charge, and with trap it
 # takes about a third of a sine's period on a capacitor that follows one. Two such
 # capacitors in quadrature on a 130 GHz sine hold the step at 2.4 to 2.8 ps wherever the
@@ -174,7 +185,24 @@ def schedule(release_to_stops, standbys, first=FIRST_RELEASE_S):
     return events
 
 
-def restart_deck(env, pol, band, fine, events, wave_file):
+def lead_marks(releases, lead):
+    """A PWL source with breakpoints at lead, lead/2, lead/4 ... down to MARK_S before each release."""
+    points = []
+    for release in releases:
+        distance = lead
+        while distance >= MARK_S:
+            points.append((release - distance, 1e-3 * (len(points) % 2)))
+            distance /= 2
+    return pwl("vlead", "lead", points)
+
+
+def led_spans(events, lead):
+    """The governed spans, each after the first starting lead earlier."""
+    spans = governed_spans(events)
+    return spans[:1] + [(start - lead, stop) for start, stop in spans[1:]]
+
+
+def restart_deck(env, pol, band, fine, events, wave_file, step=STANDBY_STEP, lead=0.0):
     vdd = env["vdd"]
     releases = [release for release, _ in events]
     stops = [stop for _, stop in events]
@@ -191,8 +219,9 @@ def restart_deck(env, pol, band, fine, events, wave_file):
         "vdd vdda 0 pwl(0 0 50p {vdd})",
         pwl("vref", "ref", reference_points([POWER_UP_CLEAR_S] + sorted(releases + stops), vdd)),
         pwl("vreq", "run_req", request_points(releases, stops, vdd)),
-        *step_governor(governed_spans(events)),
+        *step_governor(led_spans(events, lead)),
         release_marks(releases),
+        *([lead_marks(releases[1:], lead)] if lead > 0 else []),
         f"xdco run {'vdda' if pol else '0'} {' '.join(codes)} dco_out dco_clk vdda 0 dco",
         "xbuf dco_clk clk_out vdda 0 outbuf",
         "cload clk_out 0 30f",
@@ -211,7 +240,7 @@ def restart_deck(env, pol, band, fine, events, wave_file):
         "cw_run_req run_req 0 {0.3f*wlf*cfac}",
         # Power-up from zero with run low, as the divider bench does; rshunt as there.
         ".option method=trap rshunt=1e12",
-        f".tran 1p {stop_s:.6e} 0 {STANDBY_STEP} uic",
+        f".tran 1p {stop_s:.6e} 0 {step} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -310,12 +339,35 @@ def figures(records):
     return result
 
 
+def long_figures(wave, vdd, run_rise, stop, modulus, running_period):
+    """First tcr after the release and the mean DCO period of the first two counts of
+    modulus cycles, with the second count's frequency error against the running period
+    (ppm, DCO faster positive)."""
+    span = window(wave, run_rise - 10e-12, stop)
+    level = vdd / 2
+    tcr = measure.crossings(span["time"], span["v(tcr)"], level, "rise")
+    tcr = tcr[tcr > run_rise]
+    taps = measure.crossings(span["time"], span["v(dco_out)"], level, "rise")
+    taps = taps[taps > run_rise]
+    if len(tcr) == 0:
+        raise measure.WaveError("no tcr edge after the long standby")
+    if len(taps) < 2 * modulus + 1:
+        raise measure.WaveError(f"{len(taps)} DCO edges after the long standby, {2 * modulus + 1} needed")
+    if not running_period > 0:
+        raise measure.WaveError(f"running period {running_period!r} is not a period")
+    periods = np.diff(taps[:2 * modulus + 1])
+    first, second = periods[:modulus].mean(), periods[modulus:].mean()
+    return {"first_tcr": tcr[0] - run_rise, "first_period": first, "second_period": second,
+            "error_ppm": (running_period / second - 1.0) * 1e6}
+
+
 # runs
 
-def simulate(env, name, pol, band, fine, events):
-    """The run's waveform, once its steps inside the governed spans are checked."""
+def simulate(env, name, pol, band, fine, events, step=STANDBY_STEP, lead=0.0):
+    """The run's waveform, once its steps inside the governed spans are checked. A lead
+    starts the governor early but the check still starts at each span's own start."""
     wave_file = f"{name}.txt"
-    spice.run(env["dir"], name, restart_deck(env, pol, band, fine, events, wave_file))
+    spice.run(env["dir"], name, restart_deck(env, pol, band, fine, events, wave_file, step, lead))
     wave = measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
     step, where = largest_governed_step(wave["time"], governed_spans(events))
     if step > GOVERNED_STEP_S:
@@ -368,6 +420,15 @@ def restart_runs(env, pol, band, fine, calibration):
     return records, notes
 
 
+def long_standby(env, band, fine, calibration):
+    """Stop in state 00, stand by LONG_STANDBY_S and release with pol LONG_POL."""
+    offsets = calibration["offsets"]
+    events = schedule([offsets["00"], LONG_RUN_S], [LONG_STANDBY_S])
+    wave = simulate(env, f"long_pol{LONG_POL}", LONG_POL, band, fine, events, LONG_STEP, LONG_LEAD_S)
+    rises, falls = release_edges(wave, env["vdd"], events)
+    return long_figures(wave, env["vdd"], rises[1], falls[1], MODULUS, calibration["period"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(spice.CORNERS))
@@ -383,14 +444,21 @@ def main():
     print(f"restart bench: corner {env['corner']}, N = {MODULUS}, band {band}, fine {fine}",
           file=sys.stderr)
 
+    long_run = env["temp"] == LONG_TEMP_C
+
     def one_pol(pol):
         calibration = calibrate(env, pol, band, fine)
-        return calibration, restart_runs(env, pol, band, fine, calibration)
+        if long_run and pol == LONG_POL:
+            with ThreadPoolExecutor(max_workers=1) as extra:
+                later = extra.submit(long_standby, env, band, fine, calibration)
+                runs = restart_runs(env, pol, band, fine, calibration)
+                return calibration, runs, later.result()
+        return calibration, restart_runs(env, pol, band, fine, calibration), None
 
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(one_pol, POLS))
-        records = [record for _, (found, _) in results for record in found]
+        records = [record for _, (found, _), _ in results for record in found]
         result = figures(records)
     except (BenchError, measure.WaveError, OSError) as error:
         print(f"restart bench: {error}", file=sys.stderr)
@@ -399,7 +467,7 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"restart bench: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
 
-    for pol, (calibration, (_, notes)) in zip(POLS, results):
+    for pol, (calibration, (_, notes), _) in zip(POLS, results):
         found = calibration["trial"]
         print(f"pol {pol}: DCO period {calibration['period'] * 1e12:.2f} ps; from power-up the "
               f"first tcr came {found['delay'] * 1e12:.2f} ps after run, on tap edge {found['tap'][0]}",
@@ -413,6 +481,24 @@ def main():
         print(f"spread_pol{pol}_ps = {result[f'spread_pol{pol}_ps']:.2f}")
         print(f"tcr_edge_pol{pol} = {results[pol][0]['trial']['tap'][0]}")
     print(f"spread_ps = {result['spread_ps']:.2f}")
+    long = [found for _, _, found in results if found is not None]
+    if long_run and len(long) != 1:
+        print("restart bench: the long standby gave no figures", file=sys.stderr)
+        return 1
+    if long_run:
+        found = long[0]
+        shift = found["first_tcr"] - result[f"delay_pol{LONG_POL}_ps"] * 1e-12
+        print(f"long standby of {LONG_STANDBY_S * 1e6:g} us at {LONG_TEMP_C} C, pol {LONG_POL}: first tcr "
+              f"{shift * 1e12:+.2f} ps against the mean of the shorter standbys", file=sys.stderr)
+        print(f"long_first_tcr_ps = {found['first_tcr'] * 1e12:.2f}")
+        print(f"long_tcr_shift_ps = {shift * 1e12:.2f}")
+        print(f"long_period_first_ps = {found['first_period'] * 1e12:.2f}")
+        print(f"long_period_second_ps = {found['second_period'] * 1e12:.2f}")
+        print(f"long_running_period_ps = {results[LONG_POL][0]['period'] * 1e12:.2f}")
+        print(f"long_error_ppm = {found['error_ppm']:.0f}")
+    else:
+        print(f"restart bench: no long standby at {env['temp']:g} C (it runs at {LONG_TEMP_C} C)",
+              file=sys.stderr)
     return 0
 
 

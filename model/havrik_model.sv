@@ -44,6 +44,7 @@ module havrik_model;
   int  gear_high = 1;
   int  lock_cycles = 2000;
   int  relock_cycles = 500;
+  real wake_temp_c = 0.0;
   real tone_ps = 2.0;
   int  tone_bins [0:MAX_TONES-1];
   int  tone_count = 0;
@@ -277,7 +278,7 @@ module havrik_model;
   end
 
   // KP rule: on any change of KP and at every gear shift (states 5 and 6), I moves by
-  // (KP_old - KP_new)/2 on the same edge, give or take one KI step. KP counts eighths of
+  // (KP_old - KP_new)/2 on the same edge, give or take one KI step of either gear or the wake. KP counts eighths of
   // a unit and I has 8 fraction bits. A search restarts I on purpose, so only the wake
   // trim, tracking and standby (states 4 to 7) are held to it.
   int  kp_before = -1;
@@ -294,6 +295,7 @@ module havrik_model;
     // The KI step of either gear, on this edge or the one before, bounds the move
     ki_now = int'(`HAVRIK_CORE.ki_hi_step) > int'(`HAVRIK_CORE.ki_lo_step)
              ? int'(`HAVRIK_CORE.ki_hi_step) : int'(`HAVRIK_CORE.ki_lo_step);
+    if (int'(`HAVRIK_CORE.wake_ki_step) > ki_now) ki_now = int'(`HAVRIK_CORE.wake_ki_step);
     ki_largest = ki_now > ki_before ? ki_now : ki_before;
     ki_before = ki_now;
     kp_now = int'(`HAVRIK_KP);
@@ -430,7 +432,8 @@ module havrik_model;
   endtask
 
   // Standby, a held check, and a wake with a reference offset; returns the relock time
-  task automatic standby_wake(input int length, input real offset_ps, output real relock_ns);
+  task automatic standby_wake(input int length, input real offset_ps, input real wake_temp,
+                              output real relock_ns);
     int band_held, cal_held, status_held, integral_held, band_now, cal_now, status_now;
     realtime woke, locked;
     write(CTRL, ctrl(1, 1, 0, 0));
@@ -447,6 +450,7 @@ module havrik_model;
       fail(HOLD, $sformatf("standby did not hold: CAL %h -> %h, STATUS %h -> %h", cal_held, cal_now,
                      status_held, status_now));
     if (run !== 1'b0) fail(HOLD, "run high in standby");
+    die_temp_c = wake_temp;
     wake_offset_ps = offset_ps;
     write(CTRL, ctrl(1, 0, 0, 0));
     woke = $realtime - 1.0;
@@ -455,23 +459,37 @@ module havrik_model;
     relock_ns = locked < 0.0 ? -1.0 : (locked - woke) / 1000.0;
   endtask
 
+  // Die temperature after standby k. It alternates about the corner's temperature within
+  // half of wake_temp_c either way, so one standby moves it by up to wake_temp_c in both
+  // directions and the die never wanders off over the sweep.
+  function automatic real wake_temperature(input int k);
+    real golden, u;
+    golden = 0.5 * ($sqrt(5.0) - 1.0);
+    u = (k + 1) * golden - $floor((k + 1) * golden);
+    return plant.temp_c + (k % 2 == 0 ? 0.5 : -0.5) * wake_temp_c * u;
+  endfunction
+
   // The first wake has no offset and measures the residual that the wake codes leave.
   // Each later wake then moves the reference so that the residual steps evenly over
-  // -T_dco/2 .. +T_dco/2, the range a wake can see before the trim.
+  // -T_dco/2 .. +T_dco/2, the range a wake can see before the trim, and the die
+  // temperature so that the DCO wakes off the frequency it was locked to.
   task automatic relock_runs();
-    real relock_ns, worst_ns, sum_ns, period, residual_ps, target_ps;
+    real relock_ns, worst_ns, sum_ns, period, residual_ps, target_ps, before_c, error_ppm;
     int longest, largest_sum, lost, failed;
     worst_ns = 0.0; sum_ns = 0.0; longest = 0; largest_sum = 0; lost = 0; failed = 0;
     hold(AFTER_LOCK, longest, largest_sum, lost);
-    standby_wake(8, 0.0, relock_ns);
+    standby_wake(8, 0.0, die_temp_c, relock_ns);
     residual_ps = wake_phase_ps;
     $display("wake_residual_ps = %.3f", residual_ps);
     if (relock_ns >= 0.0) hold(AFTER_LOCK, longest, largest_sum, lost);
     for (int k = 0; k < wakes; k++) begin
       period = plant.period_ps;
       target_ps = period * ((k + 0.5) / wakes - 0.5);
-      standby_wake(4 + k % 29, residual_ps - target_ps, relock_ns);
-      $display("relock = %0d %.3f %.1f", k, target_ps, relock_ns);
+      before_c = die_temp_c;
+      standby_wake(4 + k % 29, residual_ps - target_ps, wake_temperature(k), relock_ns);
+      // frequency step at the wake, DCO faster positive
+      error_ppm = plant.tempco_ppm_per_c * (die_temp_c - before_c);
+      $display("relock = %0d %.3f %.1f %.1f", k, target_ps, relock_ns, error_ppm);
       if (relock_ns < 0.0) begin
         failed++;
       end else begin
@@ -724,6 +742,7 @@ module havrik_model;
     void'($value$plusargs("gear_high=%d", gear_high));
     void'($value$plusargs("lock_cycles=%d", lock_cycles));
     void'($value$plusargs("relock_cycles=%d", relock_cycles));
+    void'($value$plusargs("wake_temp_c=%f", wake_temp_c));
     void'($value$plusargs("tone_ps=%f", tone_ps));
     void'($value$plusargs("band=%d", preset_band));
     void'($value$plusargs("fine=%d", preset_fine));
@@ -798,6 +817,8 @@ module havrik_model;
         $display("locked_cycles_lost = %0d", lost);
         report_presets();
       end
+    end else if (mode == "relock" && wake_temp_c != 0.0 && !plant.drift_loaded) begin
+      $fatal(1, "a relock sweep with a temperature change needs the drift keys in %s", params_path);
     end else if (mode == "relock") begin
       cold_start();
       if (cold_lock_time >= 0.0) relock_runs();

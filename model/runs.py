@@ -22,6 +22,9 @@ RELOCK_WAKES = 100
 COLD_CYCLES = 2000
 RELOCK_CYCLES = 500
 RELOCK_SEED = 101
+# Each standby of the relock sweep changes the die temperature by up to this much, either
+# way, so the DCO wakes off the frequency it was locked to
+WAKE_TEMP_C = 2.0
 COLD_SEED = 11
 TONE_SEED = 211
 # Gaussian timing noise at the detector, a placeholder until the random-jitter budget
@@ -252,7 +255,7 @@ def relock_times(figures, wait_ns):
         raise ModelError("the model printed no relock rows")
     times = []
     for index, row in enumerate(rows):
-        if len(row) != 3 or int(row[0]) != index:
+        if len(row) != 4 or int(row[0]) != index:
             raise ModelError(f"relock row {row} out of order")
         try:
             value = float(row[2])
@@ -264,6 +267,20 @@ def relock_times(figures, wait_ns):
             raise ModelError(f"relock row {row} is not a lock time within {wait_ns} ns")
         times.append(value)
     return times
+
+
+def relock_error_range(figures):
+    """Smallest and largest frequency step (ppm, DCO faster positive) that the wakes covered."""
+    rows = figures.get("relock", [])
+    if not rows:
+        raise ModelError("the model printed no relock rows")
+    try:
+        steps = [float(row[3]) for row in rows]
+    except (IndexError, ValueError):
+        raise ModelError(f"a relock row has no frequency step: {rows[:3]}") from None
+    if not all(math.isfinite(step) for step in steps):
+        raise ModelError("a relock row's frequency step is not a number")
+    return min(steps), max(steps)
 
 
 def corner_3db(tones):
@@ -475,7 +492,8 @@ def one_run(params, workdir, kind, n, gains):
         arguments = ["+mode=cold", f"+seed={COLD_SEED + n}", f"+lock_cycles={COLD_CYCLES}"]
     elif kind == "relock":
         arguments = ["+mode=relock", f"+seed={RELOCK_SEED + n}", f"+wakes={RELOCK_WAKES}",
-                     f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}"]
+                     f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}",
+                     f"+wake_temp_c={WAKE_TEMP_C}"]
     else:
         arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", f"+gear_high={int(kind == 'high')}",
                      f"+lock_cycles={COLD_CYCLES}"]
@@ -583,6 +601,9 @@ def assemble(figures):
     result["relock_unlocked"] = sum(float(row[2]) == -1 for n in N_VALUES for row in figures["relock", n]["relock"])
     result["per_n"] = per_n
     result["relock_rows"] = {n: figures["relock", n]["relock"] for n in N_VALUES}
+    ranges = [relock_error_range(figures["relock", n]) for n in N_VALUES]
+    result["relock_step_low_ppm"] = min(low for low, _ in ranges)
+    result["relock_step_high_ppm"] = max(high for _, high in ranges)
     result["lock_windows"] = {n: {name: scalar(figures["relock", n], name, int) for name in
                                   ("locked_longest_run", "locked_largest_sum", "locked_cycles_lost")}
                               for n in N_VALUES if "locked_longest_run" in figures["relock", n]}
@@ -599,7 +620,8 @@ def main(argv):
     result = run_all(params, workdir, jobs)
     for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "cold_unlocked",
                 "relock_unlocked", "ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles",
-                "supply_step_mv", "supply_ripple_mv", "ramp_drift_failures"):
+                "supply_step_mv", "supply_ripple_mv", "ramp_drift_failures", "relock_step_low_ppm",
+                "relock_step_high_ppm"):
         print(f"model.{key} = {result[key]}")
     for key, values in result["per_n"].items():
         print(key, " ".join(f"{n}:{value:.3f}" for n, value in values.items()))

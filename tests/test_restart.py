@@ -284,3 +284,59 @@ def test_first_tcr_edge_after_a_wake_with_the_tap_parked_high(tmp_path, monkeypa
     found = restart.calibrate(env, 0, band, fine)["trial"]
     assert found["tap"] == (restart.MODULUS - 1, restart.MODULUS)
     assert found["ck"] == found["tap"]
+
+
+# the long standby's figures
+
+def long_wave(periods, tcr_at, stop=12e-9, run_rise=1e-9):
+    """run, tap and tcr of a release whose DCO cycles take the given periods."""
+    time = np.arange(0, stop, 0.25e-12)
+    rises = run_rise + 0.6 * PERIOD + np.concatenate(([0.0], np.cumsum(periods)))
+    tap = np.zeros_like(time)
+    for rise, period in zip(rises, list(periods) + [PERIOD]):
+        tap[(time >= rise) & (time < rise + period / 2)] = VDD
+    run = np.where(time >= run_rise, VDD, 0.0)
+    tcr = np.where(time >= tcr_at, VDD, 0.0)
+    return {"time": time, "v(run)": run, "v(dco_out)": tap, "v(tcr)": tcr}
+
+
+def test_long_figures_known_answer():
+    periods = [0.97 * PERIOD] * 20 + [0.998 * PERIOD] * 20 + [PERIOD] * 10
+    found = restart.long_figures(long_wave(periods, 4.2e-9), VDD, 1e-9, 12e-9, 20, PERIOD)
+    assert found["first_tcr"] == pytest.approx(3.2e-9, abs=0.5e-12)
+    assert found["first_period"] == pytest.approx(0.97 * PERIOD, rel=1e-4)
+    assert found["second_period"] == pytest.approx(0.998 * PERIOD, rel=1e-4)
+    # a faster DCO is a positive error: 1/0.998 - 1, within the 0.25 ps sampling over 20 cycles
+    assert found["error_ppm"] == pytest.approx(2004, abs=60)
+
+
+def test_long_figures_slow_dco_is_negative():
+    periods = [PERIOD] * 20 + [1.001 * PERIOD] * 20 + [PERIOD] * 10
+    found = restart.long_figures(long_wave(periods, 4.2e-9), VDD, 1e-9, 12e-9, 20, PERIOD)
+    assert found["error_ppm"] == pytest.approx(-999, abs=60)
+
+
+def test_long_figures_fail_without_tcr_or_enough_cycles():
+    periods = [PERIOD] * 50
+    with pytest.raises(measure.WaveError):
+        restart.long_figures(long_wave(periods, 20e-9), VDD, 1e-9, 12e-9, 20, PERIOD)
+    with pytest.raises(measure.WaveError):
+        restart.long_figures(long_wave(periods[:30], 4.2e-9, stop=7e-9), VDD, 1e-9, 7e-9, 20, PERIOD)
+    with pytest.raises(measure.WaveError):
+        restart.long_figures(long_wave(periods, 4.2e-9), VDD, 1e-9, 12e-9, 20, float("nan"))
+
+
+def test_led_spans_move_every_release_but_not_power_up():
+    events = restart.schedule([3e-9, 12e-9], [100e-6])
+    plain = restart.governed_spans(events)
+    led = restart.led_spans(events, 1e-9)
+    assert led[0] == plain[0]
+    assert all(a == pytest.approx(b - 1e-9) and c == d for (a, c), (b, d) in zip(led[1:], plain[1:]))
+
+
+def test_lead_marks_halve_towards_each_release():
+    source = restart.lead_marks([10e-9, 50e-9], 80e-12)
+    times = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[0::2]]
+    # 80, 40, 20, 10 and 5 ps before each release, in time order
+    expected = [release - distance for release in (10e-9, 50e-9) for distance in (80e-12, 40e-12, 20e-12, 10e-12, 5e-12)]
+    assert times == pytest.approx(expected, abs=1e-16)

@@ -204,18 +204,32 @@ def test_lock_time_refuses_bad_values(text):
 
 
 def test_relock_times():
-    text = "relock = 0 -80.0 150.0\nrelock = 1 0.0 212.5\nrelock = 2 80.0 98.0\n"
+    text = "relock = 0 -80.0 150.0 -1200.0\nrelock = 1 0.0 212.5 300.0\nrelock = 2 80.0 98.0 2400.0\n"
     assert runs.relock_times(runs.parse_output(text), 2000.0) == [150.0, 212.5, 98.0]
     assert max(runs.relock_times(runs.parse_output(text), 2000.0)) == 212.5
 
 
+def test_relock_error_range_both_orders():
+    rows = ["relock = 0 -80.0 150.0 -1200.0\n", "relock = 1 0.0 212.5 2400.0\n"]
+    for text in ("".join(rows), "".join(reversed(rows))):
+        assert runs.relock_error_range(runs.parse_output(text)) == (-1200.0, 2400.0)
+
+
+@pytest.mark.parametrize("text", ["", "relock = 0 0.0 150.0\n", "relock = 0 0.0 150.0 warm\n",
+                                  "relock = 0 0.0 150.0 nan\n"])
+def test_relock_error_range_refuses_bad_rows(text):
+    with pytest.raises(runs.ModelError):
+        runs.relock_error_range(runs.parse_output(text))
+
+
 def test_relock_without_lock_counts_the_wait():
-    text = "relock = 0 -80.0 150.0\nrelock = 1 0.0 -1.0\n"
+    text = "relock = 0 -80.0 150.0 10.0\nrelock = 1 0.0 -1.0 -10.0\n"
     assert runs.relock_times(runs.parse_output(text), 2000.0) == [150.0, 2000.0]
 
 
-@pytest.mark.parametrize("text", ["", "relock = 1 0.0 150.0\n", "relock = 0 150.0\n",
-                                  "relock = 0 0.0 2500.0\n", "relock = 0 0.0 -3.0\n", "relock = 0 0.0 late\n"])
+@pytest.mark.parametrize("text", ["", "relock = 1 0.0 150.0 0.0\n", "relock = 0 150.0 0.0\n",
+                                  "relock = 0 0.0 150.0\n", "relock = 0 0.0 2500.0 0.0\n",
+                                  "relock = 0 0.0 -3.0 0.0\n", "relock = 0 0.0 late 0.0\n"])
 def test_relock_refuses_bad_rows(text):
     with pytest.raises(runs.ModelError):
         runs.relock_times(runs.parse_output(text), 2000.0)
@@ -245,7 +259,8 @@ def run_outputs(cold=None, relock=None, ramp=None, step=None, ripple=None):
     figures = {}
     for n in runs.N_VALUES:
         figures["cold", n] = runs.parse_output(f"coldstart_ns = {cold.get(n, 1200.0)}\nassert_failures = 0\n")
-        rows = "".join(f"relock = {k} 0.0 {relock.get(n, 180.0) if k == 1 else 150.0}\n" for k in range(3))
+        rows = "".join(f"relock = {k} 0.0 {relock.get(n, 180.0) if k == 1 else 150.0} {(k - 1) * 2000.0 + n}\n"
+                       for k in range(3))
         figures["relock", n] = runs.parse_output(rows + "locked_longest_run = 9\nlocked_largest_sum = 8\n"
                                                  "locked_cycles_lost = 0\nassert_failures = 1\n")
         for kind in ("high", "low"):
@@ -265,6 +280,9 @@ def test_assemble_known_answer():
     assert result["assert_failures"] == 7 + 30 * len(runs.DRIFT_N)
     assert result["ramp_drift_failures"] == 30 * len(runs.DRIFT_N)
     assert result["cold_unlocked"] == result["relock_unlocked"] == 0
+    # steps of k - 1 times 2000 ppm plus N: the extremes come from N = 20 and 26
+    assert result["relock_step_low_ppm"] == -2000.0 + 20
+    assert result["relock_step_high_ppm"] == 2000.0 + 26
 
 
 def test_assemble_reports_an_unlocked_run_as_its_wait():
