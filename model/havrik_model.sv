@@ -86,6 +86,8 @@ module havrik_model;
   realtime ref_rise = 0.0;
   realtime ref_grid = 0.0;
   real  modulation_ps = 0.0;
+  // A held reference keeps its level and skips its edges on the grid until let go
+  bit   ref_held = 1'b0;
 
   initial begin : reference
     realtime next;
@@ -98,10 +100,10 @@ module havrik_model;
       #(next - $realtime);
       ref_grid = next - modulation_ps;
       ref_rise = $realtime;
-      ref_clk = 1'b1;
+      if (!ref_held) ref_clk = 1'b1;
       ref_count++;
       #(0.5 * REF_PERIOD_PS);
-      ref_clk = 1'b0;
+      if (!ref_held) ref_clk = 1'b0;
       // Let every falling-edge process move the reference before the next rise is placed
       #1.0;
     end
@@ -191,6 +193,18 @@ module havrik_model;
               $countones(fine), prop, band, run, `HAVRIK_INTEGRAL, lock, lol, cal_fail,
               `HAVRIK_STATE);
   end
+
+  // Reference stopped high (from its next rise) or low (from its next fall), and let go.
+  // It comes back on its own grid, so a reference held high returns with a fall.
+  task automatic stop_reference(input logic level);
+    if (level) @(posedge ref_clk);
+    else @(negedge ref_clk);
+    ref_held = 1'b1;
+  endtask
+
+  task automatic start_reference();
+    ref_held = 1'b0;
+  endtask
 
   // Register master
   task automatic write(input int address, input int data);

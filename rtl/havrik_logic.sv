@@ -7,6 +7,8 @@
 // code that halves at each sign change and runs in high gear until a quiet window. We
 // then measure the phase step of one fine unit with the DCO running, and flag lock after
 // a quiet window in low gear. I at a clamp hops the band without stopping the DCO.
+// A detector clocked by tcr clears lock when the reference stops, and the loop restarts
+// through a short standby once it returns.
 
 module havrik_logic (
     input  logic         ref_clk,
@@ -72,6 +74,14 @@ module havrik_logic (
     localparam int HOP_CHECK  = 8;
     localparam int HOP_MOVE   = 24;
     localparam int HOP_TRIES  = 6;
+
+    // Missing reference: tcr edges without a change of the reference's toggle, and the
+    // reference cycles of the restart's stop. In tracking every tcr edge sees one change,
+    // and a frequency error only now and then slips an edge past one, so the count stays
+    // at 0 or 1 there. 4 leaves room for that and still flags within 30 ns. The stop is
+    // longer than the 12 ns the restart bench runs as its shortest standby.
+    localparam int QUIET_EDGES    = 4;
+    localparam int RESTART_CYCLES = 4;
 
     // Register reset values
     localparam logic [4:0] N_RESET         = 5'd25;
@@ -308,13 +318,16 @@ module havrik_logic (
     assign integral   = q.integral;
     assign kp_applied = q.kp_applied;
 
+    // Set in the tcr domain when the reference stops
+    logic ref_lost;
+
     assign run_req  = q.run_req;
     assign band     = q.band;
     assign prop     = q.prop;
     assign pol      = q.pol;
     assign {p, s}   = q.divider;
-    assign lock     = q.lock;
-    assign lol      = q.lol;
+    assign lock     = q.lock && !ref_lost;
+    assign lol      = q.lol || ref_lost;
     assign cal_fail = q.cal_fail;
 
     logic [FRACTION_BITS-1:0] dither;
@@ -402,7 +415,7 @@ module havrik_logic (
             ADDR_SEARCH:  reg_rdata = {11'd0, window_w};
             ADDR_LOCK:    reg_rdata = {1'b0, run_limit, lol_sum, lock_sum};
             ADDR_WAKE:    reg_rdata = {11'd0, wake_pol, wake_m};
-            ADDR_STATUS:  reg_rdata = {3'd0, band, high_gear, cal_fail, lol, lock, state};
+            ADDR_STATUS:  reg_rdata = {2'd0, ref_lost, band, high_gear, cal_fail, lol, lock, state};
             ADDR_COUNT:   reg_rdata = {10'd0, q.last_count};
             ADDR_CAL:     reg_rdata = {integral[FRACTION_BITS-1 -: 4], integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
             ADDR_SCALE_A: reg_rdata = {scale[1], scale[0]};
@@ -483,6 +496,65 @@ module havrik_logic (
             count_before <= '0;
         else
             count_before <= count_now;
+    end
+
+    // Missing reference
+    // The detector is armed with run_req except in the band trials. Those can run the DCO
+    // at half the target's rate, where a toggle sampled by tcr aliases and reads as
+    // stopped (ss, band 16 at fine 26 gives 378 ps against 190 ps at N = 21).
+    logic       ref_toggle;
+    logic       watch;
+    logic [2:0] toggle_sync;
+    logic [2:0] quiet_count;
+    logic       lost_meta;
+    logic       lost_sync;
+    logic       lost_seen;
+    logic [2:0] restart_count;
+    logic       ref_restart;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ref_toggle    <= 1'b0;
+            watch         <= 1'b0;
+            lost_meta     <= 1'b0;
+            lost_sync     <= 1'b0;
+            lost_seen     <= 1'b0;
+            restart_count <= '0;
+        end else begin
+            ref_toggle <= !ref_toggle;
+            watch      <= d.run_req && d.state != BAND;
+            lost_meta  <= ref_lost;
+            lost_sync  <= lost_meta;
+            lost_seen  <= lost_sync;
+
+            // Only the rising edge restarts, because the flag reaches this domain two
+            // edges late and is still high here after the restart has stopped the DCO
+            if (lost_sync && !lost_seen)
+                restart_count <= 3'(RESTART_CYCLES);
+            else if (restart_count != '0)
+                restart_count <= restart_count - 3'd1;
+        end
+    end
+
+    assign ref_restart = restart_count != '0;
+
+    // Two synchroniser flops and the value seen before. They reset with the last two
+    // apart, so the first edges after arming read as changes. ref_lost holds until the
+    // restart drops watch, which keeps lock low until the sequencer has cleared its own.
+    always_ff @(posedge tcr or negedge watch) begin
+        if (!watch) begin
+            toggle_sync <= 3'b010;
+            quiet_count <= '0;
+            ref_lost    <= 1'b0;
+        end else begin
+            toggle_sync <= {toggle_sync[1:0], ref_toggle};
+            if (toggle_sync[2] != toggle_sync[1])
+                quiet_count <= '0;
+            else if (int'(quiet_count) < QUIET_EDGES)
+                quiet_count <= quiet_count + 3'd1;
+            if (toggle_sync[2] == toggle_sync[1] && int'(quiet_count) >= QUIET_EDGES - 1)
+                ref_lost <= 1'b1;
+        end
     end
 
     // Dither, wake slew and the offsets of the measurement and the hop on the next fine code
@@ -821,7 +893,7 @@ module havrik_logic (
                     // The first window after a start or wake closes early on an overlong run
                     // and reopens at the next sign change. A wake that overshoots by a few
                     // noisy decisions then costs the rest of the run, not a whole window.
-                    if (q.window_on && d.run_length > 6'(run_limit) && q.retry_left && !lock) begin
+                    if (q.window_on && d.run_length > 6'(run_limit) && q.retry_left && !q.lock) begin
                         d.window_on    = 1'b0;
                         d.window_count = '0;
                         d.retry_left   = 1'b0;
@@ -1010,8 +1082,9 @@ module havrik_logic (
             default: ;   // CAL_FAIL holds until a restart
         endcase
 
-        // Standby, restart and enable, in rising priority
-        if (standby && state != STANDBY && state != CAL_FAIL) begin
+        // Standby, restart and enable, in rising priority. The restart after a lost
+        // reference is a standby of RESTART_CYCLES, held in STANDBY over its wake.
+        if (((standby && state != STANDBY) || ref_restart) && state != CAL_FAIL) begin
             d.state = STANDBY;
             if (tracking)
                 d.held_high = state == TRACK_HI;
@@ -1019,6 +1092,8 @@ module havrik_logic (
             if (state == HOP)
                 d.integral = {7'(int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) + HOP_SPAN / 2), FRACTION_BITS'(0)};
         end
+        if (ref_restart)
+            d.lol = 1'b1;
         if (restart) begin
             d.cal_pending = 1'b1;
             d.cal_fail    = 1'b0;
