@@ -26,6 +26,7 @@ GROUPS = {
     "cold": [f"cold_n{n}" for n in range(20, 27)],
     "misc": ["cal_fail_fast_end", "cal_fail_slow_end", "count_on_target", "frequency_step", "gear_lo_write",
              "standby_wake"] + [f"write_in_state_{state}" for state in range(8)],
+    "reference": ["ref_stop_high", "ref_stop_low", "ref_return"],
     "hop": ["hop_down", "hop_up"],
     "gain": [f"fine_step_{size}_{gear}" for size in ("half", "twice") for gear in ("high", "low")],
     "trial_low": [f"trial_n{n}_{error}pct" for n in range(20, 23) for error in range(-8, 9, 2)],

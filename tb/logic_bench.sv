@@ -2,7 +2,7 @@
 `timescale 1ps/1fs
 
 module havrik_logic_bench;
-  localparam int CTRL = 0, GEAR_LO = 2, SEARCH = 3, COUNT = 7;
+  localparam int CTRL = 0, GEAR_LO = 2, SEARCH = 3, STATUS = 6, COUNT = 7;
   localparam int RESET = 0, BAND = 2, FINE = 3, TRACK_LO = 6, STANDBY = 7;
   localparam real REF_PERIOD_PS = 4000.0;
   localparam int LOCK_LIMIT = 2000;
@@ -12,6 +12,7 @@ module havrik_logic_bench;
   // 5 ppm of period a cycle takes I across the fine array in about 60 us
   localparam real HOP_DRIFT = 5.0e-6;
   localparam int  HOP_DRIFT_CYCLES = 20000;
+  localparam real RELOCK_LIMIT_NS = 250.0;
 
   havrik_model model ();
 
@@ -308,6 +309,105 @@ module havrik_logic_bench;
       end
   endtask
 
+  // Reference stop and return
+  // tcr edges counted from the reference's last falling edge, the edge the logic uses
+  int tcr_since_fall = 0;
+  int lock_fell_edge = -1;
+  int lol_rose_edge = -1;
+  int run_falls = 0;
+  realtime lol_fell_time = -1.0;
+
+  always @(negedge model.ref_clk) tcr_since_fall = 0;
+  always @(posedge model.tcr) tcr_since_fall++;
+  always @(negedge model.lock) lock_fell_edge = tcr_since_fall;
+  always @(posedge model.lol) lol_rose_edge = tcr_since_fall;
+  always @(negedge model.lol) lol_fell_time = $realtime;
+  always @(negedge model.run) run_falls++;
+
+  // The detector counts its quiet edges after two synchroniser flops and the flop that
+  // holds the value seen before
+  function automatic int lost_edges();
+    return model.logic_core.QUIET_EDGES + 3;
+  endfunction
+
+  // Reference held for held_cycles in lock; lock must fall and lol rise on the detector's
+  // tcr edge, and the DCO must keep running. STATUS is read straight off the port, since
+  // the register master has no clock.
+  task automatic stop_in_lock(input logic level, input int held_cycles, output bit flagged);
+    real period;
+    bit running;
+    logic [15:0] status;
+    lock_fell_edge = -1;
+    lol_rose_edge = -1;
+    run_falls = 0;
+    model.stop_reference(level);
+    #1.0;
+    period = model.plant.period_ps;
+    #(held_cycles * REF_PERIOD_PS);
+    model.reg_addr = 4'(STATUS);
+    #1.0;
+    status = model.reg_rdata;
+    running = model.run === 1'b1 && run_falls == 0 && model.plant.period_ps == period
+              && tcr_since_fall >= held_cycles - 2;
+    flagged = running && lock_fell_edge == lost_edges() && lol_rose_edge == lost_edges()
+              && model.lock === 1'b0 && model.lol === 1'b1 && status[13] === 1'b1 && status[5:4] === 2'b10;
+  endtask
+
+  task automatic reference_stops();
+    real lock_ns, worst;
+    bit held, flagged;
+    for (int level = 1; level >= 0; level--) begin
+      begin_case();
+      start(25, 1.0, lock_ns);
+      held = 1'b0;
+      flagged = 1'b0;
+      if (lock_ns >= 0.0) held_lock(HELD, 30.0, held, worst);
+      if (held) begin
+        stop_in_lock(level, 100, flagged);
+        model.start_reference();
+      end
+      verdict(level ? "ref_stop_high" : "ref_stop_low", held && flagged,
+              $sformatf("lock fell at tcr edge %0d, lol rose at %0d, limit %0d, tcr edges %0d",
+                        lock_fell_edge, lol_rose_edge, lost_edges(), tcr_since_fall));
+    end
+  endtask
+
+  // Reference held high for 1 us in lock and let go: one restart, lock back within the
+  // relock limit of the first reference edge, lol set until then
+  task automatic reference_return();
+    real lock_ns, relock_ns, worst;
+    realtime first_edge, locked;
+    bit held, flagged, lol_kept;
+    int status;
+    begin_case();
+    start(25, 1.0, lock_ns);
+    held = 1'b0;
+    flagged = 1'b0;
+    relock_ns = -1.0;
+    lol_kept = 1'b0;
+    if (lock_ns >= 0.0) held_lock(HELD, 30.0, held, worst);
+    if (held) begin
+      stop_in_lock(1'b1, 250, flagged);
+      run_falls = 0;
+      lol_fell_time = -1.0;
+      model.start_reference();
+      @(model.ref_clk);
+      first_edge = $realtime;
+      model.wait_lock(LOCK_LIMIT, locked);
+      if (locked >= 0.0) begin
+        relock_ns = (locked - first_edge) / 1000.0;
+        lol_kept = lol_fell_time >= locked && model.lol === 1'b0;
+        held_lock(HELD, 30.0, held, worst);
+        model.read(STATUS, status);
+        held = held && (status & 16'h2030) == 16'h0010;
+      end
+    end
+    verdict("ref_return", held && flagged && lol_kept && run_falls == 1 && relock_ns >= 0.0
+            && relock_ns <= RELOCK_LIMIT_NS,
+            $sformatf("relock %.1f ns after the first edge, restarts %0d, lol kept %0d", relock_ns, run_falls,
+                      lol_kept));
+  endtask
+
   initial begin
     void'($value$plusargs("group=%s", group));
     wait (model.mode_done);
@@ -319,6 +419,10 @@ module havrik_logic_bench;
       gear_write();
       standby_wake();
       writes_at_states();
+    end
+    if (group == "all" || group == "reference") begin
+      reference_stops();
+      reference_return();
     end
     if (group == "all" || group == "gain") gain_cases();
     if (group == "all" || group == "hop") hop_cases();

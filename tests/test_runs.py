@@ -541,7 +541,7 @@ def test_bench_refuses_bad_logs(text):
 
 def test_bench_groups_cover_every_case_once():
     names = [name for cases in logic.GROUPS.values() for name in cases]
-    assert len(names) == len(set(names)) == 7 + 14 + 2 + 4 + 7 * 9
+    assert len(names) == len(set(names)) == 7 + 14 + 3 + 2 + 4 + 7 * 9
 
 
 # Fine curve
