@@ -37,7 +37,10 @@ module havrik_logic_tb;
 
     havrik_logic dut (.*);
 
-    always #(PERIOD / 2) ref_clk = ~ref_clk;
+    // The reference can be held at its level, and then skips its edges on the grid
+    bit ref_held = 1'b0;
+
+    always #(PERIOD / 2) if (!ref_held) ref_clk = ~ref_clk;
 
     int failures = 0;
 
@@ -54,6 +57,9 @@ module havrik_logic_tb;
     logic run = 1'b0;
     real last_tcr = -1.0e9;
     int  tcr_edges = 0;
+
+    // The directed cases drive early and tcr themselves
+    bit  direct = 1'b0;
 
     function automatic real dco_period();
         return BASE_PS + offset_ps + BAND_STEP_PS * band + UNIT_STEP_PS * ($countones(fine) + prop / 8.0);
@@ -76,8 +82,10 @@ module havrik_logic_tb;
                     break;
                 count--;
                 if (count == 0) begin
-                    tcr <= #(DIV_DELAY_PS) 1'b1;
-                    tcr <= #(DIV_DELAY_PS + 100.0) 1'b0;
+                    if (!direct) begin
+                        tcr <= #(DIV_DELAY_PS) 1'b1;
+                        tcr <= #(DIV_DELAY_PS + 100.0) 1'b0;
+                    end
                     count = 3 * p + s;
                 end
                 t += dco_period();
@@ -96,7 +104,8 @@ module havrik_logic_tb;
 
     always @(posedge ref_clk) begin
         phase_ps = (last_tcr > $realtime - PERIOD / 2) ? last_tcr - $realtime : 0.0;
-        early <= #20 (last_tcr > $realtime - PERIOD / 2);
+        if (!direct)
+            early <= #20 (last_tcr > $realtime - PERIOD / 2);
     end
 
     // KP rule: every update moves I + KP/2 by exactly one KI step, also where KP changes
@@ -284,7 +293,7 @@ module havrik_logic_tb;
         if (dut.state !== 4'd6 || cal_fail || lol)
             fail("lock flagged outside TRACK_LO or with a fault flag");
         read(4'd6, data);
-        if (data !== {3'd0, 5'd14, 1'b0, 1'b0, 1'b0, 1'b1, 4'd6})
+        if (data !== {2'd0, 1'b0, 5'd14, 1'b0, 1'b0, 1'b0, 1'b1, 4'd6})
             fail($sformatf("STATUS reads %h in lock", data));
         read(4'd7, data);
         if (data < 16'd15 || data > 16'd17)
@@ -421,6 +430,253 @@ module havrik_logic_tb;
             fail($sformatf("cal_fraction: state %0d, CAL reads %h, I = %h", dut.state, data, dut.q.integral));
     endtask
 
+    // Directed cases of the lock detector and the missing-reference detector
+    // Each case drives early and tcr itself and prints one line.
+    localparam logic [3:0] TRACK_HI = 4'd5;
+    localparam logic [3:0] TRACK_LO = 4'd6;
+
+    int directed_cases = 0;
+    int directed_failures = 0;
+
+    task automatic directed(input string name, input bit passed, input string detail);
+        directed_cases++;
+        if (!passed) begin
+            directed_failures++;
+            fail({"directed case ", name});
+        end
+        $display("directed = %s %s %s", name, passed ? "pass" : "fail", detail);
+    endtask
+
+    // Rises of the reference with run_req high, so tcr starts a cycle after run, as the
+    // divider's first count does
+    int run_age = 0;
+
+    always @(posedge ref_clk)
+        run_age <= run_req ? run_age + 1 : 0;
+
+    // One reference cycle: the decision taken at its falling edge, and the tcr edges
+    // 100 ps after its rise (one a cycle while the DCO runs)
+    task automatic step(input logic decision, input int pulses = 1);
+        @(posedge ref_clk) #100;
+        early = decision;
+        if (run_age >= 2)
+            repeat (pulses) begin
+                tcr = 1'b1;
+                #100 tcr = 1'b0;
+                #100;
+            end
+        @(negedge ref_clk) #1;
+    endtask
+
+    task automatic tcr_pulse();
+        tcr = 1'b1;
+        #100 tcr = 1'b0;
+    endtask
+
+    // Decision k of a window is early for `ones` of its 32 decisions, spread so that no
+    // run is longer than seven, and the first is early
+    function automatic logic [31:0] spread(input int ones);
+        for (int k = 0; k < 32; k++)
+            spread[k] = (k * ones) % 32 < ones;
+    endfunction
+
+    localparam logic [31:0] ALTERNATE = 32'h5555_5555;
+
+    task automatic window(input logic [31:0] decisions);
+        for (int k = 0; k < 32; k++)
+            step(decisions[k]);
+    endtask
+
+    // Tracking in high gear from CAL with both skips. SCALE is set so that no gain
+    // measurement runs. The first window after a wake closes early on a run over the
+    // limit, once, so a run of 17 uses that up and the next decision, `first`, opens a
+    // window.
+    task automatic direct_start(input logic [4:0] lock_sum, input logic [4:0] lol_sum, input logic first,
+                                output bit ready);
+        int cycles = 0;
+
+        restart(0.0);
+        direct = 1'b1;
+        early = 1'b0;
+        write(4'd0, 16'h0019);
+        write(4'd9, 16'h2828);
+        write(4'd10, 16'h2828);
+        write(4'd4, {1'b0, 5'd16, lol_sum, lock_sum});
+        write(4'd8, {4'd0, 7'd64, 5'd14});
+        write(4'd0, 16'h01B9);
+        while (dut.state !== TRACK_HI && cycles < 10) begin
+            step(first);
+            cycles++;
+        end
+        // timer 1, then two decisions before the window may open
+        repeat (3) step(first);
+        repeat (17) step(!first);
+        ready = dut.state === TRACK_HI && !dut.q.window_on && !dut.q.retry_left && !lock && !lol;
+    endtask
+
+    typedef struct packed {
+        logic [3:0] state;
+        logic       lock;
+        logic       lol;
+        logic       acquire;
+    } outcome_t;
+
+    function automatic outcome_t observed();
+        return '{dut.state, lock, lol, dut.q.acquire};
+    endfunction
+
+    function automatic string show(input outcome_t value);
+        return $sformatf("state %0d lock %b lol %b acquire %b", value.state, value.lock, value.lol, value.acquire);
+    endfunction
+
+    // Runs the test window in the given stage (0: high gear, 1: low gear, 2: low gear in
+    // lock) after passing lead-in windows, and checks the outcome at its end. Nothing may
+    // change before the window's last decision. The tcr edge of decision `gap` is left
+    // out, and decision `extra` gets two (-1: neither).
+    task automatic lock_case(input string name, input int stage, input logic [4:0] lock_sum, input logic [4:0] lol_sum,
+                             input logic [31:0] decisions, input int gap, input int extra, input outcome_t expected);
+        bit ready;
+        outcome_t opening, closing, result;
+        string note = "";
+
+        direct_start(lock_sum, lol_sum, stage == 0 ? decisions[0] : 1'b1, ready);
+        if (stage > 0)
+            window(ALTERNATE);
+        if (stage > 1)
+            window(ALTERNATE);
+        ready = ready && dut.state === (stage == 0 ? TRACK_HI : TRACK_LO) && lock === (stage == 2) && !lol;
+        opening = observed();
+        for (int k = 0; k < 31; k++)
+            step(decisions[k], k == gap ? 0 : k == extra ? 2 : 1);
+        closing = observed();
+        step(decisions[31]);
+        result = observed();
+        if (!ready)
+            note = " (stage not reached)";
+        else if (closing != opening)
+            note = " (changed before the window ended)";
+        directed(name, ready && closing == opening && result == expected,
+                 $sformatf("%s, expected %s%s", show(result), show(expected), note));
+    endtask
+
+    task automatic lock_cases();
+        outcome_t high_gear, low_gear, high_acquire, low_locked, low_lost;
+        logic [31:0] sum_12, sum_24, run_16, run_17;
+
+        high_gear    = '{TRACK_HI, 1'b0, 1'b0, 1'b0};
+        high_acquire = '{TRACK_HI, 1'b0, 1'b0, 1'b1};
+        low_gear     = '{TRACK_LO, 1'b0, 1'b0, 1'b0};
+        low_locked   = '{TRACK_LO, 1'b1, 1'b0, 1'b0};
+        low_lost     = '{TRACK_HI, 1'b0, 1'b1, 1'b1};
+        sum_12 = spread(22);
+        sum_24 = spread(28);
+        run_16 = 32'h0000_FFFF;
+        run_17 = 32'h0001_FFFF;
+
+        // High gear: a passing window shifts to low gear, a noisy one starts an acquisition
+        lock_case("high_sum_at_lock_sum", 0, 12, 24, sum_12, -1, -1, low_gear);
+        lock_case("high_sum_past_lock_sum", 0, 11, 24, sum_12, -1, -1, high_gear);
+        lock_case("high_late_sum_at_lock_sum", 0, 12, 24, ~sum_12, -1, -1, low_gear);
+        lock_case("high_late_sum_past_lock_sum", 0, 11, 24, ~sum_12, -1, -1, high_gear);
+        lock_case("high_run_at_limit", 0, 12, 24, run_16, -1, -1, low_gear);
+        lock_case("high_run_past_limit", 0, 12, 24, run_17, -1, -1, high_gear);
+        lock_case("high_tcr_short", 0, 12, 24, ALTERNATE, 16, -1, high_gear);
+        lock_case("high_tcr_extra", 0, 12, 24, ALTERNATE, -1, 16, high_gear);
+        lock_case("high_sum_at_lol_sum", 0, 12, 24, sum_24, -1, -1, high_gear);
+        lock_case("high_early_excess", 0, 12, 23, sum_24, -1, -1, high_acquire);
+        lock_case("high_late_excess", 0, 12, 23, ~sum_24, -1, -1, high_acquire);
+
+        // Low gear: a passing window sets lock
+        lock_case("low_sum_at_lock_sum", 1, 12, 24, sum_12, -1, -1, low_locked);
+        lock_case("low_sum_past_lock_sum", 1, 11, 24, sum_12, -1, -1, low_gear);
+        lock_case("low_late_sum_at_lock_sum", 1, 12, 24, ~sum_12, -1, -1, low_locked);
+        lock_case("low_late_sum_past_lock_sum", 1, 11, 24, ~sum_12, -1, -1, low_gear);
+        lock_case("low_run_at_limit", 1, 12, 24, run_16, -1, -1, low_locked);
+        lock_case("low_run_past_limit", 1, 12, 24, run_17, -1, -1, low_gear);
+        lock_case("low_tcr_short", 1, 12, 24, ALTERNATE, 16, -1, low_gear);
+        lock_case("low_tcr_extra", 1, 12, 24, ALTERNATE, -1, 16, low_gear);
+
+        // Low gear in lock: only a sum past lol_sum clears lock
+        lock_case("locked_sum_past_lock_sum", 2, 12, 24, ~spread(25), -1, -1, low_locked);
+        lock_case("locked_sum_at_lol_sum", 2, 12, 24, sum_24, -1, -1, low_locked);
+        lock_case("locked_late_sum_at_lol_sum", 2, 12, 24, ~sum_24, -1, -1, low_locked);
+        lock_case("locked_early_excess", 2, 12, 23, sum_24, -1, -1, low_lost);
+        lock_case("locked_late_excess", 2, 12, 23, ~sum_24, -1, -1, low_lost);
+    endtask
+
+    // Reference held high or low in lock while tcr runs on: lock falls and lol and
+    // STATUS[13] rise on the seventh tcr edge after the last falling edge (QUIET_EDGES
+    // quiet edges behind two synchroniser flops and the flop of the value seen before).
+    // After a reference held low comes back, the loop restarts once.
+    task automatic reference_case(input logic level);
+        bit ready;
+        int limit;
+        int falls = 0;
+        int fell_at = -1;
+        int rose_at = -1;
+        int cycles = 0;
+        bit lol_kept = 1'b1;
+        logic [15:0] status;
+        string name;
+
+        name = level ? "high" : "low";
+        limit = dut.QUIET_EDGES + 3;
+        direct_start(12, 24, 1'b1, ready);
+        window(ALTERNATE);
+        window(ALTERNATE);
+        ready = ready && lock && dut.state === TRACK_LO;
+
+        // tcr goes on 100 ps after the rises that no longer come
+        if (level) begin
+            @(posedge ref_clk);
+            ref_held = 1'b1;
+        end else begin
+            ref_held = 1'b1;
+            #(PERIOD / 2 - 1);
+        end
+        #100;
+        for (int edges = 1; edges <= limit + 10; edges++) begin
+            tcr_pulse();
+            #1;
+            read(4'd6, status);
+            if (edges == limit - 1)
+                directed({"ref_lost_", name, "_one_short"}, ready && lock && !lol && status[13] === 1'b0,
+                         $sformatf("%0d tcr edges: lock %b lol %b STATUS[13] %b", edges, lock, lol, status[13]));
+            if (edges == limit)
+                directed({"ref_lost_", name, "_at_limit"}, ready && !lock && lol && status[13] === 1'b1,
+                         $sformatf("%0d tcr edges: lock %b lol %b STATUS[13] %b", edges, lock, lol, status[13]));
+            if (edges > limit && (lock || !lol))
+                fail("the missing reference flag did not hold");
+            #3899;
+        end
+        ref_held = 1'b0;
+        if (level)
+            return;
+
+        // Back on the grid: the restart is a standby of RESTART_CYCLES from the fourth
+        // falling edge, and lock comes back with the first passing window after the wake
+        while (!lock && cycles < 100) begin
+            step(cycles % 2 == 0);
+            cycles++;
+            if (!run_req && fell_at < 0)
+                fell_at = cycles;
+            if (run_req && fell_at >= 0 && rose_at < 0)
+                rose_at = cycles;
+            if (!lock && !lol)
+                lol_kept = 1'b0;
+        end
+        repeat (40) begin
+            step(cycles % 2 == 0);
+            cycles++;
+            if (!run_req)
+                falls++;
+        end
+        directed("ref_lost_return", ready && fell_at == 4 && rose_at - fell_at == dut.RESTART_CYCLES && lock && !lol
+                 && lol_kept && falls == 0,
+                 $sformatf("run_req low at edges %0d to %0d, lock at edge %0d, lol kept %b, later stops %0d",
+                           fell_at, rose_at - 1, cycles - 40, lol_kept, falls));
+    endtask
+
     initial begin
         register_case();
         cold_start_case();
@@ -433,6 +689,9 @@ module havrik_logic_tb;
         // First errors 10 and -70 ps at (0,0) and (0,1), one step down from the reset value
         wake_trim_case(30.0, " 1 0", 0, "wake_trim_down");
         cal_fraction_case();
+        lock_cases();
+        reference_case(1'b1);
+        reference_case(1'b0);
 
         if (rule_kp_changes < 4)
             fail($sformatf("only %0d KP changes were checked", rule_kp_changes));
@@ -442,6 +701,8 @@ module havrik_logic_tb;
         $display("rule_checks = %0d", rule_checks);
         $display("rule_kp_changes = %0d", rule_kp_changes);
         $display("sync_checks = %0d", sync_checks);
+        $display("directed_cases = %0d", directed_cases);
+        $display("directed_failures = %0d", directed_failures);
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "logic_tb: FAIL");

@@ -48,9 +48,28 @@ def test_rtl_lint():
         assert lint.returncode == 0, lint.stdout + lint.stderr
 
 
+# Directed cases of the lock detector and the missing-reference detector, in run order
+LOCK_CASES = [f"{gear}_{case}" for gear in ("high", "low") for case in (
+    "sum_at_lock_sum", "sum_past_lock_sum", "late_sum_at_lock_sum", "late_sum_past_lock_sum",
+    "run_at_limit", "run_past_limit", "tcr_short", "tcr_extra")]
+DIRECTED = (LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess", "high_late_excess"] + LOCK_CASES[8:]
+            + ["locked_sum_past_lock_sum", "locked_sum_at_lol_sum", "locked_late_sum_at_lol_sum",
+               "locked_early_excess", "locked_late_excess"]
+            + [f"ref_lost_{level}_{count}" for level in ("high", "low") for count in ("one_short", "at_limit")]
+            + ["ref_lost_return"])
+
+
+def directed_verdicts(text):
+    return re.findall(r"^directed = (\S+) (\S+)", text, re.MULTILINE)
+
+
 def test_logic_bench(tmp_path):
     output = run_bench(tmp_path, "havrik_logic_tb")
     values = figures(output)
+    verdicts = directed_verdicts(output)
+    assert [name for name, _ in verdicts] == DIRECTED
+    assert [name for name, verdict in verdicts if verdict != "pass"] == []
+    assert values["directed_failures"] == 0
     assert "logic_tb: PASS" in output
     assert values["failures"] == 0
     assert values["rule_kp_changes"] >= 4
