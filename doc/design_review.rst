@@ -279,3 +279,19 @@ Review of the logic, model and corners
        random jitter waits for the jitter budget (pending model_budget).
      - Model bench figures supply_step_mv and supply_ripple_mv at every corner (CI run of
        d1a40fb: 0.059 to 0.074 mV of step and 0.098 to 0.109 mV of ripple, model).
+   * - R21
+     - In lock at any N the reference stops high or low. Every flag and decision is
+       clocked by ref_clk, so run holds 1, the DCO free-runs on its last codes and
+       STATUS reads lock.
+     - serious
+     - A toggle of the reference is sampled by tcr, which runs while run is high. On the
+       fourth tcr edge without a change, the seventh after the last falling edge,
+       ref_lost clears lock, sets lol and reads in STATUS[13]. The detector is not armed
+       in the band trials, where the DCO can run at half the target's rate and the toggle
+       aliases. The rising edge of the flag, synchronised back to the reference, restarts
+       the loop as a standby of four cycles and a wake (``doc/logic.md``, lost reference).
+     - Logic bench cases ref_stop_high, ref_stop_low and ref_return (row logic_bench;
+       logic bench at e096e71: lock fell and lol rose on the seventh tcr edge at either
+       level, lock back 180 ns after the first reference edge); the logic testbench's
+       directed cases on the sixth and seventh tcr edge at either level and the restart's
+       edges (``tb/havrik_logic_tb.sv``).

@@ -120,7 +120,11 @@ of 32 decisions passes when |sum| <= lock_sum, no run of equal decisions is long
 run_limit, and the synchronised tcr count moved by exactly 32. High gear shifts to low
 gear at the end of a passing window, and a passing window in low gear sets lock. A window
 with |sum| > lol_sum clears lock, sets lol (in low gear) and starts an acquisition in
-high gear with band and I kept.
+high gear with band and I kept. The logic testbench drives early and tcr itself to check
+each of these bounds in high gear, in low gear and in lock: sums at and one past lock_sum
+and lol_sum on either side, a run at run_limit and one longer, and a window with one tcr
+edge too few or too many. A window of 32 decisions has an even sum, so the case one past
+a limit writes the limit one lower (lock_sum 11 against a sum of 12).
 
 During an acquisition the wake slew (below) acts as a proportional path of S units on
 top of KP, while I integrates at high gear's KI. The slew halves after every window with
@@ -192,6 +196,64 @@ close such a wake waited a whole extra window (288 ns instead of 196 ns at N = 2
 After a cold start the loop enters tracking through the same boost, straight from the
 wake trim.
 
+## Lost reference
+
+Every decision is taken on a falling edge of the reference, so a reference that stops,
+high or low, freezes the sequencer. run_req stays high, the DCO runs on at its last codes,
+and without a check lock would stay set. The check is clocked by tcr, which runs as long
+as run is high. A toggle in the reference domain flips on every falling edge. In the tcr
+domain it passes two synchroniser flops and a third that holds the value seen before,
+and a counter counts the tcr edges on which it did not change. The fourth such edge
+(QUIET_EDGES) sets ref_lost. Counted from the last falling edge of the reference, that is
+the seventh tcr edge, about 28 ns. The outputs are then lock = q.lock & ~ref_lost and
+lol = q.lol | ref_lost, and STATUS[13] reads ref_lost. In tracking a tcr edge comes near
+the reference's rising edge, half a period from the toggle, so every tcr edge sees one
+change. A frequency error slips one edge past a toggle now and then, so the count reaches
+1 at most.
+
+The detector is armed while run_req is high, except in the band trials. A band trial can
+run the DCO at about half the target's rate (at ss, band 16 at fine 26 gives 378 ps
+against 190 ps at N = 21), and a toggle sampled at half its own rate aliases and looks
+stopped. In model cold starts at ss with the detector armed in every trial, N = 20 to 22
+flagged a lost reference in the first band trial (band 16). N = 21 and 22 did so again
+after every restart, 91 times in the 2000 cycles allowed, and never locked. Armed as it
+is, no flag rose in cold starts at tt, ss and ff over N = 20..26 (the characterisation
+files of tests/cases), and the count never passed 1. A reference lost in a band trial is
+not flagged, and the search goes on with that trial's count once it returns.
+
+When the reference returns, its own domain takes ref_lost through two flops, which held 0
+through the loss because no reference edge came. The rising edge of the synchronised flag
+restarts the loop as a standby of four cycles (RESTART_CYCLES) and a wake. The DCO stops
+at a reference edge, lol is set, and the wake restarts the DCO aligned to the reference
+with the held gear behind the wake boost. Lock comes back with the next passing window,
+which also clears lol. A loss in the middle of a calibration returns to START instead.
+For example, a reference that comes back with a rising edge is seen by the first flop on
+the next falling edge (F1) and by the second on F2. The restart is loaded on F3, run_req
+falls on F4 and rises again on F8, so the DCO stops for 16 ns, longer than the 12 ns
+shortest standby of the restart bench.
+
+Two things keep the restart single. ref_lost holds until the restart takes run_req low,
+which disarms the detector, so lock can't rise again before the sequencer has cleared its
+own flag. The flag reaches the reference domain two edges late and is still high there
+after the DCO has stopped, and tcr is stopped too, so only its rising edge starts a
+restart. Standby from CTRL and CAL_FAIL work as before, since both hold run_req low and
+the detector disarmed.
+
+The logic bench at commit e096e71 (model, tests/cases/params_tt.txt, N = 25) ran three
+cases from lock, and all 93 of its cases passed:
+
+| case | what is driven | result |
+|---|---|---|
+| ref_stop_high | reference held high for 100 cycles | lock fell and lol rose on tcr edge 7, 101 tcr edges, run high, DCO period unchanged |
+| ref_stop_low | reference held low for 100 cycles | lock fell and lol rose on tcr edge 7, 100 tcr edges, run high, DCO period unchanged |
+| ref_return | reference held high for 1 us, then back on its grid | one restart, lock 180.0 ns after the first reference edge (limit 250 ns), lol set until then |
+
+A variant of ref_return run once over N = 20..26, with the reference held low for 20 and
+1013 cycles and high for 250, relocked in 168 to 186 ns. It is not part of the bench. The
+logic testbench (`tb/havrik_logic_tb.sv`) drives tcr itself with the reference held, and
+checks that lock is still set on the sixth tcr edge and cleared on the seventh at either
+level, and that the restart takes run_req low on F4 and high again on F8.
+
 ## Registers
 
 Every register acts on the falling edge of ref_clk. Reads are combinational from
@@ -205,7 +267,7 @@ reg_addr.
 | 3 | SEARCH | [4:0] w, window in reference cycles (16) | used by the next trial |
 | 4 | LOCK | [4:0] lock_sum (12), [9:5] lol_sum (24), [14:10] run_limit (16) | used from the next decision |
 | 5 | WAKE | [3:0] m (0), [4] pol (1) | used by the next wake, first count N + 1 - m. The wake trim writes it too, and a port write on the same edge wins |
-| 6 | STATUS | [3:0] state, [4] lock, [5] lol, [6] cal_fail, [7] high gear, [12:8] band | read only |
+| 6 | STATUS | [3:0] state, [4] lock, [5] lol, [6] cal_fail, [7] high gear, [12:8] band, [13] ref_lost | read only. ref_lost is read straight from the tcr domain, so it shows while the reference is stopped |
 | 7 | COUNT | [5:0] tcr count of the last search window (0) | read only |
 | 8 | CAL | [4:0] band (16), [11:5] integer part of I (64), [15:12] first four fraction bits of I (0) | sets the codes used with skip_search. Reads return the current band and I |
 | 9 | SCALE_A | [7:0] group 0 (0), [15:8] group 1 (0) | period step of one fine unit in 2 fs, band group = band[4:3]. 0 takes the measured step |
@@ -330,6 +392,8 @@ put every drift figure of N = 23 between those of the ends.
 - Once the loop tracks, only a restart, a new N, enable low or standby stops the DCO. A
   band step in tracking is a hop with the DCO running, and CAL_FAIL in tracking needs I at
   a clamp in band 0 or 31.
+- lock never outlasts the reference by more than seven tcr edges, and a returning
+  reference restarts the loop once (R21).
 - No register holds a figure that only a simulation knows. The gain is measured by the
   logic, and the SCALE registers are overrides whose reset value means measured.
 - The wake trim keeps the residual within a quarter of a DCO period (S2).
