@@ -67,7 +67,7 @@ TAIL_S = 0.2e-9
 STOP_PHASE = 0.55
 
 SIGNALS = ["v(run)", "v(dco_out)", "v(xpre.ck)", "v(pre)", "v(tc)", "v(tcr)", "v(xpre.a)",
-           "v(xpre.b)"]
+           "v(xpre.b)", "v(fb)"]
 
 
 # stimulus
@@ -340,24 +340,26 @@ def figures(records):
 
 
 def long_figures(wave, vdd, run_rise, stop, modulus, running_period):
-    """First tcr after the release and the mean DCO period of the first two counts of
-    modulus cycles, with the second count's frequency error against the running period
+    """First tcr and fb after the release and the mean DCO period of the first two counts
+    of modulus cycles, with the second count's frequency error against the running period
     (ppm, DCO faster positive)."""
     span = window(wave, run_rise - 10e-12, stop)
     level = vdd / 2
     tcr = measure.crossings(span["time"], span["v(tcr)"], level, "rise")
     tcr = tcr[tcr > run_rise]
+    fb = measure.crossings(span["time"], span["v(fb)"], level, "rise")
+    fb = fb[fb > run_rise]
     taps = measure.crossings(span["time"], span["v(dco_out)"], level, "rise")
     taps = taps[taps > run_rise]
-    if len(tcr) == 0:
-        raise measure.WaveError("no tcr edge after the long standby")
+    if len(tcr) == 0 or len(fb) == 0:
+        raise measure.WaveError("no tcr or fb edge after the long standby")
     if len(taps) < 2 * modulus + 1:
         raise measure.WaveError(f"{len(taps)} DCO edges after the long standby, {2 * modulus + 1} needed")
     if not running_period > 0:
         raise measure.WaveError(f"running period {running_period!r} is not a period")
     periods = np.diff(taps[:2 * modulus + 1])
     first, second = periods[:modulus].mean(), periods[modulus:].mean()
-    return {"first_tcr": tcr[0] - run_rise, "first_period": first, "second_period": second,
+    return {"first_tcr": tcr[0] - run_rise, "first_fb": fb[0] - run_rise, "first_period": first, "second_period": second,
             "error_ppm": (running_period / second - 1.0) * 1e6}
 
 
@@ -491,6 +493,7 @@ def main():
         print(f"long standby of {LONG_STANDBY_S * 1e6:g} us at {LONG_TEMP_C} C, pol {LONG_POL}: first tcr "
               f"{shift * 1e12:+.2f} ps against the mean of the shorter standbys", file=sys.stderr)
         print(f"long_first_tcr_ps = {found['first_tcr'] * 1e12:.2f}")
+        print(f"long_first_fb_ps = {found['first_fb'] * 1e12:.2f}")
         print(f"long_tcr_shift_ps = {shift * 1e12:.2f}")
         print(f"long_period_first_ps = {found['first_period'] * 1e12:.2f}")
         print(f"long_period_second_ps = {found['second_period'] * 1e12:.2f}")

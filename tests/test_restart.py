@@ -297,13 +297,15 @@ def long_wave(periods, tcr_at, stop=12e-9, run_rise=1e-9):
         tap[(time >= rise) & (time < rise + period / 2)] = VDD
     run = np.where(time >= run_rise, VDD, 0.0)
     tcr = np.where(time >= tcr_at, VDD, 0.0)
-    return {"time": time, "v(run)": run, "v(dco_out)": tap, "v(tcr)": tcr}
+    fb = np.where(time >= tcr_at + 30e-12, VDD, 0.0)
+    return {"time": time, "v(run)": run, "v(dco_out)": tap, "v(tcr)": tcr, "v(fb)": fb}
 
 
 def test_long_figures_known_answer():
     periods = [0.97 * PERIOD] * 20 + [0.998 * PERIOD] * 20 + [PERIOD] * 10
     found = restart.long_figures(long_wave(periods, 4.2e-9), VDD, 1e-9, 12e-9, 20, PERIOD)
     assert found["first_tcr"] == pytest.approx(3.2e-9, abs=0.5e-12)
+    assert found["first_fb"] == pytest.approx(3.23e-9, abs=0.5e-12)
     assert found["first_period"] == pytest.approx(0.97 * PERIOD, rel=1e-4)
     assert found["second_period"] == pytest.approx(0.998 * PERIOD, rel=1e-4)
     # a faster DCO is a positive error: 1/0.998 - 1, within the 0.25 ps sampling over 20 cycles

@@ -484,6 +484,24 @@ error. The window now skips its first two decisions and moves its base as soon a
 fine array makes them differ (62 and 84 units between bands 9 and 10 at tt). The largest
 error within 64 cycles of a hop came down to 86 ps.
 
+**Wake without a frequency path.** The first relock sweep with a temperature change of up
+to 2 C over each standby (model, tt, tests/cases characterisation) left 8 of 100 wakes at
+N = 25 and 21 at N = 20 without lock after 2 us, because the 6 ps slew could not outrun
+the 7 to 10 ps a cycle of the frequency error and I was held until the first sign change.
+Three wakes were tried in the model before the one in the logic. Letting I move by a
+quarter of the slew once 4 (then 12) decisions in a row agreed kept the frequency cases
+but wound I up on every large phase residual, and a phase-only wake then took up to
+1.46 us. A 14 to 20 ps slew with stages of 8 decisions and a wake KI of an eighth of the
+slew relocked a 2 C change within 300 ns but rang, since the KI fell only as fast as the
+slew. A wake KI that falls by a quarter at each halving (the logic's) relocked every wake
+over N = 20, 23 and 26 within 176 ns at every corner. It still lets lock rise on a few
+wakes with the phase 7.5 to 12 ps off, when the last stage leaves I a fifth of a unit off
+and the phase walks slowly through the end of a window whose decisions were balanced. Two
+mends were tried for that and neither is in the logic. Opening the first window only from
+the second stage removed those cases but took relock to 316 to 472 ns. Holding lock back
+while a run of more than 4 decisions was under way at the window's end left 0 to 2 such
+wakes in 100 and took relock to 292 ns.
+
 ## Model
 
 **Every assertion failed at first.** `$isunknown` over a wide concatenation of the
