@@ -33,6 +33,9 @@ LONGEST_STEP_S = 5e-12
 PROBE_STOPS_S = (2e-9, 6e-9)
 PROBE_STEP_S = 4e-12
 MAX_STEP_S = 2e-12
+# The band scan's points may take 3 ps, which aborted none at tt or ff. A scan point that
+# aborts anyway runs again, longer and at 2 ps or less.
+SCAN_MAX_STEP_S = 3e-12
 
 
 # code lines
@@ -184,7 +187,8 @@ def load_lines(netlist_text):
     ], "prescaler and outbuf"
 
 
-def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wave="point{index:03d}.txt"):
+def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wave="point{index:03d}.txt",
+         max_step=MAX_STEP_S):
     """One transient a code point, each after the code lines are altered; each writes the
     saved vectors to the wave file named by its index."""
     code_names = list(code_levels(0, 0))
@@ -215,15 +219,16 @@ def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wav
                 state[name] = level
         step, stop = timing[index]
         # At ff, steps of 4 ps or more across a DCO edge stall Newton at the prescaler's
-        # clock gate (timestep too small on ckb), so no step is allowed past 2 ps.
-        lines.append(f"tran {step:.4g} {stop:.4g} 0 {min(step, MAX_STEP_S):.4g}")
+        # clock gate (timestep too small on ckb), so no step is allowed past 2 ps, or
+        # 3 ps in the band scan.
+        lines.append(f"tran {step:.4g} {stop:.4g} 0 {min(step, max_step):.4g}")
         lines.append(f"wrdata {wave.format(index=index)} {saved}")
         lines.append("destroy all")
     lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(name, points, env, load, timing, periods, final=False):
+def simulate(name, points, env, load, timing, periods, final=False, max_step=MAX_STEP_S):
     """(period, standard error, power) at each point.
 
     A point whose transient ended before its stop time, or lacks its counted edges, gives
@@ -233,8 +238,8 @@ def simulate(name, points, env, load, timing, periods, final=False):
     for old in os.listdir(folder):
         if re.fullmatch(r"point\d{3}\.txt", old):
             os.remove(os.path.join(folder, old))
-    log = spice.run(folder, name, deck(points, env["header"], env["netlist"], load, env["vdd"], timing),
-                    aborts_allowed=True)
+    log = spice.run(folder, name, deck(points, env["header"], env["netlist"], load, env["vdd"], timing,
+                                       max_step=max_step), aborts_allowed=True)
     aborts = spice.check_log(log, aborts_allowed=True)
 
     results, short = [], 0
@@ -279,9 +284,10 @@ def timing_for(period, periods, stretch=1.0, finer=1.0):
     return step, EN_RISE_S + 1.04 * stretch * cycles * period
 
 
-def measure_points(name, points, env, load, periods, count):
+def measure_points(name, points, env, load, periods, count, max_step=MAX_STEP_S):
     """(period, standard error, power) at each point; a failed point runs once more, longer and finer."""
-    results = simulate(name, points, env, load, [timing_for(period, count) for period in periods], count)
+    results = simulate(name, points, env, load, [timing_for(period, count) for period in periods], count,
+                       max_step=max_step)
     failed = [index for index, result in enumerate(results) if result is None]
     if failed:
         print(f"dco bench: {len(failed)} {name} points run again", file=sys.stderr)
@@ -306,7 +312,7 @@ def main(env=None):
     # band scan
     scan = [(band, fine) for band in range(BANDS) for fine in (0, FINE_UNITS)]
     periods = [period_guess(fastest, slowest, band, fine) for band, fine in scan]
-    results = measure_points("scan", scan, env, load, periods, SCAN_PERIODS)
+    results = measure_points("scan", scan, env, load, periods, SCAN_PERIODS, SCAN_MAX_STEP_S)
     f0 = np.array([1 / results[2 * band][0] for band in range(BANDS)])
     f127 = np.array([1 / results[2 * band + 1][0] for band in range(BANDS)])
 

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -349,20 +350,28 @@ def stub_point(point, name, index):
     return period * PS, error * 1e-15, power
 
 
+def test_deck_caps_each_step_at_its_maximum():
+    timing = [(5e-12, 2e-9), (2.5e-12, 1e-9), (1e-12, 1e-9)]
+    steps = lambda text: re.findall(r"^tran \S+ \S+ 0 (\S+)$", text, re.MULTILINE)
+    assert steps(dco.deck([(0, 0)] * 3, "h.sp", "n.sp", [], 0.7, timing)) == ["2e-12", "2e-12", "1e-12"]
+    wider = dco.deck([(0, 0)] * 3, "h.sp", "n.sp", [], 0.7, timing, max_step=3e-12)
+    assert steps(wider) == ["3e-12", "2.5e-12", "1e-12"]
+
+
 def test_printed_figures_come_from_their_own_runs(tmp_path, monkeypatch, capsys):
     for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         monkeypatch.delenv(key)
     monkeypatch.chdir(ROOT)
     ran = []
 
-    def simulate(name, points, env, load, timing, periods, final=False):
-        ran.append(name)
+    def simulate(name, points, env, load, timing, periods, final=False, max_step=dco.MAX_STEP_S):
+        ran.append((name, max_step))
         return [stub_point(point, name, index) for index, point in enumerate(points)]
 
     monkeypatch.setattr(dco, "simulate", simulate)
     env = dco.spice.environment(["dco", "prescaler", "outbuf"], corner="tt", run_dir=tmp_path)
     assert dco.main(env) == 0
-    assert ran == ["probe", "scan", "preset"]
+    assert ran == [("probe", 2e-12), ("scan", 3e-12), ("preset", 2e-12)]
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
     fast, slow = FAST_PS * PS, (FAST_PS + SPAN_PS) * PS
