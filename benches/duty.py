@@ -35,8 +35,10 @@ SETTLE_S = 3e-9
 SETTLED_PCT = 0.3
 COUNT_CYCLES = 4
 SCAN_SKIP_CYCLES = 3
-# steps a cycle, and never past the dco bench's 2 ps
+# Steps a cycle, capped at 3 ps in the duty runs and at the dco bench's 2 ps in the scan.
+# The scan's periods pick the codes, so it keeps the step they were picked with.
 STEPS_PER_CYCLE = 60
+DUTY_MAX_STEP_S = 3e-12
 # The dco bench found its period guesses 0.6 % short to 6 % long; the scan's stop time
 # is stretched past that.
 GUESS_STRETCH = 1.15
@@ -133,22 +135,24 @@ def settled_duty(time, value, level, start, period, check=True):
     return duties[-1], COUNT_CYCLES / (counted[-1] - counted[0])
 
 
-def run_codes(env, name, netlist, codes, periods, scan=False):
+def run_codes(env, name, netlist, codes, periods, scan=False, cap=None):
     """(duty, frequency) of clk_out at each code, from whole cycles SETTLE_S after the
     enable, with the duty checked as settled. A scan wants the frequency alone and counts
     from SCAN_SKIP_CYCLES after the enable.
 
     As in the dco bench, ngspice may give up on a transient's very last step at ss and
-    still leave the whole waveform; a transient that stopped before its stop time fails.
+    still leave the whole waveform. A duty run that stopped before its stop time runs
+    again at the dco bench's 2 ps, and one that stops early at that step fails.
     """
     folder = Path(env["dir"])
     # the dco bench's deck: the DCO with its prescaler and the output buffer into 30 fF
     load = dco.load_lines(Path(netlist).read_text())[0]
     settles = [SCAN_SKIP_CYCLES * period if scan else SETTLE_S for period in periods]
-    timing = [(min(period / STEPS_PER_CYCLE, dco.MAX_STEP_S), stop_time(period, settle))
+    cap = cap or (dco.MAX_STEP_S if scan else DUTY_MAX_STEP_S)
+    timing = [(min(period / STEPS_PER_CYCLE, cap), stop_time(period, settle))
               for period, settle in zip(periods, settles)]
     text = dco.deck(codes, env["header"], netlist, load, env["vdd"], timing, saved="v(clk_out)",
-                    wave=f"{name}_{{index}}.txt")
+                    wave=f"{name}_{{index}}.txt", max_step=cap)
     log = spice.run(folder, name, text, aborts_allowed=True)
     aborts = spice.check_log(log, aborts_allowed=True)
     if aborts:
@@ -157,6 +161,10 @@ def run_codes(env, name, netlist, codes, periods, scan=False):
     for index, (period, settle) in enumerate(zip(periods, settles)):
         wave = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(clk_out)"])
         if not spice.reached(wave["time"], stop_time(period, settle)):
+            if cap > dco.MAX_STEP_S:
+                print(f"duty bench: {name}: code {codes[index]} stopped early at a {cap * 1e12:g} ps step, "
+                      f"run again at {dco.MAX_STEP_S * 1e12:g} ps", file=sys.stderr)
+                return run_codes(env, name, netlist, codes, periods, scan, dco.MAX_STEP_S)
             raise measure.WaveError(f"{name}: code {codes[index]} stopped at {wave['time'][-1] * 1e9:.3f} ns "
                                     f"of {stop_time(period, settle) * 1e9:.3f} ns")
         try:

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -164,6 +165,35 @@ def test_run_codes_fail_on_a_transient_that_stopped_early(tmp_path, monkeypatch)
     env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(160e-12) - 0.2e-9, period=160e-12)
     with pytest.raises(measure.WaveError, match="stopped"):
         duty.run_codes(env, "x", env["netlist"], [(3, 64)], [160e-12])
+
+
+def test_run_codes_run_a_short_duty_run_again_at_two_ps(tmp_path, monkeypatch):
+    period = 160e-12
+    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(period) + 0.1e-9, period=period)
+    decks = []
+
+    def run(folder, name, text, aborts_allowed=False):
+        decks.append(text)
+        stop = duty.stop_time(period) - (0.2e-9 if len(decks) == 1 else -0.1e-9)
+        time = np.arange(0, stop, 0.5e-12)
+        value = np.where((time % period) < period / 2, 0.7, 0.0)
+        np.savetxt(tmp_path / "x_0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    (found,) = duty.run_codes(env, "x", env["netlist"], [(3, 64)], [period])
+    assert found[0] == pytest.approx(0.5, abs=0.005)
+    steps = [re.findall(r"^tran \S+ \S+ 0 (\S+)$", deck, re.MULTILINE) for deck in decks]
+    assert steps == [[f"{period / duty.STEPS_PER_CYCLE:.4g}"], ["2e-12"]]
+
+
+def test_run_codes_scan_keeps_the_dco_bench_step(tmp_path, monkeypatch):
+    period = 400e-12
+    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(period, 3 * period) + 0.1e-9, period=period)
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: decks.append(text) or "")
+    duty.run_codes(env, "x", env["netlist"], [(3, 64)], [period], scan=True)
+    assert re.findall(r"^tran \S+ \S+ 0 (\S+)$", decks[0], re.MULTILINE) == ["2e-12"]
 
 
 # settling of the output slicer
