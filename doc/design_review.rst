@@ -282,20 +282,20 @@ Review of the logic, model and corners
    * - R20
      - Relock was shown only for a phase residual after standbys of 16 to 128 ns. With a
        6 ps slew and I held for the whole first stage of the boost, a die 2 C cooler or
-       warmer after a standby (4 units at tt) walked the phase 7 ps a cycle, and in the
-       model 8 of 100 wakes at tt, N = 25 had no lock after 2 us. After 100 us of standby
-       at 105 C the off plates have sagged, and the DCO restarts fast.
-     - serious
-     - The wake has a frequency path: a 20 ps slew that a 2 C change can't outrun, then
-       stages of at least 8 decisions in which the slew halves and I integrates at a wake
-       KI that quarters from stage to stage (``doc/logic.md``, wake boost). The model's
-       relock sweep changes the die temperature over every standby by up to 2 C either
-       way. The restart bench stands by 100 us at the corner that runs at 105 C and
-       prints the first tcr and the period of the first two counts.
-     - Row relock at every corner over the frequency steps the bench prints as
-       model.relock_step_low_ppm and model.relock_step_high_ppm; the restart bench's
-       long_tcr_shift_ps and long_error_ppm at ss; logic bench case standby_wake (row
-       logic_bench).
+       warmer after a standby (4 units at tt) walks the phase 7 to 10 ps a cycle, and in
+       the model 8 of 100 wakes at tt, N = 25 had no lock after 2 us. After 100 us of
+       standby at 105 C the off plates have sagged and the DCO restarts fast.
+     - serious, open
+     - The model's relock sweep changes the die temperature over every standby by up to
+       2 C either way, and the restart bench stands by 100 us at the corner that runs at
+       105 C and prints the first tcr and fb and the period of the first two counts. The
+       wake's frequency path is not built. Four wakes were tried in the model (failure
+       notes, wake without a frequency path); the one that met the relock limit over the
+       sweep rang by 17.5 ps in the transistor loop's lock cycles at ss, so the logic
+       keeps its old wake and row relock is pending.
+     - Row relock at every corner over the frequency steps that the bench prints as
+       model.relock_step_low_ppm and model.relock_step_high_ppm (not met); the restart
+       bench's long_tcr_shift_ps and long_error_ppm at ss.
    * - R21
      - In lock at any N the reference stops high or low. Every flag and decision is
        clocked by ref_clk, so run holds 1, the DCO free-runs on its last codes and

@@ -45,17 +45,9 @@ module havrik_logic (
     localparam int KP_CAP = 6280;
     localparam int KI_STEP_MAX = 4095;
 
-    // Wake slew of about 20 ps of phase a reference cycle, in 2 fs: 20 ps / 2 fs = 10000.
-    // It is larger than the phase walk of a 2 C change over a standby at every corner
-    // (7 to 10 ps a cycle), so a wake with a frequency error still changes sign.
-    localparam int SLEW_PHASE = 10000;
+    // Wake slew of about 6 ps of phase a reference cycle, in 2 fs: 6 ps / 2 fs = 3000
+    localparam int SLEW_PHASE = 3000;
     localparam int SLEW_MAX   = 15;
-
-    // Wake boost stages: after the first halving the slew halves again only at a sign change
-    // at least WAKE_DWELL decisions later, and I integrates the decisions at slew / 2^(2k+1)
-    // in stage k, so I takes up a frequency error while the slew holds the phase
-    localparam int WAKE_DWELL    = 8;
-    localparam int WAKE_KI_SHIFT = 1;
 
     localparam int WINDOW       = 32;
     localparam int BOOST_CYCLES = 32;
@@ -312,7 +304,6 @@ module havrik_logic (
         logic [5:0]               hop_count;
         logic [5:0]               hop_early;
         logic [2:0]               hop_tries;
-        logic [3:0]               wake_dwell;
     } sequencer_t;
 
     sequencer_t q;
@@ -581,10 +572,6 @@ module havrik_logic (
 
     assign tracking = state == TRACK_HI || state == TRACK_LO;
 
-    // Wake KI, a quarter per halving of the slew, so the damping holds from stage to stage
-    logic [11:0] wake_ki_step;
-    assign wake_ki_step = 12'(({slew, FRACTION_BITS'(0)} >> (2 * q.slew_shift)) >> WAKE_KI_SHIFT);
-
     always_comb begin
         if (state == MEASURE || state == HOP)
             kp_target = '0;
@@ -596,14 +583,10 @@ module havrik_logic (
             kp_target = kp_lo_code;
 
         // The trim trials and the boost up to the first sign change hold I, because the
-        // slew would otherwise wind I up and overshoot after the sign change. The boost's
-        // later stages integrate at the wake KI.
-        if (state == WAKETRIM || state == MEASURE || state == HOP)
+        // slew would otherwise wind I up and overshoot after the sign change.
+        if (state == WAKETRIM || state == MEASURE || state == HOP
+            || (q.boost == BOOST_FULL && q.slew_shift == '0))
             ki_now = '0;
-        else if (q.boost == BOOST_FULL && q.slew_shift == '0)
-            ki_now = '0;
-        else if (q.boost == BOOST_FULL)
-            ki_now = wake_ki_step;
         else
             ki_now = (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
 
@@ -858,15 +841,12 @@ module havrik_logic (
                     d.prop          = early ? kp_target : 3'd0;
                     d.have_decision = 1'b1;
                     d.last_decision = early;
-                    d.wake_dwell    = q.wake_dwell == 4'hf ? q.wake_dwell : q.wake_dwell + 4'd1;
 
                     // Wake boost
-                    // The slew halves at the first sign change and then at a sign change
-                    // once each stage has run WAKE_DWELL decisions, and ends below half a
-                    // unit. A large residual is pulled in at up to 20 ps a cycle instead of
-                    // by KP alone, and the stages give I time to take up a frequency error.
-                    // A frequency error beyond the slew would never change the sign, so the
-                    // boost also ends after BOOST_CYCLES.
+                    // The slew halves at every sign change and ends below half a unit, so
+                    // the overshoot of a large residual is pulled in at a few ps a cycle
+                    // instead of by KP alone. A frequency error beyond the slew would never
+                    // change the sign, so the boost also ends after BOOST_CYCLES.
                     if (q.boost == BOOST_FULL && ((sign_change && (slew >> q.slew_shift) == '0)
                                                   || int'(q.boost_count) >= BOOST_CYCLES - 1)) begin
                         d.boost       = BOOST_HIGH;
@@ -874,10 +854,8 @@ module havrik_logic (
                     end else if (q.boost == BOOST_FULL) begin
                         slew_on       = 1'b1;
                         d.boost_count = q.boost_count + 6'd1;
-                        if (sign_change && (q.slew_shift == '0 || int'(q.wake_dwell) >= WAKE_DWELL)) begin
+                        if (sign_change)
                             d.slew_shift = q.slew_shift + 3'd1;
-                            d.wake_dwell = '0;
-                        end
                     end else if (q.boost == BOOST_HIGH) begin
                         d.boost_count = q.boost_count + 6'd1;
                         if (int'(q.boost_count) >= BOOST_CYCLES - 1)

@@ -123,11 +123,9 @@ module havrik_logic_tb;
         before_state = dut.state;
         before_timer = dut.q.timer;
         decision = early;
-        // I is held during the wake boost up to the first sign change (boost code 0),
-        // moves at the wake KI for the rest of the full boost and at high gear's KI in
-        // its high stage (code 1)
+        // I is held during the wake boost up to the first sign change (boost code 0)
+        // and at high gear's KI for the rest of the boost (codes 0 and 1)
         ki = (int'(dut.q.boost) == 0 && dut.q.slew_shift == 0) ? 0
-           : (int'(dut.q.boost) == 0 && (before_state == 4'd5 || before_state == 4'd6)) ? dut.wake_ki_step
            : (before_state == 4'd5 || (before_state == 4'd6 && int'(dut.q.boost) != 2)) ? dut.ki_hi_step
            : (before_state == 4'd6) ? dut.ki_lo_step : 0;
         #1;

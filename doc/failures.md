@@ -488,19 +488,31 @@ error within 64 cycles of a hop came down to 86 ps.
 to 2 C over each standby (model, tt, tests/cases characterisation) left 8 of 100 wakes at
 N = 25 and 21 at N = 20 without lock after 2 us, because the 6 ps slew could not outrun
 the 7 to 10 ps a cycle of the frequency error and I was held until the first sign change.
-Three wakes were tried in the model before the one in the logic. Letting I move by a
-quarter of the slew once 4 (then 12) decisions in a row agreed kept the frequency cases
-but wound I up on every large phase residual, and a phase-only wake then took up to
-1.46 us. A 14 to 20 ps slew with stages of 8 decisions and a wake KI of an eighth of the
-slew relocked a 2 C change within 300 ns but rang, since the KI fell only as fast as the
-slew. A wake KI that falls by a quarter at each halving (the logic's) relocked every wake
-over N = 20, 23 and 26 within 176 ns at every corner. It still lets lock rise on a few
-wakes with the phase 7.5 to 12 ps off, when the last stage leaves I a fifth of a unit off
-and the phase walks slowly through the end of a window whose decisions were balanced. Two
-mends were tried for that and neither is in the logic. Opening the first window only from
-the second stage removed those cases but took relock to 316 to 472 ns. Holding lock back
-while a run of more than 4 decisions was under way at the window's end left 0 to 2 such
-wakes in 100 and took relock to 292 ns.
+Four wakes were tried in the model, and none is in the logic.
+
+1. I moved by a quarter of the slew once 4 (then 12) decisions in a row agreed. The
+   frequency cases locked, but I wound up on every large phase residual, and a
+   phase-only wake then took up to 1.46 us.
+2. A 12 to 20 ps slew, halved at a sign change only after stages of 8 decisions, with a
+   wake KI of an eighth of the slew. A 2 C change relocked within 300 ns but rang,
+   because the KI fell only as fast as the slew.
+3. The same with a wake KI that falls by a quarter at each halving. Every wake of the
+   sweep at N = 20, 23 and 26 relocked within 176 ns at every corner (model), and the
+   model bench's runs on the tests/cases files gave relock 168, 168 and 176 ns at tt, ss
+   and ff. Lock rose with the phase 7.7 to 9.0 ps off after 2 of 700 wakes at each
+   corner. The transistor loop bench at ss (signoff sim at the commit that had it) then
+   failed: its wake, 0.5 units off frequency with the phase on time, rang by 17.5 ps over
+   cycles 6 to 15 (locked 0, DJ 40.3 ps), where the wake above keeps 7.47 ps. In the model
+   every wake whose first error was within 10 ps rang past 7.5 ps in those cycles (20 to
+   29 ps), against 4 of 12 wakes at up to 12.6 ps with the wake above.
+4. A slew that starts at a quarter of 20 ps and doubles on every 3, 4 or 6 equal
+   decisions, with the stages and KI of 3. The quiet wakes rang less (2 to 9 of 12 past
+   7.5 ps), but the doubling and halving fought after a frequency error, and the slowest
+   wakes took 1.0 to 1.8 us.
+
+What is left is a wake that measures the frequency error before it integrates it, since
+a bang-bang decision alone can't tell a phase residual from a frequency error over the
+first cycles.
 
 ## Model
 

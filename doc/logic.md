@@ -170,31 +170,28 @@ the largest phase error within 64 cycles of a hop was 86 ps, and the loop was ba
 A wake from standby raises run_req on the edge after standby is cleared, with (m, pol)
 from WAKE. Until the first sign change the whole proportional load is switched, I is
 held, and the fine code slews by S units about I, up when early and down when late. S is
-set from SCALE and N for about 20 ps of phase a cycle (S = 8 at typical, N = 25, capped at
-15 units). That is more than a wake can meet from the phase and the frequency together: a
-residual near T_dco/2 (80 to 100 ps) is taken out in four to six cycles, and a die that
-cooled or warmed by 2 C over the standby walks the phase by 7 to 10 ps a cycle, so the sign
-still changes. I is held in this first stage because it would otherwise integrate the
-whole slew time in one direction and leave the loop with a frequency error at the sign
-change.
+set from SCALE and N for about 6 ps of phase a cycle (S = 3 at typical, N = 25), since
+the whole prop load alone moves the phase only 2 ps a cycle at typical and a residual
+near T_dco/2 (80 to 100 ps) then takes 40 to 60 cycles. I is held because it would
+otherwise integrate the whole slew time in one direction and leave the loop with a
+frequency error at the sign change.
 
-The first sign change halves the slew, and from then on the slew halves at a sign change
-only once its stage has run 8 decisions. In each of these stages I integrates at a wake KI
-of S/8 units in the first, S/32 in the second and S/128 in the third, a quarter per
-halving, so the ratio of KI to the slew's phase step falls as the stages go on and the
-loop does not ring. The stages are where a frequency error is taken up: the slew holds the
-phase near zero while the bias of the decisions walks I to the new code. Once the slew
-would drop below half a unit the boost ends, and high gear's KP and KI stay for 32 more
-cycles before the held gear returns. The boost also ends 32 cycles after the wake without
-a sign change.
+After the first sign change KP drops to high gear's, I integrates at high gear's KI, and
+the slew halves at every further sign change (3, 1.5 and 0.75 units at S = 3, dithered
+like I). Once it would drop below half a unit the boost ends, and high gear's KP and KI
+stay for 32 more cycles before the held gear returns. The boost also ends 32 cycles after
+the wake without a sign change, because a frequency error beyond the slew would never
+change the sign. For example, a wake 65 ps late at N = 25 slews down about 6.6 ps a
+cycle, overshoots by about 12 ps, comes back at half that rate and then at a quarter, and
+settles within 20 cycles of the wake.
 
-For example, in the model's relock sweep at typical (the tests/cases characterisation,
-N = 25, wake 11), the first fb came 67 ps early and the DCO ran 1460 ppm fast, as a die
-1.2 C cooler than at the standby gives. The slew pulled the phase in at 15.5 ps a cycle
-and changed sign after six cycles, I had moved the 2.6 units to its new code 27 cycles
-after the wake, and lock rose 160 ns after it. With the earlier wake, which held I for the
-whole first stage under a 6 ps slew and then moved it at high gear's KI, a change of up to
-2 C left 8 of 100 wakes at N = 25 without lock after 2 us.
+A frequency error at the wake is not taken up in time. In the model's relock sweep, where
+the die cools or warms by up to 2 C over each standby (4 units at typical), the phase walks
+7 to 10 ps a cycle against the 6 ps slew, the sign does not change, and I only follows at
+high gear's KI once the boost has ended. Wakes with a larger slew, stages that hold it while
+I integrates at a wake KI, and a slew that grows on long runs were tried (failure notes,
+wake without a frequency path); the one that relocked every wake of the sweep rang by
+17 ps in the transistor loop's first cycles at ss, and the logic keeps the wake above.
 
 The lock window starts at the first sign change, from the third decision after run rises
 on. The synchronised tcr count reads zero for the first three edges, so an earlier window
