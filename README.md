@@ -66,7 +66,7 @@ Every transistor figure below is from schematic transistors with estimated wire 
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
 corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit d1a40fb (70 minutes on 8 cores), whose bench logs
+clone of commit ac67f42 (59 minutes on 8 cores), whose bench logs
 (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value.
 
 | figure | tt | ss | ff | limit | run |
@@ -79,23 +79,26 @@ clone of commit d1a40fb (70 minutes on 8 cores), whose bench logs
 | model against transistors, 20 ps reference step, from the transistors' state | 23.3 % | 22.0 % | 8.8 % | at most 20 % (not met at tt and ss) | loop bench, model against transistors |
 | highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
-| least overlap of adjacent bands | 29.9 % | 26.5 % | 32.4 % | at least 25 % | dco bench, transistors |
-| fine step near 6.25 GHz | 3.98 MHz | 6.45 MHz | 2.10 MHz | | dco bench, transistors |
+| least overlap of adjacent bands | 29.8 % | 26.5 % | 32.6 % | at least 25 % | dco bench, transistors |
+| fine step near 6.25 GHz | 4.00 MHz | 6.43 MHz | 2.11 MHz | | dco bench, transistors |
 | proportional steps (prop0, prop1, prop2), fine units | 0.11, 0.23, 0.46 | 0.15, 0.30, 0.59 | 0.13, 0.27, 0.54 | 1/8, 1/4, 1/2 | dco bench, transistors |
 | DCO supply power at 6.25 GHz, with the output slicer | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
 | divider moduli wrong at 7.2 GHz, N = 20..26 (wire loads x1 and x2) | 0, 0 | 0, 0 | 0, 0 | 0 | div bench, transistors |
 | mode-control margin (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
 | first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
+| after 100 us of standby at 105 C (pol 1, N = 20): first tcr against the shorter standbys, first fb after run | | -21.52 ps, 3202.28 ps | | printed, covered by the relock sweep's phase range | restart bench, transistors |
+| the same: mean period of the first and second count of 20 cycles against the running 165.98 ps, and the second count's frequency error | | 164.39, 165.69 ps, 1741 ppm fast | | printed, inside the relock sweep's frequency steps | restart bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
-| clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.1 % | 48.2 %, 54.8 % | 48.6 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
+| clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
 | cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.87 us | 1.81 us | 2.67 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 101 noisy wakes at each N | 216 ns | 204 ns | 204 ns | at most 250 ns | model bench, model |
+| relock from standby, slowest of 101 noisy wakes at each N, the die up to 2 C cooler or warmer over each standby | 2000 ns (the whole wait, wakes without lock) | 2000 ns | 2000 ns | at most 250 ns (not met, see `signoff/pending`) | model bench, model |
+| frequency steps at the wake that the relock sweep covers, DCO faster positive | -1857 to +1908 ppm | -1977 to +2031 ppm | -1831 to +1881 ppm | | model bench, model |
 | jitter-transfer bandwidth, high gear held, worst over N | 14.2 MHz | 16.9 MHz | 13.9 MHz | at most 25 MHz | model bench, model |
 | the same, low gear held | 13.2 MHz | 15.7 MHz | 12.5 MHz | at most 25 MHz | model bench, model |
 | assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 0 | 0 | 0 | model bench, model |
-| logic bench, 90 closed-loop cases around the model | 0 failures | | | 0 | logic bench |
+| logic bench, 93 closed-loop cases around the model, the lost and returning reference included | 0 failures | | | 0 | logic bench |
 | SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 50 | 82 | 28 | | loop bench, model (the loop's preset) |
 | temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
 | supply pushing at the running code | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV | | model bench, transistors |
@@ -136,7 +139,10 @@ measured period. The full form has not been rerun since the output slicer, the s
 change and the presets from the model.
 
 The DCO's band, fine and proportional switches are the kit's highest-threshold NMOS, so the
-floating plates of the off units hold their charge through 1 us of standby at 105 C. With
+floating plates of the off units hold their charge through 1 us of standby at 105 C. After
+100 us at 105 C they have sagged: the restart bench's long standby at ss (CI run of ac67f42)
+gave a first tcr 21.52 ps early against the shorter standbys, a first count of 20 cycles at
+164.39 ps and a second at 165.69 ps against 165.98 ps running, so the DCO wakes 1741 ppm fast in its second count. With
 rvt switches they leaked, the DCO restarted fast, and the restart spread at ss was 27.7 ps
 (see `doc/failures.md`).
 
@@ -195,9 +201,9 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | command | what it does | run time on this machine |
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
-| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2.5 min (570 tests in the CI run of d1a40fb) |
+| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2.5 min alone (584 tests; in the CI run of ac67f42 they ran beside the sign-off and took 3.5 min) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 8 min with one job (the runs of e69c940 on the tests/cases files); MODEL_JOBS sets the jobs (3 by default) |
-| `make signoff` | the whole sign-off, every bench at every corner side by side | about 66 min on 8 cores (the CI run of d1a40fb took 70 min with its build and tests, over the 60-minute aim; see `signoff/pending`) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side | about 57 min on 8 cores (the CI run of ac67f42 took 59 min with its build and the tests beside it) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
