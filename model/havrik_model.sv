@@ -292,7 +292,7 @@ module havrik_model;
   end
 
   // KP rule: on any change of KP and at every gear shift (states 5 and 6), I moves by
-  // (KP_old - KP_new)/2 on the same edge, give or take one KI step of either gear. KP counts eighths of
+  // (KP_old - KP_new)/2 on the same edge, give or take one KI step. KP counts eighths of
   // a unit and I has 8 fraction bits. A search restarts I on purpose, so only the wake
   // trim, tracking and standby (states 4 to 7) are held to it.
   int  kp_before = -1;

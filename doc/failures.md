@@ -514,6 +514,13 @@ What is left is a wake that measures the frequency error before it integrates it
 a bang-bang decision alone can't tell a phase residual from a frequency error over the
 first cycles.
 
+**Long standby stopped at its release.** The restart bench's first 100 us standby at ss ran
+at a 20 ns maximum step and ended in timestep too small on the DCO's en_b at the release.
+Raising the step governor 1 ns early still left steps of 18 to 230 ps inside the governed
+span, because after 20 ns steps the governor's capacitors did not pull the step down in
+time. Breakpoints at 1 ns, 0.5 ns, 0.25 ns and so on down to 5 ps before the release now
+bring the step down first, and the governed span's check holds at 2.83 ps.
+
 ## Model
 
 **Every assertion failed at first.** `$isunknown` over a wide concatenation of the
