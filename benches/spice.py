@@ -34,6 +34,16 @@ ABORT_TAIL = re.compile(
 )
 
 
+# An operating point that ngspice finds by gmin stepping after a singular first try. The
+# noise decks hold the ring at bias points where off devices have no current at all, and
+# the first Newton pass fails there.
+RECOVERED_SINGULAR = re.compile(
+    r"^(Warning: singular matrix:[^\n]*\n\s*)?Note: Starting dynamic gmin stepping\s*\n"
+    r"(Warning: singular matrix:[^\n]*\n\s*)*Note: Dynamic gmin stepping completed\s*$",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
 class BenchError(Exception):
     pass
 
@@ -79,7 +89,7 @@ def error_line(text, found):
     return text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())].strip()
 
 
-def check_log(text, aborts_allowed=False):
+def check_log(text, aborts_allowed=False, gmin_recovery=False):
     """Number of transients ngspice gave up on; raise on any other error, whatever the exit code.
 
     ngspice ends a transient on "timestep too small" and exits 0 when another analysis
@@ -88,6 +98,8 @@ def check_log(text, aborts_allowed=False):
     """
     if aborts_allowed:
         text = ABORT_TAIL.sub("", text)
+    if gmin_recovery:
+        text = RECOVERED_SINGULAR.sub("", text)
     found = [ERROR_PATTERN.search(text)]
     if not aborts_allowed:
         found.append(STEP_PATTERN.search(text))
@@ -98,7 +110,7 @@ def check_log(text, aborts_allowed=False):
     return len(STEP_PATTERN.findall(text))
 
 
-def run(folder, name, text, aborts_allowed=False):
+def run(folder, name, text, aborts_allowed=False, gmin_recovery=False):
     """Write NAME.sp into folder, run it in batch mode, keep NAME.log and return the log."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
@@ -106,7 +118,7 @@ def run(folder, name, text, aborts_allowed=False):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     try:
-        aborts = check_log(log, aborts_allowed)
+        aborts = check_log(log, aborts_allowed, gmin_recovery)
     except BenchError as error:
         raise BenchError(f"{name}: {error}; see {folder / name}.log") from None
     last_aborted = aborts and done.returncode == 1 and ABORT_TAIL.search(log)

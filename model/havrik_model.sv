@@ -529,7 +529,7 @@ module havrik_model;
     for (int k = 0; k < TONE_SETTLE; k++) @(negedge ref_clk);
 
     for (int t = 0; t < tone_count; t++) begin
-      real in_cos, in_sin, out_cos, out_sin, angle, gain;
+      real in_cos, in_sin, out_cos, out_sin, angle, gain, real_part, imaginary, phase_deg;
       int slips;
       @(posedge ref_clk);
       tone_bin = tone_bins[t];
@@ -547,9 +547,13 @@ module havrik_model;
         out_sin += output_ps * $sin(angle);
       end
       gain = $sqrt(out_cos * out_cos + out_sin * out_sin) / $sqrt(in_cos * in_cos + in_sin * in_sin);
+      real_part = (out_cos * in_cos + out_sin * in_sin) / (in_cos * in_cos + in_sin * in_sin);
+      imaginary = (out_cos * in_sin - out_sin * in_cos) / (in_cos * in_cos + in_sin * in_sin);
+      phase_deg = $atan2(imaginary, real_part) * 180.0 / 3.14159265358979;
       tone_gain[t] = gain;
       tone_slips[t] = slips;
-      $display("tone = %.4f %.4f %0d", tone_bin * 1.0e6 / REF_PERIOD_PS / TONE_CYCLES, gain, slips);
+      $display("tone = %.4f %.4f %0d %.3f", tone_bin * 1.0e6 / REF_PERIOD_PS / TONE_CYCLES, gain, slips,
+               phase_deg);
     end
     tone_amplitude_ps = 0.0;
   endtask

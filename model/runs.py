@@ -308,18 +308,33 @@ def corner_3db(tones):
     raise ModelError(f"the gain never falls below -3 dB up to {points[-1][0]} MHz")
 
 
-def tone_gains(figures):
+def tone_rows(figures):
+    """(MHz, gain, phase in degrees) of every tone row; a slipped cycle fails."""
     rows = figures.get("tone", [])
     if not rows:
         raise ModelError("the model printed no tones")
     tones = []
     for row in rows:
-        if len(row) != 3:
-            raise ModelError(f"tone row {row} is not frequency, gain and slips")
-        if int(row[2]) != 0:
-            raise ModelError(f"the loop slipped {row[2]} cycles at {row[0]} MHz")
-        tones.append((float(row[0]), float(row[1])))
+        if len(row) != 4:
+            raise ModelError(f"tone row {row} is not frequency, gain, slips and phase")
+        try:
+            f_mhz, gain, slips, phase = float(row[0]), float(row[1]), int(row[2]), float(row[3])
+        except ValueError:
+            raise ModelError(f"tone row {row} is not frequency, gain, slips and phase") from None
+        if slips != 0:
+            raise ModelError(f"the loop slipped {slips} cycles at {f_mhz} MHz")
+        tones.append((f_mhz, gain, phase))
     return tones
+
+
+def tone_gains(figures):
+    return [(f_mhz, gain) for f_mhz, gain, _ in tone_rows(figures)]
+
+
+def tone_transfer(figures):
+    """[(MHz, H)] with H the complex jitter transfer from the reference to fb."""
+    return [(f_mhz, gain * complex(math.cos(math.radians(phase)), math.sin(math.radians(phase))))
+            for f_mhz, gain, phase in tone_rows(figures)]
 
 
 def smallest(values, expected=None):
@@ -539,6 +554,17 @@ def drift_run(params, workdir, kind, n, gains):
                      f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
         return kind, n, run_model(params, workdir, f"ramp_n{n}", arguments)
     return kind, n, supply_search(params, workdir, kind, n, gains)
+
+
+def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, gains=None):
+    """Jitter transfer in lock (low gear held) at the given detector noise, [(MHz, H)]."""
+    if not noise_ps > 0 or not tone_ps > 0:
+        raise ModelError(f"noise {noise_ps} ps and tone {tone_ps} ps must both be above zero")
+    arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", "+gear_high=0", f"+lock_cycles={COLD_CYCLES}",
+                 f"+n={n}", f"+noise_ps={noise_ps!r}", f"+tone_ps={tone_ps!r}", *gain_arguments(gains)]
+    arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins(tones_mhz))]
+    figures = run_model(params, workdir, f"lock_transfer_n{n}", arguments)
+    return tone_transfer(figures)
 
 
 def run_all(params, workdir, jobs=1, gains=None):

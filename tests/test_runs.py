@@ -147,10 +147,10 @@ def test_missing_preset_key_fails(tmp_path, key):
 # Model output
 
 def test_parse_output():
-    figures = runs.parse_output("n = 25\nASSERT 1.0 ns: code changed\ntone = 2.0 0.98 0\ntone = 4.0 0.9 0\n"
+    figures = runs.parse_output("n = 25\nASSERT 1.0 ns: code changed\ntone = 2.0 0.98 0 -3.0\ntone = 4.0 0.9 0 -8.0\n"
                                 "noise\nassert_failures = 1\n")
     assert figures["n"] == [["25"]]
-    assert figures["tone"] == [["2.0", "0.98", "0"], ["4.0", "0.9", "0"]]
+    assert figures["tone"] == [["2.0", "0.98", "0", "-3.0"], ["4.0", "0.9", "0", "-8.0"]]
     assert len(figures["assert"]) == 1
     assert runs.scalar(figures, "assert_failures", int) == 1
     with pytest.raises(runs.ModelError):
@@ -255,7 +255,7 @@ def run_outputs(cold=None, relock=None, ramp=None, step=None, ripple=None):
     """Parsed outputs of every run; cold and relock override the lock times at one N, ramp the
     ramp's outputs, and step and ripple the supply limits."""
     cold, relock, ramp, step, ripple = cold or {}, relock or {}, ramp or {}, step or {}, ripple or {}
-    tones = "".join(f"tone = {f} {1.0 / math.sqrt(1.0 + (f / 12.0) ** 2):.4f} 0\n" for f in runs.TONE_MHZ)
+    tones = "".join(f"tone = {f} {1.0 / math.sqrt(1.0 + (f / 12.0) ** 2):.4f} 0 0.0\n" for f in runs.TONE_MHZ)
     figures = {}
     for n in runs.N_VALUES:
         figures["cold", n] = runs.parse_output(f"coldstart_ns = {cold.get(n, 1200.0)}\nassert_failures = 0\n")
@@ -385,12 +385,14 @@ def test_corner_refuses(tones):
 
 
 def test_tone_rows():
-    figures = runs.parse_output("tone = 2.0 0.99 0\ntone = 4.0 0.95 0\n")
+    figures = runs.parse_output("tone = 2.0 0.99 0 -5.0\ntone = 4.0 0.95 0 -10.0\n")
     assert runs.tone_gains(figures) == [(2.0, 0.99), (4.0, 0.95)]
     with pytest.raises(runs.ModelError, match="slipped"):
-        runs.tone_gains(runs.parse_output("tone = 2.0 0.99 3\n"))
+        runs.tone_gains(runs.parse_output("tone = 2.0 0.99 3 -5.0\n"))
     with pytest.raises(runs.ModelError):
-        runs.tone_gains(runs.parse_output("tone = 2.0 0.99\n"))
+        runs.tone_gains(runs.parse_output("tone = 2.0 0.99 0\n"))
+    with pytest.raises(runs.ModelError):
+        runs.tone_gains(runs.parse_output("tone = 2.0 0.99 0 east\n"))
     with pytest.raises(runs.ModelError):
         runs.tone_gains(runs.parse_output(""))
 
@@ -650,3 +652,11 @@ def test_write_params_takes_numpy_values(tmp_path):
     written = runs.write_params(mixed, tmp_path)
     assert "np.float64" not in written.read_text()
     assert runs.load(written) == params
+
+
+def test_tone_transfer_is_complex():
+    figures = runs.parse_output("tone = 2.0 1.0 0 -90.0\ntone = 8.0 0.5 0 180.0\n")
+    (f1, h1), (f2, h2) = runs.tone_transfer(figures)
+    assert (f1, f2) == (2.0, 8.0)
+    assert h1 == pytest.approx(-1j, abs=1e-12)
+    assert h2 == pytest.approx(-0.5, abs=1e-12)

@@ -264,3 +264,24 @@ def test_run_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(spice.BenchError, match="exited with 3"):
         spice.run(tmp_path, "check", DECK.format(vector="v(a)"))
+
+
+# operating points found by gmin stepping after a singular first try
+
+def test_recovered_singular_passes_only_when_asked():
+    text = case("spice_singular_recovered.log")
+    assert spice.check_log(text, gmin_recovery=True) == 0
+    with pytest.raises(spice.BenchError, match="singular matrix"):
+        spice.check_log(text)
+
+
+@pytest.mark.parametrize("name", ["spice_singular_unrecovered.log", "spice_singular.log"])
+def test_singular_without_completed_gmin_stepping_fails(name):
+    with pytest.raises(spice.BenchError, match="singular matrix"):
+        spice.check_log(case(name), gmin_recovery=True)
+
+
+def test_recovery_does_not_hide_another_error():
+    text = case("spice_singular_recovered.log") + "noise simulation(s) aborted\n"
+    with pytest.raises(spice.BenchError, match="aborted"):
+        spice.check_log(text, gmin_recovery=True)
