@@ -155,20 +155,6 @@ def read_spectrum(path, band=NOISE_BAND):
     return float(density[inside].mean())
 
 
-def printed_value(log, name):
-    """The last value that `print NAME` wrote into the log."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.IGNORECASE | re.MULTILINE)
-    if not found:
-        raise BenchError(f"no printed {name} in the log")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BenchError(f"printed {name} is not a number: {found[-1]}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"printed {name} is not finite")
-    return value
-
-
 # decks
 
 def control(lines, saved, wave):
@@ -261,7 +247,12 @@ def frozen_noise(env, title, circuit, bias, outputs, probes=()):
 
 
 def stage_jitter(env, tag, circuit, wave, names, node, edge, anchor):
-    """Timing error of one stage's output edge, and a note of its figures."""
+    """Timing error of one stage's output edge, and a note of its figures.
+
+    Every node is held, so only the devices on the output node itself count. The far device
+    of a stack puts its noise into the held node between them, which makes a stacked
+    stage's figure somewhat low.
+    """
     vdd = env["vdd"]
     crossing, slew, tau = edge_shape(wave["time"], wave[node], vdd, edge, anchor)
     bias = voltages_at(wave, names, crossing)
