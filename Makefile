@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIG := signoff/havrik.toml
 CORNER ?= tt
 
-.PHONY: all venv test loop signoff clean
+.PHONY: all venv test loop wire-x2 signoff clean
 
 all: cosim
 
@@ -34,6 +34,24 @@ loop: venv cosim model
 		|| test -f build/loop/$(CORNER)/lock_transient.csv
 	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER)/lock_transient.csv $(LOOP_PLOT) \
 		"make loop CORNER=$(CORNER)$(if $(LOOP_FORM), LOOP_FORM=$(LOOP_FORM))"
+
+# the layout step on this kit: the DCO and detector benches at every corner and the
+# closed loop at tt, rerun with every wire load doubled, then one table of their figures
+WIRE_X2 := build/wire_x2
+WIRE_X2_RUNS := dco_tt dco_ss dco_ff bbpd_tt bbpd_ss bbpd_ff loop_tt
+WIRE_X2_VALUES = $(WIRE_X2_RUNS:%=$(WIRE_X2)/%/spec/values.csv)
+
+wire-x2: $(WIRE_X2_VALUES)
+	$(PYTHON) benches/wire_table.py $(WIRE_X2) $(WIRE_X2_RUNS)
+
+# signoff sim exits 1 on any unmet row, which must not stop the other runs, so the
+# table judges each run instead: it fails on a missing figure or a bench that failed.
+# The loop takes three jobs of its own, so under make -j3 it waits for the other runs.
+$(WIRE_X2)/%/spec/values.csv: | venv cosim model
+	signoff sim $(CONFIG) $(word 1,$(subst _, ,$*)) --corner $(word 2,$(subst _, ,$*)) \
+		--at wlf=2 --out $(WIRE_X2)/$* || true
+
+$(WIRE_X2)/loop_tt/spec/values.csv: | $(filter-out $(WIRE_X2)/loop_tt/%,$(WIRE_X2_VALUES))
 
 signoff: venv cosim
 	signoff run $(CONFIG)
