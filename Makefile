@@ -47,6 +47,7 @@ wire-x2: $(WIRE_X2_VALUES)
 # signoff sim exits 1 on any unmet row, which must not stop the other runs, so the
 # table judges each run instead: it fails on a missing figure or a bench that failed.
 # The loop takes three jobs of its own, so under make -j3 it waits for the other runs.
+# A finished run is kept until build/wire_x2 is removed.
 $(WIRE_X2)/%/spec/values.csv: | venv cosim model
 	signoff sim $(CONFIG) $(word 1,$(subst _, ,$*)) --corner $(word 2,$(subst _, ,$*)) \
 		--at wlf=2 --out $(WIRE_X2)/$* || true
