@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIG := signoff/havrik.toml
 CORNER ?= tt
 
-.PHONY: all venv test loop signoff clean
+.PHONY: all venv test loop crossings signoff clean
 
 all: cosim
 
@@ -34,6 +34,17 @@ loop: venv cosim model
 		|| test -f build/loop/$(CORNER)/lock_transient.csv
 	$(PYTHON) benches/plot_lock.py build/loop/$(CORNER)/lock_transient.csv $(LOOP_PLOT) \
 		"make loop CORNER=$(CORNER)$(if $(LOOP_FORM), LOOP_FORM=$(LOOP_FORM))"
+
+# each block's shortest bench at the crossings of the specification's ranges, by hand and
+# never in CI; wlf = 1 keeps the divider's doubled-wire job out
+CROSSINGS := ss_cold,ff_hot,ss_fast_passives,ff_slow_passives
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 2
+
+crossings: venv
+	nice -n 5 signoff sim benches/crossings.toml dco div bbpd --corner $(CROSSINGS) --at wlf=1.0 \
+		-j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT); \
+	$(PYTHON) benches/crossings.py $(CROSSINGS_OUT)/spec/values.csv
 
 signoff: venv cosim
 	signoff run $(CONFIG)
