@@ -36,15 +36,20 @@ loop: venv cosim model
 		"make loop CORNER=$(CORNER)$(if $(LOOP_FORM), LOOP_FORM=$(LOOP_FORM))"
 
 # each block's shortest bench at the crossings of the specification's ranges, by hand and
-# never in CI; wlf = 1 keeps the divider's doubled-wire job out
-CROSSINGS := ss_cold,ff_hot,ss_fast_passives,ff_slow_passives
+# never in CI
+# Every crossing gets its own sim, so signoff's met or missed stands for that crossing alone.
+# wlf = 1 keeps the divider's doubled-wire job out, so its x2 row repeats the x1 figure here.
+CROSSINGS := ss_cold ff_hot ss_fast_passives ff_slow_passives
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
 
+CROSSING_SIM = nice -n 5 signoff sim benches/crossings.toml dco div bbpd --corner CORNER --at wlf=1.0 -j 1 \
+	--out $(CROSSINGS_OUT)/CORNER > $(CROSSINGS_OUT)/CORNER.log 2>&1
+
 crossings: venv
-	nice -n 5 signoff sim benches/crossings.toml dco div bbpd --corner $(CROSSINGS) --at wlf=1.0 \
-		-j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT); \
-	$(PYTHON) benches/crossings.py $(CROSSINGS_OUT)/spec/values.csv
+	mkdir -p $(CROSSINGS_OUT)
+	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSINGS_JOBS) -I CORNER sh -c '$(CROSSING_SIM)'; \
+	$(PYTHON) benches/crossings.py --leave-out divider_wire_x2 $(addprefix $(CROSSINGS_OUT)/,$(CROSSINGS))
 
 signoff: venv cosim
 	signoff run $(CONFIG)
