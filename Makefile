@@ -38,7 +38,10 @@ loop: venv cosim model
 # each block's shortest bench at the crossings of the specification's ranges, by hand and
 # never in CI
 # Every crossing gets its own sim, so signoff's met or missed stands for that crossing alone.
-# wlf = 1 keeps the divider's doubled-wire job out, so its x2 row repeats the x1 figure here.
+# wlf = 1 keeps the divider's doubled-wire job out, so its x2 row repeats the x1 figure and is
+# left out of the table. The detector bench keeps its configured full sweep, which is the one
+# detector_sign is judged on and takes about 5 minutes. The duty bench is not run because it
+# always runs its 20 mismatch seeds, so the output path is covered only as the DCO bench's load.
 CROSSINGS := ss_cold ff_hot ss_fast_passives ff_slow_passives
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
