@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIG := signoff/havrik.toml
 CORNER ?= tt
 
-.PHONY: all venv test loop wire-x2 signoff clean
+.PHONY: all venv test loop wire-x2 crossings signoff clean
 
 all: cosim
 
@@ -53,6 +53,25 @@ $(WIRE_X2)/%/spec/values.csv: | venv cosim model
 		--at wlf=2 --out $(WIRE_X2)/$* || true
 
 $(WIRE_X2)/loop_tt/spec/values.csv: | $(filter-out $(WIRE_X2)/loop_tt/%,$(WIRE_X2_VALUES))
+
+# each block's shortest bench at the crossings of the specification's ranges, by hand and
+# never in CI
+# Every crossing gets its own sim, so signoff's met or missed stands for that crossing alone.
+# wlf = 1 keeps the divider's doubled-wire job out, so its x2 row repeats the x1 figure and is
+# left out of the table. The detector bench keeps its configured full sweep, which is the one
+# detector_sign is judged on and takes about 5 minutes. The duty bench is not run because it
+# always runs its 20 mismatch seeds, so the output path is covered only as the DCO bench's load.
+CROSSINGS := ss_cold ff_hot ss_fast_passives ff_slow_passives
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 2
+
+CROSSING_SIM = nice -n 5 signoff sim benches/crossings.toml dco div bbpd --corner CORNER --at wlf=1.0 -j 1 \
+	--out $(CROSSINGS_OUT)/CORNER > $(CROSSINGS_OUT)/CORNER.log 2>&1
+
+crossings: venv
+	mkdir -p $(CROSSINGS_OUT)
+	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSINGS_JOBS) -I CORNER sh -c '$(CROSSING_SIM)'; \
+	$(PYTHON) benches/crossings.py --leave-out divider_wire_x2 $(addprefix $(CROSSINGS_OUT)/,$(CROSSINGS))
 
 signoff: venv cosim
 	signoff run $(CONFIG)
