@@ -14,7 +14,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import edge_noise  # noqa: E402
+import jitter_budget  # noqa: E402
 import measure  # noqa: E402
+import ring_noise  # noqa: E402
 import runs  # noqa: E402
 import spice  # noqa: E402
 
@@ -701,11 +704,12 @@ def logic_code(values, workdir):
     return found["band"], found["fine"] + found["fraction"] / 16
 
 
-def characterise(env, jobs=1, drift=False):
+def characterise(env, jobs=1, drift=False, noise=False):
     """Every figure of the characterisation file at env's corner (times in ps), with notes.
 
     drift adds the temperature coefficient and supply pushing at the curve's middle code,
-    four more restarts of the whole top.
+    four more restarts of the whole top. noise adds the ring's impulse sensitivity and bias
+    point noise at the curve's middle code and the edges' timing noise (keys ring, edges).
     """
     env = dict(env, dir=Path(env["dir"]))
     if drift and env.get("temp") is None:
@@ -729,12 +733,17 @@ def characterise(env, jobs=1, drift=False):
         curve_band, center = logic_code(values, env["dir"] / "curve_model")
         codes = curve_codes(center)
         curve_jobs = [pool.submit(curve_point, env, curve_band, code, running) for code in codes]
+        noise_code = (curve_band, int(round(center)))
+        ring_job = pool.submit(ring_noise.ring_noise, env, *noise_code, running) if noise else None
+        edge_job = pool.submit(edge_noise.path_jitter, env, 1, noise_code) if noise else None
         middle = codes[len(codes) // 2]
         # a temperature end that is the corner's own is the curve's middle point itself
         drift_names = list(DRIFT_POINTS) if drift else []
         drift_jobs = {name: pool.submit(curve_point, env, curve_band, middle, running, name)
                       for name in drift_names if not at_corner(env, name)}
         curve = [job.result() for job in curve_jobs]
+        if noise:
+            values["ring"], values["edges"] = ring_job.result(), edge_job.result()
         drift_periods = {name: drift_jobs[name].result() if name in drift_jobs else curve[len(codes) // 2]
                          for name in drift_names}
 
@@ -769,6 +778,53 @@ def characterise(env, jobs=1, drift=False):
     return values
 
 
+# random-jitter budget
+
+BUDGET_N = 25
+
+
+def random_jitter(values, params, workdir, table=None):
+    """The budget's figures (s, and dBc/Hz) from the ring and edge noise of a characterisation.
+
+    The detector noise that the loop's transfer is measured at is the budget's own.
+    """
+    ring = values["ring"]
+    noise = {node: part[:2] for node, part in ring["noise"].items()}
+    nodes, spectrum = jitter_budget.ring_spectrum(ring["isf"], noise)
+    inputs = {name: values["edges"][name] for name in jitter_budget.INPUT_SOURCES}
+    sigma = jitter_budget.detector_sigma(spectrum, inputs, T_REF)
+    try:
+        tones = runs.lock_transfer(params, BUDGET_N, sigma * 1e12, str(Path(workdir) / "budget"),
+                                   jitter_budget.TONES_MHZ, jitter_budget.tone_amplitude(sigma) * 1e12)
+    except runs.ModelError as error:
+        raise BenchError(f"budget transfer: {error}") from None
+    rms, f, parts = jitter_budget.budget(spectrum, inputs, tones, 1 / T_REF)
+    f0 = 1 / ring["period"]
+    if table is not None:
+        jitter_budget.write_table(table, f, parts, f0)
+    notes = [f"ring at band {ring['band']}, fine {ring['fine']}, {ring['period'] * 1e12:.3f} ps; "
+             f"bias points replaced as outliers: " + ", ".join(f"{node} {part[2]}" for node, part in ring["noise"].items()),
+             f"ring excess delay over {BUDGET_N} periods {math.sqrt(max(sigma ** 2 - sum(v ** 2 for v in inputs.values()), 0)) * 1e15:.1f} fs",
+             f"loop transfer in lock from the model at N = {BUDGET_N}, low gear, detector noise {sigma * 1e12:.3f} ps: "
+             + ", ".join(f"{f_mhz:g} MHz {abs(h):.3f}" for f_mhz, h in tones)]
+    notes += [f"edge {note}" for note in values["edges"].get("notes", [])]
+    return {"rms": rms, "sigma": sigma,
+            "l_1mhz": float(jitter_budget.phase_noise_dbc(jitter_budget.dco_psd(1e6, *spectrum), f0)),
+            "notes": notes}
+
+
+def budget_lines(found):
+    """The budget's printed figures, in ps and dBc/Hz; any missing or unknown figure fails."""
+    rms = found["rms"]
+    lines = [("rj_ps", rms["total"] * 1e12), ("detector_noise_ps", found["sigma"] * 1e12),
+             ("ring_pn_1mhz_dbc", found["l_1mhz"])]
+    lines += [(f"rj_{name}_ps", rms[name] * 1e12) for name in ("ring_white", "ring_flicker") + jitter_budget.INPUT_SOURCES]
+    for name, value in lines:
+        if not math.isfinite(value):
+            raise BenchError(f"budget figure {name} is not a number")
+    return lines
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -792,7 +848,7 @@ def main():
         origin += f" as signoff's bench model at {env['corner']}"
 
     started = clock.monotonic()
-    values = characterise(env, args.jobs, drift=True)
+    values = characterise(env, args.jobs, drift=True, noise=True)
     spice_cpu = children_cpu()
     text = params_text(values, origin)
     path = Path(env["dir"]) / "params.txt"
@@ -821,6 +877,11 @@ def main():
         raise BenchError(f"model: {error}") from None
     for name, value in model_figures(result):
         print(f"{name} = {value:g}")
+    found = random_jitter(values, runs.load(str(path)), workdir, Path(env["dir"]) / "budget.csv")
+    for name, value in budget_lines(found):
+        print(f"{name} = {value:.5g}")
+    for note in found["notes"]:
+        print(f"budget: {note}", file=sys.stderr)
     for row, values in result.get("per_n", {}).items():
         print(f"model {row} by N: " + ", ".join(f"{n}: {value:g}" for n, value in values.items()), file=sys.stderr)
     print(f"model_cpu_s = {children_cpu() - spice_cpu:.1f}")

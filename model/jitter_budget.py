@@ -147,3 +147,31 @@ def phase_noise_dbc(psd, f0):
 
 def tone_amplitude(sigma):
     return TONE_FRACTION * sigma
+
+
+def write_table(path, f, parts, f0):
+    """The output's phase noise by source (dBc/Hz on f0) at each frequency, as CSV."""
+    names = list(parts)
+    with open(path, "w") as stream:
+        stream.write(f"# output phase noise by source on {f0 / 1e9:.4f} GHz, dBc/Hz; an estimate\n")
+        stream.write(",".join(["f_hz"] + names) + "\n")
+        levels = {name: phase_noise_dbc(np.maximum(parts[name], 1e-60), f0) for name in names}
+        for index, frequency in enumerate(f):
+            stream.write(",".join([f"{frequency:.6g}"] + [f"{levels[name][index]:.3f}" for name in names]) + "\n")
+
+
+def read_table(path):
+    """(f, {source: dBc/Hz}) of a table that write_table made."""
+    lines = [line for line in open(path).read().splitlines() if line and not line.startswith("#")]
+    if len(lines) < 3:
+        raise BudgetError(f"{path}: too few rows")
+    names = lines[0].split(",")
+    if names[0] != "f_hz" or len(names) < 2:
+        raise BudgetError(f"{path}: the header does not start with f_hz")
+    try:
+        rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    except ValueError:
+        raise BudgetError(f"{path}: a value that is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise BudgetError(f"{path}: rows of unequal length")
+    return rows[:, 0], {name: rows[:, index + 1] for index, name in enumerate(names[1:])}
