@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench: prescaler and counters at 7.2 GHz for every N = 20..26."""
+"""Divider bench: prescaler and counters at 7.2 GHz for every N = 20..26, and the highest input frequency."""
 
 import argparse
 import os
@@ -24,12 +24,22 @@ PERIODS = 3
 MAX_STEP = "1.5p"
 SWING = 0.1
 
+# frequency sweep
+# The source keeps its 20 ps edges and the 1.5 ps step at every frequency, because the DCO
+# tap's edges do not sharpen with frequency and the ff stall needs the short step anyway.
+# At 12 GHz that still leaves 21.7 ps flat at each level and 55 steps a cycle, and 12 GHz
+# is above the DCO's own top at every corner, so the search stops there.
+SWEEP_STEP_HZ = 0.2e9
+SWEEP_TOP_HZ = 12.0e9
+SEARCHED = 2
+SWEEP_RUNS = 20
+
 # The DCO's tap isolation inverter is about 16 fins, and a fin is 6-8.5 kohm in the linear
 # region at typical, so the tap looks like 400 ohm. It is scaled by rfac like a resistor so
 # the slow corner sees a weaker tap.
 SOURCE_OHM = 400
 
-SIGNALS = ["v(src)", "v(pre)", "v(tc)", "v(tcr)", "v(mc)", "v(xpre.ck)", "v(xpre.a)", "v(xpre.b)"]
+SIGNALS = ["v(src)", "v(clk)", "v(pre)", "v(tc)", "v(tcr)", "v(mc)", "v(xpre.ck)", "v(xpre.a)", "v(xpre.b)"]
 
 
 # decks
@@ -82,8 +92,8 @@ def divider_deck(env, clock_lines, run_line, modulus, stop_s, wave_file, signals
     return "\n".join(lines) + "\n"
 
 
-def pulse_clock():
-    period = 1 / FIN_HZ
+def pulse_clock(frequency=FIN_HZ):
+    period = 1 / frequency
     return [f"vsrc src 0 pulse(0 {{vdd}} 0 {EDGE_S:g} {EDGE_S:g} {period / 2 - EDGE_S:g} {period:g})"]
 
 
@@ -133,7 +143,7 @@ def decision_margins(time, clock, state_a, state_b, mode, vdd, after_s=0.0):
     return np.array(margins)
 
 
-def lookahead_delays(time, pre, mode, vdd):
+def lookahead_delays(time, pre, mode, vdd, period=1 / FIN_HZ):
     """Delay from each fall of pre to the mc crossing it causes (within one input period)."""
     level = vdd / 2
     falls = measure.crossings(time, pre, level, "fall")
@@ -141,24 +151,24 @@ def lookahead_delays(time, pre, mode, vdd):
                                        measure.crossings(time, mode, level, "fall")]))
     delays = []
     for edge in falls:
-        after = switches[(switches > edge) & (switches < edge + 1 / FIN_HZ)]
+        after = switches[(switches > edge) & (switches < edge + period)]
         if len(after):
             delays.append(after[0] - edge)
     return np.array(delays)
 
 
-def check_modulus(wave, modulus, vdd, release_s=RUN_RISE_S):
+def check_modulus(wave, modulus, vdd, release_s=RUN_RISE_S, frequency=FIN_HZ):
     """(ok, input cycles of each period after the first, notes) for one run."""
     level = vdd / 2
     time = wave["time"]
-    clock_edges = measure.crossings(time, wave["v(src)"], level, "rise")
+    clock_edges = measure.crossings(time, wave["v(clk)"], level, "rise")
     tc_edges = measure.crossings(time, wave["v(tc)"], level, "rise")
     tc_edges = tc_edges[tc_edges > release_s]
     notes = []
     if len(tc_edges) < PERIODS + 1:
         return False, [], [f"{len(tc_edges)} tc edges, {PERIODS + 1} needed"]
     counts = cycles_between(tc_edges[:PERIODS + 1], clock_edges)
-    periods = np.diff(tc_edges[:PERIODS + 1]) * FIN_HZ
+    periods = np.diff(tc_edges[:PERIODS + 1]) * frequency
     ok = bool(np.all(counts == modulus) and np.all(np.abs(periods - modulus) < 0.25))
     settled = time > tc_edges[0]
     for name in ("v(pre)", "v(tc)", "v(mc)"):
@@ -201,8 +211,155 @@ def first_period_edges(time, clock, pre, tc, tcr, vdd, release_s):
 
 # bench
 
-def stop_time(modulus):
-    return RUN_RISE_S + (PERIODS + 1 + 0.1) * modulus / FIN_HZ
+def stop_time(modulus, frequency=FIN_HZ):
+    return RUN_RISE_S + (PERIODS + 1 + 0.1) * modulus / frequency
+
+
+class Division:
+    """What one run at one frequency gave."""
+
+    def __init__(self, modulus, frequency):
+        self.modulus, self.frequency = modulus, frequency
+        self.ok, self.aborted, self.counts, self.first, self.notes = False, False, [], None, []
+        self.fin_hz = self.margin = self.delay = None
+
+    def line(self):
+        first = (f"tcr set by clock edge {self.first[0]} and first load on edge {self.first[1]} after run"
+                 if self.first else "no first period")
+        return (f"N = {self.modulus} at {self.frequency / 1e9:.1f} GHz: {'ok' if self.ok else 'WRONG'}, "
+                f"input cycles a period {self.counts}, {first} {' '.join(self.notes)}").rstrip()
+
+
+def divide(env, modulus, frequency, run_line):
+    """Run one modulus at one input frequency and judge it.
+
+    A transient that ngspice gave up on, or a divider that never sets tcr, is a wrong
+    division, never a pass. A waveform that can't be read raises, so the bench fails.
+    """
+    vdd = env["vdd"]
+    name = f"div_n{modulus}_{frequency / 1e6:.0f}m"
+    wave_file = f"{name}.txt"
+    stop = stop_time(modulus, frequency)
+    spice.run(env["dir"], name, divider_deck(env, pulse_clock(frequency), run_line, modulus, stop,
+                                             wave_file, SIGNALS), aborts_allowed=True)
+    wave = measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
+    result = Division(modulus, frequency)
+    if not spice.reached(wave["time"], stop):
+        result.aborted = True
+        result.notes.append(f"aborted at {wave['time'][-1] * 1e12:.0f} ps of {stop * 1e12:.0f}")
+        return result
+
+    result.fin_hz = measure.frequency(wave["time"], wave["v(clk)"], vdd / 2, skip_s=RUN_RISE_S)
+    result.ok, result.counts, result.notes = check_modulus(wave, modulus, vdd, RUN_RISE_S, result.fin_hz)
+    try:
+        result.first = first_period_edges(wave["time"], wave["v(xpre.ck)"], wave["v(pre)"],
+                                          wave["v(tc)"], wave["v(tcr)"], vdd, RUN_RISE_S)
+    except measure.WaveError as error:
+        result.notes.append(f"no first period: {error}")
+    if result.first != (modulus - 1, modulus):
+        result.ok = False
+        result.notes.append("first period wrong")
+
+    try:
+        result.margin = decision_margins(wave["time"], wave["v(xpre.ck)"], wave["v(xpre.a)"],
+                                         wave["v(xpre.b)"], wave["v(mc)"], vdd, RUN_RISE_S).min()
+    except measure.WaveError as error:
+        result.notes.append(f"no mc margin: {error}")
+    delays = lookahead_delays(wave["time"], wave["v(pre)"], wave["v(mc)"], vdd, 1 / frequency)
+    if len(delays):
+        result.delay = delays.max()
+    return result
+
+
+# sweep
+
+def sweep_grid(start=FIN_HZ, step=SWEEP_STEP_HZ, top=SWEEP_TOP_HZ):
+    """The start frequency, then every step above it up to top."""
+    count = int(round((top - start) / step)) if step > 0 else 0
+    if count < 1:
+        raise ValueError(f"no grid from {start:g} to {top:g} Hz in steps of {step:g}")
+    return [start + index * step for index in range(count + 1)]
+
+
+def search(passes, grid, order, outcomes, searched=SEARCHED, runs=SWEEP_RUNS):
+    """Run the sweep above grid[0] and say what ended it ("top", "found" or "runs").
+
+    passes(frequency, modulus) runs one modulus and is True when it divides right, and
+    outcomes holds every (frequency, modulus) run so far, grid[0] included, where each
+    modulus must have passed. We try the top and then bisect the grid on the first `searched`
+    moduli of order, then run every modulus at the frequency found, failing ones first, and
+    step down a grid step while any fails. At most `runs` runs are made.
+    """
+    spent = 0
+
+    def probe(frequency, moduli):
+        nonlocal spent
+        for modulus in moduli:
+            if (frequency, modulus) not in outcomes:
+                if spent == runs:
+                    return None
+                spent += 1
+                outcomes[(frequency, modulus)] = passes(frequency, modulus) is True
+            if not outcomes[(frequency, modulus)]:
+                return False
+        return True
+
+    # the top first, which a sound divider passes, then bisection on the hardest moduli
+    low, high = 0, len(grid) - 1
+    verdict = probe(grid[-1], order[:searched])
+    if verdict is None:
+        return "runs"
+    if verdict:
+        low = high
+    while high - low > 1:
+        middle = (low + high) // 2
+        verdict = probe(grid[middle], order[:searched])
+        if verdict is None:
+            return "runs"
+        low, high = (middle, high) if verdict else (low, middle)
+
+    # every modulus at the frequency found
+    while low > 0:
+        failed = {modulus for (_, modulus), ok in outcomes.items() if not ok}
+        verdict = probe(grid[low], sorted(order, key=lambda modulus: modulus not in failed))
+        if verdict is None:
+            return "runs"
+        if verdict:
+            break
+        low -= 1
+    return "top" if low == len(grid) - 1 else "found"
+
+
+# figures
+
+def highest_passing(outcomes, moduli=MODULI):
+    """Highest frequency at which every modulus divided right, with no failure at or below it.
+
+    outcomes maps (frequency, modulus) to True for a right division; anything else (a wrong
+    division, an aborted run) is a failure. 0 when no frequency qualifies.
+    """
+    lowest_failure = min((frequency for (frequency, _), ok in outcomes.items() if ok is not True),
+                         default=float("inf"))
+    frequencies = {frequency for frequency, _ in outcomes}
+    passed = [frequency for frequency in frequencies if frequency < lowest_failure
+              and all(outcomes.get((frequency, modulus)) is True for modulus in moduli)]
+    return max(passed, default=0.0)
+
+
+def worst(values, pick):
+    """The least (pick=min) or greatest (pick=max) of the values that were measured."""
+    values = [value for value in values if value is not None]
+    if not values:
+        raise measure.WaveError("nothing measured")
+    if not np.all(np.isfinite(values)):
+        raise measure.WaveError("a value that is not finite")
+    return pick(values)
+
+
+def order_by_margin(results):
+    """Moduli from the least mc margin up; moduli with no mc margin come last."""
+    return [result.modulus for result in sorted(
+        results, key=lambda result: (result.margin is None, result.margin or 0.0, result.modulus))]
 
 
 def main():
@@ -216,46 +373,60 @@ def main():
     except (KeyError, ValueError, OSError, BenchError) as error:
         print(f"div bench: environment: {error}", file=sys.stderr)
         return 2
-    vdd = env["vdd"]
     run_line = (f"vrun run 0 pwl(0 0 {RUN_RISE_S:g} 0 {RUN_RISE_S + EDGE_S:g} {{vdd}})")
     print(f"div bench: corner {env['corner']}, wlf {env['wlf']:g}", file=sys.stderr)
+    grid = sweep_grid()
+    results = {}
 
-    failed, fins, margins, delays = 0, [], [], []
-    for modulus in MODULI:
-        name = f"div_n{modulus}"
-        wave_file = f"{name}.txt"
-        try:
-            spice.run(env["dir"], name, divider_deck(env, pulse_clock(), run_line, modulus,
-                                                     stop_time(modulus), wave_file, SIGNALS))
-            wave = measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
-            fins.append(measure.frequency(wave["time"], wave["v(src)"], vdd / 2))
-            first = first_period_edges(wave["time"], wave["v(xpre.ck)"], wave["v(pre)"],
-                                       wave["v(tc)"], wave["v(tcr)"], vdd, RUN_RISE_S)
-        except (BenchError, measure.WaveError, OSError) as error:
-            print(f"div bench: {error}", file=sys.stderr)
+    def passes(frequency, modulus):
+        result = divide(env, modulus, frequency, run_line)
+        results[(frequency, modulus)] = result
+        print(result.line(), file=sys.stderr)
+        return result.ok
+
+    try:
+        # every modulus at 7.2 GHz
+        for modulus in MODULI:
+            passes(FIN_HZ, modulus)
+        start = [results[(FIN_HZ, modulus)] for modulus in MODULI]
+        if any(result.aborted for result in start):
+            print("div bench: a run at the bench's own frequency aborted", file=sys.stderr)
             return 1
-        ok, counts, notes = check_modulus(wave, modulus, vdd)
-        if first != (modulus - 1, modulus):
-            ok = False
-            notes.append("first period wrong")
-        failed += not ok
-        try:
-            margins.append(decision_margins(wave["time"], wave["v(xpre.ck)"], wave["v(xpre.a)"],
-                                            wave["v(xpre.b)"], wave["v(mc)"], vdd,
-                                            RUN_RISE_S).min())
-            delays.append(lookahead_delays(wave["time"], wave["v(pre)"], wave["v(mc)"], vdd).max())
-        except (measure.WaveError, ValueError) as error:
-            notes.append(f"no mc timing: {error}")
-        print(f"N = {modulus}: {'ok' if ok else 'WRONG'}, input cycles a period {counts}, "
-              f"tcr set by clock edge {first[0]} and first load on edge {first[1]} after run "
-              f"{' '.join(notes)}", file=sys.stderr)
+        failed = sum(not result.ok for result in start)
 
-    print(f"failed_moduli = {failed}")
-    print(f"fin_ghz = {min(fins) / 1e9:.4f}")
-    if margins:
-        print(f"mc_margin_ps = {min(margins) * 1e12:.1f}")
-    if delays:
-        print(f"lookahead_ps = {max(delays) * 1e12:.1f}")
+        # sweep, only when every modulus passes
+        outcomes = {key: result.ok for key, result in results.items()}
+        end = search(passes, grid, order_by_margin(start), outcomes) if not failed else "no sweep"
+        fmax = highest_passing(outcomes)
+
+        # figures at 7.2 GHz and at the highest passing input
+        figures = {"failed_moduli": failed, "fin_ghz": 0.0}
+        if fmax:
+            at_fmax = [results[(fmax, modulus)] for modulus in MODULI]
+            figures["fin_ghz"] = worst([result.fin_hz for result in at_fmax], min) / 1e9
+            figures["mc_margin_ps"] = worst([result.margin for result in start], min) * 1e12
+            figures["lookahead_ps"] = worst([result.delay for result in start], max) * 1e12
+            figures["mc_margin_fmax_ps"] = worst([result.margin for result in at_fmax], min) * 1e12
+    except (BenchError, measure.WaveError, OSError) as error:
+        print(f"div bench: {error}", file=sys.stderr)
+        return 1
+
+    # A broken divider may have no mc timing to show, so its margins are printed when found.
+    if not fmax:
+        for name, values, pick in (("mc_margin_ps", [result.margin for result in start], min),
+                                   ("lookahead_ps", [result.delay for result in start], max)):
+            if any(value is not None for value in values):
+                figures[name] = worst(values, pick) * 1e12
+
+    notes = {"top": f"the sweep reached its top of {grid[-1] / 1e9:.1f} GHz",
+             "runs": f"the sweep stopped after its {SWEEP_RUNS} runs",
+             "found": "the next grid step up fails",
+             "no sweep": "no sweep, a modulus fails at 7.2 GHz"}
+    print(f"div bench: highest passing input {fmax / 1e9:.1f} GHz, {notes[end]}", file=sys.stderr)
+    print(f"failed_moduli = {figures.pop('failed_moduli')}")
+    print(f"fin_ghz = {figures.pop('fin_ghz'):.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.1f}")
     return 0
 
 

@@ -80,7 +80,7 @@ def wave_for(modulus, periods=4, tc_cycles=None):
     time, clock = square(PERIOD, stop)
     tc = pulses(time, starts + 5e-12, 3 * PERIOD)
     mode = np.zeros_like(time)
-    return {"time": time, "v(src)": clock, "v(tc)": tc, "v(pre)": clock, "v(mc)": mode}
+    return {"time": time, "v(src)": clock, "v(clk)": clock, "v(tc)": tc, "v(pre)": clock, "v(mc)": mode}
 
 
 def test_check_modulus_passes_a_right_divider():
@@ -232,14 +232,24 @@ def test_first_period_fails_without_a_pre_edge():
 
 # failure count over the moduli
 
-def divider_wave(modulus, fault=None, step=2e-12):
-    """Bench signals of one run, counting right unless fault is "count" (the second running
-    period one input cycle long) or "first" (the first count after the release one long)."""
-    time = np.arange(0, div.stop_time(modulus) + step, step)
-    clock = np.where((time / PERIOD) % 1.0 < 0.5, VDD, 0.0)
-    first_rise = np.ceil(div.RUN_RISE_S / PERIOD)
-    gated = np.where(time > (first_rise - 0.25) * PERIOD, clock, 0.0)
-    rises = (first_rise + np.arange(6 * modulus)) * PERIOD
+def divider_wave(modulus, fault=None, step=2e-12, frequency=div.FIN_HZ):
+    """Bench signals of one run to its stop as the deck gives it, counting right unless fault
+    is "count" (the second running period one input cycle long) or "first" (the first count
+    after the release one long). The prescaler state steps 10, 11, 01 on the gated clock,
+    and mc rises 35 ps after each fall of pre."""
+    period = 1 / frequency
+    stop = float(f"{div.stop_time(modulus, frequency):.4g}")
+    time = np.arange(0, stop + step, step)
+    clock = np.where((time / period) % 1.0 < 0.5, VDD, 0.0)
+    first_rise = np.ceil(div.RUN_RISE_S / period)
+    gated = np.where(time > (first_rise - 0.25) * period, clock, 0.0)
+    rises = (first_rise + np.arange(6 * modulus)) * period
+
+    state_a, state_b = np.zeros_like(time), np.zeros_like(time)
+    for index, rise in enumerate(rises):
+        a, b = [(1, 0), (1, 1), (0, 1)][index % 3]
+        span = (time >= rise + 15e-12) & (time < rise + period + 15e-12)
+        state_a[span], state_b[span] = a * VDD, b * VDD
 
     cycles = [modulus, modulus + (fault == "count"), modulus, modulus]
     ends = (modulus - 1 + (fault == "first")) + np.concatenate([[0], np.cumsum(cycles)])
@@ -248,9 +258,15 @@ def divider_wave(modulus, fault=None, step=2e-12):
         pre[(time >= rises[end - 1] + 30e-12) & (time < rises[end] + 30e-12)] = VDD
         tc[(time >= rises[end - 1] + 50e-12) & (time < rises[end] + 110e-12)] = VDD
         tcr[(time >= rises[end - 1] + 80e-12) & (time < rises[end + 2])] = VDD
-        mode[(time >= rises[end - 6]) & (time < rises[end - 3])] = VDD
-    return {"time": time, "v(src)": clock, "v(pre)": pre, "v(tc)": tc, "v(tcr)": tcr, "v(mc)": mode,
-            "v(xpre.ck)": gated, "v(xpre.a)": np.zeros_like(time), "v(xpre.b)": np.zeros_like(time)}
+        mode[(time >= rises[end] + 65e-12) & (time < rises[end + 3])] = VDD
+    return {"time": time, "v(src)": clock, "v(clk)": clock, "v(pre)": pre, "v(tc)": tc, "v(tcr)": tcr,
+            "v(mc)": mode, "v(xpre.ck)": gated, "v(xpre.a)": state_a, "v(xpre.b)": state_b}
+
+
+def write_wave(path, wave, stop_s=None):
+    keep = wave["time"] <= (stop_s if stop_s is not None else np.inf)
+    columns = np.column_stack([wave["time"][keep]] + [wave[name][keep] for name in div.SIGNALS])
+    np.savetxt(path, columns, fmt="%.6e", header=" ".join(["time"] + div.SIGNALS), comments="")
 
 
 def test_divider_wave_counts_right_or_shows_its_fault():
@@ -264,31 +280,235 @@ def test_divider_wave_counts_right_or_shows_its_fault():
         assert ok == (fault != "count")
 
 
-@pytest.mark.parametrize("faults", [{}, {21: "count", 24: "first"}, {21: "first", 24: "count"},
-                                    {20: "count", 26: "first"}, dict.fromkeys(range(20, 27), "count")])
-def test_failed_moduli_counts_each_failing_one(tmp_path, monkeypatch, capsys, faults):
+def fake_bench(monkeypatch, tmp_path, fault_of):
+    """Bench runs on made-up waveforms; fault_of(modulus, GHz) gives each run's fault."""
     for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         monkeypatch.delenv(key)
     ran = []
 
     def run(folder, name, text, aborts_allowed=False):
-        modulus = int(name.removeprefix("div_n"))
+        modulus, megahertz = (int(part) for part in name.removeprefix("div_n").removesuffix("m").split("_"))
         assert text.startswith(f"* divider, N = {modulus}\n")
-        ran.append(modulus)
-        wave = divider_wave(modulus, faults.get(modulus))
-        columns = np.column_stack([wave["time"]] + [wave[name] for name in div.SIGNALS])
-        np.savetxt(Path(folder) / f"{name}.txt", columns, fmt="%.6e", header=" ".join(["time"] + div.SIGNALS),
-                   comments="")
+        assert f" {1 / (megahertz * 1e6):g})" in text
+        ran.append((modulus, megahertz / 1e3))
+        frequency = megahertz * 1e6
+        write_wave(Path(folder) / f"{name}.txt",
+                   divider_wave(modulus, fault_of(modulus, megahertz / 1e3), frequency=frequency))
         return ""
 
     monkeypatch.setattr(div.spice, "run", run)
     monkeypatch.setattr(sys, "argv", ["div.py", "--corner", "tt", "--dir", str(tmp_path)])
+    return ran
+
+
+def figures(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+@pytest.mark.parametrize("faults", [{21: "count", 24: "first"}, {21: "first", 24: "count"},
+                                    {20: "count", 26: "first"}, dict.fromkeys(range(20, 27), "count")])
+def test_failed_moduli_counts_each_failing_one(tmp_path, monkeypatch, capsys, faults):
+    ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: faults.get(modulus))
     assert div.main() == 0
     out, err = capsys.readouterr()
-    assert ran == list(div.MODULI)
-    assert f"failed_moduli = {len(faults)}" in out.splitlines()
-    wrong = [int(line.split()[2].rstrip(":")) for line in err.splitlines() if "WRONG" in line]
+    assert ran == [(modulus, 7.2) for modulus in div.MODULI]
+    assert figures(out)["failed_moduli"] == len(faults)
+    assert figures(out)["fin_ghz"] == 0
+    wrong = [int(line.split()[2]) for line in err.splitlines() if "WRONG" in line]
     assert wrong == sorted(faults)
+
+
+def test_bench_sweeps_to_the_first_failing_step(tmp_path, monkeypatch, capsys):
+    # N = 23 miscounts from 10.4 GHz up, so 10.2 GHz is the answer
+    ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: "count" if modulus == 23 and ghz > 10.3 else None)
+    assert div.main() == 0
+    out, err = capsys.readouterr()
+    found = figures(out)
+    assert found["failed_moduli"] == 0 and found["fin_ghz"] == pytest.approx(10.2, abs=1e-3)
+    assert {modulus for modulus, ghz in ran if ghz == pytest.approx(10.2)} == set(div.MODULI)
+    assert len(ran) <= len(div.MODULI) + div.SWEEP_RUNS
+    # mc rises 35 ps after the fall of pre, at 7.2 GHz and at 10.2 GHz
+    assert found["lookahead_ps"] == pytest.approx(35, abs=2)
+    assert found["mc_margin_fmax_ps"] < found["mc_margin_ps"]
+    assert "the next grid step up fails" in err
+
+
+def test_bench_says_when_the_sweep_reaches_its_top(tmp_path, monkeypatch, capsys):
+    ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: None)
+    assert div.main() == 0
+    out, err = capsys.readouterr()
+    assert figures(out)["fin_ghz"] == pytest.approx(12.0, abs=0.01)
+    assert len(ran) == 2 * len(div.MODULI)
+    assert "reached its top of 12.0 GHz" in err
+
+
+# one run at one frequency
+
+def one_run(monkeypatch, tmp_path, writer):
+    monkeypatch.setattr(div.spice, "run", lambda folder, name, text, aborts_allowed=False: writer(Path(folder), name))
+    env = spice.environment(div.CELLS, corner="tt", run_dir=tmp_path)
+    return div.divide(env, 25, 9.0e9, "vrun run 0 {vdd}")
+
+
+def test_divide_measures_the_input_at_clk(tmp_path, monkeypatch):
+    def writer(folder, name):
+        wave = divider_wave(25, frequency=9.0e9)
+        wave["v(src)"] = np.zeros_like(wave["time"])
+        write_wave(folder / f"{name}.txt", wave)
+
+    result = one_run(monkeypatch, tmp_path, writer)
+    assert result.ok and not result.aborted
+    assert result.fin_hz == pytest.approx(9.0e9, rel=1e-3)
+    assert result.delay == pytest.approx(35e-12, abs=2e-12)
+
+
+def test_divide_fails_a_run_that_aborted(tmp_path, monkeypatch):
+    def writer(folder, name):
+        write_wave(folder / f"{name}.txt", divider_wave(25, frequency=9.0e9), stop_s=8e-9)
+
+    result = one_run(monkeypatch, tmp_path, writer)
+    assert result.aborted and not result.ok and "aborted" in result.notes[0]
+
+
+def test_divide_fails_a_divider_that_never_sets_tcr(tmp_path, monkeypatch):
+    def writer(folder, name):
+        wave = divider_wave(25, frequency=9.0e9)
+        wave["v(tcr)"] = np.zeros_like(wave["time"])
+        write_wave(folder / f"{name}.txt", wave)
+
+    result = one_run(monkeypatch, tmp_path, writer)
+    assert not result.ok and any("no first period" in note for note in result.notes)
+
+
+@pytest.mark.parametrize("text", [None, "", "time v(src)\n0 0\n", "time " + " ".join(div.SIGNALS) + "\n0 x\n"])
+def test_divide_raises_on_a_missing_or_garbled_waveform(tmp_path, monkeypatch, text):
+    def writer(folder, name):
+        if text is not None:
+            (folder / f"{name}.txt").write_text(text)
+
+    with pytest.raises(measure.WaveError):
+        one_run(monkeypatch, tmp_path, writer)
+
+
+# sweep
+
+def test_sweep_grid_known_answer():
+    grid = div.sweep_grid(7.2e9, 0.2e9, 12.0e9)
+    assert len(grid) == 25 and grid[0] == 7.2e9
+    assert grid[1] == pytest.approx(7.4e9) and grid[-1] == pytest.approx(12.0e9)
+
+
+@pytest.mark.parametrize("step, top", [(0.2e9, 7.2e9), (0.0, 12e9), (-0.2e9, 6e9)])
+def test_sweep_grid_refuses_an_empty_grid(step, top):
+    with pytest.raises(ValueError):
+        div.sweep_grid(7.2e9, step, top)
+
+
+def limits_search(limits, order=(25, 26, 20, 22, 23, 21, 24), runs=div.SWEEP_RUNS):
+    """Search on moduli that pass up to their own limit in GHz (12.2 when not named)."""
+    grid = div.sweep_grid()
+    outcomes = {(grid[0], modulus): True for modulus in div.MODULI}
+    calls = []
+
+    def passes(frequency, modulus):
+        calls.append((frequency / 1e9, modulus))
+        return frequency <= limits.get(modulus, 12.2) * 1e9 + 1e6
+
+    end = div.search(passes, grid, list(order), outcomes, runs=runs)
+    return end, div.highest_passing(outcomes) / 1e9, calls
+
+
+def test_search_finds_the_limit_of_the_hardest_modulus():
+    end, found, calls = limits_search({25: 9.6, 26: 10.0})
+    assert end == "found" and found == pytest.approx(9.6)
+    assert len(calls) <= 2 + 2 * 5 + 5
+
+
+def test_search_steps_down_when_another_modulus_fails():
+    end, found, calls = limits_search({25: 10.0, 21: 9.8})
+    assert end == "found" and found == pytest.approx(9.8)
+    stepped = [modulus for ghz, modulus in calls if ghz == pytest.approx(9.8)]
+    assert set(stepped) == set(div.MODULI)
+    assert [modulus for modulus in stepped if modulus not in (25, 26)][0] == 21
+    assert len(calls) <= div.SWEEP_RUNS
+
+
+def test_search_stops_at_the_top():
+    end, found, calls = limits_search({})
+    assert end == "top" and found == pytest.approx(12.0) and len(calls) == 7
+
+
+def test_search_keeps_to_its_run_count():
+    end, found, calls = limits_search({modulus: 7.3 for modulus in div.MODULI}, runs=3)
+    assert end == "runs" and len(calls) == 3 and found == pytest.approx(7.2)
+
+
+def test_search_takes_no_failure_as_a_pass():
+    grid = div.sweep_grid()
+    outcomes = {(grid[0], modulus): True for modulus in div.MODULI}
+    assert div.search(lambda frequency, modulus: None, grid, list(div.MODULI), outcomes) == "found"
+    assert div.highest_passing(outcomes) == grid[0]
+
+
+# figures
+
+GRID = div.sweep_grid()
+
+
+def all_pass(*frequencies):
+    return {(frequency, modulus): True for frequency in frequencies for modulus in div.MODULI}
+
+
+def test_highest_passing_known_answer():
+    assert div.highest_passing(all_pass(GRID[0], GRID[5], GRID[12])) == GRID[12]
+
+
+def test_highest_passing_needs_every_modulus():
+    outcomes = all_pass(GRID[0], GRID[5])
+    outcomes.update({(GRID[12], modulus): True for modulus in div.MODULI if modulus != 23})
+    assert div.highest_passing(outcomes) == GRID[5]
+
+
+def test_highest_passing_stops_below_a_failure_in_the_middle():
+    outcomes = all_pass(GRID[0], GRID[4], GRID[12])
+    outcomes[(GRID[8], 23)] = False
+    assert div.highest_passing(outcomes) == GRID[4]
+
+
+def test_highest_passing_is_zero_when_the_start_fails():
+    outcomes = all_pass(GRID[0])
+    outcomes[(GRID[0], 22)] = False
+    assert div.highest_passing(outcomes) == 0.0
+    assert div.highest_passing({}) == 0.0
+
+
+@pytest.mark.parametrize("verdict", [None, "ok", 1.0])
+def test_highest_passing_takes_only_true_as_a_pass(verdict):
+    outcomes = all_pass(GRID[0], GRID[6])
+    outcomes[(GRID[6], 26)] = verdict
+    assert div.highest_passing(outcomes) == GRID[0]
+
+
+@pytest.mark.parametrize("values", [[120e-12, 95e-12, None], [None, 95e-12, 120e-12]])
+def test_worst_picks_in_either_order(values):
+    assert div.worst(values, min) == 95e-12
+    assert div.worst(values, max) == 120e-12
+
+
+@pytest.mark.parametrize("values", [[], [None, None], [95e-12, float("nan")]])
+def test_worst_needs_measured_values(values):
+    with pytest.raises(measure.WaveError):
+        div.worst(values, min)
+
+
+def test_order_by_margin_puts_the_least_first():
+    results = []
+    for modulus, margin in ((20, 358e-12), (21, None), (22, 350e-12), (23, 361e-12)):
+        result = div.Division(modulus, div.FIN_HZ)
+        result.margin = margin
+        results.append(result)
+    assert div.order_by_margin(results) == [22, 20, 23, 21]
+    assert div.order_by_margin(results[::-1]) == [22, 20, 23, 21]
 
 
 # transistors, typical
