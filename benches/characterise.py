@@ -783,7 +783,7 @@ def characterise(env, jobs=1, drift=False, noise=False):
 BUDGET_N = 25
 
 
-def random_jitter(values, params, workdir, table=None):
+def random_jitter(values, params, workdir, table=None, jobs=1):
     """The budget's figures (s, and dBc/Hz) from the ring and edge noise of a characterisation.
 
     The detector noise that the loop's transfer is measured at is the budget's own.
@@ -795,7 +795,8 @@ def random_jitter(values, params, workdir, table=None):
     sigma = jitter_budget.detector_sigma(spectrum, inputs, T_REF)
     try:
         tones = runs.lock_transfer(params, BUDGET_N, sigma * 1e12, str(Path(workdir) / "budget"),
-                                   jitter_budget.TONES_MHZ, jitter_budget.tone_amplitude(sigma) * 1e12)
+                                   jitter_budget.TONES_MHZ, jitter_budget.tone_amplitude(sigma) * 1e12,
+                                   seeds=jitter_budget.TONE_SEEDS, jobs=jobs)
     except runs.ModelError as error:
         raise BenchError(f"budget transfer: {error}") from None
     rms, f, parts = jitter_budget.budget(spectrum, inputs, tones, 1 / T_REF)
@@ -805,7 +806,8 @@ def random_jitter(values, params, workdir, table=None):
     notes = [f"ring at band {ring['band']}, fine {ring['fine']}, {ring['period'] * 1e12:.3f} ps; "
              f"bias points replaced as outliers: " + ", ".join(f"{node} {part[2]}" for node, part in ring["noise"].items()),
              f"ring excess delay over {BUDGET_N} periods {math.sqrt(max(sigma ** 2 - sum(v ** 2 for v in inputs.values()), 0)) * 1e15:.1f} fs",
-             f"loop transfer in lock from the model at N = {BUDGET_N}, low gear, detector noise {sigma * 1e12:.3f} ps: "
+             f"loop transfer in lock from the model at N = {BUDGET_N}, low gear, detector noise {sigma * 1e12:.3f} ps, "
+             f"mean of {jitter_budget.TONE_SEEDS} seeds: "
              + ", ".join(f"{f_mhz:g} MHz {abs(h):.3f}" for f_mhz, h in tones)]
     notes += [f"edge {note}" for note in values["edges"].get("notes", [])]
     return {"rms": rms, "sigma": sigma,
@@ -877,7 +879,7 @@ def main():
         raise BenchError(f"model: {error}") from None
     for name, value in model_figures(result):
         print(f"{name} = {value:g}")
-    found = random_jitter(values, runs.load(str(path)), workdir, Path(env["dir"]) / "budget.csv")
+    found = random_jitter(values, runs.load(str(path)), workdir, Path(env["dir"]) / "budget.csv", args.jobs)
     for name, value in budget_lines(found):
         print(f"{name} = {value:.5g}")
     for note in found["notes"]:

@@ -14,11 +14,15 @@ import numpy as np
 F_LOW = 1e4
 F_HIGH = 1e8
 GRID_POINTS = 2000
-# Transfer tones in lock; the highest lies past F_HIGH and below half the reference rate
-TONES_MHZ = (0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0, 90.0, 120.0)
+# Transfer tones in lock; the highest lies past F_HIGH and below half the reference rate.
+# Below 2 MHz the loop's own wander over a 2048-cycle window swamps a tone small enough
+# to keep the detector linear (|H| read 1.24 at 0.5 MHz at ss), so the tones start there.
+TONES_MHZ = (2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0, 90.0, 120.0)
 # A bang-bang detector's gain depends on the tone as well as the noise, so the tone stays
 # well inside the noise
 TONE_FRACTION = 0.5
+# Runs of the transfer with different seeds, averaged
+TONE_SEEDS = 8
 INPUT_SOURCES = ("reference", "divider", "retime", "detector")
 
 
@@ -88,9 +92,9 @@ def input_psd(sigma, f_ref):
 def transfer_at(f, tones):
     """Complex jitter transfer at f (Hz) from the model's tones [(MHz, H)].
 
-    Between tones H is interpolated on log frequency. Below the lowest tone 1 - H falls in
-    proportion to f, a first-order slope, which overstates the error of a loop that holds
-    the frequency; above the highest, H falls as 1/f.
+    Between tones H is interpolated on log frequency. Below the lowest tone 1 - H falls as
+    f squared, as in any loop whose integral path holds the frequency; above the highest, H
+    falls as 1/f.
     """
     tones = sorted(tones)
     if len(tones) < 2 or len({f_mhz for f_mhz, _ in tones}) != len(tones):
@@ -102,7 +106,7 @@ def transfer_at(f, tones):
     f = np.atleast_1d(np.asarray(f, float))
     result = np.interp(np.log(f), x, h.real) + 1j * np.interp(np.log(f), x, h.imag)
     low, high = f < math.exp(x[0]), f > math.exp(x[-1])
-    result[low] = 1 - (1 - h[0]) * f[low] / math.exp(x[0])
+    result[low] = 1 - (1 - h[0]) * (f[low] / math.exp(x[0])) ** 2
     result[high] = h[-1] * math.exp(x[-1]) / f[high]
     return result
 

@@ -556,15 +556,25 @@ def drift_run(params, workdir, kind, n, gains):
     return kind, n, supply_search(params, workdir, kind, n, gains)
 
 
-def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, gains=None):
-    """Jitter transfer in lock (low gear held) at the given detector noise, [(MHz, H)]."""
-    if not noise_ps > 0 or not tone_ps > 0:
-        raise ModelError(f"noise {noise_ps} ps and tone {tone_ps} ps must both be above zero")
-    arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", "+gear_high=0", f"+lock_cycles={COLD_CYCLES}",
-                 f"+n={n}", f"+noise_ps={noise_ps!r}", f"+tone_ps={tone_ps!r}", *gain_arguments(gains)]
-    arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins(tones_mhz))]
-    figures = run_model(params, workdir, f"lock_transfer_n{n}", arguments)
-    return tone_transfer(figures)
+def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, seeds=1, jobs=1, gains=None):
+    """Jitter transfer in lock (low gear held) at the given detector noise, [(MHz, H)], the mean
+    of H over runs with seeds fixed apart, because a tone inside the noise reads noisily."""
+    if not noise_ps > 0 or not tone_ps > 0 or seeds < 1:
+        raise ModelError(f"noise {noise_ps} ps, tone {tone_ps} ps and {seeds} seeds must all be above zero")
+
+    def one(seed):
+        arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n + 1000 * seed}", "+gear_high=0",
+                     f"+lock_cycles={COLD_CYCLES}", f"+n={n}", f"+noise_ps={noise_ps!r}", f"+tone_ps={tone_ps!r}",
+                     *gain_arguments(gains)]
+        arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins(tones_mhz))]
+        return tone_transfer(run_model(params, workdir, f"lock_transfer_n{n}_s{seed}", arguments))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs_found = list(pool.map(one, range(seeds)))
+    frequencies = [f_mhz for f_mhz, _ in runs_found[0]]
+    if any([f_mhz for f_mhz, _ in found] != frequencies for found in runs_found):
+        raise ModelError("the seeds' runs gave different tones")
+    return [(f_mhz, sum(found[index][1] for found in runs_found) / seeds) for index, f_mhz in enumerate(frequencies)]
 
 
 def run_all(params, workdir, jobs=1, gains=None):

@@ -602,3 +602,32 @@ def test_drift_point_at_the_corners_own_temperature_is_the_curve_middle(tmp_path
     periods[skipped] = stub_curve_period(41)
     tempco, _ = char.drift_figures(stub_curve_period(41), periods)
     assert values["tempco_ppm_per_c"] == pytest.approx(tempco, rel=1e-12)
+
+
+# random-jitter budget lines
+
+def budget_found(total=1.2e-12):
+    rms = {name: 0.1e-12 for name in ("ring_white", "ring_flicker", "reference", "divider", "retime", "detector")}
+    rms["total"] = total
+    return {"rms": rms, "sigma": 0.9e-12, "l_1mhz": -90.5, "notes": []}
+
+
+def test_budget_lines_in_ps():
+    lines = dict(char.budget_lines(budget_found()))
+    assert lines["rj_ps"] == pytest.approx(1.2)
+    assert lines["detector_noise_ps"] == pytest.approx(0.9)
+    assert lines["ring_pn_1mhz_dbc"] == pytest.approx(-90.5)
+    assert lines["rj_retime_ps"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("total", [float("nan"), float("inf")])
+def test_budget_lines_refuse_unknown_figures(total):
+    with pytest.raises(char.BenchError):
+        char.budget_lines(budget_found(total))
+
+
+def test_budget_lines_refuse_a_missing_source():
+    found = budget_found()
+    del found["rms"]["detector"]
+    with pytest.raises(KeyError):
+        char.budget_lines(found)

@@ -99,13 +99,13 @@ def first_order(f_mhz, bandwidth_mhz=10.0):
     return 1 / (1 + 1j * f_mhz / bandwidth_mhz)
 
 
-TONES = [(f, first_order(f)) for f in (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 120.0)]
+TONES = [(f, first_order(f)) for f in (0.01, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 120.0)]
 
 
 def test_transfer_follows_the_tones_and_extends_them():
     assert jb.transfer_at(8e6, TONES)[0] == pytest.approx(first_order(8.0))
-    below = jb.transfer_at(0.05e6, TONES)[0]
-    assert abs(1 - below) == pytest.approx(abs(1 - first_order(0.5)) * 0.1, rel=1e-6)
+    below = jb.transfer_at(0.001e6, TONES)[0]
+    assert abs(1 - below) == pytest.approx(abs(1 - first_order(0.01)) * 0.01, rel=1e-6)
     above = jb.transfer_at(240e6, TONES)[0]
     assert abs(above) == pytest.approx(abs(first_order(120.0)) / 2, rel=1e-6)
 

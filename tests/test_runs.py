@@ -660,3 +660,22 @@ def test_tone_transfer_is_complex():
     assert (f1, f2) == (2.0, 8.0)
     assert h1 == pytest.approx(-1j, abs=1e-12)
     assert h2 == pytest.approx(-0.5, abs=1e-12)
+
+
+def test_lock_transfer_averages_the_seeds(monkeypatch):
+    answers = iter(["tone = 2.0 1.0 0 0.0\ntone = 4.0 0.5 0 -90.0\n",
+                    "tone = 2.0 0.8 0 0.0\ntone = 4.0 0.5 0 90.0\n"])
+    seen = []
+
+    def fake(params, workdir, name, arguments):
+        seen.append(arguments)
+        return runs.parse_output(next(answers))
+
+    monkeypatch.setattr(runs, "run_model", fake)
+    found = runs.lock_transfer({}, 25, 1.0, "/tmp", (2.0, 4.0), 0.5, seeds=2)
+    assert found[0] == (2.0, pytest.approx(0.9))
+    assert found[1][1] == pytest.approx(0.0, abs=1e-12)
+    assert len({next(a for a in arguments if a.startswith("+seed=")) for arguments in seen}) == 2
+    assert all("+gear_high=0" in arguments and "+noise_ps=1.0" in arguments for arguments in seen)
+    with pytest.raises(runs.ModelError):
+        runs.lock_transfer({}, 25, 0.0, "/tmp", (2.0, 4.0), 0.5)

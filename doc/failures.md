@@ -79,6 +79,14 @@ threshold flavour, and a stage that switches at the crossing of two nodes has th
 offset of a pair, so no direction measured here clears seed 20. duty_high stays pending
 with its best figure, 54.8 % at ss.
 
+**Overlap lost with doubled wire loads.** With every wire load doubled the least band
+overlap fell to 7.2 % at tt, 2.6 % at ss and 10.9 % at ff (make wire-x2 at 0a99fe1,
+transistors). An off fine switch leaves its floating plate with about 0.16 fF, mostly the
+plate's wire load, in series with the 0.33 fF unit, so the fine step follows the wire load
+(0.73 to 0.75 of its value at wlf 2) while the band steps move about 4 %. Not mended. A
+larger unit, or a plate wire kept short by placing each switch at its capacitor, is the way
+out, and the fine step and every gain then move with it.
+
 ## Divider
 
 **Dead counters.** The counters' transmission gates had gate and source pins swapped,
@@ -362,6 +370,28 @@ restart bench now takes 35 % fewer Newton iterations (about 880 s of CPU a corne
 idle machine), with spreads of 0.32, 0.31 and 0.57 ps. The closed loop at tt also takes the
 specification's two runs now, because its full run took over 30 minutes (31 in the CI run
 of b571322, 33 with `make loop` on an idle machine).
+
+**Ring noise read at singular bias points.** The noise deck holds the three ring nodes at
+each phase of the cycle. The stop clamp's off devices then carry no current at all, the
+first Newton pass is singular, and ngspice finds the operating point by gmin stepping. At
+two or three of the 32 phases the noise it then reported was 10^3 to 10^8 times its
+neighbours'. The runner accepts a singular warning only inside a gmin stepping that
+completes, and a bias point over ten times the median is replaced by its neighbours (at
+most four a node, or the run fails).
+
+**Ring sensitivity biased by the period's creep.** The first fit of the charge kicks gave
+every kick a delay of the same sign (1.2 to 2.3 ps a fC), because one period was fitted over
+the whole run while the period still crept by 0.05 ps as the off plates settled. Each kick
+is now read between a line through the four edges before it and one through the four edges
+after its two recovery cycles, each with its own slope, which gives a sensitivity that
+changes sign over the cycle (about 0.35 ps a fC rms at tt).
+
+**Loop transfer too noisy below 2 MHz.** With a tone of half the detector noise, one run of
+2048 cycles read |H| as 1.24 at 0.5 MHz and 1.38 to 1.52 at 2 to 3 MHz at ss, because the
+loop's own wander swamps the tone there, and the ring's noise through 1 - H then held the
+budget's phase noise flat at -94 dBc/Hz below 0.5 MHz. The budget now measures from 2 MHz
+up, takes the mean of H over eight seeds (1.14 and 1.25 at 2 and 3 MHz), and lets 1 - H fall
+as f squared below the lowest tone, as the integral path holds the frequency.
 
 ## Logic and co-simulation
 
