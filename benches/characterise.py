@@ -783,16 +783,23 @@ def characterise(env, jobs=1, drift=False, noise=False):
 BUDGET_N = 25
 
 
+def budget_sources(values):
+    """(ring spectrum, edges' sigma by source, timing noise at the detector in s) of a
+    characterisation made with noise."""
+    ring = values["ring"]
+    noise = {node: part[:2] for node, part in ring["noise"].items()}
+    _, spectrum = jitter_budget.ring_spectrum(ring["isf"], noise)
+    inputs = {name: values["edges"][name] for name in jitter_budget.INPUT_SOURCES}
+    return spectrum, inputs, jitter_budget.detector_sigma(spectrum, inputs, T_REF)
+
+
 def random_jitter(values, params, workdir, table=None, jobs=1):
     """The budget's figures (s, and dBc/Hz) from the ring and edge noise of a characterisation.
 
     The detector noise that the loop's transfer is measured at is the budget's own.
     """
     ring = values["ring"]
-    noise = {node: part[:2] for node, part in ring["noise"].items()}
-    nodes, spectrum = jitter_budget.ring_spectrum(ring["isf"], noise)
-    inputs = {name: values["edges"][name] for name in jitter_budget.INPUT_SOURCES}
-    sigma = jitter_budget.detector_sigma(spectrum, inputs, T_REF)
+    spectrum, inputs, sigma = budget_sources(values)
     try:
         tones = runs.lock_transfer(params, BUDGET_N, sigma * 1e12, str(Path(workdir) / "budget"),
                                    jitter_budget.TONES_MHZ, jitter_budget.tone_amplitude(sigma) * 1e12,
@@ -873,8 +880,11 @@ def main():
 
     workdir = Path(env["dir"]) / "model"
     workdir.mkdir(exist_ok=True)
+    # the model's runs draw the budget's own timing noise at the detector
+    noise_ps = budget_sources(values)[2] * 1e12
+    print(f"characterise: the model's detector noise is the budget's {noise_ps:.4f} ps", file=sys.stderr)
     try:
-        result = runs.run_all(runs.load(str(path)), str(workdir), jobs=args.jobs)
+        result = runs.run_all(runs.load(str(path)), str(workdir), jobs=args.jobs, noise_ps=noise_ps)
     except runs.ModelError as error:
         raise BenchError(f"model: {error}") from None
     for name, value in model_figures(result):

@@ -27,8 +27,9 @@ RELOCK_SEED = 101
 WAKE_TEMP_C = 2.0
 COLD_SEED = 11
 TONE_SEED = 211
-# Gaussian timing noise at the detector, a placeholder until the random-jitter budget
-# gives its own figure
+# Gaussian timing noise at the detector for runs made without the random-jitter budget's
+# own figure: the presets of the loop bench and of the fine curve, and make model-runs. The
+# model bench's sign-off runs take the budget's figure at their corner.
 NOISE_PS = 2.5
 
 # Drift runs at the two ends of the N range only, because a ramp costs about 70 s of CPU.
@@ -502,7 +503,7 @@ def state_response(params, n, presets, scale, ref_offset_ps, step_ps, step_cycle
     return aligned
 
 
-def one_run(params, workdir, kind, n, gains):
+def one_run(params, workdir, kind, n, gains, noise_ps=NOISE_PS):
     if kind == "cold":
         arguments = ["+mode=cold", f"+seed={COLD_SEED + n}", f"+lock_cycles={COLD_CYCLES}"]
     elif kind == "relock":
@@ -513,14 +514,14 @@ def one_run(params, workdir, kind, n, gains):
         arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", f"+gear_high={int(kind == 'high')}",
                      f"+lock_cycles={COLD_CYCLES}"]
         arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins())]
-    arguments += [f"+n={n}", f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
+    arguments += [f"+n={n}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
     return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
 
 
 DRIFT_KINDS = ("ramp", "supply_step", "ripple")
 
 
-def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS):
+def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS, noise_ps=NOISE_PS):
     """Bisection for the largest supply step or ripple that keeps every phase error within the
     lock bound, as one output: a 'probe = mV held error' row a run and the failures of all.
 
@@ -532,7 +533,7 @@ def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS):
     def holds(level):
         name = f"{kind}_n{n}_{len(rows)}"
         arguments = [f"+mode={kind}", f"+n={n}", f"+seed={SUPPLY_SEED + n}", f"+lock_cycles={COLD_CYCLES}",
-                     f"+supply_mv={level!r}", f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
+                     f"+supply_mv={level!r}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
         if kind == "ripple":
             arguments += [f"+supply_cycles={RIPPLE_CYCLES}", f"+ripple_mhz={RIPPLE_MHZ}"]
         else:
@@ -547,13 +548,13 @@ def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS):
     return {"probe": rows, "assert_failures": [[str(failure_count(counts))]]}
 
 
-def drift_run(params, workdir, kind, n, gains):
+def drift_run(params, workdir, kind, n, gains, noise_ps=NOISE_PS):
     if kind == "ramp":
         arguments = ["+mode=ramp", f"+n={n}", f"+seed={RAMP_SEED + n}", f"+lock_cycles={COLD_CYCLES}",
                      f"+ramp_c_per_us={RAMP_C_PER_US}", f"+ramp_high_c={RAMP_HIGH_C}", f"+ramp_low_c={RAMP_LOW_C}",
-                     f"+noise_ps={NOISE_PS}", *gain_arguments(gains)]
+                     f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
         return kind, n, run_model(params, workdir, f"ramp_n{n}", arguments)
-    return kind, n, supply_search(params, workdir, kind, n, gains)
+    return kind, n, supply_search(params, workdir, kind, n, gains, noise_ps=noise_ps)
 
 
 def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, seeds=1, jobs=1, gains=None):
@@ -577,15 +578,17 @@ def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, seeds=1, job
     return [(f_mhz, sum(found[index][1] for found in runs_found) / seeds) for index, f_mhz in enumerate(frequencies)]
 
 
-def run_all(params, workdir, jobs=1, gains=None):
+def run_all(params, workdir, jobs=1, gains=None, noise_ps=NOISE_PS):
+    if not (math.isfinite(noise_ps) and noise_ps > 0):
+        raise ModelError(f"detector noise {noise_ps} ps is not a noise")
     # the drift jobs go first because they are the longest
     jobs_list = [(kind, n) for kind in DRIFT_KINDS for n in DRIFT_N]
     jobs_list += [(kind, n) for kind in ("cold", "relock", "high", "low") for n in N_VALUES]
 
     def job_run(job):
         if job[0] in DRIFT_KINDS:
-            return drift_run(params, workdir, job[0], job[1], gains)
-        return one_run(params, workdir, job[0], job[1], gains)
+            return drift_run(params, workdir, job[0], job[1], gains, noise_ps)
+        return one_run(params, workdir, job[0], job[1], gains, noise_ps)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(job_run, jobs_list))

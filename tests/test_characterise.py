@@ -631,3 +631,18 @@ def test_budget_lines_refuse_a_missing_source():
     del found["rms"]["detector"]
     with pytest.raises(KeyError):
         char.budget_lines(found)
+
+
+def noise_values(retime):
+    grid = np.arange(8) / 8
+    isf = {"r0": (grid, np.full(8, 300.0))}
+    return {"ring": {"isf": isf, "noise": {"r0": (np.full(8, 1e-22), np.zeros(8), [])}},
+            "edges": {"reference": 0.0, "divider": 0.0, "retime": retime, "detector": 0.0}}
+
+
+def test_the_model_noise_follows_the_budget():
+    ring_only = math.sqrt(300.0 ** 2 * 1e-22 * char.T_REF / 2)
+    assert char.budget_sources(noise_values(0.0))[2] == pytest.approx(ring_only)
+    assert char.budget_sources(noise_values(1e-12))[2] == pytest.approx(math.sqrt(1e-24 + ring_only ** 2))
+    with pytest.raises(KeyError):
+        char.budget_sources({"ring": noise_values(0.0)["ring"], "edges": {"reference": 0.0}})

@@ -679,3 +679,19 @@ def test_lock_transfer_averages_the_seeds(monkeypatch):
     assert all("+gear_high=0" in arguments and "+noise_ps=1.0" in arguments for arguments in seen)
     with pytest.raises(runs.ModelError):
         runs.lock_transfer({}, 25, 0.0, "/tmp", (2.0, 4.0), 0.5)
+
+
+def test_run_all_draws_the_noise_it_is_given(monkeypatch):
+    seen = []
+
+    def fake(params, workdir, name, arguments):
+        seen.append(next(a for a in arguments if a.startswith("+noise_ps=")))
+        raise runs.ModelError("stop after the arguments")
+
+    monkeypatch.setattr(runs, "run_model", fake)
+    with pytest.raises(runs.ModelError):
+        runs.run_all({}, "/tmp", noise_ps=0.654)
+    assert seen and set(seen) == {"+noise_ps=0.654"}
+    for noise in (0.0, float("nan")):
+        with pytest.raises(runs.ModelError, match="not a noise"):
+            runs.run_all({}, "/tmp", noise_ps=noise)
