@@ -275,8 +275,8 @@ Review of the logic, model and corners
        the running code (model.tempco_ppm_per_c, model.pushing_mhz_per_mv), and the model
        finds the largest supply step and 1 MHz ripple that keep every phase error within
        the 7.5 ps lock bound. The README states them as what the IP needs from its
-       supply. A regulated ring supply is not built, and the supply's share of the
-       random jitter waits for the jitter budget (pending model_budget).
+       supply. A regulated ring supply is not built, and the supply is not yet a source
+       in the random-jitter budget (pending supply_in_budget).
      - Model bench figures supply_step_mv and supply_ripple_mv at every corner (CI run of
        d1a40fb: 0.059 to 0.074 mV of step and 0.098 to 0.109 mV of ripple, model).
    * - R20
@@ -312,3 +312,61 @@ Review of the logic, model and corners
        level, lock back 180 ns after the first reference edge); the logic testbench's
        directed cases on the sixth and seventh tcr edge at either level and the restart's
        edges (``tb/havrik_logic_tb.sv``).
+
+Review of the drift repairs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - At tt and N = 25 a 2 C change over a standby leaves the DCO about 2400 ppm off,
+       9.6 ps a reference cycle, against a wake slew of 4 to 6 ps, and I is held until a
+       sign change that never comes.
+     - serious, open
+     - A wake that measures the frequency error before it closes the phase. Not built.
+     - Row relock (not met, pending).
+   * - R23
+     - A band hop's search window switches 32 whole units of load, so the phase swings by
+       56 to 134 ps and lock drops for about 130 cycles.
+     - serious, open
+     - A hop that steps band and I together by a step known to a fraction of a unit. Not
+       built.
+     - The model bench's ramp figures (largest error within 64 cycles of a hop, cycles
+       without lock); pending review_hop_phase.
+   * - R24
+     - A standby or a returning reference during a hop window wakes 10 to 18 units off and
+       never relocks.
+     - serious, open
+     - Resume the hop after the wake, or hold standby until the window closes. Not built.
+     - Pending review_hop_standby.
+   * - R25
+     - A reference lost in a band trial wraps the 6-bit tcr count and keeps a wrong band
+       bit.
+     - moderate, open
+     - A saturating count, and a trial past what any band can reach taken as a lost
+       reference. Not built.
+     - Pending review_band_trial_reference.
+   * - R26
+     - Both bandwidth rows were judged with a detector noise of 2.5 ps written into the
+       model's runs, and a bang-bang loop's bandwidth grows as that noise falls.
+     - serious, partly fixed
+     - The random-jitter budget gives the timing noise at the detector at each corner (the
+       edges' own noise and the ring's delay gathered over a reference cycle), and the
+       model bench's runs draw it. The gains are not yet set from the lowest noise over
+       the corners, and the presets still draw 2.5 ps.
+     - Rows bandwidth_high_gear and bandwidth_low_gear with the budget's noise (22.8 /
+       20.5 / 23.4 MHz in high gear at tt / ss / ff in the rerun of the datasheet, model);
+       tests that the figure reaches the model's runs; pending model_noise_from_budget.
+   * - R27
+     - The model's DCO runs 0.2 to 0.25 fine units off the transistor loop at the running
+       code, because the simulator's step sets the ring's period to about 0.1 %.
+     - moderate, open
+     - Run both at the same step control, or extrapolate from two steps. Not built.
+     - Row model_agreement (not met, pending).
