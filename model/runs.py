@@ -288,8 +288,9 @@ def corner_3db(tones):
     """-3 dB point (MHz) of the jitter transfer from [(f_mhz, gain), ...].
 
     The gain must start above 1/sqrt(2); the point is where it first falls below,
-    interpolated on log frequency. A curve that never falls, or a slipped cycle,
-    gives no point and fails.
+    interpolated on log frequency. A curve that never falls gives the highest tone, which
+    the bandwidth is at least, so a loop far too wide still fails its limit as a figure. A
+    slipped cycle gives no point and fails.
     """
     level = 1.0 / math.sqrt(2.0)
     points = sorted(tones)
@@ -306,7 +307,7 @@ def corner_3db(tones):
         if g1 < level:
             x = (g0 - level) / (g0 - g1)
             return math.exp(math.log(f0) + x * (math.log(f1) - math.log(f0)))
-    raise ModelError(f"the gain never falls below -3 dB up to {points[-1][0]} MHz")
+    return points[-1][0]
 
 
 def tone_rows(figures):

@@ -373,7 +373,6 @@ def test_corner_ignores_order_and_finds_first_crossing():
 
 
 @pytest.mark.parametrize("tones", [
-    [(2.0, 1.0), (50.0, 0.9)],                      # never falls
     [(2.0, 0.5), (50.0, 0.1)],                      # already below
     [(2.0, 1.0)],
     [(2.0, 1.0), (2.0, 0.5)],
@@ -695,3 +694,8 @@ def test_run_all_draws_the_noise_it_is_given(monkeypatch):
     for noise in (0.0, float("nan")):
         with pytest.raises(runs.ModelError, match="not a noise"):
             runs.run_all({}, "/tmp", noise_ps=noise)
+
+
+def test_a_gain_that_never_falls_gives_the_highest_tone():
+    assert runs.corner_3db([(2.0, 1.0), (50.0, 0.9), (27.0, 1.3)]) == 50.0
+    assert runs.corner_3db([(50.0, 0.9), (2.0, 1.0)]) == 50.0

@@ -96,7 +96,9 @@ clone of commit ac67f42 (59 minutes on 8 cores), whose bench logs
 | proportional steps (prop0, prop1, prop2), fine units | 0.11, 0.23, 0.46 | 0.15, 0.30, 0.59 | 0.13, 0.27, 0.54 | 1/8, 1/4, 1/2 | dco bench, transistors |
 | DCO supply power at 6.25 GHz, with the output slicer | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
 | divider moduli wrong at 7.2 GHz, N = 20..26 (wire loads x1 and x2) | 0, 0 | 0, 0 | 0, 0 | 0 | div bench, transistors |
-| mode-control margin (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
+| mode-control margin at 7.2 GHz (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
+| highest input frequency at which every N divides right (wire loads x1 and x2), from a sweep above 7.2 GHz that stops at 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | at least 7.2 GHz | div bench, transistors |
+| mode-control margin at 12.0 GHz (wire loads x1, x2) | 192, 172 ps | 164, 129 ps | 209, 198 ps | | div bench, transistors |
 | first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
 | after 100 us of standby at 105 C (pol 1, N = 20): first tcr against the shorter standbys, first fb after run | | -21.52 ps, 3202.28 ps | | printed, covered by the relock sweep's phase range | restart bench, transistors |
 | the same: mean period of the first and second count of 20 cycles against the running 165.98 ps, and the second count's frequency error | | 164.39, 165.69 ps, 1741 ppm fast | | printed, inside the relock sweep's frequency steps | restart bench, transistors |
@@ -104,21 +106,23 @@ clone of commit ac67f42 (59 minutes on 8 cores), whose bench logs
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
-| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.87 us | 1.81 us | 2.67 us | at most 3 us (stretch 1.5) | model bench, model |
+| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.85 us | 1.82 us | 2.11 us | at most 3 us (stretch 1.5) | model bench, model |
 | relock from standby, slowest of 101 noisy wakes at each N, the die up to 2 C cooler or warmer over each standby | 2000 ns (the whole wait, wakes without lock) | 2000 ns | 2000 ns | at most 250 ns (not met, see `signoff/pending`) | model bench, model |
 | frequency steps at the wake that the relock sweep covers, DCO faster positive | -1857 to +1908 ppm | -1977 to +2031 ppm | -1831 to +1881 ppm | | model bench, model |
-| jitter-transfer bandwidth, high gear held, worst over N | 14.2 MHz | 16.9 MHz | 13.9 MHz | at most 25 MHz | model bench, model |
-| the same, low gear held | 13.2 MHz | 15.7 MHz | 12.5 MHz | at most 25 MHz | model bench, model |
+| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 22.8 MHz | 20.5 MHz | 23.4 MHz | at most 25 MHz | model bench, model |
+| the same, low gear held | 22.0 MHz | 19.4 MHz | 21.8 MHz | at most 25 MHz | model bench, model |
+| random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
+| timing noise at the detector a reference cycle, which the model's runs draw | 1.04 ps | 1.79 ps | 0.65 ps | | model bench, estimate from transistor noise |
 | assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 0 | 0 | 0 | model bench, model |
 | logic bench, 93 closed-loop cases around the model, the lost and returning reference included | 0 failures | | | 0 | logic bench |
 | SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 50 | 82 | 28 | | loop bench, model (the loop's preset) |
 | temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
 | supply pushing at the running code | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV | | model bench, transistors |
 | temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 6 | 4 | 14 | | model bench, model |
-| largest phase error within 64 cycles of a hop | 113 ps | 134 ps | 56 ps | | model bench, model |
-| cycles without lock in the ramp, of 125,000 | 770 | 756 | 1166 | | model bench, model |
-| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.066 mV | 0.059 mV | 0.074 mV | the IP's supply requirement | model bench, model |
-| largest 1 MHz supply ripple amplitude that does the same | 0.098 mV | 0.109 mV | 0.109 mV | the IP's supply requirement | model bench, model |
+| largest phase error within 64 cycles of a hop | 74 ps | 136 ps | 43 ps | | model bench, model |
+| cycles without lock in the ramp, of 125,000 | 789 | 909 | 1185 | | model bench, model |
+| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.082 mV | 0.098 mV | 0.105 mV | the IP's supply requirement | model bench, model |
+| largest 1 MHz supply ripple amplitude that does the same | 0.105 mV | 0.109 mV | 0.137 mV | the IP's supply requirement | model bench, model |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
 
 The closed loop runs on transistors in the specification's two runs at every corner,

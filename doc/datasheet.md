@@ -18,12 +18,13 @@ README.
 |---|---|---|---|---|---|
 | tuning range, band 0 fine 0 to band 31 fine 127 | 9.45 to 2.74 GHz | 7.03 to 1.60 GHz | 11.86 to 4.61 GHz | 6.5 to 5.0 GHz covered | dco bench, CI run of ac67f42 |
 | least overlap of adjacent bands | 29.8 % | 26.5 % | 32.6 % | at least 25 % | dco bench, CI run of ac67f42 |
-| divider, every N = 20..26 right up to | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | at least 7.2 GHz | div bench, signoff sim of aac45d8 |
+| divider, every N = 20..26 right up to | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | at least 7.2 GHz | div bench, CI run of 260d786 |
 | closed loop at N = 25, largest error over ten lock cycles | 5.14 ps | 7.47 ps | 3.03 ps | 7.5 ps | loop bench, CI run of ac67f42 |
 | deterministic jitter in lock at 6.25 GHz, pk-pk | 8.51 ps | 9.34 ps | 5.36 ps | at most 15 ps | loop bench, CI run of ac67f42 |
-| random jitter, 10 kHz to 100 MHz (model estimate) | see below | 1.18 ps rms | see below | at most 4 ps rms | model bench, signoff sim at ss of 864c55a |
-| cold start from reset, worst over N (model) | 1.87 us | 1.81 us | 2.67 us | at most 3 us | model bench, CI run of ac67f42 |
-| relock from standby (model) | 2000 ns | 2000 ns | 2000 ns | at most 250 ns (not met) | model bench, CI run of ac67f42 |
+| random jitter, 10 kHz to 100 MHz (model estimate) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, CI run of 260d786 |
+| cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 260d786 |
+| relock from standby (model) | 2000 ns | 2000 ns | 2000 ns | at most 250 ns (not met) | model bench, CI run of 260d786 |
+| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 22.8, 22.0 MHz | 20.5, 19.4 MHz | 23.4, 21.8 MHz | at most 25 MHz | model bench, CI run of 260d786 |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | 20 mW with the logic | loop bench, CI run of ac67f42 |
 | clk_out duty cycle over 20 mismatch seeds | 48.5 to 54.0 % | 48.2 to 54.8 % | 48.5 to 52.9 % | 46 to 54 % (high end not met) | duty bench, CI run of ac67f42 |
 
@@ -33,21 +34,22 @@ The logic's power and area wait for its flow, so the power row is not yet judged
 
 The ring has no supply rejection, so it must be fed from a quiet, regulated supply. The
 model bench finds the largest supply step and 1 MHz ripple that keep every phase error
-within the 7.5 ps lock bound (CI run of ac67f42, model, smaller of N = 20 and 26):
+within the 7.5 ps lock bound (CI run of 260d786, model with the budget's detector noise,
+smaller of N = 20 and 26):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | supply pushing at the running code (transistors) | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV |
-| largest supply step held | 0.066 mV | 0.059 mV | 0.074 mV |
-| largest 1 MHz ripple amplitude held | 0.098 mV | 0.109 mV | 0.109 mV |
+| largest supply step held | 0.082 mV | 0.098 mV | 0.105 mV |
+| largest 1 MHz ripple amplitude held | 0.105 mV | 0.109 mV | 0.137 mV |
 
 ## Margins with doubled wire loads
 
 No analog block is drawn on this kit, so the layout step is a rerun with every wire load
 doubled (wlf = 2). The figures at wlf = 1 are from the CI run of ac67f42, whose circuits are
-those of the wlf = 2 runs, and from the divider bench's signoff sim of aac45d8 for the
-divider. The wlf = 2 figures are from `make wire-x2` at 0a99fe1 (DCO, detector and loop) and
-the divider bench's signoff sim of aac45d8 (transistors throughout).
+those of the wlf = 2 runs, and from the CI run of 260d786 for the divider. The wlf = 2
+figures are from `make wire-x2` at 0a99fe1 (DCO, detector and loop) and the CI run of
+260d786 (divider), transistors throughout.
 
 | margin | tt, wlf 1 | tt, wlf 2 | ss, wlf 1 | ss, wlf 2 | ff, wlf 1 | ff, wlf 2 |
 |---|---|---|---|---|---|---|
@@ -124,32 +126,34 @@ random jitter is an estimate from device noise, made by the model bench at every
   averaged over eight seeds. The ring's noise reaches the output through 1 - H, the edges'
   through H.
 
-At ss (model bench, signoff sim of 864c55a; the mean of eight seeds and the tones from 2 MHz
-came after it) the estimate is 1.18 ps rms against the 4 ps limit and the 3 ps stretch:
+The CI run of 260d786 gives these estimates (model bench at each corner, schematic
+transistors), against the 4 ps limit and the 3 ps stretch:
 
-| source | rms jitter at the output, 10 kHz to 100 MHz |
-|---|---|
-| ring, white device noise | 0.83 ps |
-| ring, flicker | 0.08 ps |
-| retime flop | 0.82 ps |
-| prescaler | 0.14 ps |
-| reference pin and refbuf | 0.09 ps |
-| detector | 0.05 ps |
-| total | 1.18 ps |
+| source, rms jitter at the output from 10 kHz to 100 MHz | tt | ss | ff |
+|---|---|---|---|
+| ring, white device noise | 0.43 ps | 0.62 ps | 0.27 ps |
+| ring, flicker | 0.01 ps | 0.01 ps | 0.00 ps |
+| retime flop | 0.46 ps | 0.78 ps | 0.37 ps |
+| prescaler | 0.08 ps | 0.13 ps | 0.07 ps |
+| reference pin and refbuf | 0.05 ps | 0.08 ps | 0.04 ps |
+| detector | 0.04 ps | 0.05 ps | 0.03 ps |
+| total | 0.64 ps | 1.01 ps | 0.46 ps |
+| ring's free-running phase noise at 1 MHz | -90.6 dBc/Hz | -88.4 dBc/Hz | -93.8 dBc/Hz |
+| timing noise at the detector a reference cycle | 1.04 ps | 1.79 ps | 0.65 ps |
 
-The ring's free-running phase noise is -88.4 dBc/Hz at 1 MHz, and the timing noise at the
-detector is 1.79 ps rms a reference cycle, of which the retime flop's hold node gives 1.63
-ps. That node is charged through a three-device PMOS stack against its keeper with about
-5 uA at its crossing, and is the first place to gain if the budget must shrink.
+The retime flop's hold node gives most of the timing noise at the detector (1.63 ps of the
+1.79 ps at ss). That node is charged through a three-device PMOS stack against its keeper
+with about 5 uA at its crossing, and is the first place to gain if the budget must shrink.
+The supply is not yet a source in the budget.
 
 ![Output phase noise by source at ss](phase_noise_ss.png)
 
 The model bench's own runs (cold start, relock, bandwidth, drift) draw this timing noise at
 the detector, at their corner, in place of the constant 2.5 ps they drew before. A bang-bang
 loop's bandwidth grows as that noise falls. Rerun with the budget's noise on the
-characterisation files of the signoff sims of 864c55a (model, worst over N, high and low
-gear), the bandwidth rose from 14.2 / 16.9 / 13.9 MHz to 22.8 / 20.5 / 23.4 MHz in high
-gear and from 13.2 / 15.7 / 12.5 MHz to 22.0 / 19.4 / 21.8 MHz in low gear at tt / ss / ff,
-under the 25 MHz limit but with little room at ff, where the noise is least. Cold start
-stayed within 2.11 us, every assertion held, and relock stays at its 2 us wait. The loop's
-gains are not yet set from the lowest noise over the corners.
+CI run of 260d786 (model, worst over N), the bandwidth rose from 14.2 / 16.9 / 13.9 MHz
+(CI run of ac67f42, 2.5 ps) to 22.8 / 20.5 / 23.4 MHz in high gear and from 13.2 / 15.7 /
+12.5 MHz to 22.0 / 19.4 / 21.8 MHz in low gear at tt / ss / ff, under the 25 MHz limit but
+with little room at ff, where the noise is least. Cold start stayed within 2.11 us, every
+assertion held, and relock stays at its 2 us wait. The loop's gains are not yet set from
+the lowest noise over the corners.

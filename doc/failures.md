@@ -659,3 +659,11 @@ ramps 80 C up and back at 5 C/us, which takes I into its clamp and hops the band
 **Drift pick test read another N's hop error.** The assembly test that swaps the drift
 figures of N = 20 and 26 left the other N values with the default ramp output of 2000 ps,
 so the largest hop error came from those. Every N of the test now has its own ramp output.
+
+**A far too wide loop read as a broken bench.** The CI run of 260d786 planted the prop1
+fault (a proportional load drawn at a fine unit's value) and the model bench at ss, now at
+the budget's detector noise of 1.8 ps, found the gain above -3 dB up to the top tone of
+50 MHz at N = 25. The bandwidth measurement raised on a curve that never falls, the bench
+exited 1, and the sign-off counted an error rather than a caught fault. A curve that never
+falls now gives the highest tone, which the bandwidth is at least, so the row fails as a
+figure.
