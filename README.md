@@ -69,7 +69,7 @@ The sign-off applies each planted fault to a copy of the project and must see it
 | fault | slip | row that catches it |
 |---|---|---|
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
-| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (40.9 MHz at ss in a signoff sim of the patched copy; tt and ff stay under 25 MHz) |
+| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.2 to 49.9 MHz over the corners in the CI run of 881a4a3) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
 
 ## Results
@@ -78,8 +78,9 @@ Every transistor figure below is from schematic transistors with estimated wire 
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
 corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit ac67f42 (59 minutes on 8 cores), whose bench logs
-(`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value.
+clone of commit 881a4a3 (53 minutes on 8 cores), whose bench logs
+(`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value. The circuit figures
+equal those of the CI run of ac67f42, because no circuit changed since.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -217,13 +218,13 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | command | what it does | run time on this machine |
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
-| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 2.5 min alone (584 tests; in the CI run of ac67f42 they ran beside the sign-off and took 3.5 min) |
+| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 6 min alone (724 tests; in the CI run of 881a4a3 they ran beside the sign-off and took 4.5 min) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 8 min with one job (the runs of e69c940 on the tests/cases files); MODEL_JOBS sets the jobs (3 by default) |
 | `make wire-x2` | the DCO and detector benches at every corner and the closed loop at tt with every wire load doubled, then one table of their figures (`doc/datasheet.md`) | about 55 min on 3 cores (3,290 s of CPU at 0a99fe1) |
 | `make crossings` | the DCO, divider and detector benches at the four crossings of the specification's ranges, then one table with signoff's verdict of each row | about 33 min on 2 cores (3,890 s of CPU at 31d0840) |
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |
 | `python3 benches/edge_noise.py --corner ss` | the edges' timing noise alone, outside signoff | about 20 s |
-| `make signoff` | the whole sign-off, every bench at every corner side by side | about 57 min on 8 cores (the CI run of ac67f42 took 59 min with its build and the tests beside it) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side, and the planted faults | about 51 min on 8 cores (the CI run of 881a4a3 took 53 min with its build and the tests beside it) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed

@@ -18,13 +18,13 @@ README.
 |---|---|---|---|---|---|
 | tuning range, band 0 fine 0 to band 31 fine 127 | 9.45 to 2.74 GHz | 7.03 to 1.60 GHz | 11.86 to 4.61 GHz | 6.5 to 5.0 GHz covered | dco bench, CI run of ac67f42 |
 | least overlap of adjacent bands | 29.8 % | 26.5 % | 32.6 % | at least 25 % | dco bench, CI run of ac67f42 |
-| divider, every N = 20..26 right up to | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | at least 7.2 GHz | div bench, CI run of 260d786 |
+| divider, every N = 20..26 right up to | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | 12.0 GHz (sweep top) | at least 7.2 GHz | div bench, CI run of 881a4a3 |
 | closed loop at N = 25, largest error over ten lock cycles | 5.14 ps | 7.47 ps | 3.03 ps | 7.5 ps | loop bench, CI run of ac67f42 |
 | deterministic jitter in lock at 6.25 GHz, pk-pk | 8.51 ps | 9.34 ps | 5.36 ps | at most 15 ps | loop bench, CI run of ac67f42 |
-| random jitter, 10 kHz to 100 MHz (model estimate) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, CI run of 260d786 |
-| cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 260d786 |
-| relock from standby (model) | 2000 ns | 2000 ns | 2000 ns | at most 250 ns (not met) | model bench, CI run of 260d786 |
-| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 22.8, 22.0 MHz | 20.5, 19.4 MHz | 23.4, 21.8 MHz | at most 25 MHz | model bench, CI run of 260d786 |
+| random jitter, 10 kHz to 100 MHz (model estimate) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, CI run of 881a4a3 |
+| cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 881a4a3 |
+| relock from standby (model) | 2000 ns | 2000 ns | 2000 ns | at most 250 ns (not met) | model bench, CI run of 881a4a3 |
+| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 22.8, 22.0 MHz | 20.5, 19.4 MHz | 23.4, 21.8 MHz | at most 25 MHz | model bench, CI run of 881a4a3 |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | 20 mW with the logic | loop bench, CI run of ac67f42 |
 | clk_out duty cycle over 20 mismatch seeds | 48.5 to 54.0 % | 48.2 to 54.8 % | 48.5 to 52.9 % | 46 to 54 % (high end not met) | duty bench, CI run of ac67f42 |
 
@@ -34,7 +34,7 @@ The logic's power and area wait for its flow, so the power row is not yet judged
 
 The ring has no supply rejection, so it must be fed from a quiet, regulated supply. The
 model bench finds the largest supply step and 1 MHz ripple that keep every phase error
-within the 7.5 ps lock bound (CI run of 260d786, model with the budget's detector noise,
+within the 7.5 ps lock bound (CI run of 881a4a3, model with the budget's detector noise,
 smaller of N = 20 and 26):
 
 | figure | tt | ss | ff |
@@ -47,9 +47,9 @@ smaller of N = 20 and 26):
 
 No analog block is drawn on this kit, so the layout step is a rerun with every wire load
 doubled (wlf = 2). The figures at wlf = 1 are from the CI run of ac67f42, whose circuits are
-those of the wlf = 2 runs, and from the CI run of 260d786 for the divider. The wlf = 2
+those of the wlf = 2 runs, and from the CI run of 881a4a3 for the divider. The wlf = 2
 figures are from `make wire-x2` at 0a99fe1 (DCO, detector and loop) and the CI run of
-260d786 (divider), transistors throughout.
+881a4a3 (divider), transistors throughout.
 
 | margin | tt, wlf 1 | tt, wlf 2 | ss, wlf 1 | ss, wlf 2 | ff, wlf 1 | ff, wlf 2 |
 |---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ random jitter is an estimate from device noise, made by the model bench at every
   averaged over eight seeds. The ring's noise reaches the output through 1 - H, the edges'
   through H.
 
-The CI run of 260d786 gives these estimates (model bench at each corner, schematic
+The CI run of 881a4a3 gives these estimates (model bench at each corner, schematic
 transistors), against the 4 ps limit and the 3 ps stretch:
 
 | source, rms jitter at the output from 10 kHz to 100 MHz | tt | ss | ff |
@@ -151,7 +151,7 @@ The supply is not yet a source in the budget.
 The model bench's own runs (cold start, relock, bandwidth, drift) draw this timing noise at
 the detector, at their corner, in place of the constant 2.5 ps they drew before. A bang-bang
 loop's bandwidth grows as that noise falls. Rerun with the budget's noise on the
-CI run of 260d786 (model, worst over N), the bandwidth rose from 14.2 / 16.9 / 13.9 MHz
+CI run of 881a4a3 (model, worst over N), the bandwidth rose from 14.2 / 16.9 / 13.9 MHz
 (CI run of ac67f42, 2.5 ps) to 22.8 / 20.5 / 23.4 MHz in high gear and from 13.2 / 15.7 /
 12.5 MHz to 22.0 / 19.4 / 21.8 MHz in low gear at tt / ss / ff, under the 25 MHz limit but
 with little room at ff, where the noise is least. Cold start stayed within 2.11 us, every
