@@ -793,13 +793,14 @@ def budget_sources(values):
     return spectrum, inputs, jitter_budget.detector_sigma(spectrum, inputs, T_REF)
 
 
-def random_jitter(values, params, workdir, table=None, jobs=1):
-    """The budget's figures (s, and dBc/Hz) from the ring and edge noise of a characterisation.
+def random_jitter(values, sources, params, workdir, table=None, jobs=1):
+    """The budget's figures (s, and dBc/Hz) from the ring and edge noise of a characterisation
+    and the budget_sources made of it.
 
     The detector noise that the loop's transfer is measured at is the budget's own.
     """
     ring = values["ring"]
-    spectrum, inputs, sigma = budget_sources(values)
+    spectrum, inputs, sigma = sources
     try:
         tones = runs.lock_transfer(params, BUDGET_N, sigma * 1e12, str(Path(workdir) / "budget"),
                                    jitter_budget.TONES_MHZ, jitter_budget.tone_amplitude(sigma) * 1e12,
@@ -812,7 +813,7 @@ def random_jitter(values, params, workdir, table=None, jobs=1):
         jitter_budget.write_table(table, f, parts, f0)
     notes = [f"ring at band {ring['band']}, fine {ring['fine']}, {ring['period'] * 1e12:.3f} ps; "
              f"bias points replaced as outliers: " + ", ".join(f"{node} {part[2]}" for node, part in ring["noise"].items()),
-             f"ring excess delay over {BUDGET_N} periods {math.sqrt(max(sigma ** 2 - sum(v ** 2 for v in inputs.values()), 0)) * 1e15:.1f} fs",
+             f"ring excess delay over a reference period {jitter_budget.accumulated_sigma(*spectrum, T_REF) * 1e15:.1f} fs",
              f"loop transfer in lock from the model at N = {BUDGET_N}, low gear, detector noise {sigma * 1e12:.3f} ps, "
              f"mean of {jitter_budget.TONE_SEEDS} seeds: "
              + ", ".join(f"{f_mhz:g} MHz {abs(h):.3f}" for f_mhz, h in tones)]
@@ -881,15 +882,17 @@ def main():
     workdir = Path(env["dir"]) / "model"
     workdir.mkdir(exist_ok=True)
     # the model's runs draw the budget's own timing noise at the detector
-    noise_ps = budget_sources(values)[2] * 1e12
+    params = runs.load(str(path))
+    sources = budget_sources(values)
+    noise_ps = sources[2] * 1e12
     print(f"characterise: the model's detector noise is the budget's {noise_ps:.4f} ps", file=sys.stderr)
     try:
-        result = runs.run_all(runs.load(str(path)), str(workdir), jobs=args.jobs, noise_ps=noise_ps)
+        result = runs.run_all(params, str(workdir), jobs=args.jobs, noise_ps=noise_ps)
     except runs.ModelError as error:
         raise BenchError(f"model: {error}") from None
     for name, value in model_figures(result):
         print(f"{name} = {value:g}")
-    found = random_jitter(values, runs.load(str(path)), workdir, Path(env["dir"]) / "budget.csv", args.jobs)
+    found = random_jitter(values, sources, params, workdir, Path(env["dir"]) / "budget.csv", args.jobs)
     for name, value in budget_lines(found):
         print(f"{name} = {value:.5g}")
     for note in found["notes"]:

@@ -90,14 +90,15 @@ def kick_sources(plan, charge=KICK_CHARGE, width=KICK_WIDTH, nodes=NODES):
     return lines
 
 
+def deck_head(env, title, options):
+    """Title, models, cells and the probed copy of the dco, then the options line."""
+    return [f"* {title}", f".include {env['header']}", f".include {env['netlist']}",
+            probed_subckt(Path(env["netlist"]).read_text()), f".option {options}"]
+
+
 def kick_deck(env, band, fine, plan, stop, wave, load):
-    netlist = Path(env["netlist"]).read_text()
     lines = [
-        "* ring impulse sensitivity: charge kicks into the running ring",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        probed_subckt(netlist),
-        ".option method=trap rshunt=1e9",
+        *deck_head(env, "ring impulse sensitivity: charge kicks into the running ring", "method=trap rshunt=1e9"),
         "vdco vdco 0 dc {vdd}",
         "vload vload 0 dc {vdd}",
         f"ven en 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 10e-12:g} {{vdd}})",
@@ -199,13 +200,8 @@ def settled_cycle(wave, edges, signals, phases=PHASES):
 def noise_deck(env, band, fine, cycle, output):
     """Every ring node held at its voltage of each phase in turn; .noise of the current into
     each node, read through a 1 ohm current-controlled source."""
-    netlist = Path(env["netlist"]).read_text()
     lines = [
-        "* ring device noise at the cycle's bias points",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        probed_subckt(netlist),
-        ".option sparse rshunt=1e9",
+        *deck_head(env, "ring device noise at the cycle's bias points", "sparse rshunt=1e9"),
         "vdco vdco 0 dc {vdd}",
         "ven en 0 dc {vdd}",
         "vpol pol 0 dc 0",

@@ -504,6 +504,13 @@ def state_response(params, n, presets, scale, ref_offset_ps, step_ps, step_cycle
     return aligned
 
 
+def bandwidth_arguments(n, gear_high, seed, noise_ps, tones_mhz=TONE_MHZ, gains=None):
+    """Plusargs of a jitter-transfer run with one gear held."""
+    arguments = ["+mode=bandwidth", f"+seed={seed}", f"+gear_high={int(gear_high)}", f"+lock_cycles={COLD_CYCLES}"]
+    arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins(tones_mhz))]
+    return arguments + [f"+n={n}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
+
+
 def one_run(params, workdir, kind, n, gains, noise_ps=NOISE_PS):
     if kind == "cold":
         arguments = ["+mode=cold", f"+seed={COLD_SEED + n}", f"+lock_cycles={COLD_CYCLES}"]
@@ -512,9 +519,8 @@ def one_run(params, workdir, kind, n, gains, noise_ps=NOISE_PS):
                      f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}",
                      f"+wake_temp_c={WAKE_TEMP_C}"]
     else:
-        arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n}", f"+gear_high={int(kind == 'high')}",
-                     f"+lock_cycles={COLD_CYCLES}"]
-        arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins())]
+        arguments = bandwidth_arguments(n, kind == "high", TONE_SEED + n, noise_ps, gains=gains)
+        return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
     arguments += [f"+n={n}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
     return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
 
@@ -565,10 +571,8 @@ def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, seeds=1, job
         raise ModelError(f"noise {noise_ps} ps, tone {tone_ps} ps and {seeds} seeds must all be above zero")
 
     def one(seed):
-        arguments = ["+mode=bandwidth", f"+seed={TONE_SEED + n + 1000 * seed}", "+gear_high=0",
-                     f"+lock_cycles={COLD_CYCLES}", f"+n={n}", f"+noise_ps={noise_ps!r}", f"+tone_ps={tone_ps!r}",
-                     *gain_arguments(gains)]
-        arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins(tones_mhz))]
+        arguments = bandwidth_arguments(n, False, TONE_SEED + n + 1000 * seed, noise_ps, tones_mhz, gains)
+        arguments.append(f"+tone_ps={tone_ps!r}")
         return tone_transfer(run_model(params, workdir, f"lock_transfer_n{n}_s{seed}", arguments))
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
