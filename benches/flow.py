@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+"""Loop logic through the stock OpenROAD flow: routing, slack at slow and fast, area and power."""
+
+import fcntl
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import runs  # noqa: E402
+
+SOURCES = ["rtl/havrik_logic.sv", "flow/config.mk", "flow/havrik_logic.sdc", "flow/post_cts.tcl", "flow/run"]
+RESULTS = Path("results/asap7/havrik_logic/base")
+LOGS = Path("logs/asap7/havrik_logic/base")
+REPORTS = Path("reports/asap7/havrik_logic/base")
+FINAL = ["6_final.odb", "6_final.spef", "6_final.gds"]
+STEPS = [("synthesis", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"), ("route", "5_"),
+         ("finish", "6_")]
+
+ACTIVITY_SOURCES = ["tb/logic_activity.sv", "model/havrik_model.sv", "model/havrik_plant.sv",
+                    "rtl/havrik_logic.sv"]
+ACTIVITY_PARAMS = "tests/cases/params_tt.txt"
+ACTIVITY_N = 25
+ACTIVITY_CYCLES = 2048
+
+TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
+NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+# Physical-only rows of report_cell_usage, which carry no logic
+PHYSICAL_ONLY = ("Tap cell", "Fill cell", "Endcap cell", "Welltie cell")
+
+
+class FlowError(Exception):
+    pass
+
+
+# Sources and the finished run
+
+def sources_digest(root):
+    digest = hashlib.sha256()
+    for name in SOURCES:
+        path = Path(root) / name
+        if not path.is_file():
+            raise FlowError(f"{name} is missing")
+        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+@contextmanager
+def flow_lock(work):
+    work.mkdir(parents=True, exist_ok=True)
+    with open(work / "flow.lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def run_flow(root, work):
+    """Runs the whole flow afresh; a failed step or a missing result raises FlowError."""
+    for tool in ("openroad", "yosys", "klayout"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    stamp = work / "sources.sha256"
+    stamp.unlink(missing_ok=True)
+    for folder in ("results", "logs", "reports", "objects"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+
+    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", str(os.cpu_count())))
+    start = time.monotonic()
+    with open(work / "flow.log", "w") as log:
+        done = subprocess.run([str(root / "flow" / "run")], cwd=root, env=environment, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FlowError(f"the flow failed (exit {done.returncode}), see {work / 'flow.log'}")
+    for name in FINAL:
+        if not (work / RESULTS / name).is_file():
+            raise FlowError(f"the flow finished without {name}")
+    (work / "flow_seconds.txt").write_text(f"{time.monotonic() - start:.0f}\n")
+    stamp.write_text(sources_digest(root) + "\n")
+
+
+def ensure_flow(root, work):
+    """Reuses a finished run of the present sources, or runs the flow. Call under flow_lock."""
+    stamp = work / "sources.sha256"
+    finished = stamp.is_file() and all((work / RESULTS / name).is_file() for name in FINAL)
+    if finished and stamp.read_text().strip() == sources_digest(root):
+        return False
+    run_flow(root, work)
+    return True
+
+
+def step_seconds(logs):
+    """{step: seconds} from the 'Elapsed time' lines of the flow's logs."""
+    totals = {}
+    for step, prefix in STEPS:
+        for log in sorted(Path(logs).glob(f"{prefix}*.log")):
+            for match in re.finditer(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)", log.read_text()):
+                hours, minutes, seconds = match.groups()
+                totals[step] = totals.get(step, 0.0) + int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+    return totals
+
+
+# Report parsers
+
+def route_violations(text):
+    """DRC violations left by the detailed router: its last count in the route log."""
+    counts = re.findall(r"Number of violations = (\d+)", text)
+    if not counts:
+        raise FlowError("the route log gives no violation count")
+    return int(counts[-1])
+
+
+def sections(text):
+    """{name: text} of the '== name' sections that the timing script prints; it must end."""
+    parts = re.split(r"^== (.+)$", text, flags=re.MULTILINE)
+    found = {parts[k].strip(): parts[k + 1] for k in range(1, len(parts) - 1, 2)}
+    if "end" not in found:
+        raise FlowError("the timing session did not finish")
+    return found
+
+
+def section(found, name):
+    if name not in found:
+        raise FlowError(f"the timing session printed no {name} section")
+    return found[name]
+
+
+def time_unit_ns(text):
+    match = re.search(r"^\s*time\s+(\d*\.?\d*)\s*(fs|ps|ns|us)\s*$", text, re.MULTILINE)
+    if not match:
+        raise FlowError("no time unit in the report of units")
+    return float(match.group(1) or 1) * TIME_UNITS_NS[match.group(2)]
+
+
+def period_ns(text, unit_ns):
+    match = re.search(rf"^ref_clk ({NUMBER})\s*$", text, re.MULTILINE)
+    if not match:
+        raise FlowError("no period of ref_clk")
+    return float(match.group(1)) * unit_ns
+
+
+def worst_slack_ns(text, unit_ns, kind):
+    """Least slack over the rows of a '-format end' report; kind is setup or hold."""
+    slacks = []
+    for line in text.splitlines():
+        if "(MET)" not in line and "(VIOLATED)" not in line:
+            continue
+        match = re.search(rf"\s({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((MET|VIOLATED)\)\s*$", line)
+        if not match:
+            raise FlowError(f"a slack row can't be read: {line.strip()}")
+        required, actual, slack = (float(value) for value in match.group(1, 2, 3))
+        expected = required - actual if kind == "setup" else actual - required
+        if abs(expected - slack) > 0.01 or (match.group(4) == "MET") != (slack >= 0):
+            raise FlowError(f"a slack row disagrees with itself: {line.strip()}")
+        slacks.append(slack)
+    if not slacks:
+        raise FlowError(f"no {kind} slack was reported")
+    return min(slacks) * unit_ns
+
+
+def cell_arcs(text):
+    """{(from pin, edge, to pin, edge): delay} of the cell arcs in a full path report."""
+    points = []
+    for line in text.splitlines():
+        if "data arrival time" in line:
+            break
+        match = re.fullmatch(rf"\s*({NUMBER})\s+({NUMBER})\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*", line)
+        if match:
+            points.append((float(match.group(1)), match.group(3), match.group(4)))
+    arcs = {}
+    for (_, edge_in, pin_in), (delay, edge_out, pin_out) in zip(points, points[1:]):
+        if "/" in pin_in and pin_in.rsplit("/", 1)[0] == pin_out.rsplit("/", 1)[0]:
+            arcs[(pin_in, edge_in, pin_out, edge_out)] = delay
+    return arcs
+
+
+def derate_pct(derated, plain, late):
+    """Least derate over the cell arcs that both reports share, in percent.
+
+    Late arcs must be slower with the derate and early arcs faster, so either way the
+    figure is the part by which the derate moved every arc."""
+    with_derate = cell_arcs(derated)
+    without = cell_arcs(plain)
+    shared = [arc for arc in with_derate if arc in without and without[arc] > 0]
+    if not shared:
+        raise FlowError("the reports with and without the derate share no cell arc")
+    ratios = [with_derate[arc] / without[arc] for arc in shared]
+    return min((ratio - 1.0) if late else (1.0 - ratio) for ratio in ratios) * 100.0
+
+
+def power_mw(text):
+    if "(Watts)" not in text:
+        raise FlowError("the power report is not in watts")
+    match = re.search(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0%", text, re.MULTILINE)
+    if not match:
+        raise FlowError("no total in the power report")
+    return float(match.group(4)) * 1e3
+
+
+def logic_area_um2(text):
+    """Area of the cells that carry logic: every row of report_cell_usage but physical-only cells."""
+    rows = dict(re.findall(rf"^\s+(\S.*?)\s+\d+\s+({NUMBER})\s*$", text, re.MULTILINE))
+    if "Total" not in rows:
+        raise FlowError("no total in the cell usage report")
+    total = float(rows.pop("Total"))
+    parts = sum(float(area) for area in rows.values())
+    if abs(parts - total) > 0.01 * max(total, 1.0):
+        raise FlowError(f"the cell usage rows add to {parts:.2f} against a total of {total:.2f}")
+    return total - sum(float(area) for name, area in rows.items() if name in PHYSICAL_ONLY)
+
+
+def activity(text):
+    """Toggles per bit and reference cycle of the registers and the inputs, from the lock run."""
+    figures = dict(re.findall(r"^(\w+) = (-?\d+)$", text, re.MULTILINE))
+    names = ["cycles", "locked_cycles", "register_bits", "register_toggles", "input_bits", "input_toggles",
+             "assert_failures"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FlowError(f"the activity run printed no {', '.join(missing)}")
+    values = {name: int(figures[name]) for name in names}
+    if values["cycles"] <= 0 or values["register_bits"] <= 0 or values["input_bits"] <= 0:
+        raise FlowError("the activity run counted over nothing")
+    if values["locked_cycles"] != values["cycles"]:
+        raise FlowError(f"lock held for {values['locked_cycles']} of {values['cycles']} cycles")
+    if values["assert_failures"] != 0:
+        raise FlowError(f"{values['assert_failures']} assertions failed in the activity run")
+    return {
+        "registers": values["register_toggles"] / (values["register_bits"] * values["cycles"]),
+        "inputs": values["input_toggles"] / (values["input_bits"] * values["cycles"]),
+    }
+
+
+# Runs
+
+def measure_activity(root, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    params = runs.write_params(runs.load(root / ACTIVITY_PARAMS), folder)
+    image = folder / "logic_activity.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "havrik_logic_activity", "-o", str(image),
+                            *(str(root / name) for name in ACTIVITY_SOURCES)], capture_output=True, text=True)
+    if build.returncode != 0 or not image.is_file():
+        raise FlowError("iverilog failed on the activity run:\n" + build.stdout + build.stderr)
+    done = subprocess.run(["vvp", "-n", str(image), "+mode=bench", f"+params={params}", f"+n={ACTIVITY_N}",
+                           f"+cycles={ACTIVITY_CYCLES}"], capture_output=True, text=True, timeout=1800)
+    (folder / "activity.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise FlowError(f"the activity run failed (exit {done.returncode}), see {folder / 'activity.log'}")
+    return activity(done.stdout)
+
+
+def timing_session(root, work, corner, rates=None):
+    environment = dict(os.environ, HAVRIK_CORNER=corner)
+    environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    if rates:
+        environment["HAVRIK_REGISTER_ACTIVITY"] = f"{rates['registers']:.6f}"
+        environment["HAVRIK_INPUT_ACTIVITY"] = f"{rates['inputs']:.6f}"
+    done = subprocess.run([str(root / "flow" / "run"), "run", "RUN_SCRIPT=flow/timing.tcl",
+                           f"RUN_LOG_NAME_STEM=timing_{corner}"], cwd=root, env=environment,
+                          capture_output=True, text=True, timeout=3600)
+    text = done.stdout + done.stderr
+    (work / f"timing_{corner}.log").write_text(text)
+    if done.returncode != 0:
+        raise FlowError(f"the {corner} timing session failed (exit {done.returncode}), see "
+                        f"{work / f'timing_{corner}.log'}")
+    if re.search(r"^\[?ERROR", text, re.MULTILINE):
+        raise FlowError(f"the {corner} timing session reported an error, see {work / f'timing_{corner}.log'}")
+    return sections(text)
+
+
+def corner_figures(found, corner):
+    unit = time_unit_ns(section(found, "units"))
+    return {
+        "period_ns": period_ns(section(found, "period"), unit),
+        f"setup_slack_{corner}_ns": worst_slack_ns(section(found, "setup"), unit, "setup"),
+        f"hold_slack_{corner}_ns": worst_slack_ns(section(found, "hold"), unit, "hold"),
+        "derate_late_pct": derate_pct(section(found, "late derated"), section(found, "late plain"), late=True),
+        "derate_early_pct": derate_pct(section(found, "early derated"), section(found, "early plain"), late=False),
+    }
+
+
+def logic_power_mw(root=ROOT):
+    """Total power of the routed logic in lock at the typical corner, running the flow if its
+    sources have changed since the last run."""
+    root = Path(root)
+    work = root / "build" / "flow"
+    with flow_lock(work):
+        ensure_flow(root, work)
+        rates = measure_activity(root, work / "activity")
+        return power_mw(section(timing_session(root, work, "typical", rates), "power"))
+
+
+def main():
+    root = ROOT
+    work = root / "build" / "flow"
+    with flow_lock(work):
+        fresh = ensure_flow(root, work)
+        violations = route_violations((work / LOGS / "5_2_route.log").read_text())
+        rates = measure_activity(root, work / "activity")
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            sessions = dict(zip(("slow", "fast", "typical"), pool.map(
+                lambda corner: timing_session(root, work, corner, rates if corner == "typical" else None),
+                ("slow", "fast", "typical"))))
+        seconds = step_seconds(work / LOGS)
+
+    slow = corner_figures(sessions["slow"], "slow")
+    fast = corner_figures(sessions["fast"], "fast")
+    typical = sessions["typical"]
+    periods = {slow["period_ns"], fast["period_ns"]}
+    if len(periods) != 1:
+        raise FlowError(f"the corners were timed at different periods: {sorted(periods)}")
+
+    print(f"flow: {'a new run' if fresh else 'the finished run'} in build/flow of sources "
+          f"{(work / 'sources.sha256').read_text().strip()[:12]}")
+    for step, _ in STEPS:
+        print(f"flow step {step}: {seconds.get(step, 0.0):.0f} s")
+    print(f"activity: model in lock at N = {ACTIVITY_N} from {ACTIVITY_PARAMS}, {ACTIVITY_CYCLES} reference cycles; "
+          f"power at the typical Liberty with the routed parasitics")
+    print(f"route_violations = {violations}")
+    print(f"period_ns = {slow['period_ns']:.4f}")
+    derates = [slow["derate_late_pct"], slow["derate_early_pct"], fast["derate_late_pct"], fast["derate_early_pct"]]
+    print(f"derate_late_pct = {min(slow['derate_late_pct'], fast['derate_late_pct']):.3f}")
+    print(f"derate_early_pct = {min(slow['derate_early_pct'], fast['derate_early_pct']):.3f}")
+    print(f"derate_pct = {min(derates):.3f}")
+    for corner, figures in (("slow", slow), ("fast", fast)):
+        print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']:.4f}")
+        print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
+    print(f"area_um2 = {logic_area_um2(section(typical, 'area')):.2f}")
+    print(f"activity_registers = {rates['registers']:.5f}")
+    print(f"activity_inputs = {rates['inputs']:.5f}")
+    print(f"power_mw = {power_mw(section(typical, 'power')):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FlowError, runs.ModelError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

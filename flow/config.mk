@@ -1,0 +1,30 @@
+# Loop logic through the stock ORFS flow on asap7
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+
+export PLATFORM     = asap7
+export DESIGN_NAME  = havrik_logic
+
+export VERILOG_FILES      = $(abspath $(FLOW_DIR)../rtl/havrik_logic.sv)
+export SDC_FILE           = $(FLOW_DIR)havrik_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Synthesis maps to the slow corner; the flow then repairs at both
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY_LB_ADDON = 0.2
+
+# Repair after the tree
+# The flow's own repair step runs with SDC_FILE unset, so post_cts.tcl sources the SDC
+# again under a name of its own, with the tree built, and repairs both corners there.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
+export HAVRIK_SDC = $(SDC_FILE)
+export HOLD_SLACK_MARGIN = 20
