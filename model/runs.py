@@ -21,6 +21,8 @@ RELOCK_WAKES = 100
 # Waits for lock, in reference cycles; a run that does not lock reports the wait as its figure
 COLD_CYCLES = 2000
 RELOCK_CYCLES = 500
+# One DCO period at the lowest N, in ns
+WAKE_SHIFT_NS = 1e3 / (REF_MHZ * min(N_VALUES))
 RELOCK_SEED = 101
 # Each standby of the relock sweep changes the die temperature by up to this much, either
 # way, so the DCO wakes off the frequency it was locked to
@@ -262,9 +264,11 @@ def relock_times(figures, wait_ns):
             value = float(row[2])
         except ValueError:
             raise ModelError(f"relock row {row} has no time") from None
+        # The wake moves the reference by up to half a DCO period, so a lock on the wait's
+        # last edge can read up to one DCO period past the wait
         if value == -1:
             value = wait_ns
-        elif not math.isfinite(value) or value <= 0 or value > wait_ns:
+        elif not math.isfinite(value) or value <= 0 or value > wait_ns + WAKE_SHIFT_NS:
             raise ModelError(f"relock row {row} is not a lock time within {wait_ns} ns")
         times.append(value)
     return times

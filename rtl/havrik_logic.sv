@@ -175,12 +175,14 @@ module havrik_logic (
         return code;
     endfunction
 
-    // KI in 1/256 ps to LSBs of I (1/256 unit), rounded
-    function automatic logic [11:0] ki_step(input logic [7:0] ki, input logic [12:0] product);
-        logic [12:0] divisor = (product == '0) ? 13'd1 : product;
-        logic [18:0] quotient = (19'(ki) * 19'd1000 + 19'(divisor)) / (19'(divisor) << 1);
-        return (quotient > 19'(KI_STEP_MAX)) ? 12'(KI_STEP_MAX) : quotient[11:0];
-    endfunction
+    // Gains at the reset values of N, SCALE and the gear registers
+    localparam int          PRODUCT_RESET_INT = int'(N_RESET) * int'(SCALE_RESET);
+    localparam logic [12:0] PRODUCT_RESET     = 13'(PRODUCT_RESET_INT);
+    localparam logic [2:0]  KP_HI_CODE_RESET  = kp_code(KP_HI_RESET, PRODUCT_RESET);
+    localparam logic [2:0]  KP_LO_CODE_RESET  = kp_code(KP_LO_RESET, PRODUCT_RESET);
+    localparam logic [11:0] KI_HI_STEP_RESET  = 12'((int'(KI_HI_RESET) * 1000 + PRODUCT_RESET_INT) / (2 * PRODUCT_RESET_INT));
+    localparam logic [11:0] KI_LO_STEP_RESET  = 12'((int'(KI_LO_RESET) * 1000 + PRODUCT_RESET_INT) / (2 * PRODUCT_RESET_INT));
+    localparam logic [3:0]  SLEW_RESET        = 4'((SLEW_PHASE + PRODUCT_RESET_INT / 2) / PRODUCT_RESET_INT);
 
     // Base of the first hop window: the new band's code as the last band step gives it,
     // less half the window's span
@@ -199,28 +201,6 @@ module havrik_logic (
     function automatic logic [6:0] hop_step(input logic up, input logic [6:0] found, input logic [6:0] old);
         int step = up ? FINE_UNITS - int'(found) : int'(found);
         return (step == 0) ? old : 7'(step);
-    endfunction
-
-    // SCALE from a gain measurement. Each side walks legs of one DCO period T = T_ref / N
-    // at MEASURE_UNITS * N * dT a cycle, so T / (MEASURE_UNITS * N * dT) is (fast - 1) / fast_legs
-    // on the fast side and (slow - 2) / slow_legs on the slow one, and we take the mean of
-    // the two rates. A frequency error left in I adds to one side and takes from the other.
-    function automatic logic [7:0] measured_scale(input logic [6:0] fast, input logic [3:0] fast_legs,
-                                                  input logic [6:0] slow, input logic [3:0] slow_legs,
-                                                  input logic [4:0] n);
-        logic [6:0]  fast_walk = (fast > 7'd1) ? fast - 7'd1 : 7'd1;
-        logic [6:0]  slow_walk = (slow > 7'd2) ? slow - 7'd2 : 7'd1;
-        logic [29:0] rates = 30'(MEASURE_NUMERATOR) * (30'(fast_legs) * 30'(slow_walk) + 30'(slow_legs) * 30'(fast_walk));
-        logic [23:0] divisor = 24'(n) * 24'(n) * 24'(fast_walk) * 24'(slow_walk);
-        logic [29:0] quotient = (rates + 30'(divisor >> 1)) / 30'(divisor);
-        return (quotient == '0) ? 8'd1 : (quotient > 30'd255) ? 8'd255 : quotient[7:0];
-    endfunction
-
-    // Fine units of the wake slew, rounded, at least one
-    function automatic logic [3:0] slew_units(input logic [12:0] product);
-        logic [12:0] divisor = (product == '0) ? 13'd1 : product;
-        logic [13:0] quotient = 14'((SLEW_PHASE + int'(divisor) / 2) / int'(divisor));
-        return (quotient == '0) ? 4'd1 : (quotient > 14'(SLEW_MAX)) ? 4'(SLEW_MAX) : quotient[3:0];
     endfunction
 
     // Registers
@@ -244,6 +224,7 @@ module havrik_logic (
     logic [6:0] cal_fine;
     logic [3:0] cal_fraction;
     logic [7:0] scale [4];
+    logic [7:0] scale_measured;
     logic       restart;
 
     // Sequencer registers, with q the present and d the next value
@@ -291,7 +272,6 @@ module havrik_logic (
         logic                     trim_prev_pol;
         logic [3:0]               trim_trials;
         logic                     gain_measured;
-        logic [7:0]               scale_measured;
         logic [6:0]               measure_cycles;
         logic                     measure_slow;
         logic [6:0]               measure_total;
@@ -420,17 +400,18 @@ module havrik_logic (
             ADDR_CAL:     reg_rdata = {integral[FRACTION_BITS-1 -: 4], integral[INTEGRAL_BITS-1:FRACTION_BITS], band};
             ADDR_SCALE_A: reg_rdata = {scale[1], scale[0]};
             ADDR_SCALE_B: reg_rdata = {scale[3], scale[2]};
-            ADDR_MEASURED: reg_rdata = {8'd0, q.scale_measured};
+            ADDR_MEASURED: reg_rdata = {8'd0, scale_measured};
             ADDR_STEPS:    reg_rdata = {1'b0, q.step_down, 1'b0, q.step_up};
             default: ;
         endcase
     end
 
     // Gains in codes
-    // Registered, so a new band group, N or gear register reaches prop and I one edge
-    // later, where the KP rule takes it up like any other KP change.
+    // KP's code is registered from N * SCALE, so a new band group, N or gear register
+    // reaches prop one edge later, where the KP rule takes it up like any other KP change.
     logic [12:0] product;
     logic [7:0]  scale_used;
+    logic        measure_done;
     logic [2:0]  kp_hi_code;
     logic [2:0]  kp_lo_code;
     logic [11:0] ki_hi_step;
@@ -438,22 +419,210 @@ module havrik_logic (
     logic [3:0]  slew;
 
     // A SCALE register of zero takes the measured step
-    assign scale_used = (scale[band[4:3]] != '0) ? scale[band[4:3]] : q.scale_measured;
+    assign scale_used = (scale[band[4:3]] != '0) ? scale[band[4:3]] : scale_measured;
     assign product    = 13'(n_div) * 13'(scale_used);
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            kp_hi_code <= kp_code(KP_HI_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
-            kp_lo_code <= kp_code(KP_LO_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
-            ki_hi_step <= ki_step(KI_HI_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
-            ki_lo_step <= ki_step(KI_LO_RESET, 13'(N_RESET) * 13'(SCALE_RESET));
-            slew       <= slew_units(13'(N_RESET) * 13'(SCALE_RESET));
+            kp_hi_code <= KP_HI_CODE_RESET;
+            kp_lo_code <= KP_LO_CODE_RESET;
         end else begin
             kp_hi_code <= kp_code(kp_hi, product);
             kp_lo_code <= kp_code(kp_lo, product);
-            ki_hi_step <= ki_step(ki_hi, product);
-            ki_lo_step <= ki_step(ki_lo, product);
-            slew       <= slew_units(product);
+        end
+    end
+
+    // Gain arithmetic
+    // KI's step and the wake slew divide by N * SCALE, and the measured SCALE divides two
+    // products. Each is needed once per calibration or register write, so one restoring
+    // divider takes them in turn, a quotient bit a cycle. The gains are redone whenever N,
+    // SCALE or a gear register differs from the values they were computed from, and take
+    // effect as each division ends, within GAIN_CYCLES edges. A finished measurement goes
+    // first, because its SCALE changes the product. In lock no input changes and the
+    // divider's registers hold.
+    typedef enum logic [2:0] {
+        JOB_IDLE,
+        JOB_SCALE_TERMS,    // products of the measurement's legs and walks
+        JOB_SCALE_RATIO,    // numerator and divisor of its SCALE
+        JOB_KI_HI,
+        JOB_KI_LO,
+        JOB_SLEW,
+        JOB_SCALE
+    } job_t;
+
+    job_t        job;
+    logic        divide_busy;
+    logic [3:0]  divide_count;
+    logic [23:0] remainder;
+    logic [29:0] dividend;
+    logic [23:0] divisor;
+    logic [11:0] quotient;
+    logic        overflow;
+    logic        scale_request;
+    logic [12:0] gains_product;
+    logic [7:0]  gains_ki_hi;
+    logic [7:0]  gains_ki_lo;
+    logic [11:0] legs_terms;
+    logic [9:0]  n_squared;
+    logic [13:0] walks;
+
+    logic        gains_stale;
+    logic [12:0] product_safe;
+    logic [6:0]  fast_walk;
+    logic [6:0]  slow_walk;
+    logic [24:0] remainder_shifted;
+    logic [23:0] remainder_next;
+    logic        quotient_bit;
+
+    // The next division, loaded when the divider is free
+    logic        load;
+    job_t        load_job;
+    logic [29:0] load_numerator;
+    logic [23:0] load_divisor;
+    logic [3:0]  load_bits;
+    logic [29:0] load_high;
+
+    assign gains_stale  = product != gains_product || ki_hi != gains_ki_hi || ki_lo != gains_ki_lo;
+    assign product_safe = (product == '0) ? 13'd1 : product;
+
+    // The slow side's walk and legs stay in the sequencer until the next measurement
+    assign fast_walk = (q.measure_fast > 7'd1) ? q.measure_fast - 7'd1 : 7'd1;
+    assign slow_walk = (q.measure_total > 7'd2) ? q.measure_total - 7'd2 : 7'd1;
+
+    assign remainder_shifted = {remainder, dividend[29]};
+    assign quotient_bit      = remainder_shifted >= {1'b0, divisor};
+    assign remainder_next    = quotient_bit ? 24'(remainder_shifted - {1'b0, divisor}) : remainder_shifted[23:0];
+
+    // Each job divides only as many quotient bits as its result holds. A quotient that
+    // needs more is flagged as overflow and saturated.
+    always_comb begin
+        load           = 1'b0;
+        load_job       = JOB_IDLE;
+        load_numerator = '0;
+        load_divisor   = '0;
+        load_bits      = 4'd12;
+        if (!divide_busy) begin
+            case (job)
+                JOB_IDLE: begin
+                    load           = !scale_request && gains_stale;
+                    load_job       = JOB_KI_HI;
+                    load_numerator = 30'(ki_hi) * 30'd1000 + 30'(product_safe);
+                    load_divisor   = 24'(product_safe) << 1;
+                end
+                JOB_SCALE_RATIO: begin
+                    load           = 1'b1;
+                    load_job       = JOB_SCALE;
+                    load_numerator = dividend + 30'(divisor >> 1);
+                    load_divisor   = divisor;
+                    load_bits      = 4'd8;
+                end
+                JOB_KI_HI: begin
+                    load           = 1'b1;
+                    load_job       = JOB_KI_LO;
+                    load_numerator = 30'(gains_ki_lo) * 30'd1000 + 30'(divisor >> 1);
+                    load_divisor   = divisor;
+                end
+                JOB_KI_LO: begin
+                    load           = 1'b1;
+                    load_job       = JOB_SLEW;
+                    load_numerator = 30'(SLEW_PHASE) + 30'(divisor >> 2);
+                    load_divisor   = divisor >> 1;
+                    load_bits      = 4'd4;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    assign load_high = load_numerator >> load_bits;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            job            <= JOB_IDLE;
+            divide_busy    <= 1'b0;
+            divide_count   <= '0;
+            remainder      <= '0;
+            dividend       <= '0;
+            divisor        <= '0;
+            quotient       <= '0;
+            overflow       <= 1'b0;
+            scale_request  <= 1'b0;
+            scale_measured <= SCALE_RESET;
+            gains_product  <= PRODUCT_RESET;
+            gains_ki_hi    <= KI_HI_RESET;
+            gains_ki_lo    <= KI_LO_RESET;
+            ki_hi_step     <= KI_HI_STEP_RESET;
+            ki_lo_step     <= KI_LO_STEP_RESET;
+            slew           <= SLEW_RESET;
+            legs_terms     <= '0;
+            n_squared      <= '0;
+            walks          <= '0;
+        end else begin
+            if (measure_done)
+                scale_request <= 1'b1;
+
+            // Inputs that move during the gains' divisions start them again
+            if (gains_stale && (job == JOB_KI_HI || job == JOB_KI_LO || job == JOB_SLEW)) begin
+                job         <= JOB_IDLE;
+                divide_busy <= 1'b0;
+            end else if (divide_busy) begin
+                remainder <= remainder_next;
+                dividend  <= dividend << 1;
+                quotient  <= {quotient[10:0], quotient_bit};
+                if (divide_count != '0)
+                    divide_count <= divide_count - 4'd1;
+                else
+                    divide_busy <= 1'b0;
+            end else begin
+                case (job)
+                    JOB_IDLE: begin
+                        if (scale_request) begin
+                            scale_request <= 1'b0;
+                            legs_terms    <= 12'(q.measure_fast_legs) * 12'(slow_walk)
+                                           + 12'(q.measure_legs) * 12'(fast_walk);
+                            n_squared     <= 10'(n_div) * 10'(n_div);
+                            walks         <= 14'(fast_walk) * 14'(slow_walk);
+                            job           <= JOB_SCALE_TERMS;
+                        end else if (gains_stale) begin
+                            gains_product <= product;
+                            gains_ki_hi   <= ki_hi;
+                            gains_ki_lo   <= ki_lo;
+                        end
+                    end
+                    // SCALE from a gain measurement. Each side walks legs of one DCO period
+                    // T = T_ref / N at MEASURE_UNITS * N * dT a cycle, so T / (MEASURE_UNITS * N * dT)
+                    // is (fast - 1) / fast_legs on the fast side and (slow - 2) / slow_legs on
+                    // the slow one, and we take the mean of the two rates. A frequency error
+                    // left in I adds to one side and takes from the other.
+                    JOB_SCALE_TERMS: begin
+                        divisor  <= 24'(n_squared) * 24'(walks);
+                        dividend <= 30'(MEASURE_NUMERATOR) * 30'(legs_terms);
+                        job      <= JOB_SCALE_RATIO;
+                    end
+                    JOB_KI_HI:
+                        ki_hi_step <= overflow ? 12'(KI_STEP_MAX) : quotient;
+                    JOB_KI_LO:
+                        ki_lo_step <= overflow ? 12'(KI_STEP_MAX) : quotient;
+                    JOB_SLEW:
+                        slew <= overflow ? 4'(SLEW_MAX) : (quotient[3:0] == '0) ? 4'd1 : quotient[3:0];
+                    JOB_SCALE:
+                        scale_measured <= overflow ? 8'd255 : (quotient[7:0] == '0) ? 8'd1 : quotient[7:0];
+                    default: ;
+                endcase
+
+                if (load) begin
+                    job          <= load_job;
+                    divide_busy  <= 1'b1;
+                    divide_count <= load_bits - 4'd1;
+                    remainder    <= 24'(load_high);
+                    dividend     <= load_numerator << (5'd30 - 5'(load_bits));
+                    divisor      <= load_divisor;
+                    quotient     <= '0;
+                    overflow     <= load_high >= 30'(load_divisor);
+                end else if (job == JOB_SLEW || job == JOB_SCALE) begin
+                    job <= JOB_IDLE;
+                end
+            end
         end
     end
 
@@ -636,6 +805,7 @@ module havrik_logic (
         measure_on    = 1'b0;
         hop_on        = 1'b0;
         trim_done     = 1'b0;
+        measure_done  = 1'b0;
         trim_done_m   = q.trim_m;
         trim_done_pol = q.trim_pol;
 
@@ -1015,8 +1185,7 @@ module havrik_logic (
                         d.measure_legs      = '0;
                         d.divider           = split(5'(n_div - 5'd1));
                     end else begin
-                        d.scale_measured = measured_scale(q.measure_fast, q.measure_fast_legs, d.measure_total,
-                                                          d.measure_legs, n_div);
+                        measure_done     = 1'b1;
                         d.gain_measured  = 1'b1;
                         d.state          = TRACK_LO;
                         measure_on       = 1'b0;
@@ -1185,7 +1354,6 @@ module havrik_logic (
             q.trim_first    <= 1'b1;
             q.trim_prev_m   <= M_RESET;
             q.trim_prev_pol <= POL_RESET;
-            q.scale_measured <= SCALE_RESET;
             q.step_up       <= BAND_STEP_RESET;
             q.step_down     <= BAND_STEP_RESET;
             dither          <= '0;

@@ -277,6 +277,17 @@ module havrik_logic_tb;
             fail("register writes moved a disabled loop");
     endtask
 
+
+    // SCALE from the measurement's legs and walks: the mean of the two sides' rates, rounded
+    function automatic int scale_expected();
+        longint fast_walk = (dut.q.measure_fast > 1) ? dut.q.measure_fast - 1 : 1;
+        longint slow_walk = (dut.q.measure_total > 2) ? dut.q.measure_total - 2 : 1;
+        longint rates = 250000 * (dut.q.measure_fast_legs * slow_walk + dut.q.measure_legs * fast_walk);
+        longint divisor = longint'(dut.n_div) * dut.n_div * fast_walk * slow_walk;
+        longint quotient = (rates + divisor / 2) / divisor;
+        return (quotient < 1) ? 1 : (quotient > 255) ? 255 : int'(quotient);
+    endfunction
+
     task automatic cold_start_case();
         int cycles;
         logic [15:0] data;
@@ -300,6 +311,8 @@ module havrik_logic_tb;
             fail($sformatf("COUNT reads %0d after the search, expected 15 to 17", data));
         // 0.102 ps a unit is SCALE 51
         read(4'd11, data);
+        if (int'(data[7:0]) != scale_expected())
+            fail($sformatf("measured SCALE %0d, the legs give %0d", data[7:0], scale_expected()));
         if (data[7:0] < 8'd46 || data[7:0] > 8'd56)
             fail($sformatf("measured SCALE %0d, expected 51 within 10 %%", data[7:0]));
         if (phase_ps < -30.0 || phase_ps > 30.0)
@@ -677,6 +690,52 @@ module havrik_logic_tb;
                            fell_at, rose_at - 1, cycles - 40, lol_kept, falls));
     endtask
 
+
+    // Gain arithmetic against its rules, from a parked loop. The serial divider must land
+    // every gain within GAIN_CYCLES edges of the write, including the saturated ones.
+    localparam int GAIN_CYCLES = 34;
+
+    function automatic int ki_expected(input int ki, input int product);
+        int quotient = (ki * 1000 + product) / (2 * product);
+        return (quotient > 4095) ? 4095 : quotient;
+    endfunction
+
+    function automatic int slew_expected(input int product);
+        int quotient = (3000 + product / 2) / product;
+        return (quotient < 1) ? 1 : (quotient > 15) ? 15 : quotient;
+    endfunction
+
+    task automatic gain_arithmetic_case(input int ki_hi, input int ki_lo, input int scale, input string name);
+        int product = 25 * scale;
+        int cycles = 0;
+        bit landed = 1'b0;
+
+        write(4'd9, 16'((scale << 8) | scale));
+        write(4'd10, 16'((scale << 8) | scale));
+        write(4'd1, 16'((ki_hi << 8) | 24));
+        write(4'd2, 16'((ki_lo << 8) | 24));
+        while (!landed && cycles < GAIN_CYCLES) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+            landed = int'(dut.ki_hi_step) == ki_expected(ki_hi, product)
+                  && int'(dut.ki_lo_step) == ki_expected(ki_lo, product)
+                  && int'(dut.slew) == slew_expected(product);
+        end
+        directed(name, landed,
+                 $sformatf("KI %0d/%0d slew %0d after %0d edges, expected %0d/%0d slew %0d", dut.ki_hi_step,
+                           dut.ki_lo_step, dut.slew, cycles, ki_expected(ki_hi, product),
+                           ki_expected(ki_lo, product), slew_expected(product)));
+    endtask
+
+    task automatic gain_arithmetic_cases();
+        restart(0.0);
+        write(4'd0, 16'd25);
+        gain_arithmetic_case(26, 13, 51, "gains_typical");
+        gain_arithmetic_case(255, 1, 1, "gains_saturated");
+        gain_arithmetic_case(0, 200, 255, "gains_largest_product");
+        gain_arithmetic_case(77, 3, 7, "gains_uneven");
+    endtask
+
     initial begin
         register_case();
         cold_start_case();
@@ -692,6 +751,7 @@ module havrik_logic_tb;
         lock_cases();
         reference_case(1'b1);
         reference_case(1'b0);
+        gain_arithmetic_cases();
 
         if (rule_kp_changes < 4)
             fail($sformatf("only %0d KP changes were checked", rule_kp_changes));

@@ -56,7 +56,8 @@ DIRECTED = (LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess", "high_
             + ["locked_sum_past_lock_sum", "locked_sum_at_lol_sum", "locked_late_sum_at_lol_sum",
                "locked_early_excess", "locked_late_excess"]
             + [f"ref_lost_{level}_{count}" for level in ("high", "low") for count in ("one_short", "at_limit")]
-            + ["ref_lost_return"])
+            + ["ref_lost_return"]
+            + ["gains_typical", "gains_saturated", "gains_largest_product", "gains_uneven"])
 
 
 def directed_verdicts(text):

@@ -209,6 +209,14 @@ def test_relock_times():
     assert max(runs.relock_times(runs.parse_output(text), 2000.0)) == 212.5
 
 
+def test_relock_on_the_last_edge():
+    # the wake shifted the reference 73 ps, so a lock on the 500th edge reads 2000.07 ns
+    text = "relock = 0 -73.3 2000.1 -1200.0\nrelock = 1 0.0 212.5 300.0\n"
+    assert runs.relock_times(runs.parse_output(text), 2000.0) == [2000.1, 212.5]
+    with pytest.raises(runs.ModelError):
+        runs.relock_times(runs.parse_output("relock = 0 -73.3 2000.3 -1200.0\n"), 2000.0)
+
+
 def test_relock_error_range_both_orders():
     rows = ["relock = 0 -80.0 150.0 -1200.0\n", "relock = 1 0.0 212.5 2400.0\n"]
     for text in ("".join(rows), "".join(reversed(rows))):

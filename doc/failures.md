@@ -667,3 +667,9 @@ the budget's detector noise of 1.8 ps, found the gain above -3 dB up to the top 
 exited 1, and the sign-off counted an error rather than a caught fault. A curve that never
 falls now gives the highest tone, which the bandwidth is at least, so the row fails as a
 figure.
+
+**A lock on the wait's last edge read past the wait.** With the gains divided serially the
+relock sweep of `make model-runs` at tt had a wake at N = 21 lock on the 500th and last
+edge of its wait. The wake had moved the reference 73 ps, so its relock time read
+2000.07 ns, and the check that every time lies within the 2000 ns wait stopped the run.
+A lock time may now run one DCO period at the lowest N (0.2 ns) past the wait.

@@ -81,6 +81,21 @@ corner's step (23 to 103 over the fine codes the search reaches at ff, tt and ss
 N = 25 that gives KP 5/8 in both gears, KI 13 LSB in high gear and 7 LSB in low gear,
 and a wake slew S of 3 units.
 
+The KP code is a few comparisons and is registered from N x SCALE on every edge. KI's
+step and the wake slew are divisions by N x SCALE, and the measured SCALE below divides
+two products, so they are computed serially to keep every path well inside the 4 ns
+cycle. One restoring divider takes one quotient bit an edge and divides only as many bits
+as each result holds (12 for a KI step, 4 for the slew, 8 for SCALE). A quotient too large
+for its bits is detected before the division starts and saturated. The gains are redone
+whenever N, the SCALE in use or a gear register differs from the values they were last
+computed from, and a change during the divisions starts them again. KI's steps and the
+slew therefore follow a change within 33 reference edges (132 ns), in the order high
+gear's KI, low gear's KI and the slew, while KP's code follows on the next edge. The
+measured SCALE lands 12 edges after the measurement ends, and the gains follow it. In
+lock no input changes and the divider's registers hold. The logic testbench checks the
+gains against their rules within 34 edges for typical, saturated and uneven values, and
+the measured SCALE exactly against its legs.
+
 ## Gain measurement
 
 The loop gain must not depend on the corner, so the logic measures the phase step of one
@@ -107,8 +122,8 @@ of the model at N = 20..26 from the characterisation files in tests/cases (tt, s
 the measured SCALE lay within 5 % of the plant's own step at the code in use. A leg that does not end within
 63 cycles stops the measurement, keeps the old SCALE and hands over to the wake boost.
 
-After the measurement the loop goes to low gear with the new codes, through the KP rule,
-and lock is judged there. A restart or a new N clears the measurement. Standby and wakes
+After the measurement the loop goes to low gear, and the new codes reach it through
+the KP rule once the divider has computed them (about 45 edges), and lock is judged there. A restart or a new N clears the measurement. Standby and wakes
 keep it.
 
 The shift to low gear is an ordinary KP change. With high gear's KI only twice low gear's,
