@@ -19,6 +19,10 @@ module havrik_logic_activity;
     `CORE.cal_fine, `CORE.cal_fraction, `CORE.scale[0], `CORE.scale[1], `CORE.scale[2], \
     `CORE.scale[3], `CORE.restart, \
     `CORE.kp_hi_code, `CORE.kp_lo_code, `CORE.ki_hi_step, `CORE.ki_lo_step, `CORE.slew, \
+    `CORE.job, `CORE.divide_busy, `CORE.divide_count, `CORE.remainder, `CORE.dividend, \
+    `CORE.divisor, `CORE.quotient, `CORE.overflow, `CORE.scale_request, `CORE.scale_measured, \
+    `CORE.gains_product, `CORE.gains_ki_hi, `CORE.gains_ki_lo, `CORE.legs_terms, `CORE.n_squared, \
+    `CORE.walks, \
     `CORE.tcr_count, `CORE.tcr_gray, `CORE.gray_meta, `CORE.gray_sync, `CORE.count_before, \
     `CORE.ref_toggle, `CORE.watch, `CORE.lost_meta, `CORE.lost_sync, `CORE.lost_seen, \
     `CORE.restart_count, `CORE.toggle_sync, `CORE.quiet_count, `CORE.ref_lost}

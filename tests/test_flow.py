@@ -1,5 +1,6 @@
 """Flow bench: report parsers, the worst slack, the derate, the activity count and the run's reuse."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -231,7 +232,7 @@ def test_area_without_total_fails():
 
 def test_activity_rates():
     rates = flow.activity((CASES / "activity.log").read_text())
-    assert rates["registers"] == pytest.approx(53638 / (538 * 2048))
+    assert rates["registers"] == pytest.approx(53638 / (703 * 2048))
     assert rates["inputs"] == pytest.approx(926 / (23 * 2048))
 
 
@@ -297,3 +298,11 @@ def test_finished_run_is_reused(tmp_path, monkeypatch):
     (tmp_path / "rtl" / "havrik_logic.sv").write_text("changed")
     assert flow.ensure_flow(tmp_path, work) is True
     assert started == [work]
+
+
+def test_activity_counts_every_register():
+    """Each register that the RTL assigns with <= is in the activity testbench's list."""
+    rtl = (ROOT / "rtl" / "havrik_logic.sv").read_text()
+    assigned = set(re.findall(r"^\s*([A-Za-z_]\w*)(?:\[[^\]]*\])*(?:\.\w+)?\s*<=", rtl, re.MULTILINE)) - {"if", "for"}
+    listed = set(re.findall(r"`CORE\.(\w+)", (ROOT / "tb" / "logic_activity.sv").read_text()))
+    assert assigned and not assigned - listed, sorted(assigned - listed)
