@@ -240,7 +240,7 @@ def test_activity_rates():
     ("locked_cycles = 2048", "locked_cycles = 2000"),
     ("register_toggles = 53638\n", ""),
     ("assert_failures = 0", "assert_failures = 2"),
-    ("register_bits = 538", "register_bits = 0"),
+    ("register_bits = 703", "register_bits = 0"),
     ("input_toggles = 926", "input_toggles = many"),
 ])
 def test_activity_bad_runs_fail(old, new):
