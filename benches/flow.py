@@ -184,17 +184,20 @@ def cell_arcs(text):
 
 
 def derate_pct(derated, plain, late):
-    """Least derate over the cell arcs that both reports share, in percent.
+    """Derate of the longest cell arc that both reports share, in percent.
 
-    Late arcs must be slower with the derate and early arcs faster, so either way the
-    figure is the part by which the derate moved every arc."""
+    A late arc is slower with the derate and an early one faster, so either way the figure
+    is the part by which the derate moved it. The longest arc is taken because the delay
+    calculation moves by a few parts in 1e6 between the two runs, which matters most on
+    the short arcs."""
     with_derate = cell_arcs(derated)
     without = cell_arcs(plain)
     shared = [arc for arc in with_derate if arc in without and without[arc] > 0]
     if not shared:
         raise FlowError("the reports with and without the derate share no cell arc")
-    ratios = [with_derate[arc] / without[arc] for arc in shared]
-    return min((ratio - 1.0) if late else (1.0 - ratio) for ratio in ratios) * 100.0
+    longest = max(shared, key=lambda arc: without[arc])
+    ratio = with_derate[longest] / without[longest]
+    return ((ratio - 1.0) if late else (1.0 - ratio)) * 100.0
 
 
 def power_mw(text):

@@ -9,6 +9,13 @@ export VERILOG_FILES      = $(abspath $(FLOW_DIR)../rtl/havrik_logic.sv)
 export SDC_FILE           = $(FLOW_DIR)havrik_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# early comes from the detector on the rising edge and must pass the filter's adders to
+# the fine code by the falling edge. The platform's full-adder map makes those adders
+# ripple, so we leave adders to yosys and ABC, and LVT cells beside RVT let the repair
+# speed up what is still too slow.
+export ADDER_MAP_FILE =
+export ASAP7_USE_VT = RVT LVT
+
 # Synthesis maps to the slow corner; the flow then repairs at both
 export CORNER         = WC
 export CORNERS        = slow fast

@@ -146,7 +146,6 @@ def test_derate_from_the_reports():
     found = flow.sections(slow_session())
     late = flow.derate_pct(found["late derated"], found["late plain"], late=True)
     early = flow.derate_pct(found["early derated"], found["early plain"], late=False)
-    # OpenSTA keeps delays in single precision, so 1.05 lands a few parts in 1e7 low
     assert late == pytest.approx(5.0, abs=1e-3)
     assert early == pytest.approx(5.0, abs=1e-3)
 
@@ -171,11 +170,11 @@ def path(delays):
     return "\n".join(lines) + "\n"
 
 
-def test_derate_takes_the_least_arc():
-    plain = path([20.0, 40.0])
-    assert flow.derate_pct(path([21.0, 41.2]), plain, late=True) == pytest.approx(3.0)
-    assert flow.derate_pct(path([20.8, 42.0]), plain, late=True) == pytest.approx(4.0)
-    assert flow.derate_pct(path([19.0, 38.8]), plain, late=False) == pytest.approx(3.0)
+def test_derate_takes_the_longest_arc():
+    assert flow.derate_pct(path([21.0, 41.2]), path([20.0, 40.0]), late=True) == pytest.approx(3.0)
+    assert flow.derate_pct(path([41.2, 21.0]), path([40.0, 20.0]), late=True) == pytest.approx(3.0)
+    assert flow.derate_pct(path([19.6, 38.0]), path([20.0, 40.0]), late=False) == pytest.approx(5.0)
+    assert flow.derate_pct(path([38.0, 19.6]), path([40.0, 20.0]), late=False) == pytest.approx(5.0)
 
 
 def test_derate_missing_is_zero():
