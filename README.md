@@ -41,6 +41,7 @@ phase slewing.
 | outbuf | `cells/outbuf.spice` | tapered inverter chain of the kit's lowest-threshold devices into the serializer load |
 | top | `cells/havrik.spice` | the blocks and the wire loads between them |
 | logic | `rtl/havrik_logic.sv` | sequencer, band and fine search, wake trim, PI bang-bang filter, lock detector and register port (see `doc/logic.md`) |
+| flow | `flow/` | the logic's ORFS configuration, SDC and run script, for the routed block that the flow bench times (Loop logic, section Layout flow) |
 | model | `model/havrik_model.sv`, `model/havrik_plant.sv` | real-number loop around the same RTL, every parameter from the characterisation at its corner |
 
 ## Terms

@@ -339,6 +339,95 @@ run that starts from presets skips the calibration that measures it. The loop be
 it the SCALE that the logic measured in the model's own cold start at that corner. wake_m goes to WAKE unchanged, so the first count after the wake is
 N + 1 - wake_m.
 
+## Layout flow
+
+The logic goes through the kit's stock OpenROAD flow (ORFS, platform asap7) with
+`flow/run`, which runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+WORK_HOME=build/flow` from the project's root on NUM_CORES cores (default: all of them).
+Arguments after `flow/run` go to make, so `flow/run synth` stops after synthesis and
+`flow/run clean_all` empties build/flow. The flow reads the RTL with yosys-slang and
+synthesises it against the slow Liberty (CORNER = WC). Placement, the clock tree and
+routing repair timing at the slow and the fast corner together (CORNERS = slow fast).
+The flow's own repair after the clock tree is switched off, and `flow/post_cts.tcl` runs it
+instead with the SDC read again and clocks propagated, with a hold margin of 20 ps.
+
+Two settings differ from the stock ones. The decision `early` is sampled on the falling
+edge, so its path through the filter's adders to the fine code has half a period, less
+the detector's budget. With the platform's full-adder map those adders ripple and the
+path took about 3 ns at ss, so we leave adders to yosys and ABC (ADDER_MAP_FILE empty).
+LVT cells are allowed beside RVT (ASAP7_USE_VT = RVT LVT), so the repair can speed up
+what is still too slow. The `make lvs` target of the flow fails as installed and is not
+used.
+
+### Constraints
+
+`flow/havrik_logic.sdc` is in ps and fF. Both clocks have a 4000 ps period. ref_clk is
+the reference, and the logic acts on its falling edge. tcr is the divided DCO, about
+250 MHz, with no phase relation to the reference. Every path has a 5 % derate, early and
+late, on cells and nets.
+
+| port | constraint | reason |
+|---|---|---|
+| early | input, 500 ps after the rising edge of ref_clk | the detector decides on the rising edge. Its clock-to-output is 74 ps at ss, and a decision near zero phase resolves later |
+| reg_we, reg_addr, reg_wdata | input, 1000 ps after the rising edge | the host drives the register port from the rising edge |
+| rst_n | max delay 2000 ps, no hold or removal check | asynchronous reset |
+| band, fine, prop, pol, p, s, run_req, lock, lol, cal_fail, reg_rdata | output, settled 1000 ps before the rising edge, 1 fF | they leave on the falling edge, and the DCO, divider and host use them on the next rising edge |
+
+The two clocks meet at four crossings. The tcr count crosses Gray-coded through two flops
+(gray_meta, gray_sync), and ref_lost crosses through two more (lost_meta, lost_sync) and
+also reaches lock, lol and STATUS without a flop. The reference's toggle enters the tcr
+domain through toggle_sync, and watch and run_req clear tcr flops asynchronously. Each
+direction has a max delay of half a period (2000 ps, clock latency left out) and no hold
+check. For the Gray count that keeps the skew between bits well under one tcr period, so
+a read is never off by more than one count.
+
+### Flow bench
+
+`benches/flow.py` (bench flow) runs the flow, or reuses the last run in build/flow if the
+RTL, the SDC and the flow's files are unchanged since, under a lock in build/flow so that
+two benches never build at once. Its function `logic_power_mw(root)` gives the loop bench
+the same power figure. Each corner is then timed in its own OpenROAD session, as signoff
+would, with that corner's Liberty alone, the routed design and the flow's extracted SPEF.
+A failed step, a missing report or a line that can't be read stops the bench with an
+error.
+
+| figure | how it is measured |
+|---|---|
+| route_violations | the detailed router's last violation count |
+| period_ns | ref_clk's period as the timing session reads it |
+| derate_pct | the least of the late and early derates at both corners. Each is the longest cell arc of the worst path, reported with the SDC's derate and again over the same pins with the derate removed |
+| setup_slack_CORNER_ns, hold_slack_CORNER_ns | the least slack over every endpoint at the slow and the fast corner |
+| area_um2 | standard cells of the routed block, fill and tap cells left out |
+| power_mw | total power at the typical Liberty (TT, 0.7 V) with the routed parasitics, clocks at 250 MHz |
+| activity_registers, activity_inputs | the switching activity that the power uses, in toggles a bit and reference cycle |
+
+The activity comes from the logic in lock. `tb/logic_activity.sv` runs the model at the
+typical characterisation (tests/cases/params_tt.txt) at N = 25, waits for lock and 64 more
+cycles, and then counts over 2048 reference cycles how many bits of the logic's registers
+and of its inputs (clocks left out) changed from one falling edge to the next. Every
+register that the RTL assigns must be in its list, which a test checks. In lock about one
+register bit in 27 toggles each cycle, and of the inputs only early moves, in 45 % of the
+cycles. OpenSTA takes the register figure on every
+register output and the input figure on every input, and propagates them through the
+logic.
+
+These are the figures of `signoff sim` of the flow bench at commit 9f4a739, from a flow run
+on the same sources that took 14 minutes on 4 cores, most of it in detailed routing:
+
+| figure | value | limit |
+|---|---|---|
+| routing violations | 0 | 0 |
+| clock period | 4.000 ns | at most 4.0 ns |
+| derate | 5.000 % | at least 5 % |
+| setup slack, slow / fast | 0.029 / 0.646 ns | at least 0 |
+| hold slack, slow / fast | 0.060 / 0.027 ns | at least 0 |
+| standard-cell area | 1401 um2 | |
+| power in lock at typical | 1.00 mW | |
+| register and input activity | 0.0373, 0.0197 toggles a cycle | |
+
+The worst setup path at ss runs from early through 41 cells to fine[36]. The worst hold
+path at ff is the synchroniser from lost_meta to lost_sync.
+
 ## Results in the model
 
 These come from `make model-runs` at typical (the transistor characterisation in
