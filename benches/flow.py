@@ -8,7 +8,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
@@ -69,23 +68,20 @@ def run_flow(root, work):
     for tool in ("openroad", "yosys", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
+    digest = sources_digest(root)
     stamp = work / "sources.sha256"
     stamp.unlink(missing_ok=True)
     for folder in ("results", "logs", "reports", "objects"):
         shutil.rmtree(work / folder, ignore_errors=True)
 
-    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", str(os.cpu_count())))
-    start = time.monotonic()
     with open(work / "flow.log", "w") as log:
-        done = subprocess.run([str(root / "flow" / "run")], cwd=root, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run([str(root / "flow" / "run")], cwd=root, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise FlowError(f"the flow failed (exit {done.returncode}), see {work / 'flow.log'}")
     for name in FINAL:
         if not (work / RESULTS / name).is_file():
             raise FlowError(f"the flow finished without {name}")
-    (work / "flow_seconds.txt").write_text(f"{time.monotonic() - start:.0f}\n")
-    stamp.write_text(sources_digest(root) + "\n")
+    stamp.write_text(digest + "\n")
 
 
 def ensure_flow(root, work):
@@ -265,7 +261,6 @@ def measure_activity(root, folder):
 
 def timing_session(root, work, corner, rates=None):
     environment = dict(os.environ, HAVRIK_CORNER=corner)
-    environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
     if rates:
         environment["HAVRIK_REGISTER_ACTIVITY"] = f"{rates['registers']:.6f}"
         environment["HAVRIK_INPUT_ACTIVITY"] = f"{rates['inputs']:.6f}"
