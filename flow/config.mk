@@ -31,7 +31,10 @@ export PLACE_DENSITY_LB_ADDON = 0.2
 # Repair after the tree
 # The flow's own repair step runs with SDC_FILE unset, so post_cts.tcl sources the SDC
 # again under a name of its own, with the tree built, and repairs both corners there.
+# Each repair aims 50 ps past zero setup slack and 20 ps past zero hold slack, so the
+# routed parasitics leave some slack.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
 export HAVRIK_SDC = $(SDC_FILE)
+export SETUP_SLACK_MARGIN = 50
 export HOLD_SLACK_MARGIN = 20
