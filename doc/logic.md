@@ -345,7 +345,7 @@ The logic goes through the kit's stock OpenROAD flow (ORFS, platform asap7) with
 `flow/run`, which runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
 WORK_HOME=build/flow` from the project's root on NUM_CORES cores (default: all of them).
 Arguments after `flow/run` go to make, so `flow/run synth` stops after synthesis and
-`flow/run clean_all` empties build/flow. The flow reads the RTL with yosys-slang and
+`flow/run clean_all` removes its results. The flow reads the RTL with yosys-slang and
 synthesises it against the slow Liberty (CORNER = WC). Placement, the clock tree and
 routing repair timing at the slow and the fast corner together (CORNERS = slow fast).
 The flow's own repair after the clock tree is switched off, and `flow/post_cts.tcl` runs it
@@ -354,7 +354,7 @@ setup slack and 20 ps past zero hold slack. Without the setup margin the routed 
 29 ps of setup slack at ss (`signoff sim` of the flow bench at 9f4a739), and with it 79 ps
 (below).
 
-Two settings differ from the stock ones. The decision `early` is sampled on the falling
+Two settings are there for timing. The decision `early` is sampled on the falling
 edge, so its path through the filter's adders to the fine code has half a period, less
 the detector's budget. With the platform's full-adder map those adders ripple and the
 path took about 3 ns at ss, so we leave adders to yosys and ABC (ADDER_MAP_FILE empty).
