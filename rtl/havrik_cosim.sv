@@ -22,7 +22,7 @@ module havrik_cosim (
 );
 
     // run_req rises on this falling edge of ref_clk after rst_n rises
-    localparam int WAKE_FALL = 8;
+    localparam int WAKE_FALL = 43;
 
     logic [37:0]  din;
     logic [143:0] dout;
@@ -82,35 +82,37 @@ module havrik_cosim (
                            u_logic.q.run_fail, u_logic.q.retry_left, u_logic.q.clamp_count, window_gap};
 
     // Register sequencer
-    // Write k is held on the port until falling edge k + 1 after the release. The logic
-    // leaves STANDBY one edge after the last write and raises run_req one edge later.
-    localparam int WRITES = 6;
+    // Write k is held on the port until falling edge k + 1 after the release. The release
+    // of standby waits until the gains for the written SCALE and band are in use: the last
+    // write that moves them lands on edge 4, and the logic takes up to 33 edges more. The
+    // logic leaves STANDBY one edge after the release and raises run_req one edge later.
+    localparam int RELEASE_STEP = 40;
 
-    logic [2:0] step;
+    logic [5:0] step;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             step <= '0;
-        else if (int'(step) < WRITES)
-            step <= step + 3'd1;
+        else if (int'(step) <= RELEASE_STEP)
+            step <= step + 6'd1;
     end
 
     always_comb begin
-        reg_we    = int'(step) < WRITES;
+        reg_we    = int'(step) < 5 || int'(step) == RELEASE_STEP;
         reg_addr  = 4'd0;
         reg_wdata = 16'd0;
-        case (step)
-            3'd0: begin reg_addr = 4'd9;  reg_wdata = {scale, scale}; end
-            3'd1: begin reg_addr = 4'd10; reg_wdata = {scale, scale}; end
-            3'd2: begin reg_addr = 4'd5;  reg_wdata = {11'd0, preset_pol, wake_m}; end
-            3'd3: begin reg_addr = 4'd8;  reg_wdata = {preset_fraction, preset_fine, preset_band}; end
-            3'd4: begin reg_addr = 4'd0;  reg_wdata = {7'd0, 1'b1, 1'b1, 1'b1, 1'b1, n_div}; end
-            3'd5: begin reg_addr = 4'd0;  reg_wdata = {7'd0, 1'b1, 1'b1, 1'b0, 1'b1, n_div}; end
+        case (int'(step))
+            0: begin reg_addr = 4'd9;  reg_wdata = {scale, scale}; end
+            1: begin reg_addr = 4'd10; reg_wdata = {scale, scale}; end
+            2: begin reg_addr = 4'd5;  reg_wdata = {11'd0, preset_pol, wake_m}; end
+            3: begin reg_addr = 4'd8;  reg_wdata = {preset_fraction, preset_fine, preset_band}; end
+            4: begin reg_addr = 4'd0;  reg_wdata = {7'd0, 1'b1, 1'b1, 1'b1, 1'b1, n_div}; end
+            RELEASE_STEP: begin reg_addr = 4'd0; reg_wdata = {7'd0, 1'b1, 1'b1, 1'b0, 1'b1, n_div}; end
             default: ;
         endcase
     end
 
-    if (WRITES + 2 != WAKE_FALL) begin : gen_wake_check
+    if (RELEASE_STEP + 3 != WAKE_FALL) begin : gen_wake_check
         $error("the sequencer no longer wakes the loop on falling edge WAKE_FALL");
     end
 

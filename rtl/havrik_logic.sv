@@ -467,6 +467,7 @@ module havrik_logic (
     logic [13:0] walks;
 
     logic        gains_stale;
+    logic        gains_ready;
     logic [12:0] product_safe;
     logic [6:0]  fast_walk;
     logic [6:0]  slow_walk;
@@ -483,6 +484,9 @@ module havrik_logic (
     logic [29:0] load_high;
 
     assign gains_stale  = product != gains_product || ki_hi != gains_ki_hi || ki_lo != gains_ki_lo;
+    // A start or a wake waits for the gains, so a SCALE or gear written in standby is in use
+    // from the first decision
+    assign gains_ready  = job == JOB_IDLE && !scale_request && !gains_stale;
     assign product_safe = (product == '0) ? 13'd1 : product;
 
     // The slow side's walk and legs stay in the sequencer until the next measurement
@@ -830,7 +834,7 @@ module havrik_logic (
 
         case (state)
             RESET: begin
-                if (enable && int'(q.timer) >= RESET_HOLD - 1)
+                if (enable && int'(q.timer) >= RESET_HOLD - 1 && gains_ready)
                     d.state = START;
             end
 
@@ -1232,7 +1236,7 @@ module havrik_logic (
             end
 
             STANDBY: begin
-                if (!standby) begin
+                if (!standby && gains_ready) begin
                     if (q.cal_pending)
                         d.state = START;
                     else begin

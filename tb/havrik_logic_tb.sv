@@ -727,6 +727,29 @@ module havrik_logic_tb;
                            ki_expected(ki_lo, product), slew_expected(product)));
     endtask
 
+    // A SCALE written in standby must be in use from the wake's first decision: the wake
+    // waits for the divider rather than running on the old gains
+    task automatic wake_gains_case();
+        int cycles;
+        int expected;
+
+        write(4'd0, 16'h0079);
+        repeat (4) @(negedge ref_clk);
+        write(4'd9, 16'h3030);
+        write(4'd10, 16'h3030);
+        write(4'd0, 16'h0039);
+        cycles = 0;
+        while (!run_req && cycles < 2 * GAIN_CYCLES) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+        end
+        expected = ki_expected(26, 25 * 48);
+        directed("wake_waits_for_gains", run_req && cycles >= 20 && int'(dut.ki_hi_step) == expected
+                                         && int'(dut.slew) == slew_expected(25 * 48),
+                 $sformatf("run_req after %0d edges with KI %0d slew %0d, expected KI %0d slew %0d", cycles,
+                           dut.ki_hi_step, dut.slew, expected, slew_expected(25 * 48)));
+    endtask
+
     task automatic gain_arithmetic_cases();
         restart(0.0);
         write(4'd0, 16'd25);
@@ -741,6 +764,7 @@ module havrik_logic_tb;
         cold_start_case();
         gear_write_case();
         standby_case();
+        wake_gains_case();
         cal_fail_case(45.0, 5'd0, "cal_fail_slow");
         cal_fail_case(-55.0, 5'd31, "cal_fail_fast");
         // First errors 170, 90, 10 and -70 ps at 2m + pol = 0 to 3, so (1,0) is kept

@@ -52,7 +52,7 @@ def test_rtl_lint():
 LOCK_CASES = [f"{gear}_{case}" for gear in ("high", "low") for case in (
     "sum_at_lock_sum", "sum_past_lock_sum", "late_sum_at_lock_sum", "late_sum_past_lock_sum",
     "run_at_limit", "run_past_limit", "tcr_short", "tcr_extra")]
-DIRECTED = (LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess", "high_late_excess"] + LOCK_CASES[8:]
+DIRECTED = (["wake_waits_for_gains"] + LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess", "high_late_excess"] + LOCK_CASES[8:]
             + ["locked_sum_past_lock_sum", "locked_sum_at_lol_sum", "locked_late_sum_at_lol_sum",
                "locked_early_excess", "locked_late_excess"]
             + [f"ref_lost_{level}_{count}" for level in ("high", "low") for count in ("one_short", "at_limit")]

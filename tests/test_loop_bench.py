@@ -124,7 +124,7 @@ def test_average_power():
 
 
 def test_wake_fall_of_the_wrapper():
-    assert loop.wake_fall() == 8
+    assert loop.wake_fall() == 43
 
 
 @pytest.mark.parametrize("name", ["loop_wrapper_no_wake_fall.sv", "loop_wrapper_missing.sv"])
