@@ -92,7 +92,9 @@ computed from, and a change during the divisions starts them again. KI's steps a
 slew therefore follow a change within 33 reference edges (132 ns), in the order high
 gear's KI, low gear's KI and the slew, while KP's code follows on the next edge. The
 measured SCALE lands 12 edges after the measurement ends, and the gains follow it. In
-lock no input changes and the divider's registers hold. The logic testbench checks the
+lock no input changes and the divider's registers hold. A start from RESET and a wake from
+STANDBY wait until the gains are computed, so a SCALE or gear written in standby is in use
+from the first decision. The logic testbench checks the
 gains against their rules within 34 edges for typical, saturated and uneven values, and
 the measured SCALE exactly against its legs.
 
@@ -332,9 +334,12 @@ no register of the chip carries it.
 | clamp_count | 6 | updates at a clamp |
 | window_gap | 6 | synchronised tcr count less the window's starting count |
 
-After rst_n rises the sequencer writes SCALE_A, SCALE_B, WAKE, CAL, CTRL (standby = 1,
-both skips) and CTRL (standby = 0) on falling edges 1 to 6, so run_req rises on falling
-edge 8 (localparam WAKE_FALL). scale goes to both SCALE registers as an override, because a
+After rst_n rises the sequencer writes SCALE_A, SCALE_B, WAKE, CAL and CTRL (standby = 1,
+both skips) on falling edges 1 to 5. The last write that moves N x SCALE lands on edge 4,
+and the gains for it take up to 33 edges more, so the sequencer releases standby
+(CTRL with standby = 0) on edge 41 and run_req rises on falling edge 43 (localparam
+WAKE_FALL). The logic would hold the wake for its gains anyway, but a fixed edge lets the
+loop bench place its reference. scale goes to both SCALE registers as an override, because a
 run that starts from presets skips the calibration that measures it. The loop bench gives
 it the SCALE that the logic measured in the model's own cold start at that corner. wake_m goes to WAKE unchanged, so the first count after the wake is
 N + 1 - wake_m.
