@@ -673,3 +673,12 @@ relock sweep of `make model-runs` at tt had a wake at N = 21 lock on the 500th a
 edge of its wait. The wake had moved the reference 73 ps, so its relock time read
 2000.07 ns, and the check that every time lies within the 2000 ns wait stopped the run.
 A lock time may now run one DCO period at the lowest N (0.2 ns) past the wait.
+
+**The transistor loop woke on the reset gains.** With the gains divided serially, the loop
+bench at tt (signoff sim at 067f5d9) missed its lock rows: 8.25 ps over the ten lock
+cycles against 7.5 ps, where the CI run of 881a4a3 held 5.14 ps. The co-simulation wrapper
+writes the model's SCALE on the first falling edge and woke the loop on the eighth, while
+the divider took about 33 edges to turn that SCALE into KI and the wake slew. The short
+form's 31 cycles ran almost wholly on the gains of the reset SCALE (slew 3 units instead of
+2). A start or a wake now waits for the gains, and the wrapper releases standby on edge 41.
+The rerun at 4e08efc locked at 5.13 ps.
