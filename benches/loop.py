@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
+import flow  # noqa: E402
 import measure  # noqa: E402
 import runs  # noqa: E402
 import spice  # noqa: E402
@@ -38,6 +39,7 @@ RESET_RISE = 1.0e-9
 REF_OFFSET_PS = 20.0
 STEP_PS = 20.0
 LOCK_BOUND_PS = 7.5
+POWER_CORNER = "tt"
 CORRECTION_LEAST_PS = 2.0
 STEP_MAX = characterise.LOOP_STEP_MAX
 
@@ -258,6 +260,14 @@ def average_power(time, current, vdd, start, stop):
     if stop <= start or np.count_nonzero(window) < 2:
         raise measure.WaveError("no samples in the power window")
     return float(-vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def total_power(analog_mw, logic_mw):
+    """Power row: the loop's analog supply power in lock plus the logic's power from the flow."""
+    for name, value in (("analog", analog_mw), ("logic", logic_mw)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise measure.WaveError(f"the {name} power {value!r} is not a power")
+    return analog_mw + logic_mw
 
 
 def loop_figures(errors_ps, model_ps, step_cycle, clock_edges, clock_period, power_w, lock_cycles=LOCK_CYCLES):
@@ -755,6 +765,11 @@ def main():
     if figures["dj_pp_ps"] is not None:
         print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
     print(f"power_analog_mw = {figures['power_analog_mw']:.4f}")
+    # The power row stands at typical, where the flow states the logic's power
+    if os.environ.get("SIGNOFF_CORNER") == POWER_CORNER:
+        logic_mw = flow.logic_power_mw(ROOT)
+        print(f"power_logic_mw = {logic_mw:.4f}")
+        print(f"power_mw = {total_power(figures['power_analog_mw'], logic_mw):.4f}")
     print(f"model_error_pct = {figures['model_error_pct']:.2f}")
     print(f"model_error_cycle = {figures['model_error_cycle']}")
     print(f"model_own_codes_error_pct = {own_pct:.2f}")

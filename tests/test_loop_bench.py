@@ -44,6 +44,17 @@ def test_known_answers():
     assert figures["power_analog_mw"] == pytest.approx(1.2)
 
 
+def test_total_power():
+    assert loop.total_power(7.25, 0.5) == pytest.approx(7.75)
+    assert loop.total_power(0.5, 7.25) == pytest.approx(7.75)
+
+
+@pytest.mark.parametrize("analog, logic", [(7.0, 0.0), (7.0, -0.4), (float("nan"), 0.4), (7.0, None), ("7", 0.4)])
+def test_total_power_refuses_missing_parts(analog, logic):
+    with pytest.raises(measure.WaveError):
+        loop.total_power(analog, logic)
+
+
 def test_largest_difference_in_both_orders():
     errors = record()
     early, late = errors.copy(), errors.copy()
