@@ -355,9 +355,9 @@ synthesises it against the slow Liberty (CORNER = WC). Placement, the clock tree
 routing repair timing at the slow and the fast corner together (CORNERS = slow fast).
 The flow's own repair after the clock tree is switched off, and `flow/post_cts.tcl` runs it
 instead with the SDC read again and clocks propagated. Each repair aims 50 ps past zero
-setup slack and 20 ps past zero hold slack. Without the setup margin the routed block kept
-29 ps of setup slack at ss (`signoff sim` of the flow bench at 9f4a739), and with it 79 ps
-(below).
+setup slack and 20 ps past zero hold slack. On the logic of cf454f7 the setup margin took the
+routed block's setup slack at ss from 29 ps (flow bench at 9f4a739) to 79 ps (flow bench
+at cf454f7).
 
 Two settings are there for timing. The decision `early` is sampled on the falling
 edge, so its path through the filter's adders to the fine code has half a period, less
@@ -419,21 +419,21 @@ cycles. OpenSTA takes the register figure on every
 register output and the input figure on every input, and propagates them through the
 logic.
 
-These are the figures of the flow bench at commit cf454f7, whose flow run took 14 minutes
-on 4 cores, two thirds of it in routing:
+These are the figures of the flow bench at commit f24fd7b, whose flow run took 17 minutes
+on 4 cores, most of it in routing:
 
 | figure | value | limit |
 |---|---|---|
 | routing violations | 0 | 0 |
 | clock period | 4.000 ns | at most 4.0 ns |
 | derate | 5.000 % | at least 5 % |
-| setup slack, slow / fast | 0.079 / 0.663 ns | at least 0 |
-| hold slack, slow / fast | 0.060 / 0.028 ns | at least 0 |
-| standard-cell area | 1403 um2 | |
-| power in lock at typical | 1.00 mW | |
+| setup slack, slow / fast | 0.033 / 0.685 ns | at least 0 |
+| hold slack, slow / fast | 0.060 / 0.027 ns | at least 0 |
+| standard-cell area | 1380 um2 | |
+| power in lock at typical | 1.01 mW | |
 | register and input activity | 0.0373, 0.0197 toggles a cycle | |
 
-The worst setup path at ss runs from early through 40 cells to fine[0]. The worst hold
+The worst setup path at ss runs from early through 42 cells to fine[112]. The worst hold
 paths at both corners are the Gray count's second synchroniser stage (gray_meta to
 gray_sync).
 
