@@ -682,3 +682,9 @@ the divider took about 33 edges to turn that SCALE into KI and the wake slew. Th
 form's 31 cycles ran almost wholly on the gains of the reset SCALE (slew 3 units instead of
 2). A start or a wake now waits for the gains, and the wrapper releases standby on edge 41.
 The rerun at 4e08efc locked at 5.13 ps.
+
+**The flow ran on one thread under signoff.** In the CI run of c427518 the flow bench's
+detailed routing ran on one thread (ORD-0030 "Using 1 thread(s)") and took over 25 minutes,
+where the same step took about 10 minutes on 4 cores outside signoff. signoff sets
+OMP_NUM_THREADS=1 for its simulators, and `nproc`, which `flow/run` took NUM_CORES from,
+honours that variable. `flow/run` now counts the machine's processors with `nproc --all`.
