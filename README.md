@@ -4,8 +4,9 @@ Havrik is clock IP for a SerDes transmitter on ASAP7: a bang-bang digital PLL th
 makes the 5.0 to 6.5 GHz serializer clock from a 250 MHz reference, with N from 20 to
 26. The analog blocks are hand-written SPICE subcircuits at transistor level. The loop
 logic is synthesisable SystemVerilog, co-simulated with the transistors through
-Verilator and ngspice's d_cosim. The design is pre-layout, on the predictive 0.7 V
-FinFET models of the kit.
+Verilator and ngspice's d_cosim. The analog blocks are pre-layout, on the predictive
+0.7 V FinFET models of the kit, and the logic is routed through the kit's stock OpenROAD
+flow.
 
 The loop wakes from preset codes. The divider, the oscillator and the retiming flop
 restart together on one reference edge, so the first divided edge lands within a
@@ -80,18 +81,20 @@ Every transistor figure below is from schematic transistors with estimated wire 
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
 corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit 881a4a3 (53 minutes on 8 cores), whose bench logs
-(`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value. The circuit figures
-equal those of the CI run of ac67f42, because no circuit changed since.
+clone of commit c427518, whose bench logs (`build/signoff/havrik/spec/BENCH/CORNER/command.log`)
+give each value. The later commits change the flow script's core count (`nproc --all`)
+and text only. The circuit figures equal those of the CI run of ac67f42, because no
+circuit changed since, and the loop bench at tt reran with the serial gain divider.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| closed loop locked at N = 25 | yes, 5.14 ps | yes, 7.47 ps | yes, 3.03 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
-| fitted drift over the ten lock cycles | 0.81 ps a cycle | -0.64 ps a cycle | -0.07 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
-| settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.30 ps | 2.41 ps | 0.95 ps | 7.5 ps | loop bench, model |
-| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 8.51 ps | 9.34 ps | 5.36 ps | at most 15 ps | loop bench, transistors |
-| analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | 20 mW with the logic | loop bench, transistors |
-| model against transistors, 20 ps reference step, from the transistors' state | 23.3 % | 22.0 % | 8.8 % | at most 20 % (not met at tt and ss) | loop bench, model against transistors |
+| closed loop locked at N = 25 | yes, 5.13 ps | yes, 7.29 ps | yes, 2.83 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
+| fitted drift over the ten lock cycles | 0.63 ps a cycle | -0.64 ps a cycle | 0.08 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
+| settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.40 ps | 2.41 ps | 0.95 ps | 7.5 ps | loop bench, model |
+| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 7.00 ps | 9.34 ps | 5.46 ps | at most 15 ps | loop bench, transistors |
+| analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, transistors |
+| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.19 mW (1.18 + 1.01) | | | at most 20 mW | loop bench at tt, transistors and the flow bench's power |
+| model against transistors, 20 ps reference step, from the transistors' state | 23.7 % | 21.7 % | 8.8 % | at most 20 % (not met at tt and ss) | loop bench, model against transistors |
 | highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
 | least overlap of adjacent bands | 29.8 % | 26.5 % | 32.6 % | at least 25 % | dco bench, transistors |
@@ -109,12 +112,12 @@ equal those of the CI run of ac67f42, because no circuit changed since.
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
-| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.85 us | 1.82 us | 2.11 us | at most 3 us (stretch 1.5) | model bench, model |
+| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.72 us | 1.80 us | 2.11 us | at most 3 us (stretch 1.5) | model bench, model |
 | relock from standby, slowest of 101 noisy wakes at each N, the die up to 2 C cooler or warmer over each standby | 2000 ns (the whole wait, wakes without lock) | 2000 ns | 2000 ns | at most 250 ns (not met, see `signoff/pending`) | model bench, model |
 | frequency steps at the wake that the relock sweep covers, DCO faster positive | -1857 to +1908 ppm | -1977 to +2031 ppm | -1831 to +1881 ppm | | model bench, model |
-| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 22.8 MHz | 20.5 MHz | 23.4 MHz | at most 25 MHz | model bench, model |
-| the same, low gear held | 22.0 MHz | 19.4 MHz | 21.8 MHz | at most 25 MHz | model bench, model |
-| random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
+| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 23.2 MHz | 20.4 MHz | 23.1 MHz | at most 25 MHz | model bench, model |
+| the same, low gear held | 22.0 MHz | 19.5 MHz | 21.7 MHz | at most 25 MHz | model bench, model |
+| random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.65 ps rms | 1.01 ps rms | 0.47 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
 | timing noise at the detector a reference cycle, which the model's runs draw | 1.04 ps | 1.79 ps | 0.65 ps | | model bench, estimate from transistor noise |
 | assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 0 | 0 | 0 | model bench, model |
 | logic bench, 93 closed-loop cases around the model, the lost and returning reference included | 0 failures | | | 0 | logic bench |
@@ -122,11 +125,15 @@ equal those of the CI run of ac67f42, because no circuit changed since.
 | temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
 | supply pushing at the running code | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV | | model bench, transistors |
 | temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 6 | 4 | 14 | | model bench, model |
-| largest phase error within 64 cycles of a hop | 74 ps | 136 ps | 43 ps | | model bench, model |
-| cycles without lock in the ramp, of 125,000 | 789 | 909 | 1185 | | model bench, model |
-| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.082 mV | 0.098 mV | 0.105 mV | the IP's supply requirement | model bench, model |
-| largest 1 MHz supply ripple amplitude that does the same | 0.105 mV | 0.109 mV | 0.137 mV | the IP's supply requirement | model bench, model |
+| largest phase error within 64 cycles of a hop | 75 ps | 136 ps | 45 ps | | model bench, model |
+| cycles without lock in the ramp, of 125,000 | 760 | 905 | 1175 | | model bench, model |
+| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.082 mV | 0.090 mV | 0.105 mV | the IP's supply requirement | model bench, model |
+| largest 1 MHz supply ripple amplitude that does the same | 0.113 mV | 0.105 mV | 0.141 mV | the IP's supply requirement | model bench, model |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
+| logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block |
+| logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | 0.685, 0.027 ns | at least 0 | flow bench, routed block with its extracted parasitics |
+| logic's standard-cell area | 1380 um2 | | | | flow bench, routed block |
+| logic's power in lock at 250 MHz (typical Liberty; registers toggle 3.7 % and inputs 2.0 % of the cycles, from the model in lock at N = 25) | 1.01 mW | | | | flow bench, routed block |
 
 The closed loop runs on transistors in the specification's two runs at every corner,
 because the full run takes over 30 minutes at each: 31 minutes at tt in the CI run of
@@ -220,6 +227,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | command | what it does | run time on this machine |
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
+| `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow`; arguments go to its make (`flow/run synth`, `flow/run clean_all`) | about 10 min on 4 cores outside signoff (the flow bench at f24fd7b: route 617 s); 40 min on one thread in the CI run of c427518 (route 1,851 s), see the failure notes |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 6 min alone (724 tests; in the CI run of 881a4a3 they ran beside the sign-off and took 4.5 min) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 8 min with one job (the runs of e69c940 on the tests/cases files); MODEL_JOBS sets the jobs (3 by default) |
 | `make wire-x2` | the DCO and detector benches at every corner and the closed loop at tt with every wire load doubled, then one table of their figures (`doc/datasheet.md`) | about 55 min on 3 cores (3,290 s of CPU at 0a99fe1) |
@@ -237,5 +245,7 @@ simulation, while rows that are not met yet do not stop the plot.
 The project needs `signoff`, the sign-off command installed on the machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which CI prints. The other tools
-are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator 5, Icarus Verilog 13 and
-Python 3 with numpy, pytest and matplotlib (installed into `build/venv` by `.ci/run`).
+are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator 5, Icarus Verilog 13,
+OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD, Yosys (with read_slang built in) and
+KLayout, and Python 3 with numpy, pytest and matplotlib (installed into `build/venv` by
+`.ci/run`).

@@ -25,15 +25,16 @@ README.
 | cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 881a4a3 |
 | relock from standby (model) | 2000 ns | 2000 ns | 2000 ns | at most 250 ns (not met) | model bench, CI run of 881a4a3 |
 | jitter-transfer bandwidth, high and low gear held, worst over N (model) | 22.8, 22.0 MHz | 20.5, 19.4 MHz | 23.4, 21.8 MHz | at most 25 MHz | model bench, CI run of 881a4a3 |
-| analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | 20 mW with the logic | loop bench, CI run of ac67f42 |
+| analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, CI run of c427518 |
+| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.19 mW (1.18 + 1.01) | | | at most 20 mW | loop bench at tt, CI run of c427518 (transistors and the flow's power) |
 | clk_out duty cycle over 20 mismatch seeds | 48.5 to 54.0 % | 48.2 to 54.8 % | 48.5 to 52.9 % | 46 to 54 % (high end not met) | duty bench, CI run of ac67f42 |
-| loop logic timing at 250 MHz with a 5 % derate, worst setup and hold slack (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | 0.685, 0.027 ns | at least 0 | flow bench at f24fd7b, routed |
-| loop logic standard-cell area, routed | 1380 um2 | | | | flow bench at f24fd7b |
-| loop logic power in lock, typical Liberty | 1.01 mW | | | | flow bench at f24fd7b, routed, activity from the model in lock |
+| loop logic timing at 250 MHz with a 5 % derate, worst setup and hold slack (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | 0.685, 0.027 ns | at least 0 | flow bench, CI run of c427518, routed |
+| loop logic standard-cell area, routed | 1380 um2 | | | | flow bench, CI run of c427518 |
+| loop logic power in lock, typical Liberty | 1.01 mW | | | | flow bench, CI run of c427518, routed, activity from the model in lock |
 
 The logic's timing, area and power come from its routed block (Loop logic, section
-Layout flow). The power row adds the logic to the analog supply, and the loop bench does
-not add it yet, so that row is not yet judged.
+Layout flow). The power row adds the logic's power to the analog supply power that the
+loop bench measures at typical.
 
 ## Supply
 

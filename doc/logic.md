@@ -420,7 +420,8 @@ register output and the input figure on every input, and propagates them through
 logic.
 
 These are the figures of the flow bench at commit f24fd7b, whose flow run took 17 minutes
-on 4 cores, most of it in routing:
+on 4 cores, most of it in routing. The CI run of c427518 gave the same figures from the
+same sources, on one thread in 40 minutes:
 
 | figure | value | limit |
 |---|---|---|
