@@ -73,7 +73,7 @@ The sign-off applies each planted fault to a copy of the project and must see it
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
 | `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.2 to 49.9 MHz over the corners in the CI run of 881a4a3) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
-| `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | flow_derate (0 % in a signoff run of the fault alone at 9f4a739) |
+| `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | flow_derate (0 % in the CI run of c427518) |
 
 ## Results
 
@@ -228,13 +228,13 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff |
 | `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow`; arguments go to its make (`flow/run synth`, `flow/run clean_all`) | about 10 min on 4 cores outside signoff (the flow bench at f24fd7b: route 617 s); 40 min on one thread in the CI run of c427518 (route 1,851 s), see the failure notes |
-| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 6 min alone (724 tests; in the CI run of 881a4a3 they ran beside the sign-off and took 4.5 min) |
+| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 6 min alone (775 tests; in the CI run of c427518 they ran beside the sign-off and took 5.1 min) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`) | about 8 min with one job (the runs of e69c940 on the tests/cases files); MODEL_JOBS sets the jobs (3 by default) |
 | `make wire-x2` | the DCO and detector benches at every corner and the closed loop at tt with every wire load doubled, then one table of their figures (`doc/datasheet.md`) | about 55 min on 3 cores (3,290 s of CPU at 0a99fe1) |
 | `make crossings` | the DCO, divider and detector benches at the four crossings of the specification's ranges, then one table with signoff's verdict of each row | about 33 min on 2 cores (3,890 s of CPU at 31d0840) |
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |
 | `python3 benches/edge_noise.py --corner ss` | the edges' timing noise alone, outside signoff | about 20 s |
-| `make signoff` | the whole sign-off, every bench at every corner side by side, and the planted faults | about 51 min on 8 cores (the CI run of 881a4a3 took 53 min with its build and the tests beside it) |
+| `make signoff` | the whole sign-off, every bench at every corner side by side, and the planted faults | 108 min for the CI run of c427518 on 8 cores with its build and the tests beside it, of which the flow and the layout fault's flow ran one after the other on one thread (route 1,851 s and about 2,300 s); the CI run of 881a4a3, before the flow, took 53 min |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
