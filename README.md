@@ -71,7 +71,7 @@ The sign-off applies each planted fault to a copy of the project and must see it
 | fault | slip | row that catches it |
 |---|---|---|
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
-| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.2 to 49.9 MHz over the corners in the CI run of 881a4a3) |
+| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.9 to 50.0 MHz over the corners in the CI run of c427518) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
 | `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | flow_derate (0 % in the CI run of c427518) |
 
