@@ -782,6 +782,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, spice.BenchError, characterise.BenchError, runs.ModelError, measure.WaveError,
-            OSError, ValueError) as error:
+            flow.FlowError, OSError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)
