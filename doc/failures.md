@@ -688,3 +688,10 @@ detailed routing ran on one thread (ORD-0030 "Using 1 thread(s)") and took over 
 where the same step took about 10 minutes on 4 cores outside signoff. signoff sets
 OMP_NUM_THREADS=1 for its simulators, and `nproc`, which `flow/run` took NUM_CORES from,
 honours that variable. `flow/run` now counts the machine's processors with `nproc --all`.
+
+**The filter's adders rippled past half a period.** The first routed runs of the flow put
+the path from early through the filter's adders to the fine code at about 3 ns at ss, where
+early, sampled on the falling edge, has half the 4 ns period less the detector's budget. The
+platform's full-adder map had built those adders as ripple chains. The flow now leaves
+adders to yosys and ABC (ADDER_MAP_FILE empty) and allows LVT cells beside RVT, and the
+repair aims 50 ps past zero setup slack: the CI run of c427518 kept 33 ps at ss.
