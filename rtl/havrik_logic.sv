@@ -49,6 +49,19 @@ module havrik_logic (
     localparam int SLEW_PHASE = 3000;
     localparam int SLEW_MAX   = 15;
 
+    // Wake frequency count: before the first sign change the slew doubles on every
+    // WAKE_RUN equal decisions, up to WAKE_DOUBLINGS times. From the first sign change
+    // the load applied is summed with I held, and the mean of the first WAKE_FIRST cycles
+    // sets I, then that of the next WAKE_COUNT.
+    localparam int WAKE_RUN       = 2;
+    localparam int WAKE_DOUBLINGS = 2;
+    // In the count's first part a run of WAKE_RECOVER equal decisions doubles the slew again
+    localparam int WAKE_RECOVER      = 2;
+    localparam int WAKE_RECOVER_FINE = 4;
+    localparam int WAKE_FIRST     = 8;
+    localparam int WAKE_COUNT     = 16;
+    localparam int WAKE_SUM_BITS  = INTEGRAL_BITS + 5;
+
     localparam int WINDOW       = 32;
     localparam int BOOST_CYCLES = 32;
     localparam int CLAMP_CYCLES = 32;
@@ -85,9 +98,9 @@ module havrik_logic (
 
     // Register reset values
     localparam logic [4:0] N_RESET         = 5'd25;
-    localparam logic [7:0] KP_HI_RESET     = 8'd24;    // 1.5 ps
+    localparam logic [7:0] KP_HI_RESET     = 8'd16;    // 1.0 ps
     localparam logic [7:0] KI_HI_RESET     = 8'd26;    // 0.102 ps
-    localparam logic [7:0] KP_LO_RESET     = 8'd24;    // 1.5 ps
+    localparam logic [7:0] KP_LO_RESET     = 8'd16;    // 1.0 ps
     localparam logic [7:0] KI_LO_RESET     = 8'd13;    // 0.051 ps
     localparam logic [4:0] W_RESET         = 5'd16;
     localparam logic [4:0] LOCK_SUM_RESET  = 5'd12;
@@ -141,6 +154,13 @@ module havrik_logic (
         BOOST_HIGH,     // high gear's KP for BOOST_CYCLES
         BOOST_OFF
     } boost_t;
+
+    typedef enum logic [1:0] {
+        WAKE_OFF,
+        WAKE_SLEW,      // a wake up to its first sign change
+        WAKE_SUM,       // the count of the applied load
+        WAKE_TAIL       // the boost after the count, its slew kept at S/4 or more
+    } wake_t;
 
     // Helpers
 
@@ -284,6 +304,11 @@ module havrik_logic (
         logic [5:0]               hop_count;
         logic [5:0]               hop_early;
         logic [2:0]               hop_tries;
+        wake_t                    wake_stage;
+        logic [4:0]               wake_count;
+        logic                     wake_round;
+        logic [1:0]               wake_run;
+        logic [1:0]               slew_up;
     } sequencer_t;
 
     sequencer_t q;
@@ -743,6 +768,14 @@ module havrik_logic (
     int          filter_sum;
     logic [INTEGRAL_BITS-1:0] filter_integral;
 
+    // Load summed by the wake count, prop in LSBs of I, and the I it gives
+    logic [WAKE_SUM_BITS-1:0] wake_sum;
+    logic                     wake_round_end;
+    logic                     wake_recover;
+    logic                     wake_coarse;
+    int                       wake_mean;
+    logic [INTEGRAL_BITS-1:0] wake_integral;
+
     assign tracking = state == TRACK_HI || state == TRACK_LO;
 
     always_comb begin
@@ -758,7 +791,7 @@ module havrik_logic (
         // The trim trials and the boost up to the first sign change hold I, because the
         // slew would otherwise wind I up and overshoot after the sign change.
         if (state == WAKETRIM || state == MEASURE || state == HOP
-            || (q.boost == BOOST_FULL && q.slew_shift == '0))
+            || (q.boost == BOOST_FULL && q.slew_shift == '0) || q.wake_stage == WAKE_SUM)
             ki_now = '0;
         else
             ki_now = (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
@@ -767,6 +800,18 @@ module havrik_logic (
         // and with it the mean frequency does not step.
         filter_sum = int'(integral) + (early ? int'(ki_now) : -int'(ki_now))
                    + (int'(kp_applied) - int'(kp_target)) * KP_TO_INTEGRAL;
+        // I + KP/2 at the mean load
+        wake_round_end = int'(q.wake_count) == (q.wake_round ? WAKE_COUNT : WAKE_FIRST);
+        wake_mean = (q.wake_round ? int'(wake_sum[WAKE_SUM_BITS-1:$clog2(WAKE_COUNT)])
+                                  : int'(wake_sum[WAKE_SUM_BITS-1:$clog2(WAKE_FIRST)]))
+                  - int'(kp_target) * KP_TO_INTEGRAL;
+        if (wake_mean < 0)
+            wake_integral = '0;
+        else if (wake_mean > INTEGRAL_MAX)
+            wake_integral = INTEGRAL_BITS'(INTEGRAL_MAX);
+        else
+            wake_integral = INTEGRAL_BITS'(wake_mean);
+
         if (filter_sum < 0)
             filter_integral = '0;
         else if (filter_sum > INTEGRAL_MAX)
@@ -785,6 +830,9 @@ module havrik_logic (
     assign window_close  = q.timer == 6'(window_w) + 6'd1;
     assign trial_fast    = count_now > 6'(window_w) || (count_now == 6'(window_w) && q.tie_sign);
     assign sign_change   = q.have_decision && early != q.last_decision;
+    assign wake_coarse   = q.wake_stage == WAKE_SLEW || (q.wake_stage == WAKE_SUM && !q.wake_round);
+    assign wake_recover  = q.wake_stage == WAKE_SUM && !sign_change
+                         && int'(q.wake_run) >= ((q.wake_round && q.wake_count != '0) ? WAKE_RECOVER_FINE : WAKE_RECOVER) - 1;
 
     always_comb begin
         int  released_sum;
@@ -1021,26 +1069,76 @@ module havrik_logic (
                     // the overshoot of a large residual is pulled in at a few ps a cycle
                     // instead of by KP alone. A frequency error beyond the slew would never
                     // change the sign, so the boost also ends after BOOST_CYCLES.
-                    if (q.boost == BOOST_FULL && ((sign_change && (slew >> q.slew_shift) == '0)
-                                                  || int'(q.boost_count) >= BOOST_CYCLES - 1)) begin
+                    // While the wake counts its load the slew stays at S/2 or more, so
+                    // the phase stays near zero to the end of the count.
+                    if (q.boost == BOOST_FULL && q.wake_stage != WAKE_SUM
+                        && ((sign_change && ((6'(slew) << q.slew_up) >> q.slew_shift) == '0 && q.wake_stage != WAKE_TAIL)
+                            || int'(q.boost_count) >= BOOST_CYCLES - 1)) begin
+                        d.wake_stage  = WAKE_OFF;
                         d.boost       = BOOST_HIGH;
                         d.boost_count = '0;
                     end else if (q.boost == BOOST_FULL) begin
                         slew_on       = 1'b1;
                         d.boost_count = q.boost_count + 6'd1;
-                        if (sign_change)
+                        if (sign_change && (q.wake_stage != WAKE_SUM || q.slew_shift < 3'd2)
+                            && (q.wake_stage != WAKE_TAIL || q.slew_shift <= 3'(q.slew_up) + 3'd1))
                             d.slew_shift = q.slew_shift + 3'd1;
+                        else if (wake_recover && q.slew_shift >= 3'd2)
+                            d.slew_shift = q.slew_shift - 3'd1;
+                        else if (wake_recover && q.slew_up != '1)
+                            d.slew_up = q.slew_up + 2'd1;
                     end else if (q.boost == BOOST_HIGH) begin
                         d.boost_count = q.boost_count + 6'd1;
                         if (int'(q.boost_count) >= BOOST_CYCLES - 1)
                             d.boost = BOOST_OFF;
                     end
 
+                    // Wake frequency count
+                    // A wake can't tell a phase residual from a frequency error by its first
+                    // decisions, so it does not integrate them. A slew that keeps losing
+                    // doubles, and the mean load over the WAKE_COUNT cycles from the first
+                    // sign change is where the DCO runs on target, whatever the phase did
+                    // between, because the phase is back near zero at both ends. A wake
+                    // with no frequency error sums a mean equal to I and moves nothing.
+                    // The sum starts with the load that carried the phase across zero, because
+                    // the phase after it is about one such step past zero, and a count
+                    // without it would read that step as a frequency error.
+                    if (q.wake_stage == WAKE_SUM)
+                        d.wake_run = (sign_change || wake_recover) ? '0 : q.wake_run + 2'd1;
+                    if (q.wake_stage == WAKE_SLEW && sign_change) begin
+                        d.wake_stage = WAKE_SUM;
+                        d.wake_count = 5'd2;
+                        d.wake_round = 1'b0;
+                        d.wake_run   = '0;
+                    end else if (q.wake_stage == WAKE_SLEW && q.have_decision) begin
+                        d.wake_run = q.wake_run + 2'd1;
+                        if (int'(q.wake_run) >= WAKE_RUN - 1 && int'(q.slew_up) < WAKE_DOUBLINGS) begin
+                            d.wake_run = '0;
+                            d.slew_up  = q.slew_up + 2'd1;
+                        end
+                    end else if (q.wake_stage == WAKE_SUM && q.wake_count == '0) begin
+                        // the second count starts at a sign change too
+                        if (sign_change)
+                            d.wake_count = 5'd2;
+                    end else if (q.wake_stage == WAKE_SUM && !wake_round_end) begin
+                        d.wake_count = q.wake_count + 5'd1;
+                    end else if (q.wake_stage == WAKE_SUM && !q.wake_round) begin
+                        d.integral   = wake_integral;
+                        d.wake_count = '0;
+                        d.wake_round = 1'b1;
+                    end else if (q.wake_stage == WAKE_SUM) begin
+                        // I from the mean, and the boost goes on from S/2 to close the phase
+                        d.wake_stage  = WAKE_TAIL;
+                        d.integral    = wake_integral;
+                        d.boost       = BOOST_FULL;
+                        d.boost_count = '0;
+                    end
+
                     // Lock window, from the first sign change on. The synchronised tcr count
                     // reads zero for the first three edges after run, so a window opened on
                     // the second decision would count one edge short and fail, and we
                     // open it from the third decision on.
-                    if (q.window_on || (sign_change && q.timer >= 6'd4)) begin
+                    if (q.window_on || (sign_change && q.timer >= 6'd4 && !wake_coarse)) begin
                         d.window_on = 1'b1;
                         if (!q.window_on || q.window_count == '0) begin
                             d.window_sum = early ? 7'sd1 : -7'sd1;
@@ -1091,7 +1189,9 @@ module havrik_logic (
                     if (window_lol && !q.acquire) begin
                         d.acquire    = 1'b1;
                         d.slew_shift = '0;
+                        d.slew_up    = '0;
                         d.boost      = BOOST_OFF;
+                        d.wake_stage = WAKE_OFF;
                     end
 
                     // High gear lasts until a window passes, one window after a clean
@@ -1245,9 +1345,12 @@ module havrik_logic (
                             d.state = TRACK_HI;
                         else
                             d.state = TRACK_LO;
-                        d.run_req = 1'b1;
-                        d.timer   = 6'd1;
-                        d.boost   = BOOST_FULL;
+                        d.run_req    = 1'b1;
+                        d.timer      = 6'd1;
+                        d.boost      = BOOST_FULL;
+                        d.wake_stage = WAKE_SLEW;
+                        d.wake_run   = '0;
+                        d.slew_up    = '0;
                     end
                 end
             end
@@ -1301,8 +1404,11 @@ module havrik_logic (
             d.have_decision = 1'b0;
             if (!(tracking && (d.state == TRACK_HI || d.state == TRACK_LO))) begin
                 d.slew_shift  = '0;
+                d.slew_up     = '0;
                 d.boost_count = '0;
                 d.acquire     = 1'b0;
+                if (state != STANDBY)
+                    d.wake_stage = WAKE_OFF;
             end
             if (!(tracking && (d.state == TRACK_HI || d.state == TRACK_LO))) begin
                 d.window_on  = 1'b0;
@@ -1320,7 +1426,7 @@ module havrik_logic (
 
     logic [INTEGRAL_BITS+1:0] level_base;
 
-    assign slew_now   = INTEGRAL_BITS'({slew, FRACTION_BITS'(0)} >> d.slew_shift);
+    assign slew_now   = INTEGRAL_BITS'(({3'b000, slew, FRACTION_BITS'(0)} << d.slew_up) >> d.slew_shift);
     assign level_base = (measure_on && !d.measure_slow) ? {2'b00, d.integral} - (17'(MEASURE_UNITS) << FRACTION_BITS)
                       : measure_on ? {2'b00, d.integral} + (17'(MEASURE_UNITS) << FRACTION_BITS)
                       : (hop_on && early) ? {2'b00, d.integral} + (17'(HOP_SPAN) << FRACTION_BITS)
@@ -1338,6 +1444,12 @@ module havrik_logic (
 
     assign dither_sum = {1'b0, dither} + {1'b0, level[FRACTION_BITS-1:0]};
     assign code_sum   = {1'b0, level[INTEGRAL_BITS-1:FRACTION_BITS]} + {7'd0, dither_sum[FRACTION_BITS]};
+    // Load of the next cycle, prop in LSBs of I, for the wake count
+    logic [INTEGRAL_BITS:0] load_next;
+    logic [INTEGRAL_BITS:0] wake_last;
+
+    assign load_next = {1'b0, level} + ((INTEGRAL_BITS + 1)'(d.prop) << (FRACTION_BITS - 3));
+
     assign code_next  = !dither_on ? level[INTEGRAL_BITS-1:FRACTION_BITS]
                       : code_sum[7] ? 7'(FINE_UNITS) : code_sum[6:0];
 
@@ -1362,8 +1474,17 @@ module havrik_logic (
             q.step_down     <= BAND_STEP_RESET;
             dither          <= '0;
             fine            <= thermometer(CAL_FINE_RESET);
+            wake_sum        <= '0;
+            wake_last       <= '0;
         end else begin
-            q      <= d;
+            q         <= d;
+            wake_last <= load_next;
+            if (d.wake_stage != WAKE_SUM || d.wake_count == '0)
+                wake_sum <= '0;
+            else if (q.wake_stage != WAKE_SUM || q.wake_count == '0)
+                wake_sum <= WAKE_SUM_BITS'(wake_last) + WAKE_SUM_BITS'(load_next);
+            else
+                wake_sum <= wake_sum + WAKE_SUM_BITS'(load_next);
             dither <= dither_on ? dither_sum[FRACTION_BITS-1:0] : '0;
             fine   <= thermometer(code_next);
         end

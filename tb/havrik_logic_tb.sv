@@ -111,21 +111,26 @@ module havrik_logic_tb;
     // KP rule: every update moves I + KP/2 by exactly one KI step, also where KP changes
     int rule_checks = 0;
     int rule_kp_changes = 0;
+    int wake_counts = 0;
 
     always @(negedge ref_clk) begin : kp_rule
-        int  before_integral, before_kp, after_integral, after_kp, ki, step;
+        int  before_integral, before_kp, after_integral, after_kp, ki, step, mean_load;
         logic [3:0] before_state;
         logic [5:0] before_timer;
-        logic decision;
+        logic decision, summed;
 
         before_integral = dut.integral;
         before_kp = dut.kp_applied;
         before_state = dut.state;
         before_timer = dut.q.timer;
         decision = early;
-        // I is held during the wake boost up to the first sign change (boost code 0)
-        // and at high gear's KI for the rest of the boost (codes 0 and 1)
-        ki = (int'(dut.q.boost) == 0 && dut.q.slew_shift == 0) ? 0
+        // I is held during the wake boost up to the first sign change (boost code 0) and
+        // over the wake's count of the load (stage 2), and at high gear's KI for the rest
+        // of the boost (codes 0 and 1). The count's 8th and 24th edges set I + KP/2 to the
+        // mean load of the 8 and then the 16 edges before.
+        summed = int'(dut.q.wake_stage) == 2 && int'(dut.q.wake_count) == (dut.q.wake_round ? 16 : 8);
+        mean_load = int'(dut.wake_sum) / (dut.q.wake_round ? 16 : 8);
+        ki = (int'(dut.q.boost) == 0 && dut.q.slew_shift == 0) || int'(dut.q.wake_stage) == 2 ? 0
            : (before_state == 4'd5 || (before_state == 4'd6 && int'(dut.q.boost) != 2)) ? dut.ki_hi_step
            : (before_state == 4'd6) ? dut.ki_lo_step : 0;
         #1;
@@ -137,7 +142,12 @@ module havrik_logic_tb;
             if (after_kp != before_kp)
                 rule_kp_changes++;
             step = (after_integral + 16 * after_kp) - (before_integral + 16 * before_kp);
-            if (step != (decision ? ki : -ki))
+            if (summed) begin
+                wake_counts++;
+                if (after_integral + 16 * after_kp != mean_load)
+                    fail($sformatf("the wake count set I + KP/2 to %0d, not the mean load %0d",
+                                   after_integral + 16 * after_kp, mean_load));
+            end else if (step != (decision ? ki : -ki))
                 fail($sformatf("I + KP/2 moved by %0d, expected %0d (KP %0d -> %0d)",
                                step, decision ? ki : -ki, before_kp, after_kp));
         end
@@ -229,8 +239,8 @@ module havrik_logic_tb;
         restart(0.0);
         #1;
         expect_read(4'd0, 16'h0039, "CTRL");
-        expect_read(4'd1, 16'h1A18, "GEAR_HI");
-        expect_read(4'd2, 16'h0D18, "GEAR_LO");
+        expect_read(4'd1, 16'h1A10, "GEAR_HI");
+        expect_read(4'd2, 16'h0D10, "GEAR_LO");
         expect_read(4'd3, 16'h0010, "SEARCH");
         expect_read(4'd4, 16'h430C, "LOCK");
         expect_read(4'd5, 16'h0010, "WAKE");
@@ -781,9 +791,12 @@ module havrik_logic_tb;
             fail($sformatf("only %0d KP changes were checked", rule_kp_changes));
         if (sync_checks < 500)
             fail($sformatf("only %0d synchroniser checks", sync_checks));
+        if (wake_counts < 1)
+            fail("no wake count of the load was checked");
 
         $display("rule_checks = %0d", rule_checks);
         $display("rule_kp_changes = %0d", rule_kp_changes);
+        $display("wake_counts = %0d", wake_counts);
         $display("sync_checks = %0d", sync_checks);
         $display("directed_cases = %0d", directed_cases);
         $display("directed_failures = %0d", directed_failures);
