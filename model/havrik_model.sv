@@ -45,6 +45,8 @@ module havrik_model;
   int  lock_cycles = 2000;
   int  relock_cycles = 500;
   real wake_temp_c = 0.0;
+  real wake_sag_ppm = 0.0;
+  real temp_low_c = -20.0, temp_high_c = 105.0;
   real tone_ps = 2.0;
   int  tone_bins [0:MAX_TONES-1];
   int  tone_count = 0;
@@ -127,6 +129,7 @@ module havrik_model;
   logic         run, tcr, fb, early;
   real          die_temp_c = 0.0;
   real          supply_offset_mv = 0.0;
+  real          die_sag_ppm = 0.0;
 
   havrik_logic logic_core (
     .ref_clk, .rst_n, .early, .tcr, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -137,7 +140,7 @@ module havrik_model;
 
   havrik_plant plant (
     .ref_clk, .run_req, .band, .fine, .prop, .pol, .p, .s, .temperature_c(die_temp_c),
-    .supply_mv(supply_offset_mv), .run, .tcr, .fb, .early
+    .supply_mv(supply_offset_mv), .sag_ppm(die_sag_ppm), .run, .tcr, .fb, .early
   );
 
   // Reference offset at the wake, applied from R1 on
@@ -446,7 +449,7 @@ module havrik_model;
 
   // Standby, a held check, and a wake with a reference offset; returns the relock time
   task automatic standby_wake(input int length, input real offset_ps, input real wake_temp,
-                              output real relock_ns);
+                              input real wake_sag, output real relock_ns);
     int band_held, cal_held, status_held, integral_held, band_now, cal_now, status_now;
     realtime woke, locked;
     write(CTRL, ctrl(1, 1, 0, 0));
@@ -463,7 +466,10 @@ module havrik_model;
       fail(HOLD, $sformatf("standby did not hold: CAL %h -> %h, STATUS %h -> %h", cal_held, cal_now,
                      status_held, status_now));
     if (run !== 1'b0) fail(HOLD, "run high in standby");
+    if (wake_temp < temp_low_c || wake_temp > temp_high_c)
+      $fatal(1, "the relock sweep took the die to %.2f C, outside %.1f..%.1f C", wake_temp, temp_low_c, temp_high_c);
     die_temp_c = wake_temp;
+    die_sag_ppm = wake_sag;
     wake_offset_ps = offset_ps;
     write(CTRL, ctrl(1, 0, 0, 0));
     woke = $realtime - 1.0;
@@ -472,14 +478,27 @@ module havrik_model;
     relock_ns = locked < 0.0 ? -1.0 : (locked - woke) / 1000.0;
   endtask
 
-  // Die temperature after standby k. It alternates about the corner's temperature within
-  // half of wake_temp_c either way, so one standby moves it by up to wake_temp_c in both
-  // directions and the die never wanders off over the sweep.
+  // Die temperature after standby k. It alternates about the middle of a band wake_temp_c
+  // wide, centred on the corner's temperature unless that would leave temp_low_c..temp_high_c,
+  // so one standby moves it by up to wake_temp_c in both directions and the die never
+  // wanders off over the sweep.
   function automatic real wake_temperature(input int k);
-    real golden, u;
+    real golden, u, middle;
     golden = 0.5 * ($sqrt(5.0) - 1.0);
     u = (k + 1) * golden - $floor((k + 1) * golden);
-    return plant.temp_c + (k % 2 == 0 ? 0.5 : -0.5) * wake_temp_c * u;
+    middle = plant.temp_c;
+    if (middle + 0.5 * wake_temp_c > temp_high_c) middle = temp_high_c - 0.5 * wake_temp_c;
+    if (middle - 0.5 * wake_temp_c < temp_low_c) middle = temp_low_c + 0.5 * wake_temp_c;
+    return middle + (k % 2 == 0 ? 0.5 : -0.5) * wake_temp_c * u;
+  endfunction
+
+  // Plate sag at wake k, spread evenly over 0..wake_sag_ppm: the sweep's standbys are
+  // short, and each wake stands for one after a standby of up to the sag's length
+  function automatic real wake_sag(input int k);
+    real step, v;
+    step = $sqrt(2.0) - 1.0;
+    v = (k + 1) * step - $floor((k + 1) * step);
+    return wake_sag_ppm * v;
   endfunction
 
   // The first wake has no offset and measures the residual that the wake codes leave.
@@ -487,11 +506,11 @@ module havrik_model;
   // -T_dco/2 .. +T_dco/2, the range a wake can see before the trim, and the die
   // temperature so that the DCO wakes off the frequency it was locked to.
   task automatic relock_runs();
-    real relock_ns, worst_ns, sum_ns, period, residual_ps, target_ps, before_c, error_ppm;
+    real relock_ns, worst_ns, sum_ns, period, residual_ps, target_ps, before_c, before_ppm, error_ppm;
     int longest, largest_sum, lost, failed;
     worst_ns = 0.0; sum_ns = 0.0; longest = 0; largest_sum = 0; lost = 0; failed = 0;
     hold(AFTER_LOCK, longest, largest_sum, lost);
-    standby_wake(8, 0.0, die_temp_c, relock_ns);
+    standby_wake(8, 0.0, die_temp_c, die_sag_ppm, relock_ns);
     residual_ps = wake_phase_ps;
     $display("wake_residual_ps = %.3f", residual_ps);
     if (relock_ns >= 0.0) hold(AFTER_LOCK, longest, largest_sum, lost);
@@ -499,9 +518,10 @@ module havrik_model;
       period = plant.period_ps;
       target_ps = period * ((k + 0.5) / wakes - 0.5);
       before_c = die_temp_c;
-      standby_wake(4 + k % 29, residual_ps - target_ps, wake_temperature(k), relock_ns);
+      before_ppm = die_sag_ppm;
+      standby_wake(4 + k % 29, residual_ps - target_ps, wake_temperature(k), wake_sag(k), relock_ns);
       // frequency step at the wake, DCO faster positive
-      error_ppm = plant.tempco_ppm_per_c * (die_temp_c - before_c);
+      error_ppm = plant.tempco_ppm_per_c * (die_temp_c - before_c) + die_sag_ppm - before_ppm;
       $display("relock = %0d %.3f %.1f %.1f", k, target_ps, relock_ns, error_ppm);
       if (relock_ns < 0.0) begin
         failed++;
@@ -760,6 +780,9 @@ module havrik_model;
     void'($value$plusargs("lock_cycles=%d", lock_cycles));
     void'($value$plusargs("relock_cycles=%d", relock_cycles));
     void'($value$plusargs("wake_temp_c=%f", wake_temp_c));
+    void'($value$plusargs("wake_sag_ppm=%f", wake_sag_ppm));
+    void'($value$plusargs("temp_low_c=%f", temp_low_c));
+    void'($value$plusargs("temp_high_c=%f", temp_high_c));
     void'($value$plusargs("tone_ps=%f", tone_ps));
     void'($value$plusargs("band=%d", preset_band));
     void'($value$plusargs("fine=%d", preset_fine));

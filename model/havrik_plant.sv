@@ -12,6 +12,7 @@ module havrik_plant (
   input  logic [1:0]   s,
   input  real          temperature_c,
   input  real          supply_mv,
+  input  real          sag_ppm,
   output logic         run,
   output logic         tcr,
   output logic         fb,
@@ -235,17 +236,17 @@ module havrik_plant (
     return fast_ps[b] + fine_gain * (bowed_ps(b, code) + correction_ps(b, code) - fast_ps[b]);
   endfunction
 
-  // Period for the present codes, die temperature and supply offset. The file gives the
-  // drift at the running code as a relative tempco and an absolute pushing, so both act on
-  // the frequency.
+  // Period for the present codes, die temperature, supply offset and plate sag. The file
+  // gives the drift at the running code as a relative tempco and an absolute pushing, so
+  // both act on the frequency, and the sag speeds it up as a fraction.
   real period_ps;
 
-  always @(band or fine or prop or pol or period_scale or fine_gain or temperature_c or supply_mv or loaded)
+  always @(band or fine or prop or pol or period_scale or fine_gain or temperature_c or supply_mv or sag_ppm or loaded)
     if (loaded && !$isunknown(band)) begin
       real t, frequency_mhz;
       t = code_ps(band, $countones(fine)) + (pol === 1'b1 ? 0.5 : -0.5) * pol_step_ps;
       for (int k = 0; k < 3; k++) if (prop[k] === 1'b1) t += fine_gain * prop_step_ps[k];
-      frequency_mhz = 1.0e6 / t * (1.0 + 1.0e-6 * tempco_ppm_per_c * (temperature_c - temp_c))
+      frequency_mhz = 1.0e6 / t * (1.0 + 1.0e-6 * (tempco_ppm_per_c * (temperature_c - temp_c) + sag_ppm))
                       + pushing_mhz_per_mv * supply_mv;
       if (frequency_mhz <= 0.0)
         $fatal(1, "no DCO frequency at %.1f C and %.3f mV off the supply", temperature_c, supply_mv);

@@ -45,9 +45,12 @@ module havrik_logic (
     localparam int KP_CAP = 6280;
     localparam int KI_STEP_MAX = 4095;
 
-    // Wake slew of about 6 ps of phase a reference cycle, in 2 fs: 6 ps / 2 fs = 3000
-    localparam int SLEW_PHASE = 3000;
-    localparam int SLEW_MAX   = 15;
+    // Wake slew of about 6 ps of phase a reference cycle, in 2 fs: 6 ps / 2 fs = 3000. It
+    // is kept in quarter units, because at ss and N = 20 one unit moves the phase 4 ps.
+    localparam int SLEW_PHASE   = 3000;
+    localparam int SLEW_BITS    = 6;
+    localparam int SLEW_QUARTER = 4;
+    localparam int SLEW_MAX     = (1 << SLEW_BITS) - 1;
 
     // Wake frequency count: before the first sign change the slew doubles on every
     // WAKE_RUN equal decisions, up to WAKE_DOUBLINGS times. From the first sign change
@@ -202,7 +205,7 @@ module havrik_logic (
     localparam logic [2:0]  KP_LO_CODE_RESET  = kp_code(KP_LO_RESET, PRODUCT_RESET);
     localparam logic [11:0] KI_HI_STEP_RESET  = 12'((int'(KI_HI_RESET) * 1000 + PRODUCT_RESET_INT) / (2 * PRODUCT_RESET_INT));
     localparam logic [11:0] KI_LO_STEP_RESET  = 12'((int'(KI_LO_RESET) * 1000 + PRODUCT_RESET_INT) / (2 * PRODUCT_RESET_INT));
-    localparam logic [3:0]  SLEW_RESET        = 4'((SLEW_PHASE + PRODUCT_RESET_INT / 2) / PRODUCT_RESET_INT);
+    localparam logic [SLEW_BITS-1:0] SLEW_RESET = SLEW_BITS'((SLEW_QUARTER * SLEW_PHASE + PRODUCT_RESET_INT / 2) / PRODUCT_RESET_INT);
 
     // Base of the first hop window: the new band's code as the last band step gives it,
     // less half the window's span
@@ -441,7 +444,7 @@ module havrik_logic (
     logic [2:0]  kp_lo_code;
     logic [11:0] ki_hi_step;
     logic [11:0] ki_lo_step;
-    logic [3:0]  slew;
+    logic [SLEW_BITS-1:0] slew;
 
     // A SCALE register of zero takes the measured step
     assign scale_used = (scale[band[4:3]] != '0) ? scale[band[4:3]] : scale_measured;
@@ -554,9 +557,9 @@ module havrik_logic (
                 JOB_KI_LO: begin
                     load           = 1'b1;
                     load_job       = JOB_SLEW;
-                    load_numerator = 30'(SLEW_PHASE) + 30'(divisor >> 2);
+                    load_numerator = 30'(SLEW_QUARTER * SLEW_PHASE) + 30'(divisor >> 2);
                     load_divisor   = divisor >> 1;
-                    load_bits      = 4'd4;
+                    load_bits      = 4'(SLEW_BITS);
                 end
                 default: ;
             endcase
@@ -633,7 +636,9 @@ module havrik_logic (
                     JOB_KI_LO:
                         ki_lo_step <= overflow ? 12'(KI_STEP_MAX) : quotient;
                     JOB_SLEW:
-                        slew <= overflow ? 4'(SLEW_MAX) : (quotient[3:0] == '0) ? 4'd1 : quotient[3:0];
+                        slew <= overflow ? SLEW_BITS'(SLEW_MAX)
+                              : (quotient[SLEW_BITS-1:0] < SLEW_BITS'(SLEW_QUARTER)) ? SLEW_BITS'(SLEW_QUARTER)
+                              : quotient[SLEW_BITS-1:0];
                     JOB_SCALE:
                         scale_measured <= overflow ? 8'd255 : (quotient[7:0] == '0) ? 8'd1 : quotient[7:0];
                     default: ;
@@ -1072,7 +1077,8 @@ module havrik_logic (
                     // While the wake counts its load the slew stays at S/2 or more, so
                     // the phase stays near zero to the end of the count.
                     if (q.boost == BOOST_FULL && q.wake_stage != WAKE_SUM
-                        && ((sign_change && ((6'(slew) << q.slew_up) >> q.slew_shift) == '0 && q.wake_stage != WAKE_TAIL)
+                        && ((sign_change && ((9'(slew) << q.slew_up) >> q.slew_shift) < 9'(SLEW_QUARTER)
+                             && q.wake_stage != WAKE_TAIL)
                             || int'(q.boost_count) >= BOOST_CYCLES - 1)) begin
                         d.wake_stage  = WAKE_OFF;
                         d.boost       = BOOST_HIGH;
@@ -1181,7 +1187,7 @@ module havrik_logic (
                     if (q.acquire)
                         slew_on = 1'b1;
                     if (window_end && q.acquire && window_total <= int'(lock_sum) && -window_total <= int'(lock_sum)) begin
-                        if ((slew >> q.slew_shift) == '0)
+                        if ((slew >> q.slew_shift) < SLEW_BITS'(SLEW_QUARTER))
                             d.acquire = 1'b0;
                         else
                             d.slew_shift = q.slew_shift + 3'd1;
@@ -1426,7 +1432,7 @@ module havrik_logic (
 
     logic [INTEGRAL_BITS+1:0] level_base;
 
-    assign slew_now   = INTEGRAL_BITS'(({3'b000, slew, FRACTION_BITS'(0)} << d.slew_up) >> d.slew_shift);
+    assign slew_now   = INTEGRAL_BITS'(({3'b000, slew, (FRACTION_BITS - 2)'(0)} << d.slew_up) >> d.slew_shift);
     assign level_base = (measure_on && !d.measure_slow) ? {2'b00, d.integral} - (17'(MEASURE_UNITS) << FRACTION_BITS)
                       : measure_on ? {2'b00, d.integral} + (17'(MEASURE_UNITS) << FRACTION_BITS)
                       : (hop_on && early) ? {2'b00, d.integral} + (17'(HOP_SPAN) << FRACTION_BITS)

@@ -710,9 +710,10 @@ module havrik_logic_tb;
         return (quotient > 4095) ? 4095 : quotient;
     endfunction
 
+    // in quarter units
     function automatic int slew_expected(input int product);
-        int quotient = (3000 + product / 2) / product;
-        return (quotient < 1) ? 1 : (quotient > 15) ? 15 : quotient;
+        int quotient = (12000 + product / 2) / product;
+        return (quotient < 4) ? 4 : (quotient > 63) ? 63 : quotient;
     endfunction
 
     task automatic gain_arithmetic_case(input int ki_hi, input int ki_lo, input int scale, input string name);
