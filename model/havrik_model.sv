@@ -60,7 +60,7 @@ module havrik_model;
   int  supply_cycles = 2000;
   int  cycles = 100;
   real kp_hi_ps = -1.0, ki_hi_ps = -1.0, kp_lo_ps = -1.0, ki_lo_ps = -1.0;
-  int  lock_sum = -1, lol_sum = 20, run_limit = 6;
+  int  lock_sum = -1, lol_sum = -1, run_limit = -1;
   int  scale_all = -1;
 
   // Filter state loaded after the falling edge of one cycle, for a step response from a
@@ -361,7 +361,16 @@ module havrik_model;
     end
     if (kp_hi_ps >= 0.0) write(GEAR_HI, gear_code(kp_hi_ps, ki_hi_ps));
     if (kp_lo_ps >= 0.0) write(GEAR_LO, gear_code(kp_lo_ps, ki_lo_ps));
-    if (lock_sum >= 0) write(LOCK, lock_sum | (lol_sum << 5) | (run_limit << 10));
+    // A field that the run does not give keeps the logic's own reset value
+    if (lock_sum >= 0 || lol_sum >= 0 || run_limit >= 0) begin
+      read(LOCK, data);
+      if (lock_sum >= 0) data = (data & ~32'h001f) | lock_sum;
+      if (lol_sum >= 0) data = (data & ~32'h03e0) | (lol_sum << 5);
+      if (run_limit >= 0) data = (data & ~32'h7c00) | (run_limit << 10);
+      write(LOCK, data);
+      read(LOCK, data);
+      $display("lock_register = %0d %0d %0d", data & 31, (data >> 5) & 31, (data >> 10) & 31);
+    end
   endtask
 
   // Waits for lock, at most limit falling edges; returns the time or -1
@@ -815,6 +824,7 @@ module havrik_model;
     if (load_cycle >= 0 && mode != "step") $fatal(1, "a state load needs mode step");
     if (scale_all > 255) $fatal(1, "scale must fit 8 bits");
     if (n_div < 20 || n_div > 26) $fatal(1, "n must be 20..26");
+    if (lock_sum > 31 || lol_sum > 31 || run_limit > 31) $fatal(1, "lock_sum, lol_sum and run_limit must fit 5 bits");
     if ((kp_hi_ps >= 0.0) != (ki_hi_ps >= 0.0) || (kp_lo_ps >= 0.0) != (ki_lo_ps >= 0.0))
       $fatal(1, "a gear needs both KP and KI");
     plant.noise_ps = noise_ps;

@@ -285,6 +285,29 @@ def test_cold_start_locks(model, n):
     assert value(figures, "locked_cycles_lost") == 0
 
 
+# LOCK register fields a run gives, over the logic's own reset values
+
+def logic_reset(name):
+    return int(re.search(rf"localparam logic \[4:0\] {name}\s*= 5'd(\d+);", LOGIC.read_text()).group(1))
+
+
+@pytest.mark.parametrize("given, field", [("+lock_sum=9", 0), ("+run_limit=5", 2), ("+lol_sum=21", 1)])
+def test_a_lock_field_given_alone_keeps_the_others_at_reset(model, given, field):
+    status, figures, output = run(model, PARAMS, "+mode=cold", "+n=25", "+seed=36", "+lock_cycles=1",
+                                  "+noise_ps=0", given)
+    assert status == 0, output
+    expected = [logic_reset(name) for name in ("LOCK_SUM_RESET", "LOL_SUM_RESET", "RUN_LIMIT_RESET")]
+    expected[field] = int(given.split("=")[1])
+    assert [int(word) for word in figures["lock_register"][0]] == expected, output
+
+
+def test_no_lock_field_leaves_the_register_alone(model):
+    status, figures, output = run(model, PARAMS, "+mode=cold", "+n=25", "+seed=36", "+lock_cycles=1",
+                                  "+noise_ps=0")
+    assert status == 0, output
+    assert "lock_register" not in figures
+
+
 # Invariant checks, against copies of the logic with deliberate faults
 
 FAULTY_WRAPPER = """// Deliberate test bug: FAULT
