@@ -86,7 +86,7 @@ KEYS = (["corner", "vdd"]
         + ["fine_step_ps"] + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps", "preset_band", "preset_fine", "curve_band"]
+           "bbpd_offset_ps", "bbpd_tcq_ps", "detector_noise_ps", "preset_band", "preset_fine", "curve_band"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(len(CURVE_OFFSETS))]
         + DRIFT_KEYS)
 MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "ramp_hops",
@@ -704,12 +704,14 @@ def logic_code(values, workdir):
     return found["band"], found["fine"] + found["fraction"] / 16
 
 
-def characterise(env, jobs=1, drift=False, noise=False):
+def characterise(env, jobs=1, drift=False):
     """Every figure of the characterisation file at env's corner (times in ps), with notes.
 
-    drift adds the temperature coefficient and supply pushing at the curve's middle code,
-    four more restarts of the whole top. noise adds the ring's impulse sensitivity and bias
-    point noise at the curve's middle code and the edges' timing noise (keys ring, edges).
+    The ring's impulse sensitivity and bias point noise and the edges' timing noise are
+    measured at the preset code (keys ring, edges), and the random-jitter budget's timing
+    noise at the detector made of them is the file's detector_noise_ps. drift adds the
+    temperature coefficient and supply pushing at the curve's middle code, four more
+    restarts of the whole top.
     """
     env = dict(env, dir=Path(env["dir"]))
     if drift and env.get("temp") is None:
@@ -719,31 +721,33 @@ def characterise(env, jobs=1, drift=False, noise=False):
         fast, slow = scan_bands(env, pool, jobs)
         band, fine = pick_code(fast, slow, TARGET_PERIOD)
         preset_period = fast[band] + (slow[band] - fast[band]) * fine / FINE_UNITS
-        step_job = pool.submit(steps, env, band, fine, preset_period)
         restart_jobs = [pool.submit(restart, env, band, fine, pol, preset_period) for pol in (0, 1)]
-        fine_step, prop_steps, settling = step_job.result()
+        step_job = pool.submit(steps, env, band, fine, preset_period)
+        edge_job = pool.submit(edge_noise.path_jitter, env, 1, (band, fine))
         starts = [job.result() for job in restart_jobs]
+
+        # The presets of the curve's search draw the detector noise, so the ring, the longest
+        # job, starts as soon as the restarts give its period.
+        running = float(np.mean([result["period"] for result in starts]))
+        ring_job = pool.submit(ring_noise.ring_noise, env, band, fine, running)
+        fine_step, prop_steps, settling = step_job.result()
+        offset, bracket, tcq = detector_job.result()
+        values = file_values(env, fast, slow, fine_step, prop_steps, starts, offset, tcq, band, fine)
+        values["ring"], values["edges"] = ring_job.result(), edge_job.result()
+        values["detector_noise_ps"] = budget_sources(values)[2] * 1e12
 
         # The curve is centred where the logic's own cold start settles in the model, first
         # run on the bowed line, because the loop runs there and the search may pick another
         # band than the preset's.
-        running = float(np.mean([result["period"] for result in starts]))
-        offset, bracket, tcq = detector_job.result()
-        values = file_values(env, fast, slow, fine_step, prop_steps, starts, offset, tcq, band, fine)
         curve_band, center = logic_code(values, env["dir"] / "curve_model")
         codes = curve_codes(center)
         curve_jobs = [pool.submit(curve_point, env, curve_band, code, running) for code in codes]
-        noise_code = (curve_band, int(round(center)))
-        ring_job = pool.submit(ring_noise.ring_noise, env, *noise_code, running) if noise else None
-        edge_job = pool.submit(edge_noise.path_jitter, env, 1, noise_code) if noise else None
         middle = codes[len(codes) // 2]
         # a temperature end that is the corner's own is the curve's middle point itself
         drift_names = list(DRIFT_POINTS) if drift else []
         drift_jobs = {name: pool.submit(curve_point, env, curve_band, middle, running, name)
                       for name in drift_names if not at_corner(env, name)}
         curve = [job.result() for job in curve_jobs]
-        if noise:
-            values["ring"], values["edges"] = ring_job.result(), edge_job.result()
         drift_periods = {name: drift_jobs[name].result() if name in drift_jobs else curve[len(codes) // 2]
                          for name in drift_names}
 
@@ -760,6 +764,8 @@ def characterise(env, jobs=1, drift=False, noise=False):
         f"band table from cycles {SCAN_SKIP + 1} to {SCAN_SKIP + SCAN_COUNT} after the enable; at the preset those "
         f"give {settling[0] * 1e12:.3f} ps and cycles {DIFF_SKIP + DIFF_COUNT - 7} to {DIFF_SKIP + DIFF_COUNT} "
         f"{settling[1] * 1e12:.3f} ps, as the off switches' floating nodes settle",
+        f"ring and edge noise at the preset, band {band}, fine {fine}; the budget's timing noise at the detector, "
+        f"{values['detector_noise_ps']:.4f} ps, is the noise the model draws in every run, the curve's search included",
         f"fine curve of band {curve_band} about code {center:.2f}, where the logic's cold start at N = "
         f"{FIRST_MODULUS} settles in the model on the bowed line: restarts of the whole top with pol 1, {CURVE_COUNTS} whole counts from 1 ns "
         f"after run, largest step {LOOP_STEP_MAX_CORNER.get(env['corner'], LOOP_STEP_MAX) * 1e12:g} ps as in the loop",
@@ -858,7 +864,7 @@ def main():
         origin += f" as signoff's bench model at {env['corner']}"
 
     started = clock.monotonic()
-    values = characterise(env, args.jobs, drift=True, noise=True)
+    values = characterise(env, args.jobs, drift=True)
     spice_cpu = children_cpu()
     text = params_text(values, origin)
     path = Path(env["dir"]) / "params.txt"
@@ -881,13 +887,12 @@ def main():
 
     workdir = Path(env["dir"]) / "model"
     workdir.mkdir(exist_ok=True)
-    # the model's runs draw the budget's own timing noise at the detector
     params = runs.load(str(path))
     sources = budget_sources(values)
-    noise_ps = sources[2] * 1e12
-    print(f"characterise: the model's detector noise is the budget's {noise_ps:.4f} ps", file=sys.stderr)
+    print(f"characterise: the model's detector noise is the file's {params['detector_noise_ps']:.5f} ps",
+          file=sys.stderr)
     try:
-        result = runs.run_all(params, str(workdir), jobs=args.jobs, noise_ps=noise_ps)
+        result = runs.run_all(params, str(workdir), jobs=args.jobs)
     except runs.ModelError as error:
         raise BenchError(f"model: {error}") from None
     for name, value in model_figures(result):

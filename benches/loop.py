@@ -619,12 +619,14 @@ def main():
         raise BenchError(f"{runs.MODEL} is missing: run make model")
     fall = wake_fall()
 
-    # block characterisation at this corner, as the model reads it, without the drift points
+    # block characterisation at this corner, as the model reads it, with the noise and
+    # without the drift points
     values = characterise.characterise(env, jobs)
     params_path = folder / "loop_params.txt"
     params_path.write_text(characterise.params_text(values, f"benches/loop.py at {corner}", drift=False))
     params = runs.load(params_path, drift=False)
-    say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps")
+    say(started, f"characterise at {corner}, fine step {params['fine_step_ps']:.4f} ps, detector noise "
+                 f"{params['detector_noise_ps']:.4f} ps from the random-jitter budget")
 
     presets = find_presets(params, folder / "model")
     scale = presets["scale"]

@@ -29,11 +29,6 @@ RELOCK_SEED = 101
 WAKE_TEMP_C = 2.0
 COLD_SEED = 11
 TONE_SEED = 211
-# Gaussian timing noise at the detector for runs made without the random-jitter budget's
-# own figure: the presets of the loop bench and of the fine curve, and make model-runs. The
-# model bench's sign-off runs take the budget's figure at their corner.
-NOISE_PS = 2.5
-
 # Drift runs at the two ends of the N range only, because a ramp costs about 70 s of CPU.
 # The ramp is hundreds of times faster than a die heats or cools, and slow enough that lock
 # holds between hops (doc/logic.md).
@@ -61,7 +56,8 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"prop_step_ps.{bit}" for bit in range(3)]
         + [f"{name}.{pol}" for name in ("start_ps", "first_fb_ps", "first_tcr_ps") for pol in (0, 1)]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
-           "bbpd_offset_ps", "bbpd_tcq_ps", "vdd", "preset_band", "preset_fine", "curve_band"]
+           "bbpd_offset_ps", "bbpd_tcq_ps", "detector_noise_ps", "vdd", "preset_band", "preset_fine",
+           "curve_band"]
         + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(CURVE_POINTS)]
         + DRIFT_KEYS)
 
@@ -97,7 +93,24 @@ def load(path, drift=True):
     missing = [key for key in required + ["corner"] if key not in params]
     if missing:
         raise ModelError(f"{path}: missing {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
+    try:
+        detector_noise(params)
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
     return params
+
+
+def detector_noise(params, noise_ps=None):
+    """Timing noise at the detector (ps rms) that a run draws: the characterisation's own
+    figure from the random-jitter budget, unless noise_ps is given."""
+    if noise_ps is None:
+        if "detector_noise_ps" not in params:
+            raise ModelError("the characterisation has no detector_noise_ps")
+        noise_ps = params["detector_noise_ps"]
+    if isinstance(noise_ps, bool) or not isinstance(noise_ps, (int, float)) or not (
+            math.isfinite(noise_ps) and noise_ps > 0):
+        raise ModelError(f"detector noise {noise_ps!r} ps is not a noise")
+    return float(noise_ps)
 
 
 def write_params(params, folder):
@@ -421,10 +434,11 @@ def tone_bins(frequencies_mhz=TONE_MHZ):
 
 # Driver interface
 
-def presets(params, n, workdir, gains=None):
+def presets(params, n, workdir, gains=None, noise_ps=None):
+    noise_ps = detector_noise(params, noise_ps)
     figures = run_model(params, workdir, f"presets_n{n}",
                         ["+mode=cold", f"+n={n}", f"+seed={COLD_SEED}", f"+lock_cycles={COLD_CYCLES}",
-                         f"+noise_ps={NOISE_PS}", *gain_arguments(gains)])
+                         f"+noise_ps={noise_ps!r}", *gain_arguments(gains)])
     lock_time_ns(figures, "coldstart_ns", COLD_CYCLES * 1e3 / REF_MHZ)
     return {"band": scalar(figures, "preset_band", int), "fine": scalar(figures, "preset_fine", int),
             "fraction": scalar(figures, "preset_fraction", int), "m": scalar(figures, "wake_m", int),
@@ -515,7 +529,8 @@ def bandwidth_arguments(n, gear_high, seed, noise_ps, tones_mhz=TONE_MHZ, gains=
     return arguments + [f"+n={n}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
 
 
-def one_run(params, workdir, kind, n, gains, noise_ps=NOISE_PS):
+def one_run(params, workdir, kind, n, gains, noise_ps=None):
+    noise_ps = detector_noise(params, noise_ps)
     if kind == "cold":
         arguments = ["+mode=cold", f"+seed={COLD_SEED + n}", f"+lock_cycles={COLD_CYCLES}"]
     elif kind == "relock":
@@ -532,13 +547,14 @@ def one_run(params, workdir, kind, n, gains, noise_ps=NOISE_PS):
 DRIFT_KINDS = ("ramp", "supply_step", "ripple")
 
 
-def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS, noise_ps=NOISE_PS):
+def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS, noise_ps=None):
     """Bisection for the largest supply step or ripple that keeps every phase error within the
     lock bound, as one output: a 'probe = mV held error' row a run and the failures of all.
 
     Every probe is a cold start with the same seed, so the probes differ only in the level.
     A step goes from the corner's vdd to the level and back, so steps of both signs must hold.
     """
+    noise_ps = detector_noise(params, noise_ps)
     rows, counts = [], {}
 
     def holds(level):
@@ -559,7 +575,8 @@ def supply_search(params, workdir, kind, n, gains=None, runs=SUPPLY_RUNS, noise_
     return {"probe": rows, "assert_failures": [[str(failure_count(counts))]]}
 
 
-def drift_run(params, workdir, kind, n, gains, noise_ps=NOISE_PS):
+def drift_run(params, workdir, kind, n, gains, noise_ps=None):
+    noise_ps = detector_noise(params, noise_ps)
     if kind == "ramp":
         arguments = ["+mode=ramp", f"+n={n}", f"+seed={RAMP_SEED + n}", f"+lock_cycles={COLD_CYCLES}",
                      f"+ramp_c_per_us={RAMP_C_PER_US}", f"+ramp_high_c={RAMP_HIGH_C}", f"+ramp_low_c={RAMP_LOW_C}",
@@ -587,9 +604,8 @@ def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, seeds=1, job
     return [(f_mhz, sum(found[index][1] for found in runs_found) / seeds) for index, f_mhz in enumerate(frequencies)]
 
 
-def run_all(params, workdir, jobs=1, gains=None, noise_ps=NOISE_PS):
-    if not (math.isfinite(noise_ps) and noise_ps > 0):
-        raise ModelError(f"detector noise {noise_ps} ps is not a noise")
+def run_all(params, workdir, jobs=1, gains=None, noise_ps=None):
+    noise_ps = detector_noise(params, noise_ps)
     # the drift jobs go first because they are the longest
     jobs_list = [(kind, n) for kind in DRIFT_KINDS for n in DRIFT_N]
     jobs_list += [(kind, n) for kind in ("cold", "relock", "high", "low") for n in N_VALUES]
@@ -666,6 +682,7 @@ def main(argv):
     workdir = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "model" / "runs"
     jobs = int(argv[3]) if len(argv) > 3 else int(os.environ.get("MODEL_JOBS", "1"))
     result = run_all(params, workdir, jobs)
+    print(f"detector_noise_ps = {params['detector_noise_ps']!r}")
     for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "cold_unlocked",
                 "relock_unlocked", "ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles",
                 "supply_step_mv", "supply_ripple_mv", "ramp_drift_failures", "relock_step_low_ppm",

@@ -390,9 +390,22 @@ def stub_curve_period(fine, drift=None):
     return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS * STUB_DRIFT.get(drift, 1.0)
 
 
-def stub_measurements(monkeypatch):
+# the edges' noise, of which the retime's sets the detector noise over the stub ring's
+STUB_RETIME = 0.8 * PS
+STUB_RING_ONLY = 300.0 * math.sqrt(1e-22 * char.T_REF / 2)
+
+
+def stub_measurements(monkeypatch, retime=STUB_RETIME):
     """Every measurement of characterise() replaced by distinct values; returns its calls."""
     calls = []
+
+    def ring(env, band, fine, period):
+        calls.append(("ring", band, fine, period))
+        return dict(noise_values(0.0)["ring"], band=band, fine=fine, period=period)
+
+    def edges(env, jobs, code):
+        calls.append(("edges", code))
+        return noise_values(retime)["edges"]
 
     def scan_bands(env, pool, jobs):
         calls.append(("scan_bands",))
@@ -420,7 +433,8 @@ def stub_measurements(monkeypatch):
         return stub_curve_period(fine, drift)
 
     def logic_code(values, workdir):
-        calls.append(("logic", values["preset_band"], values["preset_fine"], values["bbpd_offset_ps"]))
+        calls.append(("logic", values["preset_band"], values["preset_fine"], values["bbpd_offset_ps"],
+                      values["detector_noise_ps"]))
         assert not any(key.startswith("curve_") for key in values)
         return STUB_CURVE_BAND, STUB_CENTER
 
@@ -428,6 +442,8 @@ def stub_measurements(monkeypatch):
                        ("restart", restart), ("detector", detector), ("curve_point", curve_point),
                        ("logic_code", logic_code)):
         monkeypatch.setattr(char, name, stub)
+    monkeypatch.setattr(char.ring_noise, "ring_noise", ring)
+    monkeypatch.setattr(char.edge_noise, "path_jitter", edges)
     return calls
 
 
@@ -449,6 +465,7 @@ def expected_values():
         values[key] = (STUB_RESTARTS[0][name] + STUB_RESTARTS[1][name]) / 2 / PS
     values["bbpd_offset_ps"] = STUB_DETECTOR[0] / PS
     values["bbpd_tcq_ps"] = STUB_DETECTOR[2] / PS
+    values["detector_noise_ps"] = math.sqrt(STUB_RETIME ** 2 + STUB_RING_ONLY ** 2) / PS
     values["pol_step_ps"] = (STUB_RESTARTS[1]["period"] - STUB_RESTARTS[0]["period"]) / PS
     values["curve_band"] = STUB_CURVE_BAND
     for index, code in enumerate(STUB_CURVE_CODES):
@@ -472,10 +489,15 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
 
     # the preset's period reaches the steps and both restarts
     period = STUB_FAST[STUB_BAND] + (STUB_SLOW[STUB_BAND] - STUB_FAST[STUB_BAND]) * STUB_FINE / 127
+    # the ring and the edges at the preset, the ring at the restarts' period, and the
+    # detector noise made of them known to the curve's search
+    running = (STUB_RESTARTS[0]["period"] + STUB_RESTARTS[1]["period"]) / 2
     assert sorted(call for call in calls if call[0] not in ("restart", "curve")) == sorted(
         [("scan_bands",), ("detector",), ("steps", STUB_BAND, STUB_FINE, pytest.approx(period)),
-         ("logic", STUB_BAND, STUB_FINE, pytest.approx(STUB_DETECTOR[0] / PS))])
-    running = (STUB_RESTARTS[0]["period"] + STUB_RESTARTS[1]["period"]) / 2
+         ("edges", (STUB_BAND, STUB_FINE)), ("ring", STUB_BAND, STUB_FINE, pytest.approx(running)),
+         ("logic", STUB_BAND, STUB_FINE, pytest.approx(STUB_DETECTOR[0] / PS),
+          pytest.approx(expected["detector_noise_ps"], rel=1e-12))])
+    assert [call[0] for call in calls].index("logic") > [call[0] for call in calls].index("ring")
     curve = sorted(call[:4] for call in calls if call[0] == "curve" and call[4] is None)
     assert [call[2] for call in curve] == STUB_CURVE_CODES
     assert all(call[1] == STUB_CURVE_BAND and call[3] == pytest.approx(running) for call in curve)
@@ -492,6 +514,8 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     notes = "\n".join(values["notes"])
     assert "24 (pol 0), 23 (pol 1)" in notes and "within 0.50 ps" in notes
     assert "159.930 ps" in notes and "160.410 ps" in notes
+    assert f"noise at the preset, band {STUB_BAND}, fine {STUB_FINE}" in notes
+    assert f"{expected['detector_noise_ps']:.4f} ps" in notes
     assert f"-20 C {stub_curve_period(41, 'cold') / PS:.3f} ps" in notes
 
 
@@ -544,6 +568,25 @@ def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_pat
     for key in ("tempco_ppm_per_c", "pushing_mhz_per_mv"):
         assert float(printed[key]) == pytest.approx(expected[key], rel=1e-4)
         assert printed[key] == printed[f"char_{key}"]
+
+
+@pytest.mark.parametrize("first, second", [(0.8 * PS, 1.6 * PS), (1.6 * PS, 0.8 * PS)])
+def test_characterisation_file_holds_the_budgets_detector_noise(tmp_path, monkeypatch, first, second):
+    for retime in (first, second):
+        calls = stub_measurements(monkeypatch, retime)
+        values = char.characterise({"corner": "tt", "vdd": VDD, "dir": tmp_path}, jobs=2)
+        path = tmp_path / "params.txt"
+        path.write_text(char.params_text(values, "x", drift=False))
+        sigma_ps = math.sqrt(retime ** 2 + STUB_RING_ONLY ** 2) / PS
+        assert runs.load(path, drift=False)["detector_noise_ps"] == pytest.approx(sigma_ps, abs=1e-5)
+        assert next(call for call in calls if call[0] == "logic")[4] == pytest.approx(sigma_ps, rel=1e-12)
+
+
+def test_characterisation_without_the_detector_noise_fails():
+    values = expected_values()
+    del values["detector_noise_ps"]
+    with pytest.raises(char.BenchError, match="detector_noise_ps"):
+        char.params_text(values, "x")
 
 
 # fine curve

@@ -39,6 +39,15 @@ def edited(tmp_path, change):
     (lambda lines: [line.replace("tcr_delay_ps = 250.0", "tcr_delay_ps = 250 ps") for line in lines], "number"),
     (lambda lines: [line.replace("start_ps.1 = 250.0", "start_ps.1 = nan") for line in lines], "finite"),
     (lambda lines: [], "missing"),
+    (lambda lines: [line for line in lines if not line.startswith("detector_noise_ps")], "missing"),
+    (lambda lines: [line.replace("detector_noise_ps = 1.0392", "detector_noise_ps = 0") for line in lines],
+     "not a noise"),
+    (lambda lines: [line.replace("detector_noise_ps = 1.0392", "detector_noise_ps = -1.0392") for line in lines],
+     "not a noise"),
+    (lambda lines: [line.replace("detector_noise_ps = 1.0392", "detector_noise_ps = inf") for line in lines],
+     "finite"),
+    (lambda lines: [line.replace("detector_noise_ps = 1.0392", "detector_noise_ps = 1.04 ps") for line in lines],
+     "number"),
 ])
 def test_bad_files_fail(tmp_path, change, message):
     with pytest.raises(runs.ModelError, match=message):
@@ -499,7 +508,7 @@ def test_supply_search_with_a_stub_model(monkeypatch, tmp_path, kind):
                                  f"assert_failures = {len(calls) % 2}\n")
 
     monkeypatch.setattr(runs, "run_model", stub)
-    output = runs.supply_search({}, tmp_path, kind, 23)
+    output = runs.supply_search({"detector_noise_ps": 0.654}, tmp_path, kind, 23)
     assert len(calls) == runs.SUPPLY_RUNS
     assert len({name for name, _ in calls}) == runs.SUPPLY_RUNS
     assert all(f"+mode={kind}" in arguments and f"+seed={runs.SUPPLY_SEED + 23}" in arguments
@@ -513,7 +522,7 @@ def test_supply_search_refuses_a_garbled_probe(monkeypatch, tmp_path):
     monkeypatch.setattr(runs, "run_model", lambda *args: runs.parse_output("supply_error_ps = 5.0\n"
                                                                           "assert_failures = 0\n"))
     with pytest.raises(runs.ModelError, match="supply_held"):
-        runs.supply_search({}, tmp_path, "ripple", 20)
+        runs.supply_search({"detector_noise_ps": 0.654}, tmp_path, "ripple", 20)
 
 
 # Failure count
@@ -707,3 +716,74 @@ def test_run_all_draws_the_noise_it_is_given(monkeypatch):
 def test_a_gain_that_never_falls_gives_the_highest_tone():
     assert runs.corner_3db([(2.0, 1.0), (50.0, 0.9), (27.0, 1.3)]) == 50.0
     assert runs.corner_3db([(50.0, 0.9), (2.0, 1.0)]) == 50.0
+
+
+# Detector noise from the characterisation
+
+def noisy_params(tmp_path, noise="0.654"):
+    return runs.load(edited(tmp_path, lambda lines: [
+        line.replace("detector_noise_ps = 1.0392", f"detector_noise_ps = {noise}") for line in lines]))
+
+
+COLD_OUTPUT = ("coldstart_ns = 812.0\npreset_band = 6\npreset_fine = 98\npreset_fraction = 3\nwake_m = 1\n"
+               "wake_pol = 0\nmeasured_scale = 51\nassert_failures = 0\n")
+SUPPLY_OUTPUT = "supply_held = 1\nsupply_error_ps = 5.0\nassert_failures = 0\n"
+
+
+def noise_arguments(monkeypatch, output=COLD_OUTPUT):
+    seen = []
+
+    def fake(params, workdir, name, arguments):
+        seen.append([argument for argument in arguments if argument.startswith("+noise_ps=")])
+        return runs.parse_output(output)
+
+    monkeypatch.setattr(runs, "run_model", fake)
+    return seen
+
+
+def test_presets_and_runs_draw_the_files_detector_noise(tmp_path, monkeypatch):
+    params = noisy_params(tmp_path)
+    assert params["detector_noise_ps"] == 0.654
+    seen = noise_arguments(monkeypatch)
+    assert runs.presets(params, 25, tmp_path)["scale"] == 51
+    for kind in ("cold", "relock", "high", "low"):
+        runs.one_run(params, tmp_path, kind, 23, None)
+    runs.drift_run(params, tmp_path, "ramp", 20, None)
+    assert len(seen) == 6 and all(found == ["+noise_ps=0.654"] for found in seen)
+
+    seen = noise_arguments(monkeypatch, SUPPLY_OUTPUT)
+    for kind in ("supply_step", "ripple"):
+        runs.drift_run(params, tmp_path, kind, 26, None)
+    assert len(seen) == 2 * runs.SUPPLY_RUNS and all(found == ["+noise_ps=0.654"] for found in seen)
+
+
+def test_run_all_draws_the_files_detector_noise(tmp_path, monkeypatch):
+    # every run completes, and the sign-off figures then fail for want of tones and lock times
+    seen = noise_arguments(monkeypatch, SUPPLY_OUTPUT)
+    with pytest.raises(runs.ModelError, match="coldstart_ns"):
+        runs.run_all(noisy_params(tmp_path), tmp_path, jobs=3)
+    drift_count = len(runs.DRIFT_N) * (1 + 2 * runs.SUPPLY_RUNS)
+    assert len(seen) == drift_count + 4 * len(runs.N_VALUES)
+    assert all(found == ["+noise_ps=0.654"] for found in seen)
+
+
+def test_a_given_noise_overrides_the_files(tmp_path, monkeypatch):
+    params = noisy_params(tmp_path)
+    seen = noise_arguments(monkeypatch)
+    runs.presets(params, 25, tmp_path, noise_ps=1.25)
+    runs.one_run(params, tmp_path, "high", 23, None, 1.25)
+    assert seen == [["+noise_ps=1.25"]] * 2
+
+
+@pytest.mark.parametrize("params", [{}, {"detector_noise_ps": 0.0}, {"detector_noise_ps": -0.654},
+                                    {"detector_noise_ps": float("nan")}, {"detector_noise_ps": "0.654"}])
+def test_a_missing_or_garbled_noise_runs_nothing(tmp_path, monkeypatch, params):
+    seen = noise_arguments(monkeypatch)
+    for call in (lambda: runs.presets(params, 25, tmp_path), lambda: runs.one_run(params, tmp_path, "cold", 23, None),
+                 lambda: runs.drift_run(params, tmp_path, "ramp", 20, None),
+                 lambda: runs.drift_run(params, tmp_path, "ripple", 20, None),
+                 lambda: runs.run_all(params, tmp_path)):
+        with pytest.raises(runs.ModelError, match="detector"):
+            call()
+    assert not seen
+
