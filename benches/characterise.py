@@ -897,6 +897,12 @@ def main():
         raise BenchError(f"model: {error}") from None
     for name, value in model_figures(result):
         print(f"{name} = {value:g}")
+    try:
+        margins = runs.bandwidth_margins(result)
+    except runs.ModelError as error:
+        raise BenchError(f"bandwidth margin: {error}") from None
+    for name, value in margins:
+        print(f"{name} = {value:g}")
     found = random_jitter(values, sources, params, workdir, Path(env["dir"]) / "budget.csv", args.jobs)
     for name, value in budget_lines(found):
         print(f"{name} = {value:.5g}")

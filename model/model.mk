@@ -6,7 +6,7 @@ MODEL_SIM := $(MODEL_BUILD)/havrik_model.vvp
 MODEL_PARAMS ?= tests/cases/params_tt.txt
 MODEL_JOBS ?= 3
 
-.PHONY: model model-runs
+.PHONY: model model-runs bandwidth-margin
 
 model: $(MODEL_SIM)
 
@@ -17,3 +17,10 @@ $(MODEL_SIM): $(MODEL_SOURCES)
 # Sign-off figures of the model (cold start, relock, both bandwidths, assertions)
 model-runs: $(MODEL_SIM) venv
 	$(PYTHON) model/runs.py $(MODEL_PARAMS) $(MODEL_BUILD)/runs $(MODEL_JOBS)
+
+# Both gears' bandwidth at every N and corner at the lowest detector noise of the corners,
+# where a bang-bang loop is widest, with each corner's worst over N and its margin to the limit
+MARGIN_PARAMS := $(foreach corner,tt ss ff,tests/cases/params_$(corner).txt)
+
+bandwidth-margin: $(MODEL_SIM) venv
+	MODEL_JOBS=$(MODEL_JOBS) $(PYTHON) model/bandwidth_margin.py $(MODEL_BUILD)/bandwidth_margin $(MARGIN_PARAMS)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "havrik_model.vvp"
+LIMITS = ROOT / "signoff" / "havrik.limits.toml"
 
 N_VALUES = range(20, 27)
 REF_MHZ = 250.0
@@ -180,6 +182,38 @@ def period_ps(params, band, fine, bow_fraction=None, pol=None):
     side = 0.0 if pol is None else (0.5 if pol else -0.5)
     return (bowed_ps(params, band, fine, bow_fraction) + curve_correction(params, band, fine, bow_fraction)
             + side * params["pol_step_ps"])
+
+
+# Specification limits
+
+# (gear, figure, row of the limits file)
+GEAR_ROWS = (("high", "bw_high_mhz", "bandwidth_high_gear"), ("low", "bw_low_mhz", "bandwidth_low_gear"))
+
+
+def limit_max(name, path=LIMITS):
+    """The max of one row of the specification's limits file."""
+    try:
+        spec = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ModelError(f"limits {path}: {error}") from None
+    rows = [row for row in spec.get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise ModelError(f"limits {path}: {len(rows)} rows named {name}")
+    value = rows[0].get("max")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"limits {path}: row {name} has no max")
+    return float(value)
+
+
+def bandwidth_margins(figures, path=LIMITS):
+    """(name, limit less figure in MHz) of both gears' bandwidth; positive is inside the limit."""
+    lines = []
+    for _, figure, row in GEAR_ROWS:
+        value = figures.get(figure)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"no bandwidth {figure} to take a margin of: {value!r}")
+        lines.append((figure.replace("_mhz", "_margin_mhz"), limit_max(row, path) - value))
+    return lines
 
 
 # One model run
@@ -688,6 +722,8 @@ def main(argv):
                 "supply_step_mv", "supply_ripple_mv", "ramp_drift_failures", "relock_step_low_ppm",
                 "relock_step_high_ppm"):
         print(f"model.{key} = {result[key]}")
+    for name, margin in bandwidth_margins(result):
+        print(f"model.{name} = {margin:g}")
     for key, values in result["per_n"].items():
         print(key, " ".join(f"{n}:{value:.3f}" for n, value in values.items()))
     for n, window in result["lock_windows"].items():

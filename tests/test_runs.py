@@ -787,3 +787,51 @@ def test_a_missing_or_garbled_noise_runs_nothing(tmp_path, monkeypatch, params):
             call()
     assert not seen
 
+
+# Bandwidth margins to the specification's limits
+
+LIMITS_TEXT = """
+[[spec]]
+name = "bandwidth_high_gear"
+figure = "model.bw_high_mhz"
+max = 25
+
+[[spec]]
+name = "bandwidth_low_gear"
+figure = "model.bw_low_mhz"
+max = 19.5
+"""
+
+
+def test_bandwidth_margins_known_answer(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    margins = dict(runs.bandwidth_margins({"bw_high_mhz": 23.4, "bw_low_mhz": 20.5}, limits))
+    assert margins == {"bw_high_margin_mhz": pytest.approx(1.6), "bw_low_margin_mhz": pytest.approx(-1.0)}
+
+
+def test_bandwidth_margins_read_the_projects_limits():
+    assert runs.limit_max("bandwidth_high_gear") == 25.0 and runs.limit_max("bandwidth_low_gear") == 25.0
+    margins = dict(runs.bandwidth_margins({"bw_high_mhz": 23.4, "bw_low_mhz": 14.0}))
+    assert margins == {"bw_high_margin_mhz": pytest.approx(1.6), "bw_low_margin_mhz": pytest.approx(11.0)}
+
+
+@pytest.mark.parametrize("text, figures", [
+    (LIMITS_TEXT.split("[[spec]]")[1], {"bw_high_mhz": 23.4, "bw_low_mhz": 20.5}),
+    (LIMITS_TEXT.replace("max = 19.5", "min = 19.5"), {"bw_high_mhz": 23.4, "bw_low_mhz": 20.5}),
+    (LIMITS_TEXT.replace("max = 25", 'max = "25"'), {"bw_high_mhz": 23.4, "bw_low_mhz": 20.5}),
+    (LIMITS_TEXT + LIMITS_TEXT, {"bw_high_mhz": 23.4, "bw_low_mhz": 20.5}),
+    (LIMITS_TEXT.replace("[[spec]]", "[[spec", 1), {"bw_high_mhz": 23.4, "bw_low_mhz": 20.5}),
+    (LIMITS_TEXT, {"bw_high_mhz": 23.4}),
+    (LIMITS_TEXT, {"bw_high_mhz": 23.4, "bw_low_mhz": float("nan")}),
+])
+def test_bandwidth_margins_refuse_a_missing_row_or_figure(tmp_path, text, figures):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]]" + text if not text.lstrip().startswith("[[spec") else text)
+    with pytest.raises(runs.ModelError):
+        runs.bandwidth_margins(figures, limits)
+
+
+def test_bandwidth_margins_refuse_a_missing_limits_file(tmp_path):
+    with pytest.raises(runs.ModelError, match="limits"):
+        runs.bandwidth_margins({"bw_high_mhz": 23.4, "bw_low_mhz": 20.5}, tmp_path / "none.toml")
