@@ -791,7 +791,7 @@ BUDGET_N = 25
 
 def budget_sources(values):
     """(ring spectrum, edges' sigma by source, timing noise at the detector in s) of a
-    characterisation made with noise."""
+    characterisation's ring and edge noise."""
     ring = values["ring"]
     noise = {node: part[:2] for node, part in ring["noise"].items()}
     _, spectrum = jitter_budget.ring_spectrum(ring["isf"], noise)

@@ -134,9 +134,9 @@ Second review
      - serious
      - Relock is judged over at least 100 noisy wakes at each N, slowest reported, and
        the run limit is set from those runs.
-     - The ``model`` bench's relock runs (at least 100 noisy wakes at each N, 2.5 ps
-       rms at the detector until the random-jitter budget exists); the lock window's
-       thresholds were set from the locked windows of those runs.
+     - The ``model`` bench's relock runs (at least 100 noisy wakes at each N, at the
+       random-jitter budget's timing noise at the detector of the corner); the lock
+       window's thresholds were set from the locked windows of earlier runs at 2.5 ps.
 
 Review of the first loop
 ------------------------
@@ -359,11 +359,12 @@ Review of the drift repairs
      - serious, partly fixed
      - The random-jitter budget gives the timing noise at the detector at each corner (the
        edges' own noise and the ring's delay gathered over a reference cycle), and the
-       model bench's runs draw it. The gains are not yet set from the lowest noise over
-       the corners, and the presets still draw 2.5 ps.
+       characterisation file holds it, so every model run draws it, the presets
+       included. The gains are not yet set from the lowest noise over the corners.
      - Rows bandwidth_high_gear and bandwidth_low_gear with the budget's noise (22.8 /
        20.5 / 23.4 MHz in high gear at tt / ss / ff in the rerun of the datasheet, model);
-       tests that the figure reaches the model's runs; pending model_noise_from_budget.
+       tests that the figure reaches the model's runs; ``make bandwidth-margin`` at the
+       lowest noise; pending model_noise_from_budget.
    * - R27
      - The model's DCO runs 0.2 to 0.25 fine units off the transistor loop at the running
        code, because the simulator's step sets the ring's period to about 0.1 %.

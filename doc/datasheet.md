@@ -115,7 +115,9 @@ random jitter is an estimate from device noise, made by the model bench at every
 `benches/edge_noise.py`). It is made of these parts:
 
 - The ring's impulse sensitivity, from 48 charge kicks of 0.5 fC in one transient, 16 on each
-  ring node at steps of 1/16 of a cycle, at the code where the logic's own cold start settles.
+  ring node at steps of 1/16 of a cycle, at the preset code near 6.25 GHz. The model's
+  presets draw the budget's timing noise at the detector, so the ring is measured before the
+  curve's search and not at the code where the logic's own cold start settles.
   The delay of the ring's edges a kick causes, per unit charge, is read between the edges
   before the kick and those after it.
 - The ring's device noise at 32 bias points of its cycle: `.noise` with the three ring nodes
@@ -154,12 +156,21 @@ The supply is not yet a source in the budget.
 
 ![Output phase noise by source at ss](phase_noise_ss.png)
 
-The model bench's own runs (cold start, relock, bandwidth, drift) draw this timing noise at
-the detector, at their corner, in place of the constant 2.5 ps they drew before. A bang-bang
-loop's bandwidth grows as that noise falls. Rerun with the budget's noise on the
-CI run of 881a4a3 (model, worst over N), the bandwidth rose from 14.2 / 16.9 / 13.9 MHz
-(CI run of ac67f42, 2.5 ps) to 22.8 / 20.5 / 23.4 MHz in high gear and from 13.2 / 15.7 /
-12.5 MHz to 22.0 / 19.4 / 21.8 MHz in low gear at tt / ss / ff, under the 25 MHz limit but
-with little room at ff, where the noise is least. Cold start stayed within 2.11 us, every
+Every run of the model draws this timing noise at the detector at its own corner. The
+characterisation measures the ring and edge noise at the preset code and writes the figure
+into its file as detector_noise_ps, so the model bench's runs, the presets of the fine
+curve and of the loop bench, and `make model-runs` all take it from the file they read.
+They drew a constant 2.5 ps before. A bang-bang loop's bandwidth grows as that noise
+falls. Rerun with the budget's noise on the CI run of 881a4a3 (model, worst over N), the
+bandwidth rose from 14.2 / 16.9 / 13.9 MHz (CI run of ac67f42, 2.5 ps) to 22.8 / 20.5 /
+23.4 MHz in high gear and from 13.2 / 15.7 / 12.5 MHz to 22.0 / 19.4 / 21.8 MHz in low
+gear at tt / ss / ff, under the 25 MHz limit but with little room at ff, where the noise is
+least. Cold start stayed within 2.11 us, every
 assertion held, and relock stays at its 2 us wait. The loop's gains are not yet set from
-the lowest noise over the corners.
+the lowest noise over the corners. At that noise (0.654 ps, ff) `make bandwidth-margin`
+puts the worst over N of the tests/cases files at the following (commit 0a3a32f, model).
+
+| gear | tt | ss | ff | limit |
+|---|---|---|---|---|
+| high | 27.9 MHz | 27.9 MHz | 23.5 MHz | at most 25 MHz |
+| low | 27.7 MHz | 27.3 MHz | 22.5 MHz | at most 25 MHz |

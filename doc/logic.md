@@ -441,20 +441,20 @@ gray_sync).
 ## Results in the model
 
 These come from `make model-runs` at typical (the transistor characterisation in
-tests/cases/params_tt.txt, the model and logic of commit e69c940), with 2.5 ps rms at the
-detector and every register at reset but N, so the gain is the logic's own measurement.
-Each row is the worst over N = 20..26 (the drift rows over N = 20 and 26). The logic bench
-(90 cases around the same model) passes every case.
+tests/cases/params_tt.txt with its 1.04 ps rms at the detector, the model and logic of
+commit 0a3a32f), with every register at reset but N, so the gain is the logic's own
+measurement. Each row is the worst over N = 20..26 (the drift rows over N = 20 and 26). At
+commit e69c940 the logic bench (90 cases around the same model) passed every case.
 
 | row | figure | limit |
 |---|---|---|
-| cold start | 1.93 us (N = 24) | 3 us (stretch 1.5 us) |
-| relock, 101 wakes per N, residual over +/-T_dco/2 | 208 ns | 250 ns |
-| bandwidth, high gear held | 17.1 MHz | 25 MHz |
-| bandwidth, low gear held | 15.8 MHz | 25 MHz |
+| cold start | 1.83 us (N = 26) | 3 us (stretch 1.5 us) |
+| relock, 101 wakes per N, residual over +/-T_dco/2 | 2000 ns, the whole wait (83 of 707 wakes without lock) | 250 ns |
+| bandwidth, high gear held | 25.6 MHz (N = 25) | 25 MHz |
+| bandwidth, low gear held | 25.1 MHz (N = 25) | 25 MHz |
 | assertion failures, the ramp's included | 0 | 0 |
-| band hops in the temperature ramp, largest error within 64 cycles of one | 8, 88 ps | |
-| supply step and 1 MHz ripple held within 7.5 ps | 0.059 mV, 0.078 mV | |
+| band hops in the temperature ramp, largest error within 64 cycles of one | 8, 87 ps | |
+| supply step and 1 MHz ripple held within 7.5 ps | 0.082 mV, 0.102 mV | |
 
 ## Drift in the model
 
@@ -521,4 +521,4 @@ put every drift figure of N = 23 between those of the ends.
 - The wake trim keeps the residual within a quarter of a DCO period (S2).
 - The run limit and window are set from at least 100 relock runs with noise at each N,
   and the relock row reports the slowest of them (S3). The model's relock runs make 101
-  wakes per N with 2.5 ps rms at the detector.
+  wakes per N at the timing noise at the detector of their characterisation file.
