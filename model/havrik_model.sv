@@ -39,7 +39,7 @@ module havrik_model;
   string mode = "cold";
   int  n_div = 25;
   int  seed = 1;
-  real noise_ps = 2.5;
+  real noise_ps = -1.0;
   int  wakes = 100;
   int  gear_high = 1;
   int  lock_cycles = 2000;
@@ -827,9 +827,12 @@ module havrik_model;
     if (lock_sum > 31 || lol_sum > 31 || run_limit > 31) $fatal(1, "lock_sum, lol_sum and run_limit must fit 5 bits");
     if ((kp_hi_ps >= 0.0) != (ki_hi_ps >= 0.0) || (kp_lo_ps >= 0.0) != (ki_lo_ps >= 0.0))
       $fatal(1, "a gear needs both KP and KI");
-    plant.noise_ps = noise_ps;
     plant.seed = seed;
     plant.load(params_path);
+    // A run without +noise_ps draws the characterisation's own timing noise at the detector
+    if (noise_ps < 0.0) noise_ps = plant.detector_noise_ps;
+    if (!(noise_ps >= 0.0)) $fatal(1, "timing noise at the detector %f ps is not a noise", noise_ps);
+    plant.noise_ps = noise_ps;
     die_temp_c = plant.temp_c;
     $display("n = %0d", n_div);
     $display("seed = %0d", seed);

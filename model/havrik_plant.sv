@@ -32,6 +32,7 @@ module havrik_plant (
   real tcr_delay_ps;
   real bbpd_offset_ps;
   real bbpd_tcq_ps;
+  real detector_noise_ps;
   real preset_band;
   real curve_band;
   real preset_fine;
@@ -62,7 +63,7 @@ module havrik_plant (
     bit [31:0] seen_fast, seen_slow;
     bit [2:0] seen_prop;
     bit [1:0] seen_start, seen_fb, seen_tcr;
-    bit [11:0] seen;
+    bit [12:0] seen;
     bit [2:0] seen_drift;
     bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
 
@@ -113,6 +114,7 @@ module havrik_plant (
         else if (key == "preset_fine")     begin preset_fine = value;     seen[9] = 1'b1; end
         else if (key == "pol_step_ps")     begin pol_step_ps = value;     seen[10] = 1'b1; end
         else if (key == "curve_band")      begin curve_band = value;      seen[11] = 1'b1; end
+        else if (key == "detector_noise_ps") begin detector_noise_ps = value; seen[12] = 1'b1; end
         else if (key == "temp_c")          begin temp_c = value;          seen_drift[0] = 1'b1; end
         else if (key == "tempco_ppm_per_c")   begin tempco_ppm_per_c = value;   seen_drift[1] = 1'b1; end
         else if (key == "pushing_mhz_per_mv") begin pushing_mhz_per_mv = value; seen_drift[2] = 1'b1; end

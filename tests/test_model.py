@@ -75,12 +75,24 @@ def example_without(tmp_path, keys):
     return path
 
 
-@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band"])
+@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band", "detector_noise_ps"])
 def test_missing_key_fails_in_the_model(model, tmp_path, key):
     status, figures, output = run(model, example_without(tmp_path, [key]), "+mode=step", "+n=25", "+cycles=3")
     assert status != 0
     assert "missing keys" in output
     assert "phase" not in figures
+
+
+@pytest.mark.parametrize("noise", ["0.654", "1.79"])
+def test_a_run_without_noise_given_draws_the_files(model, tmp_path, noise):
+    path = tmp_path / "params.txt"
+    path.write_text(EXAMPLE.read_text().replace("detector_noise_ps = 1.0392", f"detector_noise_ps = {noise}"))
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+    assert status == 0, output
+    assert value(figures, "noise_ps") == float(noise)
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3", "+noise_ps=0")
+    assert status == 0, output
+    assert value(figures, "noise_ps") == 0.0
 
 
 @pytest.mark.parametrize("key", ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"])
