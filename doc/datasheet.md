@@ -117,7 +117,10 @@ random jitter is an estimate from device noise, made by the model bench at every
 - The ring's impulse sensitivity, from 48 charge kicks of 0.5 fC in one transient, 16 on each
   ring node at steps of 1/16 of a cycle, at the preset code near 6.25 GHz. The model's
   presets draw the budget's timing noise at the detector, so the ring is measured before the
-  curve's search and not at the code where the logic's own cold start settles.
+  curve's search and not at the code where the logic's own cold start settles. At tt the
+  timing noise at the detector read 1.0398 ps at the preset (band 7, fine 21, a
+  characterisation outside signoff at 84e387d) against 1.0392 ps at the running code (band
+  6, fine 99, CI run of c427518).
   The delay of the ring's edges a kick causes, per unit charge, is read between the edges
   before the kick and those after it.
 - The ring's device noise at 32 bias points of its cycle: `.noise` with the three ring nodes
