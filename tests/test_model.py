@@ -75,12 +75,24 @@ def example_without(tmp_path, keys):
     return path
 
 
-@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band"])
+@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band", "detector_noise_ps"])
 def test_missing_key_fails_in_the_model(model, tmp_path, key):
     status, figures, output = run(model, example_without(tmp_path, [key]), "+mode=step", "+n=25", "+cycles=3")
     assert status != 0
     assert "missing keys" in output
     assert "phase" not in figures
+
+
+@pytest.mark.parametrize("noise", ["0.654", "1.79"])
+def test_a_run_without_noise_given_draws_the_files(model, tmp_path, noise):
+    path = tmp_path / "params.txt"
+    path.write_text(EXAMPLE.read_text().replace("detector_noise_ps = 1.0392", f"detector_noise_ps = {noise}"))
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3")
+    assert status == 0, output
+    assert value(figures, "noise_ps") == float(noise)
+    status, figures, output = run(model, path, "+mode=step", "+n=25", "+cycles=3", "+noise_ps=0")
+    assert status == 0, output
+    assert value(figures, "noise_ps") == 0.0
 
 
 @pytest.mark.parametrize("key", ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"])
@@ -283,6 +295,29 @@ def test_cold_start_locks(model, n):
     assert value(figures, "assert_failures") == 0, output
     assert 0 < value(figures, "coldstart_ns") <= 3000.0, output
     assert value(figures, "locked_cycles_lost") == 0
+
+
+# LOCK register fields a run gives, over the logic's own reset values
+
+def logic_reset(name):
+    return int(re.search(rf"localparam logic \[4:0\] {name}\s*= 5'd(\d+);", LOGIC.read_text()).group(1))
+
+
+@pytest.mark.parametrize("given, field", [("+lock_sum=9", 0), ("+run_limit=5", 2), ("+lol_sum=21", 1)])
+def test_a_lock_field_given_alone_keeps_the_others_at_reset(model, given, field):
+    status, figures, output = run(model, PARAMS, "+mode=cold", "+n=25", "+seed=36", "+lock_cycles=1",
+                                  "+noise_ps=0", given)
+    assert status == 0, output
+    expected = [logic_reset(name) for name in ("LOCK_SUM_RESET", "LOL_SUM_RESET", "RUN_LIMIT_RESET")]
+    expected[field] = int(given.split("=")[1])
+    assert [int(word) for word in figures["lock_register"][0]] == expected, output
+
+
+def test_no_lock_field_leaves_the_register_alone(model):
+    status, figures, output = run(model, PARAMS, "+mode=cold", "+n=25", "+seed=36", "+lock_cycles=1",
+                                  "+noise_ps=0")
+    assert status == 0, output
+    assert "lock_register" not in figures
 
 
 # Invariant checks, against copies of the logic with deliberate faults
