@@ -76,7 +76,9 @@ PROP = [f"prop{k}" for k in range(3)]
 FILTER_FIELDS = [("integral", 15), ("dither", 8), ("kp_applied", 3), ("state", 4), ("boost", 2),
                  ("boost_count", 6), ("slew_shift", 3), ("acquire", 1), ("have_decision", 1),
                  ("last_decision", 1), ("window_on", 1), ("window_count", 5), ("window_sum", 7),
-                 ("run_length", 6), ("run_fail", 1), ("retry_left", 1), ("clamp_count", 6), ("window_gap", 6)]
+                 ("run_length", 6), ("run_fail", 1), ("retry_left", 1), ("clamp_count", 6), ("window_gap", 6),
+                 ("wake_stage", 2), ("wake_count", 5), ("wake_round", 1), ("wake_run", 2), ("slew_up", 2),
+                 ("wake_sum", 20), ("wake_last", 16)]
 SIGNED_FIELDS = ("window_sum",)
 STATE = [f"st_{name}{bit}" for name, width in FILTER_FIELDS for bit in range(width - 1, -1, -1)]
 

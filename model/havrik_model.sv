@@ -67,13 +67,16 @@ module havrik_model;
 
   // Filter state loaded after the falling edge of one cycle, for a step response from a
   // transistor run's own state
-  localparam int LOAD_FIELDS = 20;
+  localparam int LOAD_FIELDS = 27;
   string load_names [0:LOAD_FIELDS-1] = '{
     "integral", "dither", "kp_applied", "state", "boost", "boost_count", "slew_shift", "acquire",
     "have_decision", "last_decision", "window_on", "window_count", "window_sum", "run_length",
-    "run_fail", "retry_left", "clamp_count", "window_gap", "fine", "prop"};
-  // bits of the logic's register above its boost field: state to held_high
+    "run_fail", "retry_left", "clamp_count", "window_gap", "fine", "prop", "wake_stage", "wake_count",
+    "wake_round", "wake_run", "slew_up", "wake_sum", "wake_last"};
+  // bits of the logic's register above its boost field (state to held_high), and below its
+  // wake_stage field (wake_count to slew_up, the register's last fields)
   localparam int BOOST_FROM_TOP = 49;
+  localparam int WAKE_STAGE_FROM_BOTTOM = 10;
   int  load_cycle = -1;
   int  load_values [0:LOAD_FIELDS-1];
   real align_ps = 0.0;
@@ -613,8 +616,11 @@ module havrik_model;
     // as bits of the packed register at their places in it, and read back
     `HAVRIK_CORE.q[$bits(`HAVRIK_CORE.q) - 1 -: 4] = 4'(load_values[3]);
     `HAVRIK_CORE.q[$bits(`HAVRIK_CORE.q) - BOOST_FROM_TOP - 1 -: 2] = 2'(load_values[4]);
-    if (int'(`HAVRIK_CORE.q.state) != load_values[3] || int'(`HAVRIK_CORE.q.boost) != load_values[4])
-      $fatal(1, "state %0d or boost %0d does not load", load_values[3], load_values[4]);
+    `HAVRIK_CORE.q[WAKE_STAGE_FROM_BOTTOM +: 2] = 2'(load_values[20]);
+    if (int'(`HAVRIK_CORE.q.state) != load_values[3] || int'(`HAVRIK_CORE.q.boost) != load_values[4]
+        || int'(`HAVRIK_CORE.q.wake_stage) != load_values[20])
+      $fatal(1, "state %0d, boost %0d or wake stage %0d does not load", load_values[3], load_values[4],
+             load_values[20]);
     `HAVRIK_CORE.q.boost_count = load_values[5];
     `HAVRIK_CORE.q.slew_shift = load_values[6];
     `HAVRIK_CORE.q.acquire = load_values[7];
@@ -630,6 +636,12 @@ module havrik_model;
     `HAVRIK_CORE.q.window_tcr = `HAVRIK_CORE.count_now - 6'(load_values[17]);
     `HAVRIK_CORE.fine = (127'(1) << load_values[18]) - 127'(1);
     `HAVRIK_CORE.q.prop = load_values[19];
+    `HAVRIK_CORE.q.wake_count = load_values[21];
+    `HAVRIK_CORE.q.wake_round = load_values[22];
+    `HAVRIK_CORE.q.wake_run = load_values[23];
+    `HAVRIK_CORE.q.slew_up = load_values[24];
+    `HAVRIK_CORE.wake_sum = load_values[25];
+    `HAVRIK_CORE.wake_last = load_values[26];
     ref_shift_ps += align_ps;
     #3.0;
     kp_before = -1;

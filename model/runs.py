@@ -501,7 +501,8 @@ def step_response(params, n, band, fine, m, pol, ref_offset_ps, step_ps, step_cy
 # Filter fields that a state load sets, as the loop bench records them, then the codes
 LOAD_FIELDS = ("integral", "dither", "kp_applied", "state", "boost", "boost_count", "slew_shift", "acquire",
                "have_decision", "last_decision", "window_on", "window_count", "window_sum", "run_length",
-               "run_fail", "retry_left", "clamp_count", "window_gap", "fine", "prop")
+               "run_fail", "retry_left", "clamp_count", "window_gap", "fine", "prop", "wake_stage", "wake_count",
+               "wake_round", "wake_run", "slew_up", "wake_sum", "wake_last")
 ALIGN_TOLERANCE_PS = 0.01
 
 

@@ -3,7 +3,7 @@
 // The stock vlnggen shim reads each port through a 32-bit int mask, and Verilator keeps
 // ports of one C type in declaration order. So every slice is 17 to 31 bits wide (one
 // C type), declared highest first, and the instance still reads as one vector each way:
-//   adut [scale7 ... ref_clk] [state76 ... state0 lock run_req s1 s0 p3 ... fine1 fine0] logic_model
+//   adut [scale7 ... ref_clk] [state124 ... state0 lock run_req s1 s0 p3 ... fine1 fine0] logic_model
 // The state slices carry the filter's internal state for the loop bench's record.
 
 `timescale 1ps/1ps
@@ -11,8 +11,10 @@
 module havrik_cosim (
     input  logic [18:0] din_37_19,
     input  logic [18:0] din_18_0,
-    output logic [25:0] dout_220_195,
-    output logic [25:0] dout_194_169,
+    output logic [24:0] dout_268_244,
+    output logic [24:0] dout_243_219,
+    output logic [24:0] dout_218_194,
+    output logic [24:0] dout_193_169,
     output logic [24:0] dout_168_144,
     output logic [19:0] dout_143_124,
     output logic [30:0] dout_123_93,
@@ -26,10 +28,10 @@ module havrik_cosim (
 
     logic [37:0]  din;
     logic [143:0] dout;
-    logic [76:0]  filter_state;
+    logic [124:0] filter_state;
 
     assign din = {din_37_19, din_18_0};
-    assign {dout_220_195, dout_194_169, dout_168_144} = filter_state;
+    assign {dout_268_244, dout_243_219, dout_218_194, dout_193_169, dout_168_144} = filter_state;
     assign {dout_143_124, dout_123_93, dout_92_62, dout_61_31, dout_30_0} = dout;
 
     logic         ref_clk;
@@ -79,7 +81,9 @@ module havrik_cosim (
                            u_logic.q.boost, u_logic.q.boost_count, u_logic.q.slew_shift, u_logic.q.acquire,
                            u_logic.q.have_decision, u_logic.q.last_decision, u_logic.q.window_on,
                            u_logic.q.window_count, u_logic.q.window_sum, u_logic.q.run_length,
-                           u_logic.q.run_fail, u_logic.q.retry_left, u_logic.q.clamp_count, window_gap};
+                           u_logic.q.run_fail, u_logic.q.retry_left, u_logic.q.clamp_count, window_gap,
+                           u_logic.q.wake_stage, u_logic.q.wake_count, u_logic.q.wake_round, u_logic.q.wake_run,
+                           u_logic.q.slew_up, u_logic.wake_sum, u_logic.wake_last};
 
     // Register sequencer
     // Write k is held on the port until falling edge k + 1 after the release. The release

@@ -788,7 +788,7 @@ module havrik_logic (
             kp_target = '0;
         else if (state == WAKETRIM || (q.boost == BOOST_FULL && q.slew_shift == '0))
             kp_target = 3'(KP_FULL);
-        else if (q.boost == BOOST_HIGH || state == TRACK_HI)
+        else if (q.boost != BOOST_OFF || state == TRACK_HI)
             kp_target = kp_hi_code;
         else
             kp_target = kp_lo_code;

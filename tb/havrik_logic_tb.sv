@@ -761,6 +761,60 @@ module havrik_logic_tb;
                            dut.ki_hi_step, dut.slew, expected, slew_expected(25 * 48)));
     endtask
 
+    // A wake whose DCO has moved while it stood by: the count must set I + KP/2 to the
+    // new target, shift_units below the old one (the DCO period grows by as many units)
+    task automatic wake_count_case(input real shift_units, input string name);
+        int cycles, load_before, load_after, expected;
+        logic counted;
+
+        wait_lock(400, cycles);
+        load_before = int'(dut.integral) + 16 * int'(dut.kp_applied);
+        write(4'd0, 16'h0079);
+        repeat (10) @(negedge ref_clk);
+        offset_ps += shift_units * UNIT_STEP_PS;
+        write(4'd0, 16'h0039);
+        counted = 1'b0;
+        cycles = 0;
+        while (!counted && cycles < 100) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+            counted = int'(dut.q.wake_stage) == 3;
+        end
+        load_after = int'(dut.integral) + 16 * int'(dut.kp_applied);
+        expected = load_before - int'(shift_units * 256.0);
+        directed(name, counted && load_after - expected <= 128 && expected - load_after <= 128,
+                 $sformatf("I + KP/2 %0d after the count on edge %0d, %0d before the standby, expected %0d",
+                           load_after, cycles, load_before, expected));
+    endtask
+
+    // After the first sign change a wake runs high gear's KP, whatever gear it returns to
+    task automatic wake_low_gear_kp_case();
+        int cycles, checked, wrong;
+        logic in_boost;
+
+        wait_lock(400, cycles);
+        write(4'd0, 16'h0079);
+        write(4'd2, 16'h0D08);
+        repeat (40) @(negedge ref_clk);
+        write(4'd0, 16'h0039);
+        checked = 0;
+        wrong = 0;
+        repeat (60) begin
+            @(negedge ref_clk);
+            in_boost = int'(dut.state) == 6 && (int'(dut.q.boost) == 1 || (int'(dut.q.boost) == 0 && dut.q.slew_shift != 0));
+            #1;
+            if (in_boost) begin
+                checked++;
+                if (dut.kp_applied != dut.kp_hi_code)
+                    wrong++;
+            end
+        end
+        directed("wake_low_gear_kp", checked > 10 && wrong == 0 && dut.kp_hi_code != dut.kp_lo_code,
+                 $sformatf("%0d boost edges in low gear, %0d not at high gear's KP code %0d (low gear's %0d)",
+                           checked, wrong, dut.kp_hi_code, dut.kp_lo_code));
+        write(4'd2, 16'h0D10);
+    endtask
+
     task automatic gain_arithmetic_cases();
         restart(0.0);
         write(4'd0, 16'd25);
@@ -776,6 +830,10 @@ module havrik_logic_tb;
         gear_write_case();
         standby_case();
         wake_gains_case();
+        wake_count_case(4.0, "wake_count_slower");
+        wake_count_case(-4.0, "wake_count_faster");
+        wake_count_case(0.0, "wake_count_none");
+        wake_low_gear_kp_case();
         cal_fail_case(45.0, 5'd0, "cal_fail_slow");
         cal_fail_case(-55.0, 5'd31, "cal_fail_fast");
         // First errors 170, 90, 10 and -70 ps at 2m + pol = 0 to 3, so (1,0) is kept

@@ -12,7 +12,7 @@ module havrik_logic_activity;
   // Every register of the logic, and its inputs less the clocks
   `define CORE model.logic_core
   `define REGISTERS { \
-    `CORE.q, `CORE.fine, `CORE.dither, \
+    `CORE.q, `CORE.fine, `CORE.dither, `CORE.wake_sum, `CORE.wake_last, \
     `CORE.n_div, `CORE.enable, `CORE.standby, `CORE.skip_search, `CORE.skip_trim, \
     `CORE.kp_hi, `CORE.ki_hi, `CORE.kp_lo, `CORE.ki_lo, `CORE.window_w, `CORE.lock_sum, \
     `CORE.lol_sum, `CORE.run_limit, `CORE.wake_m, `CORE.wake_pol, `CORE.cal_band, \

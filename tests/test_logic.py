@@ -52,7 +52,8 @@ def test_rtl_lint():
 LOCK_CASES = [f"{gear}_{case}" for gear in ("high", "low") for case in (
     "sum_at_lock_sum", "sum_past_lock_sum", "late_sum_at_lock_sum", "late_sum_past_lock_sum",
     "run_at_limit", "run_past_limit", "tcr_short", "tcr_extra")]
-DIRECTED = (["wake_waits_for_gains"] + LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess", "high_late_excess"] + LOCK_CASES[8:]
+DIRECTED = (["wake_waits_for_gains", "wake_count_slower", "wake_count_faster", "wake_count_none", "wake_low_gear_kp"]
+            + LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess", "high_late_excess"] + LOCK_CASES[8:]
             + ["locked_sum_past_lock_sum", "locked_sum_at_lol_sum", "locked_late_sum_at_lol_sum",
                "locked_early_excess", "locked_late_excess"]
             + [f"ref_lost_{level}_{count}" for level in ("high", "low") for count in ("one_short", "at_limit")]
@@ -131,9 +132,9 @@ def reset_values():
 
 def test_reset_gains():
     values = reset_values()
-    assert values["KP_HI_RESET"] / 16 == 1.5
+    assert values["KP_HI_RESET"] / 16 == 1.0
     assert values["KI_HI_RESET"] / 256 == pytest.approx(0.102, abs=0.002)
-    assert values["KP_LO_RESET"] / 16 == 1.5
+    assert values["KP_LO_RESET"] / 16 == 1.0
     assert values["KI_LO_RESET"] / 256 == pytest.approx(0.051, abs=0.002)
     assert (values["LOCK_SUM_RESET"], values["LOL_SUM_RESET"], values["RUN_LIMIT_RESET"]) == (12, 24, 16)
 

@@ -378,6 +378,9 @@ def test_filter_states_read_each_field():
     first, second = loop.filter_states(wave["time"], wave, [0.5e-9, 2.0e-9])
     assert first["integral"] == 22704 and first["dither"] == 176 and first["window_sum"] == 0
     assert second["integral"] == 22720 and second["boost_count"] == 33 and second["window_gap"] == 18
+    assert (second["wake_stage"], second["wake_count"], second["wake_round"], second["wake_run"], second["slew_up"]) \
+        == (2, 9, 1, 3, 2)
+    assert second["wake_sum"] == 512345 and second["wake_last"] == 25510 and first["wake_sum"] == 0
     # seven bits of 125 read as -3
     assert second["window_sum"] == -3
 
@@ -395,7 +398,7 @@ def test_loop_deck_drives_and_decodes_every_state_line():
     env = {"vdd": 0.7, "corner": "tt", "header": "h.sp", "netlist": "n.sp"}
     presets = {"m": 0, "pol": 1, "fraction": 3, "fine": 98, "band": 6}
     deck = loop.loop_deck(env, presets, 48, loop.wake_edge(8), 30e-9, [], "loop.txt")
-    assert len(loop.STATE) == sum(width for _, width in loop.FILTER_FIELDS) == 77
+    assert len(loop.STATE) == sum(width for _, width in loop.FILTER_FIELDS) == 125
     for name in loop.STATE:
         assert f"adrive_{name} [d_{name}] [{name}] code_driver" in deck
     assert "wrdata loop_state.txt " + " ".join(f"f_{name}" for name, _ in loop.FILTER_FIELDS) in deck
