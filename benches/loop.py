@@ -521,6 +521,58 @@ def write_cycles(path, edges, errors, codes, states):
 
 PRESET_KEYS = ("band", "fine", "fraction", "m", "pol")
 
+# A wake with I preset off the lock code, outside signoff
+OFFSET_WAKE_CYCLES = 40
+WAKE_STAGES = {0: "off", 1: "slew", 2: "count", 3: "tail"}
+
+
+def offset_wake_rows(errors, states):
+    """(cycle, phase error, I in units, wake stage, count, round) of each cycle of a wake run."""
+    if len(errors) != len(states) or not len(errors):
+        raise BenchError(f"{len(errors)} phase errors against {len(states)} states")
+    rows = []
+    for cycle, (error, state) in enumerate(zip(errors, states), 1):
+        if state["wake_stage"] not in WAKE_STAGES:
+            raise BenchError(f"cycle {cycle}: wake stage {state['wake_stage']} is not a stage")
+        rows.append((cycle, float(error), state["integral"] / 256, WAKE_STAGES[state["wake_stage"]],
+                     state["wake_count"], state["wake_round"]))
+    return rows
+
+
+def count_corrections(states):
+    """(cycle, I before, I after) in units at each edge where the wake count set I: the end of
+    the coarse count (the round turns 1) and of the fine one (the stage turns to the tail)."""
+    corrections = []
+    for cycle, (before, after) in enumerate(zip(states, states[1:]), 2):
+        coarse = before["wake_stage"] == 2 and before["wake_round"] == 0 and after["wake_round"] == 1
+        fine = before["wake_stage"] == 2 and after["wake_stage"] == 3
+        if coarse or fine:
+            corrections.append((cycle, before["integral"] / 256, after["integral"] / 256))
+    return corrections
+
+
+def offset_wake(env, folder, params, presets, scale, r0, offset_units, started):
+    """Transistor wake with I preset offset_units off the model's lock code, the reference on
+    time, and its first cycles printed with the count's corrections."""
+    fine = presets["fine"] + offset_units
+    if not 0 <= fine <= 127:
+        raise BenchError(f"a preset of {fine} is outside the fine array")
+    moved = dict(presets, fine=fine)
+    wave, wake, edges, feedback, seconds, cpu, _, states = transistor_run(
+        env, folder, "loop_offset_wake", moved, scale, r0, OFFSET_WAKE_CYCLES, [])
+    errors = measure.phase_errors(edges, feedback, T_REF) * 1e12
+    say(started, f"offset wake (transistors, {seconds:.0f} s, {cpu:.0f} s CPU): I preset {offset_units:+d} units "
+                 f"at {fine}, run rose {(wake - r0) * 1e12:.1f} ps after R0")
+    for cycle, error, integral, stage, count, round_ in offset_wake_rows(errors, states):
+        print(f"offset_wake_cycle = {cycle} {error:.2f} {integral:.3f} {stage} {count} {round_}")
+    corrections = count_corrections(states)
+    for cycle, before, after in corrections:
+        sign = "toward" if (after - before) * offset_units < 0 else "away from"
+        print(f"offset_wake_correction = {cycle} {before:.3f} {after:.3f} {after - before:+.3f} {sign}")
+    print(f"offset_wake_units = {offset_units}")
+    print(f"offset_wake_run_s = {seconds:.0f}")
+    return 0
+
 
 def model_code_error(params, presets, code):
     """The model's period at a fine code of the presets' band and pol, less the target, in fine units."""
@@ -603,6 +655,9 @@ def main():
     parser.add_argument("--dir", help="run folder outside signoff")
     parser.add_argument("--records", default=str(RECORDS), help="folder of the per-corner records")
     parser.add_argument("--replay", metavar="RECORD", help="compare a recorded run with the model, and stop")
+    parser.add_argument("--wake-offset", type=int, metavar="UNITS",
+                        help="wake the transistors with I preset this many units off the model's code, "
+                             f"print {OFFSET_WAKE_CYCLES} cycles, and stop")
     args = parser.parse_args()
     if args.replay:
         return replay(args.replay, args.dir or "/tmp/havrik-replay")
@@ -635,6 +690,8 @@ def main():
     say(started, "presets from the model's cold start: band {band}, fine {fine} and {fraction}/16, wake m {m}, "
                  "pol {pol}, measured SCALE {scale}, first error in the model {residual_ps:.1f} ps".format(**presets))
     r0 = wake_edge(fall)
+    if args.wake_offset is not None:
+        return offset_wake(env, folder, params, presets, scale, r0, args.wake_offset, started)
 
     # The short form settles in the model from the codes its own search finds, with the step
     # after SETTLE_CYCLES, then wakes the transistors in lock: a wake-only transistor run

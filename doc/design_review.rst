@@ -329,9 +329,18 @@ Review of the drift repairs
      - At tt and N = 25 a 2 C change over a standby leaves the DCO about 2400 ppm off,
        9.6 ps a reference cycle, against a wake slew of 4 to 6 ps, and I is held until a
        sign change that never comes.
-     - serious, open
-     - A wake that measures the frequency error before it closes the phase. Not built.
-     - Row relock (not met, pending).
+     - serious, fixed
+     - The wake slews the phase across zero with a slew that doubles while it loses, then
+       counts the load it applies over 8 and then 16 cycles with I held and sets I from
+       each mean (``doc/logic.md``, wake). A wake with no frequency error measures a mean
+       equal to I. The relock sweep moves the die up to 2 C over each standby inside the
+       temperature range and adds a plate sag of up to the corner's 100 us figure.
+     - Row relock at every corner, with the range of frequency steps the model bench
+       prints (relock_step_low_ppm, relock_step_high_ppm); the logic testbench's cases
+       wake_count_slower, wake_count_faster and wake_count_none (I + KP/2 after the count
+       within half a unit of a 4-unit step either way, and unmoved without one); the loop
+       bench's lock rows after the transistors' wake; the transistors' wake at ss with I
+       preset 3 units off (README, relock).
    * - R23
      - A band hop's search window switches 32 whole units of load, so the phase swings by
        56 to 134 ps and lock drops for about 130 cycles.
@@ -356,15 +365,16 @@ Review of the drift repairs
    * - R26
      - Both bandwidth rows were judged with a detector noise of 2.5 ps written into the
        model's runs, and a bang-bang loop's bandwidth grows as that noise falls.
-     - serious, partly fixed
+     - serious, fixed
      - The random-jitter budget gives the timing noise at the detector at each corner (the
        edges' own noise and the ring's delay gathered over a reference cycle), and the
        characterisation file holds it, so every model run draws it, the presets
-       included. The gains are not yet set from the lowest noise over the corners.
-     - Rows bandwidth_high_gear and bandwidth_low_gear with the budget's noise (22.8 /
-       20.5 / 23.4 MHz in high gear at tt / ss / ff in the rerun of the datasheet, model);
-       tests that the figure reaches the model's runs; ``make bandwidth-margin`` at the
-       lowest noise; pending model_noise_from_budget.
+       included. KP is 1.0 ps in both gears (it was 1.5 ps), so that both gears stay under
+       the limit at every N and corner with the lowest noise of the three corners.
+     - Rows bandwidth_high_gear and bandwidth_low_gear with each corner's own noise;
+       ``make bandwidth-margin`` with the lowest noise (0.654 ps, ff) on the tests/cases
+       characterisations at 22f408c's gains: worst 21.35 MHz, margin 3.65 MHz (model);
+       tests that the file's figure reaches every run.
    * - R27
      - The model's DCO runs 0.2 to 0.25 fine units off the transistor loop at the running
        code, because the simulator's step sets the ring's period to about 0.1 %.

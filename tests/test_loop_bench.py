@@ -455,3 +455,32 @@ def test_model_code_error_in_units():
     assert loop.model_code_error(params, {"band": 6, "pol": 1}, 35) == pytest.approx(0.294, abs=0.001)
     assert loop.model_code_error(dict(params, pol_step_ps=0.2), {"band": 6, "pol": 0}, 35) == \
         pytest.approx(0.294 - 2.0, abs=0.001)
+
+
+def wake_states(stages, rounds, integrals):
+    return [{"wake_stage": stage, "wake_round": round_, "integral": integral, "wake_count": 1}
+            for stage, round_, integral in zip(stages, rounds, integrals)]
+
+
+def test_count_corrections_find_both_counts():
+    states = wake_states([1, 2, 2, 2, 2, 3, 3], [0, 0, 0, 1, 1, 1, 1],
+                         [25600, 25600, 25600, 25088, 25088, 24832, 24845])
+    assert loop.count_corrections(states) == [(4, 100.0, 98.0), (6, 98.0, 97.0)]
+
+
+def test_count_corrections_keep_a_later_wake_apart():
+    # a second wake's coarse count starts from round 0 again
+    states = wake_states([2, 3, 0, 1, 2, 2], [1, 1, 1, 0, 0, 1], [25600, 24576, 24576, 24576, 24576, 25856])
+    assert loop.count_corrections(states) == [(2, 100.0, 96.0), (6, 96.0, 101.0)]
+
+
+def test_offset_wake_rows_name_the_stage():
+    states = wake_states([1, 2, 3], [0, 0, 1], [25600, 25600, 25344])
+    rows = loop.offset_wake_rows([-12.5, 3.0, 0.5], states)
+    assert rows[0] == (1, -12.5, 100.0, "slew", 1, 0) and rows[2][2:4] == (99.0, "tail")
+
+
+@pytest.mark.parametrize("errors, stage", [([1.0, 2.0], 1), ([1.0], 5)])
+def test_offset_wake_rows_refuse_a_short_or_garbled_record(errors, stage):
+    with pytest.raises(loop.BenchError):
+        loop.offset_wake_rows(errors, wake_states([stage], [0], [25600]))

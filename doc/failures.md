@@ -540,9 +540,46 @@ Four wakes were tried in the model, and none is in the logic.
    7.5 ps), but the doubling and halving fought after a frequency error, and the slowest
    wakes took 1.0 to 1.8 us.
 
-What is left is a wake that measures the frequency error before it integrates it, since
+What was left was a wake that measures the frequency error before it integrates it, since
 a bang-bang decision alone can't tell a phase residual from a frequency error over the
-first cycles.
+first cycles. The fifth wake, the one in the logic now, counts the load it applies and
+sets I from its mean (`doc/logic.md`, wake). The notes below are the failures on the way
+there, all in model relock sweeps of 100 wakes at each N on the tests/cases
+characterisation files, with the budget's detector noise of each corner.
+
+**Wake count read the crossing step as a frequency error.** The first count began on the
+cycle after the first sign change. After the slew had doubled to 4S the phase stood one
+large step past zero there (up to 40 ps at tt), and an 8-cycle mean read that step as a
+frequency error of up to 2.4 units. The sum now starts with the load that carried the
+phase across zero.
+
+**Slew halved below the error during the count.** Halving at every sign change took the
+slew down to S/2 while the DCO was still 2 to 4 units off, so the phase walked away during
+the count (to 87 ps at tt, N = 20) and the mean missed by over a unit. The coarse count
+now doubles the slew again after two equal decisions, and neither count halves it below a
+quarter of its largest value.
+
+**Doubling on two equal decisions kept the relay wide.** In the fine count a run of two,
+which the loop's delay gives at every half period of a wide relay, doubled the slew as
+often as a sign change halved it. The slew stayed at 3S to 4S (about 10 units either way)
+and the mean missed by 1.5 units at tt, N = 21. The fine count doubles only after four
+equal decisions.
+
+**First lock window failed during the count.** With the lock window opened at the first
+sign change, 2 to 16 wakes of 100 at each N failed it on the count's unbalanced decisions
+and locked one window later, at 320 to 340 ns. The window now opens at the fine count's
+first sign change, and after the count the boost keeps a slew of at least S/4 for its 32
+cycles, so the last tenths of a unit in I are taken up while the decisions stay balanced.
+
+**A lower KI lost lock after the wake.** With KP cut to 1.0 ps for the bandwidth rows, KI
+was first cut in proportion to KP squared (0.047 and 0.023 ps). The count's residual error
+then ran on in low gear and lock fell again 33 to 165 cycles after it rose in 1 to 5 wakes
+at each N at tt. KI stays at 0.102 and 0.051 ps, which costs under 1 MHz of bandwidth.
+
+**Whole-unit slew at ss.** At ss and N = 20 the slew rounded from 1.46 units to 1, so even
+4S took 20 cycles to bring a 100 ps residual back against a 2855 ppm error, and 4 of 100
+wakes with a plate sag of up to 1741 ppm took 252 to 312 ns. The slew is kept in quarter
+units, and every wake of that sweep relocked within 220 ns.
 
 **Long standby stopped at its release.** The restart bench's first 100 us standby at ss ran
 at a 20 ns maximum step and ended in timestep too small on the DCO's en_b at the release.

@@ -78,8 +78,8 @@ measured itself (below), unless the band group's SCALE register holds an overrid
 KP in eighths of a unit, rounded and then capped so that KP x dT <= 1.57 ps. KI becomes
 LSBs of I (1/256 unit), rounded. Until the measurement, SCALE is 40, which is within a factor of 2.5 of every
 corner's step (23 to 103 over the fine codes the search reaches at ff, tt and ss). At
-N = 25 that gives KP 5/8 in both gears, KI 13 LSB in high gear and 7 LSB in low gear,
-and a wake slew S of 3 units.
+N = 25 that gives KP 4/8 in both gears, KI 13 LSB in high gear and 7 LSB in low gear,
+and a wake slew S of 3 units (kept in quarter units, 12).
 
 The KP code is a few comparisons and is registered from N x SCALE on every edge. KI's
 step and the wake slew are divisions by N x SCALE, and the measured SCALE below divides
@@ -182,44 +182,61 @@ In the model's temperature ramp at typical (N = 20, characterisation file of tes
 the largest phase error within 64 cycles of a hop was 86 ps, and the loop was back within
 5 ps about 40 cycles after the window.
 
-## Wake boost
+## Wake
 
 A wake from standby raises run_req on the edge after standby is cleared, with (m, pol)
-from WAKE. Until the first sign change the whole proportional load is switched, I is
-held, and the fine code slews by S units about I, up when early and down when late. S is
-set from SCALE and N for about 6 ps of phase a cycle (S = 3 at typical, N = 25), since
-the whole prop load alone moves the phase only 2 ps a cycle at typical and a residual
-near T_dco/2 (80 to 100 ps) then takes 40 to 60 cycles. I is held because it would
-otherwise integrate the whole slew time in one direction and leave the loop with a
-frequency error at the sign change.
+from WAKE. The divider restarts on a reference edge, so the phase comes back within a
+fraction of a DCO period, but the frequency need not. The die's temperature moves the
+DCO by about 0.12 % a C, and after a long standby the off plates have sagged and the
+ring restarts fast (1741 ppm after 100 us at 105 C at ss). A 2 C change is 4 units at
+typical and N = 25, 9.6 ps of phase a reference cycle. The first bang-bang decisions
+can't tell such an error from a phase residual, so the wake integrates none of them. It
+slews the phase across zero, measures where the DCO runs on target from the load it
+applied, and sets I there. Its gain falls with the error, because a wake with no
+frequency error measures a mean equal to I and moves nothing.
 
-After the first sign change KP drops to high gear's, I integrates at high gear's KI, and
-the slew halves at every further sign change (3, 1.5 and 0.75 units at S = 3, dithered
-like I). Once it would drop below half a unit the boost ends, and high gear's KP and KI
-stay for 32 more cycles before the held gear returns. The boost also ends 32 cycles after
-the wake without a sign change, because a frequency error beyond the slew would never
-change the sign. For example, a wake 65 ps late at N = 25 slews down about 6.6 ps a
-cycle, overshoots by about 12 ps, comes back at half that rate and then at a quarter, and
-settles within 20 cycles of the wake.
+**Slew.** Until the first sign change the whole proportional load is switched, I is
+held and the fine code slews by S about I, up when early and down when late. S is set
+from SCALE and N for about 6 ps of phase a cycle and kept in quarter units, since at ss
+and N = 20 one unit moves the phase 4 ps. A slew that loses doubles after every two
+equal decisions, up to 4S, so an error of up to about 20 ps a cycle still crosses in a
+few cycles.
 
-A frequency error at the wake is not taken up in time. In the model's relock sweep, where
-the die cools or warms by up to 2 C over each standby (4 units at typical), the phase walks
-7 to 10 ps a cycle against the 6 ps slew, the sign does not change, and I only follows at
-high gear's KI once the boost has ended. Wakes with a larger slew, stages that hold it while
-I integrates at a wake KI, and a slew that grows on long runs were tried (failure notes,
-wake without a frequency path); the one that relocked every wake of the sweep rang by
-17 ps in the transistor loop's first cycles at ss, and the logic keeps the wake above.
+**Count.** From the first sign change the load applied each cycle (fine code, fraction and
+prop) is summed with I held. Over any run of cycles the mean load differs from the load
+that runs on target only by the phase change over the run divided by its length, and
+near a sign change the phase is near zero. The sum starts with the load that carried the
+phase across zero, because the phase after it stands about one such step past zero. The
+coarse count takes 8 cycles. Its slew halves at each sign change and doubles again after
+two equal decisions, never below a quarter of its largest value, and its mean sets I.
+The fine count starts at the next sign change and takes 16 cycles, with the slew halving
+at sign changes down to the same floor and doubling only after four equal decisions. Its
+mean sets I once more, KP's half taken off, so that I + KP/2 lands on the mean.
 
-The lock window starts at the first sign change, from the third decision after run rises
-on. The synchronised tcr count reads zero for the first three edges, so an earlier window
-would count 31 tcr edges and fail. The first window after a start or wake closes early on
-a run longer than run_limit and reopens at the next sign change, once. Noise at the
-detector can hold the decisions of the last slew stage for two or three cycles past
-zero, and the overshoot then comes back at KP/2 in a run of 13 or 14. Without the early
-close such a wake waited a whole extra window (288 ns instead of 196 ns at N = 20).
+**Tail.** The boost then goes on with the slew in use, halving at each sign change down
+to S/4, while I integrates at high gear's KI, for 32 cycles. High gear's KP and KI stay
+for 32 more before the held gear returns. A wake into low gear runs high gear's KP and KI
+through the whole boost. The lock window opens at the fine count's first sign change, so
+lock is judged on the cycles after I has its coarse value.
 
-After a cold start the loop enters tracking through the same boost, straight from the
-wake trim.
+For example, in the relock sweep of `make model-runs` (typical, N = 25, wake 8 of the
+sweep, traced with the model's +trace option at cdc3816) the die came back 1.5 C warmer,
+the DCO 1814 ppm slow, with the phase 60 ps early at the first decision. The slew doubled
+once and crossed on the fifth decision. The coarse count moved I from 101.20 to 99.63
+units and the fine count to 97.70, next to the 97.64 on which the loop then held, and lock
+rose on cycle 47, 192 ns after the wake. In the model's relock sweep every wake of 100 at
+each N, with the die moving up to 2 C and a plate sag of up to the corner's 100 us figure,
+relocks within 250 ns (README, relock).
+
+The lock window's first pass after a start or wake closes early on a run longer than
+run_limit and reopens at the next sign change, once. The synchronised tcr count reads
+zero for the first three edges, so a window is opened from the third decision after run
+rises on.
+
+After a cold start, a hop window or a gain measurement that found no catch-up the loop
+enters tracking through the same slew without the count, because the search or the window
+has just set I. There the slew halves at each sign change and the boost ends once it
+would drop below half a unit.
 
 ## Lost reference
 
@@ -300,9 +317,10 @@ reg_addr.
 | 11 | MEASURED | [7:0] measured SCALE (40) | read only |
 | 12 | STEPS | [6:0] band step up in fine units (76), [14:8] band step down (76) | read only, measured at each hop |
 
-The gain and lock reset values are the ones the model runs at typical support: KP 1.5 ps
-in both gears, KI 0.102 ps in high gear and 0.051 ps in low gear, lock_sum 12, lol_sum 24
-and run_limit 16. In the relock runs (101 wakes at each N, each followed by two locked
+The gain reset values keep both gears under 25 MHz at every N and corner with the lowest
+detector noise of the three corners (`make bandwidth-margin`, README): KP 1.0 ps in both
+gears, KI 0.102 ps in high gear and 0.051 ps in low gear. The lock reset values are
+lock_sum 12, lol_sum 24 and run_limit 16. In the relock runs (101 wakes at each N, each followed by two locked
 windows) the longest run in a locked window was 9 to 14 and the largest |sum| 8 to 10.
 A run limit of 12 therefore failed the first window after some wakes for no fault of the
 loop, which cost a whole extra window (304 ns at N = 26), so it was raised to 16.
