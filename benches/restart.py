@@ -2,9 +2,11 @@
 """Restart bench: the first divided edge after a standby, over prescaler stop states and standby times."""
 
 import argparse
+import math
 import os
 import resource
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -31,8 +33,9 @@ POWER_UP_CLEAR_S = 0.2e-9
 FIRST_RELEASE_S = 1.0e-9
 CALIBRATION_EDGES = MODULUS + 8
 STANDBY_STEP = "1n"
-# A long standby at the corner that runs at 105 C, where the off plates sag fastest. It
-# runs with pol 1 and a 20 ns maximum step. Straight from 20 ns steps the release stopped in
+# A long standby, over which the off plates sag. The restart bench runs it at the corner that
+# runs at 105 C, where they sag fastest, and the model bench at every corner at the corner's
+# own temperature. It runs with pol 1 and a 20 ns maximum step. Straight from 20 ns steps the release stopped in
 # timestep too small on en_b, and a governor raised 1 ns early still left 18 ps steps at the
 # release, so breakpoints at halving distances bring the step down over LONG_LEAD_S first.
 LONG_STANDBY_S = 100e-6
@@ -355,7 +358,8 @@ def long_figures(wave, vdd, run_rise, stop, modulus, running_period):
         raise measure.WaveError("no tcr or fb edge after the long standby")
     if len(taps) < 2 * modulus + 1:
         raise measure.WaveError(f"{len(taps)} DCO edges after the long standby, {2 * modulus + 1} needed")
-    if not running_period > 0:
+    if (isinstance(running_period, bool) or not isinstance(running_period, (int, float))
+            or not math.isfinite(running_period) or running_period <= 0):
         raise measure.WaveError(f"running period {running_period!r} is not a period")
     periods = np.diff(taps[:2 * modulus + 1])
     first, second = periods[:modulus].mean(), periods[modulus:].mean()
@@ -422,13 +426,56 @@ def restart_runs(env, pol, band, fine, calibration):
     return records, notes
 
 
+def long_release_figures(wave, vdd, events, running_period):
+    """long_figures of the release that ends the long standby, the second of the run's two."""
+    if len(events) != 2:
+        raise measure.WaveError(f"the long standby's run has {len(events)} releases, 2 expected")
+    rises, falls = release_edges(wave, vdd, events)
+    return long_figures(wave, vdd, rises[1], falls[1], MODULUS, running_period)
+
+
 def long_standby(env, band, fine, calibration):
     """Stop in state 00, stand by LONG_STANDBY_S and release with pol LONG_POL."""
     offsets = calibration["offsets"]
     events = schedule([offsets["00"], LONG_RUN_S], [LONG_STANDBY_S])
     wave = simulate(env, f"long_pol{LONG_POL}", LONG_POL, band, fine, events, LONG_STEP, LONG_LEAD_S)
-    rises, falls = release_edges(wave, env["vdd"], events)
-    return long_figures(wave, env["vdd"], rises[1], falls[1], MODULUS, calibration["period"])
+    return long_release_figures(wave, env["vdd"], events, calibration["period"])
+
+
+def standby_sag(env, band, fine):
+    """The long standby at env's own corner and temperature, after a calibration of its own,
+    with the calibration's running period."""
+    calibration = calibrate(env, LONG_POL, band, fine)
+    return dict(long_standby(env, band, fine, calibration), running_period=calibration["period"])
+
+
+def print_long(found, running_period, shift=None):
+    print(f"long_first_tcr_ps = {found['first_tcr'] * 1e12:.2f}")
+    print(f"long_first_fb_ps = {found['first_fb'] * 1e12:.2f}")
+    if shift is not None:
+        print(f"long_tcr_shift_ps = {shift * 1e12:.2f}")
+    print(f"long_period_first_ps = {found['first_period'] * 1e12:.2f}")
+    print(f"long_period_second_ps = {found['second_period'] * 1e12:.2f}")
+    print(f"long_running_period_ps = {running_period * 1e12:.2f}")
+    print(f"long_error_ppm = {found['error_ppm']:.0f}")
+
+
+def long_only(env, band, fine):
+    """The calibration and the long standby alone, at any corner."""
+    started = clock.monotonic()
+    try:
+        found = standby_sag(env, band, fine)
+    except (BenchError, measure.WaveError, OSError) as error:
+        print(f"restart bench: {error}", file=sys.stderr)
+        return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"restart bench: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s, wall "
+              f"{clock.monotonic() - started:.0f} s", file=sys.stderr)
+    print(f"long standby of {LONG_STANDBY_S * 1e6:g} us at {env['temp']:g} C, pol {LONG_POL}, band {band}, "
+          f"fine {fine}", file=sys.stderr)
+    print_long(found, found["running_period"])
+    return 0
 
 
 def main():
@@ -436,13 +483,21 @@ def main():
     parser.add_argument("--corner", choices=sorted(spice.CORNERS))
     parser.add_argument("--dir")
     parser.add_argument("--jobs", type=int, default=len(POLS), help="ngspice runs at once")
+    parser.add_argument("--long-only", action="store_true",
+                        help="only the calibration and the long standby, at the corner's own temperature")
+    parser.add_argument("--code", type=int, nargs=2, metavar=("BAND", "FINE"),
+                        help="band and fine of --long-only (default: the bench's code for the corner)")
     args = parser.parse_args()
+    if args.code and not args.long_only:
+        parser.error("--code goes with --long-only")
     try:
         env = spice.environment(CELLS, corner=args.corner, run_dir=args.dir)
-        band, fine = CODES[env["corner"]]
+        band, fine = args.code or CODES[env["corner"]]
     except (KeyError, ValueError, OSError, BenchError) as error:
         print(f"restart bench: environment: {error!r}", file=sys.stderr)
         return 2
+    if args.long_only:
+        return long_only(env, band, fine)
     print(f"restart bench: corner {env['corner']}, N = {MODULUS}, band {band}, fine {fine}",
           file=sys.stderr)
 
@@ -492,13 +547,7 @@ def main():
         shift = found["first_tcr"] - result[f"delay_pol{LONG_POL}_ps"] * 1e-12
         print(f"long standby of {LONG_STANDBY_S * 1e6:g} us at {LONG_TEMP_C} C, pol {LONG_POL}: first tcr "
               f"{shift * 1e12:+.2f} ps against the mean of the shorter standbys", file=sys.stderr)
-        print(f"long_first_tcr_ps = {found['first_tcr'] * 1e12:.2f}")
-        print(f"long_first_fb_ps = {found['first_fb'] * 1e12:.2f}")
-        print(f"long_tcr_shift_ps = {shift * 1e12:.2f}")
-        print(f"long_period_first_ps = {found['first_period'] * 1e12:.2f}")
-        print(f"long_period_second_ps = {found['second_period'] * 1e12:.2f}")
-        print(f"long_running_period_ps = {results[LONG_POL][0]['period'] * 1e12:.2f}")
-        print(f"long_error_ppm = {found['error_ppm']:.0f}")
+        print_long(found, results[LONG_POL][0]["period"], shift)
     else:
         print(f"restart bench: no long standby at {env['temp']:g} C (it runs at {LONG_TEMP_C} C)",
               file=sys.stderr)
