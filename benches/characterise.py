@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import edge_noise  # noqa: E402
 import jitter_budget  # noqa: E402
 import measure  # noqa: E402
+import restart as restart_bench  # noqa: E402
 import ring_noise  # noqa: E402
 import runs  # noqa: E402
 import spice  # noqa: E402
@@ -61,7 +62,7 @@ DRIFT_POINTS = {
     "high": {"supply": DRIFT_SUPPLY},
     "low": {"supply": -DRIFT_SUPPLY},
 }
-DRIFT_KEYS = ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"]
+DRIFT_KEYS = runs.DRIFT_KEYS
 # The ring runs 9 % slower at 105 C than at 25 C (tt) and 17 % slower than at -20 C (ff), so a
 # drift point's stop time allows for a period 25 % longer than the curve's.
 DRIFT_STRETCH = 1.25
@@ -282,6 +283,24 @@ def drift_figures(middle, periods):
     tempco = (frequency["hot"] - frequency["cold"]) / frequency["middle"] / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0])
     pushing = (frequency["high"] - frequency["low"]) / (2 * DRIFT_SUPPLY)
     return tempco * 1e6, pushing * 1e-9
+
+
+def plate_sag(env, band, fine):
+    """The restart bench's long standby at env's corner and temperature, with its calibration."""
+    return restart_bench.standby_sag(env, band, fine)
+
+
+def sag_figure(found):
+    """Plate sag (ppm, DCO faster positive) from the long standby's figures: the second whole
+    count's frequency against the calibration's running period."""
+    try:
+        second, running = (found[key] for key in ("second_period", "running_period"))
+    except (KeyError, TypeError):
+        raise BenchError(f"the long standby gave no periods: {found!r}") from None
+    for name, period in (("second count's", second), ("running", running)):
+        if isinstance(period, bool) or not isinstance(period, (int, float)) or not math.isfinite(period) or period <= 0:
+            raise BenchError(f"the long standby's {name} period {period!r} is not a period")
+    return (running / second - 1) * 1e6
 
 
 # parameters file
@@ -711,7 +730,8 @@ def characterise(env, jobs=1, drift=False):
     measured at the preset code (keys ring, edges), and the random-jitter budget's timing
     noise at the detector made of them is the file's detector_noise_ps. drift adds the
     temperature coefficient and supply pushing at the curve's middle code, four more
-    restarts of the whole top.
+    restarts of the whole top, and the plate sag after the restart bench's long standby at
+    the preset code.
     """
     env = dict(env, dir=Path(env["dir"]))
     if drift and env.get("temp") is None:
@@ -730,6 +750,8 @@ def characterise(env, jobs=1, drift=False):
         # job, starts as soon as the restarts give its period.
         running = float(np.mean([result["period"] for result in starts]))
         ring_job = pool.submit(ring_noise.ring_noise, env, band, fine, running)
+        # the sag goes behind the ring, where the other jobs leave a worker free
+        sag_job = pool.submit(plate_sag, env, band, fine) if drift else None
         fine_step, prop_steps, settling = step_job.result()
         offset, bracket, tcq = detector_job.result()
         values = file_values(env, fast, slow, fine_step, prop_steps, starts, offset, tcq, band, fine)
@@ -750,6 +772,7 @@ def characterise(env, jobs=1, drift=False):
         curve = [job.result() for job in curve_jobs]
         drift_periods = {name: drift_jobs[name].result() if name in drift_jobs else curve[len(codes) // 2]
                          for name in drift_names}
+        sag = sag_job.result() if drift else None
 
     values["curve_band"] = curve_band
     for index, (code, period) in enumerate(zip(codes, curve)):
@@ -779,6 +802,11 @@ def characterise(env, jobs=1, drift=False):
             f"{DRIFT_TEMPS[1]} C {drift_periods['hot'] * 1e12:.3f} ps, vdd + {DRIFT_SUPPLY * 1e3:g} mV "
             f"{drift_periods['high'] * 1e12:.3f} ps, vdd - {DRIFT_SUPPLY * 1e3:g} mV "
             f"{drift_periods['low'] * 1e12:.3f} ps")
+        values["sag_ppm"] = sag_figure(sag)
+        values["notes"].append(
+            f"plate sag after {restart_bench.LONG_STANDBY_S * 1e6:g} us of standby at {env['temp']:g} C, band {band}, "
+            f"fine {fine}, pol {restart_bench.LONG_POL}, N = {restart_bench.MODULUS}: second count "
+            f"{sag['second_period'] * 1e12:.3f} ps against {sag['running_period'] * 1e12:.3f} ps running")
     values["band"], values["fine"], values["settled_ps"] = band, fine, settling[1] * 1e12
     check_params(values, drift)
     return values
@@ -878,7 +906,7 @@ def main():
     print(f"char_preset_settled_ps = {values['settled_ps']:.4f}")
     for key in KEYS[2 + 2 * BANDS:]:
         print(f"char_{key.replace('.', '_')} = {values[key]:.5g}")
-    for key in ("tempco_ppm_per_c", "pushing_mhz_per_mv"):
+    for key in ("tempco_ppm_per_c", "pushing_mhz_per_mv", "sag_ppm"):
         print(f"{key} = {values[key]:.5g}")
     print(f"char_cpu_s = {spice_cpu:.1f}")
     print(f"char_wall_s = {clock.monotonic() - started:.1f}")

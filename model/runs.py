@@ -50,8 +50,9 @@ RIPPLE_MHZ = 1.0
 
 # fine curve points, as many as the characterisation measures and the plant reads
 CURVE_POINTS = 9
-# temperature and supply drift at the running code; only the model bench measures them
-DRIFT_KEYS = ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv"]
+# temperature and supply drift at the running code and the plate sag after a long standby;
+# only the model bench measures them
+DRIFT_KEYS = ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv", "sag_ppm"]
 KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + [f"dco_slow_ps.{band}" for band in range(32)]
         + ["fine_step_ps"]

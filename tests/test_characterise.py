@@ -358,6 +358,27 @@ def test_drift_figures_fail_without_a_point():
         char.drift_figures(160 * PS, periods)
 
 
+# plate sag
+
+def test_sag_figure_known_answer():
+    # a second count 0.2 % short of the running period is 2004 ppm fast
+    assert char.sag_figure({"second_period": 0.998 * 160 * PS, "running_period": 160 * PS}) == pytest.approx(
+        2004.008, abs=1e-3)
+    assert char.sag_figure({"second_period": 1.001 * 160 * PS, "running_period": 160 * PS}) == pytest.approx(
+        -999.001, abs=1e-3)
+
+
+@pytest.mark.parametrize("found", [None, {}, {"second_period": 160 * PS}, {"running_period": 160 * PS},
+                                   {"second_period": None, "running_period": 160 * PS},
+                                   {"second_period": 160 * PS, "running_period": math.nan},
+                                   {"second_period": "160e-12", "running_period": 160 * PS},
+                                   {"second_period": 0.0, "running_period": 160 * PS},
+                                   {"second_period": 160 * PS, "running_period": -160 * PS}])
+def test_sag_figure_fails_on_a_missing_or_garbled_period(found):
+    with pytest.raises(char.BenchError):
+        char.sag_figure(found)
+
+
 # characterise on stubbed measurements
 
 STUB_BAND, STUB_FINE = 11, 47
@@ -379,6 +400,9 @@ STUB_CURVE_CODES = [29, 33, 37, 39, 41, 43, 45, 49, 53]
 # drift periods as factors on the middle point's own, each distinct
 STUB_DRIFT = {"cold": 0.9871, "hot": 1.0213, "high": 0.9968, "low": 1.0041}
 STUB_TEMP = 25.0
+# the long standby's second count, 1.7 per mille short of the calibration's period
+STUB_SAG = {"first_tcr": 3180.0 * PS, "first_fb": 3210.0 * PS, "first_period": 164.39 * PS,
+            "second_period": 165.69 * PS, "running_period": 165.98 * PS, "error_ppm": 1750.3}
 
 
 # where the logic's cold start settles in the model: another band than the preset's
@@ -438,9 +462,13 @@ def stub_measurements(monkeypatch, retime=STUB_RETIME):
         assert not any(key.startswith("curve_") for key in values)
         return STUB_CURVE_BAND, STUB_CENTER
 
+    def plate_sag(env, band, fine):
+        calls.append(("sag", band, fine))
+        return dict(STUB_SAG)
+
     for name, stub in (("scan_bands", scan_bands), ("pick_code", pick_code), ("steps", steps),
                        ("restart", restart), ("detector", detector), ("curve_point", curve_point),
-                       ("logic_code", logic_code)):
+                       ("logic_code", logic_code), ("plate_sag", plate_sag)):
         monkeypatch.setattr(char, name, stub)
     monkeypatch.setattr(char.ring_noise, "ring_noise", ring)
     monkeypatch.setattr(char.edge_noise, "path_jitter", edges)
@@ -475,6 +503,7 @@ def expected_values():
     values["tempco_ppm_per_c"] = (1 / STUB_DRIFT["hot"] - 1 / STUB_DRIFT["cold"]) / 125 * 1e6
     middle = stub_curve_period(41)
     values["pushing_mhz_per_mv"] = (1 / STUB_DRIFT["high"] - 1 / STUB_DRIFT["low"]) / middle / 0.02 * 1e-9
+    values["sag_ppm"] = (165.98 / 165.69 - 1) * 1e6
     return values
 
 
@@ -494,6 +523,7 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     running = (STUB_RESTARTS[0]["period"] + STUB_RESTARTS[1]["period"]) / 2
     assert sorted(call for call in calls if call[0] not in ("restart", "curve")) == sorted(
         [("scan_bands",), ("detector",), ("steps", STUB_BAND, STUB_FINE, pytest.approx(period)),
+         ("sag", STUB_BAND, STUB_FINE),
          ("edges", (STUB_BAND, STUB_FINE)), ("ring", STUB_BAND, STUB_FINE, pytest.approx(running)),
          ("logic", STUB_BAND, STUB_FINE, pytest.approx(STUB_DETECTOR[0] / PS),
           pytest.approx(expected["detector_noise_ps"], rel=1e-12))])
@@ -517,12 +547,14 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     assert f"noise at the preset, band {STUB_BAND}, fine {STUB_FINE}" in notes
     assert f"{expected['detector_noise_ps']:.4f} ps" in notes
     assert f"-20 C {stub_curve_period(41, 'cold') / PS:.3f} ps" in notes
+    assert "165.690 ps against 165.980 ps running" in notes and f"at {STUB_TEMP:g} C" in notes
 
 
 def test_characterise_without_drift_runs_no_extra_point(tmp_path, monkeypatch):
     calls = stub_measurements(monkeypatch)
     values = char.characterise({"corner": "tt", "vdd": VDD, "dir": tmp_path}, jobs=2)
     assert not any(key in values for key in char.DRIFT_KEYS)
+    assert not any(call[0] == "sag" for call in calls)
     curve = [call for call in calls if call[0] == "curve"]
     assert len(curve) == len(STUB_CURVE_CODES) and all(call[4] is None for call in curve)
     text = char.params_text(values, "x", drift=False)
@@ -565,9 +597,10 @@ def test_characterisation_file_and_printed_figures_keep_each_measurement(tmp_pat
     for key in char.KEYS[2 + 64:]:
         assert float(printed[f"char_{key.replace('.', '_')}"]) == pytest.approx(expected[key], rel=1e-4), key
     assert float(printed["char_temp_c"]) == 25.0
-    for key in ("tempco_ppm_per_c", "pushing_mhz_per_mv"):
+    for key in ("tempco_ppm_per_c", "pushing_mhz_per_mv", "sag_ppm"):
         assert float(printed[key]) == pytest.approx(expected[key], rel=1e-4)
         assert printed[key] == printed[f"char_{key}"]
+    assert float(printed["sag_ppm"]) == pytest.approx(1750.3, abs=0.1)
 
 
 @pytest.mark.parametrize("first, second", [(0.8 * PS, 1.6 * PS), (1.6 * PS, 0.8 * PS)])

@@ -328,6 +328,39 @@ def test_long_figures_fail_without_tcr_or_enough_cycles():
         restart.long_figures(long_wave(periods, 4.2e-9), VDD, 1e-9, 12e-9, 20, float("nan"))
 
 
+def two_release_wave(periods, first=(1e-9, 3e-9), second_rise=5e-9, stop=16e-9):
+    """A short release and stop, then the long standby's release of the given periods."""
+    wave = long_wave(periods, second_rise + 3.2e-9, stop=stop, run_rise=second_rise)
+    time = wave["time"]
+    wave["v(run)"] = np.where(((time >= first[0]) & (time < first[1])) | (time >= second_rise), VDD, 0.0)
+    # run falls at the end of the second release too
+    wave["v(run)"][-1] = 0.0
+    return wave
+
+
+def test_long_release_figures_take_the_second_release():
+    periods = [0.97 * PERIOD] * 20 + [0.998 * PERIOD] * 20 + [PERIOD] * 10
+    events = [(0.98e-9, 2.98e-9), (4.98e-9, 15.9e-9)]
+    found = restart.long_release_figures(two_release_wave(periods), VDD, events, PERIOD)
+    assert found["first_tcr"] == pytest.approx(3.2e-9, abs=0.5e-12)
+    assert found["second_period"] == pytest.approx(0.998 * PERIOD, rel=1e-4)
+    assert found["error_ppm"] == pytest.approx(2004, abs=60)
+
+
+def test_long_release_figures_fail_on_a_missing_release_or_a_garbled_period():
+    periods = [0.97 * PERIOD] * 20 + [0.998 * PERIOD] * 20 + [PERIOD] * 10
+    events = [(0.98e-9, 2.98e-9), (4.98e-9, 15.9e-9)]
+    wave = two_release_wave(periods)
+    with pytest.raises(measure.WaveError):
+        restart.long_release_figures(wave, VDD, events[:1], PERIOD)
+    single = dict(wave, **{"v(run)": np.where(wave["time"] >= 5e-9, wave["v(run)"], 0.0)})
+    with pytest.raises(measure.WaveError, match="rose 1"):
+        restart.long_release_figures(single, VDD, events, PERIOD)
+    for period in (None, "160e-12", float("inf"), -PERIOD, True):
+        with pytest.raises(measure.WaveError, match="not a period"):
+            restart.long_release_figures(wave, VDD, events, period)
+
+
 def test_led_spans_move_every_release_but_not_power_up():
     events = restart.schedule([3e-9, 12e-9], [100e-6])
     plain = restart.governed_spans(events)

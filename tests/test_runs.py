@@ -34,6 +34,7 @@ def edited(tmp_path, change):
     (lambda lines: [line for line in lines if not line.startswith("bbpd_tcq_ps")], "missing"),
     (lambda lines: [line for line in lines if not line.startswith("corner")], "missing"),
     (lambda lines: [line for line in lines if not line.startswith("pushing_mhz_per_mv")], "missing"),
+    (lambda lines: [line for line in lines if not line.startswith("sag_ppm")], "missing"),
     (lambda lines: lines + ["div_delay_ps = 12.0"], "twice"),
     (lambda lines: lines + ["div_delay_ps 12.0"], "garbled"),
     (lambda lines: [line.replace("tcr_delay_ps = 250.0", "tcr_delay_ps = 250 ps") for line in lines], "number"),
