@@ -29,6 +29,9 @@ RELOCK_SEED = 101
 # Each standby of the relock sweep changes the die temperature by up to this much, either
 # way, so the DCO wakes off the frequency it was locked to
 WAKE_TEMP_C = 2.0
+# the specification's temperature range, which the ramp spans and the relock sweep stays in
+TEMP_LOW_C = -20.0
+TEMP_HIGH_C = 105.0
 COLD_SEED = 11
 TONE_SEED = 211
 # Drift runs at the two ends of the N range only, because a ramp costs about 70 s of CPU.
@@ -36,8 +39,6 @@ TONE_SEED = 211
 # holds between hops (doc/logic.md).
 DRIFT_N = (20, 26)
 RAMP_C_PER_US = 0.5
-RAMP_HIGH_C = 105.0
-RAMP_LOW_C = -20.0
 RAMP_SEED = 307
 # Supply searches: a bisection over 0..1 mV in 8 runs gives 1/256 mV. A step settles within
 # 200 cycles, and the ripple is followed over 8 of its periods.
@@ -564,6 +565,16 @@ def bandwidth_arguments(n, gear_high, seed, noise_ps, tones_mhz=TONE_MHZ, gains=
     return arguments + [f"+n={n}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
 
 
+def wake_sag(params):
+    """The plate sag (ppm) that the relock sweep spreads over its wakes, from the model bench."""
+    value = params.get("sag_ppm")
+    if value is None:
+        raise ModelError("the relock sweep needs sag_ppm, the plate sag that the model bench measures")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"sag_ppm = {value!r} is not a number")
+    return float(value)
+
+
 def one_run(params, workdir, kind, n, gains, noise_ps=None):
     noise_ps = detector_noise(params, noise_ps)
     if kind == "cold":
@@ -571,7 +582,8 @@ def one_run(params, workdir, kind, n, gains, noise_ps=None):
     elif kind == "relock":
         arguments = ["+mode=relock", f"+seed={RELOCK_SEED + n}", f"+wakes={RELOCK_WAKES}",
                      f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}",
-                     f"+wake_temp_c={WAKE_TEMP_C}"]
+                     f"+wake_temp_c={WAKE_TEMP_C}", f"+wake_sag_ppm={wake_sag(params)!r}",
+                     f"+temp_low_c={TEMP_LOW_C}", f"+temp_high_c={TEMP_HIGH_C}"]
     else:
         arguments = bandwidth_arguments(n, kind == "high", TONE_SEED + n, noise_ps, gains=gains)
         return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
@@ -614,7 +626,7 @@ def drift_run(params, workdir, kind, n, gains, noise_ps=None):
     noise_ps = detector_noise(params, noise_ps)
     if kind == "ramp":
         arguments = ["+mode=ramp", f"+n={n}", f"+seed={RAMP_SEED + n}", f"+lock_cycles={COLD_CYCLES}",
-                     f"+ramp_c_per_us={RAMP_C_PER_US}", f"+ramp_high_c={RAMP_HIGH_C}", f"+ramp_low_c={RAMP_LOW_C}",
+                     f"+ramp_c_per_us={RAMP_C_PER_US}", f"+ramp_high_c={TEMP_HIGH_C}", f"+ramp_low_c={TEMP_LOW_C}",
                      f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
         return kind, n, run_model(params, workdir, f"ramp_n{n}", arguments)
     return kind, n, supply_search(params, workdir, kind, n, gains, noise_ps=noise_ps)

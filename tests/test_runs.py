@@ -789,6 +789,52 @@ def test_a_missing_or_garbled_noise_runs_nothing(tmp_path, monkeypatch, params):
     assert not seen
 
 
+# Plate sag and temperature range of the relock sweep
+
+SWEEP_PREFIXES = ("+wake_sag_ppm=", "+temp_low_c=", "+temp_high_c=")
+
+
+def sweep_arguments(monkeypatch):
+    seen = {}
+
+    def fake(params, workdir, name, arguments):
+        seen[name] = [argument for argument in arguments if argument.startswith(SWEEP_PREFIXES + ("+ramp_",))]
+        return runs.parse_output(SUPPLY_OUTPUT if name.startswith(("supply_step", "ripple")) else COLD_OUTPUT)
+
+    monkeypatch.setattr(runs, "run_model", fake)
+    return seen
+
+
+def test_only_the_relock_sweep_takes_the_files_sag_and_the_temperature_range(tmp_path, monkeypatch):
+    params = runs.load(edited(tmp_path, lambda lines: [line for line in lines if not line.startswith("sag_ppm")]
+                              + ["sag_ppm = 1234.5"]))
+    seen = sweep_arguments(monkeypatch)
+    for kind in ("cold", "relock", "high", "low"):
+        runs.one_run(params, tmp_path, kind, 23, None)
+    for kind in runs.DRIFT_KINDS:
+        runs.drift_run(params, tmp_path, kind, 20, None)
+    runs.presets(params, 25, tmp_path)
+    assert seen.pop("relock_n23") == ["+wake_sag_ppm=1234.5", "+temp_low_c=-20.0", "+temp_high_c=105.0"]
+    assert seen.pop("ramp_n20") == ["+ramp_c_per_us=0.5", "+ramp_high_c=105.0", "+ramp_low_c=-20.0"]
+    assert {"cold_n23", "high_n23", "low_n23", "supply_step_n20_0", "ripple_n20_0", "presets_n25"} <= set(seen)
+    assert all(found == [] for found in seen.values())
+
+
+@pytest.mark.parametrize("sag", [None, "1234.5", float("nan"), True])
+def test_a_relock_sweep_without_a_sag_runs_nothing(tmp_path, monkeypatch, sag):
+    params = runs.load(EXAMPLE)
+    if sag is None:
+        del params["sag_ppm"]
+    else:
+        params["sag_ppm"] = sag
+    seen = sweep_arguments(monkeypatch)
+    with pytest.raises(runs.ModelError, match="sag_ppm"):
+        runs.one_run(params, tmp_path, "relock", 23, None)
+    assert not seen
+    runs.one_run(params, tmp_path, "cold", 23, None)
+    assert list(seen) == ["cold_n23"]
+
+
 # Bandwidth margins to the specification's limits
 
 LIMITS_TEXT = """
