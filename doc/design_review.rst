@@ -287,15 +287,20 @@ Review of the logic, model and corners
        standby at 105 C the off plates have sagged and the DCO restarts fast.
      - serious, open
      - The model's relock sweep changes the die temperature over every standby by up to
-       2 C either way, and the restart bench stands by 100 us at the corner that runs at
-       105 C and prints the first tcr and fb and the period of the first two counts. The
-       wake's frequency path is not built. Four wakes were tried in the model (failure
-       notes, wake without a frequency path); the one that met the relock limit over the
-       sweep rang by 17.5 ps in the transistor loop's lock cycles at ss, so the logic
-       keeps its old wake and row relock is pending.
+       2 C either way and adds a plate sag of up to sag_ppm at each wake. The restart
+       bench stands by 100 us at the corner that runs at 105 C and prints the first tcr
+       and fb and the period of the first two counts. The model bench runs the same
+       standby at every corner at its own temperature and writes the second count's
+       error into the characterisation file as sag_ppm (668, 1726 and 66 ppm at tt, ss
+       and ff from the long standby alone at 64bdd33). The wake's frequency path is not
+       built. Four wakes were tried in the model (failure notes, wake without a frequency
+       path); the one that met the relock limit over the sweep rang by 17.5 ps in the
+       transistor loop's lock cycles at ss, so the logic keeps its old wake and row relock
+       is pending.
      - Row relock at every corner over the frequency steps that the bench prints as
        model.relock_step_low_ppm and model.relock_step_high_ppm (not met); the restart
-       bench's long_tcr_shift_ps and long_error_ppm at ss.
+       bench's long_tcr_shift_ps and long_error_ppm at ss; the model bench's sag_ppm at
+       every corner.
    * - R21
      - In lock at any N the reference stops high or low. Every flag and decision is
        clocked by ref_clk, so run holds 1, the DCO free-runs on its last codes and

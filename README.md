@@ -108,6 +108,7 @@ circuit changed since, and the loop bench at tt reran with the serial gain divid
 | first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
 | after 100 us of standby at 105 C (pol 1, N = 20): first tcr against the shorter standbys, first fb after run | | -21.52 ps, 3202.28 ps | | printed, covered by the relock sweep's phase range | restart bench, transistors |
 | the same: mean period of the first and second count of 20 cycles against the running 165.98 ps, and the second count's frequency error | | 164.39, 165.69 ps, 1741 ppm fast | | printed, inside the relock sweep's frequency steps | restart bench, transistors |
+| plate sag after 100 us of standby at the corner's own temperature, pol 1, N = 20: the second count's frequency error at the preset code, DCO faster positive | 668 ppm | 1726 ppm | 66 ppm | printed as sag_ppm, spread over the relock sweep's wakes | model bench, transistors (these figures from the long standby alone at 64bdd33, see below) |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
@@ -166,11 +167,42 @@ change and the presets from the model.
 
 The DCO's band, fine and proportional switches are the kit's highest-threshold NMOS, so the
 floating plates of the off units hold their charge through 1 us of standby at 105 C. After
-100 us at 105 C they have sagged: the restart bench's long standby at ss (CI run of ac67f42)
-gave a first tcr 21.52 ps early against the shorter standbys, a first count of 20 cycles at
-164.39 ps and a second at 165.69 ps against 165.98 ps running, so the DCO wakes 1741 ppm fast in its second count. With
-rvt switches they leaked, the DCO restarted fast, and the restart spread at ss was 27.7 ps
-(see `doc/failures.md`).
+100 us they have sagged and the DCO wakes fast. The restart bench runs this long standby at
+the corner that runs at 105 C only. At ss (CI run of ac67f42, band 1, fine 64) the first tcr
+came 21.52 ps early against the shorter standbys, and a first count of 20 cycles ran at
+164.39 ps and a second at 165.69 ps against 165.98 ps running, so the DCO woke 1741 ppm fast
+in its second count. With rvt switches they leaked, the DCO restarted fast, and the restart
+spread at ss was 27.7 ps (see `doc/failures.md`).
+
+The model bench runs the same calibration and long standby at every corner, at the corner's
+own temperature and the preset code, and writes the second count's frequency error into the
+characterisation file as sag_ppm. The relock sweep spreads a sag of 0 to sag_ppm evenly
+over its wakes, on top of the die's temperature change, and keeps the die inside -20 to
+105 C. The `tests/cases` files carry the sag from the long standby alone at commit 64bdd33
+(`python3 benches/restart.py --corner tt --long-only --code 7 22`, and the same at ss and
+ff with each file's preset code):
+
+| corner | band, fine | second count against running | sag_ppm | one fine unit near 6.25 GHz |
+|---|---|---|---|---|
+| tt (25 C) | 7, 22 | 160.54 against 160.65 ps | 668 ppm | 640 ppm |
+| ss (105 C) | 1, 40 | 161.65 against 161.92 ps | 1726 ppm | 1029 ppm |
+| ff (-20 C) | 18, 85 | 160.28 against 160.29 ps | 66 ppm | 338 ppm |
+
+The leak falls steeply with temperature, so the sag at ff is a tenth of the one at tt. At ss
+it is close to the restart bench's 1741 ppm at fine 64. One long standby costs 105 to 113 s
+of CPU on one thread. In the characterisation it shares the pool with the other jobs and is
+queued behind the ring noise, whose span leaves a worker free. In `python3
+benches/characterise.py --corner tt` on three jobs at commit c2ac15c the calibration and the
+standby took 29 and 100 s, started after the edge noise and ended 35 s before the ring, so
+the fine curve still waited on the ring alone (it started 286 s in). The characterisation
+took 479 s of wall and 1,143 s of CPU. That run picked the preset band 7, fine 21 and gave a
+sag of 678 ppm.
+
+With the sag on the tests/cases files at commit 3494834 (`python3 model/runs.py
+tests/cases/params_ss.txt DIR 3`, and the same at tt and ff), the relock sweep covered
+frequency steps of -2134 to +2103 ppm at tt, -2847 to +2638 ppm at ss and -1873 to
++1842 ppm at ff, which the model bench prints as relock_step_low_ppm and
+relock_step_high_ppm, and the slowest wake relocked in 216, 220 and 216 ns.
 
 The model bench also measures how the DCO drifts at its running code. The curve's middle
 point (a restart of the whole top with pol 1) is rerun at -20 C and 105 C at the corner's
@@ -235,6 +267,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | `make crossings` | the DCO, divider and detector benches at the four crossings of the specification's ranges, then one table with signoff's verdict of each row | about 33 min on 2 cores (3,890 s of CPU at 31d0840) |
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |
 | `python3 benches/edge_noise.py --corner ss` | the edges' timing noise alone, outside signoff | about 20 s |
+| `python3 benches/restart.py --corner tt --long-only --code 7 22` | the restart bench's calibration and 100 us standby alone, at the corner's own temperature and the given band and fine, with the plate sag as long_error_ppm | about 2 min (105 s of CPU at tt, 111 s at ss, 113 s at ff) |
 | `make signoff` | the whole sign-off, every bench at every corner side by side, and the planted faults | 108 min for the CI run of c427518 on 8 cores with its build and the tests beside it, of which the flow and the layout fault's flow ran one after the other on one thread (route 1,851 s and about 2,300 s); the CI run of 881a4a3, before the flow, took 53 min |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that

@@ -24,6 +24,7 @@ README.
 | random jitter, 10 kHz to 100 MHz (model estimate) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, CI run of 881a4a3 |
 | cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 881a4a3 |
 | relock from standby (model) | 2000 ns | 2000 ns | 2000 ns | at most 250 ns (not met) | model bench, CI run of 881a4a3 |
+| DCO frequency error after 100 us of standby at the corner's own temperature (plate sag, DCO faster) | 668 ppm | 1726 ppm | 66 ppm | | restart bench's long standby alone at 64bdd33, at the preset code |
 | jitter-transfer bandwidth, high and low gear held, worst over N (model) | 22.8, 22.0 MHz | 20.5, 19.4 MHz | 23.4, 21.8 MHz | at most 25 MHz | model bench, CI run of 881a4a3 |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, CI run of c427518 |
 | power in lock at 6.25 GHz, analog supply plus the routed logic | 2.19 mW (1.18 + 1.01) | | | at most 20 mW | loop bench at tt, CI run of c427518 (transistors and the flow's power) |

@@ -205,10 +205,13 @@ settles within 20 cycles of the wake.
 A frequency error at the wake is not taken up in time. In the model's relock sweep, where
 the die cools or warms by up to 2 C over each standby (4 units at typical), the phase walks
 7 to 10 ps a cycle against the 6 ps slew, the sign does not change, and I only follows at
-high gear's KI once the boost has ended. Wakes with a larger slew, stages that hold it while
-I integrates at a wake KI, and a slew that grows on long runs were tried (failure notes,
-wake without a frequency path); the one that relocked every wake of the sweep rang by
-17 ps in the transistor loop's first cycles at ss, and the logic keeps the wake above.
+high gear's KI once the boost has ended. The sweep also speeds the DCO up at each wake by a
+plate sag of up to the characterisation's sag_ppm, the error after a 100 us standby at the
+corner's own temperature (668 ppm at typical, about one fine unit). Wakes with a larger
+slew, stages that hold it while I integrates at a wake KI, and a slew that grows on long
+runs were tried (failure notes, wake without a frequency path); the one that relocked every
+wake of the sweep rang by 17 ps in the transistor loop's first cycles at ss, and the logic
+keeps the wake above.
 
 The lock window starts at the first sign change, from the third decision after run rises
 on. The synchronised tcr count reads zero for the first three edges, so an earlier window
