@@ -131,9 +131,9 @@ def reset_values():
 
 def test_reset_gains():
     values = reset_values()
-    assert values["KP_HI_RESET"] / 16 == 1.5
+    assert values["KP_HI_RESET"] / 16 == 1.0
     assert values["KI_HI_RESET"] / 256 == pytest.approx(0.102, abs=0.002)
-    assert values["KP_LO_RESET"] / 16 == 1.5
+    assert values["KP_LO_RESET"] / 16 == 1.0
     assert values["KI_LO_RESET"] / 256 == pytest.approx(0.051, abs=0.002)
     assert (values["LOCK_SUM_RESET"], values["LOL_SUM_RESET"], values["RUN_LIMIT_RESET"]) == (12, 24, 16)
 
