@@ -35,9 +35,10 @@ CALIBRATION_EDGES = MODULUS + 8
 STANDBY_STEP = "1n"
 # A long standby, over which the off plates sag. The restart bench runs it at the corner that
 # runs at 105 C, where they sag fastest, and the model bench at every corner at the corner's
-# own temperature. It runs with pol 1 and a 20 ns maximum step. Straight from 20 ns steps the release stopped in
-# timestep too small on en_b, and a governor raised 1 ns early still left 18 ps steps at the
-# release, so breakpoints at halving distances bring the step down over LONG_LEAD_S first.
+# own temperature. It runs with pol 1 and a 20 ns maximum step. Straight from 20 ns steps the
+# release stopped in timestep too small on en_b, and a governor raised 1 ns early still left
+# 18 ps steps at the release, so breakpoints at halving distances bring the step down over
+# LONG_LEAD_S first.
 LONG_STANDBY_S = 100e-6
 LONG_TEMP_C = 105
 LONG_POL = 1
