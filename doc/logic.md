@@ -188,7 +188,8 @@ A wake from standby raises run_req on the edge after standby is cleared, with (m
 from WAKE. The divider restarts on a reference edge, so the phase comes back within a
 fraction of a DCO period, but the frequency need not. The die's temperature moves the
 DCO by about 0.12 % a C, and after a long standby the off plates have sagged and the
-ring restarts fast (1741 ppm after 100 us at 105 C at ss). A 2 C change is 4 units at
+ring restarts fast (the characterisation's sag_ppm, the error after 100 us of standby at
+the corner's own temperature: 668 ppm at typical, 1726 ppm at ss). A 2 C change is 4 units at
 typical and N = 25, 9.6 ps of phase a reference cycle. The first bang-bang decisions
 can't tell such an error from a phase residual, so the wake integrates none of them. It
 slews the phase across zero, measures where the DCO runs on target from the load it
