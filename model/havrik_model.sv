@@ -641,7 +641,8 @@ module havrik_model;
     `HAVRIK_CORE.q.wake_run = load_values[23];
     `HAVRIK_CORE.q.slew_up = load_values[24];
     `HAVRIK_CORE.wake_sum = load_values[25];
-    `HAVRIK_CORE.wake_last = load_values[26];
+    // wake_last is the registered level plus the prop in use
+    `HAVRIK_CORE.last_level = load_values[26] - (load_values[19] << (`HAVRIK_CORE.FRACTION_BITS - 3));
     ref_shift_ps += align_ps;
     #3.0;
     kp_before = -1;

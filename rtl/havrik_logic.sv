@@ -1113,7 +1113,7 @@ module havrik_logic (
                         d.wake_run = (sign_change || wake_recover) ? '0 : q.wake_run + 2'd1;
                     if (q.wake_stage == WAKE_SLEW && sign_change) begin
                         d.wake_stage = WAKE_SUM;
-                        d.wake_count = 5'd2;
+                        d.wake_count = 5'd1;
                         d.wake_round = 1'b0;
                         d.wake_run   = '0;
                     end else if (q.wake_stage == WAKE_SLEW && q.have_decision) begin
@@ -1125,7 +1125,7 @@ module havrik_logic (
                     end else if (q.wake_stage == WAKE_SUM && q.wake_count == '0) begin
                         // the second count starts at a sign change too
                         if (sign_change)
-                            d.wake_count = 5'd2;
+                            d.wake_count = 5'd1;
                     end else if (q.wake_stage == WAKE_SUM && !wake_round_end) begin
                         d.wake_count = q.wake_count + 5'd1;
                     end else if (q.wake_stage == WAKE_SUM && !q.wake_round) begin
@@ -1450,11 +1450,12 @@ module havrik_logic (
 
     assign dither_sum = {1'b0, dither} + {1'b0, level[FRACTION_BITS-1:0]};
     assign code_sum   = {1'b0, level[INTEGRAL_BITS-1:FRACTION_BITS]} + {7'd0, dither_sum[FRACTION_BITS]};
-    // Load of the next cycle, prop in LSBs of I, for the wake count
-    logic [INTEGRAL_BITS:0] load_next;
-    logic [INTEGRAL_BITS:0] wake_last;
+    // Load in use, prop in LSBs of I, for the wake count. The level is registered on its
+    // own, so the count's adders stay off the path from the decision to the fine code.
+    logic [INTEGRAL_BITS-1:0] last_level;
+    logic [INTEGRAL_BITS:0]   wake_last;
 
-    assign load_next = {1'b0, level} + ((INTEGRAL_BITS + 1)'(d.prop) << (FRACTION_BITS - 3));
+    assign wake_last = {1'b0, last_level} + ((INTEGRAL_BITS + 1)'(q.prop) << (FRACTION_BITS - 3));
 
     assign code_next  = !dither_on ? level[INTEGRAL_BITS-1:FRACTION_BITS]
                       : code_sum[7] ? 7'(FINE_UNITS) : code_sum[6:0];
@@ -1481,16 +1482,16 @@ module havrik_logic (
             dither          <= '0;
             fine            <= thermometer(CAL_FINE_RESET);
             wake_sum        <= '0;
-            wake_last       <= '0;
+            last_level      <= '0;
         end else begin
-            q         <= d;
-            wake_last <= load_next;
+            q          <= d;
+            last_level <= level;
             if (d.wake_stage != WAKE_SUM || d.wake_count == '0)
                 wake_sum <= '0;
             else if (q.wake_stage != WAKE_SUM || q.wake_count == '0)
-                wake_sum <= WAKE_SUM_BITS'(wake_last) + WAKE_SUM_BITS'(load_next);
+                wake_sum <= WAKE_SUM_BITS'(wake_last);
             else
-                wake_sum <= wake_sum + WAKE_SUM_BITS'(load_next);
+                wake_sum <= wake_sum + WAKE_SUM_BITS'(wake_last);
             dither <= dither_on ? dither_sum[FRACTION_BITS-1:0] : '0;
             fine   <= thermometer(code_next);
         end

@@ -12,7 +12,7 @@ module havrik_logic_activity;
   // Every register of the logic, and its inputs less the clocks
   `define CORE model.logic_core
   `define REGISTERS { \
-    `CORE.q, `CORE.fine, `CORE.dither, `CORE.wake_sum, `CORE.wake_last, \
+    `CORE.q, `CORE.fine, `CORE.dither, `CORE.wake_sum, `CORE.last_level, \
     `CORE.n_div, `CORE.enable, `CORE.standby, `CORE.skip_search, `CORE.skip_trim, \
     `CORE.kp_hi, `CORE.ki_hi, `CORE.kp_lo, `CORE.ki_lo, `CORE.window_w, `CORE.lock_sum, \
     `CORE.lol_sum, `CORE.run_limit, `CORE.wake_m, `CORE.wake_pol, `CORE.cal_band, \
@@ -22,7 +22,7 @@ module havrik_logic_activity;
     `CORE.job, `CORE.divide_busy, `CORE.divide_count, `CORE.remainder, `CORE.dividend, \
     `CORE.divisor, `CORE.quotient, `CORE.overflow, `CORE.scale_request, `CORE.scale_measured, \
     `CORE.gains_product, `CORE.gains_ki_hi, `CORE.gains_ki_lo, `CORE.legs_terms, `CORE.n_squared, \
-    `CORE.walks, `CORE.wake_sum, `CORE.wake_last, \
+    `CORE.walks, \
     `CORE.tcr_count, `CORE.tcr_gray, `CORE.gray_meta, `CORE.gray_sync, `CORE.count_before, \
     `CORE.ref_toggle, `CORE.watch, `CORE.lost_meta, `CORE.lost_sync, `CORE.lost_seen, \
     `CORE.restart_count, `CORE.toggle_sync, `CORE.quiet_count, `CORE.ref_lost}
