@@ -898,11 +898,15 @@ module havrik_logic (
                     d.band     = cal_band;
                     d.integral = {cal_fine, cal_fraction, (FRACTION_BITS - 4)'(0)};
                     if (skip_trim) begin
+                        // A start from given codes is a wake, frequency count included
                         d.state       = TRACK_HI;
                         d.run_req     = 1'b1;
                         d.timer       = 6'd1;
                         d.boost       = BOOST_FULL;
                         d.cal_pending = 1'b0;
+                        d.wake_stage  = WAKE_SLEW;
+                        d.wake_run    = '0;
+                        d.slew_up     = '0;
                     end else begin
                         d.state       = WAKETRIM;
                         d.timer       = '0;
@@ -1413,7 +1417,7 @@ module havrik_logic (
                 d.slew_up     = '0;
                 d.boost_count = '0;
                 d.acquire     = 1'b0;
-                if (state != STANDBY)
+                if (d.state != TRACK_HI && d.state != TRACK_LO)
                     d.wake_stage = WAKE_OFF;
             end
             if (!(tracking && (d.state == TRACK_HI || d.state == TRACK_LO))) begin

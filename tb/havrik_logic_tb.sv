@@ -531,8 +531,12 @@ module havrik_logic_tb;
             step(first);
             cycles++;
         end
-        // timer 1, then two decisions before the window may open
+        // timer 1, then two decisions before the window may open. A start from given codes
+        // runs the wake count, so the window opens at the fine count's first sign change,
+        // after the coarse count's 8 decisions.
         repeat (3) step(first);
+        repeat (12) step(!first);
+        step(first);
         repeat (17) step(!first);
         ready = dut.state === TRACK_HI && !dut.q.window_on && !dut.q.retry_left && !lock && !lol;
     endtask
