@@ -799,7 +799,9 @@ module havrik_logic (
             || (q.boost == BOOST_FULL && q.slew_shift == '0) || q.wake_stage == WAKE_SUM)
             ki_now = '0;
         else
-            ki_now = (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
+            // twice high gear's KI in a wake's tail, for I's last tenths of a unit
+            ki_now = (q.wake_stage == WAKE_TAIL) ? 12'(ki_hi_step << 1)
+                   : (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
 
         // Move I by (KP_old - KP_new)/2 on every KP change, so the mean load I + KP/2
         // and with it the mean frequency does not step.

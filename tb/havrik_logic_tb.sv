@@ -131,6 +131,7 @@ module havrik_logic_tb;
         summed = int'(dut.q.wake_stage) == 2 && int'(dut.q.wake_count) == (dut.q.wake_round ? 16 : 8);
         mean_load = int'(dut.wake_sum) / (dut.q.wake_round ? 16 : 8);
         ki = (int'(dut.q.boost) == 0 && dut.q.slew_shift == 0) || int'(dut.q.wake_stage) == 2 ? 0
+           : int'(dut.q.wake_stage) == 3 ? 2 * dut.ki_hi_step
            : (before_state == 4'd5 || (before_state == 4'd6 && int'(dut.q.boost) != 2)) ? dut.ki_hi_step
            : (before_state == 4'd6) ? dut.ki_lo_step : 0;
         #1;
