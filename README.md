@@ -198,11 +198,34 @@ the fine curve still waited on the ring alone (it started 286 s in). The charact
 took 479 s of wall and 1,143 s of CPU. That run picked the preset band 7, fine 21 and gave a
 sag of 678 ppm.
 
-With the sag on the tests/cases files at commit 3494834 (`python3 model/runs.py
-tests/cases/params_ss.txt DIR 3`, and the same at tt and ff), the relock sweep covered
-frequency steps of -2134 to +2103 ppm at tt, -2847 to +2638 ppm at ss and -1873 to
-+1842 ppm at ff, which the model bench prints as relock_step_low_ppm and
-relock_step_high_ppm, and the slowest wake relocked in 216, 220 and 216 ns.
+## Relock
+
+A wake slews the phase across zero, counts the load it applies over 8 and then 16 cycles
+with I held, and sets I from each mean (`doc/logic.md`, wake). Over the relock sweep of the
+model, 100 noisy wakes at each N with the die up to 2 C cooler or warmer over each standby
+(inside -20 to 105 C), a plate sag of 0 to sag_ppm at each wake and the phase residual
+stepped over a whole DCO period, every wake relocked within the 250 ns limit. On the
+tests/cases characterisations at commit 00b4d00 (`python3 model/runs.py
+tests/cases/params_tt.txt DIR 2`, and the same at ss and ff, model):
+
+| corner | frequency steps covered, DCO faster positive | slowest relock, worst N | detector noise | lock rose with the phase past 7.5 ps |
+|---|---|---|---|---|
+| tt | -2134 to +2103 ppm | 224 ns (N = 21) | 1.04 ps | 0 of 707 |
+| ss | -2847 to +2638 ppm | 224 ns (N = 20) | 1.79 ps | 2 of 707 (7.5 and 8.3 ps off) |
+| ff | -1873 to +1842 ppm | 216 ns | 0.65 ps | 0 of 707 |
+
+The model counts a lock that rises with the phase past the 7.5 ps lock bound as an
+assertion failure, so at ss the invariants row fails on those two wakes: with the
+detector's noise at ss, two or three noisy decisions in the wake's tail carry the phase
+past the bound while the window's sum still passes (failure notes, lock rose with the
+phase past the bound).
+
+Both bandwidth rows hold with margin at the lowest detector noise of the three corners.
+`make bandwidth-margin` at 22f408c's gains (KP 1.0 ps in both gears, model) runs every N at
+0.654 ps (ff's) on all three characterisations: the worst is 21.35 MHz in high gear at ff
+(margin 3.65 MHz) and 20.27 MHz in low gear at ss (margin 4.73 MHz). At each corner's own
+noise the model bench prints the margins as bw_high_margin_mhz and bw_low_margin_mhz
+(5.5 and 6.9 MHz at tt in the run above).
 
 The model bench also measures how the DCO drifts at its running code. The curve's middle
 point (a restart of the whole top with pol 1) is rerun at -20 C and 105 C at the corner's

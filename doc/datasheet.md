@@ -23,9 +23,9 @@ README.
 | deterministic jitter in lock at 6.25 GHz, pk-pk | 8.51 ps | 9.34 ps | 5.36 ps | at most 15 ps | loop bench, CI run of ac67f42 |
 | random jitter, 10 kHz to 100 MHz (model estimate) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, CI run of 881a4a3 |
 | cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 881a4a3 |
-| relock from standby (model) | 2000 ns | 2000 ns | 2000 ns | at most 250 ns (not met) | model bench, CI run of 881a4a3 |
+| relock from standby (model) | 224 ns | 224 ns | 216 ns | at most 250 ns | model runs on the tests/cases characterisations at 00b4d00 (README, relock) |
 | DCO frequency error after 100 us of standby at the corner's own temperature (plate sag, DCO faster) | 668 ppm | 1726 ppm | 66 ppm | | restart bench's long standby alone at 64bdd33, at the preset code |
-| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 22.8, 22.0 MHz | 20.5, 19.4 MHz | 23.4, 21.8 MHz | at most 25 MHz | model bench, CI run of 881a4a3 |
+| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 19.5, 18.1 MHz | 16.4, 14.8 MHz | 21.3, 20.0 MHz | at most 25 MHz | model runs on the tests/cases characterisations at 00b4d00, each corner's own detector noise |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, CI run of c427518 |
 | power in lock at 6.25 GHz, analog supply plus the routed logic | 2.19 mW (1.18 + 1.01) | | | at most 20 mW | loop bench at tt, CI run of c427518 (transistors and the flow's power) |
 | clk_out duty cycle over 20 mismatch seeds | 48.5 to 54.0 % | 48.2 to 54.8 % | 48.5 to 52.9 % | 46 to 54 % (high end not met) | duty bench, CI run of ac67f42 |
@@ -169,12 +169,12 @@ falls. Rerun with the budget's noise on the CI run of 881a4a3 (model, worst over
 bandwidth rose from 14.2 / 16.9 / 13.9 MHz (CI run of ac67f42, 2.5 ps) to 22.8 / 20.5 /
 23.4 MHz in high gear and from 13.2 / 15.7 / 12.5 MHz to 22.0 / 19.4 / 21.8 MHz in low
 gear at tt / ss / ff, under the 25 MHz limit but with little room at ff, where the noise is
-least. Cold start stayed within 2.11 us, every
-assertion held, and relock stays at its 2 us wait. The loop's gains are not yet set from
-the lowest noise over the corners. At that noise (0.654 ps, ff) `make bandwidth-margin`
-puts the worst over N of the tests/cases files at the following (commit 0a3a32f, model).
+least. With the gains of that time (KP 1.5 ps) `make bandwidth-margin` at that noise
+(0.654 ps, ff) put the worst over N of the tests/cases files at 27.9 / 27.9 / 23.5 MHz in
+high gear and 27.7 / 27.3 / 22.5 MHz in low gear (commit 0a3a32f, model). KP is now 1.0 ps
+in both gears, and the same run at 22f408c gives the following (model).
 
 | gear | tt | ss | ff | limit |
 |---|---|---|---|---|
-| high | 27.9 MHz | 27.9 MHz | 23.5 MHz | at most 25 MHz |
-| low | 27.7 MHz | 27.3 MHz | 22.5 MHz | at most 25 MHz |
+| high | 21.30 MHz | 21.18 MHz | 21.35 MHz | at most 25 MHz |
+| low | 19.15 MHz | 20.27 MHz | 19.95 MHz | at most 25 MHz |

@@ -581,6 +581,34 @@ at each N at tt. KI stays at 0.102 and 0.051 ps, which costs under 1 MHz of band
 wakes with a plate sag of up to 1741 ppm took 252 to 312 ns. The slew is kept in quarter
 units, and every wake of that sweep relocked within 220 ns.
 
+**The count's adder made the logic miss 250 MHz.** The first cut summed the load being
+set on the same edge, so the 20-bit adder followed the decision, the slew and the level
+on the way to the fine code. The flow bench on the sources of cdc3816 was stopped in the
+repair after clock tree synthesis with its worst slack at -287 ps on wake_sum at the slow
+corner. The sum now adds the load registered on the edge before, which moves each
+count's end by one edge.
+
+**The transistor loop's wake ran no count.** The co-simulation wrapper wakes the loop as a
+start from given codes (skip_search and skip_trim), which entered tracking straight from
+START, so the loop bench's wake and its run with I preset 3 units off (ss, at cdc3816)
+never counted: the phase ran away at 3.5 ps a cycle for 40 cycles. Such a start now runs
+the wake's slew, count and tail, and the lock cases of the logic testbench, which start
+that way, open their window after the coarse count.
+
+**Lock rose with the phase past the bound.** The model checks the phase at the first
+measurement after lock rises. With the count in place, 3 to 7 wakes of 2100 at ss
+(detector noise 1.79 ps) raised lock with the phase 7.7 to 11 ps off, while tt and ff
+stayed clean. The fine count leaves I a few tenths of a unit off, and in the boost's tail
+two or three noisy decisions carry the phase past 7.5 ps while the window's sum passes.
+Tried in the model over three seed sets of 700 wakes a corner: a third count of 16 cycles
+(12 such lock rises and more at tt), a fixed slew through both counts (13 to 28 and
+relock up to 490 ns), halving only when two runs balance (21 to 25), a tail that ends
+after 8 or 16 cycles (5 to 85), a tail slew floor of S/8 or S/16 (3 to 5, relock to
+244 ns), lock deferred to the next sign change when a window ends in a run (6 to 15),
+and a tail KI of twice or four times high gear's. Twice high gear's KI in the tail is in
+the logic: every wake relocked within 224 ns, and 7 of 2100 wakes at ss still raised lock
+with the phase 7.7 to 9.4 ps off (none at tt and ff).
+
 **Long standby stopped at its release.** The restart bench's first 100 us standby at ss ran
 at a 20 ns maximum step and ended in timestep too small on the DCO's en_b at the release.
 Raising the step governor 1 ns early still left steps of 18 to 230 ps inside the governed

@@ -209,25 +209,30 @@ that runs on target only by the phase change over the run divided by its length,
 near a sign change the phase is near zero. The sum starts with the load that carried the
 phase across zero, because the phase after it stands about one such step past zero. The
 coarse count takes 8 cycles. Its slew halves at each sign change and doubles again after
-two equal decisions, never below a quarter of its largest value, and its mean sets I.
-The fine count starts at the next sign change and takes 16 cycles, with the slew halving
-at sign changes down to the same floor and doubling only after four equal decisions. Its
-mean sets I once more, KP's half taken off, so that I + KP/2 lands on the mean.
+two equal decisions, never below a quarter of the level it crossed with, and its mean
+sets I. The fine count starts at the next sign change and takes 16 cycles, with the slew
+halving at sign changes down to the same floor and doubling only after four equal
+decisions. Its mean sets I once more, KP's half taken off, so that I + KP/2 lands on the
+mean. The count adds the load registered on the edge before, so its adders sit between
+registers and not on the path from the decision to the fine code.
 
 **Tail.** The boost then goes on with the slew in use, halving at each sign change down
-to S/4, while I integrates at high gear's KI, for 32 cycles. High gear's KP and KI stay
-for 32 more before the held gear returns. A wake into low gear runs high gear's KP and KI
-through the whole boost. The lock window opens at the fine count's first sign change, so
-lock is judged on the cycles after I has its coarse value.
+to S/4, for 32 cycles, while I integrates at twice high gear's KI for the last tenths of
+a unit. High gear's KP and KI stay for 32 more before the held gear returns. A wake into
+low gear runs high gear's KP through the whole boost. The lock window opens at the fine
+count's first sign change, so lock is judged on the cycles after I has its coarse value.
 
-For example, in the relock sweep of `make model-runs` (typical, N = 25, wake 8 of the
-sweep, traced with the model's +trace option at cdc3816) the die came back 1.5 C warmer,
-the DCO 1814 ppm slow, with the phase 60 ps early at the first decision. The slew doubled
-once and crossed on the fifth decision. The coarse count moved I from 101.20 to 99.63
-units and the fine count to 97.70, next to the 97.64 on which the loop then held, and lock
-rose on cycle 47, 192 ns after the wake. In the model's relock sweep every wake of 100 at
-each N, with the die moving up to 2 C and a plate sag of up to the corner's 100 us figure,
-relocks within 250 ns (README, relock).
+A start from given codes (skip_search and skip_trim, as the co-simulation wrapper wakes
+the transistor loop) is a wake too and runs the same slew, count and tail.
+
+For example, in the relock sweep of `make model-runs` at 00b4d00 (typical, N = 25, wake 2
+of the sweep, traced with the model's +trace option) the die came back warmer and the DCO
+1704 ppm slow, with the phase 71 ps early at the first decision. The slew doubled once and
+crossed on the sixth decision. The coarse count moved I from 100.64 to 98.33 units and the
+fine count to 97.17, within 0.2 units of where the loop then held, and lock rose on cycle
+47, 192 ns after the wake. In the model's relock sweep every wake of 100 at each N, with
+the die moving up to 2 C and a plate sag of up to the corner's 100 us figure, relocks
+within 250 ns (README, relock).
 
 The lock window's first pass after a start or wake closes early on a run longer than
 run_limit and reopens at the next sign change, once. The synchronised tcr count reads
@@ -460,20 +465,20 @@ gray_sync).
 ## Results in the model
 
 These come from `make model-runs` at typical (the transistor characterisation in
-tests/cases/params_tt.txt with its 1.04 ps rms at the detector, the model and logic of
-commit 0a3a32f), with every register at reset but N, so the gain is the logic's own
-measurement. Each row is the worst over N = 20..26 (the drift rows over N = 20 and 26). At
-commit e69c940 the logic bench (90 cases around the same model) passed every case.
+tests/cases/params_tt.txt with its 1.04 ps rms at the detector and its plate sag, the
+model and logic of commit 00b4d00), with every register at reset but N, so the gain is the
+logic's own measurement. Each row is the worst over N = 20..26 (the drift rows over N = 20
+and 26).
 
 | row | figure | limit |
 |---|---|---|
-| cold start | 1.83 us (N = 26) | 3 us (stretch 1.5 us) |
-| relock, 101 wakes per N, residual over +/-T_dco/2 | 2000 ns, the whole wait (83 of 707 wakes without lock) | 250 ns |
-| bandwidth, high gear held | 25.6 MHz (N = 25) | 25 MHz |
-| bandwidth, low gear held | 25.1 MHz (N = 25) | 25 MHz |
+| cold start | 2.01 us (N = 26) | 3 us (stretch 1.5 us) |
+| relock, 101 wakes per N, residual over +/-T_dco/2, the die up to 2 C off and a plate sag | 224 ns (N = 21) | 250 ns |
+| bandwidth, high gear held | 19.5 MHz (N = 25) | 25 MHz |
+| bandwidth, low gear held | 18.1 MHz (N = 25) | 25 MHz |
 | assertion failures, the ramp's included | 0 | 0 |
-| band hops in the temperature ramp, largest error within 64 cycles of one | 8, 87 ps | |
-| supply step and 1 MHz ripple held within 7.5 ps | 0.082 mV, 0.102 mV | |
+| band hops in the temperature ramp, largest error within 64 cycles of one | 8, 128 ps | |
+| supply step and 1 MHz ripple held within 7.5 ps | 0.078 mV, 0.102 mV | |
 
 ## Drift in the model
 
