@@ -215,10 +215,13 @@ tests/cases/params_tt.txt DIR 2`, and the same at ss and ff, model):
 | ff | -1873 to +1842 ppm | 216 ns | 0.65 ps | 0 of 707 |
 
 The model counts a lock that rises with the phase past the 7.5 ps lock bound as an
-assertion failure, so at ss the invariants row fails on those two wakes: with the
-detector's noise at ss, two or three noisy decisions in the wake's tail carry the phase
-past the bound while the window's sum still passes (failure notes, lock rose with the
-phase past the bound).
+assertion failure, so at ss the invariants row fails on such wakes and stands in
+`signoff/pending`: with the detector's noise at ss, two or three noisy decisions in the
+wake's tail carry the phase past the bound while the window's sum still passes (failure
+notes, lock rose with the phase past the bound). The model bench at ss (`signoff sim
+signoff/havrik.toml model --corner ss` on the sources of 00b4d00, its own characterisation)
+gave relock 220.1 ns over steps of -2872 to +2656 ppm with a sag_ppm of 1769 ppm, and 3
+such lock rises (7.9 to 8.8 ps off) of 707.
 
 Both bandwidth rows hold with margin at the lowest detector noise of the three corners.
 `make bandwidth-margin` at 22f408c's gains (KP 1.0 ps in both gears, model) runs every N at
