@@ -343,7 +343,8 @@ Review of the drift repairs
        wake_count_slower, wake_count_faster and wake_count_none (I + KP/2 after the count
        within half a unit of a 4-unit step either way, and unmoved without one); the loop
        bench's lock rows after the transistors' wake; the transistors' wake at ss with I
-       preset 3 units off (README, relock).
+       preset 3 units off (README, relock). The model's check of the phase at each lock
+       rise fails at ss in about 1 wake of 300, so row invariants is pending there.
    * - R23
      - A band hop's search window switches 32 whole units of load, so the phase swings by
        56 to 134 ps and lock drops for about 130 cycles.

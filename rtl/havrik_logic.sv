@@ -6,9 +6,11 @@
 // restart and trim the wake offset (m, pol). Tracking starts with a slew of the fine
 // code that halves at each sign change and runs in high gear until a quiet window. We
 // then measure the phase step of one fine unit with the DCO running, and flag lock after
-// a quiet window in low gear. I at a clamp hops the band without stopping the DCO.
-// A detector clocked by tcr clears lock when the reference stops, and the loop restarts
-// through a short standby once it returns.
+// a quiet window in low gear. A wake from standby or from given codes counts the load
+// it applies and sets I from the mean, so it takes up a frequency error in a few counts.
+// I at a clamp hops the band without stopping the DCO. A detector clocked by tcr clears
+// lock when the reference stops, and the loop restarts through a short standby once it
+// returns.
 
 module havrik_logic (
     input  logic         ref_clk,
@@ -58,7 +60,8 @@ module havrik_logic (
     // sets I, then that of the next WAKE_COUNT.
     localparam int WAKE_RUN       = 2;
     localparam int WAKE_DOUBLINGS = 2;
-    // In the count's first part a run of WAKE_RECOVER equal decisions doubles the slew again
+    // A run of WAKE_RECOVER equal decisions doubles the slew again in the coarse count,
+    // one of WAKE_RECOVER_FINE in the fine count
     localparam int WAKE_RECOVER      = 2;
     localparam int WAKE_RECOVER_FINE = 4;
     localparam int WAKE_FIRST     = 8;
@@ -1080,8 +1083,9 @@ module havrik_logic (
                     // the overshoot of a large residual is pulled in at a few ps a cycle
                     // instead of by KP alone. A frequency error beyond the slew would never
                     // change the sign, so the boost also ends after BOOST_CYCLES.
-                    // While the wake counts its load the slew stays at S/2 or more, so
-                    // the phase stays near zero to the end of the count.
+                    // While the wake counts its load the slew stays at a quarter of the level
+                    // it crossed with or more, and in the tail at S/4 or more, so the phase
+                    // stays near zero to the end of the count.
                     if (q.boost == BOOST_FULL && q.wake_stage != WAKE_SUM
                         && ((sign_change && ((9'(slew) << q.slew_up) >> q.slew_shift) < 9'(SLEW_QUARTER)
                              && q.wake_stage != WAKE_TAIL)
