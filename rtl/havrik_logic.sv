@@ -1442,7 +1442,9 @@ module havrik_logic (
 
     logic [INTEGRAL_BITS+1:0] level_base;
 
-    assign slew_now   = INTEGRAL_BITS'(({3'b000, slew, (FRACTION_BITS - 2)'(0)} << d.slew_up) >> d.slew_shift);
+    // The doublings count from the register, so a doubling acts one edge later and only the
+    // halving sits on the path from the decision to the fine code
+    assign slew_now   = INTEGRAL_BITS'(({3'b000, slew, (FRACTION_BITS - 2)'(0)} << q.slew_up) >> d.slew_shift);
     assign level_base = (measure_on && !d.measure_slow) ? {2'b00, d.integral} - (17'(MEASURE_UNITS) << FRACTION_BITS)
                       : measure_on ? {2'b00, d.integral} + (17'(MEASURE_UNITS) << FRACTION_BITS)
                       : (hop_on && early) ? {2'b00, d.integral} + (17'(HOP_SPAN) << FRACTION_BITS)
