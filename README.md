@@ -223,6 +223,56 @@ signoff/havrik.toml model --corner ss` on the sources of 00b4d00, its own charac
 gave relock 220.1 ns over steps of -2872 to +2656 ppm with a sag_ppm of 1769 ppm, and 3
 such lock rises (7.9 to 8.8 ps off) of 707.
 
+Once, outside signoff, the transistors woke at ss with I preset 3 units above the model's
+lock code (`LOOP_JOBS=2 python3 benches/loop.py --corner ss --wake-offset 3`, at 00b4d00,
+transistors with the logic in co-simulation, noiseless). In the same bench's wake run the
+transistors ran on target at code 28.33. The slew crossed on cycle 9, the coarse count
+moved I from 30.81 to 28.88 units (a correction of -1.94, toward the lock code) on cycle
+17, and the fine count to 28.30 (-0.58, toward it) on cycle 35. The first 40 cycles:
+
+| cycle | phase error | I | stage, count |
+|---|---|---|---|
+| 1 | 45.3 ps | 30.50 | slew |
+| 2 | 49.8 ps | 30.50 | slew |
+| 3 | 52.4 ps | 30.50 | slew |
+| 4 | 51.4 ps | 30.50 | slew |
+| 5 | 48.2 ps | 30.50 | slew |
+| 6 | 39.4 ps | 30.50 | slew |
+| 7 | 23.8 ps | 30.50 | slew |
+| 8 | 8.6 ps | 30.50 | slew |
+| 9 | -6.9 ps | 30.50 | coarse count 1 |
+| 10 | -3.0 ps | 30.81 | coarse count 2 |
+| 11 | 21.7 ps | 30.81 | coarse count 3 |
+| 12 | 36.6 ps | 30.81 | coarse count 4 |
+| 13 | 40.0 ps | 30.81 | coarse count 5 |
+| 14 | 41.3 ps | 30.81 | coarse count 6 |
+| 15 | 40.4 ps | 30.81 | coarse count 7 |
+| 16 | 33.5 ps | 30.81 | coarse count 8 |
+| 17 | 20.2 ps | 28.88 | waiting for a sign change |
+| 18 | 3.1 ps | 28.88 | waiting for a sign change |
+| 19 | -20.3 ps | 28.88 | fine count 1 |
+| 20 | -26.8 ps | 28.88 | fine count 2 |
+| 21 | -9.6 ps | 28.88 | fine count 3 |
+| 22 | 7.6 ps | 28.88 | fine count 4 |
+| 23 | 12.4 ps | 28.88 | fine count 5 |
+| 24 | 3.5 ps | 28.88 | fine count 6 |
+| 25 | -5.5 ps | 28.88 | fine count 7 |
+| 26 | -2.3 ps | 28.88 | fine count 8 |
+| 27 | 12.8 ps | 28.88 | fine count 9 |
+| 28 | 15.3 ps | 28.88 | fine count 10 |
+| 29 | 6.4 ps | 28.88 | fine count 11 |
+| 30 | -2.5 ps | 28.88 | fine count 12 |
+| 31 | 0.7 ps | 28.88 | fine count 13 |
+| 32 | 5.5 ps | 28.88 | fine count 14 |
+| 33 | -3.5 ps | 28.88 | fine count 15 |
+| 34 | -0.3 ps | 28.88 | fine count 16 |
+| 35 | 14.8 ps | 28.30 | tail |
+| 36 | 17.4 ps | 28.25 | tail |
+| 37 | 6.4 ps | 28.20 | tail |
+| 38 | -6.9 ps | 28.25 | tail |
+| 39 | -9.8 ps | 28.30 | tail |
+| 40 | -0.7 ps | 28.34 | tail |
+
 Both bandwidth rows hold with margin at the lowest detector noise of the three corners.
 `make bandwidth-margin` at 22f408c's gains (KP 1.0 ps in both gears, model) runs every N at
 0.654 ps (ff's) on all three characterisations: the worst is 21.35 MHz in high gear at ff
@@ -286,6 +336,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff. The characterisation's ring and edge noise, which the presets need, add about 200 s of CPU at tt (ring 174 s, edges 23 s, one thread each, outside signoff at b984ec9) and, because the fine curve now waits on the ring, about 2.5 min of wall (the curve started at 318 s in place of 170 s in a characterisation at tt on 3 jobs at 84e387d) |
 | `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow`; arguments go to its make (`flow/run synth`, `flow/run clean_all`) | about 10 min on 4 cores outside signoff (the flow bench at f24fd7b: route 617 s); 40 min on one thread in the CI run of c427518 (route 1,851 s), see the failure notes |
+| `python3 benches/loop.py --corner ss --wake-offset 3` | the loop bench's characterisation and presets, then one transistor wake with I preset 3 units off the model's code and the reference on time, printing 40 cycles of phase error, I and the wake's stage with the count's corrections | about 35 min with two jobs on a loaded machine at 00b4d00 (its 40-cycle run 581 s) |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 6 min alone (775 tests; in the CI run of c427518 they ran beside the sign-off and took 5.1 min) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`), at the file's own timing noise at the detector (`detector_noise_ps`) | about 2 min with three jobs (340 s of CPU on params_tt.txt at 0a3a32f); MODEL_JOBS sets the jobs (3 by default) |
 | `make bandwidth-margin` | both gears' bandwidth at every N for the tt, ss and ff files of tests/cases, all at the lowest detector noise of the three, and each corner's worst over N with its margin to the limit | about 2 min with three jobs (330 s of CPU) |
