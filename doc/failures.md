@@ -586,7 +586,11 @@ set on the same edge, so the 20-bit adder followed the decision, the slew and th
 on the way to the fine code. The flow bench on the sources of cdc3816 was stopped in the
 repair after clock tree synthesis with its worst slack at -287 ps on wake_sum at the slow
 corner. The sum now adds the load registered on the edge before, which moves each
-count's end by one edge.
+count's end by one edge. The routed block still missed setup at ss by 71 ps (flow bench on
+the sources of 00b4d00) on the path from early to the fine code, through the wake's slew
+rules, and by 66 ps once the slew's doublings counted from the register (9433115). ABC
+mapped against the whole 4 ns period while that path has 1500 ps, so it now maps against
+1500 ps (ABC_CLOCK_PERIOD_IN_PS).
 
 **The transistor loop's wake ran no count.** The co-simulation wrapper wakes the loop as a
 start from given codes (skip_search and skip_trim), which entered tracking straight from
