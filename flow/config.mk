@@ -16,10 +16,6 @@ export SYNTH_HDL_FRONTEND = slang
 export ADDER_MAP_FILE =
 export ASAP7_USE_VT = RVT LVT
 
-# ABC maps against the budget of that path, half the period less early's input delay
-# (2000 - 500 ps), because against the whole 4 ns it leaves the path 70 ps short after repair
-export ABC_CLOCK_PERIOD_IN_PS = 1500
-
 # Synthesis maps to the slow corner; the flow then repairs at both
 export CORNER         = WC
 export CORNERS        = slow fast

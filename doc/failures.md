@@ -589,8 +589,11 @@ corner. The sum now adds the load registered on the edge before, which moves eac
 count's end by one edge. The routed block still missed setup at ss by 71 ps (flow bench on
 the sources of 00b4d00) on the path from early to the fine code, through the wake's slew
 rules, and by 66 ps once the slew's doublings counted from the register (9433115). ABC
-mapped against the whole 4 ns period while that path has 1500 ps, so it now maps against
-1500 ps (ABC_CLOCK_PERIOD_IN_PS).
+maps against the whole 4 ns period while that path has 1500 ps, but mapping against
+1500 ps (ABC_CLOCK_PERIOD_IN_PS, flow bench at dda1263) gave the same netlist and the same
+-66.4 ps, and the setting was taken out again. What is left is to take the decision out of
+the slew's rules and the count's selects, for example by computing the next codes for both
+decisions from the registers and choosing with early at the end; not done.
 
 **The transistor loop's wake ran no count.** The co-simulation wrapper wakes the loop as a
 start from given codes (skip_search and skip_trim), which entered tracking straight from

@@ -383,15 +383,13 @@ setup slack and 20 ps past zero hold slack. On the logic of cf454f7 the setup ma
 routed block's setup slack at ss from 29 ps (flow bench at 9f4a739) to 79 ps (flow bench
 at cf454f7).
 
-Three settings are there for timing. The decision `early` is sampled on the falling
+Two settings are there for timing. The decision `early` is sampled on the falling
 edge, so its path through the filter's adders to the fine code has half a period, less
 the detector's budget. With the platform's full-adder map those adders ripple and the
 path took about 3 ns at ss, so we leave adders to yosys and ABC (ADDER_MAP_FILE empty).
-ABC maps against that path's budget, 1500 ps (ABC_CLOCK_PERIOD_IN_PS), not the whole
-period: with the wake's count in the path, mapping against 4 ns left the routed block
-66 ps short at ss (flow bench on the sources of 9433115, failure notes). LVT cells
-are allowed beside RVT (ASAP7_USE_VT = RVT LVT), so the repair can speed up what is still
-too slow. The `make lvs` target of the flow fails as installed and is not
+LVT cells are allowed beside RVT (ASAP7_USE_VT = RVT LVT), so the repair can speed up
+what is still too slow. With the wake's count in that path the routed block misses setup
+at ss by 66 ps (row setup_slow, pending, failure notes). The `make lvs` target of the flow fails as installed and is not
 used.
 
 ### Constraints
