@@ -197,7 +197,7 @@ module havrik_logic_bench;
     relock_ns = -1.0;
     held = 1'b0;
     if (lock_ns >= 0.0) begin
-      model.standby_wake(20, 0.0, model.die_temp_c, relock_ns);
+      model.standby_wake(20, 0.0, model.die_temp_c, model.die_sag_ppm, relock_ns);
       if (relock_ns >= 0.0) held_lock(HELD, 30.0, held, worst);
     end
     verdict("standby_wake", relock_ns >= 0.0 && held, $sformatf("relock %.1f ns", relock_ns));

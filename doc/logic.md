@@ -547,3 +547,7 @@ put every drift figure of N = 23 between those of the ends.
 - The run limit and window are set from at least 100 relock runs with noise at each N,
   and the relock row reports the slowest of them (S3). The model's relock runs make 101
   wakes per N at the timing noise at the detector of their characterisation file.
+- A wake takes up a frequency error by counting the load it applies, and the relock sweep
+  moves the die up to 2 C and adds a plate sag at each wake (R22).
+- Both gears stay under 25 MHz at every N and corner with the lowest detector noise of the
+  three corners (R26, `make bandwidth-margin`).
