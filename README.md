@@ -80,21 +80,23 @@ The sign-off applies each planted fault to a copy of the project and must see it
 Every transistor figure below is from schematic transistors with estimated wire loads (no
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
-corner. Limits are the specification's. Every figure comes from one `.ci/run` on a clean
-clone of commit c427518, whose bench logs (`build/signoff/havrik/spec/BENCH/CORNER/command.log`)
-give each value. The later commits change the flow script's core count (`nproc --all`)
-and text only. The circuit figures equal those of the CI run of ac67f42, because no
-circuit changed since, and the loop bench at tt reran with the serial gain divider.
+corner. Limits are the specification's. The loop, model and flow rows and the plate sag
+come from the sign-off of one `.ci/run` on a clean clone of commit b16f58b, whose bench logs
+(`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value. That run ended in
+SIGNOFF FAIL: the sign-off logic bench did not compile against the model's new wake task
+(mended in 2753341, where `signoff sim signoff/havrik.toml logic` passes its 93 cases and
+the band-wrap fault is caught), and its faults were stopped. The other rows are from the
+CI run of c427518, because no circuit changed since.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| closed loop locked at N = 25 | yes, 5.13 ps | yes, 7.29 ps | yes, 2.83 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
-| fitted drift over the ten lock cycles | 0.63 ps a cycle | -0.64 ps a cycle | 0.08 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
-| settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.40 ps | 2.41 ps | 0.95 ps | 7.5 ps | loop bench, model |
-| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 7.00 ps | 9.34 ps | 5.46 ps | at most 15 ps | loop bench, transistors |
+| closed loop locked at N = 25 | yes, 3.12 ps | yes, 4.09 ps | yes, 2.29 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
+| fitted drift over the ten lock cycles | 0.04 ps a cycle | 0.08 ps a cycle | 0.11 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
+| settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.83 ps | 0.91 ps | 0.91 ps | 7.5 ps | loop bench, model |
+| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 5.92 ps | 5.67 ps | 5.33 ps | at most 15 ps | loop bench, transistors |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, transistors |
-| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.19 mW (1.18 + 1.01) | | | at most 20 mW | loop bench at tt, transistors and the flow bench's power |
-| model against transistors, 20 ps reference step, from the transistors' state | 23.7 % | 21.7 % | 8.8 % | at most 20 % (not met at tt and ss) | loop bench, model against transistors |
+| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.22 mW (1.18 + 1.04) | | | at most 20 mW | loop bench at tt, transistors and the flow bench's power |
+| model against transistors, 20 ps reference step, from the transistors' state | 29.2 % | 42.3 % | 27.6 % | at most 20 % (not met at any corner, see `signoff/pending`) | loop bench, model against transistors |
 | highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
 | least overlap of adjacent bands | 29.8 % | 26.5 % | 32.6 % | at least 25 % | dco bench, transistors |
@@ -108,33 +110,33 @@ circuit changed since, and the loop bench at tt reran with the serial gain divid
 | first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
 | after 100 us of standby at 105 C (pol 1, N = 20): first tcr against the shorter standbys, first fb after run | | -21.52 ps, 3202.28 ps | | printed, covered by the relock sweep's phase range | restart bench, transistors |
 | the same: mean period of the first and second count of 20 cycles against the running 165.98 ps, and the second count's frequency error | | 164.39, 165.69 ps, 1741 ppm fast | | printed, inside the relock sweep's frequency steps | restart bench, transistors |
-| plate sag after 100 us of standby at the corner's own temperature, pol 1, N = 20: the second count's frequency error at the preset code, DCO faster positive | 668 ppm | 1726 ppm | 66 ppm | printed as sag_ppm, spread over the relock sweep's wakes | model bench, transistors (these figures from the long standby alone at 64bdd33, see below) |
+| plate sag after 100 us of standby at the corner's own temperature, pol 1, N = 20: the second count's frequency error at the preset code, DCO faster positive | 678 ppm | 1769 ppm | 123 ppm | printed as sag_ppm, spread over the relock sweep's wakes | model bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
-| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.72 us | 1.80 us | 2.11 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 101 noisy wakes at each N, the die up to 2 C cooler or warmer over each standby | 2000 ns (the whole wait, wakes without lock) | 2000 ns | 2000 ns | at most 250 ns (not met, see `signoff/pending`) | model bench, model |
-| frequency steps at the wake that the relock sweep covers, DCO faster positive | -1857 to +1908 ppm | -1977 to +2031 ppm | -1831 to +1881 ppm | | model bench, model |
-| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 23.2 MHz | 20.4 MHz | 23.1 MHz | at most 25 MHz | model bench, model |
-| the same, low gear held | 22.0 MHz | 19.5 MHz | 21.7 MHz | at most 25 MHz | model bench, model |
-| random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.65 ps rms | 1.01 ps rms | 0.47 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
-| timing noise at the detector a reference cycle, which the model's runs draw | 1.04 ps | 1.79 ps | 0.65 ps | | model bench, estimate from transistor noise |
-| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 0 | 0 | 0 | model bench, model |
+| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.89 us | 1.80 us | 2.43 us | at most 3 us (stretch 1.5) | model bench, model |
+| relock from standby, slowest of 101 noisy wakes at each N, the die up to 2 C cooler or warmer over each standby inside -20 to 105 C and a plate sag of 0 to sag_ppm at each wake | 224 ns | 228 ns | 224 ns | at most 250 ns | model bench, model |
+| frequency steps at the wake that the relock sweep covers, DCO faster positive | -2121 to +2087 ppm | -2872 to +2656 ppm | -1849 to +1832 ppm | | model bench, model |
+| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 18.2 MHz (margin 6.8) | 17.1 MHz (margin 7.9) | 20.8 MHz (margin 4.2) | at most 25 MHz | model bench, model |
+| the same, low gear held | 16.5 MHz (margin 8.5) | 15.4 MHz (margin 9.6) | 19.5 MHz (margin 5.5) | at most 25 MHz | model bench, model |
+| random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.70 ps rms | 1.04 ps rms | 0.49 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
+| timing noise at the detector a reference cycle, which the model's runs draw | 1.04 ps | 1.80 ps | 0.66 ps | | model bench, estimate from transistor noise |
+| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 2 | 0 | 0 (not met at ss, see `signoff/pending`) | model bench, model |
 | logic bench, 93 closed-loop cases around the model, the lost and returning reference included | 0 failures | | | 0 | logic bench |
 | SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 50 | 82 | 28 | | loop bench, model (the loop's preset) |
 | temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
 | supply pushing at the running code | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV | | model bench, transistors |
 | temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 6 | 4 | 14 | | model bench, model |
-| largest phase error within 64 cycles of a hop | 75 ps | 136 ps | 45 ps | | model bench, model |
-| cycles without lock in the ramp, of 125,000 | 760 | 905 | 1175 | | model bench, model |
-| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.082 mV | 0.090 mV | 0.105 mV | the IP's supply requirement | model bench, model |
-| largest 1 MHz supply ripple amplitude that does the same | 0.113 mV | 0.105 mV | 0.141 mV | the IP's supply requirement | model bench, model |
+| largest phase error within 64 cycles of a hop | 101 ps | 143 ps | 44 ps | | model bench, model |
+| cycles without lock in the ramp, of 125,000 | 802 | 784 | 1294 | | model bench, model |
+| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.066 mV | 0.051 mV | 0.094 mV | the IP's supply requirement | model bench, model |
+| largest 1 MHz supply ripple amplitude that does the same | 0.109 mV | 0.094 mV | 0.129 mV | the IP's supply requirement | model bench, model |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
 | logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block |
-| logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | 0.685, 0.027 ns | at least 0 | flow bench, routed block with its extracted parasitics |
-| logic's standard-cell area | 1380 um2 | | | | flow bench, routed block |
-| logic's power in lock at 250 MHz (typical Liberty; registers toggle 3.7 % and inputs 2.0 % of the cycles, from the model in lock at N = 25) | 1.01 mW | | | | flow bench, routed block |
+| logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | -0.066, 0.060 ns | 0.653, 0.027 ns | at least 0 (setup not met at ss, see `signoff/pending`)
+| logic's standard-cell area | 1478 um2 | | | | flow bench, routed block |
+| logic's power in lock at 250 MHz (typical Liberty; registers toggle 3.6 % and inputs 1.9 % of the cycles, from the model in lock at N = 25) | 1.04 mW | | | | flow bench, routed block |
 
 The closed loop runs on transistors in the specification's two runs at every corner,
 because the full run takes over 30 minutes at each: 31 minutes at tt in the CI run of
