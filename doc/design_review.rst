@@ -339,7 +339,9 @@ Review of the drift repairs
        equal to I. The relock sweep moves the die up to 2 C over each standby inside the
        temperature range and adds a plate sag of up to the corner's 100 us figure.
      - Row relock at every corner, with the range of frequency steps the model bench
-       prints (relock_step_low_ppm, relock_step_high_ppm); the logic testbench's cases
+       prints (relock_step_low_ppm, relock_step_high_ppm): 224, 228 and 224 ns over
+       -2121 to +2087, -2872 to +2656 and -1849 to +1832 ppm at tt, ss and ff in the
+       sign-off of b16f58b (model); the logic testbench's cases
        wake_count_slower, wake_count_faster and wake_count_none (I + KP/2 after the count
        within half a unit of a 4-unit step either way, and unmoved without one); the loop
        bench's lock rows after the transistors' wake; the transistors' wake at ss with I
@@ -375,7 +377,9 @@ Review of the drift repairs
        characterisation file holds it, so every model run draws it, the presets
        included. KP is 1.0 ps in both gears (it was 1.5 ps), so that both gears stay under
        the limit at every N and corner with the lowest noise of the three corners.
-     - Rows bandwidth_high_gear and bandwidth_low_gear with each corner's own noise;
+     - Rows bandwidth_high_gear and bandwidth_low_gear with each corner's own noise (18.2,
+       17.1 and 20.8 MHz in high gear and 16.5, 15.4 and 19.5 MHz in low gear at tt, ss and
+       ff in the sign-off of b16f58b, model);
        ``make bandwidth-margin`` with the lowest noise (0.654 ps, ff) on the tests/cases
        characterisations at 22f408c's gains: worst 21.35 MHz, margin 3.65 MHz (model);
        tests that the file's figure reaches every run.
