@@ -227,8 +227,8 @@ such lock rises (7.9 to 8.8 ps off) of 707.
 
 Once, outside signoff, the transistors woke at ss with I preset 3 units above the model's
 lock code (`LOOP_JOBS=2 python3 benches/loop.py --corner ss --wake-offset 3`, at 00b4d00,
-transistors with the logic in co-simulation, noiseless). In the same bench's wake run the
-transistors ran on target at code 28.33. The slew crossed on cycle 9, the coarse count
+transistors with the logic in co-simulation, noiseless). In the loop bench's own wake run at
+ss, from the same characterisation and presets, the transistors ran on target at code 28.33. The slew crossed on cycle 9, the coarse count
 moved I from 30.81 to 28.88 units (a correction of -1.94, toward the lock code) on cycle
 17, and the fine count to 28.30 (-0.58, toward it) on cycle 35. The first 40 cycles:
 
