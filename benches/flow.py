@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import runs  # noqa: E402
 
-SOURCES = ["rtl/havrik_logic.sv", "flow/config.mk", "flow/havrik_logic.sdc", "flow/post_cts.tcl", "flow/run"]
+SOURCES = ["rtl/havrik_pkg.sv", "rtl/havrik_next.sv", "rtl/havrik_logic.sv", "flow/config.mk", "flow/havrik_logic.sdc", "flow/post_cts.tcl", "flow/run"]
 RESULTS = Path("results/asap7/havrik_logic/base")
 LOGS = Path("logs/asap7/havrik_logic/base")
 REPORTS = Path("reports/asap7/havrik_logic/base")
@@ -24,8 +24,8 @@ FINAL = ["6_final.odb", "6_final.spef", "6_final.gds"]
 STEPS = [("synthesis", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"), ("route", "5_"),
          ("finish", "6_")]
 
-ACTIVITY_SOURCES = ["tb/logic_activity.sv", "model/havrik_model.sv", "model/havrik_plant.sv",
-                    "rtl/havrik_logic.sv"]
+ACTIVITY_SOURCES = ["rtl/havrik_pkg.sv", "rtl/havrik_next.sv", "rtl/havrik_logic.sv", "tb/logic_activity.sv",
+                    "model/havrik_model.sv", "model/havrik_plant.sv"]
 ACTIVITY_PARAMS = "tests/cases/params_tt.txt"
 ACTIVITY_N = 25
 ACTIVITY_CYCLES = 2048

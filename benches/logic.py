@@ -16,8 +16,9 @@ import runs  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
-SOURCES = [ROOT / "tb" / "logic_bench.sv", ROOT / "model" / "havrik_model.sv", ROOT / "model" / "havrik_plant.sv",
-           ROOT / "rtl" / "havrik_logic.sv"]
+# the logic first, because the model reads constants from its package
+SOURCES = [*(ROOT / "rtl" / name for name in ("havrik_pkg.sv", "havrik_next.sv", "havrik_logic.sv")),
+           ROOT / "tb" / "logic_bench.sv", ROOT / "model" / "havrik_model.sv", ROOT / "model" / "havrik_plant.sv"]
 TYPICAL = ROOT / "tests" / "cases" / "params_tt.txt"
 EXAMPLE = ROOT / "tests" / "cases" / "model_params_example.txt"
 
@@ -87,7 +88,7 @@ def main():
     failed = []
     for group, expected in GROUPS.items():
         failed += case_failures(logs[group], expected)
-    print(f"simulated: logic bench of rtl/havrik_logic.sv around the model (RTL, no corner), DCO from {source.name}")
+    print(f"simulated: logic bench of rtl/havrik_logic.sv and its next state around the model (RTL, no corner), DCO from {source.name}")
     for name in failed:
         print(f"failed case: {name}")
     print(f"cases = {sum(len(cases) for cases in GROUPS.values())}")

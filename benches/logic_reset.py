@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
-SOURCES = [ROOT / "rtl" / "havrik_logic.sv", ROOT / "tb" / "havrik_logic_reset_tb.sv"]
+SOURCES = [*(ROOT / "rtl" / name for name in ("havrik_pkg.sv", "havrik_next.sv", "havrik_logic.sv")),
+           ROOT / "tb" / "havrik_logic_reset_tb.sv"]
 CHECKS = 404
 
 
@@ -43,7 +44,7 @@ def main():
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
     (Path(folder) / "logic_reset.log").write_text(run.stdout + run.stderr)
     unknown = reset_unknown(run.stdout)
-    print("simulated: Icarus reset test of rtl/havrik_logic.sv (RTL, no corner)")
+    print("simulated: Icarus reset test of rtl/havrik_logic.sv with its next state (RTL, no corner)")
     print(f"reset_unknown = {unknown}")
     if run.returncode != 0 and unknown == 0:
         raise spice.BenchError("vvp failed:\n" + run.stdout + run.stderr)

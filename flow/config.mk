@@ -5,7 +5,7 @@ FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export PLATFORM     = asap7
 export DESIGN_NAME  = havrik_logic
 
-export VERILOG_FILES      = $(abspath $(FLOW_DIR)../rtl/havrik_logic.sv)
+export VERILOG_FILES      = $(abspath $(addprefix $(FLOW_DIR)../rtl/,havrik_pkg.sv havrik_next.sv havrik_logic.sv))
 export SDC_FILE           = $(FLOW_DIR)havrik_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 

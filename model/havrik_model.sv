@@ -413,8 +413,8 @@ module havrik_model;
   function automatic real plant_scale();
     int code;
     code = $countones(fine);
-    return (plant.code_ps(band, code) - plant.code_ps(band, code - `HAVRIK_CORE.MEASURE_UNITS))
-           / `HAVRIK_CORE.MEASURE_UNITS / 0.002 * plant.period_scale;
+    return (plant.code_ps(band, code) - plant.code_ps(band, code - havrik_pkg::MEASURE_UNITS))
+           / havrik_pkg::MEASURE_UNITS / 0.002 * plant.period_scale;
   endfunction
 
   task automatic report_presets();
@@ -642,7 +642,7 @@ module havrik_model;
     `HAVRIK_CORE.q.slew_up = load_values[24];
     `HAVRIK_CORE.wake_sum = load_values[25];
     // wake_last is the registered level plus the prop in use
-    `HAVRIK_CORE.last_level = load_values[26] - (load_values[19] << (`HAVRIK_CORE.FRACTION_BITS - 3));
+    `HAVRIK_CORE.last_level = load_values[26] - (load_values[19] << (havrik_pkg::FRACTION_BITS - 3));
     ref_shift_ps += align_ps;
     #3.0;
     kp_before = -1;

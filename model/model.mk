@@ -1,7 +1,8 @@
 # Real-number model of the loop around the logic
 
 MODEL_BUILD := build/model
-MODEL_SOURCES := model/havrik_model.sv model/havrik_plant.sv $(LOGIC_RTL)
+# the logic first, because the model reads constants from its package
+MODEL_SOURCES := $(LOGIC_RTL) model/havrik_model.sv model/havrik_plant.sv
 MODEL_SIM := $(MODEL_BUILD)/havrik_model.vvp
 MODEL_PARAMS ?= tests/cases/params_tt.txt
 MODEL_JOBS ?= 3

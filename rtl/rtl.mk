@@ -1,7 +1,8 @@
 # Logic: co-simulation library and logic tests
 
 LOGIC_ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
-LOGIC_RTL   := $(LOGIC_ROOT)/rtl/havrik_logic.sv
+# the package first, for Icarus
+LOGIC_RTL   := $(addprefix $(LOGIC_ROOT)/rtl/,havrik_pkg.sv havrik_next.sv havrik_logic.sv)
 LOGIC_COSIM_SRC := $(LOGIC_ROOT)/rtl/havrik_cosim.sv
 LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 LOGIC_TB    := $(LOGIC_ROOT)/tb

@@ -294,14 +294,14 @@ def test_finished_run_is_reused(tmp_path, monkeypatch):
     started = []
     monkeypatch.setattr(flow, "run_flow", lambda root, folder: started.append(folder))
     assert flow.ensure_flow(tmp_path, work) is False
-    (tmp_path / "rtl" / "havrik_logic.sv").write_text("changed")
+    (tmp_path / "rtl" / "havrik_next.sv").write_text("changed")
     assert flow.ensure_flow(tmp_path, work) is True
     assert started == [work]
 
 
 def test_activity_counts_every_register():
     """Each register that the RTL assigns with <= is in the activity testbench's list."""
-    rtl = (ROOT / "rtl" / "havrik_logic.sv").read_text()
+    rtl = "".join((ROOT / name).read_text() for name in flow.SOURCES if name.endswith(".sv"))
     assigned = set(re.findall(r"^\s*([A-Za-z_]\w*)(?:\[[^\]]*\])*(?:\.\w+)?\s*<=", rtl, re.MULTILINE)) - {"if", "for"}
     listed = set(re.findall(r"`CORE\.(\w+)", (ROOT / "tb" / "logic_activity.sv").read_text()))
     assert assigned and not assigned - listed, sorted(assigned - listed)

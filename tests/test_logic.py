@@ -14,6 +14,8 @@ import logic_reset  # noqa: E402
 import spice  # noqa: E402
 
 RTL = ROOT / "rtl" / "havrik_logic.sv"
+# the package first, for Icarus
+SOURCES = [ROOT / "rtl" / "havrik_pkg.sv", ROOT / "rtl" / "havrik_next.sv", RTL]
 COSIM = ROOT / "rtl" / "havrik_cosim.sv"
 BENCHES = ROOT / "tb"
 CASES = ROOT / "tests" / "cases"
@@ -30,10 +32,11 @@ def figures(text):
     return {name: float(value) for name, value in pattern.findall(text)}
 
 
-def run_bench(tmp_path, bench):
+def run_bench(tmp_path, bench, extra=()):
     image = tmp_path / f"{bench}.vvp"
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), str(RTL), str(BENCHES / f"{bench}.sv")],
+        [tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES), *map(str, extra),
+         str(BENCHES / f"{bench}.sv")],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=600)
@@ -42,7 +45,7 @@ def run_bench(tmp_path, bench):
 
 
 def test_rtl_lint():
-    for top, sources in (("havrik_logic", [RTL]), ("havrik_cosim", [COSIM, RTL])):
+    for top, sources in (("havrik_logic", SOURCES), ("havrik_cosim", [COSIM, *SOURCES])):
         lint = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top]
                               + [str(source) for source in sources], capture_output=True, text=True)
         assert lint.returncode == 0, lint.stdout + lint.stderr

@@ -8,6 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "havrik_model.sv", ROOT / "model" / "havrik_plant.sv"]
 LOGIC = ROOT / "rtl" / "havrik_logic.sv"
+PACKAGE = ROOT / "rtl" / "havrik_pkg.sv"
+NEXT = ROOT / "rtl" / "havrik_next.sv"
 TYPICAL = ROOT / "tests" / "cases" / "params_tt.txt"
 EXAMPLE = ROOT / "tests" / "cases" / "model_params_example.txt"
 
@@ -21,7 +23,7 @@ PARAMS = TYPICAL if TYPICAL.exists() else EXAMPLE
 def build(folder, logic_sources, defines=()):
     binary = folder / "model.vvp"
     command = ["iverilog", "-g2012", "-s", "havrik_model", *[f"-D{define}" for define in defines],
-               "-o", str(binary), *map(str, SOURCES), *map(str, logic_sources)]
+               "-o", str(binary), *map(str, logic_sources), *map(str, SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return binary
@@ -39,7 +41,7 @@ def value(figures, name):
 
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("model"), [LOGIC])
+    return build(tmp_path_factory.mktemp("model"), [PACKAGE, NEXT, LOGIC])
 
 
 @pytest.fixture(scope="module")
@@ -257,12 +259,12 @@ def test_fast_ramp_hops_with_the_dco_running(model, params):
 
 
 def test_ramp_counts_every_fall_of_run(tmp_path, params):
-    text = LOGIC.read_text()
+    text = NEXT.read_text()
     broken, count = re.subn(r"(d\.state     = HOP;)", r"\1\n                            d.run_req   = 1'b0;", text)
     assert count == 1, "the hop entry of the logic has changed; update this fault"
-    core = tmp_path / "core.sv"
+    core = tmp_path / "next.sv"
     core.write_text("// Deliberate test bug: the hop stops the DCO\n" + broken)
-    binary = build(tmp_path, [core])
+    binary = build(tmp_path, [PACKAGE, core, LOGIC])
     corner = params["temp_c"]
     status, figures, output = run(binary, PARAMS, "+mode=ramp", "+n=25", "+seed=36", "+ramp_c_per_us=5",
                                   f"+ramp_high_c={corner + 80}", f"+ramp_low_c={corner}")
@@ -371,19 +373,19 @@ def test_checks_catch_a_faulty_logic(tmp_path, fault):
     core = core_copy(tmp_path, LOGIC.read_text())
     defines = ["HAVRIK_INTEGRAL=logic_core.core.integral", "HAVRIK_KP=logic_core.core.kp_applied",
                "HAVRIK_STATE=logic_core.core.state", "HAVRIK_CORE=logic_core.core"]
-    binary = build(tmp_path, [core, tmp_path / "faulty.sv"], defines)
+    binary = build(tmp_path, [PACKAGE, NEXT, core, tmp_path / "faulty.sv"], defines)
     status, figures, output = run(binary, PARAMS, "+mode=cold", "+n=25", "+lock_cycles=300")
     assert value(figures, "assert_failures") > 0, output
     assert message in output
 
 
 def test_checks_catch_a_broken_kp_rule(model, tmp_path):
-    text = LOGIC.read_text()
+    text = NEXT.read_text()
     broken, count = re.subn(r"\+ \(int'\(kp_applied\) - int'\(kp_target\)\) \* KP_TO_INTEGRAL", "+ 0", text)
     assert count == 1, "the KP rule line of the logic has changed; update this fault"
-    core = tmp_path / "core.sv"
+    core = tmp_path / "next.sv"
     core.write_text("// Deliberate test bug: I no longer moves when KP changes\n" + broken)
-    binary = build(tmp_path, [core])
+    binary = build(tmp_path, [PACKAGE, core, LOGIC])
     status, figures, output = run(binary, PARAMS, "+mode=cold", "+n=25", "+lock_cycles=400")
     assert value(figures, "assert_failures") > 0, output
     assert "KP" in output

@@ -7,8 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 ANSWERS = CASES / "params_answers.txt"
-SOURCES = [CASES / "model_probe_tb.sv", ROOT / "model" / "havrik_model.sv", ROOT / "model" / "havrik_plant.sv",
-           ROOT / "rtl" / "havrik_logic.sv"]
+SOURCES = [*(ROOT / "rtl" / name for name in ("havrik_pkg.sv", "havrik_next.sv", "havrik_logic.sv")),
+           CASES / "model_probe_tb.sv", ROOT / "model" / "havrik_model.sv", ROOT / "model" / "havrik_plant.sv"]
 
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
