@@ -28,3 +28,5 @@ logic-test:
 	vvp -n $(LOGIC_BUILD)/havrik_logic_tb.vvp
 	iverilog -g2012 -o $(LOGIC_BUILD)/havrik_logic_reset_tb.vvp $(LOGIC_RTL) $(LOGIC_TB)/havrik_logic_reset_tb.sv
 	vvp -n $(LOGIC_BUILD)/havrik_logic_reset_tb.vvp
+	iverilog -g2012 -o $(LOGIC_BUILD)/havrik_next_tb.vvp $(LOGIC_RTL) $(LOGIC_TB)/havrik_logic_reference.sv $(LOGIC_TB)/havrik_next_tb.sv
+	vvp -n $(LOGIC_BUILD)/havrik_next_tb.vvp

@@ -85,6 +85,19 @@ def test_logic_bench(tmp_path):
     assert values["relock_cycles"] < 100
 
 
+def test_next_state_matches_reference(tmp_path):
+    """The next state for both decisions equals the reference's, edge by edge from random registers."""
+    output = run_bench(tmp_path, "havrik_next_tb", [BENCHES / "havrik_logic_reference.sv"])
+    values = figures(output)
+    assert "next_tb: PASS" in output
+    assert values["next_mismatches"] == 0
+    assert values["next_edges"] >= 4000
+    assert values["next_checks"] == 24 * values["next_edges"]
+    # every state visited, and the decision moved the next state on a good part of the edges
+    assert min(values[f"next_visits_{state}"] for state in range(11)) >= 200
+    assert values["next_decided"] >= values["next_edges"] / 5
+
+
 def test_reset(tmp_path):
     output = run_bench(tmp_path, "havrik_logic_reset_tb")
     assert "logic_reset_tb: PASS" in output
