@@ -41,7 +41,7 @@ phase slewing.
 | bbpd | `cells/bbpd.spice` | StrongARM sense-amplifier flip-flop with an SR latch |
 | outbuf | `cells/outbuf.spice` | tapered inverter chain of the kit's lowest-threshold devices into the serializer load |
 | top | `cells/havrik.spice` | the blocks and the wire loads between them |
-| logic | `rtl/havrik_logic.sv` | sequencer, band and fine search, wake trim, PI bang-bang filter, lock detector and register port (see `doc/logic.md`) |
+| logic | `rtl/havrik_logic.sv`, `rtl/havrik_next.sv`, `rtl/havrik_pkg.sv` | sequencer, band and fine search, wake trim, PI bang-bang filter, lock detector and register port (see `doc/logic.md`). `havrik_next` computes the next state for both decisions and early picks one at the registers. The package holds the constants and types that both share |
 | flow | `flow/` | the logic's ORFS configuration, SDC and run script, for the routed block that the flow bench times (Loop logic, section Layout flow) |
 | model | `model/havrik_model.sv`, `model/havrik_plant.sv` | real-number loop around the same RTL, every parameter from the characterisation at its corner |
 
@@ -85,8 +85,10 @@ come from the sign-off of one `.ci/run` on a clean clone of commit b16f58b, whos
 (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value. That run ended in
 SIGNOFF FAIL: the sign-off logic bench did not compile against the model's new wake task
 (mended in 2753341, where `signoff sim signoff/havrik.toml logic` passes its 93 cases and
-the band-wrap fault is caught), and its faults were stopped. The other rows are from the
-CI run of c427518, because no circuit changed since.
+the band-wrap fault is caught), and its faults were stopped. The flow rows are from the
+flow bench (`python3 benches/flow.py` with NUM_CORES=3, outside the sign-off) on the sources
+of 9925b28, where the next state is computed for both decisions. The other rows are from
+the CI run of c427518, because no circuit changed since.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -95,7 +97,7 @@ CI run of c427518, because no circuit changed since.
 | settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.83 ps | 0.91 ps | 0.91 ps | 7.5 ps | loop bench, model |
 | deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 5.92 ps | 5.67 ps | 5.33 ps | at most 15 ps | loop bench, transistors |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, transistors |
-| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.22 mW (1.18 + 1.04) | | | at most 20 mW | loop bench at tt, transistors and the flow bench's power |
+| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.19 mW (1.18 + 1.01) | | | at most 20 mW | loop bench at tt, transistors, and the flow bench's power at 9925b28 |
 | model against transistors, 20 ps reference step, from the transistors' state | 29.2 % | 42.3 % | 27.6 % | at most 20 % (not met at any corner, see `signoff/pending`) | loop bench, model against transistors |
 | highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
@@ -133,10 +135,10 @@ CI run of c427518, because no circuit changed since.
 | largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.066 mV | 0.051 mV | 0.094 mV | the IP's supply requirement | model bench, model |
 | largest 1 MHz supply ripple amplitude that does the same | 0.109 mV | 0.094 mV | 0.129 mV | the IP's supply requirement | model bench, model |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
-| logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block |
-| logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | -0.066, 0.060 ns | 0.653, 0.027 ns | at least 0 (setup not met at ss, see `signoff/pending`)
-| logic's standard-cell area | 1478 um2 | | | | flow bench, routed block |
-| logic's power in lock at 250 MHz (typical Liberty; registers toggle 3.6 % and inputs 1.9 % of the cycles, from the model in lock at N = 25) | 1.04 mW | | | | flow bench, routed block |
+| logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
+| logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.220, 0.051 ns | 0.611, 0.022 ns | at least 0 | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
+| logic's standard-cell area | 1604 um2 | | | | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
+| logic's power in lock at 250 MHz (typical Liberty, registers toggle 3.6 % and inputs 1.9 % of the cycles, from the model in lock at N = 25) | 1.01 mW | | | | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
 
 The closed loop runs on transistors in the specification's two runs at every corner,
 because the full run takes over 30 minutes at each: 31 minutes at tt in the CI run of
@@ -337,7 +339,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | command | what it does | run time on this machine |
 |---|---|---|
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff. The characterisation's ring and edge noise, which the presets need, add about 200 s of CPU at tt (ring 174 s, edges 23 s, one thread each, outside signoff at b984ec9) and, because the fine curve now waits on the ring, about 2.5 min of wall (the curve started at 318 s in place of 170 s in a characterisation at tt on 3 jobs at 84e387d) |
-| `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow`; arguments go to its make (`flow/run synth`, `flow/run clean_all`) | about 10 min on 4 cores outside signoff (the flow bench at f24fd7b: route 617 s); 40 min on one thread in the CI run of c427518 (route 1,851 s), see the failure notes |
+| `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow`; arguments go to its make (`flow/run synth`, `flow/run clean_all`) | about 10 min on 4 cores outside signoff (the flow bench at f24fd7b: route 617 s); 36 min on 3 cores of a loaded machine (the flow bench at 9925b28: synthesis 111 s, route 1,594 s); 40 min on one thread in the CI run of c427518 (route 1,851 s), see the failure notes |
 | `python3 benches/loop.py --corner ss --wake-offset 3` | the loop bench's characterisation and presets, then one transistor wake with I preset 3 units off the model's code and the reference on time, printing 40 cycles of phase error, I and the wake's stage with the count's corrections | about 35 min with two jobs on a loaded machine at 00b4d00 (its 40-cycle run 581 s) |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 6 min alone (775 tests; in the CI run of c427518 they ran beside the sign-off and took 5.1 min) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`), at the file's own timing noise at the detector (`detector_noise_ps`) | about 2 min with three jobs (340 s of CPU on params_tt.txt at 0a3a32f); MODEL_JOBS sets the jobs (3 by default) |

@@ -591,9 +591,22 @@ the sources of 00b4d00) on the path from early to the fine code, through the wak
 rules, and by 66 ps once the slew's doublings counted from the register (9433115). ABC
 maps against the whole 4 ns period while that path has 1500 ps, but mapping against
 1500 ps (ABC_CLOCK_PERIOD_IN_PS, flow bench at dda1263) gave the same netlist and the same
--66.4 ps, and the setting was taken out again. What is left is to take the decision out of
-the slew's rules and the count's selects, for example by computing the next codes for both
-decisions from the registers and choosing with early at the end; not done.
+-66.4 ps, and the setting was taken out again. The fix is the next entry.
+
+**Both next states merged back into one.** The next state is now computed from the
+registers alone for both decisions, by two instances of `havrik_next` with early tied to 1
+and 0, and early only picks one of the results at the registers (Loop logic, section Next
+state). The first synthesis of it, with the multiplexers in the logic itself (the flow's
+synthesis step, sources not committed), gave the same area as before (1475 um2) and 34
+cell levels from early to a register, through the adders' carry cells. Once the design was
+flattened, yosys had moved the multiplexers back through the adders and clamps that the
+two results share an input with. That run was stopped after synthesis. The multiplexers
+are now a module of their own that synthesis keeps (`keep_hierarchy`), and early passes a
+buffer tree, a multiplexer and four gates to a register. The flow bench on the sources of
+9925b28 met setup at ss with 220 ps, and the worst path there is now a register read from
+the state register to reg_rdata. The path from early keeps 915 ps at ss. The duplicated
+logic grew the block from 1478 to 1604 um2, and the power in lock went from 1.04 to 1.01
+mW.
 
 **The transistor loop's wake ran no count.** The co-simulation wrapper wakes the loop as a
 start from given codes (skip_search and skip_trim), which entered tracking straight from

@@ -1,8 +1,9 @@
 # Loop logic
 
-The logic (`rtl/havrik_logic.sv`) runs on the reference clock and acts on its falling
-edge, half a period after each detector decision, so every code it drives (band, fine,
-prop, pol, P, S, run_req) changes only on a reference edge. All state that reaches an
+The logic (`rtl/havrik_logic.sv`, with its next state in `rtl/havrik_next.sv` and the
+constants and types they share in `rtl/havrik_pkg.sv`) runs on the reference clock and
+acts on its falling edge, half a period after each detector decision, so every code it
+drives (band, fine, prop, pol, P, S, run_req) changes only on a reference edge. All state that reaches an
 output has an asynchronous reset, so every output is known 1 ps after rst_n falls. In
 the transistor loop it is co-simulated through Verilator and ngspice's d_cosim by the
 wrapper `rtl/havrik_cosim.sv`.
@@ -302,6 +303,39 @@ logic testbench (`tb/havrik_logic_tb.sv`) drives tcr itself with the reference h
 checks that lock is still set on the sixth tcr edge and cleared on the seventh at either
 level, and that the restart takes run_req low on F4 and high again on F8.
 
+## Next state
+
+The detector decides on the rising edge of the reference, and the logic samples early on
+the falling edge, so early has half a period less the detector's budget (1.5 ns in the
+SDC), while every register has the whole period. We therefore compute the next state
+from the registers alone for both decisions, with two instances of `havrik_next`, one
+with early tied to 1 and one to 0, and early only picks one of the two results at the
+registers' inputs (`havrik_pick`, a row of 2:1 multiplexers). Past the multiplexers it
+meets no more than a few gates: the fine array's thermometer decoder, the wake count's
+clear and the reference detector's arming.
+
+`havrik_next` holds the sequencer's case statement (d from q), the filter step, the wake
+count's mean, and the level, dither and code of the fine array. Its results are d, the
+trim's result for WAKE, the end of a gain measurement, the level for the wake count, the
+dither and the fine code. What does not depend on early (KP's code in use, KI's step, the
+wake count's mean) comes out the same from both instances, and synthesis merges it.
+
+Synthesis must keep `havrik_pick` a module of its own, and its `keep_hierarchy` attribute
+does that. Flattened, yosys moves the multiplexers back through the adders and clamps
+that the two results share an input with, and early passes them again. In a generic
+yosys synthesis of the logic, early reached a register through 69 gate levels with the
+module flattened and through 9 with it kept (yosys synth of the sources of 9925b28, and of
+the same with the attribute taken out).
+
+The next-state testbench (`tb/havrik_next_tb.sv`, in `make test`) checks the split
+against a reference copy of the logic whose next state is one piece of code that reads
+early (`tb/havrik_logic_reference.sv`). It loads the same random registers into both on
+4000 edges with a fixed seed, compares every next-state result for either decision, and
+then every register and output after the edge. Values that open the rarer branches
+(timer at a window's end, I at a clamp, counts at their limits) are drawn often, so every
+state is visited about 350 times. Any change to the next state must be made in the
+reference copy as well, or the testbench fails.
+
 ## Registers
 
 Every register acts on the falling edge of ref_clk. Reads are combinational from
@@ -383,14 +417,16 @@ setup slack and 20 ps past zero hold slack. On the logic of cf454f7 the setup ma
 routed block's setup slack at ss from 29 ps (flow bench at 9f4a739) to 79 ps (flow bench
 at cf454f7).
 
-Two settings are there for timing. The decision `early` is sampled on the falling
-edge, so its path through the filter's adders to the fine code has half a period, less
-the detector's budget. With the platform's full-adder map those adders ripple and the
-path took about 3 ns at ss, so we leave adders to yosys and ABC (ADDER_MAP_FILE empty).
-LVT cells are allowed beside RVT (ASAP7_USE_VT = RVT LVT), so the repair can speed up
-what is still too slow. With the wake's count in that path the routed block misses setup
-at ss by 66 ps (row setup_slow, pending, failure notes). The `make lvs` target of the flow fails as installed and is not
-used.
+Two settings are there for timing. With the platform's full-adder map the filter's
+adders ripple, and while early still passed them its path took about 3 ns at ss, so we
+leave adders to yosys and ABC (ADDER_MAP_FILE empty). LVT cells are allowed beside RVT
+(ASAP7_USE_VT = RVT LVT), so the repair can speed up what is still too slow. Since the
+next state is computed for both decisions (section Next state), early passes only a
+buffer tree, the multiplexers and four gates. In the flow bench on the sources of
+9925b28 (`python3 benches/flow.py`, routed block) the worst setup slack at ss is 220 ps,
+on the register read from the state register to reg_rdata. A timing query of the same
+routed block at the slow Liberty (report_checks from early) gave 915 ps on the path from
+early. The `make lvs` target of the flow fails as installed and is not used.
 
 ### Constraints
 
