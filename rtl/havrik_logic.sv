@@ -802,8 +802,10 @@ module havrik_logic (
             || (q.boost == BOOST_FULL && q.slew_shift == '0) || q.wake_stage == WAKE_SUM)
             ki_now = '0;
         else
-            // twice high gear's KI in a wake's tail, for I's last tenths of a unit
-            ki_now = (q.wake_stage == WAKE_TAIL) ? 12'(ki_hi_step << 1)
+            // twice high gear's KI in a wake's tail, for I's last tenths of a unit, saturated
+            // as the divider saturates a step
+            ki_now = (q.wake_stage == WAKE_TAIL) ? ((ki_hi_step > 12'(KI_STEP_MAX / 2)) ? 12'(KI_STEP_MAX)
+                                                                                  : 12'(ki_hi_step << 1))
                    : (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
 
         // Move I by (KP_old - KP_new)/2 on every KP change, so the mean load I + KP/2
