@@ -59,7 +59,7 @@ module havrik_logic (
     // the load applied is summed with I held, and the mean of the first WAKE_FIRST cycles
     // sets I, then that of the next WAKE_COUNT.
     localparam int WAKE_RUN       = 2;
-    localparam int WAKE_DOUBLINGS = 2;
+    localparam int WAKE_DOUBLINGS = 3;
     // A run of WAKE_RECOVER equal decisions doubles the slew again in the coarse count,
     // one of WAKE_RECOVER_FINE in the fine count
     localparam int WAKE_RECOVER      = 2;
