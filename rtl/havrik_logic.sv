@@ -279,6 +279,7 @@ module havrik_logic (
         logic                     window_on;
         logic [4:0]               window_count;
         logic signed [6:0]        window_sum;
+        logic signed [5:0]        window_early;
         logic [5:0]               run_length;
         logic                     run_fail;
         logic [5:0]               window_tcr;
@@ -849,6 +850,7 @@ module havrik_logic (
     always_comb begin
         int  released_sum;
         int  window_total;
+        int  window_late;
         logic window_pass;
         logic window_lol;
         logic window_end;
@@ -874,6 +876,7 @@ module havrik_logic (
         trim_done_pol = q.trim_pol;
 
         window_total = int'(q.window_sum) + (early ? 1 : -1);
+        window_late  = 0;
         released_sum = int'(integral) + int'(kp_applied) * KP_TO_INTEGRAL;
         window_pass  = 1'b0;
         window_lol   = 1'b0;
@@ -1170,9 +1173,16 @@ module havrik_logic (
                                 d.run_fail = 1'b1;
                         end
                         d.window_count = q.window_on ? q.window_count + 5'd1 : 5'd1;
+                        if (int'(d.window_count) == WINDOW / 2)
+                            d.window_early = 6'(d.window_sum);
 
+                        // The last half must balance too. After a wake the first half still
+                        // has I at its coarse value and a slew that forces alternate decisions,
+                        // so a phase parked on one side would pass on the whole sum alone.
                         if (q.window_on && int'(q.window_count) == WINDOW - 1) begin
+                            window_late = window_total - int'(q.window_early);
                             window_pass = (window_total <= int'(lock_sum) && -window_total <= int'(lock_sum))
+                                          && window_late <= int'(lock_sum) / 2 && -window_late <= int'(lock_sum) / 2
                                           && !d.run_fail && count_now - q.window_tcr == 6'(WINDOW);
                             window_lol     = window_total > int'(lol_sum) || -window_total > int'(lol_sum);
                             d.window_count = '0;
