@@ -93,6 +93,9 @@ module havrik_logic (
     localparam int HOP_CHECK  = 8;
     localparam int HOP_MOVE   = 24;
     localparam int HOP_TRIES  = 6;
+    // Guard band: I within HOP_GUARD units of an end hops in lock and at a wake's first
+    // decision. A band step is 61 to 90 units, so the new code lies well clear of the guard.
+    localparam int HOP_GUARD  = 10;
 
     // Missing reference: tcr edges without a change of the reference's toggle, and the
     // reference cycles of the restart's stop. In tracking every tcr edge sees one change,
@@ -210,10 +213,10 @@ module havrik_logic (
     localparam logic [11:0] KI_LO_STEP_RESET  = 12'((int'(KI_LO_RESET) * 1000 + PRODUCT_RESET_INT) / (2 * PRODUCT_RESET_INT));
     localparam logic [SLEW_BITS-1:0] SLEW_RESET = SLEW_BITS'((SLEW_QUARTER * SLEW_PHASE + PRODUCT_RESET_INT / 2) / PRODUCT_RESET_INT);
 
-    // Base of the first hop window: the new band's code as the last band step gives it,
-    // less half the window's span
-    function automatic logic [6:0] hop_start(input logic up, input logic [6:0] step);
-        int guess = up ? FINE_UNITS - int'(step) : int'(step);
+    // Base of the first hop window: the new band's code as the last band step gives it from
+    // the code left, less half the window's span
+    function automatic logic [6:0] hop_start(input logic up, input logic [6:0] step, input logic [6:0] from);
+        int guess = up ? int'(from) - int'(step) : int'(from) + int'(step);
         guess = guess - HOP_SPAN / 2;
         return 7'((guess < 0) ? 0 : (guess > FINE_UNITS - HOP_SPAN) ? FINE_UNITS - HOP_SPAN : guess);
     endfunction
@@ -223,10 +226,11 @@ module havrik_logic (
         return 7'((moved < 0) ? 0 : (moved > FINE_UNITS - HOP_SPAN) ? FINE_UNITS - HOP_SPAN : moved);
     endfunction
 
-    // Band step in fine units from the clamp left (127 up, 0 down) to the code found
-    function automatic logic [6:0] hop_step(input logic up, input logic [6:0] found, input logic [6:0] old);
-        int step = up ? FINE_UNITS - int'(found) : int'(found);
-        return (step == 0) ? old : 7'(step);
+    // Band step in fine units from the code left (127 or 0 at a clamp) to the code found
+    function automatic logic [6:0] hop_step(input logic up, input logic [6:0] found, input logic [6:0] from,
+                                            input logic [6:0] old);
+        int step = up ? int'(from) - int'(found) : int'(found) - int'(from);
+        return (step <= 0) ? old : 7'(step);
     endfunction
 
     // Registers
@@ -311,6 +315,7 @@ module havrik_logic (
         logic [5:0]               hop_count;
         logic [5:0]               hop_early;
         logic [2:0]               hop_tries;
+        logic [6:0]               hop_from;
         wake_t                    wake_stage;
         logic [4:0]               wake_count;
         logic                     wake_round;
@@ -856,6 +861,9 @@ module havrik_logic (
         logic window_end;
         logic at_top;
         logic at_bottom;
+        logic guard_top;
+        logic guard_bottom;
+        logic guard_hop;
         logic trial_over;
         logic keep_current;
         logic step_down;
@@ -883,6 +891,9 @@ module havrik_logic (
         window_end   = 1'b0;
         at_top       = 1'b0;
         at_bottom    = 1'b0;
+        guard_top    = 1'b0;
+        guard_bottom = 1'b0;
+        guard_hop    = 1'b0;
         trial_over   = 1'b0;
         keep_current = 1'b0;
         step_down    = 1'b0;
@@ -1263,7 +1274,19 @@ module havrik_logic (
                     else if (q.clamp_count != '0)
                         d.clamp_count = q.clamp_count - 6'd1;
 
-                    if (int'(d.clamp_count) >= CLAMP_CYCLES) begin
+                    // Guard band. A standby in lock then never starts with I near an end, where
+                    // a wake's step could put the target past the end, and a wake from given
+                    // codes near an end hops before its slew clamps.
+                    guard_top    = band != 5'd31 && int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) >= FINE_UNITS - HOP_GUARD;
+                    guard_bottom = band != 5'd0 && int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) < HOP_GUARD;
+                    guard_hop    = (q.lock || (q.wake_stage == WAKE_SLEW && !q.have_decision))
+                                 && (guard_top || guard_bottom);
+                    if (guard_hop) begin
+                        at_top    = guard_top;
+                        at_bottom = guard_bottom;
+                    end
+
+                    if (int'(d.clamp_count) >= CLAMP_CYCLES || guard_hop) begin
                         d.clamp_count = '0;
                         d.lock        = 1'b0;
                         if ((at_top && band == 5'd31) || (at_bottom && band == 5'd0)) begin
@@ -1279,7 +1302,8 @@ module havrik_logic (
                             d.hop_count = '0;
                             d.hop_early = '0;
                             d.hop_tries = '0;
-                            d.integral  = {hop_start(at_top, at_top ? q.step_up : q.step_down), FRACTION_BITS'(0)};
+                            d.hop_from  = guard_hop ? integral[INTEGRAL_BITS-1:FRACTION_BITS] : at_top ? 7'(FINE_UNITS) : '0;
+                            d.integral  = {hop_start(at_top, at_top ? q.step_up : q.step_down, d.hop_from), FRACTION_BITS'(0)};
                             d.kp_applied = '0;
                             d.prop      = '0;
                             dither_on   = 1'b0;
@@ -1353,9 +1377,9 @@ module havrik_logic (
                     d.integral  = INTEGRAL_BITS'((int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) << FRACTION_BITS)
                                                  + (hop_total * HOP_SPAN << FRACTION_BITS) / HOP_WINDOW);
                     if (q.hop_up)
-                        d.step_up = hop_step(1'b1, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_up);
+                        d.step_up = hop_step(1'b1, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.hop_from, q.step_up);
                     else
-                        d.step_down = hop_step(1'b0, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_down);
+                        d.step_down = hop_step(1'b0, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.hop_from, q.step_down);
                     d.state     = state_t'(q.held_high ? TRACK_HI : TRACK_LO);
                     d.boost     = BOOST_FULL;
                     hop_on      = 1'b0;
