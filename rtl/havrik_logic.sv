@@ -1382,6 +1382,11 @@ module havrik_logic (
                         d.step_down = hop_step(1'b0, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.hop_from, q.step_down);
                     d.state     = state_t'(q.held_high ? TRACK_HI : TRACK_LO);
                     d.boost     = BOOST_FULL;
+                    // The window leaves I up to a unit or two off, which low gear's KI alone
+                    // takes hundreds of cycles to walk, so the return counts its load as a wake
+                    d.wake_stage = WAKE_SLEW;
+                    d.wake_run   = '0;
+                    d.slew_up    = '0;
                     hop_on      = 1'b0;
                     dither_on   = 1'b1;
                 end
