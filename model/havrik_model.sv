@@ -24,6 +24,8 @@ module havrik_model;
   localparam int  MAX_TONES = 16;
   localparam int  AFTER_LOCK = 64;
   localparam int  HOP_CYCLES = 64;
+  // The relock sweep's wakes from the ends of the fine array start this many units inside
+  localparam int  END_UNITS = 4;
 
   // Invariants, for the failure count of each
   localparam int CODES = 0, UNKNOWN = 1, LOCK_CAL = 2, LOCK_PHASE = 3, KP_RULE = 4, HOLD = 5, DRIFT = 6;
@@ -46,6 +48,7 @@ module havrik_model;
   int  relock_cycles = 500;
   real wake_temp_c = 0.0;
   real wake_sag_ppm = 0.0;
+  real sag_recovery_ppm = 0.0;
   real temp_low_c = -20.0, temp_high_c = 105.0;
   real tone_ps = 2.0;
   int  tone_bins [0:MAX_TONES-1];
@@ -462,6 +465,14 @@ module havrik_model;
   // Standby, a held check, and a wake with a reference offset; returns the relock time
   task automatic standby_wake(input int length, input real offset_ps, input real wake_temp,
                               input real wake_sag, output real relock_ns);
+    standby_wake_from(length, offset_ps, wake_temp, wake_sag, -1, -1, relock_ns);
+  endtask
+
+  // The same, with the logic's band and I placed in standby when place_band >= 0, as if the
+  // loop had drifted there before it stood by
+  task automatic standby_wake_from(input int length, input real offset_ps, input real wake_temp,
+                                   input real wake_sag, input int place_band, input int place_fine,
+                                   output real relock_ns);
     int band_held, cal_held, status_held, integral_held, band_now, cal_now, status_now;
     realtime woke, locked;
     write(CTRL, ctrl(1, 1, 0, 0));
@@ -480,6 +491,16 @@ module havrik_model;
     if (run !== 1'b0) fail(HOLD, "run high in standby");
     if (wake_temp < temp_low_c || wake_temp > temp_high_c)
       $fatal(1, "the relock sweep took the die to %.2f C, outside %.1f..%.1f C", wake_temp, temp_low_c, temp_high_c);
+    if (place_band >= 0) begin
+      // Placed between two falling edges, where the codes may move
+      @(negedge ref_clk);
+      #0.001;
+      checks_on = 1'b0;
+      `HAVRIK_CORE.q.band = 5'(place_band);
+      `HAVRIK_CORE.q.integral = 15'(place_fine << 8);
+      #1.0;
+      checks_on = 1'b1;
+    end
     die_temp_c = wake_temp;
     die_sag_ppm = wake_sag;
     wake_offset_ps = offset_ps;
@@ -490,18 +511,16 @@ module havrik_model;
     relock_ns = locked < 0.0 ? -1.0 : (locked - woke) / 1000.0;
   endtask
 
-  // Die temperature after standby k. It alternates about the middle of a band wake_temp_c
-  // wide, centred on the corner's temperature unless that would leave temp_low_c..temp_high_c,
-  // so one standby moves it by up to wake_temp_c in both directions and the die never
-  // wanders off over the sweep.
-  function automatic real wake_temperature(input int k);
-    real golden, u, middle;
+  // Temperature step over standby k, spread over -wake_temp_c..+wake_temp_c on a golden-ratio
+  // sequence, whose running sum stays within a few steps of zero, so the die does not wander
+  // off. A step that would leave temp_low_c..temp_high_c is taken the other way.
+  function automatic real wake_step_c(input int k);
+    real golden, u, step;
     golden = 0.5 * ($sqrt(5.0) - 1.0);
     u = (k + 1) * golden - $floor((k + 1) * golden);
-    middle = plant.temp_c;
-    if (middle + 0.5 * wake_temp_c > temp_high_c) middle = temp_high_c - 0.5 * wake_temp_c;
-    if (middle - 0.5 * wake_temp_c < temp_low_c) middle = temp_low_c + 0.5 * wake_temp_c;
-    return middle + (k % 2 == 0 ? 0.5 : -0.5) * wake_temp_c * u;
+    step = wake_temp_c * (2.0 * u - 1.0);
+    if (die_temp_c + step > temp_high_c || die_temp_c + step < temp_low_c) step = -step;
+    return step;
   endfunction
 
   // Plate sag at wake k, spread evenly over 0..wake_sag_ppm: the sweep's standbys are
@@ -513,42 +532,142 @@ module havrik_model;
     return wake_sag_ppm * v;
   endfunction
 
+  // Lock held after a wake, while the plates recover: the sag falls to none at sag_recovery_ppm
+  // a reference cycle, which the loop follows in low gear, and the hold lasts at least length
+  // cycles and until the sag is gone
+  task automatic hold_recover(input int length, inout int longest, inout int largest_sum, inout int lost);
+    int cycles;
+    cycles = length;
+    if (die_sag_ppm > 0.0) begin
+      if (!(sag_recovery_ppm > 0.0)) $fatal(1, "a sag needs a recovery rate (+sag_recovery_ppm)");
+      cycles = $rtoi($ceil(die_sag_ppm / sag_recovery_ppm));
+      cycles = (cycles + 31) / 32 * 32;
+      if (cycles < length) cycles = length;
+      fork
+        begin
+          while (die_sag_ppm > 0.0) begin
+            @(negedge ref_clk);
+            die_sag_ppm = die_sag_ppm > sag_recovery_ppm ? die_sag_ppm - sag_recovery_ppm : 0.0;
+          end
+        end
+      join_none
+    end
+    hold(cycles, longest, largest_sum, lost);
+    wait (die_sag_ppm == 0.0);
+  endtask
+
+  // Die temperature at which the loop would run on target at the given band and fine code,
+  // with no sag, prop at its mean and both pol; outside temp_low_c..temp_high_c it is no answer
+  function automatic real on_target_c(input int b, input int code);
+    real x;
+    x = (plant.code_ps(b, code) + 0.5 * plant.fine_gain * (plant.prop_step_ps[0] + plant.prop_step_ps[1]))
+        * plant.period_scale * n_div / REF_PERIOD_PS - 1.0;
+    return plant.temp_c + 1.0e6 * x / plant.tempco_ppm_per_c;
+  endfunction
+
+  // One relock row: index, phase target, relock time, frequency step at the wake (DCO faster
+  // positive), temperature step, sag, the band and fine code it woke from, and the kind of wake
+  real relock_worst_ns = 0.0, relock_sum_ns = 0.0;
+  int  relock_failed = 0, relock_count = 0;
+  int  held_longest = 0, held_largest_sum = 0, held_lost = 0;
+
+  task automatic relock_wake(input int k, input string kind, input int length, input real residual_ps,
+                             input real target_ps, input real start_c, input real step_c, input real sag,
+                             input int place_band, input int place_fine);
+    real relock_ns, before_c, before_ppm, error_ppm;
+    int from_band, from_fine;
+    before_c = start_c;
+    before_ppm = die_sag_ppm;
+    from_band = place_band >= 0 ? place_band : int'(band);
+    from_fine = place_band >= 0 ? place_fine : int'(`HAVRIK_INTEGRAL) >> 8;
+    standby_wake_from(length, residual_ps - target_ps, start_c + step_c, sag, place_band, place_fine,
+                      relock_ns);
+    error_ppm = plant.tempco_ppm_per_c * (die_temp_c - before_c) + die_sag_ppm - before_ppm;
+    $display("relock = %0d %.3f %.1f %.1f %.3f %.1f %0d %0d %0s", k, target_ps, relock_ns, error_ppm,
+             die_temp_c - before_c, die_sag_ppm, from_band, from_fine, kind);
+    relock_count++;
+    if (relock_ns < 0.0) begin
+      relock_failed++;
+    end else begin
+      relock_sum_ns += relock_ns;
+      if (relock_ns > relock_worst_ns) relock_worst_ns = relock_ns;
+      hold_recover(AFTER_LOCK, held_longest, held_largest_sum, held_lost);
+    end
+  endtask
+
   // The first wake has no offset and measures the residual that the wake codes leave.
   // Each later wake then moves the reference so that the residual steps evenly over
-  // -T_dco/2 .. +T_dco/2, the range a wake can see before the trim, and the die
-  // temperature so that the DCO wakes off the frequency it was locked to.
+  // -T_dco/2 .. +T_dco/2, the range a wake can see before the trim, steps the die
+  // temperature and draws a fresh sag, so the DCO wakes off the frequency it was locked
+  // to by that wake's own step. The worst pairs follow at both ends of the phase range
+  // (2 C cooler with the full sag, 2 C warmer with none), then a wake from each end of
+  // the fine array, placed where the loop would run on target, with the worse step of the
+  // pair toward that end.
   task automatic relock_runs();
-    real relock_ns, worst_ns, sum_ns, period, residual_ps, target_ps, before_c, before_ppm, error_ppm;
-    int longest, largest_sum, lost, failed;
-    worst_ns = 0.0; sum_ns = 0.0; longest = 0; largest_sum = 0; lost = 0; failed = 0;
-    hold(AFTER_LOCK, longest, largest_sum, lost);
+    real relock_ns, period, residual_ps, target_ps, first_c, top_c, bottom_c, best_c;
+    int top_band, bottom_band, k;
+    hold(AFTER_LOCK, held_longest, held_largest_sum, held_lost);
     standby_wake(8, 0.0, die_temp_c, die_sag_ppm, relock_ns);
     residual_ps = wake_phase_ps;
     $display("wake_residual_ps = %.3f", residual_ps);
-    if (relock_ns >= 0.0) hold(AFTER_LOCK, longest, largest_sum, lost);
-    for (int k = 0; k < wakes; k++) begin
+    if (relock_ns >= 0.0) hold(AFTER_LOCK, held_longest, held_largest_sum, held_lost);
+    for (k = 0; k < wakes; k++) begin
       period = plant.period_ps;
       target_ps = period * ((k + 0.5) / wakes - 0.5);
-      before_c = die_temp_c;
-      before_ppm = die_sag_ppm;
-      standby_wake(4 + k % 29, residual_ps - target_ps, wake_temperature(k), wake_sag(k), relock_ns);
-      // frequency step at the wake, DCO faster positive
-      error_ppm = plant.tempco_ppm_per_c * (die_temp_c - before_c) + die_sag_ppm - before_ppm;
-      $display("relock = %0d %.3f %.1f %.1f", k, target_ps, relock_ns, error_ppm);
-      if (relock_ns < 0.0) begin
-        failed++;
-      end else begin
-        sum_ns += relock_ns;
-        if (relock_ns > worst_ns) worst_ns = relock_ns;
-        hold(AFTER_LOCK, longest, largest_sum, lost);
+      relock_wake(k, "sweep", 4 + k % 29, residual_ps, target_ps, die_temp_c, wake_step_c(k), wake_sag(k), -1, -1);
+    end
+
+    // Worst pairs, cooler first unless that leaves the range
+    first_c = (die_temp_c - wake_temp_c >= temp_low_c) ? -wake_temp_c : wake_temp_c;
+    for (int pair = 0; pair < 2; pair++)
+      for (int side = 0; side < 2; side++) begin
+        real step_c;
+        period = plant.period_ps;
+        step_c = side == 0 ? first_c : -first_c;
+        relock_wake(k, "pair", 8, residual_ps, (pair == 0 ? 0.45 : -0.45) * period, die_temp_c, step_c,
+                    step_c < 0.0 ? wake_sag_ppm : 0.0, -1, -1);
+        k++;
+      end
+
+    // Ends of the fine array: the band nearest the die's temperature in which the code
+    // END_UNITS from the end runs on target, with the die inside the range before and after
+    top_band = -1;
+    bottom_band = -1;
+    best_c = 1.0e9;
+    for (int b = 0; b < 32; b++) begin
+      top_c = on_target_c(b, 127 - END_UNITS);
+      if (top_c - wake_temp_c >= temp_low_c && top_c <= temp_high_c
+          && (top_band < 0 || (top_c - die_temp_c) * (top_c - die_temp_c) < best_c)) begin
+        top_band = b;
+        best_c = (top_c - die_temp_c) * (top_c - die_temp_c);
       end
     end
-    $display("relock_failed = %0d", failed);
-    $display("relock_worst_ns = %.1f", failed > 0 ? -1.0 : worst_ns);
-    $display("relock_mean_ns = %.1f", wakes > failed ? sum_ns / (wakes - failed) : -1.0);
-    $display("locked_longest_run = %0d", longest);
-    $display("locked_largest_sum = %0d", largest_sum);
-    $display("locked_cycles_lost = %0d", lost);
+    best_c = 1.0e9;
+    for (int b = 0; b < 32; b++) begin
+      bottom_c = on_target_c(b, END_UNITS);
+      if (bottom_c >= temp_low_c && bottom_c + wake_temp_c <= temp_high_c
+          && (bottom_band < 0 || (bottom_c - die_temp_c) * (bottom_c - die_temp_c) < best_c)) begin
+        bottom_band = b;
+        best_c = (bottom_c - die_temp_c) * (bottom_c - die_temp_c);
+      end
+    end
+    if (top_band < 0 || bottom_band < 0)
+      $fatal(1, "no band runs on target %0d units from an end of the fine array inside %.1f..%.1f C", END_UNITS,
+             temp_low_c, temp_high_c);
+    top_c = on_target_c(top_band, 127 - END_UNITS);
+    bottom_c = on_target_c(bottom_band, END_UNITS);
+    // The die stands at the placed code's temperature before the standby, and the wake
+    // steps from there
+    relock_wake(k, "end", 8, residual_ps, 0.0, top_c, -wake_temp_c, wake_sag_ppm, top_band, 127 - END_UNITS);
+    k++;
+    relock_wake(k, "end", 8, residual_ps, 0.0, bottom_c, wake_temp_c, 0.0, bottom_band, END_UNITS);
+
+    $display("relock_failed = %0d", relock_failed);
+    $display("relock_worst_ns = %.1f", relock_failed > 0 ? -1.0 : relock_worst_ns);
+    $display("relock_mean_ns = %.1f", relock_count > relock_failed ? relock_sum_ns / (relock_count - relock_failed) : -1.0);
+    $display("locked_longest_run = %0d", held_longest);
+    $display("locked_largest_sum = %0d", held_largest_sum);
+    $display("locked_cycles_lost = %0d", held_lost);
   endtask
 
   // Jitter transfer at each tone: reference modulated, fb measured against the bare grid
@@ -803,6 +922,7 @@ module havrik_model;
     void'($value$plusargs("relock_cycles=%d", relock_cycles));
     void'($value$plusargs("wake_temp_c=%f", wake_temp_c));
     void'($value$plusargs("wake_sag_ppm=%f", wake_sag_ppm));
+    void'($value$plusargs("sag_recovery_ppm=%f", sag_recovery_ppm));
     void'($value$plusargs("temp_low_c=%f", temp_low_c));
     void'($value$plusargs("temp_high_c=%f", temp_high_c));
     void'($value$plusargs("tone_ps=%f", tone_ps));

@@ -29,6 +29,14 @@ RELOCK_SEED = 101
 # Each standby of the relock sweep changes the die temperature by up to this much, either
 # way, so the DCO wakes off the frequency it was locked to
 WAKE_TEMP_C = 2.0
+# After each relock the plates recover, the sag falling to none at this rate a reference
+# cycle, about a third of what low gear's KI follows at the slowest corner and N (12 ppm a
+# cycle), so the next wake steps by its own sag alone. The recovery itself is not measured.
+SAG_RECOVERY_PPM = 4.0
+# Relock rows: index, phase target, relock time, frequency step, temperature step, sag, band
+# and fine code woken from, kind of wake
+RELOCK_FIELDS = 9
+RELOCK_KINDS = ("sweep", "pair", "end")
 # the specification's temperature range, which the ramp spans and the relock sweep stays in
 TEMP_LOW_C = -20.0
 TEMP_HIGH_C = 105.0
@@ -307,7 +315,7 @@ def relock_times(figures, wait_ns):
         raise ModelError("the model printed no relock rows")
     times = []
     for index, row in enumerate(rows):
-        if len(row) != 4 or int(row[0]) != index:
+        if len(row) != RELOCK_FIELDS or int(row[0]) != index or row[-1] not in RELOCK_KINDS:
             raise ModelError(f"relock row {row} out of order")
         try:
             value = float(row[2])
@@ -335,6 +343,72 @@ def relock_error_range(figures):
     if not all(math.isfinite(step) for step in steps):
         raise ModelError("a relock row's frequency step is not a number")
     return min(steps), max(steps)
+
+
+def relock_conditions(row):
+    """{temp_step_c, sag_ppm, band, fine, kind} of one relock row."""
+    if len(row) != RELOCK_FIELDS or row[-1] not in RELOCK_KINDS:
+        raise ModelError(f"relock row {row} is not {RELOCK_FIELDS} fields ending in a kind of wake")
+    try:
+        found = {"temp_step_c": float(row[4]), "sag_ppm": float(row[5]), "band": int(row[6]), "fine": int(row[7])}
+    except ValueError:
+        raise ModelError(f"relock row {row} has no conditions") from None
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ModelError(f"relock row {row} has no conditions")
+    found["kind"] = row[-1]
+    return found
+
+
+# Slack on the printed steps, which carry one decimal of ppm and three of a C
+STEP_SLACK_PPM = 1.0
+
+
+def relock_coverage(rows_by_n, tempco_ppm_per_c, sag_ppm, temp_step_c=WAKE_TEMP_C):
+    """(low, high) frequency step of the relock rows at every N, after checking that each row's
+    step is its own temperature step and sag, that none passes what was asked, and that both
+    worst pairs (temp_step_c cooler with the full sag, as much warmer with none) were reached,
+    as well as a wake from each end of the fine array."""
+    if not rows_by_n:
+        raise ModelError("no relock rows to check")
+    # the two extremes asked for; a negative tempco makes the cooler wake the faster
+    cool = -temp_step_c * tempco_ppm_per_c + sag_ppm
+    warm = temp_step_c * tempco_ppm_per_c
+    asked_low, asked_high = min(cool, warm), max(cool, warm)
+    low, high = math.inf, -math.inf
+    for n, rows in rows_by_n.items():
+        if not rows:
+            raise ModelError(f"no relock rows at N = {n}")
+        kinds = []
+        for row in rows:
+            found = relock_conditions(row)
+            step = float(row[3])
+            kinds.append(found["kind"])
+            if abs(found["temp_step_c"]) > temp_step_c + 1e-3 or not -STEP_SLACK_PPM <= found["sag_ppm"] <= sag_ppm + STEP_SLACK_PPM:
+                raise ModelError(f"relock row {row} at N = {n} steps past {temp_step_c} C or a sag of {sag_ppm} ppm")
+            own = tempco_ppm_per_c * found["temp_step_c"] + found["sag_ppm"]
+            if abs(step - own) > STEP_SLACK_PPM + abs(tempco_ppm_per_c) * 1e-3:
+                raise ModelError(f"relock row {row} at N = {n}: step {step} ppm is not its own {own:.1f} ppm")
+        steps = [float(row[3]) for row in rows]
+        if min(steps) > asked_low + STEP_SLACK_PPM or max(steps) < asked_high - STEP_SLACK_PPM:
+            raise ModelError(f"relock steps at N = {n} span {min(steps)} to {max(steps)} ppm, "
+                             f"not {asked_low:.1f} to {asked_high:.1f} ppm")
+        if kinds.count("end") < 2 or kinds.count("pair") < 2:
+            raise ModelError(f"relock rows at N = {n} lack the worst pairs or the wakes from the array's ends")
+        low, high = min(low, min(steps)), max(high, max(steps))
+    return low, high
+
+
+def relock_worst(rows_by_n, wait_ns):
+    """(N, row's conditions and time) of the slowest wake over every N; the first of equals."""
+    found = None
+    for n, rows in rows_by_n.items():
+        times = relock_times({"relock": rows}, wait_ns)
+        for row, time_ns in zip(rows, times):
+            if found is None or time_ns > found["relock_ns"]:
+                found = dict(relock_conditions(row), n=n, relock_ns=time_ns, step_ppm=float(row[3]))
+    if found is None:
+        raise ModelError("no relock rows")
+    return found
 
 
 def corner_3db(tones):
@@ -584,6 +658,7 @@ def one_run(params, workdir, kind, n, gains, noise_ps=None):
         arguments = ["+mode=relock", f"+seed={RELOCK_SEED + n}", f"+wakes={RELOCK_WAKES}",
                      f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}",
                      f"+wake_temp_c={WAKE_TEMP_C}", f"+wake_sag_ppm={wake_sag(params)!r}",
+                     f"+sag_recovery_ppm={SAG_RECOVERY_PPM}",
                      f"+temp_low_c={TEMP_LOW_C}", f"+temp_high_c={TEMP_HIGH_C}"]
     else:
         arguments = bandwidth_arguments(n, kind == "high", TONE_SEED + n, noise_ps, gains=gains)
@@ -667,7 +742,10 @@ def run_all(params, workdir, jobs=1, gains=None, noise_ps=None):
         results = list(pool.map(job_run, jobs_list))
     figures = {(kind, n): result for kind, n, result in results}
 
-    return assemble(figures)
+    result = assemble(figures)
+    low, high = relock_coverage(result["relock_rows"], params["tempco_ppm_per_c"], wake_sag(params))
+    result["relock_asked_low_ppm"], result["relock_asked_high_ppm"] = low, high
+    return result
 
 
 def assemble(figures):
@@ -716,6 +794,13 @@ def assemble(figures):
     ranges = [relock_error_range(figures["relock", n]) for n in N_VALUES]
     result["relock_step_low_ppm"] = min(low for low, _ in ranges)
     result["relock_step_high_ppm"] = max(high for _, high in ranges)
+    worst_wake = relock_worst(result["relock_rows"], relock_ns)
+    result.update({f"relock_worst_{name}": worst_wake[name] for name in ("n", "temp_step_c", "sag_ppm", "band", "fine",
+                                                                           "step_ppm")})
+    result["relock_end_ns"] = max(time for n in N_VALUES
+                                  for row, time in zip(figures["relock", n]["relock"],
+                                                       relock_times(figures["relock", n], relock_ns))
+                                  if row[-1] == "end")
     result["lock_windows"] = {n: {name: scalar(figures["relock", n], name, int) for name in
                                   ("locked_longest_run", "locked_largest_sum", "locked_cycles_lost")}
                               for n in N_VALUES if "locked_longest_run" in figures["relock", n]}
@@ -734,7 +819,8 @@ def main(argv):
     for key in ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "cold_unlocked",
                 "relock_unlocked", "ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles",
                 "supply_step_mv", "supply_ripple_mv", "ramp_drift_failures", "relock_step_low_ppm",
-                "relock_step_high_ppm"):
+                "relock_step_high_ppm", "relock_worst_n", "relock_worst_temp_step_c", "relock_worst_sag_ppm",
+                "relock_worst_band", "relock_worst_fine", "relock_worst_step_ppm", "relock_end_ns"):
         print(f"model.{key} = {result[key]}")
     for name, margin in bandwidth_margins(result):
         print(f"model.{name} = {margin:g}")
