@@ -131,7 +131,7 @@ module havrik_logic_tb;
         summed = int'(dut.q.wake_stage) == 2 && int'(dut.q.wake_count) == (dut.q.wake_round ? 16 : 8);
         mean_load = int'(dut.wake_sum) / (dut.q.wake_round ? 16 : 8);
         ki = (int'(dut.q.boost) == 0 && dut.q.slew_shift == 0) || int'(dut.q.wake_stage) == 2 ? 0
-           : int'(dut.q.wake_stage) == 3 ? 2 * dut.ki_hi_step
+           : int'(dut.q.wake_stage) == 3 ? (2 * dut.ki_hi_step > 4095 ? 4095 : 2 * dut.ki_hi_step)
            : (before_state == 4'd5 || (before_state == 4'd6 && int'(dut.q.boost) != 2)) ? dut.ki_hi_step
            : (before_state == 4'd6) ? dut.ki_lo_step : 0;
         #1;
@@ -506,6 +506,13 @@ module havrik_logic_tb;
 
     localparam logic [31:0] ALTERNATE = 32'h5555_5555;
 
+    // Decisions written out in order, first on the left, 1 for early
+    function automatic logic [31:0] decisions(input string text);
+        decisions = '0;
+        for (int k = 0; k < text.len() && k < 32; k++)
+            decisions[k] = text[k] == "1";
+    endfunction
+
     task automatic window(input logic [31:0] decisions);
         for (int k = 0; k < 32; k++)
             step(decisions[k]);
@@ -598,8 +605,9 @@ module havrik_logic_tb;
         low_lost     = '{TRACK_HI, 1'b0, 1'b1, 1'b1};
         sum_12 = spread(22);
         sum_24 = spread(28);
-        run_16 = 32'h0000_FFFF;
-        run_17 = 32'h0001_FFFF;
+        // runs in the middle, so that both halves balance
+        run_16 = decisions("00000000111111111111111100000000");
+        run_17 = decisions("00000000111111111111111110000000");
 
         // High gear: a passing window shifts to low gear, a noisy one starts an acquisition
         lock_case("high_sum_at_lock_sum", 0, 12, 24, sum_12, -1, -1, low_gear);
@@ -612,6 +620,12 @@ module havrik_logic_tb;
         lock_case("high_tcr_extra", 0, 12, 24, ALTERNATE, -1, 16, high_gear);
         lock_case("high_sum_at_lol_sum", 0, 12, 24, sum_24, -1, -1, high_gear);
         lock_case("high_early_excess", 0, 12, 23, sum_24, -1, -1, high_acquire);
+        // The last 16 decisions must balance within lock_sum / 2 as well: a tail parked
+        // early passes on the window's sum alone
+        lock_case("high_tail_parked", 0, 12, 24, decisions("10101010101010101111111011111110"), -1, -1, high_gear);
+        lock_case("high_tail_at_half", 0, 12, 24, decisions("10101010101010101110110110110110"), -1, -1, low_gear);
+        lock_case("high_tail_past_half", 0, 12, 24, decisions("10101010101010101110111011101110"), -1, -1, high_gear);
+        lock_case("high_tail_late_past_half", 0, 12, 24, decisions("01010101010101010001000100010001"), -1, -1, high_gear);
         lock_case("high_late_excess", 0, 12, 23, ~sum_24, -1, -1, high_acquire);
 
         // Low gear: a passing window sets lock
@@ -621,6 +635,10 @@ module havrik_logic_tb;
         lock_case("low_late_sum_past_lock_sum", 1, 11, 24, ~sum_12, -1, -1, low_gear);
         lock_case("low_run_at_limit", 1, 12, 24, run_16, -1, -1, low_locked);
         lock_case("low_run_past_limit", 1, 12, 24, run_17, -1, -1, low_gear);
+        lock_case("low_tail_parked", 1, 12, 24, decisions("10101010101010101111111011111110"), -1, -1, low_gear);
+        lock_case("low_tail_balanced", 1, 12, 24, decisions("10101010101010101101001011010010"), -1, -1, low_locked);
+        lock_case("low_tail_at_half", 1, 12, 24, decisions("10101010101010101110110110110110"), -1, -1, low_locked);
+        lock_case("low_tail_past_half", 1, 12, 24, decisions("10101010101010101110111011101110"), -1, -1, low_gear);
         lock_case("low_tcr_short", 1, 12, 24, ALTERNATE, 16, -1, low_gear);
         lock_case("low_tcr_extra", 1, 12, 24, ALTERNATE, -1, 16, low_gear);
 
@@ -630,6 +648,63 @@ module havrik_logic_tb;
         lock_case("locked_late_sum_at_lol_sum", 2, 12, 24, ~sum_24, -1, -1, low_locked);
         lock_case("locked_early_excess", 2, 12, 23, sum_24, -1, -1, low_lost);
         lock_case("locked_late_excess", 2, 12, 23, ~sum_24, -1, -1, low_lost);
+    endtask
+
+    // A wake from standby in low gear, its decisions written out from the cycle after run
+    // rises, which decides nothing. The slew crosses on the second decision, the coarse count
+    // takes 8, I is set on the 10th, and the fine count and the lock window open at the sign
+    // change of the 11th. The window's first 16 are the fine count's, alternating as its slew
+    // forces them, and its last 16 are the tail's, where a phase parked on one side must not
+    // raise lock.
+    task automatic wake_tail_case(input string name, input string tail, input logic expected);
+        bit ready;
+        int opened = -1;
+        string text;
+
+        direct_start(12, 24, 1'b1, ready);
+        window(ALTERNATE);
+        window(ALTERNATE);
+        ready = ready && lock && dut.state === TRACK_LO;
+        write(4'd0, 16'h01F9);
+        repeat (6) step(1'b0);
+        write(4'd0, 16'h01B9);
+        while (!run_req)
+            step(1'b0);
+        text = {"0", "01", "0101010", "1", "0101010101010101", tail};
+        for (int k = 0; k < text.len(); k++) begin
+            step(text[k] == "1");
+            if (opened < 0 && dut.q.window_on)
+                opened = k;
+        end
+        directed(name, ready && opened == 11 && lock === expected && dut.state === TRACK_LO,
+                 $sformatf("window opened on decision %0d, lock %b after the tail %s, expected %b", opened, lock,
+                           tail, expected));
+    endtask
+
+    // The tail's KI is twice high gear's and saturates at the largest KI step, 4095
+    task automatic wake_tail_ki_case(input int ki, input int step_expected, input int tail_expected, input string name);
+        int cycles = 0;
+
+        restart(0.0);
+        direct = 1'b1;
+        early = 1'b0;
+        write(4'd0, 16'h0019);
+        // SCALE 1 at N = 25: a KI step of KI * 1000 / 50
+        write(4'd9, 16'h0101);
+        write(4'd10, 16'h0101);
+        write(4'd1, 16'((ki << 8) | 16));
+        write(4'd8, {4'd0, 7'd64, 5'd14});
+        write(4'd0, 16'h01B9);
+        while (int'(dut.q.wake_stage) != 3 && cycles < 100) begin
+            step(cycles % 2 == 0);
+            cycles++;
+        end
+        #1;
+        directed(name, int'(dut.q.wake_stage) == 3 && int'(dut.ki_hi_step) == step_expected
+                       && int'(dut.ki_now) == tail_expected,
+                 $sformatf("KI step %0d, tail's %0d after %0d decisions, expected %0d and %0d", dut.ki_hi_step,
+                           dut.ki_now, cycles, step_expected, tail_expected));
+        direct = 1'b0;
     endtask
 
     // Reference held high or low in lock while tcr runs on: lock falls and lol and
@@ -648,7 +723,8 @@ module havrik_logic_tb;
         string name;
 
         name = level ? "high" : "low";
-        limit = dut.QUIET_EDGES + 3;
+        // the seventh tcr edge after the last falling edge, as the loop logic documents it
+        limit = 7;
         direct_start(12, 24, 1'b1, ready);
         window(ALTERNATE);
         window(ALTERNATE);
@@ -699,7 +775,7 @@ module havrik_logic_tb;
             if (!run_req)
                 falls++;
         end
-        directed("ref_lost_return", ready && fell_at == 4 && rose_at - fell_at == dut.RESTART_CYCLES && lock && !lol
+        directed("ref_lost_return", ready && fell_at == 4 && rose_at - fell_at == 4 && lock && !lol
                  && lol_kept && falls == 0,
                  $sformatf("run_req low at edges %0d to %0d, lock at edge %0d, lol kept %b, later stops %0d",
                            fell_at, rose_at - 1, cycles - 40, lol_kept, falls));
@@ -787,7 +863,7 @@ module havrik_logic_tb;
         end
         load_after = int'(dut.integral) + 16 * int'(dut.kp_applied);
         expected = load_before - int'(shift_units * 256.0);
-        directed(name, counted && load_after - expected <= 128 && expected - load_after <= 128,
+        directed(name, counted && load_after - expected <= 64 && expected - load_after <= 64,
                  $sformatf("I + KP/2 %0d after the count on edge %0d, %0d before the standby, expected %0d",
                            load_after, cycles, load_before, expected));
     endtask
@@ -820,6 +896,31 @@ module havrik_logic_tb;
         write(4'd2, 16'h0D10);
     endtask
 
+    // Gains at N other than the reset value, worked out by hand: KI step = KI * 1000 / (2 N SCALE),
+    // slew = 12000 / (N SCALE) quarter units, KP code = KP in eighths of the unit's phase step
+    task automatic gain_known_case(input int n, input int scale, input int ki_hi, input int ki_lo, input int ki_hi_step,
+                                   input int ki_lo_step, input int slew, input int kp_code, input string name);
+        int cycles = 0;
+        bit landed = 1'b0;
+
+        write(4'd0, 16'(n));
+        write(4'd9, 16'((scale << 8) | scale));
+        write(4'd10, 16'((scale << 8) | scale));
+        repeat (GAIN_CYCLES) @(negedge ref_clk);
+        write(4'd1, 16'((ki_hi << 8) | 16));
+        write(4'd2, 16'((ki_lo << 8) | 16));
+        while (!landed && cycles < GAIN_CYCLES) begin
+            @(negedge ref_clk) #1;
+            cycles++;
+            landed = int'(dut.ki_hi_step) == ki_hi_step && int'(dut.ki_lo_step) == ki_lo_step && int'(dut.slew) == slew
+                  && int'(dut.kp_hi_code) == kp_code && int'(dut.kp_lo_code) == kp_code;
+        end
+        directed(name, landed,
+                 $sformatf("N %0d: KI %0d/%0d slew %0d KP code %0d after %0d edges, expected %0d/%0d slew %0d KP code %0d",
+                           n, dut.ki_hi_step, dut.ki_lo_step, dut.slew, dut.kp_hi_code, cycles, ki_hi_step,
+                           ki_lo_step, slew, kp_code));
+    endtask
+
     task automatic gain_arithmetic_cases();
         restart(0.0);
         write(4'd0, 16'd25);
@@ -827,6 +928,12 @@ module havrik_logic_tb;
         gain_arithmetic_case(255, 1, 1, "gains_saturated");
         gain_arithmetic_case(0, 200, 255, "gains_largest_product");
         gain_arithmetic_case(77, 3, 7, "gains_uneven");
+        // 1.0 ps is 5 eighths of a 1.6 ps unit at N = 20, 4 of a 2.08 ps unit at N = 26
+        gain_known_case(20, 40, 26, 13, 16, 8, 15, 5, "gains_n20");
+        gain_known_case(26, 40, 26, 13, 13, 6, 12, 4, "gains_n26");
+        // both gears saturate at 4095; KP's code is capped at 7
+        gain_known_case(20, 1, 1, 255, 25, 4095, 63, 7, "gains_n20_low_saturated");
+        gain_known_case(20, 1, 255, 1, 4095, 25, 63, 7, "gains_n20_high_saturated");
     endtask
 
     initial begin
@@ -849,6 +956,10 @@ module havrik_logic_tb;
         lock_cases();
         reference_case(1'b1);
         reference_case(1'b0);
+        wake_tail_case("wake_tail_parked", "1111111011111110", 1'b0);
+        wake_tail_case("wake_tail_balanced", "1101001011010010", 1'b1);
+        wake_tail_ki_case(40, 800, 1600, "wake_tail_ki_doubled");
+        wake_tail_ki_case(120, 2400, 4095, "wake_tail_ki_saturated");
         gain_arithmetic_cases();
 
         if (rule_kp_changes < 4)
