@@ -1187,13 +1187,14 @@ module havrik_logic (
                         if (int'(d.window_count) == WINDOW / 2)
                             d.window_early = 6'(d.window_sum);
 
-                        // The last half must balance too. After a wake the first half still
-                        // has I at its coarse value and a slew that forces alternate decisions,
-                        // so a phase parked on one side would pass on the whole sum alone.
+                        // The last half must balance too, within 3/4 of lock_sum. After a wake
+                        // the first half still has I at its coarse value and a slew that forces
+                        // alternate decisions, so a phase parked on one side would pass on the
+                        // whole sum alone. Half of lock_sum cost a window on 1 % of noisy wakes.
                         if (q.window_on && int'(q.window_count) == WINDOW - 1) begin
                             window_late = window_total - int'(q.window_early);
                             window_pass = (window_total <= int'(lock_sum) && -window_total <= int'(lock_sum))
-                                          && window_late <= int'(lock_sum) / 2 && -window_late <= int'(lock_sum) / 2
+                                          && window_late <= int'(lock_sum) * 3 / 4 && -window_late <= int'(lock_sum) * 3 / 4
                                           && !d.run_fail && count_now - q.window_tcr == 6'(WINDOW);
                             window_lol     = window_total > int'(lol_sum) || -window_total > int'(lol_sum);
                             d.window_count = '0;
