@@ -620,12 +620,12 @@ module havrik_logic_tb;
         lock_case("high_tcr_extra", 0, 12, 24, ALTERNATE, -1, 16, high_gear);
         lock_case("high_sum_at_lol_sum", 0, 12, 24, sum_24, -1, -1, high_gear);
         lock_case("high_early_excess", 0, 12, 23, sum_24, -1, -1, high_acquire);
-        // The last 16 decisions must balance within lock_sum / 2 as well: a tail parked
-        // early passes on the window's sum alone
+        // The last 16 decisions must balance within 3/4 of lock_sum as well (9, so 8 for an
+        // even sum): a tail parked early passes on the window's sum alone
         lock_case("high_tail_parked", 0, 12, 24, decisions("10101010101010101111111011111110"), -1, -1, high_gear);
-        lock_case("high_tail_at_half", 0, 12, 24, decisions("10101010101010101110110110110110"), -1, -1, low_gear);
-        lock_case("high_tail_past_half", 0, 12, 24, decisions("10101010101010101110111011101110"), -1, -1, high_gear);
-        lock_case("high_tail_late_past_half", 0, 12, 24, decisions("01010101010101010001000100010001"), -1, -1, high_gear);
+        lock_case("high_tail_at_limit", 0, 12, 24, decisions("10101010101010101110111011101110"), -1, -1, low_gear);
+        lock_case("high_tail_past_limit", 0, 12, 24, decisions("10101010101010101111011101111110"), -1, -1, high_gear);
+        lock_case("high_tail_late_past_limit", 0, 12, 24, decisions("01010101010101010001000100000001"), -1, -1, high_gear);
         lock_case("high_late_excess", 0, 12, 23, ~sum_24, -1, -1, high_acquire);
 
         // Low gear: a passing window sets lock
@@ -637,8 +637,8 @@ module havrik_logic_tb;
         lock_case("low_run_past_limit", 1, 12, 24, run_17, -1, -1, low_gear);
         lock_case("low_tail_parked", 1, 12, 24, decisions("10101010101010101111111011111110"), -1, -1, low_gear);
         lock_case("low_tail_balanced", 1, 12, 24, decisions("10101010101010101101001011010010"), -1, -1, low_locked);
-        lock_case("low_tail_at_half", 1, 12, 24, decisions("10101010101010101110110110110110"), -1, -1, low_locked);
-        lock_case("low_tail_past_half", 1, 12, 24, decisions("10101010101010101110111011101110"), -1, -1, low_gear);
+        lock_case("low_tail_at_limit", 1, 12, 24, decisions("10101010101010101110111011101110"), -1, -1, low_locked);
+        lock_case("low_tail_past_limit", 1, 12, 24, decisions("10101010101010101111011101111110"), -1, -1, low_gear);
         lock_case("low_tcr_short", 1, 12, 24, ALTERNATE, 16, -1, low_gear);
         lock_case("low_tcr_extra", 1, 12, 24, ALTERNATE, -1, 16, low_gear);
 
