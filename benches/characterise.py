@@ -92,7 +92,8 @@ KEYS = (["corner", "vdd"]
         + DRIFT_KEYS)
 MODEL_FIGURES = ("coldstart_us", "relock_ns", "bw_high_mhz", "bw_low_mhz", "assert_failures", "ramp_hops",
                  "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles", "supply_step_mv", "supply_ripple_mv",
-                 "relock_step_low_ppm", "relock_step_high_ppm")
+                 "relock_step_low_ppm", "relock_step_high_ppm", "relock_end_ns", "relock_worst_n",
+                 "relock_worst_temp_step_c", "relock_worst_sag_ppm", "relock_worst_band", "relock_worst_fine")
 
 FINE = [f"fine{k}" for k in range(FINE_UNITS)]
 BAND = [f"band{k}" for k in range(5)]
