@@ -388,12 +388,13 @@ def relock_coverage(rows_by_n, tempco_ppm_per_c, sag_ppm, temp_step_c=WAKE_TEMP_
             own = tempco_ppm_per_c * found["temp_step_c"] + found["sag_ppm"]
             if abs(step - own) > STEP_SLACK_PPM + abs(tempco_ppm_per_c) * 1e-3:
                 raise ModelError(f"relock row {row} at N = {n}: step {step} ppm is not its own {own:.1f} ppm")
-        steps = [float(row[3]) for row in rows]
-        if min(steps) > asked_low + STEP_SLACK_PPM or max(steps) < asked_high - STEP_SLACK_PPM:
-            raise ModelError(f"relock steps at N = {n} span {min(steps)} to {max(steps)} ppm, "
-                             f"not {asked_low:.1f} to {asked_high:.1f} ppm")
         if kinds.count("end") < 2 or kinds.count("pair") < 2:
             raise ModelError(f"relock rows at N = {n} lack the worst pairs or the wakes from the array's ends")
+        pairs = [float(row[3]) for row in rows if row[-1] == "pair"]
+        if min(pairs) > asked_low + STEP_SLACK_PPM or max(pairs) < asked_high - STEP_SLACK_PPM:
+            raise ModelError(f"the worst pairs at N = {n} span {min(pairs)} to {max(pairs)} ppm, "
+                             f"not {asked_low:.1f} to {asked_high:.1f} ppm")
+        steps = [float(row[3]) for row in rows]
         low, high = min(low, min(steps)), max(high, max(steps))
     return low, high
 
