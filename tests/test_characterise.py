@@ -232,16 +232,22 @@ def test_model_figures_in_order_and_complete():
     result = {"relock_ns": 180.5, "coldstart_us": 1.4, "bw_high_mhz": 19.0, "bw_low_mhz": 4.0,
               "assert_failures": 0, "supply_ripple_mv": 0.11, "ramp_hops": 3, "ramp_error_ps": 8.2,
               "ramp_hop_error_ps": 7.1, "ramp_unlocked_cycles": 410, "supply_step_mv": 0.14,
-              "relock_step_low_ppm": -2500.0, "relock_step_high_ppm": 2480.0}
+              "relock_step_low_ppm": -2500.0, "relock_step_high_ppm": 2480.0, "relock_end_ns": 330.0,
+              "relock_worst_n": 22, "relock_worst_temp_step_c": -2.0, "relock_worst_sag_ppm": 1726.0,
+              "relock_worst_band": 3, "relock_worst_fine": 123}
     assert char.model_figures(result) == [("coldstart_us", 1.4), ("relock_ns", 180.5), ("bw_high_mhz", 19.0),
                                           ("bw_low_mhz", 4.0), ("assert_failures", 0.0), ("ramp_hops", 3.0),
                                           ("ramp_hop_error_ps", 7.1), ("ramp_error_ps", 8.2),
                                           ("ramp_unlocked_cycles", 410.0), ("supply_step_mv", 0.14),
                                           ("supply_ripple_mv", 0.11), ("relock_step_low_ppm", -2500.0),
-                                          ("relock_step_high_ppm", 2480.0)]
+                                          ("relock_step_high_ppm", 2480.0), ("relock_end_ns", 330.0),
+                                          ("relock_worst_n", 22.0), ("relock_worst_temp_step_c", -2.0),
+                                          ("relock_worst_sag_ppm", 1726.0), ("relock_worst_band", 3.0),
+                                          ("relock_worst_fine", 123.0)]
     for broken in ({k: v for k, v in result.items() if k != "relock_ns"}, dict(result, bw_low_mhz="n/a"),
                    dict(result, coldstart_us=math.inf), dict(result, assert_failures=None),
-                   {k: v for k, v in result.items() if k != "supply_step_mv"}, dict(result, ramp_hops=None)):
+                   {k: v for k, v in result.items() if k != "supply_step_mv"}, dict(result, ramp_hops=None),
+                   {k: v for k, v in result.items() if k != "relock_worst_fine"}):
         with pytest.raises(char.BenchError):
             char.model_figures(broken)
 

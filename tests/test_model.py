@@ -454,3 +454,28 @@ def test_state_load_needs_every_field(model, tmp_path):
     assert status != 0
     assert "needs +load_dither" in output
     assert "phase" not in figures
+
+
+# Relock sweep: each wake's own temperature step and sag reach the plant
+
+def test_relock_sweep_applies_its_steps(model, params):
+    sag = 900.0
+    status, figures, output = run(model, PARAMS, "+mode=relock", "+n=25", "+seed=126", "+wakes=3",
+                                  "+wake_temp_c=2.0", f"+wake_sag_ppm={sag}", "+sag_recovery_ppm=20.0",
+                                  "+temp_low_c=-20.0", "+temp_high_c=105.0")
+    assert status == 0, output
+    rows = figures["relock"]
+    assert [row[-1] for row in rows] == ["sweep"] * 3 + ["pair"] * 4 + ["end"] * 2
+    low, high = runs.relock_coverage({25: rows}, params["tempco_ppm_per_c"], sag)
+    # tempco is negative at every corner: 2 C cooler with the full sag is the fastest wake
+    assert high == pytest.approx(-2.0 * params["tempco_ppm_per_c"] + sag, abs=1.0)
+    assert low == pytest.approx(2.0 * params["tempco_ppm_per_c"], abs=1.0)
+    # the sweep's own steps: golden-ratio fractions 0.618, 0.236, 0.854 of the band, and fresh
+    # sags of 0.414, 0.828, 0.243 of sag_ppm, the plates recovered in between
+    steps = [float(row[4]) for row in rows[:3]]
+    assert [abs(step) for step in steps] == pytest.approx([0.472, 1.056, 1.416], abs=0.002)
+    assert [float(row[5]) for row in rows[:3]] == pytest.approx([0.4142 * sag, 0.8284 * sag, 0.2426 * sag], abs=0.5)
+    # the end wakes start 4 units inside the array and step toward its end
+    assert [int(row[7]) for row in rows[-2:]] == [123, 4]
+    assert [float(row[4]) for row in rows[-2:]] == [-2.0, 2.0]
+    assert value(figures, "assert_failures") == 0, output

@@ -213,44 +213,100 @@ def test_lock_time_refuses_bad_values(text):
         runs.lock_time_ns(runs.parse_output(text), "coldstart_ns", 8000.0)
 
 
+def relock_rows(*rows, conditions="0.000 0.0 4 60 sweep"):
+    """Relock rows from (index, target, time, step) with the same conditions after each."""
+    return "".join(f"relock = {' '.join(str(field) for field in row)} {conditions}\n" for row in rows)
+
+
 def test_relock_times():
-    text = "relock = 0 -80.0 150.0 -1200.0\nrelock = 1 0.0 212.5 300.0\nrelock = 2 80.0 98.0 2400.0\n"
+    text = relock_rows((0, -80.0, 150.0, -1200.0), (1, 0.0, 212.5, 300.0), (2, 80.0, 98.0, 2400.0))
     assert runs.relock_times(runs.parse_output(text), 2000.0) == [150.0, 212.5, 98.0]
     assert max(runs.relock_times(runs.parse_output(text), 2000.0)) == 212.5
 
 
 def test_relock_on_the_last_edge():
     # the wake shifted the reference 73 ps, so a lock on the 500th edge reads 2000.07 ns
-    text = "relock = 0 -73.3 2000.1 -1200.0\nrelock = 1 0.0 212.5 300.0\n"
+    text = relock_rows((0, -73.3, 2000.1, -1200.0), (1, 0.0, 212.5, 300.0))
     assert runs.relock_times(runs.parse_output(text), 2000.0) == [2000.1, 212.5]
     with pytest.raises(runs.ModelError):
-        runs.relock_times(runs.parse_output("relock = 0 -73.3 2000.3 -1200.0\n"), 2000.0)
+        runs.relock_times(runs.parse_output(relock_rows((0, -73.3, 2000.3, -1200.0))), 2000.0)
 
 
 def test_relock_error_range_both_orders():
-    rows = ["relock = 0 -80.0 150.0 -1200.0\n", "relock = 1 0.0 212.5 2400.0\n"]
+    rows = [relock_rows((0, -80.0, 150.0, -1200.0)), relock_rows((1, 0.0, 212.5, 2400.0))]
     for text in ("".join(rows), "".join(reversed(rows))):
         assert runs.relock_error_range(runs.parse_output(text)) == (-1200.0, 2400.0)
 
 
-@pytest.mark.parametrize("text", ["", "relock = 0 0.0 150.0\n", "relock = 0 0.0 150.0 warm\n",
-                                  "relock = 0 0.0 150.0 nan\n"])
+@pytest.mark.parametrize("text", ["", "relock = 0 0.0 150.0\n", relock_rows((0, 0.0, 150.0, "warm")),
+                                  relock_rows((0, 0.0, 150.0, "nan"))])
 def test_relock_error_range_refuses_bad_rows(text):
     with pytest.raises(runs.ModelError):
         runs.relock_error_range(runs.parse_output(text))
 
 
 def test_relock_without_lock_counts_the_wait():
-    text = "relock = 0 -80.0 150.0 10.0\nrelock = 1 0.0 -1.0 -10.0\n"
+    text = relock_rows((0, -80.0, 150.0, 10.0), (1, 0.0, -1.0, -10.0))
     assert runs.relock_times(runs.parse_output(text), 2000.0) == [150.0, 2000.0]
 
 
-@pytest.mark.parametrize("text", ["", "relock = 1 0.0 150.0 0.0\n", "relock = 0 150.0 0.0\n",
-                                  "relock = 0 0.0 150.0\n", "relock = 0 0.0 2500.0 0.0\n",
-                                  "relock = 0 0.0 -3.0 0.0\n", "relock = 0 0.0 late 0.0\n"])
+@pytest.mark.parametrize("text", ["", relock_rows((1, 0.0, 150.0, 0.0)), "relock = 0 150.0 0.0\n",
+                                  "relock = 0 0.0 150.0 0.0\n", relock_rows((0, 0.0, 2500.0, 0.0)),
+                                  relock_rows((0, 0.0, -3.0, 0.0)), relock_rows((0, 0.0, "late", 0.0)),
+                                  relock_rows((0, 0.0, 150.0, 0.0), conditions="0.000 0.0 4 60 nap"),
+                                  relock_rows((0, 0.0, 150.0, 0.0), conditions="0.000 0.0 4 sweep")])
 def test_relock_refuses_bad_rows(text):
     with pytest.raises(runs.ModelError):
         runs.relock_times(runs.parse_output(text), 2000.0)
+
+
+# Relock coverage: tempco -1200 ppm/C and a sag of 1000 ppm ask for -2400 (2 C warmer, no
+# sag) to +3400 ppm (2 C cooler, the full sag)
+COVERED = [["0", "0.0", "150.0", "300.0", "-0.250", "0.0", "4", "60", "sweep"],
+           ["1", "10.0", "190.0", "3400.0", "-2.000", "1000.0", "4", "61", "pair"],
+           ["2", "-10.0", "180.0", "-2400.0", "2.000", "0.0", "4", "58", "pair"],
+           ["3", "0.0", "380.0", "3400.0", "-2.000", "1000.0", "3", "123", "end"],
+           ["4", "0.0", "320.0", "-2400.0", "2.000", "0.0", "5", "4", "end"]]
+
+
+def test_relock_coverage_known_answer():
+    assert runs.relock_coverage({20: COVERED, 26: COVERED}, -1200.0, 1000.0) == (-2400.0, 3400.0)
+    # a positive tempco makes the warmer wake the faster one
+    warm_fast = [row[:4] + [f"{-float(row[4]):.3f}"] + row[5:] for row in COVERED]
+    assert runs.relock_coverage({20: warm_fast}, 1200.0, 1000.0) == (-2400.0, 3400.0)
+    with pytest.raises(runs.ModelError):
+        runs.relock_coverage({20: warm_fast}, -1200.0, 1000.0)
+
+
+def changed(index, field, value, rows=COVERED):
+    return [row[:field] + [value] + row[field + 1:] if k == index else row for k, row in enumerate(rows)]
+
+
+@pytest.mark.parametrize("rows", [
+    changed(1, 3, "3000.0"),                                   # step short of the cooler pair's
+    changed(2, 4, "1.667", changed(2, 3, "-2000.4")),          # a warming of 1.67 C
+    changed(1, 4, "-1.667", changed(1, 3, "3000.4")),        # a cooling of 1.67 C
+    changed(1, 3, "2400.0"),                                   # step not the row's own
+    changed(0, 4, "-2.500"),                                   # temperature step past 2 C
+    changed(0, 5, "1200.0"),                                   # sag past sag_ppm
+    [row for row in COVERED if row[-1] != "end"],              # no wake from the array's ends
+    [row for row in COVERED if row[-1] != "pair"],             # no worst pairs
+    changed(0, 5, "warm"),
+    []])
+def test_relock_coverage_refuses_a_sweep_short_of_what_was_asked(rows):
+    with pytest.raises(runs.ModelError):
+        runs.relock_coverage({20: COVERED, 23: rows}, -1200.0, 1000.0)
+
+
+@pytest.mark.parametrize("first, second", [(20, 26), (26, 20)])
+def test_relock_worst_names_the_slowest_wake(first, second):
+    slow = changed(3, 2, "-1")
+    found = runs.relock_worst({first: COVERED, second: slow}, 2000.0)
+    assert found["n"] == second and found["relock_ns"] == 2000.0
+    assert (found["temp_step_c"], found["sag_ppm"], found["band"], found["fine"], found["kind"]) == (
+        -2.0, 1000.0, 3, 123, "end")
+    assert found["step_ppm"] == 3400.0
+    assert runs.relock_worst({first: COVERED}, 2000.0)["fine"] == 123
 
 
 # Figures of a whole set of runs
@@ -277,7 +333,8 @@ def run_outputs(cold=None, relock=None, ramp=None, step=None, ripple=None):
     figures = {}
     for n in runs.N_VALUES:
         figures["cold", n] = runs.parse_output(f"coldstart_ns = {cold.get(n, 1200.0)}\nassert_failures = 0\n")
-        rows = "".join(f"relock = {k} 0.0 {relock.get(n, 180.0) if k == 1 else 150.0} {(k - 1) * 2000.0 + n}\n"
+        rows = "".join(f"relock = {k} 0.0 {relock.get(n, 180.0) if k == 1 else 150.0} {(k - 1) * 2000.0 + n} "
+                       f"{-(k - 1) * 1.5:.3f} {n}.0 4 {60 + k} {'sweep' if k < 2 else 'end'}\n"
                        for k in range(3))
         figures["relock", n] = runs.parse_output(rows + "locked_longest_run = 9\nlocked_largest_sum = 8\n"
                                                  "locked_cycles_lost = 0\nassert_failures = 1\n")
