@@ -707,6 +707,29 @@ module havrik_logic_tb;
         direct = 1'b0;
     endtask
 
+    // Guard band: a start from given codes within 10 units of an end of the fine array hops
+    // the band toward that end on its first decision; code 10 and 116 stay
+    task automatic guard_case(input int code, input int band_after, input logic [3:0] state_after, input string name);
+        int cycles = 0;
+
+        restart(0.0);
+        direct = 1'b1;
+        early = 1'b0;
+        write(4'd0, 16'h0019);
+        write(4'd9, 16'h2828);
+        write(4'd10, 16'h2828);
+        write(4'd8, {4'd0, 7'(code), 5'd14});
+        write(4'd0, 16'h01B9);
+        while (!dut.q.have_decision && dut.state !== 4'd10 && cycles < 20) begin
+            step(1'b1);
+            cycles++;
+        end
+        directed(name, int'(band) == band_after && dut.state === state_after,
+                 $sformatf("from band 14, code %0d: band %0d, state %0d after %0d cycles, expected band %0d, state %0d",
+                           code, band, dut.state, cycles, band_after, state_after));
+        direct = 1'b0;
+    endtask
+
     // Reference held high or low in lock while tcr runs on: lock falls and lol and
     // STATUS[13] rise on the seventh tcr edge after the last falling edge (QUIET_EDGES
     // quiet edges behind two synchroniser flops and the flop of the value seen before).
@@ -960,6 +983,10 @@ module havrik_logic_tb;
         wake_tail_case("wake_tail_balanced", "1101001011010010", 1'b1);
         wake_tail_ki_case(40, 800, 1600, "wake_tail_ki_doubled");
         wake_tail_ki_case(120, 2400, 4095, "wake_tail_ki_saturated");
+        guard_case(117, 15, 4'd10, "guard_top");
+        guard_case(116, 14, TRACK_HI, "guard_below_top");
+        guard_case(9, 13, 4'd10, "guard_bottom");
+        guard_case(10, 14, TRACK_HI, "guard_above_bottom");
         gain_arithmetic_cases();
 
         if (rule_kp_changes < 4)

@@ -53,12 +53,17 @@ LOCK_CASES = [f"{gear}_{case}" for gear in ("high", "low") for case in (
     "sum_at_lock_sum", "sum_past_lock_sum", "late_sum_at_lock_sum", "late_sum_past_lock_sum",
     "run_at_limit", "run_past_limit", "tcr_short", "tcr_extra")]
 DIRECTED = (["wake_waits_for_gains", "wake_count_slower", "wake_count_faster", "wake_count_none", "wake_low_gear_kp"]
-            + LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess", "high_late_excess"] + LOCK_CASES[8:]
+            + LOCK_CASES[:8] + ["high_sum_at_lol_sum", "high_early_excess"]
+            + ["high_tail_parked", "high_tail_at_limit", "high_tail_past_limit", "high_tail_late_past_limit"]
+            + ["high_late_excess"] + LOCK_CASES[8:14]
+            + ["low_tail_parked", "low_tail_balanced", "low_tail_at_limit", "low_tail_past_limit"] + LOCK_CASES[14:]
             + ["locked_sum_past_lock_sum", "locked_sum_at_lol_sum", "locked_late_sum_at_lol_sum",
                "locked_early_excess", "locked_late_excess"]
             + [f"ref_lost_{level}_{count}" for level in ("high", "low") for count in ("one_short", "at_limit")]
-            + ["ref_lost_return"]
-            + ["gains_typical", "gains_saturated", "gains_largest_product", "gains_uneven"])
+            + ["ref_lost_return", "wake_tail_parked", "wake_tail_balanced", "wake_tail_ki_doubled",
+               "wake_tail_ki_saturated", "guard_top", "guard_below_top", "guard_bottom", "guard_above_bottom"]
+            + ["gains_typical", "gains_saturated", "gains_largest_product", "gains_uneven", "gains_n20", "gains_n26",
+               "gains_n20_low_saturated", "gains_n20_high_saturated"])
 
 
 def directed_verdicts(text):
