@@ -116,13 +116,14 @@ CI run of c427518, because no circuit changed since.
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
 | cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.89 us | 1.80 us | 2.43 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 101 noisy wakes at each N, the die up to 2 C cooler or warmer over each standby inside -20 to 105 C and a plate sag of 0 to sag_ppm at each wake | 224 ns | 228 ns | 224 ns | at most 250 ns | model bench, model |
-| frequency steps at the wake that the relock sweep covers, DCO faster positive | -2121 to +2087 ppm | -2872 to +2656 ppm | -1849 to +1832 ppm | | model bench, model |
+| relock from standby, slowest of 106 noisy wakes at each N (the relock sweep below), wakes from the ends of the fine array included | 384 ns | 484 ns | 364 ns | at most 250 ns (not met, see `signoff/pending`) | `python3 model/runs.py tests/cases/params_CORNER.txt DIR 2` at dc209b4, model |
+| the same without the wakes from the ends of the fine array | 220 ns | 460 ns | 224 ns | | the same runs |
+| frequency steps at the wake that the relock sweep covers, DCO faster positive | -2408 to +3076 ppm | -2536 to +4262 ppm | -2349 to +2415 ppm | | the same runs |
 | jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 18.2 MHz (margin 6.8) | 17.1 MHz (margin 7.9) | 20.8 MHz (margin 4.2) | at most 25 MHz | model bench, model |
 | the same, low gear held | 16.5 MHz (margin 8.5) | 15.4 MHz (margin 9.6) | 19.5 MHz (margin 5.5) | at most 25 MHz | model bench, model |
 | random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.70 ps rms | 1.04 ps rms | 0.49 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
 | timing noise at the detector a reference cycle, which the model's runs draw | 1.04 ps | 1.80 ps | 0.66 ps | | model bench, estimate from transistor noise |
-| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 2 | 0 | 0 (not met at ss, see `signoff/pending`) | model bench, model |
+| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 2 | 0 | 0 (not met at ss, see `signoff/pending`) | the same runs |
 | logic bench, 93 closed-loop cases around the model, the lost and returning reference included | 0 failures | | | 0 | logic bench |
 | SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 50 | 82 | 28 | | loop bench, model (the loop's preset) |
 | temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
@@ -178,9 +179,10 @@ spread at ss was 27.7 ps (see `doc/failures.md`).
 
 The model bench runs the same calibration and long standby at every corner, at the corner's
 own temperature and the preset code, and writes the second count's frequency error into the
-characterisation file as sag_ppm. The relock sweep spreads a sag of 0 to sag_ppm evenly
-over its wakes, on top of the die's temperature change, and keeps the die inside -20 to
-105 C. The `tests/cases` files carry the sag from the long standby alone at commit 64bdd33
+characterisation file as sag_ppm. Each wake of the relock sweep draws a sag of 0 to
+sag_ppm afresh, on top of its own temperature step, and the plates recover while the loop
+holds lock (below). The sag is the one at the preset code, not at the code each wake
+runs at. The `tests/cases` files carry the sag from the long standby alone at commit 64bdd33
 (`python3 benches/restart.py --corner tt --long-only --code 7 22`, and the same at ss and
 ff with each file's preset code):
 
@@ -203,27 +205,53 @@ sag of 678 ppm.
 ## Relock
 
 A wake slews the phase across zero, counts the load it applies over 8 and then 16 cycles
-with I held, and sets I from each mean (`doc/logic.md`, wake). Over the relock sweep of the
-model, 100 noisy wakes at each N with the die up to 2 C cooler or warmer over each standby
-(inside -20 to 105 C), a plate sag of 0 to sag_ppm at each wake and the phase residual
-stepped over a whole DCO period, every wake relocked within the 250 ns limit. On the
-tests/cases characterisations at commit 00b4d00 (`python3 model/runs.py
+with I held, and sets I from each mean (`doc/logic.md`, wake). The model's relock sweep runs
+106 noisy wakes at each N, after a first wake from the cold start's lock that measures the
+phase residual the wake codes leave:
+
+- 100 wakes after standbys of 4 to 32 cycles, each with its own temperature step drawn over
+  -2 to +2 C (a step that would leave -20 to 105 C is taken the other way) and its own plate
+  sag drawn over 0 to sag_ppm, with the phase residual stepped over a whole DCO period;
+- the worst pairs, 2 C cooler with the full sag and 2 C warmer with none, at both ends of
+  the phase range;
+- a wake from 4 units inside each end of the fine array, in the band and at the die
+  temperature where that code runs on target, 2 C cooler with the full sag at the top end
+  and 2 C warmer with none at the bottom end, so that the target lies past the end.
+
+After each relock the loop holds lock while the plates recover, the sag falling at 4 ppm a
+reference cycle, a third of what low gear's KI follows at the slowest corner and N, so every
+wake steps by its own temperature step and sag alone. How fast the plates recover on the
+transistors is not measured. The runs check that every row's frequency step is its own
+temperature step times the tempco plus its sag, that the worst pairs reach both steps asked
+for, and print the range covered and the slowest wake with its N, temperature step, sag and
+the code it woke from.
+
+On the tests/cases characterisations at commit dc209b4 (`python3 model/runs.py
 tests/cases/params_tt.txt DIR 2`, and the same at ss and ff, model):
 
-| corner | frequency steps covered, DCO faster positive | slowest relock, worst N | detector noise | lock rose with the phase past 7.5 ps |
+| corner | steps covered, DCO faster positive | slowest wake, ends of the array left out | slowest wake from an end | lock rose past 7.5 ps, first wakes included |
 |---|---|---|---|---|
-| tt | -2134 to +2103 ppm | 224 ns (N = 21) | 1.04 ps | 0 of 707 |
-| ss | -2847 to +2638 ppm | 224 ns (N = 20) | 1.79 ps | 2 of 707 (7.5 and 8.3 ps off) |
-| ff | -1873 to +1842 ppm | 216 ns | 0.65 ps | 0 of 707 |
+| tt (1.04 ps of detector noise) | -2408 to +3076 ppm | 220 ns | 384 ns (N = 20, band 12 from code 4, 2 C warmer, no sag) | 0 of 749 |
+| ss (1.79 ps) | -2536 to +4262 ppm | 460 ns (N = 22, band 2 from code 88, 0.78 C cooler, 1032 ppm of sag) | 484 ns (N = 22, band 4 from code 4, 2 C warmer, no sag) | 2 of 749 (9.0 and 10.3 ps) |
+| ff (0.65 ps) | -2349 to +2415 ppm | 224 ns | 364 ns (N = 22, band 24 from code 4, 2 C warmer, no sag) | 0 of 749 |
 
-The model counts a lock that rises with the phase past the 7.5 ps lock bound as an
-assertion failure, so at ss the invariants row fails on such wakes and stands in
-`signoff/pending`: with the detector's noise at ss, two or three noisy decisions in the
-wake's tail carry the phase past the bound while the window's sum still passes (failure
-notes, lock rose with the phase past the bound). The model bench at ss (`signoff sim
-signoff/havrik.toml model --corner ss` on the sources of 00b4d00, its own characterisation)
-gave relock 220.1 ns over steps of -2872 to +2656 ppm with a sag_ppm of 1769 ppm, and 3
-such lock rises (7.9 to 8.8 ps off) of 707.
+A wake from I within 10 units of an end hops the band on its first decision (guard band,
+`doc/logic.md`, band hop), and the hop window and the count after it take 316 to 484 ns,
+so the relock row is not met and stands in `signoff/pending`. In lock the same guard band
+hops before I reaches 10 units from an end, so a wake from standby never starts there: a
+wake steps the DCO by at most about 8 units, and its target stays inside the array. These
+wakes stand for a start from given codes near an end. Every other wake relocked within
+224 ns at tt and ff and within 232 ns at ss but one, which failed its first window and
+locked a window later. The model counts a lock that rises with the phase past the 7.5 ps
+lock bound as an assertion failure, so the invariants row fails at ss on the two such wakes
+and stands in `signoff/pending` (failure notes, lock judged before I settled). The runs
+took 509, 468 and 490 s of CPU at tt, ss and ff on two jobs, where runs.py on
+params_ss.txt took 522 s at 74f6fd5.
+
+The search leaves I within half a band step of the middle of the fine array (codes 26 to
+about 102), not in its middle half, because a band step of 61 to 90 fine units is wider
+than the middle half's 64 units, so some targets have no band that holds them within codes
+32 to 95. Drift past an end in lock is taken by a hop.
 
 Once, outside signoff, the transistors woke at ss with I preset 3 units above the model's
 lock code (`LOOP_JOBS=2 python3 benches/loop.py --corner ss --wake-offset 3`, at 00b4d00,

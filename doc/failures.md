@@ -616,6 +616,49 @@ and a tail KI of twice or four times high gear's. Twice high gear's KI in the ta
 the logic: every wake relocked within 224 ns, and 7 of 2100 wakes at ss still raised lock
 with the phase 7.7 to 9.4 ps off (none at tt and ff).
 
+**The relock sweep applied less than it claimed.** Its die temperature moved at most
+1.6 C between wakes, and each wake's plate sag was held through lock, so the next wake
+stepped by the difference of two sags. At ss the steps reached +2656 ppm, where 2 C cooler
+with the full sag is +4305 ppm (design review R28). The sweep now draws each wake's
+temperature step over the full +/-2 C and a fresh sag, and the plates recover while the
+loop holds lock (README, relock). With the wake slew
+doubling twice, the forced pair of 2 C cooler and the full sag took 252 to 432 ns at every
+N at ss (model, tests/cases characterisation). A third doubling brought it to 220 to 232 ns
+at every N (dc209b4).
+
+**A wake past the end of the fine array waited for the clamp.** From I near 127 a wake
+whose target lay past the end clamped its slew, never changed sign, and hopped only after
+the clamp count, about 1.2 us (design review R29). With a guard band of 10 units (the band
+hop in the loop logic notes) such a wake hops on its first decision, but the hop window's
+count left I 1.5 units off, and low gear's KI then walked it in over 300 cycles: the wake
+from band 3, code 123 at ss, N = 20 locked after 1456 ns. The return from a hop now counts
+its load as a wake does, and that wake locked after 380 ns. A hop and a count take longer
+than 250 ns in every case (316 to 484 ns over the three corners), so the relock row is not met on these
+wakes; the guard band keeps them out of any wake from standby.
+
+**Lock judged before I settled.** The lock window after a wake opens at the fine count's
+first sign change, so its first 16 decisions have I at its coarse value and a slew that
+forces them to alternate, and a tail of 14 early against 2 late passed (design review R30).
+A window now also needs its last 16 decisions to balance. With a bound of half lock_sum,
+the model's relock sweep (`python3 model/runs.py` on the tests/cases characterisations at
+310835c, 749 wakes a corner) had 6 wakes at ss, 9 at tt and 8 at ff fail their first window
+and lock one window later (316 to 460 ns). In the one traced (ss, N = 20, wake 71,
++1429 ppm) the coarse count overshot by 1.1 units and the fine count left I 0.5 units high,
+so the tail sat 3 to 7 ps late for 30 cycles, a tail the old rule would have locked on. At
+3/4 of lock_sum (dc209b4) one wake at ss is left (460 ns) and none at tt and ff, and the
+14-to-2 tail still fails. 2 wakes at ss still raise lock with the phase 9.0 and 10.3 ps off
+under either bound: the first wake of a run, whose pol differs from the cold start's, and
+one at N = 22 and 2021 ppm. Both came at the end of a run of two or three equal decisions
+in the tail, whose slew of at least S/4 and doubled KI swing the phase by about 10 ps over
+a dozen cycles while the decisions balance. Tried on top of the half-lock_sum bound, each
+over the same 749 wakes at ss (lock rises past the bound, wakes over 250 ns besides those
+from the array's ends): a tail slew floor of S/8 (3 and 17), a tail KI of high gear's (2
+and 21), lock deferred to the next sign change after a passing window (4 and 16), a tail of
+16 cycles (3 and 11), the count's slew floor at S after the third doubling (none and 21,
+the slow ones the large fast steps near +3300 ppm), the same in the fine count only (2 and
+31), and two doublings instead of three (2 and 13, the forced pairs the slow ones). None is
+in the logic.
+
 **Long standby stopped at its release.** The restart bench's first 100 us standby at ss ran
 at a 20 ns maximum step and ended in timestep too small on the DCO's en_b at the release.
 Raising the step governor 1 ns early still left steps of 18 to 230 ps inside the governed

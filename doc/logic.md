@@ -133,15 +133,26 @@ the high-gear limit cycle moves I by a fraction of a unit, so I is not reset to 
 mean and I + KP/2 never moves by more than one KI step.
 
 Lock windows run back to back from the first sign change after a start or wake. A window
-of 32 decisions passes when |sum| <= lock_sum, no run of equal decisions is longer than
-run_limit, and the synchronised tcr count moved by exactly 32. High gear shifts to low
+of 32 decisions passes when |sum| <= lock_sum, the sum of its last 16 decisions is within
+3/4 of lock_sum (9 at reset, so 8 for an even sum), no run of equal decisions is longer
+than run_limit, and the synchronised tcr count moved by exactly 32. The rule on the last half is there for the
+wake, whose first window starts with the fine count (below): its first 16 decisions have I
+at the coarse value and a slew that forces them to alternate, so their sum is near zero
+whatever the phase does, and a tail of 14 early against 2 late (sum 12, longest run 7)
+passed on the whole sum alone with the phase parked on one side. A bound of half lock_sum
+cost a whole window on about 1 % of the model's noisy wakes at every corner, with no lock
+past the phase bound among them, so the bound is 3/4 of lock_sum. High gear shifts to low
 gear at the end of a passing window, and a passing window in low gear sets lock. A window
 with |sum| > lol_sum clears lock, sets lol (in low gear) and starts an acquisition in
 high gear with band and I kept. The logic testbench drives early and tcr itself to check
 each of these bounds in high gear, in low gear and in lock: sums at and one past lock_sum
-and lol_sum on either side, a run at run_limit and one longer, and a window with one tcr
-edge too few or too many. A window of 32 decisions has an even sum, so the case one past
-a limit writes the limit one lower (lock_sum 11 against a sum of 12).
+and lol_sum on either side, a run at run_limit and one longer, a window with one tcr edge
+too few or too many, and last halves at +8, +10 and -10 after an alternating first half.
+It also wakes the loop from standby with every decision written out, and a tail of 14
+early against 2 late after the fine count must not raise lock where a balanced one does.
+A window of 32 decisions has an even sum, so the case one past a limit writes the limit
+one lower (lock_sum 11 against a sum of 12). The runs at run_limit sit in the middle of
+the window, so that both of its halves balance.
 
 During an acquisition the wake slew (below) acts as a proportional path of S units on
 top of KP, while I integrates at high gear's KI. The slew halves after every window with
@@ -152,7 +163,9 @@ swings of 300 ps. With the slew the phase stays within a few ps while I walks to
 value, and lock returns about 200 cycles after such a step.
 
 I held at a clamp for 32 updates hops the band one toward that clamp with the DCO
-running, or sets CAL_FAIL at band 0 or 31. The clamp counter counts up on every update at
+running, or sets CAL_FAIL at band 0 or 31. In lock, and on the first decision of a wake, I
+within 10 units of either end (below 10 or from 117 up) hops at once toward that end, as
+the guard band of the band hop below describes. The clamp counter counts up on every update at
 the clamp and down on every update away from it. A target just past
 the end of the fine range is held by the prop path with I leaving the clamp for one KI
 step now and then, and a counter that cleared there never stepped the band. CAL_FAIL
@@ -169,7 +182,8 @@ swings by about 16 units of phase step a cycle around the reference. The first t
 decisions still see the phase from before the hop and are not counted. Over the next 32
 the count of early decisions gives the code at which the new band holds the target, to
 one unit. I is set there, the distance from the clamp is kept as the band step for the
-next hop in that direction, and the loop goes back to its gear through the wake boost.
+next hop in that direction, and the loop goes back to its gear through the wake's slew
+and count, which take up the unit or two that the window's count leaves in I.
 
 If the first 8 counted decisions (or all 32) agree, the target lies outside the window, so
 its base moves 24 units that way and the window starts again, up to six windows. Up and
@@ -177,6 +191,21 @@ down steps are kept apart because the fine array is bowed. Its units are about t
 large near code 0 as near code 127, so at typical and N = 20 the hop down from code 0 of
 band 10 found code 62 of band 9, and the hop up from code 127 of band 9 found code 43 of
 band 10, a step of 84 units. Both steps start at 76 units after reset.
+
+**Guard band.** A locked loop whose I comes within 10 units of an end hops before it gets
+there, and so does a wake whose I starts within 10 units of an end (a start from given
+codes, say). We chose the guard band over a wake that hops once its slew clamps, for two
+reasons. A wake can't tell a target past the end from one just inside it, because the
+slew clamps in both cases and the phase comes back only slowly from the second, so a hop
+on a clamped slew would either wait or hop for nothing. The guard band decides on I alone,
+and in lock, so a standby never starts from I nearer an end than 10 units. A wake steps
+the DCO by at most about 8 units (2 C and the full sag at ff, where the unit is smallest),
+so its target stays inside the array and no wake from standby needs a hop. A band step is
+61 to 90 units, so the code after a hop lies at least 51 units from the guard on the
+other side and the loop never hops back. The hop starts its window from the code it left,
+not from the clamp, and measures its band step from that code too. A hop still swings the
+phase (design review R23), so a wake that does hop takes 316 to 484 ns to lock in the
+model, against about 200 ns for a wake that does not.
 
 In the model's temperature ramp at typical (N = 20, characterisation file of tests/cases),
 the largest phase error within 64 cycles of a hop was 86 ps, and the loop was back within
@@ -200,8 +229,11 @@ frequency error measures a mean equal to I and moves nothing.
 held and the fine code slews by S about I, up when early and down when late. S is set
 from SCALE and N for about 6 ps of phase a cycle and kept in quarter units, since at ss
 and N = 20 one unit moves the phase 4 ps. A slew that loses doubles after every two
-equal decisions, up to 4S, so an error of up to about 20 ps a cycle still crosses in a
-few cycles.
+equal decisions, up to 8S, so an error of up to about 40 ps a cycle still crosses in a
+few cycles. The third doubling is there for the worst wake at ss and N = 20 (2 C cooler
+and the full sag, 4262 ppm or 17 ps a cycle), which 4S crossed only slowly: with two
+doublings that wake took 252 to 432 ns at every N in the model at ss, and with three
+220 to 232 ns.
 
 **Count.** From the first sign change the load applied each cycle (fine code, fraction and
 prop) is summed with I held. Over any run of cycles the mean load differs from the load
@@ -218,9 +250,12 @@ registers and not on the path from the decision to the fine code.
 
 **Tail.** The boost then goes on with the slew in use, halving at each sign change down
 to S/4, for 32 cycles, while I integrates at twice high gear's KI for the last tenths of
-a unit. High gear's KP and KI stay for 32 more before the held gear returns. A wake into
+a unit. That KI saturates at the largest KI step (4095 LSB), as the divider saturates a
+step, so a KI step of 2048 or more does not wrap. High gear's KP and KI stay for 32 more before the held gear returns. A wake into
 low gear runs high gear's KP through the whole boost. The lock window opens at the fine
-count's first sign change, so lock is judged on the cycles after I has its coarse value.
+count's first sign change and needs its last 16 decisions, those of the tail after I has
+its final value, to balance within 3/4 of lock_sum. Opening the window at the tail instead
+would put lock 16 cycles (64 ns) later on every wake.
 
 A start from given codes (skip_search and skip_trim, as the co-simulation wrapper wakes
 the transistor loop) is a wake too and runs the same slew, count and tail.
@@ -230,9 +265,10 @@ of the sweep, traced with the model's +trace option) the die came back warmer an
 1704 ppm slow, with the phase 71 ps early at the first decision. The slew doubled once and
 crossed on the sixth decision. The coarse count moved I from 100.64 to 98.33 units and the
 fine count to 97.17, within 0.2 units of where the loop then held, and lock rose on cycle
-47, 192 ns after the wake. In the model's relock sweep every wake of 100 at each N, with
-the die moving up to 2 C and a plate sag of up to the corner's 100 us figure, relocks
-within 250 ns (README, relock).
+47, 192 ns after the wake. In the model's relock sweep, with each wake's own temperature
+step of up to 2 C and its own sag of up to the corner's 100 us figure, every wake that did
+not start near an end of the fine array relocked within 232 ns but one at ss (460 ns), and
+the wakes from near an end, which hop, took 316 to 484 ns (README, relock).
 
 The lock window's first pass after a start or wake closes early on a run longer than
 run_limit and reopens at the next sign change, once. The synchronised tcr count reads
