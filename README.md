@@ -205,7 +205,7 @@ sag of 678 ppm.
 ## Relock
 
 A wake slews the phase across zero, counts the load it applies over 8 and then 16 cycles
-with I held, and sets I from each mean (`doc/logic.md`, wake). The model's relock sweep runs
+with I held, and sets I from each mean (Loop logic, wake). The model's relock sweep runs
 106 noisy wakes at each N, after a first wake from the cold start's lock that measures the
 phase residual the wake codes leave:
 
@@ -236,7 +236,7 @@ tests/cases/params_tt.txt DIR 2`, and the same at ss and ff, model):
 | ff (0.65 ps) | -2349 to +2415 ppm | 224 ns | 364 ns (N = 22, band 24 from code 4, 2 C warmer, no sag) | 0 of 749 |
 
 A wake from I within 10 units of an end hops the band on its first decision (guard band,
-`doc/logic.md`, band hop), and the hop window and the count after it take 316 to 484 ns,
+Loop logic, band hop), and the hop window and the count after it take 316 to 484 ns,
 so the relock row is not met and stands in `signoff/pending`. In lock the same guard band
 hops before I reaches 10 units from an end, so a wake from standby never starts there: a
 wake steps the DCO by at most about 8 units, and its target stays inside the array. These
