@@ -103,8 +103,10 @@ module havrik_next
             || (q.boost == BOOST_FULL && q.slew_shift == '0) || q.wake_stage == WAKE_SUM)
             ki_now = '0;
         else
-            // twice high gear's KI in a wake's tail, for I's last tenths of a unit
-            ki_now = (q.wake_stage == WAKE_TAIL) ? 12'(ki_hi_step << 1)
+            // twice high gear's KI in a wake's tail, for I's last tenths of a unit, saturated
+            // as the divider saturates a step
+            ki_now = (q.wake_stage == WAKE_TAIL) ? ((ki_hi_step > 12'(KI_STEP_MAX / 2)) ? 12'(KI_STEP_MAX)
+                                                                                  : 12'(ki_hi_step << 1))
                    : (state == TRACK_HI || q.boost != BOOST_OFF) ? ki_hi_step : ki_lo_step;
 
         // Move I by (KP_old - KP_new)/2 on every KP change, so the mean load I + KP/2
@@ -148,11 +150,15 @@ module havrik_next
     always_comb begin
         int  released_sum;
         int  window_total;
+        int  window_late;
         logic window_pass;
         logic window_lol;
         logic window_end;
         logic at_top;
         logic at_bottom;
+        logic guard_top;
+        logic guard_bottom;
+        logic guard_hop;
         logic trial_over;
         logic keep_current;
         logic step_down;
@@ -173,12 +179,16 @@ module havrik_next
         trim_done_pol = q.trim_pol;
 
         window_total = int'(q.window_sum) + (early ? 1 : -1);
+        window_late  = 0;
         released_sum = int'(integral) + int'(kp_applied) * KP_TO_INTEGRAL;
         window_pass  = 1'b0;
         window_lol   = 1'b0;
         window_end   = 1'b0;
         at_top       = 1'b0;
         at_bottom    = 1'b0;
+        guard_top    = 1'b0;
+        guard_bottom = 1'b0;
+        guard_hop    = 1'b0;
         trial_over   = 1'b0;
         keep_current = 1'b0;
         step_down    = 1'b0;
@@ -469,9 +479,17 @@ module havrik_next
                                 d.run_fail = 1'b1;
                         end
                         d.window_count = q.window_on ? q.window_count + 5'd1 : 5'd1;
+                        if (int'(d.window_count) == WINDOW / 2)
+                            d.window_early = 6'(d.window_sum);
 
+                        // The last half must balance too, within 3/4 of lock_sum. After a wake
+                        // the first half still has I at its coarse value and a slew that forces
+                        // alternate decisions, so a phase parked on one side would pass on the
+                        // whole sum alone. Half of lock_sum cost a window on 1 % of noisy wakes.
                         if (q.window_on && int'(q.window_count) == WINDOW - 1) begin
+                            window_late = window_total - int'(q.window_early);
                             window_pass = (window_total <= int'(lock_sum) && -window_total <= int'(lock_sum))
+                                          && window_late <= int'(lock_sum) * 3 / 4 && -window_late <= int'(lock_sum) * 3 / 4
                                           && !d.run_fail && count_now - q.window_tcr == 6'(WINDOW);
                             window_lol     = window_total > int'(lol_sum) || -window_total > int'(lol_sum);
                             d.window_count = '0;
@@ -552,7 +570,19 @@ module havrik_next
                     else if (q.clamp_count != '0)
                         d.clamp_count = q.clamp_count - 6'd1;
 
-                    if (int'(d.clamp_count) >= CLAMP_CYCLES) begin
+                    // Guard band. A standby in lock then never starts with I near an end, where
+                    // a wake's step could put the target past the end, and a wake from given
+                    // codes near an end hops before its slew clamps.
+                    guard_top    = band != 5'd31 && int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) >= FINE_UNITS - HOP_GUARD;
+                    guard_bottom = band != 5'd0 && int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) < HOP_GUARD;
+                    guard_hop    = (q.lock || (q.wake_stage == WAKE_SLEW && !q.have_decision))
+                                 && (guard_top || guard_bottom);
+                    if (guard_hop) begin
+                        at_top    = guard_top;
+                        at_bottom = guard_bottom;
+                    end
+
+                    if (int'(d.clamp_count) >= CLAMP_CYCLES || guard_hop) begin
                         d.clamp_count = '0;
                         d.lock        = 1'b0;
                         if ((at_top && band == 5'd31) || (at_bottom && band == 5'd0)) begin
@@ -568,7 +598,8 @@ module havrik_next
                             d.hop_count = '0;
                             d.hop_early = '0;
                             d.hop_tries = '0;
-                            d.integral  = {hop_start(at_top, at_top ? q.step_up : q.step_down), FRACTION_BITS'(0)};
+                            d.hop_from  = guard_hop ? integral[INTEGRAL_BITS-1:FRACTION_BITS] : at_top ? 7'(FINE_UNITS) : '0;
+                            d.integral  = {hop_start(at_top, at_top ? q.step_up : q.step_down, d.hop_from), FRACTION_BITS'(0)};
                             d.kp_applied = '0;
                             d.prop      = '0;
                             dither_on   = 1'b0;
@@ -642,11 +673,16 @@ module havrik_next
                     d.integral  = INTEGRAL_BITS'((int'(integral[INTEGRAL_BITS-1:FRACTION_BITS]) << FRACTION_BITS)
                                                  + (hop_total * HOP_SPAN << FRACTION_BITS) / HOP_WINDOW);
                     if (q.hop_up)
-                        d.step_up = hop_step(1'b1, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_up);
+                        d.step_up = hop_step(1'b1, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.hop_from, q.step_up);
                     else
-                        d.step_down = hop_step(1'b0, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.step_down);
+                        d.step_down = hop_step(1'b0, d.integral[INTEGRAL_BITS-1:FRACTION_BITS], q.hop_from, q.step_down);
                     d.state     = state_t'(q.held_high ? TRACK_HI : TRACK_LO);
                     d.boost     = BOOST_FULL;
+                    // The window leaves I up to a unit or two off, which low gear's KI alone
+                    // takes hundreds of cycles to walk, so the return counts its load as a wake
+                    d.wake_stage = WAKE_SLEW;
+                    d.wake_run   = '0;
+                    d.slew_up    = '0;
                     hop_on      = 1'b0;
                     dither_on   = 1'b1;
                 end

@@ -28,7 +28,7 @@ package havrik_pkg;
     // the load applied is summed with I held, and the mean of the first WAKE_FIRST cycles
     // sets I, then that of the next WAKE_COUNT.
     localparam int WAKE_RUN       = 2;
-    localparam int WAKE_DOUBLINGS = 2;
+    localparam int WAKE_DOUBLINGS = 3;
     // A run of WAKE_RECOVER equal decisions doubles the slew again in the coarse count,
     // one of WAKE_RECOVER_FINE in the fine count
     localparam int WAKE_RECOVER      = 2;
@@ -62,6 +62,9 @@ package havrik_pkg;
     localparam int HOP_CHECK  = 8;
     localparam int HOP_MOVE   = 24;
     localparam int HOP_TRIES  = 6;
+    // Guard band: I within HOP_GUARD units of an end hops in lock and at a wake's first
+    // decision. A band step is 61 to 90 units, so the new code lies well clear of the guard.
+    localparam int HOP_GUARD  = 10;
 
     // The band trials run at the middle code less half a band step, so the band found puts
     // the fine code within half a band step of the middle
@@ -112,10 +115,10 @@ package havrik_pkg;
             thermometer[k] = (k < int'(code));
     endfunction
 
-    // Base of the first hop window: the new band's code as the last band step gives it,
-    // less half the window's span
-    function automatic logic [6:0] hop_start(input logic up, input logic [6:0] step);
-        int guess = up ? FINE_UNITS - int'(step) : int'(step);
+    // Base of the first hop window: the new band's code as the last band step gives it from
+    // the code left, less half the window's span
+    function automatic logic [6:0] hop_start(input logic up, input logic [6:0] step, input logic [6:0] from);
+        int guess = up ? int'(from) - int'(step) : int'(from) + int'(step);
         guess = guess - HOP_SPAN / 2;
         return 7'((guess < 0) ? 0 : (guess > FINE_UNITS - HOP_SPAN) ? FINE_UNITS - HOP_SPAN : guess);
     endfunction
@@ -125,10 +128,11 @@ package havrik_pkg;
         return 7'((moved < 0) ? 0 : (moved > FINE_UNITS - HOP_SPAN) ? FINE_UNITS - HOP_SPAN : moved);
     endfunction
 
-    // Band step in fine units from the clamp left (127 up, 0 down) to the code found
-    function automatic logic [6:0] hop_step(input logic up, input logic [6:0] found, input logic [6:0] old);
-        int step = up ? FINE_UNITS - int'(found) : int'(found);
-        return (step == 0) ? old : 7'(step);
+    // Band step in fine units from the code left (127 or 0 at a clamp) to the code found
+    function automatic logic [6:0] hop_step(input logic up, input logic [6:0] found, input logic [6:0] from,
+                                            input logic [6:0] old);
+        int step = up ? int'(from) - int'(found) : int'(found) - int'(from);
+        return (step <= 0) ? old : 7'(step);
     endfunction
 
     // Sequencer registers
@@ -157,6 +161,7 @@ package havrik_pkg;
         logic                     window_on;
         logic [4:0]               window_count;
         logic signed [6:0]        window_sum;
+        logic signed [5:0]        window_early;
         logic [5:0]               run_length;
         logic                     run_fail;
         logic [5:0]               window_tcr;
@@ -188,6 +193,7 @@ package havrik_pkg;
         logic [5:0]               hop_count;
         logic [5:0]               hop_early;
         logic [2:0]               hop_tries;
+        logic [6:0]               hop_from;
         wake_t                    wake_stage;
         logic [4:0]               wake_count;
         logic                     wake_round;
