@@ -24,8 +24,10 @@ module havrik_model;
   localparam int  MAX_TONES = 16;
   localparam int  AFTER_LOCK = 64;
   localparam int  HOP_CYCLES = 64;
-  // The relock sweep's wakes from the ends of the fine array start this many units inside
-  localparam int  END_UNITS = 4;
+  // The relock sweep's wakes from the ends of the fine array start at the codes nearest each
+  // end that a loop in lock can hold, just outside the logic's hop guard band
+  localparam int  END_LOW = havrik_pkg::HOP_GUARD;
+  localparam int  END_HIGH = havrik_pkg::FINE_UNITS - 1 - havrik_pkg::HOP_GUARD;
 
   // Invariants, for the failure count of each
   localparam int CODES = 0, UNKNOWN = 1, LOCK_CAL = 2, LOCK_PHASE = 3, KP_RULE = 4, HOLD = 5, DRIFT = 6;
@@ -48,7 +50,6 @@ module havrik_model;
   int  relock_cycles = 500;
   real wake_temp_c = 0.0;
   real wake_sag_ppm = 0.0;
-  real sag_recovery_ppm = 0.0;
   real temp_low_c = -20.0, temp_high_c = 105.0;
   real tone_ps = 2.0;
   int  tone_bins [0:MAX_TONES-1];
@@ -480,6 +481,9 @@ module havrik_model;
     read(STATUS, status_held);
     band_held = band;
     integral_held = int'(`HAVRIK_INTEGRAL);
+    // The plates recover over the long run in lock before a standby, far longer than the
+    // sweep holds lock, so their sag is cleared here, where the DCO is stopped.
+    die_sag_ppm = 0.0;
     for (int k = 0; k < length; k++) @(negedge ref_clk);
     read(CAL, cal_now);
     read(STATUS, status_now);
@@ -532,30 +536,6 @@ module havrik_model;
     return wake_sag_ppm * v;
   endfunction
 
-  // Lock held after a wake, while the plates recover: the sag falls to none at sag_recovery_ppm
-  // a reference cycle, which the loop follows in low gear, and the hold lasts at least length
-  // cycles and until the sag is gone
-  task automatic hold_recover(input int length, inout int longest, inout int largest_sum, inout int lost);
-    int cycles;
-    cycles = length;
-    if (die_sag_ppm > 0.0) begin
-      if (!(sag_recovery_ppm > 0.0)) $fatal(1, "a sag needs a recovery rate (+sag_recovery_ppm)");
-      cycles = $rtoi($ceil(die_sag_ppm / sag_recovery_ppm));
-      cycles = (cycles + 31) / 32 * 32;
-      if (cycles < length) cycles = length;
-      fork
-        begin
-          while (die_sag_ppm > 0.0) begin
-            @(negedge ref_clk);
-            die_sag_ppm = die_sag_ppm > sag_recovery_ppm ? die_sag_ppm - sag_recovery_ppm : 0.0;
-          end
-        end
-      join_none
-    end
-    hold(cycles, longest, largest_sum, lost);
-    wait (die_sag_ppm == 0.0);
-  endtask
-
   // Die temperature at which the loop would run on target at the given band and fine code,
   // with no sag, prop at its mean and both pol; outside temp_low_c..temp_high_c it is no answer
   function automatic real on_target_c(input int b, input int code);
@@ -574,15 +554,14 @@ module havrik_model;
   task automatic relock_wake(input int k, input string kind, input int length, input real residual_ps,
                              input real target_ps, input real start_c, input real step_c, input real sag,
                              input int place_band, input int place_fine);
-    real relock_ns, before_c, before_ppm, error_ppm;
+    real relock_ns, before_c, error_ppm;
     int from_band, from_fine;
     before_c = start_c;
-    before_ppm = die_sag_ppm;
     from_band = place_band >= 0 ? place_band : int'(band);
     from_fine = place_band >= 0 ? place_fine : int'(`HAVRIK_INTEGRAL) >> 8;
     standby_wake_from(length, residual_ps - target_ps, start_c + step_c, sag, place_band, place_fine,
                       relock_ns);
-    error_ppm = plant.tempco_ppm_per_c * (die_temp_c - before_c) + die_sag_ppm - before_ppm;
+    error_ppm = plant.tempco_ppm_per_c * (die_temp_c - before_c) + die_sag_ppm;
     $display("relock = %0d %.3f %.1f %.1f %.3f %.1f %0d %0d %0s", k, target_ps, relock_ns, error_ppm,
              die_temp_c - before_c, die_sag_ppm, from_band, from_fine, kind);
     relock_count++;
@@ -591,7 +570,7 @@ module havrik_model;
     end else begin
       relock_sum_ns += relock_ns;
       if (relock_ns > relock_worst_ns) relock_worst_ns = relock_ns;
-      hold_recover(AFTER_LOCK, held_longest, held_largest_sum, held_lost);
+      hold(AFTER_LOCK, held_longest, held_largest_sum, held_lost);
     end
   endtask
 
@@ -629,13 +608,13 @@ module havrik_model;
         k++;
       end
 
-    // Ends of the fine array: the band nearest the die's temperature in which the code
-    // END_UNITS from the end runs on target, with the die inside the range before and after
+    // Ends of the fine array: the band nearest the die's temperature in which the code at
+    // the guard band's edge runs on target, with the die inside the range before and after
     top_band = -1;
     bottom_band = -1;
     best_c = 1.0e9;
     for (int b = 0; b < 32; b++) begin
-      top_c = on_target_c(b, 127 - END_UNITS);
+      top_c = on_target_c(b, END_HIGH);
       if (top_c - wake_temp_c >= temp_low_c && top_c <= temp_high_c
           && (top_band < 0 || (top_c - die_temp_c) * (top_c - die_temp_c) < best_c)) begin
         top_band = b;
@@ -644,7 +623,7 @@ module havrik_model;
     end
     best_c = 1.0e9;
     for (int b = 0; b < 32; b++) begin
-      bottom_c = on_target_c(b, END_UNITS);
+      bottom_c = on_target_c(b, END_LOW);
       if (bottom_c >= temp_low_c && bottom_c + wake_temp_c <= temp_high_c
           && (bottom_band < 0 || (bottom_c - die_temp_c) * (bottom_c - die_temp_c) < best_c)) begin
         bottom_band = b;
@@ -652,15 +631,15 @@ module havrik_model;
       end
     end
     if (top_band < 0 || bottom_band < 0)
-      $fatal(1, "no band runs on target %0d units from an end of the fine array inside %.1f..%.1f C", END_UNITS,
+      $fatal(1, "no band runs on target at code %0d or %0d inside %.1f..%.1f C", END_LOW, END_HIGH,
              temp_low_c, temp_high_c);
-    top_c = on_target_c(top_band, 127 - END_UNITS);
-    bottom_c = on_target_c(bottom_band, END_UNITS);
+    top_c = on_target_c(top_band, END_HIGH);
+    bottom_c = on_target_c(bottom_band, END_LOW);
     // The die stands at the placed code's temperature before the standby, and the wake
     // steps from there
-    relock_wake(k, "end", 8, residual_ps, 0.0, top_c, -wake_temp_c, wake_sag_ppm, top_band, 127 - END_UNITS);
+    relock_wake(k, "end", 8, residual_ps, 0.0, top_c, -wake_temp_c, wake_sag_ppm, top_band, END_HIGH);
     k++;
-    relock_wake(k, "end", 8, residual_ps, 0.0, bottom_c, wake_temp_c, 0.0, bottom_band, END_UNITS);
+    relock_wake(k, "end", 8, residual_ps, 0.0, bottom_c, wake_temp_c, 0.0, bottom_band, END_LOW);
 
     $display("relock_failed = %0d", relock_failed);
     $display("relock_worst_ns = %.1f", relock_failed > 0 ? -1.0 : relock_worst_ns);
@@ -922,7 +901,6 @@ module havrik_model;
     void'($value$plusargs("relock_cycles=%d", relock_cycles));
     void'($value$plusargs("wake_temp_c=%f", wake_temp_c));
     void'($value$plusargs("wake_sag_ppm=%f", wake_sag_ppm));
-    void'($value$plusargs("sag_recovery_ppm=%f", sag_recovery_ppm));
     void'($value$plusargs("temp_low_c=%f", temp_low_c));
     void'($value$plusargs("temp_high_c=%f", temp_high_c));
     void'($value$plusargs("tone_ps=%f", tone_ps));

@@ -29,10 +29,6 @@ RELOCK_SEED = 101
 # Each standby of the relock sweep changes the die temperature by up to this much, either
 # way, so the DCO wakes off the frequency it was locked to
 WAKE_TEMP_C = 2.0
-# After each relock the plates recover, the sag falling to none at this rate a reference
-# cycle, about a third of what low gear's KI follows at the slowest corner and N (12 ppm a
-# cycle), so the next wake steps by its own sag alone. The recovery itself is not measured.
-SAG_RECOVERY_PPM = 4.0
 # Relock rows: index, phase target, relock time, frequency step, temperature step, sag, band
 # and fine code woken from, kind of wake
 RELOCK_FIELDS = 9
@@ -659,7 +655,6 @@ def one_run(params, workdir, kind, n, gains, noise_ps=None):
         arguments = ["+mode=relock", f"+seed={RELOCK_SEED + n}", f"+wakes={RELOCK_WAKES}",
                      f"+lock_cycles={COLD_CYCLES}", f"+relock_cycles={RELOCK_CYCLES}",
                      f"+wake_temp_c={WAKE_TEMP_C}", f"+wake_sag_ppm={wake_sag(params)!r}",
-                     f"+sag_recovery_ppm={SAG_RECOVERY_PPM}",
                      f"+temp_low_c={TEMP_LOW_C}", f"+temp_high_c={TEMP_HIGH_C}"]
     else:
         arguments = bandwidth_arguments(n, kind == "high", TONE_SEED + n, noise_ps, gains=gains)

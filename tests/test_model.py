@@ -463,7 +463,7 @@ def test_state_load_needs_every_field(model, tmp_path):
 def test_relock_sweep_applies_its_steps(model, params):
     sag = 900.0
     status, figures, output = run(model, PARAMS, "+mode=relock", "+n=25", "+seed=126", "+wakes=3",
-                                  "+wake_temp_c=2.0", f"+wake_sag_ppm={sag}", "+sag_recovery_ppm=20.0",
+                                  "+wake_temp_c=2.0", f"+wake_sag_ppm={sag}",
                                   "+temp_low_c=-20.0", "+temp_high_c=105.0")
     assert status == 0, output
     rows = figures["relock"]
@@ -477,7 +477,7 @@ def test_relock_sweep_applies_its_steps(model, params):
     steps = [float(row[4]) for row in rows[:3]]
     assert [abs(step) for step in steps] == pytest.approx([0.472, 1.056, 1.416], abs=0.002)
     assert [float(row[5]) for row in rows[:3]] == pytest.approx([0.4142 * sag, 0.8284 * sag, 0.2426 * sag], abs=0.5)
-    # the end wakes start 4 units inside the array and step toward its end
-    assert [int(row[7]) for row in rows[-2:]] == [123, 4]
+    # the end wakes start at the codes just outside the hop guard band and step toward its end
+    assert [int(row[7]) for row in rows[-2:]] == [116, 10]
     assert [float(row[4]) for row in rows[-2:]] == [-2.0, 2.0]
     assert value(figures, "assert_failures") == 0, output
