@@ -367,6 +367,7 @@ def main():
     parser.add_argument("--corner", choices=sorted(spice.CORNERS))
     parser.add_argument("--wlf", type=float)
     parser.add_argument("--dir")
+    parser.add_argument("--sweep", action="store_true", help="sweep the input frequency at any wire load")
     args = parser.parse_args()
     try:
         env = spice.environment(CELLS, corner=args.corner, wlf=args.wlf, run_dir=args.dir)
@@ -394,9 +395,15 @@ def main():
             return 1
         failed = sum(not result.ok for result in start)
 
-        # sweep, only when every modulus passes
+        # Sweep, only when every modulus passes. With the wire loads doubled the row reads
+        # the moduli at 7.2 GHz alone, so the sweep runs there only when asked for.
         outcomes = {key: result.ok for key, result in results.items()}
-        end = search(passes, grid, order_by_margin(start), outcomes) if not failed else "no sweep"
+        if failed:
+            end = "no sweep"
+        elif env["wlf"] != 1.0 and not args.sweep:
+            end = "wire"
+        else:
+            end = search(passes, grid, order_by_margin(start), outcomes)
         fmax = highest_passing(outcomes)
 
         # figures at 7.2 GHz and at the highest passing input
@@ -421,7 +428,8 @@ def main():
     notes = {"top": f"the sweep reached its top of {grid[-1] / 1e9:.1f} GHz",
              "runs": f"the sweep stopped after its {SWEEP_RUNS} runs",
              "found": "the next grid step up fails",
-             "no sweep": "no sweep, a modulus fails at 7.2 GHz"}
+             "no sweep": "no sweep, a modulus fails at 7.2 GHz",
+             "wire": f"no sweep at wlf {env['wlf']:g} (--sweep runs it)"}
     print(f"div bench: highest passing input {fmax / 1e9:.1f} GHz, {notes[end]}", file=sys.stderr)
     print(f"failed_moduli = {figures.pop('failed_moduli')}")
     print(f"fin_ghz = {figures.pop('fin_ghz'):.4f}")

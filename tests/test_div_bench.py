@@ -342,6 +342,25 @@ def test_bench_says_when_the_sweep_reaches_its_top(tmp_path, monkeypatch, capsys
     assert "reached its top of 12.0 GHz" in err
 
 
+def test_doubled_wire_load_runs_the_moduli_alone(tmp_path, monkeypatch, capsys):
+    ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: None)
+    monkeypatch.setattr(sys, "argv", sys.argv + ["--wlf", "2"])
+    assert div.main() == 0
+    out, err = capsys.readouterr()
+    assert ran == [(modulus, 7.2) for modulus in div.MODULI]
+    assert figures(out)["failed_moduli"] == 0
+    assert figures(out)["fin_ghz"] == pytest.approx(7.2, abs=0.01)
+    assert "no sweep at wlf 2" in err
+
+
+def test_doubled_wire_load_sweeps_when_asked(tmp_path, monkeypatch, capsys):
+    ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: None)
+    monkeypatch.setattr(sys, "argv", sys.argv + ["--wlf", "2", "--sweep"])
+    assert div.main() == 0
+    assert figures(capsys.readouterr()[0])["fin_ghz"] == pytest.approx(12.0, abs=0.01)
+    assert len(ran) == 2 * len(div.MODULI)
+
+
 # one run at one frequency
 
 def one_run(monkeypatch, tmp_path, writer):
