@@ -1,22 +1,20 @@
 #!/usr/bin/env python3
 """Loop logic through the stock OpenROAD flow: routing, slack at slow and fast, area and power."""
 
-import fcntl
-import hashlib
+import fnmatch
+import gzip
 import os
 import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import runs  # noqa: E402
 
-SOURCES = ["rtl/havrik_logic.sv", "flow/config.mk", "flow/havrik_logic.sdc", "flow/post_cts.tcl", "flow/run"]
 RESULTS = Path("results/asap7/havrik_logic/base")
 LOGS = Path("logs/asap7/havrik_logic/base")
 REPORTS = Path("reports/asap7/havrik_logic/base")
@@ -24,8 +22,9 @@ FINAL = ["6_final.odb", "6_final.spef", "6_final.gds"]
 STEPS = [("synthesis", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"), ("route", "5_"),
          ("finish", "6_")]
 
-ACTIVITY_SOURCES = ["tb/logic_activity.sv", "model/havrik_model.sv", "model/havrik_plant.sv",
-                    "rtl/havrik_logic.sv"]
+TOP = "havrik_logic"
+COSIM_WRAPPER = "havrik_cosim.sv"
+ACTIVITY_SOURCES = ["tb/logic_activity.sv", "model/havrik_model.sv", "model/havrik_plant.sv"]
 ACTIVITY_PARAMS = "tests/cases/params_tt.txt"
 ACTIVITY_N = 25
 ACTIVITY_CYCLES = 2048
@@ -40,58 +39,39 @@ class FlowError(Exception):
     pass
 
 
-# Sources and the finished run
+# Sources and the run
 
-def sources_digest(root):
-    digest = hashlib.sha256()
-    for name in SOURCES:
-        path = Path(root) / name
-        if not path.is_file():
-            raise FlowError(f"{name} is missing")
-        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()
+def logic_sources(root=ROOT):
+    """Every SystemVerilog file of the logic: rtl/*.sv but the co-simulation wrapper."""
+    found = sorted(path for path in (Path(root) / "rtl").glob("*.sv") if path.name != COSIM_WRAPPER)
+    if not any(path.stem == TOP for path in found):
+        raise FlowError(f"rtl/{TOP}.sv is missing")
+    return found
 
 
-@contextmanager
-def flow_lock(work):
-    work.mkdir(parents=True, exist_ok=True)
-    with open(work / "flow.lock", "w") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
+def run_folder(root=ROOT, environment=None):
+    """The bench's own folder: under signoff's run folder, else build/flow."""
+    environment = os.environ if environment is None else environment
+    if environment.get("SIGNOFF_DIR"):
+        return Path(environment["SIGNOFF_DIR"]) / "flow"
+    return Path(root) / "build" / "flow"
 
 
 def run_flow(root, work):
-    """Runs the whole flow afresh; a failed step or a missing result raises FlowError."""
+    """Runs the whole flow afresh in work; a failed step or a missing result raises FlowError."""
     for tool in ("openroad", "yosys", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
-    digest = sources_digest(root)
-    stamp = work / "sources.sha256"
-    stamp.unlink(missing_ok=True)
-    for folder in ("results", "logs", "reports", "objects"):
-        shutil.rmtree(work / folder, ignore_errors=True)
-
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     with open(work / "flow.log", "w") as log:
-        done = subprocess.run([str(root / "flow" / "run")], cwd=root, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run([str(root / "flow" / "run")], cwd=root, env=dict(os.environ, WORK_HOME=str(work)),
+                              stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise FlowError(f"the flow failed (exit {done.returncode}), see {work / 'flow.log'}")
     for name in FINAL:
         if not (work / RESULTS / name).is_file():
             raise FlowError(f"the flow finished without {name}")
-    stamp.write_text(digest + "\n")
-
-
-def ensure_flow(root, work):
-    """Reuses a finished run of the present sources, or runs the flow. Call under flow_lock."""
-    stamp = work / "sources.sha256"
-    finished = stamp.is_file() and all((work / RESULTS / name).is_file() for name in FINAL)
-    if finished and stamp.read_text().strip() == sources_digest(root):
-        return False
-    run_flow(root, work)
-    return True
 
 
 def step_seconds(logs):
@@ -247,8 +227,9 @@ def measure_activity(root, folder):
             raise FlowError(f"{tool} is not on PATH")
     params = runs.write_params(runs.load(root / ACTIVITY_PARAMS), folder)
     image = folder / "logic_activity.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "havrik_logic_activity", "-o", str(image),
-                            *(str(root / name) for name in ACTIVITY_SOURCES)], capture_output=True, text=True)
+    sources = [str(root / name) for name in ACTIVITY_SOURCES] + [str(path) for path in logic_sources(root)]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "havrik_logic_activity", "-o", str(image), *sources],
+                           capture_output=True, text=True)
     if build.returncode != 0 or not image.is_file():
         raise FlowError("iverilog failed on the activity run:\n" + build.stdout + build.stderr)
     done = subprocess.run(["vvp", "-n", str(image), "+mode=bench", f"+params={params}", f"+n={ACTIVITY_N}",
@@ -260,7 +241,7 @@ def measure_activity(root, folder):
 
 
 def timing_session(root, work, corner, rates=None):
-    environment = dict(os.environ, HAVRIK_CORNER=corner)
+    environment = dict(os.environ, HAVRIK_CORNER=corner, WORK_HOME=str(work))
     if rates:
         environment["HAVRIK_REGISTER_ACTIVITY"] = f"{rates['registers']:.6f}"
         environment["HAVRIK_INPUT_ACTIVITY"] = f"{rates['inputs']:.6f}"
@@ -288,56 +269,187 @@ def corner_figures(found, corner):
     }
 
 
-def logic_power_mw(root=ROOT):
-    """Total power of the routed logic in lock at the typical corner, running the flow if its
-    sources have changed since the last run."""
-    root = Path(root)
-    work = root / "build" / "flow"
-    with flow_lock(work):
-        ensure_flow(root, work)
-        rates = measure_activity(root, work / "activity")
-        return power_mw(section(timing_session(root, work, "typical", rates), "power"))
+# Pre-route power: the logic synthesised and mapped as the flow maps it, with no tree and no wires
+
+PLATFORM_NAMES = ("WC_NLDM_LIB_FILES", "TC_NLDM_LIB_FILES", "DONT_USE_CELLS", "TIEHI_CELL_AND_PORT",
+                  "TIELO_CELL_AND_PORT")
+
+
+def platform_values(text, names=PLATFORM_NAMES):
+    """{name: words} from the flow's 'NAME: value' print lines; each name must be there and hold a value."""
+    found = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(":")
+        if sep and name.strip() in names:
+            found[name.strip()] = value.split()
+    missing = [name for name in names if not found.get(name)]
+    if missing:
+        raise FlowError(f"the flow's platform gives no {', '.join(missing)}")
+    return found
+
+
+def platform(root, folder):
+    done = subprocess.run([str(root / "flow" / "run"), "-s", *(f"print-{name}" for name in PLATFORM_NAMES)],
+                          cwd=root, env=dict(os.environ, WORK_HOME=str(folder / "work")),
+                          capture_output=True, text=True, timeout=120)
+    if done.returncode != 0:
+        raise FlowError(f"the flow's platform variables failed (exit {done.returncode}): {done.stderr.strip()[-300:]}")
+    return platform_values(done.stdout)
+
+
+def unpacked(paths, folder):
+    """The Liberty files as plain text in folder; yosys's ABC reads no gzip."""
+    folder.mkdir(parents=True, exist_ok=True)
+    plain = []
+    for name in paths:
+        path = Path(name)
+        if not path.is_file():
+            raise FlowError(f"the Liberty file {path} is missing")
+        target = folder / path.name.removesuffix(".gz")
+        if path.suffix == ".gz":
+            with gzip.open(path, "rb") as source, open(target, "wb") as copy:
+                shutil.copyfileobj(source, copy)
+        else:
+            shutil.copyfile(path, target)
+        plain.append(target)
+    return plain
+
+
+def dont_use(libraries, patterns):
+    """Cell names of the libraries that match the platform's dont-use patterns."""
+    names = set()
+    for library in libraries:
+        names.update(re.findall(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", Path(library).read_text(), re.MULTILINE))
+    return sorted(name for name in names if any(fnmatch.fnmatchcase(name, pattern) for pattern in patterns))
+
+
+def synthesis_script(sources, libraries, excluded, tie_high, tie_low, netlist, top=TOP):
+    liberty = " ".join(f"-liberty {library}" for library in libraries)
+    avoid = " ".join(f"-dont_use {name}" for name in excluded)
+    # The cells are read as blackboxes first, so that check knows their pins' directions
+    return "\n".join([
+        *(f"read_liberty -lib -overwrite {library}" for library in libraries),
+        f"read_slang --top {top} " + " ".join(str(path) for path in sources),
+        f"hierarchy -check -top {top}",
+        f"synth -top {top} -flatten",
+        f"dfflibmap {liberty} {avoid}",
+        "opt",
+        "setundef -zero",
+        f"abc {liberty} {avoid}",
+        "splitnets",
+        "opt_clean -purge",
+        f"hilomap -singleton -hicell {' '.join(tie_high)} -locell {' '.join(tie_low)}",
+        f"stat {liberty}",
+        "check -assert -mapped",
+        f"write_verilog -noattr {netlist}",
+        "",
+    ])
+
+
+def power_script(libraries, netlist, sdc, rates, top=TOP):
+    """OpenSTA on the netlist with ideal clocks and no wires, at the given activity per reference cycle."""
+    lines = [f"read_liberty {library}" for library in libraries]
+    lines += [f"read_verilog {netlist}", f"link_design {top}", f"read_sdc {sdc}",
+              f"set_power_activity -input -activity {rates['inputs']:.6f} -clock [get_clocks ref_clk]",
+              f"set_power_activity -pins [all_registers -output_pins] -activity {rates['registers']:.6f} "
+              "-clock [get_clocks ref_clk]",
+              'puts "== power"', "report_power -digits 6", 'puts "== end"', ""]
+    return "\n".join(lines)
+
+
+def run_tool(command, folder, name, timeout=3600):
+    for tool in command[:1]:
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0 or re.search(r"^(?:ERROR|Error)\b", text, re.MULTILINE):
+        raise FlowError(f"{name} failed (exit {done.returncode}), see {folder / f'{name}.log'}")
+    return text
+
+
+def netlist_power_mw(netlist, libraries, sdc, rates, folder):
+    """Total power (mW) of a mapped netlist at the libraries and activity, from OpenSTA."""
+    for name in ("registers", "inputs"):
+        value = rates.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 2:
+            raise FlowError(f"the {name} activity {value!r} is not a rate per reference cycle")
+    script = folder / "power.tcl"
+    script.write_text(power_script(libraries, netlist, sdc, rates))
+    text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder, "power")
+    return power_mw(section(sections(text), "power"))
+
+
+def pre_route_power(root, folder):
+    """The logic's power in lock at the typical Liberty, before place and route: synthesised by
+    yosys and mapped as the flow maps it, with the model's activity. Returns (mW, activity)."""
+    root, folder = Path(root), Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    values = platform(root, folder)
+    netlist = folder / "netlist.v"
+    script = folder / "synth.ys"
+    # the unpacked Liberty files take about 180 MB, so they go once the power is read
+    try:
+        mapping = unpacked(values["WC_NLDM_LIB_FILES"], folder / "slow")
+        typical = unpacked(values["TC_NLDM_LIB_FILES"], folder / "typical")
+        script.write_text(synthesis_script(logic_sources(root), mapping,
+                                           dont_use(mapping, values["DONT_USE_CELLS"]),
+                                           values["TIEHI_CELL_AND_PORT"], values["TIELO_CELL_AND_PORT"], netlist))
+        run_tool(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(script)], folder, "synthesis")
+        rates = measure_activity(root, folder / "activity")
+        return netlist_power_mw(netlist, typical, root / "flow" / "havrik_logic.sdc", rates, folder), rates
+    finally:
+        for name in ("slow", "typical"):
+            shutil.rmtree(folder / name, ignore_errors=True)
+
+
+def flow_figures(violations, slow, fast, typical, rates):
+    """The bench's printed figures, (name, value) in order, from the route count, the slow
+    and fast corner figures, the typical session and the activity."""
+    periods = {slow["period_ns"], fast["period_ns"]}
+    if len(periods) != 1:
+        raise FlowError(f"the corners were timed at different periods: {sorted(periods)}")
+    derates = [slow["derate_late_pct"], slow["derate_early_pct"], fast["derate_late_pct"], fast["derate_early_pct"]]
+    lines = [("route_violations", violations), ("period_ns", slow["period_ns"]),
+             ("derate_late_pct", min(slow["derate_late_pct"], fast["derate_late_pct"])),
+             ("derate_early_pct", min(slow["derate_early_pct"], fast["derate_early_pct"])),
+             ("derate_pct", min(derates))]
+    for corner, figures in (("slow", slow), ("fast", fast)):
+        lines += [(f"setup_slack_{corner}_ns", figures[f"setup_slack_{corner}_ns"]),
+                  (f"hold_slack_{corner}_ns", figures[f"hold_slack_{corner}_ns"])]
+    lines += [("area_um2", logic_area_um2(section(typical, "area"))),
+              ("activity_registers", rates["registers"]), ("activity_inputs", rates["inputs"]),
+              ("power_mw", power_mw(section(typical, "power")))]
+    return lines
+
+
+FORMATS = {"route_violations": "{:d}", "period_ns": "{:.4f}", "area_um2": "{:.2f}", "activity_registers": "{:.5f}",
+           "activity_inputs": "{:.5f}", "power_mw": "{:.4f}"}
 
 
 def main():
     root = ROOT
-    work = root / "build" / "flow"
-    with flow_lock(work):
-        fresh = ensure_flow(root, work)
-        violations = route_violations((work / LOGS / "5_2_route.log").read_text())
-        rates = measure_activity(root, work / "activity")
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            sessions = dict(zip(("slow", "fast", "typical"), pool.map(
-                lambda corner: timing_session(root, work, corner, rates if corner == "typical" else None),
-                ("slow", "fast", "typical"))))
-        seconds = step_seconds(work / LOGS)
+    work = run_folder(root)
+    run_flow(root, work)
+    violations = route_violations((work / LOGS / "5_2_route.log").read_text())
+    rates = measure_activity(root, work / "activity")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        sessions = dict(zip(("slow", "fast", "typical"), pool.map(
+            lambda corner: timing_session(root, work, corner, rates if corner == "typical" else None),
+            ("slow", "fast", "typical"))))
+    seconds = step_seconds(work / LOGS)
+    figures = flow_figures(violations, corner_figures(sessions["slow"], "slow"),
+                           corner_figures(sessions["fast"], "fast"), sessions["typical"], rates)
 
-    slow = corner_figures(sessions["slow"], "slow")
-    fast = corner_figures(sessions["fast"], "fast")
-    typical = sessions["typical"]
-    periods = {slow["period_ns"], fast["period_ns"]}
-    if len(periods) != 1:
-        raise FlowError(f"the corners were timed at different periods: {sorted(periods)}")
-
-    print(f"flow: {'a new run' if fresh else 'the finished run'} in build/flow of sources "
-          f"{(work / 'sources.sha256').read_text().strip()[:12]}")
+    print(f"flow: a new run in {work} of {', '.join(path.name for path in logic_sources(root))}")
     for step, _ in STEPS:
         print(f"flow step {step}: {seconds.get(step, 0.0):.0f} s")
     print(f"activity: model in lock at N = {ACTIVITY_N} from {ACTIVITY_PARAMS}, {ACTIVITY_CYCLES} reference cycles; "
           f"power at the typical Liberty with the routed parasitics")
-    print(f"route_violations = {violations}")
-    print(f"period_ns = {slow['period_ns']:.4f}")
-    derates = [slow["derate_late_pct"], slow["derate_early_pct"], fast["derate_late_pct"], fast["derate_early_pct"]]
-    print(f"derate_late_pct = {min(slow['derate_late_pct'], fast['derate_late_pct']):.3f}")
-    print(f"derate_early_pct = {min(slow['derate_early_pct'], fast['derate_early_pct']):.3f}")
-    print(f"derate_pct = {min(derates):.3f}")
-    for corner, figures in (("slow", slow), ("fast", fast)):
-        print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
-    print(f"area_um2 = {logic_area_um2(section(typical, 'area')):.2f}")
-    print(f"activity_registers = {rates['registers']:.5f}")
-    print(f"activity_inputs = {rates['inputs']:.5f}")
-    print(f"power_mw = {power_mw(section(typical, 'power')):.4f}")
+    for name, value in figures:
+        print(f"{name} = " + FORMATS.get(name, "{:.3f}" if "derate" in name else "{:.4f}").format(value))
     return 0
 
 

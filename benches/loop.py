@@ -10,6 +10,7 @@ import resource
 import shutil
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -265,9 +266,9 @@ def average_power(time, current, vdd, start, stop):
 
 
 def total_power(analog_mw, logic_mw):
-    """Power row: the loop's analog supply power in lock plus the logic's power from the flow."""
+    """Power row, mW: the loop's analog supply power in lock plus the logic's pre-route power."""
     for name, value in (("analog", analog_mw), ("logic", logic_mw)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise measure.WaveError(f"the {name} power {value!r} is not a power")
     return analog_mw + logic_mw
 
@@ -413,6 +414,51 @@ def settled_cycle(errors_ps, bound=LOCK_BOUND_PS):
     """First cycle from which every error stays within bound (len + 1 if none)."""
     inside = np.abs(np.asarray(errors_ps, float)) <= bound
     return next((k + 1 for k in range(len(inside)) if inside[k:].all()), len(inside) + 1)
+
+
+def bench_figures(run, figures, verdict, logic_mw=None):
+    """The bench's printed figures, (name, value) in order.
+
+    run holds the presets, scale, the reference offset, the transistors' phase errors
+    (fb - ref, ps) and the step cycle, with wake and settle for the short form. verdict is
+    (window held, count misses, wrong corrections, the model's settling lock or None). The
+    power sum is printed where logic_mw, the logic's power, is given.
+    """
+    errors, step_cycle = np.asarray(run["errors"], float), run["step_cycle"]
+    held, misses, wrong, model_locked = verdict
+    lines = [("form", int(run["form"] == "full"))]
+    lines += [(name, run["presets"][key]) for name, key in
+              (("preset_band", "band"), ("preset_fine", "fine"), ("preset_fraction", "fraction"), ("wake_m", "m"),
+               ("wake_pol", "pol"))]
+    lines += [("scale", run["scale"]), ("reference_offset_ps", run["offset_ps"])]
+    if run.get("wake"):
+        lines += [("wake_first_error_ps", run["wake"]["first_ps"]), ("lock_code_units", run["wake"]["target"]),
+                  ("model_at_lock_code_units", run["wake"]["model_at_target"])]
+    lines += [("first_error_ps", float(errors[0])), ("settled_cycle", settled_cycle(errors[:step_cycle - 1]))]
+    if model_locked is not None:
+        lines += [("settle_model_locked", int(model_locked)), ("settle_model_error_max_ps", run["settle_largest_ps"])]
+    lines += [("window_locked", figures["locked"]), ("window_held", int(held)),
+              ("lock_error_max_ps", figures["lock_error_max_ps"]), ("lock_drift_ps", figures["lock_drift_ps"]),
+              ("count_misses", misses), ("wrong_corrections", wrong),
+              ("locked", lock_verdict(held, misses, wrong, model_locked))]
+    if figures["dj_pp_ps"] is not None:
+        lines.append(("dj_pp_ps", figures["dj_pp_ps"]))
+    lines.append(("power_analog_mw", figures["power_analog_mw"]))
+    if logic_mw is not None:
+        lines += [("power_logic_mw", logic_mw), ("power_mw", total_power(figures["power_analog_mw"], logic_mw))]
+    lines += [("model_error_pct", figures["model_error_pct"]), ("model_error_cycle", figures["model_error_cycle"])]
+    return lines
+
+
+FORMATS = {"reference_offset_ps": "{:.2f}", "wake_first_error_ps": "{:.2f}", "lock_code_units": "{:.3f}",
+           "model_at_lock_code_units": "{:.3f}", "first_error_ps": "{:.2f}", "settle_model_error_max_ps": "{:.3f}",
+           "lock_error_max_ps": "{:.3f}", "lock_drift_ps": "{:.4f}", "dj_pp_ps": "{:.3f}", "power_analog_mw": "{:.4f}",
+           "power_logic_mw": "{:.4f}", "power_mw": "{:.4f}", "model_error_pct": "{:.2f}"}
+
+
+def print_figures(lines):
+    for name, value in lines:
+        print(f"{name} = " + FORMATS.get(name, "{}").format(value))
 
 
 # presets
@@ -676,6 +722,13 @@ def main():
         raise BenchError(f"{runs.MODEL} is missing: run make model")
     fall = wake_fall()
 
+    # The power row stands at typical. The logic's pre-route power runs beside the
+    # characterisation, on a thread of its own.
+    power_pool = ThreadPoolExecutor(max_workers=1)
+    logic_job = None
+    if corner == POWER_CORNER and args.wake_offset is None:
+        logic_job = power_pool.submit(flow.pre_route_power, ROOT, folder / "logic_power")
+
     # block characterisation at this corner, as the model reads it, with the noise and
     # without the drift points
     values = characterise.characterise(env, jobs)
@@ -779,7 +832,6 @@ def main():
 
     figures = loop_figures(errors, model, step_cycle, window, T_REF / N_DIV, power, lock_cycles)
     held = window_held(figures, form)
-    locked = lock_verdict(held, misses, wrong, model_locked)
     say(started, f"comparison: largest difference at cycle {figures['model_error_cycle']}, "
                  f"{figures['model_error_pct']:.1f} % of the step")
 
@@ -799,40 +851,20 @@ def main():
     (record / "form").write_text(f"{form}\n")
     shutil.copy(params_path, record / "params.txt")
 
-    print(f"form = {1 if form == 'full' else 0}")
-    print(f"preset_band = {presets['band']}")
-    print(f"preset_fine = {presets['fine']}")
-    print(f"preset_fraction = {presets['fraction']}")
-    print(f"wake_m = {presets['m']}")
-    print(f"wake_pol = {presets['pol']}")
-    print(f"scale = {scale}")
-    print(f"reference_offset_ps = {offset_ps:.2f}")
+    run = {"form": form, "presets": presets, "scale": scale, "offset_ps": offset_ps, "errors": errors,
+           "step_cycle": step_cycle}
     if form == "short":
-        print(f"wake_first_error_ps = {first_ps:.2f}")
-        print(f"lock_code_units = {target:.3f}")
-        print(f"model_at_lock_code_units = {model_code_error(params, presets, target):.3f}")
-    print(f"first_error_ps = {errors[0]:.2f}")
-    print(f"settled_cycle = {settled_cycle(errors[:step_cycle - 1])}")
-    if model_locked is not None:
-        print(f"settle_model_locked = {int(model_locked)}")
-        print(f"settle_model_error_max_ps = {settle_largest * 1e12:.3f}")
-    print(f"window_locked = {figures['locked']}")
-    print(f"window_held = {int(held)}")
-    print(f"lock_error_max_ps = {figures['lock_error_max_ps']:.3f}")
-    print(f"lock_drift_ps = {figures['lock_drift_ps']:.4f}")
-    print(f"count_misses = {misses}")
-    print(f"wrong_corrections = {wrong}")
-    print(f"locked = {locked}")
-    if figures["dj_pp_ps"] is not None:
-        print(f"dj_pp_ps = {figures['dj_pp_ps']:.3f}")
-    print(f"power_analog_mw = {figures['power_analog_mw']:.4f}")
-    # The power row stands at typical, where the flow states the logic's power
-    if os.environ.get("SIGNOFF_CORNER") == POWER_CORNER:
-        logic_mw = flow.logic_power_mw(ROOT)
-        print(f"power_logic_mw = {logic_mw:.4f}")
-        print(f"power_mw = {total_power(figures['power_analog_mw'], logic_mw):.4f}")
-    print(f"model_error_pct = {figures['model_error_pct']:.2f}")
-    print(f"model_error_cycle = {figures['model_error_cycle']}")
+        run["wake"] = {"first_ps": first_ps, "target": target,
+                       "model_at_target": model_code_error(params, presets, target)}
+        run["settle_largest_ps"] = settle_largest * 1e12
+    logic_mw = None
+    if logic_job is not None:
+        logic_mw, rates = logic_job.result()
+        power_pool.shutdown()
+        say(started, f"logic power before place and route: {logic_mw:.4f} mW at the typical Liberty, the netlist "
+                     f"synthesised by yosys with no clock tree or wires, activity {rates['registers']:.5f} "
+                     f"(registers) and {rates['inputs']:.5f} (inputs) a reference cycle from the model in lock")
+    print_figures(bench_figures(run, figures, (held, misses, wrong, model_locked), logic_mw))
     print(f"model_own_codes_error_pct = {own_pct:.2f}")
     print(f"loop_run_s = {run_seconds:.0f}")
     print(f"loop_run_cpu_s = {run_cpu:.0f}")

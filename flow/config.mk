@@ -5,7 +5,8 @@ FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export PLATFORM     = asap7
 export DESIGN_NAME  = havrik_logic
 
-export VERILOG_FILES      = $(abspath $(FLOW_DIR)../rtl/havrik_logic.sv)
+# every rtl/*.sv but the co-simulation wrapper
+export VERILOG_FILES      = $(filter-out %/havrik_cosim.sv,$(wildcard $(abspath $(FLOW_DIR)../rtl)/*.sv))
 export SDC_FILE           = $(FLOW_DIR)havrik_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 

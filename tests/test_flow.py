@@ -1,6 +1,7 @@
-"""Flow bench: report parsers, the worst slack, the derate, the activity count and the run's reuse."""
+"""Flow bench: report parsers, the worst slack, the derate, the activity count, the run and the pre-route power."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -258,7 +259,7 @@ def test_activity_testbench_counts(tmp_path):
     assert 0.0 < rates["inputs"] < 1.0 / 23 + 1e-9
 
 
-# Step times and reuse
+# Step times
 
 def test_step_seconds(tmp_path):
     (tmp_path / "1_2_yosys.log").write_text("Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 1\n")
@@ -270,38 +271,200 @@ def test_step_seconds(tmp_path):
     assert "place" not in seconds
 
 
-def test_digest_follows_every_source(tmp_path):
-    for name in flow.SOURCES:
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text(name)
-    before = flow.sources_digest(tmp_path)
-    (tmp_path / "flow" / "havrik_logic.sdc").write_text("set_timing_derate -late 1.0\n")
-    assert flow.sources_digest(tmp_path) != before
-    (tmp_path / "flow" / "run").unlink()
-    with pytest.raises(flow.FlowError):
-        flow.sources_digest(tmp_path)
-
-
-def test_finished_run_is_reused(tmp_path, monkeypatch):
-    for name in flow.SOURCES:
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text(name)
-    work = tmp_path / "build" / "flow"
-    (work / flow.RESULTS).mkdir(parents=True)
-    for name in flow.FINAL:
-        (work / flow.RESULTS / name).write_text("")
-    (work / "sources.sha256").write_text(flow.sources_digest(tmp_path) + "\n")
-    started = []
-    monkeypatch.setattr(flow, "run_flow", lambda root, folder: started.append(folder))
-    assert flow.ensure_flow(tmp_path, work) is False
-    (tmp_path / "rtl" / "havrik_logic.sv").write_text("changed")
-    assert flow.ensure_flow(tmp_path, work) is True
-    assert started == [work]
-
-
 def test_activity_counts_every_register():
     """Each register that the RTL assigns with <= is in the activity testbench's list."""
     rtl = (ROOT / "rtl" / "havrik_logic.sv").read_text()
     assigned = set(re.findall(r"^\s*([A-Za-z_]\w*)(?:\[[^\]]*\])*(?:\.\w+)?\s*<=", rtl, re.MULTILINE)) - {"if", "for"}
     listed = set(re.findall(r"`CORE\.(\w+)", (ROOT / "tb" / "logic_activity.sv").read_text()))
     assert assigned and not assigned - listed, sorted(assigned - listed)
+
+
+# The run
+
+def test_run_folder_is_the_bench_own():
+    assert flow.run_folder(ROOT, {"SIGNOFF_DIR": "/tmp/signoff/flow/tt"}) == Path("/tmp/signoff/flow/tt/flow")
+    assert flow.run_folder(ROOT, {}) == ROOT / "build" / "flow"
+
+
+def test_logic_sources_leave_out_the_wrapper(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    for name in ("havrik_logic.sv", "havrik_cosim.sv", "havrik_next.sv", "notes.txt"):
+        (tmp_path / "rtl" / name).write_text("")
+    assert [path.name for path in flow.logic_sources(tmp_path)] == ["havrik_logic.sv", "havrik_next.sv"]
+    (tmp_path / "rtl" / "havrik_logic.sv").unlink()
+    with pytest.raises(flow.FlowError):
+        flow.logic_sources(tmp_path)
+
+
+def test_flow_takes_the_same_sources():
+    text = subprocess.run([str(ROOT / "flow" / "run"), "-s", "print-VERILOG_FILES"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout
+    assert sorted(text.split(":", 1)[1].split()) == [str(path) for path in flow.logic_sources(ROOT)]
+
+
+# Figures
+
+def corner(period=4.0, setup=0.1, hold=0.02, late=5.0, early=5.0, name="slow"):
+    return {"period_ns": period, f"setup_slack_{name}_ns": setup, f"hold_slack_{name}_ns": hold,
+            "derate_late_pct": late, "derate_early_pct": early}
+
+
+def test_flow_figures_keep_each_corner_and_the_least_derate():
+    slow = corner(setup=-0.066, hold=0.05, late=5.0, early=5.2)
+    fast = corner(setup=1.2, hold=0.013, late=5.4, early=4.8, name="fast")
+    rates = {"registers": 0.036, "inputs": 0.019}
+    for first, second in ((slow, fast), (dict(slow), dict(fast))):
+        figures = dict(flow.flow_figures(0, first, second, flow.sections(typical_session()), rates))
+        assert figures["setup_slack_slow_ns"] == pytest.approx(-0.066)
+        assert figures["hold_slack_fast_ns"] == pytest.approx(0.013)
+        assert figures["derate_late_pct"] == pytest.approx(5.0)
+        assert figures["derate_early_pct"] == pytest.approx(4.8)
+        assert figures["derate_pct"] == pytest.approx(4.8)
+        assert figures["power_mw"] == pytest.approx(0.4379954)
+    swapped = dict(flow.flow_figures(0, corner(late=4.7), corner(late=5.3, name="fast"),
+                                     flow.sections(typical_session()), rates))
+    assert swapped["derate_late_pct"] == pytest.approx(4.7) and swapped["derate_pct"] == pytest.approx(4.7)
+
+
+def test_flow_figures_refuse_two_periods():
+    with pytest.raises(flow.FlowError):
+        flow.flow_figures(0, corner(), corner(period=3.0, name="fast"), flow.sections(typical_session()),
+                          {"registers": 0.036, "inputs": 0.019})
+
+
+def recorded_flow(monkeypatch, sessions):
+    def run_flow(root, work):
+        logs = work / flow.LOGS
+        logs.mkdir(parents=True)
+        (logs / "5_2_route.log").write_text((CASES / "route.log").read_text())
+        (logs / "1_2_yosys.log").write_text("Elapsed time: 1:17.43[h:]min:sec.\n")
+
+    def timing_session(root, work, name, rates=None):
+        assert (rates is not None) == (name == "typical")
+        return flow.sections(sessions[name])
+
+    monkeypatch.setattr(flow, "run_flow", run_flow)
+    monkeypatch.setattr(flow, "timing_session", timing_session)
+    monkeypatch.setattr(flow, "measure_activity", lambda root, folder: flow.activity((CASES / "activity.log").read_text()))
+
+
+def test_main_on_a_recorded_run(monkeypatch, tmp_path, capsys):
+    sessions = {name: (CASES / f"timing_{name}.log").read_text() for name in ("slow", "fast", "typical")}
+    recorded_flow(monkeypatch, sessions)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert flow.main() == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
+    assert printed["route_violations"] == "0"
+    assert printed["period_ns"] == "4.0000"
+    assert printed["setup_slack_slow_ns"] == "-2.0671"
+    assert printed["hold_slack_slow_ns"] == "0.0495"
+    assert printed["setup_slack_fast_ns"] == "0.6084"
+    assert printed["hold_slack_fast_ns"] == "0.0273"
+    assert printed["derate_pct"] == "5.000"
+    assert printed["power_mw"] == "0.4380"
+    assert printed["activity_registers"] == f"{53638 / (703 * 2048):.5f}"
+
+
+def test_main_fails_on_a_garbled_fast_session(monkeypatch, tmp_path):
+    sessions = {name: (CASES / f"timing_{name}.log").read_text() for name in ("slow", "fast", "typical")}
+    sessions["fast"] = sessions["fast"].replace("== hold", "== holds")
+    recorded_flow(monkeypatch, sessions)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(flow.FlowError):
+        flow.main()
+
+
+# Pre-route power
+
+def test_platform_values():
+    text = "TC_NLDM_LIB_FILES: /a/x.lib.gz /a/y.lib\nDONT_USE_CELLS: *x1p*_ASAP7* SDF*\nTIEHI_CELL_AND_PORT: T H\n"
+    found = flow.platform_values(text, ("TC_NLDM_LIB_FILES", "DONT_USE_CELLS", "TIEHI_CELL_AND_PORT"))
+    assert found["TC_NLDM_LIB_FILES"] == ["/a/x.lib.gz", "/a/y.lib"]
+    assert found["DONT_USE_CELLS"] == ["*x1p*_ASAP7*", "SDF*"]
+    with pytest.raises(flow.FlowError):
+        flow.platform_values(text.replace("DONT_USE_CELLS: *x1p*_ASAP7* SDF*", "DONT_USE_CELLS:"),
+                             ("TC_NLDM_LIB_FILES", "DONT_USE_CELLS"))
+
+
+def test_dont_use_matches_the_patterns(tmp_path):
+    library = tmp_path / "cells.lib"
+    library.write_text('library (x) {\n  cell (INVx1_ASAP7_75t_R) {\n  }\n  cell ("INVxp33_ASAP7_75t_R") {\n  }\n'
+                       "  cell (SDFHx1_ASAP7_75t_R) {\n  }\n}\n")
+    assert flow.dont_use([library], ["*xp*_ASAP7*", "SDF*"]) == ["INVxp33_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
+
+
+@pytest.fixture(scope="module")
+def typical_rvt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("liberty")
+    values = flow.platform(ROOT, folder)
+    return flow.unpacked([name for name in values["TC_NLDM_LIB_FILES"] if "_RVT_" in name], folder)
+
+
+TINY = """module havrik_logic(ref_clk, a, y, q);
+  input ref_clk, a;
+  output y, q;
+  wire qn;
+  INVx1_ASAP7_75t_R u1 (.A(a), .Y(y));
+  DFFHQNx1_ASAP7_75t_R r1 (.CLK(ref_clk), .D(a), .QN(qn));
+  INVx1_ASAP7_75t_R u2 (.A(qn), .Y(q));
+endmodule
+"""
+
+
+def tiny_power(folder, libraries, load_y, load_q, rates):
+    (folder / "tiny.v").write_text(TINY)
+    (folder / "tiny.sdc").write_text("create_clock -name ref_clk -period 4000 [get_ports ref_clk]\n"
+                                     f"set_load {load_y} [get_ports y]\nset_load {load_q} [get_ports q]\n")
+    return flow.netlist_power_mw(folder / "tiny.v", libraries, folder / "tiny.sdc", rates, folder)
+
+
+def switching_mw(load_ff, rate, vdd=0.7, period=4e-9):
+    return 0.5 * load_ff * 1e-15 * vdd ** 2 * rate / period * 1e3
+
+
+def test_pre_route_power_of_an_input_net(typical_rvt, tmp_path):
+    """10 fF more on the inverter that the input drives adds its switching power at the input activity alone."""
+    rates = {"registers": 0.0, "inputs": 0.5}
+    added = tiny_power(tmp_path, typical_rvt, 20, 0, rates) - tiny_power(tmp_path, typical_rvt, 10, 0, rates)
+    assert added == pytest.approx(switching_mw(10, 0.5), rel=0.02)
+    rates = {"registers": 0.5, "inputs": 0.0}
+    assert tiny_power(tmp_path, typical_rvt, 20, 0, rates) == pytest.approx(tiny_power(tmp_path, typical_rvt, 10, 0, rates))
+
+
+def test_pre_route_power_of_a_register_net(typical_rvt, tmp_path):
+    """The same on the inverter behind the register, at the register activity alone."""
+    rates = {"registers": 1.0, "inputs": 0.0}
+    added = tiny_power(tmp_path, typical_rvt, 0, 10, rates) - tiny_power(tmp_path, typical_rvt, 0, 0, rates)
+    assert added == pytest.approx(switching_mw(10, 1.0), rel=0.02)
+    rates = {"registers": 0.0, "inputs": 1.0}
+    assert tiny_power(tmp_path, typical_rvt, 0, 10, rates) == pytest.approx(tiny_power(tmp_path, typical_rvt, 0, 0, rates))
+
+
+@pytest.mark.parametrize("rates", [{"registers": 0.03}, {"registers": 0.03, "inputs": -0.1},
+                                   {"registers": "0.03", "inputs": 0.02}])
+def test_pre_route_power_refuses_a_missing_or_garbled_activity(rates, typical_rvt, tmp_path):
+    with pytest.raises(flow.FlowError, match="activity"):
+        tiny_power(tmp_path, typical_rvt, 10, 10, rates)
+
+
+def test_pre_route_power_report_in_mw():
+    found = flow.sections((CASES / "pre_route_power.log").read_text())
+    assert flow.power_mw(found["power"]) == pytest.approx(0.8459886)
+
+
+def test_synthesis_maps_every_cell(typical_rvt, tmp_path):
+    """A counter with an asynchronous reset, through the bench's own script, leaves only kit cells."""
+    source = tmp_path / "havrik_logic.sv"
+    source.write_text("module havrik_logic(input logic ref_clk, rst_n, output logic [3:0] count);\n"
+                      "  always_ff @(negedge ref_clk or negedge rst_n)\n"
+                      "    if (!rst_n) count <= '0; else count <= count + 4'd1;\n"
+                      "endmodule\n")
+    netlist = tmp_path / "netlist.v"
+    excluded = flow.dont_use(typical_rvt, ["*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*"])
+    (tmp_path / "synth.ys").write_text(flow.synthesis_script([source], typical_rvt, excluded,
+                                                             ["TIEHIx1_ASAP7_75t_R", "H"],
+                                                             ["TIELOx1_ASAP7_75t_R", "L"], netlist))
+    flow.run_tool(["yosys", "-q", "-s", str(tmp_path / "synth.ys")], tmp_path, "synthesis")
+    text = netlist.read_text()
+    assert len(re.findall(r"^\s*DFF\w*_ASAP7_75t_R\s", text, re.MULTILINE)) == 4
+    assert "$_" not in text

@@ -484,3 +484,151 @@ def test_offset_wake_rows_name_the_stage():
 def test_offset_wake_rows_refuse_a_short_or_garbled_record(errors, stage):
     with pytest.raises(loop.BenchError):
         loop.offset_wake_rows(errors, wake_states([stage], [0], [25600]))
+
+
+# Printed figures
+
+def short_run(errors, offset_ps=2.0):
+    presets = {"band": 7, "fine": 40, "fraction": 3, "m": 2, "pol": 1}
+    return {"form": "short", "presets": presets, "scale": 100, "offset_ps": offset_ps, "errors": errors,
+            "step_cycle": loop.SHORT_STEP_CYCLE, "wake": {"first_ps": offset_ps, "target": 40.25,
+                                                         "model_at_target": -0.5},
+            "settle_largest_ps": 2.5}
+
+
+def locked_figures(power_mw=1.2):
+    return {"locked": 1, "lock_error_max_ps": 3.0, "lock_drift_ps": 0.01, "model_error_pct": 5.0,
+            "model_error_cycle": 18, "power_analog_mw": power_mw, "dj_pp_ps": 0.5}
+
+
+def test_bench_figures_sum_the_power_and_keep_the_sign():
+    errors = [-3.0] + [1.0] * (loop.SHORT_CYCLES - 1)
+    lines = loop.bench_figures(short_run(errors), locked_figures(1.2), (True, 0, 0, True), logic_mw=0.85)
+    printed = dict(lines)
+    assert printed["first_error_ps"] == pytest.approx(-3.0)
+    assert printed["wake_first_error_ps"] == pytest.approx(2.0)
+    assert printed["power_analog_mw"] == pytest.approx(1.2)
+    assert printed["power_logic_mw"] == pytest.approx(0.85)
+    assert printed["power_mw"] == pytest.approx(2.05)
+    assert printed["locked"] == 1
+    assert len(printed) == len(lines)
+
+
+def test_bench_figures_without_the_logic_print_no_sum():
+    lines = dict(loop.bench_figures(short_run([1.0] * loop.SHORT_CYCLES), locked_figures(), (True, 0, 0, True)))
+    assert "power_mw" not in lines and "power_logic_mw" not in lines
+    assert lines["power_analog_mw"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("verdict", [(False, 0, 0, True), (True, 1, 0, True), (True, 0, 2, True), (True, 0, 0, False)])
+def test_bench_figures_lock_needs_every_part(verdict):
+    lines = dict(loop.bench_figures(short_run([1.0] * loop.SHORT_CYCLES), locked_figures(), verdict, 0.85))
+    assert lines["locked"] == 0
+
+
+@pytest.mark.parametrize("logic", [0.0, None, float("nan"), -0.85])
+def test_bench_figures_refuse_a_missing_logic_power(logic):
+    run = short_run([1.0] * loop.SHORT_CYCLES)
+    if logic is None:
+        with pytest.raises(measure.WaveError):
+            loop.total_power(1.2, logic)
+        return
+    with pytest.raises(measure.WaveError):
+        loop.bench_figures(run, locked_figures(), (True, 0, 0, True), logic)
+
+
+# main() on a stubbed transistor run
+
+T = loop.T_REF
+CLOCK = T / loop.N_DIV
+
+
+def square(rises, stop, vdd, ramp=1e-12):
+    """A clock with 1 ps edges rising at rises, half a clock period high."""
+    time, value = [0.0], [0.0]
+    for rise in rises:
+        for moment, level in ((rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (rise + CLOCK / 2 - ramp / 2, vdd),
+                              (rise + CLOCK / 2 + ramp / 2, 0.0)):
+            time.append(moment)
+            value.append(level)
+    time.append(stop)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
+def stub_run(vdd, r0, cycles, error_ps, current=-1.6e-3):
+    """A transistor run in lock: fb error_ps after each reference rise, clk_out exactly N to a period."""
+    edges = r0 + T * np.arange(1, cycles + 1)
+    feedback = r0 + T * np.arange(0, cycles + 2) + error_ps * 1e-12
+    rises = feedback[0] - 80e-12 + CLOCK * np.arange(0, (cycles + 2) * loop.N_DIV)
+    length = r0 + (cycles + 2) * T
+    time, clock = square(rises, length, vdd)
+    flat = np.ones_like(time)
+    wave = {"time": time, "v(clk_out)": clock, "i(vsupply)": current * flat, "finecode": 40.0 * flat,
+            "propcode": 0.0 * flat, "v(lock_flag)": 0.0 * flat, "v(ref_clk)": 0.0 * flat, "v(fb)": 0.0 * flat,
+            "v(run)": 0.0 * flat}
+    states = [{name: 0 for name, _ in loop.FILTER_FIELDS} for _ in range(cycles)]
+    return wave, r0, edges, feedback, 1.0, 1.0, length, states
+
+
+def run_main(monkeypatch, tmp_path, capsys, corner):
+    import characterise
+    import runs
+
+    built = tmp_path / "built"
+    built.write_text("")
+    monkeypatch.setattr(loop, "COSIM", built)
+    monkeypatch.setattr(runs, "MODEL", built)
+    monkeypatch.setattr(characterise, "characterise", lambda env, jobs: {})
+    monkeypatch.setattr(characterise, "params_text",
+                        lambda values, origin, drift: (CASES / "params_tt.txt").read_text())
+    presets = {"band": 7, "fine": 40, "fraction": 0, "m": 2, "pol": 1, "scale": 100, "residual_ps": 1.0}
+    monkeypatch.setattr(loop, "find_presets", lambda params, folder: dict(presets))
+    settle = [0.5] * loop.SETTLE_CYCLES + [0.5] * (loop.SHORT_CYCLES - loop.SHORT_STEP_CYCLE + 1)
+    monkeypatch.setattr(runs, "step_response", lambda *args, **kwargs: list(settle))
+    errors = {"loop_wake": 2.0, "loop": 3.0}
+
+    def transistor_run(env, folder, name, presets, scale, r0, cycles, shifts):
+        return stub_run(env["vdd"], r0, cycles, errors[name])
+
+    monkeypatch.setattr(loop, "transistor_run", transistor_run)
+    step = loop.SHORT_STEP_CYCLE
+    model = [3.0] * (step - 1) + [4.0] * (loop.SHORT_CYCLES - step + 1)
+    monkeypatch.setattr(loop, "state_model", lambda *args: list(model))
+    asked = []
+
+    def pre_route_power(root, folder):
+        asked.append(folder)
+        return 0.85, {"registers": 0.036, "inputs": 0.019}
+
+    monkeypatch.setattr(loop.flow, "pre_route_power", pre_route_power)
+    monkeypatch.delenv("LOOP_FORM", raising=False)
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--corner", corner, "--dir", str(tmp_path / "run"),
+                                      "--records", str(tmp_path / "records")])
+    assert loop.main() is None
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
+    return printed, asked
+
+
+def test_main_on_a_stubbed_run(monkeypatch, tmp_path, capsys):
+    printed, asked = run_main(monkeypatch, tmp_path, capsys, "tt")
+    assert printed["locked"] == "1"
+    assert printed["first_error_ps"] == "3.00"
+    assert printed["wake_first_error_ps"] == "2.00"
+    assert printed["reference_offset_ps"] == "2.00"
+    assert printed["count_misses"] == "0"
+    assert printed["wrong_corrections"] == "0"
+    assert float(printed["power_analog_mw"]) == pytest.approx(0.70 * 1.6, abs=1e-4)
+    assert printed["power_logic_mw"] == "0.8500"
+    assert float(printed["power_mw"]) == pytest.approx(0.70 * 1.6 + 0.85, abs=1e-4)
+    assert float(printed["model_error_pct"]) == pytest.approx(5.0)
+    assert float(printed["lock_code_units"]) == pytest.approx(40.0, abs=1e-3)
+    assert len(asked) == 1
+
+
+def test_main_away_from_typical_leaves_out_the_logic(monkeypatch, tmp_path, capsys):
+    printed, asked = run_main(monkeypatch, tmp_path, capsys, "ss")
+    assert asked == []
+    assert "power_mw" not in printed and "power_logic_mw" not in printed
+    assert float(printed["power_analog_mw"]) == pytest.approx(0.665 * 1.6, abs=1e-4)
+    assert printed["locked"] == "1"
