@@ -389,3 +389,33 @@ Review of the drift repairs
      - moderate, open
      - Run both at the same step control, or extrapolate from two steps. Not built.
      - Row model_agreement (not met, pending).
+
+Review of the wake and the gains
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R35
+     - The loop bench at tt took the logic's routed power from a flow run that it shared
+       with the flow bench through a file lock in the build folder, so two benches shared
+       a result, and the whole flow sat on the loop bench's time. In the CI run of 74f6fd5
+       the flow started 46 minutes in, behind 25 SPICE jobs, ran 33 minutes, and the spec
+       stage took 4715 s.
+     - moderate, fixed
+     - The loop bench computes the logic's power itself, before place and route: the
+       logic synthesised by yosys and mapped to the kit's ASAP7 Liberty as the flow maps
+       it, and OpenSTA's power at the typical Liberty with the model's activity in lock.
+       The flow bench runs the flow afresh in its own run folder and prints the routed
+       power as its own figure. CI runs signoff with ``-j 32``, so the flow starts with
+       every other bench.
+     - Row power (analog plus pre-route logic); the flow bench's power_mw; tests of the
+       loop bench's main() and the flow bench's main() on stubbed and recorded runs, of
+       the power sum, and of the pre-route power on a small netlist against its switching
+       power by hand; the bench times in CI's log, the planted faults' included.

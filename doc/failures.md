@@ -767,3 +767,13 @@ early, sampled on the falling edge, has half the 4 ns period less the detector's
 platform's full-adder map had built those adders as ripple chains. The flow now leaves
 adders to yosys and ABC (ADDER_MAP_FILE empty) and allows LVT cells beside RVT, and the
 repair aims 50 ps past zero setup slack: the CI run of c427518 kept 33 ps at ss.
+
+**CI at 116 minutes, the flow behind a lock.** In the CI run of 74f6fd5 the loop bench at
+tt took the logic's power from the flow run that it shared with the flow bench through a
+file lock. signoff starts the jobs in the order of the limits rows, so the flow bench, last
+of 26, started 46 minutes in, once 18 jobs had ended, and ran 33 minutes while the loop
+bench waited on it. The spec stage took 4715 s. The prop1 fault then reran the model bench
+at every corner with two cores (eight shared by four faults), two corners and then the
+third, about 40 minutes of the faults' 2208 s. The loop bench now synthesises the logic
+itself and takes its power before place and route, the flow bench runs its own flow, and
+CI runs signoff with `-j 32`, which starts every job at once and gives each fault 8 cores.

@@ -373,6 +373,8 @@ N + 1 - wake_m.
 The logic goes through the kit's stock OpenROAD flow (ORFS, platform asap7) with
 `flow/run`, which runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
 WORK_HOME=build/flow` from the project's root on NUM_CORES cores (default: all of them).
+WORK_HOME in the environment moves the run folder. The flow reads every `rtl/*.sv` but the
+co-simulation wrapper, and so does the loop bench's synthesis.
 Arguments after `flow/run` go to make, so `flow/run synth` stops after synthesis and
 `flow/run clean_all` removes its results. The flow reads the RTL with yosys-slang and
 synthesises it against the slow Liberty (CORNER = WC). Placement, the clock tree and
@@ -416,11 +418,11 @@ a read is never off by more than one count.
 
 ### Flow bench
 
-`benches/flow.py` (bench flow) runs the flow, or reuses the last run in build/flow if the
-RTL, the SDC and the flow's files are unchanged since, under a lock in build/flow so that
-two benches never build at once. Its function `logic_power_mw(root)` gives the loop bench
-the same power figure. Each corner is then timed in its own OpenROAD session, as signoff
-would, with that corner's Liberty alone, the routed design and the flow's extracted SPEF.
+`benches/flow.py` (bench flow) runs the whole flow afresh in its own run folder, `flow/`
+under signoff's run folder or `build/flow` outside signoff, and reuses nothing from an
+earlier run. Each corner is then timed in its own OpenROAD session, as signoff would, with
+that corner's Liberty alone, the routed design and the flow's extracted SPEF. The activity
+run and the typical session run once.
 A failed step, a missing report or a line that can't be read stops the bench with an
 error.
 
@@ -443,6 +445,19 @@ register bit in 27 toggles each cycle, and of the inputs only early moves, in 45
 cycles. OpenSTA takes the register figure on every
 register output and the input figure on every input, and propagates them through the
 logic.
+
+### Power before place and route
+
+The power row adds the logic's power to the loop's analog power, and the loop bench takes
+the logic's part itself at tt, from no other bench's run. It synthesises the logic with
+yosys (read_slang) as the flow does: the slow Liberty of RVT and LVT cells with the
+platform's dont-use list, the same tie cells, and `check -assert -mapped` on the result.
+OpenSTA then reports the power of that netlist at the typical Liberty, with the activity of
+its own run of `tb/logic_activity.sv`. The netlist has ideal clocks, no clock tree, no
+repair buffers and no wires, so the figure is printed as power_logic_mw and called
+pre-route. The flow bench's power_mw is the routed figure. A test puts 10 fF more on a net
+of a small netlist and checks that the power rises by its switching power, 0.5 C V^2 times
+the activity a second, within 2 %, for a net behind an input and one behind a register.
 
 These are the figures of the flow bench at commit f24fd7b, whose flow run took 17 minutes
 on 4 cores, most of it in routing. The CI run of c427518 gave the same figures from the
