@@ -71,9 +71,23 @@ The sign-off applies each planted fault to a copy of the project and must see it
 | fault | slip | row that catches it |
 |---|---|---|
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
-| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.9 to 50.0 MHz over the corners in the CI run of c427518) |
+| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.9 to 50.0 MHz over the corners in the CI run of c427518; 45.2 MHz at ss, 33.2 to 45.2 over N, from the model bench on a patched copy of 8011c1d, against 17.1 MHz unpatched) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
 | `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | flow_derate (0 % in the CI run of c427518) |
+
+The prop1 fault stays on the model bench. The locked limits file names the bandwidth rows'
+figures model.bw_high_mhz and model.bw_low_mhz, so only the bench named model can carry
+those rows, and a bench of the bandwidth runs alone could carry only rows of the project's
+own beside them. Such a bench would still need the whole characterisation but its drift
+points and plate sag, because the model takes every parameter from it: about 1,500 s of CPU
+a corner against the model bench's 2,300 s. The model bench at ss on three jobs took 903 s
+of wall and 2,288 s of CPU, of which the characterisation took 707 s and 1,723 s (run of the
+bench at 74f6fd5, `python3 benches/characterise.py --corner ss --jobs 3`). A bandwidth bench
+would add about 4,500 s of CPU to the spec stage, where every job now runs at once and the
+machine's cores are the limit, to take about 2,400 s out of the faults, whose time the flow
+fault's whole flow sets anyway. With `-j 32` the fault's own sign-off has 8 cores and runs
+the model bench's three corners at once, where it had 2 and ran two corners and then the
+third.
 
 ## Results
 
@@ -95,7 +109,7 @@ CI run of c427518, because no circuit changed since.
 | settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.83 ps | 0.91 ps | 0.91 ps | 7.5 ps | loop bench, model |
 | deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 5.92 ps | 5.67 ps | 5.33 ps | at most 15 ps | loop bench, transistors |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, transistors |
-| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.22 mW (1.18 + 1.04) | | | at most 20 mW | loop bench at tt, transistors and the flow bench's power |
+| power in lock at 6.25 GHz, analog supply plus the logic before place and route | 2.03 mW (1.18 + 0.85) | | | at most 20 mW | loop bench at tt: the analog part from the sign-off of b16f58b (transistors), the logic's part from the bench's own synthesis and OpenSTA at ba9450c (synthesised netlist, no parasitics) |
 | model against transistors, 20 ps reference step, from the transistors' state | 29.2 % | 42.3 % | 27.6 % | at most 20 % (not met at any corner, see `signoff/pending`) | loop bench, model against transistors |
 | highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
@@ -136,7 +150,7 @@ CI run of c427518, because no circuit changed since.
 | logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block |
 | logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | -0.066, 0.060 ns | 0.653, 0.027 ns | at least 0 (setup not met at ss, see `signoff/pending`)
 | logic's standard-cell area | 1478 um2 | | | | flow bench, routed block |
-| logic's power in lock at 250 MHz (typical Liberty; registers toggle 3.6 % and inputs 1.9 % of the cycles, from the model in lock at N = 25) | 1.04 mW | | | | flow bench, routed block |
+| logic's power in lock at 250 MHz, routed (typical Liberty; registers toggle 3.6 % and inputs 1.9 % of the cycles, from the model in lock at N = 25) | 1.04 mW | | | | flow bench at ba9450c (`NUM_CORES=3 python3 benches/flow.py`), routed block with its parasitics |
 
 The closed loop runs on transistors in the specification's two runs at every corner,
 because the full run takes over 30 minutes at each: 31 minutes at tt in the CI run of
@@ -336,8 +350,8 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 
 | command | what it does | run time on this machine |
 |---|---|---|
-| `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff. The characterisation's ring and edge noise, which the presets need, add about 200 s of CPU at tt (ring 174 s, edges 23 s, one thread each, outside signoff at b984ec9) and, because the fine curve now waits on the ring, about 2.5 min of wall (the curve started at 318 s in place of 170 s in a characterisation at tt on 3 jobs at 84e387d) |
-| `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow`; arguments go to its make (`flow/run synth`, `flow/run clean_all`) | about 10 min on 4 cores outside signoff (the flow bench at f24fd7b: route 617 s); 40 min on one thread in the CI run of c427518 (route 1,851 s), see the failure notes |
+| `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff. The characterisation's ring and edge noise, which the presets need, add about 200 s of CPU at tt (ring 174 s, edges 23 s, one thread each, outside signoff at b984ec9) and, because the fine curve now waits on the ring, about 2.5 min of wall (the curve started at 318 s in place of 170 s in a characterisation at tt on 3 jobs at 84e387d). At tt the bench also synthesises the logic and takes its power before place and route, on a thread of its own beside the characterisation: 40 s of wall and 39 s of CPU (the power part alone at tt, `flow.pre_route_power`, at ba9450c). It no longer runs the flow |
+| `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow` (`WORK_HOME` moves it); arguments go to its make (`flow/run synth`, `flow/run clean_all`). The flow bench runs the whole flow afresh each time, in `build/flow` or, under signoff, in its own run folder | about 10 min on 4 cores on an idle machine (the flow bench at f24fd7b: route 617 s); 44 min and 6,340 s of CPU with `NUM_CORES=3` on a loaded machine (`NUM_CORES=3 python3 benches/timed.py python3 benches/flow.py` at ba9450c: cts 511 s, route 1,485 s) |
 | `python3 benches/loop.py --corner ss --wake-offset 3` | the loop bench's characterisation and presets, then one transistor wake with I preset 3 units off the model's code and the reference on time, printing 40 cycles of phase error, I and the wake's stage with the count's corrections | about 35 min with two jobs on a loaded machine at 00b4d00 (its 40-cycle run 581 s) |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | about 6 min alone (775 tests; in the CI run of c427518 they ran beside the sign-off and took 5.1 min) |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`), at the file's own timing noise at the detector (`detector_noise_ps`) | about 2 min with three jobs (340 s of CPU on params_tt.txt at 0a3a32f); MODEL_JOBS sets the jobs (3 by default) |

@@ -27,15 +27,16 @@ README.
 | DCO frequency error after 100 us of standby at the corner's own temperature (plate sag, DCO faster) | 668 ppm | 1726 ppm | 66 ppm | | restart bench's long standby alone at 64bdd33, at the preset code |
 | jitter-transfer bandwidth, high and low gear held, worst over N (model) | 19.5, 18.1 MHz | 16.4, 14.8 MHz | 21.3, 20.0 MHz | at most 25 MHz | model runs on the tests/cases characterisations at 00b4d00, each corner's own detector noise |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, CI run of c427518 |
-| power in lock at 6.25 GHz, analog supply plus the routed logic | 2.19 mW (1.18 + 1.01) | | | at most 20 mW | loop bench at tt, CI run of c427518 (transistors and the flow's power) |
+| power in lock at 6.25 GHz, analog supply plus the logic before place and route | 2.03 mW (1.18 + 0.85) | | | at most 20 mW | loop bench at tt: analog part from the CI run of c427518 (transistors), logic's part from the bench's own synthesis and OpenSTA at ba9450c (synthesised netlist, no parasitics) |
 | clk_out duty cycle over 20 mismatch seeds | 48.5 to 54.0 % | 48.2 to 54.8 % | 48.5 to 52.9 % | 46 to 54 % (high end not met) | duty bench, CI run of ac67f42 |
 | loop logic timing at 250 MHz with a 5 % derate, worst setup and hold slack (slow Liberty under ss, fast under ff) | | 0.033, 0.060 ns | 0.685, 0.027 ns | at least 0 | flow bench, CI run of c427518, routed |
 | loop logic standard-cell area, routed | 1380 um2 | | | | flow bench, CI run of c427518 |
-| loop logic power in lock, typical Liberty | 1.01 mW | | | | flow bench, CI run of c427518, routed, activity from the model in lock |
+| loop logic power in lock, typical Liberty, routed | 1.04 mW | | | | flow bench at ba9450c (`NUM_CORES=3 python3 benches/flow.py`), routed with its parasitics, activity from the model in lock |
 
-The logic's timing, area and power come from its routed block (Loop logic, section
-Layout flow). The power row adds the logic's power to the analog supply power that the
-loop bench measures at typical.
+The logic's timing, area and routed power come from its routed block (Loop logic, section
+Layout flow). The power row adds to the analog supply power that the loop bench measures
+at typical the logic's power before place and route, which the loop bench takes from its
+own synthesis with no clock tree and no wires (0.85 mW against 1.04 mW routed).
 
 ## Supply
 
