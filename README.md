@@ -361,7 +361,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |
 | `python3 benches/edge_noise.py --corner ss` | the edges' timing noise alone, outside signoff | about 20 s |
 | `python3 benches/restart.py --corner tt --long-only --code 7 22` | the restart bench's calibration and 100 us standby alone, at the corner's own temperature and the given band and fine, with the plate sag as long_error_ppm | about 2 min (105 s of CPU at tt, 111 s at ss, 113 s at ff) |
-| `make signoff` | the whole sign-off, every bench at every corner side by side, and the planted faults | 108 min for the CI run of c427518 on 8 cores with its build and the tests beside it, of which the flow and the layout fault's flow ran one after the other on one thread (route 1,851 s and about 2,300 s); the CI run of 881a4a3, before the flow, took 53 min |
+| `make signoff` | the whole sign-off with `-j 32`, as CI runs it: every bench at every corner starts at once, the flow among them, and then the planted faults, each with 8 of the 32 | 116 min for the CI run of 74f6fd5 on 8 cores (spec stage 4715 s, faults 2208 s), where the flow started 46 minutes in behind 25 SPICE jobs and the loop bench at tt waited on it. With `-j 32` the spec stage is bound by the machine's cores, about 31,000 to 34,000 s of CPU. An estimate from the benches' own times (see `signoff/pending`, ci_time) gives about 65 to 75 min for the spec stage and 20 to 30 min for the faults, so about 95 to 105 min in all, not yet run in CI |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed

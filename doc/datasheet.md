@@ -58,6 +58,10 @@ doubled (wlf = 2). The figures at wlf = 1 are from the CI run of ac67f42, whose 
 those of the wlf = 2 runs, and from the CI run of 881a4a3 for the divider. The wlf = 2
 figures are from `make wire-x2` at 0a99fe1 (DCO, detector and loop) and the CI run of
 881a4a3 (divider), transistors throughout.
+The divider bench no longer sweeps its input frequency with doubled wires in CI, because
+that row reads the moduli at 7.2 GHz alone (321 s of CPU at tt without the sweep, against
+706 s with it at wlf = 1, `signoff sim` at 491ec6d). `python3 benches/div.py --wlf 2 --sweep`
+runs the sweep.
 
 | margin | tt, wlf 1 | tt, wlf 2 | ss, wlf 1 | ss, wlf 2 | ff, wlf 1 | ff, wlf 2 |
 |---|---|---|---|---|---|---|
