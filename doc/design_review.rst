@@ -389,6 +389,19 @@ Review of the drift repairs
      - moderate, open
      - Run both at the same step control, or extrapolate from two steps. Not built.
      - Row model_agreement (not met, pending).
+
+Review of the wake and the gains
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - R28
      - The relock sweep never applied the wake it claimed: the die moved at most 1.6 C
        between wakes, and each sag was held through lock, so a wake stepped by the
@@ -422,3 +435,33 @@ Review of the drift repairs
        early against 2 late does not raise lock, a balanced one does) and last halves at
        and past the bound. Row invariants: 0 at tt and ff, 2 lock rises past the bound at
        ss of 749 wakes (same runs; pending).
+   * - R31
+     - The path from the detector's decision through the wake's slew rules, the filter's
+       adders, the clamp and the dither to the fine code missed setup at the slow corner by
+       66 ps after the wake count.
+     - serious, fixed
+     - The next state is computed for both decisions from the registers (``havrik_next``,
+       instanced twice), and the decision picks one at the registers through a 2:1
+       multiplexer kept as its own hierarchy, so synthesis can't fold it back into the
+       adders.
+     - Row setup_slow: +0.220 ns at ss, hold 0.051 ns, setup and hold at ff 0.611 and
+       0.022 ns (``python3 benches/flow.py`` on the sources of 9925b28, routed block);
+       the logic testbench's equivalence case of the next state against a copy of the
+       single-decision logic, 4000 edges from random registers, both decisions.
+   * - R35
+     - The loop bench at tt took the logic's routed power from a flow run that it shared
+       with the flow bench through a file lock in the build folder, so two benches shared
+       a result, and the whole flow sat on the loop bench's time. In the CI run of 74f6fd5
+       the flow started 46 minutes in, behind 25 SPICE jobs, ran 33 minutes, and the spec
+       stage took 4715 s.
+     - moderate, fixed
+     - The loop bench computes the logic's power itself, before place and route: the
+       logic synthesised by yosys and mapped to the kit's ASAP7 Liberty as the flow maps
+       it, and OpenSTA's power at the typical Liberty with the model's activity in lock.
+       The flow bench runs the flow afresh in its own run folder and prints the routed
+       power as its own figure. CI runs signoff with ``-j 32``, so the flow starts with
+       every other bench.
+     - Row power (analog plus pre-route logic); the flow bench's power_mw; tests of the
+       loop bench's main() and the flow bench's main() on stubbed and recorded runs, of
+       the power sum, and of the pre-route power on a small netlist against its switching
+       power by hand; the bench times in CI's log, the planted faults' included.

@@ -5,7 +5,9 @@ FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export PLATFORM     = asap7
 export DESIGN_NAME  = havrik_logic
 
-export VERILOG_FILES      = $(abspath $(addprefix $(FLOW_DIR)../rtl/,havrik_pkg.sv havrik_next.sv havrik_logic.sv))
+# every rtl/*.sv but the co-simulation wrapper, packages first
+LOGIC_FILES := $(filter-out %/havrik_cosim.sv,$(sort $(wildcard $(abspath $(FLOW_DIR)../rtl)/*.sv)))
+export VERILOG_FILES      = $(filter %_pkg.sv,$(LOGIC_FILES)) $(filter-out %_pkg.sv,$(LOGIC_FILES))
 export SDC_FILE           = $(FLOW_DIR)havrik_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
