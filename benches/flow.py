@@ -229,7 +229,8 @@ def measure_activity(root, folder):
             raise FlowError(f"{tool} is not on PATH")
     params = runs.write_params(runs.load(root / ACTIVITY_PARAMS), folder)
     image = folder / "logic_activity.vvp"
-    sources = [str(root / name) for name in ACTIVITY_SOURCES] + [str(path) for path in logic_sources(root)]
+    # the logic first, because the model imports its package
+    sources = [str(path) for path in logic_sources(root)] + [str(root / name) for name in ACTIVITY_SOURCES]
     build = subprocess.run(["iverilog", "-g2012", "-s", "havrik_logic_activity", "-o", str(image), *sources],
                            capture_output=True, text=True)
     if build.returncode != 0 or not image.is_file():

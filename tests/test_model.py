@@ -480,4 +480,14 @@ def test_relock_sweep_applies_its_steps(model, params):
     # the end wakes start at the codes just outside the hop guard band and step toward its end
     assert [int(row[7]) for row in rows[-2:]] == [116, 10]
     assert [float(row[4]) for row in rows[-2:]] == [-2.0, 2.0]
+
+
+# A listed miss: the row invariants stands in signoff/pending, and this short sweep's wake from
+# the bottom end of the array raises lock with the phase 8.7 ps off
+@pytest.mark.xfail(reason="invariants pending: lock rises past the 7.5 ps bound on a wake from an end", strict=False)
+def test_relock_sweep_raises_lock_within_the_bound(model):
+    status, figures, output = run(model, PARAMS, "+mode=relock", "+n=25", "+seed=126", "+wakes=3",
+                                  "+wake_temp_c=2.0", "+wake_sag_ppm=900.0",
+                                  "+temp_low_c=-20.0", "+temp_high_c=105.0")
+    assert status == 0, output
     assert value(figures, "assert_failures") == 0, output

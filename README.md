@@ -132,8 +132,8 @@ the CI run of c427518, because no circuit changed since.
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
 | cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.89 us | 1.80 us | 2.43 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 106 noisy wakes at each N (the relock sweep below), wakes from the ends of the fine array included | 384 ns | 484 ns | 364 ns | at most 250 ns (not met, see `signoff/pending`) | `python3 model/runs.py tests/cases/params_CORNER.txt DIR 2` at dc209b4, model |
-| the same without the wakes from the ends of the fine array | 220 ns | 460 ns | 224 ns | | the same runs |
+| relock from standby, slowest of 106 noisy wakes at each N (the relock sweep below), wakes from the ends of the fine array included | 248 ns | 412 ns | 372 ns | at most 250 ns (not met at ss and ff, see `signoff/pending`) | the relock runs of `model/runs.py` on the tests/cases characterisations at 0211557, model |
+| the same without the wakes from the ends of the fine array | 224 ns | 232 ns | 224 ns | | the same runs |
 | frequency steps at the wake that the relock sweep covers, DCO faster positive | -2408 to +3076 ppm | -2536 to +4262 ppm | -2349 to +2415 ppm | | the same runs |
 | jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 18.2 MHz (margin 6.8) | 17.1 MHz (margin 7.9) | 20.8 MHz (margin 4.2) | at most 25 MHz | model bench, model |
 | the same, low gear held | 16.5 MHz (margin 8.5) | 15.4 MHz (margin 9.6) | 19.5 MHz (margin 5.5) | at most 25 MHz | model bench, model |
@@ -230,39 +230,41 @@ phase residual the wake codes leave:
   sag drawn over 0 to sag_ppm, with the phase residual stepped over a whole DCO period;
 - the worst pairs, 2 C cooler with the full sag and 2 C warmer with none, at both ends of
   the phase range;
-- a wake from 4 units inside each end of the fine array, in the band and at the die
-  temperature where that code runs on target, 2 C cooler with the full sag at the top end
-  and 2 C warmer with none at the bottom end, so that the target lies past the end.
+- a wake from each end of the fine array, at the code nearest that end that a loop in lock
+  holds (code 116 at the top and 10 at the bottom, just outside the hop guard band), in the
+  band and at the die temperature where that code runs on target, 2 C cooler with the full
+  sag at the top end and 2 C warmer with none at the bottom end, so that the target moves
+  toward the end.
 
-After each relock the loop holds lock while the plates recover, the sag falling at 4 ppm a
-reference cycle, a third of what low gear's KI follows at the slowest corner and N, so every
-wake steps by its own temperature step and sag alone. How fast the plates recover on the
-transistors is not measured. The runs check that every row's frequency step is its own
-temperature step times the tempco plus its sag, that the worst pairs reach both steps asked
-for, and print the range covered and the slowest wake with its N, temperature step, sag and
-the code it woke from.
+The plates recover over the long run in lock before a standby, far longer than the sweep
+holds lock, so the sweep clears the sag while the DCO stands still in each standby and every
+wake steps by its own temperature step and sag alone. No recovery rate is assumed. The runs
+check that every row's frequency step is its own temperature step times the tempco plus its
+sag, that the worst pairs reach both steps asked for, and print the range covered and the
+slowest wake with its N, temperature step, sag and the code it woke from.
 
-On the tests/cases characterisations at commit dc209b4 (`python3 model/runs.py
-tests/cases/params_tt.txt DIR 2`, and the same at ss and ff, model):
+On the tests/cases characterisations at commit 0211557 (the relock runs of `model/runs.py`
+alone at every N, two jobs, model):
 
-| corner | steps covered, DCO faster positive | slowest wake, ends of the array left out | slowest wake from an end | lock rose past 7.5 ps, first wakes included |
+| corner | steps covered, DCO faster positive | slowest wake, ends of the array left out | slowest wake from an end | lock rose past 7.5 ps |
 |---|---|---|---|---|
-| tt (1.04 ps of detector noise) | -2408 to +3076 ppm | 220 ns | 384 ns (N = 20, band 12 from code 4, 2 C warmer, no sag) | 0 of 749 |
-| ss (1.79 ps) | -2536 to +4262 ppm | 460 ns (N = 22, band 2 from code 88, 0.78 C cooler, 1032 ppm of sag) | 484 ns (N = 22, band 4 from code 4, 2 C warmer, no sag) | 2 of 749 (9.0 and 10.3 ps) |
-| ff (0.65 ps) | -2349 to +2415 ppm | 224 ns | 364 ns (N = 22, band 24 from code 4, 2 C warmer, no sag) | 0 of 749 |
+| tt (1.04 ps of detector noise) | -2408 to +3076 ppm | 224 ns | 248 ns (N = 20, band 11 from code 116, 2 C cooler, 668 ppm of sag) | 1 of 742 (8.7 ps, a wake from an end) |
+| ss (1.79 ps) | -2536 to +4262 ppm | 232 ns (N = 22, a worst pair) | 412 ns (N = 23, band 2 from code 116, 2 C cooler, 1726 ppm of sag) | 4 of 742 (7.5 to 9.1 ps) |
+| ff (0.65 ps) | -2349 to +2415 ppm | 224 ns | 372 ns (N = 20, band 28 from code 10, 2 C warmer, no sag) | 0 of 742 |
 
-A wake from I within 10 units of an end hops the band on its first decision (guard band,
-Loop logic, band hop), and the hop window and the count after it take 316 to 484 ns,
-so the relock row is not met and stands in `signoff/pending`. In lock the same guard band
-hops before I reaches 10 units from an end, so a wake from standby never starts there: a
-wake steps the DCO by at most about 8 units, and its target stays inside the array. These
-wakes stand for a start from given codes near an end. Every other wake relocked within
-224 ns at tt and ff and within 232 ns at ss but one, which failed its first window and
-locked a window later. The model counts a lock that rises with the phase past the 7.5 ps
-lock bound as an assertion failure, so the invariants row fails at ss on the two such wakes
-and stands in `signoff/pending` (failure notes, lock judged before I settled). The runs
-took 509, 468 and 490 s of CPU at tt, ss and ff on two jobs, where runs.py on
-params_ss.txt took 522 s at 74f6fd5.
+Every wake from the sweep and every worst pair relocked within 250 ns at every corner. The
+wakes from the ends did not: their targets move into the guard band (at ss 2 C cooler with
+the full sag is about 4 units), so the loop locks there and the guard band then hops the
+band, or, as in the slowest one at ss, the coarse count leaves I 3.5 units short and the
+slew takes some 25 cycles to carry the phase across. The relock row therefore stands in
+`signoff/pending` with its attempts (failure notes, relock from the ends of the fine
+array). A wake from given codes inside the guard band hops on its first decision and then
+counts its load, 316 to 484 ns in the runs at dc209b4; no wake from standby in lock starts
+there, because the guard band hops before I reaches it. The model counts a lock that rises
+with the phase past the 7.5 ps lock bound as an assertion failure, so the invariants row
+fails at ss, and at tt on one wake from an end, and stands in `signoff/pending` (failure
+notes, lock judged before I settled). The relock runs of the three corners took about 57 s
+of wall on four jobs.
 
 The search leaves I within half a band step of the middle of the fine array (codes 26 to
 about 102), not in its middle half, because a band step of 61 to 90 fine units is wider

@@ -649,6 +649,20 @@ its load as a wake does, and that wake locked after 380 ns. A hop and a count ta
 than 250 ns in every case (316 to 484 ns over the three corners), so the relock row is not met on these
 wakes; the guard band keeps them out of any wake from standby.
 
+**Relock from the ends of the fine array.** The wakes from 4 units inside an end started
+inside the guard band, which a loop in lock never reaches, so they were moved to the codes
+just outside it (116 and 10), where the loop can stand at a standby. The sweep also stopped
+ramping the plates' sag down in lock at a rate that no bench measures, and clears it in
+standby instead, where the DCO stands still. The relock runs on the tests/cases
+characterisations at 0211557 then gave 248, 412 and 372 ns at tt, ss and ff for these wakes,
+against 224 to 232 ns for every other wake. Their targets move toward the end by up to 4
+units at ss and 7 at ff, into the guard band: the bottom wake at ff locks and the guard band
+hops it at once, and the top wake at ss (N = 23, band 2, 2 C cooler with 1726 ppm of sag)
+had its coarse count leave I at 118.4 units against a target near 122, so the slew took 25
+cycles to carry the phase across before the fine count. Not mended: a guard band that
+leaves room for the largest wake step at every corner, or a wake that steps the band when
+its count lands inside the guard band, are the next two things to try.
+
 **Lock judged before I settled.** The lock window after a wake opens at the fine count's
 first sign change, so its first 16 decisions have I at its coarse value and a slew that
 forces them to alternate, and a tail of 14 early against 2 late passed (design review R30).
