@@ -406,26 +406,27 @@ Review of the wake and the gains
      - The relock sweep never applied the wake it claimed: the die moved at most 1.6 C
        between wakes, and each sag was held through lock, so a wake stepped by the
        difference of two sags.
-     - serious, fixed in the model; relock not met
+     - serious, fixed in the model; relock not met on the wakes from the array's ends
      - Each wake draws its own temperature step over +/-2 C and its own sag over 0 to
-       sag_ppm, and the plates recover in lock. The worst pairs (2 C cooler with the full
-       sag, 2 C warmer with none) run at every N, and the wake slew doubles a third time.
-       The runs check that each row's step is its own and that the pairs reach both
-       extremes.
-     - Row relock (pending: the wakes from the array's ends hop). The sweep covered -2408
-       to +3076, -2536 to +4262 and -2349 to +2415 ppm at tt, ss and ff, and the worst
-       pairs relocked within 232 ns (``python3 model/runs.py`` on the tests/cases
-       characterisations at dc209b4, model); tests of the coverage check on stubbed rows
-       and on a short model run.
+       sag_ppm, and the sag is cleared in standby, so every wake steps by its own. The
+       worst pairs (2 C cooler with the full sag, 2 C warmer with none) run at every N, and
+       the wake slew doubles a third time. The runs check that each row's step is its own
+       and that the pairs reach both extremes.
+     - Row relock: every sweep wake and worst pair within 224, 232 and 224 ns at tt, ss and
+       ff over steps of -2408 to +3076, -2536 to +4262 and -2349 to +2415 ppm (relock runs
+       of ``model/runs.py`` on the tests/cases characterisations at 0211557, model); tests
+       of the coverage check on stubbed rows and on a short model run.
    * - R29
      - A wake whose target lies past an end of the fine array clamps its slew and waits
        for the clamp count and a hop, about 1.2 us.
      - serious, fixed; relock not met on these wakes
      - A guard band: I within 10 units of an end hops in lock and on a wake's first
        decision, and the return from a hop counts its load as a wake does. A wake from
-       standby then never starts near an end; a wake from given codes near an end hops.
-     - Wakes from 4 units inside each end at every N in the relock sweep: 316 to 484 ns
-       over the three corners (same runs), against 250 ns (pending relock).
+       standby then starts at least 10 units from an end, more than any wake's step.
+     - Wakes from codes 116 and 10 with the step toward the end at every N: 248, 412 and
+       372 ns at tt, ss and ff (same runs), against 250 ns, because their targets move into
+       the guard band (pending relock, three attempts in the failure notes); logic
+       testbench cases of the guard band at codes 9, 10, 116 and 117.
    * - R30
      - Lock after a wake was judged on a window whose first half had I at its coarse
        value, so a tail parked on one side passed.
@@ -433,8 +434,8 @@ Review of the wake and the gains
      - A window's last 16 decisions must also balance, within 3/4 of lock_sum.
      - Logic testbench cases of a wake written out decision by decision (a tail of 14
        early against 2 late does not raise lock, a balanced one does) and last halves at
-       and past the bound. Row invariants: 0 at tt and ff, 2 lock rises past the bound at
-       ss of 749 wakes (same runs; pending).
+       and past the bound. Row invariants: 4 lock rises past the bound at ss and 1 at tt of
+       742 wakes, none at ff (same runs as R28; pending).
    * - R31
      - The path from the detector's decision through the wake's slew rules, the filter's
        adders, the clamp and the dither to the fine code missed setup at the slow corner by
