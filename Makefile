@@ -73,9 +73,8 @@ crossings: venv
 	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSINGS_JOBS) -I CORNER sh -c '$(CROSSING_SIM)'; \
 	$(PYTHON) benches/crossings.py --leave-out divider_wire_x2 $(addprefix $(CROSSINGS_OUT)/,$(CROSSINGS))
 
-# -j 32 starts every bench at every corner at once, as CI does (.ci/run)
 signoff: venv cosim model
-	signoff run -j 32 $(CONFIG)
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -847,3 +847,13 @@ at every corner with two cores (eight shared by four faults), two corners and th
 third, about 40 minutes of the faults' 2208 s. The loop bench now synthesises the logic
 itself and takes its power before place and route, the flow bench runs its own flow, and
 CI runs signoff with `-j 32`, which starts every job at once and gives each fault 8 cores.
+
+**CI with every job at once.** A clean-clone `.ci/run` of 4afdeb5 with `signoff run -j 32`
+started all 26 jobs together and held the machine's load near 32 for its first hour. Every
+bench stretched to most of that hour (restart 2955 to 3148 s of wall for 833 to 1062 s of
+CPU, the detector 3728 s for 576 s), and the flow bench, at four threads among them,
+reached 60 % of its detailed route at 60 minutes, where signoff stopped it at the bench's
+time limit. The run was stopped there, since the flow's rows could no longer be judged.
+CI is back on signoff's own order of eight jobs at a time, in which the flow starts last,
+and the flow bench's limit is 90 minutes. The flow starting with the sign-off stays open
+(pending ci_time).
