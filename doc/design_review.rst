@@ -455,13 +455,13 @@ Review of the wake and the gains
        a result, and the whole flow sat on the loop bench's time. In the CI run of 74f6fd5
        the flow started 46 minutes in, behind 25 SPICE jobs, ran 33 minutes, and the spec
        stage took 4715 s.
-     - moderate, fixed
+     - moderate, fixed in part
      - The loop bench computes the logic's power itself, before place and route: the
        logic synthesised by yosys and mapped to the kit's ASAP7 Liberty as the flow maps
        it, and OpenSTA's power at the typical Liberty with the model's activity in lock.
        The flow bench runs the flow afresh in its own run folder and prints the routed
-       power as its own figure. CI runs signoff with ``-j 32``, so the flow starts with
-       every other bench.
+       power as its own figure. The flow still starts last in signoff's order: started
+       with every other job (``-j 32``) it ran past its time limit (pending ci_time).
      - Row power (analog plus pre-route logic); the flow bench's power_mw; tests of the
        loop bench's main() and the flow bench's main() on stubbed and recorded runs, of
        the power sum, and of the pre-route power on a small netlist against its switching

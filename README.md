@@ -83,11 +83,8 @@ points and plate sag, because the model takes every parameter from it: about 1,5
 a corner against the model bench's 2,300 s. The model bench at ss on three jobs took 903 s
 of wall and 2,288 s of CPU, of which the characterisation took 707 s and 1,723 s (run of the
 bench at 74f6fd5, `python3 benches/characterise.py --corner ss --jobs 3`). A bandwidth bench
-would add about 4,500 s of CPU to the spec stage, where every job now runs at once and the
-machine's cores are the limit, to take about 2,400 s out of the faults, whose time the flow
-fault's whole flow sets anyway. With `-j 32` the fault's own sign-off has 8 cores and runs
-the model bench's three corners at once, where it had 2 and ran two corners and then the
-third.
+would add about 4,500 s of CPU to the spec stage, where the machine's cores are the limit,
+to take about 2,400 s out of the faults, whose time the flow fault's whole flow sets anyway.
 
 ## Results
 
@@ -393,7 +390,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |
 | `python3 benches/edge_noise.py --corner ss` | the edges' timing noise alone, outside signoff | about 20 s |
 | `python3 benches/restart.py --corner tt --long-only --code 7 22` | the restart bench's calibration and 100 us standby alone, at the corner's own temperature and the given band and fine, with the plate sag as long_error_ppm | about 2 min (105 s of CPU at tt, 111 s at ss, 113 s at ff) |
-| `make signoff` | the whole sign-off with `-j 32`, as CI runs it: every bench at every corner starts at once, the flow among them, and then the planted faults, each with 8 of the 32 | 116 min for the CI run of 74f6fd5 on 8 cores (spec stage 4715 s, faults 2208 s), where the flow started 46 minutes in behind 25 SPICE jobs and the loop bench at tt waited on it. With `-j 32` the spec stage is bound by the machine's cores, about 31,000 to 34,000 s of CPU. An estimate from the benches' own times (see `signoff/pending`, ci_time) gives about 65 to 75 min for the spec stage and 20 to 30 min for the faults, so about 95 to 105 min in all, not yet run in CI |
+| `make signoff` | the whole sign-off as CI runs it: every bench at every corner, eight jobs at a time in the order of the limits file's rows (the flow last), then the planted faults | see the CI times below the table; with `-j 32` (every job at once) the flow bench ran past its 60-minute limit in a clean-clone run of 4afdeb5 (failure notes) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed

@@ -846,7 +846,7 @@ bench waited on it. The spec stage took 4715 s. The prop1 fault then reran the m
 at every corner with two cores (eight shared by four faults), two corners and then the
 third, about 40 minutes of the faults' 2208 s. The loop bench now synthesises the logic
 itself and takes its power before place and route, the flow bench runs its own flow, and
-CI runs signoff with `-j 32`, which starts every job at once and gives each fault 8 cores.
+CI was set to run signoff with `-j 32`, which starts every job at once and gives each fault 8 cores.
 
 **CI with every job at once.** A clean-clone `.ci/run` of 4afdeb5 with `signoff run -j 32`
 started all 26 jobs together and held the machine's load near 32 for its first hour. Every
