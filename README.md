@@ -390,7 +390,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |
 | `python3 benches/edge_noise.py --corner ss` | the edges' timing noise alone, outside signoff | about 20 s |
 | `python3 benches/restart.py --corner tt --long-only --code 7 22` | the restart bench's calibration and 100 us standby alone, at the corner's own temperature and the given band and fine, with the plate sag as long_error_ppm | about 2 min (105 s of CPU at tt, 111 s at ss, 113 s at ff) |
-| `make signoff` | the whole sign-off as CI runs it: every bench at every corner, eight jobs at a time in the order of the limits file's rows (the flow last), then the planted faults | see the CI times below the table; with `-j 32` (every job at once) the flow bench ran past its 60-minute limit in a clean-clone run of 4afdeb5 (failure notes) |
+| `make signoff` | the whole sign-off as CI runs it: every bench at every corner, eight jobs at a time in the order of the limits file's rows (the flow last), then the planted faults | 62 min for the landing CI of 2753341 in this order, with the flow under the loop bench's lock; a clean-clone run of 216e800 had its DCO, divider and restart benches done 30 minutes in (dco 757 to 1248 s, div 977 to 1069 s and 548 to 770 s with doubled wires, restart 601 to 851 s of wall); with `-j 32` (every job at once) the flow bench ran past its 60-minute limit in a clean-clone run of 4afdeb5 (failure notes) |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
