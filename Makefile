@@ -74,7 +74,7 @@ crossings: venv
 	$(PYTHON) benches/crossings.py --leave-out divider_wire_x2 $(addprefix $(CROSSINGS_OUT)/,$(CROSSINGS))
 
 signoff: venv cosim model
-	signoff run $(CONFIG)
+	signoff run -j 26 $(CONFIG)
 
 clean:
 	rm -rf build

@@ -384,28 +384,62 @@ def netlist_power_mw(netlist, libraries, sdc, rates, folder):
     return power_mw(section(sections(text), "power"))
 
 
+def synthesised(root, folder, corners):
+    """The logic synthesised by yosys and mapped as the flow maps it, at the slow Liberty, into
+    folder/netlist.v; returns (netlist, {corner: plain Liberty files}) for the corners asked
+    (slow, typical). The caller removes the Liberty folders."""
+    values = platform(root, folder)
+    names = {"slow": "WC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
+    libraries = {corner: unpacked(values[names[corner]], folder / corner) for corner in {"slow", *corners}}
+    netlist = folder / "netlist.v"
+    script = folder / "synth.ys"
+    script.write_text(synthesis_script(logic_sources(root), libraries["slow"],
+                                       dont_use(libraries["slow"], values["DONT_USE_CELLS"]),
+                                       values["TIEHI_CELL_AND_PORT"], values["TIELO_CELL_AND_PORT"], netlist))
+    run_tool(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(script)], folder, "synthesis")
+    return netlist, libraries
+
+
 def pre_route_power(root, folder):
     """The logic's power in lock at the typical Liberty, before place and route: synthesised by
     yosys and mapped as the flow maps it, with the model's activity. Returns (mW, activity)."""
     root, folder = Path(root), Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    values = platform(root, folder)
-    netlist = folder / "netlist.v"
-    script = folder / "synth.ys"
     # the unpacked Liberty files take about 180 MB, so they go once the power is read
     try:
-        mapping = unpacked(values["WC_NLDM_LIB_FILES"], folder / "slow")
-        typical = unpacked(values["TC_NLDM_LIB_FILES"], folder / "typical")
-        script.write_text(synthesis_script(logic_sources(root), mapping,
-                                           dont_use(mapping, values["DONT_USE_CELLS"]),
-                                           values["TIEHI_CELL_AND_PORT"], values["TIELO_CELL_AND_PORT"], netlist))
-        run_tool(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(script)], folder, "synthesis")
+        netlist, libraries = synthesised(root, folder, ["typical"])
         rates = measure_activity(root, folder / "activity")
-        return netlist_power_mw(netlist, typical, root / "flow" / "havrik_logic.sdc", rates, folder), rates
+        return netlist_power_mw(netlist, libraries["typical"], root / "flow" / "havrik_logic.sdc", rates, folder), rates
     finally:
         for name in ("slow", "typical"):
             shutil.rmtree(folder / name, ignore_errors=True)
+
+
+def derate_script(libraries, netlist, sdc, derate_tcl, top=TOP):
+    """OpenSTA on the netlist under the SDC, with the derate reports of the routed sessions."""
+    lines = [f"read_liberty {library}" for library in libraries]
+    lines += [f"read_verilog {netlist}", f"link_design {top}", f"read_sdc {sdc}", f"source {derate_tcl}",
+              'puts "== end"', ""]
+    return "\n".join(lines)
+
+
+def pre_route_derate(root, folder):
+    """(late, early) derate in percent that the SDC applies to the synthesised logic at the
+    slow Liberty, measured as the flow bench measures it on the routed block."""
+    root, folder = Path(root), Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    try:
+        netlist, libraries = synthesised(root, folder, ["slow"])
+        script = folder / "derate.tcl"
+        script.write_text(derate_script(libraries["slow"], netlist, root / "flow" / "havrik_logic.sdc",
+                                        root / "flow" / "derate.tcl"))
+        found = sections(run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder, "derate"))
+    finally:
+        shutil.rmtree(folder / "slow", ignore_errors=True)
+    return (derate_pct(section(found, "late derated"), section(found, "late plain"), late=True),
+            derate_pct(section(found, "early derated"), section(found, "early plain"), late=False))
 
 
 def flow_figures(violations, slow, fast, typical, rates):
