@@ -56,6 +56,10 @@ LOOP_STEP_MAX_CORNER = {"ff": 2e-12}
 # corner's supply, and with the top's supply 10 mV either side at the corner's temperature
 DRIFT_TEMPS = (-20, 105)
 DRIFT_SUPPLY = 0.01
+# The drift decks run over one whole count, against the curve's middle over its first count,
+# because the figures are differences of periods and the period's creep after run is common
+# to them all.
+DRIFT_COUNTS = 1
 DRIFT_POINTS = {
     "cold": {"temp": DRIFT_TEMPS[0]},
     "hot": {"temp": DRIFT_TEMPS[1]},
@@ -620,12 +624,14 @@ def whole_count_period(tap, run, modulus, counts):
     return float((tap[modulus * counts] - tap[0]) / (modulus * counts))
 
 
-def curve_point(env, band, fine, period, drift=None):
-    """Period of the whole top at one fine code, restarted with pol 1, over CURVE_COUNTS counts, s.
+def curve_point(env, band, fine, period, drift=None, counts=(CURVE_COUNTS,)):
+    """Periods of the whole top at one fine code, restarted with pol 1, over each number of
+    whole counts from 1 ns after run, s.
 
     drift names one of DRIFT_POINTS, whose temperature or supply the run takes.
     """
-    stop = WAKE_RISE + 1.2e-9 + (CURVE_COUNTS * FIRST_MODULUS + 4) * period * (DRIFT_STRETCH if drift else 1.05)
+    longest = max(counts)
+    stop = WAKE_RISE + 1.2e-9 + (longest * FIRST_MODULUS + 4) * period * (DRIFT_STRETCH if drift else 1.05)
     step = LOOP_STEP_MAX_CORNER.get(env["corner"], LOOP_STEP_MAX)
     name = f"char_curve{fine}" + (f"_{drift}" if drift else "")
     text, saved = restart_deck(env, band, fine, 1, stop, f"{name}.txt", step, **DRIFT_POINTS.get(drift, {}))
@@ -633,8 +639,8 @@ def curve_point(env, band, fine, period, drift=None):
     wave = measure.read_wrdata(env["dir"] / f"{name}.txt", saved)
     level = env["vdd"] / 2
     run = single_rise(measure.crossings(wave["time"], wave[saved[0]], level, "rise"), PARK_RISE + 0.1e-9, "run")
-    return whole_count_period(measure.crossings(wave["time"], wave[saved[1]], level, "rise"), run, FIRST_MODULUS,
-                              CURVE_COUNTS)
+    tap = measure.crossings(wave["time"], wave[saved[1]], level, "rise")
+    return tuple(whole_count_period(tap, run, FIRST_MODULUS, count) for count in counts)
 
 
 def restart(env, band, fine, pol, period):
@@ -764,14 +770,18 @@ def characterise(env, jobs=1, drift=False):
         # band than the preset's.
         curve_band, center = logic_code(values, env["dir"] / "curve_model")
         codes = curve_codes(center)
-        curve_jobs = [pool.submit(curve_point, env, curve_band, code, running) for code in codes]
         middle = codes[len(codes) // 2]
+        curve_jobs = [pool.submit(curve_point, env, curve_band, code, running, None,
+                                  (CURVE_COUNTS, DRIFT_COUNTS) if code == middle and drift else (CURVE_COUNTS,))
+                      for code in codes]
         # a temperature end that is the corner's own is the curve's middle point itself
         drift_names = list(DRIFT_POINTS) if drift else []
-        drift_jobs = {name: pool.submit(curve_point, env, curve_band, middle, running, name)
+        drift_jobs = {name: pool.submit(curve_point, env, curve_band, middle, running, name, (DRIFT_COUNTS,))
                       for name in drift_names if not at_corner(env, name)}
-        curve = [job.result() for job in curve_jobs]
-        drift_periods = {name: drift_jobs[name].result() if name in drift_jobs else curve[len(codes) // 2]
+        found = [job.result() for job in curve_jobs]
+        curve = [periods[0] for periods in found]
+        drift_middle = found[len(codes) // 2][-1]
+        drift_periods = {name: drift_jobs[name].result()[0] if name in drift_jobs else drift_middle
                          for name in drift_names}
         sag = sag_job.result() if drift else None
 
@@ -796,10 +806,10 @@ def characterise(env, jobs=1, drift=False):
     ]
     if drift:
         values["temp_c"] = float(env["temp"])
-        values["tempco_ppm_per_c"], values["pushing_mhz_per_mv"] = drift_figures(curve[len(codes) // 2],
-                                                                                  drift_periods)
+        values["tempco_ppm_per_c"], values["pushing_mhz_per_mv"] = drift_figures(drift_middle, drift_periods)
         values["notes"].append(
-            f"drift at band {curve_band}, fine {middle}: {DRIFT_TEMPS[0]} C {drift_periods['cold'] * 1e12:.3f} ps, "
+            f"drift at band {curve_band}, fine {middle}, over {DRIFT_COUNTS} whole count from 1 ns after run "
+            f"({drift_middle * 1e12:.3f} ps at the corner): {DRIFT_TEMPS[0]} C {drift_periods['cold'] * 1e12:.3f} ps, "
             f"{DRIFT_TEMPS[1]} C {drift_periods['hot'] * 1e12:.3f} ps, vdd + {DRIFT_SUPPLY * 1e3:g} mV "
             f"{drift_periods['high'] * 1e12:.3f} ps, vdd - {DRIFT_SUPPLY * 1e3:g} mV "
             f"{drift_periods['low'] * 1e12:.3f} ps")

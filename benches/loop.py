@@ -44,9 +44,10 @@ POWER_CORNER = "tt"
 CORRECTION_LEAST_PS = 2.0
 STEP_MAX = characterise.LOOP_STEP_MAX
 
-# The register sequencer's writes before the wake run on a 1 ns reference, so the stopped
-# DCO costs 20 ns less a run. The reference keeps its own period from one cycle before R0.
-PREAMBLE_PERIOD = 1e-9
+# The register sequencer's writes before the wake run on a 250 ps reference, so the stopped
+# DCO costs 31 ns less a run than on a 1 ns one. The reference keeps its own period from one
+# cycle before R0.
+PREAMBLE_PERIOD = 0.25e-9
 
 # full run: wake 20 ps off, settle, a lock window, then the step
 STEP_CYCLE = 34

@@ -23,7 +23,9 @@ SETTLE = 2e-9
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 KICKS_PER_NODE = 16
-KICK_SPACING = 6
+# Four cycles a kick leave two edges on either side past the recovery. At tt the ring's
+# spectrum read within 0.3 % of the fit over four edges a side with six cycles a kick.
+KICK_SPACING = 4
 RECOVERY = 2
 KICK_STEP_MAX = 1e-12
 

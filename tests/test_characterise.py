@@ -416,8 +416,10 @@ STUB_CURVE_BAND = 12
 STUB_CENTER = 41.3
 
 
-def stub_curve_period(fine, drift=None):
-    return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS * STUB_DRIFT.get(drift, 1.0)
+def stub_curve_period(fine, drift=None, counts=char.CURVE_COUNTS):
+    """A curve point, slower by 0.02 % for each whole count fewer, as the period creeps after run."""
+    creep = 1.0 + 2e-4 * (char.CURVE_COUNTS - counts)
+    return (150.0 + 0.0913 * fine + 0.0007 * fine ** 2) * PS * STUB_DRIFT.get(drift, 1.0) * creep
 
 
 # the edges' noise, of which the retime's sets the detector noise over the stub ring's
@@ -458,9 +460,9 @@ def stub_measurements(monkeypatch, retime=STUB_RETIME):
         calls.append(("detector",))
         return STUB_DETECTOR
 
-    def curve_point(env, band, fine, period, drift=None):
-        calls.append(("curve", band, fine, period, drift))
-        return stub_curve_period(fine, drift)
+    def curve_point(env, band, fine, period, drift=None, counts=(char.CURVE_COUNTS,)):
+        calls.append(("curve", band, fine, period, drift, tuple(counts)))
+        return tuple(stub_curve_period(fine, drift, count) for count in counts)
 
     def logic_code(values, workdir):
         calls.append(("logic", values["preset_band"], values["preset_fine"], values["bbpd_offset_ps"],
@@ -507,7 +509,7 @@ def expected_values():
         values[f"curve_ps.{index}"] = stub_curve_period(code) / PS
     values["temp_c"] = STUB_TEMP
     values["tempco_ppm_per_c"] = (1 / STUB_DRIFT["hot"] - 1 / STUB_DRIFT["cold"]) / 125 * 1e6
-    middle = stub_curve_period(41)
+    middle = stub_curve_period(41, counts=char.DRIFT_COUNTS)
     values["pushing_mhz_per_mv"] = (1 / STUB_DRIFT["high"] - 1 / STUB_DRIFT["low"]) / middle / 0.02 * 1e-9
     values["sag_ppm"] = (165.98 / 165.69 - 1) * 1e6
     return values
@@ -542,6 +544,11 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     drift = sorted((call[4], call[1], call[2]) for call in calls if call[0] == "curve" and call[4])
     assert drift == sorted((name, STUB_CURVE_BAND, 41) for name in STUB_DRIFT)
     assert all(call[3] == pytest.approx(running) for call in calls if call[0] == "curve")
+    # the drift points and the middle's own reading of them run over DRIFT_COUNTS
+    assert all(call[5] == (char.DRIFT_COUNTS,) for call in calls if call[0] == "curve" and call[4])
+    plain = [call for call in calls if call[0] == "curve" and call[4] is None]
+    assert all(call[5] == ((char.CURVE_COUNTS, char.DRIFT_COUNTS) if call[2] == 41 else (char.CURVE_COUNTS,))
+               for call in plain)
     assert sorted(call[3] for call in calls if call[0] == "restart") == [0, 1]
     for call in calls:
         if call[0] == "restart":
@@ -552,7 +559,7 @@ def test_characterise_takes_each_key_from_its_own_measurement(tmp_path, monkeypa
     assert "159.930 ps" in notes and "160.410 ps" in notes
     assert f"noise at the preset, band {STUB_BAND}, fine {STUB_FINE}" in notes
     assert f"{expected['detector_noise_ps']:.4f} ps" in notes
-    assert f"-20 C {stub_curve_period(41, 'cold') / PS:.3f} ps" in notes
+    assert f"-20 C {stub_curve_period(41, 'cold', char.DRIFT_COUNTS) / PS:.3f} ps" in notes
     assert "165.690 ps against 165.980 ps running" in notes and f"at {STUB_TEMP:g} C" in notes
 
 
@@ -680,9 +687,9 @@ def test_drift_point_at_the_corners_own_temperature_is_the_curve_middle(tmp_path
     values = char.characterise({"corner": "tt", "vdd": VDD, "temp": temp, "dir": tmp_path}, jobs=2, drift=True)
     drift = sorted(call[4] for call in calls if call[0] == "curve" and call[4])
     assert drift == sorted(name for name in STUB_DRIFT if name != skipped)
-    periods = {name: stub_curve_period(41, name) for name in STUB_DRIFT}
-    periods[skipped] = stub_curve_period(41)
-    tempco, _ = char.drift_figures(stub_curve_period(41), periods)
+    periods = {name: stub_curve_period(41, name, char.DRIFT_COUNTS) for name in STUB_DRIFT}
+    periods[skipped] = stub_curve_period(41, counts=char.DRIFT_COUNTS)
+    tempco, _ = char.drift_figures(stub_curve_period(41, counts=char.DRIFT_COUNTS), periods)
     assert values["tempco_ppm_per_c"] == pytest.approx(tempco, rel=1e-12)
 
 

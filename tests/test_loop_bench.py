@@ -145,10 +145,11 @@ def test_wake_fall_missing_fails(name):
 
 
 def test_wake_edge():
-    # first falling edge after the release at 2.5 ns, falls 2 to 7 on the 1 ns preamble up
-    # to 8.5 ns, a rise at 9 ns, the 8th fall at 11 ns and R0 at 13 ns
-    assert loop.wake_edge(8) == pytest.approx(13e-9)
-    assert loop.wake_edge(2) == pytest.approx(7e-9)
+    # first falling edge after the release at 2.5 ns, falls 2 to 7 on the 250 ps preamble up
+    # to 4 ns, a rise at 4.125 ns, the 8th fall at 6.125 ns and R0 at 8.125 ns
+    assert loop.PREAMBLE_PERIOD == pytest.approx(0.25e-9)
+    assert loop.wake_edge(8) == pytest.approx(8.125e-9)
+    assert loop.wake_edge(2) == pytest.approx(6.625e-9)
     with pytest.raises(loop.BenchError):
         loop.wake_edge(1)
 

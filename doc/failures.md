@@ -382,9 +382,10 @@ most four a node, or the run fails).
 **Ring sensitivity biased by the period's creep.** The first fit of the charge kicks gave
 every kick a delay of the same sign (1.2 to 2.3 ps a fC), because one period was fitted over
 the whole run while the period still crept by 0.05 ps as the off plates settled. Each kick
-is now read between a line through the four edges before it and one through the four edges
-after its two recovery cycles, each with its own slope, which gives a sensitivity that
-changes sign over the cycle (about 0.35 ps a fC rms at tt).
+is now read between a line through the edges before it and one through the edges after its
+two recovery cycles, each with its own slope, which gives a sensitivity that changes sign
+over the cycle (about 0.35 ps a fC rms at tt). With the kicks four cycles apart each line
+runs through two edges.
 
 **Loop transfer too noisy below 2 MHz.** With a tone of half the detector noise, one run of
 2048 cycles read |H| as 1.24 at 0.5 MHz and 1.38 to 1.52 at 2 to 3 MHz at ss, because the
