@@ -47,7 +47,7 @@ DIFF_FINE = 4
 # of the whole top as the loop runs it, over two whole divider counts. The ring's period
 # moves by 0.14 ps at tt between a 1 ps and a 3 ps largest step, so the curve runs at the
 # loop's own largest step for the corner.
-CURVE_OFFSETS = (-12, -8, -4, -2, 0, 2, 4, 8, 12)
+CURVE_OFFSETS = (-12, -6, 0, 6, 12)
 CURVE_COUNTS = 2
 LOOP_STEP_MAX = 3e-12
 LOOP_STEP_MAX_CORNER = {"ff": 2e-12}

@@ -42,9 +42,11 @@ module havrik_plant (
   real pushing_mhz_per_mv;
   bit  drift_loaded = 1'b0;
   real bow;
-  localparam int CURVE_POINTS = 9;
-  real curve_fine [0:CURVE_POINTS-1];
-  real curve_ps [0:CURVE_POINTS-1];
+  // an odd number of curve points, 3 to CURVE_MOST, as the file gives them
+  localparam int CURVE_MOST = 9;
+  int  curve_points;
+  real curve_fine [0:CURVE_MOST-1];
+  real curve_ps [0:CURVE_MOST-1];
   real curve_fit [0:2];
   real curve_low, curve_high;
   int  extra_edges [0:1];
@@ -66,7 +68,7 @@ module havrik_plant (
     bit [1:0] seen_start, seen_fb, seen_tcr;
     bit [12:0] seen;
     bit [2:0] seen_drift;
-    bit [CURVE_POINTS-1:0] seen_curve_fine, seen_curve_ps;
+    bit [CURVE_MOST-1:0] seen_curve_fine, seen_curve_ps;
 
     seen_fast = '0; seen_slow = '0; seen_prop = '0;
     seen_start = '0; seen_fb = '0; seen_tcr = '0; seen = '0; seen_drift = '0;
@@ -92,9 +94,9 @@ module havrik_plant (
         slow_ps[index] = value; seen_slow[index] = 1'b1;
       end else if ($sscanf(key, "prop_step_ps.%d", index) == 1 && index >= 0 && index < 3) begin
         prop_step_ps[index] = value; seen_prop[index] = 1'b1;
-      end else if ($sscanf(key, "curve_fine.%d", index) == 1 && index >= 0 && index < CURVE_POINTS) begin
+      end else if ($sscanf(key, "curve_fine.%d", index) == 1 && index >= 0 && index < CURVE_MOST) begin
         curve_fine[index] = value; seen_curve_fine[index] = 1'b1;
-      end else if ($sscanf(key, "curve_ps.%d", index) == 1 && index >= 0 && index < CURVE_POINTS) begin
+      end else if ($sscanf(key, "curve_ps.%d", index) == 1 && index >= 0 && index < CURVE_MOST) begin
         curve_ps[index] = value; seen_curve_ps[index] = 1'b1;
       end else if ($sscanf(key, "start_ps.%d", index) == 1 && index >= 0 && index < 2) begin
         start_ps[index] = value; seen_start[index] = 1'b1;
@@ -123,11 +125,16 @@ module havrik_plant (
     end
     $fclose(file);
 
+    curve_points = 0;
+    while (curve_points < CURVE_MOST && seen_curve_fine[curve_points]) curve_points++;
+    if (seen_curve_ps != seen_curve_fine || (seen_curve_fine >> curve_points) != 0
+        || curve_points < 3 || curve_points % 2 == 0)
+      $fatal(1, "%s: the curve needs an odd number of points from 0, 3 to %0d, in both keys (curve %b %b)",
+             path, CURVE_MOST, seen_curve_fine, seen_curve_ps);
     if (!(&seen_fast) || !(&seen_slow) || !(&seen_prop) || !(&seen_start) || !(&seen_fb)
-        || !(&seen_tcr) || !(&seen) || !(&seen_curve_fine) || !(&seen_curve_ps))
-      $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b, curve %b %b)",
-             path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen, seen_curve_fine,
-             seen_curve_ps);
+        || !(&seen_tcr) || !(&seen))
+      $fatal(1, "%s: missing keys (fast %h, slow %h, prop %b, start %b, fb %b, tcr %b, other %b)",
+             path, seen_fast, seen_slow, seen_prop, seen_start, seen_fb, seen_tcr, seen);
 
     // The drift keys come as a set, and only the drift runs need them: a file without them
     // leaves the DCO where the corner has it
@@ -174,7 +181,7 @@ module havrik_plant (
       // and the difference tapers to none at the ends of the array. A parabola fitted
       // to the points smooths their scatter of about 10 fs, a tenth of a fine unit at tt.
       // The curve runs at pol 1 and the line at the mean of both pol.
-      for (int k = 0; k < CURVE_POINTS; k++)
+      for (int k = 0; k < curve_points; k++)
         if (curve_fine[k] < 1.0 || curve_fine[k] > 126.0 || curve_fine[k] != $rtoi(curve_fine[k])
             || (k > 0 && curve_fine[k] <= curve_fine[k - 1]))
           $fatal(1, "%s: curve codes must rise inside the fine array", path);
@@ -182,9 +189,9 @@ module havrik_plant (
       if (b < 0 || b > 31 || curve_band != b) $fatal(1, "%s: curve band %0g is not a band", path, curve_band);
       fit_curve();
       curve_low = curve_at(curve_fine[0]) - bowed_ps(b, curve_fine[0]);
-      curve_high = curve_at(curve_fine[CURVE_POINTS - 1]) - bowed_ps(b, curve_fine[CURVE_POINTS - 1]);
+      curve_high = curve_at(curve_fine[curve_points - 1]) - bowed_ps(b, curve_fine[curve_points - 1]);
       $display("dco_curve_correction_ps = %.4f %.4f %.4f", curve_low,
-               curve_at(curve_fine[CURVE_POINTS / 2]) - bowed_ps(b, curve_fine[CURVE_POINTS / 2]), curve_high);
+               curve_at(curve_fine[curve_points / 2]) - bowed_ps(b, curve_fine[curve_points / 2]), curve_high);
     end
     loaded = 1'b1;
   endtask
@@ -203,8 +210,8 @@ module havrik_plant (
     real det, u;
     for (int k = 0; k < 5; k++) s[k] = 0.0;
     for (int k = 0; k < 3; k++) r[k] = 0.0;
-    for (int k = 0; k < CURVE_POINTS; k++) begin
-      u = curve_fine[k] - curve_fine[CURVE_POINTS / 2];
+    for (int k = 0; k < curve_points; k++) begin
+      u = curve_fine[k] - curve_fine[curve_points / 2];
       for (int e = 0; e < 5; e++) s[e] += u ** e;
       for (int e = 0; e < 3; e++) r[e] += (curve_ps[k] - pol_step_ps / 2.0) * u ** e;
     end
@@ -221,15 +228,15 @@ module havrik_plant (
 
   function automatic real curve_at(input real code);
     real u;
-    u = code - curve_fine[CURVE_POINTS / 2];
+    u = code - curve_fine[curve_points / 2];
     return curve_fit[0] + curve_fit[1] * u + curve_fit[2] * u * u;
   endfunction
 
   function automatic real correction_ps(input int b, input real code);
     if (b != $rtoi(curve_band)) return 0.0;
     if (code < curve_fine[0]) return curve_low * code / curve_fine[0];
-    if (code > curve_fine[CURVE_POINTS - 1])
-      return curve_high * (127.0 - code) / (127.0 - curve_fine[CURVE_POINTS - 1]);
+    if (code > curve_fine[curve_points - 1])
+      return curve_high * (127.0 - code) / (127.0 - curve_fine[curve_points - 1]);
     return curve_at(code) - bowed_ps(b, code);
   endfunction
 

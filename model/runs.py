@@ -53,8 +53,8 @@ STEP_CYCLES = 1000
 RIPPLE_CYCLES = 2000
 RIPPLE_MHZ = 1.0
 
-# fine curve points, as many as the characterisation measures and the plant reads
-CURVE_POINTS = 9
+# fine curve points: an odd number, at least three for the parabola and at most what the plant reads
+CURVE_MOST = 9
 # temperature and supply drift at the running code and the plate sag after a long standby;
 # only the model bench measures them
 DRIFT_KEYS = ["temp_c", "tempco_ppm_per_c", "pushing_mhz_per_mv", "sag_ppm"]
@@ -66,7 +66,6 @@ KEYS = ([f"dco_fast_ps.{band}" for band in range(32)]
         + ["first_modulus", "first_period_ps", "pol_step_ps", "div_delay_ps", "tcr_delay_ps",
            "bbpd_offset_ps", "bbpd_tcq_ps", "detector_noise_ps", "vdd", "preset_band", "preset_fine",
            "curve_band"]
-        + [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(CURVE_POINTS)]
         + DRIFT_KEYS)
 
 
@@ -103,9 +102,30 @@ def load(path, drift=True):
         raise ModelError(f"{path}: missing {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
     try:
         detector_noise(params)
+        curve_points(params)
     except ModelError as error:
         raise ModelError(f"{path}: {error}") from None
     return params
+
+
+def curve_points(params):
+    """Number of fine curve points in a characterisation, numbered from 0 in both keys."""
+    counts = []
+    for name in ("curve_fine", "curve_ps"):
+        found = sorted(int(key.split(".", 1)[1]) for key in params
+                       if key.startswith(f"{name}.") and key.split(".", 1)[1].isdigit())
+        if found != list(range(len(found))):
+            raise ModelError(f"{name} points must be numbered from 0 without a gap: {found}")
+        counts.append(len(found))
+    if counts[0] != counts[1]:
+        raise ModelError(f"{counts[0]} curve codes against {counts[1]} curve periods")
+    if counts[0] < 3 or counts[0] > CURVE_MOST or counts[0] % 2 == 0:
+        raise ModelError(f"{counts[0]} curve points: the curve takes an odd number from 3 to {CURVE_MOST}")
+    return counts[0]
+
+
+def curve_keys(params):
+    return [f"{name}.{index}" for name in ("curve_fine", "curve_ps") for index in range(curve_points(params))]
 
 
 def detector_noise(params, noise_ps=None):
@@ -124,7 +144,8 @@ def detector_noise(params, noise_ps=None):
 def write_params(params, folder):
     path = Path(folder) / "params.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
-    keys = [key for key in KEYS if key in params or key not in DRIFT_KEYS]
+    keys = ([key for key in KEYS if key not in DRIFT_KEYS] + curve_keys(params)
+            + [key for key in DRIFT_KEYS if key in params])
     lines = [f"corner = {params['corner']}"] + [f"{key} = {float(params[key])!r}" for key in keys]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -163,13 +184,14 @@ def curve_correction(params, band, fine, bow_fraction):
     """
     if band != int(params["curve_band"]):
         return 0.0
-    codes = [params[f"curve_fine.{index}"] for index in range(CURVE_POINTS)]
+    points = curve_points(params)
+    codes = [params[f"curve_fine.{index}"] for index in range(points)]
     if any(code != int(code) or not 1 <= code <= 126 for code in codes) or any(
             later <= earlier for earlier, later in zip(codes, codes[1:])):
         raise ModelError("curve codes must rise inside the fine array")
-    middle = codes[CURVE_POINTS // 2]
+    middle = codes[points // 2]
     fit = np.polyfit(np.array(codes) - middle,
-                     [params[f"curve_ps.{index}"] - params["pol_step_ps"] / 2 for index in range(CURVE_POINTS)], 2)
+                     [params[f"curve_ps.{index}"] - params["pol_step_ps"] / 2 for index in range(points)], 2)
 
     def difference(code):
         return float(np.polyval(fit, code - middle)) - bowed_ps(params, band, code, bow_fraction)

@@ -77,11 +77,12 @@ def example_without(tmp_path, keys):
     return path
 
 
-@pytest.mark.parametrize("key", ["div_delay_ps", "curve_fine.4", "curve_band", "detector_noise_ps"])
-def test_missing_key_fails_in_the_model(model, tmp_path, key):
+@pytest.mark.parametrize("key, says", [("div_delay_ps", "missing keys"), ("curve_fine.4", "the curve needs"),
+                                       ("curve_band", "missing keys"), ("detector_noise_ps", "missing keys")])
+def test_missing_key_fails_in_the_model(model, tmp_path, key, says):
     status, figures, output = run(model, example_without(tmp_path, [key]), "+mode=step", "+n=25", "+cycles=3")
     assert status != 0
-    assert "missing keys" in output
+    assert says in output
     assert "phase" not in figures
 
 
