@@ -328,6 +328,10 @@ noise the model bench prints the margins as bw_high_margin_mhz and bw_low_margin
 The model bench also measures how the DCO drifts at its running code. The curve's middle
 point (a restart of the whole top with pol 1) is rerun at -20 C and 105 C at the corner's
 supply, and with the top's supply 10 mV above and below vdd at the corner's temperature.
+Each drift point runs over one whole divider count and is compared with the first count of
+the middle point's own run, so the period's creep after the wake cancels in the difference.
+The fine curve itself has five points, 6 codes apart, over two whole counts each, since the
+model reads it as a fitted parabola.
 The characterisation file carries the results as tempco_ppm_per_c and pushing_mhz_per_mv,
 and the bench prints them under those names. These runs were made outside signoff at commit
 e340dde (schematic transistors, the band and code of each corner's `tests/cases` file):

@@ -858,3 +858,13 @@ time limit. The run was stopped there, since the flow's rows could no longer be 
 CI is back on signoff's own order of eight jobs at a time, in which the flow starts last,
 and the flow bench's limit is 90 minutes. The flow starting with the sign-off stays open
 (pending ci_time).
+
+**The flow's route did not shorten with more room.** The flow bench took 2061 s of wall
+and 5567 s of CPU on 4 cores on a loaded machine at 278d453, three quarters of it in
+detailed route (pin access about 355 s, then passes of about 23, 23, 12 and 4 CPU-minutes).
+Its first pass left 3,100 to 3,700 violations, mostly end-of-line rules on M2, at 40 %
+utilisation, at 30 % with a lower placement density, and with a free site beside every
+cell, and the passes cost the same each time (`signoff sim` of the flow bench at 278d453).
+The padded run with no repair after global route took 1991 s and 5672 s with every flow row
+met. Neither change is in the flow. The layout fault, which ran the whole flow a second
+time, is now caught by the SDC's derate on the synthesised logic, so CI runs the flow once.
