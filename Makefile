@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIG := signoff/havrik.toml
 CORNER ?= tt
 
-.PHONY: all venv test loop wire-x2 crossings signoff clean
+.PHONY: all venv test loop wire-x2 div-sweep crossings signoff clean
 
 all: cosim
 
@@ -53,6 +53,18 @@ $(WIRE_X2)/%/spec/values.csv: | venv cosim model
 		--at wlf=2 --out $(WIRE_X2)/$* || true
 
 $(WIRE_X2)/loop_tt/spec/values.csv: | $(filter-out $(WIRE_X2)/loop_tt/%,$(WIRE_X2_VALUES))
+
+# the divider's highest input frequency at one corner, with wire loads x1 and x2: the sweep
+# above 7.2 GHz that the sign-off rows do not read, with its figures and log kept per run
+DIV_SWEEP := build/div_sweep
+
+div-sweep: venv
+	for wlf in 1 2; do \
+		out=$(DIV_SWEEP)/$(CORNER)_wlf$$wlf; rm -rf $$out; mkdir -p $$out; \
+		nice -n 5 $(PYTHON) benches/div.py --sweep --corner $(CORNER) --wlf $$wlf --dir $$out \
+			> $$out/figures.txt 2> $$out/bench.log || { cat $$out/bench.log; exit 1; }; \
+		cat $$out/figures.txt; \
+	done
 
 # each block's shortest bench at the crossings of the specification's ranges, by hand and
 # never in CI

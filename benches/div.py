@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench: prescaler and counters at 7.2 GHz for every N = 20..26, and the highest input frequency."""
+"""Divider bench: prescaler and counters at 7.2 GHz for every N = 20..26, and on request the highest input frequency."""
 
 import argparse
 import os
@@ -18,7 +18,10 @@ FIN_HZ = 7.2e9
 EDGE_S = 20e-12
 RUN_RISE_S = 0.3e-9
 REF_HZ = 250e6
-PERIODS = 3
+# The first period from the release is judged edge by edge, and one running period after
+# it is counted. That period starts from the first load, as every later one does, so more
+# periods would repeat it.
+PERIODS = 1
 # At ff with wlf = 2, steps of 2 ps and more stall Newton on a clock edge (timestep too
 # small on clk at N = 25), so the step is held to 1.5 ps.
 MAX_STEP = "1.5p"
@@ -367,7 +370,7 @@ def main():
     parser.add_argument("--corner", choices=sorted(spice.CORNERS))
     parser.add_argument("--wlf", type=float)
     parser.add_argument("--dir")
-    parser.add_argument("--sweep", action="store_true", help="sweep the input frequency at any wire load")
+    parser.add_argument("--sweep", action="store_true", help="sweep the input frequency above 7.2 GHz")
     args = parser.parse_args()
     try:
         env = spice.environment(CELLS, corner=args.corner, wlf=args.wlf, run_dir=args.dir)
@@ -395,13 +398,13 @@ def main():
             return 1
         failed = sum(not result.ok for result in start)
 
-        # Sweep, only when every modulus passes. With the wire loads doubled the row reads
-        # the moduli at 7.2 GHz alone, so the sweep runs there only when asked for.
+        # The rows read the moduli at 7.2 GHz alone, so the sweep runs only when asked for
+        # (make div-sweep), and only when every modulus passes.
         outcomes = {key: result.ok for key, result in results.items()}
         if failed:
             end = "no sweep"
-        elif env["wlf"] != 1.0 and not args.sweep:
-            end = "wire"
+        elif not args.sweep:
+            end = "not asked"
         else:
             end = search(passes, grid, order_by_margin(start), outcomes)
         fmax = highest_passing(outcomes)
@@ -429,7 +432,7 @@ def main():
              "runs": f"the sweep stopped after its {SWEEP_RUNS} runs",
              "found": "the next grid step up fails",
              "no sweep": "no sweep, a modulus fails at 7.2 GHz",
-             "wire": f"no sweep at wlf {env['wlf']:g} (--sweep runs it)"}
+             "not asked": "no sweep (--sweep runs it)"}
     print(f"div bench: highest passing input {fmax / 1e9:.1f} GHz, {notes[end]}", file=sys.stderr)
     print(f"failed_moduli = {figures.pop('failed_moduli')}")
     print(f"fin_ghz = {figures.pop('fin_ghz'):.4f}")

@@ -85,12 +85,13 @@ def wave_for(modulus, periods=4, tc_cycles=None):
 
 def test_check_modulus_passes_a_right_divider():
     ok, counts, notes = div.check_modulus(wave_for(23), 23, VDD, release_s=0.0)
-    assert ok and counts == [23, 23, 23] and notes == []
+    assert ok and counts == [23] * div.PERIODS and notes == []
 
 
 def test_check_modulus_fails_one_long_period():
-    ok, counts, _ = div.check_modulus(wave_for(23, tc_cycles=[23, 24, 23]), 23, VDD, release_s=0.0)
-    assert not ok and counts == [23, 24, 23]
+    cycles = [23] * (div.PERIODS - 1) + [24, 23]
+    ok, counts, _ = div.check_modulus(wave_for(23, tc_cycles=cycles), 23, VDD, release_s=0.0)
+    assert not ok and counts == cycles[:div.PERIODS]
 
 
 def test_check_modulus_fails_the_neighbour_modulus():
@@ -99,7 +100,7 @@ def test_check_modulus_fails_the_neighbour_modulus():
 
 
 def test_check_modulus_fails_too_few_edges():
-    ok, counts, notes = div.check_modulus(wave_for(23, periods=2), 23, VDD, release_s=0.0)
+    ok, counts, notes = div.check_modulus(wave_for(23, periods=div.PERIODS - 1), 23, VDD, release_s=0.0)
     assert not ok and counts == [] and "tc edges" in notes[0]
 
 
@@ -234,7 +235,7 @@ def test_first_period_fails_without_a_pre_edge():
 
 def divider_wave(modulus, fault=None, step=2e-12, frequency=div.FIN_HZ):
     """Bench signals of one run to its stop as the deck gives it, counting right unless fault
-    is "count" (the second running period one input cycle long) or "first" (the first count
+    is "count" (the last counted running period one input cycle long) or "first" (the first count
     after the release one long). The prescaler state steps 10, 11, 01 on the gated clock,
     and mc rises 35 ps after each fall of pre."""
     period = 1 / frequency
@@ -251,7 +252,8 @@ def divider_wave(modulus, fault=None, step=2e-12, frequency=div.FIN_HZ):
         span = (time >= rise + 15e-12) & (time < rise + period + 15e-12)
         state_a[span], state_b[span] = a * VDD, b * VDD
 
-    cycles = [modulus, modulus + (fault == "count"), modulus, modulus]
+    cycles = [modulus] * (div.PERIODS + 2)
+    cycles[div.PERIODS - 1] += fault == "count"
     ends = (modulus - 1 + (fault == "first")) + np.concatenate([[0], np.cumsum(cycles)])
     pre, tc, tcr, mode = (np.zeros_like(time) for _ in range(4))
     for end in ends:
@@ -270,8 +272,8 @@ def write_wave(path, wave, stop_s=None):
 
 
 def test_divider_wave_counts_right_or_shows_its_fault():
-    for fault, expected in ((None, ([25, 25, 25], (24, 25))), ("count", ([25, 26, 25], (24, 25))),
-                            ("first", ([25, 25, 25], (25, 26)))):
+    right, long = [25] * div.PERIODS, [25] * (div.PERIODS - 1) + [26]
+    for fault, expected in ((None, (right, (24, 25))), ("count", (long, (24, 25))), ("first", (right, (25, 26)))):
         wave = divider_wave(25, fault)
         ok, counts, _ = div.check_modulus(wave, 25, VDD)
         first = div.first_period_edges(wave["time"], wave["v(xpre.ck)"], wave["v(pre)"], wave["v(tc)"],
@@ -321,6 +323,7 @@ def test_failed_moduli_counts_each_failing_one(tmp_path, monkeypatch, capsys, fa
 def test_bench_sweeps_to_the_first_failing_step(tmp_path, monkeypatch, capsys):
     # N = 23 miscounts from 10.4 GHz up, so 10.2 GHz is the answer
     ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: "count" if modulus == 23 and ghz > 10.3 else None)
+    monkeypatch.setattr(sys, "argv", sys.argv + ["--sweep"])
     assert div.main() == 0
     out, err = capsys.readouterr()
     found = figures(out)
@@ -335,6 +338,7 @@ def test_bench_sweeps_to_the_first_failing_step(tmp_path, monkeypatch, capsys):
 
 def test_bench_says_when_the_sweep_reaches_its_top(tmp_path, monkeypatch, capsys):
     ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: None)
+    monkeypatch.setattr(sys, "argv", sys.argv + ["--sweep"])
     assert div.main() == 0
     out, err = capsys.readouterr()
     assert figures(out)["fin_ghz"] == pytest.approx(12.0, abs=0.01)
@@ -342,15 +346,16 @@ def test_bench_says_when_the_sweep_reaches_its_top(tmp_path, monkeypatch, capsys
     assert "reached its top of 12.0 GHz" in err
 
 
-def test_doubled_wire_load_runs_the_moduli_alone(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("wlf", ["1", "2"])
+def test_bench_runs_the_moduli_alone_unless_asked(tmp_path, monkeypatch, capsys, wlf):
     ran = fake_bench(monkeypatch, tmp_path, lambda modulus, ghz: None)
-    monkeypatch.setattr(sys, "argv", sys.argv + ["--wlf", "2"])
+    monkeypatch.setattr(sys, "argv", sys.argv + ["--wlf", wlf])
     assert div.main() == 0
     out, err = capsys.readouterr()
     assert ran == [(modulus, 7.2) for modulus in div.MODULI]
     assert figures(out)["failed_moduli"] == 0
     assert figures(out)["fin_ghz"] == pytest.approx(7.2, abs=0.01)
-    assert "no sweep at wlf 2" in err
+    assert "no sweep (--sweep runs it)" in err
 
 
 def test_doubled_wire_load_sweeps_when_asked(tmp_path, monkeypatch, capsys):
@@ -383,7 +388,7 @@ def test_divide_measures_the_input_at_clk(tmp_path, monkeypatch):
 
 def test_divide_fails_a_run_that_aborted(tmp_path, monkeypatch):
     def writer(folder, name):
-        write_wave(folder / f"{name}.txt", divider_wave(25, frequency=9.0e9), stop_s=8e-9)
+        write_wave(folder / f"{name}.txt", divider_wave(25, frequency=9.0e9), stop_s=div.stop_time(25, 9.0e9) / 2)
 
     result = one_run(monkeypatch, tmp_path, writer)
     assert result.aborted and not result.ok and "aborted" in result.notes[0]
