@@ -20,13 +20,24 @@ TARGET_HZ = 6.25e9
 REFINE_SPAN = 16
 
 EN_RISE_S = 50e-12
+CODE_EDGE_S = 10e-12
 SKIP_EDGES = 3
-SCAN_PERIODS = 6
-# The prop0 step is 1/8 of a fine unit, about 7 fs of period at ff. A line fitted to 64
-# edges gives a period with a standard error of 1-3 fs, but the points near 6.25 GHz start
-# alike and differ in one load, so their time-step error and start-up drift cancel in the
-# steps. At ff the prop steps came out equal to 0.15 fs with 1 ps and 2 ps time steps.
-PRESET_PERIODS = 64
+# The ring's period creeps up for about a nanosecond after the enable, by 2 % at band 0 and
+# under 0.2 % from band 20 up at ss. The band scan counts from the first edge SCAN_SETTLE_S
+# after the enable (one edge at the least), over SCAN_SPAN_S or two periods. The slow
+# bands, whose points cost most, then run five cycles, and every point is read after the
+# same settling time.
+SCAN_SETTLE_S = 1.0e-9
+SCAN_SPAN_S = 0.4e-9
+SCAN_PERIODS = 2
+# The prop0 step is 1/8 of a fine unit, about 7 fs of period at ff. The preset points skip
+# the creep's first ten edges and fit a line to 25, whose standard error is about 10 fs at
+# ss, but the points near 6.25 GHz start alike and differ in one load, so their time-step
+# error and start-up drift cancel in the steps. At ff the prop steps came out equal to
+# 0.15 fs with 1 ps and 2 ps time steps, and at ss the 3 ps steps moved prop0 by 0.002 unit.
+PRESET_SKIP_EDGES = 10
+PRESET_PERIODS = 24
+PRESET_MAX_STEP_S = 3e-12
 STEPS_PER_CYCLE = 50
 LONGEST_STEP_S = 5e-12
 # fastest and slowest end; each holds the probe's edges at ss, the slowest corner
@@ -52,9 +63,11 @@ def code_levels(band, fine, prop=(0, 0, 0)):
 
 # edges and power
 
-def cycle_edges(edges, skip, count):
-    """The count + 1 rising edges that follow the first skip ones."""
+def cycle_edges(edges, skip, count, settle_s=0.0):
+    """The count + 1 rising edges that follow the first skip ones and those in the first
+    settle_s after the enable."""
     edges = np.asarray(edges, float)
+    skip = max(skip, int(np.count_nonzero(edges < EN_RISE_S + settle_s)))
     if len(edges) < skip + count + 1:
         raise measure.WaveError(f"{len(edges)} rising edges; {skip + count + 1} are needed")
     return edges[skip:skip + count + 1]
@@ -187,13 +200,10 @@ def load_lines(netlist_text):
     ], "prescaler and outbuf"
 
 
-def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wave="point{index:03d}.txt",
-         max_step=MAX_STEP_S):
-    """One transient a code point, each after the code lines are altered; each writes the
-    saved vectors to the wave file named by its index."""
-    code_names = list(code_levels(0, 0))
-    lines = [
-        "* dco tuning points",
+def circuit_lines(title, header, netlist, load):
+    """Title, supplies, enable and load of a dco deck, before its code sources."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         ".option method=trap",
@@ -207,6 +217,14 @@ def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wav
         f"ven en 0 pwl(0 0 {EN_RISE_S:g} 0 {EN_RISE_S + 10e-12:g} {{vdd}})",
         "vpol pol 0 dc 0",
     ]
+
+
+def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wave="point{index:03d}.txt",
+         max_step=MAX_STEP_S):
+    """One transient a code point, each after the code lines are altered; each writes the
+    saved vectors to the wave file named by its index."""
+    code_names = list(code_levels(0, 0))
+    lines = circuit_lines("* dco tuning points", header, netlist, load)
     lines += [f"v{name} {name} 0 dc 0" for name in code_names]
     lines += load
     lines.append("xdco en pol " + " ".join(code_names) + " out clk vdco 0 dco")
@@ -228,8 +246,36 @@ def deck(points, header, netlist, load, vdd, timing, saved="v(out) i(vdco)", wav
     return "\n".join(lines)
 
 
-def simulate(name, points, env, load, timing, periods, final=False, max_step=MAX_STEP_S):
-    """(period, standard error, power) at each point.
+def switched_deck(points, header, netlist, load, vdd, switches, stop, step, saved="v(clk_out)",
+                  wave="switched.txt"):
+    """One transient that starts at the first code point and switches to each next one at
+    its time in switches, with CODE_EDGE_S edges on the code lines."""
+    switches = list(switches)
+    if len(switches) != len(points) - 1 or switches != sorted(switches) or min(switches, default=1) <= EN_RISE_S:
+        raise ValueError(f"{len(points)} points need {len(points) - 1} switch times in order after the enable")
+    levels = [code_levels(*point) for point in points]
+    lines = circuit_lines("* dco code points in one run", header, netlist, load)
+    for name in levels[0]:
+        values = [level[name] for level in levels]
+        if len(set(values)) == 1:
+            lines.append(f"v{name} {name} 0 dc {vdd * values[0]:g}")
+            continue
+        pwl = [(0.0, values[0])]
+        for when, value in zip(switches, values[1:]):
+            if value != pwl[-1][1]:
+                pwl += [(when, pwl[-1][1]), (when + CODE_EDGE_S, value)]
+        lines.append(f"v{name} {name} 0 pwl(" + " ".join(f"{t:.6e} {vdd * v:g}" for t, v in pwl) + ")")
+    lines += load
+    lines.append("xdco en pol " + " ".join(levels[0]) + " out clk vdco 0 dco")
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {wave} {saved}",
+              "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(name, points, env, load, timing, counts, final=False, max_step=MAX_STEP_S):
+    """(period, standard error, power) at each point, counted as its (skip, settle_s, periods)
+    in counts says.
 
     A point whose transient ended before its stop time, or lacks its counted edges, gives
     None, and on the final run it fails the bench instead.
@@ -255,7 +301,7 @@ def simulate(name, points, env, load, timing, periods, final=False, max_step=MAX
             continue
         edges = measure.crossings(wave["time"], wave["v(out)"], env["vdd"] / 2, "rise")
         try:
-            edges = cycle_edges(edges, SKIP_EDGES, periods)
+            edges = cycle_edges(edges, counts[index][0], counts[index][2], counts[index][1])
         except measure.WaveError as error:
             if final:
                 raise BenchError(f"{name}: point {point}: {error}") from None
@@ -272,27 +318,35 @@ def simulate(name, points, env, load, timing, periods, final=False, max_step=MAX
     return results
 
 
-def timing_for(period, periods, stretch=1.0, finer=1.0):
-    """Time step and stop time that give the skipped and counted cycles at this period.
+def timing_for(period, count, stretch=1.0, finer=1.0):
+    """Time step and stop time that give the skipped and counted cycles of count, its
+    (skip, settle_s, periods), at this period.
 
     The first edge comes 1.2 to 1.7 periods after en, and the scan's guessed periods were
     0.6 % short to 6 % long of the measured ones at every corner, so 4 % over the guess
     still leaves a period or more past the last counted edge.
     """
-    cycles = SKIP_EDGES + periods + 2
+    skip, settle_s, periods = count
+    cycles = max(skip + 1.7, settle_s / period + 1) + periods + 0.3
     step = min(period / STEPS_PER_CYCLE, LONGEST_STEP_S) / finer
     return step, EN_RISE_S + 1.04 * stretch * cycles * period
 
 
-def measure_points(name, points, env, load, periods, count, max_step=MAX_STEP_S):
+def scan_count(period):
+    """(skip, settle_s, periods) of a band scan point at this guessed period."""
+    return 1, SCAN_SETTLE_S, max(SCAN_PERIODS, int(np.ceil(SCAN_SPAN_S / period - 1e-9)))
+
+
+def measure_points(name, points, env, load, periods, counts, max_step=MAX_STEP_S):
     """(period, standard error, power) at each point; a failed point runs once more, longer and finer."""
-    results = simulate(name, points, env, load, [timing_for(period, count) for period in periods], count,
-                       max_step=max_step)
+    results = simulate(name, points, env, load, [timing_for(period, count) for period, count in zip(periods, counts)],
+                       counts, max_step=max_step)
     failed = [index for index, result in enumerate(results) if result is None]
     if failed:
         print(f"dco bench: {len(failed)} {name} points run again", file=sys.stderr)
         again = simulate(name + "_again", [points[i] for i in failed], env, load,
-                         [timing_for(periods[i], count, 2.0, 2.0) for i in failed], count, final=True)
+                         [timing_for(periods[i], counts[i], 2.0, 2.0) for i in failed], [counts[i] for i in failed],
+                         final=True)
         for index, result in zip(failed, again):
             results[index] = result
     return results
@@ -306,13 +360,14 @@ def main(env=None):
 
     # ends of the range, for the time steps of the scan
     probe = simulate("probe", [(0, 0), (BANDS - 1, FINE_UNITS)], env, load,
-                     [(PROBE_STEP_S, stop) for stop in PROBE_STOPS_S], 4, final=True)
+                     [(PROBE_STEP_S, stop) for stop in PROBE_STOPS_S], [(SKIP_EDGES, 0.0, 4)] * 2, final=True)
     fastest, slowest = probe[0][0], probe[1][0]
 
     # band scan
     scan = [(band, fine) for band in range(BANDS) for fine in (0, FINE_UNITS)]
     periods = [period_guess(fastest, slowest, band, fine) for band, fine in scan]
-    results = measure_points("scan", scan, env, load, periods, SCAN_PERIODS, SCAN_MAX_STEP_S)
+    results = measure_points("scan", scan, env, load, periods, [scan_count(period) for period in periods],
+                             SCAN_MAX_STEP_S)
     f0 = np.array([1 / results[2 * band][0] for band in range(BANDS)])
     f127 = np.array([1 / results[2 * band + 1][0] for band in range(BANDS)])
 
@@ -324,7 +379,8 @@ def main(env=None):
     points = [(band, code) for code in codes] + [
         (band, guess, tuple(int(i == bit) for i in range(PROP_BITS))) for bit in range(PROP_BITS)
     ]
-    results = measure_points("preset", points, env, load, [1 / TARGET_HZ] * len(points), PRESET_PERIODS)
+    results = measure_points("preset", points, env, load, [1 / TARGET_HZ] * len(points),
+                             [(PRESET_SKIP_EDGES, 0.0, PRESET_PERIODS)] * len(points), PRESET_MAX_STEP_S)
     preset_periods = np.array([period for period, _, _ in results])
     found = figures(f0, f127, codes, preset_periods[:3], preset_periods[3:])
     overlaps = measure.band_overlaps(f0, f127)

@@ -74,7 +74,7 @@ def point_env(tmp_path):
 
 def test_whole_points_are_measured(tmp_path, monkeypatch):
     monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_whole.txt"] * 2))
-    results = dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], [(4e-12, 2.4e-9)] * 2, 4)
+    results = dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], [(4e-12, 2.4e-9)] * 2, [(3, 0.0, 4)] * 2)
     assert results[0][0] == pytest.approx(160 * PS)
     assert results[1][2] == pytest.approx(0.7e-3)
 
@@ -84,28 +84,28 @@ def test_point_aborted_before_its_stop_is_not_measured(tmp_path, monkeypatch):
     log = "doAnalyses: TRAN:  Timestep too small; time = 2e-09\ntran simulation(s) aborted\n"
     monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_whole.txt", "dco_point_aborted.txt"], log))
     timing = [(4e-12, 2.4e-9)] * 2
-    results = dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], timing, 4)
+    results = dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], timing, [(3, 0.0, 4)] * 2)
     assert results[0] is not None and results[1] is None
     with pytest.raises(dco.BenchError, match="before its stop time"):
-        dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], timing, 4, final=True)
+        dco.simulate("t", [(0, 0), (0, 1)], point_env(tmp_path), [], timing, [(3, 0.0, 4)] * 2, final=True)
 
 
 def test_rerun_fails_on_a_second_abort(tmp_path, monkeypatch):
     monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_aborted.txt"]))
     with pytest.raises(dco.BenchError, match="before its stop time"):
-        dco.measure_points("t", [(0, 0)], point_env(tmp_path), [], [160 * PS], 8)
+        dco.measure_points("t", [(0, 0)], point_env(tmp_path), [], [160 * PS], [(3, 0.0, 8)])
 
 
 def test_rerun_fails_on_missing_edges(tmp_path, monkeypatch):
     monkeypatch.setattr(dco.spice, "run", fake_run(["dco_point_whole.txt"]))
     with pytest.raises(dco.BenchError, match="rising edges"):
-        dco.simulate("t", [(0, 0)], point_env(tmp_path), [], [(4e-12, 2.4e-9)], 40, final=True)
+        dco.simulate("t", [(0, 0)], point_env(tmp_path), [], [(4e-12, 2.4e-9)], [(3, 0.0, 40)], final=True)
 
 
 def test_missing_waveform_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(dco.spice, "run", fake_run([]))
     with pytest.raises(measure.WaveError):
-        dco.simulate("t", [(0, 0)], point_env(tmp_path), [], [(4e-12, 2.4e-9)], 4)
+        dco.simulate("t", [(0, 0)], point_env(tmp_path), [], [(4e-12, 2.4e-9)], [(3, 0.0, 4)])
 
 
 # edges and power
@@ -300,11 +300,32 @@ def test_figures_garbled_input_fails(garble):
 
 def test_stop_time_holds_the_counted_edges():
     # first edge 1.7 periods after en, period 0.6 % longer than guessed
-    for count in (dco.SCAN_PERIODS, dco.PRESET_PERIODS):
-        step, stop = dco.timing_for(100e-12, count)
-        last_edge = dco.EN_RISE_S + (1.7 + dco.SKIP_EDGES + count) * 100.6e-12
+    for skip, count in ((dco.SKIP_EDGES, 4), (dco.PRESET_SKIP_EDGES, dco.PRESET_PERIODS)):
+        step, stop = dco.timing_for(100e-12, (skip, 0.0, count))
+        last_edge = dco.EN_RISE_S + (1.7 + skip + count) * 100.6e-12
         assert stop > last_edge
         assert step <= 2e-12
+    # a scan point: the first edge after the settle, then its periods
+    for period in (140e-12, 300e-12, 610e-12):
+        count = dco.scan_count(period)
+        step, stop = dco.timing_for(period, count)
+        first = max(dco.EN_RISE_S + (1.7 + count[0]) * 1.006 * period,
+                    dco.EN_RISE_S + count[1] + 1.006 * period)
+        assert stop > first + count[2] * 1.006 * period
+
+
+def test_scan_count_spans_its_time_or_two_periods():
+    assert dco.scan_count(610e-12) == (1, dco.SCAN_SETTLE_S, 2)
+    assert dco.scan_count(140e-12) == (1, dco.SCAN_SETTLE_S, 3)
+    assert dco.scan_count(dco.SCAN_SPAN_S / 4) == (1, dco.SCAN_SETTLE_S, 4)
+
+
+def test_cycle_edges_skip_the_settle_or_the_count_whichever_is_more():
+    edges = dco.EN_RISE_S + 100e-12 * np.arange(1, 30)
+    assert list(dco.cycle_edges(edges, 3, 2)) == list(edges[3:6])
+    assert list(dco.cycle_edges(edges, 1, 2, settle_s=0.98e-9)) == list(edges[9:12])
+    with pytest.raises(measure.WaveError):
+        dco.cycle_edges(edges, 1, 20, settle_s=1.0e-9)
 
 
 # transistors, typical
@@ -321,10 +342,10 @@ def test_neighbouring_fine_codes_step_evenly_on_transistors(tmp_path, monkeypatc
     env = dco.spice.environment(["dco", "prescaler", "outbuf"], corner="tt", run_dir=tmp_path)
     load, load_name = dco.load_lines(Path(env["netlist"]).read_text())
     assert load_name == "prescaler and outbuf"
-    count = 16
+    count = (dco.SKIP_EDGES, 0.0, 16)
     points = [(band, fine - 1), (band, fine), (band, fine + 1)]
     timing = [dco.timing_for(1 / dco.TARGET_HZ, count)] * len(points)
-    results = dco.simulate("fine", points, env, load, timing, count, final=True)
+    results = dco.simulate("fine", points, env, load, timing, [count] * len(points), final=True)
     steps = np.diff([period for period, _, _ in results])
     assert np.all(steps > 0), steps
     assert np.all(steps <= 1.5 * steps.mean()), steps
@@ -364,14 +385,17 @@ def test_printed_figures_come_from_their_own_runs(tmp_path, monkeypatch, capsys)
     monkeypatch.chdir(ROOT)
     ran = []
 
-    def simulate(name, points, env, load, timing, periods, final=False, max_step=dco.MAX_STEP_S):
-        ran.append((name, max_step))
+    def simulate(name, points, env, load, timing, counts, final=False, max_step=dco.MAX_STEP_S):
+        ran.append((name, max_step, counts[0], counts[-1]))
         return [stub_point(point, name, index) for index, point in enumerate(points)]
 
     monkeypatch.setattr(dco, "simulate", simulate)
     env = dco.spice.environment(["dco", "prescaler", "outbuf"], corner="tt", run_dir=tmp_path)
     assert dco.main(env) == 0
-    assert ran == [("probe", 2e-12), ("scan", 3e-12), ("preset", 2e-12)]
+    preset = (dco.PRESET_SKIP_EDGES, 0.0, dco.PRESET_PERIODS)
+    assert ran == [("probe", 2e-12, (3, 0.0, 4), (3, 0.0, 4)),
+                   ("scan", 3e-12, dco.scan_count(FAST_PS[0] * PS), dco.scan_count((FAST_PS + SPAN_PS)[31] * PS)),
+                   ("preset", 3e-12, preset, preset)]
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
     fast, slow = FAST_PS * PS, (FAST_PS + SPAN_PS) * PS
