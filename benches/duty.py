@@ -4,8 +4,8 @@ over 20 fixed seeds of threshold mismatch on every transistor of the DCO, its pr
 load and the output buffer.
 
 The codes for the three frequencies come from a nominal scan at this corner (no mismatch);
-each seed then runs the three codes in one deck, and the bench prints the lowest and
-highest duty cycle over all seeds and frequencies with the frequencies they ran at.
+each seed then runs the three codes in turn in one transient, and the bench prints the
+lowest and highest duty cycle over all seeds and frequencies with the frequencies they ran at.
 """
 
 import os
@@ -34,9 +34,15 @@ COARSE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 SETTLE_S = 3e-9
 SETTLED_PCT = 0.3
 COUNT_CYCLES = 4
-SCAN_SKIP_CYCLES = 3
-# Steps a cycle, capped at 3 ps in the duty runs and at the dco bench's 2 ps in the scan.
-# The scan's periods pick the codes, so it keeps the step they were picked with.
+# A duty run takes its codes from the fastest down. A switch to a slower code moves the
+# slicer's bias far less than the wake does, so each later code counts its cycles this long
+# after its switch, with the same check. At ss the switch from 5.75 to 5.0 GHz dipped the
+# duty by up to 2 %, which settled with a time constant of about 0.3 ns, and a switch up to
+# 6.5 GHz left the duty 0.07 % low after 1.2 ns. A code whose check fails after its switch
+# runs again in a transient of its own.
+SWITCH_SETTLE_S = 1.6e-9
+# The scan takes 60 steps a cycle up to the dco bench's 3 ps. A duty run takes 3 ps steps
+# throughout, which read the duty at 6.5 GHz within 0.01 % of 60 steps a cycle (2.56 ps).
 STEPS_PER_CYCLE = 60
 DUTY_MAX_STEP_S = 3e-12
 # The dco bench found its period guesses 0.6 % short to 6 % long; the scan's stop time
@@ -111,19 +117,24 @@ def nominal_codes(fast, slow, targets):
 
 # runs
 
-def stop_time(period, settle_s=SETTLE_S):
-    return dco.EN_RISE_S + settle_s + 1.1 * (COUNT_CYCLES + 2) * period
+def stop_time(period, settle_s=SETTLE_S, cycles=COUNT_CYCLES):
+    return dco.EN_RISE_S + settle_s + 1.1 * (cycles + 2) * period
 
 
-def settled_duty(time, value, level, start, period, check=True):
-    """Duty of the COUNT_CYCLES whole cycles after start and their frequency. With check,
-    the same number of cycles just before start must give the same duty."""
+def scan_cycles(period):
+    """Cycles a scan point counts: over the dco bench's scan span, two at the least."""
+    return dco.scan_count(period)[2]
+
+
+def settled_duty(time, value, level, start, period, check=True, cycles=COUNT_CYCLES):
+    """Duty of the whole cycles after start and their frequency. With check, the same
+    number of cycles just before start must give the same duty."""
     rises = measure.crossings(time, value, level, "rise")
     before, after = rises[rises < start], rises[rises >= start]
-    if len(after) < COUNT_CYCLES + 1 or (check and len(before) < COUNT_CYCLES + 1):
+    if len(after) < cycles + 1 or (check and len(before) < cycles + 1):
         raise measure.WaveError(f"{len(before)} rises before {start * 1e9:.3f} ns and {len(after)} after; "
-                                f"{COUNT_CYCLES + 1} are needed after it" + (" and before it" if check else ""))
-    windows = ([before[-COUNT_CYCLES - 1:]] if check else []) + [after[:COUNT_CYCLES + 1]]
+                                f"{cycles + 1} are needed after it" + (" and before it" if check else ""))
+    windows = ([before[-cycles - 1:]] if check else []) + [after[:cycles + 1]]
     duties = []
     for window in windows:
         keep = (time >= window[0] - period / 4) & (time <= window[-1] + period / 4)
@@ -131,14 +142,30 @@ def settled_duty(time, value, level, start, period, check=True):
     if check and abs(duties[1] - duties[0]) > SETTLED_PCT / 100:
         raise measure.WaveError(f"duty still moving at {start * 1e9:.3f} ns: {100 * duties[0]:.2f} % "
                                 f"before, {100 * duties[1]:.2f} % after")
-    counted = after[:COUNT_CYCLES + 1]
-    return duties[-1], COUNT_CYCLES / (counted[-1] - counted[0])
+    counted = after[:cycles + 1]
+    return duties[-1], cycles / (counted[-1] - counted[0])
+
+
+def switch_times(periods):
+    """(switch, start) of each code of a duty run, and its stop time: the first code counts
+    SETTLE_S after the enable, each later one SWITCH_SETTLE_S after its switch, which comes
+    once the code before has had its counted cycles."""
+    times, start = [], dco.EN_RISE_S + SETTLE_S
+    for index, period in enumerate(periods):
+        if index:
+            switch = start + 1.1 * (COUNT_CYCLES + 1) * periods[index - 1]
+            start = switch + SWITCH_SETTLE_S
+        else:
+            switch = 0.0
+        times.append((switch, start))
+    return times, start + 1.1 * (COUNT_CYCLES + 2) * periods[-1]
 
 
 def run_codes(env, name, netlist, codes, periods, scan=False, cap=None):
-    """(duty, frequency) of clk_out at each code, from whole cycles SETTLE_S after the
-    enable, with the duty checked as settled. A scan wants the frequency alone and counts
-    from SCAN_SKIP_CYCLES after the enable.
+    """(duty, frequency) of clk_out at each code, from whole cycles after each code's settle,
+    with the duty checked as settled. A scan wants the frequency alone, runs each code from
+    the enable in a transient of its own and counts as the dco bench's scan does, from its
+    settling time after the enable.
 
     As in the dco bench, ngspice may give up on a transient's very last step at ss and
     still leave the whole waveform. A duty run that stopped before its stop time runs
@@ -147,31 +174,47 @@ def run_codes(env, name, netlist, codes, periods, scan=False, cap=None):
     folder = Path(env["dir"])
     # the dco bench's deck: the DCO with its prescaler and the output buffer into 30 fF
     load = dco.load_lines(Path(netlist).read_text())[0]
-    settles = [SCAN_SKIP_CYCLES * period if scan else SETTLE_S for period in periods]
-    cap = cap or (dco.MAX_STEP_S if scan else DUTY_MAX_STEP_S)
-    timing = [(min(period / STEPS_PER_CYCLE, cap), stop_time(period, settle))
-              for period, settle in zip(periods, settles)]
-    text = dco.deck(codes, env["header"], netlist, load, env["vdd"], timing, saved="v(clk_out)",
-                    wave=f"{name}_{{index}}.txt", max_step=cap)
+    cap = cap or (dco.SCAN_MAX_STEP_S if scan else DUTY_MAX_STEP_S)
+    if scan:
+        counts = [scan_cycles(period) for period in periods]
+        timing = [(min(period / STEPS_PER_CYCLE, cap), stop_time(period, dco.SCAN_SETTLE_S, count))
+                  for period, count in zip(periods, counts)]
+        text = dco.deck(codes, env["header"], netlist, load, env["vdd"], timing, saved="v(clk_out)",
+                        wave=f"{name}_{{index}}.txt", max_step=cap)
+        starts = [dco.EN_RISE_S + dco.SCAN_SETTLE_S] * len(codes)
+        waves = [(f"{name}_{index}.txt", stop) for index, (_, stop) in enumerate(timing)]
+    else:
+        order = sorted(range(len(codes)), key=lambda index: periods[index])
+        times, stop = switch_times([periods[index] for index in order])
+        text = dco.switched_deck([codes[index] for index in order], env["header"], netlist, load, env["vdd"],
+                                 [switch for switch, _ in times[1:]], stop, cap, saved="v(clk_out)",
+                                 wave=f"{name}.txt")
+        starts = [times[order.index(index)][1] for index in range(len(codes))]
+        waves = [(f"{name}.txt", stop)] * len(codes)
+        counts = [COUNT_CYCLES] * len(codes)
     log = spice.run(folder, name, text, aborts_allowed=True)
     aborts = spice.check_log(log, aborts_allowed=True)
     if aborts:
         print(f"duty bench: {name}: {aborts} transients gave up on a step", file=sys.stderr)
     found = []
-    for index, (period, settle) in enumerate(zip(periods, settles)):
-        wave = measure.read_wrdata(folder / f"{name}_{index}.txt", ["v(clk_out)"])
-        if not spice.reached(wave["time"], stop_time(period, settle)):
+    for index, (period, start, (wave_file, stop)) in enumerate(zip(periods, starts, waves)):
+        wave = measure.read_wrdata(folder / wave_file, ["v(clk_out)"])
+        if not spice.reached(wave["time"], stop):
             if cap > dco.MAX_STEP_S:
                 print(f"duty bench: {name}: code {codes[index]} stopped early at a {cap * 1e12:g} ps step, "
                       f"run again at {dco.MAX_STEP_S * 1e12:g} ps", file=sys.stderr)
                 return run_codes(env, name, netlist, codes, periods, scan, dco.MAX_STEP_S)
             raise measure.WaveError(f"{name}: code {codes[index]} stopped at {wave['time'][-1] * 1e9:.3f} ns "
-                                    f"of {stop_time(period, settle) * 1e9:.3f} ns")
+                                    f"of {stop * 1e9:.3f} ns")
         try:
-            found.append(settled_duty(wave["time"], wave["v(clk_out)"], env["vdd"] / 2,
-                                      dco.EN_RISE_S + settle, period, check=not scan))
+            found.append(settled_duty(wave["time"], wave["v(clk_out)"], env["vdd"] / 2, start, period,
+                                      check=not scan, cycles=counts[index]))
         except measure.WaveError as error:
-            raise measure.WaveError(f"{name}: code {codes[index]}: {error}") from None
+            if scan or len(codes) == 1 or order[0] == index or "still moving" not in str(error):
+                raise measure.WaveError(f"{name}: code {codes[index]}: {error}") from None
+            print(f"duty bench: {name}: code {codes[index]}: {error} after its switch, run again alone",
+                  file=sys.stderr)
+            found += run_codes(env, f"{name}_code{index}", netlist, [codes[index]], [period], cap=cap)
     return found
 
 

@@ -132,9 +132,9 @@ def test_nominal_codes_fail_out_of_range_and_on_unequal_scans():
 
 def test_run_codes_measures_duty_and_frequency(tmp_path, monkeypatch):
     period, high = 160e-12, 0.46 * 160e-12
-    time = np.arange(0, duty.stop_time(period) + 0.1e-9, 0.5e-12)
+    time = np.arange(0, duty.switch_times([period])[1] + 0.1e-9, 0.5e-12)
     value = np.where(((time - 20e-12) % period) < high, 0.7, 0.0)
-    np.savetxt(tmp_path / "x_0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+    np.savetxt(tmp_path / "x.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
     monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: "")
     env = {"dir": tmp_path, "vdd": 0.7, "header": "h", "netlist": str(tmp_path / "n.sp")}
     (tmp_path / "n.sp").write_text(".subckt prescaler a\n.ends\n.subckt outbuf a\n.ends\n")
@@ -144,10 +144,10 @@ def test_run_codes_measures_duty_and_frequency(tmp_path, monkeypatch):
     assert found[1] == pytest.approx(1 / period, rel=1e-3)
 
 
-def synthetic_run(tmp_path, monkeypatch, stop, period):
+def synthetic_run(tmp_path, monkeypatch, stop, period, wave="x.txt"):
     time = np.arange(0, stop, 0.5e-12)
     value = np.where((time % period) < period / 2, 0.7, 0.0)
-    np.savetxt(tmp_path / "x_0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+    np.savetxt(tmp_path / wave, np.column_stack([time, value]), header="time v(clk_out)", comments="")
     monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: "")
     env = {"dir": tmp_path, "vdd": 0.7, "header": "h", "netlist": str(tmp_path / "n.sp")}
     (tmp_path / "n.sp").write_text(".subckt prescaler a\n.ends\n.subckt outbuf a\n.ends\n")
@@ -156,44 +156,95 @@ def synthetic_run(tmp_path, monkeypatch, stop, period):
 
 
 def test_run_codes_fail_on_too_few_cycles(tmp_path, monkeypatch):
-    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(160e-12) + 0.1e-9, period=800e-12)
+    env = synthetic_run(tmp_path, monkeypatch, stop=duty.switch_times([160e-12])[1] + 0.1e-9, period=800e-12)
     with pytest.raises(measure.WaveError, match="rises"):
         duty.run_codes(env, "x", env["netlist"], [(3, 64)], [160e-12])
 
 
 def test_run_codes_fail_on_a_transient_that_stopped_early(tmp_path, monkeypatch):
-    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(160e-12) - 0.2e-9, period=160e-12)
+    env = synthetic_run(tmp_path, monkeypatch, stop=duty.switch_times([160e-12])[1] - 0.2e-9, period=160e-12)
     with pytest.raises(measure.WaveError, match="stopped"):
         duty.run_codes(env, "x", env["netlist"], [(3, 64)], [160e-12])
 
 
 def test_run_codes_run_a_short_duty_run_again_at_two_ps(tmp_path, monkeypatch):
     period = 160e-12
-    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(period) + 0.1e-9, period=period)
+    env = synthetic_run(tmp_path, monkeypatch, stop=duty.switch_times([period])[1] + 0.1e-9, period=period)
     decks = []
 
     def run(folder, name, text, aborts_allowed=False):
         decks.append(text)
-        stop = duty.stop_time(period) - (0.2e-9 if len(decks) == 1 else -0.1e-9)
+        stop = duty.switch_times([period])[1] - (0.2e-9 if len(decks) == 1 else -0.1e-9)
         time = np.arange(0, stop, 0.5e-12)
         value = np.where((time % period) < period / 2, 0.7, 0.0)
-        np.savetxt(tmp_path / "x_0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+        np.savetxt(tmp_path / "x.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
         return ""
 
     monkeypatch.setattr(spice, "run", run)
     (found,) = duty.run_codes(env, "x", env["netlist"], [(3, 64)], [period])
     assert found[0] == pytest.approx(0.5, abs=0.005)
     steps = [re.findall(r"^tran \S+ \S+ 0 (\S+)$", deck, re.MULTILINE) for deck in decks]
-    assert steps == [[f"{period / duty.STEPS_PER_CYCLE:.4g}"], ["2e-12"]]
+    assert steps == [[f"{duty.DUTY_MAX_STEP_S:.4g}"], ["2e-12"]]
 
 
-def test_run_codes_scan_keeps_the_dco_bench_step(tmp_path, monkeypatch):
+def test_run_codes_scan_takes_the_dco_bench_scan_step(tmp_path, monkeypatch):
     period = 400e-12
-    env = synthetic_run(tmp_path, monkeypatch, stop=duty.stop_time(period, 3 * period) + 0.1e-9, period=period)
+    stop = duty.stop_time(period, duty.dco.SCAN_SETTLE_S, duty.scan_cycles(period))
+    env = synthetic_run(tmp_path, monkeypatch, stop=stop + 0.1e-9, period=period, wave="x_0.txt")
     decks = []
     monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: decks.append(text) or "")
     duty.run_codes(env, "x", env["netlist"], [(3, 64)], [period], scan=True)
-    assert re.findall(r"^tran \S+ \S+ 0 (\S+)$", decks[0], re.MULTILINE) == ["2e-12"]
+    assert re.findall(r"^tran \S+ \S+ 0 (\S+)$", decks[0], re.MULTILINE) == [f"{duty.dco.SCAN_MAX_STEP_S:.4g}"]
+
+
+def test_switch_times_known_answer():
+    times, stop = duty.switch_times([200e-12, 150e-12])
+    first = duty.dco.EN_RISE_S + duty.SETTLE_S
+    switch = first + 1.1 * (duty.COUNT_CYCLES + 1) * 200e-12
+    assert times == [(0.0, pytest.approx(first)), (pytest.approx(switch), pytest.approx(switch + duty.SWITCH_SETTLE_S))]
+    assert stop == pytest.approx(switch + duty.SWITCH_SETTLE_S + 1.1 * (duty.COUNT_CYCLES + 2) * 150e-12)
+
+
+def test_run_codes_read_each_code_after_its_switch(tmp_path, monkeypatch):
+    # the faster code runs first: 150 ps at 53 % until the switch, then 200 ps at 46 %
+    periods, duties = [200e-12, 150e-12], [0.46, 0.53]
+    times, stop = duty.switch_times(periods[::-1])
+    switch = times[1][0]
+    time = np.arange(0, stop + 0.1e-9, 0.25e-12)
+    phase = np.where(time < switch, (time % periods[1]) / periods[1], ((time - switch) % periods[0]) / periods[0])
+    value = np.where(phase < np.where(time < switch, duties[1], duties[0]), 0.7, 0.0)
+    env = synthetic_run(tmp_path, monkeypatch, stop=stop + 0.1e-9, period=periods[0])
+    np.savetxt(tmp_path / "x.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: decks.append(text) or "")
+    found = duty.run_codes(env, "x", env["netlist"], [(3, 64), (2, 10)], periods)
+    assert [value for value, _ in found] == [pytest.approx(duty, abs=0.003) for duty in duties]
+    assert [frequency for _, frequency in found] == [pytest.approx(1 / period, rel=1e-3) for period in periods]
+    assert re.findall(r"^tran \S+ \S+ 0 (\S+)$", decks[0], re.MULTILINE) == [f"{duty.DUTY_MAX_STEP_S:.4g}"]
+    assert re.search(r"^vband0 band0 0 pwl\(0\.000000e\+00 0 ", decks[0], re.MULTILINE)
+    assert re.search(r"^vband2 band2 0 dc 0$", decks[0], re.MULTILINE)
+
+
+def test_run_codes_run_a_code_again_alone_when_its_switch_has_not_settled(tmp_path, monkeypatch):
+    # the slower code's duty still moves from 40 % to 46 % over its settle after the switch
+    periods = [200e-12, 150e-12]
+    times, stop = duty.switch_times(periods[::-1])
+    switch, start = times[1]
+    time = np.arange(0, stop + 0.1e-9, 0.25e-12)
+    phase = np.where(time < switch, (time % periods[1]) / periods[1], ((time - switch) % periods[0]) / periods[0])
+    late = np.interp(time, [switch, start], [0.40, 0.46])
+    value = np.where(phase < np.where(time < switch, 0.53, late), 0.7, 0.0)
+    env = synthetic_run(tmp_path, monkeypatch, stop=stop + 0.1e-9, period=periods[0])
+    np.savetxt(tmp_path / "x.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+    alone = duty.switch_times(periods[:1])[1]
+    time = np.arange(0, alone + 0.1e-9, 0.25e-12)
+    value = np.where((time % periods[0]) < 0.46 * periods[0], 0.7, 0.0)
+    np.savetxt(tmp_path / "x_code0.txt", np.column_stack([time, value]), header="time v(clk_out)", comments="")
+    names = []
+    monkeypatch.setattr(spice, "run", lambda folder, name, text, aborts_allowed=False: names.append(name) or "")
+    found = duty.run_codes(env, "x", env["netlist"], [(3, 64), (2, 10)], periods)
+    assert names == ["x", "x_code0"]
+    assert [value for value, _ in found] == [pytest.approx(0.46, abs=0.003), pytest.approx(0.53, abs=0.003)]
 
 
 # settling of the output slicer
