@@ -393,6 +393,15 @@ budget's phase noise flat at -94 dBc/Hz below 0.5 MHz. The budget now measures f
 up, takes the mean of H over eight seeds (1.14 and 1.25 at 2 and 3 MHz), and lets 1 - H fall
 as f squared below the lowest tone, as the integral path holds the frequency.
 
+**Duty runs switched up to the next code.** The first duty bench that ran a seed's three
+codes in one transient took them from 5.0 GHz up. The switch to 6.5 GHz left the output
+duty 0.07 % low after 1.2 ns at ss, still settling through the slicer's coupling. Taken
+from the fastest down, the three codes of seed 20 and of the nominal run read within
+0.02 % of runs of their own. With 1.2 ns after each switch, seed 2's switch to 5.0 GHz
+then failed the settling check at ss (49.35 % before, 49.75 % after), because its duty dipped
+by 2 % and the check's earlier cycles still held the dip. Each code now counts 1.6 ns after
+its switch, and a code that fails the check runs again in a transient of its own.
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
