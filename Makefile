@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIG := signoff/havrik.toml
 CORNER ?= tt
 
-.PHONY: all venv test loop wire-x2 div-sweep crossings signoff clean
+.PHONY: all venv test loop wire-x2 div-sweep restart-long crossings signoff clean
 
 all: cosim
 
@@ -65,6 +65,15 @@ div-sweep: venv
 			> $$out/figures.txt 2> $$out/bench.log || { cat $$out/bench.log; exit 1; }; \
 		cat $$out/figures.txt; \
 	done
+
+# the restart bench with its 100 us standby at 105 C (ss), which no sign-off row reads
+RESTART_LONG := build/restart_long/ss
+
+restart-long: venv
+	rm -rf $(RESTART_LONG); mkdir -p $(RESTART_LONG)
+	nice -n 5 $(PYTHON) benches/restart.py --corner ss --long --dir $(RESTART_LONG) \
+		> $(RESTART_LONG)/figures.txt 2> $(RESTART_LONG)/bench.log || { cat $(RESTART_LONG)/bench.log; exit 1; }
+	cat $(RESTART_LONG)/figures.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, by hand and
 # never in CI

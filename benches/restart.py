@@ -61,9 +61,16 @@ GOVERNED_STEP_S = 3e-12
 RELEASE_MARKS_S = (-50e-12, 300e-12)
 MARK_S = 5e-12
 # A ring stopped in the half cycle opposite to its clamp flips its tap 0.7 to 1.2 ns
-# after run falls, so the governed span runs on well past each stop. Long steps over that
-# flip ended in timestep too small, and so did 20 ps marks from 0.2 ns after the stop at ff.
+# after run falls, so the governed span runs on past each stop. Long steps over that flip
+# ended in timestep too small, and so did 20 ps marks from 0.2 ns after the stop at ff. The
+# restart runs' pol 1 stops flipped 0.90 ns after run fell at tt and 1.18 ns at ss, and
+# their spans end 1.6 ns after each stop; the long standby keeps 2.5 ns.
 SETTLE_S = 2.5e-9
+TRIAL_SETTLE_S = 1.6e-9
+# The restart runs' standbys take steps of up to 10 ns. Breakpoints at halving distances
+# bring the step down over the nanosecond before each release, as in the long standby, but
+# the governor starts at each release's own span.
+TRIAL_STANDBY_STEP = "10n"
 # the last stop and the calibration's stop only need run's fall
 TAIL_S = 0.2e-9
 # Where run's fall lands between two gated clock rises, as a fraction of the period. The
@@ -169,11 +176,11 @@ def release_marks(releases):
     return pwl("vmarks", "marks", points)
 
 
-def governed_spans(events):
+def governed_spans(events, settle=SETTLE_S):
     """Spans from power-up and from each release through its settle; the last stop needs no settle."""
     spans = [(0.0, events[0][0])]
     for index, (release, stop) in enumerate(events):
-        end = stop + (TAIL_S if index == len(events) - 1 else SETTLE_S)
+        end = stop + (TAIL_S if index == len(events) - 1 else settle)
         spans.append((release - 50e-12, end))
     return spans
 
@@ -200,13 +207,14 @@ def lead_marks(releases, lead):
     return pwl("vlead", "lead", points)
 
 
-def led_spans(events, lead):
+def led_spans(events, lead, settle=SETTLE_S):
     """The governed spans, each after the first starting lead earlier."""
-    spans = governed_spans(events)
+    spans = governed_spans(events, settle)
     return spans[:1] + [(start - lead, stop) for start, stop in spans[1:]]
 
 
-def restart_deck(env, pol, band, fine, events, wave_file, step=STANDBY_STEP, lead=0.0):
+def restart_deck(env, pol, band, fine, events, wave_file, step=STANDBY_STEP, lead=0.0, settle=SETTLE_S,
+                 mark_lead=0.0):
     vdd = env["vdd"]
     releases = [release for release, _ in events]
     stops = [stop for _, stop in events]
@@ -223,9 +231,9 @@ def restart_deck(env, pol, band, fine, events, wave_file, step=STANDBY_STEP, lea
         "vdd vdda 0 pwl(0 0 50p {vdd})",
         pwl("vref", "ref", reference_points([POWER_UP_CLEAR_S] + sorted(releases + stops), vdd)),
         pwl("vreq", "run_req", request_points(releases, stops, vdd)),
-        *step_governor(led_spans(events, lead)),
+        *step_governor(led_spans(events, lead, settle)),
         release_marks(releases),
-        *([lead_marks(releases[1:], lead)] if lead > 0 else []),
+        *([lead_marks(releases[1:], max(lead, mark_lead))] if max(lead, mark_lead) > 0 else []),
         f"xdco run {'vdda' if pol else '0'} {' '.join(codes)} dco_out dco_clk vdda 0 dco",
         "xbuf dco_clk clk_out vdda 0 outbuf",
         "cload clk_out 0 30f",
@@ -370,13 +378,15 @@ def long_figures(wave, vdd, run_rise, stop, modulus, running_period):
 
 # runs
 
-def simulate(env, name, pol, band, fine, events, step=STANDBY_STEP, lead=0.0):
+def simulate(env, name, pol, band, fine, events, step=STANDBY_STEP, lead=0.0, settle=SETTLE_S, mark_lead=0.0):
     """The run's waveform, once its steps inside the governed spans are checked. A lead
-    starts the governor early but the check still starts at each span's own start."""
+    starts the governor early but the check still starts at each span's own start, and a
+    mark lead places the breakpoints alone."""
     wave_file = f"{name}.txt"
-    spice.run(env["dir"], name, restart_deck(env, pol, band, fine, events, wave_file, step, lead))
+    spice.run(env["dir"], name, restart_deck(env, pol, band, fine, events, wave_file, step, lead, settle,
+                                             mark_lead))
     wave = measure.read_wrdata(env["dir"] / wave_file, SIGNALS)
-    step, where = largest_governed_step(wave["time"], governed_spans(events))
+    step, where = largest_governed_step(wave["time"], governed_spans(events, settle))
     if step > GOVERNED_STEP_S:
         raise BenchError(f"{name}: a {step * 1e12:.2f} ps step at {where * 1e9:.4f} ns inside a governed span "
                          f"(at most {GOVERNED_STEP_S * 1e12:g} ps)")
@@ -410,7 +420,8 @@ def restart_runs(env, pol, band, fine, calibration):
     offsets = calibration["offsets"]
     lengths = [offsets[state] for state, _ in plan] + [max(offsets.values())]
     events = schedule(lengths, [standby for _, standby in plan])
-    wave = simulate(env, f"restart_pol{pol}", pol, band, fine, events)
+    wave = simulate(env, f"restart_pol{pol}", pol, band, fine, events, TRIAL_STANDBY_STEP, settle=TRIAL_SETTLE_S,
+                    mark_lead=LONG_LEAD_S)
     rises, falls = release_edges(wave, vdd, events)
     records, notes = [], []
     for index, (state, standby) in enumerate(plan):
@@ -484,6 +495,8 @@ def main():
     parser.add_argument("--corner", choices=sorted(spice.CORNERS))
     parser.add_argument("--dir")
     parser.add_argument("--jobs", type=int, default=len(POLS), help="ngspice runs at once")
+    parser.add_argument("--long", action="store_true",
+                        help=f"the long standby as well, at a corner that runs at {LONG_TEMP_C} C")
     parser.add_argument("--long-only", action="store_true",
                         help="only the calibration and the long standby, at the corner's own temperature")
     parser.add_argument("--code", type=int, nargs=2, metavar=("BAND", "FINE"),
@@ -491,6 +504,8 @@ def main():
     args = parser.parse_args()
     if args.code and not args.long_only:
         parser.error("--code goes with --long-only")
+    if args.long and args.long_only:
+        parser.error("--long and --long-only exclude each other")
     try:
         env = spice.environment(CELLS, corner=args.corner, run_dir=args.dir)
         band, fine = args.code or CODES[env["corner"]]
@@ -502,7 +517,9 @@ def main():
     print(f"restart bench: corner {env['corner']}, N = {MODULUS}, band {band}, fine {fine}",
           file=sys.stderr)
 
-    long_run = env["temp"] == LONG_TEMP_C
+    # The rows read the short standbys alone, so the long standby runs only when asked for
+    # (make restart-long).
+    long_run = args.long and env["temp"] == LONG_TEMP_C
 
     def one_pol(pol):
         calibration = calibrate(env, pol, band, fine)
@@ -549,9 +566,11 @@ def main():
         print(f"long standby of {LONG_STANDBY_S * 1e6:g} us at {LONG_TEMP_C} C, pol {LONG_POL}: first tcr "
               f"{shift * 1e12:+.2f} ps against the mean of the shorter standbys", file=sys.stderr)
         print_long(found, results[LONG_POL][0]["period"], shift)
-    else:
+    elif args.long:
         print(f"restart bench: no long standby at {env['temp']:g} C (it runs at {LONG_TEMP_C} C)",
               file=sys.stderr)
+    else:
+        print("restart bench: no long standby (--long runs it)", file=sys.stderr)
     return 0
 
 

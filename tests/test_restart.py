@@ -181,6 +181,26 @@ def test_governed_spans_run_through_each_settle_but_the_last():
         assert end == pytest.approx(stop + restart.SETTLE_S)
     assert spans[-1][1] == pytest.approx(events[-1][1] + restart.TAIL_S)
 
+    trial = restart.governed_spans(events, restart.TRIAL_SETTLE_S)
+    assert [end for _, end in trial[1:-1]] == pytest.approx([stop + restart.TRIAL_SETTLE_S for _, stop in events[:-1]])
+
+
+def test_restart_deck_marks_a_lead_without_an_early_governor():
+    env = {"vdd": 0.7, "header": "h.sp", "netlist": "n.sp"}
+    events = restart.schedule([4e-9, 4e-9], [1e-6])
+    plain = restart.restart_deck(env, 1, 7, 64, events, "w.txt")
+    marked = restart.restart_deck(env, 1, 7, 64, events, "w.txt", restart.TRIAL_STANDBY_STEP,
+                                  settle=restart.TRIAL_SETTLE_S, mark_lead=restart.LONG_LEAD_S)
+    assert "vlead" not in plain
+    lead = next(line for line in marked.splitlines() if line.startswith("vlead"))
+    times, _ = points_of(lead)
+    assert times[0] == pytest.approx(events[1][0] - restart.LONG_LEAD_S)
+    assert times[-1] > events[1][0] - 2 * restart.MARK_S
+    governor = next(line for line in marked.splitlines() if line.startswith("vgovern"))
+    rises = [restart.gate_intervals(restart.governed_spans(events, restart.TRIAL_SETTLE_S))[1][0]]
+    assert f"{rises[0]:.6e}" in governor
+    assert f".tran 1p {events[-1][1] + restart.TAIL_S:.6e} 0 {restart.TRIAL_STANDBY_STEP} uic" in marked
+
 
 # measurements on a synthetic restart
 
