@@ -21,9 +21,10 @@ MODULI = range(20, 27)
 STEP = "0.5p"
 # Step governors hold the step short around every edge, and the step grows to IDLE_STEP
 # between edges. Every edge is governed because a single Newton failure at an 8 ps step, on
-# an ungoverned pre edge, ended the run in timestep too small (tt). A run that aborts anyway
-# is run again at FALLBACK_STEP.
-IDLE_STEP = "20p"
+# an ungoverned pre edge, ended the run in timestep too small (tt). With 20 ps between the
+# spans the sweep stopped on refpin at ff, whose RC is 6.4 ps there. A run that aborts
+# anyway is run again at FALLBACK_STEP.
+IDLE_STEP = "10p"
 FALLBACK_STEP = "1p"
 # Largest step: reference rise and tcr set, other reference and tcr edges, other pre and tc
 # edges. These are the largest steps that breakpoint marks at 2, 4 and 8 ps gave. The marks

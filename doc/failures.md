@@ -402,6 +402,12 @@ then failed the settling check at ss (49.35 % before, 49.75 % after), because it
 by 2 % and the check's earlier cycles still held the dip. Each code now counts 1.6 ns after
 its switch, and a code that fails the check runs again in a transient of its own.
 
+**Detector sweep stopped with 20 ps idle steps.** With the step governors in place of
+breakpoint marks, a trial that let the step grow to 20 ps between the governed spans ended
+the full sweep at ff in timestep too small on refpin, 170 ps before a reference fall, and
+the bench fell back to its 1 ps rerun. The pin's RC is 6.4 ps at ff. The idle step is
+back at 10 ps.
+
 ## Logic and co-simulation
 
 **Wide output port did not build.** One 143-bit output port of the d_cosim wrapper did
