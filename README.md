@@ -118,11 +118,11 @@ the CI run of c427518, because no circuit changed since.
 | DCO supply power at 6.25 GHz, with the output slicer | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
 | divider moduli wrong at 7.2 GHz, N = 20..26 (wire loads x1 and x2) | 0, 0 | 0, 0 | 0, 0 | 0 | div bench, transistors |
 | mode-control margin at 7.2 GHz (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
-| highest input frequency at which every N divides right (wire loads x1 and x2), from a sweep above 7.2 GHz that stops at 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | at least 7.2 GHz | div bench, transistors |
-| mode-control margin at 12.0 GHz (wire loads x1, x2) | 192, 172 ps | 164, 129 ps | 209, 198 ps | | div bench, transistors |
+| highest input frequency at which every N divides right (wire loads x1 and x2), from a sweep above 7.2 GHz that stops at 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | at least 7.2 GHz (the row itself reads the 7.2 GHz run) | `make div-sweep`, transistors |
+| mode-control margin at 12.0 GHz (wire loads x1, x2) | 192, 172 ps | 164, 129 ps | 209, 198 ps | | `make div-sweep`, transistors |
 | first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
-| after 100 us of standby at 105 C (pol 1, N = 20): first tcr against the shorter standbys, first fb after run | | -21.52 ps, 3202.28 ps | | printed, covered by the relock sweep's phase range | restart bench, transistors |
-| the same: mean period of the first and second count of 20 cycles against the running 165.98 ps, and the second count's frequency error | | 164.39, 165.69 ps, 1741 ppm fast | | printed, inside the relock sweep's frequency steps | restart bench, transistors |
+| after 100 us of standby at 105 C (pol 1, N = 20): first tcr against the shorter standbys, first fb after run | | -21.52 ps, 3202.28 ps | | printed, covered by the relock sweep's phase range | `make restart-long`, transistors |
+| the same: mean period of the first and second count of 20 cycles against the running 165.98 ps, and the second count's frequency error | | 164.39, 165.69 ps, 1741 ppm fast | | printed, inside the relock sweep's frequency steps | `make restart-long`, transistors |
 | plate sag after 100 us of standby at the corner's own temperature, pol 1, N = 20: the second count's frequency error at the preset code, DCO faster positive | 678 ppm | 1769 ppm | 123 ppm | printed as sag_ppm, spread over the relock sweep's wakes | model bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
@@ -394,7 +394,9 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |
 | `python3 benches/edge_noise.py --corner ss` | the edges' timing noise alone, outside signoff | about 20 s |
 | `python3 benches/restart.py --corner tt --long-only --code 7 22` | the restart bench's calibration and 100 us standby alone, at the corner's own temperature and the given band and fine, with the plate sag as long_error_ppm | about 2 min (105 s of CPU at tt, 111 s at ss, 113 s at ff) |
-| `make signoff` | the whole sign-off as CI runs it: every bench at every corner, eight jobs at a time in the order of the limits file's rows (the flow last), then the planted faults | 62 min for the landing CI of 2753341 in this order, with the flow under the loop bench's lock; a clean-clone run of 216e800 had its DCO, divider and restart benches done 30 minutes in (dco 757 to 1248 s, div 977 to 1069 s and 548 to 770 s with doubled wires, restart 601 to 851 s of wall); with `-j 32` (every job at once) the flow bench ran past its 60-minute limit in a clean-clone run of 4afdeb5 (failure notes) |
+| `make signoff` | the whole sign-off as CI runs it: every bench at every corner, all started at once (`-j 26`) with the loop and the flow first by their nice levels, then the planted faults | see CI's time below |
+| `make div-sweep` (`CORNER=ss` or `ff`) | the divider bench's search above 7.2 GHz to 12 GHz at one corner, wire loads x1 and x2; the divider row reads the 7.2 GHz run alone | not run at this commit |
+| `make restart-long` | the restart bench's 100 us standby at ss, apart from the rows' 12 ns and 1 us standbys | not run at this commit |
 
 `make loop` leaves its per-cycle record in `build/loop/CORNER/`, outside the folder that
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
