@@ -19,31 +19,20 @@ WARMUP_CYCLES = 2
 TYPICAL_N = 21
 MODULI = range(20, 27)
 STEP = "0.5p"
-# Step governors hold the step short around every edge, and the step grows to IDLE_STEP
-# between edges. Every edge is governed because a single Newton failure at an 8 ps step, on
-# an ungoverned pre edge, ended the run in timestep too small (tt). With 20 ps between the
-# spans the sweep stopped on refpin at ff, whose RC is 6.4 ps there. A run that aborts
-# anyway is run again at FALLBACK_STEP.
+# Breakpoint marks keep the step near a picosecond around every edge (ngspice restarts at a
+# tenth of the spacing after each one), and the step grows to IDLE_STEP between edges. Every
+# edge is marked because a single Newton failure at an 8 ps step, on an unmarked pre edge,
+# ended the run in timestep too small (tt). A run that aborts anyway is run again at FALLBACK_STEP.
 IDLE_STEP = "10p"
 FALLBACK_STEP = "1p"
-# Largest step: reference rise and tcr set, other reference and tcr edges, other pre and tc
-# edges. These are the largest steps that breakpoint marks at 2, 4 and 8 ps gave. The marks
-# took more time points, because ngspice restarts at a tenth of its step after each one.
-FINE_STEP_S = 0.8e-12
-EVENT_STEP_S = 1.6e-12
-DIVIDER_STEP_S = 3.2e-12
-# Only a cycle whose fb phase lies within NEAR_PHASE_S of zero needs the shorter steps at
-# its reference and tcr edges. A decision further out is never close, so those edges take
-# the divider edges' step, which keeps Newton converging.
-NEAR_PHASE_S = 20e-12
-# governed spans (before, after)
+# mark spacing: reference rise and tcr set, other reference and tcr edges, other pre and tc edges
+FINE_MARK_S = 2e-12
+MARK_S = 4e-12
+DIVIDER_MARK_S = 8e-12
+# marked spans (before, after)
 EVENT_SPAN_S = (-20e-12, 150e-12)
 FINE_SPAN_S = (-20e-12, 80e-12)
-DIVIDER_SPAN_S = (-15e-12, 60e-12)
-# With trap, the truncation error of a capacitor on a sine holds the step at 0.31 to 0.37 of
-# the sine's period, so each governor runs at this fraction over its step.
-GOVERNOR_STEP_PERIODS = 0.4
-GOVERNOR_RAMP_S = 10e-12
+DIVIDER_SPAN_S = (-15e-12, 80e-12)
 # The uic start settles every node from zero, and a 10 ps step there stops Newton.
 POWER_UP_S = 0.5e-9
 
@@ -218,92 +207,40 @@ def plan(phases, moduli, ref_delay, fb_delay):
 
 
 def active_spans(timing, pre, tc):
-    """(start, stop, largest step) of the governed spans: the power-up, every reference, pre
-    and tc edge, and in the cycles near zero phase shorter steps where tcr moves and the
-    shortest around the reference rise and the pre edge that sets tcr."""
+    """(start, stop, spacing) of the marked spans: the power-up, every reference, pre and tc
+    edge, closer marks where tcr moves, and the finest around the reference rises and the pre
+    edges that set tcr."""
     rises, targets = np.asarray(timing["ref_rises"], float), np.asarray(timing["targets"], float)
-    near = np.abs(np.asarray(timing["phases"], float)) < NEAR_PHASE_S
     pre = np.sort(np.asarray(pre, float))
     following = np.searchsorted(pre, targets + EDGE_S, side="right")
-    cleared = following < len(pre)
-    clears = pre[following[cleared]]
-    fine = np.where(near, FINE_STEP_S, DIVIDER_STEP_S)
-    event = np.where(near, EVENT_STEP_S, DIVIDER_STEP_S)
-    divider = np.concatenate([pre, tc])
-    groups = [(np.concatenate([rises, targets]), FINE_SPAN_S, np.concatenate([fine, fine])),
-              (np.concatenate([rises, rises + T_REF / 2, targets, clears]), EVENT_SPAN_S,
-               np.concatenate([event, event, event, event[cleared]])),
-              (divider, DIVIDER_SPAN_S, np.full(len(divider), DIVIDER_STEP_S))]
-    spans = [(0.0, POWER_UP_S, EVENT_STEP_S)]
-    spans += [(max(time + before, 0.0), time + after, float(step))
-              for times, (before, after), steps in groups for time, step in zip(times, steps)]
+    clears = pre[following[following < len(pre)]]
+    groups = [(np.concatenate([rises, targets]), FINE_SPAN_S, FINE_MARK_S),
+              (np.concatenate([rises, rises + T_REF / 2, targets, clears]), EVENT_SPAN_S, MARK_S),
+              (np.concatenate([pre, tc]), DIVIDER_SPAN_S, DIVIDER_MARK_S)]
+    spans = [(0.0, POWER_UP_S, MARK_S)]
+    spans += [(max(time + before, 0.0), time + after, spacing)
+              for times, (before, after), spacing in groups for time in times]
     return sorted(spans)
 
 
-def gates(spans):
-    """(rise, fall) of each governor's gate, by largest step: the spans of that step joined
-    where they overlap or lie closer than two ramps, each rise a ramp before its span so the
-    gate is fully high over it."""
-    found = {}
-    for step in sorted({step for _, _, step in spans}):
-        joined = []
-        for start, stop in sorted((start, stop) for start, stop, each in spans if each == step):
-            rise = max(start - GOVERNOR_RAMP_S, 0.0)
-            if joined and rise <= joined[-1][1] + 2 * GOVERNOR_RAMP_S:
-                joined[-1] = (joined[-1][0], max(joined[-1][1], stop))
-            else:
-                joined.append((rise, stop))
-        found[step] = joined
-    return found
-
-
-def step_governors(spans):
-    """A gate source and two capacitors on sines in quadrature for each largest step; they
-    load no node of the circuit."""
-    lines = []
-    for index, (step, intervals) in enumerate(sorted(gates(spans).items())):
-        points = [(0.0, 0.0)] if intervals[0][0] > 0 else []
-        for rise, fall in intervals:
-            points += [(rise, 0.0 if rise > 0 else 1.0), (rise + GOVERNOR_RAMP_S, 1.0), (fall, 1.0),
-                       (fall + GOVERNOR_RAMP_S, 0.0)]
-        omega = 2 * np.pi * GOVERNOR_STEP_PERIODS / step
-        gate = f"govern{index}"
-        lines += [
-            f"v{gate} {gate} 0 pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")",
-            f"b{gate}_s {gate}_s 0 v = v({gate}) * sin({omega:.8e} * time)",
-            f"b{gate}_c {gate}_c 0 v = v({gate}) * cos({omega:.8e} * time)",
-            f"c{gate}_s {gate}_s 0 1f",
-            f"c{gate}_c {gate}_c 0 1f",
-        ]
-    return lines
-
-
-def largest_steps(time, spans):
-    """For each largest step of the spans, the longest time step that starts inside one of
-    its spans, and where it starts."""
-    steps, starts = np.diff(time), np.asarray(time[:-1])
-    found = {}
-    for step in sorted({step for _, _, step in spans}):
-        inside = np.zeros(len(steps), dtype=bool)
-        for start, stop, each in spans:
-            if each == step:
-                inside |= (starts >= start) & (starts < stop)
-        if inside.any():
-            index = int(np.argmax(np.where(inside, steps, -1.0)))
-            found[step] = (float(steps[index]), float(starts[index]))
-    return found
-
-
-def stimulus(timing):
-    """pre's and tc's (time, level) transitions for one run, and the governed spans around them."""
-    pre, pulses = divider_edges(timing["targets"], timing["moduli"])
-    tc = [edge for rise, fall in pulses for edge in ((rise, 1), (fall, 0))]
-    transitions = clock_transitions(pre)
-    return transitions, tc, active_spans(timing, [time for time, _ in transitions], [time for time, _ in tc])
+def step_marks(spans):
+    """A PWL source with a breakpoint every spacing inside each span. Where spans overlap, a
+    mark closer than 3/4 of the finer spacing to the one before it is dropped."""
+    times = np.sort(np.concatenate([start + spacing * np.arange(np.ceil((stop - start) / spacing - 1e-6))
+                                    for start, stop, spacing in spans]))
+    least = 0.75 * min(spacing for _, _, spacing in spans)
+    kept = [times[0]]
+    for time in times[1:]:
+        if time - kept[-1] >= least:
+            kept.append(time)
+    return "vmarks marks 0 pwl(" + " ".join(f"{time:.6e} {1e-3 * (index % 2):g}"
+                                            for index, time in enumerate(kept)) + ")"
 
 
 def deck(timing, header, netlist, vdd, wave_file="wave.txt", max_step=IDLE_STEP):
-    transitions, tc, spans = stimulus(timing)
+    pre, pulses = divider_edges(timing["targets"], timing["moduli"])
+    tc = [edge for rise, fall in pulses for edge in ((rise, 1), (fall, 0))]
+    transitions = clock_transitions(pre)
     moduli = sorted(set(int(n) for n in timing["moduli"]))
     lines = [
         f"* bbpd bench, N = {', '.join(str(n) for n in moduli)}",
@@ -342,8 +279,8 @@ def deck(timing, header, netlist, vdd, wave_file="wave.txt", max_step=IDLE_STEP)
         "cw_run_req run_req 0 {0.3f*wlf*cfac}",
         "crun_gates run 0 {3f*cfac}",
         "",
-        "* step governors",
-        *step_governors(spans),
+        "* step marks",
+        step_marks(active_spans(timing, [time for time, _ in transitions], [time for time, _ in tc])),
         "",
         "* Start from zero (uic) because the operating point does not converge at ff.",
         "* The warm-up cycles settle every latch.",
@@ -370,16 +307,10 @@ def simulate(name, phases, moduli, env, ref_delay=REF_DELAY_S, fb_delay=FB_DELAY
     log = spice.run(folder, name, deck(timing, env["header"], env["netlist"], vdd, f"{name}.txt"),
                     aborts_allowed=True)
     if spice.STEP_PATTERN.search(log):
-        print(f"{name}: aborted with a {IDLE_STEP} step between the governed spans, run again at {FALLBACK_STEP}",
+        print(f"{name}: aborted with a {IDLE_STEP} step between the marks, run again at {FALLBACK_STEP}",
               file=sys.stderr)
         spice.run(folder, name, deck(timing, env["header"], env["netlist"], vdd, f"{name}.txt", FALLBACK_STEP))
-    wave = measure.read_wrdata(wave_path, SIGNALS)
-    for limit, (step, where) in largest_steps(wave["time"], stimulus(timing)[2]).items():
-        print(f"{name}: largest step {step * 1e12:.2f} ps in the spans held to {limit * 1e12:g} ps", file=sys.stderr)
-        if step > limit:
-            raise BenchError(f"{name}: a {step * 1e12:.2f} ps step at {where * 1e9:.4f} ns in a span held to "
-                             f"{limit * 1e12:g} ps")
-    return analyse(wave, timing, vdd, name)
+    return analyse(measure.read_wrdata(wave_path, SIGNALS), timing, vdd, name)
 
 
 def analyse(wave, timing, vdd, name):

@@ -287,26 +287,10 @@ def test_split_refuses_a_cycle_too_many_or_too_few():
         bbpd.split(result, [20, 21], 3)
 
 
-# step governors
+# step marks
 
-def test_active_spans_give_far_cycles_the_divider_step():
-    timing = bbpd.plan([-0.3 * bbpd.T_REF, -2 * PS, 2 * PS, 0.3 * bbpd.T_REF], 21, 25 * PS, 55 * PS)
-    pre, pulses = bbpd.divider_edges(timing["targets"], timing["moduli"])
-    spans = bbpd.active_spans(timing, pre, [edge for pulse in pulses for edge in pulse])
-
-    def spacing(time):
-        return min(step for start, stop, step in spans if start <= time <= stop)
-
-    for rise, target, phase in zip(timing["ref_rises"], timing["targets"], timing["phases"]):
-        near = abs(phase) < bbpd.NEAR_PHASE_S
-        assert spacing(rise + 60 * PS) == (bbpd.FINE_STEP_S if near else bbpd.DIVIDER_STEP_S)
-        assert spacing(target + 60 * PS) == (bbpd.FINE_STEP_S if near else bbpd.DIVIDER_STEP_S)
-        assert spacing(rise + bbpd.T_REF / 2 + 120 * PS) == (bbpd.EVENT_STEP_S if near else bbpd.DIVIDER_STEP_S)
-    assert sum(abs(phase) < bbpd.NEAR_PHASE_S for phase in timing["phases"]) == 2
-
-
-def test_active_spans_cover_every_edge_and_hold_the_decision_finely():
-    timing = bbpd.plan([-8 * PS, 4 * PS], 21, 25 * PS, 55 * PS)
+def test_active_spans_cover_every_edge_and_mark_the_decision_finely():
+    timing = bbpd.plan([-0.3 * bbpd.T_REF, -0.1 * bbpd.T_REF], 21, 25 * PS, 55 * PS)
     pre, pulses = bbpd.divider_edges(timing["targets"], timing["moduli"])
     tc = [edge for pulse in pulses for edge in pulse]
     spans = bbpd.active_spans(timing, pre, tc)
@@ -318,49 +302,29 @@ def test_active_spans_cover_every_edge_and_hold_the_decision_finely():
     assert spans[0][0] == 0.0 and spacing(bbpd.POWER_UP_S - 1 * PS)
     assert [span[0] for span in spans] == sorted(span[0] for span in spans)
     for rise in timing["ref_rises"]:
-        assert spacing(rise + 60 * PS) == bbpd.FINE_STEP_S
-        assert spacing(rise + 120 * PS) == bbpd.EVENT_STEP_S
-        assert spacing(rise + bbpd.T_REF / 2 + 120 * PS) == bbpd.EVENT_STEP_S
+        assert spacing(rise + 60 * PS) == bbpd.FINE_MARK_S
+        assert spacing(rise + 120 * PS) == bbpd.MARK_S
+        assert spacing(rise + bbpd.T_REF / 2 + 120 * PS) == bbpd.MARK_S
         assert spacing(rise + bbpd.T_REF / 2 - 40 * PS) is None
     for target in timing["targets"]:
-        assert spacing(target + 60 * PS) == bbpd.FINE_STEP_S
+        assert spacing(target + 60 * PS) == bbpd.FINE_MARK_S
     for target in timing["targets"][:-1]:
-        assert spacing(pre[pre > target + bbpd.EDGE_S][0] + 120 * PS) == bbpd.EVENT_STEP_S
+        assert spacing(pre[pre > target + bbpd.EDGE_S][0] + 120 * PS) == bbpd.MARK_S
     for edge in list(pre) + tc:
         assert spacing(edge + 60 * PS) is not None
     gaps = [edge + 150 * PS for edge in pre[:-1]]
     assert any(spacing(gap) is None for gap in gaps)
 
 
-def test_gates_join_close_spans_of_one_step_and_keep_steps_apart():
-    ramp = bbpd.GOVERNOR_RAMP_S
-    spans = [(0.0, 20 * PS, 2 * PS), (30 * PS, 60 * PS, 2 * PS), (1 * NS, 1.1 * NS, 2 * PS), (40 * PS, 90 * PS, 4 * PS)]
-    found = bbpd.gates(spans)
-    assert sorted(found) == [2 * PS, 4 * PS]
-    assert found[2 * PS] == [(0.0, 60 * PS), (pytest.approx(1 * NS - ramp), 1.1 * NS)]
-    assert found[4 * PS] == [(pytest.approx(40 * PS - ramp), 90 * PS)]
+def test_step_marks_every_spacing_inside_the_spans():
+    line = bbpd.step_marks([(0.0, 20 * PS, 4 * PS), (1 * NS, 1 * NS + 8 * PS, 2 * PS)])
+    assert line.startswith("vmarks marks 0 pwl(") and line.endswith(")")
+    values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
+    assert np.allclose(values[:, 0] / PS, [0, 4, 8, 12, 16, 1000, 1002, 1004, 1006])
+    assert np.allclose(values[:, 1], [0, 1e-3] * 4 + [0])
 
 
-def test_step_governors_gate_a_sine_pair_for_each_step():
-    ramp = bbpd.GOVERNOR_RAMP_S
-    lines = bbpd.step_governors([(0.0, 20 * PS, 2 * PS), (1 * NS, 1.1 * NS, 4 * PS)])
-    assert len(lines) == 10
-    gate = lines[0]
-    assert gate.startswith("vgovern0 govern0 0 pwl(") and gate.endswith(")")
-    values = np.array(gate[gate.index("(") + 1:-1].split(), float).reshape(-1, 2)
-    assert np.allclose(values[:, 0] / PS, [0, ramp / PS, 20, 20 + ramp / PS])
-    assert np.allclose(values[:, 1], [1, 1, 1, 0])
-    values = np.array(lines[5][lines[5].index("(") + 1:-1].split(), float).reshape(-1, 2)
-    assert np.allclose(values[:, 0] / PS, [0, 1000 - ramp / PS, 1000, 1100, 1100 + ramp / PS])
-    assert np.allclose(values[:, 1], [0, 0, 1, 1, 0])
-    omega = 2 * np.pi * bbpd.GOVERNOR_STEP_PERIODS / (2 * PS)
-    assert lines[1] == f"bgovern0_s govern0_s 0 v = v(govern0) * sin({omega:.8e} * time)"
-    assert lines[3] == "cgovern0_s govern0_s 0 1f"
-
-
-def test_largest_steps_by_span_kind():
-    time = np.concatenate([np.arange(0, 10 * PS, 1 * PS), 10 * PS + np.arange(0, 30 * PS, 3 * PS), [40 * PS, 60 * PS]])
-    found = bbpd.largest_steps(time, [(0.0, 9 * PS, 1 * PS), (12 * PS, 30 * PS, 4 * PS)])
-    assert found[1 * PS][0] == pytest.approx(1 * PS) and found[1 * PS][1] < 9 * PS
-    assert found[4 * PS][0] == pytest.approx(3 * PS)
-    assert bbpd.largest_steps(time, [(70 * PS, 80 * PS, 1 * PS)]) == {}
+def test_step_marks_drop_crowded_marks_where_spans_overlap():
+    line = bbpd.step_marks([(0.0, 8 * PS, 2 * PS), (1 * PS, 13 * PS, 4 * PS)])
+    values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
+    assert np.allclose(values[:, 0] / PS, [0, 2, 4, 6, 9])

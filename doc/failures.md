@@ -403,11 +403,13 @@ then failed the settling check at ss (49.35 % before, 49.75 % after), because it
 by 2 % and the check's earlier cycles still held the dip. Each code now counts 1.6 ns after
 its switch, and a code that fails the check runs again in a transient of its own.
 
-**Detector sweep stopped with 20 ps idle steps.** With the step governors in place of
-breakpoint marks, a trial that let the step grow to 20 ps between the governed spans ended
-the full sweep at ff in timestep too small on refpin, 170 ps before a reference fall, and
-the bench fell back to its 1 ps rerun. The pin's RC is 6.4 ps at ff. The idle step is
-back at 10 ps.
+**Detector sweep stopped at ff under step governors.** With step governors in place of the
+breakpoint marks the full sweep took 303 s in place of 514 s at ss with every decision the
+same, but at ff it ended in timestep too small on refpin, whose RC is 6.4 ps there: 170 ps
+before a reference fall with 20 ps idle steps between the governed spans, and 24 ns in
+with 10 ps (CI run of 7725e8d) and with 5 ps, each time falling back to a whole sweep at a
+1 ps step. The bench keeps its breakpoint marks, which ran the sweep at ff without a
+fallback (about 620 s of CPU).
 
 ## Logic and co-simulation
 
