@@ -460,8 +460,11 @@ Review of the wake and the gains
        logic synthesised by yosys and mapped to the kit's ASAP7 Liberty as the flow maps
        it, and OpenSTA's power at the typical Liberty with the model's activity in lock.
        The flow bench runs the flow afresh in its own run folder and prints the routed
-       power as its own figure. The flow still starts last in signoff's order: started
-       with every other job (``-j 32``) it ran past its time limit (pending ci_time).
+       power as its own figure. CI starts every job at once (``-j 26``) with nice levels
+       that give the loop and the flow their cores first, the layout fault is caught by a
+       two-minute test of the SDC's derate on the synthesised logic in place of a second
+       flow, and the benches were cut (five-point fine curve, shorter preambles and
+       settling). The whole ``.ci/run`` still takes over 60 minutes (pending ci_time).
      - Row power (analog plus pre-route logic); the flow bench's power_mw; tests of the
        loop bench's main() and the flow bench's main() on stubbed and recorded runs, of
        the power sum, and of the pre-route power on a small netlist against its switching

@@ -401,7 +401,9 @@ def relock_coverage(rows_by_n, tempco_ppm_per_c, sag_ppm, temp_step_c=WAKE_TEMP_
             found = relock_conditions(row)
             step = float(row[3])
             kinds.append(found["kind"])
-            if abs(found["temp_step_c"]) > temp_step_c + 1e-3 or not -STEP_SLACK_PPM <= found["sag_ppm"] <= sag_ppm + STEP_SLACK_PPM:
+            # a plate that leaks the other way slows the DCO, and its sag is negative
+            sag_low, sag_high = min(0.0, sag_ppm) - STEP_SLACK_PPM, max(0.0, sag_ppm) + STEP_SLACK_PPM
+            if abs(found["temp_step_c"]) > temp_step_c + 1e-3 or not sag_low <= found["sag_ppm"] <= sag_high:
                 raise ModelError(f"relock row {row} at N = {n} steps past {temp_step_c} C or a sag of {sag_ppm} ppm")
             own = tempco_ppm_per_c * found["temp_step_c"] + found["sag_ppm"]
             if abs(step - own) > STEP_SLACK_PPM + abs(tempco_ppm_per_c) * 1e-3:

@@ -278,6 +278,18 @@ def test_relock_coverage_known_answer():
         runs.relock_coverage({20: warm_fast}, -1200.0, 1000.0)
 
 
+def test_relock_coverage_takes_a_negative_sag():
+    # a DCO slower after standby: each wake's sag lies between the measured -100 ppm and none
+    slower = [row[:3] + ["2300.0", row[4], "-100.0"] + row[6:] if row[5] == "1000.0" else row for row in COVERED]
+    assert runs.relock_coverage({20: slower}, -1200.0, -100.0) == (-2400.0, 2300.0)
+    half = changed(1, 5, "-50.0", changed(1, 3, "2350.0", slower))
+    assert runs.relock_coverage({20: half}, -1200.0, -100.0) == (-2400.0, 2350.0)
+    with pytest.raises(runs.ModelError):
+        runs.relock_coverage({20: changed(1, 5, "50.0", changed(1, 3, "2450.0", half))}, -1200.0, -100.0)
+    with pytest.raises(runs.ModelError):
+        runs.relock_coverage({20: slower}, -1200.0, 1000.0)
+
+
 def changed(index, field, value, rows=COVERED):
     return [row[:field] + [value] + row[field + 1:] if k == index else row for k, row in enumerate(rows)]
 

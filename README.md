@@ -66,14 +66,15 @@ the crossings of the specification's ranges and the random-jitter budget by sour
 
 ## Planted faults
 
-The sign-off applies each planted fault to a copy of the project and must see its row fail.
+The sign-off applies each planted fault to a copy of the project and must see its row fail,
+or, for the layout fault, the project's own short test.
 
 | fault | slip | row that catches it |
 |---|---|---|
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
 | `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.9 to 50.0 MHz over the corners in the CI run of c427518; 45.2 MHz at ss, 33.2 to 45.2 over N, from the model bench on a patched copy of 8011c1d, against 17.1 MHz unpatched) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
-| `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | flow_derate (0 % in the CI run of c427518) |
+| `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | `tests/test_flow_constraints.py`, the SDC's derate on the logic synthesised by yosys, timed by OpenSTA as the flow bench times the routed block (0.0 % on the patched copy in the CI run of 7725e8d, 5.0 % clean); the flow bench's flow_derate reads 0 % with the same patch (CI run of c427518) |
 
 The prop1 fault stays on the model bench. The locked limits file names the bandwidth rows'
 figures model.bw_high_mhz and model.bw_low_mhz, so only the bench named model can carry
@@ -84,73 +85,77 @@ a corner against the model bench's 2,300 s. The model bench at ss on three jobs 
 of wall and 2,288 s of CPU, of which the characterisation took 707 s and 1,723 s (run of the
 bench at 74f6fd5, `python3 benches/characterise.py --corner ss --jobs 3`). A bandwidth bench
 would add about 4,500 s of CPU to the spec stage, where the machine's cores are the limit,
-to take about 2,400 s out of the faults, whose time the flow fault's whole flow sets anyway.
+to take about 2,400 s out of the faults.
+
+The layout fault no longer runs the flow a second time. The flow bench spends about 5,500 s
+of CPU (7,338 s with every job running at once), three quarters of it in detailed route, so
+the fault is caught by the test of the SDC's derate on the synthesised logic, which takes
+about a minute of one core on the clean copy and again on the patched one.
 
 ## Results
 
 Every transistor figure below is from schematic transistors with estimated wire loads (no
 layout exists on this kit). The model rows are the real-number model's, with every
 parameter taken from the transistor characterisation that the same bench made at the same
-corner. Limits are the specification's. The loop, model and flow rows and the plate sag
-come from the sign-off of one `.ci/run` on a clean clone of commit b16f58b, whose bench logs
-(`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each value. That run ended in
-SIGNOFF FAIL: the sign-off logic bench did not compile against the model's new wake task
-(mended in 2753341, where `signoff sim signoff/havrik.toml logic` passes its 93 cases and
-the band-wrap fault is caught), and its faults were stopped. The flow rows are from the
-flow bench (`python3 benches/flow.py` with NUM_CORES=3, outside the sign-off) on the sources
-of 9925b28, where the next state is computed for both decisions. The other rows are from
-the CI run of c427518, because no circuit changed since.
+corner. Limits are the specification's. Every row but the relock sweep's, the detector's and
+those of `make div-sweep` and `make restart-long` comes from the sign-off of one `.ci/run` on a clean clone of commit
+7725e8d, whose bench logs (`build/signoff/havrik/spec/BENCH/CORNER/command.log`) give each
+value. The detector rows are from the CI run of c427518, whose detector bench is the one in
+use again (failure notes, detector sweep stopped at ff under step governors); in the run of
+7725e8d the sweep at ff stopped and the row had no value there. The rows of the two make
+targets are from the CI run of c427518, where the divider and restart benches still ran
+them, and were not run again at this commit.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| closed loop locked at N = 25 | yes, 3.12 ps | yes, 4.09 ps | yes, 2.29 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
-| fitted drift over the ten lock cycles | 0.04 ps a cycle | 0.08 ps a cycle | 0.11 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
-| settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.83 ps | 0.91 ps | 0.91 ps | 7.5 ps | loop bench, model |
-| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 5.92 ps | 5.67 ps | 5.33 ps | at most 15 ps | loop bench, transistors |
+| closed loop locked at N = 25 | yes, 6.98 ps | yes, 4.49 ps | yes, 3.15 ps | locked | loop bench, transistors: the specification's two runs at every corner (see below); largest error over the ten lock cycles |
+| fitted drift over the ten lock cycles | -0.14 ps a cycle | 0.51 ps a cycle | -0.19 ps a cycle | printed, not judged (the full run holds its 20 cycles under 0.2 ps a cycle) | the same runs |
+| settling run of the two-run form, largest error over its last 20 of 160 cycles | 2.39 ps | 3.51 ps | 1.40 ps | 7.5 ps | loop bench, model |
+| deterministic jitter in lock, TIE pk-pk of clk_out over the ten lock cycles | 14.75 ps | 9.65 ps | 9.86 ps | at most 15 ps | loop bench, transistors |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, transistors |
-| power in lock at 6.25 GHz, analog supply plus the logic before place and route | 2.03 mW (1.18 + 0.85) | | | at most 20 mW | loop bench at tt: the analog part from the sign-off of b16f58b (transistors), the logic's part from the bench's own synthesis and OpenSTA at ba9450c (synthesised netlist, no parasitics) |
-| model against transistors, 20 ps reference step, from the transistors' state | 29.2 % | 42.3 % | 27.6 % | at most 20 % (not met at any corner, see `signoff/pending`) | loop bench, model against transistors |
-| highest frequency, band 0 at fine 0 | 9.45 GHz | 7.03 GHz | 11.86 GHz | at least 6.5 GHz | dco bench, transistors |
+| power in lock at 6.25 GHz, analog supply plus the logic before place and route | 2.06 mW (1.18 + 0.88) | | | at most 20 mW | loop bench at tt: the analog part from the transistors, the logic's part from the bench's own synthesis and OpenSTA (synthesised netlist, no parasitics) |
+| model against transistors, 20 ps reference step, from the transistors' state | 26.5 % | 19.1 % | 28.7 % | at most 20 % (not met at tt and ff, see `signoff/pending`) | loop bench, model against transistors |
+| highest frequency, band 0 at fine 0 | 9.42 GHz | 7.01 GHz | 11.83 GHz | at least 6.5 GHz | dco bench, transistors |
 | lowest frequency, band 31 at fine 127 | 2.74 GHz | 1.60 GHz | 4.61 GHz | at most 5.0 GHz | dco bench, transistors |
-| least overlap of adjacent bands | 29.8 % | 26.5 % | 32.6 % | at least 25 % | dco bench, transistors |
-| fine step near 6.25 GHz | 4.00 MHz | 6.43 MHz | 2.11 MHz | | dco bench, transistors |
-| proportional steps (prop0, prop1, prop2), fine units | 0.11, 0.23, 0.46 | 0.15, 0.30, 0.59 | 0.13, 0.27, 0.54 | 1/8, 1/4, 1/2 | dco bench, transistors |
+| least overlap of adjacent bands | 29.5 % | 26.6 % | 30.9 % | at least 25 % | dco bench, transistors |
+| fine step near 6.25 GHz | 3.96 MHz | 6.43 MHz | 2.10 MHz | | dco bench, transistors |
+| proportional steps (prop0, prop1, prop2), fine units | 0.11, 0.23, 0.46 | 0.15, 0.30, 0.59 | 0.13, 0.26, 0.54 | 1/8, 1/4, 1/2 | dco bench, transistors |
 | DCO supply power at 6.25 GHz, with the output slicer | 1.01 mW | 0.59 mW | 1.71 mW | | dco bench, transistors |
 | divider moduli wrong at 7.2 GHz, N = 20..26 (wire loads x1 and x2) | 0, 0 | 0, 0 | 0, 0 | 0 | div bench, transistors |
 | mode-control margin at 7.2 GHz (wire loads x1, x2) | 358, 338 ps | 330, 295 ps | 375, 364 ps | | div bench, transistors |
 | highest input frequency at which every N divides right (wire loads x1 and x2), from a sweep above 7.2 GHz that stops at 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | 12.0, 12.0 GHz | at least 7.2 GHz (the row itself reads the 7.2 GHz run) | `make div-sweep`, transistors |
 | mode-control margin at 12.0 GHz (wire loads x1, x2) | 192, 172 ps | 164, 129 ps | 209, 198 ps | | `make div-sweep`, transistors |
-| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.32 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
+| first divided edge spread after a restart, both pol, four prescaler states, 12 ns and 1 us standby | 0.31 ps | 0.31 ps | 0.56 ps | at most 10 ps | restart bench, transistors |
 | after 100 us of standby at 105 C (pol 1, N = 20): first tcr against the shorter standbys, first fb after run | | -21.52 ps, 3202.28 ps | | printed, covered by the relock sweep's phase range | `make restart-long`, transistors |
 | the same: mean period of the first and second count of 20 cycles against the running 165.98 ps, and the second count's frequency error | | 164.39, 165.69 ps, 1741 ppm fast | | printed, inside the relock sweep's frequency steps | `make restart-long`, transistors |
 | plate sag after 100 us of standby at the corner's own temperature, pol 1, N = 20: the second count's frequency error at the preset code, DCO faster positive | 678 ppm | 1769 ppm | 123 ppm | printed as sag_ppm, spread over the relock sweep's wakes | model bench, transistors |
 | wrong detector decisions, fb at -0.49..+0.49 T_ref, every N | 0 of 119 | 0 of 119 | 0 of 119 | 0 | bbpd bench, transistors |
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
-| clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.0 % | 48.2 %, 54.8 % | 48.5 %, 52.9 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
-| the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.9 % | | duty bench, transistors |
+| clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.1 % | 48.2 %, 54.8 % | 48.6 %, 53.1 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
+| the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.8 % | | duty bench, transistors |
 | cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.89 us | 1.80 us | 2.43 us | at most 3 us (stretch 1.5) | model bench, model |
 | relock from standby, slowest of 106 noisy wakes at each N (the relock sweep below), wakes from the ends of the fine array included | 248 ns | 412 ns | 372 ns | at most 250 ns (not met at ss and ff, see `signoff/pending`) | the relock runs of `model/runs.py` on the tests/cases characterisations at 0211557, model |
 | the same without the wakes from the ends of the fine array | 224 ns | 232 ns | 224 ns | | the same runs |
 | frequency steps at the wake that the relock sweep covers, DCO faster positive | -2408 to +3076 ppm | -2536 to +4262 ppm | -2349 to +2415 ppm | | the same runs |
-| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 18.2 MHz (margin 6.8) | 17.1 MHz (margin 7.9) | 20.8 MHz (margin 4.2) | at most 25 MHz | model bench, model |
-| the same, low gear held | 16.5 MHz (margin 8.5) | 15.4 MHz (margin 9.6) | 19.5 MHz (margin 5.5) | at most 25 MHz | model bench, model |
-| random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.70 ps rms | 1.04 ps rms | 0.49 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
+| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 18.8 MHz (margin 6.2) | 16.7 MHz (margin 8.3) | 20.8 MHz (margin 4.2) | at most 25 MHz | model bench, model |
+| the same, low gear held | 16.5 MHz (margin 8.5) | 14.6 MHz (margin 10.4) | 19.5 MHz (margin 5.5) | at most 25 MHz | model bench, model |
+| random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.70 ps rms | 1.00 ps rms | 0.50 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
 | timing noise at the detector a reference cycle, which the model's runs draw | 1.04 ps | 1.80 ps | 0.66 ps | | model bench, estimate from transistor noise |
-| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 2 | 0 | 0 (not met at ss, see `signoff/pending`) | the same runs |
+| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 4 | 0 | 0 (not met at ss, see `signoff/pending`) | the same runs |
 | logic bench, 93 closed-loop cases around the model, the lost and returning reference included | 0 failures | | | 0 | logic bench |
-| SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 50 | 82 | 28 | | loop bench, model (the loop's preset) |
+| SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 52 | 84 | 27 | | loop bench, model (the loop's preset) |
 | temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
 | supply pushing at the running code | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV | | model bench, transistors |
-| temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 6 | 4 | 14 | | model bench, model |
-| largest phase error within 64 cycles of a hop | 101 ps | 143 ps | 44 ps | | model bench, model |
-| cycles without lock in the ramp, of 125,000 | 802 | 784 | 1294 | | model bench, model |
+| temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 8 | 4 | 14 | | model bench, model |
+| largest phase error within 64 cycles of a hop | 96 ps | 135 ps | 46 ps | | model bench, model |
+| cycles without lock in the ramp, of 125,000 | 639 | 341 | 1108 | | model bench, model |
 | largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.066 mV | 0.051 mV | 0.094 mV | the IP's supply requirement | model bench, model |
-| largest 1 MHz supply ripple amplitude that does the same | 0.109 mV | 0.094 mV | 0.129 mV | the IP's supply requirement | model bench, model |
+| largest 1 MHz supply ripple amplitude that does the same | 0.094 mV | 0.094 mV | 0.133 mV | the IP's supply requirement | model bench, model |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
-| logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
-| logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.220, 0.051 ns | 0.611, 0.022 ns | at least 0 | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
-| logic's standard-cell area | 1604 um2 | | | | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
-| logic's power in lock at 250 MHz, routed (typical Liberty, registers toggle 3.6 % and inputs 1.9 % of the cycles, from the model in lock at N = 25) | 1.01 mW | | | | flow bench, routed block (`python3 benches/flow.py` at 9925b28) |
+| logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block (sign-off in the CI run of 7725e8d) |
+| logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.249, 0.055 ns | 0.629, 0.022 ns | at least 0 | flow bench, routed block (sign-off in the CI run of 7725e8d) |
+| logic's standard-cell area | 1712 um2 | | | | flow bench, routed block (sign-off in the CI run of 7725e8d) |
+| logic's power in lock at 250 MHz, routed (typical Liberty, registers toggle 3.6 % and inputs 1.9 % of the cycles, from the model in lock at N = 25) | 1.06 mW | | | | flow bench, routed block (sign-off in the CI run of 7725e8d) |
 
 The closed loop runs on transistors in the specification's two runs at every corner,
 because the full run takes over 30 minutes at each: 31 minutes at tt in the CI run of

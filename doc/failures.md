@@ -704,6 +704,18 @@ the slow ones the large fast steps near +3300 ppm), the same in the fine count o
 31), and two doublings instead of three (2 and 13, the forced pairs the slow ones). None is
 in the logic.
 
+**Lock error and jitter at tt rose with the five-point curve.** In the CI run of 7725e8d the
+transistor loop at tt locked with its largest error at 6.98 ps (bound 7.5) and 14.75 ps of
+deterministic jitter (limit 15), where the loop bench at 278d453 gave 3.12 and 5.92 ps and
+at c4c252b, with the nine-point curve and the shorter preamble, 5.92 ps of jitter. Through
+the ten lock cycles the fine code swings between 99 and 103 and the phase by about 7 ps
+either way with a period of six or seven cycles, the wake's count still at work. The five
+points move the model's presets from I = 100.94 to 101.00 units and the reference offset
+from 61.66 to 63.75 ps, so the count that the lock run starts with ends differently. At ss
+and ff the largest errors are 4.49 and 3.15 ps and the jitter 9.65 and 9.86 ps. Not
+mended: the lock run started in tracking, with no count across it, is the fix the model
+comparison needs too.
+
 **Long standby stopped at its release.** The restart bench's first 100 us standby at ss ran
 at a 20 ns maximum step and ended in timestep too small on the DCO's en_b at the release.
 Raising the step governor 1 ns early still left steps of 18 to 230 ps inside the governed
