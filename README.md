@@ -407,6 +407,30 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 the next `signoff sim` empties. It prints a line for each phase and fails on a failed
 simulation, while rows that are not met yet do not stop the plot.
 
+## CI's time
+
+A clean-clone `.ci/run` of 7725e8d (empty HOME, shared/ beside it, CI=true) took 91 min on
+this machine's 8 cores, against the 60 that CI aims at and the 120 it is allowed. Its
+sign-off ended in SIGNOFF FAIL on two faults that are mended since: the detector sweep at
+ff stopped under step governors (the bench is back on its breakpoint marks) and the prop1
+fault's model bench at ff stopped on a negative plate sag (the relock check now takes it).
+
+| stage | wall | CPU |
+|---|---|---|
+| packages, venv, `make cosim model` | about 1 min | |
+| spec stage, all 26 bench runs at once | 4372 s | 33,507 s |
+| faults, four at once with six cores each | 1028 s | about 7,950 s |
+| `make test`, beside the sign-off | 788 s | |
+
+Seventeen of the 26 spec jobs ended between 4036 and 4371 s, so the machine stayed busy to
+the end (7.7 cores on average). Under that load each bench took about 30 % more CPU than
+alone. The largest parts are the flow (7,338 s, three quarters in detailed route), the
+loop (2,725, 2,516 and 3,092 s at tt, ss and ff) and the model (2,702, 2,687 and 2,894 s),
+whose characterisation runs three more times for the prop1 fault. The block benches took
+283 to 307 s (divider), 503 to 536 s (DCO), 700 to 739 s (duty), 789 to 867 s (restart)
+and 436 to 528 s (detector, with its governors). CI prints these times per bench at the
+end of its log.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last
