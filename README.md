@@ -72,7 +72,7 @@ or, for the layout fault, the project's own short test.
 | fault | slip | row that catches it |
 |---|---|---|
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
-| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (39.9 to 50.0 MHz over the corners in the CI run of c427518; 45.2 MHz at ss, 33.2 to 45.2 over N, from the model bench on a patched copy of 8011c1d, against 17.1 MHz unpatched) |
+| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (35.6 MHz at tt and 45.2 MHz at ss in the CI run of 7725e8d, against 18.8 and 16.7 MHz unpatched; at ff that run's model bench stopped on the patched copy's negative plate sag, -11 ppm, and with the relock check mended the model bench on a patched copy of 8a0317c gave 37.0 MHz at ff against 20.8 MHz) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
 | `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | `tests/test_flow_constraints.py`, the SDC's derate on the logic synthesised by yosys, timed by OpenSTA as the flow bench times the routed block (0.0 % on the patched copy in the CI run of 7725e8d, 5.0 % clean); the flow bench's flow_derate reads 0 % with the same patch (CI run of c427518) |
 
