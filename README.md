@@ -391,7 +391,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | `make loop` (`CORNER=ss` or `ff`, `LOOP_FORM=full` or `short`) | the main job: characterises the blocks, takes the presets, runs the closed transistor loop with the logic in co-simulation in the corner's form, and plots `doc/lock_transient[_CORNER].png` | on an idle machine about 20 min at tt, 24 min at ss and 30 min at ff (two-run form); the full form took about 33 min at tt, 28 min at ss and 45 to 56 min at ff. The characterisation's ring and edge noise, which the presets need, add about 200 s of CPU at tt (ring 174 s, edges 23 s, one thread each, outside signoff at b984ec9) and, because the fine curve now waits on the ring, about 2.5 min of wall (the curve started at 318 s in place of 170 s in a characterisation at tt on 3 jobs at 84e387d). At tt the bench also synthesises the logic and takes its power before place and route, on a thread of its own beside the characterisation: 40 s of wall and 39 s of CPU (the power part alone at tt, `flow.pre_route_power`, at ba9450c). It no longer runs the flow |
 | `flow/run` (or `python3 benches/flow.py` for the figures) | the logic through the stock OpenROAD flow into `build/flow` (`WORK_HOME` moves it); arguments go to its make (`flow/run synth`, `flow/run clean_all`). The flow bench runs the whole flow afresh each time, in `build/flow` or, under signoff, in its own run folder | about 10 min on 4 cores on an idle machine (the flow bench at f24fd7b: route 617 s); 44 min and 6,340 s of CPU with `NUM_CORES=3` on a loaded machine (`NUM_CORES=3 python3 benches/timed.py python3 benches/flow.py` at ba9450c: cts 511 s, route 1,485 s) |
 | `python3 benches/loop.py --corner ss --wake-offset 3` | the loop bench's characterisation and presets, then one transistor wake with I preset 3 units off the model's code and the reference on time, printing 40 cycles of phase error, I and the wake's stage with the count's corrections | about 35 min with two jobs on a loaded machine at 00b4d00 (its 40-cycle run 581 s) |
-| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | 898 tests and one listed miss; 13 min beside the sign-off in the CI run of 7725e8d, about 2 min of it the SDC's derate on the synthesised logic |
+| `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | 898 tests and one listed miss; 13 min beside the sign-off in the CI run of 7725e8d, about a minute of it the SDC's derate on the synthesised logic |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`), at the file's own timing noise at the detector (`detector_noise_ps`) | about 2 min with three jobs (340 s of CPU on params_tt.txt at 0a3a32f); MODEL_JOBS sets the jobs (3 by default) |
 | `make bandwidth-margin` | both gears' bandwidth at every N for the tt, ss and ff files of tests/cases, all at the lowest detector noise of the three, and each corner's worst over N with its margin to the limit | about 2 min with three jobs (330 s of CPU) |
 | `make wire-x2` | the DCO and detector benches at every corner and the closed loop at tt with every wire load doubled, then one table of their figures (`doc/datasheet.md`) | about 55 min on 3 cores (3,290 s of CPU at 0a99fe1) |
