@@ -716,6 +716,14 @@ and ff the largest errors are 4.49 and 3.15 ps and the jitter 9.65 and 9.86 ps. 
 mended: the lock run started in tracking, with no count across it, is the fix the model
 comparison needs too.
 
+**The prop1 fault's model bench stopped on a negative sag.** In the CI run of 7725e8d the
+model bench on the prop1 fault's copy measured a plate sag of -11 ppm at ff (the DCO a
+little slower after the long standby), and the relock sweep drew each wake's sag between
+that and none, but the check of the sweep's rows allowed only sags from 0 up to sag_ppm. The
+bench exited 1 at ff, so the fault's row had no value there and the fault counted as not
+caught. The check now allows a sag between none and sag_ppm of either sign, and the model
+bench on a patched copy of 8a0317c at ff gave 37.0 MHz in high gear (caught).
+
 **Long standby stopped at its release.** The restart bench's first 100 us standby at ss ran
 at a 20 ns maximum step and ended in timestep too small on the DCO's en_b at the release.
 Raising the step governor 1 ns early still left steps of 18 to 230 ps inside the governed
