@@ -848,8 +848,7 @@ def random_jitter(values, sources, params, workdir, table=None, jobs=1):
     spectrum, inputs, sigma = sources
     try:
         tones = runs.lock_transfer(params, BUDGET_N, sigma * 1e12, str(Path(workdir) / "budget"),
-                                   jitter_budget.TONES_MHZ, jitter_budget.tone_amplitude(sigma) * 1e12,
-                                   seeds=jitter_budget.TONE_SEEDS, jobs=jobs)
+                                   jitter_budget.TONES_MHZ, seeds=jitter_budget.TONE_SEEDS, jobs=jobs)
     except runs.ModelError as error:
         raise BenchError(f"budget transfer: {error}") from None
     rms, f, parts = jitter_budget.budget(spectrum, inputs, tones, 1 / T_REF)

@@ -1,4 +1,5 @@
-"""Both gears' bandwidth at every N and corner, drawn at the lowest detector noise of the corners."""
+"""Both gears' bandwidth at every N and corner, drawn at the lowest detector noise of the
+corners, from the cold start's code and from near either end of the fine array."""
 
 import math
 import os
@@ -8,6 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import runs  # noqa: E402
+
+# Where the loop runs for a bandwidth: the code its cold start settles at, then near each
+# end of the fine array, where a fine unit differs most from the one the logic measured
+PLACES = ("start",) + runs.BANDWIDTH_ENDS
 
 
 def lowest_noise(params_by_file):
@@ -20,18 +25,20 @@ def lowest_noise(params_by_file):
 
 
 def worst_margins(bandwidths, limits):
-    """[(corner, gear, worst MHz, margin MHz)] from {(corner, gear): {n: MHz}} and {gear: max}.
+    """[(corner, gear, worst MHz, margin MHz, place)] from {(corner, gear, place): {n: MHz}} and
+    {gear: max}, one row for each corner and gear in the order first met.
 
-    A loop is widest where its bandwidth is highest, so the worst over N is the largest,
-    and every N must have a figure.
+    A loop is widest where its bandwidth is highest, so the worst over N and places is the
+    largest, and every N must have a figure.
     """
-    rows = []
-    for (corner, gear), per_n in bandwidths.items():
+    rows = {}
+    for (corner, gear, place), per_n in bandwidths.items():
         if gear not in limits or not math.isfinite(limits[gear]):
             raise runs.ModelError(f"no limit for the {gear} gear")
         worst = runs.worst(per_n, runs.N_VALUES)
-        rows.append((corner, gear, worst, limits[gear] - worst))
-    return rows
+        if (corner, gear) not in rows or worst > rows[corner, gear][2]:
+            rows[corner, gear] = (corner, gear, worst, limits[gear] - worst, place)
+    return list(rows.values())
 
 
 def main(argv):
@@ -42,27 +49,33 @@ def main(argv):
     jobs = int(os.environ.get("MODEL_JOBS", "1"))
     params_by_file = {path: runs.load(path) for path in argv[2:]}
     source, noise_ps = lowest_noise(params_by_file)
-    print(f"detector noise {noise_ps!r} ps, the lowest of the files, from {source}")
+    print(f"detector noise {noise_ps!r} ps, the lowest of the files, from {source}; "
+          f"tone {runs.tone_amplitude(noise_ps):.4f} ps; mean transfer of {runs.BANDWIDTH_SEEDS} seeds")
     limits = {gear: runs.limit_max(row) for gear, _, row in runs.GEAR_ROWS}
 
-    runs_list = [(path, gear, n) for path in params_by_file for gear in limits for n in runs.N_VALUES]
+    runs_list = [(path, gear, place, n, seed) for path in params_by_file for gear in limits for place in PLACES
+                 for n in runs.N_VALUES for seed in range(runs.BANDWIDTH_SEEDS)]
 
     def one(job):
-        path, gear, n = job
+        path, gear, place, n, seed = job
         params = params_by_file[path]
-        folder = workdir / params["corner"]
-        _, _, figures = runs.one_run(params, folder, gear, n, None, noise_ps)
-        return (params["corner"], gear), n, runs.corner_3db(runs.tone_gains(figures))
+        end = None if place == "start" else place
+        output = runs.bandwidth_run(params, workdir / params["corner"], gear, n, seed, None, noise_ps, end)
+        return (params["corner"], gear, place, n), output
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         found = list(pool.map(one, runs_list))
+    outputs = {}
+    for key, output in found:
+        outputs.setdefault(key, []).append(output)
     bandwidths = {}
-    for key, n, mhz in found:
-        bandwidths.setdefault(key, {})[n] = mhz
-    for (corner, gear), per_n in bandwidths.items():
-        print(f"{corner} {gear} gear by N: " + ", ".join(f"{n}: {mhz:.2f}" for n, mhz in per_n.items()))
-    for corner, gear, worst, margin in worst_margins(bandwidths, limits):
-        print(f"{corner} {gear} gear: worst {worst:.2f} MHz, margin {margin:.2f} MHz to {limits[gear]:g} MHz")
+    for (corner, gear, place, n), seeds in outputs.items():
+        bandwidths.setdefault((corner, gear, place), {})[n] = runs.bandwidth_mhz(seeds)
+        band, code, measured, own = seeds[0]["tone_from"][0]
+        print(f"{corner} {gear} gear at {place}, N = {n}: {bandwidths[corner, gear, place][n]:.2f} MHz "
+              f"(band {band}, code {code}, SCALE {measured} measured, {float(own):.1f} the plant's own there)")
+    for corner, gear, worst, margin, place in worst_margins(bandwidths, limits):
+        print(f"{corner} {gear} gear: worst {worst:.2f} MHz at {place}, margin {margin:.2f} MHz to {limits[gear]:g} MHz")
     return 0
 
 

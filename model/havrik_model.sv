@@ -28,6 +28,9 @@ module havrik_model;
   // end that a loop in lock can hold, just outside the logic's hop guard band
   localparam int  END_LOW = havrik_pkg::HOP_GUARD;
   localparam int  END_HIGH = havrik_pkg::FINE_UNITS - 1 - havrik_pkg::HOP_GUARD;
+  // A jitter-transfer run near an end of the fine array keeps I two units inside those codes,
+  // so that the tone and the noise don't carry it into the guard band for a hop
+  localparam int  TONE_END_INSIDE = 2;
 
   // Invariants, for the failure count of each
   localparam int CODES = 0, UNKNOWN = 1, LOCK_CAL = 2, LOCK_PHASE = 3, KP_RULE = 4, HOLD = 5, DRIFT = 6;
@@ -51,7 +54,8 @@ module havrik_model;
   real wake_temp_c = 0.0;
   real wake_sag_ppm = 0.0;
   real temp_low_c = -20.0, temp_high_c = 105.0;
-  real tone_ps = 2.0;
+  real tone_ps = -1.0;
+  string bandwidth_end = "";
   int  tone_bins [0:MAX_TONES-1];
   int  tone_count = 0;
   real tone_gain [0:MAX_TONES-1];
@@ -545,6 +549,23 @@ module havrik_model;
     return plant.temp_c + 1.0e6 * x / plant.tempco_ppm_per_c;
   endfunction
 
+  // The band nearest the die's temperature in which the given code runs on target, with
+  // room for a step of cooler_c below and warmer_c above inside the temperature range; -1
+  // when no band has one
+  function automatic int end_band(input int code, input real cooler_c, input real warmer_c);
+    real on_c, best_c;
+    end_band = -1;
+    best_c = 1.0e9;
+    for (int b = 0; b < 32; b++) begin
+      on_c = on_target_c(b, code);
+      if (on_c - cooler_c >= temp_low_c && on_c + warmer_c <= temp_high_c
+          && (on_c - die_temp_c) * (on_c - die_temp_c) < best_c) begin
+        end_band = b;
+        best_c = (on_c - die_temp_c) * (on_c - die_temp_c);
+      end
+    end
+  endfunction
+
   // One relock row: index, phase target, relock time, frequency step at the wake (DCO faster
   // positive), temperature step, sag, the band and fine code it woke from, and the kind of wake
   real relock_worst_ns = 0.0, relock_sum_ns = 0.0;
@@ -583,7 +604,7 @@ module havrik_model;
   // the fine array, placed where the loop would run on target, with the worse step of the
   // pair toward that end.
   task automatic relock_runs();
-    real relock_ns, period, residual_ps, target_ps, first_c, top_c, bottom_c, best_c;
+    real relock_ns, period, residual_ps, target_ps, first_c, top_c, bottom_c;
     int top_band, bottom_band, k;
     hold(AFTER_LOCK, held_longest, held_largest_sum, held_lost);
     standby_wake(8, 0.0, die_temp_c, die_sag_ppm, relock_ns);
@@ -608,28 +629,9 @@ module havrik_model;
         k++;
       end
 
-    // Ends of the fine array: the band nearest the die's temperature in which the code at
-    // the guard band's edge runs on target, with the die inside the range before and after
-    top_band = -1;
-    bottom_band = -1;
-    best_c = 1.0e9;
-    for (int b = 0; b < 32; b++) begin
-      top_c = on_target_c(b, END_HIGH);
-      if (top_c - wake_temp_c >= temp_low_c && top_c <= temp_high_c
-          && (top_band < 0 || (top_c - die_temp_c) * (top_c - die_temp_c) < best_c)) begin
-        top_band = b;
-        best_c = (top_c - die_temp_c) * (top_c - die_temp_c);
-      end
-    end
-    best_c = 1.0e9;
-    for (int b = 0; b < 32; b++) begin
-      bottom_c = on_target_c(b, END_LOW);
-      if (bottom_c >= temp_low_c && bottom_c + wake_temp_c <= temp_high_c
-          && (bottom_band < 0 || (bottom_c - die_temp_c) * (bottom_c - die_temp_c) < best_c)) begin
-        bottom_band = b;
-        best_c = (bottom_c - die_temp_c) * (bottom_c - die_temp_c);
-      end
-    end
+    // Ends of the fine array, with the die inside the range before and after the wake's step
+    top_band = end_band(END_HIGH, wake_temp_c, 0.0);
+    bottom_band = end_band(END_LOW, 0.0, wake_temp_c);
     if (top_band < 0 || bottom_band < 0)
       $fatal(1, "no band runs on target at code %0d or %0d inside %.1f..%.1f C", END_LOW, END_HIGH,
              temp_low_c, temp_high_c);
@@ -649,14 +651,35 @@ module havrik_model;
     $display("locked_cycles_lost = %0d", held_lost);
   endtask
 
-  // Jitter transfer at each tone: reference modulated, fb measured against the bare grid
+  // A loop that calibrated near the middle of the fine array and then drifted to one end,
+  // where a fine unit differs from the one the logic measured: a standby with band and I
+  // placed there and the die at the temperature where that code runs on target, then a wake
+  task automatic place_at_end();
+    int code, place_band;
+    real relock_ns;
+    if (bandwidth_end == "low") code = END_LOW + TONE_END_INSIDE;
+    else if (bandwidth_end == "high") code = END_HIGH - TONE_END_INSIDE;
+    else $fatal(1, "bandwidth_end must be low or high, not %s", bandwidth_end);
+    place_band = end_band(code, 0.0, 0.0);
+    if (place_band < 0) $fatal(1, "no band runs on target at code %0d inside %.1f..%.1f C", code, temp_low_c, temp_high_c);
+    if (!plant.drift_loaded) $fatal(1, "a jitter transfer at an end of the fine array needs the drift keys");
+    standby_wake_from(8, 0.0, on_target_c(place_band, code), 0.0, place_band, code, relock_ns);
+    if (relock_ns < 0.0) $fatal(1, "no relock at band %0d, code %0d for the jitter transfer", place_band, code);
+  endtask
+
+  // Jitter transfer at each tone: reference modulated, fb measured against the bare grid.
+  // A band hop in a tone's window spoils its reading and counts as a slip.
   task automatic tone_runs();
-    int hi_code, lo_code;
+    int hi_code, lo_code, read_scale;
+    logic [4:0] tone_band;
     read(GEAR_HI, hi_code);
     read(GEAR_LO, lo_code);
     if (gear_high != 0) write(GEAR_LO, hi_code);
     else write(GEAR_HI, lo_code);
     for (int k = 0; k < TONE_SETTLE; k++) @(negedge ref_clk);
+    read(MEASURED, read_scale);
+    $display("tone_from = %0d %0d %0d %.2f", band, $countones(fine), read_scale & 255, plant_scale());
+    tone_band = band;
 
     for (int t = 0; t < tone_count; t++) begin
       real in_cos, in_sin, out_cos, out_sin, angle, gain, real_part, imaginary, phase_deg;
@@ -670,7 +693,7 @@ module havrik_model;
       for (int k = 0; k < TONE_CYCLES; k++) begin
         @measured;
         angle = 2.0 * 3.14159265358979 * tone_bin * (ref_count - 1 - tone_start) / TONE_CYCLES;
-        if (!phase_valid) slips++;
+        if (!phase_valid || band !== tone_band) slips++;
         in_cos += modulation_ps * $cos(angle);
         in_sin += modulation_ps * $sin(angle);
         out_cos += output_ps * $cos(angle);
@@ -904,6 +927,7 @@ module havrik_model;
     void'($value$plusargs("temp_low_c=%f", temp_low_c));
     void'($value$plusargs("temp_high_c=%f", temp_high_c));
     void'($value$plusargs("tone_ps=%f", tone_ps));
+    void'($value$plusargs("bandwidth_end=%s", bandwidth_end));
     void'($value$plusargs("band=%d", preset_band));
     void'($value$plusargs("fine=%d", preset_fine));
     void'($value$plusargs("fraction=%d", preset_fraction));
@@ -957,6 +981,7 @@ module havrik_model;
     if (params_path == "") $fatal(1, "no characterisation file (+params=FILE)");
     if (load_cycle >= 0 && mode != "step") $fatal(1, "a state load needs mode step");
     if (scale_all > 255) $fatal(1, "scale must fit 8 bits");
+    if (mode == "bandwidth" && !(tone_ps > 0.0)) $fatal(1, "a jitter transfer needs +tone_ps above 0");
     if (n_div < 20 || n_div > 26) $fatal(1, "n must be 20..26");
     if (lock_sum > 31 || lol_sum > 31 || run_limit > 31) $fatal(1, "lock_sum, lol_sum and run_limit must fit 5 bits");
     if ((kp_hi_ps >= 0.0) != (ki_hi_ps >= 0.0) || (kp_lo_ps >= 0.0) != (ki_lo_ps >= 0.0))
@@ -988,6 +1013,7 @@ module havrik_model;
       if (cold_lock_time >= 0.0) relock_runs();
     end else if (mode == "bandwidth") begin
       cold_start();
+      if (cold_lock_time >= 0.0 && bandwidth_end != "") place_at_end();
       if (cold_lock_time >= 0.0) tone_runs();
     end else if ((mode == "ramp" || mode == "supply_step" || mode == "ripple") && !plant.drift_loaded) begin
       $fatal(1, "the %s run needs the drift keys in %s", mode, params_path);

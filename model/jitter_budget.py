@@ -149,10 +149,6 @@ def phase_noise_dbc(psd, f0):
     return 10 * np.log10((2 * math.pi * f0) ** 2 * np.asarray(psd, float) / 2)
 
 
-def tone_amplitude(sigma):
-    return TONE_FRACTION * sigma
-
-
 def write_table(path, f, parts, f0):
     """The output's phase noise by source (dBc/Hz on f0) at each frequency, as CSV."""
     names = list(parts)

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jitter_budget import TONE_FRACTION
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build" / "model" / "havrik_model.vvp"
 LIMITS = ROOT / "signoff" / "havrik.limits.toml"
@@ -19,6 +21,11 @@ N_VALUES = range(20, 27)
 REF_MHZ = 250.0
 TONE_CYCLES = 2048
 TONE_MHZ = (2.0, 4.0, 6.0, 8.0, 11.0, 15.0, 20.0, 27.0, 36.0, 50.0)
+# A tone inside the detector noise reads noisily, so each bandwidth is read from the mean
+# transfer of runs with seeds fixed apart
+BANDWIDTH_SEEDS = 4
+# Ends of the fine array that make bandwidth-margin places the loop at after its cold start
+BANDWIDTH_ENDS = ("low", "high")
 RELOCK_WAKES = 100
 # Waits for lock, in reference cycles; a run that does not lock reports the wait as its figure
 COLD_CYCLES = 2000
@@ -654,11 +661,47 @@ def state_response(params, n, presets, scale, ref_offset_ps, step_ps, step_cycle
     return aligned
 
 
-def bandwidth_arguments(n, gear_high, seed, noise_ps, tones_mhz=TONE_MHZ, gains=None):
-    """Plusargs of a jitter-transfer run with one gear held."""
+def tone_amplitude(noise_ps):
+    """Reference tone (ps) of a jitter-transfer run. A bang-bang detector's gain falls as the
+    jitter at its input grows, so the tone stays well inside the detector noise."""
+    return TONE_FRACTION * detector_noise({}, noise_ps)
+
+
+def bandwidth_arguments(n, gear_high, seed, noise_ps, tones_mhz=TONE_MHZ, gains=None, end=None):
+    """Plusargs of a jitter-transfer run with one gear held, its tone set by the noise; end
+    places the loop near that end of the fine array after its cold start."""
+    if end is not None and end not in BANDWIDTH_ENDS:
+        raise ModelError(f"no end of the fine array called {end!r}")
     arguments = ["+mode=bandwidth", f"+seed={seed}", f"+gear_high={int(gear_high)}", f"+lock_cycles={COLD_CYCLES}"]
     arguments += [f"+tone{index}={bin}" for index, bin in enumerate(tone_bins(tones_mhz))]
+    arguments += [f"+tone_ps={tone_amplitude(noise_ps)!r}"] + ([f"+bandwidth_end={end}"] if end else [])
     return arguments + [f"+n={n}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
+
+
+def bandwidth_run(params, workdir, gear, n, seed, gains=None, noise_ps=None, end=None, tones_mhz=TONE_MHZ):
+    """Output of one jitter-transfer run; seed numbers the runs that one bandwidth averages."""
+    if gear not in ("high", "low") or seed < 0:
+        raise ModelError(f"no bandwidth run of gear {gear!r} and seed {seed}")
+    noise_ps = detector_noise(params, noise_ps)
+    arguments = bandwidth_arguments(n, gear == "high", TONE_SEED + n + 1000 * seed, noise_ps, tones_mhz, gains, end)
+    return run_model(params, workdir, f"{gear}_n{n}_s{seed}" + (f"_{end}" if end else ""), arguments)
+
+
+def mean_transfer(outputs):
+    """[(MHz, H)] with H the mean over runs of the complex jitter transfer."""
+    if not isinstance(outputs, list) or not outputs:
+        raise ModelError("no list of jitter-transfer runs to average")
+    found = [tone_transfer(output) for output in outputs]
+    frequencies = [f_mhz for f_mhz, _ in found[0]]
+    if any([f_mhz for f_mhz, _ in transfer] != frequencies for transfer in found):
+        raise ModelError("the seeds' runs gave different tones")
+    return [(f_mhz, sum(transfer[index][1] for transfer in found) / len(found))
+            for index, f_mhz in enumerate(frequencies)]
+
+
+def bandwidth_mhz(outputs):
+    """-3 dB point of the mean jitter transfer of one gear's runs."""
+    return corner_3db([(f_mhz, abs(h)) for f_mhz, h in mean_transfer(outputs)])
 
 
 def wake_sag(params):
@@ -681,8 +724,7 @@ def one_run(params, workdir, kind, n, gains, noise_ps=None):
                      f"+wake_temp_c={WAKE_TEMP_C}", f"+wake_sag_ppm={wake_sag(params)!r}",
                      f"+temp_low_c={TEMP_LOW_C}", f"+temp_high_c={TEMP_HIGH_C}"]
     else:
-        arguments = bandwidth_arguments(n, kind == "high", TONE_SEED + n, noise_ps, gains=gains)
-        return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
+        raise ModelError(f"no model run of kind {kind!r}")
     arguments += [f"+n={n}", f"+noise_ps={noise_ps!r}", *gain_arguments(gains)]
     return kind, n, run_model(params, workdir, f"{kind}_n{n}", arguments)
 
@@ -728,39 +770,42 @@ def drift_run(params, workdir, kind, n, gains, noise_ps=None):
     return kind, n, supply_search(params, workdir, kind, n, gains, noise_ps=noise_ps)
 
 
-def lock_transfer(params, n, noise_ps, workdir, tones_mhz, tone_ps, seeds=1, jobs=1, gains=None):
+def lock_transfer(params, n, noise_ps, workdir, tones_mhz, seeds=1, jobs=1, gains=None):
     """Jitter transfer in lock (low gear held) at the given detector noise, [(MHz, H)], the mean
-    of H over runs with seeds fixed apart, because a tone inside the noise reads noisily."""
-    if not noise_ps > 0 or not tone_ps > 0 or seeds < 1:
-        raise ModelError(f"noise {noise_ps} ps, tone {tone_ps} ps and {seeds} seeds must all be above zero")
+    of H over runs with seeds fixed apart."""
+    if not noise_ps > 0 or seeds < 1:
+        raise ModelError(f"noise {noise_ps} ps and {seeds} seeds must both be above zero")
 
     def one(seed):
-        arguments = bandwidth_arguments(n, False, TONE_SEED + n + 1000 * seed, noise_ps, tones_mhz, gains)
-        arguments.append(f"+tone_ps={tone_ps!r}")
-        return tone_transfer(run_model(params, workdir, f"lock_transfer_n{n}_s{seed}", arguments))
+        return bandwidth_run(params, Path(workdir) / "lock_transfer", "low", n, seed, gains, noise_ps,
+                             tones_mhz=tones_mhz)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs_found = list(pool.map(one, range(seeds)))
-    frequencies = [f_mhz for f_mhz, _ in runs_found[0]]
-    if any([f_mhz for f_mhz, _ in found] != frequencies for found in runs_found):
-        raise ModelError("the seeds' runs gave different tones")
-    return [(f_mhz, sum(found[index][1] for found in runs_found) / seeds) for index, f_mhz in enumerate(frequencies)]
+        return mean_transfer(list(pool.map(one, range(seeds))))
 
 
 def run_all(params, workdir, jobs=1, gains=None, noise_ps=None):
     noise_ps = detector_noise(params, noise_ps)
     # the drift jobs go first because they are the longest
     jobs_list = [(kind, n) for kind in DRIFT_KINDS for n in DRIFT_N]
-    jobs_list += [(kind, n) for kind in ("cold", "relock", "high", "low") for n in N_VALUES]
+    jobs_list += [(kind, n) for kind in ("cold", "relock") for n in N_VALUES]
+    jobs_list += [(gear, n, seed) for gear in ("high", "low") for n in N_VALUES for seed in range(BANDWIDTH_SEEDS)]
 
     def job_run(job):
+        if len(job) == 3:
+            return job, bandwidth_run(params, workdir, *job, gains, noise_ps)
         if job[0] in DRIFT_KINDS:
-            return drift_run(params, workdir, job[0], job[1], gains, noise_ps)
-        return one_run(params, workdir, job[0], job[1], gains, noise_ps)
+            return job, drift_run(params, workdir, job[0], job[1], gains, noise_ps)[2]
+        return job, one_run(params, workdir, job[0], job[1], gains, noise_ps)[2]
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(job_run, jobs_list))
-    figures = {(kind, n): result for kind, n, result in results}
+    figures = {}
+    for job, output in results:
+        if len(job) == 3:
+            figures.setdefault(job[:2], []).append(output)
+        else:
+            figures[job] = output
 
     result = assemble(figures)
     low, high = relock_coverage(result["relock_rows"], params["tempco_ppm_per_c"], wake_sag(params))
@@ -769,7 +814,8 @@ def run_all(params, workdir, jobs=1, gains=None, noise_ps=None):
 
 
 def assemble(figures):
-    """Sign-off figures from the runs' outputs, {(kind, n): parsed output}.
+    """Sign-off figures from the runs' outputs, {(kind, n): parsed output}, where each gear's
+    bandwidth at N has the list of its seeds' outputs.
 
     A run that did not lock gives its whole wait, so an unmet row still has a figure.
     Only a missing or garbled output raises, after every row has been tried.
@@ -778,8 +824,8 @@ def assemble(figures):
     relock_ns = RELOCK_CYCLES * 1e3 / REF_MHZ
     rows = {"coldstart_us": lambda n: lock_time_ns(figures["cold", n], "coldstart_ns", cold_ns) / 1000.0,
             "relock_ns": lambda n: max(relock_times(figures["relock", n], relock_ns)),
-            "bw_high_mhz": lambda n: corner_3db(tone_gains(figures["high", n])),
-            "bw_low_mhz": lambda n: corner_3db(tone_gains(figures["low", n]))}
+            "bw_high_mhz": lambda n: bandwidth_mhz(figures["high", n]),
+            "bw_low_mhz": lambda n: bandwidth_mhz(figures["low", n])}
     drift_rows = {name: lambda n, name=name: ramp_figures(figures["ramp", n])[name]
                   for name in ("ramp_hops", "ramp_hop_error_ps", "ramp_error_ps", "ramp_unlocked_cycles")}
     drift_rows.update(supply_step_mv=lambda n: supply_limit(figures["supply_step", n]),
@@ -795,10 +841,12 @@ def assemble(figures):
                     problems.append(f"{row} at N = {n}: {error}")
     counts = {}
     for (kind, n), output in figures.items():
-        try:
-            counts[f"{kind}_n{n}"] = scalar(output, "assert_failures", int)
-        except ModelError as error:
-            problems.append(f"{kind} at N = {n}: {error}")
+        for seed, one in (enumerate(output) if isinstance(output, list) else [(None, output)]):
+            name = f"{kind}_n{n}" + ("" if seed is None else f"_s{seed}")
+            try:
+                counts[name] = scalar(one, "assert_failures", int)
+            except ModelError as error:
+                problems.append(f"{name}: {error}")
     if problems:
         raise ModelError("; ".join(problems) + f"; rows found: {per_n}")
 

@@ -38,18 +38,27 @@ def per_n(peak, at):
 
 @pytest.mark.parametrize("at", [min(runs.N_VALUES), max(runs.N_VALUES)])
 def test_worst_margins_known_answer(at):
-    bandwidths = {("tt", "high"): per_n(27.94, at), ("tt", "low"): per_n(21.5, at), ("ff", "high"): per_n(23.5, at)}
+    bandwidths = {("tt", "high", "start"): per_n(27.94, at), ("tt", "low", "start"): per_n(21.5, at),
+                  ("ff", "high", "start"): per_n(23.5, at)}
     rows = bandwidth_margin.worst_margins(bandwidths, {"high": 25.0, "low": 24.0})
-    assert rows == [("tt", "high", 27.94, pytest.approx(-2.94)), ("tt", "low", 21.5, pytest.approx(2.5)),
-                    ("ff", "high", 23.5, pytest.approx(1.5))]
+    assert rows == [("tt", "high", 27.94, pytest.approx(-2.94), "start"),
+                    ("tt", "low", 21.5, pytest.approx(2.5), "start"), ("ff", "high", 23.5, pytest.approx(1.5), "start")]
+
+
+@pytest.mark.parametrize("order", [("start", "low", "high"), ("high", "low", "start")])
+def test_worst_margins_take_the_widest_place_in_either_order(order):
+    peaks = {"start": 18.0, "low": 22.5, "high": 19.0}
+    bandwidths = {("ff", "high", place): per_n(peaks[place], 24) for place in order}
+    assert bandwidth_margin.worst_margins(bandwidths, {"high": 25.0}) == [
+        ("ff", "high", 22.5, pytest.approx(2.5), "low")]
 
 
 def test_worst_margins_refuse_a_missing_n_or_limit():
     gap = per_n(20.0, 23)
     del gap[24]
     with pytest.raises(runs.ModelError):
-        bandwidth_margin.worst_margins({("tt", "high"): gap}, {"high": 25.0})
+        bandwidth_margin.worst_margins({("tt", "high", "start"): gap}, {"high": 25.0})
     with pytest.raises(runs.ModelError):
-        bandwidth_margin.worst_margins({("tt", "low"): per_n(20.0, 23)}, {"high": 25.0})
+        bandwidth_margin.worst_margins({("tt", "low", "start"): per_n(20.0, 23)}, {"high": 25.0})
     with pytest.raises(runs.ModelError):
-        bandwidth_margin.worst_margins({("tt", "high"): per_n(float("nan"), 23)}, {"high": 25.0})
+        bandwidth_margin.worst_margins({("tt", "high", "low"): per_n(float("nan"), 23)}, {"high": 25.0})

@@ -351,7 +351,7 @@ def run_outputs(cold=None, relock=None, ramp=None, step=None, ripple=None):
         figures["relock", n] = runs.parse_output(rows + "locked_longest_run = 9\nlocked_largest_sum = 8\n"
                                                  "locked_cycles_lost = 0\nassert_failures = 1\n")
         for kind in ("high", "low"):
-            figures[kind, n] = runs.parse_output(tones + "assert_failures = 0\n")
+            figures[kind, n] = [runs.parse_output(tones + "assert_failures = 0\n")] * runs.BANDWIDTH_SEEDS
     for n in runs.DRIFT_N:
         figures["ramp", n] = ramp.get(n, ramp_output())
         figures["supply_step", n] = supply_output(step.get(n, 0.5))
@@ -431,7 +431,9 @@ def test_assemble_refuses_missing_drift_output(damage):
 @pytest.mark.parametrize("damage", [
     lambda figures: figures.pop(("cold", 23)),
     lambda figures: figures["relock", 21].pop("relock"),
-    lambda figures: figures["high", 24].pop("assert_failures"),
+    lambda figures: figures["high", 24][2].pop("assert_failures"),
+    lambda figures: figures.update({("low", 22): figures["low", 22][0]}),
+    lambda figures: figures.update({("low", 22): []}),
     lambda figures: figures["cold", 20].update(coldstart_ns=[["quick"]]),
 ])
 def test_assemble_refuses_missing_output(damage):
@@ -748,6 +750,55 @@ def test_tone_transfer_is_complex():
     assert h2 == pytest.approx(-0.5, abs=1e-12)
 
 
+def test_the_tone_is_half_the_detector_noise():
+    assert runs.tone_amplitude(0.654) == pytest.approx(0.327)
+    assert runs.tone_amplitude(1.8) == pytest.approx(0.9)
+    arguments = runs.bandwidth_arguments(25, True, 7, 1.04)
+    assert "+tone_ps=0.52" in arguments and "+noise_ps=1.04" in arguments and "+gear_high=1" in arguments
+    assert not any(argument.startswith("+bandwidth_end=") for argument in arguments)
+    assert "+bandwidth_end=low" in runs.bandwidth_arguments(25, False, 7, 1.04, end="low")
+    for noise in (0.0, -1.0, float("nan"), None):
+        with pytest.raises(runs.ModelError, match="noise"):
+            runs.tone_amplitude(noise)
+    with pytest.raises(runs.ModelError, match="end"):
+        runs.bandwidth_arguments(25, True, 7, 1.04, end="middle")
+
+
+def test_bandwidth_runs_number_their_seeds_and_ends(monkeypatch):
+    seen = {}
+
+    def fake(params, workdir, name, arguments):
+        seen[name] = arguments
+        return {}
+
+    monkeypatch.setattr(runs, "run_model", fake)
+    params = {"detector_noise_ps": 1.0}
+    runs.bandwidth_run(params, "/tmp", "high", 21, 0)
+    runs.bandwidth_run(params, "/tmp", "low", 21, 3, end="high")
+    assert seen["high_n21_s0"][1] == f"+seed={runs.TONE_SEED + 21}"
+    assert seen["low_n21_s3_high"][1] == f"+seed={runs.TONE_SEED + 21 + 3000}"
+    assert "+gear_high=0" in seen["low_n21_s3_high"] and "+bandwidth_end=high" in seen["low_n21_s3_high"]
+    for gear, seed in (("middle", 0), ("high", -1)):
+        with pytest.raises(runs.ModelError):
+            runs.bandwidth_run(params, "/tmp", gear, 21, seed)
+
+
+def test_the_bandwidth_is_read_from_the_mean_transfer():
+    """Two seeds whose gains each stay above -3 dB at 8 MHz but whose phases there are opposed:
+    the mean transfer falls below -3 dB at 8 MHz, where one seed alone would read 16 MHz."""
+    first = runs.parse_output("tone = 2.0 1.0 0 0.0\ntone = 8.0 0.9 0 60.0\ntone = 16.0 0.5 0 0.0\n")
+    second = runs.parse_output("tone = 2.0 1.0 0 0.0\ntone = 8.0 0.9 0 -60.0\ntone = 16.0 0.5 0 0.0\n")
+    level = 1 / math.sqrt(2)
+    expected = math.exp(math.log(2.0) + (1.0 - level) / (1.0 - 0.45) * (math.log(8.0) - math.log(2.0)))
+    assert runs.bandwidth_mhz([first, second]) == pytest.approx(expected)
+    assert runs.bandwidth_mhz([second, first]) == pytest.approx(expected)
+    assert runs.bandwidth_mhz([first]) > 8.0
+    other = runs.parse_output("tone = 2.0 1.0 0 0.0\ntone = 9.0 0.9 0 0.0\ntone = 16.0 0.5 0 0.0\n")
+    for outputs in ([], first, [first, other]):
+        with pytest.raises(runs.ModelError):
+            runs.bandwidth_mhz(outputs)
+
+
 def test_lock_transfer_averages_the_seeds(monkeypatch):
     answers = iter(["tone = 2.0 1.0 0 0.0\ntone = 4.0 0.5 0 -90.0\n",
                     "tone = 2.0 0.8 0 0.0\ntone = 4.0 0.5 0 90.0\n"])
@@ -758,13 +809,14 @@ def test_lock_transfer_averages_the_seeds(monkeypatch):
         return runs.parse_output(next(answers))
 
     monkeypatch.setattr(runs, "run_model", fake)
-    found = runs.lock_transfer({}, 25, 1.0, "/tmp", (2.0, 4.0), 0.5, seeds=2)
+    found = runs.lock_transfer({}, 25, 1.0, "/tmp", (2.0, 4.0), seeds=2)
     assert found[0] == (2.0, pytest.approx(0.9))
     assert found[1][1] == pytest.approx(0.0, abs=1e-12)
     assert len({next(a for a in arguments if a.startswith("+seed=")) for arguments in seen}) == 2
-    assert all("+gear_high=0" in arguments and "+noise_ps=1.0" in arguments for arguments in seen)
+    assert all("+gear_high=0" in arguments and "+noise_ps=1.0" in arguments and "+tone_ps=0.5" in arguments
+               for arguments in seen)
     with pytest.raises(runs.ModelError):
-        runs.lock_transfer({}, 25, 0.0, "/tmp", (2.0, 4.0), 0.5)
+        runs.lock_transfer({}, 25, 0.0, "/tmp", (2.0, 4.0))
 
 
 def test_run_all_draws_the_noise_it_is_given(monkeypatch):
@@ -816,8 +868,10 @@ def test_presets_and_runs_draw_the_files_detector_noise(tmp_path, monkeypatch):
     assert params["detector_noise_ps"] == 0.654
     seen = noise_arguments(monkeypatch)
     assert runs.presets(params, 25, tmp_path)["scale"] == 51
-    for kind in ("cold", "relock", "high", "low"):
+    for kind in ("cold", "relock"):
         runs.one_run(params, tmp_path, kind, 23, None)
+    for gear in ("high", "low"):
+        runs.bandwidth_run(params, tmp_path, gear, 23, 1)
     runs.drift_run(params, tmp_path, "ramp", 20, None)
     assert len(seen) == 6 and all(found == ["+noise_ps=0.654"] for found in seen)
 
@@ -833,7 +887,7 @@ def test_run_all_draws_the_files_detector_noise(tmp_path, monkeypatch):
     with pytest.raises(runs.ModelError, match="coldstart_ns"):
         runs.run_all(noisy_params(tmp_path), tmp_path, jobs=3)
     drift_count = len(runs.DRIFT_N) * (1 + 2 * runs.SUPPLY_RUNS)
-    assert len(seen) == drift_count + 4 * len(runs.N_VALUES)
+    assert len(seen) == drift_count + (2 + 2 * runs.BANDWIDTH_SEEDS) * len(runs.N_VALUES)
     assert all(found == ["+noise_ps=0.654"] for found in seen)
 
 
@@ -841,7 +895,7 @@ def test_a_given_noise_overrides_the_files(tmp_path, monkeypatch):
     params = noisy_params(tmp_path)
     seen = noise_arguments(monkeypatch)
     runs.presets(params, 25, tmp_path, noise_ps=1.25)
-    runs.one_run(params, tmp_path, "high", 23, None, 1.25)
+    runs.bandwidth_run(params, tmp_path, "high", 23, 0, None, 1.25)
     assert seen == [["+noise_ps=1.25"]] * 2
 
 
@@ -878,14 +932,16 @@ def test_only_the_relock_sweep_takes_the_files_sag_and_the_temperature_range(tmp
     params = runs.load(edited(tmp_path, lambda lines: [line for line in lines if not line.startswith("sag_ppm")]
                               + ["sag_ppm = 1234.5"]))
     seen = sweep_arguments(monkeypatch)
-    for kind in ("cold", "relock", "high", "low"):
+    for kind in ("cold", "relock"):
         runs.one_run(params, tmp_path, kind, 23, None)
+    for gear in ("high", "low"):
+        runs.bandwidth_run(params, tmp_path, gear, 23, 0)
     for kind in runs.DRIFT_KINDS:
         runs.drift_run(params, tmp_path, kind, 20, None)
     runs.presets(params, 25, tmp_path)
     assert seen.pop("relock_n23") == ["+wake_sag_ppm=1234.5", "+temp_low_c=-20.0", "+temp_high_c=105.0"]
     assert seen.pop("ramp_n20") == ["+ramp_c_per_us=0.5", "+ramp_high_c=105.0", "+ramp_low_c=-20.0"]
-    assert {"cold_n23", "high_n23", "low_n23", "supply_step_n20_0", "ripple_n20_0", "presets_n25"} <= set(seen)
+    assert {"cold_n23", "high_n23_s0", "low_n23_s0", "supply_step_n20_0", "ripple_n20_0", "presets_n25"} <= set(seen)
     assert all(found == [] for found in seen.values())
 
 
