@@ -74,6 +74,7 @@ def main():
     params = runs.write_params(loaded, folder)
 
     tones = [f"+tone{index}={bin}" for index, bin in enumerate(runs.tone_bins())]
+    tones.append(f"+tone_ps={runs.tone_amplitude(runs.detector_noise(loaded))!r}")
 
     image = folder / "logic_bench.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "havrik_logic_bench", "-o", str(image),

@@ -30,7 +30,7 @@ module havrik_model;
   localparam int  END_HIGH = havrik_pkg::FINE_UNITS - 1 - havrik_pkg::HOP_GUARD;
   // A jitter-transfer run near an end of the fine array keeps I two units inside those codes,
   // so that the tone and the noise don't carry it into the guard band for a hop
-  localparam int  TONE_END_INSIDE = 2;
+  localparam int  TONE_END_INSIDE = 4;
 
   // Invariants, for the failure count of each
   localparam int CODES = 0, UNKNOWN = 1, LOCK_CAL = 2, LOCK_PHASE = 3, KP_RULE = 4, HOLD = 5, DRIFT = 6;
@@ -69,7 +69,8 @@ module havrik_model;
   real supply_mv = 0.0, ripple_mhz = 1.0;
   int  supply_cycles = 2000;
   int  cycles = 100;
-  real kp_hi_ps = -1.0, ki_hi_ps = -1.0, kp_lo_ps = -1.0, ki_lo_ps = -1.0;
+  int  kp_hi = -1, kp_lo = -1;
+  real ki_hi_ps = -1.0, ki_lo_ps = -1.0;
   int  lock_sum = -1, lol_sum = -1, run_limit = -1;
   int  scale_all = -1;
 
@@ -249,8 +250,9 @@ module havrik_model;
            | ((skip_trim | skip_flags) << 8);
   endfunction
 
-  function automatic int gear_code(real kp_ps, real ki_ps);
-    return ($rtoi(ki_ps * 256.0 + 0.5) << 8) | $rtoi(kp_ps * 16.0 + 0.5);
+  // KP in eighths of a fine unit, KI in ps
+  function automatic int gear_code(int kp, real ki_ps);
+    return ($rtoi(ki_ps * 256.0 + 0.5) << 8) | kp;
   endfunction
 
   // Checks
@@ -373,8 +375,8 @@ module havrik_model;
       write(SCALE_A, scale_all | (scale_all << 8));
       write(SCALE_B, scale_all | (scale_all << 8));
     end
-    if (kp_hi_ps >= 0.0) write(GEAR_HI, gear_code(kp_hi_ps, ki_hi_ps));
-    if (kp_lo_ps >= 0.0) write(GEAR_LO, gear_code(kp_lo_ps, ki_lo_ps));
+    if (kp_hi >= 0) write(GEAR_HI, gear_code(kp_hi, ki_hi_ps));
+    if (kp_lo >= 0) write(GEAR_LO, gear_code(kp_lo, ki_lo_ps));
     // A field that the run does not give keeps the logic's own reset value
     if (lock_sum >= 0 || lol_sum >= 0 || run_limit >= 0) begin
       read(LOCK, data);
@@ -945,9 +947,9 @@ module havrik_model;
     void'($value$plusargs("ripple_mhz=%f", ripple_mhz));
     void'($value$plusargs("supply_cycles=%d", supply_cycles));
     void'($value$plusargs("cycles=%d", cycles));
-    void'($value$plusargs("kp_hi_ps=%f", kp_hi_ps));
+    void'($value$plusargs("kp_hi=%d", kp_hi));
     void'($value$plusargs("ki_hi_ps=%f", ki_hi_ps));
-    void'($value$plusargs("kp_lo_ps=%f", kp_lo_ps));
+    void'($value$plusargs("kp_lo=%d", kp_lo));
     void'($value$plusargs("ki_lo_ps=%f", ki_lo_ps));
     void'($value$plusargs("lock_sum=%d", lock_sum));
     void'($value$plusargs("lol_sum=%d", lol_sum));
@@ -984,7 +986,8 @@ module havrik_model;
     if (mode == "bandwidth" && !(tone_ps > 0.0)) $fatal(1, "a jitter transfer needs +tone_ps above 0");
     if (n_div < 20 || n_div > 26) $fatal(1, "n must be 20..26");
     if (lock_sum > 31 || lol_sum > 31 || run_limit > 31) $fatal(1, "lock_sum, lol_sum and run_limit must fit 5 bits");
-    if ((kp_hi_ps >= 0.0) != (ki_hi_ps >= 0.0) || (kp_lo_ps >= 0.0) != (ki_lo_ps >= 0.0))
+    if (kp_hi > 255 || kp_lo > 255) $fatal(1, "KP must fit 8 bits");
+    if ((kp_hi >= 0) != (ki_hi_ps >= 0.0) || (kp_lo >= 0) != (ki_lo_ps >= 0.0))
       $fatal(1, "a gear needs both KP and KI");
     plant.seed = seed;
     plant.load(params_path);

@@ -294,7 +294,8 @@ def run_model(params, workdir, name, arguments, timeout=3600):
     return figures
 
 
-SETTINGS = ("kp_hi_ps", "ki_hi_ps", "kp_lo_ps", "ki_lo_ps", "lock_sum", "lol_sum", "run_limit")
+# KP in eighths of a fine unit, KI in ps
+SETTINGS = ("kp_hi", "ki_hi_ps", "kp_lo", "ki_lo_ps", "lock_sum", "lol_sum", "run_limit")
 
 
 def gain_arguments(gains):

@@ -45,13 +45,16 @@ module havrik_logic (
 
     // Register reset values
     localparam logic [4:0] N_RESET         = 5'd25;
-    localparam logic [7:0] KP_HI_RESET     = 8'd16;    // 1.0 ps
-    localparam logic [7:0] KI_HI_RESET     = 8'd26;    // 0.102 ps
-    localparam logic [7:0] KP_LO_RESET     = 8'd16;    // 1.0 ps
+    // KP counts eighths of a fine unit rather than picoseconds. The detector's timing noise
+    // grows with the fine unit from corner to corner, and a bang-bang loop's bandwidth goes
+    // as KP over that noise, so a KP in units holds the bandwidth about level.
+    localparam logic [7:0] KP_HI_RESET     = 8'd2;     // 1/4 unit
+    localparam logic [7:0] KI_HI_RESET     = 8'd52;    // 0.203 ps
+    localparam logic [7:0] KP_LO_RESET     = 8'd2;     // 1/4 unit
     localparam logic [7:0] KI_LO_RESET     = 8'd13;    // 0.051 ps
     localparam logic [4:0] W_RESET         = 5'd16;
     localparam logic [4:0] LOCK_SUM_RESET  = 5'd12;
-    localparam logic [4:0] LOL_SUM_RESET   = 5'd24;
+    localparam logic [4:0] LOL_SUM_RESET   = 5'd31;
     localparam logic [4:0] RUN_LIMIT_RESET = 5'd16;
     // The first count after a restart runs N + 1 - m, so m = 0 with pol = 1 lands the
     // first fb within 40 ps of the reference at typical for every N.
@@ -86,12 +89,12 @@ module havrik_logic (
             gray_to_binary[k] = ^(gray >> k);
     endfunction
 
-    // KP in 1/16 ps to eighths of a fine unit, rounded, then capped at 1.57 ps.
-    // product = N * SCALE, the phase step of one unit in 2 fs.
+    // KP in eighths of a fine unit, at most KP_FULL, lowered until KP x dT <= 0.8 ps but
+    // never below one eighth. product = N * SCALE, the phase step of one unit in 2 fs.
     function automatic logic [2:0] kp_code(input logic [7:0] kp, input logic [12:0] product);
-        logic [2:0] code = '0;
-        for (int k = 1; k <= KP_FULL; k++)
-            if (500 * int'(kp) >= (2 * k - 1) * int'(product) && k * int'(product) <= KP_CAP)
+        logic [2:0] code = (kp == '0) ? 3'd0 : 3'd1;
+        for (int k = 2; k <= KP_FULL; k++)
+            if (int'(kp) >= k && k * int'(product) <= KP_CAP)
                 code = 3'(k);
         return code;
     endfunction

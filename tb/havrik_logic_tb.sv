@@ -240,10 +240,10 @@ module havrik_logic_tb;
         restart(0.0);
         #1;
         expect_read(4'd0, 16'h0039, "CTRL");
-        expect_read(4'd1, 16'h1A10, "GEAR_HI");
-        expect_read(4'd2, 16'h0D10, "GEAR_LO");
+        expect_read(4'd1, 16'h3402, "GEAR_HI");
+        expect_read(4'd2, 16'h0D02, "GEAR_LO");
         expect_read(4'd3, 16'h0010, "SEARCH");
-        expect_read(4'd4, 16'h430C, "LOCK");
+        expect_read(4'd4, 16'h43EC, "LOCK");
         expect_read(4'd5, 16'h0010, "WAKE");
         expect_read(4'd6, 16'h1080, "STATUS");
         expect_read(4'd7, 16'h0000, "COUNT");
@@ -332,7 +332,7 @@ module havrik_logic_tb;
 
     task automatic gear_write_case();
         int lost = 0;
-        write(4'd2, {8'd5, 8'd8});
+        write(4'd2, {8'd5, 8'd1});
         repeat (300) begin
             @(negedge ref_clk) #1;
             if (lol || !lock)
@@ -340,9 +340,9 @@ module havrik_logic_tb;
         end
         if (lost != 0)
             fail($sformatf("lock lost for %0d cycles after a GEAR_LO write", lost));
-        if (dut.kp_lo_code !== 3'd2)
-            fail($sformatf("low gear KP code %0d after writing 0.5 ps, expected 2", dut.kp_lo_code));
-        write(4'd2, 16'h0D18);
+        if (dut.kp_lo_code !== 3'd1)
+            fail($sformatf("low gear KP code %0d after writing 1/8 unit, expected 1", dut.kp_lo_code));
+        write(4'd2, 16'h0D02);
     endtask
 
     task automatic standby_case();
@@ -858,12 +858,19 @@ module havrik_logic_tb;
             @(negedge ref_clk) #1;
             cycles++;
         end
-        expected = ki_expected(26, 25 * 48);
+        expected = ki_expected(52, 25 * 48);
         directed("wake_waits_for_gains", run_req && cycles >= 20 && int'(dut.ki_hi_step) == expected
                                          && int'(dut.slew) == slew_expected(25 * 48),
                  $sformatf("run_req after %0d edges with KI %0d slew %0d, expected KI %0d slew %0d", cycles,
                            dut.ki_hi_step, dut.slew, expected, slew_expected(25 * 48)));
     endtask
+
+    // The load (I + KP/2, in 1/256 unit) at which the DCO runs on target at N = 25 in the
+    // present band. A snapshot of the load in lock is no reference, because it moves by a
+    // few KI steps from edge to edge.
+    function automatic int on_target_load();
+        return $rtoi(256.0 * (PERIOD / 25.0 - BASE_PS - offset_ps - BAND_STEP_PS * band) / UNIT_STEP_PS + 0.5);
+    endfunction
 
     // A wake whose DCO has moved while it stood by: the count must set I + KP/2 to the
     // new target, shift_units below the old one (the DCO period grows by as many units)
@@ -872,7 +879,7 @@ module havrik_logic_tb;
         logic counted;
 
         wait_lock(400, cycles);
-        load_before = int'(dut.integral) + 16 * int'(dut.kp_applied);
+        load_before = on_target_load();
         write(4'd0, 16'h0079);
         repeat (10) @(negedge ref_clk);
         offset_ps += shift_units * UNIT_STEP_PS;
@@ -885,7 +892,7 @@ module havrik_logic_tb;
             counted = int'(dut.q.wake_stage) == 3;
         end
         load_after = int'(dut.integral) + 16 * int'(dut.kp_applied);
-        expected = load_before - int'(shift_units * 256.0);
+        expected = on_target_load();
         directed(name, counted && load_after - expected <= 64 && expected - load_after <= 64,
                  $sformatf("I + KP/2 %0d after the count on edge %0d, %0d before the standby, expected %0d",
                            load_after, cycles, load_before, expected));
@@ -898,7 +905,7 @@ module havrik_logic_tb;
 
         wait_lock(400, cycles);
         write(4'd0, 16'h0079);
-        write(4'd2, 16'h0D08);
+        write(4'd2, 16'h0D01);
         repeat (40) @(negedge ref_clk);
         write(4'd0, 16'h0039);
         checked = 0;
@@ -916,12 +923,12 @@ module havrik_logic_tb;
         directed("wake_low_gear_kp", checked > 10 && wrong == 0 && dut.kp_hi_code != dut.kp_lo_code,
                  $sformatf("%0d boost edges in low gear, %0d not at high gear's KP code %0d (low gear's %0d)",
                            checked, wrong, dut.kp_hi_code, dut.kp_lo_code));
-        write(4'd2, 16'h0D10);
+        write(4'd2, 16'h0D02);
     endtask
 
     // Gains at N other than the reset value, worked out by hand: KI step = KI * 1000 / (2 N SCALE),
     // slew = 12000 / (N SCALE) quarter units, KP code = KP in eighths of the unit's phase step
-    task automatic gain_known_case(input int n, input int scale, input int ki_hi, input int ki_lo, input int ki_hi_step,
+    task automatic gain_known_case(input int n, input int scale, input int kp, input int ki_hi, input int ki_lo, input int ki_hi_step,
                                    input int ki_lo_step, input int slew, input int kp_code, input string name);
         int cycles = 0;
         bit landed = 1'b0;
@@ -930,8 +937,8 @@ module havrik_logic_tb;
         write(4'd9, 16'((scale << 8) | scale));
         write(4'd10, 16'((scale << 8) | scale));
         repeat (GAIN_CYCLES) @(negedge ref_clk);
-        write(4'd1, 16'((ki_hi << 8) | 16));
-        write(4'd2, 16'((ki_lo << 8) | 16));
+        write(4'd1, 16'((ki_hi << 8) | kp));
+        write(4'd2, 16'((ki_lo << 8) | kp));
         while (!landed && cycles < GAIN_CYCLES) begin
             @(negedge ref_clk) #1;
             cycles++;
@@ -947,16 +954,21 @@ module havrik_logic_tb;
     task automatic gain_arithmetic_cases();
         restart(0.0);
         write(4'd0, 16'd25);
-        gain_arithmetic_case(26, 13, 51, "gains_typical");
+        gain_arithmetic_case(52, 13, 51, "gains_typical");
         gain_arithmetic_case(255, 1, 1, "gains_saturated");
         gain_arithmetic_case(0, 200, 255, "gains_largest_product");
         gain_arithmetic_case(77, 3, 7, "gains_uneven");
-        // 1.0 ps is 5 eighths of a 1.6 ps unit at N = 20, 4 of a 2.08 ps unit at N = 26
-        gain_known_case(20, 40, 26, 13, 16, 8, 15, 5, "gains_n20");
-        gain_known_case(26, 40, 26, 13, 13, 6, 12, 4, "gains_n26");
+        // KP of 16 eighths takes 7, and the 0.8 ps cap leaves 4 eighths of a 1.6 ps unit at
+        // N = 20 and 3 of a 2.08 ps unit at N = 26
+        gain_known_case(20, 40, 16, 26, 13, 16, 8, 15, 4, "gains_n20");
+        gain_known_case(26, 40, 16, 26, 13, 13, 6, 12, 3, "gains_n26");
+        // the reset gains: 2 eighths where the cap allows them, one eighth where a 5.2 ps unit
+        // would put 2 eighths past 0.8 ps
+        gain_known_case(26, 40, 2, 52, 13, 25, 6, 12, 2, "gains_n26_reset");
+        gain_known_case(26, 100, 2, 52, 13, 10, 3, 5, 1, "gains_n26_reset_capped");
         // both gears saturate at 4095; KP's code is capped at 7
-        gain_known_case(20, 1, 1, 255, 25, 4095, 63, 7, "gains_n20_low_saturated");
-        gain_known_case(20, 1, 255, 1, 4095, 25, 63, 7, "gains_n20_high_saturated");
+        gain_known_case(20, 1, 16, 1, 255, 25, 4095, 63, 7, "gains_n20_low_saturated");
+        gain_known_case(20, 1, 16, 255, 1, 4095, 25, 63, 7, "gains_n20_high_saturated");
     endtask
 
     initial begin

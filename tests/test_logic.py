@@ -66,7 +66,7 @@ DIRECTED = (["wake_waits_for_gains", "wake_count_slower", "wake_count_faster", "
             + ["ref_lost_return", "wake_tail_parked", "wake_tail_balanced", "wake_tail_ki_doubled",
                "wake_tail_ki_saturated", "guard_top", "guard_below_top", "guard_bottom", "guard_above_bottom"]
             + ["gains_typical", "gains_saturated", "gains_largest_product", "gains_uneven", "gains_n20", "gains_n26",
-               "gains_n20_low_saturated", "gains_n20_high_saturated"])
+               "gains_n26_reset", "gains_n26_reset_capped", "gains_n20_low_saturated", "gains_n20_high_saturated"])
 
 
 def directed_verdicts(text):
@@ -153,11 +153,11 @@ def reset_values():
 
 def test_reset_gains():
     values = reset_values()
-    assert values["KP_HI_RESET"] / 16 == 1.0
-    assert values["KI_HI_RESET"] / 256 == pytest.approx(0.102, abs=0.002)
-    assert values["KP_LO_RESET"] / 16 == 1.0
+    # KP in eighths of a fine unit, KI in 1/256 ps
+    assert values["KP_HI_RESET"] == values["KP_LO_RESET"] == 2
+    assert values["KI_HI_RESET"] / 256 == pytest.approx(0.203, abs=0.002)
     assert values["KI_LO_RESET"] / 256 == pytest.approx(0.051, abs=0.002)
-    assert (values["LOCK_SUM_RESET"], values["LOL_SUM_RESET"], values["RUN_LIMIT_RESET"]) == (12, 24, 16)
+    assert (values["LOCK_SUM_RESET"], values["LOL_SUM_RESET"], values["RUN_LIMIT_RESET"]) == (12, 31, 16)
 
 
 def test_reset_wake_and_search():
