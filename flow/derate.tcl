@@ -1,6 +1,8 @@
 # Derate of the worst setup and hold paths, sourced after the SDC
 # Each path is reported derated, then again over the same pins with the derate removed, and
-# the bench compares the cell arcs of the two.
+# the bench compares the cell arcs of the two. Only register-to-register paths are taken,
+# because a path from a port, such as rst_n's recovery path before the reset tree is built,
+# can have no cell arc at all.
 
 proc pinned {path_end} {
     set pins [lmap point [get_property $path_end points] {get_property $point pin}]
@@ -11,8 +13,8 @@ proc pinned {path_end} {
     return [list -from [lindex $pins 0] {*}$through -to [lindex $pins end]]
 }
 
-set worst_late [pinned [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]]
-set worst_early [pinned [lindex [find_timing_paths -path_delay min -sort_by_slack] 0]]
+set worst_late [pinned [lindex [find_timing_paths -path_delay max -sort_by_slack -from [all_registers -clock_pins] -to [all_registers -data_pins]] 0]]
+set worst_early [pinned [lindex [find_timing_paths -path_delay min -sort_by_slack -from [all_registers -clock_pins] -to [all_registers -data_pins]] 0]]
 foreach derate {derated plain} {
     if {$derate eq "plain"} {
         unset_timing_derate

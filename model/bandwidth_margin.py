@@ -1,5 +1,6 @@
 """Both gears' bandwidth at every N and corner, drawn at the lowest detector noise of the
-corners, from the cold start's code and from near either end of the fine array."""
+corners (or each corner's own), from the cold start's code and from near either end of the
+fine array."""
 
 import math
 import os
@@ -41,16 +42,28 @@ def worst_margins(bandwidths, limits):
     return list(rows.values())
 
 
+def run_noises(params_by_file, own):
+    """{file: detector noise in ps} that each file's runs draw: its own, or the lowest of all."""
+    if own:
+        return {name: runs.detector_noise(params) for name, params in params_by_file.items()}
+    _, noise_ps = lowest_noise(params_by_file)
+    return dict.fromkeys(params_by_file, noise_ps)
+
+
 def main(argv):
+    own = len(argv) > 1 and argv[1] == "--own-noise"
+    argv = [argv[0]] + argv[1 + own:]
     if len(argv) < 3:
-        print("usage: bandwidth_margin.py WORKDIR PARAMS...")
+        print("usage: bandwidth_margin.py [--own-noise] WORKDIR PARAMS...")
         return 2
     workdir = Path(argv[1])
     jobs = int(os.environ.get("MODEL_JOBS", "1"))
     params_by_file = {path: runs.load(path) for path in argv[2:]}
-    source, noise_ps = lowest_noise(params_by_file)
-    print(f"detector noise {noise_ps!r} ps, the lowest of the files, from {source}; "
-          f"tone {runs.tone_amplitude(noise_ps):.4f} ps; mean transfer of {runs.BANDWIDTH_SEEDS} seeds")
+    noises = run_noises(params_by_file, own)
+    for path, noise_ps in noises.items():
+        print(f"{params_by_file[path]['corner']}: detector noise {noise_ps!r} ps"
+              + ("" if own else f", the lowest of the files, from {lowest_noise(params_by_file)[0]}")
+              + f"; tone {runs.tone_amplitude(noise_ps):.4f} ps; mean transfer of {runs.BANDWIDTH_SEEDS} seeds")
     limits = {gear: runs.limit_max(row) for gear, _, row in runs.GEAR_ROWS}
 
     runs_list = [(path, gear, place, n, seed) for path in params_by_file for gear in limits for place in PLACES
@@ -60,7 +73,7 @@ def main(argv):
         path, gear, place, n, seed = job
         params = params_by_file[path]
         end = None if place == "start" else place
-        output = runs.bandwidth_run(params, workdir / params["corner"], gear, n, seed, None, noise_ps, end)
+        output = runs.bandwidth_run(params, workdir / params["corner"], gear, n, seed, None, noises[path], end)
         return (params["corner"], gear, place, n), output
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

@@ -20,8 +20,12 @@ model-runs: $(MODEL_SIM) venv
 	$(PYTHON) model/runs.py $(MODEL_PARAMS) $(MODEL_BUILD)/runs $(MODEL_JOBS)
 
 # Both gears' bandwidth at every N and corner at the lowest detector noise of the corners,
-# where a bang-bang loop is widest, with each corner's worst over N and its margin to the limit
+# where a bang-bang loop is widest, from the cold start's code and near both ends of the fine
+# array, with each corner's worst and its margin to the limit; MARGIN_NOISE=own runs each
+# corner at its own noise
 MARGIN_PARAMS := $(foreach corner,tt ss ff,tests/cases/params_$(corner).txt)
+MARGIN_NOISE ?= lowest
 
 bandwidth-margin: $(MODEL_SIM) venv
-	MODEL_JOBS=$(MODEL_JOBS) $(PYTHON) model/bandwidth_margin.py $(MODEL_BUILD)/bandwidth_margin $(MARGIN_PARAMS)
+	MODEL_JOBS=$(MODEL_JOBS) $(PYTHON) model/bandwidth_margin.py $(if $(filter own,$(MARGIN_NOISE)),--own-noise) \
+		$(MODEL_BUILD)/bandwidth_margin_$(MARGIN_NOISE) $(MARGIN_PARAMS)

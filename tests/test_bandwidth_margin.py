@@ -62,3 +62,13 @@ def test_worst_margins_refuse_a_missing_n_or_limit():
         bandwidth_margin.worst_margins({("tt", "low", "start"): per_n(20.0, 23)}, {"high": 25.0})
     with pytest.raises(runs.ModelError):
         bandwidth_margin.worst_margins({("tt", "high", "low"): per_n(float("nan"), 23)}, {"high": 25.0})
+
+
+@pytest.mark.parametrize("order", [("a.txt", "b.txt"), ("b.txt", "a.txt")])
+def test_runs_draw_the_lowest_noise_or_their_own(order):
+    noises = {"a.txt": 0.654, "b.txt": 1.79}
+    params = {name: {"detector_noise_ps": noises[name]} for name in order}
+    assert bandwidth_margin.run_noises(params, own=False) == {"a.txt": 0.654, "b.txt": 0.654}
+    assert bandwidth_margin.run_noises(params, own=True) == noises
+    with pytest.raises(runs.ModelError):
+        bandwidth_margin.run_noises({"a.txt": {"detector_noise_ps": 0.0}}, own=True)
