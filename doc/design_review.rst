@@ -45,8 +45,9 @@ First review
    * - R4
      - High gear with KP x dT = 5 ps gives about 32 MHz of bandwidth at typical.
      - serious
-     - KP is set in picoseconds through a band-selected scale, at most 2 ps a cycle.
-     - KP and KI in picoseconds through the band group's SCALE (``doc/logic.md``). Rows
+     - KP is set in eighths of a fine unit, at most 0.8 ps a cycle through a band-selected
+       scale (R36).
+     - KP capped and KI in picoseconds through the band group's SCALE (``doc/logic.md``). Rows
        bandwidth_high_gear and bandwidth_low_gear from the ``model`` bench, worst over
        N = 20..26 at every corner.
    * - R5
@@ -171,7 +172,7 @@ Review of the first loop
      - The half-unit proportional load alone gave 2.1 ps a cycle at ss, over the
        1.57 ps that a 20 MHz bandwidth allows.
      - serious
-     - Proportional loads of 1/8, 1/4 and 1/2 unit, and KP and KI in picoseconds
+     - Proportional loads of 1/8, 1/4 and 1/2 unit, KP capped and KI in picoseconds
        through a band-selected scale from the DCO bench.
      - ``dco`` bench prints each prop step at every corner; rows bandwidth_high_gear
        and bandwidth_low_gear.
@@ -375,20 +376,21 @@ Review of the drift repairs
      - The random-jitter budget gives the timing noise at the detector at each corner (the
        edges' own noise and the ring's delay gathered over a reference cycle), and the
        characterisation file holds it, so every model run draws it, the presets
-       included. KP is 1.0 ps in both gears (it was 1.5 ps), so that both gears stay under
-       the limit at every N and corner with the lowest noise of the three corners.
-     - Rows bandwidth_high_gear and bandwidth_low_gear with each corner's own noise (18.2,
-       17.1 and 20.8 MHz in high gear and 16.5, 15.4 and 19.5 MHz in low gear at tt, ss and
-       ff in the sign-off of b16f58b, model);
-       ``make bandwidth-margin`` with the lowest noise (0.654 ps, ff) on the tests/cases
-       characterisations at 22f408c's gains: worst 21.35 MHz, margin 3.65 MHz (model);
-       tests that the file's figure reaches every run.
+       included. The gains are set against it (R36).
+     - Rows bandwidth_high_gear and bandwidth_low_gear with each corner's own noise and
+       ``make bandwidth-margin`` with the lowest (R36); tests that the file's figure reaches
+       every run.
    * - R27
      - The model's DCO runs 0.2 to 0.25 fine units off the transistor loop at the running
        code, because the simulator's step sets the ring's period to about 0.1 %.
      - moderate, open
      - Run both at the same step control, or extrapolate from two steps. Not built.
      - Row model_agreement (not met, pending).
+   * - R36
+     - A 2 ps tone set the detector's gain: at half the noise the loop ran 30 MHz at tt, 42 at ff.
+     - serious, fixed
+     - Tone of half the noise, four seeds; KP 2/8 unit, at most 0.8 ps.
+     - Both bandwidth rows; ``make bandwidth-margin``.
 
 Review of the wake and the gains
 --------------------------------

@@ -72,7 +72,7 @@ or, for the layout fault, the project's own short test.
 | fault | slip | row that catches it |
 |---|---|---|
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
-| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear (35.6 MHz at tt and 45.2 MHz at ss in the CI run of 7725e8d, against 18.8 and 16.7 MHz unpatched; at ff that run's model bench stopped on the patched copy's negative plate sag, -11 ppm, and with the relock check mended the model bench on a patched copy of 8a0317c gave 37.0 MHz at ff against 20.8 MHz) |
+| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear, wherever KP's code of 2/8 is the prop1 load alone (tt and ff; the 0.8 ps cap leaves ss at 1/8, prop0). On the tests/cases characterisations with prop_step_ps.1 scaled by the patch's capacitor ratio (2.56), high gear read 26.0 and 34.4 MHz at tt and 30.9 and 35.5 MHz at ff for N = 20 and 25 (one seed each, model, with KP 2/8 before lol_sum 31) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
 | `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | `tests/test_flow_constraints.py`, the SDC's derate on the logic synthesised by yosys, timed by OpenSTA as the flow bench times the routed block (0.0 % on the patched copy in the CI run of 7725e8d, 5.0 % clean); the flow bench's flow_derate reads 0 % with the same patch (CI run of c427518) |
 
@@ -323,12 +323,19 @@ moved I from 30.81 to 28.88 units (a correction of -1.94, toward the lock code) 
 | 39 | -9.8 ps | 28.30 | tail |
 | 40 | -0.7 ps | 28.34 | tail |
 
-Both bandwidth rows hold with margin at the lowest detector noise of the three corners.
-`make bandwidth-margin` at 22f408c's gains (KP 1.0 ps in both gears, model) runs every N at
-0.654 ps (ff's) on all three characterisations: the worst is 21.35 MHz in high gear at ff
-(margin 3.65 MHz) and 20.27 MHz in low gear at ss (margin 4.73 MHz). At each corner's own
-noise the model bench prints the margins as bw_high_margin_mhz and bw_low_margin_mhz
-(5.5 and 6.9 MHz at tt in the run above).
+`make bandwidth-margin` reads both gears at every N on the three tests/cases
+characterisations, from the cold start's code and with the loop placed four units inside
+each end of the codes a loop in lock holds (codes 14 and 112), at a tone of half the noise it
+draws and from the mean transfer of four seeds. At each corner's own noise (`MARGIN_NOISE=own`
+at 8e28427, model) the worst is 20.99 MHz in high gear at tt from the cold start's code
+(margin 4.01 MHz), 15.89 MHz at ss and 20.56 MHz at ff near the top end, and 15.84, 11.39
+and 18.59 MHz in low gear. At the lowest noise of the three (0.654 ps, ff's, on every file,
+the default run at df9372b) high gear reads 25.99 MHz at tt and 25.52 MHz at ss, over the
+limit, and low gear 21.82 and 21.12 MHz. KP is counted in fine units, which at tt and ss are
+two to three times ff's, so their loops are widest at a noise that only comes with ff's
+smaller unit. That case stands in `signoff/pending` (bandwidth_lowest_noise). At each
+corner's own noise the model bench prints the margins as bw_high_margin_mhz and
+bw_low_margin_mhz.
 
 The model bench also measures how the DCO drifts at its running code. The curve's middle
 point (a restart of the whole top with pol 1) is rerun at -20 C and 105 C at the corner's
@@ -356,8 +363,9 @@ The logic measures its own loop gain, so no register holds a figure that only a
 simulation knows. Once the loop first runs on frequency after a calibration, it holds I,
 lengthens one divider count by a DCO period and counts the cycles that a code 4 units fast
 takes to walk it back, then does the same 4 units slow with a shorter count, and takes the
-mean of the two rates as the phase step of one fine unit (SCALE). KP and KI, given in
-picoseconds, are set through it, and the SCALE registers only override it. The model bench's
+mean of the two rates as the phase step of one fine unit (SCALE). KP, given in eighths of a
+fine unit, is capped at 0.8 ps through it, KI, given in picoseconds, is set through it, and
+the SCALE registers only override it. The model bench's
 cold start, relock and bandwidth runs start from reset with nothing written but N. When
 temperature takes I to either end of the fine array, the band hops with the DCO running: I
 moves by the band step last measured in that direction, and a 32-decision window with a
@@ -393,7 +401,7 @@ from the records of the CI run of d1a40fb (transistors, with the model's traces)
 | `python3 benches/loop.py --corner ss --wake-offset 3` | the loop bench's characterisation and presets, then one transistor wake with I preset 3 units off the model's code and the reference on time, printing 40 cycles of phase error, I and the wake's stage with the count's corrections | about 35 min with two jobs on a loaded machine at 00b4d00 (its 40-cycle run 581 s) |
 | `make test` | unit tests of the measurements, the logic testbenches, the model's lock over N = 20..26 and the short transistor tests | 898 tests and one listed miss; 13 min beside the sign-off in the CI run of 7725e8d, about a minute of it the SDC's derate on the synthesised logic |
 | `make model-runs` | the model's sign-off figures from a characterisation file (`MODEL_PARAMS`, default `tests/cases/params_tt.txt`), at the file's own timing noise at the detector (`detector_noise_ps`) | about 2 min with three jobs (340 s of CPU on params_tt.txt at 0a3a32f); MODEL_JOBS sets the jobs (3 by default) |
-| `make bandwidth-margin` | both gears' bandwidth at every N for the tt, ss and ff files of tests/cases, all at the lowest detector noise of the three, and each corner's worst over N with its margin to the limit | about 2 min with three jobs (330 s of CPU) |
+| `make bandwidth-margin` (`MARGIN_NOISE=own`) | both gears' bandwidth at every N for the tt, ss and ff files of tests/cases, from the cold start's code and near both ends of the fine array, all at the lowest detector noise of the three (or each at its own), and each corner's worst with its margin to the limit | about 18 min with eight jobs (504 runs of about 17 s of CPU each) |
 | `make wire-x2` | the DCO and detector benches at every corner and the closed loop at tt with every wire load doubled, then one table of their figures (`doc/datasheet.md`) | about 55 min on 3 cores (3,290 s of CPU at 0a99fe1) |
 | `make crossings` | the DCO, divider and detector benches at the four crossings of the specification's ranges, then one table with signoff's verdict of each row | about 33 min on 2 cores (3,890 s of CPU at 31d0840) |
 | `python3 benches/ring_noise.py --corner tt --band 7 --fine 16` | the ring's impulse sensitivity and bias-point noise alone, outside signoff | about 3 min |

@@ -23,9 +23,9 @@ README.
 | deterministic jitter in lock at 6.25 GHz, pk-pk | 8.51 ps | 9.34 ps | 5.36 ps | at most 15 ps | loop bench, CI run of ac67f42 |
 | random jitter, 10 kHz to 100 MHz (model estimate) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, CI run of 881a4a3 |
 | cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 881a4a3 |
-| relock from standby (model) | 224 ns | 224 ns | 216 ns | at most 250 ns | model runs on the tests/cases characterisations at 00b4d00 (README, relock) |
+| relock from standby, slowest of 106 noisy wakes at each N (model) | 328 ns | 264 ns | 408 ns | at most 250 ns, not met: wakes from the ends of the fine array fail at every corner (every other wake within 232 ns), and a wake 4300 ppm fast from the top end did not relock within 2 us at tt and ff | `model/runs.py` on the tests/cases characterisations at df9372b (README, relock); the 4300 ppm wakes from the same runs with each file's sag raised to make the cooler wakes 4300 ppm fast |
 | DCO frequency error after 100 us of standby at the corner's own temperature (plate sag, DCO faster) | 668 ppm | 1726 ppm | 66 ppm | | restart bench's long standby alone at 64bdd33, at the preset code |
-| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 19.5, 18.1 MHz | 16.4, 14.8 MHz | 21.3, 20.0 MHz | at most 25 MHz | model runs on the tests/cases characterisations at 00b4d00, each corner's own detector noise |
+| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 20.99, 14.93 MHz | 15.89, 10.65 MHz | 19.80, 18.17 MHz | at most 25 MHz | `model/runs.py` on the tests/cases characterisations at df9372b: reference tone of 0.52, 0.90 and 0.33 ps on 1.04, 1.79 and 0.65 ps of detector noise (half the noise), mean transfer of four seeds |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, CI run of c427518 |
 | power in lock at 6.25 GHz, analog supply plus the logic before place and route | 2.03 mW (1.18 + 0.85) | | | at most 20 mW | loop bench at tt: analog part from the CI run of c427518 (transistors), logic's part from the bench's own synthesis and OpenSTA at ba9450c (synthesised netlist, no parasitics) |
 | clk_out duty cycle over 20 mismatch seeds | 48.5 to 54.0 % | 48.2 to 54.8 % | 48.5 to 52.9 % | 46 to 54 % (high end not met) | duty bench, CI run of ac67f42 |
@@ -169,17 +169,16 @@ Every run of the model draws this timing noise at the detector at its own corner
 characterisation measures the ring and edge noise at the preset code and writes the figure
 into its file as detector_noise_ps, so the model bench's runs, the presets of the fine
 curve and of the loop bench, and `make model-runs` all take it from the file they read.
-They drew a constant 2.5 ps before. A bang-bang loop's bandwidth grows as that noise
-falls. Rerun with the budget's noise on the CI run of 881a4a3 (model, worst over N), the
-bandwidth rose from 14.2 / 16.9 / 13.9 MHz (CI run of ac67f42, 2.5 ps) to 22.8 / 20.5 /
-23.4 MHz in high gear and from 13.2 / 15.7 / 12.5 MHz to 22.0 / 19.4 / 21.8 MHz in low
-gear at tt / ss / ff, under the 25 MHz limit but with little room at ff, where the noise is
-least. With the gains of that time (KP 1.5 ps) `make bandwidth-margin` at that noise
-(0.654 ps, ff) put the worst over N of the tests/cases files at 27.9 / 27.9 / 23.5 MHz in
-high gear and 27.7 / 27.3 / 22.5 MHz in low gear (commit 0a3a32f, model). KP is now 1.0 ps
-in both gears, and the same run at 22f408c gives the following (model).
+A bang-bang loop's bandwidth goes as its proportional step over that noise, so the
+bandwidth is read with a reference tone of half the noise, which leaves the detector's gain
+to the noise. The proportional step is counted in fine units, because the noise grows with
+the fine unit from corner to corner. `make bandwidth-margin` reads every N from the cold
+start's code and four units inside each end of the codes a loop in lock holds, mean transfer
+of four seeds (model, tests/cases characterisations):
 
-| gear | tt | ss | ff | limit |
+| gear, worst over N and place | tt | ss | ff | limit |
 |---|---|---|---|---|
-| high | 21.30 MHz | 21.18 MHz | 21.35 MHz | at most 25 MHz |
-| low | 19.15 MHz | 20.27 MHz | 19.95 MHz | at most 25 MHz |
+| high, each corner's own noise (8e28427) | 20.99 MHz | 15.89 MHz | 20.56 MHz | at most 25 MHz |
+| low, each corner's own noise (8e28427) | 15.84 MHz | 11.39 MHz | 18.59 MHz | at most 25 MHz |
+| high, ff's 0.654 ps on every file (df9372b) | 25.99 MHz | 25.52 MHz | 20.56 MHz | not met at tt and ss (pending) |
+| low, ff's 0.654 ps on every file (df9372b) | 21.82 MHz | 21.12 MHz | 18.59 MHz | at most 25 MHz |

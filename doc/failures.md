@@ -840,6 +840,42 @@ ramps 80 C up and back at 5 C/us, which takes I into its clamp and hops the band
 figures of N = 20 and 26 left the other N values with the default ramp output of 2000 ps,
 so the largest hop error came from those. Every N of the test now has its own ramp output.
 
+**Bandwidth read with a tone that set the detector's gain.** The jitter-transfer runs
+drove the reference with a 2 ps tone, two to three times the detector noise the runs draw.
+A bang-bang detector's gain falls as the jitter at its input grows, so the rows read 17 to
+21 MHz while the loop ran at up to 30 MHz at tt and 42 MHz at ff with a tone of half the
+noise (`model/runs.py` on the tests/cases characterisations at aa0e0ef, four seeds, KP
+1.0 ps). The rows now read a tone of half the noise, from the mean transfer of four seeds.
+With KP in picoseconds the bandwidth goes as KP over the noise, which spans 0.65 to 1.8 ps
+over the corners, and an eighth of a unit is 0.14 ps at ff against 0.3 to 0.4 ps at tt, so
+no KP put ff under 25 MHz and left tt a code that acquires. These were run on the tests/cases
+characterisations (model, two seeds unless said):
+
+| KP, KI high, KI low | what failed |
+|---|---|
+| 0.5 ps, 0.031 ps, 0.016 ps | cold start 3.8 us at ss, a wake at tt that never relocked, lock lost through nearly all of the ramp at tt and ss (its decisions need KI near 0.05 ps to stay inside lock_sum) |
+| 0.5 ps, 0.102 ps, 0.051 ps | 26.8 MHz in high gear at ff near the bottom of the array, cold start 3.23 us at ss |
+| 0.44 ps, 0.203 ps (low gear 0.5 ps), 0.051 ps | 26.0 MHz in high gear at ff (four seeds), the code 3/8 of a 1.44 ps unit |
+| 0.31 ps (low gear 0.5 ps), 0.203 ps, 0.051 ps | one eighth at tt and ss before the gain measurement, and cold starts of up to 6.5 us |
+| 3/8 unit, 0.102 ps, 0.051 ps | 24 to 27 MHz in high gear at every corner |
+
+KP is now counted in eighths of a fine unit, 2/8 in both gears, lowered until it is at
+most 0.8 ps a cycle. The detector noise grows with the fine unit over the corners, so the
+bandwidth stays near 15 to 21 MHz at each corner's own noise. At ff's noise the larger units
+of tt and ss read up to 26.0 MHz in high gear (pending). High gear's KI rose to 0.203 ps, which took
+cold start at ss and the wake's tail back to their old times. With the slower loop the
+decisions of a locked window came to |sums| of 22 to 24 (relock runs at tt), so a window
+at lol_sum 24 dropped lock in low gear and a cold start at tt and N = 20 took 2.99 us.
+In 140 cold starts a corner with other seeds (7 N, 20 seeds, model) the slowest took 3.30,
+3.44 and 3.02 us at tt, ss and ff, where the gains of aa0e0ef took at most 2.55 us. A slow
+swing of low gear right after the gain measurement made runs of 30 equal decisions, so
+lol_sum is now 31 and only a whole window of one sign drops lock: the same cold starts then
+took at most 2.54, 2.86 and 2.78 us. The sign-off seed at tt and N = 20 still swings twice
+and takes 2.99 us. The wake from the bottom end of the array at tt and N = 25, whose target
+lies in the guard band, took 216 ns with the old gains and takes 328 ns with these; its time
+swung between 216 and 456 ns over the gain sets above, and it stays with the other end wakes
+in the pending relock row.
+
 **A far too wide loop read as a broken bench.** The CI run of 260d786 planted the prop1
 fault (a proportional load drawn at a fine unit's value) and the model bench at ss, now at
 the budget's detector noise of 1.8 ps, found the gain above -3 dB up to the top tone of
