@@ -45,7 +45,7 @@ First review
    * - R4
      - High gear with KP x dT = 5 ps gives about 32 MHz of bandwidth at typical.
      - serious
-     - KP is set in eighths of a fine unit, at most 0.8 ps a cycle through a band-selected
+     - KP is set in eighths of a fine unit, at most 1.375 ps a cycle through a band-selected
        scale (R36).
      - KP capped and KI in picoseconds through the band group's SCALE (``doc/logic.md``). Rows
        bandwidth_high_gear and bandwidth_low_gear from the ``model`` bench, worst over
@@ -389,7 +389,7 @@ Review of the drift repairs
    * - R36
      - A 2 ps tone set the detector's gain: at half the noise the loop ran 30 MHz at tt, 42 at ff.
      - serious, fixed
-     - Tone of half the noise, four seeds; KP 2/8 unit, at most 0.8 ps.
+     - Tone of half the noise, four seeds; KP 2/8 unit, at most 1.375 ps.
      - Both bandwidth rows; ``make bandwidth-margin``.
 
 Review of the wake and the gains

@@ -89,7 +89,7 @@ module havrik_logic (
             gray_to_binary[k] = ^(gray >> k);
     endfunction
 
-    // KP in eighths of a fine unit, at most KP_FULL, lowered until KP x dT <= 0.8 ps but
+    // KP in eighths of a fine unit, at most KP_FULL, lowered until KP x dT <= 1.375 ps but
     // never below one eighth. product = N * SCALE, the phase step of one unit in 2 fs.
     function automatic logic [2:0] kp_code(input logic [7:0] kp, input logic [12:0] product);
         logic [2:0] code = (kp == '0) ? 3'd0 : 3'd1;

@@ -12,8 +12,8 @@ package havrik_pkg;
     localparam int KP_TO_INTEGRAL = 16;
     localparam int KP_FULL        = 7;
 
-    // KP * dT <= 0.8 ps with dT = N * SCALE * 2 fs, in eighths: code * N * SCALE <= 3200
-    localparam int KP_CAP = 3200;
+    // KP * dT <= 1.375 ps with dT = N * SCALE * 2 fs, in eighths: code * N * SCALE <= 5500
+    localparam int KP_CAP = 5500;
     localparam int KI_STEP_MAX = 4095;
 
     // Wake slew of about 6 ps of phase a reference cycle, in 2 fs: 6 ps / 2 fs = 3000. It

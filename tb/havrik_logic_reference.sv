@@ -46,8 +46,8 @@ module havrik_logic_reference (
     localparam int KP_TO_INTEGRAL = 16;
     localparam int KP_FULL        = 7;
 
-    // KP * dT <= 0.8 ps with dT = N * SCALE * 2 fs, in eighths: code * N * SCALE <= 3200
-    localparam int KP_CAP = 3200;
+    // KP * dT <= 1.375 ps with dT = N * SCALE * 2 fs, in eighths: code * N * SCALE <= 5500
+    localparam int KP_CAP = 5500;
     localparam int KI_STEP_MAX = 4095;
 
     // Wake slew of about 6 ps of phase a reference cycle, in 2 fs: 6 ps / 2 fs = 3000. It
@@ -200,7 +200,7 @@ module havrik_logic_reference (
             gray_to_binary[k] = ^(gray >> k);
     endfunction
 
-    // KP in eighths of a fine unit, at most KP_FULL, lowered until KP x dT <= 0.8 ps but
+    // KP in eighths of a fine unit, at most KP_FULL, lowered until KP x dT <= 1.375 ps but
     // never below one eighth. product = N * SCALE, the phase step of one unit in 2 fs.
     function automatic logic [2:0] kp_code(input logic [7:0] kp, input logic [12:0] product);
         logic [2:0] code = (kp == '0) ? 3'd0 : 3'd1;

@@ -958,14 +958,14 @@ module havrik_logic_tb;
         gain_arithmetic_case(255, 1, 1, "gains_saturated");
         gain_arithmetic_case(0, 200, 255, "gains_largest_product");
         gain_arithmetic_case(77, 3, 7, "gains_uneven");
-        // KP of 16 eighths takes 7, and the 0.8 ps cap leaves 4 eighths of a 1.6 ps unit at
-        // N = 20 and 3 of a 2.08 ps unit at N = 26
-        gain_known_case(20, 40, 16, 26, 13, 16, 8, 15, 4, "gains_n20");
-        gain_known_case(26, 40, 16, 26, 13, 13, 6, 12, 3, "gains_n26");
-        // the reset gains: 2 eighths where the cap allows them, one eighth where a 5.2 ps unit
-        // would put 2 eighths past 0.8 ps
+        // KP of 16 eighths takes 7, and the 1.375 ps cap leaves 6 eighths of a 1.6 ps unit at
+        // N = 20 and 5 of a 2.08 ps unit at N = 26
+        gain_known_case(20, 40, 16, 26, 13, 16, 8, 15, 6, "gains_n20");
+        gain_known_case(26, 40, 16, 26, 13, 13, 6, 12, 5, "gains_n26");
+        // the reset gains: 2 eighths where the cap allows them, one eighth where a 5.72 ps unit
+        // would put 2 eighths past 1.375 ps
         gain_known_case(26, 40, 2, 52, 13, 25, 6, 12, 2, "gains_n26_reset");
-        gain_known_case(26, 100, 2, 52, 13, 10, 3, 5, 1, "gains_n26_reset_capped");
+        gain_known_case(26, 110, 2, 52, 13, 9, 2, 4, 1, "gains_n26_reset_capped");
         // both gears saturate at 4095; KP's code is capped at 7
         gain_known_case(20, 1, 16, 1, 255, 25, 4095, 63, 7, "gains_n20_low_saturated");
         gain_known_case(20, 1, 16, 255, 1, 4095, 25, 63, 7, "gains_n20_high_saturated");

@@ -72,7 +72,7 @@ or, for the layout fault, the project's own short test.
 | fault | slip | row that catches it |
 |---|---|---|
 | `logic_band_wrap` | the band search wraps past band 31 instead of stopping | logic_bench |
-| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear, wherever KP's code of 2/8 is the prop1 load alone (tt and ff; the 0.8 ps cap leaves ss at 1/8, prop0). On the tests/cases characterisations with prop_step_ps.1 scaled by the patch's capacitor ratio (2.56), high gear read 26.0 and 34.4 MHz at tt and 30.9 and 35.5 MHz at ff for N = 20 and 25 (one seed each, model, with KP 2/8 before lol_sum 31) |
+| `dco_prop1_fine_unit` | the 1/4-unit proportional load drawn at a whole fine unit's value, which the logic can't see because it measures only the fine step; the model takes it from the characterisation | bandwidth_high_gear: KP's code of 2/8 is the prop1 load alone. On the tests/cases characterisations with prop_step_ps.1 scaled by the patch's capacitor ratio (2.56), high gear read 26.0 and 34.4 MHz at tt and 30.9 and 35.5 MHz at ff for N = 20 and 25 (one seed each, model, with KP 2/8 before lol_sum 31) |
 | `counters_swallow_decode` | the swallow count's S >= 1 decode fed s0 twice, so N = 20, 23 and 26 divide by one less | divider_7g2 (3 moduli wrong at tt and ss) |
 | `flow_sdc_no_derate` | the logic's SDC without its timing derate, so the flow and its timing run without the 5 % | `tests/test_flow_constraints.py`, the SDC's derate on the logic synthesised by yosys, timed by OpenSTA as the flow bench times the routed block (0.0 % on the patched copy in the CI run of 7725e8d, 5.0 % clean); the flow bench's flow_derate reads 0 % with the same patch (CI run of c427518) |
 
@@ -364,7 +364,7 @@ simulation knows. Once the loop first runs on frequency after a calibration, it 
 lengthens one divider count by a DCO period and counts the cycles that a code 4 units fast
 takes to walk it back, then does the same 4 units slow with a shorter count, and takes the
 mean of the two rates as the phase step of one fine unit (SCALE). KP, given in eighths of a
-fine unit, is capped at 0.8 ps through it, KI, given in picoseconds, is set through it, and
+fine unit, is capped at 1.375 ps through it, KI, given in picoseconds, is set through it, and
 the SCALE registers only override it. The model bench's
 cold start, relock and bandwidth runs start from reset with nothing written but N. When
 temperature takes I to either end of the fine array, the band hops with the DCO running: I

@@ -860,7 +860,11 @@ characterisations (model, two seeds unless said):
 | 3/8 unit, 0.102 ps, 0.051 ps | 24 to 27 MHz in high gear at every corner |
 
 KP is now counted in eighths of a fine unit, 2/8 in both gears, lowered until it is at
-most 0.8 ps a cycle. The detector noise grows with the fine unit over the corners, so the
+most 1.375 ps a cycle. A first cap of 0.8 ps left ss at 1/8 of its unit, and in the CI run of
+cff044e the transistor loop at ss then wandered 6.57 ps over its ten lock cycles against a
+wake 0.34 unit off target, for 15.10 ps of deterministic jitter against the 15 ps limit
+(9.65 ps with KP 1.0 ps); at 1.375 ps ss keeps 2/8, and a fine array of twice its size at
+tt (SCALE 112 at N = 25 in the logic bench) still falls to 1/8. The detector noise grows with the fine unit over the corners, so the
 bandwidth stays near 15 to 21 MHz at each corner's own noise. At ff's noise the larger units
 of tt and ss read up to 26.0 MHz in high gear (pending). High gear's KI rose to 0.203 ps, which took
 cold start at ss and the wake's tail back to their old times. With the slower loop the

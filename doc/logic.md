@@ -81,7 +81,7 @@ goes as KP over that noise. The noise grows with the fine unit from corner to co
 (0.66, 1.04 and 1.80 ps against a dT of 1.35, 2.6 and 4.2 ps at ff, tt and ss with
 N = 25), so a KP in units keeps the bandwidth about level, where one KP in picoseconds
 gave ff a loop 2.7 times as wide as ss for the same KP. The prop code is KP, lowered
-until KP x dT <= 0.8 ps but never below one eighth. The cap holds the loop where the fine
+until KP x dT <= 1.375 ps but never below one eighth. The cap holds the loop where the fine
 step is large without the noise to match, as with a fine array of twice its size (logic
 bench). KI stays in picoseconds, because the drift that I follows in lock is a rate of
 phase, and becomes LSBs of I (1/256 unit), rounded. Until the measurement, SCALE is 40,
