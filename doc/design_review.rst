@@ -391,6 +391,11 @@ Review of the drift repairs
      - serious, fixed
      - Tone of half the noise, four seeds; KP 2/8 unit, at most 1.375 ps.
      - Both bandwidth rows; ``make bandwidth-margin``.
+   * - R37
+     - Documents gave results from before the gain change, and LOCK's lol_sum reset as 24.
+     - moderate, fixed
+     - Figures from ``model/runs.py`` at fa7e1d2; lol_sum 31.
+     - README, datasheet, logic document.
 
 Review of the wake and the gains
 --------------------------------

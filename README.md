@@ -133,24 +133,24 @@ them, and were not run again at this commit.
 | detector offset | -0.32 ps | -0.16 ps | -0.04 ps | | bbpd bench, transistors |
 | clk_out duty cycle into 30 fF, lowest and highest over 20 seeds of 20 mV threshold mismatch at 5.0, 5.75 and 6.5 GHz | 48.5 %, 54.1 % | 48.2 %, 54.8 % | 48.6 %, 53.1 % | 46 % to 54 % (high not met at tt and ss) | duty bench, transistors |
 | the same without mismatch, over the three frequencies | 50.0 %, 50.4 % | 50.4 %, 51.1 % | 49.7 %, 49.8 % | | duty bench, transistors |
-| cold start with band search and gain measurement from reset, worst over N = 20..26 | 1.89 us | 1.80 us | 2.43 us | at most 3 us (stretch 1.5) | model bench, model |
-| relock from standby, slowest of 106 noisy wakes at each N (the relock sweep below), wakes from the ends of the fine array included | 248 ns | 412 ns | 372 ns | at most 250 ns (not met at ss and ff, see `signoff/pending`) | the relock runs of `model/runs.py` on the tests/cases characterisations at 0211557, model |
-| the same without the wakes from the ends of the fine array | 224 ns | 232 ns | 224 ns | | the same runs |
+| cold start with band search and gain measurement from reset, worst over N = 20..26 | 2.99 us (N = 20) | 2.21 us | 2.52 us | at most 3 us (stretch 1.5) | `model/runs.py` on the tests/cases characterisations at fa7e1d2, model |
+| relock from standby, slowest of 106 noisy wakes at each N (the relock sweep below), wakes from the ends of the fine array included | 328 ns | 432 ns | 408 ns | at most 250 ns (not met at any corner, see `signoff/pending`) | the same runs |
+| the same without the wakes from the ends of the fine array | 220 ns | 232 ns | 224 ns | | the same runs |
 | frequency steps at the wake that the relock sweep covers, DCO faster positive | -2408 to +3076 ppm | -2536 to +4262 ppm | -2349 to +2415 ppm | | the same runs |
-| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise | 18.8 MHz (margin 6.2) | 16.7 MHz (margin 8.3) | 20.8 MHz (margin 4.2) | at most 25 MHz | model bench, model |
-| the same, low gear held | 16.5 MHz (margin 8.5) | 14.6 MHz (margin 10.4) | 19.5 MHz (margin 5.5) | at most 25 MHz | model bench, model |
+| jitter-transfer bandwidth, high gear held, worst over N, at the budget's detector noise (1.04, 1.79 and 0.65 ps) with a reference tone of half that noise, mean transfer of four seeds | 20.99 MHz (margin 4.01) | 20.20 MHz (margin 4.80) | 19.80 MHz (margin 5.20) | at most 25 MHz | the same runs |
+| the same, low gear held | 14.93 MHz (margin 10.07) | 18.22 MHz (margin 6.78) | 18.17 MHz (margin 6.83) | at most 25 MHz | the same runs |
 | random jitter from 10 kHz to 100 MHz, an estimate from device noise and the ring's impulse sensitivity (budget by source in `doc/datasheet.md`) | 0.70 ps rms | 1.00 ps rms | 0.50 ps rms | at most 4 ps rms (stretch 3) | model bench, model estimate from transistor noise |
 | timing noise at the detector a reference cycle, which the model's runs draw | 1.04 ps | 1.80 ps | 0.66 ps | | model bench, estimate from transistor noise |
-| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 4 | 0 | 0 (not met at ss, see `signoff/pending`) | the same runs |
+| assertion failures over cold start, relock, standby, a gear shift, the temperature ramp and the supply runs | 0 | 1 | 0 | 0 (not met at ss, see `signoff/pending`) | `model/runs.py` on the tests/cases characterisations at fa7e1d2, model |
 | logic bench, 93 closed-loop cases around the model, the lost and returning reference included | 0 failures | | | 0 | logic bench |
 | SCALE that the logic measured in the model's cold start at N = 25 (2 fs a fine unit) | 52 | 84 | 27 | | loop bench, model (the loop's preset) |
 | temperature coefficient at the running code | -1191 ppm/C | -1268 ppm/C | -1174 ppm/C | | model bench, transistors |
 | supply pushing at the running code | 16.6 MHz/mV | 16.2 MHz/mV | 14.7 MHz/mV | | model bench, transistors |
-| temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 8 | 4 | 14 | | model bench, model |
-| largest phase error within 64 cycles of a hop | 96 ps | 135 ps | 46 ps | | model bench, model |
-| cycles without lock in the ramp, of 125,000 | 639 | 341 | 1108 | | model bench, model |
-| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.066 mV | 0.051 mV | 0.094 mV | the IP's supply requirement | model bench, model |
-| largest 1 MHz supply ripple amplitude that does the same | 0.094 mV | 0.094 mV | 0.133 mV | the IP's supply requirement | model bench, model |
+| temperature ramp to 105 C, -20 C and back at 0.5 C/us, N = 20 and 26: band hops, run never stopped | 8 | 4 | 14 | | `model/runs.py` on the tests/cases characterisations at fa7e1d2, model |
+| largest phase error within 64 cycles of a hop | 105 ps | 132 ps | 48 ps | | the same runs |
+| cycles without lock in the ramp, of 125,000 | 643 | 333 | 1767 | | the same runs |
+| largest supply step that keeps every error within 7.5 ps, smaller of N = 20 and 26 | 0.051 mV | 0.090 mV | 0.082 mV | the IP's supply requirement | the same runs |
+| largest 1 MHz supply ripple amplitude that does the same | 0.121 mV | 0.125 mV | 0.125 mV | the IP's supply requirement | the same runs |
 | unknown outputs after reset (Icarus) | 0 | | | 0 | logic bench |
 | logic routed at 250 MHz: routing violations, clock period, derate early and late | 0, 4.0 ns, 5 % | | | 0, at most 4 ns, at least 5 % | flow bench, routed block (sign-off in the CI run of 7725e8d) |
 | logic's worst setup and hold slack with the 5 % derate (slow Liberty under ss, fast under ff) | | 0.249, 0.055 ns | 0.629, 0.022 ns | at least 0 | flow bench, routed block (sign-off in the CI run of 7725e8d) |
@@ -245,28 +245,27 @@ check that every row's frequency step is its own temperature step times the temp
 sag, that the worst pairs reach both steps asked for, and print the range covered and the
 slowest wake with its N, temperature step, sag and the code it woke from.
 
-On the tests/cases characterisations at commit 0211557 (the relock runs of `model/runs.py`
-alone at every N, two jobs, model):
+On the tests/cases characterisations at commit fa7e1d2 (`model/runs.py` at every N, three
+jobs at tt and ss and two at ff, model):
 
 | corner | steps covered, DCO faster positive | slowest wake, ends of the array left out | slowest wake from an end | lock rose past 7.5 ps |
 |---|---|---|---|---|
-| tt (1.04 ps of detector noise) | -2408 to +3076 ppm | 224 ns | 248 ns (N = 20, band 11 from code 116, 2 C cooler, 668 ppm of sag) | 1 of 742 (8.7 ps, a wake from an end) |
-| ss (1.79 ps) | -2536 to +4262 ppm | 232 ns (N = 22, a worst pair) | 412 ns (N = 23, band 2 from code 116, 2 C cooler, 1726 ppm of sag) | 4 of 742 (7.5 to 9.1 ps) |
-| ff (0.65 ps) | -2349 to +2415 ppm | 224 ns | 372 ns (N = 20, band 28 from code 10, 2 C warmer, no sag) | 0 of 742 |
+| tt (1.04 ps of detector noise) | -2408 to +3076 ppm | 220 ns | 328 ns (N = 25, band 7 from code 10, 2 C warmer, no sag) | 0 of 742 |
+| ss (1.79 ps) | -2536 to +4262 ppm | 232 ns (N = 22, a worst pair) | 432 ns (N = 24, band 1 from code 116, 2 C cooler, 1726 ppm of sag) | 1 of 742 (7.59 ps) |
+| ff (0.65 ps) | -2349 to +2415 ppm | 224 ns (N = 24, a worst pair) | 408 ns (N = 20, band 27 from code 116, 2 C cooler, 66 ppm of sag) | 0 of 742 |
 
 Every wake from the sweep and every worst pair relocked within 250 ns at every corner. The
 wakes from the ends did not: their targets move into the guard band (at ss 2 C cooler with
 the full sag is about 4 units), so the loop locks there and the guard band then hops the
-band, or, as in the slowest one at ss, the coarse count leaves I 3.5 units short and the
-slew takes some 25 cycles to carry the phase across. The relock row therefore stands in
+band, or, as in the slowest one at ss in the runs at 0211557, the coarse count leaves I 3.5
+units short and the slew takes some 25 cycles to carry the phase across. The relock row therefore stands in
 `signoff/pending` with its attempts (failure notes, relock from the ends of the fine
 array). A wake from given codes inside the guard band hops on its first decision and then
 counts its load, 316 to 484 ns in the runs at dc209b4; no wake from standby in lock starts
 there, because the guard band hops before I reaches it. The model counts a lock that rises
 with the phase past the 7.5 ps lock bound as an assertion failure, so the invariants row
-fails at ss, and at tt on one wake from an end, and stands in `signoff/pending` (failure
-notes, lock judged before I settled). The relock runs of the three corners took about 57 s
-of wall on four jobs.
+fails at ss and stands in `signoff/pending` (failure notes, lock judged before I settled).
+The relock runs of the three corners alone took about 57 s of wall on four jobs at 0211557.
 
 The search leaves I within half a band step of the middle of the fine array (codes 26 to
 about 102), not in its middle half, because a band step of 61 to 90 fine units is wider
@@ -327,12 +326,13 @@ moved I from 30.81 to 28.88 units (a correction of -1.94, toward the lock code) 
 characterisations, from the cold start's code and with the loop placed four units inside
 each end of the codes a loop in lock holds (codes 14 and 112), at a tone of half the noise it
 draws and from the mean transfer of four seeds. At each corner's own noise (`MARGIN_NOISE=own`
-at 8e28427, model) the worst is 20.99 MHz in high gear at tt from the cold start's code
-(margin 4.01 MHz), 15.89 MHz at ss and 20.56 MHz at ff near the top end, and 15.84, 11.39
-and 18.59 MHz in low gear. At the lowest noise of the three (0.654 ps, ff's, on every file,
-the default run at df9372b) high gear reads 25.99 MHz at tt and 25.52 MHz at ss, over the
-limit, and low gear 21.82 and 21.12 MHz. KP is counted in fine units, which at tt and ss are
-two to three times ff's, so their loops are widest at a noise that only comes with ff's
+at fa7e1d2, model) the worst in high gear is 20.99 MHz at tt from the cold start's code
+(margin 4.01 MHz), 21.20 MHz at ss near the bottom end (margin 3.80 MHz) and 20.56 MHz at ff
+near the top end, and in low gear 15.84, 18.22 and 18.59 MHz. At the lowest noise of the
+three (0.654 ps, ff's, on every file, the default run at fa7e1d2) high gear reads 25.99 MHz
+at tt and 35.87 MHz at ss, both near the top end and over the limit, and low gear 21.82 and
+33.79 MHz (ss over the limit). KP is counted in fine units, which at tt and ss are two to
+three times ff's, so their loops are widest at a noise that only comes with ff's
 smaller unit. That case stands in `signoff/pending` (bandwidth_lowest_noise). At each
 corner's own noise the model bench prints the margins as bw_high_margin_mhz and
 bw_low_margin_mhz.

@@ -22,10 +22,10 @@ README.
 | closed loop at N = 25, largest error over ten lock cycles | 5.14 ps | 7.47 ps | 3.03 ps | 7.5 ps | loop bench, CI run of ac67f42 |
 | deterministic jitter in lock at 6.25 GHz, pk-pk | 8.51 ps | 9.34 ps | 5.36 ps | at most 15 ps | loop bench, CI run of ac67f42 |
 | random jitter, 10 kHz to 100 MHz (model estimate) | 0.64 ps rms | 1.01 ps rms | 0.46 ps rms | at most 4 ps rms (stretch 3) | model bench, CI run of 881a4a3 |
-| cold start from reset, worst over N (model) | 1.85 us | 1.82 us | 2.11 us | at most 3 us | model bench, CI run of 881a4a3 |
-| relock from standby, slowest of 106 noisy wakes at each N (model) | 328 ns | 264 ns | 408 ns | at most 250 ns, not met: wakes from the ends of the fine array fail at every corner (every other wake within 232 ns), and a wake 4300 ppm fast from the top end did not relock within 2 us at tt and ff | `model/runs.py` on the tests/cases characterisations at df9372b (README, relock); the 4300 ppm wakes from the same runs with each file's sag raised to make the cooler wakes 4300 ppm fast |
+| cold start from reset, worst over N (model) | 2.99 us | 2.21 us | 2.52 us | at most 3 us | `model/runs.py` on the tests/cases characterisations at fa7e1d2 |
+| relock from standby, slowest of 106 noisy wakes at each N (model) | 328 ns | 432 ns | 408 ns | at most 250 ns, not met: wakes from the ends of the fine array fail at every corner (every other wake within 232 ns), and a wake 4300 ppm fast from the top end did not relock within 2 us at tt and ff | `model/runs.py` on the tests/cases characterisations at fa7e1d2 (README, relock); the 4300 ppm wakes from the same runs at df9372b, whose tt and ff figures are the same, with each file's sag raised to make the cooler wakes 4300 ppm fast |
 | DCO frequency error after 100 us of standby at the corner's own temperature (plate sag, DCO faster) | 668 ppm | 1726 ppm | 66 ppm | | restart bench's long standby alone at 64bdd33, at the preset code |
-| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 20.99, 14.93 MHz | 15.89, 10.65 MHz | 19.80, 18.17 MHz | at most 25 MHz | `model/runs.py` on the tests/cases characterisations at df9372b: reference tone of 0.52, 0.90 and 0.33 ps on 1.04, 1.79 and 0.65 ps of detector noise (half the noise), mean transfer of four seeds |
+| jitter-transfer bandwidth, high and low gear held, worst over N (model) | 20.99, 14.93 MHz | 20.20, 18.22 MHz | 19.80, 18.17 MHz | at most 25 MHz | `model/runs.py` on the tests/cases characterisations at fa7e1d2: reference tone of 0.52, 0.90 and 0.33 ps on 1.04, 1.79 and 0.65 ps of detector noise (half the noise), mean transfer of four seeds |
 | analog supply power in lock at 6.25 GHz | 1.18 mW | 0.74 mW | 1.90 mW | | loop bench, CI run of c427518 |
 | power in lock at 6.25 GHz, analog supply plus the logic before place and route | 2.03 mW (1.18 + 0.85) | | | at most 20 mW | loop bench at tt: analog part from the CI run of c427518 (transistors), logic's part from the bench's own synthesis and OpenSTA at ba9450c (synthesised netlist, no parasitics) |
 | clk_out duty cycle over 20 mismatch seeds | 48.5 to 54.0 % | 48.2 to 54.8 % | 48.5 to 52.9 % | 46 to 54 % (high end not met) | duty bench, CI run of ac67f42 |
@@ -178,7 +178,7 @@ of four seeds (model, tests/cases characterisations):
 
 | gear, worst over N and place | tt | ss | ff | limit |
 |---|---|---|---|---|
-| high, each corner's own noise (8e28427) | 20.99 MHz | 15.89 MHz | 20.56 MHz | at most 25 MHz |
-| low, each corner's own noise (8e28427) | 15.84 MHz | 11.39 MHz | 18.59 MHz | at most 25 MHz |
-| high, ff's 0.654 ps on every file (df9372b) | 25.99 MHz | 25.52 MHz | 20.56 MHz | not met at tt and ss (pending) |
-| low, ff's 0.654 ps on every file (df9372b) | 21.82 MHz | 21.12 MHz | 18.59 MHz | at most 25 MHz |
+| high, each corner's own noise (fa7e1d2) | 20.99 MHz | 21.20 MHz | 20.56 MHz | at most 25 MHz |
+| low, each corner's own noise (fa7e1d2) | 15.84 MHz | 18.22 MHz | 18.59 MHz | at most 25 MHz |
+| high, ff's 0.654 ps on every file (fa7e1d2) | 25.99 MHz | 35.87 MHz | 20.56 MHz | not met at tt and ss (pending) |
+| low, ff's 0.654 ps on every file (fa7e1d2) | 21.82 MHz | 33.79 MHz | 18.59 MHz | not met at ss (pending) |

@@ -866,7 +866,8 @@ wake 0.34 unit off target, for 15.10 ps of deterministic jitter against the 15 p
 (9.65 ps with KP 1.0 ps); at 1.375 ps ss keeps 2/8, and a fine array of twice its size at
 tt (SCALE 112 at N = 25 in the logic bench) still falls to 1/8. The detector noise grows with the fine unit over the corners, so the
 bandwidth stays near 15 to 21 MHz at each corner's own noise. At ff's noise the larger units
-of tt and ss read up to 26.0 MHz in high gear (pending). High gear's KI rose to 0.203 ps, which took
+of tt and ss read up to 26.0 MHz in high gear with the 0.8 ps cap, and ss 35.87 MHz with
+the 1.375 ps cap (make bandwidth-margin at fa7e1d2; pending). High gear's KI rose to 0.203 ps, which took
 cold start at ss and the wake's tail back to their old times. With the slower loop the
 decisions of a locked window came to |sums| of 22 to 24 (relock runs at tt), so a window
 at lol_sum 24 dropped lock in low gear and a cold start at tt and N = 20 took 2.99 us.

@@ -390,7 +390,7 @@ reg_addr.
 | 1 | GEAR_HI | [7:0] kp in eighths of a fine unit (2), [15:8] ki in 1/256 ps (52) | new codes one edge later, through the KP rule |
 | 2 | GEAR_LO | [7:0] kp (2), [15:8] ki (13) | as GEAR_HI |
 | 3 | SEARCH | [4:0] w, window in reference cycles (16) | used by the next trial |
-| 4 | LOCK | [4:0] lock_sum (12), [9:5] lol_sum (24), [14:10] run_limit (16) | used from the next decision |
+| 4 | LOCK | [4:0] lock_sum (12), [9:5] lol_sum (31), [14:10] run_limit (16) | used from the next decision |
 | 5 | WAKE | [3:0] m (0), [4] pol (1) | used by the next wake, first count N + 1 - m. The wake trim writes it too, and a port write on the same edge wins |
 | 6 | STATUS | [3:0] state, [4] lock, [5] lol, [6] cal_fail, [7] high gear, [12:8] band, [13] ref_lost | read only. ref_lost is read straight from the tcr domain, so it shows while the reference is stopped |
 | 7 | COUNT | [5:0] tcr count of the last search window (0) | read only |
@@ -404,7 +404,8 @@ The gain reset values keep both gears under 25 MHz at every N and corner at the 
 own detector noise, with the loop run from the cold start's code and near either end of the
 fine array (`make bandwidth-margin MARGIN_NOISE=own`, README): KP 2/8 of a fine unit in both
 gears, KI 0.203 ps in high gear and 0.051 ps in low gear. At ff's lower noise the tt and ss
-characterisations read up to 26.0 MHz in high gear, which stands in `signoff/pending`. The lock reset values are
+characterisations read up to 25.99 and 35.87 MHz in high gear and ss 33.79 MHz in low gear
+(fa7e1d2), which stands in `signoff/pending`. The lock reset values are
 lock_sum 12, lol_sum 31 and run_limit 16. In the relock runs (106 wakes at each N, each
 followed by two locked windows) the longest run in a locked window was 18 to 22 and the
 largest |sum| 16 to 20 at tt, and a slow swing of the low gear right after the gain
@@ -566,7 +567,7 @@ gray_sync).
 
 These come from `model/runs.py` on tests/cases/params_tt.txt (the transistor
 characterisation at typical with its 1.04 ps rms at the detector and its plate sag, the
-model and logic of commit df9372b, two jobs), with every register at reset but N, so the
+model and logic of commit fa7e1d2, three jobs), with every register at reset but N, so the
 gain is the logic's own measurement. Each row is the worst over N = 20..26 (the drift rows
 over N = 20 and 26). The bandwidths are read with a reference tone of 0.52 ps, half the
 detector noise, from the mean transfer of four seeds.
@@ -574,7 +575,7 @@ detector noise, from the mean transfer of four seeds.
 | row | figure | limit |
 |---|---|---|
 | cold start | 2.99 us (N = 20) | 3 us (stretch 1.5 us) |
-| relock, 106 wakes per N, residual over +/-T_dco/2, the die up to 2 C off and a plate sag | 328 ns (N = 25, the wake from code 10), every other wake within 244 ns | 250 ns |
+| relock, 106 wakes per N, residual over +/-T_dco/2, the die up to 2 C off and a plate sag | 328 ns (N = 25, the wake from code 10), the other end wakes within 244 ns and every other wake within 220 ns | 250 ns |
 | bandwidth, high gear held | 20.99 MHz (N = 26) | 25 MHz |
 | bandwidth, low gear held | 14.93 MHz (N = 24) | 25 MHz |
 | assertion failures, the ramp's included | 0 | 0 |
